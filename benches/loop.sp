@@ -1,0 +1,58 @@
+* SULMA closed loop on transistors
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/delay_line.sp
+.include @ROOT@/spice/mdll_core.sp
+.include @ROOT@/benches/serializer_input.sp
+
+Vvcc vcc 0 @VCC@
+Vvdd vdd 0 @VDD@
+
+* reference: a CMOS clock with 50 ps edges from a 100 Ohm driver
+Vref ref_source 0 PULSE(0 @VDD@ @REF_DELAY@ 50p 50p @REF_HIGH@ @REF_PERIOD@)
+Rref ref_source ref 100
+
+* start-up sequence as the logic drives it, through 1 kOhm
+Vref_en ref_en_source 0 PWL(0 0 @RELEASE@ 0 @RELEASE_END@ @VDD@)
+Vopen open_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
+Vdivrst divrst_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
+Vpfd_rst pfd_rst_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ @PFD_RST_END@)
+Vhold hold_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ @HOLD_END@)
+Vpre_en pre_en_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ @PRE_EN_END@)
+Vmask mask_source 0 PWL(0 0 @RUN@ 0 @RUN_END@ @MASK_END@)
+Rref_en ref_en_source ref_en 1k
+Ropen open_source open 1k
+Rdivrst divrst_source divrst 1k
+Rpfd_rst pfd_rst_source pfd_rst 1k
+Rhold hold_source hold 1k
+Rpre_en pre_en_source pre_en 1k
+Rmask mask_source mask 1k
+
+* preset DAC output and static codes
+Vpreset preset_source 0 @PRESET@
+Rpreset preset_source preset 10k
+Vb0 b0 0 @B0@
+Vb1 b1 0 @B1@
+Vb2 b2 0 @B2@
+Vc0 c0 0 @C0@
+Vc1 c1 0 @C1@
+Vc2 c2 0 @C2@
+Vc3 c3 0 @C3@
+
+Xcore ref ref_en open divrst pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3
++ out_p out_n clk16 vctrl vcc vdd 0 mdll_core
+Xserializer out_p out_n vcc 0 serializer_input
+Cclk16 clk16 0 10f
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+* The latches and the self-biased bias cell defeat gmin and source stepping, so the operating point
+* comes from ngspice's transient fallback with the supplies ramped over 5 ns
+optran 1 1 1 50p 80n 5n
+save @SAVE@
+tran 5p @STOP@ 0 5p
+@MEASURE@
+.endc
+.end

@@ -1,0 +1,137 @@
+* SULMA inj_mux ring-to-out and ref-to-out delays against a cml_stage
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2 vcc=2.5
+.include ../build/netlists/bias.spice
+.include ../build/netlists/v2i.spice
+.include ../build/netlists/cml_stage.spice
+.include ../build/netlists/inj_mux.spice
+
+* standard tap load
+.subckt tap_load in_p in_n vbn vcc vss
+xfollower_p vcc in_p out_p vss npn13G2 Nx=1
+xfollower_n vcc in_n out_n vss npn13G2 Nx=1
+xsink_p out_p vbn emitter_p vss npn13G2 Nx=3
+xsink_n out_n vbn emitter_n vss npn13G2 Nx=3
+xr_p emitter_p vss vss rppd w=1e-6 l=9.3e-6 m=3 b=0
+xr_n emitter_n vss vss rppd w=1e-6 l=9.3e-6 m=3 b=0
+.ends tap_load
+
+* driver stage into a data input, with the tap load and wire that the line gives it
+.subckt driven in_p in_n out_p out_n vtn vld vbn vcc vss
+xdriver in_p in_n out_p out_n vtn vld vcc vss cml_stage
+xload out_p out_n vbn vcc vss tap_load
+cwire_p out_p vss 20f
+cwire_n out_n vss 20f
+.ends driven
+
+* next stage after an output
+.subckt next in_p in_n vtn vld vbn vcc vss
+xstage in_p in_n out_p out_n vtn vld vcc vss cml_stage
+xload_in in_p in_n vbn vcc vss tap_load
+xload_out out_p out_n vbn vcc vss tap_load
+cwire_in_p in_p vss 20f
+cwire_in_n in_n vss 20f
+cwire_out_p out_p vss 20f
+cwire_out_n out_n vss 20f
+.ends next
+
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+xbias vbn vlow ipump iv2i vcc vdd 0 bias
+* stands in for the charge pump reference diode
+xpump_load ipump ipump vdd vdd sg13_lv_pmos w=4u l=1u
+
+vcontrol control_source 0 0.6
+rcontrol control_source vctrl 10k
+ccontrol vctrl 0 2p
+vbit0 bit0_source 0 0
+vbit1 bit1_source 0 {vdd}
+vbit2 bit2_source 0 0
+rbit0 bit0_source b0 1k
+rbit1 bit1_source b1 1k
+rbit2 bit2_source b2 1k
+xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd 0 v2i
+
+* 1 GHz level-1 clock with 25 ps edges, and static levels
+vclock_p clock_p_source 0 pulse({vcc-0.3} {vcc} 200p 25p 25p 475p 1n)
+vclock_n clock_n_source 0 pulse({vcc} {vcc-0.3} 200p 25p 25p 475p 1n)
+rclock_p clock_p_source clock_p 100
+rclock_n clock_n_source clock_n 100
+vhigh high_source 0 {vcc}
+vlow low_source 0 {vcc-0.3}
+rhigh high_source high 100
+rlow low_source low 100
+
+* ring path: sel low, reference held low
+xring_driver clock_p clock_n ring_p ring_n vtn vld vbn vcc 0 driven
+xring_idle low high ring_idle_p ring_idle_n vtn vld vbn vcc 0 driven
+xring_mux ring_p ring_n ring_idle_p ring_idle_n low high ring_out_p ring_out_n vtn vld vbn vcc 0 inj_mux
+xring_next ring_out_p ring_out_n vtn vld vbn vcc 0 next
+
+* reference path: sel high, ring held low
+xref_driver clock_p clock_n ref_p ref_n vtn vld vbn vcc 0 driven
+xref_idle low high ref_idle_p ref_idle_n vtn vld vbn vcc 0 driven
+xref_mux ref_idle_p ref_idle_n ref_p ref_n high low ref_out_p ref_out_n vtn vld vbn vcc 0 inj_mux
+xref_next ref_out_p ref_out_n vtn vld vbn vcc 0 next
+
+* a stage in the same place, for comparison
+xstage_driver clock_p clock_n stage_in_p stage_in_n vtn vld vbn vcc 0 driven
+xstage stage_in_p stage_in_n stage_out_p stage_out_n vtn vld vcc 0 cml_stage
+xstage_next stage_out_p stage_out_n vtn vld vbn vcc 0 next
+
+.control
+set num_threads=1
+
+foreach tenths 3 6 9
+  let control = $tenths / 10
+  alter vcontrol dc = $&control
+
+  op
+  let tail_vce = v(xring_mux.tail) - v(xring_mux.emitter)
+  let tail_vbc = v(vtn) - v(xring_mux.tail)
+  let tail_vre = v(xring_mux.emitter)
+  echo tail_vce_0p{$tenths}_v = $&tail_vce
+  echo tail_vbc_0p{$tenths}_v = $&tail_vbc
+  echo tail_vre_0p{$tenths}_v = $&tail_vre
+
+  tran 2p 3n 0 2p
+
+  meas tran ring_in_rise when v(ring_p)=v(ring_n) rise=2
+  meas tran ring_out_rise when v(ring_out_p)=v(ring_out_n) rise=2
+  meas tran ring_in_fall when v(ring_p)=v(ring_n) fall=2
+  meas tran ring_out_fall when v(ring_out_p)=v(ring_out_n) fall=2
+  meas tran ref_in_rise when v(ref_p)=v(ref_n) rise=2
+  meas tran ref_out_rise when v(ref_out_p)=v(ref_out_n) rise=2
+  meas tran ref_in_fall when v(ref_p)=v(ref_n) fall=2
+  meas tran ref_out_fall when v(ref_out_p)=v(ref_out_n) fall=2
+  meas tran stage_in_rise when v(stage_in_p)=v(stage_in_n) rise=2
+  meas tran stage_out_rise when v(stage_out_p)=v(stage_out_n) rise=2
+  meas tran stage_in_fall when v(stage_in_p)=v(stage_in_n) fall=2
+  meas tran stage_out_fall when v(stage_out_p)=v(stage_out_n) fall=2
+
+  let ring_rise = (ring_out_rise - ring_in_rise) * 1e12
+  let ring_fall = (ring_out_fall - ring_in_fall) * 1e12
+  let ref_rise = (ref_out_rise - ref_in_rise) * 1e12
+  let ref_fall = (ref_out_fall - ref_in_fall) * 1e12
+  let stage_delay = (stage_out_rise - stage_in_rise + stage_out_fall - stage_in_fall) / 2 * 1e12
+  let ring_delay = (ring_rise + ring_fall) / 2
+  let ref_delay = (ref_rise + ref_fall) / 2
+  let rise_difference = ref_rise - ring_rise
+  let delay_difference = ref_delay - ring_delay
+  let mux_minus_stage = ring_delay - stage_delay
+  echo ring_rise_0p{$tenths}_ps = $&ring_rise
+  echo ref_rise_0p{$tenths}_ps = $&ref_rise
+  echo ring_delay_0p{$tenths}_ps = $&ring_delay
+  echo ref_delay_0p{$tenths}_ps = $&ref_delay
+  echo ref_minus_ring_rise_0p{$tenths}_ps = $&rise_difference
+  echo ref_minus_ring_0p{$tenths}_ps = $&delay_difference
+  echo stage_delay_0p{$tenths}_ps = $&stage_delay
+  echo mux_minus_stage_0p{$tenths}_ps = $&mux_minus_stage
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,117 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=ring_p}
+C {ipin.sym} -400 -380 0 0 {name=p2 lab=ring_n}
+C {ipin.sym} -400 -360 0 0 {name=p3 lab=ref_p}
+C {ipin.sym} -400 -340 0 0 {name=p4 lab=ref_n}
+C {ipin.sym} -400 -320 0 0 {name=p5 lab=sel_p}
+C {ipin.sym} -400 -300 0 0 {name=p6 lab=sel_n}
+C {opin.sym} -400 -280 0 0 {name=p7 lab=out_p}
+C {opin.sym} -400 -260 0 0 {name=p8 lab=out_n}
+C {ipin.sym} -400 -240 0 0 {name=p9 lab=vtn}
+C {ipin.sym} -400 -220 0 0 {name=p10 lab=vld}
+C {ipin.sym} -400 -200 0 0 {name=p11 lab=vbn}
+C {iopin.sym} -400 -180 0 0 {name=p12 lab=vcc}
+C {iopin.sym} -400 -160 0 0 {name=p13 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=out_n}
+C {lab_pin.sym} 180 0 0 1 {name=l2 lab=ring_p}
+C {lab_pin.sym} 220 30 0 0 {name=l3 lab=ring_tail}
+C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vss}
+T {ring pair, Nx=2 as in a stage} 260 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 620 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 640 -30 0 0 {name=l5 lab=out_p}
+C {lab_pin.sym} 600 0 0 1 {name=l6 lab=ring_n}
+C {lab_pin.sym} 640 30 0 0 {name=l7 lab=ring_tail}
+C {lab_pin.sym} 640 0 0 0 {name=l8 lab=vss}
+T {ring pair, Nx=2 as in a stage} 680 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1040 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1060 -30 0 0 {name=l9 lab=out_n}
+C {lab_pin.sym} 1020 0 0 1 {name=l10 lab=ref_p}
+C {lab_pin.sym} 1060 30 0 0 {name=l11 lab=ref_tail}
+C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=vss}
+T {reference pair, mirror image of the ring pair} 1100 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1460 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1480 -30 0 0 {name=l13 lab=out_p}
+C {lab_pin.sym} 1440 0 0 1 {name=l14 lab=ref_n}
+C {lab_pin.sym} 1480 30 0 0 {name=l15 lab=ref_tail}
+C {lab_pin.sym} 1480 0 0 0 {name=l16 lab=vss}
+T {reference pair, mirror image of the ring pair} 1520 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1880 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1900 -30 0 0 {name=l17 lab=ref_tail}
+C {lab_pin.sym} 1860 0 0 1 {name=l18 lab=sel_low_p}
+C {lab_pin.sym} 1900 30 0 0 {name=l19 lab=tail}
+C {lab_pin.sym} 1900 0 0 0 {name=l20 lab=vss}
+T {select pair, Nx=2, carries the whole tail} 1940 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2300 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 2320 -30 0 0 {name=l21 lab=ring_tail}
+C {lab_pin.sym} 2280 0 0 1 {name=l22 lab=sel_low_n}
+C {lab_pin.sym} 2320 30 0 0 {name=l23 lab=tail}
+C {lab_pin.sym} 2320 0 0 0 {name=l24 lab=vss}
+T {select pair, Nx=2, carries the whole tail} 2360 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 220 170 0 0 {name=l25 lab=tail}
+C {lab_pin.sym} 180 200 0 1 {name=l26 lab=vtn}
+C {lab_pin.sym} 220 230 0 0 {name=l27 lab=emitter}
+C {lab_pin.sym} 220 200 0 0 {name=l28 lab=vss}
+T {tail equal to a stage tail} 260 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=R1 w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=12}
+C {lab_pin.sym} 620 170 0 0 {name=l29 lab=emitter}
+C {lab_pin.sym} 620 230 0 0 {name=l30 lab=vss}
+T {12 units, as in a stage} 680 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1040 200 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1060 170 0 0 {name=l31 lab=vcc}
+C {lab_pin.sym} 1020 200 0 1 {name=l32 lab=sel_p}
+C {lab_pin.sym} 1060 230 0 0 {name=l33 lab=sel_low_p}
+C {lab_pin.sym} 1060 200 0 0 {name=l34 lab=vss}
+T {follower shifts sel one Vbe down, Nx=2 keeps that Vbe low} 1100 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1460 200 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1480 170 0 0 {name=l35 lab=vcc}
+C {lab_pin.sym} 1440 200 0 1 {name=l36 lab=sel_n}
+C {lab_pin.sym} 1480 230 0 0 {name=l37 lab=sel_low_n}
+C {lab_pin.sym} 1480 200 0 0 {name=l38 lab=vss}
+T {follower shifts sel one Vbe down, Nx=2 keeps that Vbe low} 1520 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1880 200 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 1900 170 0 0 {name=l39 lab=sel_low_p}
+C {lab_pin.sym} 1860 200 0 1 {name=l40 lab=vbn}
+C {lab_pin.sym} 1900 230 0 0 {name=l41 lab=follower_p}
+C {lab_pin.sym} 1900 200 0 0 {name=l42 lab=vss}
+T {two units: falling select edge under 50 ps} 1940 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2300 200 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 2320 170 0 0 {name=l43 lab=sel_low_n}
+C {lab_pin.sym} 2280 200 0 1 {name=l44 lab=vbn}
+C {lab_pin.sym} 2320 230 0 0 {name=l45 lab=follower_n}
+C {lab_pin.sym} 2320 200 0 0 {name=l46 lab=vss}
+T {two units: falling select edge under 50 ps} 2360 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R2 w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {lab_pin.sym} 200 370 0 0 {name=l47 lab=follower_p}
+C {lab_pin.sym} 200 430 0 0 {name=l48 lab=vss}
+T {two units} 260 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 400 0 0 {name=R3 w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {lab_pin.sym} 620 370 0 0 {name=l49 lab=follower_n}
+C {lab_pin.sym} 620 430 0 0 {name=l50 lab=vss}
+T {two units} 680 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 400 0 0 {name=M1 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 430 0 0 {name=l51 lab=out_p}
+C {lab_pin.sym} 1020 400 0 1 {name=l52 lab=vld}
+C {lab_pin.sym} 1060 370 0 0 {name=l53 lab=vcc}
+C {lab_pin.sym} 1060 400 0 0 {name=l54 lab=vcc}
+T {load equal to a stage load} 1100 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 400 0 0 {name=M2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 430 0 0 {name=l55 lab=out_n}
+C {lab_pin.sym} 1440 400 0 1 {name=l56 lab=vld}
+C {lab_pin.sym} 1480 370 0 0 {name=l57 lab=vcc}
+C {lab_pin.sym} 1480 400 0 0 {name=l58 lab=vcc}
+T {load equal to a stage load} 1520 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1880 400 0 0 {name=C1 model=cap_cmim w=10.8u l=10.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1880 370 0 0 {name=l59 lab=out_p}
+C {lab_pin.sym} 1880 430 0 0 {name=l60 lab=vcc}
+T {10.8u: two pairs load this node, trimmed to a stage delay} 1940 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 400 0 0 {name=C2 model=cap_cmim w=10.8u l=10.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 370 0 0 {name=l61 lab=out_n}
+C {lab_pin.sym} 2300 430 0 0 {name=l62 lab=vcc}
+T {10.8u: two pairs load this node, trimmed to a stage delay} 2360 340 0 0 0.2 0.2 {}

@@ -1,0 +1,168 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+requirements and the plan and worked concrete cases through it. A second reading of the
+plan and the specification added six cases (R1 to R6 below). Every finding changed the
+plan or the circuits, and each one is tied to the bench or run that covers it. Where that
+bench is not built yet, the key of its entry in ``signoff/pending`` is given instead.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A resistor-loaded CML stage barely tunes with its tail current: 16.5% more current
+       moves the delay by under 1%, so the loop gain is far too low.
+     - serious
+     - The stage loads are PMOS devices in triode whose gate a replica loop in ``v2i``
+       sets to hold the swing at 300 mV, so the delay follows the tail current.
+     - ``tuning`` bench at every corner (rows range_low, range_high, band_overlap),
+       which also prints df/dvctrl of each band; ``stage_delay`` bench
+   * - 2
+     - One full-rate flop gives a select window a whole period wide. Its fall lands with the
+       ring low and the reference high, so every sixteenth cycle is cut short.
+     - serious
+     - Two flops on opposite clock phases form a half-period window (Q1 and not Q2).
+     - ``select_window`` bench (window width and clock-to-window delay); the window's margin
+       to each data edge at every corner comes with the modes bench (pending ``modes``)
+   * - 3
+     - Gating data with the window gives pulses of 31 to 94 ps at ss, narrower than the
+       CML-to-CMOS converter passes, so one runt gives a full-width pump pulse.
+     - serious
+     - Each edge gate is a CML latch set by its data edge and cleared half a reference
+       period later, so the converters carry pulses of about 2 ns.
+     - ``cml2cmos_pulse`` bench at ss; ``loop`` bench at ss
+   * - 4
+     - 5% pump mismatch with a 150 ps reset gives 7.5 ps of systematic offset and a spur
+       near -29 dBc.
+     - serious
+     - Up and down match within 1% over vctrl 0.3 to 0.9 V at ss, and the reset lasts
+       100 ps at most.
+     - ``pump_match`` and ``pfd_reset`` benches; the 30-seed ``mux_mismatch`` bench is
+       pending (``mux_mismatch``)
+   * - 5
+     - Linear band steps leave adjacent bands overlapping by under 5%, and a binary DAC
+       under 1% at the bottom.
+     - serious
+     - Bands span at least 18% and step geometrically by about 8.5% through a decoded DAC.
+     - ``tuning`` bench, row band_overlap at every corner
+   * - 6
+     - The TSPC's CMOS output can't steer a CML pair whose emitters sit near 1.6 V.
+     - moderate
+     - ``cmos2cml`` cells carry the terminal count and the logic's select controls.
+     - ``select_window`` bench at ss with ``cmos2cml`` in its path
+   * - 7
+     - A tail node at 1.55 to 1.75 V exceeds an lv MOS's rating and an undegenerated HBT's.
+     - moderate
+     - Tails are HBTs with at least 0.2 V across the emitter resistor.
+     - ``stage_delay`` bench prints the tail device's voltages at every corner
+   * - 8
+     - After a missing reference edge the pump moves the ring 73 ps late, so the next
+       injection cuts the low time to 25%.
+     - serious
+     - A window that closes without the reference gate set masks the next injections and
+       holds the pump. Re-phasing stretches and never cuts, bounded by a timer.
+     - modes bench cases and the min_pulse row (pending ``modes``)
+   * - 9
+     - Jitter-transfer peaking exceeds 0.5 dB at the planned K, and the spread of Icp,
+       K_dl and C puts K far outside 0.126 to 0.145.
+     - serious
+     - K is calibrated at start-up through the pump's current code (now four bits).
+     - model rows bandwidth_low, bandwidth_high and peaking (pending ``model``); logic
+       bench case where K can't be reached (pending ``logic``)
+   * - 10
+     - The control clock stops with the reference, so lock stays set and mode writes are
+       lost.
+     - serious
+     - Mode machine and status on cfg_clk, asynchronous clear of lock on loss of reference.
+     - logic bench cases and reset test (pending ``logic``)
+   * - 11
+     - A ring exactly on frequency with the reference high at every window counts right and
+       declares lock without a single injection.
+     - serious
+     - Calibration by counting with injection off, and lock only with every injection taken.
+     - model cases 4% and 6% from a band centre, logic false-lock case (pending ``model``,
+       ``logic``)
+   * - 12
+     - The binary band search never counts band 0.
+     - serious
+     - Each search counts its own result, and cal_fail follows from the end counts.
+     - logic bench cases below band 0 and above band 7 (pending ``logic``)
+   * - 13
+     - Holdover entered through a stuck-low reference is up to 2% off frequency.
+     - moderate
+     - The pump is held from the first window without a reference edge.
+     - model figure of the held error (pending ``model``)
+   * - 14
+     - The power budget missed two blocks.
+     - moderate
+     - Re-budgeted at 50 mW with every block.
+     - ``loop`` bench, row power at tt and 4 GHz
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Locked in mode 1, the reference stops low. The missed window re-phases with the line
+       open, so the ring and the f/16 clock stop and the output is dead until the cfg_clk
+       timer expires. min_pulse passes on a stopped clock.
+     - serious
+     - After a miss, mask injection but keep the line closed and the ring running. Re-phase
+       only when reference edges are seen again. The modes bench fails a stopped output.
+     - pending ``modes`` and ``logic``
+   * - R2
+     - In holdover the floating 2 pF capacitor droops. After 8 us at 10 nA the ring is 1.1%
+       slow, so the return injects a runt low time of 0.32 T.
+     - serious
+     - Drive the capacitor from the preset DAC during holdover and repeat the preset search
+       before re-phasing on return.
+     - pending ``modes``, ``logic`` and ``preset_dac``; the pump's held leakage is printed
+       by ``pump_match``
+   * - R3
+     - One count of f/16 over 68 cycles is 9% of K, and a 3-bit pump code steps about
+       +-5%, so K lands near 0.15 or 0.12.
+     - serious
+     - Count f/4 over 128 control cycles before and after pumping, and give the pump a
+       4-bit current code.
+     - the pump has its fourth code bit (``pump_match`` prints the step); the counting is
+       pending ``logic``
+   * - R4
+     - With no reference after reset, the timer closes the line in holdover with no band,
+       preset or K, and the return never calibrates.
+     - serious
+     - The timer closes the line only after a completed calibration; otherwise the line
+       stays open, ref_lost is reported and calibration starts when the reference arrives.
+     - pending ``logic``
+   * - R5
+     - With a 4-bit preset DAC over an 18% band, one DAC step plus one count reaches 1.9%,
+       beyond the 1.56% pull-in range.
+     - serious
+     - A 5-bit preset DAC, and a band span capped so one step plus one count stays below
+       1.4% at every corner.
+     - pending ``preset_dac`` and ``logic``
+   * - R6
+     - A band frozen at start-up has about 4% left for drift over temperature and supply,
+       and a band picked at the edge has none.
+     - serious
+     - Budget the drift at a fixed band code, widen bands to hold it, pick the most central
+       band, and add a tuning case that keeps the code found at the other temperature
+       extreme.
+     - pending ``band_drift``; the loop bench already picks the most central band

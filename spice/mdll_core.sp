@@ -1,0 +1,48 @@
+* SULMA loop core: the delay line with every block around it
+.subckt mdll_core ref ref_en open divrst pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3
++ out_p out_n clk16 vctrl vcc vdd vss
+Xbias vbn vlow ipump iv2i vcc vdd vss bias
+
+* reference, once into the line and once into the select; the line's input carries the same wire-load
+* estimate as a tap
+Xrefline ref ref_en ref_p ref_n vbn vcc vdd vss cmos2cml
+Xrefselect ref ref_en refs_p refs_n vbn vcc vdd vss cmos2cml
+Cwire_ref_p ref_p vss 20f
+Cwire_ref_n ref_n vss 20f
+
+* controls into the CML domain
+Xtc tc vdd tc_p tc_n vbn vcc vdd vss cmos2cml
+Xclr clr vdd clr_p clr_n vbn vcc vdd vss cmos2cml
+Xmask mask vdd mask_p mask_n vbn vcc vdd vss cmos2cml
+Xopen open vdd open_p open_n vbn vcc vdd vss cmos2cml
+Xdivrst divrst vdd drst_p drst_n vbn vcc vdd vss cmos2cml
+
+* oscillator
+Xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd vss v2i
+Xline ref_p ref_n sel_p sel_n t0_p t0_n t1_p t1_n t2_p t2_n t3_p t3_n vtn vld vbn vcc vss delay_line
+
+* injection window, clocked by t0 falling; the request is taken on d2 falling. t0 carries this clock
+* input and the divider's, and t2 carries none.
+Xselect t0_n t0_p d2_n d2_p tc_p tc_n refs_p refs_n mask_p mask_n open_p open_n sel_p sel_n win_p win_n vbn vcc vss select
+
+* edge gates; the ring gate sees the mux ring input, which is t3 crossed
+Xgateref ref_p ref_n vcc vlow clr_p clr_n gref_p gref_n vbn vcc vss edge_gate
+Xgatering t3_n t3_p win_p win_n clr_p clr_n gring_p gring_n vbn vcc vss edge_gate
+Xtoref gref_p gref_n refpfd vbn vcc vdd vss cml2cmos
+Xtoring gring_p gring_n ringpfd vbn vcc vdd vss cml2cmos
+
+* divide by 16, from t0 so that d2 falls about 0.7 of a period after the select's clock rises. The counter
+* runs on d2 falling too, so tc has settled about two periods before the select samples it.
+Xdiv1 t0_p t0_n drst_p drst_n d1_p d1_n vbn vcc vss cml_div2
+Xdiv2 d1_p d1_n drst_p drst_n d2_p d2_n vbn vcc vss cml_div2
+Xtocount d2_n d2_p ck4 vbn vcc vdd vss cml2cmos
+Xcount ck4 divrst tc clr clk16 vdd vss tspc_div4
+
+* detector, pump and integrating capacitor
+Xpfd refpfd ringpfd pfd_rst up upb dn dnb early late vdd vss pfd
+Xpump up upb dn dnb hold pre_en preset c0 c1 c2 c3 ipump vctrl vdd vss charge_pump
+Xcap vctrl vss cap_cmim w=36.5e-6 l=36.5e-6 m=1
+
+* output
+Xbuffer t1_p t1_n out_p out_n vbn vcc vss out_buffer
+.ends

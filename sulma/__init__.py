@@ -1,0 +1,1 @@
+"""Measurement and model code for the SULMA multiplying DLL."""

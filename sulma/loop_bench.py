@@ -1,0 +1,155 @@
+"""The closed-loop bench: band and preset search on the free ring, then the locked run.
+
+The search stands in for the calibration logic, which comes later: it picks the band whose
+mid-scale frequency lies nearest the target, then the preset control voltage that puts the
+natural edge a little early, by counting the free ring's period in the whole core. The free runs
+release the preset switch as the locked run does, so its charge injection is in the count.
+The pump code 3 (about 175 uA at tt) is the one the K calibration would pick for K = 0.135 from the
+tuning bench's K_dl of about 100 ps/V near 4 GHz.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import loop_figures, spice
+from .edges import MeasureError, crossings, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+BANDS = 8
+SEGMENT = 6e-9
+SETTLE = 3e-9
+FRACTIONAL_GAIN = 0.4
+
+
+def early_target(fref):
+    """Natural edge lead aimed for: at least 50 ps, and inside a quarter ring period."""
+    return 56e-12 + (250e6 - fref) / 62.5e6 * 8e-12
+
+
+def free_ring(folder, name, common, segments):
+    """Frequency of the free ring with standard tap loads, for each (band, vctrl) segment of one run."""
+    levels = {bit: [] for bit in range(3)}
+    control = []
+    for index, (band, volts) in enumerate(segments):
+        start, end = 2e-9 + index * SEGMENT, 2e-9 + (index + 1) * SEGMENT - 0.05e-9
+        for bit in range(3):
+            level = common["VDD"] if band >> bit & 1 else 0
+            levels[bit] += [f"{start:.4g} {level}", f"{end:.4g} {level}"]
+        control += [f"{start:.4g} {volts:.5g}", f"{end:.4g} {volts:.5g}"]
+    first = [f"0 {segments[0][1]:.5g}"]
+    text = spice.fill(ROOT / "benches/loop_band.sp", common | {
+        "B0": " ".join(levels[0]), "B1": " ".join(levels[1]), "B2": " ".join(levels[2]),
+        "VCTRL": " ".join(first + control), "STOP": f"{2e-9 + len(segments) * SEGMENT:.4g}", "TABLE": f"{name}.txt"})
+    spice.run(folder / f"{name}.sp", text)
+    table = read_table(folder / f"{name}.txt", ("time", "ring"))
+    edges = crossings(table["time"], table["ring"], 0.0)
+    found = []
+    for index, (band, volts) in enumerate(segments):
+        start = 2e-9 + index * SEGMENT
+        inside = edges[(edges > start + SEGMENT / 2) & (edges < start + SEGMENT - 0.1e-9)]
+        if len(inside) < 4:
+            raise MeasureError(f"{name}: band {band} at {volts:.3f} V gave {len(inside)} ring edges, the ring does not run")
+        found.append(1 / np.mean(np.diff(inside)))
+    return found
+
+
+def sequence(fref, cycles, free):
+    """Times of the start-up sequence: the line restarts on the first reference edge after SETTLE."""
+    period = 1 / fref
+    delay = 1e-9
+    restart = delay + np.ceil((SETTLE - delay) / period) * period
+    release, run = restart - period / 4, restart + period / 2
+    stop = run + 6e-9 if free else restart + (cycles + 0.6) * period
+    return {
+        "REF_DELAY": f"{delay:.6g}", "REF_PERIOD": f"{period:.6g}", "REF_HIGH": f"{period / 2 - 50e-12:.6g}",
+        "RELEASE": f"{release:.6g}", "RELEASE_END": f"{release + 0.2e-9:.6g}",
+        "RUN": f"{run:.6g}", "RUN_END": f"{run + 0.2e-9:.6g}", "STOP": f"{stop:.6g}",
+    }, restart, run, stop
+
+
+def core_run(folder, name, common, fref, band, code, preset, cycles=0, free=False):
+    timing, restart, run, stop = sequence(fref, cycles, free)
+    vdd = common["VDD"]
+    high_after = vdd if free else 0
+    values = common | timing | {
+        "FREF": fref, "PRESET": f"{preset:.6g}",
+        "B0": vdd * (band & 1), "B1": vdd * (band >> 1 & 1), "B2": vdd * (band >> 2 & 1),
+        "C0": vdd * (code & 1), "C1": vdd * (code >> 1 & 1), "C2": vdd * (code >> 2 & 1), "C3": vdd * (code >> 3 & 1),
+        "PFD_RST_END": high_after, "HOLD_END": high_after, "PRE_EN_END": 0, "MASK_END": vdd if free else 0,
+    }
+    if free:
+        values["SAVE"] = "v(out_p) v(out_n)"
+        values["MEASURE"] = f"wrdata {name}.txt v(out_p)-v(out_n)"
+    else:
+        values["SAVE"] = "v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p) v(out_n) vvcc#branch vvdd#branch"
+        values["MEASURE"] = f"wrdata {name}.txt v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p)-v(out_n) i(vvcc) i(vvdd)"
+    spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/loop.sp", values))
+    return restart, run, stop
+
+
+def free_frequency(folder, name, common, fref, band, code, preset):
+    _, run, stop = core_run(folder, name, common, fref, band, code, preset, free=True)
+    table = read_table(folder / f"{name}.txt", ("time", "out"))
+    edges = crossings(table["time"], table["out"], 0.0)
+    edges = edges[(edges > run + 1e-9) & (edges < stop - 0.1e-9)]
+    if len(edges) < 8:
+        raise MeasureError(f"{name}: {len(edges)} output edges, the ring does not run")
+    return 1 / np.mean(np.diff(edges))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--cycles", type=int, default=36, help="reference cycles after the restart")
+    parser.add_argument("--code", type=int, default=3, help="charge pump current code")
+    arguments = parser.parse_args(argv)
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    fref = float(os.environ.get("SIGNOFF_FREF") or 250e6)
+    vdd, vcc = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"])
+    common = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT,
+              "VDD": vdd, "VCC": vcc}
+    target = 1 / ((1 / fref - early_target(fref)) / 16)
+
+    try:
+        # Band: the one whose mid-scale frequency lies nearest the target, so drift has room either way
+        bands = free_ring(folder, "band", common, [(band, 0.6) for band in range(BANDS)])
+        band = int(np.argmin([abs(np.log(frequency / target)) for frequency in bands]))
+        print(f"band search: {', '.join(f'{frequency / 1e9:.3f}' for frequency in bands)} GHz at 0.6 V; band {band}")
+
+        # Preset: a first step on the v2i's designed fractional gain, then a secant step, both on the
+        # whole core's free ring. The light deck's tail loop needs longer than a segment to settle after a
+        # step of vctrl, so its own slope reads low.
+        slope = FRACTIONAL_GAIN * target
+        guess = float(np.clip(0.6 + (target - bands[band]) / slope, 0.3, 0.9))
+        points = [(guess, free_frequency(folder, "free_a", common, fref, band, arguments.code, guess))]
+        second = float(np.clip(guess + (target - points[0][1]) / slope, 0.3, 0.9))
+        points.append((second, free_frequency(folder, "free_b", common, fref, band, arguments.code, second)))
+        (v1, f1), (v2, f2) = points
+        if f2 == f1:
+            raise MeasureError("the free ring's frequency does not follow vctrl")
+        preset = float(np.clip(v2 + (target - f2) * (v2 - v1) / (f2 - f1), 0.3, 0.9))
+        print(f"preset search: {', '.join(f'{v:.4f} V {f / 1e9:.4f} GHz' for v, f in points)}; "
+              f"target {target / 1e9:.4f} GHz at {preset:.4f} V")
+
+        restart, _, _ = core_run(folder, "loop", common, fref, band, arguments.code, preset, cycles=arguments.cycles)
+        found, errors = loop_figures.figures(read_table(folder / "loop.txt", loop_figures.COLUMNS), fref, vdd, vcc,
+                                             restart + 0.5 / fref)
+    except (spice.SimulationError, MeasureError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    for cycle, error in enumerate(errors):
+        print(f"cycle {cycle}: phase error {error * 1e12:+.2f} ps")
+    print(f"preset_vctrl = {preset:.4f}")
+    print(f"band = {band}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

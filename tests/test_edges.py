@@ -1,0 +1,99 @@
+import math
+
+import numpy as np
+import pytest
+
+from sulma.edges import MeasureError, crossings, phase_errors, read_table, spread, spur_dbc, worst
+from sulma.loop_figures import COLUMNS, figures
+
+CASES = "tests/cases"
+
+
+def sawtooth_edges(frequency, step, periods=8):
+    """Rising edges of a clock whose phase ramps by step over each reference period of 16 edges."""
+    index = np.arange(16 * periods)
+    return index / frequency + step * (index % 16) / 16
+
+
+def test_sawtooth_spur_matches_formula():
+    for step in (1e-12, 2e-12, 5e-12):
+        expected = 20 * math.log10(4e9 * step)
+        assert spur_dbc(sawtooth_edges(4e9, step)) == pytest.approx(expected, abs=0.2)
+
+
+def test_spur_doubles_with_offset():
+    ratio = spur_dbc(sawtooth_edges(3e9, 4e-12)) - spur_dbc(sawtooth_edges(3e9, 2e-12))
+    assert ratio == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_spur_ignores_sign_of_offset_and_needs_whole_periods():
+    assert spur_dbc(sawtooth_edges(4e9, -2e-12)) == pytest.approx(spur_dbc(sawtooth_edges(4e9, 2e-12)), abs=0.01)
+    with pytest.raises(MeasureError):
+        spur_dbc(sawtooth_edges(4e9, 2e-12, periods=1)[:20])
+
+
+def test_clean_clock_has_no_spur():
+    assert spur_dbc(np.arange(64) / 4e9) < -150
+
+
+def test_crossings_tell_rising_from_falling():
+    time = np.linspace(0, 1e-9, 1001)
+    # High from 0.2 ns to 0.7 ns, straight 10 ps edges
+    value = np.interp(time, [0, 0.2e-9, 0.21e-9, 0.7e-9, 0.71e-9, 1e-9], [0, 0, 1, 1, 0, 0])
+    assert crossings(time, value, 0.5) == pytest.approx([0.205e-9], abs=1e-13)
+    assert crossings(time, value, 0.5, rising=False) == pytest.approx([0.705e-9], abs=1e-13)
+
+
+def test_phase_error_sign_follows_late_ring():
+    reference = np.array([4e-9, 8e-9])
+    assert phase_errors(reference, reference + 20e-12, 1e-9) == pytest.approx([20e-12, 20e-12])
+    assert phase_errors(reference, reference - 30e-12, 1e-9) == pytest.approx([-30e-12, -30e-12])
+
+
+def test_phase_error_fails_on_lost_edge():
+    with pytest.raises(MeasureError):
+        phase_errors(np.array([4e-9, 8e-9]), np.array([4e-9]), 1e-9)
+
+
+def test_worst_and_spread_in_both_orders():
+    values = [3.0, -5.0, 4.0]
+    assert worst(values) == worst(values[::-1]) == -5.0
+    assert worst([2.0, -1.0]) == worst([-1.0, 2.0]) == 2.0
+    assert spread(values) == spread(values[::-1]) == 9.0
+    with pytest.raises(MeasureError):
+        worst([])
+
+
+def test_missing_and_garbled_tables_fail():
+    with pytest.raises(MeasureError):
+        read_table(f"{CASES}/no_such_table.txt", COLUMNS)
+    with pytest.raises(MeasureError):
+        read_table(f"{CASES}/garbled_table.txt", COLUMNS)
+    with pytest.raises(MeasureError):
+        read_table(f"{CASES}/short_row_table.txt", COLUMNS)
+
+
+def synthetic_loop(errors, fref=250e6, vdd=1.2, vcc=2.5):
+    """A table of PFD pulses whose ring edges trail the reference by the given errors."""
+    period, step = 1 / fref, 1e-12
+    time = np.arange(0, (len(errors) + 1) * period, step)
+    reference = np.zeros_like(time)
+    ring = np.zeros_like(time)
+    output = np.sin(2 * np.pi * 16 * fref * time)
+    for cycle, error in enumerate(errors, 1):
+        edge = cycle * period
+        reference += vdd * ((time > edge) & (time < edge + 2e-9))
+        ring += vdd * ((time > edge + error) & (time < edge + error + 2e-9))
+    vctrl = 0.6 + 0.001 * np.arange(len(time)) / len(time)
+    columns = [time, reference, ring, vctrl, output, np.full_like(time, -0.01), np.full_like(time, -0.002)]
+    return dict(zip(COLUMNS, columns))
+
+
+def test_loop_figures_of_a_known_transient():
+    errors = [-60e-12 * 0.8**cycle for cycle in range(20)]
+    found, measured = figures(synthetic_loop(errors), 250e6, 1.2, 2.5, 1e-9)
+    assert measured == pytest.approx(errors[:len(measured)], abs=2e-12)
+    assert found["initial_error_ps"] == pytest.approx(60, abs=2)
+    assert found["settled_error_ps"] == pytest.approx(60 * 0.8 ** (len(measured) - 8), abs=2)
+    assert found["power_mw"] == pytest.approx(2.5 * 10 + 1.2 * 2, rel=1e-3)
+    assert found["spur_dbc"] < -80
