@@ -15,14 +15,12 @@ Rref ref_source ref 100
 * start-up sequence as the logic drives it, through 1 kOhm
 Vref_en ref_en_source 0 PWL(0 0 @RELEASE@ 0 @RELEASE_END@ @VDD@)
 Vopen open_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
-Vdivrst divrst_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
 Vpfd_rst pfd_rst_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ @PFD_RST_END@)
 Vhold hold_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ @HOLD_END@)
 Vpre_en pre_en_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ @PRE_EN_END@)
 Vmask mask_source 0 PWL(0 0 @RUN@ 0 @RUN_END@ @MASK_END@)
 Rref_en ref_en_source ref_en 1k
 Ropen open_source open 1k
-Rdivrst divrst_source divrst 1k
 Rpfd_rst pfd_rst_source pfd_rst 1k
 Rhold hold_source hold 1k
 Rpre_en pre_en_source pre_en 1k
@@ -39,9 +37,11 @@ Vc1 c1 0 @C1@
 Vc2 c2 0 @C2@
 Vc3 c3 0 @C3@
 
-Xcore ref ref_en open divrst pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3
+Xcore ref ref_en open pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3
 + out_p out_n clk16 vctrl vcc vdd 0 mdll_core
-Xserializer out_p out_n vcc 0 serializer_input
+* the serializer's input stage has a supply of its own, so the power figure is the IP's alone
+Xserializer out_p out_n vcc_load 0 serializer_input
+Vvcc_load vcc_load 0 @VCC@
 Cclk16 clk16 0 10f
 
 .options method=trap

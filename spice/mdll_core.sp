@@ -1,5 +1,5 @@
 * SULMA loop core: the delay line with every block around it
-.subckt mdll_core ref ref_en open divrst pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3
+.subckt mdll_core ref ref_en open pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3
 + out_p out_n clk16 vctrl vcc vdd vss
 Xbias vbn vlow ipump iv2i vcc vdd vss bias
 
@@ -15,7 +15,6 @@ Xtc tc vdd tc_p tc_n vbn vcc vdd vss cmos2cml
 Xclr clr vdd clr_p clr_n vbn vcc vdd vss cmos2cml
 Xmask mask vdd mask_p mask_n vbn vcc vdd vss cmos2cml
 Xopen open vdd open_p open_n vbn vcc vdd vss cmos2cml
-Xdivrst divrst vdd drst_p drst_n vbn vcc vdd vss cmos2cml
 
 * oscillator
 Xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd vss v2i
@@ -31,12 +30,13 @@ Xgatering t3_n t3_p win_p win_n clr_p clr_n gring_p gring_n vbn vcc vss edge_gat
 Xtoref gref_p gref_n refpfd vbn vcc vdd vss cml2cmos
 Xtoring gring_p gring_n ringpfd vbn vcc vdd vss cml2cmos
 
-* divide by 16, from t0 so that d2 falls about 0.7 of a period after the select's clock rises. The counter
-* runs on d2 falling too, so tc has settled about two periods before the select samples it.
-Xdiv1 t0_p t0_n drst_p drst_n d1_p d1_n vbn vcc vss cml_div2
-Xdiv2 d1_p d1_n drst_p drst_n d2_p d2_n vbn vcc vss cml_div2
+* divide by 16, held in reset while the line is open. It runs from t0, so that d2 falls about 0.7 of a
+* period after the select's clock rises, and the counter runs on d2 falling too, so tc has settled
+* about two periods before the select samples it.
+Xdiv1 t0_p t0_n open_p open_n d1_p d1_n vbn vcc vss cml_div2
+Xdiv2 d1_p d1_n open_p open_n d2_p d2_n vbn vcc vss cml_div2
 Xtocount d2_n d2_p ck4 vbn vcc vdd vss cml2cmos
-Xcount ck4 divrst tc clr clk16 vdd vss tspc_div4
+Xcount ck4 open tc clr clk16 vdd vss tspc_div4
 
 * detector, pump and integrating capacitor
 Xpfd refpfd ringpfd pfd_rst up upb dn dnb early late vdd vss pfd

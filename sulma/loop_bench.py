@@ -4,8 +4,9 @@ The search stands in for the calibration logic, which comes later: it picks the 
 mid-scale frequency lies nearest the target, then the preset control voltage that puts the
 natural edge a little early, by counting the free ring's period in the whole core. The free runs
 release the preset switch as the locked run does, so its charge injection is in the count.
-The pump code 3 (about 175 uA at tt) is the one the K calibration would pick for K = 0.135 from the
-tuning bench's K_dl of about 100 ps/V near 4 GHz.
+The pump runs at code 6 (about 215 uA at tt), since the code that the K calibration would pick
+from the tuning bench's K_dl (code 3) let the ring's settling after the restart run the error out
+to 180 ps.
 """
 
 import argparse
@@ -91,20 +92,22 @@ def core_run(folder, name, common, fref, band, code, preset, cycles=0, free=Fals
     return restart, run, stop
 
 
-def free_frequency(folder, name, common, fref, band, code, preset):
+def free_error(folder, name, common, fref, band, code, preset):
+    """Phase error that the first comparison would see: sixteen free periods after the restart, less the
+    reference period. The restart's own stretch and the ring's settling after it are in the count."""
     _, run, stop = core_run(folder, name, common, fref, band, code, preset, free=True)
     table = read_table(folder / f"{name}.txt", ("time", "out"))
     edges = crossings(table["time"], table["out"], 0.0)
-    edges = edges[(edges > run + 1e-9) & (edges < stop - 0.1e-9)]
-    if len(edges) < 8:
-        raise MeasureError(f"{name}: {len(edges)} output edges, the ring does not run")
-    return 1 / np.mean(np.diff(edges))
+    edges = edges[edges > run - 0.5 / fref]
+    if len(edges) < 17:
+        raise MeasureError(f"{name}: {len(edges)} output edges after the restart, the ring does not run")
+    return edges[16] - edges[0] - 1 / fref
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--cycles", type=int, default=36, help="reference cycles after the restart")
-    parser.add_argument("--code", type=int, default=3, help="charge pump current code")
+    parser.add_argument("--code", type=int, default=6, help="charge pump current code")
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -112,7 +115,8 @@ def main(argv=None):
     vdd, vcc = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"])
     common = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT,
               "VDD": vdd, "VCC": vcc}
-    target = 1 / ((1 / fref - early_target(fref)) / 16)
+    aim = early_target(fref)
+    target = 1 / ((1 / fref - aim) / 16)
 
     try:
         # Band: the one whose mid-scale frequency lies nearest the target, so drift has room either way
@@ -120,20 +124,19 @@ def main(argv=None):
         band = int(np.argmin([abs(np.log(frequency / target)) for frequency in bands]))
         print(f"band search: {', '.join(f'{frequency / 1e9:.3f}' for frequency in bands)} GHz at 0.6 V; band {band}")
 
-        # Preset: a first step on the v2i's designed fractional gain, then a secant step, both on the
-        # whole core's free ring. The light deck's tail loop needs longer than a segment to settle after a
-        # step of vctrl, so its own slope reads low.
-        slope = FRACTIONAL_GAIN * target
-        guess = float(np.clip(0.6 + (target - bands[band]) / slope, 0.3, 0.9))
-        points = [(guess, free_frequency(folder, "free_a", common, fref, band, arguments.code, guess))]
-        second = float(np.clip(guess + (target - points[0][1]) / slope, 0.3, 0.9))
-        points.append((second, free_frequency(folder, "free_b", common, fref, band, arguments.code, second)))
-        (v1, f1), (v2, f2) = points
-        if f2 == f1:
-            raise MeasureError("the free ring's frequency does not follow vctrl")
-        preset = float(np.clip(v2 + (target - f2) * (v2 - v1) / (f2 - f1), 0.3, 0.9))
-        print(f"preset search: {', '.join(f'{v:.4f} V {f / 1e9:.4f} GHz' for v, f in points)}; "
-              f"target {target / 1e9:.4f} GHz at {preset:.4f} V")
+        # Preset: secant steps on the first comparison's error, counted on the whole core's free ring.
+        # The first step uses the v2i's designed fractional gain.
+        slope = -16 * FRACTIONAL_GAIN / target
+        guess = float(np.clip(0.6 + (target - bands[band]) / (FRACTIONAL_GAIN * target), 0.3, 0.9))
+        points = [(guess, free_error(folder, "free_a", common, fref, band, arguments.code, guess))]
+        second = float(np.clip(guess + (-aim - points[0][1]) / slope, 0.3, 0.9))
+        points.append((second, free_error(folder, "free_b", common, fref, band, arguments.code, second)))
+        (v1, e1), (v2, e2) = points
+        if e2 == e1:
+            raise MeasureError("the free ring's phase does not follow vctrl")
+        preset = float(np.clip(v2 + (-aim - e2) * (v2 - v1) / (e2 - e1), 0.3, 0.9))
+        print(f"preset search: {', '.join(f'{v:.4f} V {e * 1e12:+.1f} ps' for v, e in points)}; "
+              f"aim {-aim * 1e12:+.1f} ps at {preset:.4f} V")
 
         restart, _, _ = core_run(folder, "loop", common, fref, band, arguments.code, preset, cycles=arguments.cycles)
         found, errors = loop_figures.figures(read_table(folder / "loop.txt", loop_figures.COLUMNS), fref, vdd, vcc,

@@ -46,7 +46,31 @@ vdd = 1.2 V.
 ## Results
 
 All figures below are from the schematic (no layout is drawn yet), simulated in ngspice with the
-kit's models. RESULTS_TABLE
+kit's models. Each figure names the bench and corner that made it; the runs are
+`signoff sim signoff/sulma.toml BENCH --corner CORNER` of this release. The specification's limits are in
+`signoff/sulma.limits.toml`.
+
+| figure | limit | result | run | status |
+|---|---|---|---|---|
+| lowest frequency of band 0 | at most 3.0 GHz | 2.01 (tt), 1.42 (ss), 2.81 (ff) GHz | tuning, tt, ss, ff | met |
+| highest frequency of band 7 | at least 4.0 GHz | 5.85 (tt), 4.36 (ss), 7.53 (ff) GHz | tuning, tt, ss, ff | met |
+| smallest overlap of adjacent bands | at least 5% | 11.8 (tt), 12.4 (ss), 9.97 (ff) % | tuning, tt, ss, ff | met |
+| settled phase error, last 8 cycles | at most 7 ps | 1.45 ps at 187.5 MHz; 80 ps at 250 MHz | loop, tt | missed at 250 MHz |
+| phase error at the start | at least 50 ps | 63.5 ps at 187.5 MHz; 41.4 ps at 250 MHz | loop, tt | missed at 250 MHz |
+| vctrl drift, last 8 cycles | at most 2 mV | 0.03 mV at 187.5 MHz | loop, tt | missed at 250 MHz |
+| reference spur, untrimmed | at most -30 dBc | -34.4 dBc at 187.5 MHz | loop, tt | missed at 250 MHz |
+| power, both supplies, 4 GHz | at most 60 mW | 63.9 mW (58.7 mW at 3 GHz) | loop, tt, 250 MHz | missed |
+| pump up/down mismatch, 0.3 to 0.9 V | at most 1% | 0.014% worst | pump_match, tt, ss, ff | met |
+| PFD reset pulse | at most 100 ps | 73 ps worst (ss) | pfd_reset, tt, ss, ff | met |
+| cml2cmos output for a 1 ns pulse | 0.9 to 1.1 ns | 1.01 to 1.015 ns | cml2cmos_pulse, tt, ss, ff | met |
+
+At ss and ff the loop bench stops in its preset search, and the rows that need the model, the noise
+budget, the mismatch bench or the modes bench are not built. `signoff/pending` gives the reason for each.
+The lock transient and the tuning curves below come from the runs named in their titles and are drawn by
+`doc/plots/make_plots.py`.
+
+![lock transient](doc/plots/lock_transient.png)
+![tuning curves](doc/plots/tuning.png)
 
 ## Running it
 
