@@ -84,13 +84,14 @@ The project needs these tools, which are on the `chip` machine image:
 | IHP SG13G2 under `$PDK_ROOT` | models and symbols |
 | Python 3 with numpy, matplotlib and pytest | the measurement code, its tests and the plots |
 
-The main job runs the closed-loop bench at the typical corner and both reference frequencies:
+The main job installs the Python packages and runs the closed-loop bench at the typical corner and both
+reference frequencies (about 20 minutes):
 
 ```
-make loop
+python3 -m pip install numpy matplotlib pytest && make loop
 ```
 
-The tests:
+The tests of the measurement code:
 
 ```
 make test
