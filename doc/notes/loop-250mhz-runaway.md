@@ -15,4 +15,4 @@ At tt and 187.5 MHz the loop locks: the natural edge starts 63.5 ps early and se
 
 ## Cause
 
-Not found yet. A bench of the PFD and pump alone with ideal edges gives the right sign at 0.51 V and 0.6 V, so the next step is to probe up, dn and the pump's output current in the 250 MHz run, as was done for run 1, and to check the pump's net charge at vctrl near 0.52 V with the PFD driven through the real cml2cmos converters.
+Not found yet, but one run narrows it. The deck of run 4 was rerun with only a 0 V source added in series with the pump's output as a probe. That run started 64 ps early and converged (-84, -71, -49, -24 and 0 ps over the next five cycles), with the pump delivering -34 to -18 fC a cycle. The two decks differ only in the probe, so the operating point that ngspice's transient fallback finds is not unique, and some state that the restart sequence does not set decides whether the pump's net charge follows the PFD. The pump's replica loop, which sets the down current, is the first suspect. A bench of the PFD and pump alone with ideal edges gives the right sign at 0.51 V and 0.6 V, so the next step is to probe up, dn and the pump's output current in the 250 MHz run, as was done for run 1, and to check the pump's net charge at vctrl near 0.52 V with the PFD driven through the real cml2cmos converters.
