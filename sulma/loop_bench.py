@@ -2,8 +2,9 @@
 
 The search stands in for the calibration logic, which comes later: it picks the band whose
 mid-scale frequency lies nearest the target, then the preset control voltage that puts the
-natural edge a little early, by counting the free ring's period in the whole core. The free runs
-release the preset switch as the locked run does, so its charge injection is in the count.
+natural edge a little early at the first comparison, from runs of the whole core's free ring after
+a restart. The free runs release the preset switch as the locked run does, so its charge injection
+is in the count.
 The pump runs at code 6 (about 215 uA at tt), since the code that the K calibration would pick
 from the tuning bench's K_dl (code 3) let the ring's settling after the restart run the error out
 to 180 ps.
@@ -88,7 +89,8 @@ def core_run(folder, name, common, fref, band, code, preset, cycles=0, free=Fals
     else:
         values["SAVE"] = "v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p) v(out_n) vvcc#branch vvdd#branch"
         values["MEASURE"] = f"wrdata {name}.txt v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p)-v(out_n) i(vvcc) i(vvdd)"
-    spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/loop.sp", values))
+    # At ff eight such runs sharing the cores took over 30 minutes for 36 cycles
+    spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/loop.sp", values), minutes=55)
     return restart, run, stop
 
 
