@@ -65,7 +65,7 @@ kit's models. Each figure names the bench and corner that made it; the runs are
 | cml2cmos output for a 1 ns pulse | 0.9 to 1.1 ns | 1.01 to 1.015 ns | cml2cmos_pulse, tt, ss, ff | met |
 
 A whole `.ci/run` of this release on a clean clone ended SIGNOFF OPEN, with every miss on `signoff/pending`
-(38 minutes on 8 cores). At ss and ff the loop bench stops in its preset search, and the rows that need the model, the noise
+(38 minutes on 8 cores). At ss and ff the loop bench does not reach lock yet (see `signoff/pending`), and the rows that need the model, the noise
 budget, the mismatch bench or the modes bench are not built. `signoff/pending` gives the reason for each.
 The lock transient and the tuning curves below come from the runs named in their titles and are drawn by
 `doc/plots/make_plots.py`.
