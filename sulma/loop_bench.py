@@ -97,7 +97,7 @@ def core_run(folder, name, common, fref, band, code, preset, cycles=0, free=Fals
 def free_error(folder, name, common, fref, band, code, preset):
     """Phase error that the first comparison would see: sixteen free periods after the restart, less the
     reference period. The restart's own stretch and the ring's settling after it are in the count."""
-    _, run, stop = core_run(folder, name, common, fref, band, code, preset, free=True)
+    _, run, _ = core_run(folder, name, common, fref, band, code, preset, free=True)
     table = read_table(folder / f"{name}.txt", ("time", "out"))
     edges = crossings(table["time"], table["out"], 0.0)
     edges = edges[edges > run - 0.5 / fref]
