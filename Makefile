@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/sulma.toml
 PYTHON ?= python3
 
-.PHONY: all netlists loop tuning test signoff clean
+.PHONY: all setup netlists loop tuning test signoff clean
 
 all: netlists
 
@@ -21,13 +21,17 @@ build/netlists/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
-loop: netlists
+# Python packages of the measurement code, its tests and the plots
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib pytest
+
+loop: setup netlists
 	signoff sim $(CONFIG) loop --corner tt
 
 tuning: netlists
 	signoff sim $(CONFIG) tuning --corner tt
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists

@@ -9,7 +9,6 @@ buffer_swing: out_buffer from a 4 GHz tap into the serializer input stage
 .include ../build/netlists/out_buffer.spice
 .include serializer_input.sp
 
-.param vdd=1.2 vcc=2.5
 .param period=250p edge=25p
 
 * supplies, the buffer on its own source

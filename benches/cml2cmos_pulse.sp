@@ -1,5 +1,4 @@
 cml2cmos pulse width, delay and duty cycle
-.param vdd=1.2 vcc=2.5
 .param low={vcc-0.3}
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt

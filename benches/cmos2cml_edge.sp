@@ -1,5 +1,4 @@
 cmos2cml edge, delay and enable hold
-.param vdd=1.2 vcc=2.5
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ

@@ -1,5 +1,4 @@
 cml_div2 chain, division range, clock-to-q and reset release
-.param vdd=1.2 vcc=2.5
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ

@@ -1,5 +1,5 @@
 edge_gate latency, spread over en setup, false sets and clear
-.param vdd=1.2 vcc=2.5 edge=25p
+.param edge=25p
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ

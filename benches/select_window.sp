@@ -1,5 +1,4 @@
 select window, request flop, injection mask, skip and open release at 4 GHz
-.param vdd=1.2 vcc=2.5
 .param period=250p edge=25p
 .param low={vcc-0.3}
 .lib cornerMOSlv.lib mos_tt

@@ -1,5 +1,4 @@
 * tspc_div4 count, phase and clock-to-output check
-.param vdd=1.2
 .param period=1n
 .param tstart=0.25n
 .param trelease=2.95n

@@ -24,6 +24,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BANDS = 8
 SEGMENT = 6e-9
 SETTLE = 3e-9
+SETTLE_TIME = 300e-9
+BIAS_TOLERANCE = 5e-3
+BIAS_COLUMNS = ("time", "vrep", "vref")
 FRACTIONAL_GAIN = 0.4
 
 
@@ -83,15 +86,30 @@ def core_run(folder, name, common, fref, band, code, preset, cycles=0, free=Fals
         "C0": vdd * (code & 1), "C1": vdd * (code >> 1 & 1), "C2": vdd * (code >> 2 & 1), "C3": vdd * (code >> 3 & 1),
         "PFD_RST_END": high_after, "HOLD_END": high_after, "PRE_EN_END": 0, "MASK_END": vdd if free else 0,
     }
+    replica = "v(xcore.xv2i.vrep) v(xcore.xv2i.vref)"
+    values["SETTLE_TIME"] = f"{SETTLE_TIME:.4g}"
     if free:
-        values["SAVE"] = "v(out_p) v(out_n)"
+        values["SAVE"] = f"v(out_p) v(out_n) {replica}"
         values["MEASURE"] = f"wrdata {name}.txt v(out_p)-v(out_n)"
     else:
-        values["SAVE"] = "v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p) v(out_n) vvcc#branch vvdd#branch"
+        values["SAVE"] = f"v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p) v(out_n) vvcc#branch vvdd#branch {replica}"
         values["MEASURE"] = f"wrdata {name}.txt v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p)-v(out_n) i(vvcc) i(vvdd)"
+    values["MEASURE"] += f"\nwrdata {name}_bias.txt {replica}"
     # At ff eight such runs sharing the cores took over 30 minutes for 36 cycles
     spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/loop.sp", values), minutes=55)
+    check_bias(folder / f"{name}_bias.txt", restart)
     return restart, run, stop
+
+
+def check_bias(path, restart):
+    """The v2i replica must sit within BIAS_TOLERANCE of its reference from the transient's start to the restart."""
+    table = read_table(path, BIAS_COLUMNS)
+    before = table["time"] <= restart
+    error = np.max(np.abs(table["vrep"][before] - table["vref"][before]))
+    print(f"bias settle: |vrep - vref| up to {error * 1e3:.2f} mV before the restart at {restart * 1e9:.2f} ns")
+    if error > BIAS_TOLERANCE:
+        raise MeasureError(f"{path.name}: the v2i replica is {error * 1e3:.1f} mV from its reference before the "
+                           f"restart, the bias has not settled")
 
 
 def free_error(folder, name, common, fref, band, code, preset):
