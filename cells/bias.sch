@@ -40,18 +40,18 @@ C {sg13g2_pr/rhigh.sym} 0 260 0 0 {name=R3 w=0.5e-6 l=37e-6 model=rhigh body=vss
 C {lab_pin.sym} 0 230 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 0 290 0 0 {name=l22 lab=ns}
 T {100k, 12 uA from vdd} -60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 260 0 0 {name=M3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 260 0 0 {name=M3 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 230 0 0 {name=l23 lab=ns}
-C {lab_pin.sym} 280 260 0 1 {name=l24 lab=nx}
+C {lab_pin.sym} 280 260 0 1 {name=l24 lab=ng}
 C {lab_pin.sym} 320 290 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 320 260 0 0 {name=l26 lab=vss}
-T {on once nx is at Vbe} 240 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 260 0 0 {name=M4 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {copies M7 times 2: ends the kick at a third of the current} 240 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 260 0 0 {name=M4 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 230 0 0 {name=l27 lab=np}
 C {lab_pin.sym} 580 260 0 1 {name=l28 lab=ns}
 C {lab_pin.sym} 620 290 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 620 260 0 0 {name=l30 lab=vss}
-T {weak kick, off when running} 540 310 0 0 0.2 0.2 {}
+T {kick into np, off when running} 540 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 260 0 0 {name=M5 l=1u w=5u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 230 0 0 {name=l31 lab=vcc}
 C {lab_pin.sym} 880 260 0 1 {name=l32 lab=np}

@@ -54,12 +54,12 @@ C {lab_pin.sym} 2700 0 0 1 {name=l24 lab=nbias}
 C {lab_pin.sym} 2740 30 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 2740 0 0 0 {name=l26 lab=vss}
 T {follower bias} 2780 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3140 0 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3140 0 0 0 {name=M7 l=1u w=4u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 -30 0 0 {name=l27 lab=ota_tail}
 C {lab_pin.sym} 3120 0 0 1 {name=l28 lab=nbias}
 C {lab_pin.sym} 3160 30 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 3160 0 0 0 {name=l30 lab=vss}
-T {amplifier tail} 3200 -60 0 0 0.2 0.2 {}
+T {80 uA: slews vld at 0.2 V/ns} 3200 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l31 lab=pbias}
 C {lab_pin.sym} 180 200 0 1 {name=l32 lab=nbias}
@@ -69,43 +69,43 @@ T {feeds the pmos source bank} 260 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 620 200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 640 170 0 0 {name=l35 lab=vcc}
 C {lab_pin.sym} 600 200 0 1 {name=l36 lab=vrep}
-C {lab_pin.sym} 640 230 0 0 {name=l37 lab=shift_rep}
+C {lab_pin.sym} 640 230 0 0 {name=l37 lab=rep_follower}
 C {lab_pin.sym} 640 200 0 0 {name=l38 lab=vss}
 T {drops the inputs one Vbe to keep Q3, Q4 out of saturation} 680 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 200 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1060 170 0 0 {name=l39 lab=vcc}
 C {lab_pin.sym} 1020 200 0 1 {name=l40 lab=vref}
-C {lab_pin.sym} 1060 230 0 0 {name=l41 lab=shift_ref}
+C {lab_pin.sym} 1060 230 0 0 {name=l41 lab=ref_follower}
 C {lab_pin.sym} 1060 200 0 0 {name=l42 lab=vss}
 T {drops the inputs one Vbe to keep Q3, Q4 out of saturation} 1100 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1460 200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1480 170 0 0 {name=l43 lab=ota_a}
 C {lab_pin.sym} 1440 200 0 1 {name=l44 lab=shift_rep}
-C {lab_pin.sym} 1480 230 0 0 {name=l45 lab=ota_tail}
+C {lab_pin.sym} 1480 230 0 0 {name=l45 lab=ota_emitter_a}
 C {lab_pin.sym} 1480 200 0 0 {name=l46 lab=vss}
-T {amplifier pair, 10 uA each} 1520 140 0 0 0.2 0.2 {}
+T {amplifier pair, 40 uA each} 1520 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1880 200 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1900 170 0 0 {name=l47 lab=vld}
 C {lab_pin.sym} 1860 200 0 1 {name=l48 lab=shift_ref}
-C {lab_pin.sym} 1900 230 0 0 {name=l49 lab=ota_tail}
+C {lab_pin.sym} 1900 230 0 0 {name=l49 lab=ota_emitter_b}
 C {lab_pin.sym} 1900 200 0 0 {name=l50 lab=vss}
-T {amplifier pair, 10 uA each} 1940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 200 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {amplifier pair, 40 uA each} 1940 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 200 0 0 {name=M9 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 230 0 0 {name=l51 lab=ota_a}
 C {lab_pin.sym} 2280 200 0 1 {name=l52 lab=ota_a}
 C {lab_pin.sym} 2320 170 0 0 {name=l53 lab=vcc}
 C {lab_pin.sym} 2320 200 0 0 {name=l54 lab=vcc}
-T {hv: vld sits 1 V below vcc} 2360 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2720 200 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {hv, wide: keeps ota_a above the pair's bases} 2360 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2720 200 0 0 {name=M10 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2740 230 0 0 {name=l55 lab=vld}
 C {lab_pin.sym} 2700 200 0 1 {name=l56 lab=ota_a}
 C {lab_pin.sym} 2740 170 0 0 {name=l57 lab=vcc}
 C {lab_pin.sym} 2740 200 0 0 {name=l58 lab=vcc}
 T {hv: vld sits 1 V below vcc} 2780 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3140 200 0 0 {name=C1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3140 200 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 3140 170 0 0 {name=l59 lab=vld}
 C {lab_pin.sym} 3140 230 0 0 {name=l60 lab=vcc}
-T {dominant pole of the swing loop, about 1 pF} 3200 140 0 0 0.2 0.2 {}
+T {0.15 pF, the load gates set the dominant pole} 3200 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 370 0 0 {name=l61 lab=vrep}
 C {lab_pin.sym} 180 400 0 1 {name=l62 lab=vtn}
@@ -132,10 +132,10 @@ C {sg13g2_pr/rppd.sym} 1880 400 0 0 {name=R3 w=1e-6 l=9.3e-6 model=rppd body=vss
 C {lab_pin.sym} 1880 370 0 0 {name=l75 lab=vtn_emitter}
 C {lab_pin.sym} 1880 430 0 0 {name=l76 lab=vss}
 T {same degeneration as the tails} 1940 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 400 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 400 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 370 0 0 {name=l77 lab=vtn}
 C {lab_pin.sym} 2300 430 0 0 {name=l78 lab=vss}
-T {keeps ring kickback off vtn} 2360 340 0 0 0.2 0.2 {}
+T {0.15 pF: ring kickback off vtn, fast enough for a step} 2360 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2720 400 0 0 {name=R4 w=1e-6 l=37.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2720 370 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 2720 430 0 0 {name=l80 lab=vmid}
@@ -148,46 +148,46 @@ C {sg13g2_pr/cap_cmim.sym} 200 600 0 0 {name=C3 model=cap_cmim w=10u l=10u m=1 s
 C {lab_pin.sym} 200 570 0 0 {name=l83 lab=vmid}
 C {lab_pin.sym} 200 630 0 0 {name=l84 lab=vss}
 T {filters the centre tap} 260 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 600 0 0 {name=M12 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 600 0 0 {name=M12 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 630 0 0 {name=l85 lab=pbias}
 C {lab_pin.sym} 600 600 0 1 {name=l86 lab=pbias}
 C {lab_pin.sym} 640 570 0 0 {name=l87 lab=vcc}
 C {lab_pin.sym} 640 600 0 0 {name=l88 lab=vcc}
-T {source bank diode} 680 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=M13 l=2u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+T {source bank diode, short: pbias settles with 20 uA} 680 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=M13 l=1u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 630 0 0 {name=l89 lab=source_a}
 C {lab_pin.sym} 1020 600 0 1 {name=l90 lab=pbias}
 C {lab_pin.sym} 1060 570 0 0 {name=l91 lab=vcc}
 C {lab_pin.sym} 1060 600 0 0 {name=l92 lab=vcc}
 T {m=2: 40 uA a side keeps the pair linear over 0.6 V} 1100 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1460 600 0 0 {name=M14 l=2u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 600 0 0 {name=M14 l=1u w=2u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 630 0 0 {name=l93 lab=source_b}
 C {lab_pin.sym} 1440 600 0 1 {name=l94 lab=pbias}
 C {lab_pin.sym} 1480 570 0 0 {name=l95 lab=vcc}
 C {lab_pin.sym} 1480 600 0 0 {name=l96 lab=vcc}
 T {m=2: 40 uA a side keeps the pair linear over 0.6 V} 1520 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1880 600 0 0 {name=M15 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1880 600 0 0 {name=M15 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 630 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 1860 600 0 1 {name=l98 lab=vctrl}
 C {lab_pin.sym} 1900 570 0 0 {name=l99 lab=source_a}
 C {lab_pin.sym} 1900 600 0 0 {name=l100 lab=source_a}
-T {hv: gate at 0.3 to 0.9 V under a 2 V source} 1940 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 600 0 0 {name=M16 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {hv follower, short: small drain load on control_current} 1940 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 600 0 0 {name=M16 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 630 0 0 {name=l101 lab=control_current}
 C {lab_pin.sym} 2280 600 0 1 {name=l102 lab=vmid}
 C {lab_pin.sym} 2320 570 0 0 {name=l103 lab=source_b}
 C {lab_pin.sym} 2320 600 0 0 {name=l104 lab=source_b}
-T {hv: gate at 0.3 to 0.9 V under a 2 V source} 2360 540 0 0 0.2 0.2 {}
+T {hv follower, short: small drain load on control_current} 2360 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2720 600 0 0 {name=R6 w=0.5e-6 l=64u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2720 570 0 0 {name=l105 lab=source_a}
 C {lab_pin.sym} 2720 630 0 0 {name=l106 lab=source_b}
 T {about 60 kOhm: fractional gain near 0.5 per volt} 2780 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3140 600 0 0 {name=M17 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3140 600 0 0 {name=M17 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 570 0 0 {name=l107 lab=control_current}
 C {lab_pin.sym} 3120 600 0 1 {name=l108 lab=control_current}
 C {lab_pin.sym} 3160 630 0 0 {name=l109 lab=stack_2}
 C {lab_pin.sym} 3160 600 0 0 {name=l110 lab=vss}
-T {band mirror input} 3200 540 0 0 0.2 0.2 {}
+T {band mirror input, short: small gate load} 3200 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M18 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l111 lab=stack_2}
 C {lab_pin.sym} 180 800 0 1 {name=l112 lab=vdd}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 180 1000 0 1 {name=l144 lab=b2}
 C {lab_pin.sym} 220 1030 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 220 1000 0 0 {name=l146 lab=vss}
 T {static inverter} 260 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 1000 0 0 {name=M27 l=1u w=3.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1000 0 0 {name=M27 l=0.5u w=1.85u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 970 0 0 {name=l147 lab=band_sum}
 C {lab_pin.sym} 600 1000 0 1 {name=l148 lab=control_current}
 C {lab_pin.sym} 640 1030 0 0 {name=l149 lab=band0_2}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 1860 1000 0 1 {name=l160 lab=b0_b}
 C {lab_pin.sym} 1900 1030 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 1900 1000 0 0 {name=l162 lab=vss}
 T {one-hot decode in series} 1940 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1000 0 0 {name=M31 l=1u w=4.48u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1000 0 0 {name=M31 l=0.5u w=2.24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 970 0 0 {name=l163 lab=band_sum}
 C {lab_pin.sym} 2280 1000 0 1 {name=l164 lab=control_current}
 C {lab_pin.sym} 2320 1030 0 0 {name=l165 lab=band1_2}
@@ -290,7 +290,7 @@ C {lab_pin.sym} 180 1200 0 1 {name=l176 lab=b0}
 C {lab_pin.sym} 220 1230 0 0 {name=l177 lab=vss}
 C {lab_pin.sym} 220 1200 0 0 {name=l178 lab=vss}
 T {one-hot decode in series} 260 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 1200 0 0 {name=M35 l=1u w=5.42u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1200 0 0 {name=M35 l=0.5u w=2.71u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1170 0 0 {name=l179 lab=band_sum}
 C {lab_pin.sym} 600 1200 0 1 {name=l180 lab=control_current}
 C {lab_pin.sym} 640 1230 0 0 {name=l181 lab=band2_2}
@@ -314,7 +314,7 @@ C {lab_pin.sym} 1860 1200 0 1 {name=l192 lab=b0_b}
 C {lab_pin.sym} 1900 1230 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 1900 1200 0 0 {name=l194 lab=vss}
 T {one-hot decode in series} 1940 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1200 0 0 {name=M39 l=1u w=6.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1200 0 0 {name=M39 l=0.5u w=3.275u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1170 0 0 {name=l195 lab=band_sum}
 C {lab_pin.sym} 2280 1200 0 1 {name=l196 lab=control_current}
 C {lab_pin.sym} 2320 1230 0 0 {name=l197 lab=band3_2}
@@ -338,7 +338,7 @@ C {lab_pin.sym} 180 1400 0 1 {name=l208 lab=b0}
 C {lab_pin.sym} 220 1430 0 0 {name=l209 lab=vss}
 C {lab_pin.sym} 220 1400 0 0 {name=l210 lab=vss}
 T {one-hot decode in series} 260 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 1400 0 0 {name=M43 l=1u w=7.93u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1400 0 0 {name=M43 l=0.5u w=3.965u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1370 0 0 {name=l211 lab=band_sum}
 C {lab_pin.sym} 600 1400 0 1 {name=l212 lab=control_current}
 C {lab_pin.sym} 640 1430 0 0 {name=l213 lab=band4_2}
@@ -362,7 +362,7 @@ C {lab_pin.sym} 1860 1400 0 1 {name=l224 lab=b0_b}
 C {lab_pin.sym} 1900 1430 0 0 {name=l225 lab=vss}
 C {lab_pin.sym} 1900 1400 0 0 {name=l226 lab=vss}
 T {one-hot decode in series} 1940 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1400 0 0 {name=M47 l=1u w=9.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1400 0 0 {name=M47 l=0.5u w=4.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1370 0 0 {name=l227 lab=band_sum}
 C {lab_pin.sym} 2280 1400 0 1 {name=l228 lab=control_current}
 C {lab_pin.sym} 2320 1430 0 0 {name=l229 lab=band5_2}
@@ -386,7 +386,7 @@ C {lab_pin.sym} 180 1600 0 1 {name=l240 lab=b0}
 C {lab_pin.sym} 220 1630 0 0 {name=l241 lab=vss}
 C {lab_pin.sym} 220 1600 0 0 {name=l242 lab=vss}
 T {one-hot decode in series} 260 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 1600 0 0 {name=M51 l=1u w=11.61u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1600 0 0 {name=M51 l=0.5u w=5.805u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1570 0 0 {name=l243 lab=band_sum}
 C {lab_pin.sym} 600 1600 0 1 {name=l244 lab=control_current}
 C {lab_pin.sym} 640 1630 0 0 {name=l245 lab=band6_2}
@@ -410,7 +410,7 @@ C {lab_pin.sym} 1860 1600 0 1 {name=l256 lab=b0_b}
 C {lab_pin.sym} 1900 1630 0 0 {name=l257 lab=vss}
 C {lab_pin.sym} 1900 1600 0 0 {name=l258 lab=vss}
 T {one-hot decode in series} 1940 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1600 0 0 {name=M55 l=1u w=14.05u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1600 0 0 {name=M55 l=0.5u w=7.025u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1570 0 0 {name=l259 lab=band_sum}
 C {lab_pin.sym} 2280 1600 0 1 {name=l260 lab=control_current}
 C {lab_pin.sym} 2320 1630 0 0 {name=l261 lab=band7_2}
@@ -434,15 +434,39 @@ C {lab_pin.sym} 180 1800 0 1 {name=l272 lab=b0}
 C {lab_pin.sym} 220 1830 0 0 {name=l273 lab=vss}
 C {lab_pin.sym} 220 1800 0 0 {name=l274 lab=vss}
 T {one-hot decode in series} 260 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 1800 0 0 {name=M59 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 1800 0 0 {name=M59 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1830 0 0 {name=l275 lab=band_sum}
 C {lab_pin.sym} 600 1800 0 1 {name=l276 lab=band_sum}
 C {lab_pin.sym} 640 1770 0 0 {name=l277 lab=vcc}
 C {lab_pin.sym} 640 1800 0 0 {name=l278 lab=vcc}
-T {wide: keeps the band devices saturated} 680 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1800 0 0 {name=M60 l=1u w=10u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
+T {wide and short: band devices saturated, fast node} 680 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1800 0 0 {name=M60 l=0.5u w=5u ng=1 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1830 0 0 {name=l279 lab=vtn}
 C {lab_pin.sym} 1020 1800 0 1 {name=l280 lab=band_sum}
 C {lab_pin.sym} 1060 1770 0 0 {name=l281 lab=vcc}
 C {lab_pin.sym} 1060 1800 0 0 {name=l282 lab=vcc}
 T {ratio 5 into the vtn reference} 1100 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 2000 0 0 {name=R7 w=1e-6 l=3.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 1970 0 0 {name=l283 lab=ota_emitter_a}
+C {lab_pin.sym} 1040 2030 0 0 {name=l284 lab=ota_tail}
+T {1k: sets the loop's gm with 80 uA of slew} 1100 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1460 2000 0 0 {name=R8 w=1e-6 l=3.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1460 1970 0 0 {name=l285 lab=ota_emitter_b}
+C {lab_pin.sym} 1460 2030 0 0 {name=l286 lab=ota_tail}
+T {1k: sets the loop's gm with 80 uA of slew} 1520 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1880 2000 0 0 {name=R9 w=1e-6 l=27.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1880 1970 0 0 {name=l287 lab=rep_follower}
+C {lab_pin.sym} 1880 2030 0 0 {name=l288 lab=shift_rep}
+T {7.5k: 0.15 V more shift, keeps Q3 out of saturation at ss} 1940 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 2000 0 0 {name=R10 w=1e-6 l=27.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2300 1970 0 0 {name=l289 lab=ref_follower}
+C {lab_pin.sym} 2300 2030 0 0 {name=l290 lab=shift_ref}
+T {7.5k: 0.15 V more shift, keeps Q4 out of saturation at ss} 2360 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2720 2000 0 0 {name=C4 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2720 1970 0 0 {name=l291 lab=rep_follower}
+C {lab_pin.sym} 2720 2030 0 0 {name=l292 lab=shift_rep}
+T {bypasses R9 so the shift adds no pole} 2780 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3140 2000 0 0 {name=C5 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 3140 1970 0 0 {name=l293 lab=ref_follower}
+C {lab_pin.sym} 3140 2030 0 0 {name=l294 lab=shift_ref}
+T {bypasses R10 to match} 3200 1940 0 0 0.2 0.2 {}
