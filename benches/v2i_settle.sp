@@ -173,14 +173,16 @@ while index < length(case_band)
   * band change or large vctrl step: vrep back within 5 mV of vref
   if event > 2
     meas tran error_peak max error from=250n to=298n
-    let recover_time = -1
-    meas tran recover_time when error=5m cross=last from=250n to=298n
     meas tran error_final find error at=298n
-    let recover_ns = (recover_time - 250e-9) * 1e9
-    if error_peak < 5m
-      let recover_ns = 0
+    * a case whose error never leaves 5 mV has nothing to cross, so it counts as settled at once
+    let recover_ns = 0
+    let recover_time = 0
+    if error_peak >= 5m
+      let recover_time = -1
+      meas tran recover_time when error=5m cross=last from=250n to=298n
+      let recover_ns = (recover_time - 250e-9) * 1e9
     end
-    if error_peak >= 5m & recover_time < 0 | error_final > 5m
+    if recover_time < 0 | error_final > 5m
       let recover_ns = 1000
       let failures = failures + 1
     end
