@@ -7,7 +7,6 @@ bias_op: operating point of the bias cell with 40 units on vbn
 .lib cornerCAP.lib cap_typ
 .include ../build/netlists/bias.spice
 
-.param vdd=1.2 vcc=2.5
 
 * supplies, cell and loads kept apart
 Vcc vcc 0 dc {vcc} pwl(0 0 1u {vcc})

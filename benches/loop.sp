@@ -36,8 +36,11 @@ Vc0 c0 0 @C0@
 Vc1 c1 0 @C1@
 Vc2 c2 0 @C2@
 Vc3 c3 0 @C3@
+Vc4 c4 0 @C4@
+Vc5 c5 0 @C5@
+Vc6 c6 0 @C6@
 
-Xcore ref ref_en open pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3
+Xcore ref ref_en open pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
 + out_p out_n clk16 vctrl vcc vdd 0 mdll_core
 * the serializer's input stage has a supply of its own, so the power figure is the IP's alone
 Xserializer out_p out_n vcc_load 0 serializer_input

@@ -4,7 +4,6 @@
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vdd=1.2 vcc=2.5
 .include ../build/netlists/bias.spice
 .include ../build/netlists/v2i.spice
 .include ../build/netlists/cml_stage.spice

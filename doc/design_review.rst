@@ -166,3 +166,90 @@ Cases from the second reading
        band, and add a tuning case that keeps the code found at the other temperature
        extreme.
      - pending ``band_drift``; the loop bench already picks the most central band
+
+Findings on the first transistor loop
+-------------------------------------
+
+The first closed loop was reviewed at its landing. The loop was rerun at tt at both reference
+ends with the window, select, gate, pump and converter nodes saved, the block testbenches were
+run at tt, ss and ff, and the changed plan was read again. Entries 15 to 24 are those cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - After the loop deck's 80 ns transient operating point the v2i replica still slews: at
+       tt the free period shortens by about 1.7 ps a reference cycle, and at ss vrep sits at
+       0.23 V against 2.12 V, so the ring runs near 0.36 GHz.
+     - serious
+     - The bias cell's start-up stays on until its core carries its current, and the v2i's
+       replica amplifier is faster (80 uA tail, 0.15 pF on vld, lighter vtn path). The loop
+       bench settles for 150 ns and fails unless the replica is within 5 mV of its
+       reference up to the restart. The sequencer's settle time comes with the logic.
+     - ``v2i_settle`` rows at every corner (the step row misses at ss, see
+       ``signoff/pending``); ``loop`` bench's settle check; sequencer pending ``logic``
+   * - 16
+     - At tt and 250 MHz the pump adds net up charge while dn is the wider pulse, because
+       its down-current replica starts unsettled and the dummy node climbs to 1.13 V.
+     - serious
+     - PUMP_FIX
+     - PUMP_TEST; row lock_typical
+   * - 17
+     - Loop gain near lock is 3 to 7 times the target: code 6 and a PFD gain of about 2.5
+       near zero offset, and even code 0 is too high at ff.
+     - serious
+     - The pump has a 7-bit code (two octave bits over a 5-bit mantissa) from about 39 to
+       519 uA at tt in steps of at most 3.5%, and the loop bench picks the code for a loop
+       gain of 0.135. PFD_FIX
+     - ``pump_match`` rows on the code range and step; PFD_TEST; bandwidth and peaking
+       pending ``model``
+   * - 18
+     - In lock at tt and 187.5 MHz the natural edge leads the reference by 5.2 ps at the mux
+       inputs, because only the ring gate is windowed.
+     - serious
+     - Not fixed in this release: one arming signal for both gates comes with the select's
+       rework. The loop bench now prints the offset at the mux inputs (``mux_offset_ps``).
+     - ``loop`` bench figure; pending ``mux_mismatch``
+   * - 19
+     - The window opens 23 ps ahead of the natural edge at ss and 4 GHz, against one delay.
+     - serious
+     - Not fixed in this release: the window's flop moves to the tap that keeps the margin.
+     - pending ``select_margins``
+   * - 20
+     - A windowed reference gate cannot see a reference 50 ps late, so a start that late
+       masks and re-phases for ever.
+     - serious
+     - Not fixed in this release: both gates armed until their clear, the select closed by
+       the reference gate, a backstop flop.
+     - row lock_start at every corner (pending)
+   * - 21
+     - A count cannot see the PFD's small-offset gain, and tt and ss differ by more than the
+       loop-gain window allows.
+     - serious
+     - PFD21_FIX
+     - PFD_TEST
+   * - 22
+     - Locked in mode 1 with the reference stopping, the re-phase waits for an edge that never
+       comes and the output stops.
+     - serious
+     - Holdover with injection masked and the pump held, re-phase only after reference edges,
+       capacitor driven from the preset DAC. Comes with the logic and the select's mask.
+     - pending ``modes``, ``logic`` and ``preset_dac``
+   * - 23
+     - Power is 63.9 mW at tt and 4 GHz.
+     - serious
+     - Not fixed in this release: slow converters for static controls, lighter gates,
+       smaller stage load caps.
+     - row power (pending)
+   * - 24
+     - The mux tail has 0.13 to 0.19 V across its emitter resistor at ss and -40 C, under
+       the 0.2 V rule.
+     - moderate
+     - Not fixed in this release: lower the select pair's levels or the tail's bias.
+     - pending ``mux_degeneration``

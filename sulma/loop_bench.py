@@ -1,13 +1,11 @@
-"""The closed-loop bench: band and preset search on the free ring, then the locked run.
+"""The closed-loop bench: band, preset and pump code, then the locked run.
 
-The search stands in for the calibration logic, which comes later: it picks the band whose
-mid-scale frequency lies nearest the target, then the preset control voltage that puts the
-natural edge a little early at the first comparison, from runs of the whole core's free ring after
-a restart. The free runs release the preset switch as the locked run does, so its charge injection
-is in the count.
-The pump runs at code 6 (about 215 uA at tt), since the code that the K calibration would pick
-from the tuning bench's K_dl (code 3) let the ring's settling after the restart run the error out
-to 180 ps.
+The search stands in for the calibration logic, which comes later. It picks the band whose
+mid-scale frequency lies nearest the target from one run of the free ring, then the preset control
+voltage that puts the natural edge a little early at the first comparison, from two short runs of
+the whole core that stop just after it. Those runs restart the line exactly as the locked run does.
+Their slope gives the ring's gain, and the pump code is the one whose loop gain lies nearest the
+target, from the pump's code law and the PFD's gain near lock.
 """
 
 import argparse
@@ -27,7 +25,26 @@ SETTLE = 3e-9
 SETTLE_TIME = 300e-9
 BIAS_TOLERANCE = 5e-3
 BIAS_COLUMNS = ("time", "vrep", "vref")
-FRACTIONAL_GAIN = 0.4
+FRACTIONAL_GAIN = 0.5
+
+# Loop gain K = g Icp |d(error)/d(vctrl)| / C, aimed at the middle of the bandwidth and peaking window
+K_TARGET = 0.135
+CAPACITANCE = 2.0e-12
+PFD_GAIN = 2.0
+PUMP_UNIT = 1.114e-6
+CODE_BITS = 7
+
+
+def pump_current(code):
+    """Pump current of a code: two octave bits (c5 doubles, c6 quadruples) over a 5-bit mantissa on 35 units."""
+    return PUMP_UNIT * 2 ** (code >> 5) * (35 + (code & 31))
+
+
+def pump_code(slope):
+    """The code whose loop gain lies nearest K_TARGET, for a phase slope in seconds per volt over 16 periods."""
+    gains = np.array([PFD_GAIN * pump_current(code) * abs(slope) / CAPACITANCE for code in range(2 ** CODE_BITS)])
+    code = int(np.argmin(np.abs(np.log(gains / K_TARGET))))
+    return code, gains[code]
 
 
 def early_target(fref):
@@ -62,43 +79,40 @@ def free_ring(folder, name, common, segments):
     return found
 
 
-def sequence(fref, cycles, free):
+def sequence(fref, cycles):
     """Times of the start-up sequence: the line restarts on the first reference edge after SETTLE."""
     period = 1 / fref
     delay = 1e-9
     restart = delay + np.ceil((SETTLE - delay) / period) * period
     release, run = restart - period / 4, restart + period / 2
-    stop = run + 6e-9 if free else restart + (cycles + 0.6) * period
+    stop = restart + (cycles + 0.6) * period
     return {
         "REF_DELAY": f"{delay:.6g}", "REF_PERIOD": f"{period:.6g}", "REF_HIGH": f"{period / 2 - 50e-12:.6g}",
         "RELEASE": f"{release:.6g}", "RELEASE_END": f"{release + 0.2e-9:.6g}",
         "RUN": f"{run:.6g}", "RUN_END": f"{run + 0.2e-9:.6g}", "STOP": f"{stop:.6g}",
-    }, restart, run, stop
+    }, restart
 
 
-def core_run(folder, name, common, fref, band, code, preset, cycles=0, free=False):
-    timing, restart, run, stop = sequence(fref, cycles, free)
+def core_run(folder, name, common, fref, band, code, preset, cycles):
+    """The whole core from a settled operating point through the restart and CYCLES comparisons."""
+    timing, restart = sequence(fref, cycles)
     vdd = common["VDD"]
-    high_after = vdd if free else 0
-    values = common | timing | {
-        "FREF": fref, "PRESET": f"{preset:.6g}",
-        "B0": vdd * (band & 1), "B1": vdd * (band >> 1 & 1), "B2": vdd * (band >> 2 & 1),
-        "C0": vdd * (code & 1), "C1": vdd * (code >> 1 & 1), "C2": vdd * (code >> 2 & 1), "C3": vdd * (code >> 3 & 1),
-        "PFD_RST_END": high_after, "HOLD_END": high_after, "PRE_EN_END": 0, "MASK_END": vdd if free else 0,
-    }
     replica = "v(xcore.xv2i.vrep) v(xcore.xv2i.vref)"
-    values["SETTLE_TIME"] = f"{SETTLE_TIME:.4g}"
-    if free:
-        values["SAVE"] = f"v(out_p) v(out_n) {replica}"
-        values["MEASURE"] = f"wrdata {name}.txt v(out_p)-v(out_n)"
-    else:
-        values["SAVE"] = f"v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p) v(out_n) vvcc#branch vvdd#branch {replica}"
-        values["MEASURE"] = f"wrdata {name}.txt v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p)-v(out_n) i(vvcc) i(vvdd)"
-    values["MEASURE"] += f"\nwrdata {name}_bias.txt {replica}"
+    values = common | timing | {
+        "FREF": fref, "PRESET": f"{preset:.6g}", "SETTLE_TIME": f"{SETTLE_TIME:.4g}",
+        "B0": vdd * (band & 1), "B1": vdd * (band >> 1 & 1), "B2": vdd * (band >> 2 & 1),
+        **{f"C{bit}": vdd * (code >> bit & 1) for bit in range(CODE_BITS)},
+        "PFD_RST_END": 0, "HOLD_END": 0, "PRE_EN_END": 0, "MASK_END": 0,
+        "SAVE": f"v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p) v(out_n) vvcc#branch vvdd#branch {replica} "
+                f"v(xcore.ref_p) v(xcore.ref_n) v(xcore.t3_p) v(xcore.t3_n)",
+        "MEASURE": f"wrdata {name}.txt v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p)-v(out_n) i(vvcc) i(vvdd) "
+                   f"v(xcore.ref_p)-v(xcore.ref_n) v(xcore.t3_n)-v(xcore.t3_p)\n"
+                   f"wrdata {name}_bias.txt {replica}",
+    }
     # At ff eight such runs sharing the cores took over 30 minutes for 36 cycles
     spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/loop.sp", values), minutes=55)
     check_bias(folder / f"{name}_bias.txt", restart)
-    return restart, run, stop
+    return restart
 
 
 def check_bias(path, restart):
@@ -112,22 +126,17 @@ def check_bias(path, restart):
                            f"restart, the bias has not settled")
 
 
-def free_error(folder, name, common, fref, band, code, preset):
-    """Phase error that the first comparison would see: sixteen free periods after the restart, less the
-    reference period. The restart's own stretch and the ring's settling after it are in the count."""
-    _, run, _ = core_run(folder, name, common, fref, band, code, preset, free=True)
-    table = read_table(folder / f"{name}.txt", ("time", "out"))
-    edges = crossings(table["time"], table["out"], 0.0)
-    edges = edges[edges > run - 0.5 / fref]
-    if len(edges) < 17:
-        raise MeasureError(f"{name}: {len(edges)} output edges after the restart, the ring does not run")
-    return edges[16] - edges[0] - 1 / fref
+def first_error(folder, name, common, fref, band, code, preset):
+    """Phase error at the PFD's first comparison after the restart, from a run of the whole core that stops
+    there, so the restart's own stretch, the ring's settling after it and the releases are in it."""
+    restart = core_run(folder, name, common, fref, band, code, preset, cycles=1)
+    return loop_figures.first_error(read_table(folder / f"{name}.txt", loop_figures.COLUMNS), fref, common["VDD"],
+                                    restart + 0.5 / fref)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--cycles", type=int, default=36, help="reference cycles after the restart")
-    parser.add_argument("--code", type=int, default=6, help="charge pump current code")
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -144,21 +153,24 @@ def main(argv=None):
         band = int(np.argmin([abs(np.log(frequency / target)) for frequency in bands]))
         print(f"band search: {', '.join(f'{frequency / 1e9:.3f}' for frequency in bands)} GHz at 0.6 V; band {band}")
 
-        # Preset: secant steps on the first comparison's error, counted on the whole core's free ring.
-        # The first step uses the v2i's designed fractional gain.
+        # Preset: secant steps on the first comparison's error. The first step and the search's pump code use
+        # the v2i's designed fractional gain.
         slope = -16 * FRACTIONAL_GAIN / target
+        code, _ = pump_code(slope)
         guess = float(np.clip(0.6 + (target - bands[band]) / (FRACTIONAL_GAIN * target), 0.3, 0.9))
-        points = [(guess, free_error(folder, "free_a", common, fref, band, arguments.code, guess))]
+        points = [(guess, first_error(folder, "first_a", common, fref, band, code, guess))]
         second = float(np.clip(guess + (-aim - points[0][1]) / slope, 0.3, 0.9))
-        points.append((second, free_error(folder, "free_b", common, fref, band, arguments.code, second)))
+        points.append((second, first_error(folder, "first_b", common, fref, band, code, second)))
         (v1, e1), (v2, e2) = points
         if e2 == e1:
-            raise MeasureError("the free ring's phase does not follow vctrl")
+            raise MeasureError("the first comparison's error does not follow vctrl")
         preset = float(np.clip(v2 + (-aim - e2) * (v2 - v1) / (e2 - e1), 0.3, 0.9))
         print(f"preset search: {', '.join(f'{v:.4f} V {e * 1e12:+.1f} ps' for v, e in points)}; "
               f"aim {-aim * 1e12:+.1f} ps at {preset:.4f} V")
+        code, gain = pump_code((e2 - e1) / (v2 - v1))
+        print(f"pump code {code}: {pump_current(code) * 1e6:.1f} uA by the code law, loop gain {gain:.3f} expected")
 
-        restart, _, _ = core_run(folder, "loop", common, fref, band, arguments.code, preset, cycles=arguments.cycles)
+        restart = core_run(folder, "loop", common, fref, band, code, preset, arguments.cycles)
         found, errors = loop_figures.figures(read_table(folder / "loop.txt", loop_figures.COLUMNS), fref, vdd, vcc,
                                              restart + 0.5 / fref)
     except (spice.SimulationError, MeasureError) as error:
@@ -169,6 +181,7 @@ def main(argv=None):
         print(f"cycle {cycle}: phase error {error * 1e12:+.2f} ps")
     print(f"preset_vctrl = {preset:.4f}")
     print(f"band = {band}")
+    print(f"pump_code = {code}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

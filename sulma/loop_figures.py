@@ -1,4 +1,4 @@
-"""Figures of a closed-loop transient: phase error at the PFD, control drift, spur and power.
+"""Figures of a closed-loop transient: phase error at the PFD, offset at the mux, control drift, spur and power.
 
 Reads the table that the loop deck writes with wrdata (single time scale) and prints
 "name = value" lines for signoff.
@@ -12,8 +12,18 @@ import numpy as np
 
 from .edges import MeasureError, crossings, phase_errors, read_table, spread, spur_dbc, worst
 
-COLUMNS = ("time", "ref_pfd", "ring_pfd", "vctrl", "out_diff", "i_vcc", "i_vdd")
+COLUMNS = ("time", "ref_pfd", "ring_pfd", "vctrl", "out_diff", "i_vcc", "i_vdd", "ref_mux", "ring_mux")
 SETTLED_CYCLES = 8
+
+
+def first_error(table, fref, vdd, start):
+    """Phase error of the first comparison after START."""
+    period = 1 / fref
+    reference = crossings(table["time"], table["ref_pfd"], vdd / 2)
+    reference = reference[(reference > start) & (reference < table["time"][-1] - period / 4)]
+    if not len(reference):
+        raise MeasureError(f"no whole comparison after {start * 1e9:.1f} ns")
+    return phase_errors(reference[:1], crossings(table["time"], table["ring_pfd"], vdd / 2), period / 4)[0]
 
 
 def figures(table, fref, vdd, vcc, start):
@@ -34,12 +44,19 @@ def figures(table, fref, vdd, vcc, start):
 
     window = (time >= reference[-SETTLED_CYCLES - 1]) & (time <= reference[-1])
     output = crossings(time[window], table["out_diff"][window], 0.0)
+
+    # Injection offset where the edges meet: the natural edge at the mux's ring input less the reference edge at
+    # its reference input, each ring edge within half a ring period of its reference edge
+    injected = crossings(time[window], table["ref_mux"][window], 0.0)
+    natural = crossings(time, table["ring_mux"], 0.0)
+    offsets = phase_errors(injected, natural, period / 32)
     power = -(vcc * table["i_vcc"][window] + vdd * table["i_vdd"][window])
     watts = np.trapezoid(power, time[window]) / (time[window][-1] - time[window][0])
 
     return {
         "initial_error_ps": abs(errors[0]) * 1e12,
         "settled_error_ps": abs(worst(settled)) * 1e12,
+        "mux_offset_ps": float(np.mean(offsets)) * 1e12,
         "vctrl_drift_mv": spread(control) * 1e3,
         "spur_dbc": spur_dbc(output, 16),
         "power_mw": watts * 1e3,

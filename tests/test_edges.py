@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sulma.edges import MeasureError, crossings, phase_errors, read_table, spread, spur_dbc, worst
-from sulma.loop_figures import COLUMNS, figures
+from sulma.loop_figures import COLUMNS, figures, first_error
 
 CASES = "tests/cases"
 
@@ -73,8 +73,9 @@ def test_missing_and_garbled_tables_fail():
         read_table(f"{CASES}/short_row_table.txt", COLUMNS)
 
 
-def synthetic_loop(errors, fref=250e6, vdd=1.2, vcc=2.5):
-    """A table of PFD pulses whose ring edges trail the reference by the given errors."""
+def synthetic_loop(errors, fref=250e6, vdd=1.2, vcc=2.5, mux_offset=0.0):
+    """A table of PFD pulses whose ring edges trail the reference by the given errors, and mux inputs whose
+    natural edges trail the reference edges by mux_offset."""
     period, step = 1 / fref, 1e-12
     time = np.arange(0, (len(errors) + 1) * period, step)
     reference = np.zeros_like(time)
@@ -85,7 +86,10 @@ def synthetic_loop(errors, fref=250e6, vdd=1.2, vcc=2.5):
         reference += vdd * ((time > edge) & (time < edge + 2e-9))
         ring += vdd * ((time > edge + error) & (time < edge + error + 2e-9))
     vctrl = 0.6 + 0.001 * np.arange(len(time)) / len(time)
-    columns = [time, reference, ring, vctrl, output, np.full_like(time, -0.01), np.full_like(time, -0.002)]
+    ref_mux = np.sin(2 * np.pi * fref * time)
+    ring_mux = np.sin(2 * np.pi * 16 * fref * (time - mux_offset))
+    columns = [time, reference, ring, vctrl, output, np.full_like(time, -0.01), np.full_like(time, -0.002),
+               ref_mux, ring_mux]
     return dict(zip(COLUMNS, columns))
 
 
@@ -97,3 +101,28 @@ def test_loop_figures_of_a_known_transient():
     assert found["settled_error_ps"] == pytest.approx(60 * 0.8 ** (len(measured) - 8), abs=2)
     assert found["power_mw"] == pytest.approx(2.5 * 10 + 1.2 * 2, rel=1e-3)
     assert found["spur_dbc"] < -80
+    assert found["mux_offset_ps"] == pytest.approx(0, abs=0.1)
+
+
+def test_mux_offset_sign_and_size():
+    errors = [-60e-12 * 0.8**cycle for cycle in range(12)]
+    for offset in (3e-12, -2e-12, 6e-12):
+        found, _ = figures(synthetic_loop(errors, mux_offset=offset), 250e6, 1.2, 2.5, 1e-9)
+        assert found["mux_offset_ps"] == pytest.approx(offset * 1e12, abs=0.1)
+
+
+def test_first_error_takes_the_first_comparison_after_start():
+    table = synthetic_loop([-56e-12, 30e-12, -10e-12])
+    assert first_error(table, 250e6, 1.2, 1e-9) == pytest.approx(-56e-12, abs=1e-12)
+    assert first_error(table, 250e6, 1.2, 5e-9) == pytest.approx(30e-12, abs=1e-12)
+    late = synthetic_loop([25e-12, -40e-12])
+    assert first_error(late, 250e6, 1.2, 1e-9) == pytest.approx(25e-12, abs=1e-12)
+
+
+def test_first_error_fails_without_a_whole_comparison():
+    table = synthetic_loop([-56e-12])
+    with pytest.raises(MeasureError):
+        first_error(table, 250e6, 1.2, 5e-9)
+    table["ring_pfd"] = np.zeros_like(table["ring_pfd"])
+    with pytest.raises(MeasureError):
+        first_error(table, 250e6, 1.2, 1e-9)

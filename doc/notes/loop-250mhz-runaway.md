@@ -1,6 +1,6 @@
-# Loop at 250 MHz runs away before it turns
+# Loop at 250 MHz ran away before it turned
 
-## What fails
+## What failed
 
 At tt and 187.5 MHz the loop locks: the natural edge starts 63.5 ps early and settles to 1.45 ps, with 0.03 mV of vctrl drift and a -34.4 dBc spur. At tt and 250 MHz (band 5, vctrl near 0.52 V) the natural edge starts about 41 ps early and then leads further every cycle, out to 198 ps after 16 cycles, before the loop turns it back. The output's periods show the injection taken every cycle (the injected period is stretched by the late reference), while the free periods shorten by about 1 ps every reference cycle, so vctrl rises although the ring leads. The error after 36 cycles is 80 ps.
 
@@ -12,7 +12,12 @@ At tt and 187.5 MHz the loop locks: the natural edge starts 63.5 ps early and se
 | 2 | complements from the true outputs, pump code 6, 28 cycles | -41 ps | 7.59 ps, ringing of about 7 ps |
 | 3 | pump code 3, preset switch opened in the search, 36 cycles | -20 ps | 28.7 ps, runs out to 179 ps first |
 | 4 | pump code 6, search on the first comparison's error, dividers reset by open | -41 ps | 80.4 ps, runs out to 198 ps first |
+| 5 | as run 4, with the transient operating point run for 300 ns in place of 80 ns | -42 ps | 4.52 ps, ringing that decays over about 8 cycles |
 
 ## Cause
 
-Not found yet, but one run narrows it. The deck of run 4 was rerun with only a 0 V source added in series with the pump's output as a probe. That run started 64 ps early and converged (-84, -71, -49, -24 and 0 ps over the next five cycles), with the pump delivering -34 to -18 fC a cycle. The two decks differ only in the probe, so the operating point that ngspice's transient fallback finds is not unique, and some state that the restart sequence does not set decides whether the pump's net charge follows the PFD. The pump's replica loop, which sets the down current, is the first suspect. A bench of the PFD and pump alone with ideal edges gives the right sign at 0.51 V and 0.6 V, so the next step is to probe up, dn and the pump's output current in the 250 MHz run, as was done for run 1, and to check the pump's net charge at vctrl near 0.52 V with the PFD driven through the real cml2cmos converters.
+The loop started on a bias that had not settled. After the 80 ns transient operating point the v2i's replica loop was still slewing (vld moving 1.3 mV/ns at tt, so the free period shortened by about 1.7 ps a reference cycle), and the pump's replica loop that sets the down current was still creeping (sink_bias from 0.16 V to 0.32 V over 140 ns), so the down current was a fraction of the up current. The dummy buffer could not hold the dummy node at vctrl either, and each up switching dumped the charge of source_up into vctrl. The run 4 deck with a 0 V probe converged only because the probe moved the fallback's path to a different, better settled point. Run 5 let the same circuits settle for 300 ns and locked at both reference ends (1.47 ps at 187.5 MHz), which confirms the cause.
+
+## Fix
+
+The bias cell's start-up and the v2i's replica loop now settle within 40 ns of the supplies at every corner (doc/notes/v2i-settling.md), and the pump's replica loop and dummy buffer were reworked (doc/notes/charge_pump-slow-bias-and-code.md). The loop bench runs the transient operating point for 150 ns and fails unless the v2i replica sits within 5 mV of its reference from the start of the recorded transient to the restart. The pump code is now chosen for a loop gain of 0.135, which removes most of the ringing of run 5.
