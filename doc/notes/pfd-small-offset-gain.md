@@ -20,3 +20,5 @@ The table was taken at ss with the pfd_reset testbench while the first inverter 
 | 2.5u/1.25u | 3u | 2u | 137 | 1.4 | 1.3 | 0.79 |
 
 The cell uses the first row, which holds the 100 ps limit with 6 ps to spare. The choice between a shorter reset and a lower gain near lock belongs to the loop, and the model must carry the measured transfer until it is settled. A smaller switch load in the pump would move every row of the table toward both goals.
+
+Note that the table above was run at 1.2 V, not at the ss supply of 1.14 V. The testbench then set its own `.param vdd=1.2` after the corner's, and ngspice keeps the last definition. The testbench now takes vdd from the corner alone, and the rows that follow are in pfd-gain-settling.md.
