@@ -86,9 +86,9 @@ let area = vector(runs) * 0
 let skew = vector(runs) * 0 + 1000
 let peak = vector(runs) * 0
 let current = vector(runs) * 0
-let supply = vector(1) * 0
-let input_edge = vector(1) * 0 + 1000
-let clear_result = vector(1) * 0
+let supply = vector(2) * 0
+let input_edge = vector(2) * 0 + 1000
+let clear_result = vector(2) * 0
 
 * clear held over the second pair and released while both inputs are high; nothing may fire
 * before the third pair, which must come out whole
@@ -218,9 +218,16 @@ while run < runs
   end
   let run = run + 1
 end
-let outer = vector(runs - 1)
-let outer[0,middle-1] = gain[0,middle-1]
-let outer[middle,runs-2] = gain[middle+1,runs-1]
+let outer = vector(runs - 1) * 0
+let run = 0
+let kept = 0
+while run < runs
+  if run ne middle
+    let outer[kept] = gain[run]
+    let kept = kept + 1
+  end
+  let run = run + 1
+end
 let gain_mean = mean(outer)
 let gain_spread_pct = 1000
 if (mean(valid) gt 0.999) & (gain_mean gt 0.1)
