@@ -1,11 +1,10 @@
 * pfd reset width, pulse swing and small-offset gain into the charge pump
-.param offset=0
-.param clear_level=0
-.param clear_end=6n
 .param tref=1n
 .param width=2n
 .param period=4n
 .param edge=40p
+.param clear_end=6n
+.param o3=0 o4=0 o5=0 o6=0 o7=0 o8=0 o9=0 o10=0 o11=0 o12=0 o13=0
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -22,18 +21,33 @@ vdrive vdd_drive 0 {vdd}
 vpump vdd_pump 0 {vdd}
 vbias_vcc vcc 0 {vcc}
 
-* edge-gate outputs as the cml2cmos output stage drives them, about 35 ps 10-90%
+* edge-gate outputs as the cml2cmos output stage drives them
+* the ring edge of cycle k moves by the parameter ok, set from the sweep below
 vref refsource 0 pulse({vdd} 0 {tref} {edge} {edge} {width-edge} {period})
 rref refsource refdrive 200
 xrefp ref refdrive vdd_drive vdd_drive sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xrefn ref refdrive 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-vring ringsource 0 pulse({vdd} 0 {tref+offset} {edge} {edge} {width-edge} {period})
+vring ringsource 0 pwl(0 {vdd}
++ {tref+0*period} {vdd} {tref+0*period+edge} 0 {tref+0*period+width} 0 {tref+0*period+width+edge} {vdd}
++ {tref+1*period} {vdd} {tref+1*period+edge} 0 {tref+1*period+width} 0 {tref+1*period+width+edge} {vdd}
++ {tref+2*period} {vdd} {tref+2*period+edge} 0 {tref+2*period+width} 0 {tref+2*period+width+edge} {vdd}
++ {tref+3*period+o3} {vdd} {tref+3*period+o3+edge} 0 {tref+3*period+o3+width} 0 {tref+3*period+o3+width+edge} {vdd}
++ {tref+4*period+o4} {vdd} {tref+4*period+o4+edge} 0 {tref+4*period+o4+width} 0 {tref+4*period+o4+width+edge} {vdd}
++ {tref+5*period+o5} {vdd} {tref+5*period+o5+edge} 0 {tref+5*period+o5+width} 0 {tref+5*period+o5+width+edge} {vdd}
++ {tref+6*period+o6} {vdd} {tref+6*period+o6+edge} 0 {tref+6*period+o6+width} 0 {tref+6*period+o6+width+edge} {vdd}
++ {tref+7*period+o7} {vdd} {tref+7*period+o7+edge} 0 {tref+7*period+o7+width} 0 {tref+7*period+o7+width+edge} {vdd}
++ {tref+8*period+o8} {vdd} {tref+8*period+o8+edge} 0 {tref+8*period+o8+width} 0 {tref+8*period+o8+width+edge} {vdd}
++ {tref+9*period+o9} {vdd} {tref+9*period+o9+edge} 0 {tref+9*period+o9+width} 0 {tref+9*period+o9+width+edge} {vdd}
++ {tref+10*period+o10} {vdd} {tref+10*period+o10+edge} 0 {tref+10*period+o10+width} 0 {tref+10*period+o10+width+edge} {vdd}
++ {tref+11*period+o11} {vdd} {tref+11*period+o11+edge} 0 {tref+11*period+o11+width} 0 {tref+11*period+o11+width+edge} {vdd}
++ {tref+12*period+o12} {vdd} {tref+12*period+o12+edge} 0 {tref+12*period+o12+width} 0 {tref+12*period+o12+width+edge} {vdd}
++ {tref+13*period+o13} {vdd} {tref+13*period+o13+edge} 0 {tref+13*period+o13+width} 0 {tref+13*period+o13+width+edge} {vdd})
 rring ringsource ringdrive 200
 xringp ring ringdrive vdd_drive vdd_drive sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xringn ring ringdrive 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
-* restart clear through 1 kOhm, as the logic drives it
-vclear clearsource 0 pwl(0 {clear_level*vdd} {clear_end} {clear_level*vdd} {clear_end+50p} 0)
+* restart clear through 1 kOhm, as the logic drives it, held over the first two cycles
+vclear clearsource 0 pwl(0 {vdd} {clear_end} {vdd} {clear_end+50p} 0)
 rclear clearsource clear 1k
 
 xdut ref ring clear up upb dn dnb early late vdd vss pfd
@@ -60,24 +74,39 @@ set num_threads=1
 set unit = _ps
 option method=trap reltol=1e-4
 
-* ring edge delay against ref, positive when the ring lags; zero sits in the middle
+* one transient: clear over cycles 0 and 1, cycle 2 must come out whole after it,
+* then one ring offset per cycle from cycle 3 on, zero first and then pairs of opposite sign
 let offsets = vector(11)
-let offsets[0] = -50e-12
-let offsets[1] = -35e-12
-let offsets[2] = -20e-12
+let offsets[0] = 0
+let offsets[1] = -5e-12
+let offsets[2] = 5e-12
 let offsets[3] = -10e-12
-let offsets[4] = -5e-12
-let offsets[5] = 0
-let offsets[6] = 5e-12
-let offsets[7] = 10e-12
-let offsets[8] = 20e-12
-let offsets[9] = 35e-12
+let offsets[4] = 10e-12
+let offsets[5] = -20e-12
+let offsets[6] = 20e-12
+let offsets[7] = -35e-12
+let offsets[8] = 35e-12
+let offsets[9] = -50e-12
 let offsets[10] = 50e-12
 let runs = length(offsets)
-let middle = 5
+let middle = 0
+let pairs = (runs - 1) / 2
+let first_cycle = 3
 let step = 0.25e-12
+let tstop = 57e-9
 
-* every figure starts at a failing value and is written only by a run that finished
+let run = 0
+foreach name o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13
+  let shift = offsets[run]
+  alterparam $name = $&shift
+  let run = run + 1
+end
+reset
+tran $&step $&tstop 0 1e-12
+linearize v(up) v(upb) v(dn) v(dnb) v(ref) v(vdd) vsupply#branch
+let finished = time[length(time) - 1] ge 0.999 * tstop
+
+* every figure starts at a failing value and is written only from a window that measured
 let valid = vector(runs) * 0
 let edges_ok = vector(runs) * 0
 let overlap = vector(runs) * 0 + 1000
@@ -90,80 +119,75 @@ let supply = vector(2) * 0
 let input_edge = vector(2) * 0 + 1000
 let clear_result = vector(2) * 0
 
-* clear held over the second pair and released while both inputs are high; nothing may fire
-* before the third pair, which must come out whole
-alterparam clear_level = 1
-reset
-tran $&step 13e-9 0 1e-12
-linearize v(up) v(dn) v(upb) v(dnb) v(vdd)
 let level = mean(v(vdd))
+let vhalf = level / 2
+let points = length(time)
+let before = time[0,points-2]
+let total = points - 1
+
+* clear: nothing may fire while it is held, and the first pair after it must come out whole
 let held = (time gt 0.5e-9) * (time lt 8.7e-9)
 let later = (time gt 8.7e-9) * (time lt 12.7e-9)
 let quiet = (vecmax(v(up) * held) lt 0.1 * level) & (vecmax(v(dn) * held) lt 0.1 * level)
 let quiet = quiet & (vecmin(v(upb) + 10 * (1 - held)) gt 0.9 * level)
 let quiet = quiet & (vecmin(v(dnb) + 10 * (1 - held)) gt 0.9 * level)
 let fired = (vecmax(v(up) * later) gt 0.5 * level) & (vecmax(v(dn) * later) gt 0.5 * level)
-if time[length(time) - 1] ge 12.99e-9
+if finished
   let clear_result[0] = quiet & fired
 end
-destroy all
-alterparam clear_level = 0
 
-* second pulse pair of each run, after the start-up state has cleared
-let start = 1e-9 + 4e-9 - 0.3e-9
-let stop = start + 4e-9
-let tstop = 9e-9
+* 50% crossings of each output, interpolated inside the step
+foreach name up upb dn dnb
+  let signal = v($name)
+  let first = signal[0,points-2]
+  let second = signal[1,points-1]
+  let slope = second - first
+  let slope = slope + (slope eq 0)
+  let crossing_$name = before + step * (vhalf - first) / slope
+  let rising_$name = (first lt vhalf) * (second ge vhalf)
+  let falling_$name = (first ge vhalf) * (second lt vhalf)
+end
+let first = v(ref)[0,points-2]
+let second = v(ref)[1,points-1]
+let slope = second - first
+let slope = slope + (slope eq 0)
+let low_cross = (first lt 0.1 * level) * (second ge 0.1 * level)
+let high_cross = (first lt 0.9 * level) * (second ge 0.9 * level)
+let low_at = before + step * (0.1 * level - first) / slope
+let high_at = before + step * (0.9 * level - first) / slope
+let up_part = v(up)[0,points-2]
+let dn_part = v(dn)[0,points-2]
+let upb_part = v(upb)[0,points-2]
+let dnb_part = v(dnb)[0,points-2]
+let drawn = vsupply#branch[0,points-2]
 
 let run = 0
 while run < runs
-  let shift = offsets[run]
-  alterparam offset = $&shift
-  reset
-  tran $&step $&tstop 0 1e-12
-  linearize v(up) v(upb) v(dn) v(dnb) v(ref) v(vdd) vsupply#branch
-  let finished = time[length(time) - 1] ge 0.999 * tstop
-  let level = mean(v(vdd))
-  let vhalf = level / 2
-  let points = length(time)
-  let before = time[0,points-2]
+  let start = 1e-9 + (first_cycle + run) * 4e-9 - 0.3e-9
+  let stop = start + 4e-9
   let window = (before gt start) * (before lt stop)
 
   * one 50% crossing each way per output in the window
   let count = 0
   foreach name up upb dn dnb
-    let signal = v($name)
-    let first = signal[0,points-2]
-    let second = signal[1,points-1]
-    let slope = second - first
-    let slope = slope + (slope eq 0)
-    let crossing = before + step * (vhalf - first) / slope
-    let rising = (first lt vhalf) * (second ge vhalf) * window
-    let falling = (first ge vhalf) * (second lt vhalf) * window
-    let rises = mean(rising) * length(rising)
-    let falls = mean(falling) * length(falling)
+    let rising = rising_$name * window
+    let falling = falling_$name * window
+    let rises = mean(rising) * total
+    let falls = mean(falling) * total
     let missing = (abs(rises - 1) gt 0.5) + (abs(falls - 1) gt 0.5)
     let count = count + missing
     let missing_$name = missing
-    let rise_$name = mean(rising * crossing) * length(rising)
-    let fall_$name = mean(falling * crossing) * length(falling)
+    let rise_$name = mean(rising * crossing_$name) * total
+    let fall_$name = mean(falling * crossing_$name) * total
   end
-
   let count_true = missing_up + missing_dn
 
-  * input edge, 10 to 90%, from the zero-offset run
+  * input edge, 10 to 90%, in the zero-offset window
   if run = middle
-    let first = v(ref)[0,points-2]
-    let second = v(ref)[1,points-1]
-    let slope = second - first
-    let slope = slope + (slope eq 0)
-    let low_cross = (first lt 0.1 * level) * (second ge 0.1 * level) * window
-    let high_cross = (first lt 0.9 * level) * (second ge 0.9 * level) * window
-    let low_time = mean(low_cross * (before + step * (0.1 * level - first) / slope)) * length(low_cross)
-    let high_time = mean(high_cross * (before + step * (0.9 * level - first) / slope)) * length(high_cross)
-    let lows = mean(low_cross) * length(low_cross)
-    let highs = mean(high_cross) * length(high_cross)
+    let lows = mean(low_cross * window) * total
+    let highs = mean(high_cross * window) * total
     if (abs(lows - 1) lt 0.5) & (abs(highs - 1) lt 0.5)
-      let input_edge[0] = (high_time - low_time) * 1e12
+      let input_edge[0] = (mean(high_cross * window * high_at) * total - mean(low_cross * window * low_at) * total) * 1e12
     end
   end
 
@@ -180,22 +204,19 @@ while run < runs
   let skews[1] = abs(rise_upb - fall_up)
   let skews[2] = abs(fall_dnb - rise_dn)
   let skews[3] = abs(rise_dnb - fall_dn)
-  let up_part = v(up)[0,points-2]
-  let dn_part = v(dn)[0,points-2]
   let peaks = vector(4)
   let peaks[0] = vecmax(up_part * window) / level
   let peaks[1] = vecmax(dn_part * window) / level
-  let peaks[2] = 1 - vecmin(v(upb)[0,points-2] + 10 * (1 - window)) / level
-  let peaks[3] = 1 - vecmin(v(dnb)[0,points-2] + 10 * (1 - window)) / level
-  let drawn = vsupply#branch[0,points-2]
+  let peaks[2] = 1 - vecmin(upb_part + 10 * (1 - window)) / level
+  let peaks[3] = 1 - vecmin(dnb_part + 10 * (1 - window)) / level
 
-  * a run counts only when it reached tstop with one pulse on up and on dn
+  * a window counts only when the run reached tstop with one pulse on up and on dn
   if finished & (count_true = 0)
     let valid[run] = 1
     let edges_ok[run] = count eq 0
     let overlap[run] = (first_fall - last_rise) * 1e12
     let difference[run] = (fall_up - rise_up - fall_dn + rise_dn) * 1e12
-    let area[run] = mean((up_part - dn_part) * window) * length(window) * step / level * 1e12
+    let area[run] = mean((up_part - dn_part) * window) * total * step / level * 1e12
     let peak[run] = vecmin(peaks)
     let current[run] = -1e6 * mean(drawn * window) / mean(window)
     if count = 0
@@ -205,33 +226,23 @@ while run < runs
       let supply[0] = level
     end
   end
-  destroy all
   let run = run + 1
 end
 
-* gain at each offset, net area over offset, and its spread over the sweep
-let gain = vector(runs) * 0
-let run = 0
-while run < runs
-  if run ne middle
-    let gain[run] = area[run] / (offsets[run] * 1e12)
-  end
-  let run = run + 1
+* gain from each pair of opposite offsets, (area(+d) - area(-d)) / 2d; the area at zero
+* offset drops out of it, and is reported on its own as area_0_ps
+let gain = vector(pairs) * 0
+let pair = 0
+while pair < pairs
+  let negative = 2 * pair + 1
+  let positive = 2 * pair + 2
+  let gain[pair] = (area[positive] - area[negative]) / ((offsets[positive] - offsets[negative]) * 1e12)
+  let pair = pair + 1
 end
-let outer = vector(runs - 1) * 0
-let run = 0
-let kept = 0
-while run < runs
-  if run ne middle
-    let outer[kept] = gain[run]
-    let kept = kept + 1
-  end
-  let run = run + 1
-end
-let gain_mean = mean(outer)
+let gain_mean = mean(gain)
 let gain_spread_pct = 1000
 if (mean(valid) gt 0.999) & (gain_mean gt 0.1)
-  let gain_spread_pct = 100 * (vecmax(outer) - vecmin(outer)) / gain_mean
+  let gain_spread_pct = 100 * (vecmax(gain) - vecmin(gain)) / gain_mean
 end
 
 * report
@@ -255,17 +266,19 @@ echo "swing_at_zero = $&swing_at_zero"
 echo "swing_min = $&swing_min"
 echo "input_edge_ps = $&input_edge_ps"
 echo "area_0_ps = $&area_0_ps"
-let run = 0
-foreach label m50 m35 m20 m10 m5 0 p5 p10 p20 p35 p50
-  if run ne middle
-    let up_minus_dn = difference[run]
-    let net_area = area[run]
-    let gain_here = gain[run]
-    echo "up_minus_dn_$label$unit = $&up_minus_dn"
-    echo "area_$label$unit = $&net_area"
-    echo "gain_$label = $&gain_here"
-  end
+let run = 1
+foreach label m5 p5 m10 p10 m20 p20 m35 p35 m50 p50
+  let up_minus_dn = difference[run]
+  let net_area = area[run]
+  echo "up_minus_dn_$label$unit = $&up_minus_dn"
+  echo "area_$label$unit = $&net_area"
   let run = run + 1
+end
+let pair = 0
+foreach label 5 10 20 35 50
+  let gain_here = gain[pair]
+  echo "gain_$label = $&gain_here"
+  let pair = pair + 1
 end
 echo "gain_mean = $&gain_mean"
 echo "gain_spread_pct = $&gain_spread_pct"
