@@ -10,4 +10,4 @@ The PFD's complement outputs upb and dnb came through their own path from the lo
 
 ## Fix
 
-upb and dnb are now inverters driven by up and dn, so each switch pair follows one edge. The same PFD and pump bench gives -1.4 mV per cycle at zero offset and a monotonic step against offset (-11.4 mV at -30 ps, +10.2 mV at +30 ps), and the loop converges. Note that at zero offset the complements still do not cross vdd/2, because up and dn are runts there, so the pfd_reset bench's pulse check fails at that offset. Full-swing pulses need a longer reset than the 100 ps the design review allows.
+upb and dnb are now inverters driven by up and dn, so each switch pair follows one edge. The same PFD and pump bench gives -1.4 mV per cycle at zero offset and a monotonic step against offset (-11.4 mV at -30 ps, +10.2 mV at +30 ps), and the loop converges. With the first-cut set nodes the complements did not cross vdd/2 at zero offset, because up and dn were runts there. Since up and dn have their own stacks (pfd-gain-settling.md), all four outputs swing to within 10% of the rails at zero offset at every corner, and the pfd_reset pulse check passes at every offset.
