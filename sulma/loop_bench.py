@@ -30,7 +30,7 @@ FRACTIONAL_GAIN = 0.5
 # Loop gain K = g Icp |d(error)/d(vctrl)| / C, aimed at the middle of the bandwidth and peaking window
 K_TARGET = 0.135
 CAPACITANCE = 2.0e-12
-PFD_GAIN = 2.0
+PFD_GAIN = 0.98
 PUMP_UNIT = 1.114e-6
 CODE_BITS = 7
 
