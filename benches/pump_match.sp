@@ -1,4 +1,4 @@
-* charge_pump up/down match, code range, net charge and held leakage
+* charge_pump up/down match at every code, code steps, settling, net charge and held leakage
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -6,10 +6,10 @@
 .include ../build/netlists/charge_pump.spice
 .include ../build/netlists/bias.spice
 
-* supplies, the pump on its own vdd source so that its power is measured alone
-vsupply vdd 0 {vdd}
-vbias_vdd vdd_bias 0 {vdd}
-vbias_vcc vcc 0 {vcc}
+* supplies ramp from zero at the start of the transient, the pump on its own vdd source
+vsupply vdd 0 dc {vdd} pwl(0 0 5n {vdd})
+vbias_vdd vdd_bias 0 dc {vdd} pwl(0 0 5n {vdd})
+vbias_vcc vcc 0 dc {vcc} pwl(0 0 5n {vcc})
 
 * bias cell sinks the 20 uA reference from ipump
 xbias vbn vlow ipump iv2i vcc vdd_bias 0 bias
@@ -22,218 +22,407 @@ xtie vcc vlow tie 0 npn13G2 Nx=1
 xtie_tail tie vbn tie_e 0 npn13G2 Nx=3
 xtie_r tie_e 0 0 rppd w=1e-6 l=9.3e-6 m=3 b=0
 
-* device under test, loaded by the integrating capacitor
-xdut up upb dn dnb hold pre_en preset c0 c1 c2 c3 ipump vctrl vdd 0 charge_pump
-xcint vctrl 0 cap_cmim w=36.5u l=36.5u m=1
+* device under test; the integrating capacitor's current is sensed for the net charge
+xdut up upb dn dnb hold pre_en preset c0 c1 c2 c3 c4 c5 c6 ipump vctrl vdd 0 charge_pump
+vcap vctrl cint 0
+xcint cint 0 cap_cmim w=36.5u l=36.5u m=1
 
-* vctrl hold source for the static currents, opened for the transient
+* vctrl is forced through a switch until 250 ns, then left on the capacitor
 vforce force 0 0.6
-rforce force vctrl 1
+sforce force vctrl fctl 0 force_switch
+.model force_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-* PFD stand-in: 25 ps edges through 200 Ohm
-* equal up and dn pulses: four of 100 ps from 250 ns, four of 500 ps from 300 ns
-* single up pulse of 500 ps at 350 ns and single dn pulse at 360 ns
-.param e=25p
-vupp upp 0 pwl(0 0
-+ 250n 0 {250n+e} {vdd} 250.1n {vdd} {250.1n+e} 0  260n 0 {260n+e} {vdd} 260.1n {vdd} {260.1n+e} 0
-+ 270n 0 {270n+e} {vdd} 270.1n {vdd} {270.1n+e} 0  280n 0 {280n+e} {vdd} 280.1n {vdd} {280.1n+e} 0
-+ 300n 0 {300n+e} {vdd} 300.5n {vdd} {300.5n+e} 0  310n 0 {310n+e} {vdd} 310.5n {vdd} {310.5n+e} 0
-+ 320n 0 {320n+e} {vdd} 320.5n {vdd} {320.5n+e} 0  330n 0 {330n+e} {vdd} 330.5n {vdd} {330.5n+e} 0
-+ 350n 0 {350n+e} {vdd} 350.5n {vdd} {350.5n+e} 0)
-vupbp upbp 0 pwl(0 {vdd}
-+ 250n {vdd} {250n+e} 0 250.1n 0 {250.1n+e} {vdd}  260n {vdd} {260n+e} 0 260.1n 0 {260.1n+e} {vdd}
-+ 270n {vdd} {270n+e} 0 270.1n 0 {270.1n+e} {vdd}  280n {vdd} {280n+e} 0 280.1n 0 {280.1n+e} {vdd}
-+ 300n {vdd} {300n+e} 0 300.5n 0 {300.5n+e} {vdd}  310n {vdd} {310n+e} 0 310.5n 0 {310.5n+e} {vdd}
-+ 320n {vdd} {320n+e} 0 320.5n 0 {320.5n+e} {vdd}  330n {vdd} {330n+e} 0 330.5n 0 {330.5n+e} {vdd}
-+ 350n {vdd} {350n+e} 0 350.5n 0 {350.5n+e} {vdd})
-vdnp dnp 0 pwl(0 0
-+ 250n 0 {250n+e} {vdd} 250.1n {vdd} {250.1n+e} 0  260n 0 {260n+e} {vdd} 260.1n {vdd} {260.1n+e} 0
-+ 270n 0 {270n+e} {vdd} 270.1n {vdd} {270.1n+e} 0  280n 0 {280n+e} {vdd} 280.1n {vdd} {280.1n+e} 0
-+ 300n 0 {300n+e} {vdd} 300.5n {vdd} {300.5n+e} 0  310n 0 {310n+e} {vdd} 310.5n {vdd} {310.5n+e} 0
-+ 320n 0 {320n+e} {vdd} 320.5n {vdd} {320.5n+e} 0  330n 0 {330n+e} {vdd} 330.5n {vdd} {330.5n+e} 0
-+ 360n 0 {360n+e} {vdd} 360.5n {vdd} {360.5n+e} 0)
-vdnbp dnbp 0 pwl(0 {vdd}
-+ 250n {vdd} {250n+e} 0 250.1n 0 {250.1n+e} {vdd}  260n {vdd} {260n+e} 0 260.1n 0 {260.1n+e} {vdd}
-+ 270n {vdd} {270n+e} 0 270.1n 0 {270.1n+e} {vdd}  280n {vdd} {280n+e} 0 280.1n 0 {280.1n+e} {vdd}
-+ 300n {vdd} {300n+e} 0 300.5n 0 {300.5n+e} {vdd}  310n {vdd} {310n+e} 0 310.5n 0 {310.5n+e} {vdd}
-+ 320n {vdd} {320n+e} 0 320.5n 0 {320.5n+e} {vdd}  330n {vdd} {330n+e} 0 330.5n 0 {330.5n+e} {vdd}
-+ 360n {vdd} {360n+e} 0 360.5n 0 {360.5n+e} {vdd})
-
-* preset: vctrl starts at 0.9 V, preset steps to 0.6 V at 1 ns, released at 200 ns
-vpresetp presetp 0 pwl(0 0.9 1n 0.9 {1n+e} 0.6)
-vpre_enp pre_enp 0 pwl(0 {vdd} 200n {vdd} {200n+e} 0)
-vholdp holdp 0 0
-
-* static offsets on every input, zero during the transient
-vupd upd upp 0
-vupbd upbd upbp 0
-vdnd dnd dnp 0
-vdnbd dnbd dnbp 0
-vpresetd presetd presetp 0
-vpre_end pre_end pre_enp 0
-vholdd holdd holdp 0
-rup upd up 200
-rupb upbd upb 200
-rdn dnd dn 200
-rdnb dnbd dnb 200
-rpreset presetd preset 10k
-rpre_en pre_end pre_en 200
-rhold holdd hold 200
-
-* current code 6 (200 uA)
-vc0 c0s 0 0
-vc1 c1s 0 {vdd}
-vc2 c2s 0 {vdd}
-vc3 c3s 0 0
+* inputs through 200 Ohm (the preset through 1 kOhm); the DC values serve the static part
+rup upp up 200
+rupb upbp upb 200
+rdn dnp dn 200
+rdnb dnbp dnb 200
+rhold holdp hold 200
+rpre_en pre_enp pre_en 200
+rpreset presetd preset 1k
 rc0 c0s c0 200
 rc1 c1s c1 200
 rc2 c2s c2 200
 rc3 c3s c3 200
+rc4 c4s c4 200
+rc5 c5s c5 200
+rc6 c6s c6 200
+
+* timeline of the transient
+* 0 to 250 ns, forced at 0.6 V with up and dn both on: supply ramp, then the code steps
+* 64 to 127 at 100 ns, to 0 at 150 ns and back to 64 at 200 ns
+* from 260 ns, six cases of 50 ns at code 64: held and preset for 30 ns, then released, and three
+* cycles 4 ns apart of up 50 ps with dn 100, 200 and 300 ps wider, at 0.6 V and then 0.5 V
+* 560 and 610 ns: 2 ns of up alone, then of dn alone, 5 ns after the release, then both on for 2 ns
+* 660 ns: four equal pulses of 100 ps from 692 ns, four of 500 ps from 708 ns
+
+vup upp 0 dc 0 pwl(
++ 0.000n {vdd} 250.000n {vdd} 250.025n 0 292.000n 0 292.025n {vdd} 292.050n {vdd} 292.075n 0 296.000n 0
++ 296.025n {vdd} 296.050n {vdd} 296.075n 0 300.000n 0 300.025n {vdd} 300.050n {vdd} 300.075n 0 342.000n 0
++ 342.025n {vdd} 342.050n {vdd} 342.075n 0 346.000n 0 346.025n {vdd} 346.050n {vdd} 346.075n 0 350.000n 0
++ 350.025n {vdd} 350.050n {vdd} 350.075n 0 392.000n 0 392.025n {vdd} 392.050n {vdd} 392.075n 0 396.000n 0
++ 396.025n {vdd} 396.050n {vdd} 396.075n 0 400.000n 0 400.025n {vdd} 400.050n {vdd} 400.075n 0 442.000n 0
++ 442.025n {vdd} 442.050n {vdd} 442.075n 0 446.000n 0 446.025n {vdd} 446.050n {vdd} 446.075n 0 450.000n 0
++ 450.025n {vdd} 450.050n {vdd} 450.075n 0 492.000n 0 492.025n {vdd} 492.050n {vdd} 492.075n 0 496.000n 0
++ 496.025n {vdd} 496.050n {vdd} 496.075n 0 500.000n 0 500.025n {vdd} 500.050n {vdd} 500.075n 0 542.000n 0
++ 542.025n {vdd} 542.050n {vdd} 542.075n 0 546.000n 0 546.025n {vdd} 546.050n {vdd} 546.075n 0 550.000n 0
++ 550.025n {vdd} 550.050n {vdd} 550.075n 0 595.000n 0 595.025n {vdd} 597.000n {vdd} 597.025n 0 599.000n 0
++ 599.025n {vdd} 601.000n {vdd} 601.025n 0 649.000n 0 649.025n {vdd} 651.000n {vdd} 651.025n 0 692.000n 0
++ 692.025n {vdd} 692.100n {vdd} 692.125n 0 696.000n 0 696.025n {vdd} 696.100n {vdd} 696.125n 0 700.000n 0
++ 700.025n {vdd} 700.100n {vdd} 700.125n 0 704.000n 0 704.025n {vdd} 704.100n {vdd} 704.125n 0 708.000n 0
++ 708.025n {vdd} 708.500n {vdd} 708.525n 0 712.000n 0 712.025n {vdd} 712.500n {vdd} 712.525n 0 716.000n 0
++ 716.025n {vdd} 716.500n {vdd} 716.525n 0 720.000n 0 720.025n {vdd} 720.500n {vdd} 720.525n 0)
+vupb upbp 0 dc {vdd} pwl(
++ 0.000n 0 250.000n 0 250.025n {vdd} 292.000n {vdd} 292.025n 0 292.050n 0 292.075n {vdd} 296.000n {vdd}
++ 296.025n 0 296.050n 0 296.075n {vdd} 300.000n {vdd} 300.025n 0 300.050n 0 300.075n {vdd} 342.000n {vdd}
++ 342.025n 0 342.050n 0 342.075n {vdd} 346.000n {vdd} 346.025n 0 346.050n 0 346.075n {vdd} 350.000n {vdd}
++ 350.025n 0 350.050n 0 350.075n {vdd} 392.000n {vdd} 392.025n 0 392.050n 0 392.075n {vdd} 396.000n {vdd}
++ 396.025n 0 396.050n 0 396.075n {vdd} 400.000n {vdd} 400.025n 0 400.050n 0 400.075n {vdd} 442.000n {vdd}
++ 442.025n 0 442.050n 0 442.075n {vdd} 446.000n {vdd} 446.025n 0 446.050n 0 446.075n {vdd} 450.000n {vdd}
++ 450.025n 0 450.050n 0 450.075n {vdd} 492.000n {vdd} 492.025n 0 492.050n 0 492.075n {vdd} 496.000n {vdd}
++ 496.025n 0 496.050n 0 496.075n {vdd} 500.000n {vdd} 500.025n 0 500.050n 0 500.075n {vdd} 542.000n {vdd}
++ 542.025n 0 542.050n 0 542.075n {vdd} 546.000n {vdd} 546.025n 0 546.050n 0 546.075n {vdd} 550.000n {vdd}
++ 550.025n 0 550.050n 0 550.075n {vdd} 595.000n {vdd} 595.025n 0 597.000n 0 597.025n {vdd} 599.000n {vdd}
++ 599.025n 0 601.000n 0 601.025n {vdd} 649.000n {vdd} 649.025n 0 651.000n 0 651.025n {vdd} 692.000n {vdd}
++ 692.025n 0 692.100n 0 692.125n {vdd} 696.000n {vdd} 696.025n 0 696.100n 0 696.125n {vdd} 700.000n {vdd}
++ 700.025n 0 700.100n 0 700.125n {vdd} 704.000n {vdd} 704.025n 0 704.100n 0 704.125n {vdd} 708.000n {vdd}
++ 708.025n 0 708.500n 0 708.525n {vdd} 712.000n {vdd} 712.025n 0 712.500n 0 712.525n {vdd} 716.000n {vdd}
++ 716.025n 0 716.500n 0 716.525n {vdd} 720.000n {vdd} 720.025n 0 720.500n 0 720.525n {vdd})
+vdn dnp 0 dc 0 pwl(
++ 0.000n {vdd} 250.000n {vdd} 250.025n 0 292.000n 0 292.025n {vdd} 292.150n {vdd} 292.175n 0 296.000n 0
++ 296.025n {vdd} 296.150n {vdd} 296.175n 0 300.000n 0 300.025n {vdd} 300.150n {vdd} 300.175n 0 342.000n 0
++ 342.025n {vdd} 342.250n {vdd} 342.275n 0 346.000n 0 346.025n {vdd} 346.250n {vdd} 346.275n 0 350.000n 0
++ 350.025n {vdd} 350.250n {vdd} 350.275n 0 392.000n 0 392.025n {vdd} 392.350n {vdd} 392.375n 0 396.000n 0
++ 396.025n {vdd} 396.350n {vdd} 396.375n 0 400.000n 0 400.025n {vdd} 400.350n {vdd} 400.375n 0 442.000n 0
++ 442.025n {vdd} 442.150n {vdd} 442.175n 0 446.000n 0 446.025n {vdd} 446.150n {vdd} 446.175n 0 450.000n 0
++ 450.025n {vdd} 450.150n {vdd} 450.175n 0 492.000n 0 492.025n {vdd} 492.250n {vdd} 492.275n 0 496.000n 0
++ 496.025n {vdd} 496.250n {vdd} 496.275n 0 500.000n 0 500.025n {vdd} 500.250n {vdd} 500.275n 0 542.000n 0
++ 542.025n {vdd} 542.350n {vdd} 542.375n 0 546.000n 0 546.025n {vdd} 546.350n {vdd} 546.375n 0 550.000n 0
++ 550.025n {vdd} 550.350n {vdd} 550.375n 0 599.000n 0 599.025n {vdd} 601.000n {vdd} 601.025n 0 645.000n 0
++ 645.025n {vdd} 647.000n {vdd} 647.025n 0 649.000n 0 649.025n {vdd} 651.000n {vdd} 651.025n 0 692.000n 0
++ 692.025n {vdd} 692.100n {vdd} 692.125n 0 696.000n 0 696.025n {vdd} 696.100n {vdd} 696.125n 0 700.000n 0
++ 700.025n {vdd} 700.100n {vdd} 700.125n 0 704.000n 0 704.025n {vdd} 704.100n {vdd} 704.125n 0 708.000n 0
++ 708.025n {vdd} 708.500n {vdd} 708.525n 0 712.000n 0 712.025n {vdd} 712.500n {vdd} 712.525n 0 716.000n 0
++ 716.025n {vdd} 716.500n {vdd} 716.525n 0 720.000n 0 720.025n {vdd} 720.500n {vdd} 720.525n 0)
+vdnb dnbp 0 dc {vdd} pwl(
++ 0.000n 0 250.000n 0 250.025n {vdd} 292.000n {vdd} 292.025n 0 292.150n 0 292.175n {vdd} 296.000n {vdd}
++ 296.025n 0 296.150n 0 296.175n {vdd} 300.000n {vdd} 300.025n 0 300.150n 0 300.175n {vdd} 342.000n {vdd}
++ 342.025n 0 342.250n 0 342.275n {vdd} 346.000n {vdd} 346.025n 0 346.250n 0 346.275n {vdd} 350.000n {vdd}
++ 350.025n 0 350.250n 0 350.275n {vdd} 392.000n {vdd} 392.025n 0 392.350n 0 392.375n {vdd} 396.000n {vdd}
++ 396.025n 0 396.350n 0 396.375n {vdd} 400.000n {vdd} 400.025n 0 400.350n 0 400.375n {vdd} 442.000n {vdd}
++ 442.025n 0 442.150n 0 442.175n {vdd} 446.000n {vdd} 446.025n 0 446.150n 0 446.175n {vdd} 450.000n {vdd}
++ 450.025n 0 450.150n 0 450.175n {vdd} 492.000n {vdd} 492.025n 0 492.250n 0 492.275n {vdd} 496.000n {vdd}
++ 496.025n 0 496.250n 0 496.275n {vdd} 500.000n {vdd} 500.025n 0 500.250n 0 500.275n {vdd} 542.000n {vdd}
++ 542.025n 0 542.350n 0 542.375n {vdd} 546.000n {vdd} 546.025n 0 546.350n 0 546.375n {vdd} 550.000n {vdd}
++ 550.025n 0 550.350n 0 550.375n {vdd} 599.000n {vdd} 599.025n 0 601.000n 0 601.025n {vdd} 645.000n {vdd}
++ 645.025n 0 647.000n 0 647.025n {vdd} 649.000n {vdd} 649.025n 0 651.000n 0 651.025n {vdd} 692.000n {vdd}
++ 692.025n 0 692.100n 0 692.125n {vdd} 696.000n {vdd} 696.025n 0 696.100n 0 696.125n {vdd} 700.000n {vdd}
++ 700.025n 0 700.100n 0 700.125n {vdd} 704.000n {vdd} 704.025n 0 704.100n 0 704.125n {vdd} 708.000n {vdd}
++ 708.025n 0 708.500n 0 708.525n {vdd} 712.000n {vdd} 712.025n 0 712.500n 0 712.525n {vdd} 716.000n {vdd}
++ 716.025n 0 716.500n 0 716.525n {vdd} 720.000n {vdd} 720.025n 0 720.500n 0 720.525n {vdd})
+vhold holdp 0 dc 0 pwl(
++ 0.000n 0 250.000n 0 250.025n {vdd} 290.000n {vdd} 290.025n 0 310.000n 0 310.025n {vdd} 340.000n {vdd}
++ 340.025n 0 360.000n 0 360.025n {vdd} 390.000n {vdd} 390.025n 0 410.000n 0 410.025n {vdd} 440.000n {vdd}
++ 440.025n 0 460.000n 0 460.025n {vdd} 490.000n {vdd} 490.025n 0 510.000n 0 510.025n {vdd} 540.000n {vdd}
++ 540.025n 0 560.000n 0 560.025n {vdd} 590.000n {vdd} 590.025n 0 610.000n 0 610.025n {vdd} 640.000n {vdd}
++ 640.025n 0 660.000n 0 660.025n {vdd} 690.000n {vdd} 690.025n 0)
+vpre_en pre_enp 0 dc 0 pwl(
++ 0.000n 0 250.000n 0 250.025n {vdd} 290.000n {vdd} 290.025n 0 310.000n 0 310.025n {vdd} 340.000n {vdd}
++ 340.025n 0 360.000n 0 360.025n {vdd} 390.000n {vdd} 390.025n 0 410.000n 0 410.025n {vdd} 440.000n {vdd}
++ 440.025n 0 460.000n 0 460.025n {vdd} 490.000n {vdd} 490.025n 0 510.000n 0 510.025n {vdd} 540.000n {vdd}
++ 540.025n 0 560.000n 0 560.025n {vdd} 590.000n {vdd} 590.025n 0 610.000n 0 610.025n {vdd} 640.000n {vdd}
++ 640.025n 0 660.000n 0 660.025n {vdd} 690.000n {vdd} 690.025n 0)
+vpreset presetd 0 dc 0.6 pwl(
++ 0.000n 0.6 401.000n 0.6 401.025n 0.5)
+vfctl fctl 0 dc 1 pwl(
++ 0.000n {vdd} 250.000n {vdd} 250.025n 0)
+vc0 c0p 0 dc 0 pwl(
++ 0.000n 0 100.000n 0 100.025n {vdd} 150.000n {vdd} 150.025n 0)
+vc1 c1p 0 dc 0 pwl(
++ 0.000n 0 100.000n 0 100.025n {vdd} 150.000n {vdd} 150.025n 0)
+vc2 c2p 0 dc 0 pwl(
++ 0.000n 0 100.000n 0 100.025n {vdd} 150.000n {vdd} 150.025n 0)
+vc3 c3p 0 dc 0 pwl(
++ 0.000n 0 100.000n 0 100.025n {vdd} 150.000n {vdd} 150.025n 0)
+vc4 c4p 0 dc 0 pwl(
++ 0.000n 0 100.000n 0 100.025n {vdd} 150.000n {vdd} 150.025n 0)
+vc5 c5p 0 dc 0 pwl(
++ 0.000n 0 100.000n 0 100.025n {vdd} 150.000n {vdd} 150.025n 0)
+vc6 c6p 0 dc 0 pwl(
++ 0.000n {vdd} 150.000n {vdd} 150.025n 0 200.000n 0 200.025n {vdd})
+* code bits for the static sweeps, from the code voltage (zero in the transient)
+vcode code 0 0
+bc0 c0s c0p v = {vdd} * (floor((v(code) + 0.25) / 1) - 2 * floor((v(code) + 0.25) / 2))
+bc1 c1s c1p v = {vdd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
+bc2 c2s c2p v = {vdd} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
+bc3 c3s c3p v = {vdd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
+bc4 c4s c4p v = {vdd} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
+bc5 c5s c5p v = {vdd} * (floor((v(code) + 0.25) / 32) - 2 * floor((v(code) + 0.25) / 64))
+bc6 c6s c6p v = {vdd} * (floor((v(code) + 0.25) / 64) - 2 * floor((v(code) + 0.25) / 128))
 
 .control
 set num_threads=1
 option method=trap
 
-* static part: preset gate open, preset at 0.6 V
-alter vpre_end dc = -1.5
-alter vpresetd dc = -0.3
+* static part: vctrl forced, pump idle
 op
 let vd = v(vdd)
-let vdneg = -vd
-let power = -i(vsupply) * vd * 1e3
 set vdv = "$&vd"
-set vdn = "$&vdneg"
-set power_mw = "$&power"
+let power = -i(vsupply) * vd * 1e3
+echo "power_code0_mw = $&power"
 
-* up, down, both and held at 0.3, 0.6 and 0.9 V
-set mismatch_max = 0
-set net_max = 0
+* up alone and down alone at every code and at 0.3, 0.6 and 0.9 V, as nested sweeps
+option reltol=1e-5
+alter vup dc = $vdv
+alter vupb dc = 0
+dc vcode 0 127 1 vforce 0.3 0.9 0.3
+let current = i(vforce)
+alter vup dc = 0
+alter vupb dc = $vdv
+alter vdn dc = $vdv
+alter vdnb dc = 0
+dc vcode 0 127 1 vforce 0.3 0.9 0.3
+alter vdn dc = 0
+alter vdnb dc = $vdv
+let iup = dc1.current
+let idn = -i(vforce)
+let mismatch = abs(iup - idn) / (iup + idn) * 200
+let mismatch_max = vecmax(mismatch)
+echo "mismatch_pct_max = $&mismatch_max"
+let icp = (iup[128,255] + idn[128,255]) / 2
+let step = (icp[1,127] / icp[0,126] - 1) * 100
+let step_max = vecmax(step)
+let step_min = vecmin(step)
+let icp_low = icp[0] * 1e6
+let icp_mid = icp[64] * 1e6
+let icp_high = icp[127] * 1e6
+echo "icp_code0_ua = $&icp_low"
+echo "icp_code64_ua = $&icp_mid"
+echo "icp_code127_ua = $&icp_high"
+echo "step_max_pct = $&step_max"
+echo "step_min_pct = $&step_min"
+let value = icp[0]
+set icp_0 = "$&value"
+let value = icp[64]
+set icp_64 = "$&value"
+let value = icp[127]
+set icp_127 = "$&value"
+option reltol=1e-3
+
+* mid code: Icp at 0.5 V, held leakage, power idle and at the top code
+alter vcode dc = 64
+alter vforce dc = 0.5
+alter vup dc = $vdv
+alter vupb dc = 0
+op
+let current = i(vforce)
+set iup = "$&current"
+alter vup dc = 0
+alter vupb dc = $vdv
+alter vdn dc = $vdv
+alter vdnb dc = 0
+op
+alter vdn dc = 0
+alter vdnb dc = $vdv
+let icp = ($iup - i(vforce)) / 2
+set icp_64_0p5 = "$&icp"
+alter vforce dc = 0.6
+op
+let power = -i(vsupply) * v(vdd) * 1e3
+echo "power_mw = $&power"
+alter vhold dc = $vdv
 set leak_max = 0
-foreach tag 3 6 9
-  let vforced = $tag / 10
-  alter vforce dc = $&vforced
-  alter vupd dc = $vdv
-  alter vupbd dc = $vdn
-  op
-  let iu = i(vforce)
-  set iup = "$&iu"
-  alter vdnd dc = $vdv
-  alter vdnbd dc = $vdn
-  op
-  let inet = i(vforce)
-  set inetv = "$&inet"
-  alter vupd dc = 0
-  alter vupbd dc = 0
-  op
-  let idn = -i(vforce)
-  let iup = $iup
-  let mean = (iup + idn) / 2
-  let mismatch = abs(iup - idn) / mean * 100
-  let net = abs($inetv) / mean * 100
-  let iup_ua = iup * 1e6
-  let idn_ua = idn * 1e6
-  echo "i_up_ua_at_0p$tag = $&iup_ua"
-  echo "i_dn_ua_at_0p$tag = $&idn_ua"
-  echo "mismatch_pct_at_0p$tag = $&mismatch"
-  if mismatch > $mismatch_max
-    set mismatch_max = "$&mismatch"
-  end
-  if net > $net_max
-    set net_max = "$&net"
-  end
-  alter vdnd dc = 0
-  alter vdnbd dc = 0
-  alter vholdd dc = $vdv
+foreach vf 0.3 0.6 0.9
+  alter vforce dc = $vf
   op
   let leak = abs(i(vforce)) * 1e9
-  echo "leak_na_at_0p$tag = $&leak"
   if leak > $leak_max
     set leak_max = "$&leak"
   end
-  alter vholdd dc = 0
 end
-echo "mismatch_pct_max = $mismatch_max"
-echo "net_pct_max = $net_max"
 echo "leak_na = $leak_max"
-
-* code sweep at 0.6 V, Icp is the mean of up and down
+alter vhold dc = 0
 alter vforce dc = 0.6
-set step_min = 1e3
-set step_max = -1e3
-set previous = 0
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level0 = ($code % 2) * $vdv
-  let level1 = (floor($code / 2) % 2) * $vdv
-  let level2 = (floor($code / 4) % 2) * $vdv
-  let level3 = (floor($code / 8) % 2) * $vdv
-  alter vc0 dc = $&level0
-  alter vc1 dc = $&level1
-  alter vc2 dc = $&level2
-  alter vc3 dc = $&level3
-  alter vupd dc = $vdv
-  alter vupbd dc = $vdn
-  op
-  let iu = i(vforce)
-  let supply = -i(vsupply) * v(vdd) * 1e3
-  set iup = "$&iu"
-  set power_code = "$&supply"
-  alter vupd dc = 0
-  alter vupbd dc = 0
-  alter vdnd dc = $vdv
-  alter vdnbd dc = $vdn
-  op
-  let icp = ($iup - i(vforce)) / 2 * 1e6
-  if $code = 0
-    set icp0 = "$&icp"
-  else
-    let step = icp - $previous
-    if step < $step_min
-      set step_min = "$&step"
-    end
-    if step > $step_max
-      set step_max = "$&step"
-    end
-  end
-  set previous = "$&icp"
-  alter vdnd dc = 0
-  alter vdnbd dc = 0
-end
-let step = ($previous - $icp0) / 15
-echo "icp_code0_ua = $icp0"
-echo "icp_code15_ua = $previous"
-echo "step_ua = $&step"
-echo "step_min_ua = $step_min"
-echo "step_max_ua = $step_max"
-echo "power_mw = $power_mw"
-echo "power_code15_mw = $power_code"
+alter vcode dc = 127
+op
+let power = -i(vsupply) * v(vdd) * 1e3
+echo "power_code127_mw = $&power"
+alter vcode dc = 0
 
-* transient part: code 6, force opened, preset gate driven from its PWL
-alter vc0 dc = 0
-alter vc1 dc = $vdv
-alter vc2 dc = $vdv
-alter vc3 dc = 0
-alter vpre_end dc = 0
-alter vpresetd dc = 0
-alter rforce = 1e12
-tran 5p 370n
-meas tran vpre find v(vctrl) at=101n
-meas tran v100a find v(vctrl) at=249n
-meas tran v100b find v(vctrl) at=289.5n
-meas tran v500a find v(vctrl) at=299n
-meas tran v500b find v(vctrl) at=339.5n
-meas tran vupa find v(vctrl) at=349n
-meas tran vupb find v(vctrl) at=355n
-meas tran vdna find v(vctrl) at=359n
-meas tran vdnb find v(vctrl) at=365n
-let preset_err_mv = abs(vpre - 0.6) * 1e3
-let dv_100ps_mv = (v100b - v100a) / 4 * 1e3
-let dv_500ps_mv = (v500b - v500a) / 4 * 1e3
-let dv_up_500ps_mv = (vupb - vupa) * 1e3
-let dv_dn_500ps_mv = (vdnb - vdna) * 1e3
-echo "preset_err_mv = $&preset_err_mv"
-echo "dv_100ps_mv = $&dv_100ps_mv"
-echo "dv_500ps_mv = $&dv_500ps_mv"
-echo "dv_up_500ps_mv = $&dv_up_500ps_mv"
-echo "dv_dn_500ps_mv = $&dv_dn_500ps_mv"
+* transient
+tran 5p 724.000n 0 10p
+let dummy_error = abs(v(xdut.dummy) - v(vctrl))
+let replica_error = abs(v(xdut.replica) - v(vctrl))
+let mismatch = abs(i(vforce)) * 100
+
+* settling with vctrl forced: mismatch under 1% and the dummy node within 20 mV
+let window = (time ge 5n) * (time lt 100n)
+let unsettled = window * (((mismatch / $icp_64 ge 1) + (dummy_error ge 0.02)) gt 0)
+let settle_supply = vecmax(time * unsettled) - 5n
+if settle_supply < 0
+  let settle_supply = 0
+end
+let settle_supply_ns = settle_supply * 1e9
+echo "settle_supply_ns = $&settle_supply_ns"
+let window = (time ge 100n) * (time lt 150n)
+let unsettled = window * (((mismatch / $icp_127 ge 1) + (dummy_error ge 0.02)) gt 0)
+let settle_code127 = vecmax(time * unsettled) - 100n
+if settle_code127 < 0
+  let settle_code127 = 0
+end
+let settle_code127_ns = settle_code127 * 1e9
+echo "settle_code127_ns = $&settle_code127_ns"
+let window = (time ge 150n) * (time lt 200n)
+let unsettled = window * (((mismatch / $icp_0 ge 1) + (dummy_error ge 0.02)) gt 0)
+let settle_code0 = vecmax(time * unsettled) - 150n
+if settle_code0 < 0
+  let settle_code0 = 0
+end
+let settle_code0_ns = settle_code0 * 1e9
+echo "settle_code0_ns = $&settle_code0_ns"
+let window = (time ge 200n) * (time lt 250n)
+let unsettled = window * (((mismatch / $icp_64 ge 1) + (dummy_error ge 0.02)) gt 0)
+let settle_code64 = vecmax(time * unsettled) - 200n
+if settle_code64 < 0
+  let settle_code64 = 0
+end
+let settle_code64_ns = settle_code64 * 1e9
+echo "settle_code64_ns = $&settle_code64_ns"
+let settle_code_ns = settle_code127_ns
+if settle_code0_ns > settle_code_ns
+  let settle_code_ns = settle_code0_ns
+end
+if settle_code64_ns > settle_code_ns
+  let settle_code_ns = settle_code64_ns
+end
+echo "settle_code_ns = $&settle_code_ns"
+
+* dummy and replica nodes through hold and preset, and from each release to the first pulse
+let held = 0 * time
+let released = 0 * time
+let held = held + (time ge 280.000n) * (time lt 290.000n)
+let released = released + (time ge 290.000n) * (time lt 292.000n)
+let held = held + (time ge 330.000n) * (time lt 340.000n)
+let released = released + (time ge 340.000n) * (time lt 342.000n)
+let held = held + (time ge 380.000n) * (time lt 390.000n)
+let released = released + (time ge 390.000n) * (time lt 392.000n)
+let held = held + (time ge 430.000n) * (time lt 440.000n)
+let released = released + (time ge 440.000n) * (time lt 442.000n)
+let held = held + (time ge 480.000n) * (time lt 490.000n)
+let released = released + (time ge 490.000n) * (time lt 492.000n)
+let held = held + (time ge 530.000n) * (time lt 540.000n)
+let released = released + (time ge 540.000n) * (time lt 542.000n)
+let held = held + (time ge 580.000n) * (time lt 590.000n)
+let released = released + (time ge 590.000n) * (time lt 595.000n)
+let held = held + (time ge 630.000n) * (time lt 640.000n)
+let released = released + (time ge 640.000n) * (time lt 645.000n)
+let dummy_hold_mv = vecmax(held * dummy_error) * 1e3
+let replica_hold_mv = vecmax(held * replica_error) * 1e3
+let dummy_release_mv = vecmax(released * dummy_error) * 1e3
+let replica_release_mv = vecmax(released * replica_error) * 1e3
+echo "dummy_hold_mv = $&dummy_hold_mv"
+echo "replica_hold_mv = $&replica_hold_mv"
+echo "dummy_release_mv = $&dummy_release_mv"
+echo "replica_release_mv = $&replica_release_mv"
+
+* net charge per cycle for dn wider than up, against -Icp times the extra width
+let wide_error = 0
+meas tran charge_0 integ i(vcap) from=291.000n to=304.000n
+let net_0 = charge_0 / 3
+let expected_0 = -$icp_64 * 100p
+let error_0 = abs(net_0 / expected_0 - 1) * 100
+if error_0 > wide_error
+  let wide_error = error_0
+end
+let net_fc = net_0 * 1e15
+let expected_fc = expected_0 * 1e15
+echo "net_fc_dn100_at_0p6 = $&net_fc"
+echo "expected_fc_dn100_at_0p6 = $&expected_fc"
+meas tran charge_1 integ i(vcap) from=341.000n to=354.000n
+let net_1 = charge_1 / 3
+let expected_1 = -$icp_64 * 200p
+let error_1 = abs(net_1 / expected_1 - 1) * 100
+if error_1 > wide_error
+  let wide_error = error_1
+end
+let net_fc = net_1 * 1e15
+let expected_fc = expected_1 * 1e15
+echo "net_fc_dn200_at_0p6 = $&net_fc"
+echo "expected_fc_dn200_at_0p6 = $&expected_fc"
+meas tran charge_2 integ i(vcap) from=391.000n to=404.000n
+let net_2 = charge_2 / 3
+let expected_2 = -$icp_64 * 300p
+let error_2 = abs(net_2 / expected_2 - 1) * 100
+if error_2 > wide_error
+  let wide_error = error_2
+end
+let net_fc = net_2 * 1e15
+let expected_fc = expected_2 * 1e15
+echo "net_fc_dn300_at_0p6 = $&net_fc"
+echo "expected_fc_dn300_at_0p6 = $&expected_fc"
+meas tran charge_3 integ i(vcap) from=441.000n to=454.000n
+let net_3 = charge_3 / 3
+let expected_3 = -$icp_64_0p5 * 100p
+let error_3 = abs(net_3 / expected_3 - 1) * 100
+if error_3 > wide_error
+  let wide_error = error_3
+end
+let net_fc = net_3 * 1e15
+let expected_fc = expected_3 * 1e15
+echo "net_fc_dn100_at_0p5 = $&net_fc"
+echo "expected_fc_dn100_at_0p5 = $&expected_fc"
+meas tran charge_4 integ i(vcap) from=491.000n to=504.000n
+let net_4 = charge_4 / 3
+let expected_4 = -$icp_64_0p5 * 200p
+let error_4 = abs(net_4 / expected_4 - 1) * 100
+if error_4 > wide_error
+  let wide_error = error_4
+end
+let net_fc = net_4 * 1e15
+let expected_fc = expected_4 * 1e15
+echo "net_fc_dn200_at_0p5 = $&net_fc"
+echo "expected_fc_dn200_at_0p5 = $&expected_fc"
+meas tran charge_5 integ i(vcap) from=541.000n to=554.000n
+let net_5 = charge_5 / 3
+let expected_5 = -$icp_64_0p5 * 300p
+let error_5 = abs(net_5 / expected_5 - 1) * 100
+if error_5 > wide_error
+  let wide_error = error_5
+end
+let net_fc = net_5 * 1e15
+let expected_fc = expected_5 * 1e15
+echo "net_fc_dn300_at_0p5 = $&net_fc"
+echo "expected_fc_dn300_at_0p5 = $&expected_fc"
+echo "wide_dn_error_pct = $&wide_error"
+
+* 2 ns of one side alone: dummy node 1 ns after, then mismatch with both on
+meas tran dummy_up find v(xdut.dummy) at=598.000n
+meas tran vctrl_up find v(vctrl) at=598.000n
+let dummy_after_up_mv = abs(dummy_up - vctrl_up) * 1e3
+let window = (time ge 595.000n) * (time lt 598.000n)
+let dummy_during_up_mv = vecmax(window * dummy_error) * 1e3
+meas tran both_up integ i(vcap) from=599.300n to=600.700n
+let mismatch_after_up_pct = abs(both_up) / ($icp_64 * 1.4n) * 100
+echo "dummy_after_up_mv = $&dummy_after_up_mv"
+echo "dummy_during_up_mv = $&dummy_during_up_mv"
+echo "mismatch_after_up_pct = $&mismatch_after_up_pct"
+meas tran dummy_dn find v(xdut.dummy) at=648.000n
+meas tran vctrl_dn find v(vctrl) at=648.000n
+let dummy_after_dn_mv = abs(dummy_dn - vctrl_dn) * 1e3
+let window = (time ge 645.000n) * (time lt 648.000n)
+let dummy_during_dn_mv = vecmax(window * dummy_error) * 1e3
+meas tran both_dn integ i(vcap) from=649.300n to=650.700n
+let mismatch_after_dn_pct = abs(both_dn) / ($icp_64 * 1.4n) * 100
+echo "dummy_after_dn_mv = $&dummy_after_dn_mv"
+echo "dummy_during_dn_mv = $&dummy_during_dn_mv"
+echo "mismatch_after_dn_pct = $&mismatch_after_dn_pct"
+
+* four equal pulses of 100 ps and of 500 ps: net charge as a share of the pumped charge
+meas tran equal_100 integ i(vcap) from=691.000n to=707.000n
+let pulse_mismatch_100ps_pct = equal_100 / (4 * $icp_64 * 100p) * 100
+echo "pulse_mismatch_100ps_pct = $&pulse_mismatch_100ps_pct"
+meas tran equal_500 integ i(vcap) from=707.000n to=723.000n
+let pulse_mismatch_500ps_pct = equal_500 / (4 * $icp_64 * 500p) * 100
+echo "pulse_mismatch_500ps_pct = $&pulse_mismatch_500ps_pct"
 .endc
 .end
