@@ -71,7 +71,15 @@ vup upp 0 dc 0 pwl(
 + 692.025n {vdd} 692.100n {vdd} 692.125n 0 696.000n 0 696.025n {vdd} 696.100n {vdd} 696.125n 0 700.000n 0
 + 700.025n {vdd} 700.100n {vdd} 700.125n 0 704.000n 0 704.025n {vdd} 704.100n {vdd} 704.125n 0 708.000n 0
 + 708.025n {vdd} 708.500n {vdd} 708.525n 0 712.000n 0 712.025n {vdd} 712.500n {vdd} 712.525n 0 716.000n 0
-+ 716.025n {vdd} 716.500n {vdd} 716.525n 0 720.000n 0 720.025n {vdd} 720.500n {vdd} 720.525n 0)
++ 716.025n {vdd} 716.500n {vdd} 716.525n 0 720.000n 0 720.025n {vdd} 720.500n {vdd} 720.525n 0 756.000n 0
++ 756.025n {vdd} 756.100n {vdd} 756.125n 0 760.000n 0 760.025n {vdd} 760.100n {vdd} 760.125n 0 764.000n 0
++ 764.025n {vdd} 764.100n {vdd} 764.125n 0 768.000n 0 768.025n {vdd} 768.100n {vdd} 768.125n 0 772.000n 0
++ 772.025n {vdd} 772.500n {vdd} 772.525n 0 776.000n 0 776.025n {vdd} 776.500n {vdd} 776.525n 0 780.000n 0
++ 780.025n {vdd} 780.500n {vdd} 780.525n 0 784.000n 0 784.025n {vdd} 784.500n {vdd} 784.525n 0 820.000n 0
++ 820.025n {vdd} 820.100n {vdd} 820.125n 0 824.000n 0 824.025n {vdd} 824.100n {vdd} 824.125n 0 828.000n 0
++ 828.025n {vdd} 828.100n {vdd} 828.125n 0 832.000n 0 832.025n {vdd} 832.100n {vdd} 832.125n 0 836.000n 0
++ 836.025n {vdd} 836.500n {vdd} 836.525n 0 840.000n 0 840.025n {vdd} 840.500n {vdd} 840.525n 0 844.000n 0
++ 844.025n {vdd} 844.500n {vdd} 844.525n 0 848.000n 0 848.025n {vdd} 848.500n {vdd} 848.525n 0)
 vupb upbp 0 dc {vdd} pwl(
 + 0.000n 0 250.000n 0 250.025n {vdd} 292.000n {vdd} 292.025n 0 292.050n 0 292.075n {vdd} 296.000n {vdd}
 + 296.025n 0 296.050n 0 296.075n {vdd} 300.000n {vdd} 300.025n 0 300.050n 0 300.075n {vdd} 342.000n {vdd}
@@ -87,7 +95,15 @@ vupb upbp 0 dc {vdd} pwl(
 + 692.025n 0 692.100n 0 692.125n {vdd} 696.000n {vdd} 696.025n 0 696.100n 0 696.125n {vdd} 700.000n {vdd}
 + 700.025n 0 700.100n 0 700.125n {vdd} 704.000n {vdd} 704.025n 0 704.100n 0 704.125n {vdd} 708.000n {vdd}
 + 708.025n 0 708.500n 0 708.525n {vdd} 712.000n {vdd} 712.025n 0 712.500n 0 712.525n {vdd} 716.000n {vdd}
-+ 716.025n 0 716.500n 0 716.525n {vdd} 720.000n {vdd} 720.025n 0 720.500n 0 720.525n {vdd})
++ 716.025n 0 716.500n 0 716.525n {vdd} 720.000n {vdd} 720.025n 0 720.500n 0 720.525n {vdd} 756.000n {vdd}
++ 756.025n 0 756.100n 0 756.125n {vdd} 760.000n {vdd} 760.025n 0 760.100n 0 760.125n {vdd} 764.000n {vdd}
++ 764.025n 0 764.100n 0 764.125n {vdd} 768.000n {vdd} 768.025n 0 768.100n 0 768.125n {vdd} 772.000n {vdd}
++ 772.025n 0 772.500n 0 772.525n {vdd} 776.000n {vdd} 776.025n 0 776.500n 0 776.525n {vdd} 780.000n {vdd}
++ 780.025n 0 780.500n 0 780.525n {vdd} 784.000n {vdd} 784.025n 0 784.500n 0 784.525n {vdd} 820.000n {vdd}
++ 820.025n 0 820.100n 0 820.125n {vdd} 824.000n {vdd} 824.025n 0 824.100n 0 824.125n {vdd} 828.000n {vdd}
++ 828.025n 0 828.100n 0 828.125n {vdd} 832.000n {vdd} 832.025n 0 832.100n 0 832.125n {vdd} 836.000n {vdd}
++ 836.025n 0 836.500n 0 836.525n {vdd} 840.000n {vdd} 840.025n 0 840.500n 0 840.525n {vdd} 844.000n {vdd}
++ 844.025n 0 844.500n 0 844.525n {vdd} 848.000n {vdd} 848.025n 0 848.500n 0 848.525n {vdd})
 vdn dnp 0 dc 0 pwl(
 + 0.000n {vdd} 250.000n {vdd} 250.025n 0 292.000n 0 292.025n {vdd} 292.150n {vdd} 292.175n 0 296.000n 0
 + 296.025n {vdd} 296.150n {vdd} 296.175n 0 300.000n 0 300.025n {vdd} 300.150n {vdd} 300.175n 0 342.000n 0
@@ -103,7 +119,15 @@ vdn dnp 0 dc 0 pwl(
 + 692.025n {vdd} 692.100n {vdd} 692.125n 0 696.000n 0 696.025n {vdd} 696.100n {vdd} 696.125n 0 700.000n 0
 + 700.025n {vdd} 700.100n {vdd} 700.125n 0 704.000n 0 704.025n {vdd} 704.100n {vdd} 704.125n 0 708.000n 0
 + 708.025n {vdd} 708.500n {vdd} 708.525n 0 712.000n 0 712.025n {vdd} 712.500n {vdd} 712.525n 0 716.000n 0
-+ 716.025n {vdd} 716.500n {vdd} 716.525n 0 720.000n 0 720.025n {vdd} 720.500n {vdd} 720.525n 0)
++ 716.025n {vdd} 716.500n {vdd} 716.525n 0 720.000n 0 720.025n {vdd} 720.500n {vdd} 720.525n 0 756.000n 0
++ 756.025n {vdd} 756.100n {vdd} 756.125n 0 760.000n 0 760.025n {vdd} 760.100n {vdd} 760.125n 0 764.000n 0
++ 764.025n {vdd} 764.100n {vdd} 764.125n 0 768.000n 0 768.025n {vdd} 768.100n {vdd} 768.125n 0 772.000n 0
++ 772.025n {vdd} 772.500n {vdd} 772.525n 0 776.000n 0 776.025n {vdd} 776.500n {vdd} 776.525n 0 780.000n 0
++ 780.025n {vdd} 780.500n {vdd} 780.525n 0 784.000n 0 784.025n {vdd} 784.500n {vdd} 784.525n 0 820.000n 0
++ 820.025n {vdd} 820.100n {vdd} 820.125n 0 824.000n 0 824.025n {vdd} 824.100n {vdd} 824.125n 0 828.000n 0
++ 828.025n {vdd} 828.100n {vdd} 828.125n 0 832.000n 0 832.025n {vdd} 832.100n {vdd} 832.125n 0 836.000n 0
++ 836.025n {vdd} 836.500n {vdd} 836.525n 0 840.000n 0 840.025n {vdd} 840.500n {vdd} 840.525n 0 844.000n 0
++ 844.025n {vdd} 844.500n {vdd} 844.525n 0 848.000n 0 848.025n {vdd} 848.500n {vdd} 848.525n 0)
 vdnb dnbp 0 dc {vdd} pwl(
 + 0.000n 0 250.000n 0 250.025n {vdd} 292.000n {vdd} 292.025n 0 292.150n 0 292.175n {vdd} 296.000n {vdd}
 + 296.025n 0 296.150n 0 296.175n {vdd} 300.000n {vdd} 300.025n 0 300.150n 0 300.175n {vdd} 342.000n {vdd}
@@ -119,21 +143,32 @@ vdnb dnbp 0 dc {vdd} pwl(
 + 692.025n 0 692.100n 0 692.125n {vdd} 696.000n {vdd} 696.025n 0 696.100n 0 696.125n {vdd} 700.000n {vdd}
 + 700.025n 0 700.100n 0 700.125n {vdd} 704.000n {vdd} 704.025n 0 704.100n 0 704.125n {vdd} 708.000n {vdd}
 + 708.025n 0 708.500n 0 708.525n {vdd} 712.000n {vdd} 712.025n 0 712.500n 0 712.525n {vdd} 716.000n {vdd}
-+ 716.025n 0 716.500n 0 716.525n {vdd} 720.000n {vdd} 720.025n 0 720.500n 0 720.525n {vdd})
++ 716.025n 0 716.500n 0 716.525n {vdd} 720.000n {vdd} 720.025n 0 720.500n 0 720.525n {vdd} 756.000n {vdd}
++ 756.025n 0 756.100n 0 756.125n {vdd} 760.000n {vdd} 760.025n 0 760.100n 0 760.125n {vdd} 764.000n {vdd}
++ 764.025n 0 764.100n 0 764.125n {vdd} 768.000n {vdd} 768.025n 0 768.100n 0 768.125n {vdd} 772.000n {vdd}
++ 772.025n 0 772.500n 0 772.525n {vdd} 776.000n {vdd} 776.025n 0 776.500n 0 776.525n {vdd} 780.000n {vdd}
++ 780.025n 0 780.500n 0 780.525n {vdd} 784.000n {vdd} 784.025n 0 784.500n 0 784.525n {vdd} 820.000n {vdd}
++ 820.025n 0 820.100n 0 820.125n {vdd} 824.000n {vdd} 824.025n 0 824.100n 0 824.125n {vdd} 828.000n {vdd}
++ 828.025n 0 828.100n 0 828.125n {vdd} 832.000n {vdd} 832.025n 0 832.100n 0 832.125n {vdd} 836.000n {vdd}
++ 836.025n 0 836.500n 0 836.525n {vdd} 840.000n {vdd} 840.025n 0 840.500n 0 840.525n {vdd} 844.000n {vdd}
++ 844.025n 0 844.500n 0 844.525n {vdd} 848.000n {vdd} 848.025n 0 848.500n 0 848.525n {vdd})
 vhold holdp 0 dc 0 pwl(
 + 0.000n 0 250.000n 0 250.025n {vdd} 290.000n {vdd} 290.025n 0 310.000n 0 310.025n {vdd} 340.000n {vdd}
 + 340.025n 0 360.000n 0 360.025n {vdd} 390.000n {vdd} 390.025n 0 410.000n 0 410.025n {vdd} 440.000n {vdd}
 + 440.025n 0 460.000n 0 460.025n {vdd} 490.000n {vdd} 490.025n 0 510.000n 0 510.025n {vdd} 540.000n {vdd}
 + 540.025n 0 560.000n 0 560.025n {vdd} 590.000n {vdd} 590.025n 0 610.000n 0 610.025n {vdd} 640.000n {vdd}
-+ 640.025n 0 660.000n 0 660.025n {vdd} 690.000n {vdd} 690.025n 0)
++ 640.025n 0 660.000n 0 660.025n {vdd} 690.000n {vdd} 690.025n 0 724.000n 0 724.025n {vdd} 754.000n {vdd}
++ 754.025n 0 788.000n 0 788.025n {vdd} 818.000n {vdd} 818.025n 0)
 vpre_en pre_enp 0 dc 0 pwl(
 + 0.000n 0 250.000n 0 250.025n {vdd} 290.000n {vdd} 290.025n 0 310.000n 0 310.025n {vdd} 340.000n {vdd}
 + 340.025n 0 360.000n 0 360.025n {vdd} 390.000n {vdd} 390.025n 0 410.000n 0 410.025n {vdd} 440.000n {vdd}
 + 440.025n 0 460.000n 0 460.025n {vdd} 490.000n {vdd} 490.025n 0 510.000n 0 510.025n {vdd} 540.000n {vdd}
 + 540.025n 0 560.000n 0 560.025n {vdd} 590.000n {vdd} 590.025n 0 610.000n 0 610.025n {vdd} 640.000n {vdd}
-+ 640.025n 0 660.000n 0 660.025n {vdd} 690.000n {vdd} 690.025n 0)
++ 640.025n 0 660.000n 0 660.025n {vdd} 690.000n {vdd} 690.025n 0 724.000n 0 724.025n {vdd} 754.000n {vdd}
++ 754.025n 0 788.000n 0 788.025n {vdd} 818.000n {vdd} 818.025n 0)
 vpreset presetd 0 dc 0.6 pwl(
-+ 0.000n 0.6 401.000n 0.6 401.025n 0.5)
++ 0.000n 0.6 401.000n 0.6 401.025n 0.5 651.000n 0.5 651.025n 0.3 715.000n 0.3 715.025n 0.6 779.000n 0.6
++ 779.025n 0.9)
 vfctl fctl 0 dc 1 pwl(
 + 0.000n {vdd} 250.000n {vdd} 250.025n 0)
 vc0 c0p 0 dc 0 pwl(
@@ -171,25 +206,55 @@ set vdv = "$&vd"
 let power = -i(vsupply) * vd * 1e3
 echo "power_code0_mw = $&power"
 
-* up alone and down alone at every code and at 0.3, 0.6 and 0.9 V, as nested sweeps
+* up alone and down alone at 0.3, 0.6 and 0.9 V, at the base code of each octave, the base plus each
+* single mantissa bit, and the top code; the pump idles between the two, so the dummy path carries Icp
 option reltol=1e-5
-alter vup dc = $vdv
-alter vupb dc = 0
-dc vcode 0 127 1 vforce 0.3 0.9 0.3
-let current = i(vforce)
-alter vup dc = 0
-alter vupb dc = $vdv
-alter vdn dc = $vdv
-alter vdnb dc = 0
-dc vcode 0 127 1 vforce 0.3 0.9 0.3
-alter vdn dc = 0
-alter vdnb dc = $vdv
-let iup = dc1.current
-let idn = -i(vforce)
+let iup = vector(75)
+let idn = vector(75)
+let index = 0
+foreach vf 0.3 0.6 0.9
+  alter vforce dc = $vf
+  foreach code 0 1 2 4 8 16 32 33 34 36 40 48 64 65 66 68 72 80 96 97 98 100 104 112 127
+    alter vcode dc = $code
+    alter vup dc = $vdv
+    alter vupb dc = 0
+    op
+    let current = i(vforce)
+    set measured_up = "$&current"
+    alter vup dc = 0
+    alter vupb dc = $vdv
+    alter vdn dc = $vdv
+    alter vdnb dc = 0
+    op
+    let current = -i(vforce)
+    set measured_dn = "$&current"
+    alter vdn dc = 0
+    alter vdnb dc = $vdv
+    setplot const
+    let iup[index] = $measured_up
+    let idn[index] = $measured_dn
+    let index = index + 1
+    destroy all
+  end
+end
 let mismatch = abs(iup - idn) / (iup + idn) * 200
 let mismatch_max = vecmax(mismatch)
 echo "mismatch_pct_max = $&mismatch_max"
-let icp = (iup[128,255] + idn[128,255]) / 2
+
+* Icp at 0.6 V for every code: the octave base plus the measured increment of each set bit. The
+* mantissa arrays are plain parallel units on one node, so this sum is exact to the small change
+* of the switch drop with current; the octave boundaries and the top code are measured directly.
+let measured = (iup[25,49] + idn[25,49]) / 2
+let icp = vector(128)
+let mantissa = icp - 32 * floor(icp / 32)
+let octave = floor(icp / 32)
+let icp = 0 * icp
+let icp = icp + (octave eq 0) * (measured[0] + (floor(mantissa / 1) - 2 * floor(mantissa / 2)) * (measured[1] - measured[0]) + (floor(mantissa / 2) - 2 * floor(mantissa / 4)) * (measured[2] - measured[0]) + (floor(mantissa / 4) - 2 * floor(mantissa / 8)) * (measured[3] - measured[0]) + (floor(mantissa / 8) - 2 * floor(mantissa / 16)) * (measured[4] - measured[0]) + (floor(mantissa / 16) - 2 * floor(mantissa / 32)) * (measured[5] - measured[0]))
+let icp = icp + (octave eq 1) * (measured[6] + (floor(mantissa / 1) - 2 * floor(mantissa / 2)) * (measured[7] - measured[6]) + (floor(mantissa / 2) - 2 * floor(mantissa / 4)) * (measured[8] - measured[6]) + (floor(mantissa / 4) - 2 * floor(mantissa / 8)) * (measured[9] - measured[6]) + (floor(mantissa / 8) - 2 * floor(mantissa / 16)) * (measured[10] - measured[6]) + (floor(mantissa / 16) - 2 * floor(mantissa / 32)) * (measured[11] - measured[6]))
+let icp = icp + (octave eq 2) * (measured[12] + (floor(mantissa / 1) - 2 * floor(mantissa / 2)) * (measured[13] - measured[12]) + (floor(mantissa / 2) - 2 * floor(mantissa / 4)) * (measured[14] - measured[12]) + (floor(mantissa / 4) - 2 * floor(mantissa / 8)) * (measured[15] - measured[12]) + (floor(mantissa / 8) - 2 * floor(mantissa / 16)) * (measured[16] - measured[12]) + (floor(mantissa / 16) - 2 * floor(mantissa / 32)) * (measured[17] - measured[12]))
+let icp = icp + (octave eq 3) * (measured[18] + (floor(mantissa / 1) - 2 * floor(mantissa / 2)) * (measured[19] - measured[18]) + (floor(mantissa / 2) - 2 * floor(mantissa / 4)) * (measured[20] - measured[18]) + (floor(mantissa / 4) - 2 * floor(mantissa / 8)) * (measured[21] - measured[18]) + (floor(mantissa / 8) - 2 * floor(mantissa / 16)) * (measured[22] - measured[18]) + (floor(mantissa / 16) - 2 * floor(mantissa / 32)) * (measured[23] - measured[18]))
+let top_error = abs(icp[127] / measured[24] - 1) * 100
+echo "icp_sum_error_code127_pct = $&top_error"
 let step = (icp[1,127] / icp[0,126] - 1) * 100
 let step_max = vecmax(step)
 let step_min = vecmin(step)
@@ -207,6 +272,12 @@ let value = icp[64]
 set icp_64 = "$&value"
 let value = icp[127]
 set icp_127 = "$&value"
+let value = (iup[12] + idn[12]) / 2
+set icp_64_0p3 = "$&value"
+let value = (iup[37] + idn[37]) / 2
+set icp_64_0p6 = "$&value"
+let value = (iup[62] + idn[62]) / 2
+set icp_64_0p9 = "$&value"
 option reltol=1e-3
 
 * mid code: Icp at 0.5 V, held leakage, power idle and at the top code
@@ -249,8 +320,8 @@ let power = -i(vsupply) * v(vdd) * 1e3
 echo "power_code127_mw = $&power"
 alter vcode dc = 0
 
-* transient
-tran 5p 724.000n 0 10p
+* transient; every measure below starts from a value that fails its row, so a failed measure shows
+tran 5p 852.000n 0 10p
 let dummy_error = abs(v(xdut.dummy) - v(vctrl))
 let replica_error = abs(v(xdut.replica) - v(vctrl))
 let mismatch = abs(i(vforce)) * 100
@@ -327,6 +398,7 @@ echo "replica_release_mv = $&replica_release_mv"
 
 * net charge per cycle for dn wider than up, against -Icp times the extra width
 let wide_error = 0
+let charge_0 = 1
 meas tran charge_0 integ i(vcap) from=291.000n to=304.000n
 let net_0 = charge_0 / 3
 let expected_0 = -$icp_64 * 100p
@@ -338,6 +410,7 @@ let net_fc = net_0 * 1e15
 let expected_fc = expected_0 * 1e15
 echo "net_fc_dn100_at_0p6 = $&net_fc"
 echo "expected_fc_dn100_at_0p6 = $&expected_fc"
+let charge_1 = 1
 meas tran charge_1 integ i(vcap) from=341.000n to=354.000n
 let net_1 = charge_1 / 3
 let expected_1 = -$icp_64 * 200p
@@ -349,6 +422,7 @@ let net_fc = net_1 * 1e15
 let expected_fc = expected_1 * 1e15
 echo "net_fc_dn200_at_0p6 = $&net_fc"
 echo "expected_fc_dn200_at_0p6 = $&expected_fc"
+let charge_2 = 1
 meas tran charge_2 integ i(vcap) from=391.000n to=404.000n
 let net_2 = charge_2 / 3
 let expected_2 = -$icp_64 * 300p
@@ -360,6 +434,7 @@ let net_fc = net_2 * 1e15
 let expected_fc = expected_2 * 1e15
 echo "net_fc_dn300_at_0p6 = $&net_fc"
 echo "expected_fc_dn300_at_0p6 = $&expected_fc"
+let charge_3 = 1
 meas tran charge_3 integ i(vcap) from=441.000n to=454.000n
 let net_3 = charge_3 / 3
 let expected_3 = -$icp_64_0p5 * 100p
@@ -371,6 +446,7 @@ let net_fc = net_3 * 1e15
 let expected_fc = expected_3 * 1e15
 echo "net_fc_dn100_at_0p5 = $&net_fc"
 echo "expected_fc_dn100_at_0p5 = $&expected_fc"
+let charge_4 = 1
 meas tran charge_4 integ i(vcap) from=491.000n to=504.000n
 let net_4 = charge_4 / 3
 let expected_4 = -$icp_64_0p5 * 200p
@@ -382,6 +458,7 @@ let net_fc = net_4 * 1e15
 let expected_fc = expected_4 * 1e15
 echo "net_fc_dn200_at_0p5 = $&net_fc"
 echo "expected_fc_dn200_at_0p5 = $&expected_fc"
+let charge_5 = 1
 meas tran charge_5 integ i(vcap) from=541.000n to=554.000n
 let net_5 = charge_5 / 3
 let expected_5 = -$icp_64_0p5 * 300p
@@ -396,6 +473,9 @@ echo "expected_fc_dn300_at_0p5 = $&expected_fc"
 echo "wide_dn_error_pct = $&wide_error"
 
 * 2 ns of one side alone: dummy node 1 ns after, then mismatch with both on
+let dummy_up = 1e3
+let vctrl_up = 0
+let both_up = 1
 meas tran dummy_up find v(xdut.dummy) at=598.000n
 meas tran vctrl_up find v(vctrl) at=598.000n
 let dummy_after_up_mv = abs(dummy_up - vctrl_up) * 1e3
@@ -406,6 +486,9 @@ let mismatch_after_up_pct = abs(both_up) / ($icp_64 * 1.4n) * 100
 echo "dummy_after_up_mv = $&dummy_after_up_mv"
 echo "dummy_during_up_mv = $&dummy_during_up_mv"
 echo "mismatch_after_up_pct = $&mismatch_after_up_pct"
+let dummy_dn = 1e3
+let vctrl_dn = 0
+let both_dn = 1
 meas tran dummy_dn find v(xdut.dummy) at=648.000n
 meas tran vctrl_dn find v(vctrl) at=648.000n
 let dummy_after_dn_mv = abs(dummy_dn - vctrl_dn) * 1e3
@@ -417,12 +500,50 @@ echo "dummy_after_dn_mv = $&dummy_after_dn_mv"
 echo "dummy_during_dn_mv = $&dummy_during_dn_mv"
 echo "mismatch_after_dn_pct = $&mismatch_after_dn_pct"
 
-* four equal pulses of 100 ps and of 500 ps: net charge as a share of the pumped charge
-meas tran equal_100 integ i(vcap) from=691.000n to=707.000n
-let pulse_mismatch_100ps_pct = equal_100 / (4 * $icp_64 * 100p) * 100
-echo "pulse_mismatch_100ps_pct = $&pulse_mismatch_100ps_pct"
-meas tran equal_500 integ i(vcap) from=707.000n to=723.000n
-let pulse_mismatch_500ps_pct = equal_500 / (4 * $icp_64 * 500p) * 100
-echo "pulse_mismatch_500ps_pct = $&pulse_mismatch_500ps_pct"
+* four equal pulses of 100 ps and of 500 ps at each voltage: net charge as a share of one pulse
+let pulse_error = 0
+let equal_100ps_at_0p3 = 1
+meas tran equal_100ps_at_0p3 integ i(vcap) from=691.000n to=707.000n
+let pulse_mismatch_100ps_at_0p3_pct = equal_100ps_at_0p3 / (4 * $icp_64_0p3 * 100p) * 100
+if abs(pulse_mismatch_100ps_at_0p3_pct) > pulse_error
+  let pulse_error = abs(pulse_mismatch_100ps_at_0p3_pct)
+end
+echo "pulse_mismatch_100ps_at_0p3_pct = $&pulse_mismatch_100ps_at_0p3_pct"
+let equal_500ps_at_0p3 = 1
+meas tran equal_500ps_at_0p3 integ i(vcap) from=707.000n to=723.000n
+let pulse_mismatch_500ps_at_0p3_pct = equal_500ps_at_0p3 / (4 * $icp_64_0p3 * 500p) * 100
+if abs(pulse_mismatch_500ps_at_0p3_pct) > pulse_error
+  let pulse_error = abs(pulse_mismatch_500ps_at_0p3_pct)
+end
+echo "pulse_mismatch_500ps_at_0p3_pct = $&pulse_mismatch_500ps_at_0p3_pct"
+let equal_100ps_at_0p6 = 1
+meas tran equal_100ps_at_0p6 integ i(vcap) from=755.000n to=771.000n
+let pulse_mismatch_100ps_at_0p6_pct = equal_100ps_at_0p6 / (4 * $icp_64_0p6 * 100p) * 100
+if abs(pulse_mismatch_100ps_at_0p6_pct) > pulse_error
+  let pulse_error = abs(pulse_mismatch_100ps_at_0p6_pct)
+end
+echo "pulse_mismatch_100ps_at_0p6_pct = $&pulse_mismatch_100ps_at_0p6_pct"
+let equal_500ps_at_0p6 = 1
+meas tran equal_500ps_at_0p6 integ i(vcap) from=771.000n to=787.000n
+let pulse_mismatch_500ps_at_0p6_pct = equal_500ps_at_0p6 / (4 * $icp_64_0p6 * 500p) * 100
+if abs(pulse_mismatch_500ps_at_0p6_pct) > pulse_error
+  let pulse_error = abs(pulse_mismatch_500ps_at_0p6_pct)
+end
+echo "pulse_mismatch_500ps_at_0p6_pct = $&pulse_mismatch_500ps_at_0p6_pct"
+let equal_100ps_at_0p9 = 1
+meas tran equal_100ps_at_0p9 integ i(vcap) from=819.000n to=835.000n
+let pulse_mismatch_100ps_at_0p9_pct = equal_100ps_at_0p9 / (4 * $icp_64_0p9 * 100p) * 100
+if abs(pulse_mismatch_100ps_at_0p9_pct) > pulse_error
+  let pulse_error = abs(pulse_mismatch_100ps_at_0p9_pct)
+end
+echo "pulse_mismatch_100ps_at_0p9_pct = $&pulse_mismatch_100ps_at_0p9_pct"
+let equal_500ps_at_0p9 = 1
+meas tran equal_500ps_at_0p9 integ i(vcap) from=835.000n to=851.000n
+let pulse_mismatch_500ps_at_0p9_pct = equal_500ps_at_0p9 / (4 * $icp_64_0p9 * 500p) * 100
+if abs(pulse_mismatch_500ps_at_0p9_pct) > pulse_error
+  let pulse_error = abs(pulse_mismatch_500ps_at_0p9_pct)
+end
+echo "pulse_mismatch_500ps_at_0p9_pct = $&pulse_mismatch_500ps_at_0p9_pct"
+echo "pulse_mismatch_pct_max = $&pulse_error"
 .endc
 .end
