@@ -54,7 +54,8 @@ rc6 c6s c6 200
 * from 260 ns, six cases of 50 ns at code 64: held and preset for 30 ns, then released, and three
 * cycles 4 ns apart of up 50 ps with dn 100, 200 and 300 ps wider, at 0.6 V and then 0.5 V
 * 560 and 610 ns: 2 ns of up alone, then of dn alone, 5 ns after the release, then both on for 2 ns
-* 660 ns: four equal pulses of 100 ps from 692 ns, four of 500 ps from 708 ns
+* 660, 724 and 788 ns: preset at 0.3, 0.6 and 0.9 V, then four equal pulses of 100 ps from 2 ns after
+* the release and four of 500 ps from 18 ns after it
 
 vup upp 0 dc 0 pwl(
 + 0.000n {vdd} 250.000n {vdd} 250.025n 0 292.000n 0 292.025n {vdd} 292.050n {vdd} 292.075n 0 296.000n 0
@@ -209,6 +210,7 @@ echo "power_code0_mw = $&power"
 * up alone and down alone at 0.3, 0.6 and 0.9 V, at the base code of each octave, the base plus each
 * single mantissa bit, and the top code; the pump idles between the two, so the dummy path carries Icp
 option reltol=1e-5
+setplot const
 let iup = vector(75)
 let idn = vector(75)
 let index = 0

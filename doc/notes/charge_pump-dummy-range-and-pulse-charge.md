@@ -1,0 +1,30 @@
+# charge_pump: dummy node stuck below vctrl at 0.9 V, and pulse charge that follows vctrl
+
+## What failed
+
+With vctrl held at 0.9 V and the pump idle at code 64 (tt), the operating point put the dummy node at 0.738 V. Every pulse then moved source_up and source_down between two different voltages, and four equal 100 ps pulses left a net down charge of 184% of one pulse's charge. The first round had checked the dummy node at 0.6 V only.
+
+## Cause
+
+The NMOS input pair of the dummy buffer drove buffer_out directly from MB1's drain, so buffer_out could not fall below the pair's tail (about vctrl minus 0.5 V, 0.40 V at vctrl 0.9 V). At that gate voltage MBO still sinks more than the Icp + 30 uA it must carry when the pump idles, so the dummy node was pulled below vctrl.
+
+## Fix
+
+MB1 now feeds a PMOS diode (MB10), whose current is mirrored by MB11 into an NMOS diode (MB12) and by MB13 out of buffer_out. The NMOS half is a symmetric OTA, so buffer_out can swing to within a saturation voltage of either rail whatever vctrl is. The operating point puts the dummy node at 0.305, 0.604 and 0.903 V for vctrl 0.3, 0.6 and 0.9 V.
+
+## Equal pulses, still open
+
+A hand deck with three pumps at code 64 (tt, vctrl on 20 pF, four pulses 4 ns apart after 10 ns idle) gives the net charge as a share of one pulse's charge.
+
+| case | 0.3 V | 0.6 V | 0.9 V |
+|---|---|---|---|
+| 100 ps, before the fix | +17.0% | -6.8% | -184% |
+| 500 ps, before the fix | +5.2% | +0.1% | -37.3% |
+| 100 ps, symmetric buffer | +24.5% | +0.3% | -16.5% |
+| 500 ps, symmetric buffer | +6.7% | +2.0% | -2.6% |
+| 100 ps, switches twice as wide | +12.0% | -9.7% | -36.9% |
+| 500 ps, switches twice as wide | +8.8% | +4.9% | -5.1% |
+
+The error now changes sign across the range, an up excess at 0.3 V and a down excess at 0.9 V, of about 3 fC a pulse. At 0.3 V the PMOS switches have only about 0.35 V of gate drive, so source_up sits near 0.65 V and the switch works as a cascode, and at 0.9 V the NMOS switches do the same with source_down near 0.56 V. While both switches of a pair conduct in the make-before-break overlap, each carries half the current and the common node moves, and the charge it gives up is shared between vctrl and the dummy node. Doubling the switch widths made 0.6 and 0.9 V worse, so it was not kept. The driver overlap has not been retuned yet. Lower-threshold switches are not available (lv MOS only), so the next candidates are a shorter overlap for the switch that runs as a cascode, or a cascode bias on the arrays that holds source_up and source_down at a fixed voltage.
+
+The dn-wider cases show the same vctrl dependence (100 ps wider: 8.9%, 28.4% and 45.2% over the expected charge at 0.3, 0.6 and 0.9 V with the symmetric buffer).
