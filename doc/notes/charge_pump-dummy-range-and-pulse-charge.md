@@ -27,4 +27,6 @@ A hand deck with three pumps at code 64 (tt, vctrl on 20 pF, four pulses 4 ns ap
 
 The error now changes sign across the range, an up excess at 0.3 V and a down excess at 0.9 V, of about 3 fC a pulse. At 0.3 V the PMOS switches have only about 0.35 V of gate drive, so source_up sits near 0.65 V and the switch works as a cascode, and at 0.9 V the NMOS switches do the same with source_down near 0.56 V. While both switches of a pair conduct in the make-before-break overlap, each carries half the current and the common node moves, and the charge it gives up is shared between vctrl and the dummy node. Doubling the switch widths made 0.6 and 0.9 V worse, so it was not kept. The driver overlap has not been retuned yet. Lower-threshold switches are not available (lv MOS only), so the next candidates are a shorter overlap for the switch that runs as a cascode, or a cascode bias on the arrays that holds source_up and source_down at a fixed voltage.
 
+Two further runs narrow the cause. With the dummy buffer's output replaced by an ideal copy of vctrl (a test netlist only), every 100 ps pulse still leaves +2.5, -0.2 and -3.6 fC at 0.3, 0.6 and 0.9 V, the same each cycle, so the buffer is not the source. The charge falls by about 10 fC per volt of vctrl and crosses zero near 0.58 V. Doubling only the PMOS switches moved the 100 ps figures to -20.8%, -42.1% and -67.8%, and doubling only the NMOS switches to +50.8%, +31.7% and +16.6%, while the 500 ps figures moved by a few points at most. The switch widths therefore shift the narrow-pulse charge through the drivers' edges, but the slope against vctrl stays near -10 fC/V in every variant. With the real buffer at 0.9 V the four pulses give +0.3, -4.7, -4.4 and -0.9 fC, so the buffer also rings there.
+
 The dn-wider cases show the same vctrl dependence (100 ps wider: 8.9%, 28.4% and 45.2% over the expected charge at 0.3, 0.6 and 0.9 V with the symmetric buffer).
