@@ -29,4 +29,17 @@ The error now changes sign across the range, an up excess at 0.3 V and a down ex
 
 Two further runs narrow the cause. With the dummy buffer's output replaced by an ideal copy of vctrl (a test netlist only), every 100 ps pulse still leaves +2.5, -0.2 and -3.6 fC at 0.3, 0.6 and 0.9 V, the same each cycle, so the buffer is not the source. The charge falls by about 10 fC per volt of vctrl and crosses zero near 0.58 V. Doubling only the PMOS switches moved the 100 ps figures to -20.8%, -42.1% and -67.8%, and doubling only the NMOS switches to +50.8%, +31.7% and +16.6%, while the 500 ps figures moved by a few points at most. The switch widths therefore shift the narrow-pulse charge through the drivers' edges, but the slope against vctrl stays near -10 fC/V in every variant. With the real buffer at 0.9 V the four pulses give +0.3, -4.7, -4.4 and -0.9 fC, so the buffer also rings there.
 
+The drivers are the main source. With the four switch gates driven directly by ideal copies of up, upb, dn and dnb (25 ps edges, crossing at mid-supply, test netlist only) and the ideal dummy, the 500 ps pulses match within 0.05% and the 100 ps pulses leave -1.0, -0.6 and +0.2 fC. Slow gate edges open a gap in which neither switch of a pair conducts, and that gap depends on vctrl, because the PMOS switches need their gate below about source_up - 0.4 V (0.25 V at vctrl 0.3 V) and the NMOS switches above about source_down + 0.4 V (0.96 V at vctrl 0.9 V). The charge built up on source_up or source_down during the trailing gap goes to the dummy node, so each pulse loses the current of that gap.
+
+Three driver variants were tried in the hand deck (tt, code 64) and none was kept.
+
+| drivers | 100 ps at 0.3, 0.6, 0.9 V | 500 ps at 0.3, 0.6, 0.9 V | dn 100 ps wider, error at 0.3, 0.6, 0.9 V |
+|---|---|---|---|
+| skewed single stage (kept) | +23.7, +0.3, -15.9% | +6.5, +1.9, -2.5% | 5.2, 24.0, 40.2% |
+| balanced single stage, same input load or less | -43.0, -10.0, +32.7% | -0.5, -0.6, -0.1% | 39.8, 32.9, 28.7% |
+| NAND or NOR then inverter, down side at half size | -1.1, +16.3, +38.6% | +2.7, +2.6, +2.0% | 43.6, 31.7, 22.4% |
+| NAND or NOR then inverter, both sides full size | -13.2, -5.3, +14.1% | +1.7, +2.6, +1.7% | 41.9, 39.3, 31.6% |
+
+The balanced single stage fixes the long pulses, but its edges are too slow for 100 ps. The two-stage drivers are faster, but they shorten the 50 ps up pulse that the PFD sends with every dn pulse, so the dn-wider error grows. A two-stage driver whose first stage is sized for the 50 ps pulse, with the two pairs' crossings aligned, is the next step.
+
 The dn-wider cases show the same vctrl dependence (100 ps wider: 8.9%, 28.4% and 45.2% over the expected charge at 0.3, 0.6 and 0.9 V with the symmetric buffer).
