@@ -12,6 +12,8 @@ The NMOS input pair of the dummy buffer drove buffer_out directly from MB1's dra
 
 MB1 now feeds a PMOS diode (MB10), whose current is mirrored by MB11 into an NMOS diode (MB12) and by MB13 out of buffer_out. The NMOS half is a symmetric OTA, so buffer_out can swing to within a saturation voltage of either rail whatever vctrl is. The operating point puts the dummy node at 0.305, 0.604 and 0.903 V for vctrl 0.3, 0.6 and 0.9 V.
 
+The extra mirror first used 4/1 um PMOS and 2/1 um NMOS devices like the other buffer mirrors. Its pole sat near 60 MHz, and at code 0 (where MBO carries least current) the dummy loop rang at about 130 MHz with ±50 mV on the dummy node, so the settling after a code change to 0 never met 20 mV. The mirror now uses 4/0.5 um (two) and 1/0.5 um (four) devices, and CC grew from 11.5 to 16 um a side. In the bench's first 250 ns at tt the dummy node then stays within -6.6 to +5.2 mV of vctrl from 20 ns after the step to code 0.
+
 ## Equal pulses, still open
 
 A hand deck with three pumps at code 64 (tt, vctrl on 20 pF, four pulses 4 ns apart after 10 ns idle) gives the net charge as a share of one pulse's charge.
