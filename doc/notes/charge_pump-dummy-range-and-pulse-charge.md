@@ -45,3 +45,24 @@ Three driver variants were tried in the hand deck (tt, code 64) and none was kep
 The balanced single stage fixes the long pulses, but its edges are too slow for 100 ps. The two-stage drivers are faster, but they shorten the 50 ps up pulse that the PFD sends with every dn pulse, so the dn-wider error grows. A two-stage driver whose first stage is sized for the 50 ps pulse, with the two pairs' crossings aligned, is the next step.
 
 The dn-wider cases show the same vctrl dependence (100 ps wider: 8.9%, 28.4% and 45.2% over the expected charge at 0.3, 0.6 and 0.9 V with the symmetric buffer).
+
+## Bench figures
+
+pump_match now measures the static currents at 25 codes (each octave's base, the base plus each single mantissa bit, and code 127) at 0.3, 0.6 and 0.9 V. It builds Icp at 0.6 V for every code from the octave base plus the increments of the set bits. The sum misses the measured code 127 by 0.41% (tt), 0.57% (ss) and 0.36% (ff). The whole bench takes 8.1, 9.1 and 7.6 minutes of CPU time at tt, ss and ff.
+
+| figure | tt | ss | ff | aim |
+|---|---|---|---|---|
+| mismatch_pct_max | 0.68 | 0.98 | 0.46 | 1 |
+| Icp at codes 0 and 127 (uA) | 39.0, 521.3 | 31.3, 413.7 | 51.8, 692.4 | at most 60, at least 300 |
+| step_max_pct, step_min_pct | 3.44, 1.53 | 3.10, 1.20 | 3.37, 1.53 | 5, above 0 |
+| settle_supply_ns | 86.8 | 95 (whole window) | 63.9 | 150 |
+| settle_code_ns | 19.7 | 31.3 | 19.3 | 20 |
+| wide_dn_error_pct | 19.1 | 37.7 | 5.7 | 10 |
+| dummy 1 ns after 2 ns of up, of dn (mV) | 72.3, 36.4 | 98.6, 65.4 | 36.0, 2.0 | 20 |
+| mismatch right after them (%) | 9.8, 4.5 | 7.4, 4.1 | 11.6, 3.1 | 1 |
+| equal 100 ps at 0.3, 0.6, 0.9 V (%) | +21.6, +2.3, -21.0 | +25.4, -1.0, -17.7 | +18.5, +8.0, -9.7 | 1 |
+| equal 500 ps at 0.3, 0.6, 0.9 V (%) | +6.2, +2.3, -2.9 | +7.3, +1.8, -3.0 | +4.9, +2.7, -1.5 | 1 |
+| power at code 64 (mW) | 0.79 | 0.60 | 1.09 | 1.5 |
+| leak_na | 0.03 | 2.28 | 0.06 | |
+
+The larger CC made the buffer slower after the 2 ns one-sided pulses (72 and 36 mV at tt, against 48 and 11 mV with the 11.5 um capacitor and the ringing at code 0). The window for settle_supply_ns closes at 100 ns, when the code steps start, so the ss figure only shows that the pump is not settled by then.
