@@ -32,12 +32,14 @@ K_TARGET = 0.135
 CAPACITANCE = 2.0e-12
 PFD_GAIN = 0.98
 PUMP_UNIT = 1.114e-6
+OCTAVE_GAINS = (1.0, 1.94, 3.75, 7.29)
 CODE_BITS = 7
 
 
 def pump_current(code):
-    """Pump current of a code: two octave bits (c5 doubles, c6 quadruples) over a 5-bit mantissa on 35 units."""
-    return PUMP_UNIT * 2 ** (code >> 5) * (35 + (code & 31))
+    """Pump current of a code: two octave bits over a 5-bit mantissa on 35 units. The octaves come out a little
+    under 2 and 4 (pump_match at tt), so their measured gains are used."""
+    return PUMP_UNIT * OCTAVE_GAINS[code >> 5] * (35 + (code & 31))
 
 
 def pump_code(slope):
