@@ -54,8 +54,9 @@ rc6 c6s c6 200
 * from 260 ns, six cases of 50 ns at code 64: held and preset for 30 ns, then released, and three
 * cycles 4 ns apart of up 50 ps with dn 100, 200 and 300 ps wider, at 0.6 V and then 0.5 V
 * 560 and 610 ns: 2 ns of up alone, then of dn alone, 5 ns after the release, then both on for 2 ns
-* 660, 724 and 788 ns: preset at 0.3, 0.6 and 0.9 V, then four equal pulses of 100 ps from 2 ns after
-* the release and four of 500 ps from 18 ns after it
+* 660, 740 and 820 ns: preset at 0.3, 0.6 and 0.9 V, then four equal pulses each of 70, 100 and
+* 500 ps from 2, 18 and 34 ns after the release
+* upb and dnb follow up and dn by 35 ps in every pulse, as the PFD makes them with one inverter
 
 vup upp 0 dc 0 pwl(
 + 0.000n {vdd} 250.000n {vdd} 250.025n 0 292.000n 0 292.025n {vdd} 292.050n {vdd} 292.075n 0 296.000n 0
@@ -69,42 +70,54 @@ vup upp 0 dc 0 pwl(
 + 542.025n {vdd} 542.050n {vdd} 542.075n 0 546.000n 0 546.025n {vdd} 546.050n {vdd} 546.075n 0 550.000n 0
 + 550.025n {vdd} 550.050n {vdd} 550.075n 0 595.000n 0 595.025n {vdd} 597.000n {vdd} 597.025n 0 599.000n 0
 + 599.025n {vdd} 601.000n {vdd} 601.025n 0 649.000n 0 649.025n {vdd} 651.000n {vdd} 651.025n 0 692.000n 0
-+ 692.025n {vdd} 692.100n {vdd} 692.125n 0 696.000n 0 696.025n {vdd} 696.100n {vdd} 696.125n 0 700.000n 0
-+ 700.025n {vdd} 700.100n {vdd} 700.125n 0 704.000n 0 704.025n {vdd} 704.100n {vdd} 704.125n 0 708.000n 0
-+ 708.025n {vdd} 708.500n {vdd} 708.525n 0 712.000n 0 712.025n {vdd} 712.500n {vdd} 712.525n 0 716.000n 0
-+ 716.025n {vdd} 716.500n {vdd} 716.525n 0 720.000n 0 720.025n {vdd} 720.500n {vdd} 720.525n 0 756.000n 0
-+ 756.025n {vdd} 756.100n {vdd} 756.125n 0 760.000n 0 760.025n {vdd} 760.100n {vdd} 760.125n 0 764.000n 0
-+ 764.025n {vdd} 764.100n {vdd} 764.125n 0 768.000n 0 768.025n {vdd} 768.100n {vdd} 768.125n 0 772.000n 0
-+ 772.025n {vdd} 772.500n {vdd} 772.525n 0 776.000n 0 776.025n {vdd} 776.500n {vdd} 776.525n 0 780.000n 0
-+ 780.025n {vdd} 780.500n {vdd} 780.525n 0 784.000n 0 784.025n {vdd} 784.500n {vdd} 784.525n 0 820.000n 0
-+ 820.025n {vdd} 820.100n {vdd} 820.125n 0 824.000n 0 824.025n {vdd} 824.100n {vdd} 824.125n 0 828.000n 0
-+ 828.025n {vdd} 828.100n {vdd} 828.125n 0 832.000n 0 832.025n {vdd} 832.100n {vdd} 832.125n 0 836.000n 0
-+ 836.025n {vdd} 836.500n {vdd} 836.525n 0 840.000n 0 840.025n {vdd} 840.500n {vdd} 840.525n 0 844.000n 0
-+ 844.025n {vdd} 844.500n {vdd} 844.525n 0 848.000n 0 848.025n {vdd} 848.500n {vdd} 848.525n 0)
++ 692.025n {vdd} 692.070n {vdd} 692.095n 0 696.000n 0 696.025n {vdd} 696.070n {vdd} 696.095n 0 700.000n 0
++ 700.025n {vdd} 700.070n {vdd} 700.095n 0 704.000n 0 704.025n {vdd} 704.070n {vdd} 704.095n 0 708.000n 0
++ 708.025n {vdd} 708.100n {vdd} 708.125n 0 712.000n 0 712.025n {vdd} 712.100n {vdd} 712.125n 0 716.000n 0
++ 716.025n {vdd} 716.100n {vdd} 716.125n 0 720.000n 0 720.025n {vdd} 720.100n {vdd} 720.125n 0 724.000n 0
++ 724.025n {vdd} 724.500n {vdd} 724.525n 0 728.000n 0 728.025n {vdd} 728.500n {vdd} 728.525n 0 732.000n 0
++ 732.025n {vdd} 732.500n {vdd} 732.525n 0 736.000n 0 736.025n {vdd} 736.500n {vdd} 736.525n 0 772.000n 0
++ 772.025n {vdd} 772.070n {vdd} 772.095n 0 776.000n 0 776.025n {vdd} 776.070n {vdd} 776.095n 0 780.000n 0
++ 780.025n {vdd} 780.070n {vdd} 780.095n 0 784.000n 0 784.025n {vdd} 784.070n {vdd} 784.095n 0 788.000n 0
++ 788.025n {vdd} 788.100n {vdd} 788.125n 0 792.000n 0 792.025n {vdd} 792.100n {vdd} 792.125n 0 796.000n 0
++ 796.025n {vdd} 796.100n {vdd} 796.125n 0 800.000n 0 800.025n {vdd} 800.100n {vdd} 800.125n 0 804.000n 0
++ 804.025n {vdd} 804.500n {vdd} 804.525n 0 808.000n 0 808.025n {vdd} 808.500n {vdd} 808.525n 0 812.000n 0
++ 812.025n {vdd} 812.500n {vdd} 812.525n 0 816.000n 0 816.025n {vdd} 816.500n {vdd} 816.525n 0 852.000n 0
++ 852.025n {vdd} 852.070n {vdd} 852.095n 0 856.000n 0 856.025n {vdd} 856.070n {vdd} 856.095n 0 860.000n 0
++ 860.025n {vdd} 860.070n {vdd} 860.095n 0 864.000n 0 864.025n {vdd} 864.070n {vdd} 864.095n 0 868.000n 0
++ 868.025n {vdd} 868.100n {vdd} 868.125n 0 872.000n 0 872.025n {vdd} 872.100n {vdd} 872.125n 0 876.000n 0
++ 876.025n {vdd} 876.100n {vdd} 876.125n 0 880.000n 0 880.025n {vdd} 880.100n {vdd} 880.125n 0 884.000n 0
++ 884.025n {vdd} 884.500n {vdd} 884.525n 0 888.000n 0 888.025n {vdd} 888.500n {vdd} 888.525n 0 892.000n 0
++ 892.025n {vdd} 892.500n {vdd} 892.525n 0 896.000n 0 896.025n {vdd} 896.500n {vdd} 896.525n 0)
 vupb upbp 0 dc {vdd} pwl(
-+ 0.000n 0 250.000n 0 250.025n {vdd} 292.000n {vdd} 292.025n 0 292.050n 0 292.075n {vdd} 296.000n {vdd}
-+ 296.025n 0 296.050n 0 296.075n {vdd} 300.000n {vdd} 300.025n 0 300.050n 0 300.075n {vdd} 342.000n {vdd}
-+ 342.025n 0 342.050n 0 342.075n {vdd} 346.000n {vdd} 346.025n 0 346.050n 0 346.075n {vdd} 350.000n {vdd}
-+ 350.025n 0 350.050n 0 350.075n {vdd} 392.000n {vdd} 392.025n 0 392.050n 0 392.075n {vdd} 396.000n {vdd}
-+ 396.025n 0 396.050n 0 396.075n {vdd} 400.000n {vdd} 400.025n 0 400.050n 0 400.075n {vdd} 442.000n {vdd}
-+ 442.025n 0 442.050n 0 442.075n {vdd} 446.000n {vdd} 446.025n 0 446.050n 0 446.075n {vdd} 450.000n {vdd}
-+ 450.025n 0 450.050n 0 450.075n {vdd} 492.000n {vdd} 492.025n 0 492.050n 0 492.075n {vdd} 496.000n {vdd}
-+ 496.025n 0 496.050n 0 496.075n {vdd} 500.000n {vdd} 500.025n 0 500.050n 0 500.075n {vdd} 542.000n {vdd}
-+ 542.025n 0 542.050n 0 542.075n {vdd} 546.000n {vdd} 546.025n 0 546.050n 0 546.075n {vdd} 550.000n {vdd}
-+ 550.025n 0 550.050n 0 550.075n {vdd} 595.000n {vdd} 595.025n 0 597.000n 0 597.025n {vdd} 599.000n {vdd}
-+ 599.025n 0 601.000n 0 601.025n {vdd} 649.000n {vdd} 649.025n 0 651.000n 0 651.025n {vdd} 692.000n {vdd}
-+ 692.025n 0 692.100n 0 692.125n {vdd} 696.000n {vdd} 696.025n 0 696.100n 0 696.125n {vdd} 700.000n {vdd}
-+ 700.025n 0 700.100n 0 700.125n {vdd} 704.000n {vdd} 704.025n 0 704.100n 0 704.125n {vdd} 708.000n {vdd}
-+ 708.025n 0 708.500n 0 708.525n {vdd} 712.000n {vdd} 712.025n 0 712.500n 0 712.525n {vdd} 716.000n {vdd}
-+ 716.025n 0 716.500n 0 716.525n {vdd} 720.000n {vdd} 720.025n 0 720.500n 0 720.525n {vdd} 756.000n {vdd}
-+ 756.025n 0 756.100n 0 756.125n {vdd} 760.000n {vdd} 760.025n 0 760.100n 0 760.125n {vdd} 764.000n {vdd}
-+ 764.025n 0 764.100n 0 764.125n {vdd} 768.000n {vdd} 768.025n 0 768.100n 0 768.125n {vdd} 772.000n {vdd}
-+ 772.025n 0 772.500n 0 772.525n {vdd} 776.000n {vdd} 776.025n 0 776.500n 0 776.525n {vdd} 780.000n {vdd}
-+ 780.025n 0 780.500n 0 780.525n {vdd} 784.000n {vdd} 784.025n 0 784.500n 0 784.525n {vdd} 820.000n {vdd}
-+ 820.025n 0 820.100n 0 820.125n {vdd} 824.000n {vdd} 824.025n 0 824.100n 0 824.125n {vdd} 828.000n {vdd}
-+ 828.025n 0 828.100n 0 828.125n {vdd} 832.000n {vdd} 832.025n 0 832.100n 0 832.125n {vdd} 836.000n {vdd}
-+ 836.025n 0 836.500n 0 836.525n {vdd} 840.000n {vdd} 840.025n 0 840.500n 0 840.525n {vdd} 844.000n {vdd}
-+ 844.025n 0 844.500n 0 844.525n {vdd} 848.000n {vdd} 848.025n 0 848.500n 0 848.525n {vdd})
++ 0.000n 0 250.000n 0 250.025n {vdd} 292.035n {vdd} 292.060n 0 292.085n 0 292.110n {vdd} 296.035n {vdd}
++ 296.060n 0 296.085n 0 296.110n {vdd} 300.035n {vdd} 300.060n 0 300.085n 0 300.110n {vdd} 342.035n {vdd}
++ 342.060n 0 342.085n 0 342.110n {vdd} 346.035n {vdd} 346.060n 0 346.085n 0 346.110n {vdd} 350.035n {vdd}
++ 350.060n 0 350.085n 0 350.110n {vdd} 392.035n {vdd} 392.060n 0 392.085n 0 392.110n {vdd} 396.035n {vdd}
++ 396.060n 0 396.085n 0 396.110n {vdd} 400.035n {vdd} 400.060n 0 400.085n 0 400.110n {vdd} 442.035n {vdd}
++ 442.060n 0 442.085n 0 442.110n {vdd} 446.035n {vdd} 446.060n 0 446.085n 0 446.110n {vdd} 450.035n {vdd}
++ 450.060n 0 450.085n 0 450.110n {vdd} 492.035n {vdd} 492.060n 0 492.085n 0 492.110n {vdd} 496.035n {vdd}
++ 496.060n 0 496.085n 0 496.110n {vdd} 500.035n {vdd} 500.060n 0 500.085n 0 500.110n {vdd} 542.035n {vdd}
++ 542.060n 0 542.085n 0 542.110n {vdd} 546.035n {vdd} 546.060n 0 546.085n 0 546.110n {vdd} 550.035n {vdd}
++ 550.060n 0 550.085n 0 550.110n {vdd} 595.035n {vdd} 595.060n 0 597.035n 0 597.060n {vdd} 599.035n {vdd}
++ 599.060n 0 601.035n 0 601.060n {vdd} 649.035n {vdd} 649.060n 0 651.035n 0 651.060n {vdd} 692.035n {vdd}
++ 692.060n 0 692.105n 0 692.130n {vdd} 696.035n {vdd} 696.060n 0 696.105n 0 696.130n {vdd} 700.035n {vdd}
++ 700.060n 0 700.105n 0 700.130n {vdd} 704.035n {vdd} 704.060n 0 704.105n 0 704.130n {vdd} 708.035n {vdd}
++ 708.060n 0 708.135n 0 708.160n {vdd} 712.035n {vdd} 712.060n 0 712.135n 0 712.160n {vdd} 716.035n {vdd}
++ 716.060n 0 716.135n 0 716.160n {vdd} 720.035n {vdd} 720.060n 0 720.135n 0 720.160n {vdd} 724.035n {vdd}
++ 724.060n 0 724.535n 0 724.560n {vdd} 728.035n {vdd} 728.060n 0 728.535n 0 728.560n {vdd} 732.035n {vdd}
++ 732.060n 0 732.535n 0 732.560n {vdd} 736.035n {vdd} 736.060n 0 736.535n 0 736.560n {vdd} 772.035n {vdd}
++ 772.060n 0 772.105n 0 772.130n {vdd} 776.035n {vdd} 776.060n 0 776.105n 0 776.130n {vdd} 780.035n {vdd}
++ 780.060n 0 780.105n 0 780.130n {vdd} 784.035n {vdd} 784.060n 0 784.105n 0 784.130n {vdd} 788.035n {vdd}
++ 788.060n 0 788.135n 0 788.160n {vdd} 792.035n {vdd} 792.060n 0 792.135n 0 792.160n {vdd} 796.035n {vdd}
++ 796.060n 0 796.135n 0 796.160n {vdd} 800.035n {vdd} 800.060n 0 800.135n 0 800.160n {vdd} 804.035n {vdd}
++ 804.060n 0 804.535n 0 804.560n {vdd} 808.035n {vdd} 808.060n 0 808.535n 0 808.560n {vdd} 812.035n {vdd}
++ 812.060n 0 812.535n 0 812.560n {vdd} 816.035n {vdd} 816.060n 0 816.535n 0 816.560n {vdd} 852.035n {vdd}
++ 852.060n 0 852.105n 0 852.130n {vdd} 856.035n {vdd} 856.060n 0 856.105n 0 856.130n {vdd} 860.035n {vdd}
++ 860.060n 0 860.105n 0 860.130n {vdd} 864.035n {vdd} 864.060n 0 864.105n 0 864.130n {vdd} 868.035n {vdd}
++ 868.060n 0 868.135n 0 868.160n {vdd} 872.035n {vdd} 872.060n 0 872.135n 0 872.160n {vdd} 876.035n {vdd}
++ 876.060n 0 876.135n 0 876.160n {vdd} 880.035n {vdd} 880.060n 0 880.135n 0 880.160n {vdd} 884.035n {vdd}
++ 884.060n 0 884.535n 0 884.560n {vdd} 888.035n {vdd} 888.060n 0 888.535n 0 888.560n {vdd} 892.035n {vdd}
++ 892.060n 0 892.535n 0 892.560n {vdd} 896.035n {vdd} 896.060n 0 896.535n 0 896.560n {vdd})
 vdn dnp 0 dc 0 pwl(
 + 0.000n {vdd} 250.000n {vdd} 250.025n 0 292.000n 0 292.025n {vdd} 292.150n {vdd} 292.175n 0 296.000n 0
 + 296.025n {vdd} 296.150n {vdd} 296.175n 0 300.000n 0 300.025n {vdd} 300.150n {vdd} 300.175n 0 342.000n 0
@@ -117,59 +130,71 @@ vdn dnp 0 dc 0 pwl(
 + 542.025n {vdd} 542.350n {vdd} 542.375n 0 546.000n 0 546.025n {vdd} 546.350n {vdd} 546.375n 0 550.000n 0
 + 550.025n {vdd} 550.350n {vdd} 550.375n 0 599.000n 0 599.025n {vdd} 601.000n {vdd} 601.025n 0 645.000n 0
 + 645.025n {vdd} 647.000n {vdd} 647.025n 0 649.000n 0 649.025n {vdd} 651.000n {vdd} 651.025n 0 692.000n 0
-+ 692.025n {vdd} 692.100n {vdd} 692.125n 0 696.000n 0 696.025n {vdd} 696.100n {vdd} 696.125n 0 700.000n 0
-+ 700.025n {vdd} 700.100n {vdd} 700.125n 0 704.000n 0 704.025n {vdd} 704.100n {vdd} 704.125n 0 708.000n 0
-+ 708.025n {vdd} 708.500n {vdd} 708.525n 0 712.000n 0 712.025n {vdd} 712.500n {vdd} 712.525n 0 716.000n 0
-+ 716.025n {vdd} 716.500n {vdd} 716.525n 0 720.000n 0 720.025n {vdd} 720.500n {vdd} 720.525n 0 756.000n 0
-+ 756.025n {vdd} 756.100n {vdd} 756.125n 0 760.000n 0 760.025n {vdd} 760.100n {vdd} 760.125n 0 764.000n 0
-+ 764.025n {vdd} 764.100n {vdd} 764.125n 0 768.000n 0 768.025n {vdd} 768.100n {vdd} 768.125n 0 772.000n 0
-+ 772.025n {vdd} 772.500n {vdd} 772.525n 0 776.000n 0 776.025n {vdd} 776.500n {vdd} 776.525n 0 780.000n 0
-+ 780.025n {vdd} 780.500n {vdd} 780.525n 0 784.000n 0 784.025n {vdd} 784.500n {vdd} 784.525n 0 820.000n 0
-+ 820.025n {vdd} 820.100n {vdd} 820.125n 0 824.000n 0 824.025n {vdd} 824.100n {vdd} 824.125n 0 828.000n 0
-+ 828.025n {vdd} 828.100n {vdd} 828.125n 0 832.000n 0 832.025n {vdd} 832.100n {vdd} 832.125n 0 836.000n 0
-+ 836.025n {vdd} 836.500n {vdd} 836.525n 0 840.000n 0 840.025n {vdd} 840.500n {vdd} 840.525n 0 844.000n 0
-+ 844.025n {vdd} 844.500n {vdd} 844.525n 0 848.000n 0 848.025n {vdd} 848.500n {vdd} 848.525n 0)
++ 692.025n {vdd} 692.070n {vdd} 692.095n 0 696.000n 0 696.025n {vdd} 696.070n {vdd} 696.095n 0 700.000n 0
++ 700.025n {vdd} 700.070n {vdd} 700.095n 0 704.000n 0 704.025n {vdd} 704.070n {vdd} 704.095n 0 708.000n 0
++ 708.025n {vdd} 708.100n {vdd} 708.125n 0 712.000n 0 712.025n {vdd} 712.100n {vdd} 712.125n 0 716.000n 0
++ 716.025n {vdd} 716.100n {vdd} 716.125n 0 720.000n 0 720.025n {vdd} 720.100n {vdd} 720.125n 0 724.000n 0
++ 724.025n {vdd} 724.500n {vdd} 724.525n 0 728.000n 0 728.025n {vdd} 728.500n {vdd} 728.525n 0 732.000n 0
++ 732.025n {vdd} 732.500n {vdd} 732.525n 0 736.000n 0 736.025n {vdd} 736.500n {vdd} 736.525n 0 772.000n 0
++ 772.025n {vdd} 772.070n {vdd} 772.095n 0 776.000n 0 776.025n {vdd} 776.070n {vdd} 776.095n 0 780.000n 0
++ 780.025n {vdd} 780.070n {vdd} 780.095n 0 784.000n 0 784.025n {vdd} 784.070n {vdd} 784.095n 0 788.000n 0
++ 788.025n {vdd} 788.100n {vdd} 788.125n 0 792.000n 0 792.025n {vdd} 792.100n {vdd} 792.125n 0 796.000n 0
++ 796.025n {vdd} 796.100n {vdd} 796.125n 0 800.000n 0 800.025n {vdd} 800.100n {vdd} 800.125n 0 804.000n 0
++ 804.025n {vdd} 804.500n {vdd} 804.525n 0 808.000n 0 808.025n {vdd} 808.500n {vdd} 808.525n 0 812.000n 0
++ 812.025n {vdd} 812.500n {vdd} 812.525n 0 816.000n 0 816.025n {vdd} 816.500n {vdd} 816.525n 0 852.000n 0
++ 852.025n {vdd} 852.070n {vdd} 852.095n 0 856.000n 0 856.025n {vdd} 856.070n {vdd} 856.095n 0 860.000n 0
++ 860.025n {vdd} 860.070n {vdd} 860.095n 0 864.000n 0 864.025n {vdd} 864.070n {vdd} 864.095n 0 868.000n 0
++ 868.025n {vdd} 868.100n {vdd} 868.125n 0 872.000n 0 872.025n {vdd} 872.100n {vdd} 872.125n 0 876.000n 0
++ 876.025n {vdd} 876.100n {vdd} 876.125n 0 880.000n 0 880.025n {vdd} 880.100n {vdd} 880.125n 0 884.000n 0
++ 884.025n {vdd} 884.500n {vdd} 884.525n 0 888.000n 0 888.025n {vdd} 888.500n {vdd} 888.525n 0 892.000n 0
++ 892.025n {vdd} 892.500n {vdd} 892.525n 0 896.000n 0 896.025n {vdd} 896.500n {vdd} 896.525n 0)
 vdnb dnbp 0 dc {vdd} pwl(
-+ 0.000n 0 250.000n 0 250.025n {vdd} 292.000n {vdd} 292.025n 0 292.150n 0 292.175n {vdd} 296.000n {vdd}
-+ 296.025n 0 296.150n 0 296.175n {vdd} 300.000n {vdd} 300.025n 0 300.150n 0 300.175n {vdd} 342.000n {vdd}
-+ 342.025n 0 342.250n 0 342.275n {vdd} 346.000n {vdd} 346.025n 0 346.250n 0 346.275n {vdd} 350.000n {vdd}
-+ 350.025n 0 350.250n 0 350.275n {vdd} 392.000n {vdd} 392.025n 0 392.350n 0 392.375n {vdd} 396.000n {vdd}
-+ 396.025n 0 396.350n 0 396.375n {vdd} 400.000n {vdd} 400.025n 0 400.350n 0 400.375n {vdd} 442.000n {vdd}
-+ 442.025n 0 442.150n 0 442.175n {vdd} 446.000n {vdd} 446.025n 0 446.150n 0 446.175n {vdd} 450.000n {vdd}
-+ 450.025n 0 450.150n 0 450.175n {vdd} 492.000n {vdd} 492.025n 0 492.250n 0 492.275n {vdd} 496.000n {vdd}
-+ 496.025n 0 496.250n 0 496.275n {vdd} 500.000n {vdd} 500.025n 0 500.250n 0 500.275n {vdd} 542.000n {vdd}
-+ 542.025n 0 542.350n 0 542.375n {vdd} 546.000n {vdd} 546.025n 0 546.350n 0 546.375n {vdd} 550.000n {vdd}
-+ 550.025n 0 550.350n 0 550.375n {vdd} 599.000n {vdd} 599.025n 0 601.000n 0 601.025n {vdd} 645.000n {vdd}
-+ 645.025n 0 647.000n 0 647.025n {vdd} 649.000n {vdd} 649.025n 0 651.000n 0 651.025n {vdd} 692.000n {vdd}
-+ 692.025n 0 692.100n 0 692.125n {vdd} 696.000n {vdd} 696.025n 0 696.100n 0 696.125n {vdd} 700.000n {vdd}
-+ 700.025n 0 700.100n 0 700.125n {vdd} 704.000n {vdd} 704.025n 0 704.100n 0 704.125n {vdd} 708.000n {vdd}
-+ 708.025n 0 708.500n 0 708.525n {vdd} 712.000n {vdd} 712.025n 0 712.500n 0 712.525n {vdd} 716.000n {vdd}
-+ 716.025n 0 716.500n 0 716.525n {vdd} 720.000n {vdd} 720.025n 0 720.500n 0 720.525n {vdd} 756.000n {vdd}
-+ 756.025n 0 756.100n 0 756.125n {vdd} 760.000n {vdd} 760.025n 0 760.100n 0 760.125n {vdd} 764.000n {vdd}
-+ 764.025n 0 764.100n 0 764.125n {vdd} 768.000n {vdd} 768.025n 0 768.100n 0 768.125n {vdd} 772.000n {vdd}
-+ 772.025n 0 772.500n 0 772.525n {vdd} 776.000n {vdd} 776.025n 0 776.500n 0 776.525n {vdd} 780.000n {vdd}
-+ 780.025n 0 780.500n 0 780.525n {vdd} 784.000n {vdd} 784.025n 0 784.500n 0 784.525n {vdd} 820.000n {vdd}
-+ 820.025n 0 820.100n 0 820.125n {vdd} 824.000n {vdd} 824.025n 0 824.100n 0 824.125n {vdd} 828.000n {vdd}
-+ 828.025n 0 828.100n 0 828.125n {vdd} 832.000n {vdd} 832.025n 0 832.100n 0 832.125n {vdd} 836.000n {vdd}
-+ 836.025n 0 836.500n 0 836.525n {vdd} 840.000n {vdd} 840.025n 0 840.500n 0 840.525n {vdd} 844.000n {vdd}
-+ 844.025n 0 844.500n 0 844.525n {vdd} 848.000n {vdd} 848.025n 0 848.500n 0 848.525n {vdd})
++ 0.000n 0 250.000n 0 250.025n {vdd} 292.035n {vdd} 292.060n 0 292.185n 0 292.210n {vdd} 296.035n {vdd}
++ 296.060n 0 296.185n 0 296.210n {vdd} 300.035n {vdd} 300.060n 0 300.185n 0 300.210n {vdd} 342.035n {vdd}
++ 342.060n 0 342.285n 0 342.310n {vdd} 346.035n {vdd} 346.060n 0 346.285n 0 346.310n {vdd} 350.035n {vdd}
++ 350.060n 0 350.285n 0 350.310n {vdd} 392.035n {vdd} 392.060n 0 392.385n 0 392.410n {vdd} 396.035n {vdd}
++ 396.060n 0 396.385n 0 396.410n {vdd} 400.035n {vdd} 400.060n 0 400.385n 0 400.410n {vdd} 442.035n {vdd}
++ 442.060n 0 442.185n 0 442.210n {vdd} 446.035n {vdd} 446.060n 0 446.185n 0 446.210n {vdd} 450.035n {vdd}
++ 450.060n 0 450.185n 0 450.210n {vdd} 492.035n {vdd} 492.060n 0 492.285n 0 492.310n {vdd} 496.035n {vdd}
++ 496.060n 0 496.285n 0 496.310n {vdd} 500.035n {vdd} 500.060n 0 500.285n 0 500.310n {vdd} 542.035n {vdd}
++ 542.060n 0 542.385n 0 542.410n {vdd} 546.035n {vdd} 546.060n 0 546.385n 0 546.410n {vdd} 550.035n {vdd}
++ 550.060n 0 550.385n 0 550.410n {vdd} 599.035n {vdd} 599.060n 0 601.035n 0 601.060n {vdd} 645.035n {vdd}
++ 645.060n 0 647.035n 0 647.060n {vdd} 649.035n {vdd} 649.060n 0 651.035n 0 651.060n {vdd} 692.035n {vdd}
++ 692.060n 0 692.105n 0 692.130n {vdd} 696.035n {vdd} 696.060n 0 696.105n 0 696.130n {vdd} 700.035n {vdd}
++ 700.060n 0 700.105n 0 700.130n {vdd} 704.035n {vdd} 704.060n 0 704.105n 0 704.130n {vdd} 708.035n {vdd}
++ 708.060n 0 708.135n 0 708.160n {vdd} 712.035n {vdd} 712.060n 0 712.135n 0 712.160n {vdd} 716.035n {vdd}
++ 716.060n 0 716.135n 0 716.160n {vdd} 720.035n {vdd} 720.060n 0 720.135n 0 720.160n {vdd} 724.035n {vdd}
++ 724.060n 0 724.535n 0 724.560n {vdd} 728.035n {vdd} 728.060n 0 728.535n 0 728.560n {vdd} 732.035n {vdd}
++ 732.060n 0 732.535n 0 732.560n {vdd} 736.035n {vdd} 736.060n 0 736.535n 0 736.560n {vdd} 772.035n {vdd}
++ 772.060n 0 772.105n 0 772.130n {vdd} 776.035n {vdd} 776.060n 0 776.105n 0 776.130n {vdd} 780.035n {vdd}
++ 780.060n 0 780.105n 0 780.130n {vdd} 784.035n {vdd} 784.060n 0 784.105n 0 784.130n {vdd} 788.035n {vdd}
++ 788.060n 0 788.135n 0 788.160n {vdd} 792.035n {vdd} 792.060n 0 792.135n 0 792.160n {vdd} 796.035n {vdd}
++ 796.060n 0 796.135n 0 796.160n {vdd} 800.035n {vdd} 800.060n 0 800.135n 0 800.160n {vdd} 804.035n {vdd}
++ 804.060n 0 804.535n 0 804.560n {vdd} 808.035n {vdd} 808.060n 0 808.535n 0 808.560n {vdd} 812.035n {vdd}
++ 812.060n 0 812.535n 0 812.560n {vdd} 816.035n {vdd} 816.060n 0 816.535n 0 816.560n {vdd} 852.035n {vdd}
++ 852.060n 0 852.105n 0 852.130n {vdd} 856.035n {vdd} 856.060n 0 856.105n 0 856.130n {vdd} 860.035n {vdd}
++ 860.060n 0 860.105n 0 860.130n {vdd} 864.035n {vdd} 864.060n 0 864.105n 0 864.130n {vdd} 868.035n {vdd}
++ 868.060n 0 868.135n 0 868.160n {vdd} 872.035n {vdd} 872.060n 0 872.135n 0 872.160n {vdd} 876.035n {vdd}
++ 876.060n 0 876.135n 0 876.160n {vdd} 880.035n {vdd} 880.060n 0 880.135n 0 880.160n {vdd} 884.035n {vdd}
++ 884.060n 0 884.535n 0 884.560n {vdd} 888.035n {vdd} 888.060n 0 888.535n 0 888.560n {vdd} 892.035n {vdd}
++ 892.060n 0 892.535n 0 892.560n {vdd} 896.035n {vdd} 896.060n 0 896.535n 0 896.560n {vdd})
 vhold holdp 0 dc 0 pwl(
 + 0.000n 0 250.000n 0 250.025n {vdd} 290.000n {vdd} 290.025n 0 310.000n 0 310.025n {vdd} 340.000n {vdd}
 + 340.025n 0 360.000n 0 360.025n {vdd} 390.000n {vdd} 390.025n 0 410.000n 0 410.025n {vdd} 440.000n {vdd}
 + 440.025n 0 460.000n 0 460.025n {vdd} 490.000n {vdd} 490.025n 0 510.000n 0 510.025n {vdd} 540.000n {vdd}
 + 540.025n 0 560.000n 0 560.025n {vdd} 590.000n {vdd} 590.025n 0 610.000n 0 610.025n {vdd} 640.000n {vdd}
-+ 640.025n 0 660.000n 0 660.025n {vdd} 690.000n {vdd} 690.025n 0 724.000n 0 724.025n {vdd} 754.000n {vdd}
-+ 754.025n 0 788.000n 0 788.025n {vdd} 818.000n {vdd} 818.025n 0)
++ 640.025n 0 660.000n 0 660.025n {vdd} 690.000n {vdd} 690.025n 0 740.000n 0 740.025n {vdd} 770.000n {vdd}
++ 770.025n 0 820.000n 0 820.025n {vdd} 850.000n {vdd} 850.025n 0)
 vpre_en pre_enp 0 dc 0 pwl(
 + 0.000n 0 250.000n 0 250.025n {vdd} 290.000n {vdd} 290.025n 0 310.000n 0 310.025n {vdd} 340.000n {vdd}
 + 340.025n 0 360.000n 0 360.025n {vdd} 390.000n {vdd} 390.025n 0 410.000n 0 410.025n {vdd} 440.000n {vdd}
 + 440.025n 0 460.000n 0 460.025n {vdd} 490.000n {vdd} 490.025n 0 510.000n 0 510.025n {vdd} 540.000n {vdd}
 + 540.025n 0 560.000n 0 560.025n {vdd} 590.000n {vdd} 590.025n 0 610.000n 0 610.025n {vdd} 640.000n {vdd}
-+ 640.025n 0 660.000n 0 660.025n {vdd} 690.000n {vdd} 690.025n 0 724.000n 0 724.025n {vdd} 754.000n {vdd}
-+ 754.025n 0 788.000n 0 788.025n {vdd} 818.000n {vdd} 818.025n 0)
++ 640.025n 0 660.000n 0 660.025n {vdd} 690.000n {vdd} 690.025n 0 740.000n 0 740.025n {vdd} 770.000n {vdd}
++ 770.025n 0 820.000n 0 820.025n {vdd} 850.000n {vdd} 850.025n 0)
 vpreset presetd 0 dc 0.6 pwl(
-+ 0.000n 0.6 401.000n 0.6 401.025n 0.5 651.000n 0.5 651.025n 0.3 715.000n 0.3 715.025n 0.6 779.000n 0.6
-+ 779.025n 0.9)
++ 0.000n 0.6 401.000n 0.6 401.025n 0.5 651.000n 0.5 651.025n 0.3 731.000n 0.3 731.025n 0.6 811.000n 0.6
++ 811.025n 0.9)
 vfctl fctl 0 dc 1 pwl(
 + 0.000n {vdd} 250.000n {vdd} 250.025n 0)
 vc0 c0p 0 dc 0 pwl(
@@ -323,7 +348,7 @@ echo "power_code127_mw = $&power"
 alter vcode dc = 0
 
 * transient; every measure below starts from a value that fails its row, so a failed measure shows
-tran 5p 852.000n 0 10p
+tran 5p 900.000n 0 10p
 let dummy_error = abs(v(xdut.dummy) - v(vctrl))
 let replica_error = abs(v(xdut.replica) - v(vctrl))
 let mismatch = abs(i(vforce)) * 100
@@ -502,45 +527,66 @@ echo "dummy_after_dn_mv = $&dummy_after_dn_mv"
 echo "dummy_during_dn_mv = $&dummy_during_dn_mv"
 echo "mismatch_after_dn_pct = $&mismatch_after_dn_pct"
 
-* four equal pulses of 100 ps and of 500 ps at each voltage: net charge as a share of one pulse
+* four equal pulses of 70, 100 and 500 ps at each voltage: net charge as a share of one pulse
 let pulse_error = 0
+let equal_70ps_at_0p3 = 1
+meas tran equal_70ps_at_0p3 integ i(vcap) from=691.000n to=707.000n
+let pulse_mismatch_70ps_at_0p3_pct = equal_70ps_at_0p3 / (4 * $icp_64_0p3 * 70p) * 100
+if abs(pulse_mismatch_70ps_at_0p3_pct) > pulse_error
+  let pulse_error = abs(pulse_mismatch_70ps_at_0p3_pct)
+end
+echo "pulse_mismatch_70ps_at_0p3_pct = $&pulse_mismatch_70ps_at_0p3_pct"
 let equal_100ps_at_0p3 = 1
-meas tran equal_100ps_at_0p3 integ i(vcap) from=691.000n to=707.000n
+meas tran equal_100ps_at_0p3 integ i(vcap) from=707.000n to=723.000n
 let pulse_mismatch_100ps_at_0p3_pct = equal_100ps_at_0p3 / (4 * $icp_64_0p3 * 100p) * 100
 if abs(pulse_mismatch_100ps_at_0p3_pct) > pulse_error
   let pulse_error = abs(pulse_mismatch_100ps_at_0p3_pct)
 end
 echo "pulse_mismatch_100ps_at_0p3_pct = $&pulse_mismatch_100ps_at_0p3_pct"
 let equal_500ps_at_0p3 = 1
-meas tran equal_500ps_at_0p3 integ i(vcap) from=707.000n to=723.000n
+meas tran equal_500ps_at_0p3 integ i(vcap) from=723.000n to=739.000n
 let pulse_mismatch_500ps_at_0p3_pct = equal_500ps_at_0p3 / (4 * $icp_64_0p3 * 500p) * 100
 if abs(pulse_mismatch_500ps_at_0p3_pct) > pulse_error
   let pulse_error = abs(pulse_mismatch_500ps_at_0p3_pct)
 end
 echo "pulse_mismatch_500ps_at_0p3_pct = $&pulse_mismatch_500ps_at_0p3_pct"
+let equal_70ps_at_0p6 = 1
+meas tran equal_70ps_at_0p6 integ i(vcap) from=771.000n to=787.000n
+let pulse_mismatch_70ps_at_0p6_pct = equal_70ps_at_0p6 / (4 * $icp_64_0p6 * 70p) * 100
+if abs(pulse_mismatch_70ps_at_0p6_pct) > pulse_error
+  let pulse_error = abs(pulse_mismatch_70ps_at_0p6_pct)
+end
+echo "pulse_mismatch_70ps_at_0p6_pct = $&pulse_mismatch_70ps_at_0p6_pct"
 let equal_100ps_at_0p6 = 1
-meas tran equal_100ps_at_0p6 integ i(vcap) from=755.000n to=771.000n
+meas tran equal_100ps_at_0p6 integ i(vcap) from=787.000n to=803.000n
 let pulse_mismatch_100ps_at_0p6_pct = equal_100ps_at_0p6 / (4 * $icp_64_0p6 * 100p) * 100
 if abs(pulse_mismatch_100ps_at_0p6_pct) > pulse_error
   let pulse_error = abs(pulse_mismatch_100ps_at_0p6_pct)
 end
 echo "pulse_mismatch_100ps_at_0p6_pct = $&pulse_mismatch_100ps_at_0p6_pct"
 let equal_500ps_at_0p6 = 1
-meas tran equal_500ps_at_0p6 integ i(vcap) from=771.000n to=787.000n
+meas tran equal_500ps_at_0p6 integ i(vcap) from=803.000n to=819.000n
 let pulse_mismatch_500ps_at_0p6_pct = equal_500ps_at_0p6 / (4 * $icp_64_0p6 * 500p) * 100
 if abs(pulse_mismatch_500ps_at_0p6_pct) > pulse_error
   let pulse_error = abs(pulse_mismatch_500ps_at_0p6_pct)
 end
 echo "pulse_mismatch_500ps_at_0p6_pct = $&pulse_mismatch_500ps_at_0p6_pct"
+let equal_70ps_at_0p9 = 1
+meas tran equal_70ps_at_0p9 integ i(vcap) from=851.000n to=867.000n
+let pulse_mismatch_70ps_at_0p9_pct = equal_70ps_at_0p9 / (4 * $icp_64_0p9 * 70p) * 100
+if abs(pulse_mismatch_70ps_at_0p9_pct) > pulse_error
+  let pulse_error = abs(pulse_mismatch_70ps_at_0p9_pct)
+end
+echo "pulse_mismatch_70ps_at_0p9_pct = $&pulse_mismatch_70ps_at_0p9_pct"
 let equal_100ps_at_0p9 = 1
-meas tran equal_100ps_at_0p9 integ i(vcap) from=819.000n to=835.000n
+meas tran equal_100ps_at_0p9 integ i(vcap) from=867.000n to=883.000n
 let pulse_mismatch_100ps_at_0p9_pct = equal_100ps_at_0p9 / (4 * $icp_64_0p9 * 100p) * 100
 if abs(pulse_mismatch_100ps_at_0p9_pct) > pulse_error
   let pulse_error = abs(pulse_mismatch_100ps_at_0p9_pct)
 end
 echo "pulse_mismatch_100ps_at_0p9_pct = $&pulse_mismatch_100ps_at_0p9_pct"
 let equal_500ps_at_0p9 = 1
-meas tran equal_500ps_at_0p9 integ i(vcap) from=835.000n to=851.000n
+meas tran equal_500ps_at_0p9 integ i(vcap) from=883.000n to=899.000n
 let pulse_mismatch_500ps_at_0p9_pct = equal_500ps_at_0p9 / (4 * $icp_64_0p9 * 500p) * 100
 if abs(pulse_mismatch_500ps_at_0p9_pct) > pulse_error
   let pulse_error = abs(pulse_mismatch_500ps_at_0p9_pct)
