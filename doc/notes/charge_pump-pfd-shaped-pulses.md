@@ -36,3 +36,18 @@ We did not pursue a pump whose source always feeds vctrl while two equal sinks a
 ## Next steps
 
 The aligned drivers need a tapered chain that passes a 50 ps pulse, which either loads up and dn more than the PFD allows or adds some 60 ps of delay. The cleaner place for the complementary signals is the PFD itself, which can form the true and complement of up and dn from one internal node with equal stage counts. Aligned inputs alone will not be enough, though. The balanced single stage of the previous round, driven with the four inputs switched together, still gave -43.0%, -10.0% and +32.7% for 100 ps pulses. With the gate at 0 V the up switch needs source_up at 0.65 V to carry Icp at vctrl 0.3 V, and the down switch needs source_down at 0.56 V at vctrl 0.9 V. For the current to pass from one switch of a pair to the other without taking the source or sink array out of saturation, we estimate that the PMOS gates must cross below about 0.4 V and the NMOS gates above about 0.8 V, and both pairs must cross at the same time after their input edge.
+
+## Bench figures
+
+pump_match now drives upb and dnb 35 ps after up and dn in every pulse and adds four equal pulses of 70 ps at each voltage. The cell itself is unchanged, so the static figures are those of the previous round. The whole bench took 9.8, 11.1 and 9.3 minutes of wall time at tt, ss and ff, with other simulations sharing the machine.
+
+| figure | tt | ss | ff | aim |
+|---|---|---|---|---|
+| pulse_mismatch_pct_max | 21.0 | 20.6 | 18.2 | 1 |
+| equal 70 ps at 0.3, 0.6, 0.9 V (%) | +17.3, -21.0, -15.1 | +20.3, -13.6, -0.8 | +9.4, -18.2, -6.4 | 1 |
+| equal 100 ps at 0.3, 0.6, 0.9 V (%) | +13.7, -16.3, -9.4 | +16.1, -20.6, -16.2 | +10.5, -10.4, +1.3 | 1 |
+| equal 500 ps at 0.3, 0.6, 0.9 V (%) | +5.6, -0.5, +0.6 | +6.0, -1.5, -0.8 | +3.9, -0.5, +0.9 | 1 |
+| wide_dn_error_pct | 31.5 | 49.3 | 18.4 | 10 |
+| mismatch_pct_max | 0.68 | 0.98 | 0.46 | 1 |
+| dummy 1 ns after 2 ns of up, of dn (mV) | 73.4, 34.5 | 99.1, 65.1 | 37.8, 2.4 | 20 |
+| mismatch right after them (%) | 9.8, 4.6 | 7.3, 4.0 | 11.5, 3.5 | 1 |
