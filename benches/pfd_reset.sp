@@ -52,20 +52,24 @@ rclear clearsource clear 1k
 
 xdut ref ring clear up upb dn dnb early late vdd vss pfd
 
-* the next stage: the charge pump's gate drivers, pumping at code 6 into vctrl held at 0.6 V
+* the next stage: the charge pump's gate drivers, pumping at code 55 (the loop's code at tt and 250 MHz)
+* into vctrl held at 0.6 V
 xbias vbn vlow ipump iv2i vcc vdd_pump 0 bias
 xiv2i iv2i iv2i vdd_pump vdd_pump sg13_lv_pmos w=4u l=1u ng=1 m=8
-xpump up upb dn dnb hold pre_en preset c0 c1 c2 c3 ipump vctrl vdd_pump 0 charge_pump
+xpump up upb dn dnb hold pre_en preset c0 c1 c2 c3 c4 c5 c6 ipump vctrl vdd_pump 0 charge_pump
 xcint vctrl 0 cap_cmim w=36.5u l=36.5u m=1
 vforce force 0 0.6
 rforce force vctrl 1
 rhold hold 0 1k
 rpre_en pre_en 0 1k
 rpreset preset force 10k
-rc0 c0 0 1k
+rc0 c0 vdd_pump 1k
 rc1 c1 vdd_pump 1k
 rc2 c2 vdd_pump 1k
 rc3 c3 0 1k
+rc4 c4 vdd_pump 1k
+rc5 c5 vdd_pump 1k
+rc6 c6 0 1k
 xcearly early vss cap_cmim w=2u l=2u
 xclate late vss cap_cmim w=2u l=2u
 

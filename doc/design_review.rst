@@ -198,16 +198,22 @@ run at tt, ss and ff, and the changed plan was read again. Entries 15 to 24 are 
      - At tt and 250 MHz the pump adds net up charge while dn is the wider pulse, because
        its down-current replica starts unsettled and the dummy node climbs to 1.13 V.
      - serious
-     - PUMP_FIX
-     - PUMP_TEST; row lock_typical
+     - The down-current replica amplifier has a 20 uA tail and no filter capacitor on
+       sink_bias, and the dummy buffer is a two-stage amplifier with a code-scaled feed and an
+       NMOS output sink, so the dummy node follows vctrl from 0.3 to 0.9 V and through hold.
+       Equal pulses shaped as the PFD makes them still leave up to 21% of one pulse's charge,
+       and the dummy node recovers slowly after 2 ns one-sided pulses.
+     - ``pump_match`` rows pump_pulses, pump_wide_dn, pump_dummy_after_up,
+       pump_dummy_after_dn and pump_code_settle (pending, with figures); row lock_typical
    * - 17
      - Loop gain near lock is 3 to 7 times the target: code 6 and a PFD gain of about 2.5
        near zero offset, and even code 0 is too high at ff.
      - serious
      - The pump has a 7-bit code (two octave bits over a 5-bit mantissa) from about 39 to
        519 uA at tt in steps of at most 3.5%, and the loop bench picks the code for a loop
-       gain of 0.135. PFD_FIX
-     - ``pump_match`` rows on the code range and step; PFD_TEST; bandwidth and peaking
+       gain of 0.135. The PFD drives the pump from output nodes with stacks of their own beside its loop
+       nodes, so up and dn reach 0.9 of vdd at zero offset within a reset of at most 96 ps.
+     - ``pump_match`` rows on the code range and step; ``pfd_reset`` rows pfd_gain, pfd_swing and pfd_reset at every corner; bandwidth and peaking
        pending ``model``
    * - 18
      - In lock at tt and 187.5 MHz the natural edge leads the reference by 5.2 ps at the mux
@@ -232,8 +238,10 @@ run at tt, ss and ff, and the changed plan was read again. Entries 15 to 24 are 
      - A count cannot see the PFD's small-offset gain, and tt and ss differ by more than the
        loop-gain window allows.
      - serious
-     - PFD21_FIX
-     - PFD_TEST
+     - The PFD's gain is a property of the design: 0.96 to 0.98, with a spread of at most
+       1.43% from 5 to 50 ps of offset at tt, ss and ff. The count calibrates Icp K_dl / C
+       alone.
+     - ``pfd_reset`` rows pfd_gain, pfd_swing and pfd_reset at every corner
    * - 22
      - Locked in mode 1 with the reference stopping, the re-phase waits for an edge that never
        comes and the output stops.

@@ -8,9 +8,11 @@ trims the ring's period so that its sixteenth edge (the natural edge) would arri
 reference edge. Both edges are compared where they meet, at the multiplexer's two data inputs, through two
 identical edge gates.
 
-This release holds the whole loop as first-cut transistor schematics, closed and locked in ngspice at the
-typical corner. The logic, the real-number model, the noise budget, the drawn delay line and the datasheet
-come later. `signoff/pending` lists everything that is not met or not built yet.
+This release holds the whole loop as first-cut transistor schematics. It locks in ngspice at the
+typical corner at both ends of the reference range, from a bias that the bench checks has settled.
+The logic, the real-number model, the noise budget, the drawn delay line and the datasheet come later,
+and the loop does not lock at ss and ff yet. `signoff/pending` lists everything that is not met or not
+built yet.
 
 ## Block diagram
 
@@ -35,8 +37,8 @@ come later. `signoff/pending` lists everything that is not met or not built yet.
 | `cml_div2` | vcc | CML divide-by-2 with reset, two in a chain |
 | `cml2cmos` | vcc, vdd | CML to 1.2 V CMOS, three identical instances |
 | `tspc_div4` | vdd | TSPC divide-by-4 Johnson counter: f/16 clock, terminal count, gate clear |
-| `pfd` | vdd | dynamic tri-state PFD with a three-gate reset and a clear input |
-| `charge_pump` | vdd | differential pump with a unity-gain dummy buffer, hold, preset switch, 4-bit current code |
+| `pfd` | vdd | dynamic tri-state PFD with a three-gate reset, full-swing outputs from stacks of their own, and a clear input |
+| `charge_pump` | vdd | differential pump with a dummy buffer, hold, preset switch, 7-bit current code (two octave bits over a 5-bit mantissa) |
 | `out_buffer` | vcc | CML buffer into the serializer's clock input |
 
 Each cell is an xschem schematic in `cells/`. `spice/delay_line.sp` closes the ring and
@@ -86,13 +88,13 @@ The project needs these tools, which are on the `chip` machine image:
 | Python 3 with numpy, matplotlib and pytest | the measurement code, its tests and the plots |
 
 The main job installs the Python packages and runs the closed-loop bench at the typical corner and both
-reference frequencies (about 20 minutes):
+reference frequencies (about 45 minutes on a shared 8-core machine):
 
 ```
-python3 -m pip install numpy matplotlib pytest && make loop
+make loop
 ```
 
-The tests of the measurement code:
+The tests of the measurement code, which install their packages too:
 
 ```
 make test
@@ -104,15 +106,24 @@ builds the netlists, runs the tests and then `signoff run` on each configuration
 ## The closed-loop bench
 
 The bench `loop` (`benches/loop.sh`, driven by `sulma/loop_bench.py`) stands in for the calibration
-logic, which is not built yet. It picks the band whose mid-scale frequency is nearest the target from one
-run of the free ring, then finds the preset control voltage by secant steps on the whole core's free ring
-with injection masked, so that the natural edge starts about 56 ps early at 250 MHz (64 ps at 187.5 MHz).
-The locked run then restarts the line the way the logic will: the line is held open with the reference
-gated low and the dividers reset, the gate is released while the reference is low, and the next reference
-edge restarts the ring. The PFD is held clear and the pump on hold for half a reference period, then the
-loop runs for 30 reference cycles. `sulma/loop_figures.py` turns the edge times at the PFD into phase
-errors, the control voltage at each reference edge into its drift, and the output's edge times over the
-last 8 reference periods into the reference spur.
+logic, which is not built yet. Every run of the whole core starts from ngspice's transient operating
+point with the supplies ramped over 5 ns and 150 ns to settle, and the bench fails unless the v2i's
+replica sits within 5 mV of its reference from the start of the recorded transient to the restart.
+
+The bench picks the band whose mid-scale frequency is nearest the target from one run of the free ring.
+It then finds the preset control voltage from two short runs of the whole core that stop just after the
+first comparison, so that the natural edge starts about 56 ps early at 250 MHz (64 ps at 187.5 MHz).
+Those runs restart the line exactly as the locked run does. Their slope is 16 times the ring's
+d(period)/d(vctrl), and the pump code is the one that gives a loop gain K = 16 g Icp K_dl / C of 0.135,
+with g = 0.98 from `pfd_reset` and Icp from the pump's code law as `pump_match` measures it at tt.
+
+The locked run restarts the line the way the logic will. The line is held open with the reference gated
+low and the dividers reset, the gate is released while the reference is low, and the next reference edge
+restarts the ring. The PFD is held clear and the pump on hold for half a reference period, then the loop
+runs for 36 reference cycles. `sulma/loop_figures.py` turns the edge times at the PFD into phase errors,
+the edges at the mux's two data inputs into the injection offset (`loop.mux_offset_ps`, natural edge less
+reference edge, mean of the last 8 cycles), the control voltage at each reference edge into its drift, and
+the output's edge times over the last 8 reference periods into the reference spur.
 
 ## Layout of the repository
 
