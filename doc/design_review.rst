@@ -193,7 +193,8 @@ run at tt, ss and ff, and the changed plan was read again. Entries 15 to 24 are 
        bench settles for 150 ns and fails unless the replica is within 5 mV of its
        reference up to the restart. The sequencer's settle time comes with the logic.
      - ``v2i_settle`` rows at every corner (the step row misses at ss, see
-       ``signoff/pending``); ``loop`` bench's settle check; sequencer pending ``logic``
+       ``signoff/pending``); ``loop`` bench's settle check, and the loop at ss now locks at
+       187.5 MHz; sequencer pending ``logic``
    * - 16
      - At tt and 250 MHz the pump adds net up charge while dn is the wider pulse, because
        its down-current replica starts unsettled and the dummy node climbs to 1.13 V.
@@ -210,7 +211,7 @@ run at tt, ss and ff, and the changed plan was read again. Entries 15 to 24 are 
        near zero offset, and even code 0 is too high at ff.
      - serious
      - The pump has a 7-bit code (two octave bits over a 5-bit mantissa) from about 39 to
-       519 uA at tt in steps of at most 3.5%, and the loop bench picks the code for a loop
+       521 uA at tt in steps of at most 3.5%, and the loop bench picks the code for a loop
        gain of 0.135. The PFD drives the pump from output nodes with stacks of their own beside its loop
        nodes, so up and dn reach 0.9 of vdd at zero offset within a reset of at most 96 ps.
      - ``pump_match`` rows on the code range and step; ``pfd_reset`` rows pfd_gain, pfd_swing and pfd_reset at every corner; bandwidth and peaking
@@ -239,7 +240,7 @@ run at tt, ss and ff, and the changed plan was read again. Entries 15 to 24 are 
        loop-gain window allows.
      - serious
      - The PFD's gain is a property of the design: 0.96 to 0.98, with a spread of at most
-       1.43% from 5 to 50 ps of offset at tt, ss and ff. The count calibrates Icp K_dl / C
+       1.46% from 5 to 50 ps of offset at tt, ss and ff. The count calibrates Icp K_dl / C
        alone.
      - ``pfd_reset`` rows pfd_gain, pfd_swing and pfd_reset at every corner
    * - 22

@@ -48,29 +48,58 @@ vdd = 1.2 V.
 ## Results
 
 All figures below are from the schematic (no layout is drawn yet), simulated in ngspice with the
-kit's models. Each figure names the bench and corner that made it; the runs are
-`signoff sim signoff/sulma.toml BENCH --corner CORNER` of this release. The specification's limits are in
-`signoff/sulma.limits.toml`.
+kit's models. They come from one `.ci/run` of this release on a clean clone (`signoff run
+signoff/sulma.toml`, each bench at tt, ss and ff), except the PFD figures, which come from
+`signoff sim signoff/sulma.toml pfd_reset --corner CORNER` after its bench was mended. The corners are
+tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and HBT) and ff (1.26 V, 2.625 V,
+-40 C, fast passives and HBT). The specification's limits are in `signoff/sulma.limits.toml`, and the
+project's own block rows are in `signoff/sulma.toml`.
 
-| figure | limit | result | run | status |
-|---|---|---|---|---|
-| lowest frequency of band 0 | at most 3.0 GHz | 2.01 (tt), 1.42 (ss), 2.81 (ff) GHz | tuning, tt, ss, ff | met |
-| highest frequency of band 7 | at least 4.0 GHz | 5.85 (tt), 4.36 (ss), 7.53 (ff) GHz | tuning, tt, ss, ff | met |
-| smallest overlap of adjacent bands | at least 5% | 11.8 (tt), 12.4 (ss), 9.97 (ff) % | tuning, tt, ss, ff | met |
-| settled phase error, last 8 cycles | at most 7 ps | 1.45 ps at 187.5 MHz; 80 ps at 250 MHz | loop, tt | missed at 250 MHz |
-| phase error at the start | at least 50 ps | 63.5 ps at 187.5 MHz; 41.4 ps at 250 MHz | loop, tt | missed at 250 MHz |
-| vctrl drift, last 8 cycles | at most 2 mV | 0.03 mV at 187.5 MHz | loop, tt | missed at 250 MHz |
-| reference spur, untrimmed | at most -30 dBc | -34.4 dBc at 187.5 MHz | loop, tt | missed at 250 MHz |
-| power, both supplies, 4 GHz | at most 60 mW | 63.9 mW (58.7 mW at 3 GHz) | loop, tt, 250 MHz | missed |
-| pump up/down mismatch, 0.3 to 0.9 V | at most 1% | 0.014% worst | pump_match, tt, ss, ff | met |
-| PFD reset pulse | at most 100 ps | 73 ps worst (ss) | pfd_reset, tt, ss, ff | met |
-| cml2cmos output for a 1 ns pulse | 0.9 to 1.1 ns | 1.01 to 1.015 ns | cml2cmos_pulse, tt, ss, ff | met |
+Closed loop (bench `loop`, both reference ends):
 
-A whole `.ci/run` of this release on a clean clone ended SIGNOFF OPEN, with every miss on `signoff/pending`
-(38 minutes on 8 cores). At ss and ff the loop bench does not reach lock yet (see `signoff/pending`), and the rows that need the model, the noise
-budget, the mismatch bench or the modes bench are not built. `signoff/pending` gives the reason for each.
-The lock transient and the tuning curves below come from the runs named in their titles and are drawn by
-`doc/plots/make_plots.py`.
+| figure | limit | tt 187.5 / 250 MHz | ss 187.5 / 250 MHz | ff | status |
+|---|---|---|---|---|---|
+| settled phase error at the PFD, last 8 cycles | at most 7 ps | 2.23 / 2.34 ps | 3.63 / 9.59 ps | no figure | met at tt (lock_typical); ss 250 MHz and ff open |
+| phase error at the start | at least 50 ps | 65.6 / 61.9 ps | 62.6 / 53.2 ps | no figure | met at tt and ss |
+| vctrl drift, last 8 cycles | at most 2 mV | 0.16 / 0.08 mV | 0.006 / 0.02 mV | no figure | met at tt and ss |
+| reference spur, untrimmed | at most -30 dBc | -33.3 / -31.0 dBc | -31.1 / -22.4 dBc | no figure | ss 250 MHz and ff open |
+| offset at the mux inputs, natural less reference edge | (1 ps systematic budget) | -5.81 / -5.82 ps | -8.14 / -17.1 ps | no figure | open (gate arming) |
+| power, both supplies | at most 60 mW at 4 GHz | 59.0 / 64.1 mW | | | missed |
+
+At ff the transient stops with a time step too small in the bias cell before the loop figures come
+out, and at ss and 250 MHz the ring needs band 7 at the 0.9 V end of the preset range. Both are listed
+in `signoff/pending`.
+
+Blocks:
+
+| figure | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| lowest frequency of band 0 | at most 3.0 GHz | 2.06 | 1.45 | 2.93 GHz | tuning |
+| highest frequency of band 7 | at least 4.0 GHz | 5.22 | 4.09 | 6.32 GHz | tuning |
+| smallest overlap of adjacent bands | at least 5% | 10.4 | 12.0 | 8.2% | tuning |
+| v2i replica settled after the supplies | at most 200 ns | 27.4 | 32.8 | 21.5 ns | v2i_settle |
+| load gate settled after a 10 mV vctrl step | at most 5 ns | 4.33 | 8.56 | 2.75 ns | v2i_settle (ss open) |
+| PFD reset pulse | at most 100 ps | 69.4 | 96.4 | 51.0 ps | pfd_reset |
+| PFD gain spread, 5 to 50 ps of offset | at most 3% | 0.83 | 0.62 | 1.46% | pfd_reset |
+| pump up/down static mismatch, 0.3 to 0.9 V | at most 1% | 0.68 | 0.98 | 0.46% | pump_match |
+| pump current, lowest and highest code | at most 60 uA, at least 300 uA | 39 / 521 | 31 / 414 | 52 / 692 uA | pump_match |
+| largest step between pump codes | at most 5% | 3.44 | 3.10 | 3.37% | pump_match |
+| net charge of equal PFD-shaped pulses | at most 1% of a pulse | 21.0 | 20.6 | 18.2% | pump_match (open) |
+| net charge for dn 100 to 300 ps wider | within 10% | 31.5 | 49.3 | 18.4% | pump_match (open) |
+| cml2cmos output for a 1 ns pulse | 0.9 to 1.1 ns | 1.014 | 1.010 | 1.015 ns | cml2cmos_pulse |
+| output swing at the serializer, 4 GHz | at least 400 mV | 661 | 600 | 740 mV | buffer_swing |
+
+The loop locks with the PFD about 2.3 ps off zero at tt. The PFD's own area at zero offset (-3.0 ps at
+tt with the pump as its load) and the pump's net charge for equal pulses both move that point. The
+natural edge also leads the reference by about 6 ps at the mux inputs, because only the ring's edge gate
+is windowed. All of this is systematic injection offset, which is open in `signoff/pending` with the
+mux mismatch bench and the arming of both gates by one signal.
+
+That `.ci/run` ended SIGNOFF FAIL on one item outside `signoff/pending`: the `pfd_reset` bench still
+instantiated the pump with its old 4-bit code. The bench was mended and rerun at tt, ss and ff alone;
+every other miss of that run is on `signoff/pending`, and the rows that need the model, the noise budget,
+the mismatch bench or the modes bench are not built. The lock transient and the tuning curves below come
+from that run at tt (loop at 250 MHz) and are drawn by `doc/plots/make_plots.py`.
 
 ![lock transient](doc/plots/lock_transient.png)
 ![tuning curves](doc/plots/tuning.png)

@@ -77,7 +77,7 @@ Row 16 gets its low spread only from the pair gain, and its 131 ps reset fails. 
 
 ## Results
 
-The cell with the pfd_reset testbench and the charge pump as the load:
+The cell with the pfd_reset testbench and the first-cut charge pump (4-bit code, code 6) as the load:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -94,3 +94,5 @@ The cell with the pfd_reset testbench and the charge pump as the load:
 | power_uw | 224 | 193 | 262 |
 
 The reset and the gain spread hold at every corner. The outputs reach 91% of vdd at zero offset, with about 1% to spare. The late pulse at the larger offsets peaks slightly lower (swing_min, 89%), because the early node is already high when the late one rises and the NAND fires sooner. The power is about twice the first cut's, since each half now switches two stacks.
+
+With the reworked pump at code 55 (the loop's code at tt and 250 MHz) as the load, the same testbench gives a reset of 69.4, 96.4 and 51.0 ps, a gain spread of 0.83%, 0.62% and 1.46%, and an area at zero offset of -2.96, +0.73 and -4.37 ps at tt, ss and ff.
