@@ -190,7 +190,7 @@ run at tt, ss and ff, and the changed plan was read again. Entries 15 to 24 are 
      - serious
      - The bias cell's start-up stays on until its core carries its current, and the v2i's
        replica amplifier is faster (80 uA tail, 0.15 pF on vld, lighter vtn path). The loop
-       bench settles for 150 ns and fails unless the replica is within 5 mV of its
+       bench settles for 300 ns and fails unless the replica is within 5 mV of its
        reference up to the restart. The sequencer's settle time comes with the logic.
      - ``v2i_settle`` rows at every corner (the step row misses at ss, see
        ``signoff/pending``); ``loop`` bench's settle check, and the loop at ss now locks at

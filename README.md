@@ -117,7 +117,7 @@ The project needs these tools, which are on the `chip` machine image:
 | Python 3 with numpy, matplotlib and pytest | the measurement code, its tests and the plots |
 
 The main job installs the Python packages and runs the closed-loop bench at the typical corner and both
-reference frequencies (about 45 minutes on a shared 8-core machine):
+reference frequencies (about 50 minutes on a shared 8-core machine):
 
 ```
 make loop
@@ -136,7 +136,7 @@ builds the netlists, runs the tests and then `signoff run` on each configuration
 
 The bench `loop` (`benches/loop.sh`, driven by `sulma/loop_bench.py`) stands in for the calibration
 logic, which is not built yet. Every run of the whole core starts from ngspice's transient operating
-point with the supplies ramped over 5 ns and 150 ns to settle, and the bench fails unless the v2i's
+point with the supplies ramped over 5 ns and 300 ns to settle, and the bench fails unless the v2i's
 replica sits within 5 mV of its reference from the start of the recorded transient to the restart.
 
 The bench picks the band whose mid-scale frequency is nearest the target from one run of the free ring.

@@ -22,4 +22,4 @@ The loop started on a bias that had not settled. After the 80 ns transient opera
 
 ## Fix
 
-The bias cell's start-up and the v2i's replica loop now settle within 40 ns of the supplies at every corner (doc/notes/v2i-settling.md), and the pump's replica loop and dummy buffer were reworked (doc/notes/charge_pump-slow-bias-and-code.md). The loop bench runs the transient operating point for 150 ns and fails unless the v2i replica sits within 5 mV of its reference from the start of the recorded transient to the restart. With the faster replica the ringing went (run 6), and the pump code is now chosen for a loop gain of 0.135 (run 7). Runs 5 to 7 are `signoff sim signoff/sulma.toml loop --corner tt` of the schematic; the figures of this release are in the README.
+The bias cell's start-up and the v2i's replica loop now settle within 40 ns of the supplies at every corner (doc/notes/v2i-settling.md), and the pump's replica loop and dummy buffer were reworked (doc/notes/charge_pump-slow-bias-and-code.md). The loop bench runs the transient operating point for 300 ns, which also covers the pump's replica (about 90 ns at tt), and fails unless the v2i replica sits within 5 mV of its reference from the start of the recorded transient to the restart. With the faster replica the ringing went (run 6), and the pump code is now chosen for a loop gain of 0.135 (run 7). Runs 5 to 7 are `signoff sim signoff/sulma.toml loop --corner tt` of the schematic; the figures of this release are in the README.
