@@ -4,7 +4,7 @@
 
 At ss and 250 MHz the ring needs band 7 at the top of the preset range. The preset search clips at 0.9 V with the natural edge about 50 ps early, and the loop settles 9.59 ps off at the PFD with the natural edge 17 ps ahead of the reference at the mux inputs, so the spur is -22.4 dBc. At ss and 187.5 MHz the loop locks (3.63 ps, -31.1 dBc).
 
-At ff (-40 C) the transient stops with a time step too small in the bias cell. At 187.5 MHz it stops in the operating point of the second search run (Q1 of the bias core). At 250 MHz it stops 66 ns into the locked run (Q3, the vbn follower's driver), while the loop was converging from -55.7 ps to -3.8 ps after 13 cycles.
+At ff (-40 C) the transient stops with a time step too small in the bias cell. At 187.5 MHz it stops in the operating point of the second search run (Q1 of the bias core). At 250 MHz it stops 66 ns into the locked run (Q3, which senses vbn), while the loop was converging from -55.7 ps to -3.8 ps after 13 cycles.
 
 All figures come from the loop bench of the sign-off run of this release (schematic).
 
