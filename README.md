@@ -10,8 +10,9 @@ identical edge gates.
 
 This release holds the whole loop as first-cut transistor schematics. It locks in ngspice at the
 typical corner at both ends of the reference range, from a bias that the bench checks has settled.
-The logic, the real-number model, the noise budget, the drawn delay line and the datasheet come later,
-and the loop does not lock at ss and ff yet. `signoff/pending` lists everything that is not met or not
+At ss it locks with the 187.5 MHz reference but not with 250 MHz, and at ff the transient does not
+finish yet. The logic, the real-number model, the noise budget, the drawn delay line and the datasheet
+come later. `signoff/pending` lists everything that is not met or not
 built yet.
 
 ## Block diagram
