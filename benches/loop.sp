@@ -9,16 +9,16 @@ Vvcc vcc 0 @VCC@
 Vvdd vdd 0 @VDD@
 
 * reference: a CMOS clock with 50 ps edges from a 100 Ohm driver
-Vref ref_source 0 PULSE(0 @VDD@ @REF_DELAY@ 50p 50p @REF_HIGH@ @REF_PERIOD@)
+Vref ref_source 0 @REF_WAVE@
 Rref ref_source ref 100
 
 * start-up sequence as the logic drives it, through 1 kOhm
 Vref_en ref_en_source 0 PWL(0 0 @RELEASE@ 0 @RELEASE_END@ @VDD@)
 Vopen open_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
-Vpfd_rst pfd_rst_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ @PFD_RST_END@)
-Vhold hold_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ @HOLD_END@)
-Vpre_en pre_en_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ @PRE_EN_END@)
-Vmask mask_source 0 PWL(0 0 @RUN@ 0 @RUN_END@ @MASK_END@)
+Vpfd_rst pfd_rst_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ 0)
+Vhold hold_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ 0)
+Vpre_en pre_en_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ 0)
+Vmask mask_source 0 0
 Rref_en ref_en_source ref_en 1k
 Ropen open_source open 1k
 Rpfd_rst pfd_rst_source pfd_rst 1k

@@ -1,15 +1,19 @@
-"""The closed-loop bench: band, preset and pump code, then the locked run.
+"""The closed-loop bench in two runs: settling on a behavioural ring, then cycles on transistors in lock.
 
-The search stands in for the calibration logic, which comes later. It picks the band whose
-mid-scale frequency lies nearest the target from one run of the free ring, then the preset control
-voltage that puts the natural edge a little early at the first comparison, from two short runs of
-the whole core that stop just after it. Those runs restart the line exactly as the locked run does.
-Their slope gives the ring's gain, and the pump code is the one whose loop gain lies nearest the
-target, from the pump's code law and the PFD's gain near lock.
+The whole transistor loop takes over 30 minutes a corner to settle, so two runs serve in its place. The
+free ring is measured over the bands at mid-scale and then over the control range of the band nearest
+the target. Two short runs of the whole core on transistors, stopped after the first comparison, give
+the natural edge's error against vctrl and show the sign of the pump's first correction. The settling
+run starts from a preset that puts the natural edge at least 50 ps early, with a behavioural ring and
+dividers fitted to those runs and the transistor edge gates, converters, PFD and pump, and runs until
+the error has settled. The transistor run starts the whole core at the lock point of the same fit and
+runs ten cycles. At 250 MHz it goes on with a step of the reference's phase, whose response is compared
+with the discrete-time model's.
 """
 
 import argparse
 import os
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -22,10 +26,20 @@ ROOT = Path(__file__).resolve().parent.parent
 BANDS = 8
 SEGMENT = 6e-9
 SETTLE = 3e-9
-SETTLE_TIME = 300e-9
+SETTLE_TIME = 120e-9
 BIAS_TOLERANCE = 5e-3
 BIAS_COLUMNS = ("time", "vrep", "vref")
-FRACTIONAL_GAIN = 0.5
+GRID = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+
+# Runs: cycles of the settling run, of the transistor run in lock and after the phase step
+SETTLING_CYCLES = 36
+LOCK_CYCLES = 10
+STEP_CYCLES = 10
+PHASE_STEP = 20e-12
+STEP_FREF = 250e6
+SEARCH_STEP = 0.04
+SHARPNESS = 22
+WINDOW_PHASE = 15.5
 
 # Loop gain K = g Icp |d(error)/d(vctrl)| / C, aimed at the middle of the bandwidth and peaking window
 K_TARGET = 0.135
@@ -52,6 +66,48 @@ def pump_code(slope):
 def early_target(fref):
     """Natural edge lead aimed for: at least 50 ps, and inside a quarter ring period."""
     return 56e-12 + (250e6 - fref) / 62.5e6 * 8e-12
+
+
+def preset_for(frequencies, target):
+    """Control voltage at which the tuning table gives TARGET, clipped to the preset range."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("the band's frequency does not rise with vctrl")
+    return float(np.clip(np.interp(target, frequencies, GRID, left=GRID[0], right=GRID[-1]), GRID[0], GRID[-1]))
+
+
+def phase_slope(frequencies, volts):
+    """Change of the natural edge's time over 16 periods per volt of vctrl, from the tuning table."""
+    gradient = np.gradient(np.asarray(frequencies, dtype=float), GRID)
+    frequency, slope = np.interp(volts, GRID, frequencies), np.interp(volts, GRID, gradient)
+    return -16 * slope / frequency ** 2
+
+
+def error_fit(first, second):
+    """Straight line through two (vctrl, first comparison's error) points: returns (error at 0 V, slope)."""
+    (v1, e1), (v2, e2) = first, second
+    slope = (e2 - e1) / (v2 - v1) if v1 != v2 else 0.0
+    if not slope < 0:
+        raise MeasureError(f"the first comparison's error does not fall as vctrl rises: {e1 * 1e12:+.1f} ps at "
+                           f"{v1:.4f} V, {e2 * 1e12:+.1f} ps at {v2:.4f} V")
+    return e1 - slope * v1, slope
+
+
+def volts_for(fit, error):
+    """Control voltage at which the fit gives ERROR, clipped to the preset range."""
+    offset, slope = fit
+    return float(np.clip((error - offset) / slope, GRID[0], GRID[-1]))
+
+
+def ring_table(fit, fref, vdd):
+    """Breakpoints of the behavioural ring's frequency against vctrl from 0 V to vdd, so that its natural edge
+    follows the fitted error: 16 periods last one reference period plus the error."""
+    offset, slope = fit
+    points = []
+    for volts in np.linspace(0, vdd, 13):
+        span = max(1 / fref + offset + slope * volts, 0.5 / fref)
+        points.append(f"{volts:.4g}, {16 / span:.9g}")
+    return ", ".join(points)
 
 
 def free_ring(folder, name, common, segments):
@@ -95,26 +151,59 @@ def sequence(fref, cycles):
     }, restart
 
 
-def core_run(folder, name, common, fref, band, code, preset, cycles):
+def reference_wave(timing, vdd, step_from=None, step=0.0):
+    """The reference source: a pulse train, or with STEP added to every edge from the reference edge at
+    STEP_FROM on, written out edge by edge."""
+    delay, period = float(timing["REF_DELAY"]), float(timing["REF_PERIOD"])
+    high, stop = float(timing["REF_HIGH"]), float(timing["STOP"])
+    if step_from is None:
+        return f"PULSE(0 {vdd} {delay:.6g} 50p 50p {high:.6g} {period:.6g})"
+    points = ["0 0"]
+    edge = 0
+    while delay + edge * period < stop:
+        start = delay + edge * period + (step if delay + edge * period > step_from else 0.0)
+        for time, level in ((start, 0), (start + 50e-12, vdd), (start + 50e-12 + high, vdd),
+                            (start + 100e-12 + high, 0)):
+            points.append(f"{time:.6g} {level}")
+        edge += 1
+    return "PWL(" + " ".join(points) + ")"
+
+
+def codes(common, band, code):
+    vdd = common["VDD"]
+    return {"B0": vdd * (band & 1), "B1": vdd * (band >> 1 & 1), "B2": vdd * (band >> 2 & 1),
+            **{f"C{bit}": vdd * (code >> bit & 1) for bit in range(CODE_BITS)}}
+
+
+def core_run(folder, name, common, fref, band, code, preset, cycles, step_from=None, step=0.0):
     """The whole core from a settled operating point through the restart and CYCLES comparisons."""
     timing, restart = sequence(fref, cycles)
-    vdd = common["VDD"]
     replica = "v(xcore.xv2i.vrep) v(xcore.xv2i.vref)"
-    values = common | timing | {
+    values = common | timing | codes(common, band, code) | {
         "FREF": fref, "PRESET": f"{preset:.6g}", "SETTLE_TIME": f"{SETTLE_TIME:.4g}",
-        "B0": vdd * (band & 1), "B1": vdd * (band >> 1 & 1), "B2": vdd * (band >> 2 & 1),
-        **{f"C{bit}": vdd * (code >> bit & 1) for bit in range(CODE_BITS)},
-        "PFD_RST_END": 0, "HOLD_END": 0, "PRE_EN_END": 0, "MASK_END": 0,
+        "REF_WAVE": reference_wave(timing, common["VDD"], step_from, step),
         "SAVE": f"v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p) v(out_n) vvcc#branch vvdd#branch {replica} "
                 f"v(xcore.ref_p) v(xcore.ref_n) v(xcore.t3_p) v(xcore.t3_n)",
         "MEASURE": f"wrdata {name}.txt v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p)-v(out_n) i(vvcc) i(vvdd) "
                    f"v(xcore.ref_p)-v(xcore.ref_n) v(xcore.t3_n)-v(xcore.t3_p)\n"
                    f"wrdata {name}_bias.txt {replica}",
     }
-    # At ff eight such runs sharing the cores took over 30 minutes for 36 cycles
-    spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/loop.sp", values), minutes=55)
+    spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/loop.sp", values), minutes=40)
     check_bias(folder / f"{name}_bias.txt", restart)
     return restart
+
+
+def settling_run(folder, common, fref, fit, code, preset, cycles):
+    """The loop with a behavioural ring that follows the fitted error, from PRESET through CYCLES comparisons."""
+    timing, restart = sequence(fref, cycles)
+    period = 1 / fref
+    values = common | timing | codes(common, 0, code) | {
+        "NAME": "settling", "PRESET": f"{preset:.6g}", "SETTLE_TIME": f"{SETTLE_TIME:.4g}",
+        "RESTART": f"{restart:.6g}", "QUARTER": f"{period / 4:.6g}", "SHARPNESS": SHARPNESS,
+        "WINDOW": WINDOW_PHASE, "TABLE": ring_table(fit, fref, common["VDD"]), "MAX_STEP": "5p",
+    }
+    spice.run(folder / "settling.sp", spice.fill(ROOT / "benches/loop_settle.sp", values), minutes=20)
+    return read_table(folder / "settling.txt", loop_figures.SETTLE_COLUMNS), restart
 
 
 def check_bias(path, restart):
@@ -128,62 +217,92 @@ def check_bias(path, restart):
                            f"restart, the bias has not settled")
 
 
-def first_error(folder, name, common, fref, band, code, preset):
-    """Phase error at the PFD's first comparison after the restart, from a run of the whole core that stops
-    there, so the restart's own stretch, the ring's settling after it and the releases are in it."""
-    restart = core_run(folder, name, common, fref, band, code, preset, cycles=1)
-    return loop_figures.first_error(read_table(folder / f"{name}.txt", loop_figures.COLUMNS), fref, common["VDD"],
-                                    restart + 0.5 / fref)
+def correction_sign(table, fref, vdd, restart):
+    """First comparison's error, and whether the pump moved vctrl the way that takes it up: down when the
+    natural edge is early (a negative error), since the ring runs faster at a higher vctrl."""
+    start = restart + 0.5 / fref
+    reference, errors = loop_figures.comparisons(table, fref, vdd, start)
+    before, after = np.interp([reference[0] - 0.2 / fref, reference[0] + 0.35 / fref], table["time"], table["vctrl"])
+    return errors[0], after - before
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--cycles", type=int, default=36, help="reference cycles after the restart")
-    arguments = parser.parse_args(argv)
+    parser.parse_args(argv)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     fref = float(os.environ.get("SIGNOFF_FREF") or 250e6)
     vdd, vcc = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"])
     common = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT,
               "VDD": vdd, "VCC": vcc}
-    aim = early_target(fref)
-    target = 1 / ((1 / fref - aim) / 16)
+    period = 1 / fref
+    stepped = fref == STEP_FREF
+    cycles = LOCK_CYCLES + (STEP_CYCLES if stepped else 0)
 
     try:
-        # Band: the one whose mid-scale frequency lies nearest the target, so drift has room either way
+        # Band: the one whose mid-scale frequency lies nearest 16 fref, so drift has room either way
         bands = free_ring(folder, "band", common, [(band, 0.6) for band in range(BANDS)])
-        band = int(np.argmin([abs(np.log(frequency / target)) for frequency in bands]))
+        band = int(np.argmin([abs(np.log(frequency / (16 * fref))) for frequency in bands]))
         print(f"band search: {', '.join(f'{frequency / 1e9:.3f}' for frequency in bands)} GHz at 0.6 V; band {band}")
+        table = free_ring(folder, "table", common, [(band, volts) for volts in GRID])
+        print(f"band {band}: {', '.join(f'{f / 1e9:.4f}' for f in table)} GHz at {', '.join(map(str, GRID))} V")
 
-        # Preset: secant steps on the first comparison's error. The first step and the search's pump code use
-        # the v2i's designed fractional gain.
-        slope = -16 * FRACTIONAL_GAIN / target
-        code, _ = pump_code(slope)
-        guess = float(np.clip(0.6 + (target - bands[band]) / (FRACTIONAL_GAIN * target), 0.3, 0.9))
-        points = [(guess, first_error(folder, "first_a", common, fref, band, code, guess))]
-        second = float(np.clip(guess + (-aim - points[0][1]) / slope, 0.3, 0.9))
-        points.append((second, first_error(folder, "first_b", common, fref, band, code, second)))
-        (v1, e1), (v2, e2) = points
-        if e2 == e1:
-            raise MeasureError("the first comparison's error does not follow vctrl")
-        preset = float(np.clip(v2 + (-aim - e2) * (v2 - v1) / (e2 - e1), 0.3, 0.9))
-        print(f"preset search: {', '.join(f'{v:.4f} V {e * 1e12:+.1f} ps' for v, e in points)}; "
-              f"aim {-aim * 1e12:+.1f} ps at {preset:.4f} V")
-        code, gain = pump_code((e2 - e1) / (v2 - v1))
+        # Two whole-core runs to the first comparison, on either side of the free ring's lock point
+        guess = preset_for(table, 16 * fref)
+        other = guess + SEARCH_STEP if guess + SEARCH_STEP <= GRID[-1] else guess - SEARCH_STEP
+        code, gain = pump_code(phase_slope(table, guess))
+        with ThreadPoolExecutor(2) as pool:
+            runs = list(pool.map(lambda item: core_run(folder, item[0], common, fref, band, code, item[1], cycles=1),
+                                 (("search_a", guess), ("search_b", other))))
+        points = []
+        for name, volts, restart in zip(("search_a", "search_b"), (guess, other), runs):
+            first, moved = correction_sign(read_table(folder / f"{name}.txt", loop_figures.COLUMNS), fref, vdd, restart)
+            print(f"{name}: preset {volts:.4f} V, first error {first * 1e12:+.2f} ps, vctrl moved {moved * 1e3:+.3f} mV")
+            points.append((volts, first, moved))
+        fit = error_fit(points[0][:2], points[1][:2])
+        code, gain = pump_code(fit[1])
         print(f"pump code {code}: {pump_current(code) * 1e6:.1f} uA by the code law, loop gain {gain:.3f} expected")
 
-        restart = core_run(folder, "loop", common, fref, band, code, preset, arguments.cycles)
-        found, errors = loop_figures.figures(read_table(folder / "loop.txt", loop_figures.COLUMNS), fref, vdd, vcc,
-                                             restart + 0.5 / fref)
+        # Settling run from AIM early, and the transistor run from the fit's lock point, side by side
+        aim = early_target(fref)
+        preset, start = volts_for(fit, -aim), volts_for(fit, 0.0)
+        step_from = runs[0] + (LOCK_CYCLES + 0.5) * period if stepped else None
+        with ThreadPoolExecutor(2) as pool:
+            settling_job = pool.submit(settling_run, folder, common, fref, fit, code, preset, SETTLING_CYCLES)
+            loop_job = pool.submit(core_run, folder, "loop", common, fref, band, code, start, cycles, step_from,
+                                   PHASE_STEP)
+            settle_table, settle_restart = settling_job.result()
+            restart = loop_job.result()
+        settle, settle_errors = loop_figures.settling(settle_table, fref, vdd, settle_restart + period / 2)
+        for cycle, error in enumerate(settle_errors):
+            print(f"settling run, cycle {cycle}: phase error {error * 1e12:+.2f} ps")
+
+        loop_table = read_table(folder / "loop.txt", loop_figures.COLUMNS)
+        found, errors = loop_figures.figures(loop_table, fref, vdd, vcc, restart + period / 2,
+                                             restart + (LOCK_CYCLES + 0.5) * period)
+        for cycle, error in enumerate(errors):
+            print(f"transistor run, cycle {cycle}: phase error {error * 1e12:+.2f} ps")
+        if stepped:
+            _, after = loop_figures.comparisons(loop_table, fref, vdd, restart + (LOCK_CYCLES + 0.5) * period)
+            held = float(np.mean(errors[-loop_figures.SETTLED_CYCLES:]))
+            response = loop_figures.step_response(after, held, PHASE_STEP)
+            found["agreement_pct"] = loop_figures.agreement_pct(response, gain)
+            for cycle, share in enumerate(response):
+                print(f"phase step, cycle {cycle}: {share:.3f} of the step, model {(1 - gain) ** cycle:.3f}")
     except (spice.SimulationError, MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
-    for cycle, error in enumerate(errors):
-        print(f"cycle {cycle}: phase error {error * 1e12:+.2f} ps")
+    right = all(first * moved > 0 for _, first, moved in points)
+    print("initial_error_ps and settling_error_ps come from the settling run (behavioural ring and dividers, "
+          "transistor gates, converters, PFD and pump); the rest from the transistor run, started in lock")
     print(f"preset_vctrl = {preset:.4f}")
+    print(f"start_vctrl = {start:.4f}")
     print(f"band = {band}")
     print(f"pump_code = {code}")
+    print(f"initial_error_ps = {settle['initial_error_ps']:.6g}")
+    print(f"settling_error_ps = {settle['settled_error_ps']:.6g}")
+    print(f"correction_sign_ok = {int(right)}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

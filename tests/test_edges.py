@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from sulma.edges import MeasureError, crossings, phase_errors, read_table, spread, spur_dbc, worst
-from sulma.loop_figures import COLUMNS, figures, first_error
+from sulma.loop_figures import (COLUMNS, agreement_pct, count_errors, figures, first_error, model_step_response,
+                                settling, step_response)
 
 CASES = "tests/cases"
 
@@ -80,7 +81,7 @@ def synthetic_loop(errors, fref=250e6, vdd=1.2, vcc=2.5, mux_offset=0.0):
     time = np.arange(0, (len(errors) + 1) * period, step)
     reference = np.zeros_like(time)
     ring = np.zeros_like(time)
-    output = np.sin(2 * np.pi * 16 * fref * time)
+    output = np.sin(2 * np.pi * 16 * fref * (time - 30e-12))
     for cycle, error in enumerate(errors, 1):
         edge = cycle * period
         reference += vdd * ((time > edge) & (time < edge + 2e-9))
@@ -97,8 +98,8 @@ def test_loop_figures_of_a_known_transient():
     errors = [-60e-12 * 0.8**cycle for cycle in range(20)]
     found, measured = figures(synthetic_loop(errors), 250e6, 1.2, 2.5, 1e-9)
     assert measured == pytest.approx(errors[:len(measured)], abs=2e-12)
-    assert found["initial_error_ps"] == pytest.approx(60, abs=2)
     assert found["settled_error_ps"] == pytest.approx(60 * 0.8 ** (len(measured) - 8), abs=2)
+    assert found["count_errors"] == 0
     assert found["power_mw"] == pytest.approx(2.5 * 10 + 1.2 * 2, rel=1e-3)
     assert found["spur_dbc"] < -80
     assert found["mux_offset_ps"] == pytest.approx(0, abs=0.1)
@@ -126,3 +127,47 @@ def test_first_error_fails_without_a_whole_comparison():
     table["ring_pfd"] = np.zeros_like(table["ring_pfd"])
     with pytest.raises(MeasureError):
         first_error(table, 250e6, 1.2, 1e-9)
+
+
+def test_figures_stop_before_a_later_edge():
+    errors = [-60e-12 * 0.8**cycle for cycle in range(12)] + [-40e-12] * 6
+    found, measured = figures(synthetic_loop(errors), 250e6, 1.2, 2.5, 1e-9, 12.5e-9 * 4)
+    assert len(measured) == 12
+    assert found["settled_error_ps"] == pytest.approx(60 * 0.8 ** 4, abs=1)
+
+
+def test_settling_gives_first_and_last_errors_and_lock_point():
+    errors = [-56e-12 + 54e-12 * (1 - 0.85**cycle) for cycle in range(30)]
+    found, measured = settling(synthetic_loop(errors), 250e6, 1.2, 1e-9)
+    assert found["initial_error_ps"] == pytest.approx(56, abs=1)
+    assert found["settled_error_ps"] == pytest.approx(abs(errors[-8]) * 1e12, abs=1)
+    assert found["lock_point_ps"] == pytest.approx(np.mean(errors[-8:]) * 1e12, abs=1)
+    assert found["vctrl"] == pytest.approx(0.6, abs=0.002)
+    with pytest.raises(MeasureError):
+        settling(synthetic_loop(errors[:6]), 250e6, 1.2, 1e-9)
+
+
+def test_count_errors_finds_a_lost_and_an_extra_edge():
+    reference = np.arange(5) * 4e-9
+    output = np.arange(64) * 0.25e-9 + 0.1e-9
+    assert count_errors(reference, output) == 0
+    assert count_errors(reference, np.delete(output, 20)) == 1
+    assert count_errors(reference, np.sort(np.append(output, [1.05e-9, 9.05e-9]))) == 2
+
+
+def test_step_response_sign_and_scale():
+    gain, step = 0.135, 20e-12
+    errors = -2e-12 - step * (1 - gain) ** np.arange(10)
+    response = step_response(errors, -2e-12, step)
+    assert response == pytest.approx(model_step_response(gain, 10))
+    assert agreement_pct(response, gain) == pytest.approx(0, abs=1e-9)
+    # a doubled gain, a response of the wrong sign and a halved step are far off
+    assert agreement_pct(response, 2 * gain) > 10
+    assert agreement_pct(step_response(errors, -2e-12, -step), gain) > 150
+    assert agreement_pct(step_response(errors, -2e-12, 2 * step), gain) > 40
+    with pytest.raises(MeasureError):
+        step_response(errors, 0, 0)
+    with pytest.raises(MeasureError):
+        agreement_pct(response[:3], gain)
+    with pytest.raises(MeasureError):
+        model_step_response(2.5, 10)

@@ -1,0 +1,69 @@
+import numpy as np
+import pytest
+
+from sulma.edges import MeasureError
+from sulma.loop_bench import (GRID, error_fit, phase_slope, preset_for, pump_code, reference_wave, ring_table, sequence,
+                              volts_for)
+
+TABLE = [3.40e9, 3.52e9, 3.64e9, 3.76e9, 3.88e9, 4.00e9, 4.12e9]
+
+
+def test_preset_inverts_the_tuning_table():
+    assert preset_for(TABLE, 3.70e9) == pytest.approx(0.55, abs=1e-9)
+    assert preset_for(TABLE, 3.0e9) == 0.3
+    assert preset_for(TABLE, 5.0e9) == 0.9
+    with pytest.raises(MeasureError):
+        preset_for(TABLE[::-1], 3.70e9)
+
+
+def test_phase_slope_is_negative_and_scales_with_gain():
+    slope = phase_slope(TABLE, 0.6)
+    # 16 periods at 3.76 GHz shorten by 16 * 1.2 GHz/V / f^2
+    assert slope == pytest.approx(-16 * 1.2e9 / 3.76e9 ** 2, rel=1e-6)
+    steeper = [TABLE[0] + 2 * (f - TABLE[0]) for f in TABLE]
+    assert phase_slope(steeper, 0.3) == pytest.approx(2 * phase_slope(TABLE, 0.3), rel=1e-6)
+
+
+def test_error_fit_in_both_orders_and_its_inverse():
+    first, second = (0.60, 40e-12), (0.64, -48e-12)
+    for fit in (error_fit(first, second), error_fit(second, first)):
+        assert fit[1] == pytest.approx(-2.2e-9)
+        assert volts_for(fit, 40e-12) == pytest.approx(0.60)
+        assert volts_for(fit, 0.0) == pytest.approx(0.60 + 40e-12 / 2.2e-9)
+        assert volts_for(fit, -1e-9) == GRID[-1]
+    with pytest.raises(MeasureError):
+        error_fit((0.60, -40e-12), (0.64, 48e-12))
+    with pytest.raises(MeasureError):
+        error_fit((0.60, 40e-12), (0.60, -48e-12))
+
+
+def test_behavioural_ring_follows_the_fit():
+    fit = error_fit((0.60, 40e-12), (0.64, -48e-12))
+    points = [float(word) for word in ring_table(fit, 250e6, 1.2).split(",")]
+    volts, frequencies = np.array(points[0::2]), np.array(points[1::2])
+    assert volts[0] == 0 and volts[-1] == 1.2
+    errors = 16 / frequencies - 4e-9
+    inside = errors > -1.9e-9
+    assert errors[inside] == pytest.approx(fit[0] + fit[1] * volts[inside], abs=1e-14)
+    assert np.all(np.diff(frequencies) >= 0)
+
+
+def test_pump_code_follows_the_target_gain():
+    low, gain_low = pump_code(-1.36e-9)
+    high, gain_high = pump_code(-0.68e-9)
+    assert high > low
+    assert gain_low == pytest.approx(0.135, rel=0.04) and gain_high == pytest.approx(0.135, rel=0.04)
+
+
+def test_reference_step_moves_only_later_edges():
+    timing, restart = sequence(250e6, 4)
+    plain = reference_wave(timing, 1.2)
+    assert plain.startswith("PULSE(0 1.2 1e-09 50p 50p")
+    stepped = reference_wave(timing, 1.2, restart + 1.5 / 250e6, 20e-12)
+    numbers = [float(word) for word in stepped[4:-1].split()]
+    rises = np.array(numbers[2::8])
+    edges = 1e-9 + np.arange(len(rises)) * 4e-9
+    shift = rises - edges
+    late = edges > restart + 1.5 / 250e6
+    assert shift[~late] == pytest.approx(0, abs=1e-15)
+    assert shift[late] == pytest.approx(20e-12, abs=1e-15)
