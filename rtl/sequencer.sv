@@ -1,0 +1,390 @@
+// Start-up and calibration sequencer in the control domain (reference / 2). After a bias settle time
+// with the line open it closes the line and counts the free ring with injection off: a successive
+// approximation on the band, then on the preset code (keeping the lowest preset at which the ring is
+// still fast), then the pump code from two counts around a pumped step. It then re-phases the line
+// onto the reference and tracks; a missed window or forced holdover leaves the ring running free on
+// the preset DAC, and the return repeats the preset search before re-phasing.
+module sequencer #(
+  parameter int COUNT_WIDTH   = 12,
+  parameter int SETTLE_CYCLES = 50,
+  parameter int GAP_CYCLES    = 4,
+  parameter int BAND_WINDOW   = 32,
+  parameter int PRESET_WINDOW = 64,
+  parameter int FINAL_WINDOW  = 128,
+  parameter int PUMP_PULSES   = 4,
+  parameter int PUMP_CODE     = 0,
+  parameter int TARGET_Q12    = 555
+) (
+  input  logic                   clk,
+  input  logic                   rst_n,
+
+  // host domain, synchronised
+  input  logic                   run,
+  input  logic                   restart_request,
+  input  logic                   forced_holdover,
+  input  logic                   timeout_holdover,
+  input  logic [3:0]             band_override,
+
+  // ring domain, synchronised
+  input  logic [COUNT_WIDTH-1:0] rise_gray,
+  input  logic [COUNT_WIDTH-1:0] fall_gray,
+  input  logic                   pump_acknowledge,
+  input  logic                   reference_present,
+
+  // analog core
+  input  logic                   missed,
+  input  logic                   early,
+  input  logic                   late,
+
+  output logic                   open_line,
+  output logic                   reference_enable,
+  output logic                   mask,
+  output logic                   hold,
+  output logic                   preset_enable,
+  output logic                   pfd_reset,
+  output logic [4:0]             preset,
+  output logic [2:0]             band,
+  output logic [6:0]             code,
+  output logic                   rephase_go,
+  output logic                   miss_hold,
+  output logic                   holdover,
+  output logic                   cal_fail,
+  output logic                   calibrated,
+  output logic                   heartbeat,
+  output logic                   pump_request,
+  output logic                   restart_acknowledge,
+  output logic                   injecting,
+  output logic                   skipped,
+  output logic                   exact,
+  output logic                   quiet
+);
+  typedef enum logic [4:0] {
+    PARK, SETTLE, CLOSE, BAND_TRIAL, BAND_CHECK, BAND_BOTTOM, BAND_TOP, PRESET_TRIAL, PRESET_CHECK,
+    K_PUMP, K_COUNT, K_SOLVE, REPHASE_STOP, TRACK, HOLDOVER, FAILED
+  } state_t;
+
+  state_t state;
+  logic [7:0]             timer;
+  logic [7:0]             measure_timer;
+  logic [7:0]             window;
+  logic                   measuring, measure_done;
+  logic [COUNT_WIDTH-1:0] total, start_total, last_total, measured;
+  logic [COUNT_WIDTH-1:0] count_before, count_after;
+  logic [4:0]             accumulated, bit_mask, preset_result;
+  logic                   returning, fast, miss_clear;
+  logic [4:0]             heartbeat_count;
+  logic [1:0]             track_cycles;
+  logic                   search_start, search_done;
+  logic [6:0]             search_code;
+  logic                   miss_sync;
+
+  // counts of both clk16 edges
+  function automatic logic [COUNT_WIDTH-1:0] gray_to_binary(input logic [COUNT_WIDTH-1:0] gray);
+    for (int i = COUNT_WIDTH - 1; i >= 0; i--)
+      gray_to_binary[i] = (i == COUNT_WIDTH - 1) ? gray[i] : gray_to_binary[i+1] ^ gray[i];
+  endfunction
+
+  assign total        = gray_to_binary(rise_gray) + gray_to_binary(fall_gray);
+  assign measured     = total - start_total;
+  assign measure_done = measuring && measure_timer == 8'd0;
+  assign fast         = measured > COUNT_WIDTH'(4 * window);
+
+  // missed window: mask and hold at once, without waiting for a clock that may have stopped
+  always_ff @(posedge clk or negedge rst_n or posedge missed)
+    if (!rst_n)
+      miss_hold <= 1'b0;
+    else if (missed)
+      miss_hold <= 1'b1;
+    else if (miss_clear)
+      miss_hold <= 1'b0;
+
+  sync_bit miss_sync_bit (.clk(clk), .rst_n(rst_n), .d(miss_hold), .q(miss_sync));
+
+  // pump code
+  pump_code_search #(
+    .COUNT_WIDTH(COUNT_WIDTH), .PUMP_PULSES(PUMP_PULSES), .PUMP_CODE(PUMP_CODE), .TARGET_Q12(TARGET_Q12)
+  ) code_search (
+    .clk(clk), .rst_n(rst_n), .start(search_start), .count_before(count_before), .count_after(count_after),
+    .code(search_code), .done(search_done)
+  );
+
+  // lock detector inputs
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      last_total <= '0;
+      exact      <= 1'b0;
+    end else begin
+      last_total <= total;
+      exact      <= total - last_total == COUNT_WIDTH'(4);
+    end
+
+  assign quiet     = !early && !late;
+  assign skipped   = miss_sync;
+  assign injecting = state == TRACK && track_cycles == 2'd3;
+
+  // heartbeat for the host's no-reference timer
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      heartbeat_count <= '0;
+    else
+      heartbeat_count <= heartbeat_count + 1'b1;
+
+  assign heartbeat = heartbeat_count[4];
+
+  // sequence
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state               <= PARK;
+      timer               <= '0;
+      measuring           <= 1'b0;
+      measure_timer       <= '0;
+      window              <= '0;
+      start_total         <= '0;
+      count_before        <= '0;
+      count_after         <= '0;
+      accumulated         <= '0;
+      bit_mask            <= '0;
+      returning           <= 1'b0;
+      band                <= 3'd4;
+      preset              <= 5'd16;
+      preset_result       <= 5'd16;
+      code                <= 7'(PUMP_CODE);
+      cal_fail            <= 1'b0;
+      calibrated          <= 1'b0;
+      pump_request        <= 1'b0;
+      restart_acknowledge <= 1'b0;
+      search_start        <= 1'b0;
+      miss_clear          <= 1'b0;
+      track_cycles        <= '0;
+    end else begin
+      search_start <= 1'b0;
+      miss_clear   <= 1'b0;
+
+      // measurement window: GAP_CYCLES to settle, then the count
+      if (measuring) begin
+        if (measure_timer == 8'(window))
+          start_total <= total;
+        if (measure_timer == 8'd0)
+          measuring <= 1'b0;
+        else
+          measure_timer <= measure_timer - 1'b1;
+      end
+
+      if (!run) begin
+        state      <= PARK;
+        measuring  <= 1'b0;
+        cal_fail   <= 1'b0;
+        calibrated <= 1'b0;
+        returning  <= 1'b0;
+      end else if (restart_request != restart_acknowledge || state == PARK) begin
+        restart_acknowledge <= restart_request;
+        state      <= SETTLE;
+        timer      <= 8'(SETTLE_CYCLES);
+        measuring  <= 1'b0;
+        cal_fail   <= 1'b0;
+        calibrated <= 1'b0;
+        returning  <= 1'b0;
+        miss_clear <= 1'b1;
+      end else if (calibrated && state != HOLDOVER && (timeout_holdover || (miss_sync && state == TRACK))) begin
+        state     <= HOLDOVER;
+        measuring <= 1'b0;
+      end else begin
+        case (state)
+          SETTLE:
+            if (timer == 8'd0) begin
+              state <= CLOSE;
+              timer <= 8'd2;
+            end else begin
+              timer <= timer - 1'b1;
+            end
+
+          CLOSE:
+            if (timer != 8'd0) begin
+              timer <= timer - 1'b1;
+            end else if (band_override[3]) begin
+              band <= band_override[2:0];
+              start_preset_search();
+            end else begin
+              accumulated <= '0;
+              bit_mask    <= 5'd4;
+              band        <= 3'd4;
+              preset      <= 5'd16;
+              start_measure(BAND_WINDOW);
+              state       <= BAND_TRIAL;
+            end
+
+          // successive approximation: the highest band that is slow at mid preset
+          BAND_TRIAL:
+            if (measure_done) begin
+              logic [2:0] kept;
+              kept = fast ? accumulated[2:0] : band;
+              accumulated <= 5'(kept);
+              if (bit_mask == 5'd1) begin
+                band  <= kept == 3'd0 ? 3'd0 : kept == 3'd7 ? 3'd7 : kept + 1'b1;
+                state <= BAND_CHECK;
+              end else begin
+                band     <= kept | 3'(bit_mask >> 1);
+                bit_mask <= bit_mask >> 1;
+              end
+              start_measure(BAND_WINDOW);
+            end
+
+          // the result is counted again; the ends of the range are checked at their end presets
+          BAND_CHECK:
+            if (measure_done) begin
+              if (fast && band == 3'd0) begin
+                preset <= 5'd0;
+                state  <= BAND_BOTTOM;
+                start_measure(BAND_WINDOW);
+              end else if (fast) begin
+                start_preset_search();
+              end else if (band == 3'd7) begin
+                preset <= 5'd31;
+                state  <= BAND_TOP;
+                start_measure(BAND_WINDOW);
+              end else begin
+                band <= band + 1'b1;
+                start_measure(BAND_WINDOW);
+              end
+            end
+
+          BAND_BOTTOM:
+            if (measure_done) begin
+              if (fast)
+                state <= FAILED;
+              else
+                start_preset_search();
+            end
+
+          BAND_TOP:
+            if (measure_done) begin
+              if (!fast)
+                state <= FAILED;
+              else
+                start_preset_search();
+            end
+
+          // successive approximation: the highest preset that is slow, then one above it
+          PRESET_TRIAL:
+            if (measure_done) begin
+              logic [4:0] kept;
+              kept = fast ? accumulated : preset;
+              accumulated <= kept;
+              if (bit_mask == 5'd1) begin
+                preset <= kept == 5'd0 ? 5'd0 : kept == 5'd31 ? 5'd31 : kept + 1'b1;
+                state  <= PRESET_CHECK;
+                start_measure(FINAL_WINDOW);
+              end else begin
+                preset   <= kept | (bit_mask >> 1);
+                bit_mask <= bit_mask >> 1;
+                start_measure(PRESET_WINDOW);
+              end
+            end
+
+          // A slow result can only be preset 0, which the approximation never tries. Preset 1 was
+          // counted fast there, so it is kept, and the step is pumped from the preset just counted.
+          PRESET_CHECK:
+            if (measure_done) begin
+              if (fast || preset != 5'd31) begin
+                count_before  <= measured;
+                preset_result <= fast ? preset : preset + 1'b1;
+                if (returning) begin
+                  preset <= fast ? preset : preset + 1'b1;
+                  state  <= REPHASE_STOP;
+                  timer  <= 8'd2;
+                end else begin
+                  state        <= K_PUMP;
+                  code         <= 7'(PUMP_CODE);
+                  pump_request <= ~pump_request;
+                end
+              end else begin
+                state <= FAILED;
+              end
+            end
+
+          K_PUMP:
+            if (pump_acknowledge == pump_request) begin
+              state <= K_COUNT;
+              start_measure(FINAL_WINDOW);
+            end
+
+          K_COUNT:
+            if (measure_done) begin
+              count_after  <= measured;
+              search_start <= 1'b1;
+              state        <= K_SOLVE;
+            end
+
+          K_SOLVE:
+            if (search_done) begin
+              code       <= search_code;
+              preset     <= preset_result;
+              calibrated <= 1'b1;
+              state      <= REPHASE_STOP;
+              timer      <= 8'd2;
+            end
+
+          // the line stops low after a whole high time, and vctrl goes back to the preset
+          REPHASE_STOP:
+            if (timer != 8'd0) begin
+              timer <= timer - 1'b1;
+            end else if (forced_holdover) begin
+              state <= HOLDOVER;
+            end else begin
+              miss_clear   <= 1'b1;
+              track_cycles <= '0;
+              state        <= TRACK;
+            end
+
+          TRACK:
+            if (forced_holdover)
+              state <= HOLDOVER;
+            else if (track_cycles != 2'd3)
+              track_cycles <= track_cycles + 1'b1;
+
+          HOLDOVER:
+            if (!forced_holdover && !timeout_holdover && reference_present) begin
+              returning  <= 1'b1;
+              miss_clear <= 1'b1;
+              start_preset_search();
+            end
+
+          default: ;
+        endcase
+      end
+    end
+
+  task automatic start_measure(input int length);
+    measuring     <= 1'b1;
+    window        <= 8'(length);
+    measure_timer <= 8'(GAP_CYCLES + length);
+  endtask
+
+  task automatic start_preset_search();
+    accumulated <= '0;
+    bit_mask    <= 5'd16;
+    preset      <= 5'd16;
+    state       <= PRESET_TRIAL;
+    start_measure(PRESET_WINDOW);
+  endtask
+
+  // outputs by state
+  always_comb begin
+    open_line        = 1'b0;
+    reference_enable = 1'b0;
+    mask             = 1'b1;
+    hold             = 1'b1;
+    preset_enable    = 1'b1;
+    pfd_reset        = 1'b1;
+    rephase_go       = 1'b0;
+    holdover         = 1'b0;
+    case (state)
+      PARK, SETTLE, REPHASE_STOP: open_line = 1'b1;
+      K_PUMP:  begin preset_enable = 1'b0; pfd_reset = 1'b0; end
+      K_COUNT, K_SOLVE: preset_enable = 1'b0;
+      TRACK: begin open_line = 1'b1; rephase_go = 1'b1; end
+      HOLDOVER: holdover = 1'b1;
+      default: ;
+    endcase
+  end
+endmodule
