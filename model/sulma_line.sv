@@ -25,14 +25,13 @@ module sulma_line (
 );
   // test controls, set by benches
   real ring_scale       = 1.0;
-  real nominal_period   = 250e-12;
   bit  skip_every       = 0;
   int  skip_next        = 0;
   int  runt_count       = 0;
   int  rising_edges     = 0;
 
   logic reference_gated;
-  real  last_rise, last_fall, bias_start, window_rise, clear_due;
+  real  last_rise, last_fall, bias_start, window_rise, cycle_period;
   int   index;
   bit   armed, refused, running;
 
@@ -56,12 +55,13 @@ module sulma_line (
     return 1.0 / frequency;
   endfunction
 
-  // runt assertion on every output edge
+  // runt assertion on every output edge of the running line, against the free ring's period in
+  // the cycle that the edge belongs to
   task automatic check_runt(input real width, input string which);
-    if (width < 0.4 * nominal_period) begin
+    if (width < 0.4 * cycle_period) begin
       runt_count++;
-      $display("ASSERTION runt: %s time %.2f ps at %.4f us, nominal period %.2f ps",
-               which, width * 1e12, now() * 1e6, nominal_period * 1e12);
+      $display("ASSERTION runt: %s time %.2f ps at %.4f us, ring period %.2f ps",
+               which, width * 1e12, now() * 1e6, cycle_period * 1e12);
     end
   endtask
 
@@ -142,11 +142,13 @@ module sulma_line (
       end else begin
         rise(now() + period() / 2, 1);
       end
+      cycle_period = period();
       running = 1;
 
       // free ring with injection every sixteenth edge
       while (!open && !pd) begin
         t = period();
+        cycle_period = t;
         fall(last_rise + t / 2);
         if (open || pd)
           break;

@@ -53,7 +53,6 @@ module tb_lock;
 
     model.parameters.load(params_file);
     period = 1.0 / fref;
-    model.line.nominal_period = period / 16.0;
     model.pump.vctrl = vctrl0;
   end
 

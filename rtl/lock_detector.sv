@@ -1,12 +1,14 @@
 // Lock after LOCK_CYCLES control cycles in which an injection was taken, the f/16 count was exact and
-// the PFD's early and late flags stayed quiet. Any other cycle drops the flag at once. Loss of the
-// reference clears it asynchronously, because the control clock stops with the reference.
+// the PFD's early and late flags stayed quiet. Any other cycle drops the flag. A missed window and loss
+// of the reference clear it asynchronously, because the control clock may have stopped with the
+// reference.
 module lock_detector #(
   parameter int LOCK_CYCLES = 64
 ) (
   input  logic clk,
   input  logic rst_n,
   input  logic reference_lost,
+  input  logic missed_window,
   input  logic injecting,
   input  logic skipped,
   input  logic exact,
@@ -18,8 +20,8 @@ module lock_detector #(
 
   assign taken = injecting && !skipped;
 
-  always_ff @(posedge clk or negedge rst_n or posedge reference_lost)
-    if (!rst_n || reference_lost) begin
+  always_ff @(posedge clk or negedge rst_n or posedge reference_lost or posedge missed_window)
+    if (!rst_n || reference_lost || missed_window) begin
       good_cycles <= '0;
       lock        <= 1'b0;
     end else if (!(taken && exact && quiet)) begin

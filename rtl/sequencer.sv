@@ -251,7 +251,7 @@ module sequencer #(
           BAND_BOTTOM:
             if (measure_done) begin
               if (fast)
-                state <= FAILED;
+                begin state <= FAILED; cal_fail <= 1'b1; end
               else
                 start_preset_search();
             end
@@ -259,7 +259,7 @@ module sequencer #(
           BAND_TOP:
             if (measure_done) begin
               if (!fast)
-                state <= FAILED;
+                begin state <= FAILED; cal_fail <= 1'b1; end
               else
                 start_preset_search();
             end
@@ -298,7 +298,7 @@ module sequencer #(
                   pump_request <= ~pump_request;
                 end
               end else begin
-                state <= FAILED;
+                begin state <= FAILED; cal_fail <= 1'b1; end
               end
             end
 

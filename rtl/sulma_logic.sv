@@ -131,7 +131,8 @@ module sulma_logic #(
   );
 
   lock_detector #(.LOCK_CYCLES(LOCK_CYCLES)) lock_check (
-    .clk(control_clk), .rst_n(control_rst_n), .reference_lost(ring_lost), .injecting(injecting),
+    .clk(control_clk), .rst_n(control_rst_n), .reference_lost(ring_lost), .missed_window(miss_hold),
+    .injecting(injecting),
     .skipped(skipped), .exact(exact), .quiet(quiet), .lock(lock)
   );
 

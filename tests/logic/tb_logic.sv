@@ -1,0 +1,419 @@
+`timescale 1ns/1fs
+
+// Self-checking testbench of the logic closed around the real-number model at the typical corner.
+// Every case starts from reset; a check that fails is counted and printed, and the bench goes on.
+module tb_logic;
+  localparam int NORMAL = 0, STUCK_LOW = 1, STUCK_HIGH = 2;
+  localparam int LOCK = 0, CAL_FAIL = 1, HOLDOVER = 2, REF_LOST = 3, PD = 4;
+
+  logic       rst_n, reference, cfg_clk, we;
+  logic [1:0] addr;
+  logic [7:0] wdata, rdata;
+  logic       line_out, lock, cal_fail, ref_lost, holdover, pd;
+
+  real   reference_period = 4e-9;
+  int    reference_state  = NORMAL;
+  int    drop_edges       = 0;
+  int    failures         = 0;
+  int    cases            = 0;
+  string case_name;
+  real   reset_release, last_edge, longest_gap, longest_stop;
+  bit    opened;
+  int    runts_at_start, illegal_at_start;
+
+  sulma_model model (
+    .rst_n(rst_n), .reference(reference), .cfg_clk(cfg_clk), .addr(addr), .wdata(wdata), .we(we),
+    .rdata(rdata), .line_out(line_out), .lock(lock), .cal_fail(cal_fail), .ref_lost(ref_lost),
+    .holdover(holdover), .pd(pd)
+  );
+
+  function automatic real now();
+    return $realtime * 1e-9;
+  endfunction
+
+  // reference source: normal, stuck low or high, or one or more rising edges left out
+  initial begin
+    reference = 0;
+    wait (model.parameters.loaded);
+    #1.3;
+    forever begin
+      if (reference_state == STUCK_LOW) begin
+        reference = 0;
+        #(reference_period * 0.5e9);
+      end else if (reference_state == STUCK_HIGH) begin
+        reference = 1;
+        #(reference_period * 0.5e9);
+      end else if (drop_edges > 0) begin
+        drop_edges--;
+        reference = 0;
+        #(reference_period * 1e9);
+      end else begin
+        reference = 1;
+        #(reference_period * 0.5e9);
+        reference = 0;
+        #(reference_period * 0.5e9);
+      end
+    end
+  end
+
+  initial begin
+    cfg_clk = 0;
+    forever #10 cfg_clk = ~cfg_clk;
+  end
+
+  // Longest time between output rising edges since the monitor was started. A gap in which the
+  // line was opened is a re-phase, which may stretch the output, and is kept apart.
+  always @(posedge line_out) begin
+    if (opened) begin
+      if (now() - last_edge > longest_stop)
+        longest_stop = now() - last_edge;
+    end else if (now() - last_edge > longest_gap) begin
+      longest_gap = now() - last_edge;
+    end
+    last_edge = now();
+    opened    = model.open;
+  end
+
+  always @(posedge model.open) opened = 1;
+
+  task automatic watch_output();
+    last_edge    = now();
+    longest_gap  = 0.0;
+    longest_stop = 0.0;
+    opened       = model.open;
+  endtask
+
+  // the output runs on in holdover, and a re-phase stops it for a few reference periods at most
+  task automatic check_output(input string what);
+    check(longest_gap < 2.0 * reference_period / 16.0, $sformatf("%s: output stopped for %.0f ps", what, longest_gap * 1e12));
+    check(longest_stop < 8.0 * reference_period, $sformatf("%s: re-phase stopped the output for %.1f ns", what, longest_stop * 1e9));
+  endtask
+
+  // checks
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      failures++;
+      $display("FAIL %s: %s (at %.3f us)", case_name, what, now() * 1e6);
+    end
+  endtask
+
+  task automatic begin_case(input string name, input real fref);
+    case_name = name;
+    cases++;
+    $display("case %s at %.2f MHz", name, fref * 1e-6);
+    rst_n = 0;
+    we = 0;
+    reference_state = NORMAL;
+    drop_edges = 0;
+    reference_period = 1.0 / fref;
+    model.line.ring_scale = 1.0;
+    model.line.skip_every = 0;
+    model.line.skip_next = 0;
+    #100;
+    runts_at_start   = model.line.runt_count;
+    illegal_at_start = model.illegal_mode_count;
+    rst_n = 1;
+    reset_release = now();
+    // the registers take writes once the host domain's reset has been released
+    #100;
+  endtask
+
+  task automatic end_case();
+    check(model.line.runt_count == runts_at_start, $sformatf("%0d runt assertions", model.line.runt_count - runts_at_start));
+  endtask
+
+  function automatic logic level_of(input int signal);
+    case (signal)
+      LOCK:     return lock;
+      CAL_FAIL: return cal_fail;
+      HOLDOVER: return holdover;
+      REF_LOST: return ref_lost;
+      default:  return pd;
+    endcase
+  endfunction
+
+  // waits for a level, bounded in time; returns whether it came
+  task automatic wait_for(input int signal, input logic level, input real limit, output bit seen);
+    real deadline;
+    deadline = now() + limit;
+    while (level_of(signal) !== level && now() < deadline)
+      #2;
+    seen = level_of(signal) === level;
+  endtask
+
+  // stays at a level for a time
+  task automatic hold_check(input int signal, input logic level, input real duration, input string what);
+    real deadline;
+    bit  held;
+    deadline = now() + duration;
+    held = 1;
+    while (now() < deadline) begin
+      if (level_of(signal) !== level)
+        held = 0;
+      #2;
+    end
+    check(held, what);
+  endtask
+
+  task automatic write_register(input logic [1:0] address, input logic [7:0] data);
+    @(negedge cfg_clk);
+    addr = address; wdata = data; we = 1;
+    @(negedge cfg_clk);
+    we = 0;
+  endtask
+
+  task automatic read_register(input logic [1:0] address, output logic [7:0] data);
+    @(negedge cfg_clk);
+    addr = address;
+    @(posedge cfg_clk);
+    data = rdata;
+  endtask
+
+  // loop gain at the model's lock point
+  function automatic real loop_gain();
+    real slope;
+    slope = (1.0 / model.parameters.ring_frequency(model.band, model.vctrl + 1e-3)
+           - 1.0 / model.parameters.ring_frequency(model.band, model.vctrl - 1e-3)) / 2e-3;
+    return model.parameters.pfd_gain * 16.0 * model.parameters.pump_current(model.code)
+         * (slope < 0.0 ? -slope : slope) / model.parameters.cap;
+  endfunction
+
+  // lock from reset within the specification's 10 us, with K inside 5% of 0.135
+  task automatic lock_from_reset(input real limit);
+    bit seen;
+    wait_for(LOCK, 1'b1, limit, seen);
+    check(seen, $sformatf("no lock within %.1f us of reset", limit * 1e6));
+    if (seen) begin
+      real gain;
+      gain = loop_gain();
+      $display("  lock after %.3f us: band %0d preset %0d code %0d vctrl %.4f V K %.4f",
+               (now() - reset_release) * 1e6, model.band, model.preset, model.code, model.vctrl, gain);
+      check(gain > 0.135 * 0.95 && gain < 0.135 * 1.05, $sformatf("loop gain %.4f outside 0.135 within 5%%", gain));
+    end
+    check(!cal_fail, "cal_fail raised");
+  endtask
+
+  task automatic relock(input real limit, input string what);
+    bit seen;
+    real start;
+    start = now();
+    wait_for(LOCK, 1'b1, limit, seen);
+    check(seen, $sformatf("no lock within %.1f us %s", limit * 1e6, what));
+    if (seen)
+      $display("  lock again %.3f us %s", (now() - start) * 1e6, what);
+  endtask
+
+  task automatic no_lock_ever(input real duration, input string what);
+    hold_check(LOCK, 1'b0, duration, what);
+  endtask
+
+  initial begin
+    string    params_file;
+    bit       seen;
+    logic [7:0] value;
+    int       found_band;
+
+    if (!$value$plusargs("params=%s", params_file))
+      $fatal(1, "tb_logic: +params=FILE is required");
+    model.parameters.load(params_file);
+    rst_n = 0; we = 0; addr = 0; wdata = 0;
+    last_edge = 0.0; longest_gap = 0.0;
+
+    // start-up and lock at both ends of the reference range
+    begin_case("start_187p5", 187.5e6);
+    lock_from_reset(10e-6);
+    #200;
+    read_register(2'd2, value);
+    check(value[3:0] == 4'b0001, $sformatf("STATUS reads %b, not lock alone", value[3:0]));
+    end_case();
+
+    begin_case("start_250", 250e6);
+    lock_from_reset(10e-6);
+    found_band = model.band;
+    #200;
+    read_register(2'd1, value);
+    check(value[3:0] == {1'b0, 3'(found_band)}, $sformatf("BAND reads %b against band %0d", value[3:0], found_band));
+    end_case();
+
+    // forced band
+    begin_case("band_override", 250e6);
+    write_register(2'd1, 8'(8 | found_band));
+    lock_from_reset(10e-6);
+    check(model.band == found_band, $sformatf("band %0d against the forced %0d", model.band, found_band));
+    read_register(2'd1, value);
+    check(value[3:0] == {1'b1, 3'(found_band)}, $sformatf("BAND reads %b", value[3:0]));
+    write_register(2'd1, 8'd0);
+    end_case();
+
+    // calibration that cannot succeed: band 7 slow at the top preset (ring 30% slow)
+    begin_case("cal_fail_slow_ring", 250e6);
+    model.line.ring_scale = 0.7;
+    wait_for(CAL_FAIL, 1'b1, 15e-6, seen);
+    check(seen, "no cal_fail with band 7 slow at the top preset");
+    check(model.band == 7, $sformatf("failed at band %0d, not 7", model.band));
+    no_lock_ever(10e-6, "lock raised after cal_fail");
+    read_register(2'd2, value);
+    check(value[1], "STATUS cal_fail not set");
+    end_case();
+
+    // reference above band 7 and below band 0
+    begin_case("reference_above_band_7", 340e6);
+    wait_for(CAL_FAIL, 1'b1, 15e-6, seen);
+    check(seen, "no cal_fail with 5.44 GHz asked of the ring");
+    no_lock_ever(10e-6, "lock raised above band 7");
+    end_case();
+
+    begin_case("reference_below_band_0", 120e6);
+    wait_for(CAL_FAIL, 1'b1, 15e-6, seen);
+    check(seen, "no cal_fail with 1.92 GHz asked of the ring");
+    check(model.band == 0, $sformatf("failed at band %0d, not 0", model.band));
+    no_lock_ever(10e-6, "lock raised below band 0");
+    end_case();
+
+    // one missing reference edge: missed window, holdover, re-phase once edges are back
+    begin_case("missing_edge", 250e6);
+    lock_from_reset(10e-6);
+    watch_output();
+    drop_edges = 1;
+    wait_for(HOLDOVER, 1'b1, 50e-9 + reference_period * 2, seen);
+    check(seen, "no holdover after a missing edge");
+    check(!lock, "lock held through a missing edge");
+    relock(12e-6, "after the missing edge");
+    check_output(case_name);
+    check(!holdover, "holdover still set after relock");
+    end_case();
+
+    // reference stuck low, then back
+    begin_case("stuck_low", 250e6);
+    lock_from_reset(10e-6);
+    watch_output();
+    reference_state = STUCK_LOW;
+    wait_for(REF_LOST, 1'b1, 3e-6, seen);
+    check(seen, "ref_lost not raised with the reference stuck low");
+    check(!lock && holdover, "not in holdover without lock while the reference is stuck low");
+    #3000;
+    check_output(case_name);
+    reference_state = NORMAL;
+    relock(12e-6, "after the reference returned from low");
+    check(!ref_lost, "ref_lost still set after the reference returned");
+    end_case();
+
+    // reference stuck high, then back
+    begin_case("stuck_high", 250e6);
+    lock_from_reset(10e-6);
+    watch_output();
+    reference_state = STUCK_HIGH;
+    wait_for(REF_LOST, 1'b1, 3e-6, seen);
+    check(seen, "ref_lost not raised with the reference stuck high");
+    check(!lock && holdover, "not in holdover without lock while the reference is stuck high");
+    #3000;
+    check_output(case_name);
+    reference_state = NORMAL;
+    relock(12e-6, "after the reference returned from high");
+    check(!ref_lost, "ref_lost still set after the reference returned");
+    end_case();
+
+    // skipped injection after lock drops lock and re-phases
+    begin_case("loss_of_lock", 250e6);
+    lock_from_reset(10e-6);
+    watch_output();
+    model.line.skip_next = 1;
+    wait_for(LOCK, 1'b0, reference_period * 20, seen);
+    check(seen, "lock held through a skipped injection");
+    relock(12e-6, "after a skipped injection");
+    check_output(case_name);
+    end_case();
+
+    // false lock: ring near 16 fref with every injection skipped must never lock
+    begin_case("false_lock_all_skipped", 250e6);
+    model.line.skip_every = 1;
+    no_lock_ever(20e-6, "lock raised with every injection skipped");
+    model.line.skip_every = 0;
+    end_case();
+
+    // every mode change
+    begin_case("modes", 250e6);
+    lock_from_reset(10e-6);
+    watch_output();
+    write_register(2'd0, 8'd2);
+    wait_for(HOLDOVER, 1'b1, 1e-6, seen);
+    check(seen, "MODE 1 to 2: no holdover");
+    hold_check(PD, 1'b0, 200e-9, "MODE 1 to 2 passed through power-down");
+    check(!lock, "MODE 2: lock still set");
+    hold_check(LOCK, 1'b0, 3e-6, "MODE 2: lock raised in forced holdover");
+    check_output(case_name);
+    write_register(2'd0, 8'd1);
+    relock(12e-6, "after MODE 2 to 1");
+    check(!holdover, "MODE 1: holdover still set");
+
+    write_register(2'd0, 8'd0);
+    wait_for(PD, 1'b1, 1e-6, seen);
+    check(seen, "MODE 1 to 0: pd not raised");
+    check(!lock, "MODE 0: lock still set");
+    #20;
+    watch_output();
+    #1000;
+    check(line_out === 1'b0 && now() - last_edge > 1e-6 - 1e-12, "MODE 0: output not stopped low");
+
+    write_register(2'd0, 8'd2);
+    read_register(2'd0, value);
+    check(value[1:0] == 2'd0, $sformatf("MODE 0 to 2 not refused, MODE reads %0d", value[1:0]));
+    check(model.illegal_mode_count == illegal_at_start + 1, "MODE 0 to 2: no model assertion");
+    check(pd && !holdover, "MODE 0 to 2: left power-down");
+
+    write_register(2'd0, 8'd1);
+    wait_for(PD, 1'b0, 1e-6, seen);
+    check(seen, "MODE 0 to 1: pd not released");
+    relock(12e-6, "after MODE 0 to 1");
+
+    write_register(2'd0, 8'd2);
+    wait_for(HOLDOVER, 1'b1, 1e-6, seen);
+    check(seen, "MODE 1 to 2 (second): no holdover");
+    write_register(2'd0, 8'd0);
+    wait_for(PD, 1'b1, 1e-6, seen);
+    check(seen, "MODE 2 to 0: pd not raised");
+    write_register(2'd0, 8'd1);
+    relock(12e-6, "after MODE 2 to 0 to 1");
+    end_case();
+
+    // mode writes while the reference is absent
+    begin_case("modes_without_reference", 250e6);
+    lock_from_reset(10e-6);
+    reference_state = STUCK_LOW;
+    wait_for(REF_LOST, 1'b1, 3e-6, seen);
+    check(seen, "ref_lost not raised");
+    write_register(2'd0, 8'd0);
+    wait_for(PD, 1'b1, 1e-6, seen);
+    check(seen, "MODE 0 not carried out without a reference");
+    check(model.open === 1'b1 && model.ref_en === 1'b0, "power-down without a reference: line not open");
+    write_register(2'd0, 8'd2);
+    read_register(2'd0, value);
+    check(value[1:0] == 2'd0, "MODE 0 to 2 not refused without a reference");
+    write_register(2'd0, 8'd1);
+    wait_for(PD, 1'b0, 1e-6, seen);
+    check(seen, "MODE 1 not carried out without a reference");
+    #2000;
+    check(model.open === 1'b1, "leaving power-down without a reference: line not open");
+    check(!lock, "lock without a reference");
+    reference_state = NORMAL;
+    relock(12e-6, "after the reference returned");
+    check(!ref_lost, "ref_lost still set");
+    end_case();
+
+    // reference lost before calibration has completed: the line stays open and calibration
+    // starts again when the reference arrives
+    begin_case("lost_during_calibration", 250e6);
+    #3000;
+    reference_state = STUCK_LOW;
+    wait_for(REF_LOST, 1'b1, 5e-6, seen);
+    check(seen, "ref_lost not raised during calibration");
+    #3000;
+    check(model.open === 1'b1, "line not open after the timeout before calibration");
+    reference_state = NORMAL;
+    relock(12e-6, "after the reference returned during calibration");
+    end_case();
+
+    $display("logic bench finished: failures %0d cases %0d", failures, cases);
+    $finish;
+  end
+endmodule
