@@ -38,6 +38,7 @@ module host_registers #(
   logic [$clog2(POWER_DOWN_DELAY+1)-1:0] power_down_count;
   logic [$clog2(TIMEOUT_CYCLES+1)-1:0]   silent;
   logic heartbeat_last, timed_out, expire;
+  logic [2:0] band_read;
 
   // registers
   always_ff @(posedge cfg_clk or negedge rst_n)
@@ -111,11 +112,10 @@ module host_registers #(
   assign reference_lost = ring_lost_sync || timed_out;
   assign host_saw_loss  = ring_lost_sync;
 
-  always_comb
-    case (address)
-      MODE_ADDRESS:   read_data = {6'd0, mode};
-      BAND_ADDRESS:   read_data = {4'd0, band_override[3], band_override[3] ? band_override[2:0] : band_result};
-      STATUS_ADDRESS: read_data = {4'd0, holdover_sync || force_holdover, reference_lost, cal_fail_sync, lock_sync};
-      default:        read_data = 8'd0;
-    endcase
+  assign band_read = band_override[3] ? band_override[2:0] : band_result;
+
+  assign read_data = address == MODE_ADDRESS   ? {6'd0, mode}
+                   : address == BAND_ADDRESS   ? {4'd0, band_override[3], band_read}
+                   : address == STATUS_ADDRESS ? {4'd0, holdover_sync || force_holdover, reference_lost, cal_fail_sync, lock_sync}
+                   : 8'd0;
 endmodule

@@ -29,24 +29,22 @@ module pump_code_search #(
   logic [63:0] left_side, right_side;
 
   function automatic logic [15:0] current(input logic [6:0] value);
-    logic [9:0] octave;
+    logic [15:0] octave;
     case (value[6:5])
-      2'd0: octave = OCTAVE_0;
-      2'd1: octave = OCTAVE_1;
-      2'd2: octave = OCTAVE_2;
-      default: octave = OCTAVE_3;
+      2'd0: octave = 16'(OCTAVE_0);
+      2'd1: octave = 16'(OCTAVE_1);
+      2'd2: octave = 16'(OCTAVE_2);
+      default: octave = 16'(OCTAVE_3);
     endcase
-    return octave * (6'd35 + value[4:0]);
+    return octave * (16'd35 + 16'(value[4:0]));
   endfunction
 
   assign trial = finishing ? accumulated : accumulated | (7'd1 << bit_index);
 
   // gain at trial >= target, both sides scaled by 4096 pulses before current(PUMP_CODE)
-  always_comb begin
-    left_side  = 64'(2) * 64'(count_before - count_after) * 64'(current(trial)) * 64'(4096);
-    right_side = 64'(TARGET_Q12) * 64'(PUMP_PULSES) * 64'(count_before) * 64'(current(7'(PUMP_CODE)));
-    meets = count_before > count_after && left_side >= right_side;
-  end
+  assign left_side  = 64'(2) * 64'(count_before - count_after) * 64'(current(trial)) * 64'(4096);
+  assign right_side = 64'(TARGET_Q12) * 64'(PUMP_PULSES) * 64'(count_before) * 64'(current(7'(PUMP_CODE)));
+  assign meets      = count_before > count_after && left_side >= right_side;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
