@@ -88,8 +88,11 @@ module tb_lock;
     #50;
     rst_n = 1;
     reset_release = $realtime * 1e-9;
-    if (has_override)
+    // the registers take writes once the host domain's reset has been released
+    if (has_override) begin
+      #100;
       write_register(2'd1, 8'(8 | band_override));
+    end
 
     fork
       @(posedge lock);

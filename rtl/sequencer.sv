@@ -250,18 +250,22 @@ module sequencer #(
 
           BAND_BOTTOM:
             if (measure_done) begin
-              if (fast)
-                begin state <= FAILED; cal_fail <= 1'b1; end
-              else
+              if (fast) begin
+                state    <= FAILED;
+                cal_fail <= 1'b1;
+              end else begin
                 start_preset_search();
+              end
             end
 
           BAND_TOP:
             if (measure_done) begin
-              if (!fast)
-                begin state <= FAILED; cal_fail <= 1'b1; end
-              else
+              if (!fast) begin
+                state    <= FAILED;
+                cal_fail <= 1'b1;
+              end else begin
                 start_preset_search();
+              end
             end
 
           // successive approximation: the highest preset that is slow, then one above it
@@ -298,7 +302,8 @@ module sequencer #(
                   pump_request <= ~pump_request;
                 end
               end else begin
-                begin state <= FAILED; cal_fail <= 1'b1; end
+                state    <= FAILED;
+                cal_fail <= 1'b1;
               end
             end
 
