@@ -1,0 +1,94 @@
+# SULMA logic
+
+The logic calibrates the multiplying DLL and then watches it. After reset or power-down it holds the line open for the bias to settle, closes it with injection masked and counts the free ring against the reference: first the band, then the preset code of the DAC that drives vctrl, then the pump code from two counts around a pumped step. It then re-phases the line onto the reference, releases the pump and raises lock once the loop has been clean for 64 control cycles. A missed window, a lost reference or forced holdover leaves the ring running free on the preset DAC, and the return repeats the preset search before the next re-phase.
+
+The top module is `sulma_logic` (one module a file). It is synthesisable SystemVerilog with no real numbers.
+
+## Ports
+
+The reference input is called `reference` because `ref` is a SystemVerilog keyword.
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| `rst_n` | in | 1 | asynchronous reset, released synchronously in each domain |
+| `reference` | in | 1 | reference clock, 187.5 to 250 MHz, CMOS |
+| `clk16` | in | 1 | f/16 from tspc_div4 |
+| `early`, `late` | in | 1 | PFD flags, ring edge more than 18 ps early or late |
+| `missed` | in | 1 | missed or skipped window from the select block (pulse or level) |
+| `cfg_clk` | in | 1 | host clock, up to 50 MHz |
+| `addr` | in | 2 | register address |
+| `wdata` | in | 8 | write data |
+| `we` | in | 1 | write strobe, sampled on the rising edge of cfg_clk |
+| `rdata` | out | 8 | read data of `addr`, combinational |
+| `open` | out | 1 | line open: the mux passes the gated reference |
+| `ref_en` | out | 1 | reference gate enable of cmos2cml (low holds the reference low) |
+| `mask` | out | 1 | injection masked (no select); the window still arms both edge gates |
+| `hold` | out | 1 | pump on hold |
+| `pre_en` | out | 1 | preset DAC drives the capacitor |
+| `preset` | out | 5 | preset DAC code |
+| `band` | out | 3 | band code of the v2i |
+| `code` | out | 7 | pump current code, octave in bits 6:5 over a 5-bit mantissa |
+| `pfd_rst` | out | 1 | PFD held clear |
+| `pd` | out | 1 | tails off |
+| `lock`, `cal_fail`, `ref_lost`, `holdover` | out | 1 | status, as in STATUS |
+
+## Registers
+
+Writes are taken from the third rising edge of cfg_clk after reset is released, once the host domain has left reset.
+
+| address | register | bits | meaning |
+|---|---|---|---|
+| 0 | MODE | 1:0 | 0 power-down, 1 injection with holdover on loss of reference (reset value), 2 forced holdover; 3 and a change from 0 to 2 are refused |
+| 1 | BAND | 2:0, 3 | band; bit 3 set forces the written band, otherwise bits 2:0 read the search result |
+| 2 | STATUS | 0 lock, 1 cal_fail, 2 ref_lost, 3 holdover | read only |
+
+## Clock domains
+
+| domain | clock | contents |
+|---|---|---|
+| control | reference / 2, made here (at most 125 MHz) | sequencer, band, preset and pump code searches, lock detector, missed-window hold |
+| release | falling edge of the reference | two flops that release the reference gate while the reference is low, and the pump half a period after the restart edge |
+| ring | clk16, both edges | frequency counters, loss-of-reference detector, calibration pump window |
+| host | cfg_clk | registers, mode, power-down, no-reference timer, status |
+
+Every crossing is a two-flop synchroniser for one bit, a toggle handshake for a word (band override in, band result out) or a Gray-coded count (the two clk16 counters into the control domain). The loss detector samples reference / 4 on clk16, so it sees the reference change every second sample when the ring runs near 16 fref.
+
+## Calibration
+
+The frequency counter runs in the ring domain. Two 12-bit counters count the rising and the falling edges of clk16, and the control domain reads both through Gray-coded synchronisers and adds them, so a count resolves f/8. A window of W control cycles at exactly 16 fref holds 4W counts, and the ring counts as fast when it holds more.
+
+| step | window | decision |
+|---|---|---|
+| bias settle | 50 control cycles (400 ns at 125 MHz) | line open, reference gated low |
+| band | 32 cycles each, preset 16 | successive approximation for the highest band that is slow, then the band above it is counted again; band 0 is counted at preset 0 and band 7 at preset 31 at the ends |
+| preset | 64 cycles each, 128 for the result | successive approximation for the highest slow preset, then the one above it, counted again |
+| pump code | 128 cycles after the step | see below |
+| lock | 64 control cycles | every injection taken, count exact (4 a cycle), early and late quiet |
+
+Each window starts 4 control cycles after its band or preset change, which covers the synchroniser latency and the settling of the ring. cal_fail is raised, and lock never, when band 7 is slow at preset 31 or band 0 is fast at preset 0, or when a forced band is still slow at preset 31.
+
+The pump code comes from a step of the control voltage that is pumped with injection masked and the reference gated low. The ring's edge gate is still armed each window, so the PFD pumps down from the natural edge to the gate clear half a reference period later. The ring domain releases the hold for exactly 4 clk16 cycles, opening on the rising edge of clk16 (between the gate clear and the next natural edge), so exactly 4 such pulses pass at pump code 0. Each pulse lasts half a clk16 period, so the loop gain at code 0 is 2 (before - after) / (4 before) from the counts before and after the step, and the gain at another code scales with the pump current law (octave gains 1, 1.94, 3.75 and 7.29). A successive approximation over the 7 code bits takes the lowest code whose gain reaches 0.1354, half a code step under 0.135 / 0.98, where 0.98 is the PFD's gain near lock. The count calibrates Icp K_dl / C only, so the PFD's gain must hold as a property of the design.
+
+Note that this needs two things of the analog core that the first loop does not do yet: the window arms both edge gates while injection is masked, and the PFD clears on the gate clear.
+
+## Re-phase, holdover and power-down
+
+A re-phase opens the line with the reference gated low and the preset DAC on, waits two control cycles so that the line stops low after a whole high time, and then lets the release flops take over. On the next falling edge of the reference the gate is released and the line closes behind it (mask low), so the next reference edge restarts the ring whole. The pump, the PFD and the preset DAC are released half a reference period later.
+
+A missed window sets a flop asynchronously, which raises mask, hold, pre_en and holdover and clears lock at once, whether or not the control clock runs. The sequencer then waits in holdover until the ring domain sees the reference again, repeats the preset search and re-phases. Loss of the reference is flagged in the ring domain after 8 clk16 cycles without a change of reference / 4. The flag clears lock asynchronously and stays set until the host has seen it and the reference is back.
+
+The host sees the control domain through a heartbeat (bit 4 of a free counter on the control clock). After 128 cfg_clk cycles without a change (2.56 us at 50 MHz), ref_lost is reported. If a calibration has completed, the host closes the line in holdover on its own edge until the control domain takes the holdover over. Otherwise it holds the line open and restarts the calibration, which begins when the reference arrives. The heartbeat toggles every 16 control cycles, so cfg_clk must run at 10 MHz or faster.
+
+Power-down is carried out by the host alone, so it works without a reference. MODE 0 opens the line with the reference gated low at once, and pd follows 4 cfg_clk cycles later. Leaving power-down drops pd, keeps the line open and restarts the sequencer through a handshake, so the calibration starts from the settle step even if the reference was absent meanwhile.
+
+## Testbenches
+
+`tests/logic/run_logic.sh` runs the logic around the real-number model (`model/`) with the typical-corner parameters in `tests/cases/model_tt.params`, and `tests/logic/run_reset.sh` runs the reset test. The results at the typical corner:
+
+| bench | figure | result |
+|---|---|---|
+| run_logic.sh | failures | 0 |
+| run_logic.sh | cases | 14 |
+| run_reset.sh | reset_unknowns | 0 |
+
+With `tests/faults/logic_lock_counts_skip.patch` applied to a copy, the logic bench gives 17 failures.
