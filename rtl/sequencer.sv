@@ -213,14 +213,16 @@ module sequencer #(
               state       <= BAND_TRIAL;
             end
 
-          // successive approximation: the highest band that is slow at mid preset
+          // Successive approximation for the highest band that is slow at mid preset, so the target
+          // lies in the upper half of the band and the calibration step, pumped downwards, stays
+          // inside the tuning range.
           BAND_TRIAL:
             if (measure_done) begin
               logic [2:0] kept;
               kept = fast ? accumulated[2:0] : band;
               accumulated <= 5'(kept);
               if (bit_mask == 5'd1) begin
-                band  <= kept == 3'd0 ? 3'd0 : kept == 3'd7 ? 3'd7 : kept + 1'b1;
+                band  <= kept;
                 state <= BAND_CHECK;
               end else begin
                 band     <= kept | 3'(bit_mask >> 1);
@@ -232,18 +234,18 @@ module sequencer #(
           // the result is counted again; the ends of the range are checked at their end presets
           BAND_CHECK:
             if (measure_done) begin
-              if (fast && band == 3'd0) begin
-                preset <= 5'd0;
-                state  <= BAND_BOTTOM;
-                start_measure(BAND_WINDOW);
-              end else if (fast) begin
-                start_preset_search();
-              end else if (band == 3'd7) begin
+              if (!fast && band == 3'd7) begin
                 preset <= 5'd31;
                 state  <= BAND_TOP;
                 start_measure(BAND_WINDOW);
+              end else if (!fast) begin
+                start_preset_search();
+              end else if (band == 3'd0) begin
+                preset <= 5'd0;
+                state  <= BAND_BOTTOM;
+                start_measure(BAND_WINDOW);
               end else begin
-                band <= band + 1'b1;
+                band <= band - 1'b1;
                 start_measure(BAND_WINDOW);
               end
             end
@@ -301,6 +303,10 @@ module sequencer #(
                   code         <= 7'(PUMP_CODE);
                   pump_request <= ~pump_request;
                 end
+              end else if (!band_override[3] && band != 3'd7) begin
+                // the target lies above this band's top, where the bands overlap little
+                band <= band + 1'b1;
+                start_preset_search();
               end else begin
                 state    <= FAILED;
                 cal_fail <= 1'b1;
