@@ -91,4 +91,4 @@ Power-down is carried out by the host alone, so it works without a reference. MO
 | run_logic.sh | cases | 14 |
 | run_reset.sh | reset_unknowns | 0 |
 
-With `tests/faults/logic_lock_counts_skip.patch` applied to a copy, the logic bench gives 17 failures.
+With `tests/faults/logic_lock_counts_skip.patch` applied to a copy, the logic bench gives 16 failures.
