@@ -196,6 +196,10 @@ module sulma_line (
         end
         ring_gate_count++;
       end
+
+      // an open line or power-down stops the output low after a whole high time
+      if (line_out)
+        fall(last_rise + cycle_period / 2);
     end
   end
 endmodule

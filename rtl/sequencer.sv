@@ -224,14 +224,16 @@ module sequencer #(
               if (bit_mask == 5'd1) begin
                 band  <= kept;
                 state <= BAND_CHECK;
+                start_measure(PRESET_WINDOW);
               end else begin
                 band     <= kept | 3'(bit_mask >> 1);
                 bit_mask <= bit_mask >> 1;
+                start_measure(BAND_WINDOW);
               end
-              start_measure(BAND_WINDOW);
             end
 
-          // the result is counted again; the ends of the range are checked at their end presets
+          // The result is counted again over a preset window, which then serves as the first trial
+          // of the preset search. The ends of the range are checked at their end presets.
           BAND_CHECK:
             if (measure_done) begin
               if (!fast && band == 3'd7) begin
@@ -239,14 +241,18 @@ module sequencer #(
                 state  <= BAND_TOP;
                 start_measure(BAND_WINDOW);
               end else if (!fast) begin
-                start_preset_search();
+                accumulated <= 5'd16;
+                bit_mask    <= 5'd8;
+                preset      <= 5'd24;
+                state       <= PRESET_TRIAL;
+                start_measure(PRESET_WINDOW);
               end else if (band == 3'd0) begin
                 preset <= 5'd0;
                 state  <= BAND_BOTTOM;
                 start_measure(BAND_WINDOW);
               end else begin
                 band <= band - 1'b1;
-                start_measure(BAND_WINDOW);
+                start_measure(PRESET_WINDOW);
               end
             end
 

@@ -60,7 +60,7 @@ The frequency counter runs in the ring domain. Two 12-bit counters count the ris
 | step | window | decision |
 |---|---|---|
 | bias settle | 50 control cycles (400 ns at 125 MHz) | line open, reference gated low |
-| band | 32 cycles each, preset 16 | successive approximation for the highest band that is slow, which is counted again; band 0 is counted at preset 0 when it is fast, band 7 at preset 31 when it is slow |
+| band | 32 cycles each, preset 16 | successive approximation for the highest band that is slow, which is counted again over 64 cycles (the first preset trial); band 0 is counted at preset 0 when it is fast, band 7 at preset 31 when it is slow |
 | preset | 64 cycles each, 128 for the result | successive approximation for the highest slow preset, then the one above it, counted again |
 | pump code | 128 cycles after the step | see below |
 | lock | 64 control cycles | every injection taken, count exact (4 a cycle), early and late quiet |

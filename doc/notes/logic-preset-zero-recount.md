@@ -10,4 +10,4 @@ The preset search is a successive approximation for the highest preset that is s
 
 ## Fix
 
-Preset 1 has been counted fast in the approximation by then, so a slow result at preset 0 now keeps preset 1 without a second count. The step of the pump code calibration starts from the preset just counted, whose count it needs. 195 MHz then locked in 9.28 us. With the later change of the band search (logic-pump-code-gain.md) no tt case ends in this branch, and the longest lock is 9.67 us at 187.5 MHz.
+Preset 1 has been counted fast in the approximation by then, so a slow result at preset 0 now keeps preset 1 without a second count. The step of the pump code calibration starts from the preset just counted, whose count it needs. 195 MHz then locked in 9.28 us. With the later change of the band search (logic-pump-code-gain.md) none of the twelve reference frequencies run at tt ends in this branch. The band check now counts over 64 control cycles and serves as the first trial of the preset search, which saves 36 control cycles, and the longest lock among the twelve is 9.61 us (195 MHz).

@@ -12,4 +12,4 @@ The step is pumped in four pulses, each from the natural edge to the gate clear,
 
 Taking the change against the count before the step, 2 (before - after) / (pulses before), makes up for the longer pulses to second order with no extra hardware. The gain then came out between 0.1282 and 0.1367.
 
-The low end (195 MHz) was still 5.0% under 0.135. There the band search had kept the band whose lower half held the target, so the preset was 1 and the downward step took vctrl to about 0.15 V, below the table's grid, where the ring's frequency is extrapolated linearly. The band search now keeps the highest band that is slow at mid preset, so the target lies in the upper half of the band and the step stays inside 0.3 to 0.9 V. Over twelve reference frequencies from 187.5 to 250 MHz the gain now lies between 0.1334 and 0.1384 (tb_lock, typical parameters).
+The low end (195 MHz) was still 5.0% under 0.135. There the band search had kept the band whose lower half held the target, so the preset was 1 and the downward step took vctrl to about 0.15 V, below the table's grid, where the ring's frequency is extrapolated linearly. The band search now keeps the highest band that is slow at mid preset, so the target lies in the upper half of the band and the step stays inside 0.3 to 0.9 V. Over twelve reference frequencies from 187.5 to 250 MHz the gain then lay between 0.1334 and 0.1384. After the band check was lengthened to double as the first preset trial it lies between 0.1331 and 0.1403 (tb_lock, typical parameters).
