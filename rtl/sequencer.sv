@@ -256,23 +256,33 @@ module sequencer #(
               end
             end
 
+          // band 0 was fast at preset 16, so the preset search can start at 8
           BAND_BOTTOM:
             if (measure_done) begin
               if (fast) begin
                 state    <= FAILED;
                 cal_fail <= 1'b1;
               end else begin
-                start_preset_search();
+                accumulated <= 5'd0;
+                bit_mask    <= 5'd8;
+                preset      <= 5'd8;
+                state       <= PRESET_TRIAL;
+                start_measure(PRESET_WINDOW);
               end
             end
 
+          // band 7 was slow at preset 16, so the preset search can start at 24
           BAND_TOP:
             if (measure_done) begin
               if (!fast) begin
                 state    <= FAILED;
                 cal_fail <= 1'b1;
               end else begin
-                start_preset_search();
+                accumulated <= 5'd16;
+                bit_mask    <= 5'd8;
+                preset      <= 5'd24;
+                state       <= PRESET_TRIAL;
+                start_measure(PRESET_WINDOW);
               end
             end
 
