@@ -16,12 +16,13 @@ module lock_detector #(
   output logic lock
 );
   logic [$clog2(LOCK_CYCLES+1)-1:0] good_cycles;
-  logic taken;
+  logic taken, clear_n;
 
-  assign taken = injecting && !skipped;
+  assign taken   = injecting && !skipped;
+  assign clear_n = rst_n && !reference_lost && !missed_window;
 
-  always_ff @(posedge clk or negedge rst_n or posedge reference_lost or posedge missed_window)
-    if (!rst_n || reference_lost || missed_window) begin
+  always_ff @(posedge clk or negedge clear_n)
+    if (!clear_n) begin
       good_cycles <= '0;
       lock        <= 1'b0;
     end else if (!(taken && exact && quiet)) begin

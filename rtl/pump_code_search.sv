@@ -26,7 +26,7 @@ module pump_code_search #(
   logic [6:0]  accumulated, trial;
   logic [2:0]  bit_index;
   logic        searching, finishing, meets;
-  logic [63:0] left_side, right_side;
+  logic [47:0] left_side, right_side;
 
   function automatic logic [15:0] current(input logic [6:0] value);
     logic [15:0] octave;
@@ -42,8 +42,8 @@ module pump_code_search #(
   assign trial = finishing ? accumulated : accumulated | (7'd1 << bit_index);
 
   // gain at trial >= target, both sides scaled by 4096 pulses before current(PUMP_CODE)
-  assign left_side  = 64'(2) * 64'(count_before - count_after) * 64'(current(trial)) * 64'(4096);
-  assign right_side = 64'(TARGET_Q12) * 64'(PUMP_PULSES) * 64'(count_before) * 64'(current(7'(PUMP_CODE)));
+  assign left_side  = 48'(2) * 48'(count_before - count_after) * 48'(current(trial)) * 48'(4096);
+  assign right_side = 48'(TARGET_Q12) * 48'(PUMP_PULSES) * 48'(count_before) * 48'(current(7'(PUMP_CODE)));
   assign meets      = count_before > count_after && left_side >= right_side;
 
   always_ff @(posedge clk or negedge rst_n)

@@ -76,7 +76,9 @@ module sequencer #(
   logic [1:0]             track_cycles;
   logic                   search_start, search_done;
   logic [6:0]             search_code;
-  logic                   miss_sync;
+  logic                   miss_sync, miss_clear_n;
+  logic [2:0]             band_kept;
+  logic [4:0]             preset_kept;
 
   // counts of both clk16 edges
   function automatic logic [COUNT_WIDTH-1:0] gray_to_binary(input logic [COUNT_WIDTH-1:0] gray);
@@ -88,15 +90,18 @@ module sequencer #(
   assign measured     = total - start_total;
   assign measure_done = measuring && measure_timer == 8'd0;
   assign fast         = measured > COUNT_WIDTH'(4 * window);
+  assign band_kept    = fast ? accumulated[2:0] : band;
+  assign preset_kept  = fast ? accumulated : preset;
 
-  // missed window: mask and hold at once, without waiting for a clock that may have stopped
-  always_ff @(posedge clk or negedge rst_n or posedge missed)
-    if (!rst_n)
+  // Missed window: mask and hold at once, without waiting for a clock that may have stopped. The
+  // flop is clocked by the rising edge of missed and cleared by reset or by the sequencer.
+  assign miss_clear_n = rst_n && !miss_clear;
+
+  always_ff @(posedge missed or negedge miss_clear_n)
+    if (!miss_clear_n)
       miss_hold <= 1'b0;
-    else if (missed)
+    else
       miss_hold <= 1'b1;
-    else if (miss_clear)
-      miss_hold <= 1'b0;
 
   sync_bit miss_sync_bit (.clk(clk), .rst_n(rst_n), .d(miss_hold), .q(miss_sync));
 
@@ -218,15 +223,13 @@ module sequencer #(
           // inside the tuning range.
           BAND_TRIAL:
             if (measure_done) begin
-              logic [2:0] kept;
-              kept = fast ? accumulated[2:0] : band;
-              accumulated <= 5'(kept);
+              accumulated <= 5'(band_kept);
               if (bit_mask == 5'd1) begin
-                band  <= kept;
+                band  <= band_kept;
                 state <= BAND_CHECK;
                 start_measure(PRESET_WINDOW);
               end else begin
-                band     <= kept | 3'(bit_mask >> 1);
+                band     <= band_kept | 3'(bit_mask >> 1);
                 bit_mask <= bit_mask >> 1;
                 start_measure(BAND_WINDOW);
               end
@@ -289,15 +292,13 @@ module sequencer #(
           // successive approximation: the highest preset that is slow, then one above it
           PRESET_TRIAL:
             if (measure_done) begin
-              logic [4:0] kept;
-              kept = fast ? accumulated : preset;
-              accumulated <= kept;
+              accumulated <= preset_kept;
               if (bit_mask == 5'd1) begin
-                preset <= kept == 5'd0 ? 5'd0 : kept == 5'd31 ? 5'd31 : kept + 1'b1;
+                preset <= preset_kept == 5'd0 ? 5'd0 : preset_kept == 5'd31 ? 5'd31 : preset_kept + 1'b1;
                 state  <= PRESET_CHECK;
                 start_measure(FINAL_WINDOW);
               end else begin
-                preset   <= kept | (bit_mask >> 1);
+                preset   <= preset_kept | (bit_mask >> 1);
                 bit_mask <= bit_mask >> 1;
                 start_measure(PRESET_WINDOW);
               end
