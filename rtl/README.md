@@ -14,7 +14,7 @@ The reference input is called `reference` because `ref` is a SystemVerilog keywo
 | `reference` | in | 1 | reference clock, 187.5 to 250 MHz, CMOS |
 | `clk16` | in | 1 | f/16 from tspc_div4 |
 | `early`, `late` | in | 1 | PFD flags, ring edge more than 18 ps early or late |
-| `missed` | in | 1 | missed or skipped window from the select block (pulse or level) |
+| `missed` | in | 1 | missed or skipped window from the select block, taken on its rising edge |
 | `cfg_clk` | in | 1 | host clock, up to 50 MHz |
 | `addr` | in | 2 | register address |
 | `wdata` | in | 8 | write data |
@@ -91,4 +91,4 @@ Power-down is carried out by the host alone, so it works without a reference. MO
 | run_logic.sh | cases | 14 |
 | run_reset.sh | reset_unknowns | 0 |
 
-With `tests/faults/logic_lock_counts_skip.patch` applied to a copy, the logic bench gives 16 failures.
+With `tests/faults/logic_lock_counts_skip.patch` applied to a copy, the logic bench gives 14 failures.
