@@ -2,7 +2,7 @@
 // with the line open it closes the line and counts the free ring with injection off: a successive
 // approximation on the band, then on the preset code (keeping the lowest preset at which the ring is
 // still fast), then the pump code from two counts around a pumped step. It then re-phases the line
-// onto the reference and tracks; a missed window or forced holdover leaves the ring running free on
+// onto the reference and tracks. A missed window or forced holdover leaves the ring running free on
 // the preset DAC, and the return repeats the preset search before re-phasing.
 module sequencer #(
   parameter int COUNT_WIDTH   = 12,
