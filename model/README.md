@@ -31,7 +31,7 @@ iverilog -g2012 -o build/tb_lock model/*.sv rtl/*.sv
 vvp build/tb_lock +params=tests/cases/model_tt.params +fref=250e6 +vctrl0=0.6 [+band_override=B] [+cycles=N]
 ```
 
-It runs for N reference cycles (4000 unless given) or until lock, and prints `lock_time_s`, `cal_fail`, `band`, `preset_code`, `pump_code`, `vctrl_lock`, `k_loop` and `runt_count`. A missing or garbled parameter file or plusarg stops it with `$fatal` and a non-zero exit. Note that the logic puts the preset DAC on the capacitor at reset, so vctrl0 does not change the result.
+It runs for N reference cycles (4000 unless given) or until lock, and prints `lock_time_s`, `cal_fail`, `band`, `preset_code`, `pump_code`, `vctrl_lock`, `k_loop` and `runt_count`. Without lock, `lock_time_s` is -1 and `vctrl_lock` and `k_loop` are taken at the end of the run. A missing or garbled parameter file or plusarg stops it with `$fatal` and a non-zero exit. Note that the logic puts the preset DAC on the capacitor at reset, so vctrl0 does not change the result.
 
 Results with the typical parameters (`tests/cases/model_tt.params`):
 
