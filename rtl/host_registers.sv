@@ -72,7 +72,7 @@ module host_registers #(
     end else if (mode != 2'd0) begin
       power_down_count <= '0;
       power_down       <= 1'b0;
-    end else if (power_down_count != POWER_DOWN_DELAY) begin
+    end else if (power_down_count != $bits(power_down_count)'(POWER_DOWN_DELAY)) begin
       power_down_count <= power_down_count + 1'b1;
     end else begin
       power_down <= 1'b1;
@@ -81,7 +81,7 @@ module host_registers #(
   assign force_open = mode == 2'd0 || restart_request != restart_acknowledge_sync;
 
   // no-reference timer on the control domain's heartbeat
-  assign expire = heartbeat_sync == heartbeat_last && mode != 2'd0 && silent == TIMEOUT_CYCLES - 1;
+  assign expire = heartbeat_sync == heartbeat_last && mode != 2'd0 && silent == $bits(silent)'(TIMEOUT_CYCLES - 1);
 
   always_ff @(posedge cfg_clk or negedge rst_n)
     if (!rst_n) begin
@@ -94,9 +94,9 @@ module host_registers #(
       if (heartbeat_sync != heartbeat_last || mode == 2'd0) begin
         silent    <= '0;
         timed_out <= 1'b0;
-      end else if (silent != TIMEOUT_CYCLES) begin
+      end else if (silent != $bits(silent)'(TIMEOUT_CYCLES)) begin
         silent <= silent + 1'b1;
-        if (silent == TIMEOUT_CYCLES - 1)
+        if (silent == $bits(silent)'(TIMEOUT_CYCLES - 1))
           timed_out <= 1'b1;
       end
 

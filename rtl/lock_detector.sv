@@ -28,7 +28,7 @@ module lock_detector #(
     end else if (!(taken && exact && quiet)) begin
       good_cycles <= '0;
       lock        <= 1'b0;
-    end else if (good_cycles == LOCK_CYCLES - 1) begin
+    end else if (good_cycles == $bits(good_cycles)'(LOCK_CYCLES - 1)) begin
       lock <= 1'b1;
     end else begin
       good_cycles <= good_cycles + 1'b1;

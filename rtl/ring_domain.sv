@@ -42,11 +42,11 @@ module ring_domain #(
       quarter_last <= quarter_sync;
       if (quarter_sync != quarter_last)
         quiet <= '0;
-      else if (quiet != LOSS_CYCLES)
+      else if (quiet != $bits(quiet)'(LOSS_CYCLES))
         quiet <= quiet + 1'b1;
 
       // The flag is held until the host has seen it, however short the loss was.
-      if (quiet == LOSS_CYCLES)
+      if (quiet == $bits(quiet)'(LOSS_CYCLES))
         reference_lost <= 1'b1;
       else if (host_saw_sync && quiet == '0)
         reference_lost <= 1'b0;
@@ -72,6 +72,6 @@ module ring_domain #(
       end
     end else if (request_sync != pump_acknowledge) begin
       pump_open   <= 1'b1;
-      pulses_left <= PUMP_PULSES - 1;
+      pulses_left <= $bits(pulses_left)'(PUMP_PULSES - 1);
     end
 endmodule

@@ -54,7 +54,6 @@ module sulma_logic #(
   logic pump_open, pump_acknowledge, ring_lost, reference_present;
 
   // host domain outputs
-  logic [1:0] mode;
   logic [3:0] band_override;
   logic run, restart_request, forced_holdover, force_open, force_holdover, power_down, host_saw_loss;
 
@@ -152,7 +151,7 @@ module sulma_logic #(
     .cfg_clk(cfg_clk), .rst_n(host_rst_n), .address(addr), .write_data(wdata), .write_enable(we),
     .read_data(rdata), .lock_sync(lock_sync), .cal_fail_sync(cal_fail_sync), .holdover_sync(holdover_sync),
     .ring_lost_sync(ring_lost_sync), .heartbeat_sync(heartbeat_sync), .calibrated_sync(calibrated_sync),
-    .restart_acknowledge_sync(restart_acknowledge_sync), .band_result(band_result), .mode(mode),
+    .restart_acknowledge_sync(restart_acknowledge_sync), .band_result(band_result), .mode(),
     .band_override(band_override), .run(run), .restart_request(restart_request),
     .forced_holdover(forced_holdover), .force_open(force_open), .force_holdover(force_holdover),
     .power_down(power_down), .reference_lost(ref_lost), .host_saw_loss(host_saw_loss)
