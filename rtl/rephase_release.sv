@@ -1,6 +1,7 @@
-// Re-phase release on the falling edge of the reference. The reference gate is released while the
-// reference is low, so the next reference edge restarts the ring whole; the pump and PFD follow half
-// a reference period after that edge. Dropping go clears both stages at once.
+// Re-phase release on the falling edge of the reference. The reference gate, the pump's hold and the
+// preset switch are released while the reference is low, so the next reference edge restarts the ring
+// whole on the control voltage it will keep; the PFD follows half a reference period after that edge.
+// Dropping go clears both stages at once.
 module rephase_release (
   input  logic reference,
   input  logic go,

@@ -177,8 +177,8 @@ module sulma_logic #(
       open    = open_line && !gate_released;
       ref_en  = reference_enable || gate_released;
       mask    = (mask_state && !gate_released) || miss_hold;
-      hold    = (hold_state && !loop_released && !pump_open) || miss_hold;
-      pre_en  = (preset_enable && !loop_released) || miss_hold;
+      hold    = (hold_state && !gate_released && !pump_open) || miss_hold;
+      pre_en  = (preset_enable && !gate_released) || miss_hold;
       pfd_rst = (pfd_reset && !loop_released) || miss_hold;
     end
   end
