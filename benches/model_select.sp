@@ -1,0 +1,102 @@
+* SULMA model parameters: select latency and mux skew at 4 GHz
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/benches/tap_load.sp
+.param low={@VCC@ - 0.3} high=@VCC@ edge=25p half=12.5p period=250p
+
+Vvcc vcc 0 @VCC@
+Vvdd vdd 0 @VDD@
+Xbias vbn vlow ipump iv2i vcc vdd 0 bias
+XMpump ipump ipump vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+
+* ring tap at 4 GHz, rising crossings at k periods; the select is clocked by it crossed
+Vtap_p tap_source_p 0 PULSE({low} {high} {period - half} {edge} {edge} {period/2 - edge} {period})
+Vtap_n tap_source_n 0 PULSE({high} {low} {period - half} {edge} {edge} {period/2 - edge} {period})
+Rtap_p tap_source_p tap_p 250
+Rtap_n tap_source_n tap_n 250
+Xtap_load tap_p tap_n vbn vcc 0 tap_load
+
+* open until 1 ns
+Vopen_p open_source_p 0 PWL(0 {high} 1n {high} 1.025n {low})
+Vopen_n open_source_n 0 PWL(0 {low} 1n {low} 1.025n {high})
+Ropen_p open_source_p open_p 250
+Ropen_n open_source_n open_n 250
+
+* injection multiplexer: ring path with select low, reference path with select high, at band 2 and 0.6 V
+Vcontrol control_source 0 0.6
+Rcontrol control_source vctrl 10k
+Rb0 b0 0 1k
+Rb1 b1 vdd 1k
+Rb2 b2 0 1k
+Xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd 0 v2i
+Vclock_p clock_source_p 0 PULSE({low} {high} 200p {edge} {edge} 475p 1n)
+Vclock_n clock_source_n 0 PULSE({high} {low} 200p {edge} {edge} 475p 1n)
+Rclock_p clock_source_p clock_p 100
+Rclock_n clock_source_n clock_n 100
+Vhigh high_source 0 {high}
+Vlow low_source 0 {low}
+Rhigh high_source static_high 100
+Rlow low_source static_low 100
+.subckt driven in_p in_n out_p out_n vtn vld vbn vcc vss
+Xdriver in_p in_n out_p out_n vtn vld vcc vss cml_stage
+Xload out_p out_n vbn vcc vss tap_load
+Cwire_p out_p vss 20f
+Cwire_n out_n vss 20f
+.ends
+.subckt next in_p in_n vtn vld vbn vcc vss
+Xstage in_p in_n out_p out_n vtn vld vcc vss cml_stage
+Xload_in in_p in_n vbn vcc vss tap_load
+Xload_out out_p out_n vbn vcc vss tap_load
+Cwire_p in_p vss 20f
+Cwire_n in_n vss 20f
+.ends
+Xring_driver clock_p clock_n mring_p mring_n vtn vld vbn vcc 0 driven
+Xring_idle static_low static_high mring_idle_p mring_idle_n vtn vld vbn vcc 0 driven
+Xring_mux mring_p mring_n mring_idle_p mring_idle_n static_low static_high mring_out_p mring_out_n vtn vld vbn vcc 0 inj_mux
+Xring_next mring_out_p mring_out_n vtn vld vbn vcc 0 next
+Xref_driver clock_p clock_n mref_p mref_n vtn vld vbn vcc 0 driven
+Xref_idle static_low static_high mref_idle_p mref_idle_n vtn vld vbn vcc 0 driven
+Xref_mux mref_idle_p mref_idle_n mref_p mref_n static_high static_low mref_out_p mref_out_n vtn vld vbn vcc 0 inj_mux
+Xref_next mref_out_p mref_out_n vtn vld vbn vcc 0 next
+
+* select on its own stimulus: f/4 clock, terminal count through cmos2cml, reference, mask low, open until 1 ns
+Vsdiv_p sdiv_source_p 0 PULSE({low} {high} {2n + 1.3 * period} {edge} {edge} {2 * period - edge} {4 * period})
+Vsdiv_n sdiv_source_n 0 PULSE({high} {low} {2n + 1.3 * period} {edge} {edge} {2 * period - edge} {4 * period})
+Rsdiv_p sdiv_source_p sdiv_p 250
+Rsdiv_n sdiv_source_n sdiv_n 250
+Vstc stc_source 0 PULSE(0 @VDD@ 3.45n 30p 30p {4 * period - 30p} {16 * period})
+Rstc stc_source stc 100
+Rstc_enable vdd stc_enable 1k
+Xstc stc stc_enable stc_p stc_n vbn vcc vdd 0 cmos2cml
+Vsref_p sref_source_p 0 PWL(0 {low} 4.75n {low} 4.775n {high} 6.75n {high} 6.775n {low} 8.75n {low} 8.775n {high})
+Vsref_n sref_source_n 0 PWL(0 {high} 4.75n {high} 4.775n {low} 6.75n {low} 6.775n {high} 8.75n {high} 8.775n {low})
+Rsref_p sref_source_p sref_p 250
+Rsref_n sref_source_n sref_n 250
+Vsmask_p smask_source_p 0 {low}
+Vsmask_n smask_source_n 0 {high}
+Rsmask_p smask_source_p smask_p 250
+Rsmask_n smask_source_n smask_n 250
+Xselect tap_n tap_p sdiv_p sdiv_n stc_p stc_n sref_p sref_n smask_p smask_n open_p open_n sel_p sel_n win2_p win2_n
++ vbn vcc 0 select
+.subckt follower_pair in_p in_n vbn vcc vss
+XQp vcc in_p out_p vss npn13G2 Nx=1
+XQn vcc in_n out_n vss npn13G2 Nx=1
+XQsp out_p vbn e_p vss npn13G2 Nx=1
+XQsn out_n vbn e_n vss npn13G2 Nx=1
+XRp e_p vss vss rppd w=1e-6 l=9.3e-6 m=1 b=0
+XRn e_n vss vss rppd w=1e-6 l=9.3e-6 m=1 b=0
+Cwire_p in_p vss 10f
+Cwire_n in_n vss 10f
+.ends
+Xsel_load sel_p sel_n vbn vcc 0 follower_pair
+Xwin_load win2_p win2_n vbn vcc 0 follower_pair
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+save v(tap_p) v(tap_n) v(mring_p) v(mring_n) v(mring_out_p) v(mring_out_n) v(mref_p) v(mref_n) v(mref_out_p) v(mref_out_n) v(sel_p) v(sel_n)
+tran 1p @STOP@ 0 2p
+wrdata @TABLE@ v(tap_p)-v(tap_n) v(mring_p)-v(mring_n) v(mring_out_p)-v(mring_out_n) v(mref_p)-v(mref_n) v(mref_out_p)-v(mref_out_n) v(sel_p)-v(sel_n)
+.endc
+.end
