@@ -63,11 +63,13 @@ def peaking_db(k, edges=EDGES):
     return float(20 * math.log10(max(np.max(np.abs(transfer(k, fine, edges))), magnitude[best])))
 
 
-def step_model(k, reference, edges=EDGES):
-    """Output edge errors of the time-step model for reference edge errors x[n], as an array [n, k]."""
+def step_model(k, reference, edges=EDGES, start=0.0):
+    """Output edge errors of the time-step model for reference edge errors x[n], as an array [n, k]. start is
+    the natural edge's error over the first cycle, with the reference still."""
     check_gain(k)
     reference = np.asarray(reference, dtype=float)
     period = np.zeros(len(reference))
+    period[0] = start
     for cycle in range(1, len(reference)):
         error = period[cycle - 1] + reference[cycle - 1] - reference[cycle]
         period[cycle] = period[cycle - 1] - k * error

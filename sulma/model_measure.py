@@ -248,8 +248,8 @@ def half_period(edges):
 
 def chain_latency(stages, output_edges):
     """Delay from the first stage's input edge to each output edge, traced back one stage at a time to the
-    latest input edge (either way) before each stage's edge. A stage must answer within half of its input's
-    period, otherwise the trace could take the wrong edge, and that is an error."""
+    latest input edge (either way) before each stage's edge. Every stage must answer within the spacing of
+    its input's edges, which holds for the dividers at 4 GHz; an input with no edge that close is an error."""
     delays = []
     for edge in output_edges:
         moment = edge
@@ -350,7 +350,7 @@ PFD_FIRST = 1e-9
 PFD_EDGE = 40e-12
 PFD_WIDTH = 2e-9
 NEAR_LOCK = 20e-12
-PFD_WARM_UP = 1
+PFD_WARM_UP = 2
 OFFSETS = (-5e-12, 5e-12, -20e-12, 20e-12, -50e-12, 50e-12)
 
 
@@ -379,14 +379,15 @@ def detector(folder, common, icp):
     table = read_table(folder / "model_pfd.txt", ("time", "up", "dn", "current"))
     measured = starts[PFD_WARM_UP:]
     charges = net_charges(table, measured, PFD_PERIOD)
-    for start in starts:
+    # the first comparison after the clear is swallowed by design, so the checks start at the second
+    for start in starts[1:]:
         pulse_overlap(table["time"], table["up"], table["dn"], vdd / 2, start - 0.3e-9, start + PFD_PERIOD - 0.3e-9)
 
     # The gain comes from the offsets near lock, because the pump's charge is not linear in the pulse width
     near = [index for index, offset in enumerate(OFFSETS) if abs(offset) <= NEAR_LOCK]
     gain, offset = detector_gain([OFFSETS[index] for index in near], charges[near], icp)
-    # the warm-up comparison has no offset
-    zero = starts[0]
+    # the second warm-up comparison has no offset
+    zero = starts[1]
     reset = pulse_overlap(table["time"], table["up"], table["dn"], vdd / 2, zero - 0.3e-9, zero + PFD_PERIOD - 0.3e-9)
     return {"pfd_gain": gain, "pfd_offset": offset, "pfd_reset": float(reset),
             "charges": dict(zip(OFFSETS, charges))}

@@ -1,0 +1,105 @@
+import numpy as np
+import pytest
+
+from sulma.edges import MeasureError
+from sulma.model_measure import (GRID, chain_latency, detector_gain, fit_pump_law, net_charges, paired_delays,
+                                 pulse_overlap, settle_time, snake)
+
+
+def law(unit, octaves, code):
+    return unit * octaves[code >> 5] * (35 + (code & 31))
+
+
+def test_pump_law_fit_recovers_unit_and_octaves():
+    octaves = (1.0, 1.94, 3.75, 7.29)
+    currents = {code: law(1.1e-6, octaves, code) for code in (0, 31, 32, 63, 64, 95, 96, 127)}
+    unit, gains, residual = fit_pump_law(currents)
+    assert unit == pytest.approx(1.1e-6, rel=1e-9)
+    assert gains == pytest.approx(octaves, rel=1e-9)
+    assert residual < 1e-9
+
+
+def test_pump_law_fit_needs_two_codes_an_octave():
+    currents = {code: law(1e-6, (1, 2, 4, 8), code) for code in (0, 31, 32, 63, 64, 95, 96)}
+    with pytest.raises(MeasureError):
+        fit_pump_law(currents)
+
+
+def test_detector_gain_and_offset_sign():
+    icp = 100e-6
+    offsets = np.array([-20e-12, -5e-12, 5e-12, 20e-12])
+    # gain 0.9; zero charge with the ring edge 3 ps late
+    charges = 0.9 * icp * (offsets - 3e-12)
+    gain, offset = detector_gain(offsets, charges, icp)
+    assert gain == pytest.approx(0.9, rel=1e-9)
+    assert offset == pytest.approx(3e-12, abs=1e-16)
+    gain, offset = detector_gain(offsets[::-1], charges[::-1], icp)
+    assert gain == pytest.approx(0.9, rel=1e-9) and offset == pytest.approx(3e-12, abs=1e-16)
+
+
+def test_reversed_detector_and_one_sided_offsets_fail():
+    offsets = np.array([-20e-12, -5e-12, 5e-12, 20e-12])
+    with pytest.raises(MeasureError):
+        detector_gain(offsets, -1e-4 * offsets, 1e-4)
+    with pytest.raises(MeasureError):
+        detector_gain(np.array([5e-12, 20e-12, 50e-12]), np.array([1e-15, 2e-15, 3e-15]), 1e-4)
+
+
+def test_net_charge_of_known_pulses():
+    time = np.arange(0, 12e-9, 1e-12)
+    current = np.zeros_like(time)
+    current[(time > 1.0e-9) & (time < 1.1e-9)] = 100e-6
+    current[(time > 5.0e-9) & (time < 5.05e-9)] = -100e-6
+    charges = net_charges({"time": time, "current": current}, [1e-9, 5e-9], 4e-9)
+    assert charges == pytest.approx([10e-15, -5e-15], rel=0.03)
+    with pytest.raises(MeasureError):
+        net_charges({"time": time, "current": current}, [9e-9], 4e-9)
+
+
+def test_pulse_overlap_is_the_shorter_common_part():
+    time = np.arange(0, 2e-9, 1e-12)
+    up = 1.2 * ((time > 0.50e-9) & (time < 0.62e-9))
+    down = 1.2 * ((time > 0.55e-9) & (time < 0.62e-9))
+    assert pulse_overlap(time, up, down, 0.6, 0, 2e-9) == pytest.approx(70e-12, abs=2e-12)
+    assert pulse_overlap(time, down, up, 0.6, 0, 2e-9) == pytest.approx(70e-12, abs=2e-12)
+    with pytest.raises(MeasureError):
+        pulse_overlap(time, up, np.zeros_like(time), 0.6, 0, 2e-9)
+
+
+def test_chain_latency_traces_back_through_dividers():
+    # tap edges every 125 ps; each stage answers 40 ps after its input's edge and halves the rate
+    tap = np.arange(0, 20e-9, 125e-12)
+    first = tap[::2] + 40e-12
+    second = first[::2] + 40e-12
+    output = second[::2][5:8] + 40e-12
+    assert chain_latency([tap, first, second], output) == pytest.approx(np.full(3, 120e-12), abs=1e-15)
+
+
+def test_chain_latency_fails_without_a_recent_input_edge():
+    tap = np.arange(0, 2e-9, 125e-12)
+    first = tap[::2] + 40e-12
+    with pytest.raises(MeasureError):
+        chain_latency([tap, first], np.array([5e-9]))
+
+
+def test_paired_delays_need_an_output_edge():
+    assert paired_delays(np.array([1e-9, 2e-9]), np.array([1.03e-9, 2.04e-9]), 100e-12) == \
+        pytest.approx([30e-12, 40e-12], abs=1e-16)
+    with pytest.raises(MeasureError):
+        paired_delays(np.array([1e-9, 2e-9]), np.array([1.03e-9]), 100e-12)
+
+
+def test_settle_time_of_a_decay_and_an_unsettled_run():
+    time = np.linspace(0, 100e-9, 10001)
+    error = 0.5 * np.exp(-time / 5e-9)
+    assert settle_time(time, error, 5e-3, 20e-9) == pytest.approx(5e-9 * np.log(100), rel=1e-3)
+    with pytest.raises(MeasureError):
+        settle_time(time, 0.5 * np.exp(-time / 50e-9), 5e-3, 20e-9)
+
+
+def test_snake_covers_the_grid_without_jumps():
+    segments = snake()
+    assert {(band, round(vctrl, 1)) for band, vctrl in segments} == {(band, round(vctrl, 1)) for band in range(8)
+                                                                    for vctrl in GRID}
+    steps = [abs(b[1] - a[1]) for a, b in zip(segments, segments[1:])]
+    assert max(steps) <= 0.1 + 1e-9

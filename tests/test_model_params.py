@@ -1,0 +1,89 @@
+import pytest
+
+from sulma.model_measure import (GRID, ParameterError, check, pump_current, read_parameters, ring_frequency,
+                                 write_parameters)
+
+PARAMETERS = "tests/cases/model_params_tt.txt"
+
+
+def lines_without(text, start):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(start)) + "\n"
+
+
+def test_round_trip(tmp_path):
+    parameters = read_parameters(PARAMETERS)
+    write_parameters(tmp_path / "again.params", parameters)
+    assert read_parameters(tmp_path / "again.params") == parameters
+
+
+def test_comments_and_blank_lines_are_allowed(tmp_path):
+    text = open(PARAMETERS).read().replace("cap ", "\n# the loop capacitor\ncap ", 1)
+    (tmp_path / "commented.params").write_text(text.replace("\nvdd ", "\nvdd  ", 1) + "\n\n# end\n")
+    assert read_parameters(tmp_path / "commented.params") == read_parameters(PARAMETERS)
+
+
+@pytest.mark.parametrize("start", ["cap ", "corner ", "pump_octave 2", "ring 7 0.9", "bias_settle", "pfd_offset"])
+def test_missing_line_fails(tmp_path, start):
+    path = tmp_path / "missing.params"
+    path.write_text(lines_without(open(PARAMETERS).read(), start))
+    with pytest.raises(ParameterError):
+        read_parameters(path)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("cap ", "cap 2p "),                # a second field
+    ("\ncap ", "\ncapacitor "),         # an unknown key
+    ("ring 3 0.5 ", "ring 3 0.55 "),    # off the grid
+    ("ring 3 0.5 ", "ring 9 0.5 "),     # no such band
+    ("pump_octave 1 ", "pump_octave 4 "),
+    ("corner tt", "corner typical"),
+    ("pfd_gain ", "pfd_gain -"),        # a negative gain
+    ("vdd ", "vdd nan #"),
+])
+def test_garbled_line_fails(tmp_path, old, new):
+    text = open(PARAMETERS).read()
+    assert old in text
+    path = tmp_path / "garbled.params"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ParameterError):
+        read_parameters(path)
+
+
+def test_repeated_line_fails(tmp_path):
+    text = open(PARAMETERS).read()
+    for line in ("cap 2e-12", "ring 0 0.3 2e9", "pump_octave 0 1"):
+        path = tmp_path / "repeated.params"
+        path.write_text(text + line + "\n")
+        with pytest.raises(ParameterError):
+            read_parameters(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        read_parameters(tmp_path / "none.params")
+
+
+def test_writer_refuses_an_incomplete_set(tmp_path):
+    parameters = read_parameters(PARAMETERS)
+    del parameters["ring"][(4, 0.6)]
+    with pytest.raises(ParameterError):
+        write_parameters(tmp_path / "incomplete.params", parameters)
+    assert not (tmp_path / "incomplete.params").exists()
+    parameters = read_parameters(PARAMETERS)
+    parameters["preset_low"], parameters["preset_high"] = parameters["preset_high"], parameters["preset_low"]
+    with pytest.raises(ParameterError):
+        check(parameters)
+
+
+def test_code_law_and_ring_interpolation():
+    parameters = read_parameters(PARAMETERS)
+    unit, octaves = parameters["pump_unit"], parameters["pump_octave"]
+    assert pump_current(parameters, 0) == pytest.approx(35 * unit)
+    assert pump_current(parameters, 127) == pytest.approx(66 * unit * octaves[3])
+    low, high = parameters["ring"][(2, 0.5)], parameters["ring"][(2, 0.6)]
+    assert ring_frequency(parameters, 2, 0.55) == pytest.approx((low + high) / 2)
+    # clamped to vdd above it, extended from the last segment between 0.9 V and vdd
+    top, below = parameters["ring"][(2, 0.9)], parameters["ring"][(2, 0.8)]
+    assert ring_frequency(parameters, 2, 5.0) == pytest.approx(top + (top - below) / 0.1 * (parameters["vdd"] - 0.9))
+    assert ring_frequency(parameters, 2, -1.0) == pytest.approx(ring_frequency(parameters, 2, 0.0))
+    assert [round(vctrl, 1) for vctrl in GRID] == [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]

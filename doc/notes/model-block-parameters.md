@@ -1,0 +1,86 @@
+# Block parameters for the model
+
+The model bench (`benches/model.sh`, `sulma/model_measure.py`) measures every block the real-number
+model needs in seven short decks at the corner and writes them to `model.params`. The ring table
+reuses the loop bench's free-ring deck, and the others are `benches/model_*.sp`. Their first versions
+failed in four ways, and one figure came out far from what the loop bench assumes.
+
+## PFD and pump gain near lock is about twice Icp
+
+With the PFD driving the pump at code 64 into the loop capacitor held at 0.6 V, the net charge at tt
+grows about twice as fast with the offset as Icp times the offset:
+
+| ring edge less reference edge | -50 ps | -20 ps | -5 ps | +5 ps | +20 ps | +50 ps |
+|---|---|---|---|---|---|---|
+| net charge (fC) | -11.84 | -5.85 | -1.56 | +1.80 | +6.15 | +12.61 |
+
+Icp at code 64 and 0.6 V is 146.4 uA. The straight line through the four offsets up to 20 ps gives a
+gain of 2.06, and each pair of opposite offsets gives 2.30 (5 ps), 2.05 (20 ps) and 1.67 (50 ps). The
+`pfd_reset` bench measures the area of v(up) less v(dn), not the charge, and finds 0.98. The difference is
+the pump's, because its net charge for a pulse a few picoseconds wider than the reset grows faster than
+Icp times the width. This matches the open `pump_pulses` and `pump_wide_dn` rows. The model takes the
+charge gain, since the capacitor integrates charge. The loop bench's code choice uses g = 0.98, so its
+loop gain near lock is about twice the K = 0.135 it aims at. We take the gain from the offsets up to
+20 ps because the loop spends its settled cycles there.
+
+## Failures met while writing the decks
+
+**The pump into an ideal source.** The first detector deck held vctrl with a voltage source right at the
+pump's output and ran with a 2 ps step ceiling. At 17 ns the transient stopped with a time step too small
+after the HBT self-heating model received NaN in the bias cell. The deck now puts the kit's capacitor on
+vctrl and holds it through 1 Ohm, with a 1.5 ps ceiling. The source's charge over a 4 ns cycle is still
+the net charge, because the capacitor returns to 0.6 V within a few picoseconds.
+
+**Short cycles.** With 2 ns cycles the net charge at zero offset was +1.0 fC against +0.1 fC with 4 ns,
+and the gain near lock moved from 2.06 to 2.28. The pump keeps delivering charge for well over a
+nanosecond after a pulse (its dummy node is slow to recover, as in the `pump_dummy_after_up` row), so a
+short cycle spills into the next offset. The deck keeps 4 ns cycles.
+
+**The first comparison after the clear.** The PFD swallows the first comparison after its clear is
+released, as its clear is designed to. A deck that released the clear just before its first edge found no
+pulse there. The deck now runs two comparisons at zero offset before the offsets and takes the reset
+width from the second.
+
+**One deck for every latency.** A single deck with the divider chain, both edge gates, the mux and the
+select did not find its operating point (gmin and source stepping both failed). Any three of the four
+parts converged. The latencies now come from two decks, one with the divider chain and the edge gates, the
+other with the mux and the select, each with its own bias cell.
+
+**The band change in the ring table.** The ring table runs all 56 points in one transient, walking each
+band up in vctrl and the next one down, so that vctrl never jumps. The point right after a band change
+read about 0.5% fast (band 4 at 0.3 V rose 127 MHz to 0.4 V where the next steps were 146 MHz), because
+the v2i's replica takes longer than the first half of a 6 ns segment to follow a new band. That point is
+now run twice and the second reading is kept.
+
+## Figures at tt
+
+From `signoff sim signoff/sulma.toml model --corner tt` with the bench stopped after the measurement
+(589 s for all seven decks on one core, 363 s of it the ring table):
+
+| parameter | value |
+|---|---|
+| pump_unit | 1.112 uA |
+| pump_octave | 1, 1.942, 3.737, 7.096 (the law fits the eight codes within 1.1%) |
+| pump_mismatch | +0.011% |
+| pfd_gain | 2.063 |
+| pfd_offset | -0.45 ps |
+| pfd_reset | 67.1 ps |
+| cap | 2.004 pF |
+| select_latency | 40.3 ps |
+| divider_latency | 518.0 ps |
+| gate_skew | +2.60 ps |
+| mux_skew | 0 ps (the two paths are identical in the schematic) |
+| bias_settle | 27.4 ns |
+| ring, band 0 at 0.3 V and band 7 at 0.9 V | 2.062 and 5.213 GHz |
+
+The tuning bench gives 2.06 and 5.22 GHz for the same two points, and v2i_settle 27.4 ns for the
+slowest power-up, so the decks agree with the block benches where they overlap.
+
+## Conventions
+
+The select latency is taken from the select's clock edge (the tap's falling crossing, since the core
+crosses t0 into it) to the select's rise at 4 GHz. The divider latency is traced back from each f/16
+edge through the converter and both dividers to the tap crossing that clocked the chain. The gate skew is
+the ring gate's path, from its tap crossing to the converter's output at the PFD, less the reference
+gate's path, with the ring gate armed 60 ps before its edge. There is no preset DAC cell yet, so the
+model is given 0.3 V and 0.9 V, the range the benches preset to.
