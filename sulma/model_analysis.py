@@ -1,19 +1,4 @@
-"""Bandwidth and jitter-transfer peaking of the discrete-time MDLL model.
-
-The capacitor integrates the pump's charge, and each injection resets the ring's phase, so the loop is
-first order in the period error: with d[n] the natural edge's error over 16 ring periods and x[n] the
-reference edge's jitter, d[n+1] = (1 - K) d[n] + K (x[n+1] - x[n]). This is the thesis's equation 4.3
-(A Time-to-Digital Converter for ADC Jitter Error Cancellation, Section 4.1.1),
-
-    t_out(z) / t_err(z) = -K / (1 - (1 - K) z^-1),
-
-with the time step t_err = -(1 - z^-1) x that a moving reference edge puts on the feedback path. Output
-edge k of reference cycle n copies the reference and then follows the corrected period,
-y[n, k] = x[n] + (k / M) d[n] for k = 0 .. M - 1, so over all output edges the transfer at
-w = 2 pi f / fref is
-
-    H(w) = (1 / M) sum_k (1 + (k / M) D(w)) exp(-j w k / M),   D(w) = K (1 - z^-1) / (1 - (1 - K) z^-1).
-"""
+"""Bandwidth and jitter-transfer peaking of the discrete-time MDLL model."""
 
 import math
 
@@ -45,7 +30,22 @@ def period_correction(k, omega):
 
 
 def transfer(k, omega, edges=EDGES):
-    """H(w), reference jitter to output jitter over all output edges, w = 2 pi f / fref."""
+    """H(w), reference jitter to output jitter over all output edges, w = 2 pi f / fref.
+
+    The capacitor integrates the pump's charge and each injection resets the ring's phase, so the loop is
+    first order in the period error. With d[n] the natural edge's error over M ring periods and x[n] the
+    reference edge's jitter, d[n+1] = (1 - K) d[n] + K (x[n+1] - x[n]). That is equation 4.3 of the
+    thesis on the MDLL-based TDC (A Time-to-Digital Converter for ADC Jitter Error Cancellation, Section
+    4.1.1),
+
+        t_out(z) / t_err(z) = -K / (1 - (1 - K) z^-1),
+
+    where a moving reference edge puts the time step t_err = -(1 - z^-1) x on the feedback path. Output
+    edge k of cycle n copies the reference and then follows the corrected period, y[n, k] = x[n] + (k / M) d[n]
+    for k = 0 .. M - 1, so over all output edges
+
+        H(w) = (1 / M) sum_k (1 + (k / M) D(w)) exp(-j w k / M),   D(w) = K (1 - z^-1) / (1 - (1 - K) z^-1).
+    """
     check_gain(k)
     omega = np.atleast_1d(np.asarray(omega, dtype=float))
     index = np.arange(edges)[:, None]

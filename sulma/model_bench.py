@@ -1,10 +1,4 @@
-"""The model bench: block parameters at the corner, then lock time, bandwidth and peaking from the model.
-
-The blocks are measured in short ngspice decks and their parameters written to model.params. The
-closed-loop runner model/tb_lock.sv then starts the logic from control voltages of 0 V, vdd/2 and vdd at
-both ends of the reference range, and from vdd/2 again with the band forced to each neighbour of the
-chosen one that can reach the frequency. Every run's loop gain at lock gives a bandwidth and a peaking.
-"""
+"""The model bench: block parameters at the corner, then lock time, bandwidth and peaking from the model."""
 
 import argparse
 import os
@@ -149,6 +143,8 @@ def summary(parameters):
 
 
 def main(argv=None):
+    # Each reference end runs from 0 V, vdd/2 and vdd, then from vdd/2 with the band forced to each neighbour
+    # of the chosen one that can reach the frequency; every run that locks gives its K
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--measure-only", action="store_true", help="measure and write the parameters, run no model")
     parser.add_argument("--parameters", type=Path, help="use this parameter file instead of measuring")

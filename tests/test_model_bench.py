@@ -1,5 +1,3 @@
-import shutil
-
 import pytest
 
 from sulma import model_analysis
@@ -119,4 +117,3 @@ def test_bench_fails_on_a_garbled_parameter_file(tmp_path, monkeypatch):
     garbled = tmp_path / "garbled.params"
     garbled.write_text(open(PARAMETERS).read().replace("cap ", "cap 2p ", 1))
     assert main(["--parameters", str(garbled), "--model-root", STUB]) == 1
-    shutil.rmtree(tmp_path / "model.params", ignore_errors=True)
