@@ -8,6 +8,7 @@ Vvcc vcc 0 @VCC@
 Vvdd vdd 0 @VDD@
 Xbias vbn vlow ipump iv2i vcc vdd 0 bias
 XMpump ipump ipump vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+XMv2i iv2i iv2i vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 
 * ring tap at 4 GHz, rising crossings at k periods, for the divider chain and the ring gate
 Vtap_p tap_source_p 0 PULSE({low} {high} {period - half} {edge} {edge} {period/2 - edge} {period})

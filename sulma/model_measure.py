@@ -411,9 +411,11 @@ def capacitance(folder, common):
 
 
 CHAIN_COLUMNS = ("time", "tap", "d1", "d2", "ck4", "clk16", "gate_ref_in", "ref_pfd", "ring_pfd")
-SELECT_COLUMNS = ("time", "tap", "mux_ring_in", "mux_ring_out", "mux_ref_in", "mux_ref_out", "sel")
+SELECT_COLUMNS = ("time", "tap", "sel")
+MUX_COLUMNS = ("time", "ring_in", "ring_out", "reference_in", "reference_out")
 CHAIN_STOP = 4.3e-9
 SELECT_STOP = 5.2e-9
+MUX_STOP = 3.3e-9
 TAP_PERIOD = 250e-12
 
 
@@ -446,29 +448,34 @@ def chain_figures(table, vdd):
 
 
 def select_figures(table):
-    """select_latency and mux_skew from the select and mux deck's table."""
+    """select_latency from the select deck's table. The select's clock is the tap crossed, so it rises on
+    the tap's falling crossing."""
     time = table["time"]
-    up = {name: crossings(time, table[name], 0.0) for name in SELECT_COLUMNS[1:]}
-
-    # mux: rising edges after the first period, with room for the output before the end
-    inside = {name: up[name][(up[name] > 1e-9) & (up[name] < time[-1] - 0.3e-9)] for name in ("mux_ring_in", "mux_ref_in")}
-    ring_mux = paired_delays(inside["mux_ring_in"], up["mux_ring_out"], 200e-12)
-    reference_mux = paired_delays(inside["mux_ref_in"], up["mux_ref_out"], 200e-12)
-
-    # select: its clock is the tap crossed, so it rises on the tap's falling crossing
-    selects = up["sel"]
+    selects = crossings(time, table["sel"], 0.0)
     if len(selects) != 1:
         raise MeasureError(f"{len(selects)} select rises, one window expected")
     clock = crossings(time, table["tap"], 0.0, rising=False)
-    select = selects[0] - preceding(clock, selects[0], TAP_PERIOD)
-    return {"select_latency": float(select), "mux_skew": float(np.mean(reference_mux) - np.mean(ring_mux))}
+    return {"select_latency": float(selects[0] - preceding(clock, selects[0], TAP_PERIOD))}
+
+
+def mux_figures(table):
+    """mux_skew from the mux deck's table, over the rising edges after the first period that have room for
+    their output before the end."""
+    time = table["time"]
+    up = {name: crossings(time, table[name], 0.0) for name in MUX_COLUMNS[1:]}
+    delays = {}
+    for path in ("ring", "reference"):
+        inputs = up[f"{path}_in"][(up[f"{path}_in"] > 1e-9) & (up[f"{path}_in"] < time[-1] - 0.3e-9)]
+        delays[path] = paired_delays(inputs, up[f"{path}_out"], 200e-12)
+    return {"mux_skew": float(np.mean(delays["reference"]) - np.mean(delays["ring"]))}
 
 
 def latencies(folder, common, run=True):
     found = {}
     for name, columns, stop, figures in (
             ("model_chain", CHAIN_COLUMNS, CHAIN_STOP, lambda table: chain_figures(table, common["VDD"])),
-            ("model_select", SELECT_COLUMNS, SELECT_STOP, select_figures)):
+            ("model_select", SELECT_COLUMNS, SELECT_STOP, select_figures),
+            ("model_mux", MUX_COLUMNS, MUX_STOP, mux_figures)):
         text = spice.fill(ROOT / f"benches/{name}.sp", common | {"STOP": f"{stop:.6g}", "TABLE": f"{name}.txt"})
         if run:
             spice.run(folder / f"{name}.sp", text, minutes=10)

@@ -1,7 +1,7 @@
 # Block parameters for the model
 
 The model bench (`benches/model.sh`, `sulma/model_measure.py`) measures every block the real-number
-model needs in seven short decks at the corner and writes them to `model.params`. The ring table
+model needs in eight short decks at the corner and writes them to `model.params`. The ring table
 reuses the loop bench's free-ring deck, and the others are `benches/model_*.sp`. Their first versions
 failed in four ways, and one figure came out far from what the loop bench assumes.
 
@@ -42,9 +42,12 @@ pulse there. The deck now runs two comparisons at zero offset before the offsets
 width from the second.
 
 **One deck for every latency.** A single deck with the divider chain, both edge gates, the mux and the
-select did not find its operating point (gmin and source stepping both failed). Any three of the four
-parts converged. The latencies now come from two decks, one with the divider chain and the edge gates, the
-other with the mux and the select, each with its own bias cell.
+select did not find its operating point at tt (gmin and source stepping both failed), although any three
+of the four parts converged. Split in two, the deck with the mux and the select then failed its operating
+point at ss, in the bias cell's Q1. The latencies now come from three decks, each shaped like the block
+bench it follows and each with its own bias cell: the divider chain with both edge gates, the select
+alone, and the mux alone. The bias cell's v2i output is loaded by the v2i's reference diode in each, as
+in the other benches, rather than left open.
 
 **The band change in the ring table.** The ring table runs all 56 points in one transient, walking each
 band up in vctrl and the next one down, so that vctrl never jumps. The point right after a band change
