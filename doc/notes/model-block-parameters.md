@@ -23,6 +23,20 @@ charge gain, since the capacitor integrates charge. The loop bench's code choice
 loop gain near lock is about twice the K = 0.135 it aims at. We take the gain from the offsets up to
 20 ps because the loop spends its settled cycles there.
 
+The same holds at the other corners (ss 2.40, ff 1.75). Run through the model with the logic, whose
+calibration counts Icp K_dl / C and can't see this gain, the loop gain at lock comes out near twice its
+target at every corner:
+
+| corner | pfd_gain | K at lock | bandwidth | peaking | lock |
+|---|---|---|---|---|---|
+| tt | 2.06 | 0.268 to 0.281 | 9.3 to 13.1 MHz | 0.93 dB | 9.26 us |
+| ss | 2.40 | 0.299 to 0.333 | 10.8 to 14.1 MHz | 1.09 dB | 9.26 us |
+| ff | 1.75 | 0.229 to 0.236 | 8.0 to 10.4 MHz | 0.78 dB | 9.66 us |
+
+The peaking row fails at every corner and the bandwidth's upper row at tt and ss. Either the pump's charge
+must follow Icp times the width for pulses a few picoseconds over the reset, or the calibration must aim
+at K / g with g known to within the 3% that the gain row allows.
+
 ## Failures met while writing the decks
 
 **The pump into an ideal source.** The first detector deck held vctrl with a voltage source right at the
@@ -57,8 +71,9 @@ now run twice and the second reading is kept.
 
 ## Figures at tt
 
-From `signoff sim signoff/sulma.toml model --corner tt` with the bench stopped after the measurement
-(589 s for all seven decks on one core, 363 s of it the ring table):
+From `signoff sim signoff/sulma.toml model --corner tt` with the bench stopped after the measurement.
+The eight decks took 668 s on one core of a shared machine, 416 s of it the ring table and 135 s the
+detector (644 s at ss and 677 s at ff), which is over the 8 minutes we aim at.
 
 | parameter | value |
 |---|---|
@@ -69,7 +84,7 @@ From `signoff sim signoff/sulma.toml model --corner tt` with the bench stopped a
 | pfd_offset | -0.45 ps |
 | pfd_reset | 67.1 ps |
 | cap | 2.004 pF |
-| select_latency | 40.3 ps |
+| select_latency | 40.25 ps |
 | divider_latency | 518.0 ps |
 | gate_skew | +2.60 ps |
 | mux_skew | 0 ps (the two paths are identical in the schematic) |
