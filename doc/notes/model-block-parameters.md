@@ -102,3 +102,8 @@ edge through the converter and both dividers to the tap crossing that clocked th
 the ring gate's path, from its tap crossing to the converter's output at the PFD, less the reference
 gate's path, with the ring gate armed 60 ps before its edge. There is no preset DAC cell yet, so the
 model is given 0.3 V and 0.9 V, the range the benches preset to.
+
+A model run whose lock never came (cal_fail, or lock_time_s = -1) is printed as lock_time_us = 1e6, so
+that it fails the lock time row while the bench still finishes. Such a run gives no loop gain, and the
+bandwidth and peaking come from the runs that locked. With no run locked at all, or a K outside 0 to 2,
+the bench stops with an error.
