@@ -51,7 +51,7 @@ set num_threads=1
 set wr_singlescale
 option reltol=1e-4
 save v(up) v(dn) i(vforce)
-tran 1p @STOP@ 0 1.5p
+tran 1p @STOP@ 0 3p
 wrdata @TABLE@ v(up) v(dn) i(vforce)
 .endc
 .end

@@ -42,8 +42,10 @@ at K / g with g known to within the 3% that the gain row allows.
 **The pump into an ideal source.** The first detector deck held vctrl with a voltage source right at the
 pump's output and ran with a 2 ps step ceiling. At 17 ns the transient stopped with a time step too small
 after the HBT self-heating model received NaN in the bias cell. The deck now puts the kit's capacitor on
-vctrl and holds it through 1 Ohm, with a 1.5 ps ceiling. The source's charge over a 4 ns cycle is still
-the net charge, because the capacitor returns to 0.6 V within a few picoseconds.
+vctrl and holds it through 1 Ohm. The source's charge over a 4 ns cycle is still the net charge, because
+the capacitor returns to 0.6 V within a few picoseconds. With the capacitor in place a 3 ps ceiling runs
+at tt, ss and ff and gives the same gain as 1.5 ps within 0.05% (2.064, 2.397 and 1.753), in about 80 s
+instead of 135 s.
 
 **Short cycles.** With 2 ns cycles the net charge at zero offset was +1.0 fC against +0.1 fC with 4 ns,
 and the gain near lock moved from 2.06 to 2.28. The pump keeps delivering charge for well over a
@@ -73,7 +75,8 @@ now run twice and the second reading is kept.
 
 From `signoff sim signoff/sulma.toml model --corner tt` with the bench stopped after the measurement.
 The eight decks took 668 s on one core of a shared machine, 416 s of it the ring table and 135 s the
-detector (644 s at ss and 677 s at ff), which is over the 8 minutes we aim at.
+detector with its step ceiling then at 1.5 ps (644 s at ss and 677 s at ff). That is over the 8 minutes
+we aim at, and the ring table, which the loop bench's free-ring deck runs in 6 ns segments, is most of it.
 
 | parameter | value |
 |---|---|
