@@ -75,15 +75,16 @@ now run twice and the second reading is kept.
 
 From `signoff sim signoff/sulma.toml model --corner tt` with the bench stopped after the measurement.
 The eight decks took 668 s on one core of a shared machine, 416 s of it the ring table and 135 s the
-detector with its step ceiling then at 1.5 ps (644 s at ss and 677 s at ff). That is over the 8 minutes
-we aim at, and the ring table, which the loop bench's free-ring deck runs in 6 ns segments, is most of it.
+detector with its step ceiling then at 1.5 ps (644 s at ss and 677 s at ff). With the 3 ps ceiling the
+whole bench at tt took 488 s to measure and 13 s to run the model. The ring table, which the loop
+bench's free-ring deck runs in 6 ns segments, is most of it.
 
 | parameter | value |
 |---|---|
 | pump_unit | 1.112 uA |
 | pump_octave | 1, 1.942, 3.737, 7.096 (the law fits the eight codes within 1.1%) |
 | pump_mismatch | +0.011% |
-| pfd_gain | 2.063 |
+| pfd_gain | 2.063 (2.064 with the 3 ps ceiling) |
 | pfd_offset | -0.45 ps |
 | pfd_reset | 67.1 ps |
 | cap | 2.004 pF |
