@@ -3,7 +3,7 @@
 The model bench (`benches/model.sh`, `sulma/model_measure.py`) measures every block the real-number
 model needs in eight short decks at the corner and writes them to `model.params`. The ring table
 reuses the loop bench's free-ring deck, and the others are `benches/model_*.sp`. Their first versions
-failed in four ways, and one figure came out far from what the loop bench assumes.
+failed in five ways, and one figure came out far from what the loop bench assumes.
 
 ## PFD and pump gain near lock is about twice Icp
 
