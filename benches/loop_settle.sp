@@ -56,8 +56,8 @@ Xtoring gring_p gring_n ringpfd vbn vcc vdd 0 cml2cmos
 
 * detector, pump and integrating capacitor, released half a reference period after the restart
 Vpfd_rst pfd_rst_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ 0)
-Vhold hold_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ 0)
-Vpre_en pre_en_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ 0)
+Vhold hold_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
+Vpre_en pre_en_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
 Rpfd_rst pfd_rst_source pfd_rst 1k
 Rhold hold_source hold 1k
 Rpre_en pre_en_source pre_en 1k

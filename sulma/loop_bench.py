@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop_figures, spice
+from . import loop_figures, model_measure, spice
 from .edges import MeasureError, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -202,7 +202,7 @@ def settling_run(folder, common, fref, fit, code, preset, cycles):
         "RESTART": f"{restart:.6g}", "QUARTER": f"{period / 4:.6g}", "SHARPNESS": SHARPNESS,
         "WINDOW": WINDOW_PHASE, "TABLE": ring_table(fit, fref, common["VDD"]), "MAX_STEP": "5p",
     }
-    spice.run(folder / "settling.sp", spice.fill(ROOT / "benches/loop_settle.sp", values), minutes=20)
+    spice.run(folder / "settling.sp", spice.fill(ROOT / "benches/loop_settle.sp", values), minutes=45)
     return read_table(folder / "settling.txt", loop_figures.SETTLE_COLUMNS), restart
 
 
@@ -226,6 +226,20 @@ def correction_sign(table, fref, vdd, restart):
     return errors[0], after - before
 
 
+def model_gain(folder, common):
+    """The model's loop-gain parameters at the corner, from the model bench's own block decks: the pump's code
+    law, the PFD and pump's charge gain near lock, and the capacitor."""
+    pump = model_measure.pump(folder, common)
+    detector = model_measure.detector(folder, common, pump["icp_mid"])
+    return pump | detector | {"cap": model_measure.capacitance(folder, common)}
+
+
+def model_loop_gain(parameters, code, slope):
+    """K = g 16 Icp K_dl / C of the discrete-time model, for a phase slope in seconds per volt over 16 periods."""
+    current = parameters["pump_unit"] * parameters["pump_octave"][code >> 5] * (35 + (code & 31))
+    return parameters["pfd_gain"] * current * abs(slope) / parameters["cap"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.parse_args(argv)
@@ -239,7 +253,11 @@ def main(argv=None):
     stepped = fref == STEP_FREF
     cycles = LOCK_CYCLES + (STEP_CYCLES if stepped else 0)
 
+    measuring = ThreadPoolExecutor(1)
     try:
+        # The model's parameters for the phase step's comparison, beside the runs below
+        model_job = measuring.submit(model_gain, folder, common) if stepped else None
+
         # Band: the one whose mid-scale frequency lies nearest 16 fref, so drift has room either way
         bands = free_ring(folder, "band", common, [(band, 0.6) for band in range(BANDS)])
         band = int(np.argmin([abs(np.log(frequency / (16 * fref))) for frequency in bands]))
@@ -286,12 +304,18 @@ def main(argv=None):
             _, after = loop_figures.comparisons(loop_table, fref, vdd, restart + (LOCK_CYCLES + 0.5) * period)
             held = float(np.mean(errors[-loop_figures.SETTLED_CYCLES:]))
             response = loop_figures.step_response(after, held, PHASE_STEP)
-            found["agreement_pct"] = loop_figures.agreement_pct(response, gain)
+            parameters = model_job.result()
+            model = model_loop_gain(parameters, code, phase_slope(table, start))
+            print(f"model: charge gain {parameters['pfd_gain']:.3f}, {parameters['cap'] * 1e12:.3f} pF, "
+                  f"free-ring slope {phase_slope(table, start) * 1e9:.3f} ns/V, loop gain {model:.3f}")
+            found["agreement_pct"] = loop_figures.agreement_pct(response, model)
             for cycle, share in enumerate(response):
-                print(f"phase step, cycle {cycle}: {share:.3f} of the step, model {(1 - gain) ** cycle:.3f}")
+                print(f"phase step, cycle {cycle}: {share:.3f} of the step, model {(1 - model) ** cycle:.3f}")
     except (spice.SimulationError, MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
+    finally:
+        measuring.shutdown(cancel_futures=True)
 
     right = all(first * moved > 0 for _, first, moved in points)
     print("initial_error_ps and settling_error_ps come from the settling run (behavioural ring and dividers, "
