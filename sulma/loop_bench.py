@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop_figures, model_measure, spice
+from . import loop_figures, spice
 from .edges import MeasureError, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -229,6 +229,9 @@ def correction_sign(table, fref, vdd, restart):
 def model_gain(folder, common):
     """The model's loop-gain parameters at the corner, from the model bench's own block decks: the pump's code
     law, the PFD and pump's charge gain near lock, and the capacitor."""
+    # model_measure runs the free ring through this module, so it is imported here
+    from . import model_measure
+
     pump = model_measure.pump(folder, common)
     detector = model_measure.detector(folder, common, pump["icp_mid"])
     return pump | detector | {"cap": model_measure.capacitance(folder, common)}
