@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/sulma.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists loop tuning test signoff clean
+.PHONY: all setup netlists loop model logic tuning test signoff clean
 
 all: netlists
 
@@ -27,6 +27,12 @@ setup:
 
 loop: setup netlists
 	signoff sim $(CONFIG) loop --corner tt
+
+model: setup netlists
+	signoff sim $(CONFIG) model --corner tt
+
+logic:
+	signoff sim $(CONFIG) logic
 
 tuning: netlists
 	signoff sim $(CONFIG) tuning --corner tt
