@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+from sulma.edges import MeasureError, read_table
+from sulma.mismatch_bench import (COLUMNS, REF_PERIOD, RING_PERIOD, comparisons, natural_edges, offset, stimulus,
+                                  worst_offset, zero_skew)
+
+CASES = "tests/cases"
+STEP = 0.5e-12
+SLOPE = 0.12e-15 / 1e-12
+
+
+def square(time, rises, falls, ramp=20e-12):
+    """A differential CML level of +-0.3 V with straight edges centred on the given crossings."""
+    changes = sorted([(t, 1) for t in rises] + [(t, -1) for t in falls])
+    points, values, level = [0.0], [-0.3], -0.3
+    for at, sign in changes:
+        points += [at - ramp / 2, at + ramp / 2]
+        values += [level, 0.3 * sign]
+        level = 0.3 * sign
+    points.append(time[-1] + 1e-9)
+    values.append(level)
+    return np.interp(time, points, values)
+
+
+def synthetic(skews, lock_skew, ref_delay=30e-12, ring_delay=26e-12, slope=SLOPE, warm_up=0.0, delay_slope=0.0):
+    """Mux inputs and output, and a pump current whose charge over each period is -slope (skew - lock_skew).
+    The reference-to-output delay moves by delay_slope for each second of skew."""
+    edges = natural_edges(len(skews) + 1)
+    time = np.arange(0, edges[-1] + REF_PERIOD, STEP)
+    ring_rises = edges[0] - 8 * RING_PERIOD + RING_PERIOD * np.arange(16 * len(edges) + 8)
+    ring = square(time, ring_rises, ring_rises + RING_PERIOD / 2)
+    references = edges + np.array([warm_up, *skews])
+    reference = square(time, references, edges + REF_PERIOD / 2)
+    # the output follows the ring except in each comparison, where it takes the reference edge
+    output_rises = [rise + ring_delay for rise in ring_rises if np.min(np.abs(rise - edges)) > 1e-12]
+    output_rises += list(references + ref_delay + delay_slope * np.array([warm_up, *skews]))
+    output = square(time, sorted(output_rises), ring_rises + RING_PERIOD / 2 + ring_delay)
+    current = np.zeros_like(time)
+    for edge, skew in zip(edges, [warm_up, *skews]):
+        pulse = (time >= edge + 50e-12) & (time < edge + 150e-12)
+        current[pulse] = -slope * (skew - lock_skew) / 100e-12
+    return {"time": time, "ring": ring, "ref": reference, "out": output, "current": current,
+            "ref_pfd": np.zeros_like(time), "ring_pfd": np.zeros_like(time)}, edges
+
+
+def test_zero_skew_known_answer():
+    skews = np.array([-12, 0, 12, 24]) * 1e-12
+    for lock in (3e-12, 6e-12, -9e-12):
+        charges = -SLOPE * (skews - lock)
+        assert zero_skew(skews, charges) == pytest.approx(lock, abs=1e-15)
+
+
+def test_zero_skew_in_both_orders():
+    skews = np.array([-12, 0, 12, 24]) * 1e-12
+    charges = -SLOPE * (skews - 5e-12)
+    assert zero_skew(skews[::-1], charges[::-1]) == pytest.approx(5e-12, abs=1e-15)
+    order = [2, 0, 3, 1]
+    assert zero_skew(skews[order], charges[order]) == pytest.approx(5e-12, abs=1e-15)
+
+
+def test_zero_skew_refuses_swapped_sign_no_crossing_and_garbage():
+    skews = np.array([-12, 0, 12, 24]) * 1e-12
+    with pytest.raises(MeasureError):
+        zero_skew(skews, SLOPE * (skews - 5e-12))
+    with pytest.raises(MeasureError):
+        zero_skew(skews, -SLOPE * (skews - 40e-12))
+    with pytest.raises(MeasureError):
+        zero_skew(skews, [1e-15, np.nan, -1e-15, -2e-15])
+    with pytest.raises(MeasureError):
+        zero_skew(skews[:1], [1e-15])
+    with pytest.raises(MeasureError):
+        zero_skew([0, 0, 12e-12], [1e-15, 1e-15, -1e-15])
+    with pytest.raises(MeasureError):
+        zero_skew(skews, [1e-15, -1e-15, 1e-15, -2e-15])
+
+
+def test_comparisons_read_skew_charge_and_delays():
+    skews = [-12e-12, 0.0, 12e-12, 24e-12]
+    table, edges = synthetic(skews, 5e-12)
+    measured, charges, ref_delays, ring_delays = comparisons(table, edges)
+    assert measured == pytest.approx(skews, abs=0.05e-12)
+    assert charges == pytest.approx(-SLOPE * (np.array(skews) - 5e-12), abs=0.01e-15)
+    assert ref_delays == pytest.approx([30e-12] * 4, abs=0.05e-12)
+    assert ring_delays == pytest.approx([26e-12] * 4, abs=0.05e-12)
+
+
+def test_offset_adds_mux_difference_to_lock_skew():
+    table, edges = synthetic([-12e-12, 0.0, 12e-12, 24e-12], 5e-12, ref_delay=30e-12, ring_delay=26e-12)
+    parts = offset(table, edges)
+    assert parts["lock_skew"] == pytest.approx(5e-12, abs=0.05e-12)
+    assert parts["mux_difference"] == pytest.approx(4e-12, abs=0.05e-12)
+    assert parts["offset"] == pytest.approx(9e-12, abs=0.1e-12)
+    table, edges = synthetic([-12e-12, 0.0, 12e-12, 24e-12], 10e-12, ref_delay=26e-12, ring_delay=30e-12)
+    assert offset(table, edges)["offset"] == pytest.approx(6e-12, abs=0.1e-12)
+
+
+def test_reference_delay_is_taken_at_the_lock_skew():
+    table, edges = synthetic([-12e-12, 0.0, 12e-12, 24e-12], 5e-12, delay_slope=0.05)
+    parts = offset(table, edges)
+    assert parts["mux_difference"] == pytest.approx(4.25e-12, abs=0.05e-12)
+    assert parts["offset"] == pytest.approx(9.25e-12, abs=0.1e-12)
+
+
+def test_lost_edges_fail():
+    table, edges = synthetic([-12e-12, 0.0, 12e-12, 24e-12], 5e-12)
+    quiet = dict(table, ref=np.full_like(table["ref"], -0.3))
+    with pytest.raises(MeasureError):
+        comparisons(quiet, edges)
+    flat = dict(table, out=np.full_like(table["out"], -0.3))
+    with pytest.raises(MeasureError):
+        comparisons(flat, edges)
+    short = {name: values[: values.size // 2] for name, values in table.items()}
+    with pytest.raises(MeasureError):
+        comparisons(short, edges)
+
+
+def test_worst_offset_keeps_sign_in_both_orders():
+    found = {0.3: {"offset": 2e-12}, 0.6: {"offset": -5e-12}, 0.9: {"offset": 4e-12}}
+    assert worst_offset(found) == -5e-12
+    assert worst_offset(dict(reversed(list(found.items())))) == -5e-12
+    assert worst_offset({0.3: {"offset": 3e-12}, 0.6: {"offset": -1e-12}}) == 3e-12
+    with pytest.raises(MeasureError):
+        worst_offset({})
+
+
+def test_stimulus_places_reference_at_each_skew():
+    values, edges = stimulus([-12e-12, 24e-12], 2.5)
+    points = np.array(values["REF_P"].split(), dtype=float).reshape(-1, 2)
+    rises = [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:]) if b[1] > a[1]]
+    assert rises == pytest.approx(edges + np.array([0, -12e-12, 24e-12]), abs=1e-16)
+    assert np.all(np.diff(points[:, 0]) > 0)
+
+
+def test_missing_and_garbled_tables_fail():
+    with pytest.raises(MeasureError):
+        read_table(f"{CASES}/no_such_table.txt", COLUMNS)
+    with pytest.raises(MeasureError):
+        read_table(f"{CASES}/mismatch_garbled_table.txt", COLUMNS)
