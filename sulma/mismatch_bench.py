@@ -32,8 +32,8 @@ SWING = 0.3
 # The first comparison only sets up the gates', the PFD's and the pump's history, and is not used
 FIRST_EDGE = RING_PERIOD / 2 + 8 * RING_PERIOD
 WARM_UP_SKEW = 0.0
-SKEWS = tuple(float(s) * 1e-12 for s in os.environ.get("MM_SKEWS", "-12 0 12 24").split())
-RING_BEFORE = int(os.environ.get("MM_BEFORE", "0"))
+SKEWS = tuple(float(s) * 1e-12 for s in os.environ.get("MM_SKEWS", "-21 -7 7 21").split())
+RING_BEFORE = int(os.environ.get("MM_BEFORE", "4"))
 RING_AFTER = 2
 
 # Window and select rise a quarter ring period ahead of the natural edge; the select falls while both inputs
@@ -135,11 +135,13 @@ def comparisons(table, edges):
 
 
 def zero_skew(skews, charges):
-    """Skew at which the net charge crosses zero, by linear interpolation between the two comparisons
-    around it.
+    """Skew at which the net charge crosses zero.
 
-    A later reference edge must give less up charge; a rising charge means an edge or a sign is swapped,
-    and a charge that does not cross zero exactly once leaves the lock point unknown.
+    A quadratic goes through the two comparisons around the crossing and the neighbour on the crossing's
+    side, so the curvature of the charge (the PFD's and the pump's, largest at low control voltage) costs
+    little between skews 14 ps apart. A later reference edge must give less up charge; a rising charge
+    means an edge or a sign is swapped, and a charge that does not cross zero exactly once leaves the lock
+    point unknown.
     """
     skews, charges = np.asarray(skews, dtype=float), np.asarray(charges, dtype=float)
     if len(skews) < 2 or len(skews) != len(charges) or not np.all(np.isfinite(skews) & np.isfinite(charges)):
@@ -157,7 +159,23 @@ def zero_skew(skews, charges):
                            f"{skews[-1] * 1e12:+.1f} ps, expected once")
     index = changes[0]
     s1, s2, q1, q2 = skews[index], skews[index + 1], charges[index], charges[index + 1]
-    return float(s1 - q1 * (s2 - s1) / (q2 - q1))
+    linear = s1 - q1 * (s2 - s1) / (q2 - q1)
+    if len(skews) == 2:
+        return float(linear)
+    lower = linear < (s1 + s2) / 2
+    third = index - 1 if (lower and index > 0) or index + 2 == len(skews) else index + 2
+    points = sorted([index, index + 1, third])
+    # in picoseconds and femtocoulombs, so the fit is well scaled
+    curve = np.polyfit(skews[points] * 1e12, charges[points] * 1e15, 2)
+    low, high = s1 * 1e12, s2 * 1e12
+    # the quadratic passes through both ends, which have opposite signs, so the bisection keeps a root
+    for _ in range(60):
+        middle = (low + high) / 2
+        if (np.polyval(curve, middle) > 0) == (q1 > 0):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2 * 1e-12
 
 
 def offset(table, edges):
@@ -187,7 +205,7 @@ def main():
         "VCTRL": CONTROLS[0] / 10, "CONTROLS": " ".join(str(v) for v in CONTROLS),
         "B0": vdd * (BAND & 1), "B1": vdd * (BAND >> 1 & 1), "B2": vdd * (BAND >> 2 & 1),
         **{f"C{bit}": vdd * (CODE >> bit & 1) for bit in range(7)},
-        "STEP": os.environ.get("MM_STEP", "0.5p"), "MAX_STEP": os.environ.get("MM_MAX_STEP", "1p"), "TABLE": "offset",
+        "STEP": os.environ.get("MM_STEP", "1p"), "MAX_STEP": os.environ.get("MM_MAX_STEP", "5p"), "TABLE": "offset",
     }
     try:
         spice.run(folder / "mux_mismatch.sp", spice.fill(ROOT / "benches/mux_mismatch.sp", values), minutes=20)

@@ -51,6 +51,14 @@ def test_zero_skew_known_answer():
         assert zero_skew(skews, charges) == pytest.approx(lock, abs=1e-15)
 
 
+def test_zero_skew_follows_a_curved_charge():
+    skews = np.array([-21, -7, 7, 21]) * 1e-12
+    for lock in (-15e-12, -2e-12, 4e-12, 16e-12):
+        shift = (skews - lock) * 1e12
+        charges = (-0.15 * shift - 0.002 * shift ** 2) * 1e-15
+        assert zero_skew(skews, charges) == pytest.approx(lock, abs=1e-16)
+
+
 def test_zero_skew_in_both_orders():
     skews = np.array([-12, 0, 12, 24]) * 1e-12
     charges = -SLOPE * (skews - 5e-12)
