@@ -1,10 +1,11 @@
 """Injection offset of the mux, both edge gates, both converters, the PFD and the pump, for one mismatch seed.
 
-One transient for each control voltage drives the mux's two data inputs through a row of comparisons, the
-reference edge moved against the natural edge by a different skew in each. The skew at which the pump's net
-charge over a reference period crosses zero is where the loop would lock. The offset adds the mux's
-reference-to-output delay less its ring-to-output delay, so it is the injected edge at the mux output less
-the edge that the ring would have given there.
+Each transient drives the mux's two data inputs through a few comparisons, the reference edge moved against
+the natural edge by a different skew in each. The skew at which the pump's net charge over a reference
+period crosses zero is where the loop would lock. A first run at two wide skews finds it roughly, and a
+second run for each control voltage repeats the comparison 4 ps either side of that, so its pump sees
+pulses close to those of lock. The offset adds the mux's reference-to-output delay less its ring-to-output
+delay, so it is the injected edge at the mux output less the edge that the ring would have given there.
 """
 
 import os
@@ -18,7 +19,7 @@ from .edges import MeasureError, crossings, read_table, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("time", "ring", "ref", "out", "current", "ref_pfd", "ring_pfd")
-CONTROLS = tuple(int(c) for c in os.environ.get("MM_CONTROLS", "3 6 9").split())
+CONTROLS = (3, 6, 9)
 
 # A 4 GHz ring against a 250 MHz reference, band 5 and the loop's pump code at tt
 RING_PERIOD = 250e-12
@@ -29,12 +30,15 @@ BAND = 5
 CODE = 55
 SWING = 0.3
 
-# The first comparison only sets up the gates', the PFD's and the pump's history, and is not used
+# The first comparison of a run only sets up the gates', the PFD's and the pump's history, and is not used.
+# The ring input toggles only around the comparisons, which keeps a sample near 4 minutes at tt.
 FIRST_EDGE = RING_PERIOD / 2 + 8 * RING_PERIOD
-WARM_UP_SKEW = 0.0
-SKEWS = tuple(float(s) * 1e-12 for s in os.environ.get("MM_SKEWS", "-21 -7 7 21").split())
-RING_BEFORE = int(os.environ.get("MM_BEFORE", "4"))
+COARSE_SKEWS = (-16e-12, 16e-12)
+FINE_STEP = 4e-12
+SKEW_LIMIT = 40e-12
+RING_BEFORE = 4
 RING_AFTER = 2
+STEP, MAX_STEP = "1p", "5p"
 
 # Window and select rise a quarter ring period ahead of the natural edge; the select falls while both inputs
 # are high, the window with the clear, and the clear ends half a nanosecond before the next window
@@ -79,10 +83,10 @@ def ring_changes(edges, before, after):
     return [(rise, True) for rise in rises] + [(rise + RING_PERIOD / 2, False) for rise in rises]
 
 
-def stimulus(skews, vcc, before=0):
+def stimulus(skews, vcc, before=RING_BEFORE, warm_up=0.0):
     """Template values of the sources for a warm-up comparison and then one comparison at each skew."""
     edges = natural_edges(len(skews) + 1)
-    offsets = [WARM_UP_SKEW, *skews]
+    offsets = [warm_up, *skews]
     reference, select, window, clear = [], [], [], []
     for edge, skew in zip(edges, offsets):
         reference += [(edge + skew, True), (edge + REF_PERIOD / 2, False)]
@@ -178,9 +182,20 @@ def zero_skew(skews, charges):
     return (low + high) / 2 * 1e-12
 
 
-def offset(table, edges):
-    """Injection offset at one control voltage, and its parts, in seconds and coulombs per second."""
-    skews, charges, ref_delays, ring_delays = comparisons(table, edges)
+def estimate(skews, charges):
+    """Rough zero of the net charge from two comparisons, by a straight line, kept within SKEW_LIMIT."""
+    (s1, s2), (q1, q2) = skews, charges
+    if not q2 < q1:
+        raise MeasureError("net charge does not fall as the reference comes later: an edge or sign is swapped")
+    return float(np.clip(s1 - q1 * (s2 - s1) / (q2 - q1), -SKEW_LIMIT, SKEW_LIMIT))
+
+
+def offset(fine, coarse=None):
+    """Injection offset at one control voltage and its parts, in seconds and coulombs per second, from the
+    comparisons of the fine run, or of both runs where the fine one does not straddle the zero."""
+    skews, charges, ref_delays, ring_delays = fine
+    if coarse is not None and np.any(charges > 0) == np.all(charges > 0):
+        skews, charges, ref_delays, ring_delays = (np.concatenate(pair) for pair in zip(fine, coarse))
     lock = zero_skew(skews, charges)
     # The deselected ring edge slows the reference path when it comes first, so the reference delay is taken
     # at the lock skew
@@ -195,22 +210,34 @@ def worst_offset(found):
     return worst([parts["offset"] for parts in found.values()])
 
 
+def run(folder, name, common, skews, controls, warm_up=0.0):
+    """One deck over the given control voltages (in tenths of a volt); the comparisons of each."""
+    values, edges = stimulus(skews, common["VCC"], warm_up=warm_up)
+    values |= common | {"VCTRL": controls[0] / 10, "CONTROLS": " ".join(str(c) for c in controls), "TABLE": name}
+    spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/mux_mismatch.sp", values), minutes=20)
+    return {control: comparisons(read_table(folder / f"{name}_{control}.txt", COLUMNS), edges)
+            for control in controls}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, vcc = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"])
-    values, edges = stimulus(SKEWS, vcc, RING_BEFORE)
-    values |= {
+    common = {
         "HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT,
         "VDD": vdd, "VCC": vcc, "LOW": f"{vcc - SWING:.6g}", "EDGE": f"{EDGE:.6g}", "SOURCE_R": SOURCE_R,
-        "VCTRL": CONTROLS[0] / 10, "CONTROLS": " ".join(str(v) for v in CONTROLS),
         "B0": vdd * (BAND & 1), "B1": vdd * (BAND >> 1 & 1), "B2": vdd * (BAND >> 2 & 1),
         **{f"C{bit}": vdd * (CODE >> bit & 1) for bit in range(7)},
-        "STEP": os.environ.get("MM_STEP", "1p"), "MAX_STEP": os.environ.get("MM_MAX_STEP", "5p"), "TABLE": "offset",
+        "STEP": STEP, "MAX_STEP": MAX_STEP,
     }
     try:
-        spice.run(folder / "mux_mismatch.sp", spice.fill(ROOT / "benches/mux_mismatch.sp", values), minutes=20)
-        found = {control / 10: offset(read_table(folder / f"offset_{control}.txt", COLUMNS), edges)
-                 for control in CONTROLS}
+        coarse = run(folder, "coarse", common, COARSE_SKEWS, CONTROLS)
+        found = {}
+        for control in CONTROLS:
+            center = estimate(*coarse[control][:2])
+            print(f"vctrl {control / 10:.1f} V: first estimate {center * 1e12:+.2f} ps")
+            fine = run(folder, f"fine{control}", common, (center - FINE_STEP, center + FINE_STEP), (control,),
+                       warm_up=center)
+            found[control / 10] = offset(fine[control], coarse[control])
         figure = worst_offset(found)
     except (spice.SimulationError, MeasureError) as error:
         print(f"mux_mismatch: {error}", file=sys.stderr)

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from sulma.edges import MeasureError, read_table
-from sulma.mismatch_bench import (COLUMNS, REF_PERIOD, RING_PERIOD, comparisons, natural_edges, offset, stimulus,
-                                  worst_offset, zero_skew)
+from sulma.mismatch_bench import (COLUMNS, REF_PERIOD, RING_PERIOD, SKEW_LIMIT, comparisons, estimate, natural_edges,
+                                  offset, stimulus, worst_offset, zero_skew)
 
 CASES = "tests/cases"
 STEP = 0.5e-12
@@ -95,19 +95,39 @@ def test_comparisons_read_skew_charge_and_delays():
 
 def test_offset_adds_mux_difference_to_lock_skew():
     table, edges = synthetic([-12e-12, 0.0, 12e-12, 24e-12], 5e-12, ref_delay=30e-12, ring_delay=26e-12)
-    parts = offset(table, edges)
+    parts = offset(comparisons(table, edges))
     assert parts["lock_skew"] == pytest.approx(5e-12, abs=0.05e-12)
     assert parts["mux_difference"] == pytest.approx(4e-12, abs=0.05e-12)
     assert parts["offset"] == pytest.approx(9e-12, abs=0.1e-12)
     table, edges = synthetic([-12e-12, 0.0, 12e-12, 24e-12], 10e-12, ref_delay=26e-12, ring_delay=30e-12)
-    assert offset(table, edges)["offset"] == pytest.approx(6e-12, abs=0.1e-12)
+    assert offset(comparisons(table, edges))["offset"] == pytest.approx(6e-12, abs=0.1e-12)
 
 
 def test_reference_delay_is_taken_at_the_lock_skew():
     table, edges = synthetic([-12e-12, 0.0, 12e-12, 24e-12], 5e-12, delay_slope=0.05)
-    parts = offset(table, edges)
+    parts = offset(comparisons(table, edges))
     assert parts["mux_difference"] == pytest.approx(4.25e-12, abs=0.05e-12)
     assert parts["offset"] == pytest.approx(9.25e-12, abs=0.1e-12)
+
+
+def test_estimate_is_the_straight_line_zero_within_the_limit():
+    assert estimate((-16e-12, 16e-12), (2e-15, -2e-15)) == pytest.approx(0.0, abs=1e-16)
+    assert estimate((-16e-12, 16e-12), (3e-15, -1e-15)) == pytest.approx(8e-12, abs=1e-16)
+    assert estimate((-16e-12, 16e-12), (-1e-15, -3e-15)) == pytest.approx(-32e-12, abs=1e-16)
+    assert estimate((-16e-12, 16e-12), (9e-15, 8e-15)) == SKEW_LIMIT
+    with pytest.raises(MeasureError):
+        estimate((-16e-12, 16e-12), (-2e-15, 2e-15))
+
+
+def test_fine_run_alone_when_it_straddles_the_zero():
+    fine = tuple(np.array(values) for values in ([1e-12, 9e-12], [0.6e-15, -0.6e-15], [30e-12] * 2, [26e-12] * 2))
+    coarse = tuple(np.array(values) for values in ([-16e-12, 16e-12], [9e-15, -9e-15], [50e-12] * 2, [26e-12] * 2))
+    assert offset(fine, coarse)["lock_skew"] == pytest.approx(5e-12, abs=1e-16)
+    assert offset(fine, coarse)["mux_difference"] == pytest.approx(4e-12, abs=1e-16)
+    # a fine run that stays on one side is joined with the coarse one
+    late = (fine[0], fine[1] + 2e-15, fine[2], fine[3])
+    parts = offset(late, coarse)
+    assert 9e-12 < parts["lock_skew"] < 16e-12
 
 
 def test_lost_edges_fail():
