@@ -21,9 +21,11 @@ ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("time", "ring", "ref", "out", "current", "ref_pfd", "ring_pfd")
 CONTROLS = (3, 6, 9)
 
-# A 4 GHz ring against a 250 MHz reference, band 5 and the loop's pump code at tt
+# A 4 GHz ring against a 250 MHz reference, band 5 and the loop's pump code at tt. The comparisons come
+# every 2.5 ns to save run time; the pump's idle current makes up the rest of each 4 ns reference period.
 RING_PERIOD = 250e-12
 REF_PERIOD = 16 * RING_PERIOD
+BENCH_PERIOD = 10 * RING_PERIOD
 EDGE = 25e-12
 SOURCE_R = 250
 BAND = 5
@@ -31,8 +33,8 @@ CODE = 55
 SWING = 0.3
 
 # The first comparison of a run only sets up the gates', the PFD's and the pump's history, and is not used.
-# The ring input toggles only around the comparisons, which keeps a sample near 4 minutes at tt.
-FIRST_EDGE = RING_PERIOD / 2 + 8 * RING_PERIOD
+# The ring input toggles only around the comparisons, which keeps a sample near 3 minutes at tt.
+FIRST_EDGE = RING_PERIOD / 2 + 4 * RING_PERIOD
 COARSE_SKEWS = (-16e-12, 16e-12)
 FINE_STEP = 4e-12
 SKEW_LIMIT = 40e-12
@@ -44,13 +46,14 @@ STEP, MAX_STEP = "1p", "5p"
 # are high, the window with the clear, and the clear ends half a nanosecond before the next window
 WINDOW_LEAD = RING_PERIOD / 4
 SELECT_FALL = 100e-12
-CLEAR_RISE = 1.5e-9
-CLEAR_FALL = 3.5e-9
+CLEAR_RISE = 1.2e-9
+CLEAR_FALL = 2.0e-9
+IDLE = (-0.45e-9, -0.1e-9)
 
 
 def natural_edges(count):
     """Times of the natural edges, one a reference period, on rising crossings of the ring source."""
-    return FIRST_EDGE + REF_PERIOD * np.arange(count)
+    return FIRST_EDGE + BENCH_PERIOD * np.arange(count)
 
 
 def pwl(start_high, changes, high, low):
@@ -73,13 +76,9 @@ def pair(start_high, changes, vcc):
 
 
 def ring_changes(edges, before, after):
-    """Rising and falling crossings of the ring input: BEFORE periods ahead of each natural edge to AFTER
-    periods behind it, or every period when BEFORE is zero."""
-    if before == 0:
-        count = int(round((edges[-1] - edges[0]) / RING_PERIOD)) + round(REF_PERIOD / RING_PERIOD)
-        rises = edges[0] - 8 * RING_PERIOD + RING_PERIOD * np.arange(count + 8)
-    else:
-        rises = np.concatenate([edge + RING_PERIOD * np.arange(-before, after + 1) for edge in edges])
+    """Rising and falling crossings of the ring input, from BEFORE periods ahead of each natural edge to
+    AFTER periods behind it."""
+    rises = np.concatenate([edge + RING_PERIOD * np.arange(-before, after + 1) for edge in edges])
     return [(rise, True) for rise in rises] + [(rise + RING_PERIOD / 2, False) for rise in rises]
 
 
@@ -89,15 +88,16 @@ def stimulus(skews, vcc, before=RING_BEFORE, warm_up=0.0):
     offsets = [warm_up, *skews]
     reference, select, window, clear = [], [], [], []
     for edge, skew in zip(edges, offsets):
-        reference += [(edge + skew, True), (edge + REF_PERIOD / 2, False)]
+        reference += [(edge + skew, True), (edge + BENCH_PERIOD / 2, False)]
         select += [(edge - WINDOW_LEAD, True), (edge + SELECT_FALL, False)]
         window += [(edge - WINDOW_LEAD, True), (edge + CLEAR_RISE, False)]
         clear += [(edge + CLEAR_RISE, True), (edge + CLEAR_FALL, False)]
     run = edges[0] - WINDOW_LEAD - 0.5e-9
     values = {"RUN": f"{run:.6g}", "RUN_END": f"{run + 0.1e-9:.6g}",
-              "STOP": f"{edges[-1] + 0.75 * REF_PERIOD + 0.05e-9:.6g}"}
-    for name, start_high, changes in (("RING", False, ring_changes(edges, before, RING_AFTER)), ("REF", False, reference), ("SEL", False, select),
-                                      ("WIN", False, window), ("CLR", True, [(run, False)] + clear)):
+              "STOP": f"{edges[-1] + 0.75 * BENCH_PERIOD + 0.05e-9:.6g}"}
+    for name, start_high, changes in (("RING", False, ring_changes(edges, before, RING_AFTER)),
+                                      ("REF", False, reference), ("SEL", False, select), ("WIN", False, window),
+                                      ("CLR", True, [(run, False)] + clear)):
         values[f"{name}_P"], values[f"{name}_N"] = pair(start_high, changes, vcc)
     return values, edges
 
@@ -120,7 +120,7 @@ def one_crossing(edges, start, stop, what):
 
 
 def comparisons(table, edges):
-    """Skew (reference less natural edge at the mux inputs), net charge over the period, and the mux's
+    """Skew (reference less natural edge at the mux inputs), net charge over a reference period, and the mux's
     reference-to-output and ring-to-output delays, for every comparison after the warm-up."""
     time = table["time"]
     ring = crossings(time, table["ring"], 0.0)
@@ -133,7 +133,9 @@ def comparisons(table, edges):
         injected = one_crossing(reference, edge - RING_PERIOD / 4, edge + RING_PERIOD / 4, "reference edges")
         ref_out = one_crossing(output, injected, injected + RING_PERIOD / 2, "output edges after the reference")
         ring_out = one_crossing(output, before, before + RING_PERIOD / 2, "output edges after the ring")
-        charge = integral(time, table["current"], edge - REF_PERIOD / 4, edge + 3 * REF_PERIOD / 4)
+        charge = integral(time, table["current"], edge - BENCH_PERIOD / 4, edge + 3 * BENCH_PERIOD / 4)
+        idle = integral(time, table["current"], edge + IDLE[0], edge + IDLE[1]) / (IDLE[1] - IDLE[0])
+        charge += idle * (REF_PERIOD - BENCH_PERIOD)
         rows.append((injected - natural, charge, ref_out - injected, ring_out - before))
     return np.array(rows).T
 

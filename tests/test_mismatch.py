@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from sulma.edges import MeasureError, read_table
-from sulma.mismatch_bench import (COLUMNS, REF_PERIOD, RING_PERIOD, SKEW_LIMIT, comparisons, estimate, natural_edges,
-                                  offset, stimulus, worst_offset, zero_skew)
+from sulma.mismatch_bench import (BENCH_PERIOD, COLUMNS, REF_PERIOD, RING_PERIOD, SKEW_LIMIT, comparisons, estimate,
+                                  natural_edges, offset, stimulus, worst_offset, zero_skew)
 
 CASES = "tests/cases"
 STEP = 0.5e-12
@@ -23,23 +23,25 @@ def square(time, rises, falls, ramp=20e-12):
     return np.interp(time, points, values)
 
 
-def synthetic(skews, lock_skew, ref_delay=30e-12, ring_delay=26e-12, slope=SLOPE, warm_up=0.0, delay_slope=0.0):
+def synthetic(skews, lock_skew, ref_delay=30e-12, ring_delay=26e-12, slope=SLOPE, warm_up=0.0, delay_slope=0.0,
+              idle=0.0):
     """Mux inputs and output, and a pump current whose charge over each period is -slope (skew - lock_skew).
     The reference-to-output delay moves by delay_slope for each second of skew."""
     edges = natural_edges(len(skews) + 1)
-    time = np.arange(0, edges[-1] + REF_PERIOD, STEP)
-    ring_rises = edges[0] - 8 * RING_PERIOD + RING_PERIOD * np.arange(16 * len(edges) + 8)
+    time = np.arange(0, edges[-1] + BENCH_PERIOD, STEP)
+    ring_rises = edges[0] - 4 * RING_PERIOD + RING_PERIOD * np.arange(10 * len(edges) + 4)
     ring = square(time, ring_rises, ring_rises + RING_PERIOD / 2)
     references = edges + np.array([warm_up, *skews])
-    reference = square(time, references, edges + REF_PERIOD / 2)
+    reference = square(time, references, edges + BENCH_PERIOD / 2)
     # the output follows the ring except in each comparison, where it takes the reference edge
     output_rises = [rise + ring_delay for rise in ring_rises if np.min(np.abs(rise - edges)) > 1e-12]
     output_rises += list(references + ref_delay + delay_slope * np.array([warm_up, *skews]))
     output = square(time, sorted(output_rises), ring_rises + RING_PERIOD / 2 + ring_delay)
-    current = np.zeros_like(time)
+    current = np.full_like(time, idle)
     for edge, skew in zip(edges, [warm_up, *skews]):
-        pulse = (time >= edge + 50e-12) & (time < edge + 150e-12)
-        current[pulse] = -slope * (skew - lock_skew) / 100e-12
+        # 100 ps of current with 10 ps ramps
+        pulse = np.interp(time, edge + np.array([45, 55, 145, 155]) * 1e-12, [0, 1, 1, 0])
+        current += pulse * -slope * (skew - lock_skew) / 100e-12
     return {"time": time, "ring": ring, "ref": reference, "out": output, "current": current,
             "ref_pfd": np.zeros_like(time), "ring_pfd": np.zeros_like(time)}, edges
 
@@ -91,6 +93,14 @@ def test_comparisons_read_skew_charge_and_delays():
     assert charges == pytest.approx(-SLOPE * (np.array(skews) - 5e-12), abs=0.01e-15)
     assert ref_delays == pytest.approx([30e-12] * 4, abs=0.05e-12)
     assert ring_delays == pytest.approx([26e-12] * 4, abs=0.05e-12)
+
+
+def test_idle_current_counts_over_a_whole_reference_period():
+    skews = [-12e-12, 0.0, 12e-12, 24e-12]
+    table, edges = synthetic(skews, 5e-12, idle=0.1e-6)
+    charges = comparisons(table, edges)[1]
+    assert charges == pytest.approx(-SLOPE * (np.array(skews) - 5e-12) + 0.1e-6 * REF_PERIOD, abs=0.01e-15)
+    assert REF_PERIOD == pytest.approx(4e-9)
 
 
 def test_offset_adds_mux_difference_to_lock_skew():
