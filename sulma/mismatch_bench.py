@@ -32,14 +32,14 @@ BAND = 5
 CODE = 55
 SWING = 0.3
 
-# The first comparison of a run only sets up the gates', the PFD's and the pump's history, and is not used.
-# The ring input toggles only around the comparisons, which keeps a sample near 3 minutes at tt.
+# A fine run starts with a warm-up comparison at the rough zero, which sets up the gates', the PFD's and the
+# pump's history and is not used. The ring input toggles only around the comparisons, to save run time.
 FIRST_EDGE = RING_PERIOD / 2 + 4 * RING_PERIOD
 COARSE_SKEWS = (-16e-12, 16e-12)
 FINE_STEP = 4e-12
 SKEW_LIMIT = 40e-12
 RING_BEFORE = 4
-RING_AFTER = 2
+RING_AFTER = 1
 STEP, MAX_STEP = "1p", "5p"
 
 # Window and select rise a quarter ring period ahead of the natural edge; the select falls while both inputs
@@ -82,10 +82,11 @@ def ring_changes(edges, before, after):
     return [(rise, True) for rise in rises] + [(rise + RING_PERIOD / 2, False) for rise in rises]
 
 
-def stimulus(skews, vcc, before=RING_BEFORE, warm_up=0.0):
-    """Template values of the sources for a warm-up comparison and then one comparison at each skew."""
-    edges = natural_edges(len(skews) + 1)
-    offsets = [warm_up, *skews]
+def stimulus(skews, vcc, before=RING_BEFORE, warm_up=None):
+    """Template values of the sources for a comparison at each skew, after a warm-up comparison at its own
+    skew if one is given, and the natural edges of the comparisons that count."""
+    offsets = list(skews) if warm_up is None else [warm_up, *skews]
+    edges = natural_edges(len(offsets))
     reference, select, window, clear = [], [], [], []
     for edge, skew in zip(edges, offsets):
         reference += [(edge + skew, True), (edge + BENCH_PERIOD / 2, False)]
@@ -99,7 +100,7 @@ def stimulus(skews, vcc, before=RING_BEFORE, warm_up=0.0):
                                       ("REF", False, reference), ("SEL", False, select), ("WIN", False, window),
                                       ("CLR", True, [(run, False)] + clear)):
         values[f"{name}_P"], values[f"{name}_N"] = pair(start_high, changes, vcc)
-    return values, edges
+    return values, edges[len(edges) - len(skews):]
 
 
 def integral(time, value, start, stop):
@@ -121,13 +122,13 @@ def one_crossing(edges, start, stop, what):
 
 def comparisons(table, edges):
     """Skew (reference less natural edge at the mux inputs), net charge over a reference period, and the mux's
-    reference-to-output and ring-to-output delays, for every comparison after the warm-up."""
+    reference-to-output and ring-to-output delays, for the comparison at each natural edge given."""
     time = table["time"]
     ring = crossings(time, table["ring"], 0.0)
     reference = crossings(time, table["ref"], 0.0)
     output = crossings(time, table["out"], 0.0)
     rows = []
-    for edge in edges[1:]:
+    for edge in edges:
         natural = one_crossing(ring, edge - RING_PERIOD / 4, edge + RING_PERIOD / 4, "natural edges")
         before = one_crossing(ring, edge - 5 * RING_PERIOD / 4, edge - 3 * RING_PERIOD / 4, "ring edges")
         injected = one_crossing(reference, edge - RING_PERIOD / 4, edge + RING_PERIOD / 4, "reference edges")
@@ -212,7 +213,7 @@ def worst_offset(found):
     return worst([parts["offset"] for parts in found.values()])
 
 
-def run(folder, name, common, skews, controls, warm_up=0.0):
+def run(folder, name, common, skews, controls, warm_up=None):
     """One deck over the given control voltages (in tenths of a volt); the comparisons of each."""
     values, edges = stimulus(skews, common["VCC"], warm_up=warm_up)
     values |= common | {"VCTRL": controls[0] / 10, "CONTROLS": " ".join(str(c) for c in controls), "TABLE": name}

@@ -43,7 +43,7 @@ def synthetic(skews, lock_skew, ref_delay=30e-12, ring_delay=26e-12, slope=SLOPE
         pulse = np.interp(time, edge + np.array([45, 55, 145, 155]) * 1e-12, [0, 1, 1, 0])
         current += pulse * -slope * (skew - lock_skew) / 100e-12
     return {"time": time, "ring": ring, "ref": reference, "out": output, "current": current,
-            "ref_pfd": np.zeros_like(time), "ring_pfd": np.zeros_like(time)}, edges
+            "ref_pfd": np.zeros_like(time), "ring_pfd": np.zeros_like(time)}, edges[1:]
 
 
 def test_zero_skew_known_answer():
@@ -163,11 +163,14 @@ def test_worst_offset_keeps_sign_in_both_orders():
 
 
 def test_stimulus_places_reference_at_each_skew():
-    values, edges = stimulus([-12e-12, 24e-12], 2.5)
-    points = np.array(values["REF_P"].split(), dtype=float).reshape(-1, 2)
-    rises = [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:]) if b[1] > a[1]]
-    assert rises == pytest.approx(edges + np.array([0, -12e-12, 24e-12]), abs=1e-16)
-    assert np.all(np.diff(points[:, 0]) > 0)
+    for warm_up, first in ((None, []), (3e-12, [3e-12])):
+        values, edges = stimulus([-12e-12, 24e-12], 2.5, warm_up=warm_up)
+        points = np.array(values["REF_P"].split(), dtype=float).reshape(-1, 2)
+        rises = np.array([(a[0] + b[0]) / 2 for a, b in zip(points, points[1:]) if b[1] > a[1]])
+        assert len(edges) == 2
+        assert rises - natural_edges(len(rises)) == pytest.approx(first + [-12e-12, 24e-12], abs=1e-16)
+        assert rises[-2:] - edges == pytest.approx([-12e-12, 24e-12], abs=1e-16)
+        assert np.all(np.diff(points[:, 0]) > 0)
 
 
 def test_missing_and_garbled_tables_fail():
