@@ -32,12 +32,15 @@ BAND = 5
 CODE = 55
 SWING = 0.3
 
-# A fine run starts with a warm-up comparison at the rough zero, which sets up the gates', the PFD's and the
-# pump's history and is not used. The ring input toggles only around the comparisons, to save run time.
+# Every run starts with a warm-up comparison, which is not used: the first comparison after the PFD's clear
+# gives almost no net charge whatever the skew. The fine runs warm up at the rough zero. The ring input
+# toggles only around the comparisons, to save run time.
 FIRST_EDGE = RING_PERIOD / 2 + 4 * RING_PERIOD
 COARSE_SKEWS = (-16e-12, 16e-12)
 FINE_STEP = 4e-12
 SKEW_LIMIT = 40e-12
+# A quarter of the smallest charge per skew seen at tt (0.12 fC/ps at 0.3 V); less means a dead comparison
+MIN_SLOPE = 0.03e-15 / 1e-12
 RING_BEFORE = 4
 RING_AFTER = 1
 STEP, MAX_STEP = "1p", "5p"
@@ -190,6 +193,9 @@ def estimate(skews, charges):
     (s1, s2), (q1, q2) = skews, charges
     if not q2 < q1:
         raise MeasureError("net charge does not fall as the reference comes later: an edge or sign is swapped")
+    if (q1 - q2) / (s2 - s1) < MIN_SLOPE:
+        raise MeasureError(f"net charge moves by {(q1 - q2) * 1e15:.3f} fC over {(s2 - s1) * 1e12:.0f} ps of skew: "
+                           f"a comparison did not pump")
     return float(np.clip(s1 - q1 * (s2 - s1) / (q2 - q1), -SKEW_LIMIT, SKEW_LIMIT))
 
 
@@ -233,7 +239,7 @@ def main():
         "STEP": STEP, "MAX_STEP": MAX_STEP,
     }
     try:
-        coarse = run(folder, "coarse", common, COARSE_SKEWS, CONTROLS)
+        coarse = run(folder, "coarse", common, COARSE_SKEWS, CONTROLS, warm_up=0.0)
         found = {}
         for control in CONTROLS:
             center = estimate(*coarse[control][:2])

@@ -124,9 +124,12 @@ def test_estimate_is_the_straight_line_zero_within_the_limit():
     assert estimate((-16e-12, 16e-12), (2e-15, -2e-15)) == pytest.approx(0.0, abs=1e-16)
     assert estimate((-16e-12, 16e-12), (3e-15, -1e-15)) == pytest.approx(8e-12, abs=1e-16)
     assert estimate((-16e-12, 16e-12), (-1e-15, -3e-15)) == pytest.approx(-32e-12, abs=1e-16)
-    assert estimate((-16e-12, 16e-12), (9e-15, 8e-15)) == SKEW_LIMIT
+    assert estimate((-16e-12, 16e-12), (9e-15, 7e-15)) == SKEW_LIMIT
     with pytest.raises(MeasureError):
         estimate((-16e-12, 16e-12), (-2e-15, 2e-15))
+    # a first comparison that hardly pumps
+    with pytest.raises(MeasureError):
+        estimate((-16e-12, 16e-12), (-0.001e-15, -0.5e-15))
 
 
 def test_fine_run_alone_when_it_straddles_the_zero():
