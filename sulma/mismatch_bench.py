@@ -46,7 +46,7 @@ RING_AFTER = 1
 STEP, MAX_STEP = "1p", "5p"
 
 # Window and select rise a quarter ring period ahead of the natural edge; the select falls while both inputs
-# are high, the window with the clear, and the clear ends half a nanosecond before the next window
+# are high, the window with the clear, and the clear ends about half a nanosecond before the next window
 WINDOW_LEAD = RING_PERIOD / 4
 SELECT_FALL = 100e-12
 CLEAR_RISE = 1.2e-9
@@ -55,7 +55,7 @@ IDLE = (-0.45e-9, -0.1e-9)
 
 
 def natural_edges(count):
-    """Times of the natural edges, one a reference period, on rising crossings of the ring source."""
+    """Times of the natural edges, one every BENCH_PERIOD, on rising crossings of the ring source."""
     return FIRST_EDGE + BENCH_PERIOD * np.arange(count)
 
 
@@ -149,7 +149,7 @@ def zero_skew(skews, charges):
 
     A quadratic goes through the two comparisons around the crossing and the neighbour on the crossing's
     side, so the curvature of the charge (the PFD's and the pump's, largest at low control voltage) costs
-    little between skews 14 ps apart. A later reference edge must give less up charge; a rising charge
+    little where the comparisons lie far apart. A later reference edge must give less up charge; a rising charge
     means an edge or a sign is swapped, and a charge that does not cross zero exactly once leaves the lock
     point unknown.
     """
