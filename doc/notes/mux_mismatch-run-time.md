@@ -30,8 +30,10 @@ period. A rough run at -16 and +16 ps finds the zero of the net charge, and one 
 voltage repeats the comparison 4 ps either side of it after a warm-up comparison there. One run of four
 comparisons from -21 to +21 ps was tried first, but the charge at a given skew moved by up to 0.19 fC
 (about 0.8 ps at 0.9 V) with the skews around it, because a large net charge disturbs the pump for the
-next comparison. The fine run keeps the pump's pulses close to those of lock. A sample now takes
-3 min 19 s at tt.
+next comparison. The fine run keeps the pump's pulses close to those of lock. Every run starts with a
+warm-up comparison, because the first comparison after the PFD's clear gave almost no net charge
+(under 0.1 fC at -16 ps of skew). A sample now takes 3.4 to 4.7 min at tt and 4.7 to 5.0 min at ss and ff
+on the shared machine, still over the 3 min aim.
 
 Each step was checked against the slower bench on the same comparisons.
 
@@ -40,6 +42,6 @@ Each step was checked against the slower bench on the same comparisons.
 | continuous ring, 1 ps limit, 4 ns | tt nominal, 0.6 V, skews -12, 0, 12 ps | 1.82 ps | 0.69 ps | 2.51 ps |
 | ring bursts, 5 ps limit, 4 ns | same | 1.76 ps | 0.59 ps | 2.35 ps |
 | ring bursts, 4 ns, rough and fine runs | tt seed 3, 0.3 / 0.6 / 0.9 V | 31.76 / 16.65 / 22.55 ps | | 33.80 / 17.55 / 23.12 ps |
-| ring bursts, 2.5 ns, rough and fine runs | same | 31.54 / 17.03 / 22.83 ps | | 33.54 / 17.93 / 23.43 ps |
+| ring bursts, 2.5 ns, rough and fine runs | same | 31.50 / 17.05 / 22.91 ps | | 33.51 / 17.94 / 23.50 ps |
 
 The shorter bench moves the offset by up to 0.4 ps, which we accept for the run time.
