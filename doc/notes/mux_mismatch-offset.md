@@ -21,8 +21,8 @@ picoseconds of either sign, and differ between the three control voltages of one
 The offset is the skew at the mux data inputs (reference less natural edge) at which the pump's net charge
 over a reference period is zero, plus the mux's reference-to-output delay less its ring-to-output delay.
 A positive offset puts the injected edge late. These runs were made by hand with the header that signoff
-gives a sample (the kit's mismatch sections and `.option seed`), and signoff's own run of sample 1 at tt
-found the same first estimates as seed 1 here.
+gives a sample (the kit's mismatch sections and `.option seed`). Signoff's own run of samples 1 and 2 at
+tt gave the same figures as seeds 1 and 2 here (-14.575 and +27.779 ps).
 
 ## Cause
 
