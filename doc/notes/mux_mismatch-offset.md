@@ -26,8 +26,8 @@ tt gave the same figures as seeds 1 and 2 here (-14.575 and +27.779 ps).
 
 ## Cause
 
-Most of it is the pump's net charge, not the mux or the gates. Each comparison leaves a tail of up current
-after the PFD's pulses, about 30 uA decaying over a few hundred picoseconds. Without mismatch it is worth
+Almost all of the offset is the lock skew, where the pump's net charge balances. The mux's own delay
+difference stays within 2.7 ps of zero. Each comparison leaves a tail of up current after the PFD's pulses, about 30 uA decaying over a few hundred picoseconds. Without mismatch it is worth
 1.6, 2.1 and 2.6 fC at 0.3, 0.6 and 0.9 V (tt), and 1.3 to 3.1 fC in the fine runs of tt seeds 1 and 2.
 The loop must cancel it with a wider dn pulse, and the charge per picosecond of skew is only 0.12 to
 0.34 fC/ps, so every femtocoulomb of tail moves the lock point by 3 to 8 ps. This is the effect that leaves
@@ -38,6 +38,7 @@ the systematic part alone misses 7 ps at the ends of the control range.
 
 The mux's delay difference lies between -2.7 and +2.5 ps in these runs. It follows the lock skew more than
 the seed, because the reference path is about 1.5 ps slower when the deselected ring edge comes first.
+Which block's mismatch spreads the lock skew is not known yet.
 
 One sample with mismatch in the HBTs and passives only, and one with mismatch in the MOS devices only
 (tt, seed 5 of each setup, which draws other values than the full seed 5), moved the offset from nominal by
@@ -49,5 +50,7 @@ higher than its calibration assumes by the same factor.
 
 ## Next steps
 
-The pump's post-pulse charge must come down, and its spread over seeds with it, before the offset can
-meet 7 ps. The testbench itself needs no change for that.
+The pump's post-pulse charge must come down before even the systematic offset can meet 7 ps. The spread
+over seeds then needs a split by block, for example the same comparisons with each block's devices taken
+out of the mismatch in turn, over more seeds than the two above. The testbench itself needs no change for
+either.
