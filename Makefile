@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/sulma.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists loop model logic tuning test signoff clean
+.PHONY: all setup netlists loop model logic tuning mismatch crossings test signoff clean
 
 all: netlists
 
@@ -33,6 +33,21 @@ model: setup netlists
 
 logic:
 	signoff sim $(CONFIG) logic
+
+# Longer sweeps, outside CI; their results are recorded in doc/
+CROSSING_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
+CROSSING_BENCHES := bias_op cmos2cml_edge stage_delay mux_delay v2i_gain select_window gate_latency div2_range \
+	cml2cmos_pulse tspc_count pfd_reset pump_match buffer_swing
+
+mismatch: setup netlists
+	for corner in tt ss ff; do \
+		signoff sim sweeps/mismatch.toml mux_mismatch --corner $$corner --out build/signoff/mismatch_$$corner || exit 1; \
+	done
+
+crossings: netlists
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim sweeps/crossings.toml $$bench --corner $$corner --out build/signoff/crossings/$$corner/$$bench; \
+	done; done
 
 tuning: netlists
 	signoff sim $(CONFIG) tuning --corner tt
