@@ -5,6 +5,7 @@ cmos2cml edge, delay and enable hold
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/netlists/cmos2cml.spice
+.include ../build/netlists/cmos2cml_static.spice
 .include ../build/netlists/bias.spice
 
 * supplies, the cell's own kept apart from the bench's
@@ -29,6 +30,9 @@ venable enable_src 0 pwl(0 {vdd} 14n {vdd} 14.05n 0)
 renable enable_src en 100
 
 xdut in en out_p out_n vbn vcc_dut vdd_dut 0 cmos2cml
+vcc_static vcc_static 0 {vcc}
+vdd_static vdd_static 0 {vdd}
+xstatic in en static_p static_n vbn vcc_static vdd_static 0 cmos2cml_static
 xslow in_slow en slow_p slow_n vbn vcc vdd 0 cmos2cml
 
 * load: 10 fF of wire, a follower pair at 300 uA each and a ring-stage input pair (Nx=2, 1.2 mA)
@@ -48,6 +52,22 @@ xpair_tail_a pair_e vbn pair_ta 0 npn13G2 Nx=6
 xpair_tail_b pair_e vbn pair_tb 0 npn13G2 Nx=6
 xpair_ra pair_ta 0 0 rppd w=1u l=9.3u m=6 b=0
 xpair_rb pair_tb 0 0 rppd w=1u l=9.3u m=6 b=0
+* the static variant drives the select's mask input and the dividers' resets: a follower pair and a pair
+xstatic_fp vcc static_p static_fp 0 npn13G2 Nx=1
+xstatic_fn vcc static_n static_fn 0 npn13G2 Nx=1
+xstatic_sp static_fp vbn static_sp_e 0 npn13G2 Nx=3
+xstatic_sn static_fn vbn static_sn_e 0 npn13G2 Nx=3
+xstatic_sp_r static_sp_e 0 0 rppd w=1u l=9.3u m=3 b=0
+xstatic_sn_r static_sn_e 0 0 rppd w=1u l=9.3u m=3 b=0
+xstatic_wp static_p 0 cap_cmim w=2.5u l=2.5u m=1
+xstatic_wn static_n 0 cap_cmim w=2.5u l=2.5u m=1
+xstatic_pp static_pn static_p static_pe 0 npn13G2 Nx=2
+xstatic_pn static_pp static_n static_pe 0 npn13G2 Nx=2
+xstatic_rp vcc static_pp 0 rppd w=1u l=0.7u m=1 b=0
+xstatic_rn vcc static_pn 0 rppd w=1u l=0.7u m=1 b=0
+xstatic_ta static_pe vbn static_ta_e 0 npn13G2 Nx=6
+xstatic_ra static_ta_e 0 0 rppd w=1u l=9.3u m=6 b=0
+
 * same load on the slope-check copy
 xslow_wp slow_p 0 cap_cmim w=2.5u l=2.5u m=1
 xslow_wn slow_n 0 cap_cmim w=2.5u l=2.5u m=1
@@ -96,6 +116,20 @@ meas tran held_max max out from=15n to=22n
 meas tran held_min min out from=15n to=22n
 meas tran held_p avg v(out_p) from=15n to=22n
 meas tran i_vcc avg i(vcc_dut) from=5n to=13n
+let static = v(static_p) - v(static_n)
+meas tran t_static_rise when static=0 rise=3
+meas tran t_static_fall when static=0 fall=3
+meas tran static_high max v(static_p) from=9.6n to=10.8n
+meas tran static_low min v(static_p) from=11.6n to=12.8n
+meas tran static_settled_high max static from=6.5n to=7n
+meas tran static_settled_low min static from=8.5n to=9n
+let static20 = static_settled_low + 0.2*(static_settled_high - static_settled_low)
+let static80 = static_settled_low + 0.8*(static_settled_high - static_settled_low)
+meas tran static_t20 when static=static20 rise=3
+meas tran static_t80 when static=static80 rise=3
+meas tran static_held_max max static from=15n to=22n
+meas tran i_static_cc avg i(vcc_static) from=5n to=13n
+meas tran i_static_dd avg i(vdd_static) from=5n to=13n
 meas tran i_vdd avg i(vdd_dut) from=5n to=13n
 
 let delay_rise_ps = (t_out_rise - t_in_rise)*1e12
@@ -110,6 +144,16 @@ let vcc_ua = -i_vcc*1e6
 let vdd_ua = -i_vdd*1e6
 let vcc_mw = -i_vcc*vcc_level*1e3
 let vdd_mw = -i_vdd*vdd_level*1e3
+let static_delay_ps = (t_static_rise - t_in_rise + t_static_fall - t_in_fall)/2*1e12
+let static_rise_ps = (static_t80 - static_t20)*1e12
+let static_swing_mv = (static_high - static_low)*1e3
+let static_en0_max_mv = static_held_max*1e3
+let static_mw = -(i_static_cc*vcc_level + i_static_dd*vdd_level)*1e3
+echo "static_delay_ps = $&static_delay_ps"
+echo "static_rise_ps = $&static_rise_ps"
+echo "static_swing_mv = $&static_swing_mv"
+echo "static_en0_max_mv = $&static_en0_max_mv"
+echo "static_mw = $&static_mw"
 echo "delay_rise_ps = $&delay_rise_ps"
 echo "delay_fall_ps = $&delay_fall_ps"
 echo "out_rise_ps = $&out_rise_ps"

@@ -6,6 +6,7 @@ power: supply power of each block of the loop core with the ring at 4 GHz
 .lib cornerCAP.lib cap_typ
 .include ../build/netlists/bias.spice
 .include ../build/netlists/cmos2cml.spice
+.include ../build/netlists/cmos2cml_static.spice
 .include ../build/netlists/cml_stage.spice
 .include ../build/netlists/inj_mux.spice
 .include ../build/netlists/select.spice
@@ -21,7 +22,7 @@ power: supply power of each block of the loop core with the ring at 4 GHz
 .include serializer_input.sp
 
 * Band and preset that put the free ring at 4.0 GHz at tt; the ring_ghz row checks them
-.param band_bit0=1 band_bit1=0 band_bit2=1 preset_level=0.70
+.param band_bit0=0 band_bit1=0 band_bit2=1 preset_level=0.70
 
 * The core is wired exactly as spice/mdll_core.sp, but every block has supplies of its own so that
 * their currents can be read apart. This list must follow mdll_core.sp.
@@ -41,18 +42,18 @@ vcc_refline vcc_refline 0 {vcc}
 vdd_refline vdd_refline 0 {vdd}
 vcc_refselect vcc_refselect 0 {vcc}
 vdd_refselect vdd_refselect 0 {vdd}
-vcc_controls vcc_controls 0 {vcc}
-vdd_controls vdd_controls 0 {vdd}
+vcc_tc vcc_tc 0 {vcc}
+vdd_tc vdd_tc 0 {vdd}
 Xrefline ref ref_en ref_p ref_n vbn vcc_refline vdd_refline 0 cmos2cml
 Xrefselect ref ref_en refs_p refs_n vbn vcc_refselect vdd_refselect 0 cmos2cml
 Cwire_ref_p ref_p 0 20f
 Cwire_ref_n ref_n 0 20f
-Xtc tc vdd tc_p tc_n vbn vcc_controls vdd_controls 0 cmos2cml
-Xclr clr vdd clr_p clr_n vbn vcc_controls vdd_controls 0 cmos2cml
-vcc_static vcc_static 0 {vcc}
-vdd_static vdd_static 0 {vdd}
-Xmask mask vdd mask_p mask_n vbn vcc_static vdd_static 0 cmos2cml
-Xopen open vdd open_p open_n vbn vcc_static vdd_static 0 cmos2cml
+Xtc tc vdd tc_p tc_n vbn vcc_tc vdd_tc 0 cmos2cml
+vcc_slow vcc_slow 0 {vcc}
+vdd_slow vdd_slow 0 {vdd}
+Xclr clr vdd clr_p clr_n vbn vcc_slow vdd_slow 0 cmos2cml_static
+Xmask mask vdd mask_p mask_n vbn vcc_slow vdd_slow 0 cmos2cml_static
+Xopen open vdd open_p open_n vbn vcc_slow vdd_slow 0 cmos2cml_static
 
 * line
 vcc_line vcc_line 0 {vcc}
@@ -150,10 +151,10 @@ meas tran refline_cc avg i(vcc_refline) from=9n to=25n
 meas tran refline_dd avg i(vdd_refline) from=9n to=25n
 meas tran refselect_cc avg i(vcc_refselect) from=9n to=25n
 meas tran refselect_dd avg i(vdd_refselect) from=9n to=25n
-meas tran controls_cc avg i(vcc_controls) from=9n to=25n
-meas tran controls_dd avg i(vdd_controls) from=9n to=25n
-meas tran static_cc avg i(vcc_static) from=9n to=25n
-meas tran static_dd avg i(vdd_static) from=9n to=25n
+meas tran tc_cc avg i(vcc_tc) from=9n to=25n
+meas tran tc_dd avg i(vdd_tc) from=9n to=25n
+meas tran slow_cc avg i(vcc_slow) from=9n to=25n
+meas tran slow_dd avg i(vdd_slow) from=9n to=25n
 meas tran select_i avg i(vcc_select) from=9n to=25n
 meas tran gates_i avg i(vcc_gates) from=9n to=25n
 meas tran tocmos_cc avg i(vcc_tocmos) from=9n to=25n
@@ -174,9 +175,9 @@ let dd = -supply_dd * 1e3
 let line_mw = cc * line_i
 let refline_mw = cc * refline_cc + dd * refline_dd
 let refselect_mw = cc * refselect_cc + dd * refselect_dd
-let controls_mw = cc * controls_cc + dd * controls_dd
-let static_mw = cc * static_cc + dd * static_dd
-let cmos2cml_mw = refline_mw + refselect_mw + controls_mw + static_mw
+let tc_mw = cc * tc_cc + dd * tc_dd
+let slow_mw = cc * slow_cc + dd * slow_dd
+let cmos2cml_mw = refline_mw + refselect_mw + tc_mw + slow_mw
 let select_mw = cc * select_i
 let gates_mw = cc * gates_i
 let cml2cmos_mw = cc * tocmos_cc + dd * tocmos_dd
@@ -194,8 +195,8 @@ echo "ring_ghz = $&ring_ghz"
 echo "line_mw = $&line_mw"
 echo "refline_mw = $&refline_mw"
 echo "refselect_mw = $&refselect_mw"
-echo "controls_mw = $&controls_mw"
-echo "static_mw = $&static_mw"
+echo "tc_mw = $&tc_mw"
+echo "slow_mw = $&slow_mw"
 echo "cmos2cml_mw = $&cmos2cml_mw"
 echo "select_mw = $&select_mw"
 echo "gates_mw = $&gates_mw"

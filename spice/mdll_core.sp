@@ -10,11 +10,11 @@ Xrefselect ref ref_en refs_p refs_n vbn vcc vdd vss cmos2cml
 Cwire_ref_p ref_p vss 20f
 Cwire_ref_n ref_n vss 20f
 
-* controls into the CML domain
+* controls into the CML domain; the gate clear and the static controls take the slow converter
 Xtc tc vdd tc_p tc_n vbn vcc vdd vss cmos2cml
-Xclr clr vdd clr_p clr_n vbn vcc vdd vss cmos2cml
-Xmask mask vdd mask_p mask_n vbn vcc vdd vss cmos2cml
-Xopen open vdd open_p open_n vbn vcc vdd vss cmos2cml
+Xclr clr vdd clr_p clr_n vbn vcc vdd vss cmos2cml_static
+Xmask mask vdd mask_p mask_n vbn vcc vdd vss cmos2cml_static
+Xopen open vdd open_p open_n vbn vcc vdd vss cmos2cml_static
 
 * oscillator
 Xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd vss v2i
