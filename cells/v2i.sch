@@ -182,25 +182,25 @@ C {sg13g2_pr/rppd.sym} 2720 600 0 0 {name=R6 w=0.5e-6 l=64u model=rppd body=vss 
 C {lab_pin.sym} 2720 570 0 0 {name=l105 lab=source_a}
 C {lab_pin.sym} 2720 630 0 0 {name=l106 lab=source_b}
 T {about 60 kOhm: fractional gain near 0.5 per volt} 2780 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3140 600 0 0 {name=M17 l=0.5u w=0.5u ng=1 m=24 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3140 600 0 0 {name=M17 l=0.5u w=0.5u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 570 0 0 {name=l107 lab=control_current}
 C {lab_pin.sym} 3120 600 0 1 {name=l108 lab=control_current}
 C {lab_pin.sym} 3160 630 0 0 {name=l109 lab=stack_2}
 C {lab_pin.sym} 3160 600 0 0 {name=l110 lab=vss}
-T {24 units of 0.5u, the band devices' unit, so their ratios hold} 3200 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M18 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {six 0.5u units: the band devices are made of the same unit, so their ratios hold} 3200 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M18 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l111 lab=stack_2}
 C {lab_pin.sym} 180 800 0 1 {name=l112 lab=vdd}
 C {lab_pin.sym} 220 830 0 0 {name=l113 lab=stack_1}
 C {lab_pin.sym} 220 800 0 0 {name=l114 lab=vss}
 T {matches the band switch drop} 260 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 800 0 0 {name=M19 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 800 0 0 {name=M19 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 770 0 0 {name=l115 lab=stack_1}
 C {lab_pin.sym} 600 800 0 1 {name=l116 lab=vdd}
 C {lab_pin.sym} 640 830 0 0 {name=l117 lab=stack_0}
 C {lab_pin.sym} 640 800 0 0 {name=l118 lab=vss}
 T {matches the band switch drop} 680 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=M20 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=M20 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 770 0 0 {name=l119 lab=stack_0}
 C {lab_pin.sym} 1020 800 0 1 {name=l120 lab=vdd}
 C {lab_pin.sym} 1060 830 0 0 {name=l121 lab=vss}
@@ -434,18 +434,18 @@ C {lab_pin.sym} 180 1800 0 1 {name=l272 lab=b0}
 C {lab_pin.sym} 220 1830 0 0 {name=l273 lab=vss}
 C {lab_pin.sym} 220 1800 0 0 {name=l274 lab=vss}
 T {one-hot decode in series} 260 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 1800 0 0 {name=M59 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 1800 0 0 {name=M59 l=0.5u w=5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1830 0 0 {name=l275 lab=band_sum}
 C {lab_pin.sym} 600 1800 0 1 {name=l276 lab=band_sum}
 C {lab_pin.sym} 640 1770 0 0 {name=l277 lab=vcc}
 C {lab_pin.sym} 640 1800 0 0 {name=l278 lab=vcc}
-T {wide and short: band devices saturated, fast node} 680 1740 0 0 0.2 0.2 {}
+T {band devices saturated at 420 uA (ss, band 7)} 680 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1800 0 0 {name=M60 l=0.5u w=5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1830 0 0 {name=l279 lab=vtn}
 C {lab_pin.sym} 1020 1800 0 1 {name=l280 lab=band_sum}
 C {lab_pin.sym} 1060 1770 0 0 {name=l281 lab=vcc}
 C {lab_pin.sym} 1060 1800 0 0 {name=l282 lab=vcc}
-T {ratio 3 into the vtn reference} 1100 1740 0 0 0.2 0.2 {}
+T {ratio 3/4 into the vtn reference} 1100 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 2000 0 0 {name=R7 w=1e-6 l=3.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1970 0 0 {name=l283 lab=ota_emitter_a}
 C {lab_pin.sym} 1040 2030 0 0 {name=l284 lab=ota_tail}
