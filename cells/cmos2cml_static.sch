@@ -45,17 +45,17 @@ C {lab_pin.sym} 20 230 0 0 {name=l25 lab=drain_n}
 C {lab_pin.sym} -20 260 0 1 {name=l26 lab=gate_p}
 C {lab_pin.sym} 20 290 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 20 260 0 0 {name=l28 lab=vss}
-T {switch in triode, small drop at 40 uA} -60 320 0 0 0.2 0.2 {}
+T {switch in triode, small drop at 45 uA} -60 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 260 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=l29 lab=drain_p}
 C {lab_pin.sym} 300 260 0 1 {name=l30 lab=gate_n}
 C {lab_pin.sym} 340 290 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} 340 260 0 0 {name=l32 lab=vss}
-T {switch in triode, small drop at 40 uA} 260 320 0 0 0.2 0.2 {}
+T {switch in triode, small drop at 45 uA} 260 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 260 0 0 {name=R1 w=1u l=37u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 230 0 0 {name=l33 lab=tail}
 C {lab_pin.sym} 640 290 0 0 {name=l34 lab=vss}
-T {9.7 kOhm tail, about 40 uA} 580 320 0 0 0.2 0.2 {}
+T {9.7 kOhm tail, about 45 uA} 580 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 960 260 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 980 230 0 0 {name=l35 lab=level_n}
 C {lab_pin.sym} 940 260 0 1 {name=l36 lab=vdd}
@@ -71,11 +71,11 @@ T {cascode with its base on vdd, holds the lv drain near 0.4 V} 1220 320 0 0 0.2
 C {sg13g2_pr/rppd.sym} 1600 260 0 0 {name=R2 w=1u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 230 0 0 {name=l43 lab=vcc}
 C {lab_pin.sym} 1600 290 0 0 {name=l44 lab=level_n}
-T {7.9 kOhm, 300 mV at 40 uA} 1540 320 0 0 0.2 0.2 {}
+T {7.9 kOhm, about 300 mV at 45 uA} 1540 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R3 w=1u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 490 0 0 {name=l45 lab=vcc}
 C {lab_pin.sym} 0 550 0 0 {name=l46 lab=level_p}
-T {7.9 kOhm, 300 mV at 40 uA} -60 580 0 0 0.2 0.2 {}
+T {7.9 kOhm, about 300 mV at 45 uA} -60 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 320 520 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 340 490 0 0 {name=l47 lab=out_n}
 C {lab_pin.sym} 300 520 0 1 {name=l48 lab=level_p}
@@ -101,11 +101,11 @@ T {unit degeneration} 1220 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=R5 w=1u l=11.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 490 0 0 {name=l61 lab=vcc}
 C {lab_pin.sym} 1600 550 0 0 {name=l62 lab=out_n}
-T {3 kOhm, 300 mV at 100 uA; static controls need no fast edge} 1540 580 0 0 0.2 0.2 {}
+T {3 kOhm, 300 mV at 100 uA, slow edge is fine here} 1540 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=R6 w=1u l=11.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 750 0 0 {name=l63 lab=vcc}
 C {lab_pin.sym} 0 810 0 0 {name=l64 lab=out_p}
-T {3 kOhm, 300 mV at 100 uA; static controls need no fast edge} -60 840 0 0 0.2 0.2 {}
+T {3 kOhm, 300 mV at 100 uA, slow edge is fine here} -60 840 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=in}
 C {ipin.sym} -400 -180 0 0 {name=p2 lab=en}
 C {opin.sym} -400 -160 0 0 {name=p3 lab=out_p}
