@@ -2,14 +2,14 @@
 
 ## What failed
 
-While re-centring the bands we scaled the band devices' widths by 1.145 a band and expected the tail current of band 7 to be 2.58 times that of band 0. The ring testbench gave 1.85 at tt, so the top band fell short of its target by about 15% in frequency. In the first DAC (widths stepping by 1.21) the tail currents had stepped by only 1.09 to 1.16 a band, 2.17 from band 0 to band 7 against 3.81 designed.
+While re-centring the bands for the lighter stage load we scaled the band devices' widths by 1.145 a band and expected the tail current of band 7 to be 2.58 times that of band 0. The ring testbench gave 1.85 at tt, so the top band fell short of its target by about 15% in frequency. In the first DAC (widths stepping by 1.21) the tail currents had stepped by only 1.09 to 1.16 a band, 2.17 from band 0 to band 7 against 3.81 designed.
 
 ## Cause
 
-Two things compressed the weights. The three decode switches of every band were 4 um wide whatever the band device's width, so the larger bands lost more of their source voltage in them than the reference stack did. The larger part came from the hv NMOS itself: at the same gate voltage its current grows much more slowly than its width between 2 um and 7 um (it fits I proportional to W + 1.0 um at l = 0.5 um). Scaling the switches alone brought the ratio from 1.85 only to 2.16.
+Two things compress the weights. The three decode switches of every band were 4 um wide whatever the band device's width, so the larger bands lost more of their source voltage in them than the reference stack did. The larger part comes from the hv NMOS itself: at the same gate voltage its current grows much more slowly than its width between 2 um and 9 um. In the ring the tail current of a band follows W + 1.8 um rather than W (l = 0.5 um), which also takes in the rise of the ring's average tail current over the static one at the low bands (about 20% at band 0, from the tail node's swing coupling into vtn).
 
 ## Fix
 
-Every band device and the reference M17 are now built from the same 0.5 um by 0.5 um unit, with the count setting the weight (24, 29, 34, 41, 49, 58, 69 and 83 units against six in M17), and each band's switches are scaled with its count. An operating point then gives 2.50 from band 0 to band 7 in the band current for 2.58 designed, and the ring follows. Note that the ring's average tail current still rises faster than the static one at the low bands (about 20% at band 0 and 8% at band 7, from the tail node's swing coupling into vtn), so the counts were set from ring frequencies and not from the static currents.
+Each band's switches are now twice as wide as its band device, and the band widths are set so that W + 1.8 um steps by 1.155 a band (2.1, 2.46, 3.4, 4.21, 5.14, 6.22, 7.46 and 8.89 um), with band 1 pulled down 5% to even out the overlap at the bottom. The band_sum mirror is 1:3.
 
-We also tried M17 at 24 units with the band_sum mirror at 1:3, which would have cut the band mirror's current by about 0.3 mA. At ff it raised band 0 at 0.3 V from 2.82 to 3.12 GHz, over the 3.0 GHz limit, because the reference then runs deep in weak inversion at -40 C, where the difference between its drain voltage and the band devices' counts for much more. M17 stays at six units with the mirror at 4:3.
+We first built the band devices and M17 from one 0.5 um by 0.5 um unit, with the count setting the weight (24 to 83 units against six in M17). That held the ratios to 3% in an operating point, but it put about 100 um2 of hv gate on the control_current node, five times the old DAC's, and a 10 mV vctrl step then took 8.4 ns at tt and 12.4 ns at ss to settle vld (v2i_settle), against 4.3 ns and 8.6 ns before. Half as many units still took 6.0 ns at tt. The width-scaled devices keep the gate area near the old 18 um2. A 24-unit M17 with the band_sum mirror at 1:3 was also tried, to cut the band mirror's current, and it raised band 0 at 0.3 V at ff from 2.82 to 3.12 GHz, over the 3.0 GHz limit, because the reference then runs deep in weak inversion at -40 C.
