@@ -271,7 +271,7 @@ C {lab_pin.sym} 2320 970 0 0 {name=l163 lab=band_sum}
 C {lab_pin.sym} 2280 1000 0 1 {name=l164 lab=control_current}
 C {lab_pin.sym} 2320 1030 0 0 {name=l165 lab=band1_2}
 C {lab_pin.sym} 2320 1000 0 0 {name=l166 lab=vss}
-T {band 1: W + 1.8u steps by 1.155 (narrow devices carry more per um)} 2360 940 0 0 0.2 0.2 {}
+T {band 1: pulled down 5% to even out the overlaps at tt} 2360 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1000 0 0 {name=M32 l=0.13u w=4.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 970 0 0 {name=l167 lab=band1_2}
 C {lab_pin.sym} 2700 1000 0 1 {name=l168 lab=b2_b}
@@ -290,25 +290,25 @@ C {lab_pin.sym} 180 1200 0 1 {name=l176 lab=b0}
 C {lab_pin.sym} 220 1230 0 0 {name=l177 lab=vss}
 C {lab_pin.sym} 220 1200 0 0 {name=l178 lab=vss}
 T {one-hot decode in series} 260 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 1200 0 0 {name=M35 l=0.5u w=3.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1200 0 0 {name=M35 l=0.5u w=3.14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1170 0 0 {name=l179 lab=band_sum}
 C {lab_pin.sym} 600 1200 0 1 {name=l180 lab=control_current}
 C {lab_pin.sym} 640 1230 0 0 {name=l181 lab=band2_2}
 C {lab_pin.sym} 640 1200 0 0 {name=l182 lab=vss}
-T {band 2: W + 1.8u steps by 1.155 (narrow devices carry more per um)} 680 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=M36 l=0.13u w=6.80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band 2: pulled down 5% to even out the overlaps at ss} 680 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=M36 l=0.13u w=6.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1170 0 0 {name=l183 lab=band2_2}
 C {lab_pin.sym} 1020 1200 0 1 {name=l184 lab=b2_b}
 C {lab_pin.sym} 1060 1230 0 0 {name=l185 lab=band2_1}
 C {lab_pin.sym} 1060 1200 0 0 {name=l186 lab=vss}
 T {one-hot decode in series} 1100 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1200 0 0 {name=M37 l=0.13u w=6.80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1200 0 0 {name=M37 l=0.13u w=6.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1170 0 0 {name=l187 lab=band2_1}
 C {lab_pin.sym} 1440 1200 0 1 {name=l188 lab=b1}
 C {lab_pin.sym} 1480 1230 0 0 {name=l189 lab=band2_0}
 C {lab_pin.sym} 1480 1200 0 0 {name=l190 lab=vss}
 T {one-hot decode in series} 1520 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1200 0 0 {name=M38 l=0.13u w=6.80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1200 0 0 {name=M38 l=0.13u w=6.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 1170 0 0 {name=l191 lab=band2_0}
 C {lab_pin.sym} 1860 1200 0 1 {name=l192 lab=b0_b}
 C {lab_pin.sym} 1900 1230 0 0 {name=l193 lab=vss}
