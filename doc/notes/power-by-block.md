@@ -28,21 +28,21 @@ The stages' 180 fF load capacitors set the line's current. With the replica hold
 
 The stage's load capacitors are 8.5 um square (about 107 fF), so 4 GHz at tt now needs about 1.1 mA a tail, where the tail still has 0.21 V across its emitter resistor. The bands were re-centred for the lighter load (see `v2i-band-dac-compression.md`). The gate clear, mask and open use `cmos2cml_static`, the same circuit at about 45 uA in the level stage and 100 uA in the output pair into 3 kOhm (0.36 mW at tt, 300 mV swing, 114 ps output edge). The reference and terminal-count converters keep the fast cell, because the reference edge is injected and the select samples the terminal count about two ring periods after it changes.
 
-The testbench then gives these figures (tt, ring at 3.99 GHz, band 4 at 0.70 V):
+The testbench then gives these figures (tt, ring at 4.00 GHz, band 4 at 0.63 V):
 
 | block | after (mW) |
 |---|---|
-| line | 11.2 |
+| line | 11.3 |
 | cmos2cml, three fast and three slow | 5.9 |
 | edge gates | 10.9 |
 | select | 7.0 |
 | dividers | 8.5 |
 | cml2cmos | 3.7 |
 | out_buffer | 4.0 |
-| v2i and bias | 2.8 and 1.2 |
+| v2i and bias | 2.2 and 1.2 |
 | pump | 0.7 |
 | PFD and TSPC | 0.3 |
-| total | 56.3 |
+| total | 55.6 |
 
 ## Left open
 
