@@ -10,7 +10,7 @@ Xrefselect ref ref_en refs_p refs_n vbn vcc vdd vss cmos2cml
 Cwire_ref_p ref_p vss 20f
 Cwire_ref_n ref_n vss 20f
 
-* controls into the CML domain; the gate clear and the static controls take the slow converter
+* controls into the CML domain
 Xtc tc vdd tc_p tc_n vbn vcc vdd vss cmos2cml
 Xclr clr vdd clr_p clr_n vbn vcc vdd vss cmos2cml_static
 Xmask mask vdd mask_p mask_n vbn vcc vdd vss cmos2cml_static
