@@ -12,9 +12,9 @@ Cwire_ref_n ref_n vss 20f
 
 * controls into the CML domain
 Xtc tc vdd tc_p tc_n vbn vcc vdd vss cmos2cml
-Xclr clr vdd clr_p clr_n vbn vcc vdd vss cmos2cml
-Xmask mask vdd mask_p mask_n vbn vcc vdd vss cmos2cml
-Xopen open vdd open_p open_n vbn vcc vdd vss cmos2cml
+Xclr clr vdd clr_p clr_n vbn vcc vdd vss cmos2cml_static
+Xmask mask vdd mask_p mask_n vbn vcc vdd vss cmos2cml_static
+Xopen open vdd open_p open_n vbn vcc vdd vss cmos2cml_static
 
 * oscillator
 Xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd vss v2i
