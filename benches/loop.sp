@@ -16,8 +16,8 @@ Rref ref_source ref 100
 Vref_en ref_en_source 0 PWL(0 0 @RELEASE@ 0 @RELEASE_END@ @VDD@)
 Vopen open_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
 Vpfd_rst pfd_rst_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ 0)
-Vhold hold_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
-Vpre_en pre_en_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
+Vhold hold_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ @HELD@)
+Vpre_en pre_en_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ @HELD@)
 Vmask mask_source 0 0
 Rref_en ref_en_source ref_en 1k
 Ropen open_source open 1k

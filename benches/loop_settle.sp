@@ -54,7 +54,7 @@ Xgatering ring_p ring_n win_p win_n clr_p clr_n gring_p gring_n vbn vcc 0 edge_g
 Xtoref gref_p gref_n refpfd vbn vcc vdd 0 cml2cmos
 Xtoring gring_p gring_n ringpfd vbn vcc vdd 0 cml2cmos
 
-* detector, pump and integrating capacitor, released half a reference period after the restart
+* detector, pump and integrating capacitor; the pump is released before the restart, the PFD a period and a half after it
 Vpfd_rst pfd_rst_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ 0)
 Vhold hold_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
 Vpre_en pre_en_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)

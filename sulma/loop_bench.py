@@ -38,6 +38,8 @@ STEP_CYCLES = 10
 PHASE_STEP = 20e-12
 STEP_FREF = 250e6
 SEARCH_STEP = 0.04
+SEARCH_CYCLES = 3
+START_ERROR = -5e-12
 SHARPNESS = 22
 WINDOW_PHASE = 15.5
 
@@ -138,12 +140,15 @@ def free_ring(folder, name, common, segments):
 
 
 def sequence(fref, cycles):
-    """Times of the start-up sequence: the line restarts on the first reference edge after SETTLE."""
+    """Times of the start-up sequence. The line restarts on the first reference edge after SETTLE, with the
+    pump and preset switch released just before it. The PFD is released a period and a half later, so the
+    first lap, which starts from a still line and runs about 1% slow, is not compared. CYCLES comparisons
+    follow."""
     period = 1 / fref
     delay = 1e-9
     restart = delay + np.ceil((SETTLE - delay) / period) * period
-    release, run = restart - period / 4, restart + period / 2
-    stop = restart + (cycles + 0.6) * period
+    release, run = restart - period / 4, restart + 1.5 * period
+    stop = run + (cycles + 0.1) * period
     return {
         "REF_DELAY": f"{delay:.6g}", "REF_PERIOD": f"{period:.6g}", "REF_HIGH": f"{period / 2 - 50e-12:.6g}",
         "RELEASE": f"{release:.6g}", "RELEASE_END": f"{release + 0.2e-9:.6g}",
@@ -175,13 +180,14 @@ def codes(common, band, code):
             **{f"C{bit}": vdd * (code >> bit & 1) for bit in range(CODE_BITS)}}
 
 
-def core_run(folder, name, common, fref, band, code, preset, cycles, step_from=None, step=0.0):
-    """The whole core from a settled operating point through the restart and CYCLES comparisons."""
+def core_run(folder, name, common, fref, band, code, preset, cycles, step_from=None, step=0.0, held=False):
+    """The whole core from a settled operating point through the restart and CYCLES comparisons; HELD keeps
+    the pump on hold and vctrl on the preset."""
     timing, restart = sequence(fref, cycles)
     replica = "v(xcore.xv2i.vrep) v(xcore.xv2i.vref)"
     values = common | timing | codes(common, band, code) | {
         "FREF": fref, "PRESET": f"{preset:.6g}", "SETTLE_TIME": f"{SETTLE_TIME:.4g}",
-        "REF_WAVE": reference_wave(timing, common["VDD"], step_from, step),
+        "REF_WAVE": reference_wave(timing, common["VDD"], step_from, step), "HELD": common["VDD"] if held else 0,
         "SAVE": f"v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p) v(out_n) vvcc#branch vvdd#branch {replica} "
                 f"v(xcore.ref_p) v(xcore.ref_n) v(xcore.t3_p) v(xcore.t3_n)",
         "MEASURE": f"wrdata {name}.txt v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p)-v(out_n) i(vvcc) i(vvdd) "
@@ -217,10 +223,10 @@ def check_bias(path, restart):
                            f"restart, the bias has not settled")
 
 
-def correction_sign(table, fref, vdd, restart):
-    """First comparison's error, and whether the pump moved vctrl the way that takes it up: down when the
-    natural edge is early (a negative error), since the ring runs faster at a higher vctrl."""
-    start = restart + 0.5 / fref
+def correction_sign(table, fref, vdd, start):
+    """First comparison's error after START, and the change of vctrl over it. The two have the same sign when
+    the pump takes the error up: vctrl falls when the natural edge is early (a negative error), since the
+    ring runs faster at a higher vctrl."""
     reference, errors = loop_figures.comparisons(table, fref, vdd, start)
     before, after = np.interp([reference[0] - 0.2 / fref, reference[0] + 0.35 / fref], table["time"], table["vctrl"])
     return errors[0], after - before
@@ -268,43 +274,48 @@ def main(argv=None):
         table = free_ring(folder, "table", common, [(band, volts) for volts in GRID])
         print(f"band {band}: {', '.join(f'{f / 1e9:.4f}' for f in table)} GHz at {', '.join(map(str, GRID))} V")
 
-        # Two whole-core runs to the first comparison, on either side of the free ring's lock point
+        # Two whole-core runs with the pump held, on either side of the free ring's lock point, give the natural
+        # edge's error against vctrl over the laps after the first
         guess = preset_for(table, 16 * fref)
         other = guess + SEARCH_STEP if guess + SEARCH_STEP <= GRID[-1] else guess - SEARCH_STEP
         code, gain = pump_code(phase_slope(table, guess))
         with ThreadPoolExecutor(2) as pool:
-            runs = list(pool.map(lambda item: core_run(folder, item[0], common, fref, band, code, item[1], cycles=1),
+            runs = list(pool.map(lambda item: core_run(folder, item[0], common, fref, band, code, item[1],
+                                                       SEARCH_CYCLES, held=True),
                                  (("search_a", guess), ("search_b", other))))
         points = []
         for name, volts, restart in zip(("search_a", "search_b"), (guess, other), runs):
-            first, moved = correction_sign(read_table(folder / f"{name}.txt", loop_figures.COLUMNS), fref, vdd, restart)
-            print(f"{name}: preset {volts:.4f} V, first error {first * 1e12:+.2f} ps, vctrl moved {moved * 1e3:+.3f} mV")
-            points.append((volts, first, moved))
-        fit = error_fit(points[0][:2], points[1][:2])
+            _, errors = loop_figures.comparisons(read_table(folder / f"{name}.txt", loop_figures.COLUMNS), fref, vdd,
+                                                 restart + 0.5 * period)
+            print(f"{name}: vctrl held at {volts:.4f} V, errors {', '.join(f'{e * 1e12:+.2f}' for e in errors)} ps")
+            points.append((volts, float(np.mean(errors[1:]))))
+        fit = error_fit(*points)
         code, gain = pump_code(fit[1])
         print(f"pump code {code}: {pump_current(code) * 1e6:.1f} uA by the code law, loop gain {gain:.3f} expected")
 
         # Settling run from AIM early, and the transistor run from the fit's lock point, side by side
         aim = early_target(fref)
-        preset, start = volts_for(fit, -aim), volts_for(fit, 0.0)
-        step_from = runs[0] + (LOCK_CYCLES + 0.5) * period if stepped else None
+        preset, start = volts_for(fit, -aim), volts_for(fit, START_ERROR)
+        step_from = runs[0] + (LOCK_CYCLES + 1.5) * period if stepped else None
         with ThreadPoolExecutor(2) as pool:
             settling_job = pool.submit(settling_run, folder, common, fref, fit, code, preset, SETTLING_CYCLES)
             loop_job = pool.submit(core_run, folder, "loop", common, fref, band, code, start, cycles, step_from,
                                    PHASE_STEP)
             settle_table, settle_restart = settling_job.result()
             restart = loop_job.result()
-        settle, settle_errors = loop_figures.settling(settle_table, fref, vdd, settle_restart + period / 2)
+        settle, settle_errors = loop_figures.settling(settle_table, fref, vdd, settle_restart + 1.5 * period)
         for cycle, error in enumerate(settle_errors):
             print(f"settling run, cycle {cycle}: phase error {error * 1e12:+.2f} ps")
 
         loop_table = read_table(folder / "loop.txt", loop_figures.COLUMNS)
-        found, errors = loop_figures.figures(loop_table, fref, vdd, vcc, restart + period / 2,
-                                             restart + (LOCK_CYCLES + 0.5) * period)
+        first, moved = correction_sign(loop_table, fref, vdd, restart + 1.5 * period)
+        print(f"transistor run: first error {first * 1e12:+.2f} ps, vctrl moved {moved * 1e3:+.3f} mV after it")
+        found, errors = loop_figures.figures(loop_table, fref, vdd, vcc, restart + 1.5 * period,
+                                             restart + (LOCK_CYCLES + 1.5) * period)
         for cycle, error in enumerate(errors):
             print(f"transistor run, cycle {cycle}: phase error {error * 1e12:+.2f} ps")
         if stepped:
-            _, after = loop_figures.comparisons(loop_table, fref, vdd, restart + (LOCK_CYCLES + 0.5) * period)
+            _, after = loop_figures.comparisons(loop_table, fref, vdd, restart + (LOCK_CYCLES + 1.5) * period)
             held = float(np.mean(errors[-loop_figures.SETTLED_CYCLES:]))
             response = loop_figures.step_response(after, held, PHASE_STEP)
             parameters = model_job.result()
@@ -320,7 +331,7 @@ def main(argv=None):
     finally:
         measuring.shutdown(cancel_futures=True)
 
-    right = all(first * moved > 0 for _, first, moved in points)
+    right = first * moved > 0
     print("initial_error_ps and settling_error_ps come from the settling run (behavioural ring and dividers, "
           "transistor gates, converters, PFD and pump); the rest from the transistor run, started in lock")
     print(f"preset_vctrl = {preset:.4f}")

@@ -73,7 +73,7 @@ Note that this needs two things of the analog core that the first loop does not 
 
 ## Re-phase, holdover and power-down
 
-A re-phase opens the line with the reference gated low and the preset DAC on, waits two control cycles so that the line stops low after a whole high time, and then lets the release flops take over. On the next falling edge of the reference the gate, the pump's hold and the preset switch are released and the line closes behind it (mask low), so the next reference edge restarts the ring whole, on the control voltage that the preset switch's charge injection leaves. The PFD is released half a reference period later.
+A re-phase opens the line with the reference gated low and the preset DAC on, waits two control cycles so that the line stops low after a whole high time, and then lets the release flops take over. On the next falling edge of the reference the gate, the pump's hold and the preset switch are released and the line closes behind it (mask low), so the next reference edge restarts the ring whole, on the control voltage that the preset switch's charge injection leaves. The PFD is released a period and a half later, because the first lap starts from a still line and runs about 1% slow (loop bench, schematic at tt).
 
 A missed window sets a flop asynchronously, which raises mask, hold, pre_en and holdover and clears lock at once, whether or not the control clock runs. The sequencer then waits in holdover until the ring domain sees the reference again, repeats the preset search and re-phases. Loss of the reference is flagged in the ring domain after 8 clk16 cycles without a change of reference / 4. The flag clears lock asynchronously and stays set until the host has seen it and the reference is back.
 
