@@ -84,6 +84,7 @@ xstage_next stage_out_p stage_out_n vtn vld vbn vcc 0 next
 
 .control
 set num_threads=1
+set tail_vre_min = 10
 
 foreach tenths 3 6 9
   let control = $tenths / 10
@@ -96,6 +97,9 @@ foreach tenths 3 6 9
   echo tail_vce_0p{$tenths}_v = $&tail_vce
   echo tail_vbc_0p{$tenths}_v = $&tail_vbc
   echo tail_vre_0p{$tenths}_v = $&tail_vre
+  if tail_vre lt $tail_vre_min
+    set tail_vre_min = $&tail_vre
+  end
 
   tran 2p 3n 0 2p
 
@@ -132,5 +136,6 @@ foreach tenths 3 6 9
   echo mux_minus_stage_0p{$tenths}_ps = $&mux_minus_stage
   destroy all
 end
+echo tail_vre_min_v = $tail_vre_min
 .endc
 .end
