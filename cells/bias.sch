@@ -128,6 +128,14 @@ C {lab_pin.sym} 1480 780 0 1 {name=l74 lab=ng}
 C {lab_pin.sym} 1520 810 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 1520 780 0 0 {name=l76 lab=vss}
 T {copy of M7, long for rout} 1440 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 0 0 0 {name=R8 w=0.5e-6 l=735e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -30 0 0 {name=l80 lab=na}
+C {lab_pin.sym} 1800 30 0 0 {name=l81 lab=vcc}
+T {2 MOhm to vcc: na has no other DC path while Q1 and M2 are off, which stopped the cold operating point} 1740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 260 0 0 {name=R9 w=0.5e-6 l=735e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 230 0 0 {name=l82 lab=nb}
+C {lab_pin.sym} 1800 290 0 0 {name=l83 lab=vcc}
+T {2 MOhm, the same for nb} 1740 310 0 0 0.2 0.2 {}
 C {opin.sym} -300 -400 0 0 {name=p1 lab=vbn}
 C {opin.sym} -300 -380 0 0 {name=p2 lab=vlow}
 C {iopin.sym} -300 -360 0 0 {name=p3 lab=ipump}
