@@ -37,13 +37,13 @@ vc6 c6 0 0
 xpump up upb dn dnb hold pre_en preset c0 c1 c2 c3 c4 c5 c6 ipump vctrl vdd 0 charge_pump
 xcap vctrl 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
-* code from the logic through 500 Ohm with 100 ps edges
-* 0 to 31 at 100 ns, 31 to 0 at 400 ns, 15 to 16 at 700 ns, 16 to 15 at 1000 ns
-vp0 p0_source 0 dc 0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0 700n 0 700.1n {vdd} 1000n {vdd} 1000.1n 0)
-vp1 p1_source 0 dc 0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0 700n 0 700.1n {vdd} 1000n {vdd} 1000.1n 0)
-vp2 p2_source 0 dc 0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0 700n 0 700.1n {vdd} 1000n {vdd} 1000.1n 0)
-vp3 p3_source 0 dc 0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0 700n 0 700.1n {vdd} 1000n {vdd} 1000.1n 0)
-vp4 p4_source 0 dc 0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0 700n {vdd} 700.1n 0 1000n 0 1000.1n {vdd})
+* code from the logic through 500 Ohm with 100 ps edges: 0, then 31 at 100 ns, 0 at 400 ns,
+* 15 at 550 ns, 16 at 700 ns (every bit changes) and 15 at 1000 ns
+vp0 p0_source 0 dc 0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0 550n 0 550.1n {vdd} 700n {vdd} 700.1n 0 1000n 0 1000.1n {vdd})
+vp1 p1_source 0 dc 0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0 550n 0 550.1n {vdd} 700n {vdd} 700.1n 0 1000n 0 1000.1n {vdd})
+vp2 p2_source 0 dc 0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0 550n 0 550.1n {vdd} 700n {vdd} 700.1n 0 1000n 0 1000.1n {vdd})
+vp3 p3_source 0 dc 0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0 550n 0 550.1n {vdd} 700n {vdd} 700.1n 0 1000n 0 1000.1n {vdd})
+vp4 p4_source 0 dc 0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0 700n 0 700.1n {vdd} 1000n {vdd} 1000.1n 0)
 rp0 p0_source p0 500
 rp1 p1_source p1 500
 rp2 p2_source p2 500
@@ -102,14 +102,14 @@ echo "step_min_mv = $step_min"
 echo "step_max_mv = $step_max"
 echo "power_uw = $power_max"
 
-* settling at vctrl to half a step after each code change
+* settling at vctrl to half a step after each code change, against its level 130 to 140 ns after it
 save v(vctrl) v(preset)
-tran 100p 1300n 0 100p
+tran 100p 1150n 0 100p
 let tolerance = ($previous - $out_code0) / 31 / 2
 set settle_max = 0
-foreach edge 100e-9 400e-9 700e-9 1000e-9
+foreach edge 100e-9 400e-9 550e-9 700e-9 1000e-9
   let start = $edge
-  let stop = $edge + 290e-9
+  let stop = $edge + 130e-9
   let stop_end = stop + 10e-9
   let final = 1e3
   meas tran final avg v(vctrl) from=$&stop to=$&stop_end
