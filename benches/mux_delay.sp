@@ -92,7 +92,7 @@ foreach tenths 3 6 9
 
   op
   let tail_vce = v(xring_mux.tail) - v(xring_mux.emitter)
-  let tail_vbc = v(vtn) - v(xring_mux.tail)
+  let tail_vbc = v(xring_mux.tail_base) - v(xring_mux.tail)
   let tail_vre = v(xring_mux.emitter)
   echo tail_vce_0p{$tenths}_v = $&tail_vce
   echo tail_vbc_0p{$tenths}_v = $&tail_vbc

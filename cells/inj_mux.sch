@@ -55,14 +55,14 @@ C {lab_pin.sym} 2320 0 0 0 {name=l24 lab=vss}
 T {select pair, Nx=2, carries the whole tail} 2360 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 220 170 0 0 {name=l25 lab=tail}
-C {lab_pin.sym} 180 200 0 1 {name=l26 lab=vtn}
+C {lab_pin.sym} 180 200 0 1 {name=l26 lab=tail_base}
 C {lab_pin.sym} 220 230 0 0 {name=l27 lab=emitter}
 C {lab_pin.sym} 220 200 0 0 {name=l28 lab=vss}
-T {tail equal to a stage tail} 260 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=R1 w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=12}
+T {tail equal to a stage tail, biased from its own diode} 260 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=R1 w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=7}
 C {lab_pin.sym} 620 170 0 0 {name=l29 lab=emitter}
 C {lab_pin.sym} 620 230 0 0 {name=l30 lab=vss}
-T {12 units, as in a stage} 680 140 0 0 0.2 0.2 {}
+T {7 units, 1.7 times a stage's drop, so the tail keeps 0.2 V when cold} 680 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 200 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 1060 170 0 0 {name=l31 lab=vcc}
 C {lab_pin.sym} 1020 200 0 1 {name=l32 lab=sel_p}
@@ -115,3 +115,39 @@ C {sg13g2_pr/cap_cmim.sym} 2300 400 0 0 {name=C2 model=cap_cmim w=10.8u l=10.8u 
 C {lab_pin.sym} 2300 370 0 0 {name=l61 lab=out_n}
 C {lab_pin.sym} 2300 430 0 0 {name=l62 lab=vcc}
 T {10.8u: two pairs load this node, trimmed to a stage delay} 2360 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 200 600 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 220 570 0 0 {name=l63 lab=copy}
+C {lab_pin.sym} 180 600 0 1 {name=l64 lab=vtn}
+C {lab_pin.sym} 220 630 0 0 {name=l65 lab=copy_emitter}
+C {lab_pin.sym} 220 600 0 0 {name=l66 lab=vss}
+T {copies the v2i reference diode at about a quarter of its current} 260 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 600 0 0 {name=R4 w=1e-6 l=12.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 570 0 0 {name=l67 lab=copy_emitter}
+C {lab_pin.sym} 620 630 0 0 {name=l68 lab=vss}
+T {four times the reference's 833 Ohm} 680 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 600 0 0 {name=M3 l=0.5u w=5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 570 0 0 {name=l69 lab=vcc}
+C {lab_pin.sym} 1020 600 0 1 {name=l70 lab=copy}
+C {lab_pin.sym} 1060 630 0 0 {name=l71 lab=copy}
+C {lab_pin.sym} 1060 600 0 0 {name=l72 lab=vcc}
+T {diode for the copy} 1100 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 600 0 0 {name=M4 l=0.5u w=5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 570 0 0 {name=l73 lab=vcc}
+C {lab_pin.sym} 1440 600 0 1 {name=l74 lab=copy}
+C {lab_pin.sym} 1480 630 0 0 {name=l75 lab=tail_base}
+C {lab_pin.sym} 1480 600 0 0 {name=l76 lab=vcc}
+T {feeds the tail diode} 1520 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1880 600 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1900 570 0 0 {name=l77 lab=tail_base}
+C {lab_pin.sym} 1860 600 0 1 {name=l78 lab=tail_base}
+C {lab_pin.sym} 1900 630 0 0 {name=l79 lab=diode_emitter}
+C {lab_pin.sym} 1900 600 0 0 {name=l80 lab=vss}
+T {tail diode, a quarter of Q7} 1940 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 600 0 0 {name=R5 w=1e-6 l=20.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2300 570 0 0 {name=l81 lab=diode_emitter}
+C {lab_pin.sym} 2300 630 0 0 {name=l82 lab=vss}
+T {raises tail_base so that Q7 carries a stage's current over 7 units} 2360 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 770 0 0 {name=l83 lab=tail_base}
+C {lab_pin.sym} 200 830 0 0 {name=l84 lab=vss}
+T {0.6 pF holds tail_base against the tail's kickback} 260 740 0 0 0.2 0.2 {}
