@@ -67,6 +67,16 @@ echo "idd_ua = $&idd_ua"
 echo "power_mw = $&power_mw"
 echo "ipump_node_v = $&ipump_node_v"
 
+* collector to emitter of every HBT in the cell, against the npn13G2's 1.6 V
+let vce = vector(5)
+let vce[0] = v(xbias.q1_collector)
+let vce[1] = v(xbias.np) - v(xbias.nx)
+let vce[2] = v(xbias.q3_collector) - v(xbias.ne)
+let vce[3] = v(vcc) - v(vbn)
+let vce[4] = v(xbias.q5_collector) - v(xbias.ne2)
+let vce_max_v = vecmax(vce)
+echo "vce_max_v = $&vce_max_v"
+
 set vbn_first = $&vbn_v
 alter istep dc=20u
 op

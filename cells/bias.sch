@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=na}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=q1_collector}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=nx}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 920 290 0 0 {name=l33 lab=nb}
 C {lab_pin.sym} 920 260 0 0 {name=l34 lab=vcc}
 T {1:2, 100 uA unit} 840 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 260 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 230 0 0 {name=l35 lab=nb}
+C {lab_pin.sym} 1220 230 0 0 {name=l35 lab=q3_collector}
 C {lab_pin.sym} 1180 260 0 1 {name=l36 lab=vbn}
 C {lab_pin.sym} 1220 290 0 0 {name=l37 lab=ne}
 C {lab_pin.sym} 1220 260 0 0 {name=l38 lab=vss}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1200 490 0 0 {name=l51 lab=vcc}
 C {lab_pin.sym} 1200 550 0 0 {name=l52 lab=vlow}
 T {3k, 300 mV at one unit} 1140 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 520 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1520 490 0 0 {name=l53 lab=vlow}
+C {lab_pin.sym} 1520 490 0 0 {name=l53 lab=q5_collector}
 C {lab_pin.sym} 1480 520 0 1 {name=l54 lab=vbn}
 C {lab_pin.sym} 1520 550 0 0 {name=l55 lab=ne2}
 C {lab_pin.sym} 1520 520 0 0 {name=l56 lab=vss}
@@ -136,6 +136,18 @@ C {sg13g2_pr/rhigh.sym} 1800 260 0 0 {name=R9 w=0.5e-6 l=735e-6 model=rhigh body
 C {lab_pin.sym} 1800 230 0 0 {name=l82 lab=nb}
 C {lab_pin.sym} 1800 290 0 0 {name=l83 lab=vcc}
 T {2 MOhm, the same for nb} 1740 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 0 0 0 {name=R10 w=1e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 -30 0 0 {name=l84 lab=na}
+C {lab_pin.sym} 2100 30 0 0 {name=l85 lab=q1_collector}
+T {4 kOhm keeps Q1 under 1.6 V collector to emitter at ff} 2040 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 260 0 0 {name=R11 w=1e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 230 0 0 {name=l86 lab=nb}
+C {lab_pin.sym} 2100 290 0 0 {name=l87 lab=q3_collector}
+T {4 kOhm, the same for Q3} 2040 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 520 0 0 {name=R12 w=1e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 490 0 0 {name=l88 lab=vlow}
+C {lab_pin.sym} 2100 550 0 0 {name=l89 lab=q5_collector}
+T {6 kOhm for Q5, whose collector sits at vlow} 2040 570 0 0 0.2 0.2 {}
 C {opin.sym} -300 -400 0 0 {name=p1 lab=vbn}
 C {opin.sym} -300 -380 0 0 {name=p2 lab=vlow}
 C {iopin.sym} -300 -360 0 0 {name=p3 lab=ipump}
