@@ -2,26 +2,43 @@
 
 ## What failed
 
-In the loop bench at ff (-40 C, vdd 1.26 V, vcc 2.625 V, fast passives and HBT) the transient stopped with a time step too small in the bias cell. At 187.5 MHz it stopped in the transient operating point of the second preset search run (Q1), and at 250 MHz 66 ns into the locked run (Q3). The log of the first case shows that VBIC's temperature limiting function received a NaN before the operating point started.
+In the loop bench at ff (-40 C, vdd 1.26 V, vcc 2.625 V, fast passives and HBT) the transient stopped with a time step too small in the bias cell. At 187.5 MHz it stopped in the transient operating point of the second preset search run (Q1). At 250 MHz it stopped 66 ns into the locked run (Q3). Both logs show that VBIC's temperature limiting function received a NaN while the operating point was being sought.
 
-## Cause
+The cell alone does not show it. A deck of the bias cell with the bias_op loads, the supplies ramped over 5 ns and 20 mV at 4 GHz on vcc settles at ff to 126 uA a unit, both from a ramp and from ngspice's transient operating point, and na, nx, np, vbn and nb show no oscillation. Both stops were reproduced with the whole core, from the two decks of the sign-off run.
 
-Two nodes of the core have no DC path of their own while the core is off: na (the collector of Q1, fed only by M2 and the base of Q2) and nb (the collector of Q3, fed only by M5 and the base of Q4). At -40 C their junction leakage is so small that the solver sees them as floating during the first iterations of the operating point, and a junction voltage runs away to a NaN.
+## Causes
 
-The cell alone does not show it. A deck of the bias cell with the bias_op loads, the supplies ramped over 5 ns and 20 mV at 4 GHz on vcc settles at ff to 126 uA a unit both from a ramp and from ngspice's transient operating point, and no oscillation is seen on na, nx, np, vbn or nb. The stop was reproduced with the whole core, in the second search run's deck at 187.5 MHz taken from the sign-off run.
+Two nodes of the core had no DC path of their own while the core is off: na (the collector of Q1, fed only by M2 and the base of Q2) and nb (the collector of Q3, fed only by M5 and the base of Q4). At -40 C their junction leakage is so small that the solver sees them as floating in the first iterations of the operating point.
+
+Three of the cell's HBTs also ran above the npn13G2's 1.6 V collector to emitter limit (vce_max in the kit's model card). At ff Q1 had 1.67 V, Q3 1.70 V and Q5 (the vlow unit, with its collector at vcc less 0.3 V) 2.02 V. At tt and ss Q5 had 1.95 V and 1.86 V.
 
 ## Fix
 
-R8 and R9 (rhigh, 2 MOhm each) tie na and nb to vcc. They carry under 0.5 uA against the core's 50 uA and the reference unit's 100 uA. A first try tied them to vss, which let the same core deck through at ff but stopped bias_op at ss (time step too small in Q1 at 736 ns of the supply ramp), because a pull-down on na works against the start-up. Tied to vcc, both nodes sit high while the core is off, which helps the kick instead.
+R8 and R9 (rhigh, 2 MOhm each) tie na and nb to vcc, so neither node floats while the core is off. They carry under 0.5 uA against the core's 50 uA and the reference unit's 100 uA. A first try tied them to vss. That let the 187.5 MHz deck through at ff but stopped bias_op at ss (time step too small in Q1 at 736 ns of the supply ramp), because a pull-down on na works against the start-up. Tied to vcc, both nodes sit high while the core is off, which helps the kick instead.
 
-bias_op with the fix (baseline before it in brackets, where it was run):
+R10 and R11 (4 kOhm rppd) and R12 (6 kOhm) now sit in series with the collectors of Q1, Q3 and Q5. They drop 0.2 to 0.7 V that the collectors did not need, and every HBT of the cell now stays at or under 1.50 V.
+
+## Runs
+
+Whole core at ff, from the sign-off run's decks with only the bias cell changed:
+
+| deck | before | R8 and R9 to vcc | R8 and R9 with R10 to R12 |
+|---|---|---|---|
+| second preset search run, 187.5 MHz, operating point | fails (Q1) | found | see below |
+| locked run, 250 MHz, first 80 ns | stops at 66 ns (Q3) | stops at 26.1 ns (Q3) | runs through |
+
+Where the solver gives up moves from run to run with small changes, so one pass of such a deck shows little on its own. The 250 MHz run with all five resistors (R12 at 4 kOhm in that run) went through the 80 ns that were simulated, past both earlier stops. With a 0.2 pF capacitor on ne as well it ran to 58 ns before it was stopped to free the machine, and that capacitor was not kept.
+
+bias_op with both changes (the cell before them in brackets):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| unit current (uA) | 102.4 | 86.0 (85.6) | 125.6 (125.2) |
-| vlow drop (mV) | 302.6 | 287.1 (285.8) | 330.8 (329.9) |
-| ipump, iv2i (uA) | 20.4 | 16.7 (16.7) | 25.7 (25.7) |
-| vbn output resistance (Ohm) | 4.8 | 13.4 (12.6) | 1.9 (1.4) |
-| start-up to 90% (us, 1 us ramp) | 0.77 | 0.72 (0.72) | 0.79 (0.79) |
+| unit current (uA) | 102.71 (102.07) | 86.20 (85.61) | 126.03 (125.22) |
+| vlow drop (mV) | 301.4 (301.7) | 285.1 (285.8) | 329.7 (329.8) |
+| ipump and iv2i (uA) | 20.45 (20.43) | 16.69 (16.67) | 25.77 (25.75) |
+| vbn output resistance (Ohm) | 4.58 (4.49) | 12.92 (12.58) | 1.37 (1.39) |
+| start-up to 90% (us, 1 us ramp) | 0.773 (0.772) | 0.724 (0.723) | 0.790 (0.789) |
+| power (mW) | 1.051 (1.047) | 0.784 (0.780) | 1.360 (1.355) |
+| largest collector-emitter voltage (V) | 1.461 (1.952) | 1.451 (1.859) | 1.501 (2.024) |
 
-The whole-core check of this version at ff (pull-ups to vcc) and the locked run at 250 MHz have not been rerun yet. bias_op cannot catch the stop, because the cell alone does not show it, so it has no new row.
+bias_op cannot reproduce the stop itself, since the cell alone runs at ff. Its new figure vce_max_v would have failed a 1.6 V row at every corner before the change.

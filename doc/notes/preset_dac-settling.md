@@ -27,6 +27,10 @@ benches/preset_dac.sp drives the pump with hold and pre_en on and the 2 pF capac
 | power, worst code (uW) | 74.7 | 70.7 | 90.7 | under 100 |
 | settling to half a step (ns) | 65.1 | 75.7 | 51.3 | under 50 |
 
+At the slow and cold crossing (ss, vdd 1.14 V, vcc 2.375 V, -40 C) the bench gives 0.3100 V and 0.8950 V at the ends, steps of 18.69 to 18.95 mV, 49.3 uW and 90.6 ns of settling. The unit current follows 1/R of rhigh, which is highest when cold, so everything slows down there.
+
+At tt the five code changes settle in 50.6 ns (0 to 31), 65.2 ns (31 to 0), 46.0 ns (0 to 15), 7.2 ns (15 to 16) and 7.4 ns (16 to 15). These come from the same bench with the waveform written out, after the bias cell's collector resistors went in.
+
 ## What failed and what was changed
 
 The first output stage was a symmetrical OTA in the vdd domain (PMOS input pair, mirror ratio 6, gain of two through a resistive divider). Its output devices see 0.3 to 0.9 V against diodes near 0.45 V, and the lv devices' DIBL gave an input offset of +9 to +17 mV at code 0 and -9 to -10 mV at code 31 at tt, an effective open-loop gain near 30. Cascodes do not fit between 0.9 V and a 1.14 V supply, so the amplifier was replaced by the replica follower.
