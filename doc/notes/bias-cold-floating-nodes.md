@@ -27,7 +27,7 @@ Whole core at ff, from the sign-off run's decks with only the bias cell changed:
 | second preset search run, 187.5 MHz, operating point | fails (Q1) | found | found |
 | locked run, 250 MHz (151 ns) | stops at 66 ns (Q3) | stops at 26.1 ns (Q3) | stops at 138.1 ns (Q3) |
 
-Where the solver gives up moves from run to run with small changes, so one pass of such a deck shows little on its own. With all five resistors and R12 at 4 kOhm, a run cut to 80 ns went through. The cell as committed (R12 at 6 kOhm) finds the 187.5 MHz operating point, but the whole 250 MHz locked run still stops in Q3, at 138.1 ns. The operating point is mended, and the transient stop is not. Its cause is still open. The bias nodes stay within 2 mV before the stop, so it is not an oscillation of the cell's loops. With a 0.2 pF capacitor on ne as well it ran to 58 ns before it was stopped to free the machine, and that capacitor was not kept.
+Where the solver gives up moves from run to run with small changes, so one pass of such a deck shows little on its own. With all five resistors and R12 at 4 kOhm, a run cut to 80 ns went through. The cell as committed (R12 at 6 kOhm) finds the 187.5 MHz operating point, but the whole 250 MHz locked run still stops in Q3, at 138.1 ns. The operating point is mended, and the transient stop is not. Its cause is still open. In the run that stopped at 26.1 ns the bias nodes stayed within 2 mV up to the stop, so it does not look like an oscillation of the cell's loops. With a 0.2 pF capacitor on ne as well it ran to 58 ns before it was stopped to free the machine, and that capacitor was not kept.
 
 bias_op with both changes (the cell before them in brackets):
 
