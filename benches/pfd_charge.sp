@@ -240,18 +240,20 @@ option method=trap reltol=1e-4
 let tstop = 61n
 let step = 0.5e-12
 tran $&step $&tstop 0 5e-12
-let finished = time[length(time) - 1] ge 0.999 * tstop
+linearize v(vdd) i(vmeter_9) v(up_9) v(dn_9) i(vstatic_up_9) i(vstatic_dn_9) i(vmeter_41) v(up_41) v(dn_41) i(vstatic_up_41) i(vstatic_dn_41) i(vmeter_73) v(up_73) v(dn_73) i(vstatic_up_73) i(vstatic_dn_73) i(vmeter_105) v(up_105) v(dn_105) i(vstatic_up_105) i(vstatic_dn_105)
+let points = length(time)
+let finished = time[points - 1] ge 0.999 * tstop
 let level = v(vdd)[0]
-let static_up = vector(4) * 0
-let static_dn = vector(4) * 0
+
+* the static pumps' currents at the operating point
+let static_up = vector(8) * 0
+let static_dn = vector(8) * 0
 let index = 0
 foreach code 9 41 73 105
   let static_up[index] = i(vstatic_up_$code)[0]
   let static_dn[index] = -i(vstatic_dn_$code)[0]
   let index = index + 1
 end
-linearize i(vmeter_9) v(up_9) v(dn_9) i(vmeter_41) v(up_41) v(dn_41) i(vmeter_73) v(up_73) v(dn_73) i(vmeter_105) v(up_105) v(dn_105)
-let points = length(time)
 
 * offsets in the order of the ring source, zero first and last
 let offsets = vector(12)
@@ -300,10 +302,12 @@ foreach code 9 41 73 105
   let wide = gain[3,10]
   let gain_mean = mean(wide)
   let spread = 1000
+  let gain_top = 1000
   let offset_ps = 1000
   let drift_ps = 1000
   if valid
     let spread = 100 * (vecmax(wide) - vecmin(wide)) / gain_mean
+    let gain_top = gain_mean
     let offset_ps = zero / icp * 1e12
     let drift_ps = (charge[11] - charge[0]) / icp * 1e12
   else
@@ -317,7 +321,7 @@ foreach code 9 41 73 105
   let cycle = 1
   foreach label p2 m2 p5 m5 p10 m10 p20 m20 p50 m50
     let value = gain[cycle]
-    echo "gain_$label_c$code = $&value"
+    echo "gain_{$label}_c$code = $&value"
     let cycle = cycle + 1
   end
   let gain_2 = (gain[1] + gain[2]) / 2
@@ -331,7 +335,7 @@ foreach code 9 41 73 105
     let spread_worst = spread
     let offset_worst = offset_ps
     let gain_low = gain_mean
-    let gain_high = gain_mean
+    let gain_high = gain_top
   else
     if spread gt spread_worst
       let spread_worst = spread
@@ -342,8 +346,8 @@ foreach code 9 41 73 105
     if gain_mean lt gain_low
       let gain_low = gain_mean
     end
-    if gain_mean gt gain_high
-      let gain_high = gain_mean
+    if gain_top gt gain_high
+      let gain_high = gain_top
     end
   end
   let index = index + 1
