@@ -40,7 +40,7 @@ Each row was run at tt with the pfd_charge stimulus and code 73 alone, with a ch
 |---|---|---|---|---|
 | 0 | the cell | +0.2 | 1.64 to 2.41 | 37% |
 | 1 | all slow driver edges faster: NAND (up) pull-ups 3u, NOR (upb) pull-ups 8u, NOR (dnb) pull-downs 2.5u, NAND (dn) pull-downs 3u | +11.8 | 1.43 to 3.40 | 86% |
-| 2 | each pair from up or dn alone, a NAND, an inverter and a two-inverter delay, vctrl gate the OR and dummy gate the AND of the pulse and its delayed copy, so both edges make before they break | +0.6 | no charge below 20 ps of offset | 270% |
+| 2 | each pair from up or dn alone, a NAND, an inverter and a two-inverter delay, vctrl gate the OR and dummy gate the AND of the pulse and its delayed copy, so both edges make before they break | +0.6 | no net charge up to 10 ps of offset | 270% |
 | 3 | dummy-side drivers only: NOR (upb) pull-ups 10u, NAND (dn) pull-downs 5u | +16.7 | 1.97 to 5.64 | 98% |
 | 4 | row 3 and the PFD's upb inverter 6u/3u | +13.2 | 2.08 to 6.17 | 100% |
 | 5 | dummy gates from inverters of the vctrl gates (6u/3u on up_gate_b, 4u/2u on down_gate), upb and dn unused | -4.6 | 1.36 to 2.32 | 52% |
@@ -50,7 +50,7 @@ Each row was run at tt with the pfd_charge stimulus and code 73 alone, with a ch
 | 9 | both pairs from a NAND of up or dn (3u/6u) and an inverter (4u/2u), the dn pair dummy side first | -60.8 | 1.57 to 3.10 | 61% |
 | 10 | the cell, with the PFD's reset inverter pmos at 2u (reset 101 ps at tt) | -8.7 | 1.18 to 1.37 | 15% |
 
-Rows 1, 3 and 4 make the dummy turn-off steeper but not complete, so the charge rises even faster with the width. Row 2 passes no pulse near lock, because a 70 ps pulse that peaks near 1.1 V does not survive four stages. Rows 5 to 8 switch the up pair fully (up_gate_b reaches 0.03 to 0.1 V at zero and 10 ps), but the dn pair then hangs on the PFD's late and narrow dnb and switches only partly (down_gate_b falls to 0.15 V at zero offset, 0.35 V at 10 ps and 0.5 V at 50 ps in row 8). Row 9 switches both pairs fully but puts one inverter delay between the two switches of each pair in opposite order, which leaves 61 ps of static offset. Row 10 shows that longer pulses alone bring the gain toward one, but a 100 ps reset at tt is far over the limit at ss.
+Rows 1, 3 and 4 make the dummy turn-off steeper but not complete, so the charge rises even faster with the width. Row 2 passes no pulse near lock, because a 70 ps pulse that peaks near 1.1 V does not survive four stages. Rows 5 to 8 switch the up pair fully (up_gate_b reaches 0.02 to 0.1 V at zero and 10 ps), but the dn pair then hangs on the PFD's late and narrow dnb and switches only partly (down_gate_b falls to 0.15 V at zero offset, 0.35 V at 10 ps and 0.48 V at 50 ps in row 8). Row 9 switches both pairs fully but puts one inverter delay between the two switches of each pair in opposite order, which leaves 61 ps of static offset. Row 10 shows that longer pulses alone bring the gain toward one, but a 100 ps reset at tt is far over the limit at ss.
 
 None was kept. The gain stays about 1.6 or more near lock and is not flat within 3% in any variant, so the cell is unchanged.
 
