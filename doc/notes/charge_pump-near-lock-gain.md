@@ -54,6 +54,20 @@ Rows 1, 3 and 4 make the dummy turn-off steeper but not complete, so the charge 
 
 None was kept. The gain stays about 1.6 or more near lock and is not flat within 3% in any variant, so the cell is unchanged.
 
+## Bench figures
+
+pfd_charge with the cell as it stands. Gains are the mean and the spread over 5 to 50 ps of offset on both sides, and the static offset is in ps of Icp. At tt the four codes ran in one deck (29.5 minutes). At ss the deck did not finish inside the 30 minute time-out, so code 73 and the other three codes ran as two decks with the same stimulus.
+
+| code | corner | Icp (uA) | gain at 2 ps | gain, mean | spread | static offset (ps) |
+|---|---|---|---|---|---|---|
+| 9 | tt | 49.0 | 1.04 | 1.15 | 67.6% | +10.7 |
+| 41 | tt | 95.3 | 2.02 | 1.83 | 33.7% | +3.6 |
+| 73 | tt | 183.6 | 2.39 | 2.10 | 36.7% | +0.1 |
+| 105 | tt | 349.6 | 2.44 | 2.12 | 39.7% | +0.8 |
+| 73 | ss | 146.8 | 2.63 | 2.33 | 39.2% | +0.5 |
+
+At code 9 the two zero cycles differ by 3.4 ps, so the pump's charge there also depends on the cycles before.
+
 ## Next steps
 
 Every gate between the PFD's set edge and the switches must reach its rail within the late pulse, about 70 ps at tt and 95 ps at ss, for the charge to follow the width. Row 8 comes closest. It needs a dn path as strong as the up path, which means complements that the PFD forms from its own set and reset signals rather than with an inverter after up and dn, and it needs the two switches of each pair to change in the same order, so that the static offset stays near zero. Until then the model must carry the measured charge against offset from pfd_charge at each corner.
