@@ -56,7 +56,7 @@ None was kept. The gain stays about 1.6 or more near lock and is not flat within
 
 ## Bench figures
 
-pfd_charge with the cell as it stands. Gains are the mean and the spread over 5 to 50 ps of offset on both sides, and the static offset is in ps of Icp. At tt the four codes ran in one deck (29.5 minutes). At ss the deck did not finish inside the 30 minute time-out, so code 73 and the other three codes ran as two decks with the same stimulus.
+pfd_charge with the cell as it stands. Gains are the mean and the spread over 5 to 50 ps of offset on both sides, and the static offset is in ps of Icp. At tt and ff the four codes ran in one deck (29.5 and 19.3 minutes). At ss the deck did not finish inside the 30 minute time-out, so code 73 and the other three codes ran as two decks with the same stimulus.
 
 | code | corner | Icp (uA) | gain at 2 ps | gain, mean | spread | static offset (ps) |
 |---|---|---|---|---|---|---|
@@ -65,8 +65,12 @@ pfd_charge with the cell as it stands. Gains are the mean and the spread over 5 
 | 73 | tt | 183.6 | 2.39 | 2.10 | 36.7% | +0.1 |
 | 105 | tt | 349.6 | 2.44 | 2.12 | 39.7% | +0.8 |
 | 73 | ss | 146.8 | 2.63 | 2.33 | 39.2% | +0.5 |
+| 9 | ff | 65.1 | 0.72 | 0.98 | 98.1% | +20.5 |
+| 41 | ff | 126.4 | 1.66 | 1.60 | 29.4% | +6.3 |
+| 73 | ff | 243.4 | 2.10 | 1.85 | 39.3% | +0.1 |
+| 105 | ff | 464.2 | 2.23 | 1.91 | 42.1% | -0.3 |
 
-At code 9 the two zero cycles differ by 3.4 ps, so the pump's charge there also depends on the cycles before.
+At code 9 the two zero cycles differ by 3.4 ps (tt) and 3.0 ps (ff), so the pump's charge there also depends on the cycles before. The static up and dn currents of the same codes match within 0.3%.
 
 ## Next steps
 
