@@ -64,13 +64,16 @@ pfd_charge with the cell as it stands. Gains are the mean and the spread over 5 
 | 41 | tt | 95.3 | 2.02 | 1.83 | 33.7% | +3.6 |
 | 73 | tt | 183.6 | 2.39 | 2.10 | 36.7% | +0.1 |
 | 105 | tt | 349.6 | 2.44 | 2.12 | 39.7% | +0.8 |
+| 9 | ss | 39.3 | 1.81 | 1.72 | 29.5% | +5.3 |
+| 41 | ss | 76.1 | 2.43 | 2.19 | 39.8% | +2.9 |
 | 73 | ss | 146.8 | 2.63 | 2.33 | 39.2% | +0.5 |
+| 105 | ss | 277.7 | 2.55 | 2.28 | 35.1% | +3.2 |
 | 9 | ff | 65.1 | 0.72 | 0.98 | 98.1% | +20.5 |
 | 41 | ff | 126.4 | 1.66 | 1.60 | 29.4% | +6.3 |
 | 73 | ff | 243.4 | 2.10 | 1.85 | 39.3% | +0.1 |
 | 105 | ff | 464.2 | 2.23 | 1.91 | 42.1% | -0.3 |
 
-At code 9 the two zero cycles differ by 3.4 ps (tt) and 3.0 ps (ff), so the pump's charge there also depends on the cycles before. The static up and dn currents of the same codes match within 0.3%.
+At code 9 the two zero cycles differ by 3.4 ps (tt), 1.9 ps (ss) and 3.0 ps (ff), so the pump's charge there also depends on the cycles before. The static up and dn currents of the same codes match within 0.3%.
 
 ## Next steps
 
