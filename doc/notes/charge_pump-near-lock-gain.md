@@ -73,7 +73,7 @@ pfd_charge with the cell as it stands. Gains are the mean and the spread over 5 
 | 73 | ff | 243.4 | 2.10 | 1.85 | 39.3% | +0.1 |
 | 105 | ff | 464.2 | 2.23 | 1.91 | 42.1% | -0.3 |
 
-At code 9 the two zero cycles differ by 3.4 ps (tt), 1.9 ps (ss) and 3.0 ps (ff), so the pump's charge there also depends on the cycles before. The static up and dn currents of the same codes match within 0.3%.
+At code 9 the two zero cycles differ by 3.4 ps (tt), 1.9 ps (ss) and 3.0 ps (ff), so the pump's charge there also depends on the cycles before. The static up and dn currents of the same codes match within 0.35%.
 
 ## Next steps
 
