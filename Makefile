@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/sulma.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists loop model logic tuning mismatch crossings test signoff clean
+.PHONY: all setup netlists loop model logic tuning mismatch charge crossings test signoff clean
 
 all: netlists
 
@@ -41,7 +41,12 @@ CROSSING_BENCHES := bias_op cmos2cml_edge stage_delay mux_delay v2i_gain select_
 
 mismatch: setup netlists
 	for corner in tt ss ff; do \
-		signoff sim sweeps/mismatch.toml mux_mismatch --corner $$corner --out build/signoff/mismatch_$$corner || exit 1; \
+		signoff sim sweeps/long.toml mux_mismatch --corner $$corner --out build/signoff/mismatch_$$corner || exit 1; \
+	done
+
+charge: netlists
+	for corner in tt ss ff; do \
+		signoff sim sweeps/long.toml pfd_charge --corner $$corner --out build/signoff/charge_$$corner || exit 1; \
 	done
 
 crossings: netlists
