@@ -1,4 +1,4 @@
-edge_gate latency, spread over en setup, false sets and clear
+edge_gate latency of both gates on one arming signal, false sets and clear
 .param edge=25p
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -46,8 +46,9 @@ vref_n ref_src_n 0 pwl(0 {high}
 rref_p ref_src_p ref_p 250
 rref_n ref_src_n ref_n 250
 
-* window: en setup 100, 60, 40 ps, none, inside a high phase, 60 ps; falls 62.5 ps after the edge
-.param fall=62.5p
+* arming signal of both gates: en setup 100, 60, 40 ps, none, inside a high phase, 60 ps; it falls
+* 875 ps after the edge, as the select's window does at 4 GHz
+.param fall=875p
 vwin_p win_src_p 0 pwl(0 {low}
 + {1n-100p-half} {low} {1n-100p+half} {high} {1n+fall-half} {high} {1n+fall+half} {low}
 + {7n-60p-half} {low} {7n-60p+half} {high} {7n+fall-half} {high} {7n+fall+half} {low}
@@ -79,9 +80,8 @@ vclr_n clr_src_n 0 pwl(0 {low} 0.5n {low} 0.55n {high}
 rclr_p clr_src_p clr_p 250
 rclr_n clr_src_n clr_n 250
 
-* reference gate with en tied high, ring gate on the window
-ren_low vlow en_low 250
-xref ref_p ref_n vcc en_low clr_p clr_n qref_p qref_n vbn vcc_ref 0 edge_gate
+* both gates on the window, as the select arms them in the loop
+xref ref_p ref_n win_p win_n clr_p clr_n qref_p qref_n vbn vcc_ref 0 edge_gate
 xring ring_p ring_n win_p win_n clr_p clr_n qring_p qring_n vbn vcc_ring 0 edge_gate
 
 * cml2cmos input stand-in: follower pair at 3 units each
@@ -97,6 +97,20 @@ xsring_p fring_p vbn sring_p 0 npn13G2 Nx=3
 xsring_n fring_n vbn sring_n 0 npn13G2 Nx=3
 xrring_p sring_p 0 0 rppd w=1u l=9.3u m=3 b=0
 xrring_n sring_n 0 0 rppd w=1u l=9.3u m=3 b=0
+
+* select input followers on each gate, half a unit each
+xgref_p vcc qref_p gref_p 0 npn13G2 Nx=1
+xgref_n vcc qref_n gref_n 0 npn13G2 Nx=1
+xtgref_p gref_p vbn tgref_p 0 npn13G2 Nx=1
+xtgref_n gref_n vbn tgref_n 0 npn13G2 Nx=1
+xrgref_p tgref_p 0 0 rppd w=1u l=18.6u m=1 b=0
+xrgref_n tgref_n 0 0 rppd w=1u l=18.6u m=1 b=0
+xgring_p vcc qring_p gring_p 0 npn13G2 Nx=1
+xgring_n vcc qring_n gring_n 0 npn13G2 Nx=1
+xtgring_p gring_p vbn tgring_p 0 npn13G2 Nx=1
+xtgring_n gring_n vbn tgring_n 0 npn13G2 Nx=1
+xrgring_p tgring_p 0 0 rppd w=1u l=18.6u m=1 b=0
+xrgring_n tgring_n 0 0 rppd w=1u l=18.6u m=1 b=0
 
 * estimated wire to the converter, about 5 fF a side
 xwref_p qref_p 0 cap_cmim w=1.8u l=1.8u m=1
@@ -127,8 +141,6 @@ meas tran ring_60b trig dring val=0 rise=1 td=30.9n targ qring val=0 rise=1 td=3
 meas tran ref_1 trig dref val=0 rise=1 td=0.9n targ qref val=0 rise=1 td=0.9n
 meas tran ref_2 trig dref val=0 rise=1 td=6.9n targ qref val=0 rise=1 td=6.9n
 meas tran ref_3 trig dref val=0 rise=1 td=12.9n targ qref val=0 rise=1 td=12.9n
-meas tran ref_4 trig dref val=0 rise=1 td=18.9n targ qref val=0 rise=1 td=18.9n
-meas tran ref_5 trig dref val=0 rise=1 td=24.9n targ qref val=0 rise=1 td=24.9n
 meas tran ref_6 trig dref val=0 rise=1 td=30.9n targ qref val=0 rise=1 td=30.9n
 
 let ring = vector(4)
@@ -136,13 +148,11 @@ let ring[0] = ring_100
 let ring[1] = ring_60
 let ring[2] = ring_40
 let ring[3] = ring_60b
-let ref = vector(6)
+let ref = vector(4)
 let ref[0] = ref_1
 let ref[1] = ref_2
 let ref[2] = ref_3
-let ref[3] = ref_4
-let ref[4] = ref_5
-let ref[5] = ref_6
+let ref[3] = ref_6
 let all_max = vecmax(ring) gt vecmax(ref) ? vecmax(ring) : vecmax(ref)
 let all_min = vecmin(ring) lt vecmin(ref) ? vecmin(ring) : vecmin(ref)
 let latency_ps = mean(ref)*1e12
@@ -154,12 +164,18 @@ let setup_100_ps = ring_100*1e12
 let setup_60_ps = ring_60*1e12
 let setup_40_ps = ring_40*1e12
 
+* reference less ring latency at each setup, the one furthest from zero
+let difference = (ref - ring)*1e12
+let largest = vecmax(difference)
+let smallest = vecmin(difference)
+let gate_difference_ps = abs(largest) gt abs(smallest) ? largest : smallest
+
 * q held high until clear
 meas tran hold_ring_1 min qring from=1.3n to=3n
 meas tran hold_ring_2 min qring from=7.3n to=9n
 meas tran hold_ring_3 min qring from=13.3n to=15n
 meas tran hold_ref_1 min qref from=1.3n to=3n
-meas tran hold_ref_5 min qref from=25.3n to=27n
+meas tran hold_ref_5 min qref from=31.3n to=33n
 
 * q low during clear
 meas tran clr_ring_1 max qring from=3.3n to=5n
@@ -171,12 +187,12 @@ meas tran clr_ref_3 max qref from=15.3n to=17n
 meas tran clr_ref_4 max qref from=21.3n to=23n
 meas tran clr_ref_5 max qref from=27.3n to=29n
 
-* no set between windows, nor with en low, nor after clear falls while d is high
+* no set between windows, nor with en low, nor on a level present when en rises
 meas tran false_ring_1 max qring from=5.3n to=6.95n
 meas tran false_ring_2 max qring from=11.3n to=12.95n
 meas tran false_ring_3 max qring from=17.3n to=30.95n
 meas tran false_ref_1 max qref from=5.3n to=6.95n
-meas tran false_ref_5 max qref from=29.3n to=30.95n
+meas tran false_ref_5 max qref from=17.3n to=30.95n
 
 let hold = vector(5)
 let hold[0] = hold_ring_1
@@ -217,6 +233,7 @@ echo "latency_ps = $&latency_ps"
 echo "latency_spread_ps = $&latency_spread_ps"
 echo "latency_ring_ps = $&latency_ring_ps"
 echo "ref_ring_offset_ps = $&ref_ring_offset_ps"
+echo "gate_difference_ps = $&gate_difference_ps"
 echo "ring_setup_spread_ps = $&ring_setup_spread_ps"
 echo "setup_100_ps = $&setup_100_ps"
 echo "setup_60_ps = $&setup_60_ps"

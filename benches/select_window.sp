@@ -1,5 +1,6 @@
-select window, request flop, injection mask, skip and open release at 4 GHz
+select window, backstop and missed window with the divider chain, counter and both edge gates
 .param period=250p edge=25p
+.param delay={period/8}
 .param low={vcc-0.3}
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -9,232 +10,265 @@ select window, request flop, injection mask, skip and open release at 4 GHz
 .include ../build/netlists/select.spice
 .include ../build/netlists/bias.spice
 .include ../build/netlists/cmos2cml.spice
+.include ../build/netlists/cml2cmos.spice
+.include ../build/netlists/cml_div2.spice
+.include ../build/netlists/tspc_div4.spice
+.include ../build/netlists/edge_gate.spice
 
 * supplies, the cell's own kept apart from the bench's
 vcc_dut vcc_dut 0 {vcc}
 vcc_bench vcc 0 {vcc}
 vdd_bench vdd 0 {vdd}
 
-* bias cell, its pump and v2i sinks parked on vdd
 xbias vbn vlow ipump iv2i vcc vdd 0 bias
 rpump vdd ipump 10k
 rv2i vdd iv2i 10k
 
-* 4 GHz tap clock through 250 Ohm, static high until 2 ns so the first edge falls
-vclock_p clock_src_p 0 pulse({vcc} {low} 2n {edge} {edge} {period/2-edge} {period})
-vclock_n clock_src_n 0 pulse({low} {vcc} 2n {edge} {edge} {period/2-edge} {period})
-rclock_p clock_src_p clk_p 250
-rclock_n clock_src_n clk_n 250
+* ring taps through 250 Ohm, stopped with t0 low until the restart edge at 2 ns
+vt0_p t0_src_p 0 pulse({low} {vcc} 2n {edge} {edge} {period/2-edge} {period})
+vt0_n t0_src_n 0 pulse({vcc} {low} 2n {edge} {edge} {period/2-edge} {period})
+rt0_p t0_src_p t0_p 250
+rt0_n t0_src_n t0_n 250
+vt2_p t2_src_p 0 pulse({low} {vcc} {2n+2*delay} {edge} {edge} {period/2-edge} {period})
+vt2_n t2_src_n 0 pulse({vcc} {low} {2n+2*delay} {edge} {edge} {period/2-edge} {period})
+rt2_p t2_src_p t2_p 250
+rt2_n t2_src_n t2_n 250
+vring_p ring_src_p 0 pulse({vcc} {low} {2n+3*delay} {edge} {edge} {period/2-edge} {period})
+vring_n ring_src_n 0 pulse({low} {vcc} {2n+3*delay} {edge} {edge} {period/2-edge} {period})
+rring_p ring_src_p ring_p 250
+rring_n ring_src_n ring_n 250
 
-* f/4 divider clock through 250 Ohm, rising 0.8 period after a clock rise
-* At this phase R0's output reaches R1 near the clock rise, midway between the falls that close R1.
-vdiv_p div_src_p 0 pulse({low} {vcc} {2n+1.3*period} {edge} {edge} {2*period-edge} {4*period})
-vdiv_n div_src_n 0 pulse({vcc} {low} {2n+1.3*period} {edge} {edge} {2*period-edge} {4*period})
-rdiv_p div_src_p div_p 250
-rdiv_n div_src_n div_n 250
+* natural edges of the windows (ring crossings), every 16 periods from the 15th after the restart
+.param first={2n+7*delay+edge/2+15*period}
+.param n0={first} n1={first+16*period} n2={first+32*period} n3={first+48*period}
+.param n4={first+64*period} n5={first+80*period}
+.param late=50p
+.param half={edge/2}
 
-* terminal count from the TSPC, 4 periods high in 16, through its cmos2cml
-* Its CML edge lands 2.8 periods after a div fall, well clear of the sampling div rise.
-vtc tc_src 0 pulse(0 {vdd} 3.45n 30p 30p {4*period-30p} {16*period})
-rtc tc_src tc_cmos 100
-ren vdd tc_enable 1k
-xtc tc_cmos tc_enable tc_p tc_n vbn vcc vdd 0 cmos2cml
-
-* 250 MHz reference near the window centre
-* The fourth edge comes 75 ps before its clock edge, so that window must be skipped.
-vref_p ref_src_p 0 pwl(0 {low} 4.75n {low} 4.775n {vcc} 6.75n {vcc} 6.775n {low}
-+ 8.75n {low} 8.775n {vcc} 10.75n {vcc} 10.775n {low}
-+ 12.75n {low} 12.775n {vcc} 14.75n {vcc} 14.775n {low}
-+ 16.55n {low} 16.575n {vcc} 18.75n {vcc} 18.775n {low}
-+ 20.75n {low} 20.775n {vcc} 22.75n {vcc} 22.775n {low}
-+ 24.75n {low} 24.775n {vcc})
-vref_n ref_src_n 0 pwl(0 {vcc} 4.75n {vcc} 4.775n {low} 6.75n {low} 6.775n {vcc}
-+ 8.75n {vcc} 8.775n {low} 10.75n {low} 10.775n {vcc}
-+ 12.75n {vcc} 12.775n {low} 14.75n {low} 14.775n {vcc}
-+ 16.55n {vcc} 16.575n {low} 18.75n {low} 18.775n {vcc}
-+ 20.75n {vcc} 20.775n {low} 22.75n {low} 22.775n {vcc}
-+ 24.75n {vcc} 24.775n {low})
+* reference: on time, 50 ps late, missing, high before the window opens, masked, on time
+vref_p ref_src_p 0 pwl(0 {low}
++ {n0-half} {low} {n0+half} {vcc} {n0+8*period-half} {vcc} {n0+8*period+half} {low}
++ {n1+late-half} {low} {n1+late+half} {vcc} {n1+8*period-half} {vcc} {n1+8*period+half} {low}
++ {n3-6*delay-half} {low} {n3-6*delay+half} {vcc} {n3+8*period-half} {vcc} {n3+8*period+half} {low}
++ {n4-half} {low} {n4+half} {vcc} {n4+8*period-half} {vcc} {n4+8*period+half} {low}
++ {n5-half} {low} {n5+half} {vcc} {n5+8*period-half} {vcc} {n5+8*period+half} {low})
+vref_n ref_src_n 0 pwl(0 {vcc}
++ {n0-half} {vcc} {n0+half} {low} {n0+8*period-half} {low} {n0+8*period+half} {vcc}
++ {n1+late-half} {vcc} {n1+late+half} {low} {n1+8*period-half} {low} {n1+8*period+half} {vcc}
++ {n3-6*delay-half} {vcc} {n3-6*delay+half} {low} {n3+8*period-half} {low} {n3+8*period+half} {vcc}
++ {n4-half} {vcc} {n4+half} {low} {n4+8*period-half} {low} {n4+8*period+half} {vcc}
++ {n5-half} {vcc} {n5+half} {low} {n5+8*period-half} {low} {n5+8*period+half} {vcc})
 rref_p ref_src_p ref_p 250
 rref_n ref_src_n ref_n 250
 
-* mask over the third window, open until 1 ns
-vmask_p mask_src_p 0 pwl(0 {low} 11.75n {low} 11.775n {vcc} 13.75n {vcc} 13.775n {low})
-vmask_n mask_src_n 0 pwl(0 {vcc} 11.75n {vcc} 11.775n {low} 13.75n {low} 13.775n {vcc})
-rmask_p mask_src_p mask_p 250
-rmask_n mask_src_n mask_n 250
-vopen_p open_src_p 0 pwl(0 {vcc} 1n {vcc} 1.025n {low})
-vopen_n open_src_n 0 pwl(0 {low} 1n {low} 1.025n {vcc})
-ropen_p open_src_p open_p 250
-ropen_n open_src_n open_n 250
+* logic controls: open until 1 ns, mask over the fifth window
+vopen open 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vmask mask 0 pwl(0 0 {n4-8*period} 0 {n4-8*period+50p} {vdd} {n4+4*period} {vdd} {n4+4*period+50p} 0)
 
-xdut clk_p clk_n div_p div_n tc_p tc_n ref_p ref_n mask_p mask_n open_p open_n
-+ sel_p sel_n win_p win_n vbn vcc_dut 0 select
+xopen open vdd open_p open_n vbn vcc vdd 0 cmos2cml
+xmask mask vdd mask_p mask_n vbn vcc vdd 0 cmos2cml
+xtc tc vdd tc_p tc_n vbn vcc vdd 0 cmos2cml
+xclr clr vdd clr_p clr_n vbn vcc vdd 0 cmos2cml
 
-* second copy with the clock crossed, so it leaves open with the clock static low
-xlow clk_n clk_p div_p div_n tc_p tc_n ref_p ref_n mask_p mask_n open_p open_n
-+ sel2_p sel2_n win2_p win2_n vbn vcc 0 select
+* divide by 16 from t0
+xdiv1 t0_p t0_n open_p open_n d1_p d1_n vbn vcc 0 cml_div2
+xdiv2 d1_p d1_n open_p open_n d2_p d2_n vbn vcc 0 cml_div2
+xtocount d2_n d2_p ck4 vbn vcc vdd 0 cml2cmos
+xcount ck4 open tc clr clk16 vdd 0 tspc_div4
 
-* loads: inj_mux select followers on sel, edge_gate enable followers on win
-.subckt follower_pair in_p in_n vbn vcc vss
-xq_p vcc in_p out_p vss npn13G2 Nx=1
-xq_n vcc in_n out_n vss npn13G2 Nx=1
-xs_p out_p vbn e_p vss npn13G2 Nx=1
-xs_n out_n vbn e_n vss npn13G2 Nx=1
-xr_p e_p vss vss rppd w=1e-6 l=9.3e-6 m=1 b=0
-xr_n e_n vss vss rppd w=1e-6 l=9.3e-6 m=1 b=0
-cwire_p in_p vss 10f
-cwire_n in_n vss 10f
-.ends
-xsel_load sel_p sel_n vbn vcc 0 follower_pair
-xwin_load win_p win_n vbn vcc 0 follower_pair
-xsel2_load sel2_p sel2_n vbn vcc 0 follower_pair
-xwin2_load win2_p win2_n vbn vcc 0 follower_pair
+xdut t2_p t2_n d2_n d2_p tc_p tc_n ref_p ref_n mask_p mask_n open_p open_n
++ sel_p sel_n win_p win_n gref_p gref_n gring_p gring_n missed_p missed_n vbn vcc_dut 0 select
+
+xgateref ref_p ref_n win_p win_n clr_p clr_n gref_p gref_n vbn vcc 0 edge_gate
+xgatering ring_p ring_n win_p win_n clr_p clr_n gring_p gring_n vbn vcc 0 edge_gate
+xtoref gref_p gref_n refpfd vbn vcc vdd 0 cml2cmos
+xtoring gring_p gring_n ringpfd vbn vcc vdd 0 cml2cmos
+xtomissed missed_p missed_n missed vbn vcc vdd 0 cml2cmos
+
+* inj_mux select followers on sel
+xsel_fp vcc sel_p self_p 0 npn13G2 Nx=2
+xsel_fn vcc sel_n self_n 0 npn13G2 Nx=2
+xsel_tp self_p vbn sele_p 0 npn13G2 Nx=2
+xsel_tn self_n vbn sele_n 0 npn13G2 Nx=2
+xsel_rp sele_p 0 0 rppd w=1e-6 l=9.3e-6 m=2 b=0
+xsel_rn sele_n 0 0 rppd w=1e-6 l=9.3e-6 m=2 b=0
+
 
 .options method=trap
 .control
 set num_threads=1
-tran 1p 25.75n 0 5p
+let fig_lead = vector(2)
+let fig_after_fall = vector(2)
+let fig_sel_ref_on = vector(2)
+let fig_sel_ref_late = vector(2)
+let fig_sel_ring = vector(2)
+let fig_backstop = vector(2)
+let fig_late_ok = vector(2)
+let fig_none_ok = vector(2)
+let fig_skip_ok = vector(2)
+let fig_mask_ok = vector(2)
+let fig_recover_ok = vector(2)
+let fig_check = vector(2)
+let fig_power = vector(2)
+let fig_swing = vector(2)
+let slot = 0
+foreach period 250e-12 333.33e-12
+  alterparam period=$period
+  reset
+  let tperiod = $period
+  let tau = tperiod / 8
+  let first = 2n + 7 * tau + 12.5p + 15 * tperiod
+  let stop = first + 88 * tperiod
+  tran 1p $&stop 0 5p
 
-let clock = v(clk_p) - v(clk_n)
-let sel = v(sel_p) - v(sel_n)
-let win = v(win_p) - v(win_n)
-let sel2 = v(sel2_p) - v(sel2_n)
+  let sel = v(sel_p) - v(sel_n)
+  let win = v(win_p) - v(win_n)
+  let ring = v(ring_p) - v(ring_n)
+  let refd = v(ref_p) - v(ref_n)
+  let miss = v(missed_p) - v(missed_n)
+  let gref = v(gref_p) - v(gref_n)
 
-* second tc window (the first rise is the release of open)
-meas tran win_rise when win=0 rise=3
-meas tran win_fall when win=0 fall=3
-meas tran sel_rise when sel=0 rise=2
-let search = win_rise - 250p
-meas tran clock_rise when clock=0 rise=1 td=$&search
-let window_delay_ps = (win_rise - clock_rise) * 1e12
-let window_width_pct = (win_fall - win_rise) / 250p * 100
-echo window_delay_ps = $&window_delay_ps
-let sel_after_win_ps = (sel_rise - win_rise) * 1e12
-echo window_width_pct = $&window_width_pct
-echo sel_after_win_ps = $&sel_after_win_ps
+  * on time and 50 ps late: window lead, select fall after the reference edge
+  let lead_min = 1
+  let after_fall_min = 1
+  let sel_ref = vector(2)
+  let sel_ring = vector(2)
+  let missed_inj = vector(2)
+  let natural_error = vector(6)
+  let case = 0
+  foreach index 0 1
+    let nominal = first + 16 * $index * tperiod
+    let search = nominal - 3.5 * tau
+    meas tran win_rise when win=0 rise=1 td=$&search
+    meas tran sel_rise when sel=0 rise=1 td=$&search
+    let last_rise = win_rise * (win_rise ge sel_rise) + sel_rise * (sel_rise gt win_rise)
+    let first_rise = win_rise * (win_rise le sel_rise) + sel_rise * (sel_rise lt win_rise)
+    meas tran natural when ring=0 rise=1 td=$&last_rise
+    let natural_error[case] = abs(natural - nominal)
+    let lead = natural - last_rise
+    let after_fall = first_rise - (natural - 4 * tau)
+    let lead_min = lead_min * (lead_min le lead) + lead * (lead lt lead_min)
+    let after_fall_min = after_fall_min * (after_fall_min le after_fall) + after_fall * (after_fall lt after_fall_min)
+    meas tran ref_edge when refd=0 rise=1 td=$&search
+    meas tran sel_fall when sel=0 fall=1 td=$&sel_rise
+    let sel_ref[case] = sel_fall - ref_edge
+    let sel_ring[case] = ref_edge + 4 * tau - sel_fall
+    let check = natural + 8 * tperiod
+    meas tran missed_level find miss at=$&check
+    let missed_inj[case] = missed_level gt 0
+    let case = case + 1
+  end
 
-* output levels and edge
-meas tran sel_top max v(sel_p) from=4.25n to=24.25n
-meas tran sel_bottom min v(sel_p) from=4.25n to=24.25n
-let edge_search = sel_rise - 100p
-let sel_amplitude = sel_top - sel_bottom
-let sel_20 = -0.6 * sel_amplitude
-let sel_80 = 0.6 * sel_amplitude
-meas tran sel_edge_start when sel=$&sel_20 rise=1 td=$&edge_search
-meas tran sel_edge_end when sel=$&sel_80 rise=1 td=$&edge_search
-let sel_high_below_vcc_mv = (v(vcc_dut)[0] - sel_top) * 1000
-let sel_swing_mv = sel_amplitude * 1000
-let sel_rise_20_80_ps = (sel_edge_end - sel_edge_start) * 1e12
-echo sel_high_below_vcc_mv = $&sel_high_below_vcc_mv
-echo sel_swing_mv = $&sel_swing_mv
-echo sel_rise_20_80_ps = $&sel_rise_20_80_ps
+  * missing reference: the backstop closes the select and raises missed
+  let nominal = first + 32 * tperiod
+  let search = nominal - 3.5 * tau
+  meas tran sel_rise when sel=0 rise=1 td=$&search
+  meas tran natural when ring=0 rise=1 td=$&sel_rise
+  let natural_error[2] = abs(natural - nominal)
+  meas tran sel_fall when sel=0 fall=1 td=$&sel_rise
+  let backstop = sel_fall - natural
+  let check = natural + 8 * tperiod
+  meas tran missed_level find miss at=$&check
+  let missed_none = missed_level gt 0
 
-* terminal count path delay, CMOS 50% to CML crossing
-let tc = v(tc_p) - v(tc_n)
-let half_vdd = v(vdd)[0] / 2
-meas tran tc_cmos_rise when v(tc_cmos)=$&half_vdd rise=1
-meas tran tc_cml_rise when tc=0 rise=1
-let tc_delay_ps = (tc_cml_rise - tc_cmos_rise) * 1e12
-echo tc_delay_ps = $&tc_delay_ps
+  * reference already high as the window rises: no select, missed
+  let nominal = first + 48 * tperiod
+  let from = nominal - 4 * tau
+  let to = nominal + 4 * tau
+  meas tran sel_peak max sel from=$&from to=$&to
+  let check = nominal + 8 * tperiod
+  meas tran missed_level find miss at=$&check
+  let skip_case = (sel_peak lt 0) and (missed_level gt 0)
 
-* rising crossings inside a time span
-let points = length(time)
-let sel_high = sel gt 0
-let win_high = win gt 0
-let sel_step = sel_high[1,points-1] gt sel_high[0,points-2]
-let win_step = win_high[1,points-1] gt win_high[0,points-2]
-let later = time[1,points-1]
-let after_start = later gt 2.5n
-let span_masked = (later gt 11.85n) and (later lt 13.65n)
-let span_skipped = (later gt 15.85n) and (later lt 17.65n)
-let span_normal = ((later gt 2.5n) and (later lt 11.65n)) or (later gt 19.75n)
-let steps = points - 1
-let windows_per_16 = mean(win_step * after_start) * steps / 6
-let sel_masked_count = mean(sel_step * span_masked) * steps
-let sel_skipped_count = mean(sel_step * span_skipped) * steps
-let sel_normal_count = mean(sel_step * span_normal) * steps
-echo windows_per_16 = $&windows_per_16
-echo sel_masked_count = $&sel_masked_count
-echo sel_skipped_count = $&sel_skipped_count
-echo sel_normal_count = $&sel_normal_count
-meas tran sel_masked_peak max sel from=11.85n to=13.65n
-meas tran sel_skipped_peak max sel from=15.85n to=17.65n
-let sel_masked_peak_mv = sel_masked_peak * 1000
-let sel_skipped_peak_mv = sel_skipped_peak * 1000
-echo sel_masked_peak_mv = $&sel_masked_peak_mv
-echo sel_skipped_peak_mv = $&sel_skipped_peak_mv
+  * masked window: no select, the reference gate still sets, not missed
+  let nominal = first + 64 * tperiod
+  let from = nominal - 4 * tau
+  let to = nominal + 4 * tau
+  meas tran sel_peak max sel from=$&from to=$&to
+  meas tran gref_level find gref at=$&to
+  let check = nominal + 8 * tperiod
+  meas tran missed_level find miss at=$&check
+  let mask_case = (sel_peak lt 0) and (gref_level gt 0) and (missed_level lt 0)
 
-* request flop, first sampling div edge to its output
-let divider = v(div_p) - v(div_n)
-let sampled = v(xdut.sampled_p) - v(xdut.sampled_n)
-meas tran tc_first_rise when tc=0 rise=1
-meas tran div_sample when divider=0 rise=1 td=$&tc_first_rise
-meas tran sampled_rise when sampled=0 rise=1
-meas tran r1_close when clock=0 fall=1 td=$&sampled_rise
-let div_to_request_ps = (sampled_rise - div_sample) * 1e12
-let request_to_clock_fall_ps = (r1_close - sampled_rise) * 1e12
-echo div_to_request_ps = $&div_to_request_ps
-echo request_to_clock_fall_ps = $&request_to_clock_fall_ps
+  * on time again: missed cleared
+  let nominal = first + 80 * tperiod
+  let check = nominal + 8 * tperiod
+  meas tran missed_level find miss at=$&check
+  let recover_case = missed_level lt 0
 
-* each tc cycle: windows, and clock rises from the sampling div edge to the window
-let clock_high = clock gt 0
-let clock_step = clock_high[1,points-1] gt clock_high[0,points-2]
-let clocks_min = 100
-let clocks_max = 0
-let windows_min = 100
-let windows_max = 0
-let cycle = 1
-repeat 6
-  meas tran tc_cycle when tc=0 rise=$&cycle
-  meas tran div_cycle when divider=0 rise=1 td=$&tc_cycle
-  let window_index = cycle + 1
-  meas tran win_cycle when win=0 rise=$&window_index
-  let between = (later gt div_cycle) and (later lt win_cycle)
-  let clocks = mean(clock_step * between) * steps
-  let cycle_span = (later gt div_cycle) and (later lt div_cycle + 16 * 250p)
-  let windows = mean(win_step * cycle_span) * steps
-  let clocks_min = clocks_min * (clocks_min le clocks) + clocks * (clocks lt clocks_min)
-  let clocks_max = clocks_max * (clocks_max ge clocks) + clocks * (clocks gt clocks_max)
-  let windows_min = windows_min * (windows_min le windows) + windows * (windows lt windows_min)
-  let windows_max = windows_max * (windows_max ge windows) + windows * (windows gt windows_max)
-  let cycle = cycle + 1
+  let late_injected = (sel_ref[1] gt tau) and (sel_ring[1] gt 0) and (missed_inj[1] eq 0)
+  let cases_ok = late_injected and missed_none and skip_case and mask_case and recover_case and (missed_inj[0] eq 0)
+  let on_edge = vecmax(natural_error) lt tau / 2
+  let fig_lead[slot] = lead_min * 1e12
+  let fig_after_fall[slot] = after_fall_min * 1e12
+  let fig_sel_ref_on[slot] = sel_ref[0] * 1e12
+  let fig_sel_ref_late[slot] = sel_ref[1] * 1e12
+  let fig_sel_ring[slot] = (sel_ring[0] lt sel_ring[1] ? sel_ring[0] : sel_ring[1]) * 1e12
+  let fig_backstop[slot] = backstop * 1e12
+  let fig_late_ok[slot] = late_injected
+  let fig_none_ok[slot] = missed_none
+  let fig_skip_ok[slot] = skip_case
+  let fig_mask_ok[slot] = mask_case
+  let fig_recover_ok[slot] = recover_case
+  let fig_check[slot] = cases_ok and on_edge
+
+  * cell supply over whole reference periods, and the select's swing
+  let to = first + 64 * tperiod
+  meas tran icc_avg avg i(vcc_dut) from=$&first to=$&to
+  meas tran supply avg v(vcc_dut) from=$&first to=$&to
+  let fig_power[slot] = -icc_avg * supply * 1000
+  meas tran sel_top max sel from=$&first to=$&to
+  meas tran sel_bottom min sel from=$&first to=$&to
+  let fig_swing[slot] = (sel_top - sel_bottom) * 500
+  let slot = slot + 1
 end
-echo div_to_window_clocks_min = $&clocks_min
-echo div_to_window_clocks_max = $&clocks_max
-echo windows_per_16_min = $&windows_min
-echo windows_per_16_max = $&windows_max
-let window_check = (windows_min eq 1) and (windows_max eq 1) and (clocks_min eq clocks_max) and (clocks_min ge 1) and (clocks_max le 2)
+
+* 4 GHz
+let window_lead_4g_ps = fig_lead[0]
+let window_after_ring_fall_4g_ps = fig_after_fall[0]
+let sel_after_ref_4g_ps = fig_sel_ref_on[0]
+let sel_after_late_ref_4g_ps = fig_sel_ref_late[0]
+let sel_before_ring_fall_4g_ps = fig_sel_ring[0]
+let backstop_after_natural_4g_ps = fig_backstop[0]
+echo window_lead_4g_ps = $&window_lead_4g_ps
+echo window_after_ring_fall_4g_ps = $&window_after_ring_fall_4g_ps
+echo sel_after_ref_4g_ps = $&sel_after_ref_4g_ps
+echo sel_after_late_ref_4g_ps = $&sel_after_late_ref_4g_ps
+echo sel_before_ring_fall_4g_ps = $&sel_before_ring_fall_4g_ps
+echo backstop_after_natural_4g_ps = $&backstop_after_natural_4g_ps
+
+* 3 GHz
+let window_lead_3g_ps = fig_lead[1]
+let window_after_ring_fall_3g_ps = fig_after_fall[1]
+let sel_after_ref_3g_ps = fig_sel_ref_on[1]
+let sel_after_late_ref_3g_ps = fig_sel_ref_late[1]
+let sel_before_ring_fall_3g_ps = fig_sel_ring[1]
+let backstop_after_natural_3g_ps = fig_backstop[1]
+echo window_lead_3g_ps = $&window_lead_3g_ps
+echo window_after_ring_fall_3g_ps = $&window_after_ring_fall_3g_ps
+echo sel_after_ref_3g_ps = $&sel_after_ref_3g_ps
+echo sel_after_late_ref_3g_ps = $&sel_after_late_ref_3g_ps
+echo sel_before_ring_fall_3g_ps = $&sel_before_ring_fall_3g_ps
+echo backstop_after_natural_3g_ps = $&backstop_after_natural_3g_ps
+
+* cases at both frequencies
+let late_ref_injected = fig_late_ok[0] and fig_late_ok[1]
+let no_ref_missed = fig_none_ok[0] and fig_none_ok[1]
+let skip_ok = fig_skip_ok[0] and fig_skip_ok[1]
+let mask_ok = fig_mask_ok[0] and fig_mask_ok[1]
+let recover_ok = fig_recover_ok[0] and fig_recover_ok[1]
+let window_check = fig_check[0] and fig_check[1]
+echo late_ref_injected = $&late_ref_injected
+echo no_ref_missed = $&no_ref_missed
+echo skip_ok = $&skip_ok
+echo mask_ok = $&mask_ok
+echo recover_ok = $&recover_ok
 echo window_check = $&window_check
 
-* open release with the clock static high (first edge falls at 2 ns)
-meas tran sel_held_min find sel at=1.99n
-meas tran win_during_open find win at=0.9n
-meas tran sel_during_open find sel at=0.9n
-meas tran sel_fall when sel=0 fall=1
-meas tran first_edge when clock=0 fall=1
-let sel_held_mv = sel_held_min * 1000
-let sel_fall_after_first_edge_ps = (sel_fall - first_edge) * 1e12
-let sel_open_mv = sel_during_open * 1000
-let win_open_mv = win_during_open * 1000
-echo sel_during_open_mv = $&sel_open_mv
-echo win_during_open_mv = $&win_open_mv
-echo sel_held_after_open_mv = $&sel_held_mv
-echo sel_fall_after_first_edge_ps = $&sel_fall_after_first_edge_ps
-
-* open release with the clock static low (first edge rises at 2 ns)
-meas tran sel2_held find sel2 at=1.99n
-meas tran sel2_fall when sel2=0 fall=1
-let sel2_held_mv = sel2_held * 1000
-let sel_fall_after_first_rise_ps = (sel2_fall - first_edge) * 1e12
-echo sel_held_static_low_mv = $&sel2_held_mv
-echo sel_fall_after_first_rise_ps = $&sel_fall_after_first_rise_ps
-
-* cell supply over whole tc cycles
-meas tran icc_avg avg i(vcc_dut) from=4.25n to=24.25n
-meas tran supply avg v(vcc_dut) from=4.25n to=24.25n
-let select_icc_ma = -icc_avg * 1000
-let select_power_mw = select_icc_ma * supply
-echo select_icc_ma = $&select_icc_ma
+* supply at 4 GHz and the smallest single-ended sel swing
+let select_power_mw = fig_power[0]
+let sel_swing_mv = fig_swing[0] lt fig_swing[1] ? fig_swing[0] : fig_swing[1]
 echo select_power_mw = $&select_power_mw
+echo sel_swing_mv = $&sel_swing_mv
 .endc
 .end

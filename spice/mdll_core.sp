@@ -20,18 +20,21 @@ Xopen open vdd open_p open_n vbn vcc vdd vss cmos2cml
 Xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd vss v2i
 Xline ref_p ref_n sel_p sel_n t0_p t0_n t1_p t1_n t2_p t2_n t3_p t3_n vtn vld vbn vcc vss delay_line
 
-* injection window, clocked by t0 falling; the request is taken on d2 falling. t0 carries this clock
-* input and the divider's, and t2 carries none.
-Xselect t0_n t0_p d2_n d2_p tc_p tc_n refs_p refs_n mask_p mask_n open_p open_n sel_p sel_n win_p win_n vbn vcc vss select
+* injection window, opened by t2 rising five delays ahead of the natural edge; the request is taken on d2
+* falling. Each tap carries one standard load: t0 the divider, t1 the output buffer, t2 the select and t3
+* the ring gate.
+Xselect t2_p t2_n d2_n d2_p tc_p tc_n refs_p refs_n mask_p mask_n open_p open_n sel_p sel_n win_p win_n
++ gref_p gref_n gring_p gring_n missed_p missed_n vbn vcc vss select
 
-* edge gates; the ring gate sees the mux ring input, which is t3 crossed
-Xgateref ref_p ref_n vcc vlow clr_p clr_n gref_p gref_n vbn vcc vss edge_gate
+* edge gates, both armed by win; the ring gate sees the mux ring input, which is t3 crossed
+Xgateref ref_p ref_n win_p win_n clr_p clr_n gref_p gref_n vbn vcc vss edge_gate
 Xgatering t3_n t3_p win_p win_n clr_p clr_n gring_p gring_n vbn vcc vss edge_gate
 Xtoref gref_p gref_n refpfd vbn vcc vdd vss cml2cmos
 Xtoring gring_p gring_n ringpfd vbn vcc vdd vss cml2cmos
+Xtomissed missed_p missed_n missed vbn vcc vdd vss cml2cmos
 
-* divide by 16, held in reset while the line is open. It runs from t0, so that d2 falls about 0.7 of a
-* period after the select's clock rises, and the counter runs on d2 falling too, so tc has settled
+* divide by 16, held in reset while the line is open. It runs from t0, so that d2 falls close to a rise of
+* t2, half a period from the t2 falls that close the select's retiming latch, and the counter runs on d2 falling too, so tc has settled
 * about two periods before the select samples it.
 Xdiv1 t0_p t0_n open_p open_n d1_p d1_n vbn vcc vss cml_div2
 Xdiv2 d1_p d1_n open_p open_n d2_p d2_n vbn vcc vss cml_div2
