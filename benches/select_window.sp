@@ -16,6 +16,7 @@ select window, backstop and missed window with the divider chain, counter and bo
 .include ../build/netlists/edge_gate.spice
 
 * supplies, the cell's own kept apart from the bench's
+.param restart=2n
 vcc_dut vcc_dut 0 {vcc}
 vcc_bench vcc 0 {vcc}
 vdd_bench vdd 0 {vdd}
@@ -24,22 +25,22 @@ xbias vbn vlow ipump iv2i vcc vdd 0 bias
 rpump vdd ipump 10k
 rv2i vdd iv2i 10k
 
-* ring taps through 250 Ohm, stopped with t0 low until the restart edge at 2 ns
-vt0_p t0_src_p 0 pulse({low} {vcc} 2n {edge} {edge} {period/2-edge} {period})
-vt0_n t0_src_n 0 pulse({vcc} {low} 2n {edge} {edge} {period/2-edge} {period})
+* ring taps through 250 Ohm, stopped with t0 low until the restart edge
+vt0_p t0_src_p 0 pulse({low} {vcc} {restart} {edge} {edge} {period/2-edge} {period})
+vt0_n t0_src_n 0 pulse({vcc} {low} {restart} {edge} {edge} {period/2-edge} {period})
 rt0_p t0_src_p t0_p 250
 rt0_n t0_src_n t0_n 250
-vt2_p t2_src_p 0 pulse({low} {vcc} {2n+2*delay} {edge} {edge} {period/2-edge} {period})
-vt2_n t2_src_n 0 pulse({vcc} {low} {2n+2*delay} {edge} {edge} {period/2-edge} {period})
+vt2_p t2_src_p 0 pulse({low} {vcc} {restart+2*delay} {edge} {edge} {period/2-edge} {period})
+vt2_n t2_src_n 0 pulse({vcc} {low} {restart+2*delay} {edge} {edge} {period/2-edge} {period})
 rt2_p t2_src_p t2_p 250
 rt2_n t2_src_n t2_n 250
-vring_p ring_src_p 0 pulse({vcc} {low} {2n+3*delay} {edge} {edge} {period/2-edge} {period})
-vring_n ring_src_n 0 pulse({low} {vcc} {2n+3*delay} {edge} {edge} {period/2-edge} {period})
+vring_p ring_src_p 0 pulse({vcc} {low} {restart+3*delay} {edge} {edge} {period/2-edge} {period})
+vring_n ring_src_n 0 pulse({low} {vcc} {restart+3*delay} {edge} {edge} {period/2-edge} {period})
 rring_p ring_src_p ring_p 250
 rring_n ring_src_n ring_n 250
 
 * natural edges of the windows (ring crossings), every 16 periods from the 15th after the restart
-.param first={2n+7*delay+edge/2+15*period}
+.param first={restart+7*delay+edge/2+15*period}
 .param n0={first} n1={first+16*period} n2={first+32*period} n3={first+48*period}
 .param n4={first+64*period} n5={first+80*period}
 .param late=50p
@@ -61,8 +62,8 @@ vref_n ref_src_n 0 pwl(0 {vcc}
 rref_p ref_src_p ref_p 250
 rref_n ref_src_n ref_n 250
 
-* logic controls: open until 1 ns, mask over the fifth window
-vopen open 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+* logic controls: open until a nanosecond before the restart, mask over the fifth window
+vopen open 0 pwl(0 {vdd} {restart-1n} {vdd} {restart-1n+50p} 0)
 vmask mask 0 pwl(0 0 {n4-8*period} 0 {n4-8*period+50p} {vdd} {n4+4*period} {vdd} {n4+4*period+50p} 0)
 
 xopen open vdd open_p open_n vbn vcc vdd 0 cmos2cml
@@ -81,6 +82,10 @@ xdut t2_p t2_n d2_n d2_p tc_p tc_n ref_p ref_n mask_p mask_n open_p open_n
 
 xgateref ref_p ref_n win_p win_n clr_p clr_n gref_p gref_n vbn vcc 0 edge_gate
 xgatering ring_p ring_n win_p win_n clr_p clr_n gring_p gring_n vbn vcc 0 edge_gate
+* The gate latches are bistable with the ring tap high and en low, which leaves the operating point
+* without a solution at ss and ff unless they start cleared.
+.nodeset v(xgateref.m_p)={low} v(xgateref.m_n)={vcc} v(gref_p)={low} v(gref_n)={vcc}
+.nodeset v(xgatering.m_p)={low} v(xgatering.m_n)={vcc} v(gring_p)={low} v(gring_n)={vcc}
 xtoref gref_p gref_n refpfd vbn vcc vdd 0 cml2cmos
 xtoring gring_p gring_n ringpfd vbn vcc vdd 0 cml2cmos
 xtomissed missed_p missed_n missed vbn vcc vdd 0 cml2cmos
@@ -97,6 +102,10 @@ xsel_rn sele_n 0 0 rppd w=1e-6 l=9.3e-6 m=2 b=0
 .options method=trap
 .control
 set num_threads=1
+
+* transient fallback for the operating point
+optran 1 1 1 10p 40n 10n
+
 let fig_lead = vector(2)
 let fig_after_fall = vector(2)
 let fig_sel_ref_on = vector(2)
@@ -118,7 +127,7 @@ foreach period 250e-12 333.33e-12
   let tperiod = $period
   let tau = tperiod / 8
   let first = 2n + 7 * tau + 12.5p + 15 * tperiod
-  let stop = first + 88 * tperiod
+  let stop = first + 90 * tperiod
   tran 1p $&stop 0 5p
 
   let sel = v(sel_p) - v(sel_n)

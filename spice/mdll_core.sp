@@ -33,9 +33,9 @@ Xtoref gref_p gref_n refpfd vbn vcc vdd vss cml2cmos
 Xtoring gring_p gring_n ringpfd vbn vcc vdd vss cml2cmos
 Xtomissed missed_p missed_n missed vbn vcc vdd vss cml2cmos
 
-* divide by 16, held in reset while the line is open. It runs from t0, so that d2 falls close to a rise of
-* t2, half a period from the t2 falls that close the select's retiming latch, and the counter runs on d2 falling too, so tc has settled
-* about two periods before the select samples it.
+* divide by 16, held in reset while the line is open. It runs from t0, so that d2 falls close to a rise
+* of t2, half a period from the t2 falls that close the select's retiming latch, and the counter runs on
+* d2 falling too, so tc has settled about two periods before the select samples it.
 Xdiv1 t0_p t0_n open_p open_n d1_p d1_n vbn vcc vss cml_div2
 Xdiv2 d1_p d1_n open_p open_n d2_p d2_n vbn vcc vss cml_div2
 Xtocount d2_n d2_p ck4 vbn vcc vdd vss cml2cmos
