@@ -143,7 +143,7 @@ foreach period 250e-12 333.33e-12
   let sel_ref = vector(2)
   let sel_ring = vector(2)
   let missed_inj = vector(2)
-  let natural_error = vector(6)
+  let natural_error = vector(3) * 0
   let case = 0
   foreach index 0 1
     let nominal = first + 16 * $index * tperiod
