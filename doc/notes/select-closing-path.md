@@ -10,6 +10,6 @@ The closing path ran through the reference gate's follower, the extra OR and the
 
 ## Fix
 
-The reference gate's follower (grf) and the backstop's follower (bsf) now drive level 2 devices in the tail of the sel OR itself, beside the open device, against a level 2 copy of the OR threshold (vref2). Either one steers the whole tail to sel_p, so sel falls one gate after the follower. The sel OR is back to three level 1 inputs (window, skip, mask), which also eases the leakage at 125 C described in the OR threshold note. At ff and 4 GHz sel now falls 62 ps after an on-time reference edge, and 54 ps after one that is 50 ps late.
+The reference gate's follower (grf) and the backstop's follower (bsf) now drive level 2 devices in the tail of the sel OR itself, beside the open device, against a level 2 copy of the OR threshold (vref2). Either one steers the whole tail to sel_p, so sel falls one gate after the follower. The sel OR is back to three level 1 inputs (window, skip, mask), which also eases the leakage at 125 C described in the OR threshold note. At 4 GHz sel now falls 62 ps (ff), 81 ps (tt) and 109 ps (ss) after the reference edge, on time or 50 ps late, which leaves 16 ps at ss before the ring node falls.
 
 The ring gate has a follower of the same size in the select that drives nothing, so that both gates see the same load.
