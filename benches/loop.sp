@@ -41,11 +41,12 @@ Vc5 c5 0 @C5@
 Vc6 c6 0 @C6@
 
 Xcore ref ref_en open pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
-+ out_p out_n clk16 vctrl vcc vdd 0 mdll_core
++ out_p out_n clk16 missed vctrl vcc vdd 0 mdll_core
 * the serializer's input stage has a supply of its own, so the power figure is the IP's alone
 Xserializer out_p out_n vcc_load 0 serializer_input
 Vvcc_load vcc_load 0 @VCC@
 Cclk16 clk16 0 10f
+Cmissed missed 0 10f
 
 .options method=trap
 .control

@@ -61,10 +61,10 @@ Xline ref_p ref_n sel_p sel_n t0_p t0_n t1_p t1_n t2_p t2_n t3_p t3_n vtn vld vb
 
 * select and edge gates
 vcc_select vcc_select 0 {vcc}
-Xselect t0_n t0_p d2_n d2_p tc_p tc_n refs_p refs_n mask_p mask_n open_p open_n sel_p sel_n win_p win_n vbn
-+ vcc_select 0 select
+Xselect t2_p t2_n d2_n d2_p tc_p tc_n refs_p refs_n mask_p mask_n open_p open_n sel_p sel_n win_p win_n
++ gref_p gref_n gring_p gring_n missed_p missed_n vbn vcc_select 0 select
 vcc_gates vcc_gates 0 {vcc}
-Xgateref ref_p ref_n vcc vlow clr_p clr_n gref_p gref_n vbn vcc_gates 0 edge_gate
+Xgateref ref_p ref_n win_p win_n clr_p clr_n gref_p gref_n vbn vcc_gates 0 edge_gate
 Xgatering t3_n t3_p win_p win_n clr_p clr_n gring_p gring_n vbn vcc_gates 0 edge_gate
 
 * converters to CMOS
@@ -73,6 +73,7 @@ vdd_tocmos vdd_tocmos 0 {vdd}
 Xtoref gref_p gref_n refpfd vbn vcc_tocmos vdd_tocmos 0 cml2cmos
 Xtoring gring_p gring_n ringpfd vbn vcc_tocmos vdd_tocmos 0 cml2cmos
 Xtocount d2_n d2_p ck4 vbn vcc_tocmos vdd_tocmos 0 cml2cmos
+Xtomissed missed_p missed_n missed vbn vcc_tocmos vdd_tocmos 0 cml2cmos
 
 * dividers and counter
 vcc_dividers vcc_dividers 0 {vcc}

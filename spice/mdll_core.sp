@@ -1,6 +1,6 @@
 * SULMA loop core: the delay line with every block around it
 .subckt mdll_core ref ref_en open pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
-+ out_p out_n clk16 vctrl vcc vdd vss
++ out_p out_n clk16 missed vctrl vcc vdd vss
 Xbias vbn vlow ipump iv2i vcc vdd vss bias
 
 * reference, once into the line and once into the select; the line's input carries the same wire-load
