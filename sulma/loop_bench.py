@@ -37,8 +37,10 @@ LOCK_CYCLES = 10
 STEP_CYCLES = 10
 PHASE_STEP = 20e-12
 STEP_FREF = 250e6
+SEARCH_OFFSET = 0.03
 SEARCH_STEP = 0.04
-SEARCH_CYCLES = 3
+SEARCH_CYCLES = 6
+SEARCH_LAPS = 3
 START_ERROR = -5e-12
 SHARPNESS = 22
 WINDOW_PHASE = 15.5
@@ -274,10 +276,11 @@ def main(argv=None):
         table = free_ring(folder, "table", common, [(band, volts) for volts in GRID])
         print(f"band {band}: {', '.join(f'{f / 1e9:.4f}' for f in table)} GHz at {', '.join(map(str, GRID))} V")
 
-        # Two whole-core runs with the pump held, on either side of the free ring's lock point, give the natural
-        # edge's error against vctrl over the laps after the first
-        guess = preset_for(table, 16 * fref)
-        other = guess + SEARCH_STEP if guess + SEARCH_STEP <= GRID[-1] else guess - SEARCH_STEP
+        # Two whole-core runs with the pump held give the natural edge's error against vctrl, over the last laps,
+        # once the line's bias has settled from the restart. The ring in the core runs slower than the free
+        # ring, and a late natural edge lets the first laps ring, so both lie above the free ring's lock point.
+        guess = min(preset_for(table, 16 * fref) + SEARCH_OFFSET, GRID[-1] - SEARCH_STEP)
+        other = guess + SEARCH_STEP
         code, gain = pump_code(phase_slope(table, guess))
         with ThreadPoolExecutor(2) as pool:
             runs = list(pool.map(lambda item: core_run(folder, item[0], common, fref, band, code, item[1],
@@ -288,7 +291,7 @@ def main(argv=None):
             _, errors = loop_figures.comparisons(read_table(folder / f"{name}.txt", loop_figures.COLUMNS), fref, vdd,
                                                  restart + 0.5 * period)
             print(f"{name}: vctrl held at {volts:.4f} V, errors {', '.join(f'{e * 1e12:+.2f}' for e in errors)} ps")
-            points.append((volts, float(np.mean(errors[1:]))))
+            points.append((volts, float(np.mean(errors[-SEARCH_LAPS:]))))
         fit = error_fit(*points)
         code, gain = pump_code(fit[1])
         print(f"pump code {code}: {pump_current(code) * 1e6:.1f} uA by the code law, loop gain {gain:.3f} expected")
