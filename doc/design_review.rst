@@ -172,7 +172,9 @@ Findings on the first transistor loop
 
 The first closed loop was reviewed at its landing. The loop was rerun at tt at both reference
 ends with the window, select, gate, pump and converter nodes saved, the block testbenches were
-run at tt, ss and ff, and the changed plan was read again. Entries 15 to 24 are those cases.
+run at tt, ss and ff, and the changed plan was read again. Entries 15 to 24 are those cases. The
+figures in their fixes come from the schematic, from the block benches named beside them as run with
+``signoff sim`` while the fixes were made, and from the sign-off run of this release.
 
 .. list-table::
    :header-rows: 1
@@ -189,12 +191,12 @@ run at tt, ss and ff, and the changed plan was read again. Entries 15 to 24 are 
        0.23 V against 2.12 V, so the ring runs near 0.36 GHz.
      - serious
      - The bias cell's start-up stays on until its core carries its current, and the v2i's
-       replica amplifier is faster (80 uA tail, 0.15 pF on vld, lighter vtn path). The loop
-       bench settles for 300 ns and fails unless the replica is within 5 mV of its
-       reference up to the restart. The sequencer's settle time comes with the logic.
+       replica amplifier is faster (80 uA tail, 0.15 pF on vld, lighter vtn path). Every run of
+       the loop bench settles for 120 ns and fails unless the replica is within 5 mV of its
+       reference up to the restart. The sequencer holds the line open for 50 control cycles
+       (400 ns at 125 MHz) before its first count.
      - ``v2i_settle`` rows at every corner (the step row misses at ss, see
-       ``signoff/pending``); ``loop`` bench's settle check, and the loop at ss now locks at
-       187.5 MHz; sequencer pending ``logic``
+       ``signoff/pending``); ``loop`` bench's settle check; ``logic`` bench start-up cases
    * - 16
      - At tt and 250 MHz the pump adds net up charge while dn is the wider pulse, because
        its down-current replica starts unsettled and the dummy node climbs to 1.13 V.
@@ -214,51 +216,71 @@ run at tt, ss and ff, and the changed plan was read again. Entries 15 to 24 are 
        521 uA at tt in steps of at most 3.5%, and the loop bench picks the code for a loop
        gain of 0.135. The PFD drives the pump from output nodes with stacks of their own beside its loop
        nodes, so up and dn reach 0.9 of vdd at zero offset within a reset of at most 96 ps.
-     - ``pump_match`` rows on the code range and step; ``pfd_reset`` rows pfd_gain, pfd_swing and pfd_reset at every corner; bandwidth and peaking
-       pending ``model``
+     - ``pump_match`` rows on the code range and step; ``pfd_reset`` rows pfd_gain, pfd_swing
+       and pfd_reset at every corner; the ``model`` bench's bandwidth and peaking rows, which
+       miss because the charge gain near lock is about 2 (entry 21)
    * - 18
      - In lock at tt and 187.5 MHz the natural edge leads the reference by 5.2 ps at the mux
        inputs, because only the ring gate is windowed.
      - serious
-     - Not fixed in this release: one arming signal for both gates comes with the select's
-       rework. The loop bench now prints the offset at the mux inputs (``mux_offset_ps``).
-     - ``loop`` bench figure; pending ``mux_mismatch``
+     - Both gates are armed by the select's window, from its rise until it falls before the
+       clear. The two gates' latencies on that signal differ by 0.34 ps at tt and 1.53 ps at
+       ss. The ``mux_mismatch`` bench finds the rest of the systematic offset in the PFD and
+       pump's tail of charge after each comparison (+17.4 ps without mismatch at 0.3 V, tt).
+     - ``gate_latency`` row gate_difference and its fault; ``loop`` bench figure
+       ``mux_offset_ps``; ``mux_mismatch`` bench, run outside CI (``make mismatch``), pending
+       with its figures
    * - 19
      - The window opens 23 ps ahead of the natural edge at ss and 4 GHz, against one delay.
      - serious
-     - Not fixed in this release: the window's flop moves to the tap that keeps the margin.
-     - pending ``select_margins``
+     - The window's flop is clocked by t2 rising, five delays ahead of the natural edge, which
+       leaves 54 ps at ss and 4 GHz.
+     - ``select_window`` rows window_lead and window_after_ring_fall at 3 and 4 GHz, every
+       corner
    * - 20
      - A windowed reference gate cannot see a reference 50 ps late, so a start that late
        masks and re-phases for ever.
      - serious
-     - Not fixed in this release: both gates armed until their clear, the select closed by
-       the reference gate, a backstop flop.
-     - row lock_start at every corner (pending)
+     - The select falls through the reference gate's output about one delay after it sets, and
+       a backstop flop closes it 160 to 310 ps after the natural edge. Only a backstop with the
+       reference gate not set raises ``missed``.
+     - ``select_window`` rows late_ref_injected, select_after_late_ref, backstop and
+       no_ref_missed; row lock_start at every corner
    * - 21
      - A count cannot see the PFD's small-offset gain, and tt and ss differ by more than the
        loop-gain window allows.
      - serious
-     - The PFD's gain is a property of the design: 0.96 to 0.98, with a spread of at most
-       1.46% from 5 to 50 ps of offset at tt, ss and ff. The count calibrates Icp K_dl / C
-       alone.
-     - ``pfd_reset`` rows pfd_gain, pfd_swing and pfd_reset at every corner
+     - The PFD's voltage gain is 0.96 to 0.98 from 5 to 50 ps of offset, but the charge that the
+       pump delivers is not. Near lock the PFD and pump give about 2.1 (tt), 2.4 (ss) and 1.8
+       (ff) times Icp times the offset, falling to about 1.65 at 50 ps, because the dummy-side
+       switches never turn fully off for pulses under about 120 ps. Not fixed: ten driver and
+       PFD variants are recorded in doc/notes/charge_pump-near-lock-gain.md. The count
+       calibrates Icp K_dl / C alone, so the loop runs at about twice the intended gain.
+     - ``pfd_reset`` rows; row pfd_charge_gain of the ``model`` bench (pending); the
+       ``pfd_charge`` bench outside CI (``make charge``)
    * - 22
      - Locked in mode 1 with the reference stopping, the re-phase waits for an edge that never
        comes and the output stops.
      - serious
-     - Holdover with injection masked and the pump held, re-phase only after reference edges,
-       capacitor driven from the preset DAC. Comes with the logic and the select's mask.
-     - pending ``modes``, ``logic`` and ``preset_dac``
+     - A missed window sets a flop in the logic at once, which masks injection, holds the pump
+       and drives the capacitor from the preset DAC; re-phase waits until the ring domain sees
+       reference edges again. The select raises ``missed``. The 5-bit preset DAC is a cell of
+       its own; it is not wired into the core yet.
+     - ``logic`` bench cases (missing edge, stuck low and high, returning); ``preset_dac`` rows;
+       pending ``modes`` and ``preset_dac``
    * - 23
      - Power is 63.9 mW at tt and 4 GHz.
      - serious
-     - Not fixed in this release: slow converters for static controls, lighter gates,
-       smaller stage load caps.
-     - row power (pending)
+     - The stage load caps are 107 fF (were 180 fF) at lower tail current, with the bands
+       re-centred, and the gate clear, mask and open go through a slow static converter. The
+       power bench gives 56.4 mW at tt and 4 GHz. The edge gates (10.9 mW) and the select
+       (10.5 mW) are still over their budgets.
+     - ``power`` bench rows power_blocks and power_ring; row power of the loop bench
    * - 24
      - The mux tail has 0.13 to 0.19 V across its emitter resistor at ss and -40 C, under
        the 0.2 V rule.
      - moderate
-     - Not fixed in this release: lower the select pair's levels or the tail's bias.
-     - pending ``mux_degeneration``
+     - The mux tail's base comes from a local diode fed by a quarter-current copy of the v2i's
+       reference, over an emitter resistor 1.7 times a stage's. The tail keeps at least 0.24 V
+       at ss and -40 C.
+     - ``mux_delay`` rows mux_degeneration and mux_degeneration_cold
