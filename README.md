@@ -6,101 +6,179 @@ HBT CML stages closed through a CML injection multiplexer, and every sixteenth r
 replaced by the reference edge, so the ring's own phase noise accumulates for at most 16 cycles. The loop
 trims the ring's period so that its sixteenth edge (the natural edge) would arrive together with the
 reference edge. Both edges are compared where they meet, at the multiplexer's two data inputs, through two
-identical edge gates.
+identical edge gates armed by one signal.
 
-This release holds the whole loop as first-cut transistor schematics. It locks in ngspice at the
-typical corner at both ends of the reference range, from a bias that the bench checks has settled.
-At ss it locks with the 187.5 MHz reference but not with 250 MHz, and at ff the transient does not
-finish yet. The logic, the real-number model, the noise budget, the drawn delay line and the datasheet
-come later. `signoff/pending` lists everything that is not met or not
-built yet.
+This release holds the analog core as transistor schematics, the SystemVerilog logic that calibrates and
+supervises it, and a real-number model of the core that runs the logic. The closed loop is signed off in
+the specification's two-run form: a settling run with a behavioural ring and dividers and the transistor
+edge gates, converters, PFD and pump, and a transistor run of the whole core started in lock. The noise
+budget, the drawn delay line, the logic's OpenROAD flow and the datasheet come later. `signoff/pending`
+lists everything that is not met or not built yet, with its best figure.
 
 ## Block diagram
 
 ```
  ref ─► cmos2cml ─┬──────────────────────► inj_mux ─► cml_stage ─► cml_stage ─► cml_stage ─┐
                   │                          ▲ sel                                         │ t3
-                  └► edge_gate (always) ─► cml2cmos ─► pfd ─► charge_pump ─► vctrl ─► v2i ─► tails
- t3 (mux ring input) ► edge_gate (window) ► cml2cmos ─┘        ▲ cap_cmim 2 pF         ▲ band[2:0]
- t0 ─► cml_div2 ─► cml_div2 ─► cml2cmos ─► tspc_div4 ─► cmos2cml ─► select ─► sel, window
+                  └► edge_gate ─► cml2cmos ─► pfd ─► charge_pump ─► vctrl ─► v2i ─► tails
+ t3 (mux ring input) ► edge_gate ─► cml2cmos ─┘       ▲ cap_cmim 2 pF          ▲ band[2:0]
+ t0 ─► cml_div2 ─► cml_div2 ─► cml2cmos ─► tspc_div4 ─► cmos2cml ─► select ─► sel, win (arms both gates)
+ t2 ─► select (window flop)                                               └─► missed ─► cml2cmos ─► logic
  t1 ─► out_buffer ─► serializer input stage
 ```
 
 | cell | supply | job |
 |---|---|---|
 | `bias` | vcc, vdd | resistor-referenced unit current (100 uA), the CML low level, 20 uA references |
-| `cmos2cml` | vcc, vdd | CMOS to CML for the reference (with an enable that holds it low) and the control inputs |
-| `cml_stage` | vcc | HBT differential delay with PMOS loads whose swing a replica loop holds at 300 mV |
-| `inj_mux` | vcc | out = sel ? ref : ring, the fourth delay of the ring |
+| `cmos2cml` | vcc, vdd | CMOS to CML for the reference (with an enable that holds it low) and the terminal count |
+| `cmos2cml_static` | vcc, vdd | the same at about a quarter of the power, for the gate clear, mask and open |
+| `cml_stage` | vcc | HBT differential delay with PMOS loads whose swing a replica loop holds at 300 mV, 107 fF loads |
+| `inj_mux` | vcc | out = sel ? ref : ring, the fourth delay of the ring, with a tail of its own degeneration |
 | `v2i` | vdd, vcc | vctrl to tail current, decoded 3-bit band DAC, replica loop for the loads |
-| `select` | vcc | terminal count retimed by the CML divider and the ring, half-period window, mask, skip, open |
-| `edge_gate` | vcc | CML latch set by its data's rising edge while enabled, cleared by the counter |
+| `select` | vcc | window clocked by t2, select closed by the reference gate or a backstop, missed window, skip, mask, open |
+| `edge_gate` | vcc | CML latch set by its data's rising edge while armed by the window, cleared by the counter |
 | `cml_div2` | vcc | CML divide-by-2 with reset, two in a chain |
-| `cml2cmos` | vcc, vdd | CML to 1.2 V CMOS, three identical instances |
+| `cml2cmos` | vcc, vdd | CML to 1.2 V CMOS, four identical instances |
 | `tspc_div4` | vdd | TSPC divide-by-4 Johnson counter: f/16 clock, terminal count, gate clear |
 | `pfd` | vdd | dynamic tri-state PFD with a three-gate reset, full-swing outputs from stacks of their own, and a clear input |
 | `charge_pump` | vdd | differential pump with a dummy buffer, hold, preset switch, 7-bit current code (two octave bits over a 5-bit mantissa) |
+| `preset_dac` | vcc, vdd | 5-bit DAC of 0.3 to 0.9 V for the pump's preset input, with a reference of its own (not wired into the core yet) |
 | `out_buffer` | vcc | CML buffer into the serializer's clock input |
 
 Each cell is an xschem schematic in `cells/`. `spice/delay_line.sp` closes the ring and
 `spice/mdll_core.sp` wires the loop. The HBT blocks run from vcc = 2.5 V and the CMOS blocks from
-vdd = 1.2 V.
+vdd = 1.2 V. Each tap of the line carries one standard load: t0 the divider, t1 the output buffer, t2 the
+select and t3 the ring's edge gate.
+
+## Logic and model
+
+The logic (`rtl/`, synthesisable SystemVerilog) holds the line open while the bias settles, then
+calibrates by counting with injection off: the band, the preset code and the pump's current code for a
+loop gain of 0.135. It re-phases the line onto the reference, detects lock and loss of lock, and keeps
+the ring running in holdover when a window is missed or the reference is lost. Its registers select
+power-down, injection and forced holdover. `rtl/README.md` has its ports, registers, clock domains and
+calibration steps.
+
+The model (`model/`, real-number SystemVerilog) wraps that logic in block models of the line, mux,
+select, dividers, PFD, pump, capacitor and preset DAC, with assertions on runt pulses and on an illegal
+mode change. It reads its parameters from a text file that the model bench measures at each corner from
+the block schematics (`sulma/model_measure.py`). `model/README.md` describes the parameter file and the
+runner `model/tb_lock.sv`, which runs in Icarus Verilog.
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), simulated in ngspice with the
-kit's models. They come from one `.ci/run` of this release on a clean clone (`signoff run
-signoff/sulma.toml`, each bench at tt, ss and ff), except the PFD figures, which come from
-`signoff sim signoff/sulma.toml pfd_reset --corner CORNER` after its bench was mended. The corners are
-tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and HBT) and ff (1.26 V, 2.625 V,
--40 C, fast passives and HBT). The specification's limits are in `signoff/sulma.limits.toml`, and the
-project's own block rows are in `signoff/sulma.toml`.
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
+models, or from the real-number model where the table says so. Unless a row names another run, the
+figures come from the sign-off run of this release (`.ci/run` on a clean clone, `signoff run
+signoff/sulma.toml`, each bench at tt, ss and ff). The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V,
+2.375 V, 125 C, slow passives and HBT) and ff (1.26 V, 2.625 V, -40 C, fast passives and HBT). The
+specification's limits are in `signoff/sulma.limits.toml`, and the project's own rows in
+`signoff/sulma.toml`.
 
-Closed loop (bench `loop`, both reference ends):
+### Closed loop
 
-| figure | limit | tt 187.5 / 250 MHz | ss 187.5 / 250 MHz | ff | status |
+The bench `loop` runs the specification's two-run form at both reference ends. Its settling run starts
+from a preset that puts the natural edge more than 50 ps early and runs 36 comparisons with a behavioural
+ring and dividers, fitted at the corner to two runs of the whole core with the pump held, around the
+transistor edge gates, converters, PFD, pump and capacitor. Its transistor run starts the whole core near
+the lock point of the same fit and runs ten comparisons. At 250 MHz it goes on with a 20 ps step of the
+reference's phase.
+
+| figure | limit | run | tt 187.5 / 250 MHz | ss | ff |
 |---|---|---|---|---|---|
-| settled phase error at the PFD, last 8 cycles | at most 7 ps | 2.23 / 2.34 ps | 3.63 / 9.59 ps | no figure | met at tt (lock_typical); ss 250 MHz and ff open |
-| phase error at the start | at least 50 ps | 65.6 / 61.9 ps | 62.6 / 53.2 ps | no figure | met at tt and ss |
-| vctrl drift, last 8 cycles | at most 2 mV | 0.16 / 0.08 mV | 0.006 / 0.02 mV | no figure | met at tt and ss |
-| reference spur, untrimmed | at most -30 dBc | -33.3 / -31.0 dBc | -31.1 / -22.4 dBc | no figure | ss 250 MHz and ff open |
-| offset at the mux inputs, natural less reference edge | (1 ps systematic budget) | -5.81 / -5.82 ps | -8.14 / -17.1 ps | no figure | open (gate arming) |
-| power, both supplies | at most 60 mW at 4 GHz | 59.0 / 64.1 mW | | | missed |
+| phase error at the start | at least 50 ps | settling | 66.0 / 58.0 ps | no figure | no figure |
+| largest error, last 8 cycles | at most 7 ps | settling | 0.33 / 0.05 ps | no figure | no figure |
+| largest error, last 8 cycles | at most 7 ps | transistor | 20.6 / 3.38 ps | no figure | no figure |
+| vctrl drift, last 8 cycles | at most 2 mV | transistor | 7.55 / 3.84 mV | no figure | no figure |
+| reference spur, untrimmed | at most -30 dBc | transistor | -34.2 / -32.9 dBc | no figure | no figure |
+| offset at the mux inputs, natural less reference edge | (1 ps systematic budget) | transistor | -1.97 / -1.86 ps | no figure | no figure |
+| periods without exactly 16 output edges | none | transistor | 0 / 0 | no figure | no figure |
+| power, both supplies | at most 60 mW at 4 GHz | transistor | 57.5 / 61.4 mW | | |
+| phase-step response against the model | within 20% | transistor and model | - / 126% | no figure | no figure |
 
-At ff the transient stops with a time step too small in the bias cell before the loop figures come
-out, and at ss and 250 MHz the ring needs band 7 at the 0.9 V end of the preset range. Both are listed
-in `signoff/pending`.
+At 187.5 MHz the transistor run's first compared lap lands 107 ps early, because the line's bias rings
+for about six laps after the restart, so its last 8 cycles still hold 20.6 ps. At ss and 187.5 MHz a
+search run loses a ring edge at the PFD (the select's first windows at 3 GHz), and at ff the search runs
+stop with a time step too small in the bias cell. The ss and ff columns are therefore empty, and all of
+this is open in `signoff/pending`.
 
-Blocks:
+### Model
+
+The bench `model` measures the blocks at each corner (`sulma/model_measure.py`), writes the model's
+parameter file, and runs the logic with the model from an initial vctrl of 0 V, vdd/2 and vdd at both
+reference ends, and with the band forced to each neighbour that can reach the frequency.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock time from reset, worst | at most 10 us | 9.27 us | 9.26 us | 9.67 us |
+| loop bandwidth, lowest | at least 4 MHz | 9.32 MHz | 10.95 MHz | 7.32 MHz |
+| loop bandwidth, highest | at most 12 MHz | 13.16 MHz | 15.50 MHz | 10.87 MHz |
+| jitter-transfer peaking, over all output edges | at most 0.5 dB | 0.93 dB | 1.06 dB | 0.79 dB |
+| charge of the PFD and pump near lock, per Icp times the offset | 0.95 to 1.05 | 2.06 | 2.40 | 1.75 |
+
+The logic sets the pump's code for a loop gain of 0.135 from its count, which sees Icp K_dl / C alone.
+The PFD and pump deliver about twice the charge that Icp predicts near lock (the dummy-side switches never
+turn fully off for pulses under about 120 ps, `doc/notes/charge_pump-near-lock-gain.md`), so the loop
+runs at about twice its intended gain, and the bandwidth and peaking rows miss.
+
+![jitter transfer](doc/plots/jitter_transfer.png)
+
+### Logic
+
+| bench | figure | result |
+|---|---|---|
+| `logic` (Icarus, the logic around the model with typical parameters) | failures, cases | 0 of 14 cases |
+| `logic` (Icarus reset test) | outputs unknown after reset | 0 |
+
+The cases are start-up and lock at both reference ends, a forced band, a calibration that can't succeed,
+a reference above band 7 and below band 0, a missing reference edge, the reference stuck low and stuck
+high and returning, loss of lock, false lock with every window skipped, every mode change including the
+refused one, mode writes without a reference, and a reference lost during calibration.
+
+### Blocks
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lowest frequency of band 0 | at most 3.0 GHz | 2.06 | 1.45 | 2.93 GHz | tuning |
-| highest frequency of band 7 | at least 4.0 GHz | 5.22 | 4.09 | 6.32 GHz | tuning |
-| smallest overlap of adjacent bands | at least 5% | 10.4 | 12.0 | 8.2% | tuning |
-| v2i replica settled after the supplies | at most 200 ns | 27.4 | 32.8 | 21.5 ns | v2i_settle |
-| load gate settled after a 10 mV vctrl step | at most 5 ns | 4.33 | 8.56 | 2.75 ns | v2i_settle (ss open) |
+| lowest frequency of band 0 | at most 3.0 GHz | 1.97 | 1.40 | 2.78 GHz | tuning |
+| highest frequency of band 7 | at least 4.0 GHz | 6.34 | 5.03 | 7.67 GHz | tuning |
+| smallest overlap of adjacent bands | at least 5% | 8.8 | 6.8 | 9.3% | tuning |
+| load gate settled after a 10 mV vctrl step | at most 5 ns | 4.10 | 7.73 | 2.66 ns | v2i_settle (ss open) |
+| window rise ahead of the natural edge, 4 / 3 GHz | one delay | 80.8 / 131.9 | 54.3 / 104.2 | 101.4 / 153.2 ps | select_window |
+| backstop after the natural edge, 4 / 3 GHz | 50 ps plus one delay | 224.5 / 214.3 | 310.1 / 297.9 | 162.1 / 62.9 ps | select_window (ff open) |
+| gate latency difference on one arming signal | within 1 ps | 0.34 | 1.51 | 0.06 ps | gate_latency (ss open) |
+| mux tail emitter drop, lowest | at least 0.2 V | 0.217 | 0.179 | 0.251 V | mux_delay (ss open) |
+| preset DAC at code 0 / 31 | 0.28 to 0.32 / 0.88 to 0.92 V | 0.312 / 0.898 | 0.310 / 0.888 | 0.313 / 0.900 V | preset_dac |
+| preset DAC settling | at most 50 ns | 65.1 | 75.7 | 51.3 ns | preset_dac (open) |
 | PFD reset pulse | at most 100 ps | 69.4 | 96.4 | 51.0 ps | pfd_reset |
-| PFD gain spread, 5 to 50 ps of offset | at most 3% | 0.83 | 0.62 | 1.46% | pfd_reset |
 | pump up/down static mismatch, 0.3 to 0.9 V | at most 1% | 0.68 | 0.98 | 0.46% | pump_match |
-| pump current, lowest and highest code | at most 60 uA, at least 300 uA | 39 / 521 | 31 / 414 | 52 / 692 uA | pump_match |
-| largest step between pump codes | at most 5% | 3.44 | 3.10 | 3.37% | pump_match |
 | net charge of equal PFD-shaped pulses | at most 1% of a pulse | 21.0 | 20.6 | 18.2% | pump_match (open) |
-| net charge for dn 100 to 300 ps wider | within 10% | 31.5 | 49.3 | 18.4% | pump_match (open) |
-| cml2cmos output for a 1 ns pulse | 0.9 to 1.1 ns | 1.014 | 1.010 | 1.015 ns | cml2cmos_pulse |
 | output swing at the serializer, 4 GHz | at least 400 mV | 661 | 600 | 740 mV | buffer_swing |
 
-The loop locks with the PFD about 2.3 ps off zero at tt. The PFD's own area at zero offset (-3.0 ps at
-tt with the pump as its load) and the pump's net charge for equal pulses both move that point. The
-natural edge also leads the reference by about 6 ps at the mux inputs, because only the ring's edge gate
-is windowed. All of this is systematic injection offset, which is open in `signoff/pending` with the
-mux mismatch bench and the arming of both gates by one signal.
+The select_window figures at tt and ss come from `signoff sim` runs of the select while it was reworked,
+and the v2i_settle figures from `signoff sim` runs while the bands were re-centred; the sign-off run
+repeats them.
 
-That `.ci/run` ended SIGNOFF FAIL on one item outside `signoff/pending`: the `pfd_reset` bench still
-instantiated the pump with its old 4-bit code. The bench was mended and rerun at tt, ss and ff alone, and a second whole `.ci/run` on a clean clone of the mended release ended SIGNOFF OPEN with exit 0 (about 65 minutes on 8 cores);
-every other miss of that run is on `signoff/pending`, and the rows that need the model, the noise budget,
-the mismatch bench or the modes bench are not built. The lock transient and the tuning curves below come
-from that run at tt (loop at 250 MHz) and are drawn by `doc/plots/make_plots.py`.
+### Power by block
+
+From the bench `power` at tt with the ring at 4 GHz and the mask set, each block on supplies of its own
+(`signoff sim signoff/sulma.toml power --corner tt`, on this release's netlists).
+
+| block | budget (mW) | power (mW) |
+|---|---|---|
+| delay line (three stages and the mux) | 12 | 11.75 |
+| cmos2cml, three fast and three static | 5 | 5.91 |
+| select | 6 | 10.58 |
+| edge gates | 4 | 10.92 |
+| dividers | 7 | 8.57 |
+| cml2cmos, four | 5 | 5.01 |
+| output buffer | 6 | 4.01 |
+| v2i and bias | 2 | 3.43 |
+| pump | 1.5 | 0.70 |
+| PFD and TSPC | 1 | 0.29 |
+| total | 50 | 61.17 |
+
+The plots below come from the sign-off run: the settling runs at 250 MHz and the tuning curves at tt.
+They are drawn by `doc/plots/make_plots.py`.
 
 ![lock transient](doc/plots/lock_transient.png)
 ![tuning curves](doc/plots/tuning.png)
@@ -114,11 +192,12 @@ The project needs these tools, which are on the `chip` machine image:
 | `signoff` | the project's sign-off; only a run whose last line is SIGNOFF PASS is signed off |
 | ngspice 45 | every bench |
 | xschem | netlists the schematics |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the logic bench, the reset test and the model |
 | IHP SG13G2 under `$PDK_ROOT` | models and symbols |
 | Python 3 with numpy, matplotlib and pytest | the measurement code, its tests and the plots |
 
 The main job installs the Python packages and runs the closed-loop bench at the typical corner and both
-reference frequencies (about 50 minutes on a shared 8-core machine):
+reference frequencies:
 
 ```
 make loop
@@ -130,30 +209,12 @@ The tests of the measurement code, which install their packages too:
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it installs what it uses,
-builds the netlists, runs the tests and then `signoff run` on each configuration in `signoff/`.
-
-## The closed-loop bench
-
-The bench `loop` (`benches/loop.sh`, driven by `sulma/loop_bench.py`) stands in for the calibration
-logic, which is not built yet. Every run of the whole core starts from ngspice's transient operating
-point with the supplies ramped over 5 ns and 300 ns to settle, and the bench fails unless the v2i's
-replica sits within 5 mV of its reference from the start of the recorded transient to the restart.
-
-The bench picks the band whose mid-scale frequency is nearest the target from one run of the free ring.
-It then finds the preset control voltage from two short runs of the whole core that stop just after the
-first comparison, so that the natural edge starts about 56 ps early at 250 MHz (64 ps at 187.5 MHz).
-Those runs restart the line exactly as the locked run does. Their slope is 16 times the ring's
-d(period)/d(vctrl), and the pump code is the one that gives a loop gain K = 16 g Icp K_dl / C of 0.135,
-with g = 0.98 from `pfd_reset` and Icp from the pump's code law as `pump_match` measures it at tt.
-
-The locked run restarts the line the way the logic will. The line is held open with the reference gated
-low and the dividers reset, the gate is released while the reference is low, and the next reference edge
-restarts the ring. The PFD is held clear and the pump on hold for half a reference period, then the loop
-runs for 36 reference cycles. `sulma/loop_figures.py` turns the edge times at the PFD into phase errors,
-the edges at the mux's two data inputs into the injection offset (`loop.mux_offset_ps`, natural edge less
-reference edge, mean of the last 8 cycles), the control voltage at each reference edge into its drift, and
-the output's edge times over the last 8 reference periods into the reference spur.
+`make model` and `make logic` run those benches at tt. `make signoff` runs the whole sign-off, and
+`.ci/run` does what CI does: it installs what it uses, builds the netlists, runs the tests and then
+`signoff run` on each configuration in `signoff/`. Two sweeps are too long for CI and are make targets
+on their own configurations in `sweeps/`: `make mismatch` (the injection offset over 30 mismatch samples
+at each corner, about 7 CPU-hours) and `make charge` (the PFD and pump's charge against offset), and
+`make crossings` runs each block's shortest bench at the corner crossings.
 
 ## Layout of the repository
 
@@ -162,7 +223,10 @@ the output's edge times over the last 8 reference periods into the reference spu
 | `cells/` | xschem schematics of the leaf cells |
 | `spice/` | the delay line and the loop core above the cells |
 | `benches/` | ngspice testbenches, with the serializer input stage and the standard tap load they use |
+| `rtl/` | the logic, synthesisable SystemVerilog |
+| `model/` | the real-number model and its runner |
 | `sulma/` | measurement and bench-driver code |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
+| `tests/` | tests of the measurement code, the logic bench and reset test, planted faults, and inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `sweeps/` | configurations of the long sweeps run outside CI |
 | `doc/` | design review, notes on design failures, plots |
