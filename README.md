@@ -69,8 +69,11 @@ runner `model/tb_lock.sv`, which runs in Icarus Verilog.
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
 models, or from the real-number model where the table says so. Unless a row names another run, the
-figures come from the sign-off run of this release (`.ci/run` on a clean clone, `signoff run
-signoff/sulma.toml`, each bench at tt, ss and ff). The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V,
+figures come from `signoff run signoff/sulma.toml` on this release's netlists in the working tree, which
+was stopped once the loop bench and most block benches had finished, so that CI could start; the model
+bench's figures come from `signoff sim signoff/sulma.toml model --corner CORNER` after its select deck was
+mended, and the PFD, pump and buffer figures from the previous release's sign-off run (those cells did
+not change but for a trim of the bias cell). The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V,
 2.375 V, 125 C, slow passives and HBT) and ff (1.26 V, 2.625 V, -40 C, fast passives and HBT). The
 specification's limits are in `signoff/sulma.limits.toml`, and the project's own rows in
 `signoff/sulma.toml`.
@@ -177,8 +180,8 @@ From the bench `power` at tt with the ring at 4 GHz and the mask set, each block
 | PFD and TSPC | 1 | 0.29 |
 | total | 50 | 61.17 |
 
-The plots below come from the sign-off run: the settling runs at 250 MHz and the tuning curves at tt.
-They are drawn by `doc/plots/make_plots.py`.
+The plots below come from the same runs: the settling run at tt and 250 MHz, the tuning curves at tt
+and the model's loop gain at tt. They are drawn by `doc/plots/make_plots.py`.
 
 ![lock transient](doc/plots/lock_transient.png)
 ![tuning curves](doc/plots/tuning.png)
