@@ -247,8 +247,9 @@ def model_gain(folder, common):
 
 def model_loop_gain(parameters, code, slope):
     """K = g 16 Icp K_dl / C of the discrete-time model, for a phase slope in seconds per volt over 16 periods."""
-    current = parameters["pump_unit"] * parameters["pump_octave"][code >> 5] * (35 + (code & 31))
-    return parameters["pfd_gain"] * current * abs(slope) / parameters["cap"]
+    from . import model_measure
+
+    return parameters["pfd_gain"] * model_measure.pump_current(parameters, code) * abs(slope) / parameters["cap"]
 
 
 def main(argv=None):
@@ -322,9 +323,10 @@ def main(argv=None):
             held = float(np.mean(errors[-loop_figures.SETTLED_CYCLES:]))
             response = loop_figures.step_response(after, held, PHASE_STEP)
             parameters = model_job.result()
-            model = model_loop_gain(parameters, code, phase_slope(table, start))
+            slope = phase_slope(table, start)
+            model = model_loop_gain(parameters, code, slope)
             print(f"model: charge gain {parameters['pfd_gain']:.3f}, {parameters['cap'] * 1e12:.3f} pF, "
-                  f"free-ring slope {phase_slope(table, start) * 1e9:.3f} ns/V, loop gain {model:.3f}")
+                  f"free-ring slope {slope * 1e9:.3f} ns/V, loop gain {model:.3f}")
             found["agreement_pct"] = loop_figures.agreement_pct(response, model)
             for cycle, share in enumerate(response):
                 print(f"phase step, cycle {cycle}: {share:.3f} of the step, model {(1 - model) ** cycle:.3f}")
