@@ -222,10 +222,10 @@ C {lab_pin.sym} 1480 1000 0 1 {name=l128 lab=vbn}
 C {lab_pin.sym} 1520 1030 0 0 {name=l129 lab=e_sb}
 C {lab_pin.sym} 1520 1000 0 0 {name=l130 lab=vss}
 T {keeps s_top biased while d is low, Nx=1} 1540 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1760 1000 0 0 {name=RSB w=1e-6 l=93e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1760 1000 0 0 {name=RSB w=1e-6 l=46.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 970 0 0 {name=l131 lab=e_sb}
 C {lab_pin.sym} 1760 1030 0 0 {name=l132 lab=vss}
-T {about 12 uA, small to keep q_n clean} 1800 1040 0 0 0.2 0.2 {}
+T {about 24 uA, enough for s_top to follow d at 125 C, small enough to keep q_n clean} 1800 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2020 1000 0 0 {name=RQP w=1e-6 l=5.586e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 970 0 0 {name=l133 lab=vcc}
 C {lab_pin.sym} 2020 1030 0 0 {name=l134 lab=q_p}

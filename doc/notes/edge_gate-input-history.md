@@ -15,3 +15,7 @@ Each of these nodes (s_top, m_track, m_hold) now has its own small keep-alive cu
 ## What is left
 
 The remaining offset comes from m itself. In the reference gate m has been high for nanoseconds, in the ring gate only for the en setup. With en windowed on both gates the difference drops to 0.1 to 0.3 ps at tt, so most of the rest is not a matter of d. We have not removed it yet.
+
+## Second fix, at 125 C
+
+With both gates armed by the window the difference was 0.34 ps at tt but 1.51 ps at ss, above the 1 ps of the gate_difference row. The worst case was the first window after the clear, where the reference gate's d had been low for the whole run. At 125 C the 12 uA keep-alive on s_top no longer held the node close enough, so the reference gate still had to pull it back. Doubling it to about 24 uA (RSB 93 um to 46.5 um) gives 0.13 ps (tt), 0.66 ps (ss) and 0.03 ps (ff), with the same high, cleared and quiet levels of q and both gates about 3 ps faster (hand runs of the gate_latency deck at each corner, then `signoff sim ... gate_latency`).
