@@ -21,30 +21,30 @@ C {lab_pin.sym} 220 170 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} 180 200 0 1 {name=l2 lab=d_p}
 C {lab_pin.sym} 220 230 0 0 {name=l3 lab=dl_p}
 C {lab_pin.sym} 220 200 0 0 {name=l4 lab=vss}
-T {standard tap load follower} 240 240 0 0 0.2 0.2 {}
+T {tap follower, Nx=1} 240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 200 0 0 {name=QDN model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 480 170 0 0 {name=l5 lab=vcc}
 C {lab_pin.sym} 440 200 0 1 {name=l6 lab=d_n}
 C {lab_pin.sym} 480 230 0 0 {name=l7 lab=dl_n}
 C {lab_pin.sym} 480 200 0 0 {name=l8 lab=vss}
-T {standard tap load follower} 500 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 720 200 0 0 {name=QTDP model=npn13G2 spiceprefix=X Nx=3}
+T {tap follower, Nx=1} 500 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 720 200 0 0 {name=QTDP model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 740 170 0 0 {name=l9 lab=dl_p}
 C {lab_pin.sym} 700 200 0 1 {name=l10 lab=vbn}
 C {lab_pin.sym} 740 230 0 0 {name=l11 lab=e_tdp}
 C {lab_pin.sym} 740 200 0 0 {name=l12 lab=vss}
-T {3 units, standard tap load} 760 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 980 200 0 0 {name=RTDP w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=3}
+T {1 unit, drives only two Nx=1 bases} 760 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 980 200 0 0 {name=RTDP w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 170 0 0 {name=l13 lab=e_tdp}
 C {lab_pin.sym} 980 230 0 0 {name=l14 lab=vss}
 T {unit degeneration, 0.25 V} 1020 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1240 200 0 0 {name=QTDN model=npn13G2 spiceprefix=X Nx=3}
+C {sg13g2_pr/npn13G2.sym} 1240 200 0 0 {name=QTDN model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1260 170 0 0 {name=l15 lab=dl_n}
 C {lab_pin.sym} 1220 200 0 1 {name=l16 lab=vbn}
 C {lab_pin.sym} 1260 230 0 0 {name=l17 lab=e_tdn}
 C {lab_pin.sym} 1260 200 0 0 {name=l18 lab=vss}
-T {3 units, standard tap load} 1280 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=RTDN w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=3}
+T {1 unit, drives only two Nx=1 bases} 1280 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=RTDN w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 170 0 0 {name=l19 lab=e_tdn}
 C {lab_pin.sym} 1500 230 0 0 {name=l20 lab=vss}
 T {unit degeneration, 0.25 V} 1540 240 0 0 0.2 0.2 {}
@@ -80,14 +80,14 @@ C {sg13g2_pr/rppd.sym} 980 400 0 0 {name=RTCN w=1e-6 l=18.6e-6 model=rppd body=v
 C {lab_pin.sym} 980 370 0 0 {name=l39 lab=e_tcn}
 C {lab_pin.sym} 980 430 0 0 {name=l40 lab=vss}
 T {twice the unit, 50 uA} 1020 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1240 400 0 0 {name=RMP w=1e-6 l=2.657e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 400 0 0 {name=RMP w=1e-6 l=3.543e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 370 0 0 {name=l41 lab=vcc}
 C {lab_pin.sym} 1240 430 0 0 {name=l42 lab=m_p}
-T {757 ohm, 300 mV at 4 units} 1280 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=RMN w=1e-6 l=2.657e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1 kOhm, 300 mV at 3 units} 1280 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=RMN w=1e-6 l=3.543e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 370 0 0 {name=l43 lab=vcc}
 C {lab_pin.sym} 1500 430 0 0 {name=l44 lab=m_n}
-T {757 ohm, 300 mV at 4 units} 1540 440 0 0 0.2 0.2 {}
+T {1 kOhm, 300 mV at 3 units} 1540 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1760 400 0 0 {name=QMC1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1780 370 0 0 {name=l45 lab=m_track}
 C {lab_pin.sym} 1740 400 0 1 {name=l46 lab=dl_n}
@@ -124,13 +124,13 @@ C {lab_pin.sym} 960 600 0 1 {name=l66 lab=m_n}
 C {lab_pin.sym} 1000 630 0 0 {name=l67 lab=m_hold}
 C {lab_pin.sym} 1000 600 0 0 {name=l68 lab=vss}
 T {master hold pair, Nx=1} 1020 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1240 600 0 0 {name=QTM model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 1240 600 0 0 {name=QTM model=npn13G2 spiceprefix=X Nx=3}
 C {lab_pin.sym} 1260 570 0 0 {name=l69 lab=m_tail}
 C {lab_pin.sym} 1220 600 0 1 {name=l70 lab=vbn}
 C {lab_pin.sym} 1260 630 0 0 {name=l71 lab=e_tm}
 C {lab_pin.sym} 1260 600 0 0 {name=l72 lab=vss}
-T {4 units, master settles in the en setup} 1280 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RTM w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+T {3 units, master settles in the en setup} 1280 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RTM w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=3}
 C {lab_pin.sym} 1500 570 0 0 {name=l73 lab=e_tm}
 C {lab_pin.sym} 1500 630 0 0 {name=l74 lab=vss}
 T {unit degeneration, 0.25 V} 1540 640 0 0 0.2 0.2 {}
@@ -166,13 +166,13 @@ C {lab_pin.sym} 960 800 0 1 {name=l92 lab=cl_n}
 C {lab_pin.sym} 1000 830 0 0 {name=l93 lab=mr_tail}
 C {lab_pin.sym} 1000 800 0 0 {name=l94 lab=vss}
 T {clear dump side, Nx=1} 1020 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1240 800 0 0 {name=QTMR model=npn13G2 spiceprefix=X Nx=5}
+C {sg13g2_pr/npn13G2.sym} 1240 800 0 0 {name=QTMR model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 1260 770 0 0 {name=l95 lab=mr_tail}
 C {lab_pin.sym} 1220 800 0 1 {name=l96 lab=vbn}
 C {lab_pin.sym} 1260 830 0 0 {name=l97 lab=e_tmr}
 C {lab_pin.sym} 1260 800 0 0 {name=l98 lab=vss}
-T {5 units, more than the master tail} 1280 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 800 0 0 {name=RTMR w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=5}
+T {4 units, more than the master tail} 1280 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 800 0 0 {name=RTMR w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 1500 770 0 0 {name=l99 lab=e_tmr}
 C {lab_pin.sym} 1500 830 0 0 {name=l100 lab=vss}
 T {unit degeneration, 0.25 V} 1540 840 0 0 0.2 0.2 {}

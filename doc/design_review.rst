@@ -224,8 +224,9 @@ figures in their fixes come from the schematic, from the block benches named bes
        inputs, because only the ring gate is windowed.
      - serious
      - Both gates are armed by the select's window, from its rise until it falls before the
-       clear. The two gates' latencies on that signal differ by 0.34 ps at tt and 1.53 ps at
-       ss. The ``mux_mismatch`` bench finds the rest of the systematic offset in the PFD and
+       clear. The two gates' latencies on that signal differ by 0.18 ps at tt, 0.78 ps at ss
+       and 0.04 ps at ff, once the set stage's keep-alive current was doubled for 125 C
+       (doc/notes/edge_gate-input-history.md). The ``mux_mismatch`` bench finds the rest of the systematic offset in the PFD and
        pump's tail of charge after each comparison (+17.4 ps without mismatch at 0.3 V, tt).
      - ``gate_latency`` row gate_difference and its fault; ``loop`` bench figure
        ``mux_offset_ps``; ``mux_mismatch`` bench, run outside CI (``make mismatch``), pending

@@ -47,3 +47,7 @@ The testbench then gives these figures (tt, ring at 4.00 GHz, band 4 at 0.63 V):
 ## Left open
 
 The mux still carries 175 fF on each output, so it is now the slowest delay of the ring. If its load capacitors follow the stages', the ring gets faster and the bands must be re-centred again. The mux and the stages share vtn and vld, so the stage's tail (208 Ohm, four units) and load (20 um) must stay equal to the mux's, and the stage_degeneration item cannot be mended in the stage alone. Its figure got worse, because the ring now reaches 3.0 GHz at lower current. At tt the tails have 0.2 V across their emitter resistors from about 1.07 mA up, which covers 4 GHz but not bands 0 to 3 (0.087 V at band 0 and 0.3 V).
+
+## Edge gates, second step
+
+With the select reworked and the missed-window converter added, the power testbench gave 61.2 mW at tt and 4 GHz, and the loop bench 61.4 mW. The two edge gates took 10.9 mW against a budget of 4 mW. Their data followers ran at the standard tap load's three units, although each drives only two Nx=1 bases inside the gate, and the clear tail was sized against a four-unit master. The followers now run at one unit, the master at three units with 1 kOhm loads (the same 300 mV), and the clear tail at four units. The gates' latency is unchanged at tt (28.7 ps) and ss (42.5 ps), and they differ by 0.18, 0.78 and 0.04 ps at tt, ss and ff (`signoff sim ... gate_latency`). The power testbench gives 58.2 mW at tt with the gates at 8.0 mW (`signoff sim signoff/sulma.toml power --corner tt`, schematic). The t3 tap sees a follower at one unit now, which loads it slightly less than the standard tap load of the other taps; the reference input of the mux sees the same, so the two gate paths stay matched.
