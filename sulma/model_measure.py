@@ -195,6 +195,15 @@ def fit_pump_law(currents):
     return units[0], [unit / units[0] for unit in units], residual
 
 
+def law_error(unit, octaves, currents):
+    """Largest relative error of the fitted law at codes that the fit did not use."""
+    if not currents:
+        raise MeasureError("no code to check the pump law at")
+    if any(current <= 0 for current in currents.values()):
+        raise MeasureError("a pump current off the fit is not positive")
+    return max(abs(unit * octaves[code >> 5] * (35 + (code & 31)) / current - 1) for code, current in currents.items())
+
+
 def net_charges(table, starts, window):
     """Charge of the forcing source's current over [start - 0.3 ns, start + window - 0.3 ns] of each cycle."""
     time, current = table["time"], table["current"]
@@ -315,12 +324,17 @@ def code_levels(code, vdd):
 
 PUMP_CODES = (0, 31, 32, 63, 64, 95, 96, 127)
 
+# The fit sees only the ends of each octave, which a swap of two mantissa bits leaves unchanged. The one-bit
+# codes show such a slip, and the bench stops rather than run the logic on a law that the pump does not follow.
+LAW_CODES = (1, 2, 4, 8, 16)
+LAW_TOLERANCE = 0.05
+
 
 def pump(folder, common):
-    """Icp at both ends of every octave, up alone and down alone, at mid-range vctrl."""
+    """Icp at both ends of every octave and at the one-bit codes, up alone and down alone, at mid-range vctrl."""
     vdd = common["VDD"]
     steps = []
-    for code in PUMP_CODES:
+    for code in PUMP_CODES + LAW_CODES:
         steps += [f"alter vc{bit} dc = {level}" for bit, level in enumerate(code_levels(code, vdd))]
         steps += [f"alter vup dc = {vdd}", "alter vupb dc = 0", "op", "let current = i(vforce)",
                   f'echo "up_{code} = $&current"', "alter vup dc = 0", f"alter vupb dc = {vdd}",
@@ -329,7 +343,7 @@ def pump(folder, common):
     text = spice.fill(ROOT / "benches/model_pump.sp", common | {"VCTRL": MID_VCTRL, "STEPS": "\n".join(steps)})
     found = spice.values(spice.run(folder / "model_pump.sp", text, minutes=5))
     currents = {}
-    for code in PUMP_CODES:
+    for code in PUMP_CODES + LAW_CODES:
         pair = []
         for side in ("up", "dn"):
             values = found.get(f"{side}_{code}", [])
@@ -339,10 +353,15 @@ def pump(folder, common):
         currents[code] = pair
     if any(current <= 0 for pair in currents.values() for current in pair):
         raise MeasureError("model_pump: a pump current is not positive, the pump is reversed or off")
-    unit, octaves, residual = fit_pump_law({code: sum(pair) / 2 for code, pair in currents.items()})
+    unit, octaves, residual = fit_pump_law({code: sum(currents[code]) / 2 for code in PUMP_CODES})
+    error = law_error(unit, octaves, {code: sum(currents[code]) / 2 for code in LAW_CODES})
+    if max(residual, error) > LAW_TOLERANCE:
+        raise MeasureError(f"model_pump: the pump misses the model's law by {residual * 100:.1f}% at the ends of "
+                           f"the octaves and {error * 100:.1f}% at the one-bit codes, more than "
+                           f"{LAW_TOLERANCE * 100:.0f}%, so its code decoder does not follow the law")
     up, down = currents[MID_CODE]
     return {"pump_unit": unit, "pump_octave": octaves, "pump_mismatch": (down - up) / up,
-            "icp_mid": (up + down) / 2, "law_residual": residual}
+            "icp_mid": (up + down) / 2, "law_residual": residual, "law_error": error}
 
 
 PFD_PERIOD = 4e-9
@@ -502,7 +521,8 @@ def measure(folder, common, corner, report=print):
 
     found = pump(folder, common)
     report(f"pump: {found['icp_mid'] * 1e6:.2f} uA at code {MID_CODE}, octaves "
-           f"{', '.join(f'{gain:.3f}' for gain in found['pump_octave'])}, law within {found['law_residual'] * 100:.2f}%")
+           f"{', '.join(f'{gain:.3f}' for gain in found['pump_octave'])}, law within {found['law_residual'] * 100:.2f}%, "
+           f"{found['law_error'] * 100:.2f}% at one-bit codes")
     parameters |= {key: found[key] for key in ("pump_unit", "pump_octave", "pump_mismatch")}
 
     found = detector(folder, common, found["icp_mid"])

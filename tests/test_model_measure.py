@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from sulma.edges import MeasureError
-from sulma.model_measure import (GRID, chain_latency, detector_gain, fit_pump_law, net_charges, paired_delays,
-                                 pulse_overlap, settle_time, snake)
+from sulma.model_measure import (GRID, LAW_CODES, LAW_TOLERANCE, PUMP_CODES, chain_latency, detector_gain,
+                                 fit_pump_law, law_error, net_charges, paired_delays, pulse_overlap, settle_time,
+                                 snake)
 
 
 def law(unit, octaves, code):
@@ -23,6 +24,36 @@ def test_pump_law_fit_needs_two_codes_an_octave():
     currents = {code: law(1e-6, (1, 2, 4, 8), code) for code in (0, 31, 32, 63, 64, 95, 96)}
     with pytest.raises(MeasureError):
         fit_pump_law(currents)
+
+
+def swapped(code, first, second):
+    """The code that a decoder with bits first and second exchanged passes on."""
+    if (code >> first & 1) != (code >> second & 1):
+        code ^= (1 << first) | (1 << second)
+    return code
+
+
+def test_law_check_passes_a_pump_that_follows_the_law():
+    octaves = (1.0, 1.94, 3.75, 7.29)
+    unit, gains, _ = fit_pump_law({code: law(1.1e-6, octaves, code) for code in PUMP_CODES})
+    # 1% low at every one-bit code, as a finite output resistance gives
+    currents = {code: 0.99 * law(1.1e-6, octaves, code) for code in LAW_CODES}
+    assert law_error(unit, gains, currents) == pytest.approx(1 / 0.99 - 1, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(3, 4), (1, 6), (4, 5), (0, 2)])
+def test_law_check_sees_a_swapped_decoder(first, second):
+    octaves = (1.0, 1.94, 3.75, 7.29)
+    currents = {code: law(1.1e-6, octaves, swapped(code, first, second)) for code in PUMP_CODES + LAW_CODES}
+    unit, gains, _ = fit_pump_law({code: currents[code] for code in PUMP_CODES})
+    assert law_error(unit, gains, {code: currents[code] for code in LAW_CODES}) > LAW_TOLERANCE
+
+
+def test_law_check_needs_positive_currents():
+    with pytest.raises(MeasureError):
+        law_error(1e-6, (1, 2, 4, 8), {})
+    with pytest.raises(MeasureError):
+        law_error(1e-6, (1, 2, 4, 8), {1: 36e-6, 2: 0.0})
 
 
 def test_detector_gain_and_offset_sign():
