@@ -86,4 +86,6 @@ as before.
 
 | corner | one-bit codes | lock time | lowest bandwidth |
 |---|---|---|---|
+| tt | 0.28% | 9.27 us | 9.32 MHz |
+| ss | 0.26% | 9.26 us | 10.95 MHz |
 | ff | 0.30% | 9.67 us | 7.32 MHz |
