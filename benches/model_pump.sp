@@ -1,4 +1,4 @@
-* SULMA model parameters: pump current at the ends of each octave, up and down alone
+* SULMA model parameters: pump current at the ends of each octave and at the one-bit codes, up and down alone
 .include @HEADER@
 .include @NETLIST@
 
