@@ -1,0 +1,140 @@
+import numpy as np
+import pytest
+
+from sulma.edges import MeasureError, read_table
+from sulma.modes_bench import (COLUMNS, control_waves, figures, nominal_period, pulses, reference_wave,
+                               scenario_pulses, timeline)
+
+PERIOD = 250e-12
+FREF = 250e6
+
+
+def square(highs, lows, start=0.1e-9, step=1e-12, edge=20e-12):
+    """A differential square wave of +-0.3 V with the given high and low times, linear edges of EDGE."""
+    corners = [(0.0, -0.3), (start - edge / 2, -0.3)]
+    time = start
+    for high, low in zip(highs, lows):
+        corners += [(time + edge / 2, 0.3), (time + high - edge / 2, 0.3)]
+        time += high
+        corners += [(time + edge / 2, -0.3), (time + low - edge / 2, -0.3)]
+        time += low
+    corners.append((time + 0.1e-9, -0.3))
+    points = np.arange(0, time + 0.1e-9, step)
+    times, levels = zip(*corners)
+    return points, np.interp(points, times, levels)
+
+
+def test_pulses_give_high_and_low_times():
+    time, value = square([100e-12, 130e-12], [150e-12, 120e-12])
+    starts, ends, high = pulses(time, value)
+    widths = ends - starts
+    assert list(high) == [True, False, True]
+    assert widths == pytest.approx([100e-12, 150e-12, 130e-12], abs=0.2e-12)
+
+
+def test_pulses_keep_high_and_low_apart():
+    # the inverse wave swaps which pulse is high
+    time, value = square([100e-12, 130e-12], [150e-12, 120e-12])
+    starts, ends, high = pulses(time, -value)
+    assert list(high) == [False, True, False]
+    assert (ends - starts) == pytest.approx([100e-12, 150e-12, 130e-12], abs=0.2e-12)
+
+
+def test_pulses_fail_on_a_still_output():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        pulses(time, np.full_like(time, -0.3))
+    with pytest.raises(MeasureError):
+        pulses(time, np.where(time < 0.5e-9, -0.3, 0.3))
+
+
+def test_nominal_period_over_two_reference_periods():
+    count = 80
+    time, value = square([PERIOD / 2] * count, [PERIOD / 2] * count)
+    starts, ends, high = pulses(time, value)
+    rising = ends[~high]
+    assert nominal_period(rising, 0.5e-9, FREF) == pytest.approx(PERIOD, rel=1e-4)
+    # a line at half the frequency does not pass as steady injection
+    time, value = square([PERIOD] * count, [PERIOD] * count)
+    starts, ends, high = pulses(time, value)
+    with pytest.raises(MeasureError):
+        nominal_period(ends[~high], 0.5e-9, FREF)
+    with pytest.raises(MeasureError):
+        nominal_period(rising[:20], 0.5e-9, FREF)
+
+
+def test_scenario_extremes_in_both_orders():
+    scenarios = [("first", 0.0), ("second", 1e-9)]
+    starts = np.array([0.1e-9, 0.3e-9, 0.6e-9, 1.0e-9, 1.2e-9, 1.5e-9])
+    widths = np.array([0.2e-9, 0.3e-9, 0.25e-9, 0.2e-9, 0.1e-9, 0.3e-9])
+    high = np.array([True, False, True, False, True, False])
+    found = scenario_pulses(starts, starts + widths, high, scenarios)
+    # the pulse from 0.85 to 1.05 ns ends in the second scenario
+    assert found["first"]["shortest"][0] == pytest.approx(0.2e-9)
+    assert found["first"]["longest"][0] == pytest.approx(0.3e-9)
+    assert found["second"]["shortest"][0] == pytest.approx(0.1e-9)
+    assert found["second"]["shortest"][2] is True
+    assert found["second"]["longest"][0] == pytest.approx(0.3e-9)
+    backwards = widths[::-1]
+    found = scenario_pulses(starts, starts + backwards, high, scenarios)
+    assert found["first"]["shortest"][0] == pytest.approx(0.1e-9)
+    assert found["first"]["shortest"][2] is False
+    assert found["second"]["shortest"][0] == pytest.approx(0.2e-9)
+    assert found["second"]["shortest"][2] is False
+
+
+def test_repeated_scenario_keeps_its_worst():
+    scenarios = [("hold", 0.0), ("other", 1e-9), ("hold", 2e-9)]
+    starts = np.array([0.2e-9, 1.2e-9, 2.2e-9])
+    for widths in ([0.2e-9, 0.3e-9, 0.1e-9], [0.1e-9, 0.3e-9, 0.2e-9]):
+        found = scenario_pulses(starts, starts + np.array(widths), np.array([True, False, True]), scenarios)
+        assert found["hold"]["shortest"][0] == pytest.approx(0.1e-9)
+        assert found["hold"]["longest"][0] == pytest.approx(0.2e-9)
+
+
+def test_scenario_without_a_pulse_fails():
+    scenarios = [("first", 0.0), ("empty", 1e-9), ("last", 2e-9)]
+    starts = np.array([0.1e-9, 2.1e-9])
+    with pytest.raises(MeasureError):
+        scenario_pulses(starts, starts + 0.2e-9, np.array([True, False]), scenarios)
+
+
+def test_figures_find_a_cut_high_time():
+    highs = [PERIOD / 2] * 70
+    lows = [PERIOD / 2] * 70
+    highs[60] = 0.3 * PERIOD
+    time, value = square(highs, lows)
+    table = {"time": time, "out": value}
+    cut = 0.1e-9 + 60 * PERIOD
+    nominal, shortest, found = figures(table, [("steady", 0.0), ("change", cut - 1e-12)], 0.5e-9, FREF, 1.2)
+    assert nominal == pytest.approx(PERIOD, rel=1e-4)
+    assert shortest == pytest.approx(30, abs=0.2)
+    assert found["steady"]["shortest"][0] == pytest.approx(PERIOD / 2, abs=0.2e-12)
+    assert found["change"]["shortest"][2] is True
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "modes.txt"
+    path.write_text("0 0.1 0 0.2 0.6\n1e-12 0.1 0 0.2\n")
+    with pytest.raises(MeasureError):
+        read_table(path, COLUMNS)
+    path.write_text("0 0.1 0 0.2 0.6\n1e-12 0.1 x 0.2 0.6\n")
+    with pytest.raises(MeasureError):
+        read_table(path, COLUMNS)
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "missing.txt", COLUMNS)
+
+
+def test_timeline_is_ordered_and_drives_every_control():
+    present, stuck, changes, scenarios, stop, steady = timeline(FREF)
+    starts = [start for _, start in scenarios]
+    assert starts == sorted(starts) and starts[-1] < stop
+    assert {name for name, _ in scenarios} >= {"ref_lost", "stuck_high", "to_power_down", "holdover_to_power_down"}
+    waves = control_waves(changes, 1.2)
+    assert set(waves) == {"open", "ref_en", "mask", "pfd_rst"}
+    for points in waves.values():
+        times = [float(word) for word in points.split()[0::2]]
+        assert times == sorted(times)
+    assert reference_wave(present, stuck, FREF, 1.2).startswith("0 0")
+    with pytest.raises(MeasureError):
+        reference_wave([0, 1], (1e-9, 2e-9), FREF, 1.2)
