@@ -76,45 +76,46 @@ def timeline(fref=FREF):
     scenarios.append(("start_up", 0.0))
     restart(1)
 
-    # 1. injection near lock, laps 2 and 3 steady
-    scenarios.append(("injection", edge(2)))
+    # 1. injection near lock; the injected edges 2 and 3 give the nominal period
+    scenarios.append(("injection", fall(2)))
     steady = 2
 
-    # 2. the reference stops low after edge 4; two windows close by the backstop before the logic's
+    # 2. the reference stops low after edge 3; two windows close by the backstop before the logic's
     # holdover masks injection
-    scenarios.append(("ref_lost", fall(4)))
-    change(fall(6), mask=1, pfd_rst=1)
+    scenarios.append(("ref_lost", fall(3)))
+    change(fall(5), mask=1, pfd_rst=1)
 
-    # 3. stuck high over two windows
-    stuck = (edge(7) - period / 4, fall(8))
+    # 3. stuck high over a window
+    stuck = (edge(6) - period / 4, fall(6))
     scenarios.append(("stuck_high", stuck[0]))
 
-    # 4. the reference returns at edge 9; re-phase on a control edge (the preset search is left out)
+    # 4. the reference returns at edge 7 and the logic re-phases on a control edge; the preset search
+    # and the two control cycles of the stopped line are left out, because the line is still then
     scenarios.append(("ref_return", stuck[1]))
-    change(edge(10) + LOGIC_DELAY, open=1, ref_en=0)
-    restart(12)
+    change(edge(7) + LOGIC_DELAY, open=1, ref_en=0)
+    restart(8)
 
     # 5. mode changes: forced holdover and back
-    scenarios.append(("to_holdover", edge(14) + LOGIC_DELAY))
-    change(edge(14) + LOGIC_DELAY, ref_en=0, mask=1, pfd_rst=1)
-    scenarios.append(("from_holdover", edge(16) + LOGIC_DELAY))
-    change(edge(16) + LOGIC_DELAY, open=1)
-    restart(18)
+    scenarios.append(("to_holdover", edge(9) + LOGIC_DELAY))
+    change(edge(9) + LOGIC_DELAY, ref_en=0, mask=1, pfd_rst=1)
+    scenarios.append(("from_holdover", edge(10) + LOGIC_DELAY))
+    change(edge(10) + LOGIC_DELAY, open=1)
+    restart(11)
 
     # power-down and back; pd itself has no port on the core
-    scenarios.append(("to_power_down", edge(19) + POWER_DOWN_PHASE))
-    change(edge(19) + POWER_DOWN_PHASE, open=1, ref_en=0, mask=1, pfd_rst=1)
-    scenarios.append(("from_power_down", fall(20)))
-    restart(21, detector=False)
+    scenarios.append(("to_power_down", edge(12) + POWER_DOWN_PHASE))
+    change(edge(12) + POWER_DOWN_PHASE, open=1, ref_en=0, mask=1, pfd_rst=1)
+    scenarios.append(("from_power_down", fall(13) + LOGIC_DELAY))
+    restart(14, detector=False)
 
-    # forced holdover, then power-down from it
-    scenarios.append(("to_holdover", edge(22) + LOGIC_DELAY))
-    change(edge(22) + LOGIC_DELAY, ref_en=0, mask=1, pfd_rst=1)
-    scenarios.append(("holdover_to_power_down", edge(24) + HOLDOVER_POWER_DOWN_PHASE))
-    change(edge(24) + HOLDOVER_POWER_DOWN_PHASE, open=1)
-    stop = edge(25) + 1e-9
+    # forced holdover after the first lap, then power-down from it
+    scenarios.append(("to_holdover", edge(15) + LOGIC_DELAY))
+    change(edge(15) + LOGIC_DELAY, ref_en=0, mask=1)
+    scenarios.append(("holdover_to_power_down", edge(16) + HOLDOVER_POWER_DOWN_PHASE))
+    change(edge(16) + HOLDOVER_POWER_DOWN_PHASE, open=1)
+    stop = edge(17)
 
-    present = [index for index in range(0, 25) if index <= 4 or 9 <= index]
+    present = [index for index in range(0, 17) if index <= 3 or 7 <= index]
     changes.sort(key=lambda item: item[0])
     return present, stuck, changes, scenarios, stop, steady
 
@@ -171,17 +172,17 @@ def pulses(time, value):
 
 
 def nominal_period(rising, start, fref):
-    """Mean output period over two reference periods of steady injection from the first rising edge after
-    START. The edge 32 later must fall within a sixteenth of a period of two reference periods on."""
+    """Mean output period over one reference period of injection from the first rising edge after START,
+    an injected edge. The edge 16 later must fall within a sixteenth of a period of one reference period on."""
     rising = np.asarray(rising)
     after = np.nonzero(rising > start)[0]
-    count = 2 * EDGES_PER_REFERENCE
+    count = EDGES_PER_REFERENCE
     if not len(after) or after[0] + count >= len(rising):
         raise MeasureError("too few output edges after the steady injection's start")
     first, last = rising[after[0]], rising[after[0] + count]
-    if abs(last - first - 2 / fref) > 1 / (EDGES_PER_REFERENCE * fref):
+    if abs(last - first - 1 / fref) > 1 / (EDGES_PER_REFERENCE * fref):
         raise MeasureError(f"{count} output periods from {first * 1e9:.3f} ns last {(last - first) * 1e9:.4f} ns, "
-                           f"not two reference periods: the injection is not steady")
+                           f"not one reference period: the injection is not steady")
     return (last - first) / count
 
 

@@ -54,13 +54,17 @@ def test_nominal_period_over_two_reference_periods():
     starts, ends, high = pulses(time, value)
     rising = ends[~high]
     assert nominal_period(rising, 0.5e-9, FREF) == pytest.approx(PERIOD, rel=1e-4)
-    # a line at half the frequency does not pass as steady injection
+    # a line at half or one and a half the frequency does not pass as steady injection
+    time, value = square([PERIOD / 3] * count, [PERIOD / 3] * count)
+    starts, ends, high = pulses(time, value)
+    with pytest.raises(MeasureError):
+        nominal_period(ends[~high], 0.5e-9, FREF)
     time, value = square([PERIOD] * count, [PERIOD] * count)
     starts, ends, high = pulses(time, value)
     with pytest.raises(MeasureError):
         nominal_period(ends[~high], 0.5e-9, FREF)
     with pytest.raises(MeasureError):
-        nominal_period(rising[:20], 0.5e-9, FREF)
+        nominal_period(rising[:10], 0.5e-9, FREF)
 
 
 def test_scenario_extremes_in_both_orders():
