@@ -33,10 +33,11 @@ EDGES_PER_REFERENCE = 16
 # so the preset sits this far above the free ring's point for 16 fref.
 LOCK_OFFSET = 0.005
 
-# Power-down is written on cfg_clk, whose edges have no relation to the ring; these are the delays of
-# the two writes after the reference edge before them.
-POWER_DOWN_PHASE = 2.3e-9
-HOLDOVER_POWER_DOWN_PHASE = 1.3e-9
+# Power-down is written on cfg_clk, whose edges have no relation to the ring, so every phase of the open
+# edge against the output occurs. These delays after the reference edge before each write put the select's
+# rise about 20 ps into a high time at tt (open reaches sel 0.46 ns after its source), the worst phase.
+POWER_DOWN_PHASE = 1.97e-9
+HOLDOVER_POWER_DOWN_PHASE = 0.97e-9
 
 SCENARIOS = ("start_up", "injection", "ref_lost", "stuck_high", "ref_return", "to_holdover", "from_holdover",
              "to_power_down", "from_power_down", "holdover_to_power_down")
@@ -100,7 +101,7 @@ def timeline(fref=FREF):
     change(edge(9) + LOGIC_DELAY, ref_en=0, mask=1, pfd_rst=1)
     scenarios.append(("from_holdover", edge(10) + LOGIC_DELAY))
     change(edge(10) + LOGIC_DELAY, open=1)
-    restart(11)
+    restart(11, detector=False)
 
     # power-down and back; pd itself has no port on the core
     scenarios.append(("to_power_down", edge(12) + POWER_DOWN_PHASE))
