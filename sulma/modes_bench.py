@@ -94,7 +94,7 @@ def timeline(fref=FREF):
     # and the two control cycles of the stopped line are left out, because the line is still then
     scenarios.append(("ref_return", stuck[1]))
     change(edge(7) + LOGIC_DELAY, open=1, ref_en=0)
-    restart(8)
+    restart(8, detector=False)
 
     # 5. mode changes: forced holdover and back
     scenarios.append(("to_holdover", edge(9) + LOGIC_DELAY))
