@@ -35,7 +35,7 @@ LOCK_OFFSET = 0.005
 
 # Power-down is written on cfg_clk, whose edges have no relation to the ring, so every phase of the open
 # edge against the output occurs. These delays after the reference edge before each write put the select's
-# rise about 20 ps into a high time at tt (open reaches sel 0.46 ns after its source), the worst phase.
+# rise about 30 ps into a high time at tt (open reaches sel about 0.46 ns after its source), so it cuts it.
 POWER_DOWN_PHASE = 1.97e-9
 HOLDOVER_POWER_DOWN_PHASE = 0.97e-9
 
