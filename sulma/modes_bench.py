@@ -16,7 +16,7 @@ import numpy as np
 
 from . import spice
 from .edges import MeasureError, crossings, read_table
-from .loop_bench import BIAS_COLUMNS, GRID, check_bias, free_ring, preset_for
+from .loop_bench import GRID, check_bias, free_ring, preset_for
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 250e6
