@@ -245,7 +245,7 @@ def run(folder, common, fref, name="modes"):
         "MASK": waves["mask"], "PFD_RST": waves["pfd_rst"],
         "B0": vdd * (band & 1), "B1": vdd * (band >> 1 & 1), "B2": vdd * (band >> 2 & 1),
     }
-    spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/modes.sp", values), minutes=20)
+    spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/modes.sp", values), minutes=40)
     check_bias(folder / f"{name}_bias.txt", FIRST_EDGE + period)
     result = read_table(folder / f"{name}.txt", COLUMNS)
     nominal, shortest, found = figures(result, scenarios, FIRST_EDGE + steady * period, fref, vdd)
