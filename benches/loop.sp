@@ -48,7 +48,7 @@ Vvcc_load vcc_load 0 @VCC@
 Cclk16 clk16 0 10f
 Cmissed missed 0 10f
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -57,7 +57,7 @@ set wr_singlescale
 * the bias, the v2i replica and the pump's replica to settle, and the bench checks that they have.
 optran 1 1 1 50p @SETTLE_TIME@ 5n
 save @SAVE@
-tran 5p @STOP@ 0 5p
+tran @STEP@ @STOP@ 0 @STEP@
 @MEASURE@
 .endc
 .end

@@ -54,7 +54,8 @@ Xgatering ring_p ring_n win_p win_n clr_p clr_n gring_p gring_n vbn vcc 0 edge_g
 Xtoref gref_p gref_n refpfd vbn vcc vdd 0 cml2cmos
 Xtoring gring_p gring_n ringpfd vbn vcc vdd 0 cml2cmos
 
-* detector, pump and integrating capacitor; the pump is released before the restart, the PFD a period and a half after it
+* detector, pump and integrating capacitor; the pump is released before the restart, the PFD three and a
+* half periods after it, as in the logic
 Vpfd_rst pfd_rst_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ 0)
 Vhold hold_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
 Vpre_en pre_en_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
@@ -74,7 +75,7 @@ Xpfd refpfd ringpfd pfd_rst up upb dn dnb early late vdd 0 pfd
 Xpump up upb dn dnb hold pre_en preset c0 c1 c2 c3 c4 c5 c6 ipump vctrl vdd 0 charge_pump
 Xcap vctrl 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -39,9 +39,10 @@ PHASE_STEP = 20e-12
 STEP_FREF = 250e6
 SEARCH_OFFSET = 0.03
 SEARCH_STEP = 0.04
-SEARCH_CYCLES = 6
-SEARCH_LAPS = 3
+SEARCH_LAPS = 2
+SETTLING_LAPS = 3
 START_ERROR = -5e-12
+STEPS_PER_CYCLE = 50
 SHARPNESS = 22
 WINDOW_PHASE = 15.5
 
@@ -141,20 +142,27 @@ def free_ring(folder, name, common, segments):
     return found
 
 
+def released(restart, fref):
+    """Time at which the PFD is released, half a period after the reference edge that ends the last lap left
+    to settle."""
+    return restart + (SETTLING_LAPS + 0.5) / fref
+
+
 def sequence(fref, cycles):
     """Times of the start-up sequence. The line restarts on the first reference edge after SETTLE, with the
-    pump and preset switch released just before it. The PFD is released a period and a half later, so the
-    first lap, which starts from a still line and runs about 1% slow, is not compared. CYCLES comparisons
-    follow."""
+    pump and preset switch released just before it. The PFD is released SETTLING_LAPS and a half periods
+    later, as the logic does: the first lap starts from a still line and ends late, and the injection carries
+    part of each lap's error into the next. CYCLES comparisons follow."""
     period = 1 / fref
     delay = 1e-9
     restart = delay + np.ceil((SETTLE - delay) / period) * period
-    release, run = restart - period / 4, restart + 1.5 * period
+    release, run = restart - period / 4, released(restart, fref)
     stop = run + (cycles + 0.1) * period
     return {
         "REF_DELAY": f"{delay:.6g}", "REF_PERIOD": f"{period:.6g}", "REF_HIGH": f"{period / 2 - 50e-12:.6g}",
         "RELEASE": f"{release:.6g}", "RELEASE_END": f"{release + 0.2e-9:.6g}",
         "RUN": f"{run:.6g}", "RUN_END": f"{run + 0.2e-9:.6g}", "STOP": f"{stop:.6g}",
+        "STEP": f"{period / (16 * STEPS_PER_CYCLE):.4g}",
     }, restart
 
 
@@ -267,7 +275,7 @@ def main(argv=None):
 
     measuring = ThreadPoolExecutor(1)
     try:
-        # The model's parameters for the phase step's comparison, beside the runs below
+        # The model's parameters for the phase step's comparison, beside the band and table runs
         model_job = measuring.submit(model_gain, folder, common) if stepped else None
 
         # Band: the one whose mid-scale frequency lies nearest 16 fref, so drift has room either way
@@ -276,22 +284,25 @@ def main(argv=None):
         print(f"band search: {', '.join(f'{frequency / 1e9:.3f}' for frequency in bands)} GHz at 0.6 V; band {band}")
         table = free_ring(folder, "table", common, [(band, volts) for volts in GRID])
         print(f"band {band}: {', '.join(f'{f / 1e9:.4f}' for f in table)} GHz at {', '.join(map(str, GRID))} V")
+        parameters = model_job.result() if stepped else None
 
-        # Two whole-core runs with the pump held give the natural edge's error against vctrl, over the last laps,
-        # once the line's bias has settled from the restart. The ring in the core runs slower than the free
-        # ring, and a late natural edge lets the first laps ring, so both lie above the free ring's lock point.
+        # Two whole-core runs with the pump held give the natural edge's error against vctrl over the laps that
+        # the PFD would compare first. The ring in the core runs slower than the free ring, and a late natural
+        # edge spoils the next lap's injection, so both lie above the free ring's lock point.
         guess = min(preset_for(table, 16 * fref) + SEARCH_OFFSET, GRID[-1] - SEARCH_STEP)
         other = guess + SEARCH_STEP
         code, gain = pump_code(phase_slope(table, guess))
         with ThreadPoolExecutor(2) as pool:
             runs = list(pool.map(lambda item: core_run(folder, item[0], common, fref, band, code, item[1],
-                                                       SEARCH_CYCLES, held=True),
+                                                       SEARCH_LAPS, held=True),
                                  (("search_a", guess), ("search_b", other))))
         points = []
         for name, volts, restart in zip(("search_a", "search_b"), (guess, other), runs):
             _, errors = loop_figures.comparisons(read_table(folder / f"{name}.txt", loop_figures.COLUMNS), fref, vdd,
                                                  restart + 0.5 * period)
             print(f"{name}: vctrl held at {volts:.4f} V, errors {', '.join(f'{e * 1e12:+.2f}' for e in errors)} ps")
+            if len(errors) != SETTLING_LAPS + SEARCH_LAPS:
+                raise MeasureError(f"{name}: {len(errors)} laps compared, expected {SETTLING_LAPS + SEARCH_LAPS}")
             points.append((volts, float(np.mean(errors[-SEARCH_LAPS:]))))
         fit = error_fit(*points)
         code, gain = pump_code(fit[1])
@@ -300,29 +311,28 @@ def main(argv=None):
         # Settling run from AIM early, and the transistor run from the fit's lock point, side by side
         aim = early_target(fref)
         preset, start = volts_for(fit, -aim), volts_for(fit, START_ERROR)
-        step_from = runs[0] + (LOCK_CYCLES + 1.5) * period if stepped else None
+        step_from = released(runs[0], fref) + LOCK_CYCLES * period if stepped else None
         with ThreadPoolExecutor(2) as pool:
             settling_job = pool.submit(settling_run, folder, common, fref, fit, code, preset, SETTLING_CYCLES)
             loop_job = pool.submit(core_run, folder, "loop", common, fref, band, code, start, cycles, step_from,
                                    PHASE_STEP)
             settle_table, settle_restart = settling_job.result()
             restart = loop_job.result()
-        settle, settle_errors = loop_figures.settling(settle_table, fref, vdd, settle_restart + 1.5 * period)
+        settle, settle_errors = loop_figures.settling(settle_table, fref, vdd, released(settle_restart, fref))
         for cycle, error in enumerate(settle_errors):
             print(f"settling run, cycle {cycle}: phase error {error * 1e12:+.2f} ps")
 
         loop_table = read_table(folder / "loop.txt", loop_figures.COLUMNS)
-        first, moved = correction_sign(loop_table, fref, vdd, restart + 1.5 * period)
+        run = released(restart, fref)
+        first, moved = correction_sign(loop_table, fref, vdd, run)
         print(f"transistor run: first error {first * 1e12:+.2f} ps, vctrl moved {moved * 1e3:+.3f} mV after it")
-        found, errors = loop_figures.figures(loop_table, fref, vdd, vcc, restart + 1.5 * period,
-                                             restart + (LOCK_CYCLES + 1.5) * period)
+        found, errors = loop_figures.figures(loop_table, fref, vdd, vcc, run, run + LOCK_CYCLES * period)
         for cycle, error in enumerate(errors):
             print(f"transistor run, cycle {cycle}: phase error {error * 1e12:+.2f} ps")
         if stepped:
-            _, after = loop_figures.comparisons(loop_table, fref, vdd, restart + (LOCK_CYCLES + 1.5) * period)
+            _, after = loop_figures.comparisons(loop_table, fref, vdd, run + LOCK_CYCLES * period)
             held = float(np.mean(errors[-loop_figures.SETTLED_CYCLES:]))
             response = loop_figures.step_response(after, held, PHASE_STEP)
-            parameters = model_job.result()
             slope = phase_slope(table, start)
             model = model_loop_gain(parameters, code, slope)
             print(f"model: charge gain {parameters['pfd_gain']:.3f}, {parameters['cap'] * 1e12:.3f} pF, "

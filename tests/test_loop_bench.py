@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from sulma.edges import MeasureError
-from sulma.loop_bench import (GRID, error_fit, phase_slope, preset_for, pump_code, reference_wave, ring_table, sequence,
-                              volts_for)
+from sulma.loop_bench import (GRID, SETTLING_LAPS, error_fit, phase_slope, preset_for, pump_code, reference_wave,
+                              released, ring_table, sequence, volts_for)
 
 TABLE = [3.40e9, 3.52e9, 3.64e9, 3.76e9, 3.88e9, 4.00e9, 4.12e9]
 
@@ -67,3 +67,16 @@ def test_reference_step_moves_only_later_edges():
     late = edges > restart + 1.5 / 250e6
     assert shift[~late] == pytest.approx(0, abs=1e-15)
     assert shift[late] == pytest.approx(20e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("fref", [187.5e6, 250e6])
+def test_pfd_released_after_the_settling_laps_while_the_reference_is_low(fref):
+    period = 1 / fref
+    timing, restart = sequence(fref, 10)
+    run = float(timing["RUN"])
+    assert run == pytest.approx(released(restart, fref), abs=1e-15)
+    assert run - restart == pytest.approx((SETTLING_LAPS + 0.5) * period, rel=1e-5)
+    # the reference's rising edges sit on whole periods from the restart, so the release falls between them
+    assert (run - restart) / period % 1 == pytest.approx(0.5, abs=1e-4)
+    assert float(timing["STOP"]) == pytest.approx(run + 10.1 * period, rel=1e-5)
+    assert float(timing["STEP"]) == pytest.approx(period / 800, rel=1e-3)

@@ -47,7 +47,7 @@ Writes are taken from the third rising edge of cfg_clk after reset is released, 
 | domain | clock | contents |
 |---|---|---|
 | control | reference / 2, made here (at most 125 MHz) | sequencer, band, preset and pump code searches, lock detector, missed-window hold |
-| release | falling edge of the reference | two flops that release the reference gate while the reference is low, and the pump half a period after the restart edge |
+| release | falling edge of the reference | a flop that releases the reference gate while the reference is low, and a chain of four that releases the PFD three and a half periods after the restart edge |
 | ring | clk16, both edges | frequency counters, loss-of-reference detector, calibration pump window |
 | host | cfg_clk | registers, mode, power-down, no-reference timer, status |
 
@@ -73,7 +73,7 @@ Note that this needs two things of the analog core that the first loop does not 
 
 ## Re-phase, holdover and power-down
 
-A re-phase opens the line with the reference gated low and the preset DAC on, waits two control cycles so that the line stops low after a whole high time, and then lets the release flops take over. On the next falling edge of the reference the gate, the pump's hold and the preset switch are released and the line closes behind it (mask low), so the next reference edge restarts the ring whole, on the control voltage that the preset switch's charge injection leaves. The PFD is released a period and a half later, because the first lap starts from a still line and runs about 1% slow (loop bench, schematic at tt).
+A re-phase opens the line with the reference gated low and the preset DAC on, waits two control cycles so that the line stops low after a whole high time, and then lets the release flops take over. On the next falling edge of the reference the gate, the pump's hold and the preset switch are released and the line closes behind it (mask low), so the next reference edge restarts the ring whole, on the control voltage that the preset switch's charge injection leaves. The PFD is released three and a half periods later. The first lap starts from a still line and its natural edge comes late (about 65 ps at 187.5 MHz), and the injection carries part of each lap's error into the next lap's start, so the laps in between are left to settle rather than compared (loop bench, schematic at tt).
 
 A missed window sets a flop asynchronously, which raises mask, hold, pre_en and holdover and clears lock at once, whether or not the control clock runs. The sequencer then waits in holdover until the ring domain sees the reference again, repeats the preset search and re-phases. Loss of the reference is flagged in the ring domain after 8 clk16 cycles without a change of reference / 4. The flag clears lock asynchronously and stays set until the host has seen it and the reference is back.
 
