@@ -57,7 +57,7 @@ set wr_singlescale
 * the bias, the v2i replica and the pump's replica to settle, and the bench checks that they have.
 optran 1 1 1 50p @SETTLE_TIME@ 5n
 save @SAVE@
-tran @STEP@ @STOP@ 0 @STEP@
+tran 5p @STOP@ 0 5p
 @MEASURE@
 .endc
 .end

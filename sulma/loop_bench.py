@@ -42,7 +42,6 @@ SEARCH_STEP = 0.04
 SEARCH_LAPS = 2
 SETTLING_LAPS = 3
 START_ERROR = -5e-12
-STEPS_PER_CYCLE = 50
 SHARPNESS = 22
 WINDOW_PHASE = 15.5
 
@@ -162,7 +161,6 @@ def sequence(fref, cycles):
         "REF_DELAY": f"{delay:.6g}", "REF_PERIOD": f"{period:.6g}", "REF_HIGH": f"{period / 2 - 50e-12:.6g}",
         "RELEASE": f"{release:.6g}", "RELEASE_END": f"{release + 0.2e-9:.6g}",
         "RUN": f"{run:.6g}", "RUN_END": f"{run + 0.2e-9:.6g}", "STOP": f"{stop:.6g}",
-        "STEP": f"{period / (16 * STEPS_PER_CYCLE):.4g}",
     }, restart
 
 

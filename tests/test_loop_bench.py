@@ -79,4 +79,3 @@ def test_pfd_released_after_the_settling_laps_while_the_reference_is_low(fref):
     # the reference's rising edges sit on whole periods from the restart, so the release falls between them
     assert (run - restart) / period % 1 == pytest.approx(0.5, abs=1e-4)
     assert float(timing["STOP"]) == pytest.approx(run + 10.1 * period, rel=1e-5)
-    assert float(timing["STEP"]) == pytest.approx(period / 800, rel=1e-3)
