@@ -2,11 +2,10 @@
 
 The whole transistor loop takes over 30 minutes a corner to settle, so two runs serve in its place. The
 free ring is measured over the bands at mid-scale and then over the control range of the band nearest
-the target. Two short runs of the whole core on transistors, stopped after the first comparison, give
-the natural edge's error against vctrl and show the sign of the pump's first correction. The settling
-run starts from a preset that puts the natural edge at least 50 ps early, with a behavioural ring and
-dividers fitted to those runs and the transistor edge gates, converters, PFD and pump, and runs until
-the error has settled. The transistor run starts the whole core at the lock point of the same fit and
+the target. Two short runs of the whole core on transistors with the pump held give the natural edge's
+error against vctrl over the first laps that the PFD compares. The settling run starts from a preset
+that puts the natural edge at least 50 ps early, with a behavioural ring and dividers fitted to those
+runs and the transistor edge gates, converters, PFD and pump, and runs until the error has settled. The transistor run starts the whole core at the lock point of the same fit and
 runs ten cycles. At 250 MHz it goes on with a step of the reference's phase, whose response is compared
 with the discrete-time model's.
 """
