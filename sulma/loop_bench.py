@@ -353,6 +353,7 @@ def main(argv=None):
     print(f"initial_error_ps = {settle['initial_error_ps']:.6g}")
     print(f"settling_error_ps = {settle['settled_error_ps']:.6g}")
     print(f"correction_sign_ok = {int(right)}")
+    print(f"first_error_ps = {abs(first) * 1e12:.6g}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -171,3 +171,19 @@ def test_step_response_sign_and_scale():
         agreement_pct(response[:3], gain)
     with pytest.raises(MeasureError):
         model_step_response(2.5, 10)
+
+
+def test_correction_sign_of_the_first_comparison_in_both_orders():
+    from sulma.loop_bench import correction_sign
+
+    for errors, falling in (([-30e-12, -20e-12], True), ([25e-12, 10e-12], False)):
+        table = synthetic_loop(errors)
+        if falling:
+            table["vctrl"] = table["vctrl"][::-1].copy()
+        first, moved = correction_sign(table, 250e6, 1.2, 1e-9)
+        assert first == pytest.approx(errors[0], abs=1e-12)
+        assert first * moved > 0
+    table = synthetic_loop([-30e-12])
+    table["ring_pfd"] = np.zeros_like(table["ring_pfd"])
+    with pytest.raises(MeasureError):
+        correction_sign(table, 250e6, 1.2, 1e-9)
