@@ -72,7 +72,7 @@ let vce = vector(5)
 let vce[0] = v(xbias.q1_collector)
 let vce[1] = v(xbias.np) - v(xbias.nx)
 let vce[2] = v(xbias.q3_collector) - v(xbias.ne)
-let vce[3] = v(vcc) - v(vbn)
+let vce[3] = v(xbias.q4_collector) - v(vbn)
 let vce[4] = v(xbias.q5_collector) - v(xbias.ne2)
 let vce_max_v = vecmax(vce)
 echo "vce_max_v = $&vce_max_v"

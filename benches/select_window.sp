@@ -147,7 +147,9 @@ foreach period 250e-12 333.33e-12
   let case = 0
   foreach index 0 1
     let nominal = first + 16 * $index * tperiod
-    let search = nominal - 3.5 * tau
+    * The search starts six delays ahead, because the window may rise as early as the ring node's fall,
+    * four delays ahead of the natural edge (3.7 at ff and 3 GHz).
+    let search = nominal - 6 * tau
     meas tran win_rise when win=0 rise=1 td=$&search
     meas tran sel_rise when sel=0 rise=1 td=$&search
     let last_rise = win_rise * (win_rise ge sel_rise) + sel_rise * (sel_rise gt win_rise)
@@ -170,7 +172,7 @@ foreach period 250e-12 333.33e-12
 
   * missing reference: the backstop closes the select and raises missed
   let nominal = first + 32 * tperiod
-  let search = nominal - 3.5 * tau
+  let search = nominal - 6 * tau
   meas tran sel_rise when sel=0 rise=1 td=$&search
   meas tran natural when ring=0 rise=1 td=$&sel_rise
   let natural_error[2] = abs(natural - nominal)
