@@ -1,0 +1,47 @@
+# Time step too small in the bias cell at ff
+
+## What failed
+
+After R8 to R12 (doc/notes/bias-cold-floating-nodes.md) the loop bench at ff still stopped with a time step too small in the bias cell. In the sign-off run the first held search run at 250 MHz stopped 10.12 ns into the transient in Q1, and a copy of that deck with the bias nodes saved stopped at the same time. Up to the stop na, nx and np stayed within 2 uV and vbn within 2 mV, so nothing in the cell was moving.
+
+## Cause
+
+Two things in the cell sit at the edge at -40 C, and both are invisible at tt and ss.
+
+The Q1 loop (na through Q2 to nx and back through Q1) had no dominant pole. na is a high-impedance node loaded only by the devices on it, so the loop crosses unity near 6 GHz with the nx pole close behind. An AC current into na at ff shows a transimpedance peak of 437 Ohm at 5.6 GHz.
+
+The npn13G2 model has avalanche multiplication, and at -40 C its beta is near 2800, so a small multiplication cancels most of the base current. At ff the operating point gave these base currents:
+
+| device | collector to base (V) | Ic (uA) | Ib (nA) | Ib from beta alone (nA) |
+|---|---|---|---|---|
+| Q1 | 0.62 | 62.3 | 8.9 | 22 |
+| Q4 | 0.67 | 116 | 6.9 | 41 |
+| Q5 | 0.43 | 124 | 30 | 43 |
+
+Q4's base is nb, the cell's other high-impedance node, and its base current was within 7 nA of reversing. A reversed base current on a node fed by a current source is a negative conductance, which is exactly what the solver cannot step through.
+
+## Fix
+
+| device | change | reason |
+|---|---|---|
+| C4 | new, cap_cmim 18 um square (0.5 pF) from na to vss | dominant pole of the Q1 loop |
+| R13 | new, rppd 12.7 um (3.4 kOhm) from vcc to Q4's collector | takes 0.4 V off Q4's collector to base voltage at ff |
+| R12 | 6 to 8 kOhm (29.5 um) | Q5's collector to base voltage from 0.43 to 0.18 V at ff |
+
+With C4 the transimpedance at na falls from 395 Ohm at low frequency with no peak. At ff Q4's base current is now 41 nA, as beta alone gives. R10 stays at 4 kOhm. A 10 kOhm R10 would bring Q1 out of multiplication too, but the operating point at tt and ss then finds a second solution with Q1 saturated and about 230 uA in the core, so it was not kept.
+
+## Runs
+
+The first held search run at ff and 250 MHz, from the sign-off run's deck with only the cells changed, now runs to its end (35.4 ns) and its bias settles to 0.81 mV before the restart. bias_op with the change (the cell before it in brackets):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| unit current (uA) | 102.67 (102.71) | 86.15 (86.20) | 126.00 (126.03) |
+| vlow drop (mV) | 301.0 (301.4) | 284.6 (285.1) | 329.2 (329.7) |
+| ipump and iv2i (uA) | 20.45 (20.45) | 16.69 (16.69) | 25.77 (25.77) |
+| vbn output resistance (Ohm) | 5.48 (4.58) | 16.14 (12.92) | 2.18 (1.37) |
+| start-up to 90% (us, 1 us ramp) | 0.824 (0.773) | 0.818 (0.724) | 0.790 (0.790) |
+| power (mW) | 1.051 (1.051) | 0.784 (0.784) | 1.359 (1.360) |
+| largest collector-emitter voltage (V) | 1.346 (1.461) | 1.246 (1.451) | 1.456 (1.501) |
+
+The largest collector to emitter voltage is now Q1's at every corner. Where the solver stops moves with small changes (as the earlier note found), so one run that passes is weaker evidence than the node that was found. The loop bench's runs at ff are listed in the report of this change.
