@@ -10,13 +10,13 @@ Two things in the cell sit at the edge at -40 C, and both are invisible at tt an
 
 The Q1 loop (na through Q2 to nx and back through Q1) had no dominant pole. na is a high-impedance node loaded only by the devices on it, so the loop crosses unity near 6 GHz with the nx pole close behind. An AC current into na at ff shows a transimpedance peak of 437 Ohm at 5.6 GHz.
 
-The npn13G2 model has avalanche multiplication, and at -40 C its beta is near 2800, so a small multiplication cancels most of the base current. At ff the operating point gave these base currents:
+The npn13G2 model has avalanche multiplication, and at -40 C its beta is near 2750 (Q2, with 0.05 V from collector to base), so a small multiplication cancels most of the base current. At ff the operating point gave these base currents:
 
-| device | collector to base (V) | Ic (uA) | Ib (nA) | Ib from beta alone (nA) |
+| device | collector to base (V) | Ic (uA) | Ib (nA) | Ib at a beta of 2750 (nA) |
 |---|---|---|---|---|
-| Q1 | 0.62 | 62.3 | 8.9 | 22 |
-| Q4 | 0.67 | 116 | 6.9 | 41 |
-| Q5 | 0.43 | 124 | 30 | 43 |
+| Q1 | 0.62 | 62.3 | 8.9 | 22.7 |
+| Q4 | 0.67 | 116 | 6.9 | 42.2 |
+| Q5 | 0.43 | 124 | 30 | 45.1 |
 
 Q4's base is nb, the cell's other high-impedance node, and its base current was within 7 nA of reversing. A reversed base current on a node fed by a current source is a negative conductance, which is exactly what the solver cannot step through.
 
@@ -28,7 +28,7 @@ Q4's base is nb, the cell's other high-impedance node, and its base current was 
 | R13 | new, rppd 12.7 um (3.4 kOhm) from vcc to Q4's collector | takes 0.4 V off Q4's collector to base voltage at ff |
 | R12 | 6 to 8 kOhm (29.5 um) | Q5's collector to base voltage from 0.43 to 0.18 V at ff |
 
-With C4 the transimpedance at na falls from 395 Ohm at low frequency with no peak. At ff Q4's base current is now 41 nA, as beta alone gives. R10 stays at 4 kOhm. A 10 kOhm R10 would bring Q1 out of multiplication too, but the operating point at tt and ss then finds a second solution with Q1 saturated and about 230 uA in the core, so it was not kept.
+With C4 the transimpedance at na falls from 395 Ohm at low frequency with no peak. At ff Q4's base current is now 40.5 nA and Q5's 42.6 nA, close to what beta alone gives. R10 stays at 4 kOhm. A 10 kOhm R10 would bring Q1 out of multiplication too, but the operating point at tt and ss then finds a second solution with Q1 saturated and about 230 uA in the core, so it was not kept.
 
 ## Runs
 
@@ -43,5 +43,7 @@ The first held search run at ff and 250 MHz, from the sign-off run's deck with o
 | start-up to 90% (us, 1 us ramp) | 0.824 (0.773) | 0.818 (0.724) | 0.790 (0.790) |
 | power (mW) | 1.051 (1.051) | 0.784 (0.784) | 1.359 (1.360) |
 | largest collector-emitter voltage (V) | 1.346 (1.461) | 1.246 (1.451) | 1.456 (1.501) |
+| Q4 collector to base (V) | 0.383 | 0.594 | 0.319 |
+| transimpedance peaking at na (dB) | 0 (0.20) | 0 (0) | 0 (0.89) |
 
-The largest collector to emitter voltage is now Q1's at every corner. Where the solver stops moves with small changes (as the earlier note found), so one run that passes is weaker evidence than the node that was found. The loop bench's runs at ff are listed in the report of this change.
+The largest collector to emitter voltage is now Q1's at every corner. bias_op now prints Q4's collector to base voltage and the peaking of the transimpedance at na over its value at 1 MHz, which catch the two causes above in a deck of the cell alone. Where the solver stops moves with small changes (as the earlier note found), so one run that passes is weaker evidence than the node that was found.
