@@ -32,7 +32,16 @@ With C4 the transimpedance at na falls from 395 Ohm at low frequency with no pea
 
 ## Runs
 
-The first held search run at ff and 250 MHz, from the sign-off run's deck with only the cells changed, now runs to its end (35.4 ns) and its bias settles to 0.81 mV before the restart. bias_op with the change (the cell before it in brackets):
+The first held search run at ff and 250 MHz, from the sign-off run's deck with only the cells changed, now runs to its end (35.4 ns) and its bias settles to 0.81 mV before the restart. The whole loop bench at ff and 250 MHz (`signoff sim`, schematic) then ran every deck to its end without a time step failure:
+
+| run | result |
+|---|---|
+| search_a, 0.6807 V | errors +65.45, -80.29, -6.40, -29.29, -19.95, -23.41, -22.14 ps |
+| search_b, 0.7207 V | errors -18.20, -81.20, -64.33, -67.76, -66.86, -66.97, -66.89 ps |
+| settling run, pump code 88 | -55.70 ps at the start, +0.44 ps settled |
+| transistor run | first error -57.80 ps, vctrl moved -15.5 mV after it |
+
+The bench still stops in the transistor run, because on its seventh comparison (33.1 ns) the natural edge lies 171 ps after the reference edge, beyond the quarter period it accepts. vctrl swings from 0.668 to 0.625 V and back over the first eight cycles, and the error settles to -0.5 ps by the twentieth. That is the loop's own gain (twice its intended value near lock, doc/notes/charge_pump-near-lock-gain.md) and not the bias cell. bias_op with the change (the cell before it in brackets):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
