@@ -41,7 +41,7 @@ The first held search run at ff and 250 MHz, from the sign-off run's deck with o
 | settling run, pump code 88 | -55.70 ps at the start, +0.44 ps settled |
 | transistor run | first error -57.80 ps, vctrl moved -15.5 mV after it |
 
-The bench still stops in the transistor run, because on its seventh comparison (33.1 ns) the natural edge lies 171 ps after the reference edge, beyond the quarter period it accepts. vctrl swings from 0.668 to 0.625 V and back over the first eight cycles, and the error settles to -0.5 ps by the twentieth. That is the loop's own gain (twice its intended value near lock, doc/notes/charge_pump-near-lock-gain.md) and not the bias cell. bias_op with the change (the cell before it in brackets):
+The bench still stops in the transistor run, because on its seventh comparison (33.1 ns) the natural edge lies 171 ps after the reference edge, beyond the quarter period it accepts. vctrl swings from 0.668 to 0.625 V and back over the first eight cycles, and the error settles to -0.5 ps by the twentieth. This is a swing of the loop itself, whose gain near lock is about twice its intended value (doc/notes/charge_pump-near-lock-gain.md). It is not a numerical stop, and it is left open here. bias_op with the change (the cell before it in brackets):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
