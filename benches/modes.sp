@@ -50,7 +50,7 @@ Vvcc_load vcc_load 0 @VCC@
 Cclk16 clk16 0 10f
 Cmissed missed 0 10f
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,8 +1,8 @@
 """The closed-loop bench in two runs: settling on a behavioural ring, then cycles on transistors in lock.
 
 The whole transistor loop takes over 30 minutes a corner to settle, so two runs serve in its place. The
-free ring is measured over the bands at mid-scale and then over the control range of the band nearest
-the target. Two short runs of the whole core on transistors with the pump held give the natural edge's
+free ring is measured over the bands at mid-scale and then over the control range of the two bands nearest
+the target, and the one that needs vctrl nearest mid-scale is kept. Two short runs of the whole core on transistors with the pump held give the natural edge's
 error against vctrl over the first laps that the PFD compares. The settling run starts from a preset
 that puts the natural edge at least 50 ps early, with a behavioural ring and dividers fitted to those
 runs and the transistor edge gates, converters, PFD and pump, and runs until the error has settled. The transistor run starts the whole core at the lock point of the same fit and
@@ -77,6 +77,20 @@ def preset_for(frequencies, target):
     if np.any(np.diff(frequencies) <= 0):
         raise MeasureError("the band's frequency does not rise with vctrl")
     return float(np.clip(np.interp(target, frequencies, GRID, left=GRID[0], right=GRID[-1]), GRID[0], GRID[-1]))
+
+
+def neighbour(bands, target):
+    """The band nearest TARGET at mid-scale, and its neighbour on the target's side (None at either end)."""
+    band = int(np.argmin([abs(np.log(frequency / target)) for frequency in bands]))
+    other = band + 1 if bands[band] < target else band - 1
+    return band, other if 0 <= other < len(bands) else None
+
+
+def central_band(tables, target):
+    """Of {band: tuning table}, the band whose control voltage for TARGET lies nearest mid-scale. A target
+    outside a band's table counts as that band's end of the range."""
+    middle = GRID[len(GRID) // 2]
+    return min(tables, key=lambda band: abs(preset_for(tables[band], target) - middle))
 
 
 def phase_slope(frequencies, volts):
@@ -276,11 +290,21 @@ def main(argv=None):
         model_job = measuring.submit(model_gain, folder, common) if stepped else None
 
         # Band: the one whose mid-scale frequency lies nearest 16 fref, so drift has room either way
+        # At mid-scale the nearest band can still hold the target at one end of its range, so its neighbour on
+        # the target's side is measured too, and the band that needs vctrl nearest mid-scale is kept.
         bands = free_ring(folder, "band", common, [(band, 0.6) for band in range(BANDS)])
-        band = int(np.argmin([abs(np.log(frequency / (16 * fref))) for frequency in bands]))
-        print(f"band search: {', '.join(f'{frequency / 1e9:.3f}' for frequency in bands)} GHz at 0.6 V; band {band}")
-        table = free_ring(folder, "table", common, [(band, volts) for volts in GRID])
-        print(f"band {band}: {', '.join(f'{f / 1e9:.4f}' for f in table)} GHz at {', '.join(map(str, GRID))} V")
+        nearest, other = neighbour(bands, 16 * fref)
+        print(f"band search: {', '.join(f'{frequency / 1e9:.3f}' for frequency in bands)} GHz at 0.6 V; "
+              f"bands {nearest} and {other}")
+        candidates = [band for band in (nearest, other) if band is not None]
+        found = free_ring(folder, "table", common, [(band, volts) for band in candidates for volts in GRID])
+        tables = {band: found[index * len(GRID):(index + 1) * len(GRID)] for index, band in enumerate(candidates)}
+        band = central_band(tables, 16 * fref)
+        table = tables[band]
+        for candidate in candidates:
+            print(f"band {candidate}: {', '.join(f'{f / 1e9:.4f}' for f in tables[candidate])} GHz at "
+                  f"{', '.join(map(str, GRID))} V")
+        print(f"band {band} kept")
         parameters = model_job.result() if stepped else None
 
         # Two whole-core runs with the pump held give the natural edge's error against vctrl over the laps that

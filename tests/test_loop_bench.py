@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from sulma.edges import MeasureError
+from sulma import loop_bench
 from sulma.loop_bench import (GRID, SETTLING_LAPS, error_fit, phase_slope, preset_for, pump_code, reference_wave,
                               released, ring_table, sequence, volts_for)
 
@@ -79,3 +80,25 @@ def test_pfd_released_after_the_settling_laps_while_the_reference_is_low(fref):
     # the reference's rising edges sit on whole periods from the restart, so the release falls between them
     assert (run - restart) / period % 1 == pytest.approx(0.5, abs=1e-4)
     assert float(timing["STOP"]) == pytest.approx(run + 10.1 * period, rel=1e-5)
+
+
+def test_neighbour_is_on_the_targets_side():
+    bands = [2.0e9, 2.5e9, 3.1e9, 3.9e9]
+    assert loop_bench.neighbour(bands, 3.0e9) == (2, 1)
+    assert loop_bench.neighbour(bands, 3.2e9) == (2, 3)
+    assert loop_bench.neighbour(bands, 4.5e9) == (3, None)
+    assert loop_bench.neighbour(bands, 1.5e9) == (0, None)
+
+
+def test_central_band_prefers_the_target_nearest_mid_scale():
+    low = [2.60e9, 2.68e9, 2.76e9, 2.84e9, 2.92e9, 2.97e9, 3.01e9]
+    high = [2.90e9, 3.00e9, 3.10e9, 3.20e9, 3.30e9, 3.40e9, 3.50e9]
+    assert loop_bench.central_band({3: low, 4: high}, 3.0e9) == 4
+    assert loop_bench.central_band({4: high, 3: low}, 3.0e9) == 4
+    assert loop_bench.central_band({3: low, 4: high}, 2.85e9) == 3
+    assert loop_bench.central_band({4: high, 3: low}, 2.85e9) == 3
+
+
+def test_central_band_fails_on_a_garbled_table():
+    with pytest.raises(MeasureError):
+        loop_bench.central_band({2: [3.0e9, 2.9e9, 3.1e9, 3.2e9, 3.3e9, 3.4e9, 3.5e9]}, 3.2e9)
