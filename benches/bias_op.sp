@@ -38,9 +38,6 @@ XR6 te2 0 0 rppd w=1e-6 l=9.3e-6 m=3 b=0
 * extra load step on vbn for its output resistance
 Istep vbn 0 dc 0
 
-* AC probe into na, the high-impedance node of the Q1 loop
-Iprobe 0 xbias.na dc 0 ac 1
-
 * receiving diodes on ipump and iv2i
 Vpump vddl dpump 0
 Vv2i vddl dv2i 0
@@ -75,14 +72,10 @@ let vce = vector(5)
 let vce[0] = v(xbias.q1_collector)
 let vce[1] = v(xbias.np) - v(xbias.nx)
 let vce[2] = v(xbias.q3_collector) - v(xbias.ne)
-let vce[3] = v(xbias.q4_collector) - v(vbn)
+let vce[3] = v(vcc) - v(vbn)
 let vce[4] = v(xbias.q5_collector) - v(xbias.ne2)
 let vce_max_v = vecmax(vce)
 echo "vce_max_v = $&vce_max_v"
-
-* Q4's base is on nb, so its base current must stay clear of avalanche reversal when cold
-let q4_vcb_v = v(xbias.q4_collector) - v(xbias.nb)
-echo "q4_vcb_v = $&q4_vcb_v"
 
 set vbn_first = $&vbn_v
 alter istep dc=20u
@@ -99,12 +92,6 @@ meas tran t_settled when i(vunits)=$&settled rise=1
 let startup_us = t_settled * 1e6
 echo "startup_unit_ua = $&startup_unit_ua"
 echo "startup_us = $&startup_us"
-
-* transimpedance at na against its low-frequency value: a peak means the Q1 loop has lost its dominant pole
-ac dec 20 1e6 1e11
-let zna = mag(v(xbias.na))
-let na_peaking_db = 20 * log10(vecmax(zna) / zna[0])
-echo "na_peaking_db = $&na_peaking_db"
 .endc
 
 .end

@@ -69,7 +69,7 @@ C {lab_pin.sym} 1500 230 0 0 {name=l39 lab=ne}
 C {lab_pin.sym} 1500 290 0 0 {name=l40 lab=vss}
 T {unit resistor, 2.5k} 1440 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 520 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 20 490 0 0 {name=l41 lab=q4_collector}
+C {lab_pin.sym} 20 490 0 0 {name=l41 lab=vcc}
 C {lab_pin.sym} -20 520 0 1 {name=l42 lab=nb}
 C {lab_pin.sym} 20 550 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 20 520 0 0 {name=l44 lab=vss}
@@ -144,18 +144,10 @@ C {sg13g2_pr/rppd.sym} 2100 260 0 0 {name=R11 w=1e-6 l=15e-6 model=rppd body=vss
 C {lab_pin.sym} 2100 230 0 0 {name=l86 lab=nb}
 C {lab_pin.sym} 2100 290 0 0 {name=l87 lab=q3_collector}
 T {4 kOhm, the same for Q3} 2040 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 520 0 0 {name=R12 w=1e-6 l=29.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 520 0 0 {name=R12 w=1e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 490 0 0 {name=l88 lab=vlow}
 C {lab_pin.sym} 2100 550 0 0 {name=l89 lab=q5_collector}
-T {8 kOhm for Q5, whose collector sits at vlow} 2040 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 780 0 0 {name=R13 w=1e-6 l=12.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 750 0 0 {name=l90 lab=vcc}
-C {lab_pin.sym} 2100 810 0 0 {name=l91 lab=q4_collector}
-T {3.4 kOhm takes 0.4 V off Q4's collector at ff} 2040 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=C4 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 0 {name=l92 lab=na}
-C {lab_pin.sym} 2400 30 0 0 {name=l93 lab=vss}
-T {0.5 pF, dominant pole of the Q1 loop} 2340 50 0 0 0.2 0.2 {}
+T {6 kOhm for Q5, whose collector sits at vlow} 2040 570 0 0 0.2 0.2 {}
 C {opin.sym} -300 -400 0 0 {name=p1 lab=vbn}
 C {opin.sym} -300 -380 0 0 {name=p2 lab=vlow}
 C {iopin.sym} -300 -360 0 0 {name=p3 lab=ipump}

@@ -171,14 +171,14 @@ From the bench `power` at tt with the ring at 4 GHz and the mask set, each block
 | delay line (three stages and the mux) | 12 | 11.75 |
 | cmos2cml, three fast and three static | 5 | 5.91 |
 | select | 6 | 10.58 |
-| edge gates | 4 | 10.92 |
+| edge gates | 4 | 7.97 |
 | dividers | 7 | 8.57 |
 | cml2cmos, four | 5 | 5.01 |
 | output buffer | 6 | 4.01 |
 | v2i and bias | 2 | 3.43 |
 | pump | 1.5 | 0.70 |
 | PFD and TSPC | 1 | 0.29 |
-| total | 50 | 61.17 |
+| total | 50 | 58.21 |
 
 The plots below come from the same runs: the settling run at tt and 250 MHz, the tuning curves at tt
 and the model's loop gain at tt. They are drawn by `doc/plots/make_plots.py`.

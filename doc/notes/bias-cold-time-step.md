@@ -56,3 +56,7 @@ The bench still stops in the transistor run, because on its seventh comparison (
 | transimpedance peaking at na (dB) | 0 (0.20) | 0 (0) | 0 (0.89) |
 
 The largest collector to emitter voltage is now Q1's at every corner. bias_op now prints Q4's collector to base voltage and the peaking of the transimpedance at na over its value at 1 MHz, which catch the two causes above in a deck of the cell alone. Where the solver stops moves with small changes (as the earlier note found), so one run that passes is weaker evidence than the node that was found.
+
+## Withdrawn
+
+The fix above was taken out again, and the cell is back to R8 to R12 alone. With it, the loop bench at tt and 250 MHz, whose held search runs gave the same errors as before, started its transistor run from another operating point: the reference at the mux toggled from the first picosecond although ref_en was low, the ring ran a single edge each reference period for six periods, and the first compared error was -952.7 ps (CI's clean-clone run of this release). A copy of that transistor run's deck with only the bias cell put back gave the usual start (first edges at the PFD at 5.33 and 9.39 ns), and a copy with only the select put back failed as before. We suspect C4 lets the transient operating point settle into the second solution that a larger R10 showed, but we have not shown it. The time step at ff is open again, and its three changes wait for a start-up check of the cell that rules out the second solution.
