@@ -88,9 +88,18 @@ def neighbour(bands, target):
 
 def central_band(tables, target):
     """Of {band: tuning table}, the band whose control voltage for TARGET lies nearest mid-scale. A target
-    outside a band's table counts as that band's end of the range."""
+    outside a band's table counts as that band's end of the range, and a band whose frequency does not rise
+    with vctrl can't be preset, so it is passed over."""
     middle = GRID[len(GRID) // 2]
-    return min(tables, key=lambda band: abs(preset_for(tables[band], target) - middle))
+    distance = {}
+    for band, table in tables.items():
+        try:
+            distance[band] = abs(preset_for(table, target) - middle)
+        except MeasureError:
+            continue
+    if not distance:
+        raise MeasureError(f"no band's frequency rises with vctrl: bands {sorted(tables)}")
+    return min(distance, key=distance.get)
 
 
 def phase_slope(frequencies, volts):

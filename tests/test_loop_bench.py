@@ -99,6 +99,10 @@ def test_central_band_prefers_the_target_nearest_mid_scale():
     assert loop_bench.central_band({4: high, 3: low}, 2.85e9) == 3
 
 
-def test_central_band_fails_on_a_garbled_table():
+def test_central_band_passes_over_a_garbled_table():
+    garbled = [3.0e9, 2.9e9, 3.1e9, 3.2e9, 3.3e9, 3.4e9, 3.5e9]
+    edge = [2.60e9, 2.68e9, 2.76e9, 2.84e9, 2.92e9, 2.97e9, 3.01e9]
+    assert loop_bench.central_band({2: garbled, 3: edge}, 3.0e9) == 3
+    assert loop_bench.central_band({3: edge, 2: garbled}, 3.0e9) == 3
     with pytest.raises(MeasureError):
-        loop_bench.central_band({2: [3.0e9, 2.9e9, 3.1e9, 3.2e9, 3.3e9, 3.4e9, 3.5e9]}, 3.2e9)
+        loop_bench.central_band({2: garbled}, 3.2e9)
