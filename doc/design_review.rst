@@ -266,16 +266,20 @@ figures in their fixes come from the schematic, from the block benches named bes
      - A missed window sets a flop in the logic at once, which masks injection, holds the pump
        and drives the capacitor from the preset DAC; re-phase waits until the ring domain sees
        reference edges again. The select raises ``missed``. The 5-bit preset DAC is a cell of
-       its own; it is not wired into the core yet.
+       its own; it is not wired into the core yet. The ``modes`` bench runs the whole core
+       through these cases on transistors and finds the output shortened to 19% of a period
+       after a re-phase at tt (doc/notes/modes-rephase-first-lap.md).
      - ``logic`` bench cases (missing edge, stuck low and high, returning); ``preset_dac`` rows;
-       pending ``modes`` and ``preset_dac``
+       ``modes`` bench and its row min_pulse (pending); pending ``preset_dac``
    * - 23
      - Power is 63.9 mW at tt and 4 GHz.
      - serious
      - The stage load caps are 107 fF (were 180 fF) at lower tail current, with the bands
        re-centred, and the gate clear, mask and open go through a slow static converter. The
-       power bench gives 56.4 mW at tt and 4 GHz. The edge gates (10.9 mW) and the select
-       (10.5 mW) are still over their budgets.
+       edge gates' data followers run at one unit and their master and clear tails one unit
+       lower, at the same latency. The power bench gives 58.2 mW at tt and 4 GHz, and the loop
+       bench 58.5 mW at 250 MHz. The select (10.6 mW) and the edge gates (8.0 mW) are still
+       over their budgets.
      - ``power`` bench rows power_blocks and power_ring; row power of the loop bench
    * - 24
      - The mux tail has 0.13 to 0.19 V across its emitter resistor at ss and -40 C, under
