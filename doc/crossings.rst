@@ -77,27 +77,28 @@ Every row not listed below is met at every crossing. A dash means met.
      - \-
      - 0.881
      - \-
-     - see below
+     - \-
    * - pump_match
      - at most 1%
      - no figure, no operating point
      - \-
      - 1.08%
-     - see below
+     - \-
    * - pump_pulses, pump_wide_dn, pump_dummy_after_up and _dn
      - as at the corners
      - no figure
      - missed, as at the corners
      - missed, as at the corners
-     - see below
+     - missed, as at the corners
    * - pump_code_settle
      - at most 20 ns
      - no figure
      - 21.1 ns
      - 23.1 ns
-     - see below
+     - \-
 
-The edge gates differ by at most 0.63 ps (ss_cold) on the first run. The ``v2i_gain`` bench, which has
+The edge gates differ by at most 0.63 ps (ss_cold) on the first run, and by 0.37, 0.10, 0.26 and
+0.15 ps at ss_cold, ff_hot_low, ss_fast_passives and ff_slow_passives on this release's netlists. The ``v2i_gain`` bench, which has
 no row, gives no operating point at ss_cold and ff_hot_low, the two crossings with 1.14 V and an extreme
 temperature. The ``stage_delay`` bench shows 0.071 V (ss_cold) to 0.096 V (ff_slow_passives) across
 a stage tail's emitter resistor in band 0 at 0.3 V, which is the ``stage_degeneration`` item at every

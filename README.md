@@ -69,41 +69,45 @@ runner `model/tb_lock.sv`, which runs in Icarus Verilog.
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
 models, or from the real-number model where the table says so. Unless a row names another run, the
-figures come from `signoff run signoff/sulma.toml` on this release's netlists in the working tree, which
-was stopped once the loop bench and most block benches had finished, so that CI could start; the model
-bench's figures come from `signoff sim signoff/sulma.toml model --corner CORNER` after its select deck was
-mended, and the PFD, pump and buffer figures from the previous release's sign-off run (those cells did
-not change but for a trim of the bias cell). The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V,
-2.375 V, 125 C, slow passives and HBT) and ff (1.26 V, 2.625 V, -40 C, fast passives and HBT). The
-specification's limits are in `signoff/sulma.limits.toml`, and the project's own rows in
-`signoff/sulma.toml`.
+figures come from `.ci/run` on a clean clone of commit 5f94e2d with an empty HOME, which runs
+`signoff run signoff/sulma.toml` (the commits after it change the crossings document, the design review
+and the loop bench's handling of a band whose table does not rise with vctrl, which only the ss run at
+250 MHz reaches). The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and
+HBT) and ff (1.26 V, 2.625 V, -40 C, fast passives and HBT). The specification's limits are in
+`signoff/sulma.limits.toml`, and the project's own rows in `signoff/sulma.toml`. `doc/crossings.rst` has
+the blocks at the crossings of these corners.
 
 ### Closed loop
 
-The bench `loop` runs the specification's two-run form at both reference ends. Its settling run starts
-from a preset that puts the natural edge more than 50 ps early and runs 36 comparisons with a behavioural
-ring and dividers, fitted at the corner to two runs of the whole core with the pump held, around the
-transistor edge gates, converters, PFD, pump and capacitor. Its transistor run starts the whole core near
-the lock point of the same fit and runs ten comparisons. At 250 MHz it goes on with a 20 ps step of the
-reference's phase.
+The bench `loop` runs the specification's two-run form at both reference ends. It keeps the band that
+needs vctrl nearest mid-scale. Its settling run starts from a preset that puts the natural edge more
+than 50 ps early and runs 36 comparisons with a behavioural ring and dividers, fitted at the corner to
+two runs of the whole core with the pump held, around the transistor edge gates, converters, PFD, pump
+and capacitor. Its transistor run starts the whole core near the lock point of the same fit and runs ten
+comparisons, the first three and a half reference periods after the restart, when the logic releases the
+PFD. At 250 MHz it goes on with a 20 ps step of the reference's phase.
 
 | figure | limit | run | tt 187.5 / 250 MHz | ss | ff |
 |---|---|---|---|---|---|
-| phase error at the start | at least 50 ps | settling | 66.0 / 58.0 ps | no figure | no figure |
-| largest error, last 8 cycles | at most 7 ps | settling | 0.33 / 0.05 ps | no figure | no figure |
-| largest error, last 8 cycles | at most 7 ps | transistor | 20.6 / 3.38 ps | no figure | no figure |
-| vctrl drift, last 8 cycles | at most 2 mV | transistor | 7.55 / 3.84 mV | no figure | no figure |
-| reference spur, untrimmed | at most -30 dBc | transistor | -34.2 / -32.9 dBc | no figure | no figure |
-| offset at the mux inputs, natural less reference edge | (1 ps systematic budget) | transistor | -1.97 / -1.86 ps | no figure | no figure |
-| periods without exactly 16 output edges | none | transistor | 0 / 0 | no figure | no figure |
-| power, both supplies | at most 60 mW at 4 GHz | transistor | 57.5 / 61.4 mW | | |
-| phase-step response against the model | within 20% | transistor and model | - / 126% | no figure | no figure |
+| phase error at the start | at least 50 ps | settling | 66.2 / 58.2 ps | no figure | - / 55.9 ps |
+| largest error, last 8 cycles | at most 7 ps | settling | 0.29 / 0.05 ps | no figure | - / 0.47 ps |
+| first compared error after the restart | at most 30 ps | transistor | 20.4 / 8.64 ps | no figure | - / 15.4 ps |
+| largest error, last 8 cycles | at most 7 ps | transistor | 4.38 / 2.00 ps | no figure | - / 5.19 ps |
+| vctrl drift, last 8 cycles | at most 2 mV | transistor | 1.82 / 0.60 mV | no figure | - / 4.49 mV |
+| reference spur, untrimmed | at most -30 dBc | transistor | -30.7 / -30.7 dBc | no figure | - / -32.1 dBc |
+| offset at the mux inputs, natural less reference edge | (1 ps systematic budget) | transistor | -3.10 / -2.43 ps | no figure | - / -1.41 ps |
+| periods without exactly 16 output edges | none | transistor | 0 / 0 | no figure | - / 0 |
+| power, both supplies | at most 60 mW at 4 GHz | transistor | 54.6 / 58.5 mW | | |
+| phase-step response against the model | within 20% | transistor and model | - / 127% | no figure | - / 138% |
 
-At 187.5 MHz the transistor run's first compared lap lands 107 ps early, because the line's bias rings
-for about six laps after the restart, so its last 8 cycles still hold 20.6 ps. At ss and 187.5 MHz a
-search run loses a ring edge at the PFD (the select's first windows at 3 GHz), and at ff the search runs
-stop with a time step too small in the bias cell. The ss and ff columns are therefore empty, and all of
-this is open in `signoff/pending`.
+The first lap after the restart starts from a still line and ends late, and the injection carries part
+of each lap's error into the next, so the PFD is released only after three laps
+(`doc/notes/loop-restart-laps.md`). The same carry makes the transistor loop answer a phase step unlike
+the discrete-time model. At ss and ff and 187.5 MHz the held search runs stop with a time step too small
+at the PFD's release (25 ns) on the KLU solver; the same ss deck without KLU runs to its end. At ss and
+250 MHz the neighbour band's table did not rise with vctrl, which stopped the bench (it now passes such a
+band over). At ff and 250 MHz the loop locks, but vctrl still moves 4.5 mV over the last 8 cycles. All
+of this is open in `signoff/pending`.
 
 ### Model
 
@@ -113,7 +117,7 @@ reference ends, and with the band forced to each neighbour that can reach the fr
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock time from reset, worst | at most 10 us | 9.27 us | 9.26 us | 9.67 us |
+| lock time from reset, worst | at most 10 us | 9.28 us | 9.27 us | 9.68 us |
 | loop bandwidth, lowest | at least 4 MHz | 9.32 MHz | 10.95 MHz | 7.32 MHz |
 | loop bandwidth, highest | at most 12 MHz | 13.16 MHz | 15.50 MHz | 10.87 MHz |
 | jitter-transfer peaking, over all output edges | at most 0.5 dB | 0.93 dB | 1.06 dB | 0.79 dB |
@@ -145,26 +149,37 @@ refused one, mode writes without a reference, and a reference lost during calibr
 | lowest frequency of band 0 | at most 3.0 GHz | 1.97 | 1.40 | 2.78 GHz | tuning |
 | highest frequency of band 7 | at least 4.0 GHz | 6.34 | 5.03 | 7.67 GHz | tuning |
 | smallest overlap of adjacent bands | at least 5% | 8.8 | 6.8 | 9.3% | tuning |
-| load gate settled after a 10 mV vctrl step | at most 5 ns | 4.10 | 7.73 | 2.66 ns | v2i_settle (ss open) |
-| window rise ahead of the natural edge, 4 / 3 GHz | one delay | 80.8 / 131.9 | 54.3 / 104.2 | 101.4 / 153.2 ps | select_window |
-| backstop after the natural edge, 4 / 3 GHz | 50 ps plus one delay | 224.5 / 214.3 | 310.1 / 297.9 | 162.1 / 62.9 ps | select_window (ff open) |
-| gate latency difference on one arming signal | within 1 ps | 0.34 | 1.51 | 0.06 ps | gate_latency (ss open) |
+| load gate settled after a 10 mV vctrl step | at most 5 ns | 4.07 | 7.80 | 2.62 ns | v2i_settle (ss open) |
+| window rise ahead of the natural edge, 4 / 3 GHz | one delay | 84.8 / 136.2 | 59.1 / 109.2 | 104.4 / 155.5 ps | select_window |
+| backstop after the natural edge, 4 / 3 GHz | 50 ps plus one delay | 224.2 / 214.0 | 309.9 / 297.6 | 162.1 / 152.6 ps | select_window |
+| gate latency difference on one arming signal | within 1 ps | 0.18 | 0.78 | 0.04 ps | gate_latency |
 | mux tail emitter drop, lowest | at least 0.2 V | 0.217 | 0.179 | 0.251 V | mux_delay (ss open) |
 | preset DAC at code 0 / 31 | 0.28 to 0.32 / 0.88 to 0.92 V | 0.312 / 0.898 | 0.310 / 0.888 | 0.313 / 0.900 V | preset_dac |
 | preset DAC settling | at most 50 ns | 65.1 | 75.7 | 51.3 ns | preset_dac (open) |
 | PFD reset pulse | at most 100 ps | 69.4 | 96.4 | 51.0 ps | pfd_reset |
 | pump up/down static mismatch, 0.3 to 0.9 V | at most 1% | 0.68 | 0.98 | 0.46% | pump_match |
 | net charge of equal PFD-shaped pulses | at most 1% of a pulse | 21.0 | 20.6 | 18.2% | pump_match (open) |
-| output swing at the serializer, 4 GHz | at least 400 mV | 661 | 600 | 740 mV | buffer_swing |
+| output swing at the serializer, 4 GHz | at least 400 mV | 665 | 604 | 745 mV | buffer_swing |
 
-The select_window figures at tt and ss come from `signoff sim` runs of the select while it was reworked,
-and the v2i_settle figures from `signoff sim` runs while the bands were re-centred; the sign-off run
-repeats them.
+### Modes
+
+The bench `modes` runs the whole core at 250 MHz with the pump held on its preset through a re-phase,
+injection, the reference stopping and stuck high, the reference returning, and every mode change. It
+prints the shortest output high or low time as a share of the period.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| shortest high or low time | at least 40% | 20.6% | 39.3% | no figure |
+
+The first injection after a re-phase cuts a low time, because the line's first lap from rest runs slow
+(`doc/notes/modes-rephase-first-lap.md`), and open forces the select high with no retiming onto the
+ring (`doc/notes/modes-open-cuts-high-time.md`). At ff the missed flag out of its converter sits high
+through most of the run, so the bench finds no missed window and stops. All three are open.
 
 ### Power by block
 
 From the bench `power` at tt with the ring at 4 GHz and the mask set, each block on supplies of its own
-(`signoff sim signoff/sulma.toml power --corner tt`, on this release's netlists).
+(the CI run named above).
 
 | block | budget (mW) | power (mW) |
 |---|---|---|
@@ -180,8 +195,8 @@ From the bench `power` at tt with the ring at 4 GHz and the mask set, each block
 | PFD and TSPC | 1 | 0.29 |
 | total | 50 | 58.21 |
 
-The plots below come from the same runs: the settling run at tt and 250 MHz, the tuning curves at tt
-and the model's loop gain at tt. They are drawn by `doc/plots/make_plots.py`.
+The plots below come from the same CI run: the settling runs at 250 MHz (tt and ff, the corners where
+the loop bench finished), the tuning curves at tt and the model's loop gain at tt. They are drawn by `doc/plots/make_plots.py`.
 
 ![lock transient](doc/plots/lock_transient.png)
 ![tuning curves](doc/plots/tuning.png)
