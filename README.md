@@ -89,24 +89,27 @@ PFD. At 250 MHz it goes on with a 20 ps step of the reference's phase.
 
 | figure | limit | run | tt 187.5 / 250 MHz | ss | ff |
 |---|---|---|---|---|---|
-| phase error at the start | at least 50 ps | settling | 66.2 / 58.2 ps | no figure | - / 55.9 ps |
-| largest error, last 8 cycles | at most 7 ps | settling | 0.29 / 0.05 ps | no figure | - / 0.47 ps |
-| first compared error after the restart | at most 30 ps | transistor | 20.4 / 8.64 ps | no figure | - / 15.4 ps |
-| largest error, last 8 cycles | at most 7 ps | transistor | 4.38 / 2.00 ps | no figure | - / 5.19 ps |
-| vctrl drift, last 8 cycles | at most 2 mV | transistor | 1.82 / 0.60 mV | no figure | - / 4.49 mV |
-| reference spur, untrimmed | at most -30 dBc | transistor | -30.7 / -30.7 dBc | no figure | - / -32.1 dBc |
-| offset at the mux inputs, natural less reference edge | (1 ps systematic budget) | transistor | -3.10 / -2.43 ps | no figure | - / -1.41 ps |
-| periods without exactly 16 output edges | none | transistor | 0 / 0 | no figure | - / 0 |
+| phase error at the start | at least 50 ps | settling | 66.2 / 58.2 ps | - / 58.2 ps | - / 55.9 ps |
+| largest error, last 8 cycles | at most 7 ps | settling | 0.29 / 0.05 ps | - / 0.89 ps | - / 0.47 ps |
+| first compared error after the restart | at most 30 ps | transistor | 20.4 / 8.64 ps | - / 0.27 ps | - / 15.4 ps |
+| largest error, last 8 cycles | at most 7 ps | transistor | 4.38 / 2.00 ps | - / 3.97 ps | - / 5.19 ps |
+| vctrl drift, last 8 cycles | at most 2 mV | transistor | 1.82 / 0.60 mV | - / 2.17 mV | - / 4.49 mV |
+| reference spur, untrimmed | at most -30 dBc | transistor | -30.7 / -30.7 dBc | - / -24.6 dBc | - / -32.1 dBc |
+| offset at the mux inputs, natural less reference edge | (1 ps systematic budget) | transistor | -3.10 / -2.43 ps | - / -7.14 ps | - / -1.41 ps |
+| periods without exactly 16 output edges | none | transistor | 0 / 0 | - / 0 | - / 0 |
 | power, both supplies | at most 60 mW at 4 GHz | transistor | 54.6 / 58.5 mW | | |
-| phase-step response against the model | within 20% | transistor and model | - / 127% | no figure | - / 138% |
+| phase-step response against the model | within 20% | transistor and model | - / 127% | - / 91% | - / 138% |
 
 The first lap after the restart starts from a still line and ends late, and the injection carries part
 of each lap's error into the next, so the PFD is released only after three laps
 (`doc/notes/loop-restart-laps.md`). The same carry makes the transistor loop answer a phase step unlike
 the discrete-time model. At ss and ff and 187.5 MHz the held search runs stop with a time step too small
 at the PFD's release (25 ns) on the KLU solver; the same ss deck without KLU runs to its end. At ss and
-250 MHz the neighbour band's table did not rise with vctrl, which stopped the bench (it now passes such a
-band over). At ff and 250 MHz the loop locks, but vctrl still moves 4.5 mV over the last 8 cycles. All
+250 MHz the neighbour band's table did not rise with vctrl, which stopped the bench in the CI run. The
+bench now passes such a band over, and the ss column at 250 MHz comes from
+`signoff sim signoff/sulma.toml loop --corner ss --at fref=250e6` on the last commit: the loop locks, but
+the natural edge sits 7.1 ps from the reference at the mux inputs, which puts the spur at -24.6 dBc, and
+the first error (0.27 ps) is too small to show the correction's sign. At ff and 250 MHz the loop locks, but vctrl still moves 4.5 mV over the last 8 cycles. All
 of this is open in `signoff/pending`.
 
 ### Model
