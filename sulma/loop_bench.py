@@ -2,8 +2,9 @@
 
 The whole transistor loop takes over 30 minutes a corner to settle, so two runs serve in its place. The
 free ring is measured over the bands at mid-scale and then over the control range of the two bands nearest
-the target, and the one that needs vctrl nearest mid-scale is kept. Two short runs of the whole core on transistors with the pump held give the natural edge's
-error against vctrl over the first laps that the PFD compares. The settling run starts from a preset
+the target, and the one that needs vctrl nearest mid-scale is kept. Two short runs of the whole core on
+transistors with the pump held give the natural edge's error against vctrl over the first laps that the
+PFD compares. The settling run starts from a preset
 that puts the natural edge at least 50 ps early, with a behavioural ring and dividers fitted to those
 runs and the transistor edge gates, converters, PFD and pump, and runs until the error has settled. The transistor run starts the whole core at the lock point of the same fit and
 runs ten cycles. At 250 MHz it goes on with a step of the reference's phase, whose response is compared
@@ -298,9 +299,9 @@ def main(argv=None):
         # The model's parameters for the phase step's comparison, beside the band and table runs
         model_job = measuring.submit(model_gain, folder, common) if stepped else None
 
-        # Band: the one whose mid-scale frequency lies nearest 16 fref, so drift has room either way
-        # At mid-scale the nearest band can still hold the target at one end of its range, so its neighbour on
-        # the target's side is measured too, and the band that needs vctrl nearest mid-scale is kept.
+        # Band: the one that needs vctrl nearest mid-scale, so drift has room either way. The band nearest 16 fref
+        # at mid-scale can still hold the target at one end of its range, so its neighbour on the target's side
+        # is measured too.
         bands = free_ring(folder, "band", common, [(band, 0.6) for band in range(BANDS)])
         nearest, other = neighbour(bands, 16 * fref)
         print(f"band search: {', '.join(f'{frequency / 1e9:.3f}' for frequency in bands)} GHz at 0.6 V; "

@@ -201,7 +201,8 @@ def law_error(unit, octaves, currents):
         raise MeasureError("no code to check the pump law at")
     if any(current <= 0 for current in currents.values()):
         raise MeasureError("a pump current off the fit is not positive")
-    return max(abs(unit * octaves[code >> 5] * (35 + (code & 31)) / current - 1) for code, current in currents.items())
+    law = {"pump_unit": unit, "pump_octave": octaves}
+    return max(abs(pump_current(law, code) / current - 1) for code, current in currents.items())
 
 
 def net_charges(table, starts, window):

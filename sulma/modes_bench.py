@@ -16,12 +16,10 @@ import numpy as np
 
 from . import spice
 from .edges import MeasureError, crossings, read_table
-from .loop_bench import GRID, check_bias, free_ring, preset_for
+from .loop_bench import BANDS, GRID, SETTLE_TIME, check_bias, free_ring, neighbour, preset_for
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 250e6
-BANDS = 8
-SETTLE_TIME = 120e-9
 FIRST_EDGE = 1e-9
 REF_EDGE = 50e-12
 CONTROL_EDGE = 100e-12
@@ -229,7 +227,7 @@ def run(folder, common, fref, name="modes"):
     """Free ring, then the core through every scenario. Returns the figures."""
     vdd = common["VDD"]
     bands = free_ring(folder, "band", common, [(band, 0.6) for band in range(BANDS)])
-    band = int(np.argmin([abs(np.log(frequency / (16 * fref))) for frequency in bands]))
+    band, _ = neighbour(bands, 16 * fref)
     print(f"band search: {', '.join(f'{frequency / 1e9:.3f}' for frequency in bands)} GHz at 0.6 V; band {band}")
     table = free_ring(folder, "table", common, [(band, volts) for volts in GRID])
     print(f"band {band}: {', '.join(f'{f / 1e9:.4f}' for f in table)} GHz at {', '.join(map(str, GRID))} V")
