@@ -44,11 +44,12 @@ SETTLING_LAPS = 3
 START_ERROR = -5e-12
 SHARPNESS = 22
 WINDOW_PHASE = 15.5
+RELEASE_LAG = 100e-12
 
 # Loop gain K = g Icp |d(error)/d(vctrl)| / C, aimed at the middle of the bandwidth and peaking window
 K_TARGET = 0.135
 CAPACITANCE = 2.0e-12
-PFD_GAIN = 0.98
+PFD_GAIN = 2.06
 PUMP_UNIT = 1.114e-6
 OCTAVE_GAINS = (1.0, 1.94, 3.75, 7.29)
 CODE_BITS = 7
@@ -180,10 +181,14 @@ def sequence(fref, cycles):
     restart = delay + np.ceil((SETTLE - delay) / period) * period
     release, run = restart - period / 4, released(restart, fref)
     stop = run + (cycles + 0.1) * period
+
+    # The release ramp starts after the reference's falling edge, not on it. Two breakpoints a few
+    # femtoseconds apart stop KLU with a time step too small at ss and ff.
+    ramp = run + RELEASE_LAG
     return {
         "REF_DELAY": f"{delay:.6g}", "REF_PERIOD": f"{period:.6g}", "REF_HIGH": f"{period / 2 - 50e-12:.6g}",
         "RELEASE": f"{release:.6g}", "RELEASE_END": f"{release + 0.2e-9:.6g}",
-        "RUN": f"{run:.6g}", "RUN_END": f"{run + 0.2e-9:.6g}", "STOP": f"{stop:.6g}",
+        "RUN": f"{ramp:.6g}", "RUN_END": f"{ramp + 0.2e-9:.6g}", "STOP": f"{stop:.6g}",
     }, restart
 
 

@@ -74,12 +74,25 @@ def test_reference_step_moves_only_later_edges():
 def test_pfd_released_after_the_settling_laps_while_the_reference_is_low(fref):
     period = 1 / fref
     timing, restart = sequence(fref, 10)
-    run = float(timing["RUN"])
-    assert run == pytest.approx(released(restart, fref), abs=1e-15)
+    run = released(restart, fref)
     assert run - restart == pytest.approx((SETTLING_LAPS + 0.5) * period, rel=1e-5)
     # the reference's rising edges sit on whole periods from the restart, so the release falls between them
     assert (run - restart) / period % 1 == pytest.approx(0.5, abs=1e-4)
     assert float(timing["STOP"]) == pytest.approx(run + 10.1 * period, rel=1e-5)
+
+
+@pytest.mark.parametrize("fref", [187.5e6, 250e6])
+def test_release_ramp_starts_after_the_reference_falls(fref):
+    timing, restart = sequence(fref, 10)
+    ramp = float(timing["RUN"])
+    assert ramp - released(restart, fref) == pytest.approx(100e-12, abs=1e-15)
+    assert float(timing["RUN_END"]) - ramp == pytest.approx(0.2e-9, abs=1e-15)
+
+    # every corner of the reference pulse lies at least 40 ps from the ramp's ends
+    delay, period, high = (float(timing[key]) for key in ("REF_DELAY", "REF_PERIOD", "REF_HIGH"))
+    corners = [delay + edge * period + shift for edge in range(12) for shift in (0, 50e-12, 50e-12 + high, 100e-12 + high)]
+    for end in (ramp, float(timing["RUN_END"])):
+        assert min(abs(end - corner) for corner in corners) > 40e-12
 
 
 def test_neighbour_is_on_the_targets_side():
