@@ -32,7 +32,7 @@ BIAS_COLUMNS = ("time", "vrep", "vref")
 GRID = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 
 # Runs: cycles of the settling run, of the transistor run in lock and after the phase step
-SETTLING_CYCLES = 36
+SETTLING_CYCLES = 48
 LOCK_CYCLES = 10
 STEP_CYCLES = 10
 PHASE_STEP = 20e-12
@@ -41,29 +41,28 @@ SEARCH_OFFSET = 0.03
 SEARCH_STEP = 0.04
 SEARCH_LAPS = 2
 SETTLING_LAPS = 3
-START_ERROR = -5e-12
+# The closed loop locks a few picoseconds early of the held runs' zero (the pump's static offset), so the
+# transistor run starts late of it, where the first correction is several picoseconds and its sign is plain.
+START_ERROR = 5e-12
 SHARPNESS = 22
 WINDOW_PHASE = 15.5
 RELEASE_LAG = 100e-12
 
-# Loop gain K = g Icp |d(error)/d(vctrl)| / C, aimed at the middle of the bandwidth and peaking window
+# Loop gain K = g Icp |d(error)/d(vctrl)| / C, aimed at the middle of the bandwidth and peaking window. The logic's
+# count sees Icp K_dl / C at the corner but not g, the PFD and pump's charge gain near lock, which it takes as
+# the design's typical value.
 K_TARGET = 0.135
-CAPACITANCE = 2.0e-12
 PFD_GAIN = 2.06
-PUMP_UNIT = 1.114e-6
-OCTAVE_GAINS = (1.0, 1.94, 3.75, 7.29)
 CODE_BITS = 7
 
 
-def pump_current(code):
-    """Pump current of a code: two octave bits over a 5-bit mantissa on 35 units. The octaves come out a little
-    under 2 and 4 (pump_match at tt), so their measured gains are used."""
-    return PUMP_UNIT * OCTAVE_GAINS[code >> 5] * (35 + (code & 31))
+def pump_code(slope, law):
+    """The code whose loop gain lies nearest K_TARGET, for a phase slope in seconds per volt over 16 periods,
+    as the logic's count picks it from the corner's pump law and capacitor (LAW: pump_unit, pump_octave, cap)."""
+    from . import model_measure
 
-
-def pump_code(slope):
-    """The code whose loop gain lies nearest K_TARGET, for a phase slope in seconds per volt over 16 periods."""
-    gains = np.array([PFD_GAIN * pump_current(code) * abs(slope) / CAPACITANCE for code in range(2 ** CODE_BITS)])
+    gains = np.array([PFD_GAIN * model_measure.pump_current(law, code) * abs(slope) / law["cap"]
+                      for code in range(2 ** CODE_BITS)])
     code = int(np.argmin(np.abs(np.log(gains / K_TARGET))))
     return code, gains[code]
 
@@ -268,15 +267,18 @@ def correction_sign(table, fref, vdd, start):
     return errors[0], after - before
 
 
-def model_gain(folder, common):
-    """The model's loop-gain parameters at the corner, from the model bench's own block decks: the pump's code
-    law, the PFD and pump's charge gain near lock, and the capacitor."""
+def calibration(folder, common, stepped):
+    """The pump's code law and the capacitor at the corner, which the logic's count calibrates out, from the model
+    bench's own block decks. Where the phase step is compared with the model, the PFD and pump's charge gain
+    near lock as well."""
     # model_measure runs the free ring through this module, so it is imported here
     from . import model_measure
 
     pump = model_measure.pump(folder, common)
-    detector = model_measure.detector(folder, common, pump["icp_mid"])
-    return pump | detector | {"cap": model_measure.capacitance(folder, common)}
+    found = pump | {"cap": model_measure.capacitance(folder, common)}
+    if stepped:
+        found |= model_measure.detector(folder, common, pump["icp_mid"])
+    return found
 
 
 def model_loop_gain(parameters, code, slope):
@@ -287,6 +289,8 @@ def model_loop_gain(parameters, code, slope):
 
 
 def main(argv=None):
+    from . import model_measure
+
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.parse_args(argv)
 
@@ -301,8 +305,9 @@ def main(argv=None):
 
     measuring = ThreadPoolExecutor(1)
     try:
-        # The model's parameters for the phase step's comparison, beside the band and table runs
-        model_job = measuring.submit(model_gain, folder, common) if stepped else None
+        # The corner's pump law and capacitor, and the model's parameters for the phase step, beside the band and
+        # table runs
+        calibration_job = measuring.submit(calibration, folder, common, stepped)
 
         # Band: the one that needs vctrl nearest mid-scale, so drift has room either way. The band nearest 16 fref
         # at mid-scale can still hold the target at one end of its range, so its neighbour on the target's side
@@ -320,14 +325,14 @@ def main(argv=None):
             print(f"band {candidate}: {', '.join(f'{f / 1e9:.4f}' for f in tables[candidate])} GHz at "
                   f"{', '.join(map(str, GRID))} V")
         print(f"band {band} kept")
-        parameters = model_job.result() if stepped else None
+        parameters = calibration_job.result()
 
         # Two whole-core runs with the pump held give the natural edge's error against vctrl over the laps that
         # the PFD would compare first. The ring in the core runs slower than the free ring, and a late natural
         # edge spoils the next lap's injection, so both lie above the free ring's lock point.
         guess = min(preset_for(table, 16 * fref) + SEARCH_OFFSET, GRID[-1] - SEARCH_STEP)
         other = guess + SEARCH_STEP
-        code, gain = pump_code(phase_slope(table, guess))
+        code, gain = pump_code(phase_slope(table, guess), parameters)
         with ThreadPoolExecutor(2) as pool:
             runs = list(pool.map(lambda item: core_run(folder, item[0], common, fref, band, code, item[1],
                                                        SEARCH_LAPS, held=True),
@@ -341,8 +346,9 @@ def main(argv=None):
                 raise MeasureError(f"{name}: {len(errors)} laps compared, expected {SETTLING_LAPS + SEARCH_LAPS}")
             points.append((volts, float(np.mean(errors[-SEARCH_LAPS:]))))
         fit = error_fit(*points)
-        code, gain = pump_code(fit[1])
-        print(f"pump code {code}: {pump_current(code) * 1e6:.1f} uA by the code law, loop gain {gain:.3f} expected")
+        code, gain = pump_code(fit[1], parameters)
+        print(f"pump code {code}: {model_measure.pump_current(parameters, code) * 1e6:.1f} uA by the corner's code law and "
+              f"{parameters['cap'] * 1e12:.3f} pF, loop gain {gain:.3f} expected with a charge gain of {PFD_GAIN}")
 
         # Settling run from AIM early, and the transistor run from the fit's lock point, side by side
         aim = early_target(fref)
