@@ -37,6 +37,25 @@ The peaking row fails at every corner and the bandwidth's upper row at tt and ss
 must follow Icp times the width for pulses a few picoseconds over the reset, or the calibration must aim
 at K / g with g known to within the 3% that the gain row allows.
 
+## The calibration now takes g as 2.06
+
+The pump could not be made to follow Icp near lock (doc/notes/charge_pump-near-lock-gain.md), so the
+logic's target is now 0.135 / 2.06 of its count (265 / 4096, half a code step under), with 2.06 the
+charge gain at tt. The loop bench picks its code the same way, from the pump law and capacitor that it
+measures at the corner, since the count calibrates those out. The model bench, run by
+`signoff sim signoff/sulma.toml model --corner C` on the schematic:
+
+| corner | pfd_gain | bandwidth | peaking | lock |
+|---|---|---|---|---|
+| tt | 2.064 | 4.09 to 5.76 MHz | 0.46 dB | 9.31 us |
+| ss | 2.397 | 4.66 to 6.69 MHz | 0.53 dB | 9.27 us |
+| ff | 1.753 | 3.44 to 4.76 MHz | 0.39 dB | 9.70 us |
+
+Every row is met at tt. The spread of g over the corners (1.75 to 2.40) is wider than the loop gain's
+window, so ss peaks 0.03 dB over its limit and the lowest bandwidth at ff is 3.44 MHz against 4 MHz.
+No single constant meets both: the ff bandwidth needs g taken as at most 1.77, and the ss peaking at
+least 2.17. Both rows stay open until the charge gain holds over the corners (row pfd_charge_gain).
+
 ## Failures met while writing the decks
 
 **The pump into an ideal source.** The first detector deck held vctrl with a voltage source right at the
