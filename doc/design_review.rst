@@ -218,7 +218,7 @@ figures in their fixes come from the schematic, from the block benches named bes
        nodes, so up and dn reach 0.9 of vdd at zero offset within a reset of at most 96 ps.
      - ``pump_match`` rows on the code range and step; ``pfd_reset`` rows pfd_gain, pfd_swing
        and pfd_reset at every corner; the ``model`` bench's bandwidth and peaking rows, which
-       miss because the charge gain near lock is about 2 (entry 21)
+       met at tt, with peaking at ss and the lowest bandwidth at ff open (entry 21)
    * - 18
      - In lock at tt and 187.5 MHz the natural edge leads the reference by 5.2 ps at the mux
        inputs, because only the ring gate is windowed.
@@ -256,7 +256,8 @@ figures in their fixes come from the schematic, from the block benches named bes
        (ff) times Icp times the offset, falling to about 1.65 at 50 ps, because the dummy-side
        switches never turn fully off for pulses under about 120 ps. Not fixed: ten driver and
        PFD variants are recorded in doc/notes/charge_pump-near-lock-gain.md. The count
-       calibrates Icp K_dl / C alone, so the loop runs at about twice the intended gain.
+       calibrates Icp K_dl / C alone, so the logic takes the charge gain as 2.06, its value at
+       tt. K is then 0.135 at tt, 0.157 at ss and 0.115 at ff.
      - ``pfd_reset`` rows; row pfd_charge_gain of the ``model`` bench (pending); the
        ``pfd_charge`` bench outside CI (``make charge``)
    * - 22
