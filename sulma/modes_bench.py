@@ -208,9 +208,25 @@ def scenario_pulses(starts, ends, high, scenarios):
     return found
 
 
-def missed_rises(table, start, end, vdd):
-    rises = crossings(table["time"], table["missed"], vdd / 2, True)
-    return int(np.count_nonzero((rises >= start) & (rises < end)))
+def missed_flag(table, scenarios, vdd):
+    """Time at which the missed flag rose after the reference stopped.
+
+    The flag is a level that holds the last backstop's verdict, so it is read at the scenario boundaries:
+    low when the reference stops, because every window up to then took its edge, and high by the stuck
+    reference, after the backstops with no reference."""
+    time, missed = table["time"], table["missed"]
+    start = dict(scenarios)
+    stop, stuck = start["ref_lost"], start["stuck_high"]
+    rises = crossings(time, missed, vdd / 2, True)
+    if np.interp(stop, time, missed) > vdd / 2:
+        earlier = rises[rises < stop]
+        when = f" at {earlier[-1] * 1e9:.3f} ns" if len(earlier) else " from the start"
+        raise MeasureError(f"the missed flag was high{when} with the reference present: an injection was lost, "
+                           f"and every later window opened after the reference edge")
+    later = rises[(rises >= stop) & (rises < stuck)]
+    if not len(later) or np.interp(stuck, time, missed) < vdd / 2:
+        raise MeasureError("the select flagged no missed window after the reference stopped")
+    return float(later[0])
 
 
 def figures(table, scenarios, steady_start, fref, vdd):
@@ -247,10 +263,7 @@ def run(folder, common, fref, name="modes"):
     check_bias(folder / f"{name}_bias.txt", FIRST_EDGE + period)
     result = read_table(folder / f"{name}.txt", COLUMNS)
     nominal, shortest, found = figures(result, scenarios, FIRST_EDGE + steady * period, fref, vdd)
-    lost = dict(scenarios)
-    missed = missed_rises(result, lost["ref_lost"], lost["stuck_high"], vdd)
-    if missed < 1:
-        raise MeasureError("the select flagged no missed window after the reference stopped")
+    missed = missed_flag(result, scenarios, vdd)
     return nominal, shortest, found, missed
 
 
@@ -273,7 +286,7 @@ def main(argv=None):
         longest, _, _ = found[name]["longest"]
         print(f"{name}: shortest {'high' if high else 'low'} time {width * 1e12:.1f} ps ending at {end * 1e9:.3f} ns, "
               f"longest {longest * 1e12:.1f} ps")
-    print(f"missed windows flagged after the reference stopped: {missed}")
+    print(f"missed window flagged at {missed * 1e9:.3f} ns, after the reference stopped")
     print(f"nominal_period_ps = {nominal * 1e12:.6g}")
     for name in SCENARIOS:
         print(f"min_pulse_{name}_pct = {100 * found[name]['shortest'][0] / nominal:.6g}")

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from sulma.edges import MeasureError, read_table
-from sulma.modes_bench import (COLUMNS, control_waves, figures, nominal_period, pulses, reference_wave,
-                               scenario_pulses, timeline)
+from sulma.modes_bench import (COLUMNS, control_waves, figures, missed_flag, nominal_period,
+                               pulses, reference_wave, scenario_pulses, timeline)
 
 PERIOD = 250e-12
 FREF = 250e6
@@ -142,3 +142,39 @@ def test_timeline_is_ordered_and_drives_every_control():
     assert reference_wave(present, stuck, FREF, 1.2).startswith("0 0")
     with pytest.raises(MeasureError):
         reference_wave([0, 1], (1e-9, 2e-9), FREF, 1.2)
+
+
+MISSED_SCENARIOS = [("injection", 11e-9), ("ref_lost", 15e-9), ("stuck_high", 23e-9), ("ref_return", 25e-9)]
+
+
+def flag(changes, stop=30e-9, vdd=1.2):
+    """The missed flag as a table: high from reset, then the given (time, level) changes with 50 ps edges."""
+    corners = [(0.0, vdd)]
+    for time, level in changes:
+        corners += [(time, corners[-1][1]), (time + 50e-12, level * vdd)]
+    corners.append((stop, corners[-1][1]))
+    time = np.arange(0, stop, 5e-12)
+    times, levels = zip(*corners)
+    return {"time": time, "missed": np.interp(time, times, levels)}
+
+
+def test_missed_flag_rises_after_the_reference_stops():
+    table = flag([(9.7e-9, 0), (17.6e-9, 1), (37.7e-9, 0)], stop=40e-9)
+    assert missed_flag(table, MISSED_SCENARIOS, 1.2) == pytest.approx(17.6e-9 + 25e-12, abs=5e-12)
+
+
+def test_missed_flag_high_with_the_reference_present_is_a_lost_injection():
+    table = flag([(9.7e-9, 0), (13.7e-9, 1)])
+    with pytest.raises(MeasureError, match="13.7"):
+        missed_flag(table, MISSED_SCENARIOS, 1.2)
+    # never cleared after reset: no window took its edge
+    with pytest.raises(MeasureError, match="from the start"):
+        missed_flag(flag([]), MISSED_SCENARIOS, 1.2)
+
+
+def test_missed_flag_that_stays_low_fails():
+    with pytest.raises(MeasureError, match="no missed window"):
+        missed_flag(flag([(9.7e-9, 0)]), MISSED_SCENARIOS, 1.2)
+    # a rise that falls again before the stuck reference is not a held flag
+    with pytest.raises(MeasureError, match="no missed window"):
+        missed_flag(flag([(9.7e-9, 0), (17.6e-9, 1), (20e-9, 0)]), MISSED_SCENARIOS, 1.2)
