@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from sulma.edges import MeasureError, read_table
-from sulma.modes_bench import (COLUMNS, control_waves, figures, missed_flag, nominal_period,
+from sulma.loop_bench import GRID
+from sulma.modes_bench import (COLUMNS, choose_band, control_waves, figures, missed_flag, nominal_period,
                                pulses, reference_wave, scenario_pulses, timeline)
 
 PERIOD = 250e-12
@@ -142,6 +143,51 @@ def test_timeline_is_ordered_and_drives_every_control():
     assert reference_wave(present, stuck, FREF, 1.2).startswith("0 0")
     with pytest.raises(MeasureError):
         reference_wave([0, 1], (1e-9, 2e-9), FREF, 1.2)
+
+
+SEARCH = [3.149e9, 3.597e9, 3.958e9, 4.478e9, 4.997e9, 5.555e9, 6.226e9, 6.883e9]
+
+
+def linear_table(low, high):
+    return list(np.linspace(low, high, len(GRID)))
+
+
+def measurer(tables, asked):
+    def measure(candidates):
+        asked.append(list(candidates))
+        return {band: tables[band] for band in candidates}
+    return measure
+
+
+def test_band_choice_keeps_the_nearest_band_when_it_needs_vctrl_nearest_mid_scale():
+    tables = {2: linear_table(3.45e9, 4.37e9), 3: linear_table(3.95e9, 4.95e9)}
+    asked = []
+    band, found = choose_band(SEARCH, measurer(tables, asked), 4.0e9)
+    assert asked == [[2, 3]]
+    assert band == 2 and set(found) == {2, 3}
+
+
+def test_band_choice_takes_the_neighbour_nearer_mid_scale():
+    # the nearest band at mid-scale holds 4 GHz only at 0.83 V, its neighbour at 0.45 V
+    tables = {2: linear_table(3.2e9, 4.1e9), 3: linear_table(3.85e9, 4.45e9)}
+    band, _ = choose_band(SEARCH, measurer(tables, []), 4.0e9)
+    assert band == 3
+
+
+def test_band_choice_passes_over_a_table_that_does_not_rise():
+    falling = linear_table(3.85e9, 4.45e9)
+    falling[4], falling[5] = falling[5], falling[4]
+    tables = {2: linear_table(3.2e9, 4.1e9), 3: falling}
+    band, _ = choose_band(SEARCH, measurer(tables, []), 4.0e9)
+    assert band == 2
+    with pytest.raises(MeasureError):
+        choose_band(SEARCH, measurer({2: falling[::-1], 3: falling}, []), 4.0e9)
+
+
+def test_band_choice_at_the_top_band_measures_it_alone():
+    asked = []
+    band, _ = choose_band(SEARCH, measurer({7: linear_table(6.0e9, 7.5e9)}, asked), 7.6e9)
+    assert asked == [[7]] and band == 7
 
 
 MISSED_SCENARIOS = [("injection", 11e-9), ("ref_lost", 15e-9), ("stuck_high", 23e-9), ("ref_return", 25e-9)]
