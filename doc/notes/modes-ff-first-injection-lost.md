@@ -8,7 +8,7 @@ At ff the modes bench stopped with "the select flagged no missed window after th
 
 The flag was right. The first injection after the start-up re-phase was lost, and the select then skipped every window after it.
 
-We ran a copy of the ff deck with the select's, the gates' and the taps' nodes saved. The restart edge leaves the mux 59 ps after the reference reaches it, and the first two periods of the line (mux output) are 297.6 and 257.3 ps, against 249.5 ps once the line has settled. The natural edge of that lap so comes 73 ps after the reference edge at the mux inputs, which is the slow first lap of `modes-rephase-first-lap.md`, larger at ff than at tt (about 50 ps there). The reference then lands only 52 ps after the ring node has fallen, and the mux output is low for 26 ps:
+We ran a copy of the ff deck with the select's, the gates' and the taps' nodes saved. The restart edge leaves the mux 59 ps after the reference reaches it, and the first two periods of the line (mux output) are 297.6 and 257.3 ps, against 249.5 ps once the line has settled. The natural edge of that lap so comes 73 ps after the reference edge at the mux inputs, which is the slow first lap after a re-phase (doc/notes/modes-rephase-first-lap.md), larger at ff than at tt (about 50 ps there). The reference then lands only 52 ps after the ring node has fallen, and the mux output is low for 26 ps:
 
 | node | event | time (ns) |
 |---|---|---|
@@ -33,4 +33,4 @@ The bench now reads the flag as the level it is. The flag must be low when the r
 
 ## Status
 
-Open. The first injection after a re-phase survives only while the first lap's slip leaves the mux output a low time the first stage can carry. That is the line's start from rest (cml_stage, inj_mux and the v2i's replica loop), as in `modes-rephase-first-lap.md`, or a re-phase that starts the first lap fast by the slip. Until then the modes bench gives no figure at ff.
+Open. The first injection after a re-phase survives only while the first lap's slip leaves the mux output a low time the first stage can carry. The remedy lies in the line's start from rest (cml_stage, inj_mux and the v2i's replica loop), or in a re-phase that starts the first lap fast by the slip. Until then the modes bench gives no figure at ff.
