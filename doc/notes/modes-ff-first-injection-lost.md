@@ -27,10 +27,16 @@ At tt the reference leads the natural edge by about 50 ps, the pulse is 52 ps wi
 
 Neither the select nor the bench's drive is at fault. The select follows its rules: the window rose after the ring node had fallen, and an injection is skipped when the reference is already high as the window rises. No later close of sel can keep the injection, because the ring has already lost the cycle in the first stage. The bench holds vctrl just above the core's lock point, the lower end of where the preset search can leave it, so this case can occur on a chip.
 
+## With vctrl one preset step higher
+
+The preset search leaves vctrl anywhere up to one DAC step (19.4 mV) above the lock point, so we ran the same ff deck by hand with the preset at 0.6750 V instead of 0.6557 V. The ring then runs at 248 ps, and the first injection's low time at the output is 50.4 ps, which the line carries. The injection still goes wrong. sel falls at 9.160 ns, before the ring node has risen, so the mux returns to a low ring node and cuts the injected high time, and the next period at the output is 189 ps. The ring again takes its phase from the fall of sel, now about 126 ps early, and the window at 13 ns is flagged missed at 13.364 ns. The shortest pulse up to then is a low time of 50.4 ps (20.0%).
+
+The same close happens at tt, where sel falls at 9.199 ns and the ring node stays low from 9.040 to 9.322 ns, but there the next window still comes on a ring edge ahead of the reference.
+
 ## Fix
 
 The bench now reads the flag as the level it is. The flag must be low when the reference stops, since every window until then took its edge, and high at the stuck reference, after the backstops with no reference. A flag already high while the reference is present stops the bench with the time it rose and the message that an injection was lost, which is what happened at ff.
 
 ## Status
 
-Open. The first injection after a re-phase survives only while the first lap's slip leaves the mux output a low time the first stage can carry. The remedy lies in the line's start from rest (cml_stage, inj_mux and the v2i's replica loop), or in a re-phase that starts the first lap fast by the slip. Until then the modes bench gives no figure at ff.
+Open. The first injection after a re-phase survives only while the first lap's slip leaves the mux output a low time the first stage can carry, and while sel stays high until the ring node has risen. The first needs the line to start from rest within about 25 ps of a running lap (cml_stage, inj_mux and the v2i's replica loop), or a re-phase that starts the first lap fast by the slip. The second needs the select to close sel only once both gates have set (or on the backstop), so that sel falls while the ring node and the reference are both high, as the window rules intend. The select is not changed here. Until then the modes bench gives no figure at ff.
