@@ -21,6 +21,19 @@ The line starts the lap after a restart from a still state, and its periods reac
 
 The restart after power-down at tt behaved differently. The first period after the restart edge was 335.7 ps, and the next reference edge was not injected at all, so that case shows no cut. We have not found why that first window was lost (compare doc/notes/select-first-window-3ghz.md).
 
+## With vctrl one preset step higher
+
+The bench holds vctrl 5 mV above the free ring's lock point, which is the lower end of where the preset search can leave it. A hand copy of the tt deck with vctrl one DAC step (19.4 mV) higher, at 0.6473 V, ran the ring about 0.5% fast, and the first lap's slip was then taken up before the first injection:
+
+| case at tt | vctrl 0.6280 V (bench) | vctrl 0.6473 V |
+|---|---|---|
+| start-up | 20.6% | 40.8% |
+| loss of reference, the reference returning | 24.3% | 43.3% |
+| forced holdover | 24.0% | 43.1% |
+| power-down from injection | 41.6% | 33.3% |
+
+The power-down case moves because the select's rise now lands at another phase of the ring (doc/notes/modes-open-cuts-high-time.md). At ff the same step does not save the first injection (doc/notes/modes-ff-first-injection-lost.md). A preset that runs the first lap fast by the slip would serve tt, but the slip differs from corner to corner and the loop must then remove the extra error.
+
 ## Status
 
 Open. The slip comes from the delay line and its bias (cml_stage, inj_mux and the v2i's replica loop) starting from a still line, and the re-phase scheme injects on the first reference edge after the restart. The line must start its first lap within about 25 ps of a running lap, or the re-phase must bring the ring within that before it injects again.
