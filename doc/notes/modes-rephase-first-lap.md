@@ -23,7 +23,7 @@ The restart after power-down at tt behaved differently. The first period after t
 
 ## With vctrl one preset step higher
 
-The bench holds vctrl 5 mV above the free ring's lock point, which is the lower end of where the preset search can leave it. A hand copy of the tt deck with vctrl one DAC step (19.4 mV) higher, at 0.6473 V, ran the ring about 0.5% fast, and the first lap's slip was then taken up before the first injection:
+The bench holds vctrl 5 mV above the free ring's lock point, which is the lower end of where the preset search can leave it. A hand copy of the tt deck with vctrl one DAC step (19.4 mV) higher, at 0.6473 V, ran the free ring at 248.1 ps instead of 250.1 ps, and the first lap's slip was then taken up before the first injection:
 
 | case at tt | vctrl 0.6280 V (bench) | vctrl 0.6473 V |
 |---|---|---|
