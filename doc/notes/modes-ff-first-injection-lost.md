@@ -2,7 +2,7 @@
 
 ## What failed
 
-At ff the modes bench stopped with "the select flagged no missed window after the reference stopped". The missed flag out of its converter had in fact risen at 13.674 ns, two reference periods before the reference stops at 15 ns, and stayed high. The bench counted rises of the flag inside the loss of reference only, so a flag that was already high read as no missed window at all.
+At ff the modes bench stopped with "the select flagged no missed window after the reference stopped". The missed flag out of its converter had in fact risen at 13.674 ns, on the window of the last reference edge (13 ns) before the reference stops, and stayed high. The bench counted rises of the flag inside the loss of reference only, so a flag that was already high read as no missed window at all.
 
 ## Cause
 
