@@ -1,4 +1,4 @@
-* SULMA inj_mux ring-to-out and ref-to-out delays against a cml_stage
+* SULMA inj_mux ring-to-out and ref-to-out delays against a cml_stage, and its tail in the bands in use
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
@@ -8,6 +8,7 @@
 .include ../build/netlists/v2i.spice
 .include ../build/netlists/cml_stage.spice
 .include ../build/netlists/inj_mux.spice
+.include ../spice/delay_line.sp
 
 * standard tap load
 .subckt tap_load in_p in_n vbn vcc vss
@@ -82,9 +83,36 @@ xstage_driver clock_p clock_n stage_in_p stage_in_n vtn vld vbn vcc 0 driven
 xstage stage_in_p stage_in_n stage_out_p stage_out_n vtn vld vcc 0 cml_stage
 xstage_next stage_out_p stage_out_n vtn vld vbn vcc 0 next
 
+* free ring that finds the bands in use
+* It has a bias and v2i of its own, so the tails above keep the vtn they had without it.
+xbias_ring vbn_ring vlow_ring ipump_ring iv2i_ring vcc vdd 0 bias
+xpump_load_ring ipump_ring ipump_ring vdd vdd sg13_lv_pmos w=4u l=1u
+xv2i_ring vctrl b0 b1 b2 vtn_ring vld_ring iv2i_ring vcc vdd 0 v2i
+vstart_p start_p_source 0 pwl(0 {vcc-0.3} 50p {vcc-0.3} 75p {vcc})
+vstart_n start_n_source 0 pwl(0 {vcc} 50p {vcc} 75p {vcc-0.3})
+vhand_p hand_p_source 0 pwl(0 {vcc} 150p {vcc} 175p {vcc-0.3})
+vhand_n hand_n_source 0 pwl(0 {vcc-0.3} 150p {vcc-0.3} 175p {vcc})
+rstart_p start_p_source start_p 100
+rstart_n start_n_source start_n 100
+rhand_p hand_p_source hand_p 100
+rhand_n hand_n_source hand_n 100
+xline start_p start_n hand_p hand_n t0_p t0_n t1_p t1_n t2_p t2_n t3_p t3_n vtn_ring vld_ring vbn_ring vcc 0 delay_line
+xload0 t0_p t0_n vbn_ring vcc 0 tap_load
+xload1 t1_p t1_n vbn_ring vcc 0 tap_load
+xload2 t2_p t2_n vbn_ring vcc 0 tap_load
+xload3 t3_p t3_n vbn_ring vcc 0 tap_load
+
+.csparam supply = {vdd}
+.csparam high_level = {vcc}
+.csparam low_level = {vcc-0.3}
+
 .control
 set num_threads=1
 set tail_vre_min = 10
+
+* ring held on the idle start input until the band search, to save run time
+alter @vhand_p[pwl] = [ 0 $&high_level 1n $&high_level ]
+alter @vhand_n[pwl] = [ 0 $&low_level 1n $&low_level ]
 
 foreach tenths 3 6 9
   let control = $tenths / 10
@@ -136,6 +164,128 @@ foreach tenths 3 6 9
   echo mux_minus_stage_0p{$tenths}_ps = $&mux_minus_stage
   destroy all
 end
-echo tail_vre_min_v = $tail_vre_min
+echo tail_vre_band2_min_v = $tail_vre_min
+
+* bands in use
+* The lowest band in use is the first that reaches 3.0 GHz at 0.9 V, and the highest the last that
+* is under 4.0 GHz at 0.3 V. A band found nowhere leaves -1, which fails the degeneration rows.
+set band_lowest = -1
+set band_highest = -1
+alter @vhand_p[pwl] = [ 0 $&high_level 150p $&high_level 175p $&low_level ]
+alter @vhand_n[pwl] = [ 0 $&low_level 150p $&low_level 175p $&high_level ]
+alter @vclock_p[pulse] = [ $&low_level $&low_level 200p 25p 25p 475p 1n ]
+alter @vclock_n[pulse] = [ $&high_level $&high_level 200p 25p 25p 475p 1n ]
+alter vcontrol dc = 0.9
+foreach band 0 1 2 3 4 5 6 7
+  if $band_lowest lt 0
+    let level = supply * ($band % 2)
+    alter vbit0 dc = $&level
+    let level = supply * (floor($band / 2) % 2)
+    alter vbit1 dc = $&level
+    let level = supply * floor($band / 4)
+    alter vbit2 dc = $&level
+    tran 2.5p 4.5n 0 2.5p
+    meas tran first when v(t3_p)=v(t3_n) rise=3
+    meas tran last when v(t3_p)=v(t3_n) rise=6
+    let frequency = 3 / (last - first) / 1e9
+    echo ring_b{$band}_0p9_ghz = $&frequency
+    if frequency ge 3.0
+      set band_lowest = $band
+    end
+    destroy all
+  end
+end
+
+alter vcontrol dc = 0.3
+foreach band 7 6 5 4 3 2 1 0
+  if $band_highest lt 0
+    let level = supply * ($band % 2)
+    alter vbit0 dc = $&level
+    let level = supply * (floor($band / 2) % 2)
+    alter vbit1 dc = $&level
+    let level = supply * floor($band / 4)
+    alter vbit2 dc = $&level
+    tran 2.5p 4.5n 0 2.5p
+    meas tran first when v(t3_p)=v(t3_n) rise=3
+    meas tran last when v(t3_p)=v(t3_n) rise=6
+    let frequency = 3 / (last - first) / 1e9
+    echo ring_b{$band}_0p3_ghz = $&frequency
+    if frequency le 4.0
+      set band_highest = $band
+    end
+    destroy all
+  end
+end
+echo band_lowest_in_use = $band_lowest
+echo band_highest_in_use = $band_highest
+
+* tail over the bands in use
+* Both emitter resistors are made of one rppd unit, 5 in the mux and 12 in a stage, so the tail
+* currents compare as drop times unit count.
+set in_use_vre_min = -1
+set in_use_vce_min = -1
+set in_use_vbc_max = -1
+set ratio_min = -1
+set ratio_max = -1
+if $band_lowest ge 0
+  if $band_highest ge $band_lowest
+    set in_use_vre_min = 10
+    set in_use_vce_min = 10
+    set ratio_min = 10
+    set ratio_max = 0
+    foreach band 0 1 2 3 4 5 6 7
+      if $band ge $band_lowest
+        if $band le $band_highest
+          let level = supply * ($band % 2)
+          alter vbit0 dc = $&level
+          let level = supply * (floor($band / 2) % 2)
+          alter vbit1 dc = $&level
+          let level = supply * floor($band / 4)
+          alter vbit2 dc = $&level
+          foreach tenths 3 9
+            let control = $tenths / 10
+            alter vcontrol dc = $&control
+            op
+            let tail_vre = v(xring_mux.emitter)
+            let tail_vce = v(xring_mux.tail) - v(xring_mux.emitter)
+            let tail_vbc = v(xring_mux.tail_base) - v(xring_mux.tail)
+            let ratio = 5 * v(xring_mux.emitter) / (12 * v(xstage.emitter))
+            echo tail_vre_b{$band}_0p{$tenths}_v = $&tail_vre
+            echo tail_vce_b{$band}_0p{$tenths}_v = $&tail_vce
+            echo tail_current_ratio_b{$band}_0p{$tenths} = $&ratio
+            if tail_vre lt $in_use_vre_min
+              set in_use_vre_min = $&tail_vre
+            end
+            if tail_vce lt $in_use_vce_min
+              set in_use_vce_min = $&tail_vce
+            end
+            if tail_vbc gt $in_use_vbc_max
+              set in_use_vbc_max = $&tail_vbc
+            end
+            if ratio lt $ratio_min
+              set ratio_min = $&ratio
+            end
+            if ratio gt $ratio_max
+              set ratio_max = $&ratio
+            end
+            destroy all
+          end
+        end
+      end
+    end
+  end
+end
+echo tail_vre_in_use_min_v = $in_use_vre_min
+echo tail_vce_in_use_min_v = $in_use_vce_min
+echo tail_vbc_in_use_max_v = $in_use_vbc_max
+echo tail_current_ratio_in_use_min = $ratio_min
+echo tail_current_ratio_in_use_max = $ratio_max
+
+* the smaller of band 2 and the bands in use
+set tail_vre_figure = $tail_vre_min
+if $in_use_vre_min lt $tail_vre_min
+  set tail_vre_figure = $in_use_vre_min
+end
+echo tail_vre_min_v = $tail_vre_figure
 .endc
 .end

@@ -53,36 +53,36 @@ C {lab_pin.sym} 2280 0 0 1 {name=l22 lab=sel_low_n}
 C {lab_pin.sym} 2320 30 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 2320 0 0 0 {name=l24 lab=vss}
 T {select pair, Nx=2, carries the whole tail} 2360 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 220 170 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} 180 200 0 1 {name=l26 lab=tail_base}
 C {lab_pin.sym} 220 230 0 0 {name=l27 lab=emitter}
 C {lab_pin.sym} 220 200 0 0 {name=l28 lab=vss}
-T {tail equal to a stage tail, biased from its own diode} 260 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=R1 w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=7}
+T {Nx=2: its Vbe follows the diode's over the bands better than Nx=4} 260 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=R1 w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=5}
 C {lab_pin.sym} 620 170 0 0 {name=l29 lab=emitter}
 C {lab_pin.sym} 620 230 0 0 {name=l30 lab=vss}
-T {7 units, 1.7 times a stage's drop, so the tail keeps 0.2 V when cold} 680 140 0 0 0.2 0.2 {}
+T {5 units, 2.4 times a stage's drop: 0.2 V in the lowest band in use, cold} 680 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 200 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 1060 170 0 0 {name=l31 lab=vcc}
 C {lab_pin.sym} 1020 200 0 1 {name=l32 lab=sel_p}
-C {lab_pin.sym} 1060 230 0 0 {name=l33 lab=sel_low_p}
+C {lab_pin.sym} 1060 230 0 0 {name=l33 lab=shift_p}
 C {lab_pin.sym} 1060 200 0 0 {name=l34 lab=vss}
-T {follower shifts sel one Vbe down, Nx=2 keeps that Vbe low} 1100 140 0 0 0.2 0.2 {}
+T {follower, Nx=2 keeps its Vbe low} 1100 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1460 200 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 1480 170 0 0 {name=l35 lab=vcc}
 C {lab_pin.sym} 1440 200 0 1 {name=l36 lab=sel_n}
-C {lab_pin.sym} 1480 230 0 0 {name=l37 lab=sel_low_n}
+C {lab_pin.sym} 1480 230 0 0 {name=l37 lab=shift_n}
 C {lab_pin.sym} 1480 200 0 0 {name=l38 lab=vss}
-T {follower shifts sel one Vbe down, Nx=2 keeps that Vbe low} 1520 140 0 0 0.2 0.2 {}
+T {follower, Nx=2 keeps its Vbe low} 1520 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1880 200 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1900 170 0 0 {name=l39 lab=sel_low_p}
+C {lab_pin.sym} 1900 170 0 0 {name=l39 lab=shift_p}
 C {lab_pin.sym} 1860 200 0 1 {name=l40 lab=vbn}
 C {lab_pin.sym} 1900 230 0 0 {name=l41 lab=follower_p}
 C {lab_pin.sym} 1900 200 0 0 {name=l42 lab=vss}
 T {two units: falling select edge under 50 ps} 1940 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2300 200 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 2320 170 0 0 {name=l43 lab=sel_low_n}
+C {lab_pin.sym} 2320 170 0 0 {name=l43 lab=shift_n}
 C {lab_pin.sym} 2280 200 0 1 {name=l44 lab=vbn}
 C {lab_pin.sym} 2320 230 0 0 {name=l45 lab=follower_n}
 C {lab_pin.sym} 2320 200 0 0 {name=l46 lab=vss}
@@ -143,11 +143,35 @@ C {lab_pin.sym} 1860 600 0 1 {name=l78 lab=tail_base}
 C {lab_pin.sym} 1900 630 0 0 {name=l79 lab=diode_emitter}
 C {lab_pin.sym} 1900 600 0 0 {name=l80 lab=vss}
 T {tail diode, a quarter of Q7} 1940 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 600 0 0 {name=R5 w=1e-6 l=20.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2300 600 0 0 {name=R5 w=1e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 570 0 0 {name=l81 lab=diode_emitter}
 C {lab_pin.sym} 2300 630 0 0 {name=l82 lab=vss}
-T {raises tail_base so that Q7 carries a stage's current over 7 units} 2360 540 0 0 0.2 0.2 {}
+T {raises tail_base so that Q7 carries a stage's current over 5 units} 2360 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 770 0 0 {name=l83 lab=tail_base}
 C {lab_pin.sym} 200 830 0 0 {name=l84 lab=vss}
 T {0.6 pF holds tail_base against the tail's kickback} 260 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 800 0 0 {name=R6 w=1e-6 l=75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 770 0 0 {name=l85 lab=vcc}
+C {lab_pin.sym} 620 830 0 0 {name=l86 lab=sel_low_p}
+T {with R8, lifts the select pair 0.3 Vbe for the tail's headroom} 680 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 800 0 0 {name=R7 w=1e-6 l=75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 770 0 0 {name=l87 lab=vcc}
+C {lab_pin.sym} 1040 830 0 0 {name=l88 lab=sel_low_n}
+T {with R9, lifts the select pair 0.3 Vbe for the tail's headroom} 1100 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1460 800 0 0 {name=R8 w=1e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1460 770 0 0 {name=l89 lab=sel_low_p}
+C {lab_pin.sym} 1460 830 0 0 {name=l90 lab=shift_p}
+T {0.3 of R6 plus R8} 1520 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1880 800 0 0 {name=R9 w=1e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1880 770 0 0 {name=l91 lab=sel_low_n}
+C {lab_pin.sym} 1880 830 0 0 {name=l92 lab=shift_n}
+T {0.3 of R7 plus R9} 1940 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 800 0 0 {name=C4 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 770 0 0 {name=l93 lab=sel_low_p}
+C {lab_pin.sym} 2300 830 0 0 {name=l94 lab=shift_p}
+T {R8 C4 equals R6 times the base node, so the select edge passes the divider unslowed} 2360 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=C5 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 970 0 0 {name=l95 lab=sel_low_n}
+C {lab_pin.sym} 200 1030 0 0 {name=l96 lab=shift_n}
+T {R9 C5 equals R7 times the base node} 260 940 0 0 0.2 0.2 {}
