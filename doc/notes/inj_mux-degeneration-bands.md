@@ -12,7 +12,12 @@ The drop is the tail current times the emitter resistor, and the current follows
 
 ## Fix
 
-The tail now sits over 5 units (R1), 2.4 times a stage's resistance, and R5 is 29 um so that Q7 still carries a stage's current. Q7 is Nx=2 instead of 4, because its base-emitter voltage then follows the diode Q13 more closely from band to band. To pay for the larger drop, the select pair's bases now sit on a divider (R6 over R8, 75 um over 32 um of rppd) between vcc and the follower's emitter, about 0.3 Vbe above the emitter. The tail's collector rises by about 0.25 V, and the select pair is forward biased by 0.23 to 0.32 V across its base and collector, which the HBT tolerates. The select swing at the pair falls from 300 mV to about 210 mV, enough to switch it fully at 125 C. C4 and C5 (7 um squares) bypass R8 and R9, with R8 C4 close to R6 times the base node's capacitance, so that the divider passes the select edge without a slow tail. The divider draws about 30 uA a side from vcc, about 0.15 mW. On a hand deck that switches the select with 25 ps edges while the ring input is high and the reference low (band 2, vctrl 0.6 V), the select-to-output delay is 69.5 and 69.8 ps at tt (69.0 and 69.2 ps before) and 84.6 and 85.0 ps at ss (84.3 and 83.9 ps before).
+The tail now sits over 5 units (R1), 2.4 times a stage's resistance, and R5 is 29 um so that Q7 still carries a stage's current. Q7 is Nx=2 instead of 4, because its base-emitter voltage then follows the diode Q13 more closely from band to band. To pay for the larger drop, the select pair's bases now sit on a divider (R6 over R8, 75 um over 32 um of rppd) between vcc and the follower's emitter, about 0.3 Vbe above the emitter. The tail's collector rises by about 0.25 V, and the select pair is forward biased by 0.23 to 0.32 V across its base and collector, which the HBT tolerates. The select swing at the pair falls from 300 mV to about 210 mV, enough to switch it fully at 125 C. C4 and C5 (7 um squares) bypass R8 and R9, with R8 C4 close to R6 times the base node's capacitance, so that the divider passes the select edge without a slow tail. The divider draws about 30 uA a side from vcc, about 0.15 mW. On a hand deck that switches the select with 25 ps edges while the ring input is high and the reference low (band 2, vctrl 0.6 V, the output loaded by a tap load and a stage), the select-to-output delay moves by at most 1.5 ps:
+
+| select to output, rise / fall (ps) | tt | ss | ff | ss at -40 C |
+|---|---|---|---|---|
+| before | 69.0 / 69.2 | 84.3 / 83.9 | 57.0 / 56.8 | 83.7 / 84.0 |
+| after | 69.5 / 69.8 | 84.6 / 85.0 | 56.8 / 56.7 | 84.9 / 85.5 |
 
 mux_delay now runs a free ring (the delay line on a bias and v2i of its own, so that the measured tails keep their vtn) to find the bands in use. The lowest is the first band that reaches 3.0 GHz at 0.9 V, and the highest the last that stays under 4.0 GHz at 0.3 V. The bench prints the tail's drop, collector-emitter voltage and current against a stage's over those bands at 0.3 and 0.9 V, and `tail_vre_min_v` is the smaller of the band-2 sweep and the bands in use. A band search that finds nothing leaves -1, which fails the rows.
 
