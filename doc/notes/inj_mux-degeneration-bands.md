@@ -54,7 +54,7 @@ The first four were run on an operating-point deck of the bias, v2i, one mux and
 
 ## Limits
 
-The mux is about 20 ps slower than a stage at every corner, before and after this fix. Its load caps (C1 and C2, 10.8 um squares) were trimmed against the stage's old 11 um loads, and the stage loads have since gone down to 8.5 um. Trimming the mux back to a stage's delay would raise every band by about 9% and lift band 0's lowest frequency at ff from 2.78 GHz to about 3.03 GHz, past the 3.0 GHz that the tuning rows need, so we have left it. The loop benches fit the ring as it is.
+The mux is about 20 ps slower than a stage at every corner, before and after this fix. Its load caps (C1 and C2, 10.8 um squares) were trimmed against the stage's old 11 um loads, and the stage loads have since gone down to 8.5 um. From the bench's delays (band 2 at 0.3 V), trimming the mux back to a stage's delay would shorten the ring's period by about 10% at tt and 11% at ff, and so lift band 0's lowest frequency at ff from 2.78 GHz to about 3.08 GHz, past the 3.0 GHz that the tuning rows need. We have left it, and the tuning bench was not rerun. The loop benches fit the ring as it is.
 
 mux_delay now takes about 7.5 minutes a corner instead of about 40 s, most of it in the operating points that the band search's transients and the extra bands start from.
 
