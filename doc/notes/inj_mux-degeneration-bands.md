@@ -12,7 +12,7 @@ The drop is the tail current times the emitter resistor, and the current follows
 
 ## Fix
 
-The tail now sits over 5 units (R1), 2.4 times a stage's resistance, and R5 is 29 um so that Q7 still carries a stage's current. Q7 is Nx=2 instead of 4, because its base-emitter voltage then follows the diode Q13 more closely from band to band. To pay for the larger drop, the select pair's bases now sit on a divider (R6 over R8, 75 um over 32 um of rppd) between vcc and the follower's emitter, about 0.3 Vbe above the emitter. The tail's collector rises by about 0.25 V, and the select pair is forward biased by 0.23 to 0.32 V across its base and collector, which the HBT tolerates. The select swing at the pair falls from 300 mV to about 210 mV, enough to switch it fully at 125 C. C4 and C5 (7 um squares) bypass R8 and R9, with R8 C4 close to R6 times the base node's capacitance, so that the divider passes the select edge without a slow tail. The divider draws about 30 uA a side from vcc, about 0.15 mW. On a hand deck that switches the select with 25 ps edges while the ring input is high and the reference low (band 2, vctrl 0.6 V, the output loaded by a tap load and a stage), the select-to-output delay moves by at most 1.5 ps:
+The tail now sits over 5 units (R1), 2.4 times a stage's resistance, and R5 is 29 um so that Q7 still carries a stage's current. Q7 is Nx=2 instead of 4, because its base-emitter voltage then follows the diode Q13 more closely from band to band. To pay for the larger drop, the select pair's bases now sit on a divider (R6 over R8, 75 um over 32 um of rppd) between vcc and the follower's emitter, about 0.3 Vbe above the emitter. The tail's collector rises by about 0.25 V, and the select pair is forward biased by 0.23 to 0.32 V across its base and collector, which the HBT tolerates. The select swing at the pair falls from 300 mV to about 210 mV, enough to switch it fully at 125 C. C4 and C5 (7 um squares) bypass R8 and R9, with R8 C4 close to R6 times the base node's capacitance, so that the divider passes the select edge without a slow tail. The divider draws 30 to 40 uA a side from vcc (0.3 to 0.35 V across R8 on the operating-point deck), about 0.18 mW at tt. On a hand deck that switches the select with 25 ps edges while the ring input is high and the reference low (band 2, vctrl 0.6 V, the output loaded by a tap load and a stage), the select-to-output delay moves by at most 1.5 ps:
 
 | select to output, rise / fall (ps) | tt | ss | ff | ss at -40 C |
 |---|---|---|---|---|
