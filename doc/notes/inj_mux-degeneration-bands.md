@@ -40,6 +40,14 @@ The mux delay moves by about 2 ps against a stage's, and the reference and ring 
 | mux less stage delay, after (ps) | 20.00 / 17.60 / 15.66 | 23.05 / 20.57 / 18.60 | 16.71 / 14.60 / 12.90 | 23.38 / 20.64 / 18.40 |
 | reference less ring delay, before and after (ps) | 0 | 0 | 0 | 0 |
 
+The ring moves by under 1%, and the tuning rows still hold:
+
+| tuning figure | tt | ss | ff |
+|---|---|---|---|
+| lowest frequency of band 0, before / after (GHz) | 1.970 / 1.982 | 1.395 / 1.406 | 2.781 / 2.797 |
+| highest frequency of band 7, before / after (GHz) | 6.340 / 6.347 | 5.027 / 5.027 | 7.674 / 7.689 |
+| smallest overlap of adjacent bands, before / after (%) | 8.76 / 8.72 | 6.79 / 6.75 | 9.27 / 9.23 |
+
 ## Attempts
 
 The first four were run on an operating-point deck of the bias, v2i, one mux and one stage at every band and at vctrl 0.3 and 0.9 V, before the bench changed.
