@@ -287,6 +287,10 @@ figures in their fixes come from the schematic, from the block benches named bes
        the 0.2 V rule.
      - moderate
      - The mux tail's base comes from a local diode fed by a quarter-current copy of the v2i's
-       reference, over an emitter resistor 1.7 times a stage's. The tail keeps at least 0.24 V
-       at ss and -40 C.
-     - ``mux_delay`` rows mux_degeneration and mux_degeneration_cold
+       reference, over an emitter resistor 2.4 times a stage's. The select pair's bases sit on a
+       divider about 0.3 Vbe above the follower emitters, which gives the tail its headroom. In
+       band 2 and in every band that can lock 3.0 to 4.0 GHz the tail keeps at least 0.214 V at
+       ss and -40 C, and its current follows a stage's within 8%
+       (doc/notes/inj_mux-degeneration-bands.md).
+     - ``mux_delay`` rows mux_degeneration, mux_degeneration_cold, mux_tail_headroom (also
+       cold) and mux_tail_tracking_low and _high

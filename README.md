@@ -156,7 +156,7 @@ refused one, mode writes without a reference, and a reference lost during calibr
 | window rise ahead of the natural edge, 4 / 3 GHz | one delay | 84.8 / 136.2 | 59.1 / 109.2 | 104.4 / 155.5 ps | select_window |
 | backstop after the natural edge, 4 / 3 GHz | 50 ps plus one delay | 224.2 / 214.0 | 309.9 / 297.6 | 162.1 / 152.6 ps | select_window |
 | gate latency difference on one arming signal | within 1 ps | 0.18 | 0.78 | 0.04 ps | gate_latency |
-| mux tail emitter drop, lowest | at least 0.2 V | 0.217 | 0.179 | 0.251 V | mux_delay (ss open) |
+| mux tail emitter drop, lowest, bands in use and band 2 | at least 0.2 V | 0.295 | 0.241 | 0.272 V | mux_delay |
 | preset DAC at code 0 / 31 | 0.28 to 0.32 / 0.88 to 0.92 V | 0.312 / 0.898 | 0.310 / 0.888 | 0.313 / 0.900 V | preset_dac |
 | preset DAC settling | at most 50 ns | 65.1 | 75.7 | 51.3 ns | preset_dac (open) |
 | PFD reset pulse | at most 100 ps | 69.4 | 96.4 | 51.0 ps | pfd_reset |
