@@ -6,9 +6,10 @@ the target, and the one that needs vctrl nearest mid-scale is kept. Two short ru
 transistors with the pump held give the natural edge's error against vctrl over the first laps that the
 PFD compares. The settling run starts from a preset
 that puts the natural edge at least 50 ps early, with a behavioural ring and dividers fitted to those
-runs and the transistor edge gates, converters, PFD and pump, and runs until the error has settled. The transistor run starts the whole core at the lock point of the same fit and
-runs ten cycles. At 250 MHz it goes on with a step of the reference's phase, whose response is compared
-with the discrete-time model's.
+runs and the transistor edge gates, converters, PFD and pump, and runs until the error has settled. The
+transistor run starts the whole core 5 ps late of the lock point of the same fit, with the pump code that
+the logic's count would pick, and runs sixteen cycles, of which the last eight are judged. At 250 MHz it
+goes on with a step of the reference's phase, whose response is compared with the discrete-time model's.
 """
 
 import argparse
@@ -33,7 +34,7 @@ GRID = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 
 # Runs: cycles of the settling run, of the transistor run in lock and after the phase step
 SETTLING_CYCLES = 48
-LOCK_CYCLES = 10
+LOCK_CYCLES = 16
 STEP_CYCLES = 10
 PHASE_STEP = 20e-12
 STEP_FREF = 250e6
