@@ -21,9 +21,11 @@ build/netlists/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
-# Python packages of the measurement code, its tests and the plots
+# Python packages of the measurement code, its tests and the plots. A distribution's own Python refuses pip
+# (externally managed), so there they come from apt.
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib pytest 2>/dev/null || \
+		{ apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-numpy python3-matplotlib python3-pytest; }
 
 loop: setup netlists
 	signoff sim $(CONFIG) loop --corner tt
