@@ -176,8 +176,11 @@ prints the shortest output high or low time as a share of the period.
 
 The first injection after a re-phase cuts a low time, because the line's first lap from rest runs slow
 (`doc/notes/modes-rephase-first-lap.md`), and open forces the select high with no retiming onto the
-ring (`doc/notes/modes-open-cuts-high-time.md`). At ff the missed flag out of its converter sits high
-through most of the run, so the bench finds no missed window and stops. All three are open.
+ring (`doc/notes/modes-open-cuts-high-time.md`). At ff the first injection after the start-up
+re-phase is lost: the slow first lap leaves the mux output low for 26 ps, which the first stage does
+not carry, so the ring loses a cycle and every later window opens after the reference edge and is
+skipped. The bench sees the missed flag high while the reference is still present and stops
+(`doc/notes/modes-ff-first-injection-lost.md`). All three are open.
 
 ### Power by block
 
