@@ -80,12 +80,14 @@ the blocks at the crossings of these corners.
 ### Closed loop
 
 The bench `loop` runs the specification's two-run form at both reference ends. It keeps the band that
-needs vctrl nearest mid-scale. Its settling run starts from a preset that puts the natural edge more
-than 50 ps early and runs 36 comparisons with a behavioural ring and dividers, fitted at the corner to
-two runs of the whole core with the pump held, around the transistor edge gates, converters, PFD, pump
-and capacitor. Its transistor run starts the whole core near the lock point of the same fit and runs ten
-comparisons, the first three and a half reference periods after the restart, when the logic releases the
-PFD. At 250 MHz it goes on with a 20 ps step of the reference's phase.
+needs vctrl nearest mid-scale, and sets the pump code that the logic's count would pick at the corner
+(the pump law and capacitor measured there, the charge gain taken as 2.06). Its settling run starts
+from a preset that puts the natural edge more than 50 ps early and runs 48 comparisons with a
+behavioural ring and dividers, fitted at the corner to two runs of the whole core with the pump held,
+around the transistor edge gates, converters, PFD, pump and capacitor. Its transistor run starts the
+whole core 5 ps late of the lock point of the same fit and runs sixteen comparisons, the first three and
+a half reference periods after the restart, when the logic releases the PFD. The rows judge the last
+eight. At 250 MHz it goes on with a 20 ps step of the reference's phase.
 
 | figure | limit | run | tt 187.5 / 250 MHz | ss | ff |
 |---|---|---|---|---|---|
