@@ -51,8 +51,9 @@ RELEASE_LAG = 100e-12
 
 # Loop gain K = g Icp |d(error)/d(vctrl)| / C, aimed at the middle of the bandwidth and peaking window. The logic's
 # count sees Icp K_dl / C at the corner but not g, the PFD and pump's charge gain near lock, which it takes as
-# the design's typical value.
-K_TARGET = 0.135
+# the design's typical value. The count runs at the preset's vctrl, and K at the lock point comes out up to
+# 7% under it at tt, so the aim sits above the window's 0.135.
+K_TARGET = 0.142
 PFD_GAIN = 2.06
 CODE_BITS = 7
 

@@ -56,10 +56,10 @@ def test_pump_code_follows_the_target_gain():
     low, gain_low = pump_code(-1.36e-9, LAW)
     high, gain_high = pump_code(-0.68e-9, LAW)
     assert high > low
-    assert gain_low == pytest.approx(0.135, rel=0.04) and gain_high == pytest.approx(0.135, rel=0.04)
+    assert gain_low == pytest.approx(0.142, rel=0.04) and gain_high == pytest.approx(0.142, rel=0.04)
 
-    # 2.06 x 1.114 uA x 1.94 x (35 + 10) x 1.36 ns / 2 pF = 0.1362, nearer 0.135 than 0.1332 one code lower
-    assert low == 32 + 10
+    # 2.06 x 1.114 uA x 1.94 x (35 + 12) x 1.36 ns / 2 pF = 0.1423, nearer 0.142 than 0.1393 one code lower
+    assert low == 32 + 12
 
 
 def test_pump_code_makes_up_for_the_corners_pump_and_capacitor():
@@ -67,7 +67,7 @@ def test_pump_code_makes_up_for_the_corners_pump_and_capacitor():
     weak, gain_weak = pump_code(-1.36e-9, LAW | {"pump_unit": 0.8 * LAW["pump_unit"]})
     large, gain_large = pump_code(-1.36e-9, LAW | {"cap": 1.25 * LAW["cap"]})
     assert weak > typical and large > typical
-    assert gain_weak == pytest.approx(0.135, rel=0.04) and gain_large == pytest.approx(0.135, rel=0.04)
+    assert gain_weak == pytest.approx(0.142, rel=0.04) and gain_large == pytest.approx(0.142, rel=0.04)
 
 
 def test_reference_step_moves_only_later_edges():

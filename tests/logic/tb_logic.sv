@@ -178,7 +178,7 @@ module tb_logic;
          * (slope < 0.0 ? -slope : slope) / model.parameters.cap;
   endfunction
 
-  // lock from reset within the specification's 10 us, with K inside 5% of 0.135
+  // lock from reset within the specification's 10 us, with K inside 5% of the count's aim, 0.142
   task automatic lock_from_reset(input real limit);
     bit seen;
     wait_for(LOCK, 1'b1, limit, seen);
@@ -188,7 +188,7 @@ module tb_logic;
       gain = loop_gain();
       $display("  lock after %.3f us: band %0d preset %0d code %0d vctrl %.4f V K %.4f",
                (now() - reset_release) * 1e6, model.band, model.preset, model.code, model.vctrl, gain);
-      check(gain > 0.135 * 0.95 && gain < 0.135 * 1.05, $sformatf("loop gain %.4f outside 0.135 within 5%%", gain));
+      check(gain > 0.142 * 0.95 && gain < 0.142 * 1.05, $sformatf("loop gain %.4f outside 0.142 within 5%%", gain));
     end
     check(!cal_fail, "cal_fail raised");
   endtask
