@@ -257,7 +257,8 @@ figures in their fixes come from the schematic, from the block benches named bes
        switches never turn fully off for pulses under about 120 ps. Not fixed: ten driver and
        PFD variants are recorded in doc/notes/charge_pump-near-lock-gain.md. The count
        calibrates Icp K_dl / C alone, so the logic takes the charge gain as 2.06, its value at
-       tt. K is then 0.135 at tt, 0.157 at ss and 0.115 at ff.
+       tt, and aims the count at 0.142. K at lock is then 0.133 to 0.138 at tt, 0.153 to 0.167
+       at ss and 0.110 to 0.116 at ff.
      - ``pfd_reset`` rows; row pfd_charge_gain of the ``model`` bench (pending); the
        ``pfd_charge`` bench outside CI (``make charge``)
    * - 22

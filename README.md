@@ -131,9 +131,10 @@ reference ends, and with the band forced to each neighbour that can reach the fr
 The logic sets the pump's code for a loop gain of 0.135 from its count, which sees Icp K_dl / C alone.
 The PFD and pump deliver about twice the charge that Icp predicts near lock (the dummy-side switches never
 turn fully off for pulses under about 120 ps, `doc/notes/charge_pump-near-lock-gain.md`), so the logic
-takes that charge gain as 2.06, its value at tt. Every row is met at tt. The gain is 2.40 at ss and 1.75
-at ff, which puts K at 0.157 and 0.115 there, so the peaking at ss and the lowest bandwidth at ff miss
-(`doc/notes/model-block-parameters.md`).
+takes that charge gain as 2.06, its value at tt, and aims the count at 0.142, because the loop gain at
+the lock point comes out up to 7% under the count's. Every row is met at tt. The gain is 2.40 at ss and
+1.75 at ff, which moves K by +16% and -15% there, so the peaking at ss and the lowest bandwidth at ff
+miss (`doc/notes/model-block-parameters.md`).
 
 ![jitter transfer](doc/plots/jitter_transfer.png)
 

@@ -56,6 +56,19 @@ window, so ss peaks 0.03 dB over its limit and the lowest bandwidth at ff is 3.4
 No single constant meets both: the ff bandwidth needs g taken as at most 1.77, and the ss peaking at
 least 2.17. Both rows stay open until the charge gain holds over the corners (row pfd_charge_gain).
 
+With the mux's new tail (doc/notes/inj_mux-degeneration-bands.md) the ring tables moved, and the lowest
+bandwidth at tt fell to 3.99 MHz. The count runs at the preset's vctrl, and K at the lock point came out
+at 0.125 (187.5 MHz) and 0.131 (250 MHz), up to 7% under the 0.135 aimed at. The count now aims at 0.142
+(278 / 4096 of the count's gain), and the model bench gives:
+
+| corner | K at lock | bandwidth | peaking | lock |
+|---|---|---|---|---|
+| tt | 0.133 to 0.138 | 4.25 to 5.91 MHz | 0.47 dB | 9.27 us |
+| ss | 0.153 to 0.167 | 4.97 to 7.27 MHz | 0.57 dB | 9.26 us |
+| ff | 0.110 to 0.116 | 3.48 to 4.93 MHz | 0.40 dB | 9.69 us |
+
+At ff and 187.5 MHz the count already meets its aim at code 0, so the aim does not move K there.
+
 ## Failures met while writing the decks
 
 **The pump into an ideal source.** The first detector deck held vctrl with a voltage source right at the
