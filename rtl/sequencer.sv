@@ -13,7 +13,8 @@ module sequencer #(
   parameter int FINAL_WINDOW  = 128,
   parameter int PUMP_PULSES   = 4,
   parameter int PUMP_CODE     = 0,
-  parameter int TARGET_Q12    = 265
+  parameter int TARGET_Q12    = 265,
+  parameter int RAISE_CYCLES  = 6
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -46,6 +47,7 @@ module sequencer #(
   output logic [2:0]             band,
   output logic [6:0]             code,
   output logic                   rephase_go,
+  output logic                   rephasing,
   output logic                   miss_hold,
   output logic                   holdover,
   output logic                   cal_fail,
@@ -60,7 +62,7 @@ module sequencer #(
 );
   typedef enum logic [4:0] {
     PARK, SETTLE, CLOSE, BAND_TRIAL, BAND_CHECK, BAND_BOTTOM, BAND_TOP, PRESET_TRIAL, PRESET_CHECK,
-    K_PUMP, K_COUNT, K_SOLVE, REPHASE_STOP, TRACK, HOLDOVER, FAILED
+    K_PUMP, K_COUNT, K_SOLVE, RAISE, REPHASE_STOP, TRACK, HOLDOVER, FAILED
   } state_t;
 
   state_t state;
@@ -126,6 +128,7 @@ module sequencer #(
   assign quiet     = !early && !late;
   assign skipped   = miss_sync;
   assign injecting = state == TRACK && track_cycles == 2'd3;
+  assign rephasing = state == RAISE || state == REPHASE_STOP || state == TRACK;
 
   // heartbeat for the host's no-reference timer
   always_ff @(posedge clk or negedge rst_n)
@@ -313,8 +316,8 @@ module sequencer #(
                 preset_result <= fast ? preset : preset + 1'b1;
                 if (returning) begin
                   preset <= fast ? preset : preset + 1'b1;
-                  state  <= REPHASE_STOP;
-                  timer  <= 8'd2;
+                  state  <= RAISE;
+                  timer  <= 8'(RAISE_CYCLES);
                 end else begin
                   state        <= K_PUMP;
                   code         <= 7'(PUMP_CODE);
@@ -348,11 +351,21 @@ module sequencer #(
               code       <= search_code;
               preset     <= preset_result;
               calibrated <= 1'b1;
-              state      <= REPHASE_STOP;
-              timer      <= 8'd2;
+              state      <= RAISE;
+              timer      <= 8'(RAISE_CYCLES);
             end
 
-          // the line stops low after a whole high time, and vctrl goes back to the preset
+          // The preset DAC takes up to 75 ns to settle on the raised code, so it does so while the ring
+          // still runs, and the line's stop stays short.
+          RAISE:
+            if (timer != 8'd0) begin
+              timer <= timer - 1'b1;
+            end else begin
+              state <= REPHASE_STOP;
+              timer <= 8'd2;
+            end
+
+          // the line stops low after a whole high time
           REPHASE_STOP:
             if (timer != 8'd0) begin
               timer <= timer - 1'b1;
