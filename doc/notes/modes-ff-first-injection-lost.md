@@ -40,3 +40,5 @@ The bench now reads the flag as the level it is. The flag must be low when the r
 ## Status
 
 Open. The first injection after a re-phase survives only while the first lap's slip leaves the mux output a low time the first stage can carry, and while sel stays high until the ring node has risen. The first needs the line to start from rest within about 25 ps of a running lap (cml_stage, inj_mux and the v2i's replica loop), or a re-phase that starts the first lap fast by the slip. The second needs the select to close sel only once both gates have set (or on the backstop), so that sel falls while the ring node and the reference are both high, as the window rules intend. The select is not changed here. Until then the modes bench gives no figure at ff.
+
+The raised preset of doc/notes/modes-rephase-raised-preset.md keeps the first injection at ff, and a select that closes only once the ring node is high was tried in doc/notes/select-close-on-both.md.

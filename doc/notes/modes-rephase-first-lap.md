@@ -37,3 +37,5 @@ The power-down case moves because the select's rise now lands at another phase o
 ## Status
 
 Open. The slip comes from the delay line and its bias (cml_stage, inj_mux and the v2i's replica loop) starting from a still line, and the re-phase scheme injects on the first reference edge after the restart. The line must start its first lap within about 25 ps of a running lap, or the re-phase must bring the ring within that before it injects again.
+
+A fixed raise of the preset through the re-phase was tried, with its figures, in doc/notes/modes-rephase-raised-preset.md.

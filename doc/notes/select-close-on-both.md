@@ -27,6 +27,34 @@ In step 3 ckd_n stands for the ring node. It is high while the line is stopped, 
 
 Step 4 keeps the ring gate, which latches a short high of the ring node, beside ckd_n, which covers the restart, and adds sel_n as an input of the pair, so that sel stays low once it has fallen until the gates clear.
 
+## Step 4
+
+The pair on sg_e holds nine Nx=1 devices. Seven of them pull sel_p: the window (q1_n), skip, mask, the backstop (bs_p), the ring gate, ckd_n and sel_n. The eighth, on vref, pulls sel_n, and the ninth, with its emitter open, puts on ckd_p the load that the pair puts on ckd_n. The ring gate now drives one base more than the reference gate.
+
+With the preset raised by two codes, the modes bench gives:
+
+| case | tt, raise only | tt, raise and step 4 | ff, raise only | ff, raise and step 4 |
+|---|---|---|---|---|
+| start-up | 48.6% | 48.6% | 38.8% | FF_START |
+| injection | 49.0% | 48.9% | 48.8% | FF_INJ |
+| reference lost | 48.8% | 48.8% | 48.6% | FF_LOST |
+| stuck high | 49.3% | 49.5% | 49.5% | FF_STUCK |
+| reference return | 28.9% | 48.8% | 30.1% | FF_RETURN |
+| to holdover | 49.0% | 48.9% | 48.8% | FF_TOHOLD |
+| from holdover | 48.8% | 48.8% | 40.4% | FF_FROMHOLD |
+| to power-down | 35.5% | 42.0% | 34.8% | FF_TOPD |
+| from power-down | 48.8% | 48.4% | 48.2% | FF_FROMPD |
+| holdover to power-down | 25.6% | 49.6% | 49.5% | FF_HOLDPD |
+| min_pulse | 25.6% | 42.0% | 30.1% | FF_MIN |
+
+At tt the restart edge closes at 5.232 ns (5.207 ns with the old select), and every first injection keeps a whole high time. The open cuts are not fixed. On the reference's return the open reached sel at 30.058 ns, just after the output had fallen, so that case now shows no cut, and the power-down from injection still cuts a high time to 105.2 ps (42.0%). Both depend on where the open edge lands against the ring (doc/notes/modes-open-cuts-high-time.md), so the tt figure is not a margin.
+
+FF_TEXT
+
+## Benches to run again
+
+The close path and the loads changed, so these rows need new runs before the select can be taken: every row of select_window at every corner (sel after a late reference and before the ring node falls now run through the new pair, and ss had 16 ps to spare), gate_latency (the ring gate drives one base more), power (same tail, so little change is expected), the loop bench and the model bench (the select's latency). select_window has no case with the reference ahead of the natural edge, which is the case this change is for, and it should get one.
+
 ## Status
 
-Open.
+Open. A close that waits for the ring node depends on the ring running. If the ring node does not rise while sel holds the line on a high reference, as in step 3, t2 stops and the backstop, which is clocked by t2, never comes, so the line stops with sel high. The ring gate in step 4 makes that less likely but does not rule it out for a reference more than about three delays ahead of the natural edge.
