@@ -61,3 +61,5 @@ With one code the logic bench gives 0 failures over 14 cases (start_187p5 locks 
 ## Status
 
 Open. The raise serves tt, and it keeps the first injection at ff, but the laps after the first keep the whole raise as an early error. Two codes break the window rules' pull-in range (a quarter period a lap) at the top of the preset search's range, the model no longer locks, and the loop bench's first compared lap, which this raise would start about 33 ps a code early, has a 30 ps limit (an estimate from the tuning tables, not run). A fixed raise cannot match a slip that ranges from 14 to 73 ps across the corners. The slip has to come out of the line's start from rest, or the raise has to end with the first lap.
+
+The logic, the modes bench and the select were returned to their earlier state after these runs, because the raise fails the logic bench and the select change has not been through select_window. The changes are kept in the history of this work.

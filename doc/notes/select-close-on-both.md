@@ -35,21 +35,21 @@ With the preset raised by two codes, the modes bench gives:
 
 | case | tt, raise only | tt, raise and step 4 | ff, raise only | ff, raise and step 4 |
 |---|---|---|---|---|
-| start-up | 48.6% | 48.6% | 38.8% | FF_START |
-| injection | 49.0% | 48.9% | 48.8% | FF_INJ |
-| reference lost | 48.8% | 48.8% | 48.6% | FF_LOST |
-| stuck high | 49.3% | 49.5% | 49.5% | FF_STUCK |
-| reference return | 28.9% | 48.8% | 30.1% | FF_RETURN |
-| to holdover | 49.0% | 48.9% | 48.8% | FF_TOHOLD |
-| from holdover | 48.8% | 48.8% | 40.4% | FF_FROMHOLD |
-| to power-down | 35.5% | 42.0% | 34.8% | FF_TOPD |
-| from power-down | 48.8% | 48.4% | 48.2% | FF_FROMPD |
-| holdover to power-down | 25.6% | 49.6% | 49.5% | FF_HOLDPD |
-| min_pulse | 25.6% | 42.0% | 30.1% | FF_MIN |
+| start-up | 48.6% | 48.6% | 38.8% | 39.5% |
+| injection | 49.0% | 48.9% | 48.8% | 48.8% |
+| reference lost | 48.8% | 48.8% | 48.6% | 48.6% |
+| stuck high | 49.3% | 49.5% | 49.5% | 49.1% |
+| reference return | 28.9% | 48.8% | 30.1% | 24.4% |
+| to holdover | 49.0% | 48.9% | 48.8% | 48.8% |
+| from holdover | 48.8% | 48.8% | 40.4% | 40.1% |
+| to power-down | 35.5% | 42.0% | 34.8% | 41.0% |
+| from power-down | 48.8% | 48.4% | 48.2% | 48.3% |
+| holdover to power-down | 25.6% | 49.6% | 49.5% | 49.5% |
+| min_pulse | 25.6% | 42.0% | 30.1% | 24.4% |
 
 At tt the restart edge closes at 5.232 ns (5.207 ns with the old select), and every first injection keeps a whole high time. The open cuts are not fixed. On the reference's return the open reached sel at 30.058 ns, just after the output had fallen, so that case now shows no cut, and the power-down from injection still cuts a high time to 105.2 ps (42.0%). Both depend on where the open edge lands against the ring (doc/notes/modes-open-cuts-high-time.md), so the tt figure is not a margin.
 
-FF_TEXT
+At ff step 4 changes little. The first injected cycles are the same as with the raise alone: low times of 99.1, 99.5 and 100.5 ps before the injected edge and high times of 115.7, 116.5 and 116.8 ps after it, and sel fell at 9.172 ns, 1 ps after the output's injected rise at 9.171 ns. We have not looked at the select's nodes in this run, so we cannot yet say why the close did not wait for the ring node there. The shortest pulse is again an open cut on the reference's return (61.3 ps at 30.089 ns).
 
 ## Benches to run again
 
@@ -57,4 +57,4 @@ The close path and the loads changed, so these rows need new runs before the sel
 
 ## Status
 
-Open. A close that waits for the ring node depends on the ring running. If the ring node does not rise while sel holds the line on a high reference, as in step 3, t2 stops and the backstop, which is clocked by t2, never comes, so the line stops with sel high. The ring gate in step 4 makes that less likely but does not rule it out for a reference more than about three delays ahead of the natural edge.
+Open. A close that waits for the ring node depends on the ring running. If the ring node does not rise while sel holds the line on a high reference, as in step 3, t2 stops and the backstop, which is clocked by t2, never comes, so the line stops with sel high. The ring gate in step 4 makes that less likely but does not rule it out for a reference more than about three delays ahead of the natural edge. The select is back to its earlier state until these runs are made.
