@@ -23,15 +23,13 @@ Rmask mask_source mask 1k
 Rpfd_rst pfd_rst_source pfd_rst 1k
 
 * The pump stays on hold and the preset switch on, so vctrl sits at the preset voltage near lock
-* through every scenario and the output's timing comes from the line and its select alone. The preset
-* steps up through the re-phases as the logic drives it, and its 1 kOhm source lets vctrl follow within
-* a few ns, where the bench's timeline leaves out the logic's preset search.
+* through every scenario and the output's timing comes from the line and its select alone.
 Vhold hold_source 0 @VDD@
 Vpre_en pre_en_source 0 @VDD@
 Rhold hold_source hold 1k
 Rpre_en pre_en_source pre_en 1k
-Vpreset preset_source 0 PWL(@PRESET@)
-Rpreset preset_source preset 1k
+Vpreset preset_source 0 @PRESET@
+Rpreset preset_source preset 10k
 
 * band and pump code
 Vb0 b0 0 @B0@

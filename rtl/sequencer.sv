@@ -13,8 +13,7 @@ module sequencer #(
   parameter int FINAL_WINDOW  = 128,
   parameter int PUMP_PULSES   = 4,
   parameter int PUMP_CODE     = 0,
-  parameter int TARGET_Q12    = 265,
-  parameter int RAISE_CYCLES  = 6
+  parameter int TARGET_Q12    = 265
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -47,7 +46,6 @@ module sequencer #(
   output logic [2:0]             band,
   output logic [6:0]             code,
   output logic                   rephase_go,
-  output logic                   rephasing,
   output logic                   miss_hold,
   output logic                   holdover,
   output logic                   cal_fail,
@@ -62,7 +60,7 @@ module sequencer #(
 );
   typedef enum logic [4:0] {
     PARK, SETTLE, CLOSE, BAND_TRIAL, BAND_CHECK, BAND_BOTTOM, BAND_TOP, PRESET_TRIAL, PRESET_CHECK,
-    K_PUMP, K_COUNT, K_SOLVE, RAISE, REPHASE_STOP, TRACK, HOLDOVER, FAILED
+    K_PUMP, K_COUNT, K_SOLVE, REPHASE_STOP, TRACK, HOLDOVER, FAILED
   } state_t;
 
   state_t state;
@@ -128,7 +126,6 @@ module sequencer #(
   assign quiet     = !early && !late;
   assign skipped   = miss_sync;
   assign injecting = state == TRACK && track_cycles == 2'd3;
-  assign rephasing = state == RAISE || state == REPHASE_STOP || state == TRACK;
 
   // heartbeat for the host's no-reference timer
   always_ff @(posedge clk or negedge rst_n)
@@ -316,8 +313,8 @@ module sequencer #(
                 preset_result <= fast ? preset : preset + 1'b1;
                 if (returning) begin
                   preset <= fast ? preset : preset + 1'b1;
-                  state  <= RAISE;
-                  timer  <= 8'(RAISE_CYCLES);
+                  state  <= REPHASE_STOP;
+                  timer  <= 8'd2;
                 end else begin
                   state        <= K_PUMP;
                   code         <= 7'(PUMP_CODE);
@@ -351,21 +348,11 @@ module sequencer #(
               code       <= search_code;
               preset     <= preset_result;
               calibrated <= 1'b1;
-              state      <= RAISE;
-              timer      <= 8'(RAISE_CYCLES);
+              state      <= REPHASE_STOP;
+              timer      <= 8'd2;
             end
 
-          // The preset DAC takes up to 75 ns to settle on the raised code, so it does so while the ring
-          // still runs, and the line's stop stays short.
-          RAISE:
-            if (timer != 8'd0) begin
-              timer <= timer - 1'b1;
-            end else begin
-              state <= REPHASE_STOP;
-              timer <= 8'd2;
-            end
-
-          // the line stops low after a whole high time
+          // the line stops low after a whole high time, and vctrl goes back to the preset
           REPHASE_STOP:
             if (timer != 8'd0) begin
               timer <= timer - 1'b1;

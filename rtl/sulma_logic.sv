@@ -11,8 +11,7 @@ module sulma_logic #(
   parameter int PUMP_CODE      = 0,
   parameter int TARGET_Q12     = 265,
   parameter int LOSS_CYCLES    = 8,
-  parameter int TIMEOUT_CYCLES = 128,
-  parameter int PRESET_RAISE   = 2
+  parameter int TIMEOUT_CYCLES = 128
 ) (
   input  logic       rst_n,
   input  logic       reference,
@@ -46,8 +45,7 @@ module sulma_logic #(
 
   // control domain outputs
   logic open_line, reference_enable, mask_state, hold_state, preset_enable, pfd_reset;
-  logic [4:0] preset_code;
-  logic rephase_go, rephasing, miss_hold, holdover_state, calibrated, heartbeat, pump_request, restart_acknowledge;
+  logic rephase_go, miss_hold, holdover_state, calibrated, heartbeat, pump_request, restart_acknowledge;
   logic injecting, skipped, exact, quiet;
   logic gate_released, loop_released;
 
@@ -120,8 +118,8 @@ module sulma_logic #(
     .rise_gray(rise_gray_sync), .fall_gray(fall_gray_sync), .pump_acknowledge(pump_acknowledge_sync),
     .reference_present(reference_present_sync), .missed(missed), .early(early_sync), .late(late_sync),
     .open_line(open_line), .reference_enable(reference_enable), .mask(mask_state), .hold(hold_state),
-    .preset_enable(preset_enable), .pfd_reset(pfd_reset), .preset(preset_code), .band(band), .code(code),
-    .rephase_go(rephase_go), .rephasing(rephasing), .miss_hold(miss_hold), .holdover(holdover_state), .cal_fail(cal_fail),
+    .preset_enable(preset_enable), .pfd_reset(pfd_reset), .preset(preset), .band(band), .code(code),
+    .rephase_go(rephase_go), .miss_hold(miss_hold), .holdover(holdover_state), .cal_fail(cal_fail),
     .calibrated(calibrated), .heartbeat(heartbeat), .pump_request(pump_request),
     .restart_acknowledge(restart_acknowledge), .injecting(injecting), .skipped(skipped), .exact(exact),
     .quiet(quiet)
@@ -179,19 +177,11 @@ module sulma_logic #(
       open    = open_line && !gate_released;
       ref_en  = reference_enable || gate_released;
       mask    = (mask_state && !gate_released) || miss_hold;
-      hold    = (hold_state && !loop_released && !pump_open) || miss_hold;
-      pre_en  = (preset_enable && !loop_released) || miss_hold;
+      hold    = (hold_state && !gate_released && !pump_open) || miss_hold;
+      pre_en  = (preset_enable && !gate_released) || miss_hold;
       pfd_rst = (pfd_reset && !loop_released) || miss_hold;
     end
   end
-
-  // The line's first lap from rest runs slow, so the preset is raised through the re-phase and the laps
-  // after the restart, until the capacitor goes back to the pump with the PFD.
-  always_comb
-    if (rephasing && !loop_released && !miss_hold && !force_open && !force_holdover)
-      preset = preset_code > 5'(31 - PRESET_RAISE) ? 5'd31 : preset_code + 5'(PRESET_RAISE);
-    else
-      preset = preset_code;
 
   assign pd       = power_down;
   assign holdover = holdover_state || miss_hold || force_holdover;

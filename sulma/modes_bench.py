@@ -37,13 +37,6 @@ LOCK_OFFSET = 0.005
 POWER_DOWN_PHASE = 1.97e-9
 HOLDOVER_POWER_DOWN_PHASE = 0.97e-9
 
-# The logic raises the preset DAC by this many codes through each re-phase and the laps after the restart,
-# so the slow first lap from rest ends with the natural edge early, and hands the capacitor back to the pump
-# with the PFD, three and a half periods after the restart edge.
-RAISE_CODES = 2
-PRESET_STEP = 0.6 / 31
-HANDBACK = 3.5
-
 SCENARIOS = ("start_up", "injection", "ref_lost", "stuck_high", "ref_return", "to_holdover", "from_holdover",
              "to_power_down", "from_power_down", "holdover_to_power_down")
 
@@ -124,43 +117,6 @@ def timeline(fref=FREF):
     present = [index for index in range(0, 17) if index <= 3 or 7 <= index]
     changes.sort(key=lambda item: item[0])
     return present, stuck, changes, scenarios, stop, steady
-
-
-def raised_preset(fref=FREF):
-    """Intervals (start, end) in seconds in which the preset sits RAISE_CODES above the lock point.
-
-    The logic raises the code through the re-phase's stop and the laps after the restart. The bench leaves
-    out the preset search that comes before a re-phase on a return, so the code is raised from the start of
-    the holdover or power-down before it instead, while the line is masked or open, which gives vctrl the
-    time the search would have given it. The handback returns the preset to the lock point at once, where
-    the pump would pull vctrl back over a few loop time constants.
-    """
-    period = 1 / fref
-
-    def edge(index):
-        return FIRST_EDGE + index * period
-
-    def fall(index):
-        return edge(index) + period / 2
-
-    return [(0.0, edge(1) + HANDBACK * period), (fall(6), edge(15) + LOGIC_DELAY)]
-
-
-def preset_wave(preset, raised, vdd):
-    """PWL points of the preset source: PRESET, raised by RAISE_CODES steps over each interval of RAISED."""
-    high = min(preset + RAISE_CODES * PRESET_STEP, vdd)
-    points = []
-    for start, end in raised:
-        if start <= 0:
-            points.append((0.0, high))
-        else:
-            points += [(start, preset), (start + CONTROL_EDGE, high)]
-        points += [(end, high), (end + CONTROL_EDGE, preset)]
-    if points[0][0] > 0:
-        points.insert(0, (0.0, preset))
-    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
-        raise MeasureError("raised preset intervals overlap")
-    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
 
 
 def reference_wave(present, stuck, fref, vdd):
@@ -308,14 +264,13 @@ def run(folder, common, fref, name="modes"):
         print(f"band {candidate}: {', '.join(f'{f / 1e9:.4f}' for f in table)} GHz at {', '.join(map(str, GRID))} V")
     print(f"band {band} kept")
     preset = min(preset_for(tables[band], 16 * fref) + LOCK_OFFSET, GRID[-1])
-    print(f"preset {preset:.4f} V, raised by {RAISE_CODES} codes to {preset + RAISE_CODES * PRESET_STEP:.4f} V "
-          f"through the re-phases")
+    print(f"preset {preset:.4f} V")
 
     present, stuck, changes, scenarios, stop, steady = timeline(fref)
     waves = control_waves(changes, vdd)
     period = 1 / fref
     values = common | {
-        "NAME": name, "PRESET": preset_wave(preset, raised_preset(fref), vdd), "SETTLE_TIME": f"{SETTLE_TIME:.4g}", "STOP": f"{stop:.6g}",
+        "NAME": name, "PRESET": f"{preset:.6g}", "SETTLE_TIME": f"{SETTLE_TIME:.4g}", "STOP": f"{stop:.6g}",
         "REF": reference_wave(present, stuck, fref, vdd), "REF_EN": waves["ref_en"], "OPEN": waves["open"],
         "MASK": waves["mask"], "PFD_RST": waves["pfd_rst"],
         "B0": vdd * (band & 1), "B1": vdd * (band >> 1 & 1), "B2": vdd * (band >> 2 & 1),
@@ -323,11 +278,6 @@ def run(folder, common, fref, name="modes"):
     spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/modes.sp", values), minutes=40)
     check_bias(folder / f"{name}_bias.txt", FIRST_EDGE + period)
     result = read_table(folder / f"{name}.txt", COLUMNS)
-    for index in (1, 8, 11, 14):
-        restart = FIRST_EDGE + index * period
-        volts = [float(np.interp(time, result["time"], result["vctrl"])) - preset for time in (restart, restart + period)]
-        print(f"vctrl above the preset at the restart edge {restart * 1e9:.0f} ns and one period later: "
-              f"{volts[0] * 1e3:.1f}, {volts[1] * 1e3:.1f} mV")
     nominal, shortest, found = figures(result, scenarios, FIRST_EDGE + steady * period, fref, vdd)
     missed = missed_flag(result, scenarios, vdd)
     return nominal, shortest, found, missed

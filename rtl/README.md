@@ -73,7 +73,7 @@ Note that this needs two things of the analog core that the first loop does not 
 
 ## Re-phase, holdover and power-down
 
-A re-phase first raises the preset code by `PRESET_RAISE` (2) for `RAISE_CYCLES` (6) control cycles while the ring still runs, so that the DAC settles on it. It then opens the line with the reference gated low and the preset DAC on, waits two control cycles so that the line stops low after a whole high time, and lets the release flops take over. On the next falling edge of the reference the gate is released and the line closes behind it (mask low), so the next reference edge restarts the ring whole. The preset switch stays on at the raised code, and three and a half periods later the pump's hold, the preset switch and the PFD are released together and the code returns to the search's result. The first lap starts from a still line and its natural edge comes late (about 65 ps at 187.5 MHz and 50 to 73 ps at 4 GHz), and the raise is meant to run that lap fast by as much (`doc/notes/modes-rephase-raised-preset.md`). The injection carries part of each lap's error into the next lap's start, so the laps in between are left to settle rather than compared (loop bench, schematic at tt).
+A re-phase opens the line with the reference gated low and the preset DAC on, waits two control cycles so that the line stops low after a whole high time, and then lets the release flops take over. On the next falling edge of the reference the gate, the pump's hold and the preset switch are released and the line closes behind it (mask low), so the next reference edge restarts the ring whole, on the control voltage that the preset switch's charge injection leaves. The PFD is released three and a half periods later. The first lap starts from a still line and its natural edge comes late (about 65 ps at 187.5 MHz), and the injection carries part of each lap's error into the next lap's start, so the laps in between are left to settle rather than compared (loop bench, schematic at tt).
 
 A missed window sets a flop asynchronously, which raises mask, hold, pre_en and holdover and clears lock at once, whether or not the control clock runs. The sequencer then waits in holdover until the ring domain sees the reference again, repeats the preset search and re-phases. Loss of the reference is flagged in the ring domain after 8 clk16 cycles without a change of reference / 4. The flag clears lock asynchronously and stays set until the host has seen it and the reference is back.
 
