@@ -26,7 +26,7 @@ Note that the bench returns the preset to the lock point at the handback, where 
 
 ## Results
 
-Modes bench on this commit, `signoff sim signoff/sulma.toml modes`, share of the nominal period:
+Modes bench with the raise in place, `signoff sim signoff/sulma.toml modes`, share of the nominal period (the raise has since been taken out again, see the status below):
 
 | case | tt before | tt raised | ff before | ff raised |
 |---|---|---|---|---|
