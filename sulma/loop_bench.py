@@ -48,6 +48,7 @@ START_ERROR = 5e-12
 SHARPNESS = 22
 WINDOW_PHASE = 15.5
 RELEASE_LAG = 100e-12
+SLOPE_SPREAD = 3e-12
 
 # Loop gain K = g Icp |d(error)/d(vctrl)| / C, aimed at the middle of the bandwidth and peaking window. The logic's
 # count sees Icp K_dl / C at the corner but not g, the PFD and pump's charge gain near lock, which it takes as
@@ -260,13 +261,20 @@ def check_bias(path, restart):
                            f"restart, the bias has not settled")
 
 
-def correction_sign(table, fref, vdd, start):
-    """First comparison's error after START, and the change of vctrl over it. The two have the same sign when
-    the pump takes the error up: vctrl falls when the natural edge is early (a negative error), since the
-    ring runs faster at a higher vctrl."""
-    reference, errors = loop_figures.comparisons(table, fref, vdd, start)
-    before, after = np.interp([reference[0] - 0.2 / fref, reference[0] + 0.35 / fref], table["time"], table["vctrl"])
-    return errors[0], after - before
+def correction_slope(table, fref, vdd, start, stop):
+    """Least-squares slope of the change of vctrl over each comparison against that comparison's error, from
+    START to STOP, in volts a second. It is positive when the pump takes the errors up: vctrl rises for a late
+    natural edge (a positive error), since the ring runs faster at a higher vctrl. The loop locks a few
+    picoseconds off zero, so the first comparison alone can sit on the lock point. Returns None when the
+    errors span under SLOPE_SPREAD, where no sign can be told."""
+    reference, errors = loop_figures.comparisons(table, fref, vdd, start, stop)
+    if len(errors) < 4:
+        raise MeasureError(f"{len(errors)} comparisons for the correction's sign, need 4")
+    if np.ptp(errors) < SLOPE_SPREAD:
+        return None
+    before = np.interp(reference - 0.2 / fref, table["time"], table["vctrl"])
+    after = np.interp(reference + 0.35 / fref, table["time"], table["vctrl"])
+    return float(np.polyfit(errors, after - before, 1)[0])
 
 
 def calibration(folder, common, stepped):
@@ -368,8 +376,11 @@ def main(argv=None):
 
         loop_table = read_table(folder / "loop.txt", loop_figures.COLUMNS)
         run = released(restart, fref)
-        first, moved = correction_sign(loop_table, fref, vdd, run)
-        print(f"transistor run: first error {first * 1e12:+.2f} ps, vctrl moved {moved * 1e3:+.3f} mV after it")
+        first = loop_figures.first_error(loop_table, fref, vdd, run)
+        slope = correction_slope(loop_table, fref, vdd, run, run + LOCK_CYCLES * period)
+        print(f"transistor run: first error {first * 1e12:+.2f} ps, vctrl moves "
+              + ("by an undecided slope, the errors span too little" if slope is None
+                 else f"{slope * 1e-9:+.4f} mV per ps of error over each comparison"))
         found, errors = loop_figures.figures(loop_table, fref, vdd, vcc, run, run + LOCK_CYCLES * period)
         for cycle, error in enumerate(errors):
             print(f"transistor run, cycle {cycle}: phase error {error * 1e12:+.2f} ps")
@@ -390,7 +401,7 @@ def main(argv=None):
     finally:
         measuring.shutdown(cancel_futures=True)
 
-    right = first * moved > 0
+    right = slope is not None and slope > 0
     print("initial_error_ps and settling_error_ps come from the settling run (behavioural ring and dividers, "
           "transistor gates, converters, PFD and pump); the rest from the transistor run, started in lock")
     print(f"preset_vctrl = {preset:.4f}")

@@ -173,17 +173,38 @@ def test_step_response_sign_and_scale():
         model_step_response(2.5, 10)
 
 
-def test_correction_sign_of_the_first_comparison_in_both_orders():
-    from sulma.loop_bench import correction_sign
+def pumped_loop(errors, volts_per_second):
+    """synthetic_loop with vctrl stepping by VOLTS_PER_SECOND times each error 0.1 period after its comparison."""
+    table = synthetic_loop(errors)
+    period, time = 1 / 250e6, table["time"]
+    vctrl = np.full_like(time, 0.6)
+    for cycle, error in enumerate(errors, 1):
+        vctrl += volts_per_second * error * (time > cycle * period + 0.1 * period)
+    table["vctrl"] = vctrl
+    return table
 
-    for errors, falling in (([-30e-12, -20e-12], True), ([25e-12, 10e-12], False)):
-        table = synthetic_loop(errors)
-        if falling:
-            table["vctrl"] = table["vctrl"][::-1].copy()
-        first, moved = correction_sign(table, 250e6, 1.2, 1e-9)
-        assert first == pytest.approx(errors[0], abs=1e-12)
-        assert first * moved > 0
-    table = synthetic_loop([-30e-12])
+
+def test_correction_slope_sign_and_scale():
+    from sulma.loop_bench import correction_slope
+
+    errors = [-12e-12, 9e-12, 2e-12, 6e-12, -3e-12, 1e-12]
+    for gain in (0.4e9, -0.4e9):
+        assert correction_slope(pumped_loop(errors, gain), 250e6, 1.2, 1e-9, 1) == pytest.approx(gain, rel=0.05)
+
+    # a steady drift under every change (a pump's static offset) leaves the slope alone
+    table = pumped_loop(errors, 0.4e9)
+    table["vctrl"] = table["vctrl"] + 1e-4 * table["time"] / table["time"][-1]
+    assert correction_slope(table, 250e6, 1.2, 1e-9, 1) == pytest.approx(0.4e9, rel=0.1)
+
+
+def test_correction_slope_undecided_or_missing():
+    from sulma.loop_bench import correction_slope
+
+    flat = [-1.5e-12, -1.0e-12, -0.5e-12, -1.2e-12, -0.8e-12]
+    assert correction_slope(pumped_loop(flat, 0.4e9), 250e6, 1.2, 1e-9, 1) is None
+    with pytest.raises(MeasureError):
+        correction_slope(pumped_loop([-10e-12, 8e-12, 2e-12], 0.4e9), 250e6, 1.2, 1e-9, 1)
+    table = pumped_loop([-10e-12, 8e-12, 2e-12, 5e-12, -1e-12], 0.4e9)
     table["ring_pfd"] = np.zeros_like(table["ring_pfd"])
     with pytest.raises(MeasureError):
-        correction_sign(table, 250e6, 1.2, 1e-9)
+        correction_slope(table, 250e6, 1.2, 1e-9, 1)
