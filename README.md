@@ -69,11 +69,11 @@ runner `model/tb_lock.sv`, which runs in Icarus Verilog.
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
 models, or from the real-number model where the table says so. Unless a row names another run, the
-figures come from `.ci/run` on a clean clone of commit 5f94e2d with an empty HOME, which runs
-`signoff run signoff/sulma.toml` (the commits after it change the crossings document, the design review
-and the loop bench's handling of a band whose table does not rise with vctrl, which only the ss run at
-250 MHz reaches). The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and
-HBT) and ff (1.26 V, 2.625 V, -40 C, fast passives and HBT). The specification's limits are in
+figures come from `.ci/run` on a clean clone of commit faa7620 with an empty HOME and the distribution's
+own Python, which runs `signoff run signoff/sulma.toml`. The commits after it change documents, pending
+texts and the loop bench's figure for the pump's correction, whose values below come from the same runs'
+tables. The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and HBT) and
+ff (1.26 V, 2.625 V, -40 C, fast passives and HBT). The specification's limits are in
 `signoff/sulma.limits.toml`, and the project's own rows in `signoff/sulma.toml`. `doc/crossings.rst` has
 the blocks at the crossings of these corners.
 
@@ -89,30 +89,33 @@ whole core 5 ps late of the lock point of the same fit and runs sixteen comparis
 a half reference periods after the restart, when the logic releases the PFD. The rows judge the last
 eight. At 250 MHz it goes on with a 20 ps step of the reference's phase.
 
-| figure | limit | run | tt 187.5 / 250 MHz | ss | ff |
+| figure | limit | run | tt 187.5 / 250 MHz | ss 187.5 / 250 MHz | ff 187.5 / 250 MHz |
 |---|---|---|---|---|---|
-| phase error at the start | at least 50 ps | settling | 66.2 / 58.2 ps | - / 58.2 ps | - / 55.9 ps |
-| largest error, last 8 cycles | at most 7 ps | settling | 0.29 / 0.05 ps | - / 0.89 ps | - / 0.47 ps |
-| first compared error after the restart | at most 30 ps | transistor | 20.4 / 8.64 ps | - / 0.27 ps | - / 15.4 ps |
-| largest error, last 8 cycles | at most 7 ps | transistor | 4.38 / 2.00 ps | - / 3.97 ps | - / 5.19 ps |
-| vctrl drift, last 8 cycles | at most 2 mV | transistor | 1.82 / 0.60 mV | - / 2.17 mV | - / 4.49 mV |
-| reference spur, untrimmed | at most -30 dBc | transistor | -30.7 / -30.7 dBc | - / -24.6 dBc | - / -32.1 dBc |
-| offset at the mux inputs, natural less reference edge | (1 ps systematic budget) | transistor | -3.10 / -2.43 ps | - / -7.14 ps | - / -1.41 ps |
-| periods without exactly 16 output edges | none | transistor | 0 / 0 | - / 0 | - / 0 |
-| power, both supplies | at most 60 mW at 4 GHz | transistor | 54.6 / 58.5 mW | | |
-| phase-step response against the model | within 20% | transistor and model | - / 127% | - / 91% | - / 138% |
+| phase error at the start | at least 50 ps | settling | 66.1 / 58.1 ps | 65.0 / 58.1 ps | - / - |
+| largest error, last 8 cycles | at most 7 ps | settling | 2.46 / 1.69 ps | 2.80 / 1.54 ps | - / - |
+| first compared error after the restart | at most 30 ps | transistor | 12.9 / 1.48 ps | 5.52 / 13.7 ps | - / - |
+| largest error, last 8 cycles | at most 7 ps | transistor | 1.63 / 1.05 ps | 2.51 / 4.36 ps | - / - |
+| vctrl drift, last 8 cycles | at most 2 mV | transistor | 2.02 / 1.78 mV | 1.76 / 0.82 mV | - / - |
+| reference spur, untrimmed | at most -30 dBc | transistor | -34.9 / -34.5 dBc | -43.8 / -22.0 dBc | - / - |
+| offset at the mux inputs, natural less reference edge | (1 ps systematic budget) | transistor | -2.22 / -1.81 ps | -3.24 / -7.92 ps | - / - |
+| pump's correction, vctrl change against the error | positive | transistor | +0.072 / +0.101 mV/ps | +0.073 / +0.111 mV/ps | - / - |
+| periods without exactly 16 output edges | none | transistor | 0 / 0 | 0 / 0 | - / - |
+| power, both supplies | at most 60 mW at 4 GHz | transistor | 54.2 / 58.1 mW | | |
+| phase-step response against the model | within 20% | transistor and model | - / 124% | - / 91% | - / - |
 
 The first lap after the restart starts from a still line and ends late, and the injection carries part
 of each lap's error into the next, so the PFD is released only after three laps
 (`doc/notes/loop-restart-laps.md`). The same carry makes the transistor loop answer a phase step unlike
-the discrete-time model. At ss and ff and 187.5 MHz the held search runs stop with a time step too small
-at the PFD's release (25 ns) on the KLU solver; the same ss deck without KLU runs to its end. At ss and
-250 MHz the neighbour band's table did not rise with vctrl, which stopped the bench in the CI run. The
-bench now passes such a band over, and the ss column at 250 MHz comes from
-`signoff sim signoff/sulma.toml loop --corner ss --at fref=250e6` on the last commit: the loop locks, but
-the natural edge sits 7.1 ps from the reference at the mux inputs, which puts the spur at -24.6 dBc, and
-the first error (0.27 ps) is too small to show the correction's sign. At ff and 250 MHz the loop locks, but vctrl still moves 4.5 mV over the last 8 cycles. All
-of this is open in `signoff/pending`.
+the discrete-time model (`doc/notes/model-agreement-carry.md`). The pump's correction is the slope of
+vctrl's change over each comparison against its error, from the same runs' tables; the CI run printed
+the older figure of the first comparison alone, which reads 0 at tt and 250 MHz, where the first error
+(-1.48 ps) sits on the loop's own lock point (`doc/notes/loop-start-and-gain.md`). At ss and 250 MHz the
+natural edge locks 7.9 ps early at the mux inputs, which puts the spur at -22.0 dBc. At ff the
+transistor run loses the ring's cycle at the first injections after the restart at both reference ends:
+at 187.5 MHz its first compared error is -1188 ps, and at 250 MHz the reference gate stops firing and the
+pump drives the ring down to 2.9 GHz, so the bench stops. This is the slow first lap after a re-phase
+that the modes bench shows at ff (`doc/notes/modes-ff-first-injection-lost.md`). All of this is open in
+`signoff/pending`.
 
 ### Model
 
@@ -122,10 +125,10 @@ reference ends, and with the band forced to each neighbour that can reach the fr
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock time from reset, worst | at most 10 us | 9.28 us | 9.27 us | 9.68 us |
-| loop bandwidth, lowest | at least 4 MHz | 9.32 MHz | 10.95 MHz | 7.32 MHz |
-| loop bandwidth, highest | at most 12 MHz | 13.16 MHz | 15.50 MHz | 10.87 MHz |
-| jitter-transfer peaking, over all output edges | at most 0.5 dB | 0.93 dB | 1.06 dB | 0.79 dB |
+| lock time from reset, worst | at most 10 us | 9.27 us | 9.26 us | 9.69 us |
+| loop bandwidth, lowest | at least 4 MHz | 4.25 MHz | 4.97 MHz | 3.48 MHz |
+| loop bandwidth, highest | at most 12 MHz | 5.91 MHz | 7.27 MHz | 4.93 MHz |
+| jitter-transfer peaking, over all output edges | at most 0.5 dB | 0.47 dB | 0.57 dB | 0.40 dB |
 | charge of the PFD and pump near lock, per Icp times the offset | 0.95 to 1.05 | 2.06 | 2.40 | 1.75 |
 
 The logic sets the pump's code for a loop gain of 0.135 from its count, which sees Icp K_dl / C alone.
@@ -177,7 +180,7 @@ prints the shortest output high or low time as a share of the period.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| shortest high or low time | at least 40% | 20.6% | 39.3% | no figure |
+| shortest high or low time | at least 40% | 20.9% | 39.4% | no figure |
 
 The first injection after a re-phase cuts a low time, because the line's first lap from rest runs slow
 (`doc/notes/modes-rephase-first-lap.md`), and open forces the select high with no retiming onto the
@@ -194,7 +197,7 @@ From the bench `power` at tt with the ring at 4 GHz and the mask set, each block
 
 | block | budget (mW) | power (mW) |
 |---|---|---|
-| delay line (three stages and the mux) | 12 | 11.75 |
+| delay line (three stages and the mux) | 12 | 11.69 |
 | cmos2cml, three fast and three static | 5 | 5.91 |
 | select | 6 | 10.58 |
 | edge gates | 4 | 7.97 |
@@ -204,10 +207,11 @@ From the bench `power` at tt with the ring at 4 GHz and the mask set, each block
 | v2i and bias | 2 | 3.43 |
 | pump | 1.5 | 0.70 |
 | PFD and TSPC | 1 | 0.29 |
-| total | 50 | 58.21 |
+| total | 50 | 58.15 |
 
-The plots below come from the same CI run: the settling runs at 250 MHz (tt and ff, the corners where
-the loop bench finished), the tuning curves at tt and the model's loop gain at tt. They are drawn by `doc/plots/make_plots.py`.
+The plots below come from the same CI run: the settling runs at 250 MHz at tt, ss and ff (at ff the
+settling run settled, and the transistor run after it lost the ring), the tuning curves at tt and the
+model's loop gain at tt. They are drawn by `doc/plots/make_plots.py`.
 
 ![lock transient](doc/plots/lock_transient.png)
 ![tuning curves](doc/plots/tuning.png)
