@@ -377,10 +377,10 @@ def main(argv=None):
         loop_table = read_table(folder / "loop.txt", loop_figures.COLUMNS)
         run = released(restart, fref)
         first = loop_figures.first_error(loop_table, fref, vdd, run)
-        slope = correction_slope(loop_table, fref, vdd, run, run + LOCK_CYCLES * period)
+        correction = correction_slope(loop_table, fref, vdd, run, run + LOCK_CYCLES * period)
         print(f"transistor run: first error {first * 1e12:+.2f} ps, vctrl moves "
-              + ("by an undecided slope, the errors span too little" if slope is None
-                 else f"{slope * 1e-9:+.4f} mV per ps of error over each comparison"))
+              + ("by an undecided slope, the errors span too little" if correction is None
+                 else f"{correction * 1e-9:+.4f} mV per ps of error over each comparison"))
         found, errors = loop_figures.figures(loop_table, fref, vdd, vcc, run, run + LOCK_CYCLES * period)
         for cycle, error in enumerate(errors):
             print(f"transistor run, cycle {cycle}: phase error {error * 1e12:+.2f} ps")
@@ -401,7 +401,7 @@ def main(argv=None):
     finally:
         measuring.shutdown(cancel_futures=True)
 
-    right = slope is not None and slope > 0
+    right = correction is not None and correction > 0
     print("initial_error_ps and settling_error_ps come from the settling run (behavioural ring and dividers, "
           "transistor gates, converters, PFD and pump); the rest from the transistor run, started in lock")
     print(f"preset_vctrl = {preset:.4f}")
