@@ -47,6 +47,19 @@ mux inputs, and the spur there is -28.9 dBc. The run started late had not reache
 cycles, so its -39.3 dBc is not the lock's figure. The spur row follows the systematic offset of the
 lock point (doc/notes/mux_mismatch-offset.md).
 
+## ff at 250 MHz and the late start
+
+In CI's run of faa7620 the transistor run at ff and 250 MHz, started 5 ps late, lost the ring's cycle
+after the restart: the reference gate fired only now and then from 9 ns on, the PFD pumped down on the
+lone ring gates, and the ring slowed to 2.9 GHz before the bench stopped. The same bench started 5 ps
+early (a copy of the tree, `signoff sim signoff/sulma.toml loop --corner ff --at fref=250e6`) locks:
+settled error 2.03 ps, vctrl drift 1.08 mV, spur -29.3 dBc, first error -13.7 ps, and the correction's
+slope +0.102 mV/ps. That run also showed that the bench printed correction_sign_ok = 0 at 250 MHz
+whatever the slope, because the phase step's model reused the variable; this is mended. At ff the
+first laps after the restart come late (+67 ps in the held run at 0.668 V), and a late start adds to it.
+Now that the correction's sign comes from the slope, the early start is the better one; it has not yet
+been run at the other corners with the mux's new tail.
+
 ## ff at 187.5 MHz
 
 At ff and 187.5 MHz the bench keeps band 0, the only band that reaches 3.0 GHz, at about 0.48 V. The
