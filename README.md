@@ -114,7 +114,9 @@ natural edge locks 7.9 ps early at the mux inputs, which puts the spur at -22.0 
 transistor run loses the ring's cycle at the first injections after the restart at both reference ends:
 at 187.5 MHz its first compared error is -1188 ps, and at 250 MHz the reference gate stops firing and the
 pump drives the ring down to 2.9 GHz, so the bench stops. This is the slow first lap after a re-phase
-that the modes bench shows at ff (`doc/notes/modes-ff-first-injection-lost.md`). All of this is open in
+that the modes bench shows at ff (`doc/notes/modes-ff-first-injection-lost.md`). The same bench started
+5 ps early of the fit locks at ff and 250 MHz (2.03 ps, vctrl drift 1.08 mV, spur -29.3 dBc, from
+`signoff sim signoff/sulma.toml loop --corner ff --at fref=250e6` on a copy of the tree with that start). All of this is open in
 `signoff/pending`.
 
 ### Model
