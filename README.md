@@ -54,7 +54,7 @@ select and t3 the ring's edge gate.
 
 The logic (`rtl/`, synthesisable SystemVerilog) holds the line open while the bias settles, then
 calibrates by counting with injection off: the band, the preset code and the pump's current code for a
-loop gain of 0.135. It re-phases the line onto the reference, detects lock and loss of lock, and keeps
+loop gain inside the window around 0.135. It re-phases the line onto the reference, detects lock and loss of lock, and keeps
 the ring running in holdover when a window is missed or the reference is lost. Its registers select
 power-down, injection and forced holdover. `rtl/README.md` has its ports, registers, clock domains and
 calibration steps.
@@ -133,7 +133,7 @@ reference ends, and with the band forced to each neighbour that can reach the fr
 | jitter-transfer peaking, over all output edges | at most 0.5 dB | 0.47 dB | 0.57 dB | 0.40 dB |
 | charge of the PFD and pump near lock, per Icp times the offset | 0.95 to 1.05 | 2.06 | 2.40 | 1.75 |
 
-The logic sets the pump's code for a loop gain of 0.135 from its count, which sees Icp K_dl / C alone.
+The logic sets the pump's code from its count, which sees Icp K_dl / C alone.
 The PFD and pump deliver about twice the charge that Icp predicts near lock (the dummy-side switches never
 turn fully off for pulses under about 120 ps, `doc/notes/charge_pump-near-lock-gain.md`), so the logic
 takes that charge gain as 2.06, its value at tt, and aims the count at 0.142, because the loop gain at
