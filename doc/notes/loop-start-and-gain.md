@@ -57,8 +57,22 @@ settled error 2.03 ps, vctrl drift 1.08 mV, spur -29.3 dBc, first error -13.7 ps
 slope +0.102 mV/ps. That run also showed that the bench printed correction_sign_ok = 0 at 250 MHz
 whatever the slope, because the phase step's model reused the variable; this is mended. At ff the
 first laps after the restart come late (+67 ps in the held run at 0.668 V), and a late start adds to it.
-Now that the correction's sign comes from the slope, the early start is the better one; it has not yet
-been run at the other corners with the mux's new tail.
+Now that the correction's sign comes from the slope, the early start is the better one. The same copy
+of the tree, with the mended verdict, at tt and ss (`signoff sim signoff/sulma.toml loop`, schematic):
+
+| corner, fref | settled error | vctrl drift | spur | mux offset | correction |
+|---|---|---|---|---|---|
+| tt, 187.5 MHz | 1.93 ps | 0.34 mV | -31.0 dBc | -4.47 ps | right |
+| tt, 250 MHz | 2.16 ps | 0.09 mV | -30.7 dBc | -3.58 ps | right |
+| ss, 187.5 MHz | 3.26 ps | 0.62 mV | -38.7 dBc | -4.70 ps | right |
+| ss, 250 MHz | 4.39 ps | 0.36 mV | -21.9 dBc | -8.16 ps | right |
+| ff, 250 MHz | 2.03 ps | 1.08 mV | -29.3 dBc | | right |
+
+With the early start every lock row holds at tt, ss and ff at 250 MHz, and the spur is left open at ss
+and ff at 250 MHz and close to its limit at tt, because the loop settles on its own lock point, a few
+picoseconds early at the mux inputs. The late start of the present bench had not reached that point at
+tt, which is why its spur read 4 dB better there. The bench keeps the late start until the early one
+has been through a whole CI run.
 
 ## ff at 187.5 MHz
 
