@@ -68,8 +68,8 @@ of the tree, with the mended verdict, at tt and ss (`signoff sim signoff/sulma.t
 | ss, 250 MHz | 4.39 ps | 0.36 mV | -21.9 dBc | -8.16 ps | right |
 | ff, 250 MHz | 2.03 ps | 1.08 mV | -29.3 dBc | | right |
 
-With the early start every lock row holds at tt, ss and ff at 250 MHz, and the spur is left open at ss
-and ff at 250 MHz and close to its limit at tt, because the loop settles on its own lock point, a few
+With the early start the lock rows other than the spur hold at tt and ss at both reference ends and at ff
+at 250 MHz (ff at 187.5 MHz was not run this way). The spur is left open at ss and ff at 250 MHz and close to its limit at tt, because the loop settles on its own lock point, a few
 picoseconds early at the mux inputs. The late start of the present bench had not reached that point at
 tt, which is why its spur read 4 dB better there. The bench keeps the late start until the early one
 has been through a whole CI run.
