@@ -106,6 +106,33 @@ def central_band(tables, target):
     return min(distance, key=distance.get)
 
 
+def choose_band(bands, measure, target):
+    """The band for TARGET, from the band search BANDS at mid-scale: of the nearest band and its neighbour on
+    the target's side, the one whose control voltage lies nearest mid-scale, so drift has room either way.
+    MEASURE takes a list of bands and returns {band: tuning table}. Returns (band, tables)."""
+    nearest, other = neighbour(bands, target)
+    candidates = [band for band in (nearest, other) if band is not None]
+    tables = measure(candidates)
+    return central_band(tables, target), tables
+
+
+def keep_band(folder, common, target):
+    """Free ring of every band at mid-scale, then the tuning tables of the two bands that choose_band weighs.
+    Returns (band, tables)."""
+    bands = free_ring(folder, "band", common, [(band, 0.6) for band in range(BANDS)])
+    print(f"band search: {', '.join(f'{frequency / 1e9:.3f}' for frequency in bands)} GHz at 0.6 V")
+
+    def measure(candidates):
+        found = free_ring(folder, "table", common, [(band, volts) for band in candidates for volts in GRID])
+        return {band: found[index * len(GRID):(index + 1) * len(GRID)] for index, band in enumerate(candidates)}
+
+    band, tables = choose_band(bands, measure, target)
+    for candidate, table in tables.items():
+        print(f"band {candidate}: {', '.join(f'{f / 1e9:.4f}' for f in table)} GHz at {', '.join(map(str, GRID))} V")
+    print(f"band {band} kept")
+    return band, tables
+
+
 def phase_slope(frequencies, volts):
     """Change of the natural edge's time over 16 periods per volt of vctrl, from the tuning table."""
     gradient = np.gradient(np.asarray(frequencies, dtype=float), GRID)
@@ -319,22 +346,8 @@ def main(argv=None):
         # table runs
         calibration_job = measuring.submit(calibration, folder, common, stepped)
 
-        # Band: the one that needs vctrl nearest mid-scale, so drift has room either way. The band nearest 16 fref
-        # at mid-scale can still hold the target at one end of its range, so its neighbour on the target's side
-        # is measured too.
-        bands = free_ring(folder, "band", common, [(band, 0.6) for band in range(BANDS)])
-        nearest, other = neighbour(bands, 16 * fref)
-        print(f"band search: {', '.join(f'{frequency / 1e9:.3f}' for frequency in bands)} GHz at 0.6 V; "
-              f"bands {nearest} and {other}")
-        candidates = [band for band in (nearest, other) if band is not None]
-        found = free_ring(folder, "table", common, [(band, volts) for band in candidates for volts in GRID])
-        tables = {band: found[index * len(GRID):(index + 1) * len(GRID)] for index, band in enumerate(candidates)}
-        band = central_band(tables, 16 * fref)
+        band, tables = keep_band(folder, common, 16 * fref)
         table = tables[band]
-        for candidate in candidates:
-            print(f"band {candidate}: {', '.join(f'{f / 1e9:.4f}' for f in tables[candidate])} GHz at "
-                  f"{', '.join(map(str, GRID))} V")
-        print(f"band {band} kept")
         parameters = calibration_job.result()
 
         # Two whole-core runs with the pump held give the natural edge's error against vctrl over the laps that

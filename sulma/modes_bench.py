@@ -16,7 +16,7 @@ import numpy as np
 
 from . import spice
 from .edges import MeasureError, crossings, read_table
-from .loop_bench import BANDS, GRID, SETTLE_TIME, central_band, check_bias, free_ring, neighbour, preset_for
+from .loop_bench import GRID, SETTLE_TIME, check_bias, keep_band, preset_for
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 250e6
@@ -239,30 +239,10 @@ def figures(table, scenarios, steady_start, fref, vdd):
     return nominal, 100 * shortest / nominal, found
 
 
-def choose_band(bands, measure, target):
-    """The band that the loop bench keeps for TARGET, from the band search BANDS at mid-scale: of the nearest
-    band and its neighbour on the target's side, the one whose control voltage lies nearest mid-scale.
-    MEASURE takes a list of bands and returns {band: tuning table}. Returns (band, tables)."""
-    nearest, other = neighbour(bands, target)
-    candidates = [band for band in (nearest, other) if band is not None]
-    tables = measure(candidates)
-    return central_band(tables, target), tables
-
-
 def run(folder, common, fref, name="modes"):
     """Free ring, then the core through every scenario. Returns the figures."""
     vdd = common["VDD"]
-    bands = free_ring(folder, "band", common, [(band, 0.6) for band in range(BANDS)])
-    print(f"band search: {', '.join(f'{frequency / 1e9:.3f}' for frequency in bands)} GHz at 0.6 V")
-
-    def measure(candidates):
-        found = free_ring(folder, "table", common, [(band, volts) for band in candidates for volts in GRID])
-        return {band: found[index * len(GRID):(index + 1) * len(GRID)] for index, band in enumerate(candidates)}
-
-    band, tables = choose_band(bands, measure, 16 * fref)
-    for candidate, table in tables.items():
-        print(f"band {candidate}: {', '.join(f'{f / 1e9:.4f}' for f in table)} GHz at {', '.join(map(str, GRID))} V")
-    print(f"band {band} kept")
+    band, tables = keep_band(folder, common, 16 * fref)
     preset = min(preset_for(tables[band], 16 * fref) + LOCK_OFFSET, GRID[-1])
     print(f"preset {preset:.4f} V")
 

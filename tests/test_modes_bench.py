@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from sulma.edges import MeasureError, read_table
-from sulma.loop_bench import GRID
-from sulma.modes_bench import (COLUMNS, choose_band, control_waves, figures, missed_flag, nominal_period,
+from sulma.loop_bench import GRID, choose_band
+from sulma.modes_bench import (COLUMNS, control_waves, figures, missed_flag, nominal_period,
                                pulses, reference_wave, scenario_pulses, timeline)
 
 PERIOD = 250e-12
