@@ -21,7 +21,7 @@ The tail now sits over 5 units (R1), 2.4 times a stage's resistance, and R5 is 2
 
 mux_delay now runs a free ring (the delay line on a bias and v2i of its own, so that the measured tails keep their vtn) to find the bands in use. The lowest is the first band that reaches 3.0 GHz at 0.9 V, and the highest the last that stays under 4.0 GHz at 0.3 V. The bench prints the tail's drop, collector-emitter voltage and current against a stage's over those bands at 0.3 and 0.9 V, and `tail_vre_min_v` is the smaller of the band-2 sweep and the bands in use. A band search that finds nothing leaves -1, which fails the rows.
 
-mux_delay after the fix (schematic):
+mux_delay after the fix (schematic, `signoff sim signoff/sulma.toml mux_delay --corner C`, with `--at temp=-40` at ss; CI's run of faa7620 gives the same figures):
 
 | figure | tt | ss | ff | ss at -40 C |
 |---|---|---|---|---|
