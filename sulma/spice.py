@@ -1,7 +1,10 @@
 """Running ngspice decks made from the project's templates."""
 
+import os
 import re
 import subprocess
+import tempfile
+import threading
 from pathlib import Path
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|doAnalyses|"
@@ -24,19 +27,38 @@ def fill(template, values):
 
 
 def run(deck, text, minutes=30):
-    """Write and run one deck in batch mode. Returns the log's text."""
+    """Write and run one deck in batch mode. Returns the log's text, which ends with ngspice's CPU time."""
     deck = Path(deck)
     deck.write_text(text)
     log = deck.with_suffix(".log")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck}: ngspice ran over {minutes} minutes") from None
-    output = done.stdout + done.stderr
+    stopped = threading.Event()
+
+    def stop(process):
+        stopped.set()
+        process.kill()
+
+    with tempfile.TemporaryFile("w+") as standard, tempfile.TemporaryFile("w+") as errors:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=standard, stderr=errors,
+                                   text=True)
+
+        # Reaped with wait4 for the run's own CPU time, which the bench's other runs in parallel threads would
+        # blur in the process's children total. The timer stands in for wait's timeout.
+        timer = threading.Timer(minutes * 60, stop, (process,))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        standard.seek(0)
+        errors.seek(0)
+        output = standard.read() + errors.read()
+    output += f"\nngspice CPU time {usage.ru_utime + usage.ru_stime:.1f} s\n"
     log.write_text(output)
-    if done.returncode or (found := ERROR.search(output)):
-        line = found.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
+    if stopped.is_set():
+        raise SimulationError(f"{deck}: ngspice ran over {minutes} minutes")
+    if process.returncode or (found := ERROR.search(output)):
+        line = found.group(0) if process.returncode == 0 else f"exit code {process.returncode}"
         raise SimulationError(f"{deck}: ngspice failed ({line}); see {log}")
     return output
 
