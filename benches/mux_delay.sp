@@ -167,34 +167,17 @@ end
 echo tail_vre_band2_min_v = $tail_vre_min
 
 * bands in use
-* The lowest band in use is the first that reaches 3.0 GHz at 0.9 V, and the highest the last that
-* is under 4.0 GHz at 0.3 V. A band found nowhere leaves -1, which fails the degeneration rows.
+* The highest band in use is the last that is under 4.0 GHz at 0.3 V, and the lowest the first that
+* reaches 3.0 GHz at 0.9 V. A band found nowhere leaves -1, which fails the degeneration rows.
+* Each search runs only bands near its threshold, so its runs end at 3.2 and 3.5 ns, which hold six
+* rises down to 2.0 and 1.8 GHz. The search at 0.9 V starts three bands under the highest, about where
+* the threshold lies, and walks up or down until it has crossed it.
 set band_lowest = -1
 set band_highest = -1
 alter @vhand_p[pwl] = [ 0 $&high_level 150p $&high_level 175p $&low_level ]
 alter @vhand_n[pwl] = [ 0 $&low_level 150p $&low_level 175p $&high_level ]
 alter @vclock_p[pulse] = [ $&low_level $&low_level 200p 25p 25p 475p 1n ]
 alter @vclock_n[pulse] = [ $&high_level $&high_level 200p 25p 25p 475p 1n ]
-alter vcontrol dc = 0.9
-foreach band 0 1 2 3 4 5 6 7
-  if $band_lowest lt 0
-    let level = supply * ($band % 2)
-    alter vbit0 dc = $&level
-    let level = supply * (floor($band / 2) % 2)
-    alter vbit1 dc = $&level
-    let level = supply * floor($band / 4)
-    alter vbit2 dc = $&level
-    tran 2.5p 4.5n 0 2.5p
-    meas tran first when v(t3_p)=v(t3_n) rise=3
-    meas tran last when v(t3_p)=v(t3_n) rise=6
-    let frequency = 3 / (last - first) / 1e9
-    echo ring_b{$band}_0p9_ghz = $&frequency
-    if frequency ge 3.0
-      set band_lowest = $band
-    end
-    destroy all
-  end
-end
 
 alter vcontrol dc = 0.3
 foreach band 7 6 5 4 3 2 1 0
@@ -205,7 +188,7 @@ foreach band 7 6 5 4 3 2 1 0
     alter vbit1 dc = $&level
     let level = supply * floor($band / 4)
     alter vbit2 dc = $&level
-    tran 2.5p 4.5n 0 2.5p
+    tran 2.5p 3.2n 0 2.5p
     meas tran first when v(t3_p)=v(t3_n) rise=3
     meas tran last when v(t3_p)=v(t3_n) rise=6
     let frequency = 3 / (last - first) / 1e9
@@ -214,6 +197,54 @@ foreach band 7 6 5 4 3 2 1 0
       set band_highest = $band
     end
     destroy all
+  end
+end
+
+alter vcontrol dc = 0.9
+if $band_highest ge 0
+  let guess = $band_highest - 3
+  if guess lt 0
+    let guess = 0
+  end
+  set band = $&guess
+  set direction = 0
+  set searching = 1
+  repeat 8
+    if $searching eq 1
+      let level = supply * ($band % 2)
+      alter vbit0 dc = $&level
+      let level = supply * (floor($band / 2) % 2)
+      alter vbit1 dc = $&level
+      let level = supply * floor($band / 4)
+      alter vbit2 dc = $&level
+      tran 2.5p 3.5n 0 2.5p
+      meas tran first when v(t3_p)=v(t3_n) rise=3
+      meas tran last when v(t3_p)=v(t3_n) rise=6
+      let frequency = 3 / (last - first) / 1e9
+      echo ring_b{$band}_0p9_ghz = $&frequency
+      if frequency ge 3.0
+        set band_lowest = $band
+        if $direction gt 0
+          set searching = 0
+        end
+        if $band eq 0
+          set searching = 0
+        end
+        set direction = -1
+        let next = $band - 1
+      else
+        if $direction lt 0
+          set searching = 0
+        end
+        if $band eq 7
+          set searching = 0
+        end
+        set direction = 1
+        let next = $band + 1
+      end
+      set band = $&next
+      destroy all
+    end
   end
 end
 echo band_lowest_in_use = $band_lowest
