@@ -369,9 +369,9 @@ PFD_PERIOD = 4e-9
 PFD_FIRST = 1e-9
 PFD_EDGE = 40e-12
 PFD_WIDTH = 2e-9
-NEAR_LOCK = 20e-12
 PFD_WARM_UP = 2
-OFFSETS = (-5e-12, 5e-12, -20e-12, 20e-12, -50e-12, 50e-12)
+# Offsets near lock only, since the pump's charge is not linear in the pulse width further out
+OFFSETS = (-5e-12, 5e-12, -20e-12, 20e-12)
 
 
 def driver_wave(vdd, starts):
@@ -402,10 +402,7 @@ def detector(folder, common, icp):
     # the first comparison after the clear is swallowed by design, so the checks start at the second
     for start in starts[1:]:
         pulse_overlap(table["time"], table["up"], table["dn"], vdd / 2, start - 0.3e-9, start + PFD_PERIOD - 0.3e-9)
-
-    # The gain comes from the offsets near lock, because the pump's charge is not linear in the pulse width
-    near = [index for index, offset in enumerate(OFFSETS) if abs(offset) <= NEAR_LOCK]
-    gain, offset = detector_gain([OFFSETS[index] for index in near], charges[near], icp)
+    gain, offset = detector_gain(OFFSETS, charges, icp)
     # the second warm-up comparison has no offset
     zero = starts[1]
     reset = pulse_overlap(table["time"], table["up"], table["dn"], vdd / 2, zero - 0.3e-9, zero + PFD_PERIOD - 0.3e-9)
