@@ -170,7 +170,7 @@ echo tail_vre_band2_min_v = $tail_vre_min
 * The highest band in use is the last that is under 4.0 GHz at 0.3 V, and the lowest the first that
 * reaches 3.0 GHz at 0.9 V. A band found nowhere leaves -1, which fails the degeneration rows.
 * Each search runs only bands near its threshold, so its runs end at 3.2 and 3.5 ns, which hold six
-* rises down to 2.0 and 1.8 GHz. The search at 0.9 V starts three bands under the highest, about where
+* rises down to 2.0 and 1.8 GHz. The search at 0.9 V starts four bands under the highest, about where
 * the threshold lies, and walks up or down until it has crossed it.
 set band_lowest = -1
 set band_highest = -1
@@ -202,7 +202,7 @@ end
 
 alter vcontrol dc = 0.9
 if $band_highest ge 0
-  let guess = $band_highest - 3
+  let guess = $band_highest - 4
   if guess lt 0
     let guess = 0
   end
