@@ -7,8 +7,8 @@ transistors with the pump held give the natural edge's error against vctrl over 
 PFD compares. The settling run starts from a preset
 that puts the natural edge at least 50 ps early, with a behavioural ring and dividers fitted to those
 runs and the transistor edge gates, converters, PFD and pump, and runs until the error has settled. The
-transistor run starts the whole core 5 ps late of the lock point of the same fit, with the pump code that
-the logic's count would pick, and runs sixteen cycles, of which the last eight are judged. At 250 MHz it
+transistor run starts the whole core 5 ps early of the lock point of the same fit, with the pump code that
+the logic's count would pick, and runs ten cycles, of which the last eight are judged. At 250 MHz it
 goes on with a step of the reference's phase, whose response is compared with the discrete-time model's.
 """
 
@@ -33,8 +33,10 @@ BIAS_COLUMNS = ("time", "vrep", "vref")
 GRID = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 
 # Runs: cycles of the settling run, of the transistor run in lock and after the phase step
-SETTLING_CYCLES = 48
-LOCK_CYCLES = 16
+# The settling run starts over 50 ps early and closes by about 11% a comparison at tt, so the last eight
+# of 36 lie within about 1 ps of where 48 left them (3.57 against 2.46 ps at tt and 187.5 MHz).
+SETTLING_CYCLES = 36
+LOCK_CYCLES = 10
 STEP_CYCLES = 10
 PHASE_STEP = 20e-12
 STEP_FREF = 250e6
@@ -43,8 +45,9 @@ SEARCH_STEP = 0.04
 SEARCH_LAPS = 2
 SETTLING_LAPS = 3
 # The closed loop locks a few picoseconds early of the held runs' zero (the pump's static offset), so the
-# transistor run starts late of it, where the first correction is several picoseconds and its sign is plain.
-START_ERROR = 5e-12
+# transistor run starts there. Started 5 ps late, it was still closing in over the last eight of ten
+# comparisons at tt (vctrl moved 4.5 mV), and at ff and 250 MHz it lost the ring's cycle after the restart.
+START_ERROR = -5e-12
 SHARPNESS = 22
 WINDOW_PHASE = 15.5
 RELEASE_LAG = 100e-12

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from sulma.edges import MeasureError
-from sulma import loop_bench
+from sulma import loop_bench, loop_figures
 from sulma.loop_bench import (GRID, SETTLING_LAPS, error_fit, phase_slope, preset_for, pump_code, reference_wave,
                               released, ring_table, sequence, volts_for)
 
@@ -133,3 +133,25 @@ def test_central_band_passes_over_a_garbled_table():
     assert loop_bench.central_band({3: edge, 2: garbled}, 3.0e9) == 3
     with pytest.raises(MeasureError):
         loop_bench.central_band({2: garbled}, 3.2e9)
+
+
+@pytest.mark.parametrize("fref", [187.5e6, 250e6])
+def test_transistor_run_compares_ten_cycles_and_the_rows_judge_eight(fref):
+    timing, restart = sequence(fref, loop_bench.LOCK_CYCLES)
+    run, stop = released(restart, fref), float(timing["STOP"])
+    delay, period = float(timing["REF_DELAY"]), float(timing["REF_PERIOD"])
+    edges = delay + np.arange(200) * period
+    assert np.count_nonzero((edges > run) & (edges < stop)) == 10
+    assert loop_figures.SETTLED_CYCLES == 8
+
+
+@pytest.mark.parametrize("decay, within", [(0.89, 2.5e-12), (0.86, 1.2e-12)])
+def test_settling_run_leaves_eight_settled_cycles(decay, within):
+    # the error closes from the early start on the lock point by a constant share each comparison, as the
+    # settling run did at tt (0.89 a cycle) and as K = 0.14 would
+    lock = -1.6e-12
+    for fref in (187.5e6, 250e6):
+        start = -loop_bench.early_target(fref)
+        errors = lock + (start - lock) * decay ** np.arange(loop_bench.SETTLING_CYCLES)
+        assert np.max(np.abs(loop_figures.settled(errors) - lock)) < within
+        assert abs(errors[0]) > 50e-12

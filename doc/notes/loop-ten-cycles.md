@@ -1,0 +1,51 @@
+# Loop bench: ten transistor cycles from the lock point
+
+## What failed
+
+The specification's two-run form asks for ten reference cycles on transistors, started in lock. The
+loop bench ran sixteen, started 5 ps late of the held runs' fit, and judged the last eight. Over the
+first ten comparisons of the same runs at tt (the tables of the sixteen-cycle runs, cut at the tenth
+comparison with the bench's own figures code) the loop was still closing in on its lock point:
+
+| tt, fref | settled error | vctrl drift | spur |
+|---|---|---|---|
+| 187.5 MHz, last 8 of 10 | 7.99 ps | 4.51 mV | -44.5 dBc |
+| 187.5 MHz, last 8 of 16 | 1.63 ps | 2.02 mV | -34.9 dBc |
+| 250 MHz, last 8 of 10 | 4.37 ps | 4.51 mV | -45.7 dBc |
+| 250 MHz, last 8 of 16 | 1.05 ps | 1.78 mV | -34.5 dBc |
+
+So ten cycles from the late start would miss lock_corners at 187.5 MHz and lock_hold at both ends.
+
+## Cause
+
+The closed loop locks a few picoseconds early of the held runs' zero, where the pump's static offset
+puts it, so a start 5 ps late of that zero lies 7 to 10 ps from the lock point. After the restart's
+swing (doc/notes/loop-restart-laps.md) the loop closes that gap by about 13% a cycle, which takes longer
+than ten cycles allow.
+
+## Fix
+
+The transistor run starts 5 ps early of the fit's zero, on the loop's own lock point, and compares ten
+cycles, of which the rows judge the last eight. The early start had already locked at ff and 250 MHz,
+where the late start lost the ring's cycle (doc/notes/loop-start-and-gain.md). The settling run's 48
+comparisons are cut to 36. It closes by about 11% a cycle at tt, and its last eight move by 0.7 ps
+(250 MHz) and 1.1 ps (187.5 MHz) against the last eight of 48.
+
+Runs of `signoff sim signoff/sulma.toml loop --corner tt --at fref=...` on the schematic:
+
+| tt, fref | settled error | vctrl drift | spur | mux offset | first error | settling run | power |
+|---|---|---|---|---|---|---|---|
+| 250 MHz, before (late, 16) | 1.05 ps | 1.78 mV | -34.5 dBc | -1.81 ps | 1.48 ps | 1.69 ps | 58.05 mW |
+| 250 MHz, after (early, 10) | 3.21 ps | 0.31 mV | -30.3 dBc | -3.82 ps | 7.81 ps | 2.39 ps | 58.06 mW |
+| 187.5 MHz, before (late, 16) | 1.63 ps | 2.02 mV | -34.9 dBc | -2.22 ps | 12.9 ps | 2.46 ps | 54.23 mW |
+| 187.5 MHz, after (early, 10) | 4.65 ps | 0.90 mV | -31.3 dBc | -4.44 ps | 17.6 ps | 3.57 ps | 54.24 mW |
+
+Every locked row and every lock row of our own that the bench feeds is met at tt at both ends, and
+lock_hold is now met at 187.5 MHz too. The count is exact and the correction's slope is +0.093 mV/ps
+(250 MHz) and +0.070 mV/ps (187.5 MHz). The phase step's agreement with the model reads 129% at 250 MHz
+(124% before), open as before. At 187.5 MHz the last eight cycles start with the tail of the restart's
+swing (-4.65 ps at the third comparison), which sets the settled error there.
+
+The spur at 250 MHz is now the locked loop's, 0.3 dB inside its limit, and 1.3 dB inside at 187.5 MHz. The late start read better
+because its last eight cycles had not yet reached the lock point, where the natural edge arrives about
+4 ps early at the mux inputs (doc/notes/mux_mismatch-offset.md). ss and ff were not run with this bench.
