@@ -2,6 +2,7 @@
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -517,6 +518,18 @@ def measure(folder, common, corner, report=print):
     folder = Path(folder)
     parameters = {"corner": corner, "vdd": common["VDD"], "preset_low": PRESET_LOW, "preset_high": PRESET_HIGH}
 
+    # The free ring takes about two thirds of the bench's time, so it runs beside the other decks
+    with ThreadPoolExecutor(1) as pool:
+        ring_job = pool.submit(ring_table, folder, common)
+        parameters |= block_parameters(folder, common, report)
+        parameters["ring"] = ring_job.result()
+    check(parameters)
+    return parameters
+
+
+def block_parameters(folder, common, report):
+    """The parameters of every block deck but the free ring."""
+    parameters = {}
     found = pump(folder, common)
     report(f"pump: {found['icp_mid'] * 1e6:.2f} uA at code {MID_CODE}, octaves "
            f"{', '.join(f'{gain:.3f}' for gain in found['pump_octave'])}, law within {found['law_residual'] * 100:.2f}%, "
@@ -535,7 +548,4 @@ def measure(folder, common, corner, report=print):
     parameters |= {key: found[key] for key in ("select_latency", "divider_latency", "gate_skew", "mux_skew")}
 
     parameters["bias_settle"] = bias_settle(folder, common)
-
-    parameters["ring"] = ring_table(folder, common)
-    check(parameters)
     return parameters

@@ -134,3 +134,27 @@ def test_snake_covers_the_grid_without_jumps():
                                                                     for vctrl in GRID}
     steps = [abs(b[1] - a[1]) for a, b in zip(segments, segments[1:])]
     assert max(steps) <= 0.1 + 1e-9
+
+
+def test_measure_joins_the_free_ring_run_beside_the_other_decks(monkeypatch, tmp_path):
+    from sulma import model_measure
+
+    known = model_measure.read_parameters("tests/cases/model_params_tt.txt")
+    blocks = {key: value for key, value in known.items() if key not in ("ring", "corner", "vdd", "preset_low",
+                                                                         "preset_high")}
+    monkeypatch.setattr(model_measure, "block_parameters", lambda folder, common, report: dict(blocks))
+    monkeypatch.setattr(model_measure, "ring_table", lambda folder, common: dict(known["ring"]))
+    found = model_measure.measure(tmp_path, {"VDD": known["vdd"]}, "tt")
+    assert found["ring"] == known["ring"] and found["pump_unit"] == known["pump_unit"]
+
+    # a failed ring run stops the bench, and so does a failed block deck
+    def broken(*arguments):
+        raise MeasureError("model_ring: the ring does not run")
+
+    monkeypatch.setattr(model_measure, "ring_table", broken)
+    with pytest.raises(MeasureError, match="ring does not run"):
+        model_measure.measure(tmp_path, {"VDD": known["vdd"]}, "tt")
+    monkeypatch.setattr(model_measure, "ring_table", lambda folder, common: dict(known["ring"]))
+    monkeypatch.setattr(model_measure, "block_parameters", broken)
+    with pytest.raises(MeasureError):
+        model_measure.measure(tmp_path, {"VDD": known["vdd"]}, "tt")

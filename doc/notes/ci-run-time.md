@@ -1,0 +1,41 @@
+# Run time of the benches that dominate CI
+
+CI's time goes mostly to the loop bench (six runs), the model bench (three corners, and three more for
+the band-bit fault) and mux_delay. These figures come from `signoff sim signoff/sulma.toml BENCH
+--corner tt` on a shared machine. Each ngspice log now ends with the run's own CPU time. The CPU time of
+one deck moves by up to about 25% with the machine's load (the same search deck read 95 to 118 s, the
+same free-ring deck 128 to 170 s), so only large differences are worth reading.
+
+| bench at tt | CPU before | CPU after | wall before | wall after |
+|---|---|---|---|---|
+| loop, 250 MHz | 15.2 min | 10.9 min | 9.3 min | 6.8 min |
+| loop, 187.5 MHz | 13.4 min | 10.8 min | 7.6 min | 6.1 min |
+| model | 4.3 min | 3.2 and 3.8 min in two runs | 4.3 min | 2.6 min |
+| mux_delay | 1.8 min | 1.3 min | 1.9 min | 1.4 min |
+
+## Loop bench
+
+At 250 MHz after the change, in CPU seconds: band search 19, tuning tables 40, pump 9, PFD and pump 18
+(250 MHz only), the two held search runs 95 each, the settling run 122 and the transistor run 253. The
+transistor run at 250 MHz spends about 40% of its transient on the ten cycles after the phase step,
+which serve the model_agreement row. Each core run starts with ngspice's transient operating point over
+120 ns, which costs about 21 s (31 s for that step and the deck's set-up, 20 s with 60 ns), so halving
+it would save about 40 s a bench. We have not tried it at ss and ff, where the bias settles more slowly.
+
+The transistor run compares ten cycles (sixteen before) and the settling run 36 (48 before), see
+doc/notes/loop-ten-cycles.md.
+
+## Model bench
+
+The free ring over every band and control voltage takes about two thirds of the bench. Shorter segments
+moved the lock time across its limit (doc/notes/model-lock-time-code-step.md), so the ring is unchanged
+and now runs beside the other block decks, which takes the bench's wall time from 4.3 to 2.6 minutes.
+The PFD and pump deck no longer runs the two 50 ps offsets that no parameter used, which shortens its
+transient by a quarter. Its CPU time is otherwise that of the same decks, and every figure is the same.
+
+## mux_delay
+
+The free ring that finds the bands in use ran six transients of 4.5 ns at tt. The search at 0.3 V now
+stops at 3.2 ns, and the search at 0.9 V starts four bands under the highest band found at 0.3 V and
+stops at 3.5 ns, so at tt it runs two bands instead of three. The figures at tt and at tt and -40 C are
+the same as before.
