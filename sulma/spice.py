@@ -38,8 +38,7 @@ def run(deck, text, minutes=30):
         process.kill()
 
     with tempfile.TemporaryFile("w+") as standard, tempfile.TemporaryFile("w+") as errors:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=standard, stderr=errors,
-                                   text=True)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=standard, stderr=errors)
 
         # Reaped with wait4 for the run's own CPU time, which the bench's other runs in parallel threads would
         # blur in the process's children total. The timer stands in for wait's timeout.
@@ -47,6 +46,10 @@ def run(deck, text, minutes=30):
         timer.start()
         try:
             _, status, usage = os.wait4(process.pid, 0)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
         finally:
             timer.cancel()
         process.returncode = os.waitstatus_to_exitcode(status)
