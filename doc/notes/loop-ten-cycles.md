@@ -48,4 +48,22 @@ swing (-4.65 ps at the third comparison), which sets the settled error there.
 
 The spur at 250 MHz is now the locked loop's, 0.3 dB inside its limit, and 1.3 dB inside at 187.5 MHz. The late start read better
 because its last eight cycles had not yet reached the lock point, where the natural edge arrives about
-4 ps early at the mux inputs (doc/notes/mux_mismatch-offset.md). ss and ff were not run with this bench.
+4 ps early at the mux inputs (doc/notes/mux_mismatch-offset.md).
+
+## ss, and what is still open
+
+The same bench at ss (`--corner ss`):
+
+| ss, fref | settled error | vctrl drift | spur | mux offset | first error | settling run | power |
+|---|---|---|---|---|---|---|---|
+| 250 MHz | 4.12 ps | 2.66 mV | -22.6 dBc | -6.67 ps | 0.60 ps | 1.80 ps | 49.32 mW |
+| 187.5 MHz | 2.67 ps | 1.50 mV | -42.2 dBc | -3.64 ps | 2.42 ps | 3.59 ps | 45.29 mW |
+
+At ss and 250 MHz lock_hold is missed (2.66 mV against 2 mV; 0.82 mV with sixteen cycles started late,
+0.36 mV with sixteen started early). The errors run +0.60, +0.80, +0.07, -1.10, -2.11, -2.85, -3.37,
+-3.73, -3.96 and -4.12 ps, so the run started about 5 ps late of the loop's own lock point and was
+still closing in. The fit's zero is not the same distance from the lock point at every corner. Aimed
+at 5 ps early, the first compared error at 250 MHz is -7.8 ps at tt and +0.6 ps at ss, because the fit
+is a straight line through two held runs about 20 and 60 mV above the start, where the error is -27 to -98 ps.
+A start that lands on the lock point at both corners needs a better estimate of that point, for example
+held runs nearer to it. The spur at ss and 250 MHz is open as before.
