@@ -45,8 +45,9 @@ SEARCH_STEP = 0.04
 SEARCH_LAPS = 2
 SETTLING_LAPS = 3
 # The closed loop locks a few picoseconds early of the held runs' zero (the pump's static offset), so the
-# transistor run starts there. Started 5 ps late, it was still closing in over the last eight of ten
+# transistor run starts early of it. Started 5 ps late, it was still closing in over the last eight of ten
 # comparisons at tt (vctrl moved 4.5 mV), and at ff and 250 MHz it lost the ring's cycle after the restart.
+# At ss and 250 MHz the lock point lies about 5 ps earlier than this start.
 START_ERROR = -5e-12
 SHARPNESS = 22
 WINDOW_PHASE = 15.5

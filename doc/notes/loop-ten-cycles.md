@@ -1,4 +1,4 @@
-# Loop bench: ten transistor cycles from the lock point
+# Loop bench: ten transistor cycles, started early of the fit's zero
 
 ## What failed
 
@@ -25,8 +25,8 @@ than ten cycles allow.
 
 ## Fix
 
-The transistor run starts 5 ps early of the fit's zero, on the loop's own lock point, and compares ten
-cycles, of which the rows judge the last eight. The early start had already locked at ff and 250 MHz,
+The transistor run starts 5 ps early of the fit's zero, near the loop's own lock point at tt, and
+compares ten cycles, of which the rows judge the last eight. The early start had already locked at ff and 250 MHz,
 where the late start lost the ring's cycle (doc/notes/loop-start-and-gain.md). The settling run's 48
 comparisons are cut to 36. It closes by about 11% a cycle at tt, and its last eight move by 0.7 ps
 (250 MHz) and 1.1 ps (187.5 MHz) against the last eight of 48.
