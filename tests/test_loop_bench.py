@@ -155,3 +155,12 @@ def test_settling_run_leaves_eight_settled_cycles(decay, within):
         errors = lock + (start - lock) * decay ** np.arange(loop_bench.SETTLING_CYCLES)
         assert np.max(np.abs(loop_figures.settled(errors) - lock)) < within
         assert abs(errors[0]) > 50e-12
+
+
+def test_transistor_run_starts_5_ps_early_of_the_fits_zero():
+    fit = error_fit((0.60, 40e-12), (0.64, -48e-12))
+    start, zero = volts_for(fit, loop_bench.START_ERROR), volts_for(fit, 0.0)
+    # a higher vctrl runs the ring faster, so the natural edge comes early
+    assert start > zero
+    assert fit[0] + fit[1] * start == pytest.approx(-5e-12, abs=1e-15)
+    assert start - zero == pytest.approx(5e-12 / 2.2e-9, rel=1e-9)
