@@ -46,8 +46,8 @@ lock_hold is now met at 187.5 MHz too. The count is exact and the correction's s
 (124% before), open as before. At 187.5 MHz the last eight cycles start with the tail of the restart's
 swing (-4.65 ps at the third comparison), which sets the settled error there.
 
-The spur at 250 MHz is now the locked loop's, 0.3 dB inside its limit, and 1.3 dB inside at 187.5 MHz. The late start read better
-because its last eight cycles had not yet reached the lock point, where the natural edge arrives about
+The spur at 250 MHz is now the locked loop's, 0.3 dB inside its limit, and 1.3 dB inside at
+187.5 MHz. The late start read better because its last eight cycles had not yet reached the lock point, where the natural edge arrives about
 4 ps early at the mux inputs (doc/notes/mux_mismatch-offset.md).
 
 ## ss and ff, and what is still open
@@ -61,16 +61,16 @@ The same bench at ss and ff (`--corner ss`, `--corner ff`):
 | ff, 250 MHz | 4.21 ps | 2.52 mV | -30.7 dBc | -2.80 ps | 13.7 ps | 4.81 ps | 70.39 mW |
 
 At ss and 250 MHz lock_hold is missed (2.66 mV against 2 mV; 0.82 mV with sixteen cycles started late,
-0.36 mV with sixteen started early). The errors run +0.60, +0.80, +0.07, -1.10, -2.11, -2.85, -3.37,
+0.36 mV with sixteen started early in an earlier tree, doc/notes/loop-start-and-gain.md). The errors run +0.60, +0.80, +0.07, -1.10, -2.11, -2.85, -3.37,
 -3.73, -3.96 and -4.12 ps, so the run started about 5 ps late of the loop's own lock point and was
 still closing in. The fit's zero is not the same distance from the lock point at every corner. Aimed
 at 5 ps early, the first compared error at 250 MHz is -7.8 ps at tt and +0.6 ps at ss, because the fit
-is a straight line through two held runs about 20 and 60 mV above the start, where the error is -27 to -98 ps.
-A start that lands on the lock point at both corners needs a better estimate of that point, for example
+is a straight line through two held runs about 20 and 60 mV above the start, where the error is -27
+to -98 ps. A start that lands on the lock point at both corners needs a better estimate of that point, for example
 held runs nearer to it. The spur at ss and 250 MHz is open as before.
 
 At ff and 250 MHz the loop locks from the early start, but the restart's swing rings into the judged
 cycles (-13.7, +7.4, -4.2, +1.9, -1.7 ps), and vctrl moves 2.52 mV over the last eight (1.08 mV over the
-last eight of sixteen). The settling run closes by only about 7% a cycle there, and its last eight of
+last eight of sixteen in that earlier tree). The settling run closes by only about 7% a cycle there, and its last eight of
 36 reach 4.81 ps, inside the 7 ps of lock_settling but with less room than at tt and ss. ff at
 187.5 MHz was not run, since the first injection after the restart is lost there with either start.
