@@ -23,7 +23,9 @@ which serve the model_agreement row. Each core run starts with ngspice's transie
 it would save about 40 s a bench. We have not tried it at ss and ff, where the bias settles more slowly.
 
 The transistor run compares ten cycles (sixteen before) and the settling run 36 (48 before), see
-doc/notes/loop-ten-cycles.md.
+doc/notes/loop-ten-cycles.md. With these settings the bench took 11.2 CPU-minutes (6.9 minutes of wall
+time) at ss and 250 MHz, 11.3 (6.2) at ss and 187.5 MHz and 14.4 (9.8) at ff and 250 MHz. ss and ff were
+not run before the change.
 
 ## Model bench
 
