@@ -2,6 +2,7 @@
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -369,9 +370,9 @@ PFD_PERIOD = 4e-9
 PFD_FIRST = 1e-9
 PFD_EDGE = 40e-12
 PFD_WIDTH = 2e-9
-NEAR_LOCK = 20e-12
 PFD_WARM_UP = 2
-OFFSETS = (-5e-12, 5e-12, -20e-12, 20e-12, -50e-12, 50e-12)
+# Offsets near lock only, since the pump's charge is not linear in the pulse width further out
+OFFSETS = (-5e-12, 5e-12, -20e-12, 20e-12)
 
 
 def driver_wave(vdd, starts):
@@ -402,10 +403,7 @@ def detector(folder, common, icp):
     # the first comparison after the clear is swallowed by design, so the checks start at the second
     for start in starts[1:]:
         pulse_overlap(table["time"], table["up"], table["dn"], vdd / 2, start - 0.3e-9, start + PFD_PERIOD - 0.3e-9)
-
-    # The gain comes from the offsets near lock, because the pump's charge is not linear in the pulse width
-    near = [index for index, offset in enumerate(OFFSETS) if abs(offset) <= NEAR_LOCK]
-    gain, offset = detector_gain([OFFSETS[index] for index in near], charges[near], icp)
+    gain, offset = detector_gain(OFFSETS, charges, icp)
     # the second warm-up comparison has no offset
     zero = starts[1]
     reset = pulse_overlap(table["time"], table["up"], table["dn"], vdd / 2, zero - 0.3e-9, zero + PFD_PERIOD - 0.3e-9)
@@ -520,6 +518,18 @@ def measure(folder, common, corner, report=print):
     folder = Path(folder)
     parameters = {"corner": corner, "vdd": common["VDD"], "preset_low": PRESET_LOW, "preset_high": PRESET_HIGH}
 
+    # The free ring takes about two thirds of the bench's time, so it runs beside the other decks
+    with ThreadPoolExecutor(1) as pool:
+        ring_job = pool.submit(ring_table, folder, common)
+        parameters |= block_parameters(folder, common, report)
+        parameters["ring"] = ring_job.result()
+    check(parameters)
+    return parameters
+
+
+def block_parameters(folder, common, report):
+    """The parameters of every block deck but the free ring."""
+    parameters = {}
     found = pump(folder, common)
     report(f"pump: {found['icp_mid'] * 1e6:.2f} uA at code {MID_CODE}, octaves "
            f"{', '.join(f'{gain:.3f}' for gain in found['pump_octave'])}, law within {found['law_residual'] * 100:.2f}%, "
@@ -538,7 +548,4 @@ def measure(folder, common, corner, report=print):
     parameters |= {key: found[key] for key in ("select_latency", "divider_latency", "gate_skew", "mux_skew")}
 
     parameters["bias_settle"] = bias_settle(folder, common)
-
-    parameters["ring"] = ring_table(folder, common)
-    check(parameters)
     return parameters
