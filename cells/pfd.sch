@@ -10,8 +10,9 @@ T {drawn with inverted input stages so that the reset loop is NAND, inverter and
 T {u1 is set by rstb beside the loop and keeps both set nodes low until the input falls.} 300 -240 0 0 0.2 0.2 {}
 T {up and dn are copies of the loop nodes with their own stacks, so the pump load stays off the reset loop} 300 -210 0 0 0.2 0.2 {}
 T {and each pulse starts and ends on the same two edges as the loop node, with no inverter between.} 300 -180 0 0 0.2 0.2 {}
-T {upb and dnb are inverters of up and dn. early and late are not built yet and are held low.} 300 -150 0 0 0.2 0.2 {}
+T {upb and dnb are small inverters of up and dn, for the ports only. early and late are not built yet and are held low.} 300 -150 0 0 0.2 0.2 {}
 T {clear holds the reset loop on, so neither output can set while the line restarts.} 300 -120 0 0 0.2 0.2 {}
+T {The NAND node rsta reaches rstb through two inverters. Their delay sets the reset, which the pump needs to switch fully.} 300 -90 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=ref}
 C {ipin.sym} 0 -280 0 0 {name=p2 lab=ring}
 C {ipin.sym} 0 -270 0 0 {name=p11 lab=clear}
@@ -96,24 +97,24 @@ C {lab_pin.sym} 730 750 0 0 {name=l46 lab=up1}
 C {lab_pin.sym} 770 780 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 770 750 0 1 {name=l48 lab=vss}
 T {holds the output low after reset} 810 740 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=MN27 l=0.13u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=MN27 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 870 0 1 {name=l49 lab=up}
 C {lab_pin.sym} 280 900 0 0 {name=l50 lab=rst}
 C {lab_pin.sym} 320 930 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 320 900 0 1 {name=l52 lab=vss}
-T {outruns the stack until u1 rises, 1u under dn for equal areas at ss} 360 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 900 0 0 {name=MP27 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {outruns the stack until u1 rises} 360 890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 900 0 0 {name=MP27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 770 870 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 730 900 0 0 {name=l54 lab=up}
 C {lab_pin.sym} 770 930 0 1 {name=l55 lab=upb}
 C {lab_pin.sym} 770 900 0 1 {name=l56 lab=vdd}
-T {5 fF pump switch gate} 810 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1050 0 0 {name=MN28 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {port only, the pump forms its own complements} 810 890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1050 0 0 {name=MN28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1020 0 1 {name=l57 lab=upb}
 C {lab_pin.sym} 280 1050 0 0 {name=l58 lab=up}
 C {lab_pin.sym} 320 1080 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 320 1050 0 1 {name=l60 lab=vss}
-T {5 fF pump switch gate} 360 1040 0 0 0.15 0.15 {}
+T {port only} 360 1040 0 0 0.15 0.15 {}
 T {dn half (ring)} 1140 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l61 lab=vdd}
@@ -193,33 +194,33 @@ C {lab_pin.sym} 1180 900 0 0 {name=l110 lab=rst}
 C {lab_pin.sym} 1220 930 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1220 900 0 1 {name=l112 lab=vss}
 T {outruns the stack until u1 rises} 1260 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1650 900 0 0 {name=MP47 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 900 0 0 {name=MP47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1670 870 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 1630 900 0 0 {name=l114 lab=dn}
 C {lab_pin.sym} 1670 930 0 1 {name=l115 lab=dnb}
 C {lab_pin.sym} 1670 900 0 1 {name=l116 lab=vdd}
-T {9 fF pump switch gate, full swing at ss} 1710 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1050 0 0 {name=MN48 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {port only, the pump forms its own complements} 1710 890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1050 0 0 {name=MN48 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1020 0 1 {name=l117 lab=dnb}
 C {lab_pin.sym} 1180 1050 0 0 {name=l118 lab=dn}
 C {lab_pin.sym} 1220 1080 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1220 1050 0 1 {name=l120 lab=vss}
-T {9 fF pump switch gate, full swing at ss} 1260 1040 0 0 0.15 0.15 {}
+T {port only} 1260 1040 0 0 0.15 0.15 {}
 T {reset gate and flags} 1940 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN81 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l121 lab=rstb}
+C {lab_pin.sym} 2020 -30 0 1 {name=l121 lab=rsta}
 C {lab_pin.sym} 1980 0 0 0 {name=l122 lab=upi}
 C {lab_pin.sym} 2020 30 0 1 {name=l123 lab=rsts}
 C {lab_pin.sym} 2020 0 0 1 {name=l124 lab=vss}
-T {reset edge, first gate of the loop} 2060 -10 0 0 0.15 0.15 {}
+T {NAND of the loop nodes} 2060 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2450 0 0 0 {name=MN82 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2470 -30 0 1 {name=l125 lab=rsts}
 C {lab_pin.sym} 2430 0 0 0 {name=l126 lab=dni}
 C {lab_pin.sym} 2470 30 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 2470 0 0 1 {name=l128 lab=vss}
-T {reset edge, first gate of the loop} 2510 -10 0 0 0.15 0.15 {}
+T {NAND of the loop nodes} 2510 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=MN86 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 120 0 1 {name=l129 lab=rstb}
+C {lab_pin.sym} 2020 120 0 1 {name=l129 lab=rsta}
 C {lab_pin.sym} 1980 150 0 0 {name=l130 lab=dni}
 C {lab_pin.sym} 2020 180 0 1 {name=l131 lab=rstt}
 C {lab_pin.sym} 2020 150 0 1 {name=l132 lab=vss}
@@ -233,7 +234,7 @@ T {mirrored stack, equal load on upi and dni} 2510 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MP81 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 1980 300 0 0 {name=l138 lab=vss}
-C {lab_pin.sym} 2020 330 0 1 {name=l139 lab=rstb}
+C {lab_pin.sym} 2020 330 0 1 {name=l139 lab=rsta}
 C {lab_pin.sym} 2020 300 0 1 {name=l140 lab=vdd}
 T {weak load, ratioed against the stack} 2060 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2450 300 0 0 {name=MP83 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -241,13 +242,13 @@ C {lab_pin.sym} 2470 270 0 1 {name=l141 lab=vdd}
 C {lab_pin.sym} 2430 300 0 0 {name=l142 lab=rstb}
 C {lab_pin.sym} 2470 330 0 1 {name=l143 lab=rst}
 C {lab_pin.sym} 2470 300 0 1 {name=l144 lab=vdd}
-T {reset edge, second gate, 23u of pull-downs} 2510 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 450 0 0 {name=MN85 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset edge, 24u of pull-downs} 2510 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 450 0 0 {name=MN85 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 420 0 1 {name=l145 lab=rst}
 C {lab_pin.sym} 1980 450 0 0 {name=l146 lab=rstb}
 C {lab_pin.sym} 2020 480 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 2020 450 0 1 {name=l148 lab=vss}
-T {release is not critical} 2060 440 0 0 0.15 0.15 {}
+T {releases rst well inside the cycle} 2060 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2450 450 0 0 {name=MN83 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2470 420 0 1 {name=l149 lab=early}
 C {lab_pin.sym} 2430 450 0 0 {name=l150 lab=vdd}
@@ -261,8 +262,31 @@ C {lab_pin.sym} 2020 630 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 2020 600 0 1 {name=l156 lab=vss}
 T {flag not built, held low} 2060 590 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2450 600 0 0 {name=MN88 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2470 570 0 1 {name=l157 lab=rstb}
+C {lab_pin.sym} 2470 570 0 1 {name=l157 lab=rsta}
 C {lab_pin.sym} 2430 600 0 0 {name=l158 lab=clear}
 C {lab_pin.sym} 2470 630 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 2470 600 0 1 {name=l160 lab=vss}
-T {external clear, minimum width to keep the reset loop fast; still outruns the 0.3u pull-up} 2510 590 0 0 0.15 0.15 {}
+T {external clear on the NAND node; outruns the 0.3u pull-up} 2510 590 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 800 0 0 {name=MP84 l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 770 0 1 {name=l9097 lab=vdd}
+C {lab_pin.sym} 1880 800 0 0 {name=l9098 lab=rsta}
+C {lab_pin.sym} 1920 830 0 1 {name=l9099 lab=rstd}
+C {lab_pin.sym} 1920 800 0 1 {name=l9100 lab=vdd}
+T {sets the reset, long enough for the pump to switch fully} 1960 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 800 0 0 {name=MN89 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2370 770 0 1 {name=l9101 lab=rstd}
+C {lab_pin.sym} 2330 800 0 0 {name=l9102 lab=rsta}
+C {lab_pin.sym} 2370 830 0 1 {name=l9103 lab=vss}
+C {lab_pin.sym} 2370 800 0 1 {name=l9104 lab=vss}
+T {fast release} 2410 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 950 0 0 {name=MP85 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 920 0 1 {name=l9105 lab=vdd}
+C {lab_pin.sym} 1880 950 0 0 {name=l9106 lab=rstd}
+C {lab_pin.sym} 1920 980 0 1 {name=l9107 lab=rstb}
+C {lab_pin.sym} 1920 950 0 1 {name=l9108 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 950 0 0 {name=MN90 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2370 920 0 1 {name=l9109 lab=rstb}
+C {lab_pin.sym} 2330 950 0 0 {name=l9110 lab=rstd}
+C {lab_pin.sym} 2370 980 0 1 {name=l9111 lab=vss}
+C {lab_pin.sym} 2370 950 0 1 {name=l9112 lab=vss}
+T {drives the reset inverter and both u1 gates} 2410 940 0 0 0.15 0.15 {}
