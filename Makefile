@@ -48,7 +48,7 @@ mismatch: setup netlists
 
 charge: netlists
 	for corner in tt ss ff; do \
-		signoff sim sweeps/long.toml pfd_charge --corner $$corner --out build/signoff/charge_$$corner || exit 1; \
+		signoff sim $(CONFIG) pfd_charge --corner $$corner --out build/signoff/charge_$$corner || exit 1; \
 	done
 
 crossings: netlists

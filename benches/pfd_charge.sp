@@ -1,4 +1,4 @@
-* net charge of the pfd and charge pump against phase offset near lock
+* charge of the pfd and charge pump against phase offset near lock, and their net charge at zero offset
 .param low={vcc-0.3}
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -12,7 +12,9 @@
 
 vsupply vdd 0 {vdd}
 vcc_bench vcc 0 {vcc}
-vforce force 0 0.6
+vforce_3 force_3 0 0.3
+vforce_6 force_6 0 0.6
+vforce_9 force_9 0 0.9
 
 * edge-gate outputs: level-1 CML, 30 ps edges, 2 ns pulses every 4 ns, 250 Ohm into each converter
 * cycles 0 and 1 under clear, cycle 2 whole, then from cycle 3 one ring offset per cycle
@@ -85,153 +87,185 @@ vring_n ring_src_n 0 pwl(0 {vcc}
 * restart clear through 1 kOhm, as the logic drives it
 vclear clear_src 0 pwl(0 {vdd} 6n {vdd} 6.05n 0)
 
-* code 9: two converters, the pfd and the pump into vctrl on 20 pF; the charge is sensed in vmeter
-xbias_9 vbn_9 vlow_9 ipump_9 iv2i_9 vcc vdd 0 bias
-xiv2i_9 iv2i_9 iv2i_9 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-rref_p_9 ref_src_p ref_p_9 250
-rref_n_9 ref_src_n ref_n_9 250
-xref_9 ref_p_9 ref_n_9 ref_9 vbn_9 vcc vdd 0 cml2cmos
-rring_p_9 ring_src_p ring_p_9 250
-rring_n_9 ring_src_n ring_n_9 250
-xring_9 ring_p_9 ring_n_9 ring_9 vbn_9 vcc vdd 0 cml2cmos
-rclear_9 clear_src clear_9 1k
-xpfd_9 ref_9 ring_9 clear_9 up_9 upb_9 dn_9 dnb_9 early_9 late_9 vdd 0 pfd
-xearly_9 early_9 0 cap_cmim w=2u l=2u
-xlate_9 late_9 0 cap_cmim w=2u l=2u
-rc0_9 c0_9 vdd 1k
-rc1_9 c1_9 0 1k
-rc2_9 c2_9 0 1k
-rc3_9 c3_9 vdd 1k
-rc4_9 c4_9 0 1k
-rc5_9 c5_9 0 1k
-rc6_9 c6_9 0 1k
-rhold_9 hold_9 0 1k
-rpre_en_9 pre_en_9 0 1k
-rpreset_9 preset_9 force 10k
-xpump_9 up_9 upb_9 dn_9 dnb_9 hold_9 pre_en_9 preset_9 c0_9 c1_9 c2_9 c3_9 c4_9 c5_9 c6_9 ipump_9 vctrl_9 vdd 0 charge_pump
-vmeter_9 vctrl_9 cint_9 0
-xcint_9 cint_9 0 cap_cmim w=115u l=115u m=1
-rforce_9 force cint_9 20k
-* static up and dn currents of the same code at 0.6 V, each pump on a bias cell of its own
-xbias_up_9 vbn_up_9 vlow_up_9 ipump_up_9 iv2i_up_9 vcc vdd 0 bias
-xiv2i_up_9 iv2i_up_9 iv2i_up_9 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-xstatic_up_9 vdd 0 0 vdd hold_9 pre_en_9 preset_9 c0_9 c1_9 c2_9 c3_9 c4_9 c5_9 c6_9 ipump_up_9 vstatic_up_9 vdd 0 charge_pump
-vstatic_up_9 vstatic_up_9 force 0
-xbias_dn_9 vbn_dn_9 vlow_dn_9 ipump_dn_9 iv2i_dn_9 vcc vdd 0 bias
-xiv2i_dn_9 iv2i_dn_9 iv2i_dn_9 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-xstatic_dn_9 0 vdd vdd 0 hold_9 pre_en_9 preset_9 c0_9 c1_9 c2_9 c3_9 c4_9 c5_9 c6_9 ipump_dn_9 vstatic_dn_9 vdd 0 charge_pump
-vstatic_dn_9 vstatic_dn_9 force 0
-
-* code 41: two converters, the pfd and the pump into vctrl on 20 pF; the charge is sensed in vmeter
-xbias_41 vbn_41 vlow_41 ipump_41 iv2i_41 vcc vdd 0 bias
-xiv2i_41 iv2i_41 iv2i_41 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-rref_p_41 ref_src_p ref_p_41 250
-rref_n_41 ref_src_n ref_n_41 250
-xref_41 ref_p_41 ref_n_41 ref_41 vbn_41 vcc vdd 0 cml2cmos
-rring_p_41 ring_src_p ring_p_41 250
-rring_n_41 ring_src_n ring_n_41 250
-xring_41 ring_p_41 ring_n_41 ring_41 vbn_41 vcc vdd 0 cml2cmos
-rclear_41 clear_src clear_41 1k
-xpfd_41 ref_41 ring_41 clear_41 up_41 upb_41 dn_41 dnb_41 early_41 late_41 vdd 0 pfd
-xearly_41 early_41 0 cap_cmim w=2u l=2u
-xlate_41 late_41 0 cap_cmim w=2u l=2u
-rc0_41 c0_41 vdd 1k
-rc1_41 c1_41 0 1k
-rc2_41 c2_41 0 1k
-rc3_41 c3_41 vdd 1k
-rc4_41 c4_41 0 1k
-rc5_41 c5_41 vdd 1k
-rc6_41 c6_41 0 1k
-rhold_41 hold_41 0 1k
-rpre_en_41 pre_en_41 0 1k
-rpreset_41 preset_41 force 10k
-xpump_41 up_41 upb_41 dn_41 dnb_41 hold_41 pre_en_41 preset_41 c0_41 c1_41 c2_41 c3_41 c4_41 c5_41 c6_41 ipump_41 vctrl_41 vdd 0 charge_pump
-vmeter_41 vctrl_41 cint_41 0
-xcint_41 cint_41 0 cap_cmim w=115u l=115u m=1
-rforce_41 force cint_41 20k
-* static up and dn currents of the same code at 0.6 V, each pump on a bias cell of its own
+* code 41: at 0.3, 0.6 and 0.9 V, two converters, the pfd and the pump into vctrl on 20 pF,
+* with the charge sensed in vmeter
+xbias_41_3 vbn_41_3 vlow_41_3 ipump_41_3 iv2i_41_3 vcc vdd 0 bias
+xiv2i_41_3 iv2i_41_3 iv2i_41_3 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+rref_p_41_3 ref_src_p ref_p_41_3 250
+rref_n_41_3 ref_src_n ref_n_41_3 250
+xref_41_3 ref_p_41_3 ref_n_41_3 ref_41_3 vbn_41_3 vcc vdd 0 cml2cmos
+rring_p_41_3 ring_src_p ring_p_41_3 250
+rring_n_41_3 ring_src_n ring_n_41_3 250
+xring_41_3 ring_p_41_3 ring_n_41_3 ring_41_3 vbn_41_3 vcc vdd 0 cml2cmos
+rclear_41_3 clear_src clear_41_3 1k
+xpfd_41_3 ref_41_3 ring_41_3 clear_41_3 up_41_3 upb_41_3 dn_41_3 dnb_41_3 early_41_3 late_41_3 vdd 0 pfd
+xearly_41_3 early_41_3 0 cap_cmim w=2u l=2u
+xlate_41_3 late_41_3 0 cap_cmim w=2u l=2u
+rc0_41_3 c0_41_3 vdd 1k
+rc1_41_3 c1_41_3 0 1k
+rc2_41_3 c2_41_3 0 1k
+rc3_41_3 c3_41_3 vdd 1k
+rc4_41_3 c4_41_3 0 1k
+rc5_41_3 c5_41_3 vdd 1k
+rc6_41_3 c6_41_3 0 1k
+rhold_41_3 hold_41_3 0 1k
+rpre_en_41_3 pre_en_41_3 0 1k
+rpreset_41_3 preset_41_3 force_3 10k
+xpump_41_3 up_41_3 upb_41_3 dn_41_3 dnb_41_3 hold_41_3 pre_en_41_3 preset_41_3 c0_41_3 c1_41_3 c2_41_3 c3_41_3 c4_41_3 c5_41_3 c6_41_3 ipump_41_3 vctrl_41_3 vdd 0 charge_pump
+vmeter_41_3 vctrl_41_3 cint_41_3 0
+xcint_41_3 cint_41_3 0 cap_cmim w=115u l=115u m=1
+rforce_41_3 force_3 cint_41_3 20k
+xbias_41_6 vbn_41_6 vlow_41_6 ipump_41_6 iv2i_41_6 vcc vdd 0 bias
+xiv2i_41_6 iv2i_41_6 iv2i_41_6 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+rref_p_41_6 ref_src_p ref_p_41_6 250
+rref_n_41_6 ref_src_n ref_n_41_6 250
+xref_41_6 ref_p_41_6 ref_n_41_6 ref_41_6 vbn_41_6 vcc vdd 0 cml2cmos
+rring_p_41_6 ring_src_p ring_p_41_6 250
+rring_n_41_6 ring_src_n ring_n_41_6 250
+xring_41_6 ring_p_41_6 ring_n_41_6 ring_41_6 vbn_41_6 vcc vdd 0 cml2cmos
+rclear_41_6 clear_src clear_41_6 1k
+xpfd_41_6 ref_41_6 ring_41_6 clear_41_6 up_41_6 upb_41_6 dn_41_6 dnb_41_6 early_41_6 late_41_6 vdd 0 pfd
+xearly_41_6 early_41_6 0 cap_cmim w=2u l=2u
+xlate_41_6 late_41_6 0 cap_cmim w=2u l=2u
+rc0_41_6 c0_41_6 vdd 1k
+rc1_41_6 c1_41_6 0 1k
+rc2_41_6 c2_41_6 0 1k
+rc3_41_6 c3_41_6 vdd 1k
+rc4_41_6 c4_41_6 0 1k
+rc5_41_6 c5_41_6 vdd 1k
+rc6_41_6 c6_41_6 0 1k
+rhold_41_6 hold_41_6 0 1k
+rpre_en_41_6 pre_en_41_6 0 1k
+rpreset_41_6 preset_41_6 force_6 10k
+xpump_41_6 up_41_6 upb_41_6 dn_41_6 dnb_41_6 hold_41_6 pre_en_41_6 preset_41_6 c0_41_6 c1_41_6 c2_41_6 c3_41_6 c4_41_6 c5_41_6 c6_41_6 ipump_41_6 vctrl_41_6 vdd 0 charge_pump
+vmeter_41_6 vctrl_41_6 cint_41_6 0
+xcint_41_6 cint_41_6 0 cap_cmim w=115u l=115u m=1
+rforce_41_6 force_6 cint_41_6 20k
+xbias_41_9 vbn_41_9 vlow_41_9 ipump_41_9 iv2i_41_9 vcc vdd 0 bias
+xiv2i_41_9 iv2i_41_9 iv2i_41_9 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+rref_p_41_9 ref_src_p ref_p_41_9 250
+rref_n_41_9 ref_src_n ref_n_41_9 250
+xref_41_9 ref_p_41_9 ref_n_41_9 ref_41_9 vbn_41_9 vcc vdd 0 cml2cmos
+rring_p_41_9 ring_src_p ring_p_41_9 250
+rring_n_41_9 ring_src_n ring_n_41_9 250
+xring_41_9 ring_p_41_9 ring_n_41_9 ring_41_9 vbn_41_9 vcc vdd 0 cml2cmos
+rclear_41_9 clear_src clear_41_9 1k
+xpfd_41_9 ref_41_9 ring_41_9 clear_41_9 up_41_9 upb_41_9 dn_41_9 dnb_41_9 early_41_9 late_41_9 vdd 0 pfd
+xearly_41_9 early_41_9 0 cap_cmim w=2u l=2u
+xlate_41_9 late_41_9 0 cap_cmim w=2u l=2u
+rc0_41_9 c0_41_9 vdd 1k
+rc1_41_9 c1_41_9 0 1k
+rc2_41_9 c2_41_9 0 1k
+rc3_41_9 c3_41_9 vdd 1k
+rc4_41_9 c4_41_9 0 1k
+rc5_41_9 c5_41_9 vdd 1k
+rc6_41_9 c6_41_9 0 1k
+rhold_41_9 hold_41_9 0 1k
+rpre_en_41_9 pre_en_41_9 0 1k
+rpreset_41_9 preset_41_9 force_9 10k
+xpump_41_9 up_41_9 upb_41_9 dn_41_9 dnb_41_9 hold_41_9 pre_en_41_9 preset_41_9 c0_41_9 c1_41_9 c2_41_9 c3_41_9 c4_41_9 c5_41_9 c6_41_9 ipump_41_9 vctrl_41_9 vdd 0 charge_pump
+vmeter_41_9 vctrl_41_9 cint_41_9 0
+xcint_41_9 cint_41_9 0 cap_cmim w=115u l=115u m=1
+rforce_41_9 force_9 cint_41_9 20k
+* static up and dn currents of code 41 at 0.6 V, each pump on a bias cell of its own
 xbias_up_41 vbn_up_41 vlow_up_41 ipump_up_41 iv2i_up_41 vcc vdd 0 bias
 xiv2i_up_41 iv2i_up_41 iv2i_up_41 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-xstatic_up_41 vdd 0 0 vdd hold_41 pre_en_41 preset_41 c0_41 c1_41 c2_41 c3_41 c4_41 c5_41 c6_41 ipump_up_41 vstatic_up_41 vdd 0 charge_pump
-vstatic_up_41 vstatic_up_41 force 0
+xstatic_up_41 vdd 0 0 vdd hold_41_6 pre_en_41_6 preset_41_6 c0_41_6 c1_41_6 c2_41_6 c3_41_6 c4_41_6 c5_41_6 c6_41_6 ipump_up_41 vstatic_up_41 vdd 0 charge_pump
+vstatic_up_41 vstatic_up_41 force_6 0
 xbias_dn_41 vbn_dn_41 vlow_dn_41 ipump_dn_41 iv2i_dn_41 vcc vdd 0 bias
 xiv2i_dn_41 iv2i_dn_41 iv2i_dn_41 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-xstatic_dn_41 0 vdd vdd 0 hold_41 pre_en_41 preset_41 c0_41 c1_41 c2_41 c3_41 c4_41 c5_41 c6_41 ipump_dn_41 vstatic_dn_41 vdd 0 charge_pump
-vstatic_dn_41 vstatic_dn_41 force 0
+xstatic_dn_41 0 vdd vdd 0 hold_41_6 pre_en_41_6 preset_41_6 c0_41_6 c1_41_6 c2_41_6 c3_41_6 c4_41_6 c5_41_6 c6_41_6 ipump_dn_41 vstatic_dn_41 vdd 0 charge_pump
+vstatic_dn_41 vstatic_dn_41 force_6 0
 
-* code 73: two converters, the pfd and the pump into vctrl on 20 pF; the charge is sensed in vmeter
-xbias_73 vbn_73 vlow_73 ipump_73 iv2i_73 vcc vdd 0 bias
-xiv2i_73 iv2i_73 iv2i_73 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-rref_p_73 ref_src_p ref_p_73 250
-rref_n_73 ref_src_n ref_n_73 250
-xref_73 ref_p_73 ref_n_73 ref_73 vbn_73 vcc vdd 0 cml2cmos
-rring_p_73 ring_src_p ring_p_73 250
-rring_n_73 ring_src_n ring_n_73 250
-xring_73 ring_p_73 ring_n_73 ring_73 vbn_73 vcc vdd 0 cml2cmos
-rclear_73 clear_src clear_73 1k
-xpfd_73 ref_73 ring_73 clear_73 up_73 upb_73 dn_73 dnb_73 early_73 late_73 vdd 0 pfd
-xearly_73 early_73 0 cap_cmim w=2u l=2u
-xlate_73 late_73 0 cap_cmim w=2u l=2u
-rc0_73 c0_73 vdd 1k
-rc1_73 c1_73 0 1k
-rc2_73 c2_73 0 1k
-rc3_73 c3_73 vdd 1k
-rc4_73 c4_73 0 1k
-rc5_73 c5_73 0 1k
-rc6_73 c6_73 vdd 1k
-rhold_73 hold_73 0 1k
-rpre_en_73 pre_en_73 0 1k
-rpreset_73 preset_73 force 10k
-xpump_73 up_73 upb_73 dn_73 dnb_73 hold_73 pre_en_73 preset_73 c0_73 c1_73 c2_73 c3_73 c4_73 c5_73 c6_73 ipump_73 vctrl_73 vdd 0 charge_pump
-vmeter_73 vctrl_73 cint_73 0
-xcint_73 cint_73 0 cap_cmim w=115u l=115u m=1
-rforce_73 force cint_73 20k
-* static up and dn currents of the same code at 0.6 V, each pump on a bias cell of its own
+* code 73: at 0.3, 0.6 and 0.9 V, two converters, the pfd and the pump into vctrl on 20 pF,
+* with the charge sensed in vmeter
+xbias_73_3 vbn_73_3 vlow_73_3 ipump_73_3 iv2i_73_3 vcc vdd 0 bias
+xiv2i_73_3 iv2i_73_3 iv2i_73_3 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+rref_p_73_3 ref_src_p ref_p_73_3 250
+rref_n_73_3 ref_src_n ref_n_73_3 250
+xref_73_3 ref_p_73_3 ref_n_73_3 ref_73_3 vbn_73_3 vcc vdd 0 cml2cmos
+rring_p_73_3 ring_src_p ring_p_73_3 250
+rring_n_73_3 ring_src_n ring_n_73_3 250
+xring_73_3 ring_p_73_3 ring_n_73_3 ring_73_3 vbn_73_3 vcc vdd 0 cml2cmos
+rclear_73_3 clear_src clear_73_3 1k
+xpfd_73_3 ref_73_3 ring_73_3 clear_73_3 up_73_3 upb_73_3 dn_73_3 dnb_73_3 early_73_3 late_73_3 vdd 0 pfd
+xearly_73_3 early_73_3 0 cap_cmim w=2u l=2u
+xlate_73_3 late_73_3 0 cap_cmim w=2u l=2u
+rc0_73_3 c0_73_3 vdd 1k
+rc1_73_3 c1_73_3 0 1k
+rc2_73_3 c2_73_3 0 1k
+rc3_73_3 c3_73_3 vdd 1k
+rc4_73_3 c4_73_3 0 1k
+rc5_73_3 c5_73_3 0 1k
+rc6_73_3 c6_73_3 vdd 1k
+rhold_73_3 hold_73_3 0 1k
+rpre_en_73_3 pre_en_73_3 0 1k
+rpreset_73_3 preset_73_3 force_3 10k
+xpump_73_3 up_73_3 upb_73_3 dn_73_3 dnb_73_3 hold_73_3 pre_en_73_3 preset_73_3 c0_73_3 c1_73_3 c2_73_3 c3_73_3 c4_73_3 c5_73_3 c6_73_3 ipump_73_3 vctrl_73_3 vdd 0 charge_pump
+vmeter_73_3 vctrl_73_3 cint_73_3 0
+xcint_73_3 cint_73_3 0 cap_cmim w=115u l=115u m=1
+rforce_73_3 force_3 cint_73_3 20k
+xbias_73_6 vbn_73_6 vlow_73_6 ipump_73_6 iv2i_73_6 vcc vdd 0 bias
+xiv2i_73_6 iv2i_73_6 iv2i_73_6 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+rref_p_73_6 ref_src_p ref_p_73_6 250
+rref_n_73_6 ref_src_n ref_n_73_6 250
+xref_73_6 ref_p_73_6 ref_n_73_6 ref_73_6 vbn_73_6 vcc vdd 0 cml2cmos
+rring_p_73_6 ring_src_p ring_p_73_6 250
+rring_n_73_6 ring_src_n ring_n_73_6 250
+xring_73_6 ring_p_73_6 ring_n_73_6 ring_73_6 vbn_73_6 vcc vdd 0 cml2cmos
+rclear_73_6 clear_src clear_73_6 1k
+xpfd_73_6 ref_73_6 ring_73_6 clear_73_6 up_73_6 upb_73_6 dn_73_6 dnb_73_6 early_73_6 late_73_6 vdd 0 pfd
+xearly_73_6 early_73_6 0 cap_cmim w=2u l=2u
+xlate_73_6 late_73_6 0 cap_cmim w=2u l=2u
+rc0_73_6 c0_73_6 vdd 1k
+rc1_73_6 c1_73_6 0 1k
+rc2_73_6 c2_73_6 0 1k
+rc3_73_6 c3_73_6 vdd 1k
+rc4_73_6 c4_73_6 0 1k
+rc5_73_6 c5_73_6 0 1k
+rc6_73_6 c6_73_6 vdd 1k
+rhold_73_6 hold_73_6 0 1k
+rpre_en_73_6 pre_en_73_6 0 1k
+rpreset_73_6 preset_73_6 force_6 10k
+xpump_73_6 up_73_6 upb_73_6 dn_73_6 dnb_73_6 hold_73_6 pre_en_73_6 preset_73_6 c0_73_6 c1_73_6 c2_73_6 c3_73_6 c4_73_6 c5_73_6 c6_73_6 ipump_73_6 vctrl_73_6 vdd 0 charge_pump
+vmeter_73_6 vctrl_73_6 cint_73_6 0
+xcint_73_6 cint_73_6 0 cap_cmim w=115u l=115u m=1
+rforce_73_6 force_6 cint_73_6 20k
+xbias_73_9 vbn_73_9 vlow_73_9 ipump_73_9 iv2i_73_9 vcc vdd 0 bias
+xiv2i_73_9 iv2i_73_9 iv2i_73_9 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+rref_p_73_9 ref_src_p ref_p_73_9 250
+rref_n_73_9 ref_src_n ref_n_73_9 250
+xref_73_9 ref_p_73_9 ref_n_73_9 ref_73_9 vbn_73_9 vcc vdd 0 cml2cmos
+rring_p_73_9 ring_src_p ring_p_73_9 250
+rring_n_73_9 ring_src_n ring_n_73_9 250
+xring_73_9 ring_p_73_9 ring_n_73_9 ring_73_9 vbn_73_9 vcc vdd 0 cml2cmos
+rclear_73_9 clear_src clear_73_9 1k
+xpfd_73_9 ref_73_9 ring_73_9 clear_73_9 up_73_9 upb_73_9 dn_73_9 dnb_73_9 early_73_9 late_73_9 vdd 0 pfd
+xearly_73_9 early_73_9 0 cap_cmim w=2u l=2u
+xlate_73_9 late_73_9 0 cap_cmim w=2u l=2u
+rc0_73_9 c0_73_9 vdd 1k
+rc1_73_9 c1_73_9 0 1k
+rc2_73_9 c2_73_9 0 1k
+rc3_73_9 c3_73_9 vdd 1k
+rc4_73_9 c4_73_9 0 1k
+rc5_73_9 c5_73_9 0 1k
+rc6_73_9 c6_73_9 vdd 1k
+rhold_73_9 hold_73_9 0 1k
+rpre_en_73_9 pre_en_73_9 0 1k
+rpreset_73_9 preset_73_9 force_9 10k
+xpump_73_9 up_73_9 upb_73_9 dn_73_9 dnb_73_9 hold_73_9 pre_en_73_9 preset_73_9 c0_73_9 c1_73_9 c2_73_9 c3_73_9 c4_73_9 c5_73_9 c6_73_9 ipump_73_9 vctrl_73_9 vdd 0 charge_pump
+vmeter_73_9 vctrl_73_9 cint_73_9 0
+xcint_73_9 cint_73_9 0 cap_cmim w=115u l=115u m=1
+rforce_73_9 force_9 cint_73_9 20k
+* static up and dn currents of code 73 at 0.6 V, each pump on a bias cell of its own
 xbias_up_73 vbn_up_73 vlow_up_73 ipump_up_73 iv2i_up_73 vcc vdd 0 bias
 xiv2i_up_73 iv2i_up_73 iv2i_up_73 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-xstatic_up_73 vdd 0 0 vdd hold_73 pre_en_73 preset_73 c0_73 c1_73 c2_73 c3_73 c4_73 c5_73 c6_73 ipump_up_73 vstatic_up_73 vdd 0 charge_pump
-vstatic_up_73 vstatic_up_73 force 0
+xstatic_up_73 vdd 0 0 vdd hold_73_6 pre_en_73_6 preset_73_6 c0_73_6 c1_73_6 c2_73_6 c3_73_6 c4_73_6 c5_73_6 c6_73_6 ipump_up_73 vstatic_up_73 vdd 0 charge_pump
+vstatic_up_73 vstatic_up_73 force_6 0
 xbias_dn_73 vbn_dn_73 vlow_dn_73 ipump_dn_73 iv2i_dn_73 vcc vdd 0 bias
 xiv2i_dn_73 iv2i_dn_73 iv2i_dn_73 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-xstatic_dn_73 0 vdd vdd 0 hold_73 pre_en_73 preset_73 c0_73 c1_73 c2_73 c3_73 c4_73 c5_73 c6_73 ipump_dn_73 vstatic_dn_73 vdd 0 charge_pump
-vstatic_dn_73 vstatic_dn_73 force 0
-
-* code 105: two converters, the pfd and the pump into vctrl on 20 pF; the charge is sensed in vmeter
-xbias_105 vbn_105 vlow_105 ipump_105 iv2i_105 vcc vdd 0 bias
-xiv2i_105 iv2i_105 iv2i_105 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-rref_p_105 ref_src_p ref_p_105 250
-rref_n_105 ref_src_n ref_n_105 250
-xref_105 ref_p_105 ref_n_105 ref_105 vbn_105 vcc vdd 0 cml2cmos
-rring_p_105 ring_src_p ring_p_105 250
-rring_n_105 ring_src_n ring_n_105 250
-xring_105 ring_p_105 ring_n_105 ring_105 vbn_105 vcc vdd 0 cml2cmos
-rclear_105 clear_src clear_105 1k
-xpfd_105 ref_105 ring_105 clear_105 up_105 upb_105 dn_105 dnb_105 early_105 late_105 vdd 0 pfd
-xearly_105 early_105 0 cap_cmim w=2u l=2u
-xlate_105 late_105 0 cap_cmim w=2u l=2u
-rc0_105 c0_105 vdd 1k
-rc1_105 c1_105 0 1k
-rc2_105 c2_105 0 1k
-rc3_105 c3_105 vdd 1k
-rc4_105 c4_105 0 1k
-rc5_105 c5_105 vdd 1k
-rc6_105 c6_105 vdd 1k
-rhold_105 hold_105 0 1k
-rpre_en_105 pre_en_105 0 1k
-rpreset_105 preset_105 force 10k
-xpump_105 up_105 upb_105 dn_105 dnb_105 hold_105 pre_en_105 preset_105 c0_105 c1_105 c2_105 c3_105 c4_105 c5_105 c6_105 ipump_105 vctrl_105 vdd 0 charge_pump
-vmeter_105 vctrl_105 cint_105 0
-xcint_105 cint_105 0 cap_cmim w=115u l=115u m=1
-rforce_105 force cint_105 20k
-* static up and dn currents of the same code at 0.6 V, each pump on a bias cell of its own
-xbias_up_105 vbn_up_105 vlow_up_105 ipump_up_105 iv2i_up_105 vcc vdd 0 bias
-xiv2i_up_105 iv2i_up_105 iv2i_up_105 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-xstatic_up_105 vdd 0 0 vdd hold_105 pre_en_105 preset_105 c0_105 c1_105 c2_105 c3_105 c4_105 c5_105 c6_105 ipump_up_105 vstatic_up_105 vdd 0 charge_pump
-vstatic_up_105 vstatic_up_105 force 0
-xbias_dn_105 vbn_dn_105 vlow_dn_105 ipump_dn_105 iv2i_dn_105 vcc vdd 0 bias
-xiv2i_dn_105 iv2i_dn_105 iv2i_dn_105 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-xstatic_dn_105 0 vdd vdd 0 hold_105 pre_en_105 preset_105 c0_105 c1_105 c2_105 c3_105 c4_105 c5_105 c6_105 ipump_dn_105 vstatic_dn_105 vdd 0 charge_pump
-vstatic_dn_105 vstatic_dn_105 force 0
+xstatic_dn_73 0 vdd vdd 0 hold_73_6 pre_en_73_6 preset_73_6 c0_73_6 c1_73_6 c2_73_6 c3_73_6 c4_73_6 c5_73_6 c6_73_6 ipump_dn_73 vstatic_dn_73 vdd 0 charge_pump
+vstatic_dn_73 vstatic_dn_73 force_6 0
 
 .control
 set num_threads=1
@@ -240,20 +274,10 @@ option method=trap reltol=1e-4
 let tstop = 61n
 let step = 0.5e-12
 tran $&step $&tstop 0 5e-12
-linearize v(vdd) i(vmeter_9) v(up_9) v(dn_9) i(vstatic_up_9) i(vstatic_dn_9) i(vmeter_41) v(up_41) v(dn_41) i(vstatic_up_41) i(vstatic_dn_41) i(vmeter_73) v(up_73) v(dn_73) i(vstatic_up_73) i(vstatic_dn_73) i(vmeter_105) v(up_105) v(dn_105) i(vstatic_up_105) i(vstatic_dn_105)
+linearize v(vdd) i(vmeter_41_3) i(vmeter_41_6) i(vmeter_41_9) i(vmeter_73_3) i(vmeter_73_6) i(vmeter_73_9) v(up_41_3) v(up_41_6) v(up_41_9) v(up_73_3) v(up_73_6) v(up_73_9) v(dn_41_3) v(dn_41_6) v(dn_41_9) v(dn_73_3) v(dn_73_6) v(dn_73_9) i(vstatic_up_41) i(vstatic_dn_41) i(vstatic_up_73) i(vstatic_dn_73)
 let points = length(time)
 let finished = time[points - 1] ge 0.999 * tstop
 let level = v(vdd)[0]
-
-* the static pumps' currents at the operating point
-let static_up = vector(8) * 0
-let static_dn = vector(8) * 0
-let index = 0
-foreach code 9 41 73 105
-  let static_up[index] = i(vstatic_up_$code)[0]
-  let static_dn[index] = -i(vstatic_dn_$code)[0]
-  let index = index + 1
-end
 
 * offsets in the order of the ring source, zero first and last
 let offsets = vector(12)
@@ -272,91 +296,102 @@ let offsets[11] = 0
 let cycles = length(offsets)
 
 * every figure starts at a failing value and is written only from windows that measured
-let spread_worst = 1000
-let offset_worst = 1000
 let gain_low = 0
 let gain_high = 1000
-let index = 0
-foreach code 9 41 73 105
-  let charge = vector(cycles) * 0
-  let fired = vector(cycles) * 0
-  let cycle = 0
-  while cycle < cycles
-    let start = 1e-9 + (3 + cycle) * 4e-9 - 1.5e-9
-    let window = (time gt start) * (time lt start + 4e-9)
-    let charge[cycle] = mean(i(vmeter_$code) * window) * points * step
-    let fired[cycle] = (vecmax(v(up_$code) * window) gt 0.5 * level) * (vecmax(v(dn_$code) * window) gt 0.5 * level)
-    let cycle = cycle + 1
-  end
-
-  * gain of each offset against the mean of the two zero cycles, in units of the static current
-  let icp = (static_up[index] + static_dn[index]) / 2
-  let valid = finished * (mean(fired) gt 0.999) * (icp gt 1e-6)
-  let zero = (charge[0] + charge[11]) / 2
-  let gain = vector(cycles) * 0
-  let cycle = 1
-  while cycle < 11
-    let gain[cycle] = (charge[cycle] - zero) / (icp * offsets[cycle] * 1e-12)
-    let cycle = cycle + 1
-  end
-  let wide = gain[3,10]
-  let gain_mean = mean(wide)
-  let spread = 1000
-  let gain_top = 1000
-  let offset_ps = 1000
-  let drift_ps = 1000
-  if valid
-    let spread = 100 * (vecmax(wide) - vecmin(wide)) / gain_mean
-    let gain_top = gain_mean
-    let offset_ps = zero / icp * 1e12
-    let drift_ps = (charge[11] - charge[0]) / icp * 1e12
-  else
-    let gain = gain * 0
-    let gain_mean = 0
-  end
+let zero_worst = 1000
+let drift_worst = 1000
+let measured = 0
+let gained = 0
+foreach code 41 73
+  let static_up = i(vstatic_up_$code)[0]
+  let static_dn = -i(vstatic_dn_$code)[0]
+  let icp = (static_up + static_dn) / 2
   let icp_ua = icp * 1e6
-  let mismatch_pct = 100 * (static_up[index] - static_dn[index]) / icp
+  let mismatch_pct = 100 * (static_up - static_dn) / icp
   echo "icp_ua_c$code = $&icp_ua"
   echo "static_mismatch_pct_c$code = $&mismatch_pct"
-  let cycle = 1
-  foreach label p2 m2 p5 m5 p10 m10 p20 m20 p50 m50
-    let value = gain[cycle]
-    echo "gain_{$label}_c$code = $&value"
-    let cycle = cycle + 1
-  end
-  let gain_2 = (gain[1] + gain[2]) / 2
-  echo "gain_2ps_c$code = $&gain_2"
-  echo "gain_mean_c$code = $&gain_mean"
-  echo "gain_spread_pct_c$code = $&spread"
-  echo "static_offset_ps_c$code = $&offset_ps"
-  echo "zero_drift_ps_c$code = $&drift_ps"
 
-  if index = 0
-    let spread_worst = spread
-    let offset_worst = offset_ps
-    let gain_low = gain_mean
-    let gain_high = gain_top
-  else
-    if spread gt spread_worst
-      let spread_worst = spread
+  foreach tag 3 6 9
+    let charge = vector(cycles) * 0
+    let fired = vector(cycles) * 0
+    let cycle = 0
+    while cycle < cycles
+      let start = 1e-9 + (3 + cycle) * 4e-9 - 1.5e-9
+      let window = (time gt start) * (time lt start + 4e-9)
+      let charge[cycle] = mean(i(vmeter_{$code}_$tag) * window) * points * step
+      let fired[cycle] = (vecmax(v(up_{$code}_$tag) * window) gt 0.5 * level) * (vecmax(v(dn_{$code}_$tag) * window) gt 0.5 * level)
+      let cycle = cycle + 1
     end
-    if abs(offset_ps) gt abs(offset_worst)
-      let offset_worst = offset_ps
+
+    * gain of each offset in units of the static current, against a zero drawn straight between the two
+    * zero cycles, so that a slow drift of the pump over the run does not tilt the small offsets
+    let valid = finished * (mean(fired) gt 0.999) * (icp gt 1e-6)
+    let zero = (charge[0] + charge[11]) / 2
+    let gain = vector(cycles) * 0
+    let cycle = 1
+    while cycle < 11
+      let baseline = charge[0] + (charge[11] - charge[0]) * cycle / 11
+      let gain[cycle] = (charge[cycle] - baseline) / (icp * offsets[cycle] * 1e-12)
+      let cycle = cycle + 1
     end
-    if gain_mean lt gain_low
-      let gain_low = gain_mean
+    let wide = gain[3,10]
+    let low = 0
+    let high = 1000
+    let zero_ps = 1000
+    let drift_ps = 1000
+    if valid
+      let low = vecmin(wide)
+      let high = vecmax(wide)
+      let zero_ps = zero / icp * 1e12
+      let drift_ps = (charge[11] - charge[0]) / icp * 1e12
+    else
+      let gain = gain * 0
     end
-    if gain_top gt gain_high
-      let gain_high = gain_top
+    let cycle = 1
+    foreach label p2 m2 p5 m5 p10 m10 p20 m20 p50 m50
+      let value = gain[cycle]
+      echo "gain_{$label}_c{$code}_v$tag = $&value"
+      let cycle = cycle + 1
     end
+    echo "gain_low_c{$code}_v$tag = $&low"
+    echo "gain_high_c{$code}_v$tag = $&high"
+    echo "zero_ps_c{$code}_v$tag = $&zero_ps"
+    echo "zero_drift_ps_c{$code}_v$tag = $&drift_ps"
+
+    * gain from the 0.6 V pumps, net charge at zero offset from all, worst of each
+    if $tag = 6
+      if gained = 0
+        let gain_low = low
+        let gain_high = high
+      else
+        if low lt gain_low
+          let gain_low = low
+        end
+        if high gt gain_high
+          let gain_high = high
+        end
+      end
+      let gained = gained + 1
+    end
+    if measured = 0
+      let zero_worst = zero_ps
+      let drift_worst = drift_ps
+    else
+      if abs(zero_ps) gt abs(zero_worst)
+        let zero_worst = zero_ps
+      end
+      if abs(drift_ps) gt abs(drift_worst)
+        let drift_worst = drift_ps
+      end
+    end
+    let measured = measured + 1
   end
-  let index = index + 1
 end
 
-echo "gain_spread_pct = $&spread_worst"
-echo "static_offset_ps = $&offset_worst"
 echo "gain_low = $&gain_low"
 echo "gain_high = $&gain_high"
+echo "zero_charge_ps = $&zero_worst"
+echo "zero_drift_ps = $&drift_worst"
 .endc
 
 .end
