@@ -25,7 +25,7 @@ The net charge at zero offset is not within 0.5 ps of Icp. It depends on vctrl, 
 
 A hand run at tt (code 73, zero offset, the drivers of row 11 below) with the pump's internal nodes saved splits the cycle's charge into its parts. At 0.6 V the turn-on edge takes -4.8 fC, the first 170 ps of both switches on give +0.6 fC, the turn-off edge +1.7 fC and the 450 ps after it +2.7 fC, for a total near zero. At 0.9 V the same parts are -4.5, -1.6, +0.9 and +3.4 fC. At the turn-on edge source_up rises by about 0.1 V and source_down falls by 0.02 to 0.06 V, and both recover over the next 150 ps through the switches. At 0.3 V source_up idles at 0.68 V against 0.94 V at 0.9 V, so the pmos switch has 0.26 V less gate drive, and source_up recovers more slowly, so more of its excess charge reaches vctrl during the pulse. The vctrl dependence of the net charge is thus the recovery of the source nodes, with time constants set by switches whose gate drive moves with vctrl. The drift between the two zero cycles of one run (up to 2.0 ps at code 41) shows that the pump also carries charge from one comparison to the next.
 
-The split of the gain between the two signs, and the drift, come from the dummy buffer. A hand run at tt and code 41 with the buffer's output replaced by an ideal copy of vctrl (a test netlist only) gives a gain of 0.99 to 1.04 at 0.6 V and a drift of -0.07 ps, where the bench with the buffer gives 0.88 to 1.14 and -1.8 ps. Its net charge at zero offset is still -6.2, -6.6 and -13.7 ps at 0.3, 0.6 and 0.9 V, so the vctrl dependence is the switches' own. During the single-sided part of a pulse the dummy node takes the whole current of the other pair, and the buffer is slow to restore it (it is still 75 mV off 1 ns after 2 ns of up alone, pump_dummy_after_up at tt). We take the mechanism to be the source node of the other pair, which follows the dummy node's error and gives that charge to vctrl when the pair switches over. The nodes were not probed to confirm it. A larger dummy capacitor (2.4 pF instead of 0.6 pF, same run otherwise) made the split worse, 0.75 to 1.27 at 0.6 V, because the buffer then takes longer to restore the node. A smaller one (0.2 pF) gave 1.00 to 1.11, and the buffer's Miller capacitor at its earlier 11.5 um gave 0.79 to 1.35 with a drift of 2.3 ps. These four runs used the hand deck of the attempts below with code 41 alone, and its zero is the mean of the two zero cycles.
+The split of the gain between the two signs, and the drift, come from the dummy buffer. A hand run at tt and code 41 with the buffer's output replaced by an ideal copy of vctrl (a test netlist only) gives a gain of 0.99 to 1.04 at 0.6 V and a drift of -0.07 ps, where the bench with the buffer gives 0.88 to 1.14 and -1.8 ps. Its net charge at zero offset is still -6.2, -6.6 and -13.7 ps at 0.3, 0.6 and 0.9 V, so the vctrl dependence is the switches' own. During the single-sided part of a pulse the dummy node takes the whole current of the other pair, and the buffer is slow to restore it (it is still 75 mV off 1 ns after 2 ns of up alone, pump_dummy_after_up at tt). We take the mechanism to be the source node of the other pair, which follows the dummy node's error and gives that charge to vctrl when the pair switches over. The nodes were not probed to confirm it. A larger dummy capacitor (2.4 pF instead of 0.6 pF, same run otherwise) made the split worse, 0.75 to 1.27 at 0.6 V, because the buffer then takes longer to restore the node. A smaller one (0.2 pF) gave 1.00 to 1.11, and the buffer's Miller capacitor at its earlier 11.5 um gave 0.79 to 1.35 with a drift of 2.3 ps. Doubling the buffer's two input tails to 40 uA gave 0.85 to 1.27 (drift 1.8 ps), and doubling its 30 uA output floor as well gave 0.90 to 1.24 (1.6 ps), so a faster buffer of the present kind rings instead. These six runs used the hand deck of the attempts below with code 41 alone, and its zero is the mean of the two zero cycles. None was kept.
 
 ## Attempts
 
