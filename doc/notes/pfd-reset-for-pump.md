@@ -19,7 +19,7 @@ pfd_reset, with the pump at code 55 as the load (build/signoff/reset_tt, reset_s
 | area_0_ps | +0.33 | +0.29 | +0.35 |
 | power_uw | 247 | 213 | 290 |
 
-The power bench at tt gives 58.2 mW in all, of which the PFD takes 0.24 mW and the pump 0.71 mW at its preset code (build/signoff/power_tt).
+The power bench at tt gives 58.2 mW in all, of which the PFD takes 0.24 mW and the pump 0.71 mW (build/signoff/power_tt).
 
 The pump is on for the reset in every comparison. At 250 MHz that is 8.2% of the reference period at tt, 11.2% at ss and 5.9% at ff, and at 187.5 MHz 6.1%, 8.4% and 4.5%. The first cut's 67 ps reset was 1.7% at tt and 250 MHz, so the pump's share of the noise budget grows by about the ratio of the on-times.
 
