@@ -4,7 +4,7 @@
 
 Each switch pair is now driven from a single PFD output. up drives an inverter (6u/3u) and a pass gate (1u each side), whose delays are about equal, and dn drives a copy of the same pair. The pass gate feeds the NAND of the vctrl-side up switch (up_gate_b) and of the dummy-side down switch (down_gate_b), and the inverter feeds the NOR of the dummy-side up switch (up_gate) and of the vctrl-side down switch (down_gate). Both gates of a pair therefore follow one edge through the same number of stages, and the up pair and the down pair turn off together on the reset edge. The hold gating is unchanged. upb and dnb are no longer used by the pump, and the ports stay in place.
 
-The old drivers took the dummy-side gates from upb and dnb, which the PFD makes one inverter after up and dn, and pulled up_gate_b up through 1u. That pull-up left the up switch on about 100 ps after the down switch, with a tail of about 30 uA after every comparison (design review, finding 27). In the new cell the pull-up of up_gate_b is 4u, and the up and down switches of the vctrl side are driven through the same two stages from edges that the PFD's reset makes together.
+The old drivers took the dummy-side gates from upb and dnb, which the PFD makes one inverter after up and dn, and pulled up_gate_b up through 1u. That pull-up left the up switch on about 100 ps after the down switch, with a tail of about 30 uA after every comparison (design review, finding 27). In the new cell the pull-up of up_gate_b is 4u, and the vctrl-side switches of both pairs are driven through two stages from the edges that the PFD's reset makes together. At tt and zero offset up_gate_b crosses half supply 77 ps after up falls and down_gate 61 ps after dn falls, so the up switch still turns off about 16 ps after the down switch, against about 100 ps before.
 
 | stage | size | reason |
 |---|---|---|

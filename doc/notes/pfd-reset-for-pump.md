@@ -27,6 +27,15 @@ The delay inverter's pmos follows the slow corner closely, so the reset spreads 
 
 ## Shortest reset
 
-With the two-stage drivers and balanced final stages (row 8 of the attempts in charge_pump-one-edge-drivers.md), a delay pmos of 0.6u/0.13u gives pulses of about 183 ps at zero offset (tt), and the charge gain at tt and code 73 is 1.06 to 1.24 at vctrl 0.6 V, so that reset fails. The 0.3u/0.2u pmos gives 1.00 to 1.04 with the same drivers (row 11) and with the cell's drivers (row 15). No length between the two has been run. With the cell's reset the gain misses 0.95 to 1.05 at code 41 and at ss and ff, because of the pump's dummy buffer, and a longer reset (0.3u/0.3u) at ss did not close that gap. The cell's reset is therefore the shortest that was seen to pass at tt and code 73, not yet a reset shown to pass everywhere.
+The delay pmos was stepped with the cell's drivers in a hand run at tt, code 73 and vctrl 0.6 V (offsets 0, ±5, ±20 and ±50 ps, the pfd_charge stimulus). The width is that of up at half supply at zero offset.
+
+| delay pmos | pulse width (ps) | charge gain, lowest to highest |
+|---|---|---|
+| 0.6u/0.13u | 183 | 1.07 to 1.29 |
+| 0.45u/0.13u | 207 | 1.04 to 1.17 |
+| 0.3u/0.15u | 279 | 1.01 to 1.06 |
+| 0.3u/0.2u (the cell) | 327 | 1.00 to 1.04 |
+
+The cell's reset is the shortest of these that holds 0.95 to 1.05 there, at tt and code 73 only. With the cell's reset the gain misses at code 41 and at ss and ff, because of the pump's dummy buffer (charge_pump-one-edge-drivers.md), and a longer reset (0.3u/0.3u) at ss did not close that gap. Note that the pump's two driver stages take 74 to 110 ps from an edge of up or dn to the switch gates at tt, a large part of each pulse.
 
 The release is unchanged in kind. After both loop nodes fall, rsta rises through the 0.3u load, which now carries only the first delay inverter, and rst stays high for about 0.52 ns at tt in the pfd_charge stimulus (a hand run, code 73). That leaves more than 3 ns of the 4 ns period for the next edges.
