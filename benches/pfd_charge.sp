@@ -87,185 +87,185 @@ vring_n ring_src_n 0 pwl(0 {vcc}
 * restart clear through 1 kOhm, as the logic drives it
 vclear clear_src 0 pwl(0 {vdd} 6n {vdd} 6.05n 0)
 
-* code 41: at 0.3, 0.6 and 0.9 V, two converters, the pfd and the pump into vctrl on 20 pF,
+* code 32: at 0.3, 0.6 and 0.9 V, two converters, the pfd and the pump into vctrl on 20 pF,
 * with the charge sensed in vmeter
-xbias_41_3 vbn_41_3 vlow_41_3 ipump_41_3 iv2i_41_3 vcc vdd 0 bias
-xiv2i_41_3 iv2i_41_3 iv2i_41_3 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-rref_p_41_3 ref_src_p ref_p_41_3 250
-rref_n_41_3 ref_src_n ref_n_41_3 250
-xref_41_3 ref_p_41_3 ref_n_41_3 ref_41_3 vbn_41_3 vcc vdd 0 cml2cmos
-rring_p_41_3 ring_src_p ring_p_41_3 250
-rring_n_41_3 ring_src_n ring_n_41_3 250
-xring_41_3 ring_p_41_3 ring_n_41_3 ring_41_3 vbn_41_3 vcc vdd 0 cml2cmos
-rclear_41_3 clear_src clear_41_3 1k
-xpfd_41_3 ref_41_3 ring_41_3 clear_41_3 up_41_3 upb_41_3 dn_41_3 dnb_41_3 early_41_3 late_41_3 vdd 0 pfd
-xearly_41_3 early_41_3 0 cap_cmim w=2u l=2u
-xlate_41_3 late_41_3 0 cap_cmim w=2u l=2u
-rc0_41_3 c0_41_3 vdd 1k
-rc1_41_3 c1_41_3 0 1k
-rc2_41_3 c2_41_3 0 1k
-rc3_41_3 c3_41_3 vdd 1k
-rc4_41_3 c4_41_3 0 1k
-rc5_41_3 c5_41_3 vdd 1k
-rc6_41_3 c6_41_3 0 1k
-rhold_41_3 hold_41_3 0 1k
-rpre_en_41_3 pre_en_41_3 0 1k
-rpreset_41_3 preset_41_3 force_3 10k
-xpump_41_3 up_41_3 upb_41_3 dn_41_3 dnb_41_3 hold_41_3 pre_en_41_3 preset_41_3 c0_41_3 c1_41_3 c2_41_3 c3_41_3 c4_41_3 c5_41_3 c6_41_3 ipump_41_3 vctrl_41_3 vdd 0 charge_pump
-vmeter_41_3 vctrl_41_3 cint_41_3 0
-xcint_41_3 cint_41_3 0 cap_cmim w=115u l=115u m=1
-rforce_41_3 force_3 cint_41_3 20k
-xbias_41_6 vbn_41_6 vlow_41_6 ipump_41_6 iv2i_41_6 vcc vdd 0 bias
-xiv2i_41_6 iv2i_41_6 iv2i_41_6 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-rref_p_41_6 ref_src_p ref_p_41_6 250
-rref_n_41_6 ref_src_n ref_n_41_6 250
-xref_41_6 ref_p_41_6 ref_n_41_6 ref_41_6 vbn_41_6 vcc vdd 0 cml2cmos
-rring_p_41_6 ring_src_p ring_p_41_6 250
-rring_n_41_6 ring_src_n ring_n_41_6 250
-xring_41_6 ring_p_41_6 ring_n_41_6 ring_41_6 vbn_41_6 vcc vdd 0 cml2cmos
-rclear_41_6 clear_src clear_41_6 1k
-xpfd_41_6 ref_41_6 ring_41_6 clear_41_6 up_41_6 upb_41_6 dn_41_6 dnb_41_6 early_41_6 late_41_6 vdd 0 pfd
-xearly_41_6 early_41_6 0 cap_cmim w=2u l=2u
-xlate_41_6 late_41_6 0 cap_cmim w=2u l=2u
-rc0_41_6 c0_41_6 vdd 1k
-rc1_41_6 c1_41_6 0 1k
-rc2_41_6 c2_41_6 0 1k
-rc3_41_6 c3_41_6 vdd 1k
-rc4_41_6 c4_41_6 0 1k
-rc5_41_6 c5_41_6 vdd 1k
-rc6_41_6 c6_41_6 0 1k
-rhold_41_6 hold_41_6 0 1k
-rpre_en_41_6 pre_en_41_6 0 1k
-rpreset_41_6 preset_41_6 force_6 10k
-xpump_41_6 up_41_6 upb_41_6 dn_41_6 dnb_41_6 hold_41_6 pre_en_41_6 preset_41_6 c0_41_6 c1_41_6 c2_41_6 c3_41_6 c4_41_6 c5_41_6 c6_41_6 ipump_41_6 vctrl_41_6 vdd 0 charge_pump
-vmeter_41_6 vctrl_41_6 cint_41_6 0
-xcint_41_6 cint_41_6 0 cap_cmim w=115u l=115u m=1
-rforce_41_6 force_6 cint_41_6 20k
-xbias_41_9 vbn_41_9 vlow_41_9 ipump_41_9 iv2i_41_9 vcc vdd 0 bias
-xiv2i_41_9 iv2i_41_9 iv2i_41_9 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-rref_p_41_9 ref_src_p ref_p_41_9 250
-rref_n_41_9 ref_src_n ref_n_41_9 250
-xref_41_9 ref_p_41_9 ref_n_41_9 ref_41_9 vbn_41_9 vcc vdd 0 cml2cmos
-rring_p_41_9 ring_src_p ring_p_41_9 250
-rring_n_41_9 ring_src_n ring_n_41_9 250
-xring_41_9 ring_p_41_9 ring_n_41_9 ring_41_9 vbn_41_9 vcc vdd 0 cml2cmos
-rclear_41_9 clear_src clear_41_9 1k
-xpfd_41_9 ref_41_9 ring_41_9 clear_41_9 up_41_9 upb_41_9 dn_41_9 dnb_41_9 early_41_9 late_41_9 vdd 0 pfd
-xearly_41_9 early_41_9 0 cap_cmim w=2u l=2u
-xlate_41_9 late_41_9 0 cap_cmim w=2u l=2u
-rc0_41_9 c0_41_9 vdd 1k
-rc1_41_9 c1_41_9 0 1k
-rc2_41_9 c2_41_9 0 1k
-rc3_41_9 c3_41_9 vdd 1k
-rc4_41_9 c4_41_9 0 1k
-rc5_41_9 c5_41_9 vdd 1k
-rc6_41_9 c6_41_9 0 1k
-rhold_41_9 hold_41_9 0 1k
-rpre_en_41_9 pre_en_41_9 0 1k
-rpreset_41_9 preset_41_9 force_9 10k
-xpump_41_9 up_41_9 upb_41_9 dn_41_9 dnb_41_9 hold_41_9 pre_en_41_9 preset_41_9 c0_41_9 c1_41_9 c2_41_9 c3_41_9 c4_41_9 c5_41_9 c6_41_9 ipump_41_9 vctrl_41_9 vdd 0 charge_pump
-vmeter_41_9 vctrl_41_9 cint_41_9 0
-xcint_41_9 cint_41_9 0 cap_cmim w=115u l=115u m=1
-rforce_41_9 force_9 cint_41_9 20k
-* static up and dn currents of code 41 at 0.6 V, each pump on a bias cell of its own
-xbias_up_41 vbn_up_41 vlow_up_41 ipump_up_41 iv2i_up_41 vcc vdd 0 bias
-xiv2i_up_41 iv2i_up_41 iv2i_up_41 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-xstatic_up_41 vdd 0 0 vdd hold_41_6 pre_en_41_6 preset_41_6 c0_41_6 c1_41_6 c2_41_6 c3_41_6 c4_41_6 c5_41_6 c6_41_6 ipump_up_41 vstatic_up_41 vdd 0 charge_pump
-vstatic_up_41 vstatic_up_41 force_6 0
-xbias_dn_41 vbn_dn_41 vlow_dn_41 ipump_dn_41 iv2i_dn_41 vcc vdd 0 bias
-xiv2i_dn_41 iv2i_dn_41 iv2i_dn_41 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-xstatic_dn_41 0 vdd vdd 0 hold_41_6 pre_en_41_6 preset_41_6 c0_41_6 c1_41_6 c2_41_6 c3_41_6 c4_41_6 c5_41_6 c6_41_6 ipump_dn_41 vstatic_dn_41 vdd 0 charge_pump
-vstatic_dn_41 vstatic_dn_41 force_6 0
+xbias_32_3 vbn_32_3 vlow_32_3 ipump_32_3 iv2i_32_3 vcc vdd 0 bias
+xiv2i_32_3 iv2i_32_3 iv2i_32_3 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+rref_p_32_3 ref_src_p ref_p_32_3 250
+rref_n_32_3 ref_src_n ref_n_32_3 250
+xref_32_3 ref_p_32_3 ref_n_32_3 ref_32_3 vbn_32_3 vcc vdd 0 cml2cmos
+rring_p_32_3 ring_src_p ring_p_32_3 250
+rring_n_32_3 ring_src_n ring_n_32_3 250
+xring_32_3 ring_p_32_3 ring_n_32_3 ring_32_3 vbn_32_3 vcc vdd 0 cml2cmos
+rclear_32_3 clear_src clear_32_3 1k
+xpfd_32_3 ref_32_3 ring_32_3 clear_32_3 up_32_3 upb_32_3 dn_32_3 dnb_32_3 early_32_3 late_32_3 vdd 0 pfd
+xearly_32_3 early_32_3 0 cap_cmim w=2u l=2u
+xlate_32_3 late_32_3 0 cap_cmim w=2u l=2u
+rc0_32_3 c0_32_3 0 1k
+rc1_32_3 c1_32_3 0 1k
+rc2_32_3 c2_32_3 0 1k
+rc3_32_3 c3_32_3 0 1k
+rc4_32_3 c4_32_3 0 1k
+rc5_32_3 c5_32_3 vdd 1k
+rc6_32_3 c6_32_3 0 1k
+rhold_32_3 hold_32_3 0 1k
+rpre_en_32_3 pre_en_32_3 0 1k
+rpreset_32_3 preset_32_3 force_3 10k
+xpump_32_3 up_32_3 upb_32_3 dn_32_3 dnb_32_3 hold_32_3 pre_en_32_3 preset_32_3 c0_32_3 c1_32_3 c2_32_3 c3_32_3 c4_32_3 c5_32_3 c6_32_3 ipump_32_3 vctrl_32_3 vdd 0 charge_pump
+vmeter_32_3 vctrl_32_3 cint_32_3 0
+xcint_32_3 cint_32_3 0 cap_cmim w=115u l=115u m=1
+rforce_32_3 force_3 cint_32_3 20k
+xbias_32_6 vbn_32_6 vlow_32_6 ipump_32_6 iv2i_32_6 vcc vdd 0 bias
+xiv2i_32_6 iv2i_32_6 iv2i_32_6 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+rref_p_32_6 ref_src_p ref_p_32_6 250
+rref_n_32_6 ref_src_n ref_n_32_6 250
+xref_32_6 ref_p_32_6 ref_n_32_6 ref_32_6 vbn_32_6 vcc vdd 0 cml2cmos
+rring_p_32_6 ring_src_p ring_p_32_6 250
+rring_n_32_6 ring_src_n ring_n_32_6 250
+xring_32_6 ring_p_32_6 ring_n_32_6 ring_32_6 vbn_32_6 vcc vdd 0 cml2cmos
+rclear_32_6 clear_src clear_32_6 1k
+xpfd_32_6 ref_32_6 ring_32_6 clear_32_6 up_32_6 upb_32_6 dn_32_6 dnb_32_6 early_32_6 late_32_6 vdd 0 pfd
+xearly_32_6 early_32_6 0 cap_cmim w=2u l=2u
+xlate_32_6 late_32_6 0 cap_cmim w=2u l=2u
+rc0_32_6 c0_32_6 0 1k
+rc1_32_6 c1_32_6 0 1k
+rc2_32_6 c2_32_6 0 1k
+rc3_32_6 c3_32_6 0 1k
+rc4_32_6 c4_32_6 0 1k
+rc5_32_6 c5_32_6 vdd 1k
+rc6_32_6 c6_32_6 0 1k
+rhold_32_6 hold_32_6 0 1k
+rpre_en_32_6 pre_en_32_6 0 1k
+rpreset_32_6 preset_32_6 force_6 10k
+xpump_32_6 up_32_6 upb_32_6 dn_32_6 dnb_32_6 hold_32_6 pre_en_32_6 preset_32_6 c0_32_6 c1_32_6 c2_32_6 c3_32_6 c4_32_6 c5_32_6 c6_32_6 ipump_32_6 vctrl_32_6 vdd 0 charge_pump
+vmeter_32_6 vctrl_32_6 cint_32_6 0
+xcint_32_6 cint_32_6 0 cap_cmim w=115u l=115u m=1
+rforce_32_6 force_6 cint_32_6 20k
+xbias_32_9 vbn_32_9 vlow_32_9 ipump_32_9 iv2i_32_9 vcc vdd 0 bias
+xiv2i_32_9 iv2i_32_9 iv2i_32_9 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+rref_p_32_9 ref_src_p ref_p_32_9 250
+rref_n_32_9 ref_src_n ref_n_32_9 250
+xref_32_9 ref_p_32_9 ref_n_32_9 ref_32_9 vbn_32_9 vcc vdd 0 cml2cmos
+rring_p_32_9 ring_src_p ring_p_32_9 250
+rring_n_32_9 ring_src_n ring_n_32_9 250
+xring_32_9 ring_p_32_9 ring_n_32_9 ring_32_9 vbn_32_9 vcc vdd 0 cml2cmos
+rclear_32_9 clear_src clear_32_9 1k
+xpfd_32_9 ref_32_9 ring_32_9 clear_32_9 up_32_9 upb_32_9 dn_32_9 dnb_32_9 early_32_9 late_32_9 vdd 0 pfd
+xearly_32_9 early_32_9 0 cap_cmim w=2u l=2u
+xlate_32_9 late_32_9 0 cap_cmim w=2u l=2u
+rc0_32_9 c0_32_9 0 1k
+rc1_32_9 c1_32_9 0 1k
+rc2_32_9 c2_32_9 0 1k
+rc3_32_9 c3_32_9 0 1k
+rc4_32_9 c4_32_9 0 1k
+rc5_32_9 c5_32_9 vdd 1k
+rc6_32_9 c6_32_9 0 1k
+rhold_32_9 hold_32_9 0 1k
+rpre_en_32_9 pre_en_32_9 0 1k
+rpreset_32_9 preset_32_9 force_9 10k
+xpump_32_9 up_32_9 upb_32_9 dn_32_9 dnb_32_9 hold_32_9 pre_en_32_9 preset_32_9 c0_32_9 c1_32_9 c2_32_9 c3_32_9 c4_32_9 c5_32_9 c6_32_9 ipump_32_9 vctrl_32_9 vdd 0 charge_pump
+vmeter_32_9 vctrl_32_9 cint_32_9 0
+xcint_32_9 cint_32_9 0 cap_cmim w=115u l=115u m=1
+rforce_32_9 force_9 cint_32_9 20k
+* static up and dn currents of code 32 at 0.6 V, each pump on a bias cell of its own
+xbias_up_32 vbn_up_32 vlow_up_32 ipump_up_32 iv2i_up_32 vcc vdd 0 bias
+xiv2i_up_32 iv2i_up_32 iv2i_up_32 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+xstatic_up_32 vdd 0 0 vdd hold_32_6 pre_en_32_6 preset_32_6 c0_32_6 c1_32_6 c2_32_6 c3_32_6 c4_32_6 c5_32_6 c6_32_6 ipump_up_32 vstatic_up_32 vdd 0 charge_pump
+vstatic_up_32 vstatic_up_32 force_6 0
+xbias_dn_32 vbn_dn_32 vlow_dn_32 ipump_dn_32 iv2i_dn_32 vcc vdd 0 bias
+xiv2i_dn_32 iv2i_dn_32 iv2i_dn_32 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+xstatic_dn_32 0 vdd vdd 0 hold_32_6 pre_en_32_6 preset_32_6 c0_32_6 c1_32_6 c2_32_6 c3_32_6 c4_32_6 c5_32_6 c6_32_6 ipump_dn_32 vstatic_dn_32 vdd 0 charge_pump
+vstatic_dn_32 vstatic_dn_32 force_6 0
 
-* code 73: at 0.3, 0.6 and 0.9 V, two converters, the pfd and the pump into vctrl on 20 pF,
+* code 84: at 0.3, 0.6 and 0.9 V, two converters, the pfd and the pump into vctrl on 20 pF,
 * with the charge sensed in vmeter
-xbias_73_3 vbn_73_3 vlow_73_3 ipump_73_3 iv2i_73_3 vcc vdd 0 bias
-xiv2i_73_3 iv2i_73_3 iv2i_73_3 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-rref_p_73_3 ref_src_p ref_p_73_3 250
-rref_n_73_3 ref_src_n ref_n_73_3 250
-xref_73_3 ref_p_73_3 ref_n_73_3 ref_73_3 vbn_73_3 vcc vdd 0 cml2cmos
-rring_p_73_3 ring_src_p ring_p_73_3 250
-rring_n_73_3 ring_src_n ring_n_73_3 250
-xring_73_3 ring_p_73_3 ring_n_73_3 ring_73_3 vbn_73_3 vcc vdd 0 cml2cmos
-rclear_73_3 clear_src clear_73_3 1k
-xpfd_73_3 ref_73_3 ring_73_3 clear_73_3 up_73_3 upb_73_3 dn_73_3 dnb_73_3 early_73_3 late_73_3 vdd 0 pfd
-xearly_73_3 early_73_3 0 cap_cmim w=2u l=2u
-xlate_73_3 late_73_3 0 cap_cmim w=2u l=2u
-rc0_73_3 c0_73_3 vdd 1k
-rc1_73_3 c1_73_3 0 1k
-rc2_73_3 c2_73_3 0 1k
-rc3_73_3 c3_73_3 vdd 1k
-rc4_73_3 c4_73_3 0 1k
-rc5_73_3 c5_73_3 0 1k
-rc6_73_3 c6_73_3 vdd 1k
-rhold_73_3 hold_73_3 0 1k
-rpre_en_73_3 pre_en_73_3 0 1k
-rpreset_73_3 preset_73_3 force_3 10k
-xpump_73_3 up_73_3 upb_73_3 dn_73_3 dnb_73_3 hold_73_3 pre_en_73_3 preset_73_3 c0_73_3 c1_73_3 c2_73_3 c3_73_3 c4_73_3 c5_73_3 c6_73_3 ipump_73_3 vctrl_73_3 vdd 0 charge_pump
-vmeter_73_3 vctrl_73_3 cint_73_3 0
-xcint_73_3 cint_73_3 0 cap_cmim w=115u l=115u m=1
-rforce_73_3 force_3 cint_73_3 20k
-xbias_73_6 vbn_73_6 vlow_73_6 ipump_73_6 iv2i_73_6 vcc vdd 0 bias
-xiv2i_73_6 iv2i_73_6 iv2i_73_6 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-rref_p_73_6 ref_src_p ref_p_73_6 250
-rref_n_73_6 ref_src_n ref_n_73_6 250
-xref_73_6 ref_p_73_6 ref_n_73_6 ref_73_6 vbn_73_6 vcc vdd 0 cml2cmos
-rring_p_73_6 ring_src_p ring_p_73_6 250
-rring_n_73_6 ring_src_n ring_n_73_6 250
-xring_73_6 ring_p_73_6 ring_n_73_6 ring_73_6 vbn_73_6 vcc vdd 0 cml2cmos
-rclear_73_6 clear_src clear_73_6 1k
-xpfd_73_6 ref_73_6 ring_73_6 clear_73_6 up_73_6 upb_73_6 dn_73_6 dnb_73_6 early_73_6 late_73_6 vdd 0 pfd
-xearly_73_6 early_73_6 0 cap_cmim w=2u l=2u
-xlate_73_6 late_73_6 0 cap_cmim w=2u l=2u
-rc0_73_6 c0_73_6 vdd 1k
-rc1_73_6 c1_73_6 0 1k
-rc2_73_6 c2_73_6 0 1k
-rc3_73_6 c3_73_6 vdd 1k
-rc4_73_6 c4_73_6 0 1k
-rc5_73_6 c5_73_6 0 1k
-rc6_73_6 c6_73_6 vdd 1k
-rhold_73_6 hold_73_6 0 1k
-rpre_en_73_6 pre_en_73_6 0 1k
-rpreset_73_6 preset_73_6 force_6 10k
-xpump_73_6 up_73_6 upb_73_6 dn_73_6 dnb_73_6 hold_73_6 pre_en_73_6 preset_73_6 c0_73_6 c1_73_6 c2_73_6 c3_73_6 c4_73_6 c5_73_6 c6_73_6 ipump_73_6 vctrl_73_6 vdd 0 charge_pump
-vmeter_73_6 vctrl_73_6 cint_73_6 0
-xcint_73_6 cint_73_6 0 cap_cmim w=115u l=115u m=1
-rforce_73_6 force_6 cint_73_6 20k
-xbias_73_9 vbn_73_9 vlow_73_9 ipump_73_9 iv2i_73_9 vcc vdd 0 bias
-xiv2i_73_9 iv2i_73_9 iv2i_73_9 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-rref_p_73_9 ref_src_p ref_p_73_9 250
-rref_n_73_9 ref_src_n ref_n_73_9 250
-xref_73_9 ref_p_73_9 ref_n_73_9 ref_73_9 vbn_73_9 vcc vdd 0 cml2cmos
-rring_p_73_9 ring_src_p ring_p_73_9 250
-rring_n_73_9 ring_src_n ring_n_73_9 250
-xring_73_9 ring_p_73_9 ring_n_73_9 ring_73_9 vbn_73_9 vcc vdd 0 cml2cmos
-rclear_73_9 clear_src clear_73_9 1k
-xpfd_73_9 ref_73_9 ring_73_9 clear_73_9 up_73_9 upb_73_9 dn_73_9 dnb_73_9 early_73_9 late_73_9 vdd 0 pfd
-xearly_73_9 early_73_9 0 cap_cmim w=2u l=2u
-xlate_73_9 late_73_9 0 cap_cmim w=2u l=2u
-rc0_73_9 c0_73_9 vdd 1k
-rc1_73_9 c1_73_9 0 1k
-rc2_73_9 c2_73_9 0 1k
-rc3_73_9 c3_73_9 vdd 1k
-rc4_73_9 c4_73_9 0 1k
-rc5_73_9 c5_73_9 0 1k
-rc6_73_9 c6_73_9 vdd 1k
-rhold_73_9 hold_73_9 0 1k
-rpre_en_73_9 pre_en_73_9 0 1k
-rpreset_73_9 preset_73_9 force_9 10k
-xpump_73_9 up_73_9 upb_73_9 dn_73_9 dnb_73_9 hold_73_9 pre_en_73_9 preset_73_9 c0_73_9 c1_73_9 c2_73_9 c3_73_9 c4_73_9 c5_73_9 c6_73_9 ipump_73_9 vctrl_73_9 vdd 0 charge_pump
-vmeter_73_9 vctrl_73_9 cint_73_9 0
-xcint_73_9 cint_73_9 0 cap_cmim w=115u l=115u m=1
-rforce_73_9 force_9 cint_73_9 20k
-* static up and dn currents of code 73 at 0.6 V, each pump on a bias cell of its own
-xbias_up_73 vbn_up_73 vlow_up_73 ipump_up_73 iv2i_up_73 vcc vdd 0 bias
-xiv2i_up_73 iv2i_up_73 iv2i_up_73 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-xstatic_up_73 vdd 0 0 vdd hold_73_6 pre_en_73_6 preset_73_6 c0_73_6 c1_73_6 c2_73_6 c3_73_6 c4_73_6 c5_73_6 c6_73_6 ipump_up_73 vstatic_up_73 vdd 0 charge_pump
-vstatic_up_73 vstatic_up_73 force_6 0
-xbias_dn_73 vbn_dn_73 vlow_dn_73 ipump_dn_73 iv2i_dn_73 vcc vdd 0 bias
-xiv2i_dn_73 iv2i_dn_73 iv2i_dn_73 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
-xstatic_dn_73 0 vdd vdd 0 hold_73_6 pre_en_73_6 preset_73_6 c0_73_6 c1_73_6 c2_73_6 c3_73_6 c4_73_6 c5_73_6 c6_73_6 ipump_dn_73 vstatic_dn_73 vdd 0 charge_pump
-vstatic_dn_73 vstatic_dn_73 force_6 0
+xbias_84_3 vbn_84_3 vlow_84_3 ipump_84_3 iv2i_84_3 vcc vdd 0 bias
+xiv2i_84_3 iv2i_84_3 iv2i_84_3 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+rref_p_84_3 ref_src_p ref_p_84_3 250
+rref_n_84_3 ref_src_n ref_n_84_3 250
+xref_84_3 ref_p_84_3 ref_n_84_3 ref_84_3 vbn_84_3 vcc vdd 0 cml2cmos
+rring_p_84_3 ring_src_p ring_p_84_3 250
+rring_n_84_3 ring_src_n ring_n_84_3 250
+xring_84_3 ring_p_84_3 ring_n_84_3 ring_84_3 vbn_84_3 vcc vdd 0 cml2cmos
+rclear_84_3 clear_src clear_84_3 1k
+xpfd_84_3 ref_84_3 ring_84_3 clear_84_3 up_84_3 upb_84_3 dn_84_3 dnb_84_3 early_84_3 late_84_3 vdd 0 pfd
+xearly_84_3 early_84_3 0 cap_cmim w=2u l=2u
+xlate_84_3 late_84_3 0 cap_cmim w=2u l=2u
+rc0_84_3 c0_84_3 0 1k
+rc1_84_3 c1_84_3 0 1k
+rc2_84_3 c2_84_3 vdd 1k
+rc3_84_3 c3_84_3 0 1k
+rc4_84_3 c4_84_3 vdd 1k
+rc5_84_3 c5_84_3 0 1k
+rc6_84_3 c6_84_3 vdd 1k
+rhold_84_3 hold_84_3 0 1k
+rpre_en_84_3 pre_en_84_3 0 1k
+rpreset_84_3 preset_84_3 force_3 10k
+xpump_84_3 up_84_3 upb_84_3 dn_84_3 dnb_84_3 hold_84_3 pre_en_84_3 preset_84_3 c0_84_3 c1_84_3 c2_84_3 c3_84_3 c4_84_3 c5_84_3 c6_84_3 ipump_84_3 vctrl_84_3 vdd 0 charge_pump
+vmeter_84_3 vctrl_84_3 cint_84_3 0
+xcint_84_3 cint_84_3 0 cap_cmim w=115u l=115u m=1
+rforce_84_3 force_3 cint_84_3 20k
+xbias_84_6 vbn_84_6 vlow_84_6 ipump_84_6 iv2i_84_6 vcc vdd 0 bias
+xiv2i_84_6 iv2i_84_6 iv2i_84_6 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+rref_p_84_6 ref_src_p ref_p_84_6 250
+rref_n_84_6 ref_src_n ref_n_84_6 250
+xref_84_6 ref_p_84_6 ref_n_84_6 ref_84_6 vbn_84_6 vcc vdd 0 cml2cmos
+rring_p_84_6 ring_src_p ring_p_84_6 250
+rring_n_84_6 ring_src_n ring_n_84_6 250
+xring_84_6 ring_p_84_6 ring_n_84_6 ring_84_6 vbn_84_6 vcc vdd 0 cml2cmos
+rclear_84_6 clear_src clear_84_6 1k
+xpfd_84_6 ref_84_6 ring_84_6 clear_84_6 up_84_6 upb_84_6 dn_84_6 dnb_84_6 early_84_6 late_84_6 vdd 0 pfd
+xearly_84_6 early_84_6 0 cap_cmim w=2u l=2u
+xlate_84_6 late_84_6 0 cap_cmim w=2u l=2u
+rc0_84_6 c0_84_6 0 1k
+rc1_84_6 c1_84_6 0 1k
+rc2_84_6 c2_84_6 vdd 1k
+rc3_84_6 c3_84_6 0 1k
+rc4_84_6 c4_84_6 vdd 1k
+rc5_84_6 c5_84_6 0 1k
+rc6_84_6 c6_84_6 vdd 1k
+rhold_84_6 hold_84_6 0 1k
+rpre_en_84_6 pre_en_84_6 0 1k
+rpreset_84_6 preset_84_6 force_6 10k
+xpump_84_6 up_84_6 upb_84_6 dn_84_6 dnb_84_6 hold_84_6 pre_en_84_6 preset_84_6 c0_84_6 c1_84_6 c2_84_6 c3_84_6 c4_84_6 c5_84_6 c6_84_6 ipump_84_6 vctrl_84_6 vdd 0 charge_pump
+vmeter_84_6 vctrl_84_6 cint_84_6 0
+xcint_84_6 cint_84_6 0 cap_cmim w=115u l=115u m=1
+rforce_84_6 force_6 cint_84_6 20k
+xbias_84_9 vbn_84_9 vlow_84_9 ipump_84_9 iv2i_84_9 vcc vdd 0 bias
+xiv2i_84_9 iv2i_84_9 iv2i_84_9 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+rref_p_84_9 ref_src_p ref_p_84_9 250
+rref_n_84_9 ref_src_n ref_n_84_9 250
+xref_84_9 ref_p_84_9 ref_n_84_9 ref_84_9 vbn_84_9 vcc vdd 0 cml2cmos
+rring_p_84_9 ring_src_p ring_p_84_9 250
+rring_n_84_9 ring_src_n ring_n_84_9 250
+xring_84_9 ring_p_84_9 ring_n_84_9 ring_84_9 vbn_84_9 vcc vdd 0 cml2cmos
+rclear_84_9 clear_src clear_84_9 1k
+xpfd_84_9 ref_84_9 ring_84_9 clear_84_9 up_84_9 upb_84_9 dn_84_9 dnb_84_9 early_84_9 late_84_9 vdd 0 pfd
+xearly_84_9 early_84_9 0 cap_cmim w=2u l=2u
+xlate_84_9 late_84_9 0 cap_cmim w=2u l=2u
+rc0_84_9 c0_84_9 0 1k
+rc1_84_9 c1_84_9 0 1k
+rc2_84_9 c2_84_9 vdd 1k
+rc3_84_9 c3_84_9 0 1k
+rc4_84_9 c4_84_9 vdd 1k
+rc5_84_9 c5_84_9 0 1k
+rc6_84_9 c6_84_9 vdd 1k
+rhold_84_9 hold_84_9 0 1k
+rpre_en_84_9 pre_en_84_9 0 1k
+rpreset_84_9 preset_84_9 force_9 10k
+xpump_84_9 up_84_9 upb_84_9 dn_84_9 dnb_84_9 hold_84_9 pre_en_84_9 preset_84_9 c0_84_9 c1_84_9 c2_84_9 c3_84_9 c4_84_9 c5_84_9 c6_84_9 ipump_84_9 vctrl_84_9 vdd 0 charge_pump
+vmeter_84_9 vctrl_84_9 cint_84_9 0
+xcint_84_9 cint_84_9 0 cap_cmim w=115u l=115u m=1
+rforce_84_9 force_9 cint_84_9 20k
+* static up and dn currents of code 84 at 0.6 V, each pump on a bias cell of its own
+xbias_up_84 vbn_up_84 vlow_up_84 ipump_up_84 iv2i_up_84 vcc vdd 0 bias
+xiv2i_up_84 iv2i_up_84 iv2i_up_84 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+xstatic_up_84 vdd 0 0 vdd hold_84_6 pre_en_84_6 preset_84_6 c0_84_6 c1_84_6 c2_84_6 c3_84_6 c4_84_6 c5_84_6 c6_84_6 ipump_up_84 vstatic_up_84 vdd 0 charge_pump
+vstatic_up_84 vstatic_up_84 force_6 0
+xbias_dn_84 vbn_dn_84 vlow_dn_84 ipump_dn_84 iv2i_dn_84 vcc vdd 0 bias
+xiv2i_dn_84 iv2i_dn_84 iv2i_dn_84 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
+xstatic_dn_84 0 vdd vdd 0 hold_84_6 pre_en_84_6 preset_84_6 c0_84_6 c1_84_6 c2_84_6 c3_84_6 c4_84_6 c5_84_6 c6_84_6 ipump_dn_84 vstatic_dn_84 vdd 0 charge_pump
+vstatic_dn_84 vstatic_dn_84 force_6 0
 
 .control
 set num_threads=1
@@ -274,7 +274,7 @@ option method=trap reltol=1e-4
 let tstop = 61n
 let step = 0.5e-12
 tran $&step $&tstop 0 5e-12
-linearize v(vdd) i(vmeter_41_3) i(vmeter_41_6) i(vmeter_41_9) i(vmeter_73_3) i(vmeter_73_6) i(vmeter_73_9) v(up_41_3) v(up_41_6) v(up_41_9) v(up_73_3) v(up_73_6) v(up_73_9) v(dn_41_3) v(dn_41_6) v(dn_41_9) v(dn_73_3) v(dn_73_6) v(dn_73_9) i(vstatic_up_41) i(vstatic_dn_41) i(vstatic_up_73) i(vstatic_dn_73)
+linearize v(vdd) i(vmeter_32_3) i(vmeter_32_6) i(vmeter_32_9) i(vmeter_84_3) i(vmeter_84_6) i(vmeter_84_9) v(up_32_3) v(up_32_6) v(up_32_9) v(up_84_3) v(up_84_6) v(up_84_9) v(dn_32_3) v(dn_32_6) v(dn_32_9) v(dn_84_3) v(dn_84_6) v(dn_84_9) i(vstatic_up_32) i(vstatic_dn_32) i(vstatic_up_84) i(vstatic_dn_84)
 let points = length(time)
 let finished = time[points - 1] ge 0.999 * tstop
 let level = v(vdd)[0]
@@ -302,7 +302,7 @@ let zero_worst = 1000
 let drift_worst = 1000
 let measured = 0
 let gained = 0
-foreach code 41 73
+foreach code 32 84
   let static_up = i(vstatic_up_$code)[0]
   let static_dn = -i(vstatic_dn_$code)[0]
   let icp = (static_up + static_dn) / 2

@@ -9,7 +9,7 @@ module pump_code_search #(
   parameter int COUNT_WIDTH = 12,
   parameter int PUMP_PULSES = 4,
   parameter int PUMP_CODE   = 0,
-  parameter int TARGET_Q12  = 278,
+  parameter int TARGET_Q12  = 556,
   parameter int OCTAVE_0    = 100,
   parameter int OCTAVE_1    = 194,
   parameter int OCTAVE_2    = 375,

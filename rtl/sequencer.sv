@@ -13,7 +13,7 @@ module sequencer #(
   parameter int FINAL_WINDOW  = 128,
   parameter int PUMP_PULSES   = 4,
   parameter int PUMP_CODE     = 0,
-  parameter int TARGET_Q12    = 278
+  parameter int TARGET_Q12    = 556
 ) (
   input  logic                   clk,
   input  logic                   rst_n,

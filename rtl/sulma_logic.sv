@@ -9,7 +9,7 @@ module sulma_logic #(
   parameter int LOCK_CYCLES    = 64,
   parameter int PUMP_PULSES    = 4,
   parameter int PUMP_CODE      = 0,
-  parameter int TARGET_Q12     = 278,
+  parameter int TARGET_Q12     = 556,
   parameter int LOSS_CYCLES    = 8,
   parameter int TIMEOUT_CYCLES = 128
 ) (

@@ -56,10 +56,11 @@ SLOPE_SPREAD = 3e-12
 
 # Loop gain K = g Icp |d(error)/d(vctrl)| / C, aimed at the middle of the bandwidth and peaking window. The logic's
 # count sees Icp K_dl / C at the corner but not g, the PFD and pump's charge gain near lock, which it takes as
-# the design's typical value. The count runs at the preset's vctrl, and K at the lock point comes out up to
-# 7% under it at tt, so the aim sits above the window's 0.135.
+# 1.03, the middle of the 1.03 to 1.05 that the model bench measures at the three corners. The count runs at the
+# preset's vctrl, and K at the lock point comes out up to 7% under it at tt, so the aim sits above the window's
+# 0.135.
 K_TARGET = 0.142
-PFD_GAIN = 2.06
+PFD_GAIN = 1.03
 CODE_BITS = 7
 
 

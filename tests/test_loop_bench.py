@@ -58,8 +58,8 @@ def test_pump_code_follows_the_target_gain():
     assert high > low
     assert gain_low == pytest.approx(0.142, rel=0.04) and gain_high == pytest.approx(0.142, rel=0.04)
 
-    # 2.06 x 1.114 uA x 1.94 x (35 + 12) x 1.36 ns / 2 pF = 0.1423, nearer 0.142 than 0.1393 one code lower
-    assert low == 32 + 12
+    # 1.03 x 1.114 uA x 3.75 x (35 + 14) x 1.36 ns / 2 pF = 0.1434, nearer 0.142 than 0.1404 one code lower
+    assert low == 64 + 14
 
 
 def test_pump_code_makes_up_for_the_corners_pump_and_capacitor():

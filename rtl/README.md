@@ -67,7 +67,7 @@ The frequency counter runs in the ring domain. Two 12-bit counters count the ris
 
 Each window starts 4 control cycles after its band or preset change, which covers the synchroniser latency and the settling of the ring. The band that is slow at mid preset puts the target in the upper half of its range, so the calibration step, which is pumped downwards, stays inside the tuning range. After a check at an end of the range the preset search starts one step in, because band 0 was fast or band 7 slow at preset 16. Should the target lie above the band's top (where adjacent bands overlap little), the preset search ends slow at 31 and is run again one band up. cal_fail is raised, and lock never, when band 7 is slow at preset 31 or band 0 is fast at preset 0, or when a forced band is still slow at preset 31.
 
-The pump code comes from a step of the control voltage that is pumped with injection masked and the reference gated low. The ring's edge gate is still armed each window, so the PFD pumps down from the natural edge to the gate clear half a reference period later. The ring domain releases the hold for exactly 4 clk16 cycles, opening on the rising edge of clk16 (between the gate clear and the next natural edge), so exactly 4 such pulses pass at pump code 0. Each pulse lasts half a clk16 period, so the loop gain at code 0 is 2 (before - after) / (4 before) from the counts before and after the step, and the gain at another code scales with the pump current law (octave gains 1, 1.94, 3.75 and 7.29). A successive approximation over the 7 code bits takes the lowest code whose gain reaches 278 / 4096 (0.0679), half a code step under 0.142 / 2.06. The aim of 0.142 sits above the middle of the loop gain's window (0.135), because the count runs at the preset's control voltage and K at the lock point comes out up to 7% lower at tt. The count calibrates Icp K_dl / C only, so the PFD's gain must hold as a property of the design: the PFD and pump deliver 2.06 times Icp times the offset near lock at tt (model bench), and 2.40 at ss and 1.75 at ff, which moves K by +16% and -15% there (row pfd_charge_gain).
+The pump code comes from a step of the control voltage that is pumped with injection masked and the reference gated low. The ring's edge gate is still armed each window, so the PFD pumps down from the natural edge to the gate clear half a reference period later. The ring domain releases the hold for exactly 4 clk16 cycles, opening on the rising edge of clk16 (between the gate clear and the next natural edge), so exactly 4 such pulses pass at pump code 0. Each pulse lasts half a clk16 period, so the loop gain at code 0 is 2 (before - after) / (4 before) from the counts before and after the step, and the gain at another code scales with the pump current law (octave gains 1, 1.94, 3.75 and 7.29). A successive approximation over the 7 code bits takes the lowest code whose gain reaches 556 / 4096 (0.1357), half a code step under 0.142 / 1.03. The aim of 0.142 sits above the middle of the loop gain's window (0.135), because the count runs at the preset's control voltage and K at the lock point comes out up to 7% lower at tt. The count calibrates Icp K_dl / C only, so the PFD's gain must hold as a property of the design. The PFD's reset is long enough for the pump's switches to reach their rails, so the PFD and pump deliver 1.046 (tt), 1.030 (ss) and 1.050 (ff) times Icp times the offset near lock (model bench), and the count takes that charge gain as 1.03.
 
 Note that this needs two things of the analog core that the first loop does not do yet: the window arms both edge gates while injection is masked, and the PFD clears on the gate clear.
 
