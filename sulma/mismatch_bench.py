@@ -2,12 +2,15 @@
 
 Each transient drives the mux's two data inputs through a few comparisons, the reference edge moved against
 the natural edge by a different skew in each. The skew at which the pump's net charge over a reference
-period crosses zero is where the loop would lock. A first run at two wide skews finds it roughly, and a
-second run for each control voltage repeats the comparison 4 ps either side of that, so its pump sees
-pulses close to those of lock. The offset adds the mux's reference-to-output delay less its ring-to-output
-delay, so it is the injected edge at the mux output less the edge that the ring would have given there.
+period crosses zero is where the loop would lock. A rough run at 0.6 V over three wide skews finds it
+roughly. Then one run for each control voltage, 0.6 V first, repeats the comparison 5 ps either side of
+where the lock should lie, so its pump sees pulses close to those of lock, and a pair that misses the zero
+is run again around its own straight-line zero. The offset adds the mux's reference-to-output delay less
+its ring-to-output delay, so it is the injected edge at the mux output less the edge that the ring would
+have given there.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -33,17 +36,27 @@ CODE = 55
 SWING = 0.3
 
 # Every run starts with a warm-up comparison, which is not used: the first comparison after the PFD's clear
-# gives almost no net charge whatever the skew. The fine runs warm up at the rough zero. The ring input
-# toggles only around the comparisons, to save run time.
-FIRST_EDGE = RING_PERIOD / 2 + 4 * RING_PERIOD
-COARSE_SKEWS = (-16e-12, 16e-12)
-FINE_STEP = 4e-12
-SKEW_LIMIT = 40e-12
+# gives almost no net charge whatever the skew. The fine runs warm up at their own centre. The ring input
+# toggles from four periods ahead of each comparison, and from two ahead of the warm-up.
+FIRST_EDGE = RING_PERIOD / 2 + 2 * RING_PERIOD
+MIDDLE = 6
+ROUGH_SKEWS = (-20e-12, 10e-12, 40e-12)
+FINE_STEP = 5e-12
+SKEW_LIMIT = 50e-12
+# A lock beyond the skews the bench can place is extrapolated from the last pair, by at most this much
+REACH = 10e-12
+
+# Where the fine runs are centred: at 0.6 V against the rough run's zero, and at 0.3 and 0.9 V against the
+# lock at 0.6 V, as seen at tt, ss and ff. The pump's tail of up charge grows towards 0.3 V, so the lock lies
+# later there.
+CENTRES = {3: 13.5e-12, 6: -1.5e-12, 9: 4.5e-12}
 # A quarter of the smallest charge per skew seen at tt (0.12 fC/ps at 0.3 V); less means a dead comparison
 MIN_SLOPE = 0.03e-15 / 1e-12
 RING_BEFORE = 4
 RING_AFTER = 1
-STEP, MAX_STEP = "1p", "5p"
+# The bias cell's Q1, Q3 or Q4 or the mux's Q3 can stop a transient with too small a time step at a 7 or 8 ps
+# limit (seen at ff); a run that stops so is repeated at 5 ps
+STEP, MAX_STEPS = "1p", ("7p", "5p")
 
 # Window and select rise a quarter ring period ahead of the natural edge; the select falls while both inputs
 # are high, the window with the clear, and the clear ends about half a nanosecond before the next window
@@ -80,8 +93,9 @@ def pair(start_high, changes, vcc):
 
 def ring_changes(edges, before, after):
     """Rising and falling crossings of the ring input, from BEFORE periods ahead of each natural edge to
-    AFTER periods behind it."""
+    AFTER periods behind it, none in the first quarter period."""
     rises = np.concatenate([edge + RING_PERIOD * np.arange(-before, after + 1) for edge in edges])
+    rises = rises[rises > RING_PERIOD / 4]
     return [(rise, True) for rise in rises] + [(rise + RING_PERIOD / 2, False) for rise in rises]
 
 
@@ -134,7 +148,7 @@ def comparisons(table, edges):
     for edge in edges:
         natural = one_crossing(ring, edge - RING_PERIOD / 4, edge + RING_PERIOD / 4, "natural edges")
         before = one_crossing(ring, edge - 5 * RING_PERIOD / 4, edge - 3 * RING_PERIOD / 4, "ring edges")
-        injected = one_crossing(reference, edge - RING_PERIOD / 4, edge + RING_PERIOD / 4, "reference edges")
+        injected = one_crossing(reference, edge - RING_PERIOD / 2, edge + RING_PERIOD / 2, "reference edges")
         ref_out = one_crossing(output, injected, injected + RING_PERIOD / 2, "output edges after the reference")
         ring_out = one_crossing(output, before, before + RING_PERIOD / 2, "output edges after the ring")
         charge = integral(time, table["current"], edge - BENCH_PERIOD / 4, edge + 3 * BENCH_PERIOD / 4)
@@ -188,6 +202,45 @@ def zero_skew(skews, charges):
     return (low + high) / 2 * 1e-12
 
 
+def zero_beyond(skews, charges):
+    """Straight-line zero of a net charge that keeps one sign over every comparison, from the two comparisons
+    nearest the zero, and no further than REACH past them."""
+    skews, charges = np.asarray(skews, dtype=float), np.asarray(charges, dtype=float)
+    if len(skews) < 2 or len(skews) != len(charges) or not np.all(np.isfinite(skews) & np.isfinite(charges)):
+        raise MeasureError("need at least two finite (skew, charge) pairs")
+    if straddles(charges):
+        raise MeasureError("the net charge changes sign; its zero lies between the comparisons")
+    order = np.argsort(skews)
+    skews, charges = skews[order], charges[order]
+    # all charges positive: the lock lies later than every comparison
+    late = charges[-1] > 0
+    (s1, s2), (q1, q2) = (skews[-2:], charges[-2:]) if late else (skews[:2], charges[:2])
+    if not q2 < q1:
+        raise MeasureError("net charge does not fall as the reference comes later: an edge or sign is swapped")
+    zero = float(s1 - q1 * (s2 - s1) / (q2 - q1))
+    if abs(zero - (s2 if late else s1)) > REACH:
+        raise MeasureError(f"net charge {q1 * 1e15:+.3f} and {q2 * 1e15:+.3f} fC at {s1 * 1e12:+.1f} and "
+                           f"{s2 * 1e12:+.1f} ps puts the lock at {zero * 1e12:+.1f} ps, beyond the bench's reach")
+    return zero
+
+
+def rough_zero(skews, charges):
+    """Rough zero of the net charge, by a straight line through the two comparisons around it, or through the
+    two nearest it where the charge keeps one sign, kept within SKEW_LIMIT."""
+    skews, charges = np.asarray(skews, dtype=float), np.asarray(charges, dtype=float)
+    order = np.argsort(skews)
+    skews, charges = skews[order], charges[order]
+    if len(skews) < 2:
+        raise MeasureError("need at least two comparisons")
+    above = charges > 0
+    changes = np.nonzero(above[:-1] != above[1:])[0]
+    if len(changes):
+        first = changes[0]
+    else:
+        first = len(skews) - 2 if above[-1] else 0
+    return estimate(skews[first:first + 2], charges[first:first + 2])
+
+
 def estimate(skews, charges):
     """Rough zero of the net charge from two comparisons, by a straight line, kept within SKEW_LIMIT."""
     (s1, s2), (q1, q2) = skews, charges
@@ -199,19 +252,19 @@ def estimate(skews, charges):
     return float(np.clip(s1 - q1 * (s2 - s1) / (q2 - q1), -SKEW_LIMIT, SKEW_LIMIT))
 
 
-def offset(fine, coarse=None):
+def offset(fine):
     """Injection offset at one control voltage and its parts, in seconds and coulombs per second, from the
-    comparisons of the fine run, or of both runs where the fine one does not straddle the zero."""
+    comparisons of the fine runs."""
     skews, charges, ref_delays, ring_delays = fine
-    if coarse is not None and np.any(charges > 0) == np.all(charges > 0):
-        skews, charges, ref_delays, ring_delays = (np.concatenate(pair) for pair in zip(fine, coarse))
-    lock = zero_skew(skews, charges)
+    beyond = not straddles(charges)
+    lock = zero_beyond(skews, charges) if beyond else zero_skew(skews, charges)
     # The deselected ring edge slows the reference path when it comes first, so the reference delay is taken
     # at the lock skew
     order = np.argsort(skews)
     difference = float(np.interp(lock, skews[order], ref_delays[order]) - np.mean(ring_delays))
     slope = float(np.polyfit(skews, charges, 1)[0])
-    return {"offset": lock + difference, "lock_skew": lock, "mux_difference": difference, "charge_slope": slope}
+    return {"offset": lock + difference, "lock_skew": lock, "mux_difference": difference, "charge_slope": slope,
+            "beyond": beyond}
 
 
 def worst_offset(found):
@@ -223,30 +276,99 @@ def run(folder, name, common, skews, controls, warm_up=None):
     """One deck over the given control voltages (in tenths of a volt); the comparisons of each."""
     values, edges = stimulus(skews, common["VCC"], warm_up=warm_up)
     values |= common | {"VCTRL": controls[0] / 10, "CONTROLS": " ".join(str(c) for c in controls), "TABLE": name}
-    spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/mux_mismatch.sp", values), minutes=20)
+    for limit in MAX_STEPS:
+        try:
+            spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/mux_mismatch.sp", values | {"MAX_STEP": limit}),
+                      minutes=10)
+            break
+        except spice.SimulationError:
+            log = (folder / f"{name}.log").read_text() if (folder / f"{name}.log").exists() else ""
+            if "Timestep too small" not in log or limit == MAX_STEPS[-1]:
+                raise
+            print(f"{name}: time step too small at a {limit} limit, run again at {MAX_STEPS[-1]}")
     return {control: comparisons(read_table(folder / f"{name}_{control}.txt", COLUMNS), edges)
             for control in controls}
 
 
-def main():
+def straddles(charges):
+    """Whether the net charges take both signs."""
+    return bool(np.any(charges > 0) and np.any(charges <= 0))
+
+
+def fine(folder, common, control, centre):
+    """Comparisons FINE_STEP either side of centre at one control voltage, and a second pair around the
+    straight-line zero of the first where the first does not take both signs."""
+    found = run(folder, f"fine{control}", common, (centre - FINE_STEP, centre + FINE_STEP), (control,),
+                warm_up=centre)[control]
+    if straddles(found[1]):
+        return found
+    centre = estimate(found[0], found[1])
+    print(f"vctrl {control / 10:.1f} V: zero outside the first pair, second pair around {centre * 1e12:+.2f} ps")
+    again = run(folder, f"again{control}", common, (centre - FINE_STEP, centre + FINE_STEP), (control,),
+                warm_up=centre)[control]
+    return tuple(np.concatenate(pair) for pair in zip(found, again))
+
+
+def nominal_netlist(text, blocks):
+    """The netlist with every device of the named blocks given mm_ok=0, the kit's switch that takes a device
+    out of its mismatch. The blocks' devices are the kit's own, one level down."""
+    lines, inside, found = [], None, set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1]
+            found.add(inside)
+        elif words and words[0].lower() == ".ends":
+            inside = None
+        elif inside in blocks and words and words[0][0] in "xX":
+            line += " mm_ok=0"
+        lines.append(line)
+    if missing := set(blocks) - found:
+        raise MeasureError(f"no block {', '.join(sorted(missing))} in the netlist")
+    return "\n".join(lines) + "\n"
+
+
+def netlist(folder, blocks):
+    """Path of the netlist to simulate: signoff's own, or a copy with the named blocks out of the mismatch."""
+    path = Path(os.environ["SIGNOFF_NETLIST"])
+    if not blocks:
+        return path
+    copy = folder / "cells_nominal.spice"
+    copy.write_text(nominal_netlist(path.read_text(), blocks))
+    return copy
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="injection offset for one mismatch sample")
+    parser.add_argument("--nominal", default="none",
+                        help="blocks (subcircuit names, with commas) whose devices keep nominal values, or none")
+    blocks = [] if (chosen := parser.parse_args(arguments).nominal) == "none" else chosen.split(",")
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, vcc = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"])
+    try:
+        cells = netlist(folder, blocks)
+    except (OSError, MeasureError) as error:
+        print(f"mux_mismatch: {error}", file=sys.stderr)
+        return 1
     common = {
-        "HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT,
+        "HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": cells, "ROOT": ROOT,
         "VDD": vdd, "VCC": vcc, "LOW": f"{vcc - SWING:.6g}", "EDGE": f"{EDGE:.6g}", "SOURCE_R": SOURCE_R,
         "B0": vdd * (BAND & 1), "B1": vdd * (BAND >> 1 & 1), "B2": vdd * (BAND >> 2 & 1),
         **{f"C{bit}": vdd * (CODE >> bit & 1) for bit in range(7)},
-        "STEP": STEP, "MAX_STEP": MAX_STEP,
+        "STEP": STEP,
     }
     try:
-        coarse = run(folder, "coarse", common, COARSE_SKEWS, CONTROLS, warm_up=0.0)
+        rough = run(folder, "rough", common, ROUGH_SKEWS, (MIDDLE,), warm_up=0.0)[MIDDLE]
+        zero = rough_zero(*rough[:2])
+        print(f"vctrl {MIDDLE / 10:.1f} V: rough zero {zero * 1e12:+.2f} ps")
         found = {}
-        for control in CONTROLS:
-            center = estimate(*coarse[control][:2])
-            print(f"vctrl {control / 10:.1f} V: first estimate {center * 1e12:+.2f} ps")
-            fine = run(folder, f"fine{control}", common, (center - FINE_STEP, center + FINE_STEP), (control,),
-                       warm_up=center)
-            found[control / 10] = offset(fine[control], coarse[control])
+        for control in (MIDDLE, *(c for c in CONTROLS if c != MIDDLE)):
+            start = zero if control == MIDDLE else found[MIDDLE / 10]["lock_skew"]
+            centre = float(np.clip(start + CENTRES[control], -SKEW_LIMIT, SKEW_LIMIT))
+            found[control / 10] = offset(fine(folder, common, control, centre))
+            if found[control / 10]["beyond"]:
+                print(f"vctrl {control / 10:.1f} V: net charge of one sign in every comparison, lock extrapolated")
+        found = dict(sorted(found.items()))
         figure = worst_offset(found)
     except (spice.SimulationError, MeasureError) as error:
         print(f"mux_mismatch: {error}", file=sys.stderr)

@@ -1,9 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from sulma import mismatch_bench, spice
 from sulma.edges import MeasureError, read_table
-from sulma.mismatch_bench import (BENCH_PERIOD, COLUMNS, REF_PERIOD, RING_PERIOD, SKEW_LIMIT, comparisons, estimate,
-                                  natural_edges, offset, stimulus, worst_offset, zero_skew)
+from sulma.mismatch_bench import (BENCH_PERIOD, COLUMNS, MAX_STEPS, REACH, REF_PERIOD,
+                                  RING_PERIOD, SKEW_LIMIT, comparisons, estimate, natural_edges, nominal_netlist,
+                                  offset, rough_zero, run, stimulus, worst_offset, zero_beyond, zero_skew)
 
 CASES = "tests/cases"
 STEP = 0.5e-12
@@ -29,7 +33,7 @@ def synthetic(skews, lock_skew, ref_delay=30e-12, ring_delay=26e-12, slope=SLOPE
     The reference-to-output delay moves by delay_slope for each second of skew."""
     edges = natural_edges(len(skews) + 1)
     time = np.arange(0, edges[-1] + BENCH_PERIOD, STEP)
-    ring_rises = edges[0] - 4 * RING_PERIOD + RING_PERIOD * np.arange(10 * len(edges) + 4)
+    ring_rises = edges[0] - 2 * RING_PERIOD + RING_PERIOD * np.arange(10 * len(edges) + 2)
     ring = square(time, ring_rises, ring_rises + RING_PERIOD / 2)
     references = edges + np.array([warm_up, *skews])
     reference = square(time, references, edges + BENCH_PERIOD / 2)
@@ -132,15 +136,121 @@ def test_estimate_is_the_straight_line_zero_within_the_limit():
         estimate((-16e-12, 16e-12), (-0.001e-15, -0.5e-15))
 
 
-def test_fine_run_alone_when_it_straddles_the_zero():
+def test_offset_of_a_pair_around_the_lock():
     fine = tuple(np.array(values) for values in ([1e-12, 9e-12], [0.6e-15, -0.6e-15], [30e-12] * 2, [26e-12] * 2))
-    coarse = tuple(np.array(values) for values in ([-16e-12, 16e-12], [9e-15, -9e-15], [50e-12] * 2, [26e-12] * 2))
-    assert offset(fine, coarse)["lock_skew"] == pytest.approx(5e-12, abs=1e-16)
-    assert offset(fine, coarse)["mux_difference"] == pytest.approx(4e-12, abs=1e-16)
-    # a fine run that stays on one side is joined with the coarse one
-    late = (fine[0], fine[1] + 2e-15, fine[2], fine[3])
-    parts = offset(late, coarse)
-    assert 9e-12 < parts["lock_skew"] < 16e-12
+    parts = offset(fine)
+    assert parts["lock_skew"] == pytest.approx(5e-12, abs=1e-16)
+    assert parts["mux_difference"] == pytest.approx(4e-12, abs=1e-16)
+    assert parts["offset"] == pytest.approx(9e-12, abs=1e-16)
+    assert not parts["beyond"]
+
+
+def test_offset_extrapolates_a_pair_on_one_side():
+    # 0.15 fC/ps and +0.45 fC at the later comparison: the lock lies 3 ps past it
+    fine = tuple(np.array(values) for values in ([40e-12, 50e-12], [1.95e-15, 0.45e-15], [35e-12] * 2, [30e-12] * 2))
+    parts = offset(fine)
+    assert parts["beyond"]
+    assert parts["lock_skew"] == pytest.approx(53e-12, abs=1e-16)
+    assert parts["offset"] == pytest.approx(58e-12, abs=1e-16)
+
+
+def test_zero_beyond_known_answer_in_both_orders():
+    skews = np.array([40e-12, 50e-12])
+    charges = -0.15e-15 / 1e-12 * (skews - 53e-12)
+    assert zero_beyond(skews, charges) == pytest.approx(53e-12, abs=1e-16)
+    assert zero_beyond(skews[::-1], charges[::-1]) == pytest.approx(53e-12, abs=1e-16)
+    # all negative: the lock lies earlier than every comparison, from the two earliest
+    skews = np.array([-30e-12, -40e-12, -20e-12])
+    charges = -0.15e-15 / 1e-12 * (skews + 46e-12)
+    assert zero_beyond(skews, charges) == pytest.approx(-46e-12, abs=1e-16)
+
+
+def test_zero_beyond_refuses_far_zero_crossing_swapped_sign_and_garbage():
+    skews = np.array([40e-12, 50e-12])
+    with pytest.raises(MeasureError):
+        zero_beyond(skews, -0.15e-15 / 1e-12 * (skews - 50e-12 - REACH - 1e-12))
+    with pytest.raises(MeasureError):
+        zero_beyond(skews, [0.5e-15, -0.5e-15])
+    with pytest.raises(MeasureError):
+        zero_beyond(skews, [0.5e-15, 1.5e-15])
+    with pytest.raises(MeasureError):
+        zero_beyond(skews, [np.nan, 0.5e-15])
+    with pytest.raises(MeasureError):
+        zero_beyond(skews[:1], [0.5e-15])
+
+
+def test_rough_zero_between_the_pair_around_it():
+    skews = np.array([-20e-12, 10e-12, 40e-12])
+    # steeper at later skews, as the PFD and pump give near a late lock
+    charges = np.array([9e-15, 5e-15, -1e-15])
+    assert rough_zero(skews, charges) == pytest.approx(35e-12, abs=1e-16)
+    assert rough_zero(skews[::-1], charges[::-1]) == pytest.approx(35e-12, abs=1e-16)
+    charges = np.array([3e-15, -1.5e-15, -6e-15])
+    assert rough_zero(skews, charges) == pytest.approx(0.0, abs=1e-16)
+
+
+def test_rough_zero_on_one_side_uses_the_nearest_pair_within_the_limit():
+    skews = np.array([-20e-12, 10e-12, 40e-12])
+    assert rough_zero(skews, [9e-15, 6e-15, 3e-15]) == SKEW_LIMIT
+    assert rough_zero(skews, [7e-15, 5e-15, 0.2e-15]) == pytest.approx(41.25e-12, abs=1e-16)
+    assert rough_zero(skews, [-1e-15, -3e-15, -5e-15]) == pytest.approx(-35e-12, abs=1e-16)
+    with pytest.raises(MeasureError):
+        rough_zero(skews, [-5e-15, -3e-15, -1e-15])
+    with pytest.raises(MeasureError):
+        rough_zero(skews[:1], [1e-15])
+
+
+def test_nominal_netlist_marks_only_the_named_blocks():
+    text = "\n".join([
+        "* cells", ".subckt pfd ref ring vdd vss", "XM1 a ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1", ".ends pfd",
+        ".subckt inj_mux a b vcc vss", "XQ1 vcc a b vss npn13G2 nx=1", "XR1 b vss vss rppd w=1e-6 l=9e-6 m=1 b=0",
+        ".ends inj_mux", "Xtop a b vcc 0 inj_mux"])
+    lines = nominal_netlist(text, ["inj_mux"]).splitlines()
+    assert lines[5].endswith("nx=1 mm_ok=0") and lines[6].endswith("b=0 mm_ok=0")
+    assert "mm_ok" not in lines[2] and "mm_ok" not in lines[8]
+    both = nominal_netlist(text, ["inj_mux", "pfd"]).splitlines()
+    assert sum("mm_ok=0" in line for line in both) == 3
+    assert nominal_netlist(text, []) == text + "\n"
+    with pytest.raises(MeasureError):
+        nominal_netlist(text, ["charge_pump"])
+
+
+def test_a_run_stopped_for_its_time_step_is_repeated_at_the_last_limit(tmp_path, monkeypatch):
+    skews = [-5e-12, 5e-12]
+    table, _ = synthetic(skews, 2e-12)
+    limits = []
+
+    def fake(deck, text, minutes=30):
+        limits.append(text.split("tran ")[1].split()[3])
+        deck = Path(deck)
+        if len(limits) == 1:
+            deck.with_suffix(".log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+            raise spice.SimulationError("exit code 1")
+        np.savetxt(tmp_path / "fine6_6.txt", np.column_stack([table[name] for name in COLUMNS]))
+        return ""
+
+    monkeypatch.setattr(mismatch_bench.spice, "run", fake)
+    common = {"HEADER": "h", "NETLIST": "n", "ROOT": ".", "VDD": 1.2, "VCC": 2.5, "LOW": 2.2, "EDGE": 25e-12,
+              "SOURCE_R": 250, "B0": 0, "B1": 0, "B2": 0, "STEP": "1p", **{f"C{bit}": 0 for bit in range(7)}}
+    found = run(tmp_path, "fine6", common, skews, (6,), warm_up=0.0)[6]
+    assert limits == list(MAX_STEPS)
+    assert found[1] == pytest.approx(-SLOPE * (np.array(skews) - 2e-12), abs=0.01e-15)
+
+
+def test_other_failures_are_not_repeated(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(deck, text, minutes=30):
+        calls.append(deck)
+        Path(deck).with_suffix(".log").write_text("Error: unknown subckt\n")
+        raise spice.SimulationError("exit code 1")
+
+    monkeypatch.setattr(mismatch_bench.spice, "run", fake)
+    common = {"HEADER": "h", "NETLIST": "n", "ROOT": ".", "VDD": 1.2, "VCC": 2.5, "LOW": 2.2, "EDGE": 25e-12,
+              "SOURCE_R": 250, "B0": 0, "B1": 0, "B2": 0, "STEP": "1p", **{f"C{bit}": 0 for bit in range(7)}}
+    with pytest.raises(spice.SimulationError):
+        run(tmp_path, "fine6", common, [-5e-12, 5e-12], (6,), warm_up=0.0)
+    assert len(calls) == 1
 
 
 def test_lost_edges_fail():
