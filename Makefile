@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/sulma.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists loop model logic tuning mismatch charge crossings test signoff clean
+.PHONY: all setup netlists loop model logic tuning mismatch offset-split charge crossings test signoff clean
 
 all: netlists
 
@@ -41,10 +41,24 @@ CROSSING_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
 CROSSING_BENCHES := bias_op cmos2cml_edge stage_delay mux_delay v2i_gain select_window gate_latency div2_range \
 	cml2cmos_pulse tspc_count pfd_reset pump_match buffer_swing
 
+# The injection offset's 30 samples at every corner (sign-off runs them at tt only), and over ten samples at
+# tt with each block in turn kept out of the kit's mismatch. Both go on past a sample set that misses the
+# row; offset_split fails where a sample gave no figure.
+JOBS ?= 2
+SPLIT_BLOCKS := none inj_mux edge_gate cml2cmos pfd charge_pump
+SPLIT_SAMPLES := 10
+
 mismatch: setup netlists
 	for corner in tt ss ff; do \
-		signoff sim sweeps/long.toml mux_mismatch --corner $$corner --out build/signoff/mismatch_$$corner || exit 1; \
+		signoff sim $(CONFIG) mux_mismatch --corner $$corner -j $(JOBS) --out build/signoff/mismatch_$$corner; \
 	done
+
+offset-split: setup netlists
+	for block in $(SPLIT_BLOCKS); do \
+		signoff sim $(CONFIG) mux_mismatch --corner tt --samples $(SPLIT_SAMPLES) -j $(JOBS) -D nominal=$$block \
+			--out build/signoff/split/$$block; \
+	done
+	$(PYTHON) -m sulma.offset_split --samples $(SPLIT_SAMPLES) $(SPLIT_BLOCKS:%=build/signoff/split/%)
 
 charge: netlists
 	for corner in tt ss ff; do \
