@@ -3,7 +3,7 @@ import math
 import pytest
 
 from sulma.edges import MeasureError
-from sulma.offset_split import main, read_values, summary, table
+from sulma.offset_split import main, read_logs, read_values, summary, table
 
 
 def write_values(folder, rows):
@@ -12,6 +12,41 @@ def write_values(folder, rows):
     path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row},tt sample {number},{value},ps,schematic\n"
                                                                 for number, (row, value) in enumerate(rows, 1)))
     return path
+
+
+def write_logs(folder, offsets):
+    for number, (low, middle, high) in enumerate(offsets, 1):
+        sample = folder / f"spec/mux_mismatch/tt_sample_{number}"
+        sample.mkdir(parents=True)
+        (sample / "command.log").write_text(f"vctrl 0.6 V: rough zero +1.00 ps\noffset_0p3_ps = {low}\n"
+                                            f"lock_skew_0p6_ps = 99\noffset_0p6_ps = {middle}\n"
+                                            f"offset_0p9_ps = {high}\noffset_ps = 99\n")
+
+
+def test_read_logs_takes_each_voltage(tmp_path):
+    write_logs(tmp_path, [(1.0, 2.0, 3.0), (-4.0, 5.5, 6.0)])
+    assert read_logs(tmp_path, 2) == {"0.3": [1.0, -4.0], "0.6": [2.0, 5.5], "0.9": [3.0, 6.0]}
+
+
+def test_read_logs_refuses_a_missing_log_or_figure(tmp_path):
+    write_logs(tmp_path, [(1.0, 2.0, 3.0)])
+    with pytest.raises(MeasureError):
+        read_logs(tmp_path, 2)
+    (tmp_path / "spec/mux_mismatch/tt_sample_1/command.log").write_text("offset_0p3_ps = 1\noffset_0p6_ps = x\n")
+    with pytest.raises(MeasureError):
+        read_logs(tmp_path, 1)
+    (tmp_path / "spec/mux_mismatch/tt_sample_1/command.log").write_text(
+        "offset_0p3_ps = 1\noffset_0p6_ps = 2\noffset_0p6_ps = 3\noffset_0p9_ps = 4\n")
+    with pytest.raises(MeasureError):
+        read_logs(tmp_path, 1)
+
+
+def test_summary_gives_the_sigma_at_each_voltage():
+    found = summary([2.0, 4.0, 6.0], {"0.3": [1.0, 2.0, 3.0], "0.6": [0.0, 4.0, 8.0]})
+    assert found["sigma 0.3 V"] == pytest.approx(1.0)
+    assert found["sigma 0.6 V"] == pytest.approx(4.0)
+    with pytest.raises(MeasureError):
+        summary([2.0, 4.0, 6.0], {"0.3": [1.0, 2.0]})
 
 
 def test_read_values_takes_the_offset_row_only(tmp_path):
@@ -67,6 +102,8 @@ def test_table_lists_every_setting_in_order():
 
 def test_main_prints_the_table_and_fails_on_a_missing_run(tmp_path, capsys):
     write_values(tmp_path / "none", [("injection_offset", 1.0), ("injection_offset", 3.0)])
+    write_logs(tmp_path / "none", [(1.0, 0.5, -1.0), (3.0, 0.5, 1.0)])
     assert main(["--samples", "2", str(tmp_path / "none")]) == 0
-    assert "| none | 2 | +3.00 |" in capsys.readouterr().out
+    assert f"| none | 2 | +3.00 | +2.00 | {math.sqrt(2):.2f} | {math.sqrt(2):.2f} | 0.00 | {math.sqrt(2):.2f} |" \
+        in capsys.readouterr().out
     assert main(["--samples", "2", str(tmp_path / "none"), str(tmp_path / "pfd")]) == 1
