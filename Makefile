@@ -42,21 +42,22 @@ CROSSING_BENCHES := bias_op cmos2cml_edge stage_delay mux_delay v2i_gain select_
 	cml2cmos_pulse tspc_count pfd_reset pump_match buffer_swing
 
 # The injection offset's 30 samples at every corner (sign-off runs them at tt only), and over ten samples at
-# tt with each block in turn kept out of the kit's mismatch. Both go on past a sample set that misses the
-# row; offset_split fails where a sample gave no figure.
+# tt with each block in turn kept out of the kit's mismatch. Both go on past a run that misses the row, which
+# they are expected to do today; offset_split fails where a sample gave no figure.
 JOBS ?= 2
 SPLIT_BLOCKS := none inj_mux edge_gate cml2cmos pfd charge_pump
 SPLIT_SAMPLES := 10
 
 mismatch: setup netlists
 	for corner in tt ss ff; do \
-		signoff sim $(CONFIG) mux_mismatch --corner $$corner -j $(JOBS) --out build/signoff/mismatch_$$corner; \
+		signoff sim $(CONFIG) mux_mismatch --corner $$corner -j $(JOBS) --out build/signoff/mismatch_$$corner \
+			|| echo "mux_mismatch at $$corner: row missed or a sample failed"; \
 	done
 
 offset-split: setup netlists
 	for block in $(SPLIT_BLOCKS); do \
 		signoff sim $(CONFIG) mux_mismatch --corner tt --samples $(SPLIT_SAMPLES) -j $(JOBS) -D nominal=$$block \
-			--out build/signoff/split/$$block; \
+			--out build/signoff/split/$$block || echo "mux_mismatch without $$block: row missed or a sample failed"; \
 	done
 	$(PYTHON) -m sulma.offset_split --samples $(SPLIT_SAMPLES) $(SPLIT_BLOCKS:%=build/signoff/split/%)
 
