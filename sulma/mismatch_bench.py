@@ -297,12 +297,16 @@ def straddles(charges):
 
 def fine(folder, common, control, centre):
     """Comparisons FINE_STEP either side of centre at one control voltage, and a second pair around the
-    straight-line zero of the first where the first does not take both signs."""
+    straight-line zero of the first where the first does not take both signs, unless SKEW_LIMIT holds that
+    zero where the first pair lies."""
     found = run(folder, f"fine{control}", common, (centre - FINE_STEP, centre + FINE_STEP), (control,),
                 warm_up=centre)[control]
     if straddles(found[1]):
         return found
-    centre = estimate(found[0], found[1])
+    zero = estimate(found[0], found[1])
+    if abs(zero - centre) < FINE_STEP / 2:
+        return found
+    centre = zero
     print(f"vctrl {control / 10:.1f} V: zero outside the first pair, second pair around {centre * 1e12:+.2f} ps")
     again = run(folder, f"again{control}", common, (centre - FINE_STEP, centre + FINE_STEP), (control,),
                 warm_up=centre)[control]

@@ -5,9 +5,10 @@ import pytest
 
 from sulma import mismatch_bench, spice
 from sulma.edges import MeasureError, read_table
-from sulma.mismatch_bench import (BENCH_PERIOD, COLUMNS, MAX_STEPS, REACH, REF_PERIOD,
-                                  RING_PERIOD, SKEW_LIMIT, comparisons, estimate, natural_edges, nominal_netlist,
-                                  offset, rough_zero, run, stimulus, worst_offset, zero_beyond, zero_skew)
+from sulma.mismatch_bench import (BENCH_PERIOD, COLUMNS, FINE_STEP, MAX_STEPS, REACH, REF_PERIOD,
+                                  RING_PERIOD, SKEW_LIMIT, comparisons, estimate, fine, natural_edges,
+                                  nominal_netlist, offset, rough_zero, run, stimulus, worst_offset, zero_beyond,
+                                  zero_skew)
 
 CASES = "tests/cases"
 STEP = 0.5e-12
@@ -291,3 +292,37 @@ def test_missing_and_garbled_tables_fail():
         read_table(f"{CASES}/no_such_table.txt", COLUMNS)
     with pytest.raises(MeasureError):
         read_table(f"{CASES}/mismatch_garbled_table.txt", COLUMNS)
+
+
+def pairs_from(lock):
+    """A stand-in for run(): the fine pair's comparisons for a charge that falls 0.15 fC/ps through lock."""
+    calls = []
+
+    def fake(folder, name, common, skews, controls, warm_up=None):
+        calls.append(warm_up)
+        skews = np.array(skews)
+        return {controls[0]: (skews, -0.15e-15 / 1e-12 * (skews - lock), np.full(2, 35e-12), np.full(2, 30e-12))}
+    return fake, calls
+
+
+def test_fine_runs_a_second_pair_around_a_zero_outside_the_first(monkeypatch):
+    fake, calls = pairs_from(20e-12)
+    monkeypatch.setattr(mismatch_bench, "run", fake)
+    found = fine(None, {}, 3, 5e-12)
+    assert calls == [pytest.approx(5e-12), pytest.approx(20e-12)]
+    assert len(found[0]) == 4
+    assert offset(found)["lock_skew"] == pytest.approx(20e-12, abs=1e-16)
+
+
+def test_fine_keeps_one_pair_around_the_lock_or_at_the_limit(monkeypatch):
+    fake, calls = pairs_from(7e-12)
+    monkeypatch.setattr(mismatch_bench, "run", fake)
+    assert len(fine(None, {}, 6, 5e-12)[0]) == 2
+    # a lock past the limit: the second pair would sit where the first one does
+    fake, calls = pairs_from(-SKEW_LIMIT - FINE_STEP - 6e-12)
+    monkeypatch.setattr(mismatch_bench, "run", fake)
+    found = fine(None, {}, 6, -SKEW_LIMIT)
+    assert calls == [-SKEW_LIMIT]
+    parts = offset(found)
+    assert parts["beyond"]
+    assert parts["lock_skew"] == pytest.approx(-SKEW_LIMIT - FINE_STEP - 6e-12, abs=1e-16)
