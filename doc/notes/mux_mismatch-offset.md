@@ -38,7 +38,8 @@ the systematic part alone misses 7 ps at the ends of the control range.
 
 The mux's delay difference lies between -2.7 and +2.5 ps in these runs. It follows the lock skew more than
 the seed, because the reference path is about 1.5 ps slower when the deselected ring edge comes first.
-Which block's mismatch spreads the lock skew is not known yet.
+The note 'mux_mismatch: which block spreads the injection offset' finds that the two converters spread
+the lock skew.
 
 One sample with mismatch in the HBTs and passives only, and one with mismatch in the MOS devices only
 (tt, seed 5 of each setup, which draws other values than the full seed 5), moved the offset from nominal by
@@ -48,9 +49,47 @@ The charge per picosecond of skew near lock (0.25 fC/ps at 0.6 V, tt, nominal) i
 PFD's gain and the pump's code law give for code 55 (0.98 times 125 uA). The loop's gain near lock is
 higher than its calibration assumes by the same factor.
 
+## Over signoff's 30 samples on the present cells
+
+The tables above were made before the mux's new tail, the edge gates at about 70% of their current and the
+bias cell's return to its release. On the present cells the testbench runs in sign-off (note 'mux_mismatch:
+the injection offset in sign-off'). Its 30 samples at each corner gave:
+
+| corner | samples with a figure | worst | mean | sigma | within 7 ps |
+|---|---|---|---|---|---|
+| tt | 30 | +36.77 ps (sample 26) | +9.03 ps | 22.27 ps | 1 |
+| ss | 29 of 30 | +53.25 ps (sample 1) | +15.02 ps | 27.06 ps | 1 |
+| ss, with sample 12 run again | 30 | -74.82 ps (sample 12) | +12.03 ps | 31.25 ps | 1 |
+| ff | 30 | -33.76 ps (sample 12) | +5.50 ps | 17.46 ps | 2 |
+
+| corner | vctrl | lock skew, mean and sigma | mux difference, mean and sigma | offset, mean and sigma |
+|---|---|---|---|---|
+| tt | 0.3 V | +12.07, 14.71 ps | +1.92, 1.57 ps | +13.99, 16.16 ps |
+| tt | 0.6 V | -1.61, 13.97 ps | +0.47, 1.62 ps | -1.14, 15.46 ps |
+| tt | 0.9 V | +2.66, 14.07 ps | +0.69, 1.13 ps | +3.34, 15.08 ps |
+| ss | 0.3 V | +15.76, 19.27 ps | +2.97, 2.57 ps | +18.74, 21.74 ps |
+| ss | 0.6 V | +4.82, 19.39 ps | +1.05, 2.48 ps | +5.87, 21.73 ps |
+| ss | 0.9 V | +10.38, 18.87 ps | +1.14, 1.60 ps | +11.52, 20.31 ps |
+| ff | 0.3 V | +7.61, 12.38 ps | +1.24, 1.23 ps | +8.85, 13.49 ps |
+| ff | 0.6 V | -1.46, 11.67 ps | +0.31, 1.10 ps | -1.15, 12.67 ps |
+| ff | 0.9 V | +0.48, 11.37 ps | +0.29, 0.82 ps | +0.77, 12.07 ps |
+
+The figures come from `signoff sim signoff/sulma.toml mux_mismatch --corner CORNER` (30 samples, two at a
+time). The tt and ss runs used the testbench before its last correction (no second fine pair where the
+skew limit would put it on the first), which matters only for a sample whose lock lies past the limit; the
+ff run used the corrected one. In ss sample 12 the lock at 0.6 V lies past -55 ps, the earliest skew the
+testbench places, and that run stopped. The corrected testbench, run by hand on signoff's header and
+netlist for that sample, extrapolates the lock to -61.9 ps,
+which is about where the window and the select open (62.5 ps ahead of the natural edge), so the loop could
+hardly hold that sample at 0.6 V; its figure of -74.8 ps is a rough one.
+
+The lock skew sets the spread and the mean, as before. The mux's delay difference spreads by 1.1 to 2.6 ps.
+The systematic part is largest at 0.3 V (+14 ps at tt, +19 ps at ss, mean over the samples), where the
+pump's tail of up charge is largest against the smallest charge per picosecond of skew (0.13 to 0.17 fC/ps
+at tt).
+
 ## Next steps
 
-The pump's post-pulse charge must come down before even the systematic offset can meet 7 ps. The spread
-over seeds then needs a split by block, for example the same comparisons with each block's devices taken
-out of the mismatch in turn, over more seeds than the two above. The testbench itself needs no change for
-either.
+The converters' delay mismatch must come down before the spread can fit in 7 ps, and the pump's post-pulse
+charge before the systematic part can. The testbench needs no change for either, and `make offset-split`
+repeats the split by block on new cells.

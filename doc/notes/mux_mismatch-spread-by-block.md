@@ -4,7 +4,7 @@
 
 The two cml2cmos converters set almost all of the spread. With their devices kept out of the mismatch, the
 offset's sigma at each control voltage falls from 12 to 14 ps to 4 to 5 ps over ten samples at tt. Keeping
-the mux, the edge gates, the PFD or the pump out leaves it where it is, within what ten samples can tell (the mux's 17 to 21 ps is such a swing, since its own delay difference
+the mux, the edge gates, the PFD or the pump out leaves it where it is, within what ten samples can tell (the mux's 17.6 to 20.8 ps is such a swing, since its own delay difference
 spreads by only 1.1 to 1.6 ps over the 30 samples).
 
 | kept out of the mismatch | samples | worst (ps) | mean (ps) | sigma (ps) | sigma 0.3 V (ps) | sigma 0.6 V (ps) | sigma 0.9 V (ps) |
@@ -24,7 +24,9 @@ voltage, and the last three columns are the better guide. With ten samples a sig
 
 `make offset-split` runs the mux_mismatch testbench over signoff's samples 1 to 10 at tt, once with the
 whole circuit in the kit's mismatch (none) and once with each block's devices in turn kept at their nominal
-values, and prints the table above (sulma/offset_split.py reads the runs' values and logs). The
+values, and prints the table above (sulma/offset_split.py reads the runs' values and logs). The table
+here came from the target's own runs; its last step was run by hand, because the first cut of the target
+stopped on signoff's exit code for the missed row before it. The
 testbench takes the blocks as `-D nominal=NAME` (a subcircuit name, or several with commas). It gives every
 device line of those subcircuits `mm_ok=0` in its own copy of the netlist. That is the kit's own switch: its
 mismatch models draw each device's deviation with a sigma scaled by `mm_ok`, so the device keeps its
