@@ -47,8 +47,8 @@ Findings on the plan
      - serious
      - Up and down match within 1% over vctrl 0.3 to 0.9 V at ss, and the reset lasts
        100 ps at most.
-     - ``pump_match`` and ``pfd_reset`` benches; the 30-seed ``mux_mismatch`` bench is
-       pending (``mux_mismatch``)
+     - ``pump_match`` bench; ``pfd_charge`` rows for the charge at zero offset (entries 26, 27
+       and 35); the ``mux_mismatch`` bench over the row's 30 samples in sign-off
    * - 5
      - Linear band steps leave adjacent bands overlapping by under 5%, and a binary DAC
        under 1% at the bottom.
@@ -229,7 +229,7 @@ figures in their fixes come from the schematic, from the block benches named bes
        (doc/notes/edge_gate-input-history.md). The ``mux_mismatch`` bench finds the rest of the systematic offset in the PFD and
        pump's tail of charge after each comparison (+17.4 ps without mismatch at 0.3 V, tt).
      - ``gate_latency`` row gate_difference and its fault; ``loop`` bench figure
-       ``mux_offset_ps``; ``mux_mismatch`` bench, run outside CI (``make mismatch``), pending
+       ``mux_offset_ps``; ``mux_mismatch`` bench over the row's 30 samples in sign-off, pending
        with its figures
    * - 19
      - The window opens 23 ps ahead of the natural edge at ss and 4 GHz, against one delay.

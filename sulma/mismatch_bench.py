@@ -24,15 +24,15 @@ ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("time", "ring", "ref", "out", "current", "ref_pfd", "ring_pfd")
 CONTROLS = (3, 6, 9)
 
-# A 4 GHz ring against a 250 MHz reference, band 5 and the loop's pump code at tt. The comparisons come
+# A 4 GHz ring against a 250 MHz reference, in the band and at the pump code that the logic picks at tt. The comparisons come
 # every 2.5 ns to save run time; the pump's idle current makes up the rest of each 4 ns reference period.
 RING_PERIOD = 250e-12
 REF_PERIOD = 16 * RING_PERIOD
 BENCH_PERIOD = 10 * RING_PERIOD
 EDGE = 25e-12
 SOURCE_R = 250
-BAND = 5
-CODE = 55
+BAND = 4
+CODE = 67
 SWING = 0.3
 
 # Every run starts with a warm-up comparison, which is not used: the first comparison after the PFD's clear

@@ -246,10 +246,7 @@ make test
 
 `make model` and `make logic` run those benches at tt. `make signoff` runs the whole sign-off, and
 `.ci/run` does what CI does: it installs what it uses, builds the netlists, runs the tests and then
-`signoff run` on each configuration in `signoff/`. Two sweeps are too long for CI and are make targets
-on their own configurations in `sweeps/`: `make mismatch` (the injection offset over 30 mismatch samples
-at each corner, about 7 CPU-hours) and `make charge` (the PFD and pump's charge against offset), and
-`make crossings` runs each block's shortest bench at the corner crossings.
+`signoff run` on each configuration in `signoff/`, and prints its wall time and the CPU time of its simulations. Longer sweeps are make targets: `make mismatch` runs the injection offset's 30 mismatch samples at each corner (sign-off runs them at tt), `make offset-split` reruns ten of them with each block in turn kept out of the mismatch, `make charge` runs the PFD and pump's charge bench at each corner, and `make crossings` runs each block's shortest bench at the corner crossings.
 
 ## Layout of the repository
 
@@ -263,5 +260,5 @@ at each corner, about 7 CPU-hours) and `make charge` (the PFD and pump's charge 
 | `sulma/` | measurement and bench-driver code |
 | `tests/` | tests of the measurement code, the logic bench and reset test, planted faults, and inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `sweeps/` | configurations of the long sweeps run outside CI |
+| `sweeps/` | the configuration of the corner crossings, run outside CI |
 | `doc/` | design review, notes on design failures, plots |
