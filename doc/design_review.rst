@@ -295,3 +295,100 @@ figures in their fixes come from the schematic, from the block benches named bes
        (doc/notes/inj_mux-degeneration-bands.md).
      - ``mux_delay`` rows mux_degeneration, mux_degeneration_cold, mux_tail_headroom (also
        cold) and mux_tail_tracking_low and _high
+
+Findings on the logic, model and corners
+----------------------------------------
+
+The landing of the logic, the model and the corners was reviewed against its own runs: a clean-clone CI
+run, the PFD and pump's charge bench with a longer reset, the logic bench on the parameter files that the
+model bench measures, mutants of the logic, and a read of the select, the gates, the mux, the line and the
+modes bench. Entries 25 to 39 are those cases. The figures in the fixes come from the schematic, from
+``signoff sim`` runs of the benches named beside them and from the sign-off run of this release. Entries
+whose fix is not built yet name their key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - The phase-step row holds the transistor response against (1 - K)^n, the response to a step of
+       the feedback path's time error, not to a reference step.
+     - serious
+     - Not built yet.
+     - pending ``model_agreement``
+   * - 26
+     - A reset of 51 to 96 ps gives pulses that peak near 1.1 V, so the dummy switches stay partly on
+       and the PFD and pump deliver 1.75 to 2.40 times Icp times the offset near lock.
+     - serious
+     - The reset loop has a delay of two inverters (326 ps at tt, 449 ps at ss, 238 ps at ff). A
+       183 ps and a 207 ps reset gave 1.07 to 1.29 and 1.04 to 1.17 at tt and code 73, so the reset
+       is the shortest tried that meets the gain there. The model bench's PFD and pump deck gives
+       1.046, 1.030 and 1.050 near lock, and the logic's count takes the gain as 1.03
+       (doc/notes/pfd-reset-for-pump.md, doc/notes/loop-pfd-pump-pair.md). At the lowest code the
+       calibration picks (32) a late and an early ring still give different gains, from the dummy
+       buffer's slow recovery.
+     - ``pfd_charge`` rows pfd_charge_low and pfd_charge_high at codes 32 and 84 (pending); row
+       pfd_charge_gain of the ``model`` bench (pending at ff, 1.0504); ``model`` rows
+       bandwidth_low and peaking, met at every corner
+   * - 27
+     - The up switch turns off about 100 ps after the down switch and leaves 2.5 fC a comparison;
+       up is 5.3 to 5.7 ps wider than dn from unequal PFD halves.
+     - serious
+     - Both PFD halves are identical. Each switch pair of the pump is driven from one PFD output
+       through an inverter and a pass gate of equal delay, so the up and down switches turn off
+       within about 16 ps of each other at tt. The mean injection offset over ten samples at tt moved
+       from +11.2 to -2.8 ps, with the bench also moved to the band and code that the count now
+       picks (doc/notes/charge_pump-one-edge-drivers.md,
+       doc/notes/mux_mismatch-spread-by-block.md). The net charge at zero offset still follows vctrl
+       through the switches' source nodes.
+     - ``pfd_charge`` row pfd_zero_charge (pending); ``pfd_reset`` rows pfd_gain, pfd_swing and
+       pfd_clear; ``mux_mismatch``
+   * - 28 to 30
+     - Restarting a still line cuts the next injection; the select returns to a ring node that is
+       still low and open is not retimed; the injection carries part of each lap's error.
+     - serious
+     - Not built yet.
+     - pending ``min_pulse``, ``lock_corners`` (ff) and ``model_agreement``
+   * - 31 to 33
+     - The logic bench runs on typed parameters and cannot see a stopped output or an undriven
+       capacitor; two crossings of the logic are unsafe.
+     - serious
+     - Not built yet. The typed file's PFD lines now hold the model bench's figures at tt with the
+       new pair.
+     - ``logic`` bench
+   * - 34
+     - The offset bench took about 7 CPU-hours for its samples and ran outside CI; CI took 96 minutes
+       on 8 cores.
+     - serious
+     - The ``mux_mismatch`` bench runs a rough pass at 0.6 V and one fine pair for each control
+       voltage, in 47 s of CPU a sample at tt, and agrees with the slower bench within 0.6 ps
+       (doc/notes/mux_mismatch-in-ci.md). It runs in sign-off over the row's 30 samples at tt. The
+       loop bench's transistor run has ten comparisons and its settling run 36, and ``.ci/run``
+       prints its wall time and the CPU time of its simulations (doc/notes/ci-run-time.md).
+     - row injection_offset over 30 samples (pending); ``.ci/run``'s time lines; pending
+       ``ci_time``
+   * - 35
+     - A longer reset multiplies the pump's share of the offset: 1% of match over a 250 ps reset is
+       2.5 ps, and a skew between the switches' turn-off adds to it.
+     - serious
+     - The budget is the pump's net charge at zero offset within 0.5 ps of Icp at vctrl 0.3, 0.6 and
+       0.9 V, in place of the 100 ps bound on the reset. It is not met: -19.7 ps (tt), -26.0 ps (ss)
+       and -11.5 ps (ff) worst over codes 32 and 84. The pump's on-time grows from 1.7% to 8.2% of
+       the reference period at tt and 250 MHz, which the noise budget must carry.
+     - ``pfd_charge`` row pfd_zero_charge (pending)
+   * - 36 to 38
+     - The parked injection can cut when the reference lands in the window's lead, pumps its own park
+       into vctrl, and stops the ring when the reference is lost during the park.
+     - serious
+     - Not built yet.
+     - pending ``min_pulse``
+   * - 39
+     - A reference phase step cannot see K.
+     - serious
+     - Not built yet.
+     - pending ``model_agreement``

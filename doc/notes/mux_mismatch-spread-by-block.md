@@ -53,3 +53,26 @@ The PFD and pump redesign does not change the converters.
 
 With the converters out, the mean moves from +11 to +18 ps. The systematic part, set by the pump's tail of
 up charge after each comparison, remains the larger problem once the spread is down.
+
+## With the reset delay and the one-edge pump drivers
+
+`make offset-split JOBS=5` was run again on the PFD with identical halves and the reset delay, the pump
+drivers that take both gates of a pair from one edge, and the testbench in band 4 at pump code 67 (the band
+and code that the logic's count picks at tt and 250 MHz with the count's new aim). Same ten samples at tt,
+same settings:
+
+| kept out of the mismatch | samples | worst (ps) | mean (ps) | sigma (ps) | sigma 0.3 V (ps) | sigma 0.6 V (ps) | sigma 0.9 V (ps) |
+|---|---|---|---|---|---|---|---|
+| none | 10 | -33.16 | -2.77 | 19.08 | 12.05 | 11.47 | 13.62 |
+| inj_mux | 10 | -38.52 | +5.84 | 26.19 | 18.89 | 18.43 | 18.51 |
+| edge_gate | 10 | -43.00 | +1.59 | 25.05 | 17.97 | 17.90 | 18.19 |
+| cml2cmos | 10 | +34.73 | -0.99 | 18.41 | 10.83 | 9.64 | 10.47 |
+| pfd | 10 | -24.43 | -1.26 | 18.39 | 11.70 | 9.18 | 11.10 |
+| charge_pump | 10 | -24.98 | +0.19 | 19.24 | 12.29 | 11.81 | 12.73 |
+
+The mean has moved from +11.2 to -2.8 ps, because the pump's tail of up charge is gone. The spread has
+not. With the new pair no single block carries it: keeping the converters or the PFD out lowers the sigma
+at each voltage by 1 to 3 ps, which is inside what ten samples can tell, and keeping the mux or the edge
+gates out raises it by about as much as the draws of the other blocks change (see above). Why the converters'
+share fell with the new pair has not been traced. Sets of 30 samples per block would be needed to rank the
+blocks now; they were not run.
