@@ -65,9 +65,9 @@ old pair's ss figures are from the same bench with ten cycles before the change 
 
 At ss and 250 MHz the spur still misses, although the natural edge now locks within 3 ps of the reference
 at the mux inputs and the errors of the last eight cycles stay within 1.73 ps. What else sets that spur
-has not been traced. At ff neither run gives a figure. At 187.5 MHz the transistor run loses the ring's
-cycle at the first injections after the restart, as before. At 250 MHz the second held search run
-(vctrl at 0.526 V) stops at its operating point with a time step too small in the bias cell's Q3, where
-the old pair's run had gone on to lock. The held runs' errors at ff were +212 and -2 ps on their first
-laps, so the first lap after the restart is the cause in both, as in the modes bench
-(doc/notes/modes-ff-first-injection-lost.md).
+has not been traced. At ff neither run gives a figure. At 187.5 MHz the transistor run loses the ring's cycle at the first
+injections after the restart and makes one comparison, as before. The held search runs there already
+swing by +212 and -158 ps over their first laps (vctrl at 0.486 V), the slow first lap after a restart that
+the modes bench shows too (doc/notes/modes-ff-first-injection-lost.md). At 250 MHz the second held search
+run (vctrl at 0.526 V) stops at its operating point with a time step too small in the bias cell's Q3,
+where the old pair's run had gone on to lock. That stop has not been traced.
