@@ -69,5 +69,5 @@ has not been traced. At ff neither run gives a figure. At 187.5 MHz the transist
 injections after the restart and makes one comparison, as before. The held search runs there already
 swing by +212 and -158 ps over their first laps (vctrl at 0.486 V), the slow first lap after a restart that
 the modes bench shows too (doc/notes/modes-ff-first-injection-lost.md). At 250 MHz the second held search
-run (vctrl at 0.526 V) stops at its operating point with a time step too small in the bias cell's Q3,
+run (vctrl at 0.708 V) stops at its operating point with a time step too small in the bias cell's Q3,
 where the old pair's run had gone on to lock. That stop has not been traced.
