@@ -40,7 +40,7 @@ lists everything that is not met or not built yet, with its best figure.
 | `cml_div2` | vcc | CML divide-by-2 with reset, two in a chain |
 | `cml2cmos` | vcc, vdd | CML to 1.2 V CMOS, four identical instances |
 | `tspc_div4` | vdd | TSPC divide-by-4 Johnson counter: f/16 clock, terminal count, gate clear |
-| `pfd` | vdd | dynamic tri-state PFD with a three-gate reset, full-swing outputs from stacks of their own, and a clear input |
+| `pfd` | vdd | dynamic tri-state PFD with identical halves, a three-gate reset with a delay set by the pump's switching, full-swing outputs from stacks of their own, and a clear input |
 | `charge_pump` | vdd | differential pump with a dummy buffer, hold, preset switch, 7-bit current code (two octave bits over a 5-bit mantissa) |
 | `preset_dac` | vcc, vdd | 5-bit DAC of 0.3 to 0.9 V for the pump's preset input, with a reference of its own (not wired into the core yet) |
 | `out_buffer` | vcc | CML buffer into the serializer's clock input |
@@ -69,10 +69,8 @@ runner `model/tb_lock.sv`, which runs in Icarus Verilog.
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
 models, or from the real-number model where the table says so. Unless a row names another run, the
-figures come from `.ci/run` on a clean clone of commit faa7620 with an empty HOME and the distribution's
-own Python, which runs `signoff run signoff/sulma.toml`. The commits after it change documents, pending
-texts and the loop bench's figure for the pump's correction, whose values below come from the same runs'
-tables. The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and HBT) and
+figures come from `.ci/run` on a clean clone of commit ddb6816 with an empty HOME, which runs
+`signoff run signoff/sulma.toml`. The commits after it change documents, pending texts and plots. The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and HBT) and
 ff (1.26 V, 2.625 V, -40 C, fast passives and HBT). The specification's limits are in
 `signoff/sulma.limits.toml`, and the project's own rows in `signoff/sulma.toml`. `doc/crossings.rst` has
 the blocks at the crossings of these corners.
@@ -81,42 +79,40 @@ the blocks at the crossings of these corners.
 
 The bench `loop` runs the specification's two-run form at both reference ends. It keeps the band that
 needs vctrl nearest mid-scale, and sets the pump code that the logic's count would pick at the corner
-(the pump law and capacitor measured there, the charge gain taken as 2.06). Its settling run starts
-from a preset that puts the natural edge more than 50 ps early and runs 48 comparisons with a
+(the pump law and capacitor measured there, the charge gain taken as 1.03). Its settling run starts
+from a preset that puts the natural edge more than 50 ps early and runs 36 comparisons with a
 behavioural ring and dividers, fitted at the corner to two runs of the whole core with the pump held,
 around the transistor edge gates, converters, PFD, pump and capacitor. Its transistor run starts the
-whole core 5 ps late of the lock point of the same fit and runs sixteen comparisons, the first three and
+whole core 5 ps early of the lock point of the same fit and runs ten comparisons, the first three and
 a half reference periods after the restart, when the logic releases the PFD. The rows judge the last
 eight. At 250 MHz it goes on with a 20 ps step of the reference's phase.
 
 | figure | limit | run | tt 187.5 / 250 MHz | ss 187.5 / 250 MHz | ff 187.5 / 250 MHz |
 |---|---|---|---|---|---|
-| phase error at the start | at least 50 ps | settling | 66.1 / 58.1 ps | 65.0 / 58.1 ps | - / - |
-| largest error, last 8 cycles | at most 7 ps | settling | 2.46 / 1.69 ps | 2.80 / 1.54 ps | - / - |
-| first compared error after the restart | at most 30 ps | transistor | 12.9 / 1.48 ps | 5.52 / 13.7 ps | - / - |
-| largest error, last 8 cycles | at most 7 ps | transistor | 1.63 / 1.05 ps | 2.51 / 4.36 ps | - / - |
-| vctrl drift, last 8 cycles | at most 2 mV | transistor | 2.02 / 1.78 mV | 1.76 / 0.82 mV | - / - |
-| reference spur, untrimmed | at most -30 dBc | transistor | -34.9 / -34.5 dBc | -43.8 / -22.0 dBc | - / - |
-| offset at the mux inputs, natural less reference edge | (1 ps systematic budget) | transistor | -2.22 / -1.81 ps | -3.24 / -7.92 ps | - / - |
-| pump's correction, vctrl change against the error | positive | transistor | +0.072 / +0.101 mV/ps | +0.073 / +0.111 mV/ps | - / - |
+| pump code | | | 68 / 77 | 73 / 89 | 57 / - |
+| phase error at the start | at least 50 ps | settling | 66.2 / 58.2 ps | 65.0 / 58.1 ps | - / - |
+| largest error, last 8 cycles | at most 7 ps | settling | 1.05 / 0.42 ps | 0.70 / 0.37 ps | - / - |
+| first compared error after the restart | at most 30 ps | transistor | 17.6 / 7.95 ps | 2.63 / 0.20 ps | - / - |
+| largest error, last 8 cycles | at most 7 ps | transistor | 3.86 / 2.73 ps | 0.75 / 1.73 ps | - / - |
+| vctrl drift, last 8 cycles | at most 2 mV | transistor | 0.90 / 1.35 mV | 0.17 / 0.37 mV | - / - |
+| reference spur, untrimmed | at most -30 dBc | transistor | -34.1 / -32.4 dBc | -44.8 / -24.5 dBc | - / - |
+| offset at the mux inputs, natural less reference edge | (1 ps systematic budget) | transistor | -2.63 / -2.66 ps | -1.24 / -2.91 ps | - / - |
+| pump's correction, vctrl change against the error | positive | transistor | +0.073 / +0.088 mV/ps | +0.062 mV/ps / undecided | - / - |
 | periods without exactly 16 output edges | none | transistor | 0 / 0 | 0 / 0 | - / - |
-| power, both supplies | at most 60 mW at 4 GHz | transistor | 54.2 / 58.1 mW | | |
-| phase-step response against the model | within 20% | transistor and model | - / 124% | - / 91% | - / - |
+| power, both supplies | at most 60 mW at 4 GHz | transistor | 54.6 / 58.5 mW | | |
+| phase-step response against the model | within 20% | transistor and model | - / 135% | - / 92% | - / - |
 
 The first lap after the restart starts from a still line and ends late, and the injection carries part
 of each lap's error into the next, so the PFD is released only after three laps
 (`doc/notes/loop-restart-laps.md`). The same carry makes the transistor loop answer a phase step unlike
 the discrete-time model (`doc/notes/model-agreement-carry.md`). The pump's correction is the slope of
-vctrl's change over each comparison against its error, from the same runs' tables; the CI run printed
-the older figure of the first comparison alone, which reads 0 at tt and 250 MHz, where the first error
-(-1.48 ps) sits on the loop's own lock point (`doc/notes/loop-start-and-gain.md`). At ss and 250 MHz the
-natural edge locks 7.9 ps early at the mux inputs, which puts the spur at -22.0 dBc. At ff the
-transistor run loses the ring's cycle at the first injections after the restart at both reference ends:
-at 187.5 MHz its first compared error is -1188 ps, and at 250 MHz the reference gate stops firing and the
-pump drives the ring down to 2.9 GHz, so the bench stops. This is the slow first lap after a re-phase
-that the modes bench shows at ff (`doc/notes/modes-ff-first-injection-lost.md`). The same bench started
-5 ps early of the fit locks at ff and 250 MHz (2.03 ps, vctrl drift 1.08 mV, spur -29.3 dBc, from
-`signoff sim signoff/sulma.toml loop --corner ff --at fref=250e6` on a copy of the tree with that start). All of this is open in
+vctrl's change over each comparison against its error. At ss and 250 MHz the run starts 0.2 ps from the
+loop's own lock point, so its errors span too little to tell the slope's sign, and the row reads 0 there.
+The spur at ss and 250 MHz misses although the natural edge locks within 3 ps of the reference there.
+At ff neither reference end gives a figure. At 187.5 MHz the transistor run loses the ring's cycle at the
+first injections after the restart, the slow first lap after a re-phase that the modes bench shows at ff
+(`doc/notes/modes-ff-first-injection-lost.md`). At 250 MHz a held search run stops at its operating point
+with a time step too small in the bias cell (`doc/notes/loop-pfd-pump-pair.md`). All of this is open in
 `signoff/pending`.
 
 ### Model
@@ -128,18 +124,21 @@ reference ends, and with the band forced to each neighbour that can reach the fr
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | lock time from reset, worst | at most 10 us | 9.27 us | 9.26 us | 9.69 us |
-| loop bandwidth, lowest | at least 4 MHz | 4.25 MHz | 4.97 MHz | 3.48 MHz |
-| loop bandwidth, highest | at most 12 MHz | 5.91 MHz | 7.27 MHz | 4.93 MHz |
-| jitter-transfer peaking, over all output edges | at most 0.5 dB | 0.47 dB | 0.57 dB | 0.40 dB |
-| charge of the PFD and pump near lock, per Icp times the offset | 0.95 to 1.05 | 2.06 | 2.40 | 1.75 |
+| loop bandwidth, lowest | at least 4 MHz | 4.27 MHz | 4.17 MHz | 4.09 MHz |
+| loop bandwidth, highest | at most 12 MHz | 6.03 MHz | 6.18 MHz | 6.01 MHz |
+| jitter-transfer peaking, over all output edges | at most 0.5 dB | 0.48 dB | 0.49 dB | 0.48 dB |
+| charge of the PFD and pump near lock, per Icp times the offset | 0.95 to 1.05 | 1.046 | 1.030 | 1.050 (1.0504) |
+| loop gain K at lock, over the cases | (0.126 to 0.145) | 0.133 to 0.141 | 0.130 to 0.144 | 0.128 to 0.140 |
 
-The logic sets the pump's code from its count, which sees Icp K_dl / C alone.
-The PFD and pump deliver about twice the charge that Icp predicts near lock (the dummy-side switches never
-turn fully off for pulses under about 120 ps, `doc/notes/charge_pump-near-lock-gain.md`), so the logic
-takes that charge gain as 2.06, its value at tt, and aims the count at 0.142, because the loop gain at
-the lock point comes out up to 7% under the count's. Every row is met at tt. The gain is 2.40 at ss and
-1.75 at ff, which moves K by +16% and -15% there, so the peaking at ss and the lowest bandwidth at ff
-miss (`doc/notes/model-block-parameters.md`).
+The logic sets the pump's code from its count, which sees Icp K_dl / C alone, so the PFD and pump must
+deliver Icp times the offset near lock as a property of the design. The PFD's reset now lasts long enough
+for the pump's switches to reach their rails (326 ps at tt), and both switches of a pair follow one edge
+(`doc/notes/pfd-reset-for-pump.md`, `doc/notes/charge_pump-one-edge-drivers.md`). The pair delivers 1.03
+to 1.05 times Icp times the offset near lock, against 1.75 to 2.40 before. The count takes that gain as
+1.03 and aims at 0.142, because the loop gain at the lock point comes out up to 7% under the count's
+(`doc/notes/loop-pfd-pump-pair.md`). Every row is met at every corner but the charge gain at ff, which
+lies 0.0004 over its limit. The margins are small: 0.09 MHz on the lowest bandwidth at ff, 0.008 dB on the
+peaking at ss, and one pump code moves K by up to 3.4%.
 
 ![jitter transfer](doc/plots/jitter_transfer.png)
 
@@ -159,20 +158,43 @@ refused one, mode writes without a reference, and a reference lost during calibr
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lowest frequency of band 0 | at most 3.0 GHz | 1.97 | 1.40 | 2.78 GHz | tuning |
-| highest frequency of band 7 | at least 4.0 GHz | 6.34 | 5.03 | 7.67 GHz | tuning |
-| smallest overlap of adjacent bands | at least 5% | 8.8 | 6.8 | 9.3% | tuning |
-| load gate settled after a 10 mV vctrl step | at most 5 ns | 4.07 | 7.80 | 2.62 ns | v2i_settle (ss open) |
+| lowest frequency of band 0 | at most 3.0 GHz | 1.98 | 1.41 | 2.80 GHz | tuning |
+| highest frequency of band 7 | at least 4.0 GHz | 6.35 | 5.03 | 7.69 GHz | tuning |
+| smallest overlap of adjacent bands | at least 5% | 8.7 | 6.8 | 9.2% | tuning |
+| load gate settled after a 10 mV vctrl step | at most 5 ns | 4.08 | 7.81 | 2.63 ns | v2i_settle (ss open) |
 | window rise ahead of the natural edge, 4 / 3 GHz | one delay | 84.8 / 136.2 | 59.1 / 109.2 | 104.4 / 155.5 ps | select_window |
 | backstop after the natural edge, 4 / 3 GHz | 50 ps plus one delay | 224.2 / 214.0 | 309.9 / 297.6 | 162.1 / 152.6 ps | select_window |
 | gate latency difference on one arming signal | within 1 ps | 0.18 | 0.78 | 0.04 ps | gate_latency |
 | mux tail emitter drop, lowest, bands in use and band 2 | at least 0.2 V | 0.295 | 0.241 | 0.272 V | mux_delay |
 | preset DAC at code 0 / 31 | 0.28 to 0.32 / 0.88 to 0.92 V | 0.312 / 0.898 | 0.310 / 0.888 | 0.313 / 0.900 V | preset_dac |
 | preset DAC settling | at most 50 ns | 65.1 | 75.7 | 51.3 ns | preset_dac (open) |
-| PFD reset pulse | at most 100 ps | 69.4 | 96.4 | 51.0 ps | pfd_reset |
+| PFD reset pulse | set by the pump's switching | 327 | 449 | 238 ps | pfd_reset |
+| PFD and pump charge per Icp times the offset, 5 to 50 ps, codes 32 and 84 | 0.95 to 1.05 | 0.785 to 1.202 | 0.820 to 1.144 | 0.973 to 1.284 | pfd_charge (open) |
+| PFD and pump net charge at zero offset, worst of 0.3, 0.6 and 0.9 V | within 0.5 ps of Icp | -19.7 | -26.0 | -11.5 ps | pfd_charge (open) |
 | pump up/down static mismatch, 0.3 to 0.9 V | at most 1% | 0.68 | 0.98 | 0.46% | pump_match |
-| net charge of equal PFD-shaped pulses | at most 1% of a pulse | 21.0 | 20.6 | 18.2% | pump_match (open) |
+| net charge of equal 70 to 500 ps pulses | at most 1% of a pulse | 80.2 | 62.4 | 80.1% | pump_match (open) |
 | output swing at the serializer, 4 GHz | at least 400 mV | 665 | 604 | 745 mV | buffer_swing |
+
+### Injection offset
+
+The bench `mux_mismatch` drives the mux's two data inputs through a few comparisons with both edge gates,
+both converters, the PFD and the pump as load, every device with the kit's mismatch, and finds the skew
+at which the pump's net charge is zero. The offset adds the mux's reference-to-output delay less its
+ring-to-output delay, and the row takes the worst of vctrl 0.3, 0.6 and 0.9 V. Sign-off runs its 30
+samples at tt, in band 4 at pump code 67 (`doc/notes/mux_mismatch-in-ci.md`).
+
+| figure | limit | 0.3 V | 0.6 V | 0.9 V | row, worst of the three |
+|---|---|---|---|---|---|
+| mean over 30 samples | | +3.1 ps | -4.9 ps | -12.0 ps | -4.0 ps |
+| sigma over 30 samples | | 17.9 ps | 17.3 ps | 19.3 ps | 25.7 ps |
+| worst sample | within 7 ps | -37.4 ps | -46.5 ps | -53.2 ps | -53.2 ps (2 of 30 within 7 ps) |
+
+The means follow the PFD and pump's net charge at zero offset, which moves with vctrl through the pump's
+switches. The spread comes from several blocks. Over ten samples at tt (`make offset-split`) the sigma
+at each voltage is 11.5 to 13.6 ps with every block in the mismatch, 9.6 to 10.8 ps with the converters
+kept out and 9.2 to 11.7 ps with the PFD kept out, and keeping the mux, the gates or the pump out does not
+lower it. With the old pump drivers the converters alone set most of it
+(`doc/notes/mux_mismatch-spread-by-block.md`). The row is open.
 
 ### Modes
 
@@ -207,13 +229,12 @@ From the bench `power` at tt with the ring at 4 GHz and the mask set, each block
 | cml2cmos, four | 5 | 5.01 |
 | output buffer | 6 | 4.01 |
 | v2i and bias | 2 | 3.43 |
-| pump | 1.5 | 0.70 |
-| PFD and TSPC | 1 | 0.29 |
-| total | 50 | 58.15 |
+| pump | 1.5 | 0.71 |
+| PFD and TSPC | 1 | 0.31 |
+| total | 50 | 58.18 |
 
-The plots below come from the same CI run: the settling runs at 250 MHz at tt, ss and ff (at ff the
-settling run settled, and the transistor run after it lost the ring), the tuning curves at tt and the
-model's loop gain at tt. They are drawn by `doc/plots/make_plots.py`.
+The plots below come from the same CI run: the settling runs at 250 MHz at tt and ss (at ff the bench
+stopped before its settling run), the tuning curves at tt and the model's loop gain at tt. They are drawn by `doc/plots/make_plots.py`.
 
 ![lock transient](doc/plots/lock_transient.png)
 ![tuning curves](doc/plots/tuning.png)

@@ -37,13 +37,13 @@ Results with the typical parameters (`tests/cases/model_tt.params`):
 
 | fref (MHz) | lock (us) | band | preset | pump code | vctrl (V) | k_loop |
 |---|---|---|---|---|---|---|
-| 187.5 | 9.28 | 2 | 26 | 32 | 0.786 | 0.1450 |
-| 195 | 9.61 | 2 | 31 | 32 | 0.897 | 0.1389 |
-| 200 | 8.68 | 3 | 20 | 33 | 0.679 | 0.1402 |
-| 212 | 8.21 | 3 | 29 | 37 | 0.843 | 0.1488 |
-| 225 | 7.74 | 4 | 23 | 37 | 0.722 | 0.1412 |
-| 237 | 7.33 | 4 | 30 | 40 | 0.869 | 0.1418 |
-| 250 | 6.96 | 5 | 23 | 41 | 0.731 | 0.1394 |
+| 187.5 | 9.28 | 2 | 26 | 65 | 0.782 | 0.1468 |
+| 195 | 9.61 | 2 | 31 | 66 | 0.893 | 0.1446 |
+| 200 | 8.68 | 3 | 20 | 67 | 0.675 | 0.1457 |
+| 212 | 8.21 | 3 | 29 | 70 | 0.840 | 0.1502 |
+| 225 | 7.73 | 4 | 23 | 70 | 0.718 | 0.1426 |
+| 237 | 7.33 | 4 | 30 | 73 | 0.865 | 0.1429 |
+| 250 | 6.96 | 5 | 23 | 75 | 0.726 | 0.1435 |
 
-Over twelve reference frequencies from 187.5 to 250 MHz (190, 205, 218, 231 and 243 MHz as well) the loop gain stays between 0.1389 and 0.1488, within 2.2% below and 4.8% above the count's aim of 0.142, and the longest lock takes 9.61 us (195 MHz, where band 3 counts fast at mid preset over 64 cycles after counting slow over 32, so the band is counted once more).
+Over twelve reference frequencies from 187.5 to 250 MHz (190, 205, 218, 231 and 243 MHz as well) the loop gain stays between 0.1426 and 0.1523, from 0.4% to 7.3% above the count's aim of 0.142, and the longest lock takes 9.61 us (195 MHz). These runs take the charge gain of the typed file (1.0465, the model bench's at tt), and the count takes it as 1.03. The typed file's ring is not the measured one, so its loop gains differ from the model bench's at tt (0.133 to 0.141).
 No runt fired in any of these runs.
