@@ -41,3 +41,13 @@ The free ring that finds the bands in use ran six transients of 4.5 ns at tt. Th
 stops at 3.2 ns, and the search at 0.9 V starts four bands under the highest band found at 0.3 V and
 stops at 3.5 ns, so at tt it runs two bands instead of three. The figures at tt and at tt and -40 C are
 the same as before.
+
+## The whole of CI
+
+`.ci/run` on a clean clone of ddb6816 with an empty HOME printed a wall time of 32.4 minutes and 190.2
+CPU-minutes summed over its simulations on 8 cores. The spec check took 27.2 minutes and the faults 4.7.
+For its first eight minutes the machine also ran ten samples of the offset bench, five at a time, so both
+figures may read a little high. From the ngspice logs of that run, the six loop runs took 57 CPU-minutes
+(the two at ff stopped early), the injection offset's 30 samples 30, the modes bench 11 and the model
+bench 11, and from the run folders' file times the charge bench and the tuning bench took about 6 minutes
+a corner each. The CPU stays above the aim of 180 minutes (pending ci_time).
