@@ -47,9 +47,9 @@ SKEW_LIMIT = 50e-12
 REACH = 10e-12
 
 # Where the fine runs are centred: at 0.6 V against the rough run's zero, and at 0.3 and 0.9 V against the
-# lock at 0.6 V, as seen at tt, ss and ff. The pump's tail of up charge grows towards 0.3 V, so the lock lies
-# later there.
-CENTRES = {3: 13.5e-12, 6: -1.5e-12, 9: 4.5e-12}
+# lock at 0.6 V, as the 30 samples at tt put them. The pump's net charge at zero offset falls as vctrl rises,
+# so the lock lies later at 0.3 V and earlier at 0.9 V.
+CENTRES = {3: 7e-12, 6: 0.0, 9: -6.5e-12}
 # A quarter of the smallest charge per skew seen at tt (0.12 fC/ps at 0.3 V); less means a dead comparison
 MIN_SLOPE = 0.03e-15 / 1e-12
 RING_BEFORE = 4
