@@ -15,9 +15,9 @@ runs these decks, one after the other:
 | deck | control voltage | comparisons after the warm-up | centred on |
 |---|---|---|---|
 | rough | 0.6 V | -20, +10 and +40 ps | warm-up at 0 ps |
-| fine6 | 0.6 V | 5 ps either side of the centre | rough zero less 1.5 ps |
-| fine3 | 0.3 V | the same | lock at 0.6 V plus 13.5 ps |
-| fine9 | 0.9 V | the same | lock at 0.6 V plus 4.5 ps |
+| fine6 | 0.6 V | 5 ps either side of the centre | rough zero |
+| fine3 | 0.3 V | the same | lock at 0.6 V plus 7 ps |
+| fine9 | 0.9 V | the same | lock at 0.6 V less 6.5 ps |
 | again3, again6, again9 | where a fine pair misses the zero | the same | straight-line zero of the fine pair |
 
 The rough zero is the straight line through the two rough comparisons around the sign change. The lock at
@@ -102,3 +102,8 @@ at tt). ss and ff are not run in CI. `make mismatch` runs the 30 samples at each
 - The three control voltages as three pumps in one transient would not save CPU time, since the device
   load takes three quarters of it and grows with every copy. The copies would also draw their own mismatch,
   so the three voltages would no longer belong to one sample.
+
+With the PFD's reset delay and the one-edge pump drivers the locks moved. Over the 30 samples of CI's
+clean-clone run of ddb6816 the lock at 0.3 V lay 6.9 ps (sigma 2.1 ps) after the lock at 0.6 V, the lock at
+0.9 V 6.3 ps (sigma 3.4 ps) before it, and the lock at 0.6 V 0.1 ps after the rough zero, so 59 of the 120
+fine pairs needed a second pair with the old centres. The centres above are the new ones.
