@@ -105,5 +105,5 @@ at tt). ss and ff are not run in CI. `make mismatch` runs the 30 samples at each
 
 With the PFD's reset delay and the one-edge pump drivers the locks moved. Over the 30 samples of CI's
 clean-clone run of ddb6816 the lock at 0.3 V lay 6.9 ps (sigma 2.1 ps) after the lock at 0.6 V, the lock at
-0.9 V 6.3 ps (sigma 3.4 ps) before it, and the lock at 0.6 V 0.1 ps after the rough zero, so 59 of the 120
+0.9 V 6.3 ps (sigma 3.4 ps) before it, and the lock at 0.6 V 0.1 ps after the rough zero, so 59 of the 90
 fine pairs needed a second pair with the old centres. The centres above are the new ones.
