@@ -107,3 +107,13 @@ With the PFD's reset delay and the one-edge pump drivers the locks moved. Over t
 clean-clone run of ddb6816 the lock at 0.3 V lay 6.9 ps (sigma 2.1 ps) after the lock at 0.6 V, the lock at
 0.9 V 6.3 ps (sigma 3.4 ps) before it, and the lock at 0.6 V 0.1 ps after the rough zero, so 59 of the 90
 fine pairs needed a second pair with the old centres. The centres above are the new ones.
+
+Samples 1 to 6 at tt were run again with the new centres (`signoff sim signoff/sulma.toml mux_mismatch
+--corner tt --samples 6`). Two of their 18 fine pairs needed a second pair, against 12 in CI's run. The
+row's figure moved by 1.2 to 2.2 ps (sample 1: +18.4 against +16.6 ps; sample 4: -34.8 against -33.2 ps),
+and one lock by 4.1 ps (sample 1 at 0.9 V: 14.5 against 10.5 ps, where the new first pair missed the zero
+and the second pair found it). The pump carries charge from one comparison to the next (the zero drift of
+the charge bench, up to 2 ps), so the lock that the bench finds depends on where its comparisons lie by
+a few picoseconds. The loop itself compares at its lock skew every cycle, so the pair of comparisons
+nearest the lock is the better estimate. This uncertainty is small against the row's spread, but it
+bounds how finely the bench can judge a trim.
