@@ -15,7 +15,8 @@ module host_registers #(
   // status from the other domains, already synchronised
   input  logic       lock_sync,
   input  logic       cal_fail_sync,
-  input  logic       holdover_sync,
+  input  logic       holdover_state_sync,  // the sequencer in holdover
+  input  logic       miss_hold_sync,       // the missed-window hold
   input  logic       ring_lost_sync,
   input  logic       heartbeat_sync,
   input  logic       calibrated_sync,
@@ -85,9 +86,9 @@ module host_registers #(
 
   always_ff @(posedge cfg_clk or negedge rst_n)
     if (!rst_n) begin
-      heartbeat_last   <= 1'b0;
-      silent           <= '0;
-      timed_out        <= 1'b0;
+      heartbeat_last <= 1'b0;
+      silent         <= '0;
+      timed_out      <= 1'b0;
       force_holdover <= 1'b0;
     end else begin
       heartbeat_last <= heartbeat_sync;
@@ -101,10 +102,13 @@ module host_registers #(
       end
 
       // A calibrated loop closes on its own edge in holdover, and the control domain takes the
-      // holdover over once its clock runs again.
-      if (expire && calibrated_sync)
+      // holdover over once its clock runs again. Power-down ends it, because the sequencer
+      // restarts uncalibrated and never enters holdover to take it over.
+      if (mode == 2'd0)
+        force_holdover <= 1'b0;
+      else if (expire && calibrated_sync)
         force_holdover <= 1'b1;
-      else if (force_holdover && !timed_out && holdover_sync)
+      else if (force_holdover && !timed_out && holdover_state_sync)
         force_holdover <= 1'b0;
     end
 
@@ -116,6 +120,6 @@ module host_registers #(
 
   assign read_data = address == MODE_ADDRESS   ? {6'd0, mode}
                    : address == BAND_ADDRESS   ? {4'd0, band_override[3], band_read}
-                   : address == STATUS_ADDRESS ? {4'd0, holdover_sync || force_holdover, reference_lost, cal_fail_sync, lock_sync}
+                   : address == STATUS_ADDRESS ? {4'd0, holdover_state_sync || miss_hold_sync || force_holdover, reference_lost, cal_fail_sync, lock_sync}
                    : 8'd0;
 endmodule

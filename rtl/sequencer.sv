@@ -161,9 +161,14 @@ module sequencer #(
       search_start        <= 1'b0;
       miss_clear          <= 1'b0;
       track_cycles        <= '0;
+      rephase_go          <= 1'b0;
     end else begin
       search_start <= 1'b0;
       miss_clear   <= 1'b0;
+
+      // rephase_go clears the release flops asynchronously, so it comes from a flop that is high
+      // exactly while the state is TRACK and not from a decode of the state, which could glitch
+      rephase_go   <= 1'b0;
 
       // measurement window: GAP_CYCLES to settle, then the count
       if (measuring) begin
@@ -361,14 +366,18 @@ module sequencer #(
             end else begin
               miss_clear   <= 1'b1;
               track_cycles <= '0;
+              rephase_go   <= 1'b1;
               state        <= TRACK;
             end
 
           TRACK:
-            if (forced_holdover)
+            if (forced_holdover) begin
               state <= HOLDOVER;
-            else if (track_cycles != 2'd3)
-              track_cycles <= track_cycles + 1'b1;
+            end else begin
+              rephase_go <= 1'b1;
+              if (track_cycles != 2'd3)
+                track_cycles <= track_cycles + 1'b1;
+            end
 
           HOLDOVER:
             if (!forced_holdover && !timeout_holdover && reference_present) begin
@@ -404,13 +413,11 @@ module sequencer #(
     hold             = 1'b1;
     preset_enable    = 1'b1;
     pfd_reset        = 1'b1;
-    rephase_go       = 1'b0;
     holdover         = 1'b0;
     case (state)
-      PARK, SETTLE, REPHASE_STOP: open_line = 1'b1;
+      PARK, SETTLE, REPHASE_STOP, TRACK: open_line = 1'b1;
       K_PUMP:  begin preset_enable = 1'b0; pfd_reset = 1'b0; end
       K_COUNT, K_SOLVE: preset_enable = 1'b0;
-      TRACK: begin open_line = 1'b1; rephase_go = 1'b1; end
       HOLDOVER: holdover = 1'b1;
       default: ;
     endcase

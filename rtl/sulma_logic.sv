@@ -40,7 +40,7 @@ module sulma_logic #(
   output logic       ref_lost,
   output logic       holdover
 );
-  logic reference_rst_n, control_rst_n, host_rst_n;
+  logic reference_rst_n, control_rst_n, host_rst_n, lost_clear_n;
   logic control_clk, reference_quarter;
 
   // control domain outputs
@@ -63,7 +63,8 @@ module sulma_logic #(
   logic [2:0] band_result;
   logic pump_acknowledge_sync, reference_present_sync, early_sync, late_sync;
   logic run_sync, restart_request_sync, forced_holdover_sync, force_holdover_sync;
-  logic lock_sync, cal_fail_sync, holdover_sync, ring_lost_sync, heartbeat_sync, calibrated_sync;
+  logic lock_sync, cal_fail_sync, holdover_state_sync, miss_hold_sync, ring_lost_sync, heartbeat_sync;
+  logic calibrated_sync;
   logic restart_acknowledge_sync;
 
   // control clock, reference / 2, and reference / 4 for the loss detector
@@ -129,18 +130,24 @@ module sulma_logic #(
     .reference(reference), .go(rephase_go), .gate_released(gate_released), .loop_released(loop_released)
   );
 
+  // Loss of the reference clears the lock detector at once, and the clear is released on the control
+  // clock, because ring_lost falls on clk16.
+  reset_sync lost_reset (.clk(control_clk), .rst_n(rst_n && !ring_lost), .rst_sync_n(lost_clear_n));
+
   lock_detector #(.LOCK_CYCLES(LOCK_CYCLES)) lock_check (
-    .clk(control_clk), .rst_n(control_rst_n), .reference_lost(ring_lost), .missed_window(miss_hold),
+    .clk(control_clk), .rst_n(control_rst_n), .reference_lost(!lost_clear_n), .missed_window(miss_hold),
     .injecting(injecting),
     .skipped(skipped), .exact(exact), .quiet(quiet), .lock(lock)
   );
 
   // host domain
-  sync_bit #(.WIDTH(7)) host_sync (
+  // The sequencer's holdover and the missed-window hold cross apart, so the host can tell when the
+  // control domain has taken its own holdover over.
+  sync_bit #(.WIDTH(8)) host_sync (
     .clk(cfg_clk), .rst_n(host_rst_n),
-    .d({lock, cal_fail, holdover, ring_lost, heartbeat, calibrated, restart_acknowledge}),
-    .q({lock_sync, cal_fail_sync, holdover_sync, ring_lost_sync, heartbeat_sync, calibrated_sync,
-        restart_acknowledge_sync})
+    .d({lock, cal_fail, holdover_state, miss_hold, ring_lost, heartbeat, calibrated, restart_acknowledge}),
+    .q({lock_sync, cal_fail_sync, holdover_state_sync, miss_hold_sync, ring_lost_sync, heartbeat_sync,
+        calibrated_sync, restart_acknowledge_sync})
   );
   word_handshake #(.WIDTH(3)) band_result_crossing (
     .source_clk(control_clk), .source_rst_n(control_rst_n), .source_word(band),
@@ -149,7 +156,8 @@ module sulma_logic #(
 
   host_registers #(.TIMEOUT_CYCLES(TIMEOUT_CYCLES)) registers (
     .cfg_clk(cfg_clk), .rst_n(host_rst_n), .address(addr), .write_data(wdata), .write_enable(we),
-    .read_data(rdata), .lock_sync(lock_sync), .cal_fail_sync(cal_fail_sync), .holdover_sync(holdover_sync),
+    .read_data(rdata), .lock_sync(lock_sync), .cal_fail_sync(cal_fail_sync),
+    .holdover_state_sync(holdover_state_sync), .miss_hold_sync(miss_hold_sync),
     .ring_lost_sync(ring_lost_sync), .heartbeat_sync(heartbeat_sync), .calibrated_sync(calibrated_sync),
     .restart_acknowledge_sync(restart_acknowledge_sync), .band_result(band_result), .mode(),
     .band_override(band_override), .run(run), .restart_request(restart_request),
