@@ -16,10 +16,11 @@ vvp -n "$work/tb_logic.vvp" +params="$root/tests/cases/model_tt.params" > "$work
 grep -v '^ASSERTION runt' "$work/tb_logic.log" || true
 
 # figures only from a run that reached its end
-summary=$(grep -E '^logic bench finished: failures [0-9]+ cases [0-9]+$' "$work/tb_logic.log") || {
+summary=$(grep -E '^logic bench finished: failures [0-9]+ cases [0-9]+ listed_misses [0-9]+$' "$work/tb_logic.log") || {
   echo "logic bench: the simulation did not finish" >&2
   exit 1
 }
-read -r failures cases <<< "$(echo "$summary" | sed -E 's/.*failures ([0-9]+) cases ([0-9]+)/\1 \2/')"
+read -r failures cases listed <<< "$(echo "$summary" | sed -E 's/.*failures ([0-9]+) cases ([0-9]+) listed_misses ([0-9]+)/\1 \2 \3/')"
 echo "failures = $failures"
 echo "cases = $cases"
+echo "listed_misses = $listed"

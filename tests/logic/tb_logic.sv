@@ -14,12 +14,21 @@ module tb_logic;
   real   reference_period = 4e-9;
   int    reference_state  = NORMAL;
   int    drop_edges       = 0;
+  int    start_reference  = NORMAL;
+  real   early_step       = 0.0;
   int    failures         = 0;
   int    cases            = 0;
+  int    listed_failures  = 0;
+  int    preset_lapses    = 0;
   string case_name;
+
+  // Cases that still fail for a cause outside the logic. Their failures are printed and counted
+  // apart, and every check in them still runs.
+  string listed_misses[$] = '{};
+  string missed_cases[$];
   real   reset_release, last_edge, longest_gap, longest_stop;
   bit    opened;
-  int    runts_at_start, illegal_at_start;
+  int    runts_at_start, illegal_at_start, lapses_at_start;
 
   sulma_model model (
     .rst_n(rst_n), .reference(reference), .cfg_clk(cfg_clk), .addr(addr), .wdata(wdata), .we(we),
@@ -31,7 +40,8 @@ module tb_logic;
     return $realtime * 1e-9;
   endfunction
 
-  // reference source: normal, stuck low or high, or one or more rising edges left out
+  // reference source: normal, stuck low or high, one or more rising edges left out, or one edge
+  // moved early by early_step
   initial begin
     reference = 0;
     wait (model.parameters.loaded);
@@ -51,7 +61,8 @@ module tb_logic;
         reference = 1;
         #(reference_period * 0.5e9);
         reference = 0;
-        #(reference_period * 0.5e9);
+        #((reference_period * 0.5 - early_step) * 1e9);
+        early_step = 0.0;
       end
     end
   end
@@ -83,17 +94,55 @@ module tb_logic;
     opened       = model.open;
   endtask
 
-  // the output runs on in holdover, and a re-phase stops it for a few reference periods at most
+  // The output runs on in holdover, and a re-phase stops it for a few reference periods at most.
+  // The time since the last edge counts as well, because an output that has stopped records no
+  // further gap.
   task automatic check_output(input string what);
+    if (opened && now() - last_edge > longest_stop)
+      longest_stop = now() - last_edge;
+    else if (!opened && now() - last_edge > longest_gap)
+      longest_gap = now() - last_edge;
     check(longest_gap < 2.0 * reference_period / 16.0, $sformatf("%s: output stopped for %.0f ps", what, longest_gap * 1e12));
     check(longest_stop < 8.0 * reference_period, $sformatf("%s: re-phase stopped the output for %.1f ns", what, longest_stop * 1e9));
   endtask
 
+  // holdover drives the capacitor from the preset DAC, from the moment it is raised
+  always @(holdover or model.pre_en) begin
+    #1;
+    if (holdover === 1'b1 && model.pre_en !== 1'b1) begin
+      preset_lapses++;
+      $display("  holdover without pre_en at %.4f us", now() * 1e6);
+    end
+  end
+
+  task automatic check_holdover(input string what);
+    real error;
+    error = model.vctrl - model.parameters.preset_voltage(model.preset);
+    check(holdover === 1'b1, $sformatf("%s: holdover not set", what));
+    check(model.pre_en === 1'b1, $sformatf("%s: pre_en low in holdover", what));
+    check(error < 1e-3 && error > -1e-3,
+          $sformatf("%s: vctrl %.4f V, %.1f mV from preset %0d", what, model.vctrl, error * 1e3, model.preset));
+  endtask
+
   // checks
+  function automatic bit listed(input string name);
+    foreach (listed_misses[i])
+      if (listed_misses[i] == name)
+        return 1;
+    return 0;
+  endfunction
+
   task automatic check(input bit condition, input string what);
     if (!condition) begin
-      failures++;
-      $display("FAIL %s: %s (at %.3f us)", case_name, what, now() * 1e6);
+      if (listed(case_name)) begin
+        listed_failures++;
+        if (missed_cases.size() == 0 || missed_cases[$] != case_name)
+          missed_cases.push_back(case_name);
+        $display("LISTED MISS %s: %s (at %.3f us)", case_name, what, now() * 1e6);
+      end else begin
+        failures++;
+        $display("FAIL %s: %s (at %.3f us)", case_name, what, now() * 1e6);
+      end
     end
   endtask
 
@@ -103,8 +152,10 @@ module tb_logic;
     $display("case %s at %.2f MHz", name, fref * 1e-6);
     rst_n = 0;
     we = 0;
-    reference_state = NORMAL;
+    reference_state = start_reference;
+    start_reference = NORMAL;
     drop_edges = 0;
+    early_step = 0.0;
     reference_period = 1.0 / fref;
     model.line.ring_scale = 1.0;
     model.line.skip_every = 0;
@@ -112,6 +163,7 @@ module tb_logic;
     #100;
     runts_at_start   = model.line.runt_count;
     illegal_at_start = model.illegal_mode_count;
+    lapses_at_start  = preset_lapses;
     rst_n = 1;
     reset_release = now();
     // the registers take writes once the host domain's reset has been released
@@ -120,6 +172,7 @@ module tb_logic;
 
   task automatic end_case();
     check(model.line.runt_count == runts_at_start, $sformatf("%0d runt assertions", model.line.runt_count - runts_at_start));
+    check(preset_lapses == lapses_at_start, $sformatf("%0d times in holdover without pre_en", preset_lapses - lapses_at_start));
   endtask
 
   function automatic logic level_of(input int signal);
@@ -207,6 +260,20 @@ module tb_logic;
     hold_check(LOCK, 1'b0, duration, what);
   endtask
 
+  // the line stays open with the reference gated low for a time
+  task automatic hold_open(input real duration, input string what);
+    real deadline;
+    bit  held;
+    deadline = now() + duration;
+    held = 1;
+    while (now() < deadline) begin
+      if (model.open !== 1'b1 || model.ref_en !== 1'b0)
+        held = 0;
+      #2;
+    end
+    check(held, what);
+  endtask
+
   initial begin
     string    params_file;
     bit       seen;
@@ -277,6 +344,7 @@ module tb_logic;
     drop_edges = 1;
     wait_for(HOLDOVER, 1'b1, 50e-9 + reference_period * 2, seen);
     check(seen, "no holdover after a missing edge");
+    check_holdover("after a missing edge");
     check(!lock, "lock held through a missing edge");
     relock(12e-6, "after the missing edge");
     check_output(case_name);
@@ -293,6 +361,7 @@ module tb_logic;
     check(!lock && holdover, "not in holdover without lock while the reference is stuck low");
     #3000;
     check_output(case_name);
+    check_holdover("reference stuck low");
     reference_state = NORMAL;
     relock(12e-6, "after the reference returned from low");
     check(!ref_lost, "ref_lost still set after the reference returned");
@@ -308,6 +377,7 @@ module tb_logic;
     check(!lock && holdover, "not in holdover without lock while the reference is stuck high");
     #3000;
     check_output(case_name);
+    check_holdover("reference stuck high");
     reference_state = NORMAL;
     relock(12e-6, "after the reference returned from high");
     check(!ref_lost, "ref_lost still set after the reference returned");
@@ -342,6 +412,7 @@ module tb_logic;
     check(!lock, "MODE 2: lock still set");
     hold_check(LOCK, 1'b0, 3e-6, "MODE 2: lock raised in forced holdover");
     check_output(case_name);
+    check_holdover("MODE 2");
     write_register(2'd0, 8'd1);
     relock(12e-6, "after MODE 2 to 1");
     check(!holdover, "MODE 1: holdover still set");
@@ -413,7 +484,49 @@ module tb_logic;
     relock(12e-6, "after the reference returned during calibration");
     end_case();
 
-    $display("logic bench finished: failures %0d cases %0d", failures, cases);
+    // start-up without a reference: the line stays open, ref_lost is reported once the host's
+    // timer expires, and calibration starts when the reference arrives
+    start_reference = STUCK_LOW;
+    begin_case("start_without_reference", 250e6);
+    hold_open(5e-6, "line not held open without a reference");
+    check(ref_lost === 1'b1, "ref_lost not raised without a reference");
+    check(!lock && !cal_fail, "lock or cal_fail without a reference");
+    read_register(2'd2, value);
+    check(value[2], "STATUS ref_lost not set without a reference");
+    reference_state = NORMAL;
+    relock(12e-6, "after the reference arrived");
+    check(!ref_lost, "ref_lost still set after the reference arrived");
+    check(!cal_fail, "cal_fail raised after the reference arrived");
+    end_case();
+
+    // MODE 3 is refused and changes nothing
+    begin_case("mode_3_refused", 250e6);
+    lock_from_reset(10e-6);
+    write_register(2'd0, 8'd3);
+    read_register(2'd0, value);
+    check(value[1:0] == 2'd1, $sformatf("MODE 3 not refused, MODE reads %0d", value[1:0]));
+    hold_check(LOCK, 1'b1, 2e-6, "MODE 3: lock dropped");
+    check(!holdover && !pd, "MODE 3: holdover or power-down");
+    end_case();
+
+    // The runt assertion fires: one reference edge 20% of a ring period early cuts the low time
+    // before it. The runt is expected here, so it is taken out of the case's own runt check.
+    begin_case("runt_assertion", 250e6);
+    lock_from_reset(10e-6);
+    begin
+      int runts_before;
+      runts_before = model.line.runt_count;
+      early_step = 0.2 * reference_period / 16.0;
+      #100;
+      check(model.line.runt_count > runts_before, "no runt assertion from an edge 20% of a period early");
+      $display("  runt assertions from the early edge: %0d", model.line.runt_count - runts_before);
+      runts_at_start = model.line.runt_count;
+    end
+    end_case();
+
+    foreach (missed_cases[i])
+      $display("listed miss: %s", missed_cases[i]);
+    $display("logic bench finished: failures %0d cases %0d listed_misses %0d", failures, cases, missed_cases.size());
     $finish;
   end
 endmodule
