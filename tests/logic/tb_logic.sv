@@ -103,7 +103,7 @@ module tb_logic;
     else if (!opened && now() - last_edge > longest_gap)
       longest_gap = now() - last_edge;
     check(longest_gap < 2.0 * reference_period / 16.0, $sformatf("%s: output stopped for %.0f ps", what, longest_gap * 1e12));
-    check(longest_stop < 8.0 * reference_period, $sformatf("%s: re-phase stopped the output for %.1f ns", what, longest_stop * 1e9));
+    check(longest_stop < 8.0 * reference_period, $sformatf("%s: output stopped for %.1f ns with the line opened", what, longest_stop * 1e9));
   endtask
 
   // holdover drives the capacitor from the preset DAC, from the moment it is raised
