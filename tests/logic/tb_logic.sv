@@ -108,7 +108,8 @@ module tb_logic;
     check(longest_stop < 8.0 * reference_period, $sformatf("%s: output stopped for %.1f ns with the line opened", what, longest_stop * 1e9));
   endtask
 
-  // holdover drives the capacitor from the preset DAC, from the moment it is raised
+  // holdover drives the capacitor from the preset DAC, from the moment it is raised, and the line
+  // runs free
   always @(holdover or model.pre_en) begin
     #1;
     if (holdover === 1'b1 && model.pre_en !== 1'b1) begin
@@ -121,6 +122,7 @@ module tb_logic;
     real error;
     error = model.vctrl - model.parameters.preset_voltage(model.preset);
     check(holdover === 1'b1, $sformatf("%s: holdover not set", what));
+    check(model.open === 1'b0, $sformatf("%s: line open in holdover", what));
     check(model.pre_en === 1'b1, $sformatf("%s: pre_en low in holdover", what));
     check(error < 1e-3 && error > -1e-3,
           $sformatf("%s: vctrl %.4f V, %.1f mV from preset %0d", what, model.vctrl, error * 1e3, model.preset));
@@ -462,7 +464,6 @@ module tb_logic;
     // past the host's timer, so its own holdover has closed the line before the power-down
     #3000;
     check_holdover("host's holdover without a reference");
-    check(model.open === 1'b0, "host's holdover without a reference: line open");
     write_register(2'd0, 8'd0);
     wait_for(PD, 1'b1, 1e-6, seen);
     check(seen, "MODE 0 not carried out without a reference");
