@@ -2,13 +2,13 @@
 
 ## What failed
 
-The design review (finding 32) listed logic faults that the logic bench passed: the line left open in forced holdover or in the sequencer's holdover state, pre_en dropped from every holdover path, PARK dropped from the states that open the line, and MODE 3 accepted. We built each of these on a copy of the logic and ran the bench with the new checks below. Every one of them now fails it.
+The design review (finding 32) listed logic faults that the logic bench passed: the line left open in forced holdover or in the sequencer's holdover state, pre_en dropped from every holdover path, PARK dropped from the states that open the line, and MODE 3 accepted. We built each of these on a copy of the logic and ran the bench with the new checks below (typical parameters, the bench as committed). Every one of them now fails it.
 
-| fault on a copy | failures | failing case |
+| fault on a copy | failures | failing cases |
 |---|---|---|
-| line open in the host's holdover | 2 | stuck_low, stuck_high |
+| line open in the host's holdover | 5 | stuck_low, stuck_high, modes_without_reference |
 | line open in the sequencer's holdover state | 2 | modes |
-| pre_en low on every holdover path | more than 8 | missing_edge, stuck_low, stuck_high and others |
+| pre_en low on every holdover path | 17 | missing_edge, stuck_low, stuck_high, modes, modes_without_reference, loss_of_lock, false_lock_all_skipped |
 | PARK not opening the line | 1 | start_without_reference |
 | MODE 3 accepted | 1 | mode_3_refused |
 
