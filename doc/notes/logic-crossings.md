@@ -16,4 +16,4 @@ Splitting the holdovers showed a second fault. The host's holdover stayed set th
 
 ## Results
 
-Logic bench with the model's typical parameters, after the fix: 0 failures in 18 cases, one listed miss (the loop gain after a calibration restarted by a lost reference, note 'Loop gain after a lost calibration'). Reset test: 0 unknown outputs in 82 checks. The same bench run on the logic before these changes also gives 0 failures apart from that listed case, so the changes leave every other result as it was. Nothing here was run in a gate-level or timing simulation, and the logic has not been through the OpenROAD flow since.
+Logic bench with the model's typical parameters, after the fix: 0 failures in 18 cases, one listed miss (the loop gain after a calibration restarted by a lost reference, note 'Loop gain after a lost calibration'). Reset test: 0 unknown outputs in 82 checks. The same bench run on the logic before these changes also gives 0 failures apart from that listed case, so the changes leave every other result as it was. Yosys reads and elaborates the changed logic (read_slang, proc, check -assert) with no error or warning. Nothing here was run in a gate-level or timing simulation, and the logic has not been through the OpenROAD flow since.
