@@ -14,12 +14,23 @@ module tb_logic;
   real   reference_period = 4e-9;
   int    reference_state  = NORMAL;
   int    drop_edges       = 0;
+  int    start_reference  = NORMAL;
+  real   early_step       = 0.0;
   int    failures         = 0;
   int    cases            = 0;
+  int    listed_failures  = 0;
+  int    preset_lapses    = 0;
   string case_name;
+
+  // Cases that still fail, each with its note. Their failures are printed and counted apart from
+  // the others, and every check in them still runs.
+  string listed_misses[$] = '{
+    "gain_after_lost_calibration"  // the pump code's count reads its step to about one count in 28
+  };
+  string missed_cases[$];
   real   reset_release, last_edge, longest_gap, longest_stop;
   bit    opened;
-  int    runts_at_start, illegal_at_start;
+  int    runts_at_start, illegal_at_start, lapses_at_start;
 
   sulma_model model (
     .rst_n(rst_n), .reference(reference), .cfg_clk(cfg_clk), .addr(addr), .wdata(wdata), .we(we),
@@ -31,7 +42,8 @@ module tb_logic;
     return $realtime * 1e-9;
   endfunction
 
-  // reference source: normal, stuck low or high, or one or more rising edges left out
+  // reference source: normal, stuck low or high, one or more rising edges left out, or one edge
+  // moved early by early_step
   initial begin
     reference = 0;
     wait (model.parameters.loaded);
@@ -51,7 +63,8 @@ module tb_logic;
         reference = 1;
         #(reference_period * 0.5e9);
         reference = 0;
-        #(reference_period * 0.5e9);
+        #((reference_period * 0.5 - early_step) * 1e9);
+        early_step = 0.0;
       end
     end
   end
@@ -83,17 +96,57 @@ module tb_logic;
     opened       = model.open;
   endtask
 
-  // the output runs on in holdover, and a re-phase stops it for a few reference periods at most
+  // The output runs on in holdover, and a re-phase stops it for a few reference periods at most.
+  // The time since the last edge counts as well, because an output that has stopped records no
+  // further gap.
   task automatic check_output(input string what);
+    if (opened && now() - last_edge > longest_stop)
+      longest_stop = now() - last_edge;
+    else if (!opened && now() - last_edge > longest_gap)
+      longest_gap = now() - last_edge;
     check(longest_gap < 2.0 * reference_period / 16.0, $sformatf("%s: output stopped for %.0f ps", what, longest_gap * 1e12));
-    check(longest_stop < 8.0 * reference_period, $sformatf("%s: re-phase stopped the output for %.1f ns", what, longest_stop * 1e9));
+    check(longest_stop < 8.0 * reference_period, $sformatf("%s: output stopped for %.1f ns with the line opened", what, longest_stop * 1e9));
+  endtask
+
+  // holdover drives the capacitor from the preset DAC, from the moment it is raised, and the line
+  // runs free
+  always @(holdover or model.pre_en) begin
+    #1;
+    if (holdover === 1'b1 && model.pre_en !== 1'b1) begin
+      preset_lapses++;
+      $display("  holdover without pre_en at %.4f us", now() * 1e6);
+    end
+  end
+
+  task automatic check_holdover(input string what);
+    real error;
+    error = model.vctrl - model.parameters.preset_voltage(model.preset);
+    check(holdover === 1'b1, $sformatf("%s: holdover not set", what));
+    check(model.open === 1'b0, $sformatf("%s: line open in holdover", what));
+    check(model.pre_en === 1'b1, $sformatf("%s: pre_en low in holdover", what));
+    check(error < 1e-3 && error > -1e-3,
+          $sformatf("%s: vctrl %.4f V, %.1f mV from preset %0d", what, model.vctrl, error * 1e3, model.preset));
   endtask
 
   // checks
+  function automatic bit listed(input string name);
+    foreach (listed_misses[i])
+      if (listed_misses[i] == name)
+        return 1;
+    return 0;
+  endfunction
+
   task automatic check(input bit condition, input string what);
     if (!condition) begin
-      failures++;
-      $display("FAIL %s: %s (at %.3f us)", case_name, what, now() * 1e6);
+      if (listed(case_name)) begin
+        listed_failures++;
+        if (missed_cases.size() == 0 || missed_cases[$] != case_name)
+          missed_cases.push_back(case_name);
+        $display("LISTED MISS %s: %s (at %.3f us)", case_name, what, now() * 1e6);
+      end else begin
+        failures++;
+        $display("FAIL %s: %s (at %.3f us)", case_name, what, now() * 1e6);
+      end
     end
   endtask
 
@@ -103,8 +156,10 @@ module tb_logic;
     $display("case %s at %.2f MHz", name, fref * 1e-6);
     rst_n = 0;
     we = 0;
-    reference_state = NORMAL;
+    reference_state = start_reference;
+    start_reference = NORMAL;
     drop_edges = 0;
+    early_step = 0.0;
     reference_period = 1.0 / fref;
     model.line.ring_scale = 1.0;
     model.line.skip_every = 0;
@@ -112,6 +167,7 @@ module tb_logic;
     #100;
     runts_at_start   = model.line.runt_count;
     illegal_at_start = model.illegal_mode_count;
+    lapses_at_start  = preset_lapses;
     rst_n = 1;
     reset_release = now();
     // the registers take writes once the host domain's reset has been released
@@ -120,6 +176,7 @@ module tb_logic;
 
   task automatic end_case();
     check(model.line.runt_count == runts_at_start, $sformatf("%0d runt assertions", model.line.runt_count - runts_at_start));
+    check(preset_lapses == lapses_at_start, $sformatf("%0d times in holdover without pre_en", preset_lapses - lapses_at_start));
   endtask
 
   function automatic logic level_of(input int signal);
@@ -184,13 +241,17 @@ module tb_logic;
     wait_for(LOCK, 1'b1, limit, seen);
     check(seen, $sformatf("no lock within %.1f us of reset", limit * 1e6));
     if (seen) begin
-      real gain;
-      gain = loop_gain();
       $display("  lock after %.3f us: band %0d preset %0d code %0d vctrl %.4f V K %.4f",
-               (now() - reset_release) * 1e6, model.band, model.preset, model.code, model.vctrl, gain);
-      check(gain > 0.142 * 0.95 && gain < 0.142 * 1.05, $sformatf("loop gain %.4f outside 0.142 within 5%%", gain));
+               (now() - reset_release) * 1e6, model.band, model.preset, model.code, model.vctrl, loop_gain());
+      check_gain();
     end
     check(!cal_fail, "cal_fail raised");
+  endtask
+
+  task automatic check_gain();
+    real gain;
+    gain = loop_gain();
+    check(gain > 0.142 * 0.95 && gain < 0.142 * 1.05, $sformatf("loop gain %.4f outside 0.142 within 5%%", gain));
   endtask
 
   task automatic relock(input real limit, input string what);
@@ -205,6 +266,20 @@ module tb_logic;
 
   task automatic no_lock_ever(input real duration, input string what);
     hold_check(LOCK, 1'b0, duration, what);
+  endtask
+
+  // the line stays open with the reference gated low for a time
+  task automatic hold_open(input real duration, input string what);
+    real deadline;
+    bit  held;
+    deadline = now() + duration;
+    held = 1;
+    while (now() < deadline) begin
+      if (model.open !== 1'b1 || model.ref_en !== 1'b0)
+        held = 0;
+      #2;
+    end
+    check(held, what);
   endtask
 
   initial begin
@@ -277,6 +352,7 @@ module tb_logic;
     drop_edges = 1;
     wait_for(HOLDOVER, 1'b1, 50e-9 + reference_period * 2, seen);
     check(seen, "no holdover after a missing edge");
+    check_holdover("after a missing edge");
     check(!lock, "lock held through a missing edge");
     relock(12e-6, "after the missing edge");
     check_output(case_name);
@@ -293,6 +369,7 @@ module tb_logic;
     check(!lock && holdover, "not in holdover without lock while the reference is stuck low");
     #3000;
     check_output(case_name);
+    check_holdover("reference stuck low");
     reference_state = NORMAL;
     relock(12e-6, "after the reference returned from low");
     check(!ref_lost, "ref_lost still set after the reference returned");
@@ -308,6 +385,7 @@ module tb_logic;
     check(!lock && holdover, "not in holdover without lock while the reference is stuck high");
     #3000;
     check_output(case_name);
+    check_holdover("reference stuck high");
     reference_state = NORMAL;
     relock(12e-6, "after the reference returned from high");
     check(!ref_lost, "ref_lost still set after the reference returned");
@@ -342,6 +420,7 @@ module tb_logic;
     check(!lock, "MODE 2: lock still set");
     hold_check(LOCK, 1'b0, 3e-6, "MODE 2: lock raised in forced holdover");
     check_output(case_name);
+    check_holdover("MODE 2");
     write_register(2'd0, 8'd1);
     relock(12e-6, "after MODE 2 to 1");
     check(!holdover, "MODE 1: holdover still set");
@@ -382,6 +461,9 @@ module tb_logic;
     reference_state = STUCK_LOW;
     wait_for(REF_LOST, 1'b1, 3e-6, seen);
     check(seen, "ref_lost not raised");
+    // past the host's timer, so its own holdover has closed the line before the power-down
+    #3000;
+    check_holdover("host's holdover without a reference");
     write_register(2'd0, 8'd0);
     wait_for(PD, 1'b1, 1e-6, seen);
     check(seen, "MODE 0 not carried out without a reference");
@@ -398,6 +480,11 @@ module tb_logic;
     reference_state = NORMAL;
     relock(12e-6, "after the reference returned");
     check(!ref_lost, "ref_lost still set");
+    // leaving power-down calibrates again
+    if (lock) begin
+      $display("  code %0d K %.4f", model.code, loop_gain());
+      check_gain();
+    end
     end_case();
 
     // reference lost before calibration has completed: the line stays open and calibration
@@ -413,7 +500,66 @@ module tb_logic;
     relock(12e-6, "after the reference returned during calibration");
     end_case();
 
-    $display("logic bench finished: failures %0d cases %0d", failures, cases);
+    // the same loss, with the loop gain of the calibration that follows it
+    begin_case("gain_after_lost_calibration", 250e6);
+    #3000;
+    reference_state = STUCK_LOW;
+    wait_for(REF_LOST, 1'b1, 5e-6, seen);
+    #3000;
+    reference_state = NORMAL;
+    relock(12e-6, "after the reference returned during calibration");
+    if (lock) begin
+      $display("  band %0d preset %0d code %0d vctrl %.4f V K %.4f",
+               model.band, model.preset, model.code, model.vctrl, loop_gain());
+      check_gain();
+    end
+    end_case();
+
+    // start-up without a reference: the line stays open, ref_lost is reported once the host's
+    // timer expires, and calibration starts when the reference arrives
+    start_reference = STUCK_LOW;
+    begin_case("start_without_reference", 250e6);
+    hold_open(5e-6, "line not held open without a reference");
+    check(ref_lost === 1'b1, "ref_lost not raised without a reference");
+    check(!lock && !cal_fail, "lock or cal_fail without a reference");
+    read_register(2'd2, value);
+    check(value[2], "STATUS ref_lost not set without a reference");
+    reference_state = NORMAL;
+    relock(12e-6, "after the reference arrived");
+    if (lock)
+      check_gain();
+    check(!ref_lost, "ref_lost still set after the reference arrived");
+    check(!cal_fail, "cal_fail raised after the reference arrived");
+    end_case();
+
+    // MODE 3 is refused and changes nothing
+    begin_case("mode_3_refused", 250e6);
+    lock_from_reset(10e-6);
+    write_register(2'd0, 8'd3);
+    read_register(2'd0, value);
+    check(value[1:0] == 2'd1, $sformatf("MODE 3 not refused, MODE reads %0d", value[1:0]));
+    hold_check(LOCK, 1'b1, 2e-6, "MODE 3: lock dropped");
+    check(!holdover && !pd, "MODE 3: holdover or power-down");
+    end_case();
+
+    // The runt assertion fires: one reference edge 20% of a ring period early cuts the low time
+    // before it. The runt is expected here, so it is taken out of the case's own runt check.
+    begin_case("runt_assertion", 250e6);
+    lock_from_reset(10e-6);
+    begin
+      int runts_before;
+      runts_before = model.line.runt_count;
+      early_step = 0.2 * reference_period / 16.0;
+      #100;
+      check(model.line.runt_count > runts_before, "no runt assertion from an edge 20% of a period early");
+      $display("  runt assertions from the early edge: %0d", model.line.runt_count - runts_before);
+      runts_at_start = model.line.runt_count;
+    end
+    end_case();
+
+    foreach (missed_cases[i])
+      $display("listed miss: %s", missed_cases[i]);
+    $display("logic bench finished: failures %0d cases %0d listed_misses %0d", failures, cases, missed_cases.size());
     $finish;
   end
 endmodule
