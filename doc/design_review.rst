@@ -354,13 +354,35 @@ whose fix is not built yet name their key in ``signoff/pending``.
      - serious
      - Not built yet.
      - pending ``min_pulse``, ``lock_corners`` (ff) and ``model_agreement``
-   * - 31 to 33
-     - The logic bench runs on typed parameters and cannot see a stopped output or an undriven
-       capacitor; two crossings of the logic are unsafe.
+   * - 31
+     - The logic bench runs on typed parameters, and with the measured ones it fails 6, 12 and 15
+       checks at tt, ss and ff.
      - serious
      - Not built yet. The typed file's PFD lines now hold the model bench's figures at tt with the
        new pair.
      - ``logic`` bench
+   * - 32
+     - The logic bench cannot see a stopped output or an undriven capacitor, and has no case of
+       start-up without a reference or of MODE 3 refused.
+     - serious
+     - An output gap counts up to the moment of the check. In holdover the bench checks that the
+       line is closed, pre_en is high and vctrl is within 1 mV of the preset code's voltage, and a
+       monitor fails any case with holdover high and pre_en low. Cases for start-up without a
+       reference, MODE 3 refused and the runt assertion were added (18 cases). One case, the gain
+       after a calibration restarted by a lost reference, is a listed miss
+       (doc/notes/logic-bench-blind-spots.md, doc/notes/logic-gain-after-lost-calibration.md).
+     - ``logic`` bench; faults ``logic_open_in_holdover`` and ``logic_holdover_without_preset``;
+       pending ``logic_gain_after_lost_calibration``
+   * - 33
+     - rephase_go is a decode of the state register used as an asynchronous clear; ring_lost's
+       clear of the lock detector is released unsynchronised; holdover ORs three domains into one
+       synchroniser.
+     - moderate
+     - rephase_go comes from a flop. ring_lost clears the lock detector through a reset synchroniser
+       on the control clock. The sequencer's holdover and the missed-window hold cross to the host
+       on synchronisers of their own, the host ends its holdover only on seeing the sequencer's, and
+       MODE 0 clears it (doc/notes/logic-crossings.md).
+     - ``logic`` bench; reset test
    * - 34
      - The offset bench took about 7 CPU-hours for its samples and ran outside CI; CI took 96 minutes
        on 8 cores.

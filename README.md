@@ -146,13 +146,22 @@ peaking at ss, and one pump code moves K by up to 3.4%.
 
 | bench | figure | result |
 |---|---|---|
-| `logic` (Icarus, the logic around the model with typical parameters) | failures, cases | 0 of 14 cases |
+| `logic` (Icarus, the logic around the model with typical parameters) | failures, cases | 0 failures in 18 cases |
+| `logic` | listed misses | 1 (`gain_after_lost_calibration`) |
 | `logic` (Icarus reset test) | outputs unknown after reset | 0 |
 
-The cases are start-up and lock at both reference ends, a forced band, a calibration that can't succeed,
-a reference above band 7 and below band 0, a missing reference edge, the reference stuck low and stuck
-high and returning, loss of lock, false lock with every window skipped, every mode change including the
-refused one, mode writes without a reference, and a reference lost during calibration.
+The cases are start-up and lock at both reference ends, start-up without a reference, a forced band, a
+calibration that can't succeed, a reference above band 7 and below band 0, a missing reference edge, the
+reference stuck low and stuck high and returning, loss of lock, false lock with every window skipped,
+every mode change including the refused MODE 3, mode writes without a reference, a reference lost during
+calibration, and a runt that must fire the model's assertion. An output gap counts up to the moment it is
+checked, so a stopped output fails wherever it stops, and in holdover the bench checks that the line is
+closed, pre_en is high and vctrl sits on the preset code's voltage. The listed miss is the loop gain after
+a calibration that a lost reference restarted: 0.1529 against 0.142 within 5%, because the count reads the
+pumped step to about 4% a count (`doc/notes/logic-gain-after-lost-calibration.md`). It stays in the bench
+and is printed by name, and it is open in `signoff/pending`. Three planted logic faults (a skipped injection
+counted as taken, the line opened in forced holdover, and the preset switch without the missed-window hold)
+are each caught by the bench.
 
 ### Blocks
 
