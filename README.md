@@ -69,8 +69,10 @@ runner `model/tb_lock.sv`, which runs in Icarus Verilog.
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
 models, or from the real-number model where the table says so. Unless a row names another run, the
-figures come from `.ci/run` on a clean clone of commit ddb6816 with an empty HOME, which runs
-`signoff run signoff/sulma.toml`. The commits after it change documents, pending texts and plots. The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and HBT) and
+figures come from `.ci/run` on a clean clone of commit 4af021b with an empty HOME, which runs
+`signoff run signoff/sulma.toml`. An earlier clean-clone run of ddb6816, before the offset bench's new
+centres and the logic's crossings, gave the same figures but for the offset bench's. The plots come from
+the run of ddb6816. The commits after 4af021b change documents and pending texts. The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and HBT) and
 ff (1.26 V, 2.625 V, -40 C, fast passives and HBT). The specification's limits are in
 `signoff/sulma.limits.toml`, and the project's own rows in `signoff/sulma.toml`. `doc/crossings.rst` has
 the blocks at the crossings of these corners.
@@ -194,9 +196,9 @@ samples at tt, in band 4 at pump code 67 (`doc/notes/mux_mismatch-in-ci.md`).
 
 | figure | limit | 0.3 V | 0.6 V | 0.9 V | row, worst of the three |
 |---|---|---|---|---|---|
-| mean over 30 samples | | +3.1 ps | -4.9 ps | -12.0 ps | -4.0 ps |
-| sigma over 30 samples | | 17.9 ps | 17.3 ps | 19.3 ps | 25.7 ps |
-| worst sample | within 7 ps | -37.4 ps | -46.5 ps | -53.2 ps | -53.2 ps (2 of 30 within 7 ps) |
+| mean over 30 samples | | +4.2 ps | -5.4 ps | -12.3 ps | -4.3 ps |
+| sigma over 30 samples | | 18.2 ps | 17.5 ps | 20.3 ps | 26.8 ps |
+| worst sample | within 7 ps | -43.0 ps | -47.6 ps | -54.7 ps | -54.7 ps (none of 30 within 7 ps) |
 
 The means follow the PFD and pump's net charge at zero offset, which moves with vctrl through the pump's
 switches. The spread comes from several blocks. Over ten samples at tt (`make offset-split`) the sigma
@@ -242,7 +244,7 @@ From the bench `power` at tt with the ring at 4 GHz and the mask set, each block
 | PFD and TSPC | 1 | 0.31 |
 | total | 50 | 58.18 |
 
-The plots below come from the same CI run: the settling runs at 250 MHz at tt and ss (at ff the bench
+The plots below come from CI's run of ddb6816: the settling runs at 250 MHz at tt and ss (at ff the bench
 stopped before its settling run), the tuning curves at tt and the model's loop gain at tt. They are drawn by `doc/plots/make_plots.py`.
 
 ![lock transient](doc/plots/lock_transient.png)

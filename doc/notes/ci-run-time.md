@@ -51,3 +51,9 @@ figures may read a little high. From the ngspice logs of that run, the six loop 
 (the two at ff stopped early), the injection offset's 30 samples 30, the modes bench 11 and the model
 bench 11, and from the run folders' file times the charge bench and the tuning bench took about 6 minutes
 a corner each. The CPU stays above the aim of 180 minutes (pending ci_time).
+
+A second clean-clone run, of 4af021b, with nothing else on the machine, printed 45.6 minutes and 290.0
+CPU-minutes. Its figures are the same as the first run's but for the offset bench, whose fine runs moved,
+and it adds two logic faults of a few seconds each. Every deck took about 1.5 times the CPU of the first
+run (the six loop runs 93.5 against 57 CPU-minutes, the charge bench 9.5 against 6 minutes a corner,
+pump_match 4.1 against 2.6), so the machine's own speed moved both figures by about half between the runs.
