@@ -47,7 +47,8 @@ SETTLING_LAPS = 3
 # The closed loop locks a few picoseconds early of the held runs' zero (the pump's static offset), so the
 # transistor run starts early of it. Started 5 ps late, it was still closing in over the last eight of ten
 # comparisons at tt (vctrl moved 4.5 mV), and at ff and 250 MHz it lost the ring's cycle after the restart.
-# At ss and 250 MHz the lock point lies about 5 ps earlier than this start.
+# With the reset delay and the one-edge pump drivers, the start at ss and 250 MHz lands within 0.2 ps of the
+# lock point, too close for the correction's sign to show.
 START_ERROR = -5e-12
 SHARPNESS = 22
 WINDOW_PHASE = 15.5
