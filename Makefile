@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/sulma.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists loop model logic tuning mismatch offset-split charge crossings test signoff clean
+.PHONY: all setup netlists loop model params logic tuning mismatch offset-split charge crossings test signoff clean
 
 all: netlists
 
@@ -32,6 +32,19 @@ loop: setup netlists
 
 model: setup netlists
 	signoff sim $(CONFIG) model --corner tt
+
+# The model's parameter files of every corner, from the model bench's block measurement on the schematic. The
+# logic bench runs on them and the model bench fails when they no longer match the blocks.
+# signoff lists the model's rows as not measured in this mode, so its verdict is ignored, and a file is
+# taken only when the bench wrote one (the run's folder is emptied first).
+params: setup netlists
+	mkdir -p model/params
+	for corner in tt ss ff; do \
+		out=build/signoff/params_$$corner/spec/model/$$corner; \
+		signoff sim $(CONFIG) model --corner $$corner -D model_options=--measure-only --out build/signoff/params_$$corner; \
+		grep -q '^block parameters at '$$corner' (schematic) written to' $$out/command.log \
+			&& cp $$out/model.params model/params/$$corner.params || exit 1; \
+	done
 
 logic:
 	signoff sim $(CONFIG) logic

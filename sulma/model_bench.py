@@ -11,6 +11,7 @@ from . import model_analysis, model_measure, spice
 from .edges import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
+PARAMETER_FILES = ROOT / "model/params"
 REFERENCES = (187.5e6, 250e6)
 MULTIPLY = 16
 LOCK_KEYS = ("lock_time_s", "cal_fail", "band", "preset_code", "pump_code", "vctrl_lock", "k_loop", "runt_count")
@@ -138,6 +139,8 @@ def summary(parameters):
         "select_latency_ps": parameters["select_latency"] * 1e12,
         "divider_latency_ps": parameters["divider_latency"] * 1e12, "gate_skew_ps": parameters["gate_skew"] * 1e12,
         "mux_skew_ps": parameters["mux_skew"] * 1e12, "bias_settle_ns": parameters["bias_settle"] * 1e9,
+        "preset_low_v": parameters["preset_low"], "preset_high_v": parameters["preset_high"],
+        "preset_settle_ns": parameters["preset_settle"] * 1e9, "v2i_settle_ns": parameters["v2i_settle"] * 1e9,
         "ring_low_ghz": parameters["ring"][(0, 0.3)] / 1e9, "ring_high_ghz": parameters["ring"][(7, 0.9)] / 1e9,
     }
 
@@ -150,6 +153,8 @@ def main(argv=None):
     parser.add_argument("--parameters", type=Path, help="use this parameter file instead of measuring")
     parser.add_argument("--model-root", type=Path, default=ROOT, help="folder holding model/ and rtl/")
     parser.add_argument("--cycles", type=int, help="passed to tb_lock as +cycles")
+    parser.add_argument("--committed", type=Path, default=PARAMETER_FILES,
+                        help="folder of the committed parameter files, one CORNER.params each")
     arguments = parser.parse_args(argv)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -172,6 +177,13 @@ def main(argv=None):
         print(f"block parameters at {corner} (schematic) written to {path}")
         if arguments.measure_only:
             return 0
+
+        # the logic bench runs on the committed files, so a file that no longer matches the blocks fails here
+        committed = arguments.committed / f"{corner}.params"
+        difference, key = model_measure.difference_pct(model_measure.read_parameters(path),
+                                                       model_measure.read_parameters(committed))
+        print(f"params_difference_pct = {difference:.6g}")
+        print(f"params_difference_pct: largest difference from {committed}, at {key}")
 
         simulation = compile_model(arguments.model_root, folder / "tb_lock.vvp")
         runs = []

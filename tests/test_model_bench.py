@@ -99,15 +99,41 @@ def test_forced_bands_are_the_neighbours_that_reach():
                for band in cases(parameters, target, chosen))
 
 
+def committed_folder(tmp_path, change=None):
+    """A folder of committed files holding the test set at tt, with one line changed."""
+    folder = tmp_path / "committed"
+    folder.mkdir(exist_ok=True)
+    text = open(PARAMETERS).read()
+    if change:
+        assert change[0] in text
+        text = text.replace(*change, 1)
+    (folder / "tt.params").write_text(text)
+    return str(folder)
+
+
 def test_bench_end_to_end_with_the_stand_in(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert main(["--parameters", PARAMETERS, "--model-root", STUB]) == 0
+    assert main(["--parameters", PARAMETERS, "--model-root", STUB, "--committed", committed_folder(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    assert "lock_time_us = 6.7\n" in printed
+    assert "lock_time_us = 6.7\n" in printed and "params_difference_pct = 0\n" in printed
     assert "bandwidth_min_mhz = " in printed and "peaking_db = " in printed
     assert read_parameters(tmp_path / "model.params") == read_parameters(PARAMETERS)
+
+
+def test_bench_prints_how_far_the_committed_file_is(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    folder = committed_folder(tmp_path, ("cap 2.0042e-12", "cap 2.1042e-12"))
+    assert main(["--parameters", PARAMETERS, "--model-root", STUB, "--committed", folder]) == 0
+    assert "params_difference_pct = 4.75" in capsys.readouterr().out
+
+    # a committed file that is missing or lacks a key stops the bench
+    folder = committed_folder(tmp_path, ("carry 0\n", ""))
+    assert main(["--parameters", PARAMETERS, "--model-root", STUB, "--committed", folder]) == 1
+    assert main(["--parameters", PARAMETERS, "--model-root", STUB, "--committed", str(tmp_path / "none")]) == 1
 
 
 def test_bench_fails_on_a_garbled_parameter_file(tmp_path, monkeypatch):

@@ -2,9 +2,10 @@ import numpy as np
 import pytest
 
 from sulma.edges import MeasureError
-from sulma.model_measure import (GRID, LAW_CODES, LAW_TOLERANCE, PUMP_CODES, chain_latency, detector_gain,
-                                 fit_pump_law, law_error, net_charges, paired_delays, pulse_overlap, settle_time,
-                                 snake)
+from sulma import model_measure
+from sulma.model_measure import (GRID, LAW_CODES, LAW_TOLERANCE, PUMP_CODES, block_deck, chain_latency,
+                                 detector_gain, fit_pump_law, law_error, net_charges, paired_delays, pulse_overlap,
+                                 settle_time, snake)
 
 
 def law(unit, octaves, code):
@@ -140,12 +141,12 @@ def test_measure_joins_the_free_ring_run_beside_the_other_decks(monkeypatch, tmp
     from sulma import model_measure
 
     known = model_measure.read_parameters("tests/cases/model_params_tt.txt")
-    blocks = {key: value for key, value in known.items() if key not in ("ring", "corner", "vdd", "preset_low",
-                                                                         "preset_high")}
+    blocks = {key: value for key, value in known.items() if key not in ("ring", "corner", "vdd", "carry")}
     monkeypatch.setattr(model_measure, "block_parameters", lambda folder, common, report: dict(blocks))
     monkeypatch.setattr(model_measure, "ring_table", lambda folder, common: dict(known["ring"]))
     found = model_measure.measure(tmp_path, {"VDD": known["vdd"]}, "tt")
     assert found["ring"] == known["ring"] and found["pump_unit"] == known["pump_unit"]
+    assert found["preset_high"] == known["preset_high"] and found["carry"] == 0
 
     # a failed ring run stops the bench, and so does a failed block deck
     def broken(*arguments):
@@ -158,3 +159,46 @@ def test_measure_joins_the_free_ring_run_beside_the_other_decks(monkeypatch, tmp
     monkeypatch.setattr(model_measure, "block_parameters", broken)
     with pytest.raises(MeasureError):
         model_measure.measure(tmp_path, {"VDD": known["vdd"]}, "tt")
+
+
+def test_block_deck_takes_the_corner_and_netlist_of_the_bench(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* title\n.lib cornerMOSlv.lib mos_tt\n.include ../build/netlists/bias.spice\n"
+                     ".include ../spice/delay_line.sp\nvvcc vcc 0 {vcc}\n.end\n")
+    lines = block_deck(bench, "/run/header.spice", "/run/cells.spice", root="/project").splitlines()
+    assert lines == ["* title", ".include /run/header.spice", ".include /run/cells.spice",
+                     ".include /project/spice/delay_line.sp", "vvcc vcc 0 {vcc}", ".end"]
+
+
+PRESET_LOG = "out_code0_v = 0.3123\nout_code31_v = 0.8982\nstep_min_mv = 18.7\nsettle_ns = 65.1\n"
+V2I_LOG = "step_ns = 4.08\nfailures = 0\n"
+
+
+@pytest.fixture
+def decks(monkeypatch, tmp_path):
+    logs = {}
+    monkeypatch.setattr(model_measure.spice, "run", lambda deck, text, minutes: logs[deck.name])
+    return logs, {"HEADER": "/run/header.spice", "NETLIST": "/run/cells.spice"}, tmp_path
+
+
+def test_preset_and_v2i_figures_come_from_their_benches(decks):
+    logs, common, folder = decks
+    logs["model_preset.sp"], logs["model_v2i.sp"] = PRESET_LOG, V2I_LOG
+    assert model_measure.preset_dac(folder, common) == pytest.approx(
+        {"preset_low": 0.3123, "preset_high": 0.8982, "preset_settle": 65.1e-9})
+    assert model_measure.v2i_step(folder, common) == pytest.approx(4.08e-9)
+
+
+@pytest.mark.parametrize("deck, log", [
+    ("model_preset.sp", PRESET_LOG.replace("settle_ns = 65.1\n", "")),            # settling not printed
+    ("model_preset.sp", PRESET_LOG + "out_code31_v = 0.9\n"),                     # printed twice
+    ("model_v2i.sp", V2I_LOG.replace("failures = 0", "failures = 1")),             # a measure failed
+    ("model_v2i.sp", V2I_LOG.replace("step_ns = 4.08", "step_ns = 1000")),          # the bench's failed value
+])
+def test_a_missing_or_failed_figure_stops_the_bench(decks, deck, log):
+    logs, common, folder = decks
+    logs["model_preset.sp"], logs["model_v2i.sp"] = PRESET_LOG, V2I_LOG
+    logs[deck] = log
+    with pytest.raises(MeasureError):
+        model_measure.preset_dac(folder, common)
+        model_measure.v2i_step(folder, common)

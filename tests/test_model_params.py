@@ -1,7 +1,9 @@
 import pytest
 
-from sulma.model_measure import (GRID, ParameterError, check, pump_current, read_parameters, ring_frequency,
-                                 write_parameters)
+import copy
+
+from sulma.model_measure import (GRID, ParameterError, check, difference_pct, pump_current, read_parameters,
+                                 ring_frequency, write_parameters)
 
 PARAMETERS = "tests/cases/model_params_tt.txt"
 
@@ -87,3 +89,81 @@ def test_code_law_and_ring_interpolation():
     assert ring_frequency(parameters, 2, 5.0) == pytest.approx(top + (top - below) / 0.1 * (parameters["vdd"] - 0.9))
     assert ring_frequency(parameters, 2, -1.0) == pytest.approx(ring_frequency(parameters, 2, 0.0))
     assert [round(vctrl, 1) for vctrl in GRID] == [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
+
+
+def test_written_file_says_how_it_was_made(tmp_path):
+    write_parameters(tmp_path / "tt.params", read_parameters(PARAMETERS))
+    text = (tmp_path / "tt.params").read_text()
+    assert "make params" in text and "Do not edit by hand" in text and "carry 0" in text
+
+
+def test_equal_sets_differ_by_nothing(tmp_path):
+    write_parameters(tmp_path / "again.params", read_parameters(PARAMETERS))
+    assert difference_pct(read_parameters(tmp_path / "again.params"), read_parameters(PARAMETERS))[0] == 0
+
+
+def test_a_changed_entry_gives_its_difference():
+    committed = read_parameters(PARAMETERS)
+    measured = copy.deepcopy(committed)
+    measured["ring"][(5, 0.7)] *= 1.03
+    assert difference_pct(measured, committed) == (pytest.approx(3.0), "ring 5 0.7")
+    measured = copy.deepcopy(committed)
+    measured["pump_octave"][2] *= 0.96
+    assert difference_pct(measured, committed) == (pytest.approx(4.0), "pump_octave 2")
+    # relative to the committed entry, so a rise and a fall of the same size read alike
+    measured = copy.deepcopy(committed)
+    measured["cap"] = committed["cap"] * 0.98
+    assert difference_pct(measured, committed)[0] == pytest.approx(2.0)
+
+
+def test_an_entry_near_zero_is_taken_against_its_floor():
+    committed = read_parameters(PARAMETERS)
+    committed["mux_skew"] = 0.0
+    measured = copy.deepcopy(committed)
+    measured["mux_skew"] = 0.05e-12
+    assert difference_pct(measured, committed) == (pytest.approx(5.0), "mux_skew")
+    measured["mux_skew"] = -0.05e-12
+    assert difference_pct(measured, committed)[0] == pytest.approx(5.0)
+    # above its floor an entry is taken against itself
+    committed["pfd_offset"], measured["pfd_offset"] = 4e-12, 4.2e-12
+    measured["mux_skew"] = 0.0
+    assert difference_pct(measured, committed) == (pytest.approx(5.0), "pfd_offset")
+
+
+def test_the_largest_difference_wins_in_either_order():
+    committed = read_parameters(PARAMETERS)
+    for first, second in (("cap", "pfd_gain"), ("pfd_gain", "cap")):
+        measured = copy.deepcopy(committed)
+        measured[first] *= 1.01
+        measured[second] *= 1.07
+        assert difference_pct(measured, committed) == (pytest.approx(7.0), second)
+
+
+def test_a_missing_or_extra_key_fails():
+    committed = read_parameters(PARAMETERS)
+    measured = copy.deepcopy(committed)
+    del measured["v2i_settle"]
+    with pytest.raises(ParameterError, match="v2i_settle"):
+        difference_pct(measured, committed)
+    with pytest.raises(ParameterError, match="v2i_settle"):
+        difference_pct(committed, measured)
+    measured = copy.deepcopy(committed)
+    del measured["ring"][(3, 0.4)]
+    with pytest.raises(ParameterError, match="ring 3 0.4"):
+        difference_pct(measured, committed)
+
+
+def test_another_corner_or_a_garbled_entry_fails():
+    committed = read_parameters(PARAMETERS)
+    measured = copy.deepcopy(committed)
+    measured["corner"] = "ss"
+    with pytest.raises(ParameterError):
+        difference_pct(measured, committed)
+    measured = copy.deepcopy(committed)
+    measured["cap"] = float("nan")
+    with pytest.raises(ParameterError):
+        difference_pct(measured, committed)
+    measured = copy.deepcopy(committed)
+    committed["pfd_gain"] = 0.0
+    with pytest.raises(ParameterError):
+        difference_pct(measured, committed)
