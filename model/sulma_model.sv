@@ -1,7 +1,7 @@
 `timescale 1ns/1fs
 
-// Real-number model of SULMA around its logic: the line with its select and dividers, the PFD and
-// pump with the capacitor and preset DAC, and the logic itself. Runt assertions live in the line;
+// Real-number model of SULMA around its logic: the line with its select and dividers, the v2i, the PFD
+// and pump with the capacitor and preset DAC, and the logic itself. Runt assertions live in the line;
 // the mode assertion watches the register port, where MODE 0 to 2 is illegal.
 module sulma_model (
   input  logic       rst_n,
@@ -22,7 +22,7 @@ module sulma_model (
   logic [4:0] preset;
   logic [2:0] band;
   logic [6:0] code;
-  real        vctrl, ring_gate_time, reference_gate_time, clear_time;
+  real        vctrl, tail_vctrl, ring_gate_time, reference_gate_time, clear_time;
   int         ring_gate_count, reference_gate_count, clear_count;
   int         illegal_mode_count = 0;
   logic [1:0] mode_seen;
@@ -37,8 +37,10 @@ module sulma_model (
     .holdover(holdover)
   );
 
+  sulma_v2i v2i (.vctrl(vctrl), .tail_vctrl(tail_vctrl));
+
   sulma_line line (
-    .reference(reference), .ref_en(ref_en), .open(open), .mask(mask), .pd(pd), .band(band), .vctrl(vctrl),
+    .reference(reference), .ref_en(ref_en), .open(open), .mask(mask), .pd(pd), .band(band), .vctrl(tail_vctrl),
     .line_out(line_out), .clk16(clk16), .missed(missed),
     .ring_gate_time(ring_gate_time), .ring_gate_count(ring_gate_count),
     .reference_gate_time(reference_gate_time), .reference_gate_count(reference_gate_count),

@@ -15,6 +15,7 @@ module sulma_parameters;
   bit  octave_seen [4];
   real pump_unit, pump_mismatch, pfd_gain, pfd_offset, pfd_reset, cap, vdd;
   real preset_low, preset_high, select_latency, divider_latency, gate_skew, mux_skew, bias_settle;
+  real preset_settle, v2i_settle, carry;
   bit  loaded;
 
   // a whole token that reads as a number, with no trailing text
@@ -39,10 +40,11 @@ module sulma_parameters;
     return is_number(token) && number(token) == $rtoi(number(token));
   endfunction
 
-  localparam int SCALARS = 14;
+  localparam int SCALARS = 17;
   string scalar_names [SCALARS] = '{"pump_unit", "pump_mismatch", "pfd_gain", "pfd_offset", "pfd_reset", "cap",
                                     "vdd", "preset_low", "preset_high", "select_latency", "divider_latency",
-                                    "gate_skew", "mux_skew", "bias_settle"};
+                                    "gate_skew", "mux_skew", "bias_settle", "preset_settle", "v2i_settle",
+                                    "carry"};
   real   scalar_values [SCALARS];
   bit    scalar_seen [SCALARS];
 
@@ -147,8 +149,15 @@ module sulma_parameters;
     gate_skew       = scalar_values[11];
     mux_skew        = scalar_values[12];
     bias_settle     = scalar_values[13];
-    if (cap <= 0.0 || vdd <= 0.0 || pump_unit <= 0.0 || pfd_gain <= 0.0 || bias_settle <= 0.0)
-      $fatal(1, "model parameters: %s: cap, vdd, pump_unit, pfd_gain and bias_settle must be positive", file_name);
+    preset_settle   = scalar_values[14];
+    v2i_settle      = scalar_values[15];
+    carry           = scalar_values[16];
+    if (cap <= 0.0 || vdd <= 0.0 || pump_unit <= 0.0 || pfd_gain <= 0.0 || bias_settle <= 0.0
+        || preset_settle <= 0.0 || v2i_settle <= 0.0)
+      $fatal(1, "model parameters: %s: cap, vdd, pump_unit, pfd_gain and the settling times must be positive",
+             file_name);
+    if (preset_high <= preset_low)
+      $fatal(1, "model parameters: %s: preset_high is not above preset_low", file_name);
     loaded = 1;
   endtask
 

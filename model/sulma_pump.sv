@@ -4,7 +4,8 @@
 // measured transfer, pfd_gain times Icp times the offset from pfd_offset, less the up/down mismatch
 // over the reset pulse. A lone edge pumps at full current from that edge to the gate clear while the
 // pump is neither held nor cleared; this is how the calibration step is pumped. The capacitor is an
-// integrator clamped to 0..vdd, and the preset DAC drives it while pre_en is high.
+// integrator clamped to 0..vdd, and the preset DAC drives it, with its measured settling, while pre_en
+// is high.
 module sulma_pump (
   input  logic       hold,
   input  logic       pre_en,
@@ -112,10 +113,38 @@ module sulma_pump (
   always @(clear_count) finish(clear_time);
   always @(posedge pfd_rst) finish($realtime * 1e-9);
 
-  // preset DAC
-  always @(pre_en or preset)
-    if (pre_en && parameters.loaded)
-      vctrl = parameters.preset_voltage(preset);
+  // Preset DAC. vctrl approaches the code's level exponentially, with the time constant that brings a
+  // change from code 31 to 0 within half a step in the DAC's measured settling time.
+  real preset_from, preset_target, preset_start;
+  bit  preset_settled = 1;
+
+  function automatic real preset_level(input real moment);
+    return preset_target + (preset_from - preset_target)
+           * $exp(-(moment - preset_start) * $ln(62.0) / parameters.preset_settle);
+  endfunction
+
+  always @(pre_en or preset or parameters.loaded)
+    if (pre_en && parameters.loaded) begin
+      preset_from    = preset_settled ? vctrl : preset_level($realtime * 1e-9);
+      preset_start   = $realtime * 1e-9;
+      preset_target  = parameters.preset_voltage(preset);
+      preset_settled = 0;
+    end
+
+  initial forever begin
+    wait (!preset_settled);
+    if (!pre_en) begin
+      preset_settled = 1;
+    end else begin
+      vctrl = preset_level($realtime * 1e-9);
+      if (vctrl - preset_target < 1e-6 && preset_target - vctrl < 1e-6) begin
+        vctrl = preset_target;
+        preset_settled = 1;
+      end else begin
+        #(parameters.preset_settle / 32.0 * 1e9);
+      end
+    end
+  end
 
   initial begin
     early = 0;
