@@ -8,6 +8,8 @@ module sequencer #(
   parameter int COUNT_WIDTH   = 12,
   parameter int SETTLE_CYCLES = 50,
   parameter int GAP_CYCLES    = 4,
+  parameter int PRESET_CYCLES = 10,
+  parameter int BAND_PRESET   = 4,
   parameter int BAND_WINDOW   = 32,
   parameter int PRESET_WINDOW = 64,
   parameter int FINAL_WINDOW  = 128,
@@ -60,7 +62,7 @@ module sequencer #(
 );
   typedef enum logic [4:0] {
     PARK, SETTLE, CLOSE, BAND_TRIAL, BAND_CHECK, BAND_BOTTOM, BAND_TOP, PRESET_TRIAL, PRESET_CHECK,
-    K_PUMP, K_COUNT, K_SOLVE, REPHASE_STOP, TRACK, HOLDOVER, FAILED
+    K_PUMP, K_COUNT, K_SOLVE, PRESET_WAIT, REPHASE_STOP, TRACK, HOLDOVER, FAILED
   } state_t;
 
   state_t state;
@@ -218,20 +220,22 @@ module sequencer #(
               accumulated <= '0;
               bit_mask    <= 5'd4;
               band        <= 3'd4;
-              preset      <= 5'd16;
+              preset      <= 5'(BAND_PRESET);
               start_measure(BAND_WINDOW);
               state       <= BAND_TRIAL;
             end
 
-          // Successive approximation for the highest band that is slow at mid preset, so the target
-          // lies in the upper half of the band and the calibration step, pumped downwards, stays
-          // inside the tuning range.
+          // Successive approximation for the highest band that is slow at a low preset. The next band
+          // up is then fast there, which keeps the target below this band's top: the measured bands
+          // overlap by as little as 7 preset codes (ss), so a trial at mid preset can leave the target
+          // between one band's top and the next band's middle.
           BAND_TRIAL:
             if (measure_done) begin
               accumulated <= 5'(band_kept);
               if (bit_mask == 5'd1) begin
-                band  <= band_kept;
-                state <= BAND_CHECK;
+                band   <= band_kept;
+                preset <= 5'd16;
+                state  <= BAND_CHECK;
                 start_measure(PRESET_WINDOW);
               end else begin
                 band     <= band_kept | 3'(bit_mask >> 1);
@@ -240,8 +244,8 @@ module sequencer #(
               end
             end
 
-          // The result is counted again over a preset window, which then serves as the first trial
-          // of the preset search. The ends of the range are checked at their end presets.
+          // The band is counted at mid preset over a preset window, which serves as the first trial of
+          // the preset search. The ends of the range are checked at their end presets.
           BAND_CHECK:
             if (measure_done) begin
               if (!fast && band == 3'd7) begin
@@ -259,7 +263,10 @@ module sequencer #(
                 state  <= BAND_BOTTOM;
                 start_measure(BAND_WINDOW);
               end else begin
-                band <= band - 1'b1;
+                accumulated <= 5'd0;
+                bit_mask    <= 5'd8;
+                preset      <= 5'd8;
+                state       <= PRESET_TRIAL;
                 start_measure(PRESET_WINDOW);
               end
             end
@@ -318,8 +325,8 @@ module sequencer #(
                 preset_result <= fast ? preset : preset + 1'b1;
                 if (returning) begin
                   preset <= fast ? preset : preset + 1'b1;
-                  state  <= REPHASE_STOP;
-                  timer  <= 8'd2;
+                  state  <= PRESET_WAIT;
+                  timer  <= 8'(PRESET_CYCLES);
                 end else begin
                   state        <= K_PUMP;
                   code         <= 7'(PUMP_CODE);
@@ -353,11 +360,22 @@ module sequencer #(
               code       <= search_code;
               preset     <= preset_result;
               calibrated <= 1'b1;
-              state      <= REPHASE_STOP;
-              timer      <= 8'd2;
+              state      <= PRESET_WAIT;
+              timer      <= 8'(PRESET_CYCLES);
             end
 
-          // the line stops low after a whole high time, and vctrl goes back to the preset
+          // The ring runs on, masked, while the preset DAC brings vctrl back from the calibration step
+          // (76 ns for a full-scale change at ss), so the line is not restarted on a control voltage
+          // still on its way.
+          PRESET_WAIT:
+            if (timer != 8'd0) begin
+              timer <= timer - 1'b1;
+            end else begin
+              state <= REPHASE_STOP;
+              timer <= 8'd2;
+            end
+
+          // the line stops low after a whole high time
           REPHASE_STOP:
             if (timer != 8'd0) begin
               timer <= timer - 1'b1;

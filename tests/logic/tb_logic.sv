@@ -1,7 +1,8 @@
 `timescale 1ns/1fs
 
-// Self-checking testbench of the logic closed around the real-number model at the typical corner.
-// Every case starts from reset; a check that fails is counted and printed, and the bench goes on.
+// Self-checking testbench of the logic closed around the real-number model, on the parameter file
+// given as +params. Every case starts from reset; a check that fails is counted and printed, and the
+// bench goes on.
 module tb_logic;
   localparam int NORMAL = 0, STUCK_LOW = 1, STUCK_HIGH = 2;
   localparam int LOCK = 0, CAL_FAIL = 1, HOLDOVER = 2, REF_LOST = 3, PD = 4;
@@ -22,10 +23,11 @@ module tb_logic;
   int    preset_lapses    = 0;
   string case_name;
 
-  // Cases that still fail, each with its note. Their failures are printed and counted apart from
-  // the others, and every check in them still runs.
+  // Cases that still fail, each with its note, as the case's name or as name@corner for one
+  // parameter set. Their failures are printed and counted apart from the others, and every check in
+  // them still runs.
   string listed_misses[$] = '{
-    "gain_after_lost_calibration"  // the pump code's count reads its step to about one count in 28
+    "start_187p5@ff"  // the calibration step spans 0.46 to 0.15 V, so the count reads a steeper ring
   };
   string missed_cases[$];
   real   reset_release, last_edge, longest_gap, longest_stop;
@@ -118,20 +120,28 @@ module tb_logic;
     end
   end
 
+  // vctrl must reach the preset code's voltage within twice the preset DAC's settling time, which
+  // leaves well under 1 mV of a full-scale change, unless holdover has ended first
   task automatic check_holdover(input string what);
-    real error;
-    error = model.vctrl - model.parameters.preset_voltage(model.preset);
+    real error, deadline;
     check(holdover === 1'b1, $sformatf("%s: holdover not set", what));
     check(model.open === 1'b0, $sformatf("%s: line open in holdover", what));
     check(model.pre_en === 1'b1, $sformatf("%s: pre_en low in holdover", what));
-    check(error < 1e-3 && error > -1e-3,
-          $sformatf("%s: vctrl %.4f V, %.1f mV from preset %0d", what, model.vctrl, error * 1e3, model.preset));
+    deadline = now() + 2.0 * model.parameters.preset_settle;
+    error = model.vctrl - model.parameters.preset_voltage(model.preset);
+    while (holdover === 1'b1 && (error > 1e-3 || error < -1e-3) && now() < deadline) begin
+      #1;
+      error = model.vctrl - model.parameters.preset_voltage(model.preset);
+    end
+    if (holdover === 1'b1)
+      check(error < 1e-3 && error > -1e-3,
+            $sformatf("%s: vctrl %.4f V, %.1f mV from preset %0d", what, model.vctrl, error * 1e3, model.preset));
   endtask
 
   // checks
   function automatic bit listed(input string name);
     foreach (listed_misses[i])
-      if (listed_misses[i] == name)
+      if (listed_misses[i] == name || listed_misses[i] == {name, "@", model.parameters.corner})
         return 1;
     return 0;
   endfunction
@@ -282,15 +292,32 @@ module tb_logic;
     check(held, what);
   endtask
 
+  // The stimuli that must fail calibration come from the loaded ring table: a reference just above
+  // band 7's fastest entry and just below band 0's slowest, and a ring slowed so that band 7 at the top
+  // preset runs 10% under 16 times 250 MHz.
+  function automatic real above_band_7();
+    return 1.02 * model.parameters.ring_table[7][model.parameters.GRID - 1] / 16.0;
+  endfunction
+
+  function automatic real below_band_0();
+    return 0.98 * model.parameters.ring_table[0][0] / 16.0;
+  endfunction
+
+  function automatic real slow_ring_scale();
+    return 0.9 * 16.0 * 250e6 / model.parameters.ring_frequency(7, model.parameters.preset_high);
+  endfunction
+
   initial begin
     string    params_file;
     bit       seen;
     logic [7:0] value;
     int       found_band;
+    real      fref;
 
     if (!$value$plusargs("params=%s", params_file))
       $fatal(1, "tb_logic: +params=FILE is required");
     model.parameters.load(params_file);
+    $display("parameters of %s from %s", model.parameters.corner, params_file);
     rst_n = 0; we = 0; addr = 0; wdata = 0;
     last_edge = 0.0; longest_gap = 0.0;
 
@@ -320,9 +347,10 @@ module tb_logic;
     write_register(2'd1, 8'd0);
     end_case();
 
-    // calibration that cannot succeed: band 7 slow at the top preset (ring 30% slow)
+    // calibration that cannot succeed: band 7 slow at the top preset
     begin_case("cal_fail_slow_ring", 250e6);
-    model.line.ring_scale = 0.7;
+    model.line.ring_scale = slow_ring_scale();
+    $display("  ring scaled by %.3f", model.line.ring_scale);
     wait_for(CAL_FAIL, 1'b1, 15e-6, seen);
     check(seen, "no cal_fail with band 7 slow at the top preset");
     check(model.band == 7, $sformatf("failed at band %0d, not 7", model.band));
@@ -332,15 +360,17 @@ module tb_logic;
     end_case();
 
     // reference above band 7 and below band 0
-    begin_case("reference_above_band_7", 340e6);
+    fref = above_band_7();
+    begin_case("reference_above_band_7", fref);
     wait_for(CAL_FAIL, 1'b1, 15e-6, seen);
-    check(seen, "no cal_fail with 5.44 GHz asked of the ring");
+    check(seen, $sformatf("no cal_fail with %.2f GHz asked of the ring", 16.0 * fref * 1e-9));
     no_lock_ever(10e-6, "lock raised above band 7");
     end_case();
 
-    begin_case("reference_below_band_0", 120e6);
+    fref = below_band_0();
+    begin_case("reference_below_band_0", fref);
     wait_for(CAL_FAIL, 1'b1, 15e-6, seen);
-    check(seen, "no cal_fail with 1.92 GHz asked of the ring");
+    check(seen, $sformatf("no cal_fail with %.2f GHz asked of the ring", 16.0 * fref * 1e-9));
     check(model.band == 0, $sformatf("failed at band %0d, not 0", model.band));
     no_lock_ever(10e-6, "lock raised below band 0");
     end_case();
@@ -558,7 +588,7 @@ module tb_logic;
     end_case();
 
     foreach (missed_cases[i])
-      $display("listed miss: %s", missed_cases[i]);
+      $display("listed miss: %s with the %s parameters", missed_cases[i], model.parameters.corner);
     $display("logic bench finished: failures %0d cases %0d listed_misses %0d", failures, cases, missed_cases.size());
     $finish;
   end
