@@ -60,10 +60,12 @@ power-down, injection and forced holdover. `rtl/README.md` has its ports, regist
 calibration steps.
 
 The model (`model/`, real-number SystemVerilog) wraps that logic in block models of the line, mux,
-select, dividers, PFD, pump, capacitor and preset DAC, with assertions on runt pulses and on an illegal
-mode change. It reads its parameters from a text file that the model bench measures at each corner from
-the block schematics (`sulma/model_measure.py`). `model/README.md` describes the parameter file and the
-runner `model/tb_lock.sv`, which runs in Icarus Verilog.
+select, dividers, v2i, PFD, pump, capacitor and preset DAC, with assertions on runt pulses and on an
+illegal mode change. It reads its parameters from a file of each corner in `model/params/`, which
+`make params` generates from the model bench's block measurement on the schematics
+(`sulma/model_measure.py`). The logic bench runs on all three files, and the model bench fails when the
+file of its corner no longer matches its own measurement. `model/README.md` describes the parameter files
+and the runner `model/tb_lock.sv`, which runs in Icarus Verilog.
 
 ## Results
 
@@ -119,18 +121,20 @@ with a time step too small in the bias cell (`doc/notes/loop-pfd-pump-pair.md`).
 
 ### Model
 
-The bench `model` measures the blocks at each corner (`sulma/model_measure.py`), writes the model's
-parameter file, and runs the logic with the model from an initial vctrl of 0 V, vdd/2 and vdd at both
-reference ends, and with the band forced to each neighbour that can reach the frequency.
+The bench `model` measures the blocks at each corner (`sulma/model_measure.py`), compares them with the
+committed parameter file of the corner, and runs the logic with the model on its own measurement from an
+initial vctrl of 0 V, vdd/2 and vdd at both reference ends, and with the band forced to each neighbour
+that can reach the frequency. The figures below come from `signoff sim signoff/sulma.toml model` at each
+corner with the band search at preset 4 and the preset wait, not from a clean-clone run.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock time from reset, worst | at most 10 us | 9.27 us | 9.26 us | 9.69 us |
-| loop bandwidth, lowest | at least 4 MHz | 4.27 MHz | 4.17 MHz | 4.09 MHz |
-| loop bandwidth, highest | at most 12 MHz | 6.03 MHz | 6.18 MHz | 6.01 MHz |
-| jitter-transfer peaking, over all output edges | at most 0.5 dB | 0.48 dB | 0.49 dB | 0.48 dB |
+| lock time from reset, worst | at most 10 us | 9.40 us | 9.39 us | 9.82 us |
+| loop bandwidth, lowest | at least 4 MHz | 4.35 MHz | 4.35 MHz | 4.09 MHz |
+| loop bandwidth, highest | at most 12 MHz | 6.14 MHz | 5.93 MHz | 5.87 MHz |
+| jitter-transfer peaking, over all output edges | at most 0.5 dB | 0.49 dB | 0.48 dB | 0.47 dB |
 | charge of the PFD and pump near lock, per Icp times the offset | 0.95 to 1.05 | 1.046 | 1.030 | 1.050 (1.0504) |
-| loop gain K at lock, over the cases | (0.126 to 0.145) | 0.133 to 0.141 | 0.130 to 0.144 | 0.128 to 0.140 |
+| committed parameter file against the measurement | at most 2% | 0% | 0% | 0% |
 
 The logic sets the pump's code from its count, which sees Icp K_dl / C alone, so the PFD and pump must
 deliver Icp times the offset near lock as a property of the design. The PFD's reset now lasts long enough
@@ -148,8 +152,8 @@ peaking at ss, and one pump code moves K by up to 3.4%.
 
 | bench | figure | result |
 |---|---|---|
-| `logic` (Icarus, the logic around the model with typical parameters) | failures, cases | 0 failures in 18 cases |
-| `logic` | listed misses | 1 (`gain_after_lost_calibration`) |
+| `logic` (Icarus, the logic around the model on the tt, ss and ff files) | failures, cases | 0 failures in 54 cases |
+| `logic` | listed misses | 1 (`start_187p5` at ff, loop gain 0.1281) |
 | `logic` (Icarus reset test) | outputs unknown after reset | 0 |
 
 The cases are start-up and lock at both reference ends, start-up without a reference, a forced band, a
@@ -158,10 +162,12 @@ reference stuck low and stuck high and returning, loss of lock, false lock with 
 every mode change including the refused MODE 3, mode writes without a reference, a reference lost during
 calibration, and a runt that must fire the model's assertion. An output gap counts up to the moment it is
 checked, so a stopped output fails wherever it stops, and in holdover the bench checks that the line is
-closed, pre_en is high and vctrl sits on the preset code's voltage. The listed miss is the loop gain after
-a calibration that a lost reference restarted: 0.1529 against 0.142 within 5%, because the count reads the
-pumped step to about 4% a count (`doc/notes/logic-gain-after-lost-calibration.md`). It stays in the bench
-and is printed by name, and it is open in `signoff/pending`. Three planted logic faults (a skipped injection
+closed, pre_en is high and vctrl reaches the preset code's voltage once the preset DAC has settled. Every
+case runs on each corner's generated file, and the cal-fail stimuli come from the loaded ring table. The
+listed miss is the loop gain at ff and 187.5 MHz, where the calibration step takes vctrl from 0.46 V to
+about 0.15 V and the count reads a steeper ring than at the lock point
+(`doc/notes/logic-measured-parameters.md`). It stays in the bench and is printed by name, and it is open
+in `signoff/pending`. Three planted logic faults (a skipped injection
 counted as taken, the line opened in forced holdover, and the preset switch without the missed-window hold)
 are each caught by the bench.
 
@@ -172,6 +178,7 @@ are each caught by the bench.
 | lowest frequency of band 0 | at most 3.0 GHz | 1.98 | 1.41 | 2.80 GHz | tuning |
 | highest frequency of band 7 | at least 4.0 GHz | 6.35 | 5.03 | 7.69 GHz | tuning |
 | smallest overlap of adjacent bands | at least 5% | 8.7 | 6.8 | 9.2% | tuning |
+| tail current's rise from one band code to the next, at 0.6 V | at least 5% | 15.7 | 16.1 | 11.6% | v2i_gain (run on this branch, not in a clean-clone run yet) |
 | load gate settled after a 10 mV vctrl step | at most 5 ns | 4.08 | 7.81 | 2.63 ns | v2i_settle (ss open) |
 | window rise ahead of the natural edge, 4 / 3 GHz | one delay | 84.8 / 136.2 | 59.1 / 109.2 | 104.4 / 155.5 ps | select_window |
 | backstop after the natural edge, 4 / 3 GHz | 50 ps plus one delay | 224.2 / 214.0 | 309.9 / 297.6 | 162.1 / 152.6 ps | select_window |

@@ -6,6 +6,7 @@ The model wraps the logic (`rtl/`) in block models written as edge times, so tha
 |---|---|
 | `sulma_parameters.sv` | reads the corner's parameter file; ring table, pump current law, preset DAC |
 | `sulma_line.sv` | the line and injection mux, select window and backstop, edge gates, dividers (clk16), runt assertion |
+| `sulma_v2i.sv` | the tails' lag behind vctrl |
 | `sulma_pump.sv` | PFD with its early and late flags, pump, capacitor and preset DAC |
 | `sulma_model.sv` | the blocks around `sulma_logic`, with the mode assertion on the register port |
 | `tb_lock.sv` | closed-loop runner |
@@ -16,7 +17,9 @@ The line counts the rising edges of the mux output from 0 to 15, and edge 0 is t
 
 While `open` is high the output follows the gated reference and the dividers are held at edge 0. When `open` falls the select waits for the next gated reference edge, or with `mask` high the ring starts on its own edge half a period later.
 
-The PFD compares the ring gate (natural edge plus `gate_skew`) with the reference gate. The net charge is `pfd_gain` Icp (offset - `pfd_offset`) less `pump_mismatch` Icp `pfd_reset`, and it is added as a step to the capacitor when neither hold nor the PFD clear is on. A lone gate edge pumps at full current up to the gate clear, for as long as the pump is enabled, which is how the calibration step is made. The capacitor is clamped to 0..vdd and set to the preset DAC's voltage at once while pre_en is high.
+The line takes its period from the tails' control voltage, which follows vctrl through a first-order lag. Its 5% settling time is `v2i_settle`, the v2i's worst settling of the load gate after a 10 mV step of vctrl (v2i_settle bench). The load gate is the one that matters, because a tail current that follows vctrl at once raises the swing and leaves the delay as it was until the replica loop moves the loads.
+
+The PFD compares the ring gate (natural edge plus `gate_skew`) with the reference gate. The net charge is `pfd_gain` Icp (offset - `pfd_offset`) less `pump_mismatch` Icp `pfd_reset`, and it is added as a step to the capacitor when neither hold nor the PFD clear is on. A lone gate edge pumps at full current up to the gate clear, for as long as the pump is enabled, which is how the calibration step is made. The capacitor is clamped to 0..vdd. While pre_en is high the preset DAC pulls it exponentially towards the code's voltage, with the time constant that brings a change from code 31 to 0 within half a step in `preset_settle`.
 
 ## Assertions
 
@@ -24,26 +27,29 @@ A runt is any high or low time of the running line shorter than 40% of the free 
 
 Benches can set `line.ring_scale` (a factor on every ring frequency), `line.skip_every` (every window skipped) and `line.skip_next` (that many windows skipped).
 
+## Parameter files
+
+The parameters of each corner are in `model/params/tt.params`, `ss.params` and `ff.params`. `make params` writes them from the model bench's block measurement on the schematic (`sulma/model_measure.py`): the ring table, the pump's code law, the PFD and pump's charge near lock, the capacitor, the latencies of the select, dividers, gates and mux, the bias settling, the v2i's step settling from `benches/v2i_settle.sp`, and the preset DAC's levels at codes 0 and 31 and its settling from `benches/preset_dac.sp`. The files are committed, because the logic bench runs on them, and must not be edited by hand. Rerun `make params` after any change to a block.
+
+Every run of the model bench measures the blocks again and prints `params_difference_pct`, the largest difference between its own measurement and the committed file of its corner. Each entry is compared relative to itself. The entries that can lie near zero are compared relative to a floor instead where that is larger: 1% for `pump_mismatch` and `carry`, 1 ps for `pfd_offset`, `gate_skew` and `mux_skew`. The row `model_params_match` allows 2%, so a file that no longer matches the blocks fails CI. A key that is in one set and not the other stops the bench. The decks are deterministic, and two runs on the same netlists give the same file.
+
+`carry 0` stands in the files for the line's carry of a lap's error into the next, whose measurement is not yet part of the generator.
+
 ## Runner
 
 ```
 iverilog -g2012 -o build/tb_lock model/*.sv rtl/*.sv
-vvp build/tb_lock +params=tests/cases/model_tt.params +fref=250e6 +vctrl0=0.6 [+band_override=B] [+cycles=N]
+vvp build/tb_lock +params=model/params/tt.params +fref=250e6 +vctrl0=0.6 [+band_override=B] [+cycles=N]
 ```
 
 It runs for N reference cycles (4000 unless given) or until lock, and prints `lock_time_s`, `cal_fail`, `band`, `preset_code`, `pump_code`, `vctrl_lock`, `k_loop` and `runt_count`. Without lock, `lock_time_s` is -1 and `vctrl_lock` and `k_loop` are taken at the end of the run. A missing or garbled parameter file or plusarg stops it with `$fatal` and a non-zero exit. Note that the logic puts the preset DAC on the capacitor at reset, so vctrl0 does not change the result.
 
-Results with the typical parameters (`tests/cases/model_tt.params`):
+Results on the generated files, over twelve reference frequencies from 187.5 to 250 MHz (190, 195, 200, 205, 212, 218, 225, 231, 237 and 243 MHz between the ends):
 
-| fref (MHz) | lock (us) | band | preset | pump code | vctrl (V) | k_loop |
-|---|---|---|---|---|---|---|
-| 187.5 | 9.28 | 2 | 26 | 65 | 0.782 | 0.1468 |
-| 195 | 9.61 | 2 | 31 | 66 | 0.893 | 0.1446 |
-| 200 | 8.68 | 3 | 20 | 67 | 0.675 | 0.1457 |
-| 212 | 8.21 | 3 | 29 | 70 | 0.840 | 0.1502 |
-| 225 | 7.73 | 4 | 23 | 70 | 0.718 | 0.1426 |
-| 237 | 7.33 | 4 | 30 | 73 | 0.865 | 0.1429 |
-| 250 | 6.96 | 5 | 23 | 75 | 0.726 | 0.1435 |
+| corner | lock (us) | bands | loop gain at lock | runts |
+|---|---|---|---|---|
+| tt | 7.04 to 9.40 | 2 to 4 | 0.1346 to 0.1460 | 0 |
+| ss | 7.04 to 9.39 | 4 to 6 | 0.1339 to 0.1463 | 0 |
+| ff | 7.04 to 9.82 | 0 to 2 | 0.1281 to 0.1421 | 0 |
 
-Over twelve reference frequencies from 187.5 to 250 MHz (190, 205, 218, 231 and 243 MHz as well) the loop gain stays between 0.1426 and 0.1523, from 0.4% to 7.3% above the count's aim of 0.142, and the longest lock takes 9.61 us (195 MHz). These runs take the charge gain of the typed file (1.0465, the model bench's at tt), and the count takes it as 1.03. The typed file's ring is not the measured one, so its loop gains differ from the model bench's at tt (0.133 to 0.141).
-No runt fired in any of these runs.
+The longest lock comes at 187.5 MHz at every corner. At ff the count reads a steeper ring than at the lock point where the calibration step takes vctrl far below the table's 0.3 V, and the loop gain comes out under 0.135 at 187.5 MHz (0.1281) and 231 MHz (0.1286).

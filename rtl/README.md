@@ -82,12 +82,16 @@ The frequency counter runs in the ring domain. Two 12-bit counters count the ris
 | step | window | decision |
 |---|---|---|
 | bias settle | 50 control cycles (400 ns at 125 MHz) | line open, reference gated low |
-| band | 32 cycles each, preset 16 | successive approximation for the highest band that is slow, which is counted again over 64 cycles (the first preset trial); band 0 is counted at preset 0 when it is fast, band 7 at preset 31 when it is slow |
-| preset | 64 cycles each, 128 for the result | successive approximation for the highest slow preset, then the one above it, counted again |
+| band | 32 cycles each, preset 4 | successive approximation for the highest band that is slow at preset 4 |
+| band check | 64 cycles, preset 16 | the band counted at mid preset, the first preset trial; band 0 is counted at preset 0 when it is fast, band 7 at preset 31 when it is slow |
+| preset | 64 cycles each, 128 for the result | successive approximation for the highest slow preset in the half that the band check left, then the one above it, counted again |
 | pump code | 128 cycles after the step | see below |
+| preset wait | 10 cycles | the ring runs on, masked, while the preset DAC settles back from the step |
 | lock | 64 control cycles | every injection taken, count exact (4 a cycle), early and late quiet |
 
-Each window starts 4 control cycles after its band or preset change, which covers the synchroniser latency and the settling of the ring. The band that is slow at mid preset puts the target in the upper half of its range, so the calibration step, which is pumped downwards, stays inside the tuning range. After a check at an end of the range the preset search starts one step in, because band 0 was fast or band 7 slow at preset 16. Should the target lie above the band's top (where adjacent bands overlap little), the preset search ends slow at 31 and is run again one band up. cal_fail is raised, and lock never, when band 7 is slow at preset 31 or band 0 is fast at preset 0, or when a forced band is still slow at preset 31.
+Each window starts 4 control cycles after its band or preset change, which covers the synchroniser latency and the settling of the ring. The band search runs at preset 4 because the measured bands overlap by as little as 7 preset codes (band 2 into band 3 at ss). The band above the one it keeps is fast at preset 4 and therefore reaches below the kept band's top, so the target always lies inside the kept band. A search at mid preset left the target between one band's top and the next band's middle (at tt, 246.8 to 250.6 MHz between bands 3 and 4), where the preset search ran a second time one band up and the lock took 10.8 us at 250 MHz. That fallback is still there for a target above the band's top. After a check at an end of the range the preset search starts one step in, because band 0 was fast or band 7 slow at preset 16. cal_fail is raised, and lock never, when band 7 is slow at preset 31 or band 0 is fast at preset 0, or when a forced band is still slow at preset 31.
+
+The target can now lie as low as preset 4 (0.38 V), so the calibration step, which is pumped downwards, can end below the tuning table's 0.3 V. The model extends the table linearly there.
 
 The pump code comes from a step of the control voltage that is pumped with injection masked and the reference gated low. The ring's edge gate is still armed each window, so the PFD pumps down from the natural edge to the gate clear half a reference period later. The ring domain releases the hold for exactly 4 clk16 cycles, opening on the rising edge of clk16 (between the gate clear and the next natural edge), so exactly 4 such pulses pass at pump code 0. Each pulse lasts half a clk16 period, so the loop gain at code 0 is 2 (before - after) / (4 before) from the counts before and after the step, and the gain at another code scales with the pump current law (octave gains 1, 1.94, 3.75 and 7.29). A successive approximation over the 7 code bits takes the lowest code whose gain reaches 556 / 4096 (0.1357), half a code step under 0.142 / 1.03. The aim of 0.142 sits above the middle of the loop gain's window (0.135), because the count runs at the preset's control voltage and K at the lock point comes out up to 7% lower at tt. The count calibrates Icp K_dl / C only, so the PFD's gain must hold as a property of the design. The PFD's reset is long enough for the pump's switches to reach their rails, so the PFD and pump deliver 1.046 (tt), 1.030 (ss) and 1.050 (ff) times Icp times the offset near lock (model bench), and the count takes that charge gain as 1.03.
 
@@ -95,7 +99,7 @@ Note that this needs two things of the analog core that the first loop does not 
 
 ## Re-phase, holdover and power-down
 
-A re-phase opens the line with the reference gated low and the preset DAC on, waits two control cycles so that the line stops low after a whole high time, and then lets the release flops take over. On the next falling edge of the reference the gate, the pump's hold and the preset switch are released and the line closes behind it (mask low), so the next reference edge restarts the ring whole, on the control voltage that the preset switch's charge injection leaves. The PFD is released three and a half periods later. The first lap starts from a still line and its natural edge comes late (about 65 ps at 187.5 MHz), and the injection carries part of each lap's error into the next lap's start, so the laps in between are left to settle rather than compared (loop bench, schematic at tt).
+Before a re-phase the ring runs on, masked, for 10 control cycles on the preset DAC, which brings vctrl back from the calibration step (the DAC settles in 51 to 76 ns over the corners). Restarted on a control voltage still on its way, the first laps cut the output (seven runt assertions at tt and 250 MHz in the model). A re-phase then opens the line with the reference gated low and the preset DAC on, waits two control cycles so that the line stops low after a whole high time, and then lets the release flops take over. On the next falling edge of the reference the gate, the pump's hold and the preset switch are released and the line closes behind it (mask low), so the next reference edge restarts the ring whole, on the control voltage that the preset switch's charge injection leaves. The PFD is released three and a half periods later. The first lap starts from a still line and its natural edge comes late (about 65 ps at 187.5 MHz), and the injection carries part of each lap's error into the next lap's start, so the laps in between are left to settle rather than compared (loop bench, schematic at tt).
 
 A missed window sets a flop asynchronously, which raises mask, hold, pre_en and holdover and clears lock at once, whether or not the control clock runs. The sequencer then waits in holdover until the ring domain sees the reference again, repeats the preset search and re-phases. Loss of the reference is flagged in the ring domain after 8 clk16 cycles without a change of reference / 4. The flag clears lock asynchronously and stays set until the host has seen it and the reference is back.
 
@@ -105,9 +109,9 @@ Power-down is carried out by the host alone, so it works without a reference. MO
 
 ## Testbenches
 
-`tests/logic/run_logic.sh` runs the logic around the real-number model (`model/`) with the typical-corner parameters in `tests/cases/model_tt.params`, and `tests/logic/run_reset.sh` runs the reset test. Every case of the logic bench starts from reset. Besides its own checks, each case fails on a runt assertion and on any moment in which holdover is high while pre_en is low. The output is checked for gaps up to the moment of the check, so an output that has stopped fails wherever it stopped. In holdover the bench also checks that vctrl sits within 1 mV of the preset code's voltage.
+`tests/logic/run_logic.sh` runs the logic around the real-number model (`model/`) three times, once on each corner's generated parameter file (`model/params/`), and `tests/logic/run_reset.sh` runs the reset test. The bench's figures are the sums over the three runs, and each run's failures and listed misses are printed as `failures_tt` and so on, with its log kept apart. Every case of the logic bench starts from reset. Besides its own checks, each case fails on a runt assertion and on any moment in which holdover is high while pre_en is low. The output is checked for gaps up to the moment of the check, so an output that has stopped fails wherever it stopped. In holdover the bench also checks that vctrl reaches the preset code's voltage within 1 mV, allowing the preset DAC twice its settling time, unless holdover ends first. The cases that must fail calibration take their stimuli from the loaded ring table: a reference 2% above band 7's fastest entry over 16, one 2% below band 0's slowest, and a ring slowed until band 7 at the top preset runs 10% under 4 GHz.
 
-A case that still fails for a known cause is listed in the bench as a listed miss. Its checks still run, and its failures are printed and counted in `listed_misses` rather than `failures`.
+A case that still fails for a known cause is listed in the bench as a listed miss, by its name or as name@corner for one parameter set. Its checks still run, and its failures are printed and counted in `listed_misses` rather than `failures`.
 
 | case | what it shows |
 |---|---|
@@ -120,26 +124,26 @@ A case that still fails for a known cause is listed in the bench as a listed mis
 | modes | every mode change, MODE 0 to 2 refused |
 | modes_without_reference | mode writes with the reference stopped, after the host's own holdover, and the loop gain of the calibration that follows |
 | lost_during_calibration | the line stays open after a loss before calibration has completed |
-| gain_after_lost_calibration | the loop gain of the calibration that follows such a loss (listed miss) |
+| gain_after_lost_calibration | the loop gain of the calibration that follows such a loss |
 | start_without_reference | the line stays open from reset, ref_lost is reported, calibration runs when the reference arrives |
 | mode_3_refused | MODE 3 is refused and lock holds |
 | runt_assertion | a reference edge 20% of a ring period early fires the runt assertion, which this case expects |
 
-The results at the typical corner:
+The results on the three generated files:
 
 | bench | figure | result |
 |---|---|---|
-| run_logic.sh | failures | 0 |
-| run_logic.sh | cases | 18 |
-| run_logic.sh | listed_misses | 1 (gain_after_lost_calibration, loop gain 0.1529) |
+| run_logic.sh | failures | 0 (0 at tt, ss and ff) |
+| run_logic.sh | cases | 54 (18 a file) |
+| run_logic.sh | listed_misses | 1 (start_187p5 at ff, loop gain 0.1281) |
 | run_reset.sh | reset_unknowns | 0 |
 
-The calibration that follows a lost reference counts the same band and preset as the first one but picks pump code 78 instead of 75, because the pumped step reads as 27 counts instead of 29. A count resolves f/8 over 128 control cycles, so one count in each of the two counts moves the loop gain by about 4%.
+At ff and 187.5 MHz the target lies at preset 9 of band 0, and the calibration step takes vctrl from 0.46 V down to about 0.15 V. The count then reads a steeper ring than at the lock point and picks code 32, for a loop gain of 0.1281 (doc/notes/logic-measured-parameters.md). The calibration after a lost reference, which used to pick a code one count too high, gives 0.1422, 0.1386 and 0.1353 at tt, ss and ff. Its count still reads the step to about one count in 27, so it can come out 4% off either way.
 
-The faults below are applied to a copy, and each must fail the logic bench:
+The faults below are applied to a copy, and each must fail the logic bench. The failures are those of the bench on the three generated files (tt, ss, ff).
 
 | patch | slip | logic bench failures |
 |---|---|---|
-| `logic_lock_counts_skip.patch` | the lock detector counts a masked window as taken | 32 |
-| `logic_open_in_holdover.patch` | the sequencer's holdover state opens the line | 2 (modes: the line is open and the output stops in MODE 2) |
-| `logic_holdover_without_preset.patch` | the preset switch leaves out the missed-window hold | 8 |
+| `logic_lock_counts_skip.patch` | the lock detector counts a masked window as taken | 100 (36, 33, 31) |
+| `logic_open_in_holdover.patch` | the sequencer's holdover state opens the line | 6 (2 at each corner, modes: the line is open and the output stops in MODE 2) |
+| `logic_holdover_without_preset.patch` | the preset switch leaves out the missed-window hold | 21 (7 at each corner, in missing_edge, stuck_low, stuck_high, loss_of_lock, false_lock_all_skipped and modes_without_reference) |

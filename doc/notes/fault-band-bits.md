@@ -8,17 +8,31 @@ bits swapped.
 |---|---|---|---|---|---|---|---|---|
 | band the DAC selects | 0 | 2 | 1 | 3 | 4 | 6 | 5 | 7 |
 
-The model bench measures the ring table by band code, so the model carries the fault as drawn. The logic's
-band search assumes that the bands rise with their code. With this fault it keeps, at one of the two
-reference ends at each corner, a band whose preset range ends short of the target, and the preset search
-runs a second time one band up. That costs about 470 control cycles (5.1 us at 187.5 MHz and 3.8 us at
-250 MHz) and takes the lock time past its 10 us limit, which without the fault is met with 0.3 to 0.7 us
-to spare at 187.5 MHz and 3 us at 250 MHz.
+The logic's band search and the model's ring table take the bands to rise with their code. The fault is
+caught on the v2i_gain bench, a DC sweep of a stage's tail current over the bands, by the project's row
+band_order: the smallest rise of the tail current at vctrl 0.6 V from one band code to the next must be at
+least 5%. With the fault the tail current falls from code 1 to code 2 and from code 5 to code 6.
 
 ## Bench figures
 
-`signoff sim signoff/sulma.toml model` on a copy of the tree with the patch applied and the netlists
-rebuilt. The other reference end locks as without the fault.
+`signoff sim signoff/sulma.toml v2i_gain --corner tt,ss,ff -j 1`, on this release and on a copy of it with
+the patch applied and the netlists rebuilt (`make netlists`).
+
+| corner | band_order without the fault | with the fault | tail current at codes 0 to 7 with the fault (mA) |
+|---|---|---|---|
+| tt | 15.72% | -15.16% | 0.512, 0.706, 0.599, 0.870, 1.015, 1.376, 1.184, 1.592 |
+| ss | 16.10% | -18.11% | 0.381, 0.543, 0.445, 0.692, 0.820, 1.129, 0.966, 1.311 |
+| ff | 11.63% | -13.09% | 0.687, 0.898, 0.804, 1.055, 1.207, 1.597, 1.388, 1.836 |
+
+The run with the fault took 23.9 s of CPU for the three corners and 0.7 s to rebuild the netlists.
+
+## With the model bench
+
+The fault used to be aimed at the model's lock_time row, which reruns the whole model bench at every
+corner (about 11 CPU-minutes in CI). With the logic's band search then at mid preset, the search kept at
+one reference end at each corner a band whose preset range ends short of the target, and the preset
+search ran a second time one band up. That cost about 470 control cycles (5.1 us at 187.5 MHz and 3.8 us
+at 250 MHz). `signoff sim signoff/sulma.toml model` on a copy of the tree with the patch applied gave:
 
 | corner | lock time, worst | reference end that misses | band code, preset code there | without the fault |
 |---|---|---|---|---|
@@ -26,8 +40,9 @@ rebuilt. The other reference end locks as without the fault.
 | ss | 10.77 us | 250 MHz | 7, 3 | 9.26 us |
 | ff | 10.78 us | 250 MHz | 3, 4 | 9.67 us |
 
-The lowest bandwidth stays close to its value without the fault (9.70, 11.05 and 7.09 MHz at tt, ss and
-ff), because the pump's code is still calibrated for the band that the search keeps.
+The lowest bandwidth stayed close to its value without the fault (9.70, 11.05 and 7.09 MHz at tt, ss and
+ff), because the pump's code was still calibrated for the band that the search kept. These runs were made
+before the band search moved to preset 4 and were not repeated with it.
 
 ## Slips in the pump's decoder
 

@@ -11,3 +11,7 @@ The pumped step was read as 515 counts before and 488 after, against 516 and 487
 ## Fix
 
 None in the logic yet. A longer count would cost lock time, and the start at 187.5 MHz already locks in 9.28 us against 10 us. Counting f/4 needs a port from the divider chain, and a larger step leaves the pump's range at low presets. Both change the analog core or the plan, so neither was tried here.
+
+## On the generated parameter files
+
+The logic bench now runs on the three generated files (note 'Logic on the measured parameter files'), with the band search at preset 4. There the calibration after the lost reference gives loop gains of 0.1422 (tt, code 68 against 67 from reset), 0.1386 (ss) and 0.1353 (ff), all inside the 5%, so the case is no longer a listed miss. The cause is unchanged: the count reads the step to about one count in 27, and a count either way still moves the gain by about 4%.
