@@ -136,8 +136,10 @@ The select latency is taken from the select's clock edge (the tap's falling cros
 crosses t0 into it) to the select's rise at 4 GHz. The divider latency is traced back from each f/16
 edge through the converter and both dividers to the tap crossing that clocked the chain. The gate skew is
 the ring gate's path, from its tap crossing to the converter's output at the PFD, less the reference
-gate's path, with the ring gate armed 60 ps before its edge. There is no preset DAC cell yet, so the
-model is given 0.3 V and 0.9 V, the range the benches preset to.
+gate's path, with the ring gate armed 60 ps before its edge. When these decks were written there was no
+preset DAC cell, so the model was given 0.3 V and 0.9 V. The model now takes the DAC's levels at codes 0
+and 31 and its settling from the preset DAC's own bench, and the v2i's step settling from v2i_settle,
+both run by the block measurement (note 'Logic on the measured parameter files').
 
 A model run whose lock never came (cal_fail, or lock_time_s = -1) is printed as lock_time_us = 1e6, so
 that it fails the lock time row while the bench still finishes. Such a run gives no loop gain, and the
