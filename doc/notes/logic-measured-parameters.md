@@ -13,7 +13,7 @@ The logic bench ran on a parameter file typed in from the README, whose ring tab
 
 ## Causes
 
-The typed stimuli asked for 5.44 GHz (340 MHz reference) and a ring 30% slow. The measured band 7 reaches 6.34 GHz at tt and 7.69 GHz at ff, so neither case was beyond the ring's reach.
+The typed stimuli asked for 5.44 GHz (340 MHz reference), 1.92 GHz (120 MHz reference) and a ring 30% slow. The measured band 7 reaches 6.35 GHz at tt and 7.65 GHz at ff, and band 0 starts at 1.40 GHz at ss, so these cases were not beyond the ring's reach there.
 
 The preset DAC settles in 65 ns (tt), 76 ns (ss) and 51 ns (ff) after a change from code 31 to 0. The logic restarted the line two control cycles (16 ns at 250 MHz) after putting the DAC back on vctrl at the end of the calibration step, so the ring started well below its preset and the first injections cut the low time.
 
