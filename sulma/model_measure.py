@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import line_lap, spice
 from .edges import MeasureError, crossings, read_table
 from .loop_bench import free_ring
 
@@ -40,10 +40,6 @@ SCALARS = {
     "v2i_settle": (0, 1e-6),
     "carry": (-1, 1),
 }
-
-# The line's carry of a lap's error into the next is not measured by the block decks yet, so the file
-# carries no carry
-CARRY = 0.0
 
 # Comparison with the committed files. Each entry is compared relative to itself, and an entry that can
 # lie near zero relative to the floor below, a size at which it starts to move the model.
@@ -113,7 +109,8 @@ def write_parameters(path, parameters):
     for key in SCALARS:
         if key not in ("pump_unit", "pump_mismatch", "vdd", "carry"):
             lines.append(f"{key} {parameters[key]:.8g}")
-    lines += ["", "# the line's carry measurement is not wired into this generator yet", f"carry {parameters['carry']:.8g}"]
+    lines += ["", "# the lap after an injection keeps this share of the last lap's error (line_lap)",
+              f"carry {parameters['carry']:.8g}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -621,7 +618,7 @@ def v2i_step(folder, common):
 def measure(folder, common, corner, report=print):
     """Every parameter of the model at this corner, from the block decks."""
     folder = Path(folder)
-    parameters = {"corner": corner, "vdd": common["VDD"], "carry": CARRY}
+    parameters = {"corner": corner, "vdd": common["VDD"]}
 
     # The free ring takes about two thirds of the bench's time, so it runs beside the other decks
     with ThreadPoolExecutor(1) as pool:
@@ -661,4 +658,9 @@ def block_parameters(folder, common, report):
 
     parameters["v2i_settle"] = v2i_step(folder, common)
     report(f"v2i: a 10 mV step settled to 5% in {parameters['v2i_settle'] * 1e9:.2f} ns")
+
+    line = folder / "line"
+    line.mkdir(exist_ok=True)
+    parameters["carry"] = line_lap.carry(line, common)
+    report(f"line: the lap after an injection carries {parameters['carry']:+.3f} of the last lap's error")
     return parameters

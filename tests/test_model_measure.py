@@ -141,12 +141,12 @@ def test_measure_joins_the_free_ring_run_beside_the_other_decks(monkeypatch, tmp
     from sulma import model_measure
 
     known = model_measure.read_parameters("tests/cases/model_params_tt.txt")
-    blocks = {key: value for key, value in known.items() if key not in ("ring", "corner", "vdd", "carry")}
+    blocks = {key: value for key, value in known.items() if key not in ("ring", "corner", "vdd")}
     monkeypatch.setattr(model_measure, "block_parameters", lambda folder, common, report: dict(blocks))
     monkeypatch.setattr(model_measure, "ring_table", lambda folder, common: dict(known["ring"]))
     found = model_measure.measure(tmp_path, {"VDD": known["vdd"]}, "tt")
     assert found["ring"] == known["ring"] and found["pump_unit"] == known["pump_unit"]
-    assert found["preset_high"] == known["preset_high"] and found["carry"] == 0
+    assert found["preset_high"] == known["preset_high"] and found["carry"] == known["carry"]
 
     # a failed ring run stops the bench, and so does a failed block deck
     def broken(*arguments):
