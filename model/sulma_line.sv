@@ -107,13 +107,13 @@ module sulma_line (
   always @(negedge pd) bias_start = now();
 
   initial begin
-    real t, natural, backstop, reference_edge;
+    real t, natural, backstop, reference_edge, carried;
     bit  got_reference, inject, skip;
 
     line_out = 0; clk16 = 0; missed = 0;
     ring_gate_count = 0; reference_gate_count = 0; clear_count = 0;
     bias_start = 0.0; last_rise = 0.0; last_fall = 0.0; index = 0;
-    armed = 0; refused = 0; running = 0;
+    armed = 0; refused = 0; running = 0; carried = 0.0;
     wait (parameters.loaded);
 
     forever begin
@@ -144,11 +144,17 @@ module sulma_line (
       end
       cycle_period = period();
       running = 1;
+      carried = 0.0;
 
       // free ring with injection every sixteenth edge
       while (!open && !pd) begin
         t = period();
         cycle_period = t;
+        // The first period after an injection carries part of the last lap's error (natural edge less
+        // reference edge). It is put on that period rather than on the injected edge, which would have to
+        // move back in time for a late natural edge.
+        t = t + carried;
+        carried = 0.0;
         fall(last_rise + t / 2);
         if (open || pd)
           break;
@@ -184,6 +190,7 @@ module sulma_line (
           disable fork;
           if (got_reference) begin
             rise(reference_edge + parameters.mux_skew, 1);
+            carried = parameters.carry * (natural - reference_edge);
           end else begin
             // missed window: the select falls at the backstop while the ring node is high
             rise(backstop, 1);

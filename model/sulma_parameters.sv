@@ -14,7 +14,7 @@ module sulma_parameters;
   real pump_octave [4];
   bit  octave_seen [4];
   real pump_unit, pump_mismatch, pfd_gain, pfd_offset, pfd_reset, cap, vdd;
-  real preset_low, preset_high, select_latency, divider_latency, gate_skew, mux_skew, bias_settle;
+  real preset_low, preset_high, select_latency, divider_latency, gate_skew, mux_skew, bias_settle, carry;
   bit  loaded;
 
   // a whole token that reads as a number, with no trailing text
@@ -39,10 +39,10 @@ module sulma_parameters;
     return is_number(token) && number(token) == $rtoi(number(token));
   endfunction
 
-  localparam int SCALARS = 14;
+  localparam int SCALARS = 15;
   string scalar_names [SCALARS] = '{"pump_unit", "pump_mismatch", "pfd_gain", "pfd_offset", "pfd_reset", "cap",
                                     "vdd", "preset_low", "preset_high", "select_latency", "divider_latency",
-                                    "gate_skew", "mux_skew", "bias_settle"};
+                                    "gate_skew", "mux_skew", "bias_settle", "carry"};
   real   scalar_values [SCALARS];
   bit    scalar_seen [SCALARS];
 
@@ -147,8 +147,11 @@ module sulma_parameters;
     gate_skew       = scalar_values[11];
     mux_skew        = scalar_values[12];
     bias_settle     = scalar_values[13];
+    carry           = scalar_values[14];
     if (cap <= 0.0 || vdd <= 0.0 || pump_unit <= 0.0 || pfd_gain <= 0.0 || bias_settle <= 0.0)
       $fatal(1, "model parameters: %s: cap, vdd, pump_unit, pfd_gain and bias_settle must be positive", file_name);
+    if (carry <= -1.0 || carry >= 1.0)
+      $fatal(1, "model parameters: %s: carry %f is outside -1 to 1", file_name, carry);
     loaded = 1;
   endtask
 

@@ -102,11 +102,12 @@ def cases(parameters, fref, chosen_band):
     return [band for band in (chosen_band - 1, chosen_band + 1) if reachable(parameters, band, fref)]
 
 
-def figures(runs):
+def figures(runs, carry):
     """Worst lock time (us) and the extremes of bandwidth (MHz) and peaking (dB) over every run.
 
     runs is a list of (fref, figures). A lock that never came counts as NEVER_US. Bandwidth and peaking
-    come from the runs that locked; with none, there is nothing to analyse and that is an error.
+    come from the runs that locked, through the time-step model with the injection's CARRY; with none, there
+    is nothing to analyse and that is an error.
     """
     if not runs:
         raise MeasureError("no model run")
@@ -114,8 +115,8 @@ def figures(runs):
     gains = [(fref, figures["k_loop"]) for fref, figures in runs if locked(figures)]
     if not gains:
         raise MeasureError("no run locked, so there is no loop gain to analyse")
-    bandwidths = [model_analysis.bandwidth(gain, fref) / 1e6 for fref, gain in gains]
-    peaking = max(model_analysis.peaking_db(gain) for _, gain in gains)
+    bandwidths = [model_analysis.bandwidth(gain, fref, carry) / 1e6 for fref, gain in gains]
+    peaking = max(model_analysis.peaking_db(gain, carry) for _, gain in gains)
     return {"lock_time_us": lock, "bandwidth_min_mhz": min(bandwidths), "bandwidth_max_mhz": max(bandwidths),
             "peaking_db": peaking}
 
@@ -187,7 +188,7 @@ def main(argv=None):
                 result = run_lock(simulation, path, fref, vdd / 2, band_override=band, cycles=arguments.cycles)
                 print(describe(fref, vdd / 2, band, result))
                 runs.append((fref, result))
-        found = figures(runs)
+        found = figures(runs, parameters["carry"])
     except (spice.SimulationError, MeasureError, model_measure.ParameterError, ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -36,11 +36,15 @@ SCALARS = {
     "gate_skew": (-1e-9, 1e-9),
     "mux_skew": (-1e-9, 1e-9),
     "bias_settle": (0, 10e-6),
+    "carry": (-1, 1),
 }
 
 # No preset DAC cell exists yet, so the model gets the ends of the range the benches preset to
 PRESET_LOW = 0.3
 PRESET_HIGH = 0.9
+
+# No bench measures the injection's carry yet, so the model runs without one
+CARRY = 0.0
 
 
 class ParameterError(ValueError):
@@ -98,7 +102,7 @@ def write_parameters(path, parameters):
     for octave, gain in enumerate(parameters["pump_octave"]):
         lines.append(f"pump_octave {octave} {gain:.8g}")
     lines.append(f"pump_mismatch {parameters['pump_mismatch']:.8g}")
-    lines += ["", "# detector, capacitor, preset DAC, latencies"]
+    lines += ["", "# detector, capacitor, preset DAC, latencies, the injection's carry"]
     for key in SCALARS:
         if key not in ("pump_unit", "pump_mismatch", "vdd"):
             lines.append(f"{key} {parameters[key]:.8g}")
@@ -516,7 +520,8 @@ def bias_settle(folder, common):
 def measure(folder, common, corner, report=print):
     """Every parameter of the model at this corner, from the block decks."""
     folder = Path(folder)
-    parameters = {"corner": corner, "vdd": common["VDD"], "preset_low": PRESET_LOW, "preset_high": PRESET_HIGH}
+    parameters = {"corner": corner, "vdd": common["VDD"], "preset_low": PRESET_LOW, "preset_high": PRESET_HIGH,
+                  "carry": CARRY}
 
     # The free ring takes about two thirds of the bench's time, so it runs beside the other decks
     with ThreadPoolExecutor(1) as pool:

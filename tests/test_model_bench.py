@@ -70,21 +70,29 @@ def test_lock_lines_must_all_come_once():
 def test_worst_figures_in_both_orders():
     runs = [run(187.5e6, 0.126, 7e-6), run(250e6, 0.145, 5e-6), run(250e6, 0.135, 8e-6)]
     for order in (runs, runs[::-1]):
-        found = figures(order)
+        found = figures(order, 0.0)
         assert found["lock_time_us"] == pytest.approx(8.0)
         assert found["bandwidth_min_mhz"] == pytest.approx(model_analysis.bandwidth(0.126, 187.5e6) / 1e6)
         assert found["bandwidth_max_mhz"] == pytest.approx(model_analysis.bandwidth(0.145, 250e6) / 1e6)
         assert found["peaking_db"] == pytest.approx(0.50, abs=0.01)
 
 
+def test_carry_reaches_bandwidth_and_peaking():
+    runs = [run(187.5e6, 0.126), run(250e6, 0.135)]
+    found = figures(runs, -0.3)
+    assert found["peaking_db"] == pytest.approx(model_analysis.peaking_db(0.135, -0.3))
+    assert found["peaking_db"] > figures(runs, 0.0)["peaking_db"] + 2
+    assert found["bandwidth_min_mhz"] == pytest.approx(model_analysis.bandwidth(0.126, 187.5e6, -0.3) / 1e6)
+
+
 def test_a_lock_that_never_came_fails_the_lock_row():
-    found = figures([run(187.5e6, 0.13), run(250e6, 0.2, lock=-1)])
+    found = figures([run(187.5e6, 0.13), run(250e6, 0.2, lock=-1)], 0.0)
     assert found["lock_time_us"] == NEVER_US
     assert found["peaking_db"] == pytest.approx(model_analysis.peaking_db(0.13))
     with pytest.raises(MeasureError):
-        figures([run(250e6, 0.2, lock=-1)])
+        figures([run(250e6, 0.2, lock=-1)], 0.0)
     with pytest.raises(MeasureError):
-        figures([run(250e6, 2.5)])
+        figures([run(250e6, 2.5)], 0.0)
 
 
 def test_forced_bands_are_the_neighbours_that_reach():

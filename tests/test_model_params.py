@@ -22,7 +22,8 @@ def test_comments_and_blank_lines_are_allowed(tmp_path):
     assert read_parameters(tmp_path / "commented.params") == read_parameters(PARAMETERS)
 
 
-@pytest.mark.parametrize("start", ["cap ", "corner ", "pump_octave 2", "ring 7 0.9", "bias_settle", "pfd_offset"])
+@pytest.mark.parametrize("start", ["cap ", "corner ", "pump_octave 2", "ring 7 0.9", "bias_settle", "pfd_offset",
+                                   "carry"])
 def test_missing_line_fails(tmp_path, start):
     path = tmp_path / "missing.params"
     path.write_text(lines_without(open(PARAMETERS).read(), start))
@@ -39,6 +40,7 @@ def test_missing_line_fails(tmp_path, start):
     ("corner tt", "corner typical"),
     ("pfd_gain ", "pfd_gain -"),        # a negative gain
     ("vdd ", "vdd nan #"),
+    ("carry 0", "carry 1.2"),           # a carry that no stable line has
 ])
 def test_garbled_line_fails(tmp_path, old, new):
     text = open(PARAMETERS).read()

@@ -12,7 +12,7 @@ The model wraps the logic (`rtl/`) in block models written as edge times, so tha
 
 ## Blocks
 
-The line counts the rising edges of the mux output from 0 to 15, and edge 0 is the natural edge. Each period comes from the ring table at the band and vctrl of that moment, and the free ring runs at half speed right after power-up, rising linearly to full speed over `bias_settle`. The window opens a quarter period before the natural edge and arms both edge gates. With injection on, a reference edge before the backstop (50 ps plus one eighth of a period after the natural edge) becomes the output edge, delayed by `mux_skew`. A window that finds the reference already high is skipped, and a backstop without a reference edge closes the select while the ring node is high. Both report `missed` to the logic after `select_latency`. clk16 rises `divider_latency` after edge 8 and falls the same time after edge 0, and edge 8 also clears the gates.
+The line counts the rising edges of the mux output from 0 to 15, and edge 0 is the natural edge. Each period comes from the ring table at the band and vctrl of that moment, and the free ring runs at half speed right after power-up, rising linearly to full speed over `bias_settle`. The window opens a quarter period before the natural edge and arms both edge gates. With injection on, a reference edge before the backstop (50 ps plus one eighth of a period after the natural edge) becomes the output edge, delayed by `mux_skew`. The injection carries part of each lap's error into the next, so the first period after an injected edge is longer by `carry` times the last lap's error (natural edge less reference edge). A negative carry, as the transistor line shows, makes the loop ring near half the reference frequency. The parameter file must give `carry`, and until the line's own bench measures it the model bench writes 0. A window that finds the reference already high is skipped, and a backstop without a reference edge closes the select while the ring node is high. Both report `missed` to the logic after `select_latency`. clk16 rises `divider_latency` after edge 8 and falls the same time after edge 0, and edge 8 also clears the gates.
 
 While `open` is high the output follows the gated reference and the dividers are held at edge 0. When `open` falls the select waits for the next gated reference edge, or with `mask` high the ring starts on its own edge half a period later.
 
