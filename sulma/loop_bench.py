@@ -9,7 +9,8 @@ that puts the natural edge at least 50 ps early, with a behavioural ring and div
 runs and the transistor edge gates, converters, PFD and pump, and runs until the error has settled. The
 transistor run starts the whole core 5 ps early of the lock point of the same fit, with the pump code that
 the logic's count would pick, and runs ten cycles, of which the last eight are judged. At 250 MHz it
-goes on with a step of the reference's phase, whose response is compared with the discrete-time model's.
+goes on with a step of the reference's period, whose response is compared with the time-step model's and
+fitted for the loop gain.
 """
 
 import argparse
@@ -32,13 +33,15 @@ BIAS_TOLERANCE = 5e-3
 BIAS_COLUMNS = ("time", "vrep", "vref")
 GRID = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 
-# Runs: cycles of the settling run, of the transistor run in lock and after the phase step
+# Runs: cycles of the settling run, of the transistor run in lock and after the period step
 # The settling run starts over 50 ps early and closes by about 11% a comparison at tt, so the last eight
 # of 36 lie within about 1 ps of where 48 left them (3.57 against 2.46 ps at tt and 187.5 MHz).
 SETTLING_CYCLES = 36
 LOCK_CYCLES = 10
 STEP_CYCLES = 10
-PHASE_STEP = 20e-12
+# The reference's period grows by PERIOD_STEP, so the next reference edge arrives 20 ps late of the natural
+# edge and the loop takes it up as (1 - K)^n. The select allows about 50 ps late.
+PERIOD_STEP = 20e-12
 STEP_FREF = 250e6
 SEARCH_OFFSET = 0.03
 SEARCH_STEP = 0.04
@@ -228,16 +231,18 @@ def sequence(fref, cycles):
 
 
 def reference_wave(timing, vdd, step_from=None, step=0.0):
-    """The reference source: a pulse train, or with STEP added to every edge from the reference edge at
-    STEP_FROM on, written out edge by edge."""
+    """The reference source: a pulse train, or with its period longer by STEP from the first reference edge
+    after STEP_FROM on, written out edge by edge."""
     delay, period = float(timing["REF_DELAY"]), float(timing["REF_PERIOD"])
     high, stop = float(timing["REF_HIGH"]), float(timing["STOP"])
     if step_from is None:
         return f"PULSE(0 {vdd} {delay:.6g} 50p 50p {high:.6g} {period:.6g})"
     points = ["0 0"]
-    edge = 0
+    edge, late = 0, 0.0
     while delay + edge * period < stop:
-        start = delay + edge * period + (step if delay + edge * period > step_from else 0.0)
+        if delay + edge * period > step_from:
+            late += step
+        start = delay + edge * period + late
         for time, level in ((start, 0), (start + 50e-12, vdd), (start + 50e-12 + high, vdd),
                             (start + 100e-12 + high, 0)):
             points.append(f"{time:.6g} {level}")
@@ -312,7 +317,7 @@ def correction_slope(table, fref, vdd, start, stop):
 
 def calibration(folder, common, stepped):
     """The pump's code law and the capacitor at the corner, which the logic's count calibrates out, from the model
-    bench's own block decks. Where the phase step is compared with the model, the PFD and pump's charge gain
+    bench's own block decks. Where the period step is compared with the model, the PFD and pump's charge gain
     near lock as well."""
     # model_measure runs the free ring through this module, so it is imported here
     from . import model_measure
@@ -329,6 +334,15 @@ def model_loop_gain(parameters, code, slope):
     from . import model_measure
 
     return parameters["pfd_gain"] * model_measure.pump_current(parameters, code) * abs(slope) / parameters["cap"]
+
+
+def model_carry(parameters):
+    """The injection's carry c of the time-step model: the corner's measured one where the parameters hold it,
+    else 0."""
+    carry = float(parameters.get("carry", 0.0))
+    if not -1 < carry < 1:
+        raise MeasureError(f"carry {carry!r} is outside -1 to 1")
+    return carry
 
 
 def main(argv=None):
@@ -348,7 +362,7 @@ def main(argv=None):
 
     measuring = ThreadPoolExecutor(1)
     try:
-        # The corner's pump law and capacitor, and the model's parameters for the phase step, beside the band and
+        # The corner's pump law and capacitor, and the model's parameters for the period step, beside the band and
         # table runs
         calibration_job = measuring.submit(calibration, folder, common, stepped)
 
@@ -386,7 +400,7 @@ def main(argv=None):
         with ThreadPoolExecutor(2) as pool:
             settling_job = pool.submit(settling_run, folder, common, fref, fit, code, preset, SETTLING_CYCLES)
             loop_job = pool.submit(core_run, folder, "loop", common, fref, band, code, start, cycles, step_from,
-                                   PHASE_STEP)
+                                   PERIOD_STEP)
             settle_table, settle_restart = settling_job.result()
             restart = loop_job.result()
         settle, settle_errors = loop_figures.settling(settle_table, fref, vdd, released(settle_restart, fref))
@@ -406,14 +420,21 @@ def main(argv=None):
         if stepped:
             _, after = loop_figures.comparisons(loop_table, fref, vdd, run + LOCK_CYCLES * period)
             held = float(np.mean(errors[-loop_figures.SETTLED_CYCLES:]))
-            response = loop_figures.step_response(after, held, PHASE_STEP)
+            response = loop_figures.step_response(after, held, PERIOD_STEP)
             slope = phase_slope(table, start)
             model = model_loop_gain(parameters, code, slope)
+            carry = model_carry(parameters)
             print(f"model: charge gain {parameters['pfd_gain']:.3f}, {parameters['cap'] * 1e12:.3f} pF, "
-                  f"free-ring slope {slope * 1e9:.3f} ns/V, loop gain {model:.3f}")
-            found["agreement_pct"] = loop_figures.agreement_pct(response, model)
+                  f"free-ring slope {slope * 1e9:.3f} ns/V, loop gain {model:.3f}, carry {carry:+.3f} "
+                  + ("from the corner's parameters" if "carry" in parameters
+                     else "(none in the corner's parameters, so 0 is taken)"))
+            expected = loop_figures.model_step_response(model, len(response), carry)
             for cycle, share in enumerate(response):
-                print(f"phase step, cycle {cycle}: {share:.3f} of the step, model {(1 - model) ** cycle:.3f}")
+                print(f"period step, cycle {cycle}: {share:.3f} of the step, model {expected[cycle]:.3f}")
+            found["agreement_pct"] = loop_figures.agreement_pct(response, model, carry)
+            fitted, fitted_carry = loop_figures.fit_gain(response, found["settled_error_ps"] * 1e-12 / PERIOD_STEP)
+            print(f"fit to the step response: loop gain {fitted:.4f}, carry {fitted_carry:+.3f}")
+            found["gain_fit_error_pct"] = loop_figures.gain_fit_error_pct(fitted, model)
     except (spice.SimulationError, MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

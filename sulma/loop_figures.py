@@ -1,17 +1,28 @@
 """Figures of the closed-loop runs: phase error at the PFD, offset at the mux, control drift, spur, power,
-edge count, and the response to a reference phase step against the model's.
+edge count, and the response to a step of the reference's period against the model's.
 
 Reads the tables that the loop decks write with wrdata (single time scale).
 """
 
+import math
+
 import numpy as np
 
+from . import model_analysis
 from .edges import MeasureError, crossings, phase_errors, spread, spur_dbc, worst
 
 COLUMNS = ("time", "ref_pfd", "ring_pfd", "vctrl", "out_diff", "i_vcc", "i_vdd", "ref_mux", "ring_mux")
 SETTLE_COLUMNS = ("time", "ref_pfd", "ring_pfd", "vctrl", "ref_mux", "ring_mux")
 SETTLED_CYCLES = 8
 EDGES_PER_REFERENCE = 16
+
+# Step fit: at least this many comparisons, a first response this many times the settled error, a gain above
+# MINIMUM_GAIN, and a grid of FIT_POINTS a side narrowed by five FIT_ROUNDS times
+MINIMUM_STEP_CYCLES = 6
+MINIMUM_GAIN = 0.01
+STEP_MARGIN = 3
+FIT_POINTS = 21
+FIT_ROUNDS = 6
 
 
 def comparisons(table, fref, vdd, start, stop=None):
@@ -91,24 +102,63 @@ def figures(table, fref, vdd, vcc, start, stop=None):
 
 
 def step_response(errors, lock_point, step):
-    """Errors after a reference phase step, as a share of the step: 1 on the first comparison after a step
-    of the reference by STEP seconds, decaying to 0 as the loop takes it up. A late reference step makes the
+    """Errors after a step of the reference's period, as a share of the step: 1 on the first comparison after
+    the period grows by STEP seconds, decaying to 0 as the loop takes it up. A late reference edge makes the
     ring edge early, so the share is (error - lock point) / -step."""
     if step == 0:
-        raise MeasureError("a phase step of zero has no response")
+        raise MeasureError("a step of zero has no response")
     return (np.asarray(errors, dtype=float) - lock_point) / -step
 
 
-def model_step_response(gain, cycles):
-    """The discrete-time MDLL model's response to a phase step: the error decays by (1 - K) a reference cycle."""
-    if not 0 < gain < 2:
-        raise MeasureError(f"loop gain {gain:.3g} is outside the model's stable range")
-    return (1 - gain) ** np.arange(cycles)
+def model_step_response(gain, cycles, carry=0.0):
+    """The time-step model's response to a step of the reference's period, (1 - K)^n with no carry."""
+    return model_analysis.frequency_step_response(gain, cycles, carry)
 
 
-def agreement_pct(measured, gain):
+def agreement_pct(measured, gain, carry=0.0):
     """Largest difference of a measured step response from the model's, as a share of the step, in percent."""
     measured = np.asarray(measured, dtype=float)
-    if len(measured) < 4:
-        raise MeasureError(f"{len(measured)} comparisons after the step, need 4")
-    return float(np.max(np.abs(measured - model_step_response(gain, len(measured))))) * 100
+    if len(measured) < MINIMUM_STEP_CYCLES:
+        raise MeasureError(f"{len(measured)} comparisons after the step, need {MINIMUM_STEP_CYCLES}")
+    return float(np.max(np.abs(measured - model_step_response(gain, len(measured), carry)))) * 100
+
+
+def fit_gain(measured, floor):
+    """K and the carry c whose step response lies nearest MEASURED in least squares, from a grid that narrows
+    around its best point. FLOOR is the run's own settled error as a share of the step: the first comparison
+    must stand STEP_MARGIN times above it."""
+    measured = np.asarray(measured, dtype=float)
+    if len(measured) < MINIMUM_STEP_CYCLES:
+        raise MeasureError(f"{len(measured)} comparisons after the step, need {MINIMUM_STEP_CYCLES}")
+    if not np.all(np.isfinite(measured)) or not math.isfinite(floor):
+        raise MeasureError("the step response holds a value that is not a number")
+    if measured[0] < STEP_MARGIN * abs(floor):
+        raise MeasureError(f"the step's first response, {measured[0]:.3f} of the step, does not stand "
+                           f"{STEP_MARGIN} times above the settled error ({abs(floor):.3f} of the step)")
+
+    def misfit(gain, carry):
+        try:
+            return float(np.sum((model_step_response(gain, len(measured), carry) - measured) ** 2))
+        except MeasureError:
+            return math.inf
+
+    gain, carry = 0.3, 0.0
+    gain_span, carry_span = 0.3, 0.7
+    for _ in range(FIT_ROUNDS):
+        grid = [(misfit(k, c), k, c) for k in np.linspace(gain - gain_span, gain + gain_span, FIT_POINTS)
+                for c in np.linspace(carry - carry_span, carry + carry_span, FIT_POINTS) if k > 0]
+        best, gain, carry = min(grid)
+        if not math.isfinite(best):
+            raise MeasureError("no stable loop fits the step response")
+        gain_span, carry_span = gain_span / 5, carry_span / 5
+    if not MINIMUM_GAIN < gain < 0.6 - gain_span or abs(carry) > 0.7 - carry_span:
+        raise MeasureError(f"the fit ends at the edge of its range (K {gain:.3f}, c {carry:.3f}), so the response "
+                           f"does not decay as a loop's")
+    return gain, carry
+
+
+def gain_fit_error_pct(fitted, model):
+    """The fitted K against the model's, in percent of the model's."""
+    if not model > 0:
+        raise MeasureError(f"the model's loop gain {model!r} is not positive")
+    return abs(fitted - model) / model * 100

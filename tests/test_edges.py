@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from sulma.edges import MeasureError, crossings, phase_errors, read_table, spread, spur_dbc, worst
-from sulma.loop_figures import (COLUMNS, agreement_pct, count_errors, figures, first_error, model_step_response,
-                                settling, step_response)
+from sulma.loop_figures import (COLUMNS, agreement_pct, count_errors, figures, first_error, fit_gain,
+                                gain_fit_error_pct, model_step_response, settling, step_response)
 
 CASES = "tests/cases"
 
@@ -159,18 +159,71 @@ def test_step_response_sign_and_scale():
     gain, step = 0.135, 20e-12
     errors = -2e-12 - step * (1 - gain) ** np.arange(10)
     response = step_response(errors, -2e-12, step)
+    assert response == pytest.approx((1 - gain) ** np.arange(10))
     assert response == pytest.approx(model_step_response(gain, 10))
     assert agreement_pct(response, gain) == pytest.approx(0, abs=1e-9)
-    # a doubled gain, a response of the wrong sign and a halved step are far off
+    # a doubled gain, a response of the wrong sign, a halved step and a carry the run does not have are far off
     assert agreement_pct(response, 2 * gain) > 10
     assert agreement_pct(step_response(errors, -2e-12, -step), gain) > 150
     assert agreement_pct(step_response(errors, -2e-12, 2 * step), gain) > 40
+    assert agreement_pct(response, gain, -0.3) > 25
     with pytest.raises(MeasureError):
         step_response(errors, 0, 0)
     with pytest.raises(MeasureError):
-        agreement_pct(response[:3], gain)
+        agreement_pct(response[:5], gain)
     with pytest.raises(MeasureError):
         model_step_response(2.5, 10)
+
+
+def test_agreement_with_the_carry():
+    gain, carry = 0.135, -0.33
+    response = model_step_response(gain, 10, carry)
+    assert response[1] == pytest.approx(1 + carry - gain)
+    assert agreement_pct(response, gain, carry) == pytest.approx(0, abs=1e-9)
+    assert agreement_pct(response, gain, -carry) > 50
+    assert agreement_pct(response, gain) > 30
+
+
+@pytest.mark.parametrize("gain, carry", [(0.135, 0.0), (0.135, -0.33), (0.2, -0.15), (0.1, 0.2)])
+def test_fit_recovers_gain_and_carry(gain, carry):
+    fitted, fitted_carry = fit_gain(model_step_response(gain, 10, carry), 0.1)
+    assert fitted == pytest.approx(gain, abs=1e-4)
+    assert fitted_carry == pytest.approx(carry, abs=1e-3)
+    assert gain_fit_error_pct(fitted, gain) < 0.1
+
+
+def test_fit_under_one_picosecond_of_noise():
+    # 1 ps rms on each of ten comparisons after a 20 ps step, twenty seeded draws: K comes back within 0.012
+    # rms (9%) and 0.03 at worst with a carry of -0.33, within 0.008 rms (6%) and 0.02 at worst with none,
+    # and c within 0.1 at worst
+    random = np.random.default_rng(7)
+    for carry, spread_limit, worst_limit in ((-0.33, 0.012, 0.03), (0.0, 0.008, 0.02)):
+        fits = np.array([fit_gain(model_step_response(0.135, 10, carry) + random.normal(0, 0.05, 10), 0.1)
+                         for _ in range(20)])
+        assert np.sqrt(np.mean((fits[:, 0] - 0.135) ** 2)) < spread_limit
+        assert np.max(np.abs(fits[:, 0] - 0.135)) < worst_limit
+        assert np.max(np.abs(fits[:, 1] - carry)) < 0.1
+
+
+def test_fit_fails_on_a_short_small_or_garbled_response():
+    response = model_step_response(0.135, 10, -0.2)
+    with pytest.raises(MeasureError):
+        fit_gain(response[:5], 0.1)
+    with pytest.raises(MeasureError):
+        fit_gain(response, 0.4)
+    with pytest.raises(MeasureError):
+        fit_gain(-response, 0.1)
+    with pytest.raises(MeasureError):
+        fit_gain(np.where(np.arange(10) == 4, np.nan, response), 0.1)
+    with pytest.raises(MeasureError):
+        fit_gain(np.ones(10), 0.1)
+
+
+def test_gain_fit_error_in_both_orders():
+    assert gain_fit_error_pct(0.1418, 0.135) == pytest.approx(5.037, abs=0.01)
+    assert gain_fit_error_pct(0.135, 0.1418) == pytest.approx(4.795, abs=0.01)
+    with pytest.raises(MeasureError):
+        gain_fit_error_pct(0.135, 0.0)
 
 
 def pumped_loop(errors, volts_per_second):

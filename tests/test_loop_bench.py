@@ -3,8 +3,8 @@ import pytest
 
 from sulma.edges import MeasureError
 from sulma import loop_bench, loop_figures
-from sulma.loop_bench import (GRID, SETTLING_LAPS, error_fit, phase_slope, preset_for, pump_code, reference_wave,
-                              released, ring_table, sequence, volts_for)
+from sulma.loop_bench import (GRID, SETTLING_LAPS, error_fit, model_carry, phase_slope, preset_for, pump_code,
+                              reference_wave, released, ring_table, sequence, volts_for)
 
 TABLE = [3.40e9, 3.52e9, 3.64e9, 3.76e9, 3.88e9, 4.00e9, 4.12e9]
 
@@ -70,7 +70,7 @@ def test_pump_code_makes_up_for_the_corners_pump_and_capacitor():
     assert gain_weak == pytest.approx(0.142, rel=0.04) and gain_large == pytest.approx(0.142, rel=0.04)
 
 
-def test_reference_step_moves_only_later_edges():
+def test_reference_period_grows_only_after_the_step():
     timing, restart = sequence(250e6, 4)
     plain = reference_wave(timing, 1.2)
     assert plain.startswith("PULSE(0 1.2 1e-09 50p 50p")
@@ -81,7 +81,16 @@ def test_reference_step_moves_only_later_edges():
     shift = rises - edges
     late = edges > restart + 1.5 / 250e6
     assert shift[~late] == pytest.approx(0, abs=1e-15)
-    assert shift[late] == pytest.approx(20e-12, abs=1e-15)
+    assert shift[late] == pytest.approx(20e-12 * np.arange(1, np.sum(late) + 1), abs=1e-15)
+    assert np.diff(rises[late]) == pytest.approx(np.full(np.sum(late) - 1, 4.02e-9), rel=1e-9)
+
+
+def test_carry_comes_from_the_parameters_or_is_zero():
+    assert model_carry({"cap": 2e-12}) == 0
+    assert model_carry({"carry": -0.3}) == -0.3
+    for garbled in (1.5, -1.0, float("nan")):
+        with pytest.raises(MeasureError):
+            model_carry({"carry": garbled})
 
 
 @pytest.mark.parametrize("fref", [187.5e6, 250e6])
