@@ -28,6 +28,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BANDS = 8
 SEGMENT = 6e-9
 SETTLE = 3e-9
+# The transient operating point must also bring vctrl onto the preset through the preset DAC's 10 kOhm
+# and the 2 pF capacitor: with 60 ns it was still 40 mV under the preset at the restart.
 SETTLE_TIME = 120e-9
 BIAS_TOLERANCE = 5e-3
 BIAS_COLUMNS = ("time", "vrep", "vref")
@@ -38,7 +40,9 @@ GRID = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 # of 36 lie within about 1 ps of where 48 left them (3.57 against 2.46 ps at tt and 187.5 MHz).
 SETTLING_CYCLES = 36
 LOCK_CYCLES = 10
-STEP_CYCLES = 10
+# The fit of K holds within 1% of the ten-comparison one over eight at tt and 250 MHz, and each comparison
+# costs about 4% of the transistor run
+STEP_CYCLES = 8
 # The reference's period grows by PERIOD_STEP, so the next reference edge arrives 20 ps late of the natural
 # edge and the loop takes it up as (1 - K)^n. The select allows about 50 ps late.
 PERIOD_STEP = 20e-12
@@ -419,8 +423,7 @@ def main(argv=None):
             print(f"transistor run, cycle {cycle}: phase error {error * 1e12:+.2f} ps")
         if stepped:
             _, after = loop_figures.comparisons(loop_table, fref, vdd, run + LOCK_CYCLES * period)
-            held = float(np.mean(errors[-loop_figures.SETTLED_CYCLES:]))
-            response = loop_figures.step_response(after, held, PERIOD_STEP)
+            lock = errors[-loop_figures.SETTLED_CYCLES:]
             slope = phase_slope(table, start)
             model = model_loop_gain(parameters, code, slope)
             carry = model_carry(parameters)
@@ -428,12 +431,20 @@ def main(argv=None):
                   f"free-ring slope {slope * 1e9:.3f} ns/V, loop gain {model:.3f}, carry {carry:+.3f} "
                   + ("from the corner's parameters" if "carry" in parameters
                      else "(none in the corner's parameters, so 0 is taken)"))
+
+            # The loop is still settling a little when the step comes, so the response is taken against the
+            # errors that the model, fitted to the comparisons in lock, expects without the step
+            loop_figures.check_step(lock, after, PERIOD_STEP, found["settled_error_ps"] * 1e-12)
+            response = loop_figures.step_response(after, loop_figures.without_step(lock, model, carry, len(after)),
+                                                  PERIOD_STEP)
             expected = loop_figures.model_step_response(model, len(response), carry)
             for cycle, share in enumerate(response):
                 print(f"period step, cycle {cycle}: {share:.3f} of the step, model {expected[cycle]:.3f}")
             found["agreement_pct"] = loop_figures.agreement_pct(response, model, carry)
-            fitted, fitted_carry = loop_figures.fit_gain(response, found["settled_error_ps"] * 1e-12 / PERIOD_STEP)
-            print(f"fit to the step response: loop gain {fitted:.4f}, carry {fitted_carry:+.3f}")
+            fitted, fitted_carry, lock_point = loop_figures.fit_gain(lock, after, PERIOD_STEP,
+                                                                     found["settled_error_ps"] * 1e-12)
+            print(f"fit to the comparisons in lock and after the step: loop gain {fitted:.4f}, carry "
+                  f"{fitted_carry:+.3f}, lock point {lock_point * 1e12:+.2f} ps")
             found["gain_fit_error_pct"] = loop_figures.gain_fit_error_pct(fitted, model)
     except (spice.SimulationError, MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)

@@ -16,13 +16,15 @@ SETTLE_COLUMNS = ("time", "ref_pfd", "ring_pfd", "vctrl", "ref_mux", "ring_mux")
 SETTLED_CYCLES = 8
 EDGES_PER_REFERENCE = 16
 
-# Step fit: at least this many comparisons, a first response this many times the settled error, a gain above
-# MINIMUM_GAIN, and a grid of FIT_POINTS a side narrowed by five FIT_ROUNDS times
+# Step fit: at least this many comparisons after the step and in lock before it, a first response this many
+# times the settled error, a gain above MINIMUM_GAIN, and a grid of FIT_POINTS a side narrowed by five
+# FIT_ROUNDS times
 MINIMUM_STEP_CYCLES = 6
+MINIMUM_LOCK_CYCLES = 4
 MINIMUM_GAIN = 0.01
 STEP_MARGIN = 3
-FIT_POINTS = 21
-FIT_ROUNDS = 6
+FIT_POINTS = 15
+FIT_ROUNDS = 5
 
 
 def comparisons(table, fref, vdd, start, stop=None):
@@ -101,13 +103,31 @@ def figures(table, fref, vdd, vcc, start, stop=None):
     }, errors
 
 
-def step_response(errors, lock_point, step):
+def settling_basis(gain, carry, count):
+    """Columns that span the errors of a loop left to itself over COUNT comparisons: a lock point, and the
+    time-step model's own settling from two starting states (span and last error)."""
+    return np.column_stack([np.ones(count)] + [model_analysis.time_step(gain, np.zeros(count + 1), carry, start=span,
+                                                                          last=last)[1]
+                                               for span, last in ((1.0, 0.0), (0.0, 1.0))])
+
+
+def without_step(lock, gain, carry, cycles):
+    """The errors that the loop would have made over CYCLES comparisons after LOCK, with no step: a lock point and
+    the model's own settling fitted to the comparisons in LOCK, carried on."""
+    lock = np.asarray(lock, dtype=float)
+    basis = settling_basis(gain, carry, len(lock) + cycles)
+    coefficients, *_ = np.linalg.lstsq(basis[:len(lock)], lock, rcond=None)
+    return basis[len(lock):] @ coefficients
+
+
+def step_response(errors, baseline, step):
     """Errors after a step of the reference's period, as a share of the step: 1 on the first comparison after
     the period grows by STEP seconds, decaying to 0 as the loop takes it up. A late reference edge makes the
-    ring edge early, so the share is (error - lock point) / -step."""
+    ring edge early, so the share is (error - baseline) / -step, where the baseline is the lock point or the
+    errors that the loop would have made without the step."""
     if step == 0:
         raise MeasureError("a step of zero has no response")
-    return (np.asarray(errors, dtype=float) - lock_point) / -step
+    return (np.asarray(errors, dtype=float) - baseline) / -step
 
 
 def model_step_response(gain, cycles, carry=0.0):
@@ -123,38 +143,50 @@ def agreement_pct(measured, gain, carry=0.0):
     return float(np.max(np.abs(measured - model_step_response(gain, len(measured), carry)))) * 100
 
 
-def fit_gain(measured, floor):
-    """K and the carry c whose step response lies nearest MEASURED in least squares, from a grid that narrows
-    around its best point. FLOOR is the run's own settled error as a share of the step: the first comparison
-    must stand STEP_MARGIN times above it."""
-    measured = np.asarray(measured, dtype=float)
-    if len(measured) < MINIMUM_STEP_CYCLES:
-        raise MeasureError(f"{len(measured)} comparisons after the step, need {MINIMUM_STEP_CYCLES}")
-    if not np.all(np.isfinite(measured)) or not math.isfinite(floor):
-        raise MeasureError("the step response holds a value that is not a number")
-    if measured[0] < STEP_MARGIN * abs(floor):
-        raise MeasureError(f"the step's first response, {measured[0]:.3f} of the step, does not stand "
-                           f"{STEP_MARGIN} times above the settled error ({abs(floor):.3f} of the step)")
+def check_step(lock, after, step, settled):
+    lock, after = np.asarray(lock, dtype=float), np.asarray(after, dtype=float)
+    if len(after) < MINIMUM_STEP_CYCLES or len(lock) < MINIMUM_LOCK_CYCLES:
+        raise MeasureError(f"{len(lock)} comparisons in lock and {len(after)} after the step, need "
+                           f"{MINIMUM_LOCK_CYCLES} and {MINIMUM_STEP_CYCLES}")
+    if not (np.all(np.isfinite(lock)) and np.all(np.isfinite(after)) and math.isfinite(settled)):
+        raise MeasureError("a comparison or the settled error is not a number")
+    departure = (after[0] - np.mean(lock)) / -step
+    if departure < STEP_MARGIN * abs(settled / step):
+        raise MeasureError(f"the step's first response, {departure:.3f} of the step, does not stand {STEP_MARGIN} "
+                           f"times above the settled error ({abs(settled / step):.3f} of the step)")
+    return lock, after
+
+
+def fit_gain(lock, after, step, settled):
+    """K, the carry c and the lock point that explain the comparisons in LOCK and AFTER a step of the reference's
+    period by STEP in least squares: the lock point and the loop's own settling (linear, solved at each K and c)
+    plus the model's response to the step. K and c come from a grid that narrows around its best point. SETTLED
+    is the run's own settled error: the step's first response must stand STEP_MARGIN times above it."""
+    lock, after = check_step(lock, after, step, settled)
+    errors = np.concatenate([lock, after])
 
     def misfit(gain, carry):
         try:
-            return float(np.sum((model_step_response(gain, len(measured), carry) - measured) ** 2))
+            target = errors + np.concatenate([np.zeros(len(lock)), step * model_step_response(gain, len(after), carry)])
+            basis = settling_basis(gain, carry, len(errors))
         except MeasureError:
-            return math.inf
+            return math.inf, 0.0
+        coefficients, *_ = np.linalg.lstsq(basis, target, rcond=None)
+        return float(np.sum((basis @ coefficients - target) ** 2)), float(coefficients[0])
 
     gain, carry = 0.3, 0.0
     gain_span, carry_span = 0.3, 0.7
     for _ in range(FIT_ROUNDS):
         grid = [(misfit(k, c), k, c) for k in np.linspace(gain - gain_span, gain + gain_span, FIT_POINTS)
                 for c in np.linspace(carry - carry_span, carry + carry_span, FIT_POINTS) if k > 0]
-        best, gain, carry = min(grid)
+        (best, lock_point), gain, carry = min(grid, key=lambda item: item[0][0])
         if not math.isfinite(best):
             raise MeasureError("no stable loop fits the step response")
         gain_span, carry_span = gain_span / 5, carry_span / 5
     if not MINIMUM_GAIN < gain < 0.6 - gain_span or abs(carry) > 0.7 - carry_span:
         raise MeasureError(f"the fit ends at the edge of its range (K {gain:.3f}, c {carry:.3f}), so the response "
                            f"does not decay as a loop's")
-    return gain, carry
+    return gain, carry, lock_point
 
 
 def gain_fit_error_pct(fitted, model):

@@ -20,18 +20,19 @@ def check_loop(k, carry=0.0):
                            f"{np.max(np.abs(poles)):.3f}, outside the unit circle")
 
 
-def time_step(k, reference, carry=0.0, start=0.0, edges=EDGES):
+def time_step(k, reference, carry=0.0, start=0.0, edges=EDGES, last=0.0):
     """Run the loop cycle by cycle for reference edge errors x[n]. Returns the output edges [n, k] and the
     natural edge's error e[n] against reference edge n + 1 (one fewer than the cycles).
 
     Lap n starts on the injected edge, x[n] plus the carry c times the last lap's error, and spans P[n], the
     ring's sixteen periods less the nominal. The pump then takes K e[n] off the span. That gives
-    e[n+1] = (1 + c - K) e[n] - c e[n-1] for a still reference. START is P[0]."""
+    e[n+1] = (1 + c - K) e[n] - c e[n-1] for a still reference. START is P[0] and LAST the error of the lap
+    before the first."""
     check_loop(k, carry)
     reference = np.asarray(reference, dtype=float)
     output = np.empty((len(reference), edges))
     errors = np.zeros(max(len(reference) - 1, 0))
-    span, last = start, 0.0
+    span = start
     for cycle in range(len(reference)):
         lap = reference[cycle] + carry * last
         output[cycle] = lap + np.arange(edges) / edges * span

@@ -5,7 +5,8 @@ import pytest
 
 from sulma.edges import MeasureError, crossings, phase_errors, read_table, spread, spur_dbc, worst
 from sulma.loop_figures import (COLUMNS, agreement_pct, count_errors, figures, first_error, fit_gain,
-                                gain_fit_error_pct, model_step_response, settling, step_response)
+                                gain_fit_error_pct, model_step_response, settling, settling_basis, step_response,
+                                without_step)
 
 CASES = "tests/cases"
 
@@ -184,39 +185,62 @@ def test_agreement_with_the_carry():
     assert agreement_pct(response, gain) > 30
 
 
+def synthetic(gain, carry, lock_point=-1e-12, span=0.4e-12, last=-0.5e-12, step=20e-12, lock=8, after=10):
+    """Comparisons of a loop still settling from SPAN and LAST, in lock and then after a period step."""
+    settling = settling_basis(gain, carry, lock + after) @ np.array([lock_point, span, last])
+    settling[lock:] -= step * model_step_response(gain, after, carry)
+    return settling[:lock], settling[lock:]
+
+
 @pytest.mark.parametrize("gain, carry", [(0.135, 0.0), (0.135, -0.33), (0.2, -0.15), (0.1, 0.2)])
 def test_fit_recovers_gain_and_carry(gain, carry):
-    fitted, fitted_carry = fit_gain(model_step_response(gain, 10, carry), 0.1)
-    assert fitted == pytest.approx(gain, abs=1e-4)
-    assert fitted_carry == pytest.approx(carry, abs=1e-3)
-    assert gain_fit_error_pct(fitted, gain) < 0.1
+    lock, after = synthetic(gain, carry)
+    fitted, fitted_carry, lock_point = fit_gain(lock, after, 20e-12, 2e-12)
+    assert fitted == pytest.approx(gain, abs=2e-4)
+    assert fitted_carry == pytest.approx(carry, abs=2e-3)
+    assert lock_point == pytest.approx(-1e-12, abs=0.02e-12)
+    assert gain_fit_error_pct(fitted, gain) < 0.2
 
 
-def test_fit_under_one_picosecond_of_noise():
-    # 1 ps rms on each of ten comparisons after a 20 ps step, twenty seeded draws: K comes back within 0.012
-    # rms (9%) and 0.03 at worst with a carry of -0.33, within 0.008 rms (6%) and 0.02 at worst with none,
-    # and c within 0.1 at worst
+def test_settling_is_taken_off_the_response():
+    # The loop is still settling when the step comes: against the lock errors' mean the response drifts by
+    # about 4% of the step, and against the model's own settling it is the model's step response
+    gain, carry = 0.175, -0.25
+    lock, after = synthetic(gain, carry, span=2e-12, last=-2e-12)
+    exact = step_response(after, without_step(lock, gain, carry, len(after)), 20e-12)
+    assert exact == pytest.approx(model_step_response(gain, len(after), carry), abs=1e-9)
+    assert agreement_pct(step_response(after, np.mean(lock), 20e-12), gain, carry) > 3
+
+
+def test_fit_under_noise():
+    # Ten seeded draws of noise on each of eight comparisons in lock and ten after a 20 ps step. With 1 ps rms
+    # K comes back within 0.015 rms (11%) and 0.04 at worst; with 0.2 ps rms, about the residual of the
+    # transistor run at tt, within 0.006 rms (4%) and 0.01 at worst. c comes back within 0.1.
     random = np.random.default_rng(7)
-    for carry, spread_limit, worst_limit in ((-0.33, 0.012, 0.03), (0.0, 0.008, 0.02)):
-        fits = np.array([fit_gain(model_step_response(0.135, 10, carry) + random.normal(0, 0.05, 10), 0.1)
-                         for _ in range(20)])
-        assert np.sqrt(np.mean((fits[:, 0] - 0.135) ** 2)) < spread_limit
-        assert np.max(np.abs(fits[:, 0] - 0.135)) < worst_limit
-        assert np.max(np.abs(fits[:, 1] - carry)) < 0.1
+    for noise, spread_limit, worst_limit in ((1e-12, 0.015, 0.04), (0.2e-12, 0.006, 0.01)):
+        for carry in (-0.25, 0.0):
+            lock, after = synthetic(0.135, carry)
+            fits = np.array([fit_gain(lock + random.normal(0, noise, 8), after + random.normal(0, noise, 10),
+                                      20e-12, 2e-12)[:2] for _ in range(10)])
+            assert np.sqrt(np.mean((fits[:, 0] - 0.135) ** 2)) < spread_limit
+            assert np.max(np.abs(fits[:, 0] - 0.135)) < worst_limit
+            assert np.max(np.abs(fits[:, 1] - carry)) < 0.1
 
 
 def test_fit_fails_on_a_short_small_or_garbled_response():
-    response = model_step_response(0.135, 10, -0.2)
+    lock, after = synthetic(0.135, -0.2)
     with pytest.raises(MeasureError):
-        fit_gain(response[:5], 0.1)
+        fit_gain(lock, after[:5], 20e-12, 2e-12)
     with pytest.raises(MeasureError):
-        fit_gain(response, 0.4)
+        fit_gain(lock[:3], after, 20e-12, 2e-12)
     with pytest.raises(MeasureError):
-        fit_gain(-response, 0.1)
+        fit_gain(lock, after, 20e-12, 8e-12)
     with pytest.raises(MeasureError):
-        fit_gain(np.where(np.arange(10) == 4, np.nan, response), 0.1)
+        fit_gain(lock, after, -20e-12, 2e-12)
     with pytest.raises(MeasureError):
-        fit_gain(np.ones(10), 0.1)
+        fit_gain(lock, np.where(np.arange(10) == 4, np.nan, after), 20e-12, 2e-12)
+    with pytest.raises(MeasureError):
+        fit_gain(lock, np.full(10, -20e-12), 20e-12, 2e-12)
 
 
 def test_gain_fit_error_in_both_orders():
