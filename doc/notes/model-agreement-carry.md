@@ -35,3 +35,9 @@ carry into the model.
 Open. The row needs either an injection whose carry stays small and linear (the mux and the first stage
 starting a lap the same way whatever the error), or a model of the carry's dependence on the error
 measured from the line's own bench.
+
+The linear carry fits after all once the step model is the right one. In the sign of the design review
+(e(n+1) = (1 + c - K) e(n) - c e(n-1)) the fit above is c = -0.336 and K = 0.095, and a reference
+step's second comparison is c - K, -0.43 against the -0.46 measured, not the 1 - K that the old model
+compared it with. The bench now uses a step of the reference's period, and the model and the fit are
+in doc/notes/model-step-and-fitted-gain.md.
