@@ -61,8 +61,8 @@ pump_match 4.1 against 2.6), so the machine's own speed moved both figures by ab
 ## Loop bench against its time
 
 The loop bench is to take under 10 minutes of wall time and at most 9 CPU-minutes a run. These runs of
-`signoff sim signoff/sulma.toml loop --at fref=250e6` shared the machine with other simulations (a load
-of 6 to 8 on 8 cores), under which the same deck took up to 20% more CPU from one run to the next. The
+`signoff sim signoff/sulma.toml loop --corner CORNER --at fref=FREF` shared the machine with other
+simulations (a load of 4 to 8 on 8 cores), under which the same deck took up to 20% more CPU from one run to the next. The
 table gives each deck's own CPU time from its log, in seconds, and the wall and user time of the whole
 bench from bash's `time`.
 
@@ -72,21 +72,33 @@ bench from bash's `time`.
 | period step, ten comparisons after it (build/signoff/step_tt250) | 26.8 | 49.5 | 11.5 | 27.5 | 142.8 | 140.7 | 198.8 | 369.4 | 10.0 min | 16.1 min |
 | eight comparisons after it (build/signoff/final_tt250) | 25.0 | 47.6 | 10.7 | 25.0 | 127.6 | 126.8 | 170.6 | 321.3 | 8.7 min | 14.3 min |
 
-The search and settling decks of all three runs are the same files, so their spread is the machine's
-load. The transistor run now stops two comparisons after the period step sooner, which is about 8% of
-its transient. Nothing else was cut, because every other candidate we tried moved a figure or stopped
-the run:
+With this change the other runs took:
+
+| run | band | table | pump | PFD | search a | search b | settling | transistor | wall | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 250 MHz (build/signoff/final_ss250) | 21.8 | 37.7 | 8.9 | 22.1 | 109.0 | 106.0 | 150.0 | 252.3 | 7.0 min | 11.8 min |
+| tt, 187.5 MHz (build/signoff/final_tt187) | 23.9 | 45.1 | 9.7 | | 146.3 | 148.5 | 214.2 | 254.6 | 7.9 min | 14.1 min |
+| ss, 187.5 MHz (build/signoff/final_ss187) | 20.2 | 35.1 | 8.2 | | 109.5 | 110.2 | 207.6 | 220.8 | 6.5 min | 11.9 min |
+
+At ff and 250 MHz (build/signoff/final_ff250) the second search run stopped at its operating point, as
+before, after 4.0 minutes.
+
+The search and settling decks of the three tt runs at 250 MHz are the same files, so their spread is
+the machine's load. The transistor run now stops two comparisons after the period step sooner, which is
+about 8% of its transient. Nothing else was cut, because every other candidate we tried moved a figure
+or stopped the run. The first attempt was a whole bench run at tt and 250 MHz, whose folder a later run
+overwrote, and the others ran single decks of build/signoff/before_tt250 in the folders named:
 
 | attempt | result |
 |---|---|
 | transient operating point of 60 ns instead of 120 ns | the bias check passed (0.26 mV), but vctrl was still 40 mV under the preset at the restart (0.607 against 0.647 V in search_a at tt), which moved the held errors by 16 to 21 ps, because vctrl settles on the preset through 10 kOhm into 2 pF |
-| settling run with a 10 ps time step limit | stopped at 35 ns with a time step too small in an edge gate's HBT |
-| settling run with an 8 ps limit | ran in 132 s against 230 s, but its first error moved from 58.15 to 54.25 ps and its settled error from 0.42 to 0.27 ps |
-| operating point with a 100 ps step | the operating point failed (NaN in the bias cell) |
+| settling run with a 10 ps time step limit (build/exp/settle10p) | stopped at 35 ns with a time step too small in the reference edge gate's HBT, as the settling run of the bench run above did |
+| settling run with an 8 ps limit (build/exp/settle8p) | ran in 132 s against 230 s, but its first error moved from 58.15 to 54.25 ps and its settled error from 0.42 to 0.27 ps |
+| search run's operating point with a 100 ps step (build/exp/op100p) | the operating point failed (NaN in the bias cell) |
 
-So the bench meets neither aim on this machine under this load: 8.7 minutes of wall time is under 10,
-but 14.3 CPU-minutes is over 9. On the quieter machine of the figures above, where the same bench took
-10.9 CPU-minutes, we estimate the cut at about 20 s, which leaves about 10.6. At 187.5 MHz there is no
-step and nothing was cut. The remaining candidates are the
-settling run's 36 cycles, which at tt settle within 0.5 ps by the 28th, and a shorter operating point
-with vctrl preset at once, for example through the preset DAC's own output once it is wired in.
+So on this machine under this load every run met the wall-time aim (6.5 to 8.7 minutes) and none the
+CPU aim (11.8 to 14.3 CPU-minutes against 9). On the quieter machine of the figures above, where the
+same bench took 10.9 CPU-minutes, we estimate the cut at about 20 s, which leaves about 10.6. At
+187.5 MHz there is no step and nothing was cut. The remaining candidates are the settling run's 36
+cycles, which at tt settle within 0.5 ps by the 28th, and a shorter operating point with vctrl brought
+onto the preset at once, for example through the preset DAC's own output once it is wired in.

@@ -62,10 +62,11 @@ below with this change.
 | corner, run | step | model K, c | response, first four comparisons | agreement | fitted K, c | fit error |
 |---|---|---|---|---|---|---|
 | tt, before_tt250 | 20 ps of phase | 0.175, none | 0.993, -0.523, 0.025, -0.193 | 134.7% | | |
+| ss, CI's clean-clone run of ddb6816 | 20 ps of phase | | | 91.9% | | |
 | tt, step_tt250 | 20 ps of period | 0.175, 0 | 0.993, 0.542, 0.536, 0.433 | 28.2% | 0.207, -0.251 | 18.1% |
 | tt, final_tt250 | 20 ps of period | 0.175, 0 | 1.039, 0.593, 0.591, 0.491 | 23.1% | 0.1767, -0.247 | 0.78% |
 | ss, step_ss250 | 20 ps of period | 0.157, 0 | 1.127, 1.042, 0.897, 0.752 | 19.9% | 0.1343, +0.166 | 14.6% |
-| ss, final_ss250 | 20 ps of period | SS_MODEL | SS_RESPONSE | SS_AGREEMENT | SS_FIT | SS_ERROR |
+| ss, final_ss250 | 20 ps of period | 0.157, 0 | 1.126, 1.041, 0.896, 0.751 | 19.8% | 0.1522, +0.149 | 3.19% |
 
 step_tt250 and step_ss250 took the response against the mean of the lock errors and fitted it alone,
 and the fit read the loop's own settling as a faster decay. The same tables taken the new way give
@@ -77,12 +78,14 @@ At ff the bench gives no figure, because the second held search run stops at its
 time step too small in the bias cell's Q3 (build/signoff/final_ff250), as before this change (pending,
 lock_corners).
 
-The loop gain fitted from the transistor response lies within 1% of the model's at tt and 3% at ss.
+The loop gain fitted from the transistor response lies within 0.8% of the model's at tt and 3.2% at ss.
 So the model's K, built from the measured pump law, capacitor, charge gain and free-ring slope, is
-the transistor loop's. The agreement row still misses at tt, and only because the model has no carry
-yet. The carry the fit finds is -0.25 at tt and +0.15 at ss, so it changes sign between the corners.
-With c = -0.25 in the model, the tt response above lies within 3.6% of the model's (worked from the
-run's table with the bench's own code, not a bench figure). Once the line's own bench measures c at
+the transistor loop's. The agreement row still misses at tt (23.1%) and meets at ss by 0.2%, and at
+tt only because the model has no carry yet. The carry the fit finds is -0.25 at tt and +0.15 at ss, so it changes sign between the corners.
+With c = -0.25 in the model the tt response above lies within 3.6% of the model's, and with c = +0.15
+the ss response within 12.1%, where the first comparison after the step reads 1.126 of the step against
+the model's 1 for any K and c. These two were worked from the runs' tables with the bench's own code and
+are not bench figures. Once the line's own bench measures c at
 each corner, the bench reads it from the corner's parameters and the agreement row is held against it.
 
 The model bench's bandwidth and peaking now take the carry from the parameter file as well. With the
