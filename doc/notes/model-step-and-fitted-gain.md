@@ -54,10 +54,10 @@ and the free ring's slope, as before. The model's c is read from the corner's pa
 
 ## Figures
 
-Runs of `signoff sim signoff/sulma.toml loop --corner CORNER --at fref=250e6`, in
-build/signoff/before_tt250 (the phase step, before this change), build/signoff/step_tt250 (ten
-comparisons after a period step, with the lock point taken as the lock errors' mean), and the runs named
-below with this change.
+The runs are `signoff sim signoff/sulma.toml loop --corner CORNER --at fref=250e6`, each in the
+folder of build/signoff/ that the table names: before_tt250 with the phase step before this change,
+step_tt250 and step_ss250 with the period step and the first form of the fit, and final_tt250 and
+final_ss250 with this change as committed.
 
 | corner, run | step | model K, c | response, first four comparisons | agreement | fitted K, c | fit error |
 |---|---|---|---|---|---|---|
@@ -81,14 +81,25 @@ lock_corners).
 The loop gain fitted from the transistor response lies within 0.8% of the model's at tt and 3.2% at ss.
 So the model's K, built from the measured pump law, capacitor, charge gain and free-ring slope, is
 the transistor loop's. The agreement row still misses at tt (23.1%) and meets at ss by 0.2%, and at
-tt only because the model has no carry yet. The carry the fit finds is -0.25 at tt and +0.15 at ss, so it changes sign between the corners.
-With c = -0.25 in the model the tt response above lies within 3.6% of the model's, and with c = +0.15
-the ss response within 12.1%, where the first comparison after the step reads 1.126 of the step against
-the model's 1 for any K and c. These two were worked from the runs' tables with the bench's own code and
-are not bench figures. Once the line's own bench measures c at
-each corner, the bench reads it from the corner's parameters and the agreement row is held against it.
+tt only because the model has no carry yet. The carry the fit finds is -0.25 at tt and +0.15 at ss, so
+it changes sign between the corners. With c = -0.25 in the model the tt response above lies within 3.6%
+of the model's, and with c = +0.15 the ss response within 12.1%, where the first comparison after the
+step reads 1.126 of the step against the model's 1 for any K and c. These two were worked from the
+runs' tables with the bench's own code and are not bench figures. Once the line's own bench measures c
+at each corner, the bench reads it from the corner's parameters and the agreement row is held against
+it.
 
 The model bench's bandwidth and peaking now take the carry from the parameter file as well. With the
 carry of 0 that the model bench writes until it is measured, the peaking is the same as before and the
 bandwidth is the exact corner. At K = 0.135 the fit's carries would give 2.0 dB of peaking (-0.25, tt)
 and 0.65 dB (+0.15, ss), against the specification's 0.5 dB.
+
+## The real-number model
+
+`model/sulma_line.sv` puts the carry on the first period after an injected edge: that period is longer
+by `carry` times the last lap's error (natural edge less reference edge). Putting it on the injected edge
+itself would need that edge to move back in time for a late natural edge. `model/sulma_parameters.sv`
+requires the key, so a parameter file without it stops the run, and the model bench writes 0 until the
+carry is measured. With 0 the logic bench still gives 0 failures over its 18 cases and one listed miss,
+and tb_lock with the typical file prints the same lock time, vctrl and K as the model before this
+change at 187.5 and 250 MHz. With -0.3 it locks at 250 MHz in the same time.
