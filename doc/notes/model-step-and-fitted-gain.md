@@ -102,4 +102,7 @@ itself would need that edge to move back in time for a late natural edge. `model
 requires the key, so a parameter file without it stops the run, and the model bench writes 0 until the
 carry is measured. With 0 the logic bench still gives 0 failures over its 18 cases and one listed miss,
 and tb_lock with the typical file prints the same lock time, vctrl and K as the model before this
-change at 187.5 and 250 MHz. With -0.3 it locks at 250 MHz in the same time.
+change at 187.5 and 250 MHz. With -0.3 it locks at 250 MHz in the same time. The model bench at tt
+(`signoff sim signoff/sulma.toml model --corner tt`, build/signoff/model_tt) wrote `carry 0` and gave a
+lock time of 9.27 us, bandwidths of 4.275 and 6.045 MHz and 0.482 dB of peaking, against 4.27, 6.03 and
+0.48 in the README, the bandwidths now being the exact corners.
