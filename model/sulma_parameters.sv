@@ -158,6 +158,8 @@ module sulma_parameters;
              file_name);
     if (preset_high <= preset_low)
       $fatal(1, "model parameters: %s: preset_high is not above preset_low", file_name);
+    if (carry <= -1.0 || carry >= 1.0)
+      $fatal(1, "model parameters: %s: carry %f is outside -1 to 1", file_name, carry);
     loaded = 1;
   endtask
 
