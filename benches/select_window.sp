@@ -99,7 +99,7 @@ xsel_rp sele_p 0 0 rppd w=1e-6 l=9.3e-6 m=2 b=0
 xsel_rn sele_n 0 0 rppd w=1e-6 l=9.3e-6 m=2 b=0
 
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 
@@ -128,7 +128,7 @@ foreach period 250e-12 333.33e-12
   let tau = tperiod / 8
   let first = 2n + 7 * tau + 12.5p + 15 * tperiod
   let stop = first + 90 * tperiod
-  tran 1p $&stop 0 5p
+  tran 1p $&stop 0 10p
 
   let sel = v(sel_p) - v(sel_n)
   let win = v(win_p) - v(win_n)
