@@ -55,10 +55,15 @@ xload3 t3_p t3_n vbn vcc 0 tap_load
 
 .csparam supply = {vdd}
 
+.options klu
 .control
 set num_threads=1
 save v(t3_p) v(t3_n)
 
+* Band 0 at 0.3 V gets the full 10 ns, which 1.4 GHz at ss needs. Every later run stops 0.5 ns plus
+* 16 periods of the last 0.3 V frequency after the start. That still holds the 14th rise at 0.9 V in the
+* same band and at 0.3 V in the next band up, since both run faster.
+set stop = 10n
 foreach band 0 1 2 3 4 5 6 7
   let level = supply * ($band % 2)
   alter vbit0 dc = $&level
@@ -68,22 +73,20 @@ foreach band 0 1 2 3 4 5 6 7
   alter vbit2 dc = $&level
 
   alter vcontrol dc = 0.3
-  tran 2.5p 10n 0 2.5p
+  tran 2.5p $stop 0 2.5p
   meas tran first when v(t3_p)=v(t3_n) rise=4
   meas tran last when v(t3_p)=v(t3_n) rise=14
   let low = 10 / (last - first) / 1e9
   set low$band = "$&low"
   set lowest = "$&low"
-
-  alter vcontrol dc = 0.6
-  tran 2.5p 10n 0 2.5p
-  meas tran first when v(t3_p)=v(t3_n) rise=4
-  meas tran last when v(t3_p)=v(t3_n) rise=14
-  let middle = 10 / (last - first) / 1e9
-  set centre = "$&middle"
+  let stop = 0.5n + 16 * (last - first) / 10
+  if stop gt 10n
+    let stop = 10n
+  end
+  set stop = "$&stop"
 
   alter vcontrol dc = 0.9
-  tran 2.5p 10n 0 2.5p
+  tran 2.5p $stop 0 2.5p
   meas tran first when v(t3_p)=v(t3_n) rise=4
   meas tran last when v(t3_p)=v(t3_n) rise=14
   let high = 10 / (last - first) / 1e9
@@ -92,7 +95,6 @@ foreach band 0 1 2 3 4 5 6 7
   let gain = (high - $lowest) / 0.6
   let period_gain = (1 / $lowest - 1 / high) / 0.6 * 1e3
   echo f_b{$band}_0p3_ghz = $lowest
-  echo f_b{$band}_0p6_ghz = $centre
   echo f_b{$band}_0p9_ghz = $&high
   echo kvco_b{$band}_ghz_per_v = $&gain
   echo kdl_b{$band}_ps_per_v = $&period_gain
