@@ -133,6 +133,7 @@ Vc6 c6 0 0
 .csparam supply_cc = {vcc}
 .csparam supply_dd = {vdd}
 
+.options klu
 .control
 set num_threads=1
 option method=trap
