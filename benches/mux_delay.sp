@@ -106,6 +106,7 @@ xload3 t3_p t3_n vbn_ring vcc 0 tap_load
 .csparam high_level = {vcc}
 .csparam low_level = {vcc-0.3}
 
+.options klu
 .control
 set num_threads=1
 set tail_vre_min = 10
@@ -129,6 +130,11 @@ foreach tenths 3 6 9
     set tail_vre_min = $&tail_vre
   end
 
+  * delays at 0.6 V only, since no row reads them
+  if $tenths ne 6
+    destroy all
+    continue
+  end
   tran 2p 3n 0 2p
 
   meas tran ring_in_rise when v(ring_p)=v(ring_n) rise=2
