@@ -68,8 +68,9 @@ let second_ua = 0
 let pair_mw = 0
 let reset_low_mv = 0
 
-* 4 GHz first, it also gives the timing figures
-foreach f 4e9 1e9 2e9 3e9 5e9 5.5e9 6.5e9 8e9
+* 4 GHz first, it also gives the timing figures. The sweep starts at 2 GHz, well below the 3.0 to
+* 4.0 GHz of lock, because 1 GHz alone took a third of the run time.
+foreach f 4e9 2e9 3e9 5e9 5.5e9 6.5e9 8e9
   alterparam freq=$f
   reset
   let fnow = $f
