@@ -65,6 +65,7 @@ xload1 t1_p t1_n vbn vcc 0 tap_load
 xload2 t2_p t2_n vbn vcc 0 tap_load
 xload3 t3_p t3_n vbn vcc 0 tap_load
 
+.options klu
 .control
 set num_threads=1
 * the small-step cases resolve vld to well under 0.1 mV
@@ -115,7 +116,7 @@ while index < length(case_band)
   alterparam control_time = 250n
   alterparam control_edge = $&edge
   reset
-  tran 50p 300n 0 50p
+  tran 50p 300n 0 100p
   set name = case{$&index}
   let error = abs(v(xv2i.vrep) - v(xv2i.vref))
 
