@@ -173,8 +173,8 @@ are each caught by the bench.
 | highest frequency of band 7 | at least 4.0 GHz | 6.35 | 5.03 | 7.69 GHz | tuning |
 | smallest overlap of adjacent bands | at least 5% | 8.7 | 6.8 | 9.2% | tuning |
 | load gate settled after a 10 mV vctrl step | at most 5 ns | 4.08 | 7.81 | 2.63 ns | v2i_settle (ss open) |
-| window rise ahead of the natural edge, 4 / 3 GHz | one delay | 84.8 / 136.2 | 59.1 / 109.2 | 104.4 / 155.5 ps | select_window |
-| backstop after the natural edge, 4 / 3 GHz | 50 ps plus one delay | 224.2 / 214.0 | 309.9 / 297.6 | 162.1 / 152.6 ps | select_window |
+| window rise ahead of the natural edge, 4 / 3 GHz | one delay | 84.5 / 135.9 | 59.0 / 109.0 | 103.7 / 154.6 ps | select_window |
+| backstop after the natural edge, 4 / 3 GHz | 50 ps plus one delay | 224.3 / 214.0 | 310.0 / 297.5 | 162.6 / 153.6 ps | select_window |
 | gate latency difference on one arming signal | within 1 ps | 0.18 | 0.78 | 0.04 ps | gate_latency |
 | mux tail emitter drop, lowest, bands in use and band 2 | at least 0.2 V | 0.295 | 0.241 | 0.272 V | mux_delay |
 | preset DAC at code 0 / 31 | 0.28 to 0.32 / 0.88 to 0.92 V | 0.312 / 0.898 | 0.310 / 0.888 | 0.313 / 0.900 V | preset_dac |

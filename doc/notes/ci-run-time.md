@@ -57,3 +57,87 @@ CPU-minutes. Its figures are the same as the first run's but for the offset benc
 and it adds two logic faults of a few seconds each. Every deck took about 1.5 times the CPU of the first
 run (the six loop runs 93.5 against 57 CPU-minutes, the charge bench 9.5 against 6 minutes a corner,
 pump_match 4.1 against 2.6), so the machine's own speed moved both figures by about half between the runs.
+
+## Block benches
+
+The block benches were run before and after each change with `signoff sim signoff/sulma.toml BENCH
+--corner C -j 1`, at tt and at the corner where their rows bind, two at a time beside other simulations
+on the shared machine. The runs before used a copy of commit 98f6ab1 with the same netlists. CPU is the
+user time of the whole command and wall its elapsed time, both in minutes. Each run is one ngspice, so the
+two differ only where the machine was full.
+
+| bench | corner | CPU before | CPU after | wall before | wall after |
+|---|---|---|---|---|---|
+| select_window | tt | 9.3 | 3.4 | 9.4 | 3.5 |
+| select_window | ss | 7.9 | 2.8 | 8.0 | 2.8 |
+| tuning | tt | 4.2 | 1.5 | 5.1 | 1.5 |
+| tuning | ss | 4.4 | 1.7 | 4.5 | 1.7 |
+| power | tt | 3.4 | 2.0 | 3.4 | 2.0 |
+| mux_delay, 25 and -40 C | tt | 3.4 | 2.1 | 3.4 | 2.1 |
+| mux_delay, 25 and -40 C | ss | 3.1 | 1.6 | 3.1 | 1.6 |
+| div2_range | tt | 1.3 | 1.0 | 1.3 | 1.0 |
+| div2_range | ss | 1.2 | 0.7 | 1.2 | 0.7 |
+| v2i_settle | tt | 1.3 | 0.7 | 1.3 | 0.7 |
+| v2i_settle | ss | 1.5 | 0.7 | 1.5 | 0.7 |
+| pfd_charge | tt | 13.3 | unchanged | 13.3 | unchanged |
+| pfd_charge | ff | 12.5 | unchanged | 13.0 | unchanged |
+| pump_match | tt | 4.3 | unchanged | 4.3 | unchanged |
+| pfd_reset | tt | 2.4 | unchanged | 2.4 | unchanged |
+| pfd_reset | ss | 2.6 | unchanged | 2.6 | unchanged |
+| mux_mismatch, samples 1 to 3 | tt | 3.7 | unchanged | 3.7 | unchanged |
+
+At tt the nine block benches took 43.0 CPU-minutes before and 30.6 after. With the same saving at ss and
+ff they take about 92 CPU-minutes over the three corners in place of about 130, and the offset bench's 30
+samples add about 37. That is well above the aim of 45 for all of them together, mostly because
+pfd_charge takes 13 minutes a corner and could not be shortened without moving its figures (below).
+
+What changed:
+
+- select_window: the KLU solver and a 10 ps step limit in place of 5 ps. Every figure stays within
+  0.6 ps at tt (sel_after_ref_4g_ps 81.88 against 82.47 ps) and within 0.35 ps at ss. Before, the two
+  operating points took about 160 of the 560 s at tt. The direct solution and gmin stepping fail there
+  and the transient operating point succeeds. Skipping the two (`optran 0 0 1`) cut an operating point
+  from 79 to 44 s with the old solver, but by only about 2 s with KLU, which alone took it to 37 s, so
+  that was left out.
+- tuning: KLU, no runs at 0.6 V (no row reads them), and every run after the first stops 0.5 ns plus 16
+  periods of the last 0.3 V frequency after the start. Every figure is the same to the printed digit at
+  tt and ss.
+- power: KLU. Every figure is the same to the printed digit.
+- mux_delay: KLU, and the delay transient at 0.6 V only, since no row reads the delays at 0.3 and
+  0.9 V. The rows' figures and the delays at 0.6 V are the same to the printed digit at tt and ss, at
+  25 C and at -40 C.
+- div2_range: the sweep starts at 2 GHz instead of 1 GHz, which alone took a third of the run. The
+  printed div2_fmin_ok_ghz is now 2 (the lowest tried), and every other figure is unchanged.
+- v2i_settle: KLU and a 100 ps step limit in place of 50 ps. Every figure moves by under 0.02 ns
+  (step_ns 4.0836 against 4.0801 ns at tt, 7.8053 against 7.8057 ns at ss).
+
+The changed benches also ran once at ff after the change, and every row held there: select_window
+(window lead 103.7 / 154.6 ps, backstop 162.6 / 153.6 ps, 2.9 minutes), tuning (2.80 to 7.69 GHz,
+overlap 9.23%, 1.0 minute), mux_delay (emitter drop 0.272 V, 2.3 minutes), div2_range (8 GHz, 0.9
+minutes) and v2i_settle (step 2.62 ns, 0.6 minutes). The corner crossings (`make crossings`) were not run
+with KLU.
+
+## What was tried on the block benches and dropped
+
+- pfd_charge with a 10 ps step limit and without the +2 and -2 ps cycles (no row reads them) took 4.6
+  instead of 13.3 minutes at tt, but the net charge at zero offset moved from -19.68 to -19.06 ps and the
+  gains at 5 and 10 ps by up to 17%. With the 5 ps limit and without those two cycles (8.1 minutes) the
+  net charge at zero stayed within 0.002 ps, but gain_low went from 0.785 to 0.859 and gain_high from
+  1.202 to 1.140. Each gain is taken against a straight line between the two zero cycles, drawn by cycle
+  number, and at code 32 and 0.6 V the zero drifts by -2.85 ps of Icp over the run. Taking two cycles out
+  moves that line under the 5 ps cycles by about half a picosecond, a tenth of their charge. The figures
+  at 5 ps therefore depend on where each offset sits in the run, which is worth knowing before the pair
+  is judged on them. The bench is unchanged. KLU made its first 10 ns slower.
+- pump_match with a 20 ps step limit in place of 10 ps took 2.7 instead of 4.3 minutes at tt, but the net
+  charge of the equal 500 ps pulses moved by about one point of a pulse (+1.67 to +0.67% at 0.3 V). With
+  KLU the transient stopped at 490 ns with too small a time step in the bias cell's Q1. It is unchanged.
+- pfd_reset with a 4 ps and a 2 ps step limit stopped at tt with too small a time step on the bias cell's
+  supply (at 33.0 and 17.0 ns), so it keeps 1 ps. KLU gave the same figures at tt, ss and ff and saved
+  10% at tt and 3% at ss, which was not worth the risk, since KLU stopped pump_match on the same pump
+  and bias cells. It is unchanged.
+- div2_range with KLU took as long as without it.
+- The offset bench spends about 3 s of each deck on start-up and the operating point and the rest on
+  the transient. Sample 2 took 20.0 s for the rough deck and 15.1 to 18.2 s for each fine deck, and
+  samples 1 to 3 averaged 73.6 s (sample 1 ran one more deck). KLU made a fine deck 4% faster (14.7
+  against 15.3 s), and the step limit can't go up (see the note on the offset bench in sign-off), so
+  the bench is unchanged at about 1.2 CPU-minutes a sample, against the aim of 0.6.
