@@ -270,7 +270,7 @@ vstatic_dn_84 vstatic_dn_84 force_6 0
 .control
 set num_threads=1
 option method=trap reltol=1e-4
-* only what the figures read, since storing every node of the ten pumps took a fifth of the run
+* only what the figures read, since storing every node of the ten pumps took over a third of the run
 save v(vdd) i(vmeter_32_3) i(vmeter_32_6) i(vmeter_32_9) i(vmeter_84_3) i(vmeter_84_6) i(vmeter_84_9) v(up_32_3) v(up_32_6) v(up_32_9) v(up_84_3) v(up_84_6) v(up_84_9) v(dn_32_3) v(dn_32_6) v(dn_32_9) v(dn_84_3) v(dn_84_6) v(dn_84_9) i(vstatic_up_32) i(vstatic_dn_32) i(vstatic_up_84) i(vstatic_dn_84)
 
 let tstop = 61n

@@ -79,20 +79,25 @@ two differ only where the machine was full.
 | div2_range | ss | 1.2 | 0.7 | 1.2 | 0.7 |
 | v2i_settle | tt | 1.3 | 0.7 | 1.3 | 0.7 |
 | v2i_settle | ss | 1.5 | 0.7 | 1.5 | 0.7 |
-| pfd_charge | tt | 13.3 | unchanged | 13.3 | unchanged |
-| pfd_charge | ff | 12.5 | unchanged | 13.0 | unchanged |
+| pfd_charge | tt | 13.3 | 7.5 | 13.3 | 7.4 |
+| pfd_charge | ff | 12.5 | 7.9 | 13.0 | 7.9 |
 | pump_match | tt | 4.3 | unchanged | 4.3 | unchanged |
+| pump_match | ss | 3.9 | unchanged | 3.9 | unchanged |
 | pfd_reset | tt | 2.4 | unchanged | 2.4 | unchanged |
 | pfd_reset | ss | 2.6 | unchanged | 2.6 | unchanged |
 | mux_mismatch, samples 1 to 3 | tt | 3.7 | unchanged | 3.7 | unchanged |
 
-At tt the nine block benches took 43.0 CPU-minutes before and 30.6 after. With the same saving at ss and
-ff they take about 92 CPU-minutes over the three corners in place of about 130, and the offset bench's 30
-samples add about 37. That is well above the aim of 45 for all of them together, mostly because
-pfd_charge takes 13 minutes a corner and could not be shortened without moving its figures (below).
+At tt the nine block benches took 43.0 CPU-minutes before and 24.8 after. With the same saving at ss and
+ff they take about 75 CPU-minutes over the three corners in place of about 130, and the offset bench's 30
+samples add about 37. That is still well above the aim of 45 for all of them together. pfd_charge keeps
+7.5 minutes a corner, since neither a coarser step nor fewer cycles left its figures in place (below),
+and the offset bench is unchanged.
 
 What changed:
 
+- pfd_charge: the deck saves only the vectors that its figures read. It had kept every node of its ten
+  pumps at every time point (over 300 MB by 10 ns). Every figure is the same to the printed digit at tt
+  and ff.
 - select_window: the KLU solver and a 10 ps step limit in place of 5 ps. Every figure stays within
   0.6 ps at tt (sel_after_ref_4g_ps 81.88 against 82.47 ps) and within 0.35 ps at ss. Before, the two
   operating points took about 160 of the 560 s at tt. The direct solution and gmin stepping fail there
@@ -127,7 +132,11 @@ with KLU.
   number, and at code 32 and 0.6 V the zero drifts by -2.85 ps of Icp over the run. Taking two cycles out
   moves that line under the 5 ps cycles by about half a picosecond, a tenth of their charge. The figures
   at 5 ps therefore depend on where each offset sits in the run, which is worth knowing before the pair
-  is judged on them. The bench is unchanged. KLU made its first 10 ns slower.
+  is judged on them. Both were dropped. KLU made its first 10 ns slower.
+- Saving only the vectors that the figures read gave no gain that stood out from the machine's spread
+  in pump_match (3.8 and 4.4 minutes at tt and ss against 4.3 and 3.9 before), select_window, pfd_reset,
+  power and mux_delay (the last three ran 13 to 24% slower with it), whose circuits are far smaller than
+  pfd_charge's, so only pfd_charge has it.
 - pump_match with a 20 ps step limit in place of 10 ps took 2.7 instead of 4.3 minutes at tt, but the net
   charge of the equal 500 ps pulses moved by about one point of a pulse (+1.67 to +0.67% at 0.3 V). With
   KLU the transient stopped at 490 ns with too small a time step in the bias cell's Q1. It is unchanged.
@@ -139,5 +148,5 @@ with KLU.
 - The offset bench spends about 3 s of each deck on start-up and the operating point and the rest on
   the transient. Sample 2 took 20.0 s for the rough deck and 15.1 to 18.2 s for each fine deck, and
   samples 1 to 3 averaged 73.6 s (sample 1 ran one more deck). KLU made a fine deck 4% faster (14.7
-  against 15.3 s), and the step limit can't go up (see the note on the offset bench in sign-off), so
+  against 15.3 s), and the step limit can't go up (note 'mux_mismatch: the injection offset in sign-off'), so
   the bench is unchanged at about 1.2 CPU-minutes a sample, against the aim of 0.6.
