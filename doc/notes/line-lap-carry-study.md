@@ -97,7 +97,7 @@ The mux and its loads are unchanged. Before this goes into a cell, the stage's g
 
 - Power. The 200 Ohm candidate draws 5.62 mA at tt (1.21 times the base line) and 6.22 mA at ff (1.45 times the base's 4.29 mA). At ss it draws 5.54 mA, 1.10 times the base's 5.02 mA (study_base_ss, a run of the carry alone, which gave the figures of the existing note). Of all the hysteresis candidates only the 200 mV one with the cross pair on the tail stayed under the base (0.88 at tt), and it fails the tuning at ss and ff. A 200 mV version of the fixed-current candidate would draw less, but its operating point failed at tt with both nodesets (study_fix_r200_s200_tt, study_fix_r200_s200_n95_tt).
 - Tuning. The 200 Ohm candidate spans 1.94 to 6.61 GHz at tt and 2.36 to 7.92 GHz at ff. At ss band 0 at 0.3 V runs under about 1.3 GHz and band 7 at 0.9 V stops, so the band 7 end fails there, although band 5 reaches 4.19 GHz at 0.6 V. Band overlap was not checked, and the band DAC will need new currents.
-- Swing of the mux. The mux keeps its loads and takes its swing from the same replica, whose target now includes the cross pair's current. Its parked output fell to 0.12 V differential at tt, about the stage's threshold h (600 uA times 200 Ohm), and it swings 0.21 V peak to peak while running. We tried the mux's loads at half width with its capacitors at half their area, which doubles its swing at about the same time constant (study_fix_r200_mux_tt). The line then ran in band 2 at 0.574 V on 5.11 mA (1.10 times the base), with band ends of 2.59 and 7.41 GHz and park slips of 7.8, 11.9 and 14.9 ps, but the carry fell back to -0.106 with points of -0.077 / -0.089 / -0.188 / -0.128. With the mux's capacitors removed as well (study_fix_r200_mux0_tt) the ring ran too fast for the bands: 4.08 GHz in band 0 at 0.6 V and 3.41 GHz at 0.3 V, so the search stopped without a carry figure. The mux without hysteresis keeps most of the remaining memory, and it needs a cross pair of its own or a swing of its own before the stage is used.
+- Swing of the mux. The mux keeps its loads and takes its swing from the same replica, whose target now includes the cross pair's current. Its parked output fell to 0.12 V differential at tt, about the stage's threshold h (600 uA times 200 Ohm), and it swings 0.21 V peak to peak while running. We tried the mux's loads at half width with its capacitors at half their area, which doubles its swing at about the same time constant (study_fix_r200_mux_tt). The line then ran in band 2 at 0.574 V on 5.11 mA (1.10 times the base), with band ends of 2.59 and 7.41 GHz and park slips of 7.8, 11.9 and 14.9 ps, but the carry fell back to -0.106 with points of -0.077 / -0.089 / -0.188 / -0.128. With the mux's capacitors removed as well (study_fix_r200_mux0_tt) the ring ran too fast for the bands: 4.08 GHz in band 0 at 0.6 V and 3.41 GHz at 0.3 V, so the search stopped without a carry figure. A cross pair on the mux's outputs alone (npn13G2 Nx=1, tail Nx=3 on vbn with rppd m=3, about 300 uA, no degeneration, study_fix_r200_muxx_tt) raised its swing but gave a carry of -0.061 with points of -0.041 / -0.051 / -0.139 / -0.075, park slips of 2.8, 4.0 and 8.1 ps and 6.09 mA. The mux without hysteresis keeps most of the remaining memory, and a mux that keeps enough swing without bringing the carry back was not found.
 - Start. The fixed-current candidates need a nodeset on vbn in simulation. A cell version must load vbn's follower less, or take the cross pair's current from a reference of its own, and the bias cell's start must be checked again ('Bias cell at ff and -40 C', 'Time step too small in the bias cell at ff').
 - Select. At ss the +5 and +20 ps points depend on when the select returns. The select cell closes about 109 ps after a reference that is the later edge at ss ('Select closed too slowly by the reference gate', section 'Fix'), later than the bench's 80 ps. With this stage it would have to close 60 to 70 ps after the later edge at ss, and with little spread.
 - Noise. Jitter and phase noise were not simulated. A stage with hysteresis switches on a flatter part of its input's edge, so each stage's noise will rise, and the noise budget needs a run before any cell is changed.
