@@ -319,8 +319,12 @@ whose fix is not built yet name their key in ``signoff/pending``.
      - The phase-step row holds the transistor response against (1 - K)^n, the response to a step of
        the feedback path's time error, not to a reference step.
      - serious
-     - Not built yet.
-     - pending ``model_agreement``
+     - ``sulma/model_analysis.py`` holds one time-step model of the loop with the injection's carry c,
+       e(n+1) = (1 + c - K) e(n) - c e(n-1). The step responses, the jitter transfer (its z-transform),
+       the bandwidth and the peaking all come from it, and the tests hold the transfer against a direct
+       run of the same model. The loop bench now takes a 20 ps step of the reference's period, which
+       returns as (1 - K)^n with no carry (doc/notes/model-step-and-fitted-gain.md).
+     - ``loop`` row model_agreement at 250 MHz (pending); tests/test_model_analysis.py
    * - 26
      - A reset of 51 to 96 ps gives pulses that peak near 1.1 V, so the dummy switches stay partly on
        and the PFD and pump deliver 1.75 to 2.40 times Icp times the offset near lock.
@@ -352,15 +356,27 @@ whose fix is not built yet name their key in ``signoff/pending``.
      - Restarting a still line cuts the next injection; the select returns to a ring node that is
        still low and open is not retimed; the injection carries part of each lap's error.
      - serious
-     - Not built yet.
-     - pending ``min_pulse``, ``lock_corners`` (ff) and ``model_agreement``
+     - Not built yet. The bench ``line_lap`` runs the delay line with an ideal reference and select.
+       The lap after an injection keeps -0.337 (tt), -0.063 (ss) and -0.545 (ff) of the last lap's
+       error, and the first lap after a park of 0.25 to 20 ns runs 29 to 74 ps slow at tt and ff,
+       because the line's nodes reach only 57 to 70% of their static swing at 4 GHz
+       (doc/notes/line-lap-carry.md, doc/notes/line-lap-park.md). The measured carry is in the model,
+       whose bandwidth and peaking now miss at tt and ff. A keep-alive on the mux's data-pair tails
+       takes off about a tenth of the carry, and stages with hysteresis take nearly all of it at tt
+       and ff at a cost in power and in the tuning at ss (doc/notes/line-lap-carry-study.md).
+     - ``line_lap`` rows injection_carry, injection_carry_points and park_slip_* (pending); ``model``
+       rows bandwidth_low and peaking (pending); pending ``min_pulse`` and ``lock_corners`` (ff)
    * - 31
      - The logic bench runs on typed parameters, and with the measured ones it fails 6, 12 and 15
        checks at tt, ss and ff.
      - serious
-     - Not built yet. The typed file's PFD lines now hold the model bench's figures at tt with the
-       new pair.
-     - ``logic`` bench
+     - ``make params`` writes model/params/tt.params, ss.params and ff.params from the model bench's
+       block measurement, now with the preset DAC's levels and settling, the v2i's step settling and the
+       line's carry. The logic bench runs every case on all three files, with the cal-fail stimuli taken
+       from the loaded ring table. On the measured files the band search now checks at preset 4, and a
+       preset wait precedes the re-phase. One case, the loop gain at ff and 187.5 MHz (0.1281), is a
+       listed miss (doc/notes/logic-measured-parameters.md).
+     - ``logic`` bench (54 cases); ``model`` row model_params_match; pending ``logic_gain_at_ff``
    * - 32
      - The logic bench cannot see a stopped output or an undriven capacitor, and has no case of
        start-up without a reference or of MODE 3 refused.
@@ -368,11 +384,11 @@ whose fix is not built yet name their key in ``signoff/pending``.
      - An output gap counts up to the moment of the check. In holdover the bench checks that the
        line is closed, pre_en is high and vctrl is within 1 mV of the preset code's voltage, and a
        monitor fails any case with holdover high and pre_en low. Cases for start-up without a
-       reference, MODE 3 refused and the runt assertion were added (18 cases). One case, the gain
-       after a calibration restarted by a lost reference, is a listed miss
+       reference, MODE 3 refused and the runt assertion were added (18 cases, each run on the three
+       corners' files). The gain after a calibration restarted by a lost reference, a listed miss on
+       the typed file, meets its window on the measured files
        (doc/notes/logic-bench-blind-spots.md, doc/notes/logic-gain-after-lost-calibration.md).
-     - ``logic`` bench; faults ``logic_open_in_holdover`` and ``logic_holdover_without_preset``;
-       pending ``logic_gain_after_lost_calibration``
+     - ``logic`` bench; faults ``logic_open_in_holdover`` and ``logic_holdover_without_preset``
    * - 33
      - rephase_go is a decode of the state register used as an asynchronous clear; ring_lost's
        clear of the lock detector is released unsynchronised; holdover ORs three domains into one
@@ -412,5 +428,8 @@ whose fix is not built yet name their key in ``signoff/pending``.
    * - 39
      - A reference phase step cannot see K.
      - serious
-     - Not built yet.
-     - pending ``model_agreement``
+     - The loop bench's step is a 20 ps step of the reference's period. A least-squares fit of K, the
+       carry and the lock point over the comparisons in lock and after the step gives the loop gain of
+       the transistor run, which the row holds within 5% of the model's K at the same codes
+       (doc/notes/model-step-and-fitted-gain.md).
+     - ``loop`` row loop_gain_fit at 250 MHz (pending at ff, where the bench gives no figure)

@@ -15,10 +15,12 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 from sulma.edges import crossings, read_table  # noqa: E402
 from sulma.loop_figures import SETTLE_COLUMNS  # noqa: E402
 from sulma.model_analysis import transfer  # noqa: E402
+from sulma.model_measure import read_parameters  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 CORNERS = ("tt", "ss", "ff")
@@ -75,10 +77,13 @@ def jitter_transfer(spec, label):
     gains = [float(k) for k in re.findall(r" K (\S+),", (spec / "model" / "tt" / "command.log").read_text())]
     if not gains:
         raise SystemExit("the model bench's log at tt holds no loop gain")
+    carry = read_parameters(ROOT / "model/params/tt.params")["carry"]
     figure, axes = plt.subplots(figsize=(5, 3.5))
     frequency = np.linspace(0.05, 125, 600)
-    for gain, text in ((0.135, "K = 0.135, the calibration's aim"), (max(gains), f"K = {max(gains):.3f}, model at tt")):
-        magnitude = np.abs(transfer(gain, 2 * math.pi * frequency / 250))
+    for gain, lap, text in ((0.135, 0.0, "K = 0.135, no carry"),
+                            (max(gains), 0.0, f"K = {max(gains):.3f}, model at tt, no carry"),
+                            (max(gains), carry, f"K = {max(gains):.3f}, model at tt, carry {carry:+.3f} (line_lap)")):
+        magnitude = np.abs(transfer(gain, 2 * math.pi * frequency / 250, lap))
         axes.plot(frequency, 20 * np.log10(magnitude), label=text)
     axes.axhline(0.5, color="grey", linewidth=0.5)
     axes.set_xscale("log")

@@ -283,7 +283,9 @@ The tests of the measurement code, which install their packages too:
 make test
 ```
 
-`make model` and `make logic` run those benches at tt. `make signoff` runs the whole sign-off, and
+`make model` and `make logic` run those benches at tt. `make params` regenerates the model's parameter
+files of tt, ss and ff from the block benches; the model bench fails when its corner's file no longer
+matches its own measurement, so the files must be regenerated and committed after any change to a block. `make signoff` runs the whole sign-off, and
 `.ci/run` does what CI does: it installs what it uses, builds the netlists, runs the tests and then
 `signoff run` on each configuration in `signoff/`, and prints its wall time and the CPU time of its simulations. Longer sweeps are make targets: `make mismatch` runs the injection offset's 30 mismatch samples at each corner (sign-off runs them at tt), `make offset-split` reruns ten of them with each block in turn kept out of the mismatch, `make charge` runs the PFD and pump's charge bench at each corner, and `make crossings` runs each block's shortest bench at the corner crossings.
 
