@@ -5,25 +5,13 @@ from sulma import line_lap
 from sulma.edges import MeasureError, read_table
 from sulma.line_lap import (CLOSE, COLUMNS, ERRORS, HALF_REFERENCE, INJECT_AT, LAP, SELECT_FALL, WINDOW_LEAD, carry_fit,
                             label, laps, nearer_band, schedule, secant, slips, worst)
+from waves import square
 
 PERIOD = 250.2e-12
 STEP = 0.5e-12
 REF_DELAY = 6e-12
 # the lap of an on-time injection: the mux's reference path 4 ps faster than its ring path
 RUNNING = 16 * PERIOD - 4e-12
-
-
-def square(time, rises, falls, ramp=20e-12, start=-0.3):
-    """A differential CML level of +-0.3 V with straight edges centred on the given crossings."""
-    changes = sorted([(t, 1) for t in rises] + [(t, -1) for t in falls])
-    points, values, level = [0.0], [start], start
-    for at, sign in changes:
-        points += [at - ramp / 2, at + ramp / 2]
-        values += [level, 0.3 * sign]
-        level = 0.3 * sign
-    points.append(time[-1] + 1e-9)
-    values.append(level)
-    return np.interp(time, points, values)
 
 
 def synthetic(natural, reference, carry, stop, slip=0.0, period=PERIOD, placement=REF_DELAY):

@@ -9,23 +9,11 @@ from sulma.mismatch_bench import (BENCH_PERIOD, COLUMNS, FINE_STEP, MAX_STEPS, R
                                   RING_PERIOD, SKEW_LIMIT, comparisons, estimate, fine, natural_edges,
                                   nominal_netlist, offset, rough_zero, run, stimulus, worst_offset, zero_beyond,
                                   zero_skew)
+from waves import square
 
 CASES = "tests/cases"
 STEP = 0.5e-12
 SLOPE = 0.12e-15 / 1e-12
-
-
-def square(time, rises, falls, ramp=20e-12):
-    """A differential CML level of +-0.3 V with straight edges centred on the given crossings."""
-    changes = sorted([(t, 1) for t in rises] + [(t, -1) for t in falls])
-    points, values, level = [0.0], [-0.3], -0.3
-    for at, sign in changes:
-        points += [at - ramp / 2, at + ramp / 2]
-        values += [level, 0.3 * sign]
-        level = 0.3 * sign
-    points.append(time[-1] + 1e-9)
-    values.append(level)
-    return np.interp(time, points, values)
 
 
 def synthetic(skews, lock_skew, ref_delay=30e-12, ring_delay=26e-12, slope=SLOPE, warm_up=0.0, delay_slope=0.0,
@@ -49,6 +37,7 @@ def synthetic(skews, lock_skew, ref_delay=30e-12, ring_delay=26e-12, slope=SLOPE
         current += pulse * -slope * (skew - lock_skew) / 100e-12
     return {"time": time, "ring": ring, "ref": reference, "out": output, "current": current,
             "ref_pfd": np.zeros_like(time), "ring_pfd": np.zeros_like(time)}, edges[1:]
+from waves import square
 
 
 def test_zero_skew_known_answer():
