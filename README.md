@@ -71,10 +71,9 @@ and the runner `model/tb_lock.sv`, which runs in Icarus Verilog.
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
 models, or from the real-number model where the table says so. Unless a row names another run, the
-figures come from `.ci/run` on a clean clone of commit 4af021b with an empty HOME, which runs
-`signoff run signoff/sulma.toml`. An earlier clean-clone run of ddb6816, before the offset bench's new
-centres and the logic's crossings, gave the same figures but for the offset bench's. The plots come from
-the run of ddb6816. The commits after 4af021b change documents and pending texts. The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and HBT) and
+figures come from `.ci/run` on a clean clone of commit a307c1a with an empty HOME, which runs
+`signoff run signoff/sulma.toml`, and so do the plots. The commits after a307c1a change documents,
+plots, pending texts and one shared test helper. The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and HBT) and
 ff (1.26 V, 2.625 V, -40 C, fast passives and HBT). The specification's limits are in
 `signoff/sulma.limits.toml`, and the project's own rows in `signoff/sulma.toml`. `doc/crossings.rst` has
 the blocks at the crossings of these corners.
@@ -89,7 +88,7 @@ behavioural ring and dividers, fitted at the corner to two runs of the whole cor
 around the transistor edge gates, converters, PFD, pump and capacitor. Its transistor run starts the
 whole core 5 ps early of the lock point of the same fit and runs ten comparisons, the first three and
 a half reference periods after the restart, when the logic releases the PFD. The rows judge the last
-eight. At 250 MHz it goes on with a 20 ps step of the reference's phase.
+eight. At 250 MHz it goes on with a 20 ps step of the reference's period for eight more comparisons.
 
 | figure | limit | run | tt 187.5 / 250 MHz | ss 187.5 / 250 MHz | ff 187.5 / 250 MHz |
 |---|---|---|---|---|---|
@@ -104,12 +103,18 @@ eight. At 250 MHz it goes on with a 20 ps step of the reference's phase.
 | pump's correction, vctrl change against the error | positive | transistor | +0.073 / +0.088 mV/ps | +0.062 mV/ps / undecided | - / - |
 | periods without exactly 16 output edges | none | transistor | 0 / 0 | 0 / 0 | - / - |
 | power, both supplies | at most 60 mW at 4 GHz | transistor | 54.6 / 58.5 mW | | |
-| phase-step response against the model | within 20% | transistor and model | - / 135% | - / 92% | - / - |
+| period-step response against the model | within 20% | transistor and model | - / 10.4% | - / 25.6% | - / - |
+| loop gain fitted to the response against the model's | within 5% | transistor and model | - / 0.78% | - / 3.19% | - / - |
 
 The first lap after the restart starts from a still line and ends late, and the injection carries part
 of each lap's error into the next, so the PFD is released only after three laps
-(`doc/notes/loop-restart-laps.md`). The same carry makes the transistor loop answer a phase step unlike
-the discrete-time model (`doc/notes/model-agreement-carry.md`). The pump's correction is the slope of
+(`doc/notes/loop-restart-laps.md`). The step's response is held against the time-step model with the
+corner's K (the measured pump law, capacitor, charge gain and free-ring slope at the run's codes) and the
+line's carry from the corner's parameter file. A least-squares fit of K and the carry to the transistor
+response gives 0.1767 against the model's 0.175 at tt and 0.1522 against 0.157 at ss, so the model's K is
+the loop's. The fitted carry is -0.247 at tt and +0.149 at ss, against -0.337 and -0.063 from the line's
+own bench, and at ss that difference leaves the response 25.6% from the model's
+(`doc/notes/model-step-and-fitted-gain.md`). The pump's correction is the slope of
 vctrl's change over each comparison against its error. At ss and 250 MHz the run starts 0.2 ps from the
 loop's own lock point, so its errors span too little to tell the slope's sign, and the row reads 0 there.
 The spur at ss and 250 MHz misses although the natural edge locks within 3 ps of the reference there.
@@ -121,30 +126,33 @@ with a time step too small in the bias cell (`doc/notes/loop-pfd-pump-pair.md`).
 
 ### Model
 
-The bench `model` measures the blocks at each corner (`sulma/model_measure.py`), compares them with the
-committed parameter file of the corner, and runs the logic with the model on its own measurement from an
-initial vctrl of 0 V, vdd/2 and vdd at both reference ends, and with the band forced to each neighbour
-that can reach the frequency. The figures below come from `signoff sim signoff/sulma.toml model` at each
-corner with the band search at preset 4 and the preset wait, not from a clean-clone run.
+The bench `model` measures the blocks at each corner (`sulma/model_measure.py`), including the line's carry
+from the `line_lap` decks, compares them with the committed parameter file of the corner, and runs the
+logic with the model on its own measurement from an initial vctrl of 0 V, vdd/2 and vdd at both reference
+ends, and with the band forced to each neighbour that can reach the frequency. Bandwidth and peaking come
+from the time-step model of the loop with the corner's K and carry (`sulma/model_analysis.py`).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock time from reset, worst | at most 10 us | 9.40 us | 9.39 us | 9.82 us |
-| loop bandwidth, lowest | at least 4 MHz | 4.35 MHz | 4.35 MHz | 4.09 MHz |
-| loop bandwidth, highest | at most 12 MHz | 6.14 MHz | 5.93 MHz | 5.87 MHz |
-| jitter-transfer peaking, over all output edges | at most 0.5 dB | 0.49 dB | 0.48 dB | 0.47 dB |
+| the line's carry, from `line_lap` | | -0.337 | -0.063 | -0.545 |
+| lock time from reset, worst | at most 10 us | 9.39 us | 9.39 us | 9.82 us |
+| loop bandwidth, lowest | at least 4 MHz | 3.11 MHz | 4.05 MHz | 2.51 MHz |
+| loop bandwidth, highest | at most 12 MHz | 4.38 MHz | 5.52 MHz | 3.58 MHz |
+| jitter-transfer peaking, over all output edges | at most 0.5 dB | 3.56 dB | 0.43 dB | 8.21 dB |
 | charge of the PFD and pump near lock, per Icp times the offset | 0.95 to 1.05 | 1.046 | 1.030 | 1.050 (1.0504) |
-| committed parameter file against the measurement | at most 2% | 0% | 0% | 0% |
+| committed parameter file against the measurement | at most 2% | 0.09% | 0.01% | 0.25% |
 
 The logic sets the pump's code from its count, which sees Icp K_dl / C alone, so the PFD and pump must
-deliver Icp times the offset near lock as a property of the design. The PFD's reset now lasts long enough
-for the pump's switches to reach their rails (326 ps at tt), and both switches of a pair follow one edge
-(`doc/notes/pfd-reset-for-pump.md`, `doc/notes/charge_pump-one-edge-drivers.md`). The pair delivers 1.03
-to 1.05 times Icp times the offset near lock, against 1.75 to 2.40 before. The count takes that gain as
-1.03 and aims at 0.142, because the loop gain at the lock point comes out up to 7% under the count's
-(`doc/notes/loop-pfd-pump-pair.md`). Every row is met at every corner but the charge gain at ff, which
-lies 0.0004 over its limit. The margins are small: 0.09 MHz on the lowest bandwidth at ff, 0.008 dB on the
-peaking at ss, and one pump code moves K by up to 3.4%.
+deliver Icp times the offset near lock as a property of the design. The PFD's reset lasts long enough for
+the pump's switches to reach their rails (326 ps at tt), and both switches of a pair follow one edge
+(`doc/notes/pfd-reset-for-pump.md`, `doc/notes/charge_pump-one-edge-drivers.md`). The count takes the
+charge gain as 1.03 and aims at 0.142 (`doc/notes/loop-pfd-pump-pair.md`).
+
+With no carry the model meets every bandwidth and peaking row at every corner (4.35, 4.35 and 4.09 MHz
+lowest, 0.49, 0.48 and 0.47 dB, from `signoff sim signoff/sulma.toml model` before the carry was wired in).
+With the line's measured carry the loop has a second pole near -c, so at tt and ff it is slower and
+peaks near half the reference frequency. Designing the carry out of the line is open
+(`injection_carry` in `signoff/pending`).
 
 ![jitter transfer](doc/plots/jitter_transfer.png)
 
@@ -178,8 +186,8 @@ are each caught by the bench.
 | lowest frequency of band 0 | at most 3.0 GHz | 1.98 | 1.41 | 2.80 GHz | tuning |
 | highest frequency of band 7 | at least 4.0 GHz | 6.35 | 5.03 | 7.69 GHz | tuning |
 | smallest overlap of adjacent bands | at least 5% | 8.7 | 6.8 | 9.2% | tuning |
-| tail current's rise from one band code to the next, at 0.6 V | at least 5% | 15.7 | 16.1 | 11.6% | v2i_gain (run on this branch, not in a clean-clone run yet) |
-| load gate settled after a 10 mV vctrl step | at most 5 ns | 4.08 | 7.81 | 2.63 ns | v2i_settle (ss open) |
+| tail current's rise from one band code to the next, at 0.6 V | at least 5% | 15.7 | 16.1 | 11.6% | v2i_gain |
+| load gate settled after a 10 mV vctrl step | at most 5 ns | 4.08 | 7.81 | 2.62 ns | v2i_settle (ss open) |
 | window rise ahead of the natural edge, 4 / 3 GHz | one delay | 84.5 / 135.9 | 59.0 / 109.0 | 103.7 / 154.6 ps | select_window |
 | backstop after the natural edge, 4 / 3 GHz | 50 ps plus one delay | 224.3 / 214.0 | 310.0 / 297.5 | 162.6 / 153.6 ps | select_window |
 | gate latency difference on one arming signal | within 1 ps | 0.18 | 0.78 | 0.04 ps | gate_latency |
@@ -192,6 +200,29 @@ are each caught by the bench.
 | pump up/down static mismatch, 0.3 to 0.9 V | at most 1% | 0.68 | 0.98 | 0.46% | pump_match |
 | net charge of equal 70 to 500 ps pulses | at most 1% of a pulse | 80.2 | 62.4 | 80.1% | pump_match (open) |
 | output swing at the serializer, 4 GHz | at least 400 mV | 665 | 604 | 745 mV | buffer_swing |
+
+### Delay line
+
+The bench `line_lap` runs the delay line (three stages and the mux, with the v2i, the bias and a standard
+tap load on every tap) at 4 GHz with the pump idle, and drives the reference and select from bench
+sources through real source impedances. It injects the reference with the natural edge 20 and 5 ps early
+and late, and after parks of 0.25, 1.3 and 20 ns, and compares the next lap with a lap injected on time.
+The carry is the change of that lap per unit of the natural edge's error (natural less reference edge).
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| carry, fitted over the four errors | within 0.1 | -0.337 | -0.063 | -0.545 |
+| carry, worst single error | within 0.1 | -0.544 | -0.329 | -0.667 |
+| first lap's slip after a park of 0.25 ns | within 25 ps | +29.4 ps | +16.6 ps | +48.4 ps |
+| the same after 1.3 ns | within 25 ps | +42.9 ps | +21.3 ps | +72.9 ps |
+| the same after 20 ns | within 25 ps | +43.1 ps | +26.1 ps | +73.5 ps |
+
+The line's nodes reach only 57 to 70% of their static swing at 4 GHz, so each keeps a memory of how long
+it sat at its level, and a late reference or a park leaves the next lap slow
+(`doc/notes/line-lap-carry.md`, `doc/notes/line-lap-park.md`). A study on netlist copies found that
+stages with hysteresis (a cross-coupled pair on the outputs) take the carry within 0.1 and the slips
+within 6 ps at tt and ff, at 1.21 times the line's current, while band 7 stops at ss and the select's
+return sets the carry there (`doc/notes/line-lap-carry-study.md`). Every row above is open.
 
 ### Injection offset
 
@@ -251,7 +282,7 @@ From the bench `power` at tt with the ring at 4 GHz and the mask set, each block
 | PFD and TSPC | 1 | 0.31 |
 | total | 50 | 58.18 |
 
-The plots below come from CI's run of ddb6816: the settling runs at 250 MHz at tt and ss (at ff the bench
+The plots below come from CI's run of a307c1a: the settling runs at 250 MHz at tt and ss (at ff the bench
 stopped before its settling run), the tuning curves at tt and the model's loop gain at tt. They are drawn by `doc/plots/make_plots.py`.
 
 ![lock transient](doc/plots/lock_transient.png)
@@ -288,6 +319,41 @@ files of tt, ss and ff from the block benches; the model bench fails when its co
 matches its own measurement, so the files must be regenerated and committed after any change to a block. `make signoff` runs the whole sign-off, and
 `.ci/run` does what CI does: it installs what it uses, builds the netlists, runs the tests and then
 `signoff run` on each configuration in `signoff/`, and prints its wall time and the CPU time of its simulations. Longer sweeps are make targets: `make mismatch` runs the injection offset's 30 mismatch samples at each corner (sign-off runs them at tt), `make offset-split` reruns ten of them with each block in turn kept out of the mismatch, `make charge` runs the PFD and pump's charge bench at each corner, and `make crossings` runs each block's shortest bench at the corner crossings.
+
+### Run time of CI
+
+`.ci/run` on a clean clone of a307c1a printed a wall time of 31.1 minutes and 217.6 CPU-minutes summed over
+its simulations on 8 cores, against an aim of 45 minutes and 180 CPU-minutes (`ci_time` in
+`signoff/pending`). The table gives each bench's minutes at each corner in that run. For the benches that
+run their own decks (loop, model, modes, line_lap, mux_mismatch) they are the CPU minutes that ngspice
+logged; for the other benches, which run one ngspice deck each, they are the spans of their run folders'
+file times, which for one single-threaded deck are close to its CPU time.
+
+| bench | tt | ss | ff | minutes |
+|---|---|---|---|---|
+| loop, 187.5 MHz | 13.7 | 12.4 | 15.2 | CPU |
+| loop, 250 MHz | 13.6 | 12.4 | 4.2 (stopped) | CPU |
+| mux_mismatch, 30 samples | 27.4 | | | CPU |
+| model | 7.0 | 7.3 | 8.2 | CPU |
+| modes | 4.9 | 4.6 | 6.0 (stopped) | CPU |
+| line_lap | 1.6 | 2.1 | 2.1 | CPU |
+| pfd_charge | 7.6 | 7.3 | 7.9 | folder span |
+| pump_match | 3.8 | 3.8 | 3.6 | folder span |
+| tuning | 2.3 | 3.0 | 2.4 | folder span |
+| select_window | 2.7 | 2.4 | 2.5 | folder span |
+| pfd_reset | 2.4 | 2.5 | 2.0 | folder span |
+| power | 1.9 | | | folder span |
+| mux_delay, 25 and -40 C | 1.0 | 1.6 | 1.3 | folder span |
+| preset_dac | 0.9 | 0.9 | 1.1 | folder span |
+| div2_range | 0.8 | 0.7 | 0.9 | folder span |
+| v2i_settle | 0.5 | 0.5 | 0.5 | folder span |
+| gate_latency | 0.4 | 0.5 | 0.4 | folder span |
+| logic (Icarus) | 0.8 | | | folder span |
+| every other bench | under 0.2 | under 0.2 | under 0.2 | folder span |
+
+The five faults took 69 s of the sign-off's time. The six loop runs take a third of the CPU, and the
+design work still to come (the re-phase, the drawn line, the flow and the noise budget) must fit beside
+them (`doc/notes/ci-run-time.md`).
 
 ## Layout of the repository
 

@@ -195,3 +195,15 @@ with KLU.
   samples 1 to 3 averaged 73.6 s (sample 1 ran one more deck). KLU made a fine deck 4% faster (14.7
   against 15.3 s), and the step limit can't go up (note 'mux_mismatch: the injection offset in sign-off'), so
   the bench is unchanged at about 1.2 CPU-minutes a sample, against the aim of 0.6.
+
+## CI's clean-clone run of a307c1a
+
+With the block benches cut, the loop bench's step shortened, the band-bits fault on v2i_gain, and the
+model bench and the new bench line_lap measuring the line's carry, `.ci/run` on a clean clone of a307c1a
+printed 31.1 minutes of wall time and 217.6 CPU-minutes, with nothing else running on the machine. The
+six loop runs took 71.5 CPU-minutes by their ngspice logs, the offset bench's 30 samples 27.4, the model
+bench 22.5 (about 2 minutes a corner of it for the preset DAC and v2i decks and 0.8 for the carry), the
+modes bench 15.5, and, by their run folders' file times, the charge bench 22.8 and pump_match 11.2. The
+README's table 'Run time of CI' gives every bench at every corner. The faults took 69 s. The CPU stays
+above the aim of 180 minutes (pending ci_time), and the loop runs above their aim of 9 CPU-minutes
+(pending loop_run_time).

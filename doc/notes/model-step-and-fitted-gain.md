@@ -49,8 +49,10 @@ noise on 18 comparisons, about the residual at tt, the fit returns K within 0.00
 rms within 0.015 (11%). A first response that is not three times the run's settled error fails.
 
 The model's K comes from the corner's measured pump law, capacitor and charge gain at the run's codes
-and the free ring's slope, as before. The model's c is read from the corner's parameters under the key
-`carry`. No bench measures it yet, so the bench takes 0 and says so.
+and the free ring's slope, as before. The model's c is the line's carry, which the bench reads
+from the corner's committed parameter file (`model/params/`). The model bench measures it with the
+`line_lap` decks and fails when the committed file differs from its own measurement, and a file without
+the key stops the loop bench.
 
 ## Figures
 
@@ -106,3 +108,23 @@ change at 187.5 and 250 MHz. With -0.3 it locks at 250 MHz in the same time. The
 (`signoff sim signoff/sulma.toml model --corner tt`, build/signoff/model_tt) wrote `carry 0` and gave a
 lock time of 9.27 us, bandwidths of 4.275 and 6.045 MHz and 0.482 dB of peaking, against 4.27, 6.03 and
 0.48 in the README, the bandwidths now being the exact corners.
+
+## With the line's measured carry
+
+The bench `line_lap` now measures the carry on the delay line (-0.337 at tt, -0.063 at ss and -0.545 at
+ff), the model bench puts it into the parameter files, and the loop bench holds the period step against
+it. CI's clean-clone run of a307c1a gave:
+
+| corner | model K, c | agreement | fitted K, c | fit error |
+|---|---|---|---|---|
+| tt | 0.175, -0.337 | 10.4% | 0.1767, -0.247 | 0.78% |
+| ss | 0.157, -0.063 | 25.6% | 0.1522, +0.149 | 3.19% |
+| ff | no figure | | | |
+
+The agreement row is now met at tt and misses at ss, where the closed loop's fitted carry (+0.149) and
+the line's (-0.063) have opposite signs. The line's bench runs the line alone at 4 GHz with an ideal
+select that falls 80 ps after the later edge, while the closed loop runs in band 6 at ss with the real
+select, which falls about 109 ps after the later edge there (note 'Delay line: the injection carries
+part of the last lap's error', section 'Cause'). We have not traced the difference further. The model
+bench's bandwidth and peaking with the measured carry miss at tt and ff (3.11 and 2.51 MHz, 3.56 and
+8.21 dB), so the carry must be designed out of the line.
