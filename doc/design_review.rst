@@ -407,7 +407,10 @@ whose fix is not built yet name their key in ``signoff/pending``.
        voltage, in 47 s of CPU a sample at tt, and agrees with the slower bench within 0.6 ps
        (doc/notes/mux_mismatch-in-ci.md). It runs in sign-off over the row's 30 samples at tt. The
        loop bench's transistor run has ten comparisons and its settling run 36, and ``.ci/run``
-       prints its wall time and the CPU time of its simulations (doc/notes/ci-run-time.md).
+       prints its wall time and the CPU time of its simulations. The block benches save only what
+       they read and use KLU where it held their figures, and the band-bits fault runs a short bench.
+       CI's clean-clone run of a307c1a took 31.1 minutes and 217.6 CPU-minutes, still over the aim of
+       180 (doc/notes/ci-run-time.md, README, Run time of CI).
      - row injection_offset over 30 samples (pending); ``.ci/run``'s time lines; pending
        ``ci_time``
    * - 35
