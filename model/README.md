@@ -13,7 +13,7 @@ The model wraps the logic (`rtl/`) in block models written as edge times, so tha
 
 ## Blocks
 
-The line counts the rising edges of the mux output from 0 to 15, and edge 0 is the natural edge. Each period comes from the ring table at the band and vctrl of that moment, and the free ring runs at half speed right after power-up, rising linearly to full speed over `bias_settle`. The window opens a quarter period before the natural edge and arms both edge gates. With injection on, a reference edge before the backstop (50 ps plus one eighth of a period after the natural edge) becomes the output edge, delayed by `mux_skew`. The injection carries part of each lap's error into the next, so the first period after an injected edge is longer by `carry` times the last lap's error (natural edge less reference edge). A negative carry, as the transistor line shows, makes the loop ring near half the reference frequency. The parameter file must give `carry`, and until the line's own bench measures it the model bench writes 0. A window that finds the reference already high is skipped, and a backstop without a reference edge closes the select while the ring node is high. Both report `missed` to the logic after `select_latency`. clk16 rises `divider_latency` after edge 8 and falls the same time after edge 0, and edge 8 also clears the gates.
+The line counts the rising edges of the mux output from 0 to 15, and edge 0 is the natural edge. Each period comes from the ring table at the band and vctrl of that moment, and the free ring runs at half speed right after power-up, rising linearly to full speed over `bias_settle`. The window opens a quarter period before the natural edge and arms both edge gates. With injection on, a reference edge before the backstop (50 ps plus one eighth of a period after the natural edge) becomes the output edge, delayed by `mux_skew`. The injection carries part of each lap's error into the next, so the first period after an injected edge is longer by `carry` times the last lap's error (natural edge less reference edge). A negative carry, as the transistor line shows, makes the loop ring near half the reference frequency. The parameter file must give `carry`, which the model bench measures on the delay line with the `line_lap` decks (-0.337 at tt, -0.063 at ss and -0.545 at ff in CI's clean-clone run of a307c1a). A window that finds the reference already high is skipped, and a backstop without a reference edge closes the select while the ring node is high. Both report `missed` to the logic after `select_latency`. clk16 rises `divider_latency` after edge 8 and falls the same time after edge 0, and edge 8 also clears the gates.
 
 While `open` is high the output follows the gated reference and the dividers are held at edge 0. When `open` falls the select waits for the next gated reference edge, or with `mask` high the ring starts on its own edge half a period later.
 
@@ -33,7 +33,7 @@ The parameters of each corner are in `model/params/tt.params`, `ss.params` and `
 
 Every run of the model bench measures the blocks again and prints `params_difference_pct`, the largest difference between its own measurement and the committed file of its corner. Each entry is compared relative to itself. The entries that can lie near zero are compared relative to a floor instead where that is larger: 1% for `pump_mismatch` and `carry`, 1 ps for `pfd_offset`, `gate_skew` and `mux_skew`. The row `model_params_match` allows 2%, so a file that no longer matches the blocks fails CI. A key that is in one set and not the other stops the bench. The decks are deterministic, and two runs on the same netlists give the same file.
 
-`carry 0` stands in the files for the line's carry of a lap's error into the next, whose measurement is not yet part of the generator.
+`carry` is the line's carry of a lap's error into the next, measured by the same decks as the bench `line_lap`.
 
 ## Runner
 
