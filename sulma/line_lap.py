@@ -9,6 +9,7 @@ import numpy as np
 
 from . import spice
 from .edges import MeasureError, crossings, read_table, worst
+from .loop_bench import band_levels
 from .mismatch_bench import pair
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -155,10 +156,6 @@ def run(folder, name, common, natural=None, reference=None, ref_delay=0.0, stop=
         "MAX_STEP": common.get("MAX_STEP", MAX_STEP), "SOURCE_R": SOURCE_R})
     spice.run(folder / f"{name}.sp", text)
     return read_table(folder / f"{name}.txt", COLUMNS)
-
-
-def band_levels(band, vdd):
-    return {"B0": vdd * (band & 1), "B1": vdd * (band >> 1 & 1), "B2": vdd * (band >> 2 & 1)}
 
 
 def free_run(folder, common, band, control, index):

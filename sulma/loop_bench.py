@@ -68,7 +68,6 @@ SLOPE_SPREAD = 3e-12
 # preset's vctrl, and K at the lock point comes out up to 7% under it at tt, so the aim sits above the window's
 # 0.135.
 K_TARGET = 0.142
-PARAMETERS = str(ROOT / "model/params/{corner}.params")
 PFD_GAIN = 1.03
 CODE_BITS = 7
 
@@ -255,10 +254,14 @@ def reference_wave(timing, vdd, step_from=None, step=0.0):
     return "PWL(" + " ".join(points) + ")"
 
 
+def band_levels(band, vdd):
+    """Levels of the band inputs B0 to B2 for a band code."""
+    return {f"B{bit}": vdd * (band >> bit & 1) for bit in range(3)}
+
+
 def codes(common, band, code):
     vdd = common["VDD"]
-    return {"B0": vdd * (band & 1), "B1": vdd * (band >> 1 & 1), "B2": vdd * (band >> 2 & 1),
-            **{f"C{bit}": vdd * (code >> bit & 1) for bit in range(CODE_BITS)}}
+    return band_levels(band, vdd) | {f"C{bit}": vdd * (code >> bit & 1) for bit in range(CODE_BITS)}
 
 
 def core_run(folder, name, common, fref, band, code, preset, cycles, step_from=None, step=0.0, held=False):
@@ -320,7 +323,7 @@ def correction_slope(table, fref, vdd, start, stop):
     return float(np.polyfit(errors, after - before, 1)[0])
 
 
-def calibration(folder, common, stepped, corner=None):
+def calibration(folder, common, stepped, corner):
     """The pump's code law and the capacitor at the corner, which the logic's count calibrates out, from the model
     bench's own block decks. Where the period step is compared with the model, the PFD and pump's charge gain
     near lock as well, and the line's carry from the corner's committed parameter file, which the model bench
@@ -332,7 +335,7 @@ def calibration(folder, common, stepped, corner=None):
     found = pump | {"cap": model_measure.capacitance(folder, common)}
     if stepped:
         found |= model_measure.detector(folder, common, pump["icp_mid"])
-        found["carry"] = model_measure.read_parameters(PARAMETERS.format(corner=corner))["carry"]
+        found["carry"] = model_measure.read_parameters(model_measure.committed_file(corner))["carry"]
     return found
 
 

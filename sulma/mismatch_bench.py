@@ -19,6 +19,7 @@ import numpy as np
 
 from . import spice
 from .edges import MeasureError, crossings, read_table, worst
+from .loop_bench import codes
 
 ROOT = Path(__file__).resolve().parent.parent
 COLUMNS = ("time", "ring", "ref", "out", "current", "ref_pfd", "ring_pfd")
@@ -357,8 +358,7 @@ def main(arguments=None):
     common = {
         "HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": cells, "ROOT": ROOT,
         "VDD": vdd, "VCC": vcc, "LOW": f"{vcc - SWING:.6g}", "EDGE": f"{EDGE:.6g}", "SOURCE_R": SOURCE_R,
-        "B0": vdd * (BAND & 1), "B1": vdd * (BAND >> 1 & 1), "B2": vdd * (BAND >> 2 & 1),
-        **{f"C{bit}": vdd * (CODE >> bit & 1) for bit in range(7)},
+        **codes({"VDD": vdd}, BAND, CODE),
         "STEP": STEP,
     }
     try:

@@ -11,7 +11,6 @@ from . import model_analysis, model_measure, spice
 from .edges import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-PARAMETER_FILES = ROOT / "model/params"
 REFERENCES = (187.5e6, 250e6)
 MULTIPLY = 16
 LOCK_KEYS = ("lock_time_s", "cal_fail", "band", "preset_code", "pump_code", "vctrl_lock", "k_loop", "runt_count")
@@ -154,7 +153,7 @@ def main(argv=None):
     parser.add_argument("--parameters", type=Path, help="use this parameter file instead of measuring")
     parser.add_argument("--model-root", type=Path, default=ROOT, help="folder holding model/ and rtl/")
     parser.add_argument("--cycles", type=int, help="passed to tb_lock as +cycles")
-    parser.add_argument("--committed", type=Path, default=PARAMETER_FILES,
+    parser.add_argument("--committed", type=Path, default=model_measure.PARAMETER_FILES,
                         help="folder of the committed parameter files, one CORNER.params each")
     arguments = parser.parse_args(argv)
 
@@ -180,7 +179,7 @@ def main(argv=None):
             return 0
 
         # the logic bench runs on the committed files, so a file that no longer matches the blocks fails here
-        committed = arguments.committed / f"{corner}.params"
+        committed = model_measure.committed_file(corner, arguments.committed)
         difference, key = model_measure.difference_pct(model_measure.read_parameters(path),
                                                        model_measure.read_parameters(committed))
         print(f"params_difference_pct = {difference:.6g}")

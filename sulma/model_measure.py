@@ -12,6 +12,7 @@ from .edges import MeasureError, crossings, read_table
 from .loop_bench import free_ring
 
 ROOT = Path(__file__).resolve().parent.parent
+PARAMETER_FILES = ROOT / "model/params"
 BANDS = 8
 GRID = tuple(tenths / 10 for tenths in range(3, 10))
 OCTAVES = 4
@@ -168,6 +169,11 @@ def read_parameters(path):
     except ParameterError as error:
         raise ParameterError(f"{path}: {error}") from None
     return parameters
+
+
+def committed_file(corner, folder=PARAMETER_FILES):
+    """The committed parameter file of a corner, which the logic bench runs on."""
+    return Path(folder) / f"{corner}.params"
 
 
 def entries(parameters):

@@ -16,7 +16,7 @@ import numpy as np
 
 from . import spice
 from .edges import MeasureError, crossings, read_table
-from .loop_bench import GRID, SETTLE_TIME, check_bias, keep_band, preset_for
+from .loop_bench import GRID, SETTLE_TIME, band_levels, check_bias, keep_band, preset_for
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 250e6
@@ -252,8 +252,7 @@ def run(folder, common, fref, name="modes"):
     values = common | {
         "NAME": name, "PRESET": f"{preset:.6g}", "SETTLE_TIME": f"{SETTLE_TIME:.4g}", "STOP": f"{stop:.6g}",
         "REF": reference_wave(present, stuck, fref, vdd), "REF_EN": waves["ref_en"], "OPEN": waves["open"],
-        "MASK": waves["mask"], "PFD_RST": waves["pfd_rst"],
-        "B0": vdd * (band & 1), "B1": vdd * (band >> 1 & 1), "B2": vdd * (band >> 2 & 1),
+        "MASK": waves["mask"], "PFD_RST": waves["pfd_rst"], **band_levels(band, vdd),
     }
     spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/modes.sp", values), minutes=40)
     check_bias(folder / f"{name}_bias.txt", FIRST_EDGE + period)
