@@ -26,9 +26,17 @@ Rhold hold_source hold 1k
 Rpre_en pre_en_source pre_en 1k
 Rmask mask_source mask 1k
 
-* preset DAC output and static codes
-Vpreset preset_source 0 @PRESET@
-Rpreset preset_source preset 10k
+* preset DAC code and static codes
+Vp0 p0_source 0 @P0@
+Rp0 p0_source p0 1k
+Vp1 p1_source 0 @P1@
+Rp1 p1_source p1 1k
+Vp2 p2_source 0 @P2@
+Rp2 p2_source p2 1k
+Vp3 p3_source 0 @P3@
+Rp3 p3_source p3 1k
+Vp4 p4_source 0 @P4@
+Rp4 p4_source p4 1k
 Vb0 b0 0 @B0@
 Vb1 b1 0 @B1@
 Vb2 b2 0 @B2@
@@ -40,13 +48,17 @@ Vc4 c4 0 @C4@
 Vc5 c5 0 @C5@
 Vc6 c6 0 @C6@
 
-Xcore ref ref_en open pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
+Xcore ref ref_en open pfd_rst mask hold pre_en p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
 + out_p out_n clk16 missed vctrl vcc vdd 0 mdll_core
 * the serializer's input stage has a supply of its own, so the power figure is the IP's alone
 Xserializer out_p out_n vcc_load 0 serializer_input
 Vvcc_load vcc_load 0 @VCC@
 Cclk16 clk16 0 10f
 Cmissed missed 0 10f
+
+* The preset DAC steps about 19 mV, so a run that starts near lock has vctrl trimmed by a small charge
+* after the preset switch has opened and before the PFD is released.
+Itrim 0 vctrl PWL(@TRIM@)
 
 .options method=trap klu
 .control
@@ -55,7 +67,7 @@ set wr_singlescale
 * The latches and the self-biased bias cell defeat gmin and source stepping, so the operating point
 * comes from ngspice's transient fallback with the supplies ramped over 5 ns. It runs long enough for
 * the bias, the v2i replica and the pump's replica to settle, and the bench checks that they have.
-optran 1 1 1 50p @SETTLE_TIME@ 5n
+optran 1 1 1 200p @SETTLE_TIME@ 5n
 save @SAVE@
 tran 5p @STOP@ 0 5p
 @MEASURE@

@@ -54,7 +54,7 @@ Xgatering ring_p ring_n win_p win_n clr_p clr_n gring_p gring_n vbn vcc 0 edge_g
 Xtoref gref_p gref_n refpfd vbn vcc vdd 0 cml2cmos
 Xtoring gring_p gring_n ringpfd vbn vcc vdd 0 cml2cmos
 
-* detector, pump and integrating capacitor; the pump is released before the restart, the PFD three and a
+* detector, pump, preset DAC and integrating capacitor; the pump is released before the restart, the PFD three and a
 * half periods after it, as in the logic
 Vpfd_rst pfd_rst_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ 0)
 Vhold hold_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
@@ -62,8 +62,16 @@ Vpre_en pre_en_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
 Rpfd_rst pfd_rst_source pfd_rst 1k
 Rhold hold_source hold 1k
 Rpre_en pre_en_source pre_en 1k
-Vpreset preset_source 0 @PRESET@
-Rpreset preset_source preset 10k
+Vp0 p0_source 0 @P0@
+Rp0 p0_source p0 1k
+Vp1 p1_source 0 @P1@
+Rp1 p1_source p1 1k
+Vp2 p2_source 0 @P2@
+Rp2 p2_source p2 1k
+Vp3 p3_source 0 @P3@
+Rp3 p3_source p3 1k
+Vp4 p4_source 0 @P4@
+Rp4 p4_source p4 1k
 Vc0 c0 0 @C0@
 Vc1 c1 0 @C1@
 Vc2 c2 0 @C2@
@@ -73,13 +81,14 @@ Vc5 c5 0 @C5@
 Vc6 c6 0 @C6@
 Xpfd refpfd ringpfd pfd_rst up upb dn dnb early late vdd 0 pfd
 Xpump up upb dn dnb hold pre_en preset c0 c1 c2 c3 c4 c5 c6 ipump vctrl vdd 0 charge_pump
+Xpreset p0 p1 p2 p3 p4 preset vcc vdd 0 preset_dac
 Xcap vctrl 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
 .options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
-optran 1 1 1 50p @SETTLE_TIME@ 5n
+optran 1 1 1 200p @SETTLE_TIME@ 5n
 save v(refpfd) v(ringpfd) v(vctrl) v(ref_p) v(ref_n) v(ring_p) v(ring_n)
 tran 5p @STOP@ 0 @MAX_STEP@
 wrdata @NAME@.txt v(refpfd) v(ringpfd) v(vctrl) v(ref_p)-v(ref_n) v(ring_p)-v(ring_n)

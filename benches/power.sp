@@ -5,6 +5,7 @@ power: supply power of each block of the loop core with the ring at 4 GHz
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/netlists/bias.spice
+.include ../build/netlists/preset_dac.spice
 .include ../build/netlists/cmos2cml.spice
 .include ../build/netlists/cmos2cml_static.spice
 .include ../build/netlists/cml_stage.spice
@@ -22,7 +23,7 @@ power: supply power of each block of the loop core with the ring at 4 GHz
 .include serializer_input.sp
 
 * Band and preset that put the free ring at 4.0 GHz at tt; the ring_ghz row checks them
-.param band_bit0=0 band_bit1=0 band_bit2=1 preset_level=0.63
+.param band_bit0=0 band_bit1=0 band_bit2=1
 
 * The core is wired exactly as spice/mdll_core.sp, but every block has supplies of its own so that
 * their currents can be read apart. This list must follow mdll_core.sp.
@@ -87,6 +88,9 @@ vdd_pfd vdd_pfd 0 {vdd}
 Xpfd refpfd ringpfd pfd_rst up upb dn dnb early late vdd_pfd 0 pfd
 vdd_pump vdd_pump 0 {vdd}
 Xpump up upb dn dnb hold pre_en preset c0 c1 c2 c3 c4 c5 c6 ipump vctrl vdd_pump 0 charge_pump
+vcc_preset vcc_preset 0 {vcc}
+vdd_preset vdd_preset 0 {vdd}
+Xpreset p0 p1 p2 p3 p4 preset vcc_preset vdd_preset 0 preset_dac
 Xcap vctrl 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
 * output buffer into the serializer, whose supply is not the IP's
@@ -116,9 +120,12 @@ Rhold hold_source hold 1k
 Rpre_en pre_en_source pre_en 1k
 Rmask mask_source mask 1k
 
-* preset voltage, band and the pump code that the loop bench picks at tt and 250 MHz
-Vpreset preset_source 0 {preset_level}
-Rpreset preset_source preset 10k
+* preset code (about 0.63 V), band and the pump code that the loop bench picks at tt and 250 MHz
+Vp0 p0 0 {vdd}
+Vp1 p1 0 0
+Vp2 p2 0 0
+Vp3 p3 0 0
+Vp4 p4 0 {vdd}
 Vb0 b0 0 {vdd * band_bit0}
 Vb1 b1 0 {vdd * band_bit1}
 Vb2 b2 0 {vdd * band_bit2}
@@ -139,7 +146,7 @@ set num_threads=1
 option method=trap
 
 * Transient operating point with the supplies ramped, as in the loop bench
-optran 1 1 1 50p 100n 5n
+optran 1 1 1 200p 600n 5n
 tran 5p 25n 0 5p
 
 * ring frequency over 60 periods of the window
@@ -170,6 +177,8 @@ meas tran v2i_cc avg i(vcc_v2i) from=9n to=25n
 meas tran v2i_dd avg i(vdd_v2i) from=9n to=25n
 meas tran bias_cc avg i(vcc_bias) from=9n to=25n
 meas tran bias_dd avg i(vdd_bias) from=9n to=25n
+meas tran preset_cc avg i(vcc_preset) from=9n to=25n
+meas tran preset_dd avg i(vdd_preset) from=9n to=25n
 
 * sources deliver negative current
 let cc = -supply_cc * 1e3
@@ -190,8 +199,9 @@ let pump_mw = dd * pump_i
 let buffer_mw = cc * buffer_i
 let v2i_mw = cc * v2i_cc + dd * v2i_dd
 let bias_mw = cc * bias_cc + dd * bias_dd
+let preset_mw = cc * preset_cc + dd * preset_dd
 let cml_mw = line_mw + cmos2cml_mw + select_mw + gates_mw + cml2cmos_mw + dividers_mw + buffer_mw
-let total_mw = cml_mw + counter_mw + pfd_mw + pump_mw + v2i_mw + bias_mw
+let total_mw = cml_mw + counter_mw + pfd_mw + pump_mw + v2i_mw + bias_mw + preset_mw
 
 echo "ring_ghz = $&ring_ghz"
 echo "line_mw = $&line_mw"
@@ -208,6 +218,7 @@ echo "buffer_mw = $&buffer_mw"
 echo "v2i_mw = $&v2i_mw"
 echo "bias_mw = $&bias_mw"
 echo "pump_mw = $&pump_mw"
+echo "preset_mw = $&preset_mw"
 echo "pfd_mw = $&pfd_mw"
 echo "counter_mw = $&counter_mw"
 echo "total_mw = $&total_mw"

@@ -65,7 +65,7 @@ C {lab_pin.sym} 1180 260 0 1 {name=l30 lab=rx}
 C {lab_pin.sym} 1220 290 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1220 260 0 0 {name=l32 lab=vss}
 T {releases the kick once rx has a Vbe} 1140 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M4 l=2u w=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=M4 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l33 lab=rp}
 C {lab_pin.sym} -20 520 0 1 {name=l34 lab=start}
 C {lab_pin.sym} 20 550 0 0 {name=l35 lab=vss}
@@ -105,19 +105,19 @@ C {lab_pin.sym} 280 780 0 1 {name=l56 lab=rp}
 C {lab_pin.sym} 320 810 0 0 {name=l57 lab=nref}
 C {lab_pin.sym} 320 780 0 0 {name=l58 lab=vcc}
 T {ten units for the sink reference} 240 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 780 0 0 {name=M10 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 780 0 0 {name=M10 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 750 0 0 {name=l59 lab=nref}
 C {lab_pin.sym} 580 780 0 1 {name=l60 lab=nref}
 C {lab_pin.sym} 620 810 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 620 780 0 0 {name=l62 lab=vss}
-T {sink reference diode, long for rout} 540 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 780 0 0 {name=M11 l=8u w=1u ng=1 m=53 model=sg13_lv_nmos spiceprefix=X}
+T {sink reference diode, short: the sinks' gates load nref, which charges from ten units at power-up} 540 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 780 0 0 {name=M11 l=2u w=0.5u ng=1 m=53 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 750 0 0 {name=l63 lab=out}
 C {lab_pin.sym} 880 780 0 1 {name=l64 lab=nref}
 C {lab_pin.sym} 920 810 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 920 780 0 0 {name=l66 lab=vss}
 T {about sixteen times the replica current, centres both end points} 840 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 780 0 0 {name=M12 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 780 0 0 {name=M12 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 750 0 0 {name=l67 lab=cascode}
 C {lab_pin.sym} 1180 780 0 1 {name=l68 lab=nref}
 C {lab_pin.sym} 1220 810 0 0 {name=l69 lab=vss}
@@ -319,3 +319,9 @@ C {lab_pin.sym} 580 2600 0 1 {name=l198 lab=p4}
 C {lab_pin.sym} 620 2630 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 620 2600 0 0 {name=l200 lab=vss}
 T {bit inverter} 540 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 2600 0 0 {name=M45 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2570 0 0 {name=l201 lab=cascode}
+C {lab_pin.sym} 880 2600 0 1 {name=l202 lab=start}
+C {lab_pin.sym} 920 2630 0 0 {name=l203 lab=vss}
+C {lab_pin.sym} 920 2600 0 0 {name=l204 lab=vss}
+T {pulls the cascode gates low until the core runs, else they charge from vcc at the cascode bias current} 840 2650 0 0 0.2 0.2 {}

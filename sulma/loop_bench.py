@@ -14,6 +14,7 @@ fitted for the loop gain.
 """
 
 import argparse
+import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 import sys
@@ -28,11 +29,13 @@ ROOT = Path(__file__).resolve().parent.parent
 BANDS = 8
 SEGMENT = 6e-9
 SETTLE = 3e-9
-# The transient operating point must also bring vctrl onto the preset through the preset DAC's 10 kOhm
-# and the 2 pF capacitor: with 60 ns it was still 40 mV under the preset at the restart.
-SETTLE_TIME = 120e-9
+# The transient operating point must also bring the preset DAC up and vctrl onto it: the DAC takes up to
+# 521 ns from the supplies' ramp at ss (preset_powerup). The decks run it at a 200 ps step, which costs about
+# what 120 ns at 50 ps did.
+SETTLE_TIME = 600e-9
 BIAS_TOLERANCE = 5e-3
-BIAS_COLUMNS = ("time", "vrep", "vref")
+PRESET_TOLERANCE = 1e-3
+BIAS_COLUMNS = ("time", "vrep", "vref", "vctrl")
 GRID = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 
 # Runs: cycles of the settling run, of the transistor run in lock and after the period step
@@ -67,6 +70,10 @@ SLOPE_SPREAD = 3e-12
 # 1.03, the middle of the 1.03 to 1.05 that the model bench measures at the three corners. The count runs at the
 # preset's vctrl, and K at the lock point comes out up to 7% under it at tt, so the aim sits above the window's
 # 0.135.
+PRESET_BITS = 5
+# The trim's charge goes in over this time, after the preset switch has opened
+TRIM_TIME = 1e-9
+
 K_TARGET = 0.142
 PFD_GAIN = 1.03
 CODE_BITS = 7
@@ -259,36 +266,75 @@ def band_levels(band, vdd):
     return {f"B{bit}": vdd * (band >> bit & 1) for bit in range(3)}
 
 
-def codes(common, band, code):
+def codes(common, band, code, preset=0):
     vdd = common["VDD"]
-    return band_levels(band, vdd) | {f"C{bit}": vdd * (code >> bit & 1) for bit in range(CODE_BITS)}
+    return (band_levels(band, vdd) | {f"C{bit}": vdd * (code >> bit & 1) for bit in range(CODE_BITS)}
+            | {f"P{bit}": vdd * (preset >> bit & 1) for bit in range(PRESET_BITS)})
 
 
-def core_run(folder, name, common, fref, band, code, preset, cycles, step_from=None, step=0.0, held=False):
-    """The whole core from a settled operating point through the restart and CYCLES comparisons; HELD keeps
-    the pump on hold and vctrl on the preset."""
+def preset_code(volts, levels, upward=False):
+    """The preset DAC's code nearest VOLTS, or the lowest at or above it when UPWARD, for the DAC's levels at
+    codes 0 and 31 (LEVELS)."""
+    low, high = levels
+    if not high > low:
+        raise MeasureError(f"preset DAC levels {low!r} to {high!r} do not rise")
+    steps = (volts - low) / (high - low) * (2 ** PRESET_BITS - 1)
+    code = math.ceil(steps - 1e-6) if upward else round(steps)
+    return int(min(max(code, 0), 2 ** PRESET_BITS - 1))
+
+
+def preset_volts(code, levels):
+    low, high = levels
+    return low + (high - low) * code / (2 ** PRESET_BITS - 1)
+
+
+def dac_level(code, held_codes, held_volts, levels):
+    """vctrl at a preset CODE, interpolated from the levels that the held runs measured at HELD_CODES, or from
+    the committed end levels where the two codes are the same."""
+    (first, second), (low, high) = held_codes, held_volts
+    if first == second:
+        return preset_volts(code, levels)
+    return low + (high - low) * (code - first) / (second - first)
+
+
+def trim_wave(start, volts, cap):
+    """Current into vctrl that moves it by VOLTS on CAP over TRIM_TIME from START."""
+    current = volts * cap / TRIM_TIME
+    return (f"0 0 {start:.6g} 0 {start + 20e-12:.6g} {current:.6g} {start + TRIM_TIME:.6g} {current:.6g} "
+            f"{start + TRIM_TIME + 20e-12:.6g} 0")
+
+
+def core_run(folder, name, common, fref, band, code, preset, cycles, step_from=None, step=0.0, held=False, trim=None):
+    """The whole core from a settled operating point through the restart and CYCLES comparisons, with the preset
+    DAC at code PRESET; HELD keeps the pump on hold and vctrl on the preset. TRIM, (volts, capacitance), moves
+    vctrl off the DAC's level once the preset switch has opened."""
     timing, restart = sequence(fref, cycles)
     replica = "v(xcore.xv2i.vrep) v(xcore.xv2i.vref)"
-    values = common | timing | codes(common, band, code) | {
-        "FREF": fref, "PRESET": f"{preset:.6g}", "SETTLE_TIME": f"{SETTLE_TIME:.4g}",
+    if trim is None:
+        trim_points = "0 0"
+    else:
+        trim_points = trim_wave(float(timing["RELEASE_END"]) + 0.3e-9, *trim)
+    values = common | timing | codes(common, band, code, preset) | {
+        "FREF": fref, "TRIM": trim_points, "SETTLE_TIME": f"{SETTLE_TIME:.4g}",
         "REF_WAVE": reference_wave(timing, common["VDD"], step_from, step), "HELD": common["VDD"] if held else 0,
         "SAVE": f"v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p) v(out_n) vvcc#branch vvdd#branch {replica} "
                 f"v(xcore.ref_p) v(xcore.ref_n) v(xcore.t3_p) v(xcore.t3_n)",
         "MEASURE": f"wrdata {name}.txt v(xcore.refpfd) v(xcore.ringpfd) v(vctrl) v(out_p)-v(out_n) i(vvcc) i(vvdd) "
                    f"v(xcore.ref_p)-v(xcore.ref_n) v(xcore.t3_n)-v(xcore.t3_p)\n"
-                   f"wrdata {name}_bias.txt {replica}",
+                   f"wrdata {name}_bias.txt {replica} v(vctrl)",
     }
     spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/loop.sp", values), minutes=40)
-    check_bias(folder / f"{name}_bias.txt", restart)
+    check_bias(folder / f"{name}_bias.txt", restart, float(timing["RELEASE"]))
     return restart
 
 
 def settling_run(folder, common, fref, fit, code, preset, cycles):
-    """The loop with a behavioural ring that follows the fitted error, from PRESET through CYCLES comparisons."""
+    """The loop with a behavioural ring that follows the fitted error, from the preset DAC's code PRESET through
+    CYCLES comparisons."""
     timing, restart = sequence(fref, cycles)
     period = 1 / fref
-    values = common | timing | codes(common, 0, code) | {
-        "NAME": "settling", "PRESET": f"{preset:.6g}", "SETTLE_TIME": f"{SETTLE_TIME:.4g}",
+    values = common | timing | codes(common, 0, code, preset) | {
+        "NAME": "settling", "SETTLE_TIME": f"{SETTLE_TIME:.4g}",
         "RESTART": f"{restart:.6g}", "QUARTER": f"{period / 4:.6g}", "SHARPNESS": SHARPNESS,
         "WINDOW": WINDOW_PHASE, "TABLE": ring_table(fit, fref, common["VDD"]), "MAX_STEP": "5p",
     }
@@ -296,15 +342,23 @@ def settling_run(folder, common, fref, fit, code, preset, cycles):
     return read_table(folder / "settling.txt", loop_figures.SETTLE_COLUMNS), restart
 
 
-def check_bias(path, restart):
-    """The v2i replica must sit within BIAS_TOLERANCE of its reference from the transient's start to the restart."""
+def check_bias(path, restart, preset_until):
+    """The v2i replica must sit within BIAS_TOLERANCE of its reference from the transient's start to the restart,
+    and vctrl, on the preset DAC, move less than PRESET_TOLERANCE until PRESET_UNTIL."""
     table = read_table(path, BIAS_COLUMNS)
     before = table["time"] <= restart
+    if not np.any(before):
+        raise MeasureError(f"{path.name}: no bias samples before the restart")
     error = np.max(np.abs(table["vrep"][before] - table["vref"][before]))
     print(f"bias settle: |vrep - vref| up to {error * 1e3:.2f} mV before the restart at {restart * 1e9:.2f} ns")
     if error > BIAS_TOLERANCE:
         raise MeasureError(f"{path.name}: the v2i replica is {error * 1e3:.1f} mV from its reference before the "
                            f"restart, the bias has not settled")
+    held = table["vctrl"][table["time"] <= preset_until]
+    drift = float(np.ptp(held)) if len(held) else np.inf
+    print(f"preset settle: vctrl moves {drift * 1e3:.2f} mV on the preset DAC up to {preset_until * 1e9:.2f} ns")
+    if drift > PRESET_TOLERANCE:
+        raise MeasureError(f"{path.name}: vctrl moves {drift * 1e3:.2f} mV on the preset DAC, it has not settled")
 
 
 def correction_slope(table, fref, vdd, start, stop):
@@ -337,6 +391,14 @@ def calibration(folder, common, stepped, corner):
         found |= model_measure.detector(folder, common, pump["icp_mid"])
         found["carry"] = model_measure.read_parameters(model_measure.committed_file(corner))["carry"]
     return found
+
+
+def preset_levels(corner):
+    """The preset DAC's levels at codes 0 and 31 from the corner's committed parameter file."""
+    from . import model_measure
+
+    found = model_measure.read_parameters(model_measure.committed_file(corner))
+    return found["preset_low"], found["preset_high"]
 
 
 def model_loop_gain(parameters, code, slope):
@@ -384,18 +446,21 @@ def main(argv=None):
         # Two whole-core runs with the pump held give the natural edge's error against vctrl over the laps that
         # the PFD would compare first. The ring in the core runs slower than the free ring, and a late natural
         # edge spoils the next lap's injection, so both lie above the free ring's lock point.
+        levels = preset_levels(os.environ["SIGNOFF_CORNER"])
         guess = min(preset_for(table, 16 * fref) + SEARCH_OFFSET, GRID[-1] - SEARCH_STEP)
-        other = guess + SEARCH_STEP
+        held_codes = preset_code(guess, levels), preset_code(guess + SEARCH_STEP, levels)
         code, gain = pump_code(phase_slope(table, guess), parameters)
         with ThreadPoolExecutor(2) as pool:
             runs = list(pool.map(lambda item: core_run(folder, item[0], common, fref, band, code, item[1],
                                                        SEARCH_LAPS, held=True),
-                                 (("search_a", guess), ("search_b", other))))
+                                 (("search_a", held_codes[0]), ("search_b", held_codes[1]))))
         points = []
-        for name, volts, restart in zip(("search_a", "search_b"), (guess, other), runs):
-            _, errors = loop_figures.comparisons(read_table(folder / f"{name}.txt", loop_figures.COLUMNS), fref, vdd,
-                                                 restart + 0.5 * period)
-            print(f"{name}: vctrl held at {volts:.4f} V, errors {', '.join(f'{e * 1e12:+.2f}' for e in errors)} ps")
+        for name, held_code, restart in zip(("search_a", "search_b"), held_codes, runs):
+            held_table = read_table(folder / f"{name}.txt", loop_figures.COLUMNS)
+            _, errors = loop_figures.comparisons(held_table, fref, vdd, restart + 0.5 * period)
+            volts = float(np.mean(held_table["vctrl"][held_table["time"] > restart]))
+            print(f"{name}: preset code {held_code}, vctrl held at {volts:.4f} V, errors "
+                  f"{', '.join(f'{e * 1e12:+.2f}' for e in errors)} ps")
             if len(errors) != SETTLING_LAPS + SEARCH_LAPS:
                 raise MeasureError(f"{name}: {len(errors)} laps compared, expected {SETTLING_LAPS + SEARCH_LAPS}")
             points.append((volts, float(np.mean(errors[-SEARCH_LAPS:]))))
@@ -407,11 +472,15 @@ def main(argv=None):
         # Settling run from AIM early, and the transistor run from the fit's lock point, side by side
         aim = early_target(fref)
         preset, start = volts_for(fit, -aim), volts_for(fit, START_ERROR)
+        settling_code, start_code = preset_code(preset, levels, upward=True), preset_code(start, levels)
+        trim = start - dac_level(start_code, held_codes, [volts for volts, _ in points], levels)
+        print(f"settling run from preset code {settling_code}; transistor run from code {start_code} and "
+              f"{trim * 1e3:+.2f} mV of trim on {parameters['cap'] * 1e12:.3f} pF")
         step_from = released(runs[0], fref) + LOCK_CYCLES * period if stepped else None
         with ThreadPoolExecutor(2) as pool:
-            settling_job = pool.submit(settling_run, folder, common, fref, fit, code, preset, SETTLING_CYCLES)
-            loop_job = pool.submit(core_run, folder, "loop", common, fref, band, code, start, cycles, step_from,
-                                   PERIOD_STEP)
+            settling_job = pool.submit(settling_run, folder, common, fref, fit, code, settling_code, SETTLING_CYCLES)
+            loop_job = pool.submit(core_run, folder, "loop", common, fref, band, code, start_code, cycles, step_from,
+                                   PERIOD_STEP, trim=(trim, parameters["cap"]))
             settle_table, settle_restart = settling_job.result()
             restart = loop_job.result()
         settle, settle_errors = loop_figures.settling(settle_table, fref, vdd, released(settle_restart, fref))

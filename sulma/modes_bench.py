@@ -16,7 +16,8 @@ import numpy as np
 
 from . import spice
 from .edges import MeasureError, crossings, read_table
-from .loop_bench import GRID, SETTLE_TIME, band_levels, check_bias, keep_band, preset_for
+from .loop_bench import (GRID, SETTLE_TIME, check_bias, codes, keep_band, preset_code, preset_for,
+                         preset_levels)
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = 250e6
@@ -239,23 +240,24 @@ def figures(table, scenarios, steady_start, fref, vdd):
     return nominal, 100 * shortest / nominal, found
 
 
-def run(folder, common, fref, name="modes"):
+def run(folder, common, fref, corner, name="modes"):
     """Free ring, then the core through every scenario. Returns the figures."""
     vdd = common["VDD"]
     band, tables = keep_band(folder, common, 16 * fref)
     preset = min(preset_for(tables[band], 16 * fref) + LOCK_OFFSET, GRID[-1])
-    print(f"preset {preset:.4f} V")
+    code = preset_code(preset, preset_levels(corner), upward=True)
+    print(f"preset {preset:.4f} V, preset DAC code {code}")
 
     present, stuck, changes, scenarios, stop, steady = timeline(fref)
     waves = control_waves(changes, vdd)
     period = 1 / fref
     values = common | {
-        "NAME": name, "PRESET": f"{preset:.6g}", "SETTLE_TIME": f"{SETTLE_TIME:.4g}", "STOP": f"{stop:.6g}",
+        "NAME": name, "SETTLE_TIME": f"{SETTLE_TIME:.4g}", "STOP": f"{stop:.6g}",
         "REF": reference_wave(present, stuck, fref, vdd), "REF_EN": waves["ref_en"], "OPEN": waves["open"],
-        "MASK": waves["mask"], "PFD_RST": waves["pfd_rst"], **band_levels(band, vdd),
+        "MASK": waves["mask"], "PFD_RST": waves["pfd_rst"], **codes(common, band, 0, code),
     }
     spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/modes.sp", values), minutes=40)
-    check_bias(folder / f"{name}_bias.txt", FIRST_EDGE + period)
+    check_bias(folder / f"{name}_bias.txt", FIRST_EDGE + period, FIRST_EDGE + period)
     result = read_table(folder / f"{name}.txt", COLUMNS)
     nominal, shortest, found = figures(result, scenarios, FIRST_EDGE + steady * period, fref, vdd)
     missed = missed_flag(result, scenarios, vdd)
@@ -271,7 +273,7 @@ def main(argv=None):
     common = {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": ROOT,
               "VDD": float(os.environ["SIGNOFF_VDD"]), "VCC": float(os.environ["SIGNOFF_VCC"])}
     try:
-        nominal, shortest, found, missed = run(folder, common, fref)
+        nominal, shortest, found, missed = run(folder, common, fref, os.environ["SIGNOFF_CORNER"])
     except (spice.SimulationError, MeasureError) as error:
         print(f"modes: {error}", file=sys.stderr)
         return 1

@@ -174,3 +174,62 @@ def test_transistor_run_starts_5_ps_early_of_the_fits_zero():
     assert start > zero
     assert fit[0] + fit[1] * start == pytest.approx(-5e-12, abs=1e-15)
     assert start - zero == pytest.approx(5e-12 / 2.2e-9, rel=1e-9)
+
+
+def test_preset_code_rounds_to_the_nearest_step_or_up():
+    levels = (0.3, 0.9)
+    step = 0.6 / 31
+    assert loop_bench.preset_code(0.3 + 10.4 * step, levels) == 10
+    assert loop_bench.preset_code(0.3 + 10.6 * step, levels) == 11
+    assert loop_bench.preset_code(0.3 + 10.1 * step, levels, upward=True) == 11
+    assert loop_bench.preset_code(0.3 + 10 * step, levels, upward=True) == 10
+    assert loop_bench.preset_code(0.1, levels) == 0
+    assert loop_bench.preset_code(1.2, levels, upward=True) == 31
+    assert loop_bench.preset_volts(31, levels) == pytest.approx(0.9)
+    assert loop_bench.preset_volts(loop_bench.preset_code(0.55, levels), levels) == pytest.approx(0.55, abs=step / 2)
+    with pytest.raises(MeasureError):
+        loop_bench.preset_code(0.5, (0.9, 0.3))
+
+
+def test_preset_code_drives_the_five_bits():
+    found = loop_bench.codes({"VDD": 1.2}, 0, 0, 17)
+    assert [found[f"P{bit}"] for bit in range(5)] == [1.2, 0, 0, 0, 1.2]
+
+
+def test_dac_level_interpolates_the_held_runs_in_either_order():
+    levels = (0.3, 0.9)
+    assert loop_bench.dac_level(12, (10, 14), (0.50, 0.58), levels) == pytest.approx(0.54)
+    assert loop_bench.dac_level(12, (14, 10), (0.58, 0.50), levels) == pytest.approx(0.54)
+    assert loop_bench.dac_level(9, (10, 14), (0.50, 0.58), levels) == pytest.approx(0.48)
+    assert loop_bench.dac_level(31, (20, 20), (0.7, 0.7), levels) == pytest.approx(0.9)
+
+
+def test_trim_charge_moves_vctrl_by_its_volts():
+    points = [float(value) for value in loop_bench.trim_wave(10e-9, -6e-3, 2e-12).split()]
+    times, currents = np.array(points[0::2]), np.array(points[1::2])
+    charge = np.trapezoid(currents, times) if hasattr(np, "trapezoid") else np.trapz(currents, times)
+    assert charge / 2e-12 == pytest.approx(-6e-3, rel=0.03)
+    assert times[np.nonzero(currents)[0][0]] > 10e-9
+
+
+def write_bias(path, vctrl_drift):
+    time = np.linspace(0, 20e-9, 201)
+    vctrl = 0.6 + vctrl_drift * time / time[-1]
+    rows = np.column_stack([time, np.full_like(time, 2.1), np.full_like(time, 2.1005), vctrl])
+    np.savetxt(path, rows)
+    return path
+
+
+def test_bias_check_passes_a_settled_preset_and_fails_a_moving_one(tmp_path):
+    loop_bench.check_bias(write_bias(tmp_path / "steady.txt", 0.4e-3), 15e-9, 10e-9)
+    with pytest.raises(MeasureError, match="preset DAC"):
+        loop_bench.check_bias(write_bias(tmp_path / "rising.txt", 3e-3), 15e-9, 10e-9)
+    with pytest.raises(MeasureError, match="preset DAC"):
+        loop_bench.check_bias(write_bias(tmp_path / "falling.txt", -3e-3), 15e-9, 10e-9)
+
+
+def test_bias_check_fails_without_the_vctrl_column(tmp_path):
+    path = tmp_path / "short.txt"
+    np.savetxt(path, np.column_stack([np.linspace(0, 1e-9, 5), np.ones(5), np.ones(5)]))
+    with pytest.raises(MeasureError):
+        loop_bench.check_bias(path, 0.5e-9, 0.5e-9)
