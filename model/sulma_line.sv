@@ -4,11 +4,16 @@
 // divider chain, as edge times. Each rising edge of the mux output is counted 0 to 15; edge 0 is
 // the natural edge, which the reference edge replaces while injection is on. The window opens a
 // quarter period ahead of the natural edge and the backstop falls 50 ps plus one delay after it.
+// With park high the select waits for the reference until a parked backstop four periods plus 50 ps
+// plus one delay after the window. With align high the TSPC samples the reference on its f/4 clock
+// and restarts its count on the first sample that sees it high after a low one.
 // Gate and divider events are handed on with their own times, which may lie a little in the past.
 module sulma_line (
   input  logic       reference,
   input  logic       ref_en,
   input  logic       open,
+  input  logic       align,
+  input  logic       park,
   input  logic       mask,
   input  logic       pd,
   input  logic [2:0] band,
@@ -30,10 +35,24 @@ module sulma_line (
   int  runt_count       = 0;
   int  rising_edges     = 0;
 
+  // Slip of the first lap after a park, and the TSPC's sampling instant after its f/4 clock edge. The
+  // line's bench measures the slip (park_slip rows); the parameter files do not carry it yet, so it
+  // is zero unless a bench sets it. The sampling instant is the model's own choice until the
+  // alignment has a bench of its own.
+  real park_slip        = 0.0;
+  real align_delay      = 20e-12;
+
+  // re-phase records for benches
+  int  alignments       = 0;
+  int  parks            = 0;
+  int  parked_backstops = 0;
+  real last_park        = 0.0;
+  real last_park_period = 0.0;
+
   logic reference_gated;
   real  last_rise, last_fall, bias_start, window_rise, cycle_period;
   int   index;
-  bit   armed, refused, running;
+  bit   armed, refused, running, sampled_low;
 
   assign reference_gated = reference && ref_en;
 
@@ -73,13 +92,31 @@ module sulma_line (
     last_rise = moment;
     rising_edges++;
     index = restart ? 0 : (index + 1) % 16;
+    clk16 <= #(parameters.divider_latency * 1e9) index >= 8;
     if (index == 8) begin
-      clk16 <= #(parameters.divider_latency * 1e9) 1'b1;
       clear_time = moment;
       clear_count++;
       armed = 0;
-    end else if (index == 0) begin
-      clk16 <= #(parameters.divider_latency * 1e9) 1'b0;
+    end
+    if (index % 4 == 0)
+      sample_reference(moment);
+  endtask
+
+  // The sampled edge becomes edge 4, so the window's lap ends three f/4 steps later. clk16 follows the
+  // new count from the same divider edge.
+  task automatic sample_reference(input real moment);
+    if (!align) begin
+      sampled_low = 0;
+      return;
+    end
+    wait_until(moment + align_delay);
+    if (!reference) begin
+      sampled_low = 1;
+    end else if (sampled_low) begin
+      sampled_low = 0;
+      index = 4;
+      alignments++;
+      clk16 <= #((parameters.divider_latency > align_delay ? parameters.divider_latency - align_delay : 0.0) * 1e9) 1'b0;
     end
   endtask
 
@@ -108,12 +145,12 @@ module sulma_line (
 
   initial begin
     real t, natural, backstop, reference_edge, carried;
-    bit  got_reference, inject, skip;
+    bit  got_reference, inject, skip, parked, interrupted;
 
     line_out = 0; clk16 = 0; missed = 0;
     ring_gate_count = 0; reference_gate_count = 0; clear_count = 0;
     bias_start = 0.0; last_rise = 0.0; last_fall = 0.0; index = 0;
-    armed = 0; refused = 0; running = 0; carried = 0.0;
+    armed = 0; refused = 0; running = 0; carried = 0.0; sampled_low = 0;
     wait (parameters.loaded);
 
     forever begin
@@ -171,13 +208,50 @@ module sulma_line (
         armed   = 1;
         refused = reference_gated;
         inject  = !mask && ref_en;
+        parked  = inject && park;
         skip    = reference_gated || skip_every || skip_next > 0;
         if (inject && skip_next > 0)
           skip_next--;
         backstop = natural + 50e-12 + t / 8;
         ring_gate_time = natural + parameters.gate_skew;
 
-        if (inject && !skip) begin
+        if (parked && !skip) begin
+          // The output waits low for the reference, so a reference after the natural edge only stretches
+          // the low time. A mask or open from the host ends the wait.
+          got_reference = 0;
+          interrupted   = 0;
+          backstop      = window_rise + 4.0 * t + 50e-12 + t / 8;
+          fork
+            begin
+              @(posedge reference_gated);
+              got_reference  = 1;
+              reference_edge = now();
+            end
+            wait_until(backstop);
+            begin
+              @(posedge mask or posedge open or posedge pd);
+              interrupted = 1;
+            end
+          join_any
+          disable fork;
+          if (got_reference) begin
+            rise(reference_edge + parameters.mux_skew, 1);
+            parks++;
+            last_park = reference_edge - natural;
+            last_park_period = t;
+            carried = reference_edge >= natural ? park_slip : parameters.carry * (natural - reference_edge);
+          end else if (interrupted) begin
+            if (open || pd)
+              break;
+            rise(now() > natural ? now() : natural, 1);
+          end else begin
+            // parked backstop: the select closes onto the high ring node
+            rise(backstop, 1);
+            parked_backstops++;
+            report_missed();
+            carried = park_slip;
+          end
+        end else if (inject && !skip) begin
           got_reference = 0;
           fork
             begin

@@ -18,7 +18,7 @@ module sulma_model (
   output logic       holdover,
   output logic       pd
 );
-  logic       clk16, early, late, missed, open, ref_en, mask, hold, pre_en, pfd_rst;
+  logic       clk16, early, late, missed, open, align, park, ref_en, mask, hold, pre_en, pfd_rst;
   logic [4:0] preset;
   logic [2:0] band;
   logic [6:0] code;
@@ -32,7 +32,7 @@ module sulma_model (
   sulma_logic logic_core (
     .rst_n(rst_n), .reference(reference), .clk16(clk16), .early(early), .late(late), .missed(missed),
     .cfg_clk(cfg_clk), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
-    .open(open), .ref_en(ref_en), .mask(mask), .hold(hold), .pre_en(pre_en), .preset(preset), .band(band),
+    .open(open), .align(align), .park(park), .ref_en(ref_en), .mask(mask), .hold(hold), .pre_en(pre_en), .preset(preset), .band(band),
     .code(code), .pfd_rst(pfd_rst), .pd(pd), .lock(lock), .cal_fail(cal_fail), .ref_lost(ref_lost),
     .holdover(holdover)
   );
@@ -40,7 +40,7 @@ module sulma_model (
   sulma_v2i v2i (.vctrl(vctrl), .tail_vctrl(tail_vctrl));
 
   sulma_line line (
-    .reference(reference), .ref_en(ref_en), .open(open), .mask(mask), .pd(pd), .band(band), .vctrl(tail_vctrl),
+    .reference(reference), .ref_en(ref_en), .open(open), .align(align), .park(park), .mask(mask), .pd(pd), .band(band), .vctrl(tail_vctrl),
     .line_out(line_out), .clk16(clk16), .missed(missed),
     .ring_gate_time(ring_gate_time), .ring_gate_count(ring_gate_count),
     .reference_gate_time(reference_gate_time), .reference_gate_count(reference_gate_count),

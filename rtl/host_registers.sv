@@ -17,6 +17,8 @@ module host_registers #(
   input  logic       cal_fail_sync,
   input  logic       holdover_state_sync,  // the sequencer in holdover
   input  logic       miss_hold_sync,       // the missed-window hold
+  input  logic       loss_hold_sync,       // the hold on a reference lost in a re-phase
+  input  logic [3:0] rephase_misses,
   input  logic       ring_lost_sync,
   input  logic       heartbeat_sync,
   input  logic       calibrated_sync,
@@ -120,6 +122,8 @@ module host_registers #(
 
   assign read_data = address == MODE_ADDRESS   ? {6'd0, mode}
                    : address == BAND_ADDRESS   ? {4'd0, band_override[3], band_read}
-                   : address == STATUS_ADDRESS ? {4'd0, holdover_state_sync || miss_hold_sync || force_holdover, reference_lost, cal_fail_sync, lock_sync}
+                   : address == STATUS_ADDRESS ? {rephase_misses,
+                                                  holdover_state_sync || miss_hold_sync || loss_hold_sync || force_holdover,
+                                                  reference_lost, cal_fail_sync, lock_sync}
                    : 8'd0;
 endmodule

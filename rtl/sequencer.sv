@@ -1,8 +1,9 @@
 // Start-up and calibration sequencer in the control domain (reference / 2). After a bias settle time
 // with the line open it closes the line and counts the free ring with injection off: a successive
 // approximation on the band, then on the preset code (keeping the lowest preset at which the ring is
-// still fast), then the pump code from two counts around a pumped step. It then re-phases the line
-// onto the reference and tracks. A missed window or forced holdover leaves the ring running free on
+// still fast), then the pump code from two counts around a pumped step. It then re-phases the running
+// ring onto the reference (align, one parked injection, the loop released three laps later) and tracks.
+// A missed window, a reference lost in the re-phase or forced holdover leaves the ring running free on
 // the preset DAC, and the return repeats the preset search before re-phasing.
 module sequencer #(
   parameter int COUNT_WIDTH   = 12,
@@ -38,6 +39,10 @@ module sequencer #(
   input  logic                   early,
   input  logic                   late,
 
+  // ring domain and release steps, raw
+  input  logic                   ring_lost,
+  input  logic                   loop_released,
+
   output logic                   open_line,
   output logic                   reference_enable,
   output logic                   mask,
@@ -49,6 +54,8 @@ module sequencer #(
   output logic [6:0]             code,
   output logic                   rephase_go,
   output logic                   miss_hold,
+  output logic                   loss_hold,
+  output logic [3:0]             rephase_misses,
   output logic                   holdover,
   output logic                   cal_fail,
   output logic                   calibrated,
@@ -62,7 +69,7 @@ module sequencer #(
 );
   typedef enum logic [4:0] {
     PARK, SETTLE, CLOSE, BAND_TRIAL, BAND_CHECK, BAND_BOTTOM, BAND_TOP, PRESET_TRIAL, PRESET_CHECK,
-    K_PUMP, K_COUNT, K_SOLVE, PRESET_WAIT, REPHASE_STOP, TRACK, HOLDOVER, FAILED
+    K_PUMP, K_COUNT, K_SOLVE, PRESET_WAIT, TRACK, HOLDOVER, FAILED
   } state_t;
 
   state_t state;
@@ -75,7 +82,8 @@ module sequencer #(
   logic [4:0]             accumulated, bit_mask, preset_result;
   logic                   returning, fast, miss_clear;
   logic [4:0]             heartbeat_count;
-  logic [1:0]             track_cycles;
+  logic                   rephasing, rephase_start, released_sync, loss_sync;
+  logic [5:0]             miss_binary, miss_gray, miss_gray_sync, miss_seen, miss_last, miss_step;
   logic                   search_start, search_done;
   logic [6:0]             search_code;
   logic                   miss_sync, miss_clear_n;
@@ -97,15 +105,44 @@ module sequencer #(
 
   // Missed window: mask and hold at once, without waiting for a clock that may have stopped. The
   // flop is clocked by the rising edge of missed and cleared by reset or by the sequencer.
+  // Misses from the start of a re-phase until the loop is released are counted and not acted on. The
+  // re-phase level changes at a control edge while the line is masked, or on a falling reference edge,
+  // half a reference period from any window, so it is steady when missed rises.
   assign miss_clear_n = rst_n && !miss_clear;
+  assign rephasing    = rephase_go && !loop_released;
 
   always_ff @(posedge missed or negedge miss_clear_n)
     if (!miss_clear_n)
       miss_hold <= 1'b0;
-    else
+    else if (!rephasing)
       miss_hold <= 1'b1;
 
   sync_bit miss_sync_bit (.clk(clk), .rst_n(rst_n), .d(miss_hold), .q(miss_sync));
+
+  // re-phase misses, counted on missed itself because the reference may have stopped
+  always_ff @(posedge missed or negedge rst_n)
+    if (!rst_n) begin
+      miss_binary <= '0;
+      miss_gray   <= '0;
+    end else if (rephasing) begin
+      miss_binary <= miss_binary + 1'b1;
+      miss_gray   <= (miss_binary + 1'b1) ^ ((miss_binary + 1'b1) >> 1);
+    end
+
+  sync_bit #(.WIDTH(6)) miss_count_sync (.clk(clk), .rst_n(rst_n), .d(miss_gray), .q(miss_gray_sync));
+
+  // A reference lost in the re-phase leaves the park waiting on the parked backstop every lap and the
+  // control clock stopped, so the loss detector's flag holds the ring in holdover without a clock, as a
+  // missed window does outside the re-phase.
+  always_ff @(posedge ring_lost or negedge miss_clear_n)
+    if (!miss_clear_n)
+      loss_hold <= 1'b0;
+    else if (rephase_go)
+      loss_hold <= 1'b1;
+
+  sync_bit #(.WIDTH(2)) loss_sync_bit (
+    .clk(clk), .rst_n(rst_n), .d({loss_hold, loop_released}), .q({loss_sync, released_sync})
+  );
 
   // pump code
   pump_code_search #(
@@ -127,7 +164,30 @@ module sequencer #(
 
   assign quiet     = !early && !late;
   assign skipped   = miss_sync;
-  assign injecting = state == TRACK && track_cycles == 2'd3;
+  assign injecting = state == TRACK && released_sync;
+
+  // misses in the last re-phase, saturating
+  function automatic logic [5:0] gray_to_count(input logic [5:0] gray);
+    for (int i = 5; i >= 0; i--)
+      gray_to_count[i] = (i == 5) ? gray[i] : gray_to_count[i+1] ^ gray[i];
+  endfunction
+
+  assign miss_seen = gray_to_count(miss_gray_sync);
+  assign miss_step = miss_seen - miss_last;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      miss_last      <= '0;
+      rephase_misses <= '0;
+    end else begin
+      miss_last <= miss_seen;
+      if (rephase_start)
+        rephase_misses <= '0;
+      else if (miss_step >= 6'd15 || 6'(rephase_misses) + miss_step >= 6'd15)
+        rephase_misses <= 4'd15;
+      else
+        rephase_misses <= rephase_misses + 4'(miss_step);
+    end
 
   // heartbeat for the host's no-reference timer
   always_ff @(posedge clk or negedge rst_n)
@@ -162,11 +222,12 @@ module sequencer #(
       restart_acknowledge <= 1'b0;
       search_start        <= 1'b0;
       miss_clear          <= 1'b0;
-      track_cycles        <= '0;
+      rephase_start       <= 1'b0;
       rephase_go          <= 1'b0;
     end else begin
-      search_start <= 1'b0;
-      miss_clear   <= 1'b0;
+      search_start  <= 1'b0;
+      miss_clear    <= 1'b0;
+      rephase_start <= 1'b0;
 
       // rephase_go clears the release flops asynchronously, so it comes from a flop that is high
       // exactly while the state is TRACK and not from a decode of the state, which could glitch
@@ -197,7 +258,8 @@ module sequencer #(
         calibrated <= 1'b0;
         returning  <= 1'b0;
         miss_clear <= 1'b1;
-      end else if (calibrated && state != HOLDOVER && (timeout_holdover || (miss_sync && state == TRACK))) begin
+      end else if (calibrated && state != HOLDOVER
+                   && (timeout_holdover || ((miss_sync || loss_sync) && state == TRACK))) begin
         state     <= HOLDOVER;
         measuring <= 1'b0;
       end else begin
@@ -365,37 +427,27 @@ module sequencer #(
             end
 
           // The ring runs on, masked, while the preset DAC brings vctrl back from the calibration step
-          // (76 ns for a full-scale change at ss), so the line is not restarted on a control voltage
+          // (76 ns for a full-scale change at ss), so the parked lap does not start on a control voltage
           // still on its way.
           PRESET_WAIT:
-            if (timer != 8'd0) begin
-              timer <= timer - 1'b1;
-            end else begin
-              state <= REPHASE_STOP;
-              timer <= 8'd2;
-            end
-
-          // the line stops low after a whole high time
-          REPHASE_STOP:
             if (timer != 8'd0) begin
               timer <= timer - 1'b1;
             end else if (forced_holdover) begin
               state <= HOLDOVER;
             end else begin
-              miss_clear   <= 1'b1;
-              track_cycles <= '0;
-              rephase_go   <= 1'b1;
-              state        <= TRACK;
+              // no miss_clear here: a reference that stops within the next control cycle would leave
+              // the clear on and the loss hold blind
+              rephase_go    <= 1'b1;
+              rephase_start <= 1'b1;
+              state         <= TRACK;
             end
 
+          // the release steps align, park and release the loop on the reference's falling edges
           TRACK:
-            if (forced_holdover) begin
+            if (forced_holdover)
               state <= HOLDOVER;
-            end else begin
+            else
               rephase_go <= 1'b1;
-              if (track_cycles != 2'd3)
-                track_cycles <= track_cycles + 1'b1;
-            end
 
           HOLDOVER:
             if (!forced_holdover && !timeout_holdover && reference_present) begin
@@ -433,7 +485,7 @@ module sequencer #(
     pfd_reset        = 1'b1;
     holdover         = 1'b0;
     case (state)
-      PARK, SETTLE, REPHASE_STOP, TRACK: open_line = 1'b1;
+      PARK, SETTLE: open_line = 1'b1;
       K_PUMP:  begin preset_enable = 1'b0; pfd_reset = 1'b0; end
       K_COUNT, K_SOLVE: preset_enable = 1'b0;
       HOLDOVER: holdover = 1'b1;

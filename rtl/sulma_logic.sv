@@ -1,6 +1,6 @@
 // SULMA control logic. It calibrates the multiplying DLL by counting the free ring (band, preset
-// code and pump code), re-phases the line onto the reference and reports lock, and carries the
-// missed-window, holdover and power-down rules. Three clock domains: control at reference / 2,
+// code and pump code), re-phases the running ring onto the reference (the TSPC aligned, then one parked
+// injection) and reports lock, and carries the missed-window, holdover and power-down rules. Three clock domains: control at reference / 2,
 // ring at clk16 (f/16) and host at cfg_clk, crossing by two-flop synchronisers, handshakes and
 // Gray-coded counts. Ports and registers are described in rtl/README.md.
 module sulma_logic #(
@@ -26,6 +26,8 @@ module sulma_logic #(
   output logic [7:0] rdata,
 
   output logic       open,
+  output logic       align,
+  output logic       park,
   output logic       ref_en,
   output logic       mask,
   output logic       hold,
@@ -45,9 +47,10 @@ module sulma_logic #(
 
   // control domain outputs
   logic open_line, reference_enable, mask_state, hold_state, preset_enable, pfd_reset;
-  logic rephase_go, miss_hold, holdover_state, calibrated, heartbeat, pump_request, restart_acknowledge;
-  logic injecting, skipped, exact, quiet;
-  logic gate_released, loop_released;
+  logic rephase_go, miss_hold, loss_hold, holdover_state, calibrated, heartbeat, pump_request, restart_acknowledge;
+  logic injecting, skipped, exact, quiet, held;
+  logic [3:0] rephase_misses;
+  logic aligning, parking, gate_released, loop_released;
 
   // ring domain outputs
   logic [COUNT_WIDTH-1:0] rise_gray, fall_gray;
@@ -64,8 +67,9 @@ module sulma_logic #(
   logic pump_acknowledge_sync, reference_present_sync, early_sync, late_sync;
   logic run_sync, restart_request_sync, forced_holdover_sync, force_holdover_sync;
   logic lock_sync, cal_fail_sync, holdover_state_sync, miss_hold_sync, ring_lost_sync, heartbeat_sync;
-  logic calibrated_sync;
+  logic calibrated_sync, loss_hold_sync;
   logic restart_acknowledge_sync;
+  logic [3:0] rephase_misses_host;
 
   // control clock, reference / 2, and reference / 4 for the loss detector
   reset_sync reference_reset (.clk(reference), .rst_n(rst_n), .rst_sync_n(reference_rst_n));
@@ -118,16 +122,18 @@ module sulma_logic #(
     .timeout_holdover(force_holdover_sync), .band_override(band_override_sync),
     .rise_gray(rise_gray_sync), .fall_gray(fall_gray_sync), .pump_acknowledge(pump_acknowledge_sync),
     .reference_present(reference_present_sync), .missed(missed), .early(early_sync), .late(late_sync),
-    .open_line(open_line), .reference_enable(reference_enable), .mask(mask_state), .hold(hold_state),
+    .ring_lost(ring_lost), .loop_released(loop_released), .open_line(open_line), .reference_enable(reference_enable), .mask(mask_state), .hold(hold_state),
     .preset_enable(preset_enable), .pfd_reset(pfd_reset), .preset(preset), .band(band), .code(code),
-    .rephase_go(rephase_go), .miss_hold(miss_hold), .holdover(holdover_state), .cal_fail(cal_fail),
+    .rephase_go(rephase_go), .miss_hold(miss_hold), .loss_hold(loss_hold), .rephase_misses(rephase_misses),
+    .holdover(holdover_state), .cal_fail(cal_fail),
     .calibrated(calibrated), .heartbeat(heartbeat), .pump_request(pump_request),
     .restart_acknowledge(restart_acknowledge), .injecting(injecting), .skipped(skipped), .exact(exact),
     .quiet(quiet)
   );
 
   rephase_release release_stage (
-    .reference(reference), .go(rephase_go), .gate_released(gate_released), .loop_released(loop_released)
+    .reference(reference), .go(rephase_go), .align(aligning), .park(parking), .gate_released(gate_released),
+    .loop_released(loop_released)
   );
 
   // Loss of the reference clears the lock detector at once, and the clear is released on the control
@@ -153,11 +159,17 @@ module sulma_logic #(
     .source_clk(control_clk), .source_rst_n(control_rst_n), .source_word(band),
     .destination_clk(cfg_clk), .destination_rst_n(host_rst_n), .destination_word(band_result)
   );
+  word_handshake #(.WIDTH(4)) rephase_misses_crossing (
+    .source_clk(control_clk), .source_rst_n(control_rst_n), .source_word(rephase_misses),
+    .destination_clk(cfg_clk), .destination_rst_n(host_rst_n), .destination_word(rephase_misses_host)
+  );
+  sync_bit loss_host_sync (.clk(cfg_clk), .rst_n(host_rst_n), .d(loss_hold), .q(loss_hold_sync));
 
   host_registers #(.TIMEOUT_CYCLES(TIMEOUT_CYCLES)) registers (
     .cfg_clk(cfg_clk), .rst_n(host_rst_n), .address(addr), .write_data(wdata), .write_enable(we),
     .read_data(rdata), .lock_sync(lock_sync), .cal_fail_sync(cal_fail_sync),
-    .holdover_state_sync(holdover_state_sync), .miss_hold_sync(miss_hold_sync),
+    .holdover_state_sync(holdover_state_sync), .miss_hold_sync(miss_hold_sync), .loss_hold_sync(loss_hold_sync),
+    .rephase_misses(rephase_misses_host),
     .ring_lost_sync(ring_lost_sync), .heartbeat_sync(heartbeat_sync), .calibrated_sync(calibrated_sync),
     .restart_acknowledge_sync(restart_acknowledge_sync), .band_result(band_result), .mode(),
     .band_override(band_override), .run(run), .restart_request(restart_request),
@@ -166,9 +178,13 @@ module sulma_logic #(
   );
 
   // outputs to the analog core: the host's overrides first, because they must act without a reference
+  assign held = miss_hold || loss_hold;
+
   always_comb begin
     if (force_open) begin
       open    = 1'b1;
+      align   = 1'b0;
+      park    = 1'b0;
       ref_en  = 1'b0;
       mask    = 1'b1;
       hold    = 1'b1;
@@ -176,21 +192,25 @@ module sulma_logic #(
       pfd_rst = 1'b1;
     end else if (force_holdover) begin
       open    = 1'b0;
+      align   = 1'b0;
+      park    = 1'b0;
       ref_en  = 1'b0;
       mask    = 1'b1;
       hold    = 1'b1;
       pre_en  = 1'b1;
       pfd_rst = 1'b1;
     end else begin
-      open    = open_line && !gate_released;
+      open    = open_line;
+      align   = aligning && !held;
+      park    = parking && !held;
       ref_en  = reference_enable || gate_released;
-      mask    = (mask_state && !gate_released) || miss_hold;
-      hold    = (hold_state && !gate_released && !pump_open) || miss_hold;
-      pre_en  = (preset_enable && !gate_released) || miss_hold;
-      pfd_rst = (pfd_reset && !loop_released) || miss_hold;
+      mask    = (mask_state && !gate_released) || held;
+      hold    = (hold_state && !loop_released && !pump_open) || held;
+      pre_en  = (preset_enable && !loop_released) || held;
+      pfd_rst = (pfd_reset && !loop_released) || held;
     end
   end
 
   assign pd       = power_down;
-  assign holdover = holdover_state || miss_hold || force_holdover;
+  assign holdover = holdover_state || held || force_holdover;
 endmodule

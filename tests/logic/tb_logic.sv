@@ -17,6 +17,7 @@ module tb_logic;
   int    drop_edges       = 0;
   int    start_reference  = NORMAL;
   real   early_step       = 0.0;
+  real   cfg_stretch      = 0.0;
   int    failures         = 0;
   int    cases            = 0;
   int    listed_failures  = 0;
@@ -30,9 +31,11 @@ module tb_logic;
     "start_187p5@ff"  // the calibration step spans 0.46 to 0.15 V, so the count reads a steeper ring
   };
   string missed_cases[$];
-  real   reset_release, last_edge, longest_gap, longest_stop;
-  bit    opened;
-  int    runts_at_start, illegal_at_start, lapses_at_start;
+  real   reset_release, last_edge, longest_gap, longest_stop, longest_park, last_high, pd_rise;
+  real   reference_rise;
+  bit    opened, parked;
+  int    runts_at_start, illegal_at_start, lapses_at_start, openings, openings_at_watch;
+  int    lead_parks, leads_at_start;
 
   sulma_model model (
     .rst_n(rst_n), .reference(reference), .cfg_clk(cfg_clk), .addr(addr), .wdata(wdata), .we(we),
@@ -63,6 +66,7 @@ module tb_logic;
         #(reference_period * 1e9);
       end else begin
         reference = 1;
+        reference_rise = now();
         #(reference_period * 0.5e9);
         reference = 0;
         #((reference_period * 0.5 - early_step) * 1e9);
@@ -71,43 +75,84 @@ module tb_logic;
     end
   end
 
+  // cfg_clk, one half period of which a case can stretch to move the host's edges against the ring
   initial begin
+    real half;
     cfg_clk = 0;
-    forever #10 cfg_clk = ~cfg_clk;
+    forever begin
+      half = 10.0 + cfg_stretch * 1e9;
+      cfg_stretch = 0.0;
+      #(half);
+      cfg_clk = ~cfg_clk;
+    end
   end
 
-  // Longest time between output rising edges since the monitor was started. A gap in which the
-  // line was opened is a re-phase, which may stretch the output, and is kept apart.
+  // Longest time between output rising edges since the monitor was started. A gap that ends on a
+  // parked injection may stretch by up to four periods, and one in which the line was opened (power-down)
+  // stops the output, so both are kept apart.
   always @(posedge line_out) begin
     if (opened) begin
       if (now() - last_edge > longest_stop)
         longest_stop = now() - last_edge;
+    end else if (parked || model.park) begin
+      if (now() - last_edge > longest_park)
+        longest_park = now() - last_edge;
     end else if (now() - last_edge > longest_gap) begin
       longest_gap = now() - last_edge;
     end
     last_edge = now();
     opened    = model.open;
+    parked    = model.park;
   end
 
-  always @(posedge model.open) opened = 1;
+  always @(negedge line_out) last_high = now() - last_edge;
+
+  always @(posedge model.open) begin
+    opened = 1;
+    openings++;
+  end
+
+  always @(posedge model.park) parked = 1;
+
+  // a parked injection must never take a reference in the window's lead, where it cuts the low time
+  always @(model.line.parks)
+    if (model.line.last_park < 0.0) begin
+      lead_parks++;
+      $display("  parked injection %.1f ps ahead of the natural edge at %.4f us", -model.line.last_park * 1e12, now() * 1e6);
+    end
+  always @(posedge pd) pd_rise = now();
 
   task automatic watch_output();
-    last_edge    = now();
-    longest_gap  = 0.0;
-    longest_stop = 0.0;
-    opened       = model.open;
+    last_edge         = now();
+    longest_gap       = 0.0;
+    longest_stop      = 0.0;
+    longest_park      = 0.0;
+    opened            = model.open;
+    parked            = model.park;
+    openings_at_watch = openings;
   endtask
 
-  // The output runs on in holdover, and a re-phase stops it for a few reference periods at most.
-  // The time since the last edge counts as well, because an output that has stopped records no
-  // further gap.
+  // The output runs on in holdover and through a re-phase, where a parked injection stretches one low
+  // time until the parked backstop. The time since the last edge counts as well, because an output that
+  // has stopped records no further gap.
   task automatic check_output(input string what);
+    real ring_period;
+    ring_period = reference_period / 16.0;
     if (opened && now() - last_edge > longest_stop)
       longest_stop = now() - last_edge;
-    else if (!opened && now() - last_edge > longest_gap)
+    else if (!opened && (parked || model.park) && now() - last_edge > longest_park)
+      longest_park = now() - last_edge;
+    else if (!opened && !(parked || model.park) && now() - last_edge > longest_gap)
       longest_gap = now() - last_edge;
-    check(longest_gap < 2.0 * reference_period / 16.0, $sformatf("%s: output stopped for %.0f ps", what, longest_gap * 1e12));
+    check(longest_gap < 2.0 * ring_period, $sformatf("%s: output stopped for %.0f ps", what, longest_gap * 1e12));
+    check(longest_park < 5.0 * ring_period + 50e-12,
+          $sformatf("%s: output stopped for %.0f ps in a park", what, longest_park * 1e12));
     check(longest_stop < 8.0 * reference_period, $sformatf("%s: output stopped for %.1f ns with the line opened", what, longest_stop * 1e9));
+  endtask
+
+  // the line opens only for power-down
+  task automatic check_never_opened(input string what);
+    check(openings == openings_at_watch, $sformatf("%s: line opened %0d times", what, openings - openings_at_watch));
   endtask
 
   // holdover drives the capacitor from the preset DAC, from the moment it is raised, and the line
@@ -178,6 +223,7 @@ module tb_logic;
     runts_at_start   = model.line.runt_count;
     illegal_at_start = model.illegal_mode_count;
     lapses_at_start  = preset_lapses;
+    leads_at_start   = lead_parks;
     rst_n = 1;
     reset_release = now();
     // the registers take writes once the host domain's reset has been released
@@ -187,6 +233,7 @@ module tb_logic;
   task automatic end_case();
     check(model.line.runt_count == runts_at_start, $sformatf("%0d runt assertions", model.line.runt_count - runts_at_start));
     check(preset_lapses == lapses_at_start, $sformatf("%0d times in holdover without pre_en", preset_lapses - lapses_at_start));
+    check(lead_parks == leads_at_start, $sformatf("%0d parked injections in the window's lead", lead_parks - leads_at_start));
   endtask
 
   function automatic logic level_of(input int signal);
@@ -307,16 +354,72 @@ module tb_logic;
     return 0.9 * 16.0 * 250e6 / model.parameters.ring_frequency(7, model.parameters.preset_high);
   endfunction
 
+  // The start of the next re-phase, at the control edge that raises the release steps' go, which
+  // comes with a rising reference edge.
+  task automatic wait_rephase();
+    @(posedge model.logic_core.rephase_go);
+  endtask
+
+  // Moves the reference, from its next rising edge on, so that this edge lands offset from the TSPC's
+  // sampling instant nearest to it. Called right after the start of a re-phase, before the reference's
+  // next falling edge, when the ring runs free and masked at a steady period.
+  task automatic place_reference(input real offset);
+    real next_rise, edge_time, sample, best, period;
+    period = model.line.cycle_period;
+    next_rise = reference_rise + reference_period;
+    best = -1.0;
+    for (int n = 1; n < 64; n++) begin
+      edge_time = model.line.last_rise + n * period;
+      if ((model.line.index + n) % 4 == 0) begin
+        sample = edge_time + model.line.align_delay;
+        if (best < 0.0 || (sample - next_rise) * (sample - next_rise) < (best - next_rise) * (best - next_rise))
+          best = sample;
+      end
+    end
+    early_step = next_rise - (best + offset);
+  endtask
+
+  // the parked injection of the re-phase under way, or its parked backstop
+  task automatic wait_park(output bit taken, output bit backstop);
+    int parks_before, backstops_before;
+    real deadline;
+    parks_before = model.line.parks;
+    backstops_before = model.line.parked_backstops;
+    deadline = now() + 4.0 * reference_period;
+    while (model.line.parks == parks_before && model.line.parked_backstops == backstops_before && now() < deadline)
+      #0.05;
+    taken = model.line.parks != parks_before;
+    backstop = model.line.parked_backstops != backstops_before;
+  endtask
+
+  task automatic read_rephase_misses(output int misses);
+    logic [7:0] value;
+    read_register(2'd2, value);
+    misses = value[7:4];
+  endtask
+
   initial begin
     string    params_file;
     bit       seen;
     logic [7:0] value;
     int       found_band;
     real      fref;
+    real      boundary_rates[2];
+    string    slip_text;
 
     if (!$value$plusargs("params=%s", params_file))
       $fatal(1, "tb_logic: +params=FILE is required");
     model.parameters.load(params_file);
+    boundary_rates = '{250e6, 187.5e6};
+
+    // the first lap's slip after a park, from the line's bench when given
+    if ($value$plusargs("park_slip=%s", slip_text)) begin
+      if (!model.parameters.is_number(slip_text) || model.parameters.number(slip_text) < 0.0
+          || model.parameters.number(slip_text) > 1e-9)
+        $fatal(1, "tb_logic: +park_slip=%s is not a slip of 0 to 1e-9 s", slip_text);
+      model.line.park_slip = model.parameters.number(slip_text);
+    end
+    $display("park slip %.1f ps", model.line.park_slip * 1e12);
     $display("parameters of %s from %s", model.parameters.corner, params_file);
     rst_n = 0; we = 0; addr = 0; wdata = 0;
     last_edge = 0.0; longest_gap = 0.0;
@@ -570,6 +673,183 @@ module tb_logic;
     check(value[1:0] == 2'd1, $sformatf("MODE 3 not refused, MODE reads %0d", value[1:0]));
     hold_check(LOCK, 1'b1, 2e-6, "MODE 3: lock dropped");
     check(!holdover && !pd, "MODE 3: holdover or power-down");
+    end_case();
+
+    // The alignment's boundary: the reference's edge lands just after or just before the TSPC's sample.
+    // Just after, the next sample restarts the count and the reference lands just after the natural
+    // edge, the nearest it comes to the window's lead. Just before, it lands about four periods late.
+    // A parked backstop that comes first is a miss, counted and not acted on.
+    foreach (boundary_rates[r])
+      for (int side = 0; side < 2; side++) begin
+        bit taken, backstop;
+        int misses, backstops_before;
+        string side_name, rate_name;
+        side_name = side == 0 ? "after" : "before";
+        rate_name = r == 0 ? "250" : "187p5";
+        begin_case({"alignment_boundary_", side_name, "_", rate_name}, boundary_rates[r]);
+        wait_rephase();
+        watch_output();
+        backstops_before = model.line.parked_backstops;
+        place_reference(side == 0 ? 2e-12 : -2e-12);
+        wait_park(taken, backstop);
+        check(taken || backstop, "no parked injection after the alignment");
+        if (taken) begin
+          $display("  reference %.1f ps after the natural edge, ring period %.1f ps",
+                   model.line.last_park * 1e12, model.line.last_park_period * 1e12);
+          if (side == 0)
+            check(model.line.last_park < model.line.last_park_period,
+                  $sformatf("reference %.1f ps after the natural edge, not within a period", model.line.last_park * 1e12));
+          else
+            check(model.line.last_park > 3.0 * model.line.last_park_period,
+                  $sformatf("reference %.1f ps after the natural edge, not about four periods", model.line.last_park * 1e12));
+        end
+        if (backstop)
+          $display("  parked backstop before the reference");
+        check(!holdover, "holdover raised in the re-phase");
+        lock_from_reset(10e-6);
+        check_output(case_name);
+        check_never_opened(case_name);
+        read_rephase_misses(misses);
+        check(misses == model.line.parked_backstops - backstops_before,
+              $sformatf("STATUS counts %0d misses in the re-phase against %0d parked backstops", misses,
+                        model.line.parked_backstops - backstops_before));
+        end_case();
+      end
+
+    // The reference stops low after the alignment, so the parked backstop closes the select onto the
+    // ring node. The output runs on, the misses are counted, the loss of the reference puts the ring in
+    // holdover, and the return repeats the preset search and re-phases.
+    begin_case("park_backstop", 250e6);
+    begin
+      bit seen;
+      int misses, backstops_before;
+      backstops_before = model.line.parked_backstops;
+      wait_rephase();
+      watch_output();
+      @(posedge model.park);
+      reference_state = STUCK_LOW;
+      wait_for(HOLDOVER, 1'b1, 2e-6, seen);
+      check(seen, "no holdover with the reference lost in the park");
+      check(model.line.parked_backstops > backstops_before, "no parked backstop with the reference lost in the park");
+      $display("  %0d parked backstops before holdover", model.line.parked_backstops - backstops_before);
+      check(!model.park, "park still high in holdover");
+      check_holdover("reference lost in the park");
+      #500;
+      check_output(case_name);
+      reference_state = NORMAL;
+      #1000;
+      read_rephase_misses(misses);
+      check(misses == model.line.parked_backstops - backstops_before,
+            $sformatf("STATUS counts %0d misses in the re-phase against %0d parked backstops", misses,
+                      model.line.parked_backstops - backstops_before));
+      relock(12e-6, "after the reference returned");
+      check_output(case_name);
+      check_never_opened(case_name);
+    end
+    end_case();
+
+    // the reference stops high after the alignment: the parked window refuses a level already high
+    begin_case("park_reference_high", 250e6);
+    begin
+      bit seen;
+      wait_rephase();
+      watch_output();
+      @(posedge model.park);
+      reference_state = STUCK_HIGH;
+      wait_for(HOLDOVER, 1'b1, 2e-6, seen);
+      check(seen, "no holdover with the reference stuck high in the park");
+      check(!model.park, "park still high in holdover");
+      check_holdover("reference stuck high in the park");
+      #500;
+      check_output(case_name);
+      reference_state = NORMAL;
+      relock(12e-6, "after the reference returned");
+      check_output(case_name);
+      check_never_opened(case_name);
+    end
+    end_case();
+
+    // A window skipped in the laps after the park is counted in STATUS, and the ring neither leaves
+    // the re-phase nor goes to holdover.
+    begin_case("rephase_miss_counted", 250e6);
+    begin
+      int misses;
+      wait_rephase();
+      watch_output();
+      @(negedge model.park);
+      model.line.skip_next = 1;
+      hold_check(HOLDOVER, 1'b0, 6.0 * reference_period, "holdover raised on a miss in the re-phase");
+      check(model.line.skip_next == 0, "the window after the park was not skipped");
+      lock_from_reset(10e-6);
+      read_rephase_misses(misses);
+      check(misses == 1, $sformatf("STATUS counts %0d misses in the re-phase, not 1", misses));
+      check_output(case_name);
+      check_never_opened(case_name);
+    end
+    end_case();
+
+    // Power-down at four phases of the ring: the output stops low after a whole high time, before the
+    // tails go off.
+    begin_case("power_down_phases", 250e6);
+    lock_from_reset(10e-6);
+    for (int phase = 0; phase < 4; phase++) begin
+      bit seen;
+      real stop_time, open_phase;
+      if (phase > 0) begin
+        write_register(2'd0, 8'd1);
+        relock(12e-6, $sformatf("after power-down at phase %0d", phase - 1));
+      end
+      #100;
+      @(posedge cfg_clk);
+      cfg_stretch = phase * reference_period / 64.0;
+      fork
+        write_register(2'd0, 8'd0);
+        begin
+          @(posedge model.open);
+          open_phase = (now() - model.line.last_rise) / model.line.cycle_period;
+        end
+      join
+      wait_for(PD, 1'b1, 1e-6, seen);
+      check(seen, $sformatf("phase %0d: pd not raised", phase));
+      stop_time = last_edge + last_high;
+      $display("  phase %0d: open %.2f of a period after a rising edge, last high time %.1f ps, pd %.2f ns after the output stopped",
+               phase, open_phase, last_high * 1e12, (pd_rise - stop_time) * 1e9);
+      check(line_out === 1'b0, $sformatf("phase %0d: output not low in power-down", phase));
+      check(last_high > 0.4 * reference_period / 16.0, $sformatf("phase %0d: last high time %.1f ps", phase, last_high * 1e12));
+      check(pd_rise > stop_time, $sformatf("phase %0d: tails off before the output stopped", phase));
+      #500;
+      check(now() - last_edge > 500e-9, $sformatf("phase %0d: output not stopped", phase));
+    end
+    write_register(2'd0, 8'd1);
+    relock(12e-6, "after the last power-down");
+    end_case();
+
+    // The return from holdover repeats the preset search on a ring that has drifted 1% slow, keeps
+    // the line closed and re-phases with one parked injection.
+    begin_case("holdover_return", 250e6);
+    begin
+      bit seen;
+      int locked_preset, parks_before, alignments_before;
+      lock_from_reset(10e-6);
+      locked_preset = model.preset;
+      watch_output();
+      write_register(2'd0, 8'd2);
+      wait_for(HOLDOVER, 1'b1, 1e-6, seen);
+      check(seen, "no holdover in MODE 2");
+      check(model.preset == locked_preset, $sformatf("holdover on preset %0d, not the locked %0d", model.preset, locked_preset));
+      check_holdover("MODE 2");
+      model.line.ring_scale = 0.99;
+      parks_before = model.line.parks;
+      alignments_before = model.line.alignments;
+      write_register(2'd0, 8'd1);
+      relock(12e-6, "after the return from holdover");
+      $display("  preset %0d before holdover, %0d after the return", locked_preset, model.preset);
+      check(model.preset > locked_preset, "the return kept the preset of a ring 1% faster");
+      check(model.line.parks == parks_before + 1, $sformatf("%0d parked injections in the return", model.line.parks - parks_before));
+      check(model.line.alignments > alignments_before, "the return did not align the TSPC");
+      check_output(case_name);
+      check_never_opened(case_name);
+    end
     end_case();
 
     // The runt assertion fires: one reference edge 20% of a ring period early cuts the low time

@@ -8,7 +8,7 @@ module tb_reset;
   logic       rst_n, reference, clk16, cfg_clk, early, late, missed, we;
   logic [1:0] addr;
   logic [7:0] wdata, rdata;
-  logic       open, ref_en, mask, hold, pre_en, pfd_rst, pd, lock, cal_fail, ref_lost, holdover;
+  logic       open, align, park, ref_en, mask, hold, pre_en, pfd_rst, pd, lock, cal_fail, ref_lost, holdover;
   logic [4:0] preset;
   logic [2:0] band;
   logic [6:0] code;
@@ -21,7 +21,7 @@ module tb_reset;
   sulma_logic dut (
     .rst_n(rst_n), .reference(reference), .clk16(clk16), .early(early), .late(late), .missed(missed),
     .cfg_clk(cfg_clk), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
-    .open(open), .ref_en(ref_en), .mask(mask), .hold(hold), .pre_en(pre_en), .preset(preset), .band(band),
+    .open(open), .align(align), .park(park), .ref_en(ref_en), .mask(mask), .hold(hold), .pre_en(pre_en), .preset(preset), .band(band),
     .code(code), .pfd_rst(pfd_rst), .pd(pd), .lock(lock), .cal_fail(cal_fail), .ref_lost(ref_lost),
     .holdover(holdover)
   );
@@ -56,9 +56,9 @@ module tb_reset;
 
   // every output bit that is X or Z counts
   task automatic count_unknowns(input string when);
-    logic [46:0] outputs;
+    logic [48:0] outputs;
     int found;
-    outputs = {rdata, open, ref_en, mask, hold, pre_en, preset, band, code, pfd_rst, pd, lock, cal_fail,
+    outputs = {rdata, open, align, park, ref_en, mask, hold, pre_en, preset, band, code, pfd_rst, pd, lock, cal_fail,
                ref_lost, holdover};
     found = 0;
     for (int i = 0; i < $bits(outputs); i++)
