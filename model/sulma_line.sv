@@ -46,6 +46,7 @@ module sulma_line (
   int  alignments       = 0;
   int  parks            = 0;
   int  parked_backstops = 0;
+  int  missed_windows   = 0;
   real last_park        = 0.0;
   real last_park_period = 0.0;
 
@@ -129,6 +130,7 @@ module sulma_line (
   endtask
 
   task automatic report_missed();
+    missed_windows++;
     missed <= #(parameters.select_latency * 1e9) 1'b1;
     missed <= #((parameters.select_latency + 2e-9) * 1e9) 1'b0;
   endtask

@@ -230,8 +230,9 @@ module sequencer #(
       rephase_start <= 1'b0;
 
       // rephase_go clears the release flops asynchronously, so it comes from a flop that is high
-      // exactly while the state is TRACK and not from a decode of the state, which could glitch
-      rephase_go   <= 1'b0;
+      // exactly while the state is TRACK and not from a decode of the state, which could glitch. It is
+      // assigned only where TRACK is entered or left, because a default low followed by a high in the
+      // same cycle pulses it in simulation and steps the release flops.
 
       // measurement window: GAP_CYCLES to settle, then the count
       if (measuring) begin
@@ -245,6 +246,7 @@ module sequencer #(
 
       if (!run) begin
         state      <= PARK;
+        rephase_go <= 1'b0;
         measuring  <= 1'b0;
         cal_fail   <= 1'b0;
         calibrated <= 1'b0;
@@ -252,6 +254,7 @@ module sequencer #(
       end else if (restart_request != restart_acknowledge || state == PARK) begin
         restart_acknowledge <= restart_request;
         state      <= SETTLE;
+        rephase_go <= 1'b0;
         timer      <= 8'(SETTLE_CYCLES);
         measuring  <= 1'b0;
         cal_fail   <= 1'b0;
@@ -260,7 +263,8 @@ module sequencer #(
         miss_clear <= 1'b1;
       end else if (calibrated && state != HOLDOVER
                    && (timeout_holdover || ((miss_sync || loss_sync) && state == TRACK))) begin
-        state     <= HOLDOVER;
+        state      <= HOLDOVER;
+        rephase_go <= 1'b0;
         measuring <= 1'b0;
       end else begin
         case (state)
@@ -444,10 +448,10 @@ module sequencer #(
 
           // the release steps align, park and release the loop on the reference's falling edges
           TRACK:
-            if (forced_holdover)
-              state <= HOLDOVER;
-            else
-              rephase_go <= 1'b1;
+            if (forced_holdover) begin
+              state      <= HOLDOVER;
+              rephase_go <= 1'b0;
+            end
 
           HOLDOVER:
             if (!forced_holdover && !timeout_holdover && reference_present) begin

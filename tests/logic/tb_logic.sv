@@ -682,14 +682,14 @@ module tb_logic;
     foreach (boundary_rates[r])
       for (int side = 0; side < 2; side++) begin
         bit taken, backstop;
-        int misses, backstops_before;
+        int misses, missed_before;
         string side_name, rate_name;
         side_name = side == 0 ? "after" : "before";
         rate_name = r == 0 ? "250" : "187p5";
         begin_case({"alignment_boundary_", side_name, "_", rate_name}, boundary_rates[r]);
         wait_rephase();
         watch_output();
-        backstops_before = model.line.parked_backstops;
+        missed_before = model.line.missed_windows;
         place_reference(side == 0 ? 2e-12 : -2e-12);
         wait_park(taken, backstop);
         check(taken || backstop, "no parked injection after the alignment");
@@ -705,14 +705,15 @@ module tb_logic;
         end
         if (backstop)
           $display("  parked backstop before the reference");
-        check(!holdover, "holdover raised in the re-phase");
-        lock_from_reset(10e-6);
+        hold_check(HOLDOVER, 1'b0, 6.0 * reference_period, "holdover raised in the re-phase");
+        relock(10e-6, "after the alignment");
         check_output(case_name);
         check_never_opened(case_name);
         read_rephase_misses(misses);
-        check(misses == model.line.parked_backstops - backstops_before,
-              $sformatf("STATUS counts %0d misses in the re-phase against %0d parked backstops", misses,
-                        model.line.parked_backstops - backstops_before));
+        $display("  %0d misses in the re-phase", misses);
+        check(misses == model.line.missed_windows - missed_before,
+              $sformatf("STATUS counts %0d misses in the re-phase against %0d missed windows", misses,
+                        model.line.missed_windows - missed_before));
         end_case();
       end
 
@@ -773,8 +774,9 @@ module tb_logic;
     // the re-phase nor goes to holdover.
     begin_case("rephase_miss_counted", 250e6);
     begin
-      int misses;
+      int misses, missed_before;
       wait_rephase();
+      missed_before = model.line.missed_windows;
       watch_output();
       @(negedge model.park);
       model.line.skip_next = 1;
@@ -782,7 +784,9 @@ module tb_logic;
       check(model.line.skip_next == 0, "the window after the park was not skipped");
       lock_from_reset(10e-6);
       read_rephase_misses(misses);
-      check(misses == 1, $sformatf("STATUS counts %0d misses in the re-phase, not 1", misses));
+      check(misses >= 1 && misses == model.line.missed_windows - missed_before,
+            $sformatf("STATUS counts %0d misses in the re-phase against %0d missed windows", misses,
+                      model.line.missed_windows - missed_before));
       check_output(case_name);
       check_never_opened(case_name);
     end
