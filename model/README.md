@@ -5,7 +5,7 @@ The model wraps the logic (`rtl/`) in block models written as edge times, so tha
 | file | block |
 |---|---|
 | `sulma_parameters.sv` | reads the corner's parameter file; ring table, pump current law, preset DAC |
-| `sulma_line.sv` | the line and injection mux, select window and backstop, edge gates, dividers (clk16), runt assertion |
+| `sulma_line.sv` | the line and injection mux, select window, backstop and park, edge gates, dividers (clk16) with the TSPC's alignment, runt assertion |
 | `sulma_v2i.sv` | the tails' lag behind vctrl |
 | `sulma_pump.sv` | PFD with its early and late flags, pump, capacitor and preset DAC |
 | `sulma_model.sv` | the blocks around `sulma_logic`, with the mode assertion on the register port |
@@ -15,7 +15,11 @@ The model wraps the logic (`rtl/`) in block models written as edge times, so tha
 
 The line counts the rising edges of the mux output from 0 to 15, and edge 0 is the natural edge. Each period comes from the ring table at the band and vctrl of that moment, and the free ring runs at half speed right after power-up, rising linearly to full speed over `bias_settle`. The window opens a quarter period before the natural edge and arms both edge gates. With injection on, a reference edge before the backstop (50 ps plus one eighth of a period after the natural edge) becomes the output edge, delayed by `mux_skew`. The injection carries part of each lap's error into the next, so the first period after an injected edge is longer by `carry` times the last lap's error (natural edge less reference edge). A negative carry, as the transistor line shows, makes the loop ring near half the reference frequency. The parameter file must give `carry`, which the model bench measures on the delay line with the `line_lap` decks (-0.337 at tt, -0.063 at ss and -0.545 at ff in CI's clean-clone run of a307c1a). A window that finds the reference already high is skipped, and a backstop without a reference edge closes the select while the ring node is high. Both report `missed` to the logic after `select_latency`. clk16 rises `divider_latency` after edge 8 and falls the same time after edge 0, and edge 8 also clears the gates.
 
-While `open` is high the output follows the gated reference and the dividers are held at edge 0. When `open` falls the select waits for the next gated reference edge, or with `mask` high the ring starts on its own edge half a period later.
+While `align` is high the TSPC samples the reference `align_delay` after every fourth rising edge (its f/4 clock), and the first sample that sees the reference high after a low one makes that edge edge 4. The window's lap then ends three f/4 steps later, and the next reference lands between the natural edge and about four periods after it. clk16 follows the new count.
+
+While `park` is high an unmasked window holds the mux on the reference, so the output waits low until the reference edge and the low time only stretches. A parked backstop four periods plus 50 ps plus one eighth of a period after the window closes the select onto the high ring node and reports `missed`. After a parked injection the first period is longer by `park_slip`, the line's slip after a park. The parameter files do not carry the slip, so it is zero unless a bench sets it (`+park_slip` of `tb_lock` and of the logic bench). A mask, open or power-down during the park ends it.
+
+While `open` is high the output follows the gated reference and the dividers are held at edge 0. An open or power-down stops the output low after a whole high time, as the select's retiming does. When `open` falls the select waits for the next gated reference edge, or with `mask` high the ring starts on its own edge half a period later.
 
 The line takes its period from the tails' control voltage, which follows vctrl through a first-order lag. Its 5% settling time is `v2i_settle`, the v2i's worst settling of the load gate after a 10 mV step of vctrl (v2i_settle bench). The load gate is the one that matters, because a tail current that follows vctrl at once raises the swing and leaves the delay as it was until the replica loop moves the loads.
 
@@ -25,7 +29,7 @@ The PFD compares the ring gate (natural edge plus `gate_skew`) with the referenc
 
 A runt is any high or low time of the running line shorter than 40% of the free ring's period in that cycle. Each prints a line starting `ASSERTION runt` and counts in `line.runt_count`. A write of MODE 2 while MODE is 0 prints `ASSERTION illegal mode change` and counts in `illegal_mode_count`.
 
-Benches can set `line.ring_scale` (a factor on every ring frequency), `line.skip_every` (every window skipped) and `line.skip_next` (that many windows skipped).
+Benches can set `line.ring_scale` (a factor on every ring frequency), `line.skip_every` (every window skipped), `line.skip_next` (that many windows skipped), `line.park_slip` and `line.align_delay` (20 ps, the model's own choice until the alignment is measured on the core). The line counts `alignments`, `parks`, `parked_backstops` and `missed_windows`, and keeps the last park's reference edge less its natural edge in `last_park`.
 
 ## Parameter files
 
@@ -39,7 +43,7 @@ Every run of the model bench measures the blocks again and prints `params_differ
 
 ```
 iverilog -g2012 -o build/tb_lock model/*.sv rtl/*.sv
-vvp build/tb_lock +params=model/params/tt.params +fref=250e6 +vctrl0=0.6 [+band_override=B] [+cycles=N]
+vvp build/tb_lock +params=model/params/tt.params +fref=250e6 +vctrl0=0.6 [+band_override=B] [+cycles=N] [+park_slip=S]
 ```
 
 It runs for N reference cycles (4000 unless given) or until lock, and prints `lock_time_s`, `cal_fail`, `band`, `preset_code`, `pump_code`, `vctrl_lock`, `k_loop` and `runt_count`. Without lock, `lock_time_s` is -1 and `vctrl_lock` and `k_loop` are taken at the end of the run. A missing or garbled parameter file or plusarg stops it with `$fatal` and a non-zero exit. Note that the logic puts the preset DAC on the capacitor at reset, so vctrl0 does not change the result.

@@ -1,6 +1,6 @@
 # SULMA logic
 
-The logic calibrates the multiplying DLL and then watches it. After reset or power-down it holds the line open for the bias to settle, closes it with injection masked and counts the free ring against the reference: first the band, then the preset code of the DAC that drives vctrl, then the pump code from two counts around a pumped step. It then re-phases the line onto the reference, releases the pump and raises lock once the loop has been clean for 64 control cycles. A missed window, a lost reference or forced holdover leaves the ring running free on the preset DAC, and the return repeats the preset search before the next re-phase.
+The logic calibrates the multiplying DLL and then watches it. After reset or power-down it holds the line open for the bias to settle, closes it with injection masked and counts the free ring against the reference: first the band, then the preset code of the DAC that drives vctrl, then the pump code from two counts around a pumped step. It then re-phases the running ring onto the reference (the TSPC's count aligned, then one parked injection), releases the pump and raises lock once the loop has been clean for 64 control cycles. A missed window, a lost reference or forced holdover leaves the ring running free on the preset DAC, and the return repeats the preset search before the next re-phase. The line is opened only for power-down and the bias settle that follows it.
 
 The top module is `sulma_logic` (one module a file). It is synthesisable SystemVerilog with no real numbers.
 
@@ -20,7 +20,9 @@ The reference input is called `reference` because `ref` is a SystemVerilog keywo
 | `wdata` | in | 8 | write data |
 | `we` | in | 1 | write strobe, sampled on the rising edge of cfg_clk |
 | `rdata` | out | 8 | read data of `addr`, combinational |
-| `open` | out | 1 | line open: the mux passes the gated reference |
+| `open` | out | 1 | line open: the mux passes the gated reference (power-down and the bias settle after it) |
+| `align` | out | 1 | the TSPC samples the reference on its f/4 clock and restarts its count on the first sample that sees it high after a low one |
+| `park` | out | 1 | the select holds sel high from the window until the reference gate has set, with the parked backstop |
 | `ref_en` | out | 1 | reference gate enable of cmos2cml (low holds the reference low) |
 | `mask` | out | 1 | injection masked (no select); the window still arms both edge gates |
 | `hold` | out | 1 | pump on hold |
@@ -40,14 +42,14 @@ Writes are taken from the third rising edge of cfg_clk after reset is released, 
 |---|---|---|---|
 | 0 | MODE | 1:0 | 0 power-down, 1 injection with holdover on loss of reference (reset value), 2 forced holdover; 3 and a change from 0 to 2 are refused |
 | 1 | BAND | 2:0, 3 | band; bit 3 set forces the written band, otherwise bits 2:0 read the search result |
-| 2 | STATUS | 0 lock, 1 cal_fail, 2 ref_lost, 3 holdover | read only |
+| 2 | STATUS | 0 lock, 1 cal_fail, 2 ref_lost, 3 holdover, 7:4 misses in the last re-phase (up to 15) | read only |
 
 ## Clock domains
 
 | domain | clock | contents |
 |---|---|---|
 | control | reference / 2, made here (at most 125 MHz) | sequencer, band, preset and pump code searches, lock detector, missed-window hold |
-| release | falling edge of the reference | a flop that releases the reference gate while the reference is low, and a chain of four that releases the PFD three and a half periods after the restart edge |
+| release | falling edge of the reference | the re-phase steps: align, park, the line unmasked, and the pump, preset switch and PFD released three laps after the parked one |
 | ring | clk16, both edges | frequency counters, loss-of-reference detector, calibration pump window |
 | host | cfg_clk | registers, mode, power-down, no-reference timer, status |
 
@@ -71,9 +73,15 @@ Every crossing is a two-flop synchroniser for one bit, a toggle handshake for a 
 | host saw loss | host | ring | two flops |
 | ring_lost as a clear of the lock detector | ring | control | reset synchroniser, asserted at once and released on the second control edge |
 | rephase_go as a clear of the release flops | control | release | flop, high exactly while the sequencer is in TRACK; it changes on a rising reference edge, half a period from the release flops' edge |
-| missed | core | control | rising edge clocks the hold flop, which the sequencer clears |
+| loop released | release | control | two flops |
+| missed | core | control | rising edge clocks the hold flop, which the sequencer clears, and outside the hold a 6-bit Gray count of the re-phase's misses, two flops a bit |
+| ring_lost as the loss hold | ring | control | rising edge clocks the loss hold in a re-phase, which the sequencer clears |
+| loss hold | control | host | two flops, apart from the other holdovers |
+| re-phase misses | control | host | toggle handshake (4 bits) |
 
-The host's STATUS holdover bit is the OR of the sequencer's holdover, the missed-window hold and the host's own holdover, each synchronised on its own. The holdover output pin is the same OR, taken before the synchronisers.
+The host's STATUS holdover bit is the OR of the sequencer's holdover, the missed-window hold, the loss hold and the host's own holdover, each synchronised on its own. The holdover output pin is the same OR, taken before the synchronisers.
+
+The hold flops are clocked by missed and ring_lost with an enable that is steady at their edges. The re-phase level (rephase_go and not released) changes at a control edge while the line is masked, or on a falling reference edge, half a reference period from every window of the aligned ring.
 
 ## Calibration
 
@@ -99,17 +107,30 @@ Note that this needs two things of the analog core that the first loop does not 
 
 ## Re-phase, holdover and power-down
 
-Before a re-phase the ring runs on, masked, for 10 control cycles on the preset DAC, which brings vctrl back from the calibration step (the DAC settles in 51 to 76 ns over the corners). Restarted on a control voltage still on its way, the first laps cut the output (seven runt assertions at tt and 250 MHz in the model). A re-phase then opens the line with the reference gated low and the preset DAC on, waits two control cycles so that the line stops low after a whole high time, and then lets the release flops take over. On the next falling edge of the reference the gate, the pump's hold and the preset switch are released and the line closes behind it (mask low), so the next reference edge restarts the ring whole, on the control voltage that the preset switch's charge injection leaves. The PFD is released three and a half periods later. The first lap starts from a still line and its natural edge comes late (about 65 ps at 187.5 MHz), and the injection carries part of each lap's error into the next lap's start, so the laps in between are left to settle rather than compared (loop bench, schematic at tt).
+The ring is never stopped for a re-phase, because a line restarted from rest runs its first laps slow and the next injection then cuts a low time. Before a re-phase the ring runs on, masked, for 10 control cycles on the preset DAC, which brings vctrl back from the calibration step (the DAC settles in 51 to 76 ns over the corners). The sequencer then enters TRACK and raises rephase_go, and the release steps take over on the reference's falling edges:
 
-A missed window sets a flop asynchronously, which raises mask, hold, pre_en and holdover and clears lock at once, whether or not the control clock runs. The sequencer then waits in holdover until the ring domain sees the reference again, repeats the preset search and re-phases. Loss of the reference is flagged in the ring domain after 8 clk16 cycles without a change of reference / 4. The flag clears lock asynchronously and stays set until the host has seen it and the reference is back.
+| falling edge after rephase_go | step |
+|---|---|
+| 1 | `align` high; the TSPC sees the reference low and restarts its count on the next rising edge, so the window's lap ends three f/4 steps after that sample |
+| 2 | `align` low, `park` high, mask low and the reference gate enabled; the aligned window's injection waits for the reference |
+| 3 | `park` low |
+| 6 | hold, pre_en and pfd_rst low |
 
-The host sees the control domain through a heartbeat (bit 4 of a free counter on the control clock). After 128 cfg_clk cycles without a change (2.56 us at 50 MHz), ref_lost is reported. If a calibration has completed, the host closes the line in holdover on its own edge until the control domain takes the holdover over, which the host sees as the sequencer's own holdover state once the heartbeat runs again. Otherwise it holds the line open and restarts the calibration, which begins when the reference arrives. The heartbeat toggles every 16 control cycles, so cfg_clk must run at 10 MHz or faster.
+The reference lands between the natural edge and about four periods after it, so the parked injection only stretches a low time. Hold, pre_en and pfd_rst stay on through the parked lap and the three laps after it, since the park's error (up to four periods) would otherwise be pumped into vctrl and the first lap after a park runs slow. The first lap compared by the PFD is the fourth after the parked injection. As an example at 250 MHz, rephase_go rises at 0 ns, align at 2 ns, the reference is sampled high just after 4 ns, park rises at 6 ns, the parked injection takes the reference edge at 8 ns, park falls at 10 ns and the loop is released at 22 ns.
 
-Power-down is carried out by the host alone, so it works without a reference. MODE 0 opens the line with the reference gated low at once, and pd follows 4 cfg_clk cycles later. Leaving power-down drops pd, keeps the line open and restarts the sequencer through a handshake, so the calibration starts from the settle step even if the reference was absent meanwhile. A power-down also ends the host's holdover, because the sequencer restarts uncalibrated and would never enter holdover to take it over.
+Windows missed from rephase_go until the release are counted, not acted on. The count (STATUS bits 7:4) starts at zero with each re-phase and saturates at 15. A sample that resolves late at the alignment's boundary can put the reference beyond the parked backstop, and a missed window or two then follow before the ring's own edge comes back in front of the reference (doc/notes/logic-parked-backstop-before-reference.md).
+
+A reference lost during the re-phase leaves the select parked on every lap until its parked backstop and stops the control clock. The loss detector's flag then sets the loss hold asynchronously, which raises mask, hold, pre_en, pfd_rst and holdover and drops park and align, as the missed-window hold does outside a re-phase. The sequencer goes to holdover as soon as its clock runs again.
+
+A missed window after the release sets a flop asynchronously, which raises mask, hold, pre_en and holdover and clears lock at once, whether or not the control clock runs. In holdover the preset DAC holds the capacitor at the code of the last preset search, the one the loop locked from. The sequencer waits in holdover until the ring domain sees the reference again, repeats the preset search and re-phases as above. Loss of the reference is flagged in the ring domain after 8 clk16 cycles without a change of reference / 4. The flag clears lock asynchronously and stays set until the host has seen it and the reference is back.
+
+The host sees the control domain through a heartbeat (bit 4 of a free counter on the control clock). After 128 cfg_clk cycles without a change (2.56 us at 50 MHz), ref_lost is reported. If a calibration has completed, the host keeps the line closed in holdover on its own until the control domain takes the holdover over, which the host sees as the sequencer's own holdover state once the heartbeat runs again. Otherwise it holds the line open and restarts the calibration, which begins when the reference arrives. The heartbeat toggles every 16 control cycles, so cfg_clk must run at 10 MHz or faster.
+
+Power-down is carried out by the host alone, so it works without a reference. MODE 0 raises open with the reference gated low at once. The select retimes open on the ring, so the output stops low after a whole high time, and pd follows 4 cfg_clk cycles later. Leaving power-down drops pd, keeps the line open and restarts the sequencer through a handshake, so the calibration starts from the settle step even if the reference was absent meanwhile. A power-down also ends the host's holdover, because the sequencer restarts uncalibrated and would never enter holdover to take it over.
 
 ## Testbenches
 
-`tests/logic/run_logic.sh` runs the logic around the real-number model (`model/`) three times, once on each corner's generated parameter file (`model/params/`), and `tests/logic/run_reset.sh` runs the reset test. The bench's figures are the sums over the three runs, and each run's failures and listed misses are printed as `failures_tt` and so on, with its log kept apart. Every case of the logic bench starts from reset. Besides its own checks, each case fails on a runt assertion and on any moment in which holdover is high while pre_en is low. The output is checked for gaps up to the moment of the check, so an output that has stopped fails wherever it stopped. In holdover the bench also checks that vctrl reaches the preset code's voltage within 1 mV, allowing the preset DAC twice its settling time, unless holdover ends first. The cases that must fail calibration take their stimuli from the loaded ring table: a reference 2% above band 7's fastest entry over 16, one 2% below band 0's slowest, and a ring slowed until band 7 at the top preset runs 10% under 4 GHz.
+`tests/logic/run_logic.sh` runs the logic around the real-number model (`model/`) three times, once on each corner's generated parameter file (`model/params/`), and `tests/logic/run_reset.sh` runs the reset test. The bench's figures are the sums over the three runs, and each run's failures and listed misses are printed as `failures_tt` and so on, with its log kept apart. Every case of the logic bench starts from reset. Besides its own checks, each case fails on a runt assertion and on any moment in which holdover is high while pre_en is low. The output is checked for gaps up to the moment of the check, so an output that has stopped fails wherever it stopped. A gap may last two ring periods, or five periods plus 50 ps where it ends in a park. Every parked injection must take its reference at or after the natural edge, and the cases that go through holdover check that the line was never opened. In holdover the bench also checks that vctrl reaches the preset code's voltage within 1 mV, allowing the preset DAC twice its settling time, unless holdover ends first. The cases that must fail calibration take their stimuli from the loaded ring table: a reference 2% above band 7's fastest entry over 16, one 2% below band 0's slowest, and a ring slowed until band 7 at the top preset runs 10% under 4 GHz.
 
 A case that still fails for a known cause is listed in the bench as a listed miss, by its name or as name@corner for one parameter set. Its checks still run, and its failures are printed and counted in `listed_misses` rather than `failures`.
 
@@ -118,16 +139,25 @@ A case that still fails for a known cause is listed in the bench as a listed mis
 | start_187p5, start_250 | lock within 10 us of reset at both ends of the reference range, loop gain within 5% of 0.142 |
 | band_override | the forced band is kept |
 | cal_fail_slow_ring, reference_above_band_7, reference_below_band_0 | cal_fail and never lock |
-| missing_edge, stuck_low, stuck_high | holdover on the preset DAC with the output running, then relock |
+| missing_edge, stuck_low, stuck_high | holdover on the preset DAC (at the locked code after a missing edge) with the output running and the line closed, then relock |
 | loss_of_lock | a skipped injection drops lock and re-phases |
 | false_lock_all_skipped | no lock with every injection skipped |
 | modes | every mode change, MODE 0 to 2 refused |
 | modes_without_reference | mode writes with the reference stopped, after the host's own holdover, and the loop gain of the calibration that follows |
-| lost_during_calibration | the line stays open after a loss before calibration has completed |
+| lost_during_calibration | the line is open after a loss before calibration has completed |
 | gain_after_lost_calibration | the loop gain of the calibration that follows such a loss |
 | start_without_reference | the line stays open from reset, ref_lost is reported, calibration runs when the reference arrives |
 | mode_3_refused | MODE 3 is refused and lock holds |
+| alignment_boundary_after_250, _before_250, _after_187p5, _before_187p5 | the reference placed 2 ps after or before the TSPC's sample at the start-up re-phase: after it, the parked injection takes the reference within a period of the natural edge; before it, about four periods late or after the parked backstop; no holdover, the re-phase's misses in STATUS equal to the windows missed, lock |
+| park_backstop | the reference stops low after the alignment: the output runs on through parked backstops, holdover on the loss, the misses counted, relock after the reference returns |
+| park_reference_high | the reference stops high after the alignment: holdover, relock |
+| rephase_miss_counted | a window skipped after the park is counted in STATUS and not acted on, then lock |
+| park_slip_within_row | the first lap after the park 0.09 of a period slow, no runt |
+| power_down_phases | MODE 0 written at four phases of the ring (cfg_clk stretched by a quarter period each time): the output stops low after a whole high time before pd rises, then relock |
+| holdover_return | MODE 2 holds the locked preset code; with the ring 1% slower the return's preset search picks a higher code, aligns and takes one parked injection, with the line closed throughout |
 | runt_assertion | a reference edge 20% of a ring period early fires the runt assertion, which this case expects |
+
+The bench takes `+park_slip=S` for the first lap's slip after a park (seconds, zero unless given).
 
 The results on the three generated files:
 
