@@ -29,6 +29,7 @@ module host_registers #(
   output logic [3:0] band_override,     // {override, band}
   output logic       run,
   output logic       restart_request,   // toggle
+  output logic       power_cycle,       // the pending restart follows a power-down
   output logic       forced_holdover,
   output logic       force_open,
   output logic       force_holdover,
@@ -81,7 +82,17 @@ module host_registers #(
       power_down <= 1'b1;
     end
 
-  assign force_open = mode == 2'd0 || restart_request != restart_acknowledge_sync;
+  // A restart that follows a power-down keeps the line open until the sequencer has taken it. A restart
+  // of a calibration that the reference's loss cut short leaves the ring running.
+  always_ff @(posedge cfg_clk or negedge rst_n)
+    if (!rst_n)
+      power_cycle <= 1'b0;
+    else if (mode == 2'd0)
+      power_cycle <= 1'b1;
+    else if (restart_request == restart_acknowledge_sync)
+      power_cycle <= 1'b0;
+
+  assign force_open = mode == 2'd0 || (power_cycle && restart_request != restart_acknowledge_sync);
 
   // no-reference timer on the control domain's heartbeat
   assign expire = heartbeat_sync == heartbeat_last && mode != 2'd0 && silent == $bits(silent)'(TIMEOUT_CYCLES - 1);

@@ -24,6 +24,7 @@ module sequencer #(
   // host domain, synchronised
   input  logic                   run,
   input  logic                   restart_request,
+  input  logic                   power_cycle,
   input  logic                   forced_holdover,
   input  logic                   timeout_holdover,
   input  logic [3:0]             band_override,
@@ -252,10 +253,17 @@ module sequencer #(
         calibrated <= 1'b0;
         returning  <= 1'b0;
       end else if (restart_request != restart_acknowledge || state == PARK) begin
+        // The bias settles with the line open only after a power-down. A calibration restarted after a
+        // loss of the reference counts the ring that is running.
         restart_acknowledge <= restart_request;
-        state      <= SETTLE;
+        if (power_cycle || state == PARK) begin
+          state <= SETTLE;
+          timer <= 8'(SETTLE_CYCLES);
+        end else begin
+          state <= CLOSE;
+          timer <= 8'd2;
+        end
         rephase_go <= 1'b0;
-        timer      <= 8'(SETTLE_CYCLES);
         measuring  <= 1'b0;
         cal_fail   <= 1'b0;
         calibrated <= 1'b0;

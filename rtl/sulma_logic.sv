@@ -58,14 +58,14 @@ module sulma_logic #(
 
   // host domain outputs
   logic [3:0] band_override;
-  logic run, restart_request, forced_holdover, force_open, force_holdover, power_down, host_saw_loss;
+  logic run, restart_request, power_cycle, forced_holdover, force_open, force_holdover, power_down, host_saw_loss;
 
   // synchronised copies
   logic [COUNT_WIDTH-1:0] rise_gray_sync, fall_gray_sync;
   logic [3:0] band_override_sync;
   logic [2:0] band_result;
   logic pump_acknowledge_sync, reference_present_sync, early_sync, late_sync;
-  logic run_sync, restart_request_sync, forced_holdover_sync, force_holdover_sync;
+  logic run_sync, restart_request_sync, power_cycle_sync, forced_holdover_sync, force_holdover_sync;
   logic lock_sync, cal_fail_sync, holdover_state_sync, miss_hold_sync, ring_lost_sync, heartbeat_sync;
   logic calibrated_sync, loss_hold_sync;
   logic restart_acknowledge_sync;
@@ -101,11 +101,12 @@ module sulma_logic #(
   // into the control domain
   sync_bit #(.WIDTH(COUNT_WIDTH)) rise_sync (.clk(control_clk), .rst_n(control_rst_n), .d(rise_gray), .q(rise_gray_sync));
   sync_bit #(.WIDTH(COUNT_WIDTH)) fall_sync (.clk(control_clk), .rst_n(control_rst_n), .d(fall_gray), .q(fall_gray_sync));
-  sync_bit #(.WIDTH(8)) control_sync (
+  sync_bit #(.WIDTH(9)) control_sync (
     .clk(control_clk), .rst_n(control_rst_n),
-    .d({pump_acknowledge, reference_present, early, late, run, restart_request, forced_holdover, force_holdover}),
+    .d({pump_acknowledge, reference_present, early, late, run, restart_request, power_cycle, forced_holdover,
+        force_holdover}),
     .q({pump_acknowledge_sync, reference_present_sync, early_sync, late_sync, run_sync, restart_request_sync,
-        forced_holdover_sync, force_holdover_sync})
+        power_cycle_sync, forced_holdover_sync, force_holdover_sync})
   );
   word_handshake #(.WIDTH(4)) band_override_crossing (
     .source_clk(cfg_clk), .source_rst_n(host_rst_n), .source_word(band_override),
@@ -118,7 +119,8 @@ module sulma_logic #(
     .PUMP_CODE(PUMP_CODE), .TARGET_Q12(TARGET_Q12)
   ) control (
     .clk(control_clk), .rst_n(control_rst_n),
-    .run(run_sync), .restart_request(restart_request_sync), .forced_holdover(forced_holdover_sync),
+    .run(run_sync), .restart_request(restart_request_sync), .power_cycle(power_cycle_sync),
+    .forced_holdover(forced_holdover_sync),
     .timeout_holdover(force_holdover_sync), .band_override(band_override_sync),
     .rise_gray(rise_gray_sync), .fall_gray(fall_gray_sync), .pump_acknowledge(pump_acknowledge_sync),
     .reference_present(reference_present_sync), .missed(missed), .early(early_sync), .late(late_sync),
@@ -172,7 +174,7 @@ module sulma_logic #(
     .rephase_misses(rephase_misses_host),
     .ring_lost_sync(ring_lost_sync), .heartbeat_sync(heartbeat_sync), .calibrated_sync(calibrated_sync),
     .restart_acknowledge_sync(restart_acknowledge_sync), .band_result(band_result), .mode(),
-    .band_override(band_override), .run(run), .restart_request(restart_request),
+    .band_override(band_override), .run(run), .restart_request(restart_request), .power_cycle(power_cycle),
     .forced_holdover(forced_holdover), .force_open(force_open), .force_holdover(force_holdover),
     .power_down(power_down), .reference_lost(ref_lost), .host_saw_loss(host_saw_loss)
   );

@@ -402,7 +402,7 @@ module tb_logic;
     string    params_file;
     bit       seen;
     logic [7:0] value;
-    int       found_band;
+    int       found_band, locked_preset;
     real      fref;
     real      boundary_rates[2];
     string    slip_text;
@@ -481,14 +481,17 @@ module tb_logic;
     // one missing reference edge: missed window, holdover, re-phase once edges are back
     begin_case("missing_edge", 250e6);
     lock_from_reset(10e-6);
+    locked_preset = model.preset;
     watch_output();
     drop_edges = 1;
     wait_for(HOLDOVER, 1'b1, 50e-9 + reference_period * 2, seen);
     check(seen, "no holdover after a missing edge");
+    check(model.preset == locked_preset, $sformatf("holdover on preset %0d, not the locked %0d", model.preset, locked_preset));
     check_holdover("after a missing edge");
     check(!lock, "lock held through a missing edge");
     relock(12e-6, "after the missing edge");
     check_output(case_name);
+    check_never_opened(case_name);
     check(!holdover, "holdover still set after relock");
     end_case();
 
@@ -505,6 +508,8 @@ module tb_logic;
     check_holdover("reference stuck low");
     reference_state = NORMAL;
     relock(12e-6, "after the reference returned from low");
+    check_output(case_name);
+    check_never_opened(case_name);
     check(!ref_lost, "ref_lost still set after the reference returned");
     end_case();
 
@@ -521,6 +526,8 @@ module tb_logic;
     check_holdover("reference stuck high");
     reference_state = NORMAL;
     relock(12e-6, "after the reference returned from high");
+    check_output(case_name);
+    check_never_opened(case_name);
     check(!ref_lost, "ref_lost still set after the reference returned");
     end_case();
 
@@ -533,6 +540,7 @@ module tb_logic;
     check(seen, "lock held through a skipped injection");
     relock(12e-6, "after a skipped injection");
     check_output(case_name);
+    check_never_opened(case_name);
     end_case();
 
     // false lock: ring near 16 fref with every injection skipped must never lock
@@ -557,6 +565,8 @@ module tb_logic;
     write_register(2'd0, 8'd1);
     relock(12e-6, "after MODE 2 to 1");
     check(!holdover, "MODE 1: holdover still set");
+    check_output(case_name);
+    check_never_opened("MODE 1 to 2 to 1");
 
     write_register(2'd0, 8'd0);
     wait_for(PD, 1'b1, 1e-6, seen);
@@ -620,17 +630,21 @@ module tb_logic;
     end
     end_case();
 
-    // reference lost before calibration has completed: the line stays open and calibration
-    // starts again when the reference arrives
+    // reference lost before calibration has completed: the ring runs on and calibration starts
+    // again when the reference arrives
     begin_case("lost_during_calibration", 250e6);
     #3000;
+    watch_output();
     reference_state = STUCK_LOW;
     wait_for(REF_LOST, 1'b1, 5e-6, seen);
     check(seen, "ref_lost not raised during calibration");
     #3000;
-    check(model.open === 1'b1, "line not open after the timeout before calibration");
+    check(model.open === 1'b0, "line open after the timeout before calibration");
+    check_output(case_name);
     reference_state = NORMAL;
     relock(12e-6, "after the reference returned during calibration");
+    check_output(case_name);
+    check_never_opened(case_name);
     end_case();
 
     // the same loss, with the loop gain of the calibration that follows it
@@ -789,6 +803,19 @@ module tb_logic;
                       model.line.missed_windows - missed_before));
       check_output(case_name);
       check_never_opened(case_name);
+    end
+    end_case();
+
+    // A line that meets its slip row: the first lap after the park runs 0.09 of a period slow, and
+    // the next injection must not cut.
+    begin_case("park_slip_within_row", 250e6);
+    begin
+      real slip_before;
+      slip_before = model.line.park_slip;
+      model.line.park_slip = 0.09 * reference_period / 16.0;
+      lock_from_reset(10e-6);
+      check(model.line.parks > 0, "no parked injection");
+      model.line.park_slip = slip_before;
     end
     end_case();
 

@@ -52,8 +52,8 @@ Results on the generated files, over twelve reference frequencies from 187.5 to 
 
 | corner | lock (us) | bands | loop gain at lock | runts |
 |---|---|---|---|---|
-| tt | 7.04 to 9.40 | 2 to 4 | 0.1346 to 0.1460 | 0 |
-| ss | 7.04 to 9.39 | 4 to 6 | 0.1339 to 0.1463 | 0 |
-| ff | 7.04 to 9.82 | 0 to 2 | 0.1281 to 0.1421 | 0 |
+| tt | 7.01 to 9.37 | 2 to 4 | 0.1346 to 0.1460 | 0 |
+| ss | 7.01 to 9.37 | 4 to 6 | 0.1339 to 0.1463 | 0 |
+| ff | 7.01 to 9.80 | 0 to 2 | 0.1280 to 0.1420 | 0 |
 
-The longest lock comes at 187.5 MHz at every corner. At ff the count reads a steeper ring than at the lock point where the calibration step takes vctrl far below the table's 0.3 V, and the loop gain comes out under 0.135 at 187.5 MHz (0.1281) and 231 MHz (0.1286).
+These runs re-phase with the alignment and one parked injection, with no park slip (tb_lock run by hand at each frequency and corner). The longest lock comes at 187.5 MHz at every corner. At ff the count reads a steeper ring than at the lock point where the calibration step takes vctrl far below the table's 0.3 V, and the loop gain comes out under 0.135 at 187.5 MHz (0.1280) and 231 MHz (0.1285).

@@ -64,7 +64,7 @@ Every crossing is a two-flop synchroniser for one bit, a toggle handshake for a 
 | rise and fall counts | ring | control | Gray code, two flops a bit |
 | pump request, pump acknowledge | control, ring | ring, control | toggle, two flops |
 | reference present, early, late | ring, core | control | two flops |
-| run, restart request, forced holdover, host holdover | host | control | two flops |
+| run, restart request, power cycle, forced holdover, host holdover | host | control | two flops |
 | band override | host | control | toggle handshake (4 bits) |
 | band result | control | host | toggle handshake (3 bits) |
 | lock, cal_fail, calibrated, heartbeat, restart acknowledge | control | host | two flops |
@@ -124,9 +124,9 @@ A reference lost during the re-phase leaves the select parked on every lap until
 
 A missed window after the release sets a flop asynchronously, which raises mask, hold, pre_en and holdover and clears lock at once, whether or not the control clock runs. In holdover the preset DAC holds the capacitor at the code of the last preset search, the one the loop locked from. The sequencer waits in holdover until the ring domain sees the reference again, repeats the preset search and re-phases as above. Loss of the reference is flagged in the ring domain after 8 clk16 cycles without a change of reference / 4. The flag clears lock asynchronously and stays set until the host has seen it and the reference is back.
 
-The host sees the control domain through a heartbeat (bit 4 of a free counter on the control clock). After 128 cfg_clk cycles without a change (2.56 us at 50 MHz), ref_lost is reported. If a calibration has completed, the host keeps the line closed in holdover on its own until the control domain takes the holdover over, which the host sees as the sequencer's own holdover state once the heartbeat runs again. Otherwise it holds the line open and restarts the calibration, which begins when the reference arrives. The heartbeat toggles every 16 control cycles, so cfg_clk must run at 10 MHz or faster.
+The host sees the control domain through a heartbeat (bit 4 of a free counter on the control clock). After 128 cfg_clk cycles without a change (2.56 us at 50 MHz), ref_lost is reported. If a calibration has completed, the host keeps the line closed in holdover on its own until the control domain takes the holdover over, which the host sees as the sequencer's own holdover state once the heartbeat runs again. Otherwise it restarts the calibration, which begins when the reference arrives, on the ring that is still running (from the band search, without the bias settle). The heartbeat toggles every 16 control cycles, so cfg_clk must run at 10 MHz or faster.
 
-Power-down is carried out by the host alone, so it works without a reference. MODE 0 raises open with the reference gated low at once. The select retimes open on the ring, so the output stops low after a whole high time, and pd follows 4 cfg_clk cycles later. Leaving power-down drops pd, keeps the line open and restarts the sequencer through a handshake, so the calibration starts from the settle step even if the reference was absent meanwhile. A power-down also ends the host's holdover, because the sequencer restarts uncalibrated and would never enter holdover to take it over.
+Power-down is carried out by the host alone, so it works without a reference. MODE 0 raises open with the reference gated low at once. The select retimes open on the ring, so the output stops low after a whole high time, and pd follows 4 cfg_clk cycles later. Leaving power-down drops pd, keeps the line open and restarts the sequencer through a handshake, so the calibration starts from the settle step even if the reference was absent meanwhile. The host marks such a restart (power_cycle, two flops into the control domain), because a restart after a loss of the reference during calibration keeps the line closed. A power-down also ends the host's holdover, because the sequencer restarts uncalibrated and would never enter holdover to take it over.
 
 ## Testbenches
 
@@ -144,7 +144,7 @@ A case that still fails for a known cause is listed in the bench as a listed mis
 | false_lock_all_skipped | no lock with every injection skipped |
 | modes | every mode change, MODE 0 to 2 refused |
 | modes_without_reference | mode writes with the reference stopped, after the host's own holdover, and the loop gain of the calibration that follows |
-| lost_during_calibration | the line is open after a loss before calibration has completed |
+| lost_during_calibration | the ring runs on with the line closed after a loss before calibration has completed, and calibrates again when the reference returns |
 | gain_after_lost_calibration | the loop gain of the calibration that follows such a loss |
 | start_without_reference | the line stays open from reset, ref_lost is reported, calibration runs when the reference arrives |
 | mode_3_refused | MODE 3 is refused and lock holds |
@@ -164,16 +164,16 @@ The results on the three generated files:
 | bench | figure | result |
 |---|---|---|
 | run_logic.sh | failures | 0 (0 at tt, ss and ff) |
-| run_logic.sh | cases | 54 (18 a file) |
-| run_logic.sh | listed_misses | 1 (start_187p5 at ff, loop gain 0.1281) |
+| run_logic.sh | cases | 84 (28 a file) |
+| run_logic.sh | listed_misses | 1 (start_187p5 at ff, loop gain 0.1280) |
 | run_reset.sh | reset_unknowns | 0 |
 
-At ff and 187.5 MHz the target lies at preset 9 of band 0, and the calibration step takes vctrl from 0.46 V down to about 0.15 V. The count then reads a steeper ring than at the lock point and picks code 32, for a loop gain of 0.1281 (doc/notes/logic-measured-parameters.md). The calibration after a lost reference, which used to pick a code one count too high, gives 0.1422, 0.1386 and 0.1353 at tt, ss and ff. Its count still reads the step to about one count in 27, so it can come out 4% off either way.
+At ff and 187.5 MHz the target lies at preset 9 of band 0, and the calibration step takes vctrl from 0.46 V down to about 0.15 V. The count then reads a steeper ring than at the lock point and picks code 32, for a loop gain of 0.1280 in the bench (doc/notes/logic-measured-parameters.md). The calibration after a lost reference, now run on the ring that kept running, gives 0.1385, 0.1438 and 0.1377 at tt, ss and ff. Its count still reads the step to about one count in 27, so it can come out 4% off either way.
 
 The faults below are applied to a copy, and each must fail the logic bench. The failures are those of the bench on the three generated files (tt, ss, ff).
 
 | patch | slip | logic bench failures |
 |---|---|---|
-| `logic_lock_counts_skip.patch` | the lock detector counts a masked window as taken | 100 (36, 33, 31) |
-| `logic_open_in_holdover.patch` | the sequencer's holdover state opens the line | 6 (2 at each corner, modes: the line is open and the output stops in MODE 2) |
-| `logic_holdover_without_preset.patch` | the preset switch leaves out the missed-window hold | 21 (7 at each corner, in missing_edge, stuck_low, stuck_high, loss_of_lock, false_lock_all_skipped and modes_without_reference) |
+| `logic_lock_counts_skip.patch` | the lock detector counts a masked window as taken | 108 (38, 37, 33) |
+| `logic_open_in_holdover.patch` | the sequencer's holdover state opens the line | 39 (13 at each corner, in modes, holdover_return, missing_edge, stuck_low, stuck_high, loss_of_lock, park_backstop and park_reference_high: the line opens and the output stops in holdover) |
+| `logic_holdover_without_preset.patch` | the preset switch leaves out the missed-window and loss holds | 27 (9 at each corner, in missing_edge, stuck_low, stuck_high, loss_of_lock, false_lock_all_skipped, modes_without_reference, park_backstop and park_reference_high) |

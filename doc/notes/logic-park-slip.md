@@ -4,13 +4,13 @@
 
 The model gives the first lap after a parked injection a slip, `park_slip`, which the parameter files do not carry yet, so the logic bench runs with none. Run by hand with the slips that the line's own bench measured after a park of 1.3 ns (the park_slip_mid rows in CI's clean-clone run of a307c1a), the same bench fails as follows.
 
-| parameters | slip | failures in 28 cases | shortest low time |
-|---|---|---|---|
-| tt | 42.9 ps | 14 (28 runt assertions) | 91.3 ps of 249.4 ps (36.6%) |
-| ss | 21.3 ps | 0 | |
-| ff | 72.9 ps | 17 (32 runt assertions) | 69.4 ps |
+| parameters | slip | failures in 28 cases | runt assertions | low time cut to |
+|---|---|---|---|---|
+| tt | 42.9 ps | 16 | 29 | 91.3 ps of 249.4 ps (36.6%) |
+| ss | 21.3 ps | 0 | 0 | |
+| ff | 72.9 ps | 17 | 31 | 69.4 to 80.9 ps |
 
-Every failure is a runt on the injection after a parked one at 250 MHz, in every case that re-phases there. The runs were `vvp` of the logic bench with `+park_slip=4.288e-11`, `2.133e-11` and `7.291e-11` on the tt, ss and ff files, logs in `build/logic_slip`.
+Every failure is a runt on the injection after a parked one at 250 MHz, in every case that re-phases there. The counts leave out the runt that the case runt_assertion expects. The runs were `vvp` of the logic bench with `+park_slip=4.288e-11`, `2.133e-11` and `7.291e-11` on the tt, ss and ff files, logs in `build/logic_slip`.
 
 ## Cause
 
