@@ -105,10 +105,10 @@ module sequencer #(
   assign preset_kept  = fast ? accumulated : preset;
 
   // Missed window: mask and hold at once, without waiting for a clock that may have stopped. The
-  // flop is clocked by the rising edge of missed and cleared by reset or by the sequencer.
-  // Misses from the start of a re-phase until the loop is released are counted and not acted on. The
-  // re-phase level changes at a control edge while the line is masked, or on a falling reference edge,
-  // half a reference period from any window, so it is steady when missed rises.
+  // flop is clocked by the rising edge of missed and cleared by reset or by the sequencer. Misses from
+  // the start of a re-phase until the loop is released are counted instead. The re-phase level changes
+  // at a control edge while the line is masked, or on a falling reference edge, half a reference period
+  // from every window of the aligned ring, so it is steady when missed rises.
   assign miss_clear_n = rst_n && !miss_clear;
   assign rephasing    = rephase_go && !loop_released;
 
@@ -134,7 +134,8 @@ module sequencer #(
 
   // A reference lost in the re-phase leaves the park waiting on the parked backstop every lap and the
   // control clock stopped, so the loss detector's flag holds the ring in holdover without a clock, as a
-  // missed window does outside the re-phase.
+  // missed window does outside the re-phase. rephase_go changes only at a control edge, which also
+  // toggles reference / 4, and the flag rises no sooner than 8 clk16 cycles after such a toggle.
   always_ff @(posedge ring_lost or negedge miss_clear_n)
     if (!miss_clear_n)
       loss_hold <= 1'b0;
