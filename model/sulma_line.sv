@@ -93,7 +93,7 @@ module sulma_line (
     last_rise = moment;
     rising_edges++;
     index = restart ? 0 : (index + 1) % 16;
-    clk16 <= #(parameters.divider_latency * 1e9) index >= 8;
+    clk16 <= #(parameters.divider_latency * 1e9) (index >= 8);
     if (index == 8) begin
       clear_time = moment;
       clear_count++;
