@@ -168,6 +168,8 @@ The results on the three generated files:
 | run_logic.sh | listed_misses | 1 (start_187p5 at ff, loop gain 0.1280) |
 | run_reset.sh | reset_unknowns | 0 |
 
+Yosys (read_slang, proc, check -assert) reads the logic with no error, warning or problem. It has not been through a gate-level or timing simulation.
+
 At ff and 187.5 MHz the target lies at preset 9 of band 0, and the calibration step takes vctrl from 0.46 V down to about 0.15 V. The count then reads a steeper ring than at the lock point and picks code 32, for a loop gain of 0.1280 in the bench (doc/notes/logic-measured-parameters.md). The calibration after a lost reference, now run on the ring that kept running, gives 0.1385, 0.1438 and 0.1377 at tt, ss and ff. Its count still reads the step to about one count in 27, so it can come out 4% off either way.
 
 The faults below are applied to a copy, and each must fail the logic bench. The failures are those of the bench on the three generated files (tt, ss, ff).
