@@ -116,7 +116,7 @@ The ring is never stopped for a re-phase, because a line restarted from rest run
 | 3 | `park` low |
 | 6 | hold, pre_en and pfd_rst low |
 
-The reference lands between the natural edge and about four periods after it, so the parked injection only stretches a low time. Hold, pre_en and pfd_rst stay on through the parked lap and the three laps after it, since the park's error (up to four periods) would otherwise be pumped into vctrl and the first lap after a park runs slow. The first lap compared by the PFD is the fourth after the parked injection. As an example at 250 MHz, rephase_go rises at 0 ns, align at 2 ns, the reference is sampled high just after 4 ns, park rises at 6 ns, the parked injection takes the reference edge at 8 ns, park falls at 10 ns and the loop is released at 22 ns.
+The reference lands between the natural edge and about four periods after it, so the parked injection only stretches a low time. Hold, pre_en and pfd_rst stay on through the parked lap and the three laps after it, since the park's error (up to four periods) would otherwise be pumped into vctrl and the first lap after a park runs slow. The first lap compared by the PFD is the fourth after the parked injection. As an example at 250 MHz, rephase_go rises at 0 ns, align at 2 ns, the TSPC samples the reference high within one f/4 step after 4 ns, park rises at 6 ns, the parked injection takes the reference edge at 8 ns, park falls at 10 ns and the loop is released at 22 ns.
 
 Windows missed from rephase_go until the release are counted, not acted on. The count (STATUS bits 7:4) starts at zero with each re-phase and saturates at 15. A sample that resolves late at the alignment's boundary can put the reference beyond the parked backstop, and a missed window or two then follow before the ring's own edge comes back in front of the reference (doc/notes/logic-parked-backstop-before-reference.md).
 
