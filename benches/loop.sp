@@ -12,19 +12,23 @@ Vvdd vdd 0 @VDD@
 Vref ref_source 0 @REF_WAVE@
 Rref ref_source ref 100
 
-* start-up sequence as the logic drives it, through 1 kOhm
-Vref_en ref_en_source 0 PWL(0 0 @RELEASE@ 0 @RELEASE_END@ @VDD@)
-Vopen open_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ 0)
+* start-up and re-phase as the logic drives them, through 1 kOhm
+Vref_en ref_en_source 0 PWL(0 0 @PARK@ 0 @PARK_END@ @VDD@)
+Vopen open_source 0 PWL(0 @VDD@ @CLOSE@ @VDD@ @CLOSE_END@ 0)
+Vmask mask_source 0 PWL(0 @VDD@ @PARK@ @VDD@ @PARK_END@ 0)
+Valign align_source 0 PWL(0 0 @ALIGN@ 0 @ALIGN_END@ @VDD@ @PARK@ @VDD@ @PARK_END@ 0)
+Vpark park_source 0 PWL(0 0 @PARK@ 0 @PARK_END@ @VDD@ @UNPARK@ @VDD@ @UNPARK_END@ 0)
 Vpfd_rst pfd_rst_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ 0)
-Vhold hold_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ @HELD@)
-Vpre_en pre_en_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ @HELD@)
-Vmask mask_source 0 0
+Vhold hold_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ @HELD@)
+Vpre_en pre_en_source 0 PWL(0 @VDD@ @PRESET_OFF@ @VDD@ @PRESET_OFF_END@ @HELD@)
 Rref_en ref_en_source ref_en 1k
 Ropen open_source open 1k
 Rpfd_rst pfd_rst_source pfd_rst 1k
 Rhold hold_source hold 1k
 Rpre_en pre_en_source pre_en 1k
 Rmask mask_source mask 1k
+Ralign align_source align 1k
+Rpark park_source park 1k
 
 * preset DAC code and static codes
 Vp0 p0_source 0 @P0@
@@ -48,7 +52,7 @@ Vc4 c4 0 @C4@
 Vc5 c5 0 @C5@
 Vc6 c6 0 @C6@
 
-Xcore ref ref_en open pfd_rst mask hold pre_en p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
+Xcore ref ref_en open align park pfd_rst mask hold pre_en p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
 + out_p out_n clk16 missed vctrl vcc vdd 0 mdll_core
 * the serializer's input stage has a supply of its own, so the power figure is the IP's alone
 Xserializer out_p out_n vcc_load 0 serializer_input

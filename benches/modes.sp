@@ -1,4 +1,4 @@
-* SULMA modes: the whole core through loss of reference and every mode change
+* SULMA modes: the whole core through re-phases, loss of reference and every mode change
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/delay_line.sp
@@ -17,10 +17,14 @@ Vref_en ref_en_source 0 PWL(@REF_EN@)
 Vopen open_source 0 PWL(@OPEN@)
 Vmask mask_source 0 PWL(@MASK@)
 Vpfd_rst pfd_rst_source 0 PWL(@PFD_RST@)
+Valign align_source 0 PWL(@ALIGN@)
+Vpark park_source 0 PWL(@PARK@)
 Rref_en ref_en_source ref_en 1k
 Ropen open_source open 1k
 Rmask mask_source mask 1k
 Rpfd_rst pfd_rst_source pfd_rst 1k
+Ralign align_source align 1k
+Rpark park_source park 1k
 
 * The pump stays on hold and the preset switch on, so vctrl sits at the preset DAC's level near lock
 * through every scenario and the output's timing comes from the line and its select alone.
@@ -51,7 +55,7 @@ Vc4 c4 0 0
 Vc5 c5 0 0
 Vc6 c6 0 0
 
-Xcore ref ref_en open pfd_rst mask hold pre_en p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
+Xcore ref ref_en open align park pfd_rst mask hold pre_en p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
 + out_p out_n clk16 missed vctrl vcc vdd 0 mdll_core
 Xserializer out_p out_n vcc_load 0 serializer_input
 Vvcc_load vcc_load 0 @VCC@

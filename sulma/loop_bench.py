@@ -63,6 +63,13 @@ START_ERROR = -5e-12
 SHARPNESS = 22
 WINDOW_PHASE = 15.5
 RELEASE_LAG = 100e-12
+# The line closes this long after the start, and the logic's release steps follow a falling reference edge
+# by LOGIC_DELAY
+CLOSE = 1e-9
+LOGIC_DELAY = 0.3e-9
+# The preset switch opens this long before the pump and the PFD are released, and the trim's charge goes in
+# from 0.3 ns after it
+PRESET_LEAD = 1.6e-9
 SLOPE_SPREAD = 3e-12
 
 # Loop gain K = g Icp |d(error)/d(vctrl)| / C, aimed at the middle of the bandwidth and peaking window. The logic's
@@ -221,24 +228,32 @@ def released(restart, fref):
 
 
 def sequence(fref, cycles):
-    """Times of the start-up sequence. The line restarts on the first reference edge after SETTLE, with the
-    pump and preset switch released just before it. The PFD is released SETTLING_LAPS and a half periods
-    later, as the logic does: the first lap starts from a still line and ends late, and the injection carries
-    part of each lap's error into the next. CYCLES comparisons follow."""
+    """Times of the start-up sequence, as the logic's re-phase drives it on the reference's falling edges. The
+    line closes at CLOSE and the ring runs free, masked, on the preset DAC. The falling edge before the
+    alignment's sample raises align, the next drops it, raises park and unmasks the line, and the one after
+    the parked injection drops park. The parked injection takes the restart edge. The pump, the preset
+    switch and the PFD are released SETTLING_LAPS and a half periods after it, because the first lap after a
+    park runs slow and the injection carries part of each lap's error into the next. CYCLES comparisons
+    follow. RELEASE and RELEASE_END are the settling run's release, a quarter period before the restart."""
     period = 1 / fref
     delay = 1e-9
-    restart = delay + np.ceil((SETTLE - delay) / period) * period
+    restart = delay + np.ceil((SETTLE + 1.5 * period - delay) / period) * period
     release, run = restart - period / 4, released(restart, fref)
     stop = run + (cycles + 0.1) * period
+    align, park, unpark = restart - 1.5 * period + LOGIC_DELAY, restart - 0.5 * period + LOGIC_DELAY, \
+        restart + 0.5 * period + LOGIC_DELAY
 
     # The release ramp starts after the reference's falling edge, not on it. Two breakpoints a few
-    # femtoseconds apart stop KLU with a time step too small at ss and ff.
+    # femtoseconds apart stop KLU with a time step too small at ss and ff. The preset switch opens
+    # ahead of it, so that a trim can move vctrl off the DAC's level.
     ramp = run + RELEASE_LAG
-    return {
-        "REF_DELAY": f"{delay:.6g}", "REF_PERIOD": f"{period:.6g}", "REF_HIGH": f"{period / 2 - 50e-12:.6g}",
-        "RELEASE": f"{release:.6g}", "RELEASE_END": f"{release + 0.2e-9:.6g}",
-        "RUN": f"{ramp:.6g}", "RUN_END": f"{ramp + 0.2e-9:.6g}", "STOP": f"{stop:.6g}",
-    }, restart
+    times = {"CLOSE": CLOSE, "ALIGN": align, "PARK": park, "UNPARK": unpark, "PRESET_OFF": ramp - PRESET_LEAD,
+             "RELEASE": release, "RUN": ramp}
+    values = {"REF_DELAY": f"{delay:.6g}", "REF_PERIOD": f"{period:.6g}", "REF_HIGH": f"{period / 2 - 50e-12:.6g}",
+              "STOP": f"{stop:.6g}"}
+    for name, time in times.items():
+        values[name], values[f"{name}_END"] = f"{time:.9g}", f"{time + 0.2e-9:.9g}"
+    return values, restart
 
 
 def reference_wave(timing, vdd, step_from=None, step=0.0):
@@ -313,7 +328,7 @@ def core_run(folder, name, common, fref, band, code, preset, cycles, step_from=N
     if trim is None:
         trim_points = "0 0"
     else:
-        trim_points = trim_wave(float(timing["RELEASE_END"]) + 0.3e-9, *trim)
+        trim_points = trim_wave(float(timing["PRESET_OFF_END"]) + 0.1e-9, *trim)
     values = common | timing | codes(common, band, code, preset) | {
         "FREF": fref, "TRIM": trim_points, "SETTLE_TIME": f"{SETTLE_TIME:.4g}",
         "REF_WAVE": reference_wave(timing, common["VDD"], step_from, step), "HELD": common["VDD"] if held else 0,
@@ -324,7 +339,7 @@ def core_run(folder, name, common, fref, band, code, preset, cycles, step_from=N
                    f"wrdata {name}_bias.txt {replica} v(vctrl)",
     }
     spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/loop.sp", values), minutes=40)
-    check_bias(folder / f"{name}_bias.txt", restart, float(timing["RELEASE"]))
+    check_bias(folder / f"{name}_bias.txt", restart, float(timing["PRESET_OFF"]))
     return restart
 
 

@@ -233,3 +233,20 @@ def test_bias_check_fails_without_the_vctrl_column(tmp_path):
     np.savetxt(path, np.column_stack([np.linspace(0, 1e-9, 5), np.ones(5), np.ones(5)]))
     with pytest.raises(MeasureError):
         loop_bench.check_bias(path, 0.5e-9, 0.5e-9)
+
+
+@pytest.mark.parametrize("fref", [187.5e6, 250e6])
+def test_rephase_aligns_before_the_sample_and_parks_across_the_restart(fref):
+    period = 1 / fref
+    timing, restart = sequence(fref, 10)
+    align, park, unpark = (float(timing[key]) for key in ("ALIGN", "PARK", "UNPARK"))
+    # align follows the falling edge before the sample, park the next, and park falls after the parked edge
+    assert restart - 1.5 * period < align < restart - period - 0.2e-9
+    assert park - align == pytest.approx(period, rel=1e-6)
+    assert park < restart < unpark < restart + period
+    # the line has run free for at least a nanosecond before the alignment
+    assert align - float(timing["CLOSE_END"]) > 1e-9
+    # the trim's charge is in before the pump and the PFD are released
+    trim = loop_bench.trim_wave(float(timing["PRESET_OFF_END"]) + 0.1e-9, 1e-3, 2e-12).split()
+    assert float(trim[-2]) < float(timing["RUN"])
+    assert float(timing["PRESET_OFF"]) > unpark

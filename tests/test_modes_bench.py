@@ -3,8 +3,8 @@ import pytest
 
 from sulma.edges import MeasureError, read_table
 from sulma.loop_bench import GRID, choose_band
-from sulma.modes_bench import (COLUMNS, control_waves, figures, missed_flag, nominal_period,
-                               pulses, reference_wave, scenario_pulses, timeline)
+from sulma.modes_bench import (COLUMNS, RUNS, STOPPED, check_running, control_waves, figures, missed_flag,
+                               nominal_period, pulses, reference_wave, scenario_pulses, timeline)
 
 PERIOD = 250e-12
 FREF = 250e6
@@ -111,7 +111,7 @@ def test_figures_find_a_cut_high_time():
     time, value = square(highs, lows)
     table = {"time": time, "out": value}
     cut = 0.1e-9 + 60 * PERIOD
-    nominal, shortest, found = figures(table, [("steady", 0.0), ("change", cut - 1e-12)], 0.5e-9, FREF, 1.2)
+    nominal, shortest, found = figures(table, [("steady", 0.0), ("change", cut - 1e-12)], 0.5e-9, FREF, time[-1])
     assert nominal == pytest.approx(PERIOD, rel=1e-4)
     assert shortest == pytest.approx(30, abs=0.2)
     assert found["steady"]["shortest"][0] == pytest.approx(PERIOD / 2, abs=0.2e-12)
@@ -130,19 +130,60 @@ def test_garbled_table_fails(tmp_path):
         read_table(tmp_path / "missing.txt", COLUMNS)
 
 
-def test_timeline_is_ordered_and_drives_every_control():
-    present, stuck, changes, scenarios, stop, steady = timeline(FREF)
+@pytest.mark.parametrize("settings", RUNS)
+def test_timeline_is_ordered_and_drives_every_control(settings):
+    _, fref, _, shifts, power_down = settings
+    edges, changes, scenarios, stop, steady = timeline(fref, shifts, power_down)
     starts = [start for _, start in scenarios]
     assert starts == sorted(starts) and starts[-1] < stop
-    assert {name for name, _ in scenarios} >= {"ref_lost", "stuck_high", "to_power_down", "holdover_to_power_down"}
+    assert {name for name, _ in scenarios} >= {"ref_lost", "park_lost", "to_power_down", "holdover_to_power_down"}
     waves = control_waves(changes, 1.2)
-    assert set(waves) == {"open", "ref_en", "mask", "pfd_rst"}
+    assert set(waves) == {"open", "ref_en", "mask", "pfd_rst", "align", "park"}
     for points in waves.values():
         times = [float(word) for word in points.split()[0::2]]
         assert times == sorted(times)
-    assert reference_wave(present, stuck, FREF, 1.2).startswith("0 0")
+    assert reference_wave(edges, fref, 1.2).startswith("0 0")
     with pytest.raises(MeasureError):
-        reference_wave([0, 1], (1e-9, 2e-9), FREF, 1.2)
+        reference_wave([1e-9, 1e-9 + 1 / fref / 4], fref, 1.2)
+
+
+def rises(changes, level):
+    return [time for time, levels in changes if levels.get("align") == level]
+
+
+@pytest.mark.parametrize("fref", [250e6, 187.5e6])
+def test_rephases_park_one_period_after_the_alignment_and_shift_the_reference(fref):
+    period = 1 / fref
+    edges, changes, scenarios, _, steady = timeline(fref, (0.25, 0.5, 0.75), (4.0, 4.5))
+    aligned, parked = rises(changes, 1), [time for time, levels in changes if levels.get("park") == 1]
+    assert len(aligned) == 4 and len(parked) == 4
+    assert np.allclose(np.array(parked) - np.array(aligned), period, atol=1e-9 * period)
+    # the returns move the reference by the given share of four ring periods
+    step = period / 4
+    spacing = np.diff(edges)
+    jumps = spacing[~np.isclose(spacing, period, rtol=1e-6, atol=0)]
+    assert any(np.isclose(jumps, 3 * period + 0.25 * step, rtol=1e-6, atol=0))
+    assert sum(np.isclose(jumps, period + 0.25 * step, rtol=1e-6, atol=0)) == 2
+    # no reference edge between the alignment of park_lost and the end of the run after its sample
+    start = dict(scenarios)["park_lost"]
+    assert len([edge for edge in edges if edge > start]) == 1
+
+
+def test_output_that_stops_fails_in_either_level():
+    time, value = square([125e-12] * 10 + [STOPPED + 0.2e-9] + [125e-12] * 10, [125e-12] * 21)
+    starts, ends, _ = pulses(time, value)
+    with pytest.raises(MeasureError, match="stopped"):
+        check_running(starts, ends, time[-1])
+    time, value = square([125e-12] * 21, [125e-12] * 10 + [STOPPED + 0.2e-9] + [125e-12] * 10)
+    starts, ends, _ = pulses(time, value)
+    with pytest.raises(MeasureError, match="stopped"):
+        check_running(starts, ends, time[-1])
+    # a parked lap of 2.5 ns passes, and so does a stop after the power-down write
+    time, value = square([125e-12] * 21, [125e-12] * 10 + [2.5e-9] + [125e-12] * 10)
+    starts, ends, _ = pulses(time, value)
+    check_running(starts, ends, ends[-1])
+    with pytest.raises(MeasureError, match="stopped at"):
+        check_running(starts, ends, ends[-1] + STOPPED + 1e-9)
 
 
 SEARCH = [3.149e9, 3.597e9, 3.958e9, 4.478e9, 4.997e9, 5.555e9, 6.226e9, 6.883e9]
@@ -190,10 +231,11 @@ def test_band_choice_at_the_top_band_measures_it_alone():
     assert asked == [[7]] and band == 7
 
 
-MISSED_SCENARIOS = [("injection", 11e-9), ("ref_lost", 15e-9), ("stuck_high", 23e-9), ("ref_return", 25e-9)]
+MISSED_SCENARIOS = [("injection", 11e-9), ("ref_lost", 15e-9), ("ref_return", 25e-9), ("to_holdover", 30e-9),
+                    ("from_holdover", 31e-9), ("park_lost", 40e-9), ("holdover_to_power_down", 50e-9)]
 
 
-def flag(changes, stop=30e-9, vdd=1.2):
+def flag(changes, stop=55e-9, vdd=1.2):
     """The missed flag as a table: high from reset, then the given (time, level) changes with 50 ps edges."""
     corners = [(0.0, vdd)]
     for time, level in changes:
@@ -204,9 +246,10 @@ def flag(changes, stop=30e-9, vdd=1.2):
     return {"time": time, "missed": np.interp(time, times, levels)}
 
 
-def test_missed_flag_rises_after_the_reference_stops():
-    table = flag([(9.7e-9, 0), (17.6e-9, 1), (37.7e-9, 0)], stop=40e-9)
-    assert missed_flag(table, MISSED_SCENARIOS, 1.2) == pytest.approx(17.6e-9 + 25e-12, abs=5e-12)
+def test_missed_flag_rises_after_the_reference_stops_in_steady_injection_and_in_a_park():
+    table = flag([(9.7e-9, 0), (17.6e-9, 1), (27e-9, 0), (44e-9, 1)])
+    found = missed_flag(table, MISSED_SCENARIOS, 1.2)
+    assert found == pytest.approx([17.6e-9 + 25e-12, 44e-9 + 25e-12], abs=5e-12)
 
 
 def test_missed_flag_high_with_the_reference_present_is_a_lost_injection():
@@ -216,11 +259,17 @@ def test_missed_flag_high_with_the_reference_present_is_a_lost_injection():
     # never cleared after reset: no window took its edge
     with pytest.raises(MeasureError, match="from the start"):
         missed_flag(flag([]), MISSED_SCENARIOS, 1.2)
+    # a re-phase that leaves a window missed before forced holdover
+    with pytest.raises(MeasureError, match="forced holdover"):
+        missed_flag(flag([(9.7e-9, 0), (17.6e-9, 1), (44e-9, 0)]), MISSED_SCENARIOS, 1.2)
 
 
 def test_missed_flag_that_stays_low_fails():
-    with pytest.raises(MeasureError, match="no missed window"):
+    with pytest.raises(MeasureError, match="ref_lost"):
         missed_flag(flag([(9.7e-9, 0)]), MISSED_SCENARIOS, 1.2)
-    # a rise that falls again before the stuck reference is not a held flag
-    with pytest.raises(MeasureError, match="no missed window"):
+    # a rise that falls again before the return is not a held flag
+    with pytest.raises(MeasureError, match="ref_lost"):
         missed_flag(flag([(9.7e-9, 0), (17.6e-9, 1), (20e-9, 0)]), MISSED_SCENARIOS, 1.2)
+    # no miss in the parked lap whose reference stopped
+    with pytest.raises(MeasureError, match="park_lost"):
+        missed_flag(flag([(9.7e-9, 0), (17.6e-9, 1), (27e-9, 0)]), MISSED_SCENARIOS, 1.2)
