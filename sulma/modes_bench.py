@@ -258,9 +258,11 @@ def figures(table, scenarios, steady_start, fref, running_until):
 def missed_flag(table, scenarios, vdd):
     """Times at which the missed flag rose after the reference stopped in steady injection and in a parked lap.
 
-    The flag is a level that holds the last window's verdict, so it is read at the scenario boundaries: low
-    when the reference stops in steady injection and when forced holdover starts, because every window up to
-    then took its edge, and raised by the backstop within ref_lost and park_lost."""
+    The flag is a level that holds the last window's verdict, about 0.7 ns after the window, so it is read at
+    the scenario boundaries: low when the reference stops in steady injection and at the end of forced
+    holdover, whose masked windows start only after the last injected one, and raised by the backstop within
+    ref_lost and park_lost. The masked windows of a line restarted from power-down miss too, so a flag
+    already high when park_lost begins need only stay high."""
     time, missed = table["time"], table["missed"]
     start = dict(scenarios)
     rises = crossings(time, missed, vdd / 2, True)
@@ -271,6 +273,8 @@ def missed_flag(table, scenarios, vdd):
     def risen(name, end_name):
         begin, end = start[name], start[end_name]
         later = rises[(rises >= begin) & (rises < end)]
+        if high(begin) and high(end):
+            return begin
         if not len(later) or not high(end):
             raise MeasureError(f"the select flagged no missed window in {name}")
         return float(later[0])
@@ -281,7 +285,7 @@ def missed_flag(table, scenarios, vdd):
         raise MeasureError(f"the missed flag was high{when} with the reference present: an injection was lost, and "
                            f"every later window opened after the reference edge")
     lost = risen("ref_lost", "ref_return")
-    if high(start["to_holdover"]):
+    if high(start["from_holdover"]):
         raise MeasureError("the missed flag was high when forced holdover began: a re-phase left a window missed")
     return [lost, risen("park_lost", "holdover_to_power_down")]
 

@@ -232,7 +232,7 @@ def test_band_choice_at_the_top_band_measures_it_alone():
 
 
 MISSED_SCENARIOS = [("injection", 11e-9), ("ref_lost", 15e-9), ("ref_return", 25e-9), ("to_holdover", 30e-9),
-                    ("from_holdover", 31e-9), ("park_lost", 40e-9), ("holdover_to_power_down", 50e-9)]
+                    ("from_holdover", 32e-9), ("park_lost", 40e-9), ("holdover_to_power_down", 50e-9)]
 
 
 def flag(changes, stop=55e-9, vdd=1.2):
@@ -262,6 +262,12 @@ def test_missed_flag_high_with_the_reference_present_is_a_lost_injection():
     # a re-phase that leaves a window missed before forced holdover
     with pytest.raises(MeasureError, match="forced holdover"):
         missed_flag(flag([(9.7e-9, 0), (17.6e-9, 1), (44e-9, 0)]), MISSED_SCENARIOS, 1.2)
+    # the last injected window resolves after forced holdover begins, and masked windows miss later
+    table = flag([(9.7e-9, 0), (17.6e-9, 1), (30.2e-9, 0), (32.5e-9, 1), (35e-9, 0), (44e-9, 1)])
+    assert missed_flag(table, MISSED_SCENARIOS, 1.2)[1] == pytest.approx(44e-9 + 25e-12, abs=5e-12)
+    # a flag already high from masked windows when the parked lap starts need only stay high
+    table = flag([(9.7e-9, 0), (17.6e-9, 1), (27e-9, 0), (33e-9, 1)])
+    assert missed_flag(table, MISSED_SCENARIOS, 1.2)[1] == pytest.approx(40e-9)
 
 
 def test_missed_flag_that_stays_low_fails():
