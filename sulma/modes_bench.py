@@ -97,9 +97,9 @@ def timeline(fref, shifts, power_down):
     change(FIRST_EDGE + LOGIC_DELAY, open=0)
     rephase(1)
 
-    # steady injection; edges 3 to 5 are injected, and 4 to 5 give the nominal period
+    # steady injection; edges 3 to 5 are injected, and the output's rise after edge 4 starts the nominal period
     scenarios.append(("injection", fall(3)))
-    steady = edge(4) - ring / 2
+    steady = edge(4)
 
     # the reference stops low after edge 5; the window of edge 6 closes on the backstop, and the
     # missed-window hold masks the line before the next one
