@@ -25,6 +25,9 @@ Rpfd_rst pfd_rst_source pfd_rst 1k
 Rhold hold_source hold 1k
 Rpre_en pre_en_source pre_en 1k
 Rmask mask_source mask 1k
+* align stays low, since this deck still re-phases through open
+Valign align_source 0 0
+Ralign align_source align 1k
 
 * preset DAC output and static codes
 Vpreset preset_source 0 @PRESET@
@@ -40,7 +43,7 @@ Vc4 c4 0 @C4@
 Vc5 c5 0 @C5@
 Vc6 c6 0 @C6@
 
-Xcore ref ref_en open pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
+Xcore ref ref_en open align pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
 + out_p out_n clk16 missed vctrl vcc vdd 0 mdll_core
 * the serializer's input stage has a supply of its own, so the power figure is the IP's alone
 Xserializer out_p out_n vcc_load 0 serializer_input

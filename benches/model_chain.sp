@@ -27,7 +27,7 @@ Ropen_n open_source_n open_n 250
 Xdiv1 tap_p tap_n open_p open_n d1_p d1_n vbn vcc 0 cml_div2
 Xdiv2 d1_p d1_n open_p open_n d2_p d2_n vbn vcc 0 cml_div2
 Xtocount d2_n d2_p ck4 vbn vcc vdd 0 cml2cmos
-Xcount ck4 open tc clr clk16 vdd 0 tspc_div4
+Xcount ck4 open 0 0 tc clr clk16 vdd 0 tspc_div4
 Xtc tc vdd tc_p tc_n vbn vcc vdd 0 cmos2cml
 Xclr clr vdd clr_p clr_n vbn vcc vdd 0 cmos2cml
 XCd1_p d1_p 0 cap_cmim w=1.8u l=1.8u m=1

@@ -21,6 +21,9 @@ Rref_en ref_en_source ref_en 1k
 Ropen open_source open 1k
 Rmask mask_source mask 1k
 Rpfd_rst pfd_rst_source pfd_rst 1k
+* align stays low, since this deck still re-phases through open
+Valign align_source 0 0
+Ralign align_source align 1k
 
 * The pump stays on hold and the preset switch on, so vctrl sits at the preset voltage near lock
 * through every scenario and the output's timing comes from the line and its select alone.
@@ -43,7 +46,7 @@ Vc4 c4 0 0
 Vc5 c5 0 0
 Vc6 c6 0 0
 
-Xcore ref ref_en open pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
+Xcore ref ref_en open align pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
 + out_p out_n clk16 missed vctrl vcc vdd 0 mdll_core
 Xserializer out_p out_n vcc_load 0 serializer_input
 Vvcc_load vcc_load 0 @VCC@

@@ -80,7 +80,7 @@ vcc_dividers vcc_dividers 0 {vcc}
 Xdiv1 t0_p t0_n open_p open_n d1_p d1_n vbn vcc_dividers 0 cml_div2
 Xdiv2 d1_p d1_n open_p open_n d2_p d2_n vbn vcc_dividers 0 cml_div2
 vdd_counter vdd_counter 0 {vdd}
-Xcount ck4 open tc clr clk16 vdd_counter 0 tspc_div4
+Xcount ck4 open ref 0 tc clr clk16 vdd_counter 0 tspc_div4
 
 * detector, pump and capacitor
 vdd_pfd vdd_pfd 0 {vdd}

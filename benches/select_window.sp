@@ -75,7 +75,7 @@ xclr clr vdd clr_p clr_n vbn vcc vdd 0 cmos2cml
 xdiv1 t0_p t0_n open_p open_n d1_p d1_n vbn vcc 0 cml_div2
 xdiv2 d1_p d1_n open_p open_n d2_p d2_n vbn vcc 0 cml_div2
 xtocount d2_n d2_p ck4 vbn vcc vdd 0 cml2cmos
-xcount ck4 open tc clr clk16 vdd 0 tspc_div4
+xcount ck4 open 0 0 tc clr clk16 vdd 0 tspc_div4
 
 xdut t2_p t2_n d2_n d2_p tc_p tc_n ref_p ref_n mask_p mask_n open_p open_n
 + sel_p sel_n win_p win_n gref_p gref_n gring_p gring_n missed_p missed_n vbn vcc_dut 0 select

@@ -17,7 +17,12 @@ rclock cksource ck 200
 vreset rstsource 0 pwl(0 {vdd} {trelease} {vdd} {trelease+60p} 0)
 rreset rstsource rst 200
 
-xdut ck rst tc clr clk16 vdd vss tspc_div4
+* a reference at a quarter of the clock with align low, which the count must not follow
+vreference referencesource 0 pulse(0 {vdd} {tstart + period/3} 60p 60p {2*period - 60p} {4*period})
+rreference referencesource ref 200
+valign align 0 0
+
+xdut ck rst ref align tc clr clk16 vdd vss tspc_div4
 
 * loads: 10 fF and one inverter each
 xctc tc vss cap_cmim w=2.6u l=2.6u

@@ -1,5 +1,5 @@
 * SULMA loop core: the delay line with every block around it
-.subckt mdll_core ref ref_en open pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
+.subckt mdll_core ref ref_en open align pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
 + out_p out_n clk16 missed vctrl vcc vdd vss
 Xbias vbn vlow ipump iv2i vcc vdd vss bias
 
@@ -39,7 +39,7 @@ Xtomissed missed_p missed_n missed vbn vcc vdd vss cml2cmos
 Xdiv1 t0_p t0_n open_p open_n d1_p d1_n vbn vcc vss cml_div2
 Xdiv2 d1_p d1_n open_p open_n d2_p d2_n vbn vcc vss cml_div2
 Xtocount d2_n d2_p ck4 vbn vcc vdd vss cml2cmos
-Xcount ck4 open tc clr clk16 vdd vss tspc_div4
+Xcount ck4 open ref align tc clr clk16 vdd vss tspc_div4
 
 * detector, pump and integrating capacitor
 Xpfd refpfd ringpfd pfd_rst up upb dn dnb early late vdd vss pfd
