@@ -1,0 +1,65 @@
+* SULMA align: the counter aligned to the reference on a line that runs free
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/delay_line.sp
+.include @ROOT@/spice/mdll_core.sp
+.include @ROOT@/benches/serializer_input.sp
+
+Vvcc vcc 0 @VCC@
+Vvdd vdd 0 @VDD@
+
+* reference: a CMOS clock with 50 ps edges from a 100 Ohm driver, its phase stepped between alignments
+Vref ref_source 0 PWL(@REF@)
+Rref ref_source ref 100
+
+* controls as the logic drives them, 100 ps edges through 1 kOhm; the mask stays set, so nothing is injected
+Vref_en ref_en_source 0 PWL(@REF_EN@)
+Vopen open_source 0 PWL(@OPEN@)
+Valign align_source 0 PWL(@ALIGN@)
+Vmask mask_source 0 @VDD@
+Vpfd_rst pfd_rst_source 0 @VDD@
+Rref_en ref_en_source ref_en 1k
+Ropen open_source open 1k
+Ralign align_source align 1k
+Rmask mask_source mask 1k
+Rpfd_rst pfd_rst_source pfd_rst 1k
+
+* Pump held and preset switch on. The preset comes through 1 kOhm rather than the DAC's 10 kOhm, so that
+* vctrl settles within the short operating point; the ring's own laps are measured, not its frequency.
+Vhold hold_source 0 @VDD@
+Vpre_en pre_en_source 0 @VDD@
+Rhold hold_source hold 1k
+Rpre_en pre_en_source pre_en 1k
+Vpreset preset_source 0 @PRESET@
+Rpreset preset_source preset 1k
+
+* band and pump code
+Vb0 b0 0 @B0@
+Vb1 b1 0 @B1@
+Vb2 b2 0 @B2@
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 0
+Vc4 c4 0 0
+Vc5 c5 0 0
+Vc6 c6 0 0
+
+Xcore ref ref_en open align pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
++ out_p out_n clk16 missed vctrl vcc vdd 0 mdll_core
+Xserializer out_p out_n vcc_load 0 serializer_input
+Vvcc_load vcc_load 0 @VCC@
+Cclk16 clk16 0 10f
+Cmissed missed 0 10f
+
+.options method=trap klu
+.control
+set num_threads=1
+set wr_singlescale
+* operating point from the transient fallback with the supplies ramped, line open
+optran 1 1 1 50p @SETTLE_TIME@ 5n
+save v(xcore.t3_n) v(xcore.t3_p) v(xcore.ref_p) v(xcore.ref_n) v(xcore.win_p) v(xcore.win_n) v(xcore.tc) v(xcore.xcount.restartb)
+tran @STEP@ @STOP@ 0 @STEP@
+wrdata @NAME@.txt v(xcore.t3_n)-v(xcore.t3_p) v(xcore.ref_p)-v(xcore.ref_n) v(xcore.win_p)-v(xcore.win_n) v(xcore.tc) v(xcore.xcount.restartb)
+.endc
+.end
