@@ -316,10 +316,10 @@ C {lab_pin.sym} 3430 0 0 0 {name=l190 lab=ref}
 C {lab_pin.sym} 3470 30 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 3470 0 0 1 {name=l192 lab=vss}
 T {light load on ref} 3510 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3000 200 0 0 {name=R1 w=0.5e-6 l=17e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 200 0 0 {name=R1 w=0.5e-6 l=18.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 170 0 0 {name=l193 lab=refb}
 C {lab_pin.sym} 3000 230 0 0 {name=l194 lab=refrc}
-T {about 9 kOhm; with C1 it sets where the reference is sampled} 3040 190 0 0 0.15 0.15 {}
+T {about 9.4 kOhm; with C1 it sets where the reference is sampled} 3040 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3450 200 0 0 {name=C1 model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3450 170 0 0 {name=l195 lab=refrc}
 C {lab_pin.sym} 3450 230 0 0 {name=l196 lab=vss}
