@@ -39,7 +39,7 @@ lists everything that is not met or not built yet, with its best figure.
 | `edge_gate` | vcc | CML latch set by its data's rising edge while armed by the window, cleared by the counter |
 | `cml_div2` | vcc | CML divide-by-2 with reset, two in a chain |
 | `cml2cmos` | vcc, vdd | CML to 1.2 V CMOS, four identical instances |
-| `tspc_div4` | vdd | TSPC divide-by-4 Johnson counter: f/16 clock, terminal count, gate clear |
+| `tspc_div4` | vdd | TSPC divide-by-4 Johnson counter: f/16 clock, terminal count, gate clear; while align is high it restarts its count on the reference |
 | `pfd` | vdd | dynamic tri-state PFD with identical halves, a three-gate reset with a delay set by the pump's switching, full-swing outputs from stacks of their own, and a clear input |
 | `charge_pump` | vdd | differential pump with a dummy buffer, hold, preset switch, 7-bit current code (two octave bits over a 5-bit mantissa) |
 | `preset_dac` | vcc, vdd | 5-bit DAC of 0.3 to 0.9 V for the pump's preset input, with a reference of its own (not wired into the core yet) |
@@ -262,6 +262,31 @@ re-phase is lost: the slow first lap leaves the mux output low for 26 ps, which 
 not carry, so the ring loses a cycle and every later window opens after the reference edge and is
 skipped. The bench sees the missed flag high while the reference is still present and stops
 (`doc/notes/modes-ff-first-injection-lost.md`). All three are open.
+
+### Re-phase alignment
+
+A re-phase keeps the ring running. While align is high, the counter samples the reference, delayed by an RC,
+on the falling edge of its f/4 clock, and restarts its count on the first sample that sees the reference high
+after a low one, so that the next reference edge lands just after the natural edge of the window's lap. That
+lead spans four ring periods with the reference's phase, from the sampling boundary's lead upward, and the
+boundary must lie 0 to 100 ps after the natural edge. The bench `align` runs the whole core with the line
+running free near 16 fref, the mask set and the pump held, and raises align once for each of eight reference
+edges whose phase steps by half a ring period. It takes the next reference edge at 16 of the lap's own ring
+periods, so the phase steps and the ring's small frequency error stay out of the figures.
+
+| figure | limit | tt 187.5 / 250 MHz | ss 187.5 / 250 MHz | ff 187.5 / 250 MHz |
+|---|---|---|---|---|
+| smallest lead over the eight phases | at least 0 | 75.6 / 79.1 ps | 149.1 / 65.9 ps | 215.4 / 83.2 ps |
+| largest lead | | 1229.3 / 953.5 ps | 1307.4 / 913.9 ps | 1373.5 / 954.9 ps |
+| largest lead less four ring periods | at most 100 ps | -101.3 / -46.5 ps | -24.4 / -81.0 ps | 41.9 / -44.5 ps |
+
+The figures come from `signoff sim signoff/sulma.toml align --corner C --at fref=F` for each corner and
+reference end. The sampling boundary's lead lies between the last row and the first, and with phases half a
+ring period apart the bench cannot pin it closer. From the counter's own boundary and hand decks of the core
+we put it at 47 to 52 ps (tt), 23 to 33 ps (ss) and 67 to 72 ps (ff) at 4 GHz, and at 78 to 83 ps at ff
+and 3 GHz. At tt and 3 GHz one phase sat between the boundaries of the two resistors tried, which puts it at
+75.6 ps or less there. The design and its attempts are in the note 'Counter: aligning the count to the
+reference on a running line'. The counter's new part adds 49 uW at tt with align low.
 
 ### Power by block
 
