@@ -59,7 +59,7 @@ Three versions of the bench failed before the one above, each in `signoff sim si
 
 ## Power
 
-In tspc_count at tt and 1 GHz the counter drew 55.8 uA before the change and 96.7 uA after it, with align low and a reference at a quarter of the clock, so it adds 49 uW. With align high, in the counter-alone deck above, it drew 107.4 uA, 62 uW more than before. Most of it is the sampling clock and the sample flop, which run whether or not align is high. The 13-inverter delay drew 102.9 uA in tspc_count.
+In tspc_count at tt and 1 GHz the counter drew 55.8 uA before the change and 96.7 uA after it, with align low and a reference at a quarter of the clock, so it adds 49 uW. With align high, in the counter-alone deck above, it drew 107.4 uA, 62 uW more than before. Most of it is the sampling clock and the sample flop, which run whether or not align is high. The 13-inverter delay drew 102.9 uA in tspc_count. In the bench `power` at tt (`signoff sim signoff/sulma.toml power --corner tt`, align low) the counter drew 0.117 mW and the PFD 0.242 mW, 0.359 mW for the two against 0.31 mW in the README's power table, and the whole core 58.24 mW against 58.18 mW.
 
 ## For the logic
 
