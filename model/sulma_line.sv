@@ -36,9 +36,8 @@ module sulma_line (
   int  rising_edges     = 0;
 
   // Slip of the first lap after a park, and the TSPC's sampling instant after its f/4 clock edge. The
-  // line's bench measures the slip (park_slip rows); the parameter files do not carry it yet, so it
-  // is zero unless a bench sets it. The sampling instant is the model's own choice until the
-  // alignment has a bench of its own.
+  // benches set the slip from the parameter file's park_slip (line_lap) after loading it. The sampling
+  // instant is the model's own choice; the align bench measures the core's.
   real park_slip        = 0.0;
   real align_delay      = 20e-12;
 

@@ -15,7 +15,7 @@ module sulma_parameters;
   bit  octave_seen [4];
   real pump_unit, pump_mismatch, pfd_gain, pfd_offset, pfd_reset, cap, vdd;
   real preset_low, preset_high, select_latency, divider_latency, gate_skew, mux_skew, bias_settle;
-  real preset_settle, v2i_settle, carry;
+  real preset_settle, v2i_settle, carry, park_slip;
   bit  loaded;
 
   // a whole token that reads as a number, with no trailing text
@@ -40,11 +40,11 @@ module sulma_parameters;
     return is_number(token) && number(token) == $rtoi(number(token));
   endfunction
 
-  localparam int SCALARS = 17;
+  localparam int SCALARS = 18;
   string scalar_names [SCALARS] = '{"pump_unit", "pump_mismatch", "pfd_gain", "pfd_offset", "pfd_reset", "cap",
                                     "vdd", "preset_low", "preset_high", "select_latency", "divider_latency",
                                     "gate_skew", "mux_skew", "bias_settle", "preset_settle", "v2i_settle",
-                                    "carry"};
+                                    "carry", "park_slip"};
   real   scalar_values [SCALARS];
   bit    scalar_seen [SCALARS];
 
@@ -152,6 +152,7 @@ module sulma_parameters;
     preset_settle   = scalar_values[14];
     v2i_settle      = scalar_values[15];
     carry           = scalar_values[16];
+    park_slip       = scalar_values[17];
     if (cap <= 0.0 || vdd <= 0.0 || pump_unit <= 0.0 || pfd_gain <= 0.0 || bias_settle <= 0.0
         || preset_settle <= 0.0 || v2i_settle <= 0.0)
       $fatal(1, "model parameters: %s: cap, vdd, pump_unit, pfd_gain and the settling times must be positive",
@@ -160,6 +161,8 @@ module sulma_parameters;
       $fatal(1, "model parameters: %s: preset_high is not above preset_low", file_name);
     if (carry <= -1.0 || carry >= 1.0)
       $fatal(1, "model parameters: %s: carry %f is outside -1 to 1", file_name, carry);
+    if (park_slip <= -1e-9 || park_slip >= 1e-9)
+      $fatal(1, "model parameters: %s: park_slip %g s is outside -1 to 1 ns", file_name, park_slip);
     loaded = 1;
   endtask
 

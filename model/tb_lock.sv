@@ -51,13 +51,14 @@ module tb_lock;
       cycles = $rtoi(number);
     end
 
+    model.parameters.load(params_file);
+    model.line.park_slip = model.parameters.park_slip;
     plusarg_real("park_slip", given, number);
     if (given && (number < 0.0 || number > 1e-9))
       $fatal(1, "tb_lock: +park_slip must be 0 to 1e-9 s");
     if (given)
       model.line.park_slip = number;
 
-    model.parameters.load(params_file);
     period = 1.0 / fref;
     model.pump.vctrl = vctrl0;
   end

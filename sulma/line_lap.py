@@ -272,6 +272,16 @@ def carry(folder, common):
     return measure_carry(Path(folder), common, log=lambda text: None)["carry"]
 
 
+def carry_and_park_slip(folder, common, park=PARKS[1]):
+    """The carry, and the first lap's slip after a park of PARK against a running lap, from one set of runs."""
+    found = measure_carry(Path(folder), common, log=lambda text: None)
+    name = f"park_{label(park, 'ns')}ns"
+    parked = injections(Path(folder), found["settings"], [(name, -park)], found["natural"], found["ref_delay"],
+                        log=lambda text: None)
+    first, _ = slips(parked[name], found["laps"]["running"])
+    return found["carry"], first
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="carry of the injection and slip after a park, one corner")
     parser.add_argument("--netlist", help="cell netlist to simulate in place of signoff's")

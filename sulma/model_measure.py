@@ -40,12 +40,13 @@ SCALARS = {
     "preset_settle": (0, 10e-6),
     "v2i_settle": (0, 1e-6),
     "carry": (-1, 1),
+    "park_slip": (-1e-9, 1e-9),
 }
 
 # Comparison with the committed files. Each entry is compared relative to itself, and an entry that can
 # lie near zero relative to the floor below, a size at which it starts to move the model.
 DIFFERENCE_FLOORS = {"pump_mismatch": 0.01, "pfd_offset": 1e-12, "gate_skew": 1e-12, "mux_skew": 1e-12,
-                     "carry": 0.01}
+                     "carry": 0.01, "park_slip": 2e-12}
 
 
 class ParameterError(ValueError):
@@ -108,10 +109,11 @@ def write_parameters(path, parameters):
     lines.append(f"pump_mismatch {parameters['pump_mismatch']:.8g}")
     lines += ["", "# detector, capacitor, preset DAC, latencies, settling"]
     for key in SCALARS:
-        if key not in ("pump_unit", "pump_mismatch", "vdd", "carry"):
+        if key not in ("pump_unit", "pump_mismatch", "vdd", "carry", "park_slip"):
             lines.append(f"{key} {parameters[key]:.8g}")
-    lines += ["", "# the lap after an injection keeps this share of the last lap's error (line_lap)",
-              f"carry {parameters['carry']:.8g}"]
+    lines += ["", "# the lap after an injection keeps this share of the last lap's error, and the first lap after",
+              "# a park of 1.3 ns runs this much slower than a running lap (line_lap)",
+              f"carry {parameters['carry']:.8g}", f"park_slip {parameters['park_slip']:.8g}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -667,6 +669,7 @@ def block_parameters(folder, common, report):
 
     line = folder / "line"
     line.mkdir(exist_ok=True)
-    parameters["carry"] = line_lap.carry(line, common)
-    report(f"line: the lap after an injection carries {parameters['carry']:+.3f} of the last lap's error")
+    parameters["carry"], parameters["park_slip"] = line_lap.carry_and_park_slip(line, common)
+    report(f"line: the lap after an injection carries {parameters['carry']:+.3f} of the last lap's error, and "
+           f"the first lap after a 1.3 ns park runs {parameters['park_slip'] * 1e12:+.1f} ps slow")
     return parameters

@@ -25,7 +25,7 @@ def test_comments_and_blank_lines_are_allowed(tmp_path):
 
 
 @pytest.mark.parametrize("start", ["cap ", "corner ", "pump_octave 2", "ring 7 0.9", "bias_settle", "pfd_offset",
-                                   "carry"])
+                                   "carry", "park_slip"])
 def test_missing_line_fails(tmp_path, start):
     path = tmp_path / "missing.params"
     path.write_text(lines_without(open(PARAMETERS).read(), start))
@@ -43,6 +43,7 @@ def test_missing_line_fails(tmp_path, start):
     ("pfd_gain ", "pfd_gain -"),        # a negative gain
     ("vdd ", "vdd nan #"),
     ("carry 0", "carry 1.2"),           # a carry that no stable line has
+    ("park_slip 0", "park_slip 2e-9"),  # a slip of eight periods
 ])
 def test_garbled_line_fails(tmp_path, old, new):
     text = open(PARAMETERS).read()

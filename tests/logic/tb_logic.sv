@@ -412,7 +412,8 @@ module tb_logic;
     model.parameters.load(params_file);
     boundary_rates = '{250e6, 187.5e6};
 
-    // the first lap's slip after a park, from the line's bench when given
+    // the first lap's slip after a park, from the parameter file or given
+    model.line.park_slip = model.parameters.park_slip;
     if ($value$plusargs("park_slip=%s", slip_text)) begin
       if (!model.parameters.is_number(slip_text) || model.parameters.number(slip_text) < 0.0
           || model.parameters.number(slip_text) > 1e-9)
