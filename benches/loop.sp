@@ -19,12 +19,14 @@ Vpfd_rst pfd_rst_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ 0)
 Vhold hold_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ @HELD@)
 Vpre_en pre_en_source 0 PWL(0 @VDD@ @RELEASE@ @VDD@ @RELEASE_END@ @HELD@)
 Vmask mask_source 0 0
+Vpark park_source 0 0
 Rref_en ref_en_source ref_en 1k
 Ropen open_source open 1k
 Rpfd_rst pfd_rst_source pfd_rst 1k
 Rhold hold_source hold 1k
 Rpre_en pre_en_source pre_en 1k
 Rmask mask_source mask 1k
+Rpark park_source park 1k
 
 * preset DAC output and static codes
 Vpreset preset_source 0 @PRESET@
@@ -40,7 +42,7 @@ Vc4 c4 0 @C4@
 Vc5 c5 0 @C5@
 Vc6 c6 0 @C6@
 
-Xcore ref ref_en open pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
+Xcore ref ref_en open park pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
 + out_p out_n clk16 missed vctrl vcc vdd 0 mdll_core
 * the serializer's input stage has a supply of its own, so the power figure is the IP's alone
 Xserializer out_p out_n vcc_load 0 serializer_input

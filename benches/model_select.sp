@@ -43,8 +43,8 @@ Rsmask_n smask_source_n smask_n 250
 * neither gate sets, so the backstop closes the select
 Vgate_low gate_low 0 {low}
 Vgate_high gate_high 0 {high}
-Xselect tap_n tap_p sdiv_p sdiv_n stc_p stc_n sref_p sref_n smask_p smask_n open_p open_n sel_p sel_n win2_p win2_n
-+ gate_low gate_high gate_low gate_high missed_p missed_n vbn vcc 0 select
+Xselect tap_n tap_p sdiv_p sdiv_n stc_p stc_n sref_p sref_n smask_p smask_n open_p open_n gate_low gate_high sel_p sel_n
++ win2_p win2_n gate_low gate_high gate_low gate_high missed_p missed_n vbn vcc 0 select
 .subckt follower_pair in_p in_n vbn vcc vss
 XQp vcc in_p out_p vss npn13G2 Nx=1
 XQn vcc in_n out_n vss npn13G2 Nx=1

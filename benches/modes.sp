@@ -16,10 +16,12 @@ Rref ref_source ref 100
 Vref_en ref_en_source 0 PWL(@REF_EN@)
 Vopen open_source 0 PWL(@OPEN@)
 Vmask mask_source 0 PWL(@MASK@)
+Vpark park_source 0 0
 Vpfd_rst pfd_rst_source 0 PWL(@PFD_RST@)
 Rref_en ref_en_source ref_en 1k
 Ropen open_source open 1k
 Rmask mask_source mask 1k
+Rpark park_source park 1k
 Rpfd_rst pfd_rst_source pfd_rst 1k
 
 * The pump stays on hold and the preset switch on, so vctrl sits at the preset voltage near lock
@@ -43,7 +45,7 @@ Vc4 c4 0 0
 Vc5 c5 0 0
 Vc6 c6 0 0
 
-Xcore ref ref_en open pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
+Xcore ref ref_en open park pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
 + out_p out_n clk16 missed vctrl vcc vdd 0 mdll_core
 Xserializer out_p out_n vcc_load 0 serializer_input
 Vvcc_load vcc_load 0 @VCC@

@@ -54,6 +54,7 @@ vdd_slow vdd_slow 0 {vdd}
 Xclr clr vdd clr_p clr_n vbn vcc_slow vdd_slow 0 cmos2cml_static
 Xmask mask vdd mask_p mask_n vbn vcc_slow vdd_slow 0 cmos2cml_static
 Xopen open vdd open_p open_n vbn vcc_slow vdd_slow 0 cmos2cml_static
+Xpark park vdd park_p park_n vbn vcc_slow vdd_slow 0 cmos2cml_static
 
 * line
 vcc_line vcc_line 0 {vcc}
@@ -61,8 +62,8 @@ Xline ref_p ref_n sel_p sel_n t0_p t0_n t1_p t1_n t2_p t2_n t3_p t3_n vtn vld vb
 
 * select and edge gates
 vcc_select vcc_select 0 {vcc}
-Xselect t2_p t2_n d2_n d2_p tc_p tc_n refs_p refs_n mask_p mask_n open_p open_n sel_p sel_n win_p win_n
-+ gref_p gref_n gring_p gring_n missed_p missed_n vbn vcc_select 0 select
+Xselect t2_p t2_n d2_n d2_p tc_p tc_n refs_p refs_n mask_p mask_n open_p open_n park_p park_n sel_p sel_n
++ win_p win_n gref_p gref_n gring_p gring_n missed_p missed_n vbn vcc_select 0 select
 vcc_gates vcc_gates 0 {vcc}
 Xgateref ref_p ref_n win_p win_n clr_p clr_n gref_p gref_n vbn vcc_gates 0 edge_gate
 Xgatering t3_n t3_p win_p win_n clr_p clr_n gring_p gring_n vbn vcc_gates 0 edge_gate
@@ -115,6 +116,8 @@ Rpfd_rst pfd_rst_source pfd_rst 1k
 Rhold hold_source hold 1k
 Rpre_en pre_en_source pre_en 1k
 Rmask mask_source mask 1k
+Vpark park_source 0 0
+Rpark park_source park 1k
 
 * preset voltage, band and the pump code that the loop bench picks at tt and 250 MHz
 Vpreset preset_source 0 {preset_level}

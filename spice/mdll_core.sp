@@ -1,5 +1,5 @@
 * SULMA loop core: the delay line with every block around it
-.subckt mdll_core ref ref_en open pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
+.subckt mdll_core ref ref_en open park pfd_rst mask hold pre_en preset b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
 + out_p out_n clk16 missed vctrl vcc vdd vss
 Xbias vbn vlow ipump iv2i vcc vdd vss bias
 
@@ -15,6 +15,7 @@ Xtc tc vdd tc_p tc_n vbn vcc vdd vss cmos2cml
 Xclr clr vdd clr_p clr_n vbn vcc vdd vss cmos2cml_static
 Xmask mask vdd mask_p mask_n vbn vcc vdd vss cmos2cml_static
 Xopen open vdd open_p open_n vbn vcc vdd vss cmos2cml_static
+Xpark park vdd park_p park_n vbn vcc vdd vss cmos2cml_static
 
 * oscillator
 Xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd vss v2i
@@ -23,8 +24,8 @@ Xline ref_p ref_n sel_p sel_n t0_p t0_n t1_p t1_n t2_p t2_n t3_p t3_n vtn vld vb
 * injection window, opened by t2 rising five delays ahead of the natural edge; the request is taken on d2
 * falling. Each tap carries one standard load: t0 the divider, t1 the output buffer, t2 the select and t3
 * the ring gate.
-Xselect t2_p t2_n d2_n d2_p tc_p tc_n refs_p refs_n mask_p mask_n open_p open_n sel_p sel_n win_p win_n
-+ gref_p gref_n gring_p gring_n missed_p missed_n vbn vcc vss select
+Xselect t2_p t2_n d2_n d2_p tc_p tc_n refs_p refs_n mask_p mask_n open_p open_n park_p park_n sel_p
++ sel_n win_p win_n gref_p gref_n gring_p gring_n missed_p missed_n vbn vcc vss select
 
 * edge gates, both armed by win; the ring gate sees the mux ring input, which is t3 crossed
 Xgateref ref_p ref_n win_p win_n clr_p clr_n gref_p gref_n vbn vcc vss edge_gate
