@@ -98,19 +98,23 @@ xsring_n fring_n vbn sring_n 0 npn13G2 Nx=3
 xrring_p sring_p 0 0 rppd w=1u l=9.3u m=3 b=0
 xrring_n sring_n 0 0 rppd w=1u l=9.3u m=3 b=0
 
-* select input followers on each gate, half a unit each
-xgref_p vcc qref_p gref_p 0 npn13G2 Nx=1
-xgref_n vcc qref_n gref_n 0 npn13G2 Nx=1
-xtgref_p gref_p vbn tgref_p 0 npn13G2 Nx=1
-xtgref_n gref_n vbn tgref_n 0 npn13G2 Nx=1
-xrgref_p tgref_p 0 0 rppd w=1u l=18.6u m=1 b=0
-xrgref_n tgref_n 0 0 rppd w=1u l=18.6u m=1 b=0
-xgring_p vcc qring_p gring_p 0 npn13G2 Nx=1
-xgring_n vcc qring_n gring_n 0 npn13G2 Nx=1
-xtgring_p gring_p vbn tgring_p 0 npn13G2 Nx=1
-xtgring_n gring_n vbn tgring_n 0 npn13G2 Nx=1
-xrgring_p tgring_p 0 0 rppd w=1u l=18.6u m=1 b=0
-xrgring_n tgring_n 0 0 rppd w=1u l=18.6u m=1 b=0
+* select loads on each gate: q_n drives one base in the sel gate's level 1 group (2 units, 100 fF and a
+* quarter-unit keep-alive on its emitter node) and one in the missed master's data group (half a unit),
+* each group with a device on the 45% threshold
+vvref vref 0 {vcc-0.135}
+xsel_ref vcc qref_n sel_e 0 npn13G2 Nx=1
+xsel_ring vcc qring_n sel_e 0 npn13G2 Nx=1
+xsel_vref vcc vref sel_e 0 npn13G2 Nx=1
+xsel_tail sel_e vbn sel_deg 0 npn13G2 Nx=2
+xsel_rdeg sel_deg 0 0 rppd w=1u l=9.3u m=2 b=0
+xsel_cap sel_e 0 cap_cmim w=8u l=8u m=1
+xsel_keep sel_e vbn keep_deg 0 npn13G2 Nx=1
+xsel_rkeep keep_deg 0 0 rppd w=1u l=37.2u m=1 b=0
+xmiss_ref vcc qref_n miss_e 0 npn13G2 Nx=1
+xmiss_ring vcc qring_n miss_e 0 npn13G2 Nx=1
+xmiss_vref vcc vref miss_e 0 npn13G2 Nx=1
+xmiss_tail miss_e vbn miss_deg 0 npn13G2 Nx=1
+xmiss_rdeg miss_deg 0 0 rppd w=1u l=18.6u m=1 b=0
 
 * estimated wire to the converter, about 5 fF a side
 xwref_p qref_p 0 cap_cmim w=1.8u l=1.8u m=1

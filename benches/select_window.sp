@@ -1,4 +1,4 @@
-select window, backstop and missed window with the divider chain, counter and both edge gates
+select window, close, backstops, retimed open and parked injection with the divider chain, counter and both edge gates
 .param period=250p edge=25p
 .param delay={period/8}
 .param low={vcc-0.3}
@@ -10,6 +10,7 @@ select window, backstop and missed window with the divider chain, counter and bo
 .include ../build/netlists/select.spice
 .include ../build/netlists/bias.spice
 .include ../build/netlists/cmos2cml.spice
+.include ../build/netlists/cmos2cml_static.spice
 .include ../build/netlists/cml2cmos.spice
 .include ../build/netlists/cml_div2.spice
 .include ../build/netlists/tspc_div4.spice
@@ -25,51 +26,99 @@ xbias vbn vlow ipump iv2i vcc vdd 0 bias
 rpump vdd ipump 10k
 rv2i vdd iv2i 10k
 
+* Windows come every 16 periods. The ring stops at the natural edge of a parked window until the
+* injected edge (or the parked backstop) sends it on, so the taps pause there: after window 7 (no
+* reference, held longer than any parked backstop), window 11 (reference two periods late) and
+* window 13 (four periods late). Each tap is a chain of pulse trains, one for each stretch of running.
+.param stop7=3n stop11={2*period} stop13={4*period}
+.subckt tap out rest=0 active=0 offset=0
+v0 n1 0 pulse({rest} {active} {restart+offset} {edge} {edge} {period/2-edge} {period} 128)
+v1 n2 n1 pulse(0 {active-rest} {restart+offset+128*period+stop7} {edge} {edge} {period/2-edge} {period} 64)
+v2 n3 n2 pulse(0 {active-rest} {restart+offset+192*period+stop7+stop11} {edge} {edge} {period/2-edge} {period} 32)
+v3 out n3 pulse(0 {active-rest} {restart+offset+224*period+stop7+stop11+stop13} {edge} {edge} {period/2-edge} {period})
+.ends
+
 * ring taps through 250 Ohm, stopped with t0 low until the restart edge
-vt0_p t0_src_p 0 pulse({low} {vcc} {restart} {edge} {edge} {period/2-edge} {period})
-vt0_n t0_src_n 0 pulse({vcc} {low} {restart} {edge} {edge} {period/2-edge} {period})
+xt0_p t0_src_p tap rest={low} active={vcc} offset=0
+xt0_n t0_src_n tap rest={vcc} active={low} offset=0
 rt0_p t0_src_p t0_p 250
 rt0_n t0_src_n t0_n 250
-vt2_p t2_src_p 0 pulse({low} {vcc} {restart+2*delay} {edge} {edge} {period/2-edge} {period})
-vt2_n t2_src_n 0 pulse({vcc} {low} {restart+2*delay} {edge} {edge} {period/2-edge} {period})
+xt2_p t2_src_p tap rest={low} active={vcc} offset={2*delay}
+xt2_n t2_src_n tap rest={vcc} active={low} offset={2*delay}
 rt2_p t2_src_p t2_p 250
 rt2_n t2_src_n t2_n 250
-vring_p ring_src_p 0 pulse({vcc} {low} {restart+3*delay} {edge} {edge} {period/2-edge} {period})
-vring_n ring_src_n 0 pulse({low} {vcc} {restart+3*delay} {edge} {edge} {period/2-edge} {period})
+xring_p ring_src_p tap rest={vcc} active={low} offset={3*delay}
+xring_n ring_src_n tap rest={low} active={vcc} offset={3*delay}
 rring_p ring_src_p ring_p 250
 rring_n ring_src_n ring_n 250
 
 * natural edges of the windows (ring crossings), every 16 periods from the 15th after the restart
 .param first={restart+7*delay+edge/2+15*period}
 .param n0={first} n1={first+16*period} n2={first+32*period} n3={first+48*period}
-.param n4={first+64*period} n5={first+80*period}
-.param late=50p
+.param n4={first+64*period} n5={first+80*period} n6={first+96*period} n7={first+112*period}
+.param n8={first+128*period+stop7} n9={first+144*period+stop7} n10={first+160*period+stop7}
+.param n11={first+176*period+stop7} n12={first+192*period+stop7+stop11} n13={first+208*period+stop7+stop11}
+.param late=50p early=20p
 .param half={edge/2}
+.param hi={8*period}
 
-* reference: on time, 50 ps late, missing, high before the window opens, masked, on time
+* reference: on time, 50 ps late, 20 ps early, missing, high before the window opens, masked, on time;
+* then the parked windows (7 none, 9 on time, 11 two periods and 13 four periods late) between windows
+* on time
+.param r0={n0} r1={n1+late} r2={n2-early} r4={n4-6*delay} r5={n5} r6={n6} r8={n8} r9={n9} r10={n10}
+.param r11={n11+2*period} r12={n12} r13={n13+4*period}
 vref_p ref_src_p 0 pwl(0 {low}
-+ {n0-half} {low} {n0+half} {vcc} {n0+8*period-half} {vcc} {n0+8*period+half} {low}
-+ {n1+late-half} {low} {n1+late+half} {vcc} {n1+8*period-half} {vcc} {n1+8*period+half} {low}
-+ {n3-6*delay-half} {low} {n3-6*delay+half} {vcc} {n3+8*period-half} {vcc} {n3+8*period+half} {low}
-+ {n4-half} {low} {n4+half} {vcc} {n4+8*period-half} {vcc} {n4+8*period+half} {low}
-+ {n5-half} {low} {n5+half} {vcc} {n5+8*period-half} {vcc} {n5+8*period+half} {low})
++ {r0-half} {low} {r0+half} {vcc} {r0+hi-half} {vcc} {r0+hi+half} {low}
++ {r1-half} {low} {r1+half} {vcc} {r1+hi-half} {vcc} {r1+hi+half} {low}
++ {r2-half} {low} {r2+half} {vcc} {r2+hi-half} {vcc} {r2+hi+half} {low}
++ {r4-half} {low} {r4+half} {vcc} {r4+hi-half} {vcc} {r4+hi+half} {low}
++ {r5-half} {low} {r5+half} {vcc} {r5+hi-half} {vcc} {r5+hi+half} {low}
++ {r6-half} {low} {r6+half} {vcc} {r6+hi-half} {vcc} {r6+hi+half} {low}
++ {r8-half} {low} {r8+half} {vcc} {r8+hi-half} {vcc} {r8+hi+half} {low}
++ {r9-half} {low} {r9+half} {vcc} {r9+hi-half} {vcc} {r9+hi+half} {low}
++ {r10-half} {low} {r10+half} {vcc} {r10+hi-half} {vcc} {r10+hi+half} {low}
++ {r11-half} {low} {r11+half} {vcc} {r11+hi-half} {vcc} {r11+hi+half} {low}
++ {r12-half} {low} {r12+half} {vcc} {r12+hi-half} {vcc} {r12+hi+half} {low}
++ {r13-half} {low} {r13+half} {vcc} {r13+hi-half} {vcc} {r13+hi+half} {low})
 vref_n ref_src_n 0 pwl(0 {vcc}
-+ {n0-half} {vcc} {n0+half} {low} {n0+8*period-half} {low} {n0+8*period+half} {vcc}
-+ {n1+late-half} {vcc} {n1+late+half} {low} {n1+8*period-half} {low} {n1+8*period+half} {vcc}
-+ {n3-6*delay-half} {vcc} {n3-6*delay+half} {low} {n3+8*period-half} {low} {n3+8*period+half} {vcc}
-+ {n4-half} {vcc} {n4+half} {low} {n4+8*period-half} {low} {n4+8*period+half} {vcc}
-+ {n5-half} {vcc} {n5+half} {low} {n5+8*period-half} {low} {n5+8*period+half} {vcc})
++ {r0-half} {vcc} {r0+half} {low} {r0+hi-half} {low} {r0+hi+half} {vcc}
++ {r1-half} {vcc} {r1+half} {low} {r1+hi-half} {low} {r1+hi+half} {vcc}
++ {r2-half} {vcc} {r2+half} {low} {r2+hi-half} {low} {r2+hi+half} {vcc}
++ {r4-half} {vcc} {r4+half} {low} {r4+hi-half} {low} {r4+hi+half} {vcc}
++ {r5-half} {vcc} {r5+half} {low} {r5+hi-half} {low} {r5+hi+half} {vcc}
++ {r6-half} {vcc} {r6+half} {low} {r6+hi-half} {low} {r6+hi+half} {vcc}
++ {r8-half} {vcc} {r8+half} {low} {r8+hi-half} {low} {r8+hi+half} {vcc}
++ {r9-half} {vcc} {r9+half} {low} {r9+hi-half} {low} {r9+hi+half} {vcc}
++ {r10-half} {vcc} {r10+half} {low} {r10+hi-half} {low} {r10+hi+half} {vcc}
++ {r11-half} {vcc} {r11+half} {low} {r11+hi-half} {low} {r11+hi+half} {vcc}
++ {r12-half} {vcc} {r12+half} {low} {r12+hi-half} {low} {r12+hi+half} {vcc}
++ {r13-half} {vcc} {r13+half} {low} {r13+hi-half} {low} {r13+hi+half} {vcc})
 rref_p ref_src_p ref_p 250
 rref_n ref_src_n ref_n 250
 
-* logic controls: open until a nanosecond before the restart, mask over the fifth window
-vopen open 0 pwl(0 {vdd} {restart-1n} {vdd} {restart-1n+50p} 0)
-vmask mask 0 pwl(0 0 {n4-8*period} 0 {n4-8*period+50p} {vdd} {n4+4*period} {vdd} {n4+4*period+50p} 0)
+* logic controls through 1 kOhm: open until a nanosecond before the restart and twice more at the end,
+* a third of a period apart in phase; mask over the sixth window; park over each parked window, past
+* the parked backstop in window 7
+.param open1={n13+4*period+12*period} open2={open1+6n+period/3} held=3n
+vopen open_src 0 pwl(0 {vdd} {restart-1n} {vdd} {restart-1n+50p} 0
++ {open1} 0 {open1+50p} {vdd} {open1+held} {vdd} {open1+held+50p} 0
++ {open2} 0 {open2+50p} {vdd} {open2+held} {vdd} {open2+held+50p} 0)
+vmask mask_src 0 pwl(0 0 {n5-8*period} 0 {n5-8*period+50p} {vdd} {n5+4*period} {vdd} {n5+4*period+50p} 0)
+vpark park_src 0 pwl(0 0
++ {n7-8*period} 0 {n7-8*period+50p} {vdd} {n7+stop7+2*period} {vdd} {n7+stop7+2*period+50p} 0
++ {n9-8*period} 0 {n9-8*period+50p} {vdd} {n9+7*period} {vdd} {n9+7*period+50p} 0
++ {n11-8*period} 0 {n11-8*period+50p} {vdd} {n11+7*period} {vdd} {n11+7*period+50p} 0
++ {n13-8*period} 0 {n13-8*period+50p} {vdd} {n13+7*period} {vdd} {n13+7*period+50p} 0)
+ropen open_src open 1k
+rmask mask_src mask 1k
+rpark park_src park 1k
 
-xopen open vdd open_p open_n vbn vcc vdd 0 cmos2cml
-xmask mask vdd mask_p mask_n vbn vcc vdd 0 cmos2cml
+* the static converters, as the core has them
+xopen open vdd open_p open_n vbn vcc vdd 0 cmos2cml_static
+xmask mask vdd mask_p mask_n vbn vcc vdd 0 cmos2cml_static
+xpark park vdd park_p park_n vbn vcc vdd 0 cmos2cml_static
 xtc tc vdd tc_p tc_n vbn vcc vdd 0 cmos2cml
-xclr clr vdd clr_p clr_n vbn vcc vdd 0 cmos2cml
+xclr clr vdd clr_p clr_n vbn vcc vdd 0 cmos2cml_static
 
 * divide by 16 from t0
 xdiv1 t0_p t0_n open_p open_n d1_p d1_n vbn vcc 0 cml_div2
@@ -77,7 +126,7 @@ xdiv2 d1_p d1_n open_p open_n d2_p d2_n vbn vcc 0 cml_div2
 xtocount d2_n d2_p ck4 vbn vcc vdd 0 cml2cmos
 xcount ck4 open tc clr clk16 vdd 0 tspc_div4
 
-xdut t2_p t2_n d2_n d2_p tc_p tc_n ref_p ref_n mask_p mask_n open_p open_n
+xdut t2_p t2_n d2_n d2_p tc_p tc_n ref_p ref_n mask_p mask_n open_p open_n park_p park_n
 + sel_p sel_n win_p win_n gref_p gref_n gring_p gring_n missed_p missed_n vbn vcc_dut 0 select
 
 xgateref ref_p ref_n win_p win_n clr_p clr_n gref_p gref_n vbn vcc 0 edge_gate
@@ -103,13 +152,17 @@ xsel_rn sele_n 0 0 rppd w=1e-6 l=9.3e-6 m=2 b=0
 .control
 set num_threads=1
 
-* transient fallback for the operating point
-optran 1 1 1 10p 40n 10n
+* transient fallback for the operating point; with a 10 ps step its first point stalled in the bias cell at ff
+optran 1 1 1 20p 40n 10n
 
+* A measure that fails keeps its old value, so every time starts from a sentinel that the checks
+* below count as a failure.
+let failed = 0
 let fig_lead = vector(2)
 let fig_after_fall = vector(2)
 let fig_sel_ref_on = vector(2)
 let fig_sel_ref_late = vector(2)
+let fig_sel_later = vector(2)
 let fig_sel_ring = vector(2)
 let fig_backstop = vector(2)
 let fig_late_ok = vector(2)
@@ -118,6 +171,13 @@ let fig_skip_ok = vector(2)
 let fig_mask_ok = vector(2)
 let fig_recover_ok = vector(2)
 let fig_check = vector(2)
+let fig_park_after = vector(2)
+let fig_park_ring = vector(2)
+let fig_park_backstop = vector(2)
+let fig_park_ok = vector(2)
+let fig_open_fall = vector(2)
+let fig_open_rise = vector(2)
+let fig_open_high = vector(2)
 let fig_power = vector(2)
 let fig_swing = vector(2)
 let slot = 0
@@ -127,8 +187,13 @@ foreach period 250e-12 333.33e-12
   let tperiod = $period
   let tau = tperiod / 8
   let first = 2n + 7 * tau + 12.5p + 15 * tperiod
-  let stop = first + 90 * tperiod
-  tran 1p $&stop 0 10p
+  let stop7 = 3n
+  let stop11 = 2 * tperiod
+  let stop13 = 4 * tperiod
+  let open1 = first + 208 * tperiod + stop7 + stop11 + 16 * tperiod
+  let open2 = open1 + 6n + tperiod / 3
+  let stop = open2 + 4.5n
+  tran 1p $&stop 0 5p
 
   let sel = v(sel_p) - v(sel_n)
   let win = v(win_p) - v(win_n)
@@ -137,84 +202,175 @@ foreach period 250e-12 333.33e-12
   let miss = v(missed_p) - v(missed_n)
   let gref = v(gref_p) - v(gref_n)
 
-  * on time and 50 ps late: window lead, select fall after the reference edge
+  * injected windows: on time, 50 ps late, 20 ps early (natural edge later)
   let lead_min = 1
   let after_fall_min = 1
-  let sel_ref = vector(2)
-  let sel_ring = vector(2)
-  let missed_inj = vector(2)
-  let natural_error = vector(3) * 0
+  let sel_ref = vector(3)
+  let sel_later = vector(3)
+  let sel_ring = vector(3)
+  let missed_inj = vector(3)
+  let natural_error = vector(4) * 0
   let case = 0
-  foreach index 0 1
+  foreach index 0 1 2
     let nominal = first + 16 * $index * tperiod
     * The search starts six delays ahead, because the window may rise as early as the ring node's fall,
     * four delays ahead of the natural edge (3.7 at ff and 3 GHz).
     let search = nominal - 6 * tau
+    let win_rise = -1
+    let sel_rise = -1
     meas tran win_rise when win=0 rise=1 td=$&search
     meas tran sel_rise when sel=0 rise=1 td=$&search
+    let failed = failed + (win_rise lt 0) + (sel_rise lt 0)
     let last_rise = win_rise * (win_rise ge sel_rise) + sel_rise * (sel_rise gt win_rise)
     let first_rise = win_rise * (win_rise le sel_rise) + sel_rise * (sel_rise lt win_rise)
+    let natural = -1
+    let ref_edge = -1
+    let sel_fall = -1
     meas tran natural when ring=0 rise=1 td=$&last_rise
+    meas tran ref_edge when refd=0 rise=1 td=$&search
+    meas tran sel_fall when sel=0 fall=1 td=$&sel_rise
+    let failed = failed + (natural lt 0) + (ref_edge lt 0) + (sel_fall lt 0)
     let natural_error[case] = abs(natural - nominal)
     let lead = natural - last_rise
     let after_fall = first_rise - (natural - 4 * tau)
     let lead_min = lead_min * (lead_min le lead) + lead * (lead lt lead_min)
     let after_fall_min = after_fall_min * (after_fall_min le after_fall) + after_fall * (after_fall lt after_fall_min)
-    meas tran ref_edge when refd=0 rise=1 td=$&search
-    meas tran sel_fall when sel=0 fall=1 td=$&sel_rise
+    let later = ref_edge * (ref_edge ge natural) + natural * (natural gt ref_edge)
     let sel_ref[case] = sel_fall - ref_edge
-    let sel_ring[case] = ref_edge + 4 * tau - sel_fall
+    let sel_later[case] = sel_fall - later
+    let sel_ring[case] = later + 4 * tau - sel_fall
     let check = natural + 8 * tperiod
+    let missed_level = 0
     meas tran missed_level find miss at=$&check
     let missed_inj[case] = missed_level gt 0
     let case = case + 1
   end
 
   * missing reference: the backstop closes the select and raises missed
-  let nominal = first + 32 * tperiod
+  let nominal = first + 48 * tperiod
   let search = nominal - 6 * tau
+  let sel_rise = -1
+  let natural = -1
+  let sel_fall = -1
   meas tran sel_rise when sel=0 rise=1 td=$&search
   meas tran natural when ring=0 rise=1 td=$&sel_rise
-  let natural_error[2] = abs(natural - nominal)
   meas tran sel_fall when sel=0 fall=1 td=$&sel_rise
+  let failed = failed + (sel_rise lt 0) + (natural lt 0) + (sel_fall lt 0)
+  let natural_error[3] = abs(natural - nominal)
   let backstop = sel_fall - natural
   let check = natural + 8 * tperiod
+  let missed_level = 0
   meas tran missed_level find miss at=$&check
   let missed_none = missed_level gt 0
 
   * reference already high as the window rises: no select, missed
-  let nominal = first + 48 * tperiod
+  let nominal = first + 64 * tperiod
   let from = nominal - 4 * tau
   let to = nominal + 4 * tau
+  let sel_peak = 1
   meas tran sel_peak max sel from=$&from to=$&to
   let check = nominal + 8 * tperiod
+  let missed_level = 0
   meas tran missed_level find miss at=$&check
   let skip_case = (sel_peak lt 0) and (missed_level gt 0)
 
   * masked window: no select, the reference gate still sets, not missed
-  let nominal = first + 64 * tperiod
+  let nominal = first + 80 * tperiod
   let from = nominal - 4 * tau
   let to = nominal + 4 * tau
+  let sel_peak = 1
+  let gref_level = 0
   meas tran sel_peak max sel from=$&from to=$&to
   meas tran gref_level find gref at=$&to
   let check = nominal + 8 * tperiod
+  let missed_level = 1
   meas tran missed_level find miss at=$&check
   let mask_case = (sel_peak lt 0) and (gref_level gt 0) and (missed_level lt 0)
 
   * on time again: missed cleared
-  let nominal = first + 80 * tperiod
+  let nominal = first + 96 * tperiod
   let check = nominal + 8 * tperiod
+  let missed_level = 1
   meas tran missed_level find miss at=$&check
   let recover_case = missed_level lt 0
 
+  * parked window without a reference: the parked backstop closes sel and raises missed
+  let nominal = first + 112 * tperiod
+  let search = nominal - 6 * tau
+  let win_rise = -1
+  let sel_fall = -1
+  meas tran win_rise when win=0 rise=1 td=$&search
+  meas tran sel_fall when sel=0 fall=1 td=$&win_rise
+  let failed = failed + (win_rise lt 0) + (sel_fall lt 0)
+  let park_backstop = sel_fall - win_rise
+  let check = nominal + stop7 + 4 * tperiod
+  let missed_level = 0
+  meas tran missed_level find miss at=$&check
+  let park_none_missed = missed_level gt 0
+
+  * parked windows with the reference on the natural edge, two and four periods after it: sel holds
+  * until the reference and falls while the stopped ring node is still high, missed stays low
+  let park_after = vector(3)
+  let park_ring = vector(3)
+  let park_missed = vector(3)
+  let case = 0
+  foreach late_periods 0 2 4
+    let nominal = first + (144 + 16 * $late_periods) * tperiod + stop7
+    if $late_periods eq 4
+      let nominal = nominal + stop11
+    end
+    let search = nominal - 6 * tau
+    let sel_rise = -1
+    let ref_edge = -1
+    let sel_fall = -1
+    meas tran sel_rise when sel=0 rise=1 td=$&search
+    meas tran ref_edge when refd=0 rise=1 td=$&search
+    meas tran sel_fall when sel=0 fall=1 td=$&sel_rise
+    let failed = failed + (sel_rise lt 0) + (ref_edge lt 0) + (sel_fall lt 0)
+    let park_after[case] = sel_fall - ref_edge
+    let park_ring[case] = ref_edge + 4 * tau - sel_fall
+    let check = ref_edge + 8 * tperiod
+    let missed_level = 1
+    meas tran missed_level find miss at=$&check
+    let park_missed[case] = missed_level gt 0
+    let case = case + 1
+  end
+
+  * retimed open, twice at phases a third of a period apart: sel rises while the ring node is low, and
+  * the node's last high time before it is whole
+  let open_fall = vector(2)
+  let open_rise = vector(2)
+  let open_high = vector(2)
+  let case = 0
+  foreach start $&open1 $&open2
+    let sel_rise = -1
+    meas tran sel_rise when sel=0 rise=1 td=$start
+    let td = sel_rise - tperiod
+    let ring_fall = -1
+    meas tran ring_fall when ring=0 fall=1 td=$&td
+    let ring_rise = -1
+    meas tran ring_rise when ring=0 rise=1 td=$&ring_fall
+    let td = ring_fall - tperiod
+    let prior_rise = -1
+    meas tran prior_rise when ring=0 rise=1 td=$&td
+    let failed = failed + (sel_rise lt 0) + (ring_fall lt 0) + (ring_rise lt 0) + (prior_rise lt 0)
+    let open_fall[case] = sel_rise - ring_fall
+    let open_rise[case] = ring_rise - sel_rise
+    let whole = ring_fall - prior_rise
+    let cut = sel_rise - ring_rise
+    let open_high[case] = (ring_rise gt sel_rise ? whole : cut) / tperiod
+    let case = case + 1
+  end
+
   let late_injected = (sel_ref[1] gt tau) and (sel_ring[1] gt 0) and (missed_inj[1] eq 0)
-  let cases_ok = late_injected and missed_none and skip_case and mask_case and recover_case and (missed_inj[0] eq 0)
+  let cases_ok = late_injected and missed_none and skip_case and mask_case and recover_case and (missed_inj[0] eq 0) and (missed_inj[2] eq 0)
   let on_edge = vecmax(natural_error) lt tau / 2
   let fig_lead[slot] = lead_min * 1e12
   let fig_after_fall[slot] = after_fall_min * 1e12
   let fig_sel_ref_on[slot] = sel_ref[0] * 1e12
   let fig_sel_ref_late[slot] = sel_ref[1] * 1e12
-  let fig_sel_ring[slot] = (sel_ring[0] lt sel_ring[1] ? sel_ring[0] : sel_ring[1]) * 1e12
+  let fig_sel_later[slot] = vecmax(sel_later) * 1e12
+  let fig_sel_ring[slot] = vecmin(sel_ring) * 1e12
   let fig_backstop[slot] = backstop * 1e12
   let fig_late_ok[slot] = late_injected
   let fig_none_ok[slot] = missed_none
@@ -222,16 +378,29 @@ foreach period 250e-12 333.33e-12
   let fig_mask_ok[slot] = mask_case
   let fig_recover_ok[slot] = recover_case
   let fig_check[slot] = cases_ok and on_edge
+  let fig_park_after[slot] = vecmin(park_after) * 1e12
+  let fig_park_ring[slot] = vecmin(park_ring) * 1e12
+  let fig_park_backstop[slot] = park_backstop * 1e12
+  let fig_park_ok[slot] = park_none_missed and (vecmax(park_missed) eq 0)
+  let fig_open_fall[slot] = vecmin(open_fall) * 1e12
+  let fig_open_rise[slot] = vecmin(open_rise) * 1e12
+  let fig_open_high[slot] = vecmin(open_high) * 100
 
   * cell supply over whole reference periods, and the select's swing
+  let from = first
   let to = first + 64 * tperiod
-  meas tran icc_avg avg i(vcc_dut) from=$&first to=$&to
-  meas tran supply avg v(vcc_dut) from=$&first to=$&to
+  meas tran icc_avg avg i(vcc_dut) from=$&from to=$&to
+  meas tran supply avg v(vcc_dut) from=$&from to=$&to
   let fig_power[slot] = -icc_avg * supply * 1000
-  meas tran sel_top max sel from=$&first to=$&to
-  meas tran sel_bottom min sel from=$&first to=$&to
+  meas tran sel_top max sel from=$&from to=$&to
+  meas tran sel_bottom min sel from=$&from to=$&to
   let fig_swing[slot] = (sel_top - sel_bottom) * 500
   let slot = slot + 1
+end
+
+if failed gt 0
+  echo select_window: $&failed edge measurements found no edge, so no figure is printed
+  quit 1
 end
 
 * 4 GHz
@@ -239,28 +408,56 @@ let window_lead_4g_ps = fig_lead[0]
 let window_after_ring_fall_4g_ps = fig_after_fall[0]
 let sel_after_ref_4g_ps = fig_sel_ref_on[0]
 let sel_after_late_ref_4g_ps = fig_sel_ref_late[0]
+let sel_after_later_gate_4g_ps = fig_sel_later[0]
 let sel_before_ring_fall_4g_ps = fig_sel_ring[0]
 let backstop_after_natural_4g_ps = fig_backstop[0]
+let park_sel_after_ref_4g_ps = fig_park_after[0]
+let park_sel_before_ring_fall_4g_ps = fig_park_ring[0]
+let park_backstop_after_window_4g_ps = fig_park_backstop[0]
+let open_after_ring_fall_4g_ps = fig_open_fall[0]
+let open_before_ring_rise_4g_ps = fig_open_rise[0]
+let open_last_high_4g_pct = fig_open_high[0]
 echo window_lead_4g_ps = $&window_lead_4g_ps
 echo window_after_ring_fall_4g_ps = $&window_after_ring_fall_4g_ps
 echo sel_after_ref_4g_ps = $&sel_after_ref_4g_ps
 echo sel_after_late_ref_4g_ps = $&sel_after_late_ref_4g_ps
+echo sel_after_later_gate_4g_ps = $&sel_after_later_gate_4g_ps
 echo sel_before_ring_fall_4g_ps = $&sel_before_ring_fall_4g_ps
 echo backstop_after_natural_4g_ps = $&backstop_after_natural_4g_ps
+echo park_sel_after_ref_4g_ps = $&park_sel_after_ref_4g_ps
+echo park_sel_before_ring_fall_4g_ps = $&park_sel_before_ring_fall_4g_ps
+echo park_backstop_after_window_4g_ps = $&park_backstop_after_window_4g_ps
+echo open_after_ring_fall_4g_ps = $&open_after_ring_fall_4g_ps
+echo open_before_ring_rise_4g_ps = $&open_before_ring_rise_4g_ps
+echo open_last_high_4g_pct = $&open_last_high_4g_pct
 
 * 3 GHz
 let window_lead_3g_ps = fig_lead[1]
 let window_after_ring_fall_3g_ps = fig_after_fall[1]
 let sel_after_ref_3g_ps = fig_sel_ref_on[1]
 let sel_after_late_ref_3g_ps = fig_sel_ref_late[1]
+let sel_after_later_gate_3g_ps = fig_sel_later[1]
 let sel_before_ring_fall_3g_ps = fig_sel_ring[1]
 let backstop_after_natural_3g_ps = fig_backstop[1]
+let park_sel_after_ref_3g_ps = fig_park_after[1]
+let park_sel_before_ring_fall_3g_ps = fig_park_ring[1]
+let park_backstop_after_window_3g_ps = fig_park_backstop[1]
+let open_after_ring_fall_3g_ps = fig_open_fall[1]
+let open_before_ring_rise_3g_ps = fig_open_rise[1]
+let open_last_high_3g_pct = fig_open_high[1]
 echo window_lead_3g_ps = $&window_lead_3g_ps
 echo window_after_ring_fall_3g_ps = $&window_after_ring_fall_3g_ps
 echo sel_after_ref_3g_ps = $&sel_after_ref_3g_ps
 echo sel_after_late_ref_3g_ps = $&sel_after_late_ref_3g_ps
+echo sel_after_later_gate_3g_ps = $&sel_after_later_gate_3g_ps
 echo sel_before_ring_fall_3g_ps = $&sel_before_ring_fall_3g_ps
 echo backstop_after_natural_3g_ps = $&backstop_after_natural_3g_ps
+echo park_sel_after_ref_3g_ps = $&park_sel_after_ref_3g_ps
+echo park_sel_before_ring_fall_3g_ps = $&park_sel_before_ring_fall_3g_ps
+echo park_backstop_after_window_3g_ps = $&park_backstop_after_window_3g_ps
+echo open_after_ring_fall_3g_ps = $&open_after_ring_fall_3g_ps
+echo open_before_ring_rise_3g_ps = $&open_before_ring_rise_3g_ps
+echo open_last_high_3g_pct = $&open_last_high_3g_pct
 
 * cases at both frequencies
 let late_ref_injected = fig_late_ok[0] and fig_late_ok[1]
@@ -269,12 +466,14 @@ let skip_ok = fig_skip_ok[0] and fig_skip_ok[1]
 let mask_ok = fig_mask_ok[0] and fig_mask_ok[1]
 let recover_ok = fig_recover_ok[0] and fig_recover_ok[1]
 let window_check = fig_check[0] and fig_check[1]
+let park_missed_ok = fig_park_ok[0] and fig_park_ok[1]
 echo late_ref_injected = $&late_ref_injected
 echo no_ref_missed = $&no_ref_missed
 echo skip_ok = $&skip_ok
 echo mask_ok = $&mask_ok
 echo recover_ok = $&recover_ok
 echo window_check = $&window_check
+echo park_missed_ok = $&park_missed_ok
 
 * supply at 4 GHz and the smallest single-ended sel swing
 let select_power_mw = fig_power[0]
