@@ -152,8 +152,6 @@ xsel_rn sele_n 0 0 rppd w=1e-6 l=9.3e-6 m=2 b=0
 .control
 set num_threads=1
 
-* transient fallback for the operating point; with a 10 ps step its first point stalled in the bias cell at ff
-optran 1 1 1 20p 40n 10n
 
 * A measure that fails keeps its old value, so every time starts from a sentinel that the checks
 * below count as a failure.
@@ -193,7 +191,17 @@ foreach period 250e-12 333.33e-12
   let open1 = first + 208 * tperiod + stop7 + stop11 + 16 * tperiod
   let open2 = open1 + 6n + tperiod / 3
   let stop = open2 + 4.5n
-  tran 1p $&stop 0 5p
+  * The transient operating point stalls in the bias cell at one corner or another with one step or
+  * another, so a run that stops short is repeated with the next step.
+  let reached = 0
+  foreach opstep 10p 20p 40p
+    if reached lt stop - 1p
+      reset
+      optran 1 1 1 $opstep 40n 10n
+      tran 1p $&stop 0 5p
+      let reached = time[length(time) - 1]
+    end
+  end
 
   let sel = v(sel_p) - v(sel_n)
   let win = v(win_p) - v(win_n)
