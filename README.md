@@ -35,7 +35,7 @@ lists everything that is not met or not built yet, with its best figure.
 | `cml_stage` | vcc | HBT differential delay with PMOS loads whose swing a replica loop holds at 300 mV, 107 fF loads |
 | `inj_mux` | vcc | out = sel ? ref : ring, the fourth delay of the ring, with a tail of its own degeneration |
 | `v2i` | vdd, vcc | vctrl to tail current, decoded 3-bit band DAC, replica loop for the loads |
-| `select` | vcc | window clocked by t2, select closed by the reference gate or a backstop, missed window, skip, mask, open |
+| `select` | vcc | window clocked by t2, select closed once both gates have set or by a backstop (a ramp in a parked window), missed window, skip, mask, open retimed on t2, park |
 | `edge_gate` | vcc | CML latch set by its data's rising edge while armed by the window, cleared by the counter |
 | `cml_div2` | vcc | CML divide-by-2 with reset, two in a chain |
 | `cml2cmos` | vcc, vdd | CML to 1.2 V CMOS, four identical instances |
@@ -256,8 +256,9 @@ prints the shortest output high or low time as a share of the period.
 | shortest high or low time | at least 40% | 20.9% | 39.4% | no figure |
 
 The first injection after a re-phase cuts a low time, because the line's first lap from rest runs slow
-(`doc/notes/modes-rephase-first-lap.md`), and open forces the select high with no retiming onto the
-ring (`doc/notes/modes-open-cuts-high-time.md`). At ff the first injection after the start-up
+(`doc/notes/modes-rephase-first-lap.md`), and open forced the select high with no retiming onto the
+ring (`doc/notes/modes-open-cuts-high-time.md`). The select now retimes open on t2
+(`doc/notes/select-close-on-both-gates.md`), and the modes bench has not been run with it. At ff the first injection after the start-up
 re-phase is lost: the slow first lap leaves the mux output low for 26 ps, which the first stage does
 not carry, so the ring loses a cycle and every later window opens after the reference edge and is
 skipped. The bench sees the missed flag high while the reference is still present and stops

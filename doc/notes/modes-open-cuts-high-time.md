@@ -21,3 +21,5 @@ The model's line (doc/notes/model-stuck-high-on-open.md) completes the high time
 ## Status
 
 Open. The select must retime open on the ring, so that sel rises only while the mux's ring input is low (for example in the window's own low phase), or the logic must open the line only at a known ring phase. The select is not changed here.
+
+The select now passes open through a master and a slave clocked by t2, so sel rises on the window's clock edge while the ring node is low ('Select: close on both gates, retimed open and the parked backstop'). The modes bench has not been run with it.

@@ -58,3 +58,5 @@ The close path and the loads changed, so these rows need new runs before the sel
 ## Status
 
 Open. A close that waits for the ring node depends on the ring running. If the ring node does not rise while sel holds the line on a high reference, as in step 3, t2 stops and the backstop, which is clocked by t2, never comes, so the line stops with sel high. The ring gate in step 4 makes that less likely but does not rule it out for a reference more than about three delays ahead of the natural edge. The select is back to its earlier state until these runs are made.
+
+The close on both gates is now built another way, with the gates' q_n in a level 1 group of its own and a parked backstop that needs no ring clock ('Select: close on both gates, retimed open and the parked backstop').
