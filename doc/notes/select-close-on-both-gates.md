@@ -73,4 +73,4 @@ gate_latency with the new loads on q_n (`signoff sim signoff/sulma.toml gate_lat
 
 ## Left open
 
-gate_difference misses at ss (1.073 ps against 1 ps), and signoff counts select_window at ff as not measured, both in signoff/pending. The bench now takes about 6 to 12 minutes a corner on a shared machine, against 2.4 to 2.7 in CI before. The modes, loop and model benches were not run with this select. The model's parameter files hold the earlier select's latency and backstop, so the model bench's match row will fail until `make params` is run again, and the modes bench's re-phase still restarts the line through open.
+gate_difference misses at ss (1.073 ps against 1 ps), and signoff counts select_window at ff as not measured, and both stay open. The bench now takes about 6 to 12 minutes a corner on a shared machine, against 2.4 to 2.7 in CI before. The modes, loop and model benches were not run with this select. The model's parameter files hold the earlier select's latency and backstop, so the model bench's match row will fail until `make params` is run again, and the modes bench's re-phase still restarts the line through open.
