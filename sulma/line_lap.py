@@ -27,11 +27,11 @@ CLOSE = 0.2e-9
 INJECT_AT = 3.5e-9
 HALF_REFERENCE = 2e-9
 
-# The select rises 0.3 T ahead of the natural edge, after the ring input has fallen, and falls 80 ps after
-# the later of the natural and reference edges, about where the select cell closes at tt (62 to 109 ps
-# over the corners).
+# The select rises 0.3 T ahead of the natural edge, after the ring input has fallen, and falls 60 ps after
+# the later of the natural and reference edges. The select cell closes one delay after the later edge gate
+# has set, which must come within 69 ps of a reference that is the later edge at 4 GHz.
 WINDOW_LEAD = 0.3 * PERIOD
-SELECT_FALL = 80e-12
+SELECT_FALL = 60e-12
 
 ERRORS = (-20e-12, -5e-12, 5e-12, 20e-12)
 PARKS = (0.25e-9, 1.3e-9, 20e-9)

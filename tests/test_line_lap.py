@@ -3,7 +3,7 @@ import pytest
 
 from sulma import line_lap
 from sulma.edges import MeasureError, read_table
-from sulma.line_lap import (CLOSE, COLUMNS, ERRORS, HALF_REFERENCE, INJECT_AT, LAP, SELECT_FALL, WINDOW_LEAD, carry_fit,
+from sulma.line_lap import (CLOSE, COLUMNS, ERRORS, HALF_REFERENCE, INJECT_AT, LAP, WINDOW_LEAD, carry_fit,
                             label, laps, nearer_band, schedule, secant, slips, worst)
 from waves import square
 
@@ -155,11 +155,11 @@ def test_labels():
 
 def test_schedule_holds_the_select_until_the_later_edge():
     select, ref = schedule(3.5e-9, 3.52e-9, REF_DELAY)
-    assert select == [(CLOSE, False), (3.5e-9 - WINDOW_LEAD, True), (3.52e-9 + SELECT_FALL, False)]
+    assert select == [(CLOSE, False), (3.5e-9 - WINDOW_LEAD, True), (pytest.approx(3.58e-9), False)]
     assert ref[0] == (INJECT_AT - HALF_REFERENCE, False)
     assert ref[1] == (pytest.approx(3.52e-9 - REF_DELAY), True)
     select, _ = schedule(3.5e-9, 3.48e-9)
-    assert select[-1] == (3.5e-9 + SELECT_FALL, False)
+    assert select[-1] == (pytest.approx(3.56e-9), False)
 
 
 def test_secant_and_band_choice():
