@@ -52,6 +52,18 @@ ring_tail and ref_tail float while their pair is deselected. As a study, and not
 
 The keep-alive takes off about a tenth of the carry, and the larger current barely more. The floating tails are not the main cause, and the keep-alive is not a fix on its own.
 
+## With the select at 60 ps
+
+The bench's select now falls 60 ps after the later edge instead of 80 ps, because the select cell must close within 69 ps of a reference that is the later edge at 4 GHz. The tables above are from the bench at 80 ps. The runs `signoff sim signoff/sulma.toml line_lap --corner tt --out build/signoff/base60_tt`, and the same for ss and ff, found the same bands and vctrl and gave these figures.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| carry of each point, -20 / -5 / +5 / +20 ps | -0.380 / -0.445 / -0.518 / -0.650 | -0.297 / -0.362 / -0.446 / -0.453 | -0.504 / -0.573 / -0.633 / -0.778 |
+| carry, fitted (`injection_carry`) | -0.515 | -0.378 | -0.641 |
+| largest point (`injection_carry_points`) | -0.650 | -0.453 | -0.778 |
+
+Every point moves further from zero, and the +20 ps point most. At ss that point is now negative like the others, since the ring input is reselected well before it falls, so the fitted carry at ss no longer meets its row. Stages with hysteresis and the window of fall times they leave for the select are in 'Delay line: limits of the fixed-current hysteresis stage'.
+
 ## Status
 
-Open at every corner (the fitted row meets its limit at ss only). The carry comes from the line's incomplete swing, so it belongs to cml_stage and inj_mux, not to the select or the pump. A fix needs nodes that settle close to their final level within a half period, for example a swing clamped well inside what the load would reach, with the delay set by something other than the load's time constant. `sulma.line_lap.carry` returns the fitted carry at a corner, for the model bench to use.
+Open at every corner. The carry comes from the line's incomplete swing, so it belongs to cml_stage and inj_mux, not to the select or the pump. A fix needs nodes that settle close to their final level within a half period, for example a swing clamped well inside what the load would reach, with the delay set by something other than the load's time constant. `sulma.line_lap.carry` returns the fitted carry at a corner, for the model bench to use.

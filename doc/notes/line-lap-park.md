@@ -23,6 +23,10 @@ A restart from rest ran its first lap 64 ps slow at tt and 73 ps at ff in the mo
 
 It is the same memory as the injection's carry ('Delay line: the injection carries part of the last lap's error', section 'Cause'). While the ring runs, its nodes reach only 57 to 70% of their static swing. In a park every node settles to its full swing, and the first edges after it have further to go. In the hand copies of the 1.3 ns decks with the inner nodes saved, the mux output's first edge came 11.0 ps later than after an on-time injection at tt (20.5 ps at ff), and each stage added 5.3 to 5.6 ps (10.0 to 10.2 ps at ff). The excess dies out over about three periods: at tt the ring's first edge at the mux output was 33.5 ps late after one period, 38.6 ps after two, and the lap ended 42.9 ps late.
 
+## With the select at 60 ps
+
+The select now falls 60 ps after the reference edge. The runs `signoff sim signoff/sulma.toml line_lap --corner tt --out build/signoff/base60_tt`, and the same for ss and ff, gave first laps of +29.37, +43.02 and +43.33 ps at tt, +17.46, +22.04 and +26.75 ps at ss, and +48.66, +73.59 and +74.47 ps at ff for the parks of 0.25, 1.3 and 20 ns. That is within 1 ps of the figures above.
+
 ## Status
 
 Open. The park itself is the hazard, and even a park of one period misses at tt and ff. The slip falls with the carry, since both come from the line's incomplete swing, so the same change to cml_stage and inj_mux serves both. A re-phase that compensates the first lap (a preset raised for it) would have to track a slip that varies from 17 to 74 ps over the corners and with the park's length up to about 1 ns.

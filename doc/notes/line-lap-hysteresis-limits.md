@@ -1,0 +1,73 @@
+# Delay line: limits of the fixed-current hysteresis stage
+
+We took the fixed-current candidate of 'Delay line: a study of the injection's carry and the park slip' further on netlist copies, with the bench's select now falling 60 ps after the later of the natural and reference edges. No candidate met the carry, the parks, the tuning range, the power and a clean operating point together, so the cells are unchanged. Two limits of this kind of stage came out of the runs. The fixed cross-pair current bounds the band current from below and from above, which leaves too little tuning range over the corners. The operating point fails in some decks when the cross pairs hang on vbn and the v2i's replica carries a sink of more than about 100 uA.
+
+## Method
+
+The copies and runs are kept in build/study and are not part of the project. Each candidate is the bench's cell netlist (bias, v2i, inj_mux, cml_stage) with the devices below changed, and spice/delay_line.sp passes vbn to the stages for these runs. The carry and parks run through `sulma.line_lap` itself, with the corner's header from the bench's own run and the select's fall set in the calling process, in `build/study/runs/NAME_CORNER_sFALL`. The tuning figures come from a copy of benches/tuning.sp on the candidate's netlist, and the line current from a copy of the free-run deck with the line on its own supply, averaged from 2.5 to 3.5 ns (4.646 mA for today's cells at tt, band 4 and 0.616 V, against 4.65 mA in the power bench). Operating points were also checked on their own, in a copy of the free-run deck at every band and at 0.3 and 0.9 V.
+
+## Today's cells with the select at 60 ps
+
+The runs are `signoff sim signoff/sulma.toml line_lap --corner tt --out build/signoff/base60_tt`, and the same for ss and ff. The earlier select (60 ps instead of 80 ps) makes the carry worse at every corner.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| band, vctrl | 4, 0.616 V | 6, 0.607 V | 2, 0.639 V |
+| carry, fitted | -0.515 | -0.378 | -0.641 |
+| carry of each point, -20 / -5 / +5 / +20 ps | -0.380 / -0.445 / -0.518 / -0.650 | -0.297 / -0.362 / -0.446 / -0.453 | -0.504 / -0.573 / -0.633 / -0.778 |
+| park slips, 0.25 / 1.3 / 20 ns | 29.4 / 43.0 / 43.3 ps | 17.5 / 22.0 / 26.8 ps | 48.7 / 73.6 / 74.5 ps |
+
+## Candidates
+
+Every candidate has the study's stage: 200 Ohm (rppd m=12) in each emitter of the main pair, a cross pair on the outputs whose tail (npn13G2 Nx=6, rppd m=6) sits on vbn, and no load capacitors. The v2i's replica gets an nmos sink on nbias for the cross pair's share, 20 uA for each unit of m. The rows give only what differs.
+
+| name | change from the study's candidate | line current, tt, 4 GHz | what stopped it |
+|---|---|---|---|
+| F | none (cross pair Nx=1, 600 uA, swing 250 mV, sink m=7) | 5.62 mA | operating point fails at tt in band 4 at 0.6 V; ring stops above 4.15 GHz at ss |
+| T7 | cross pair Nx=2 | 6.17 mA | ring stops at ss in band 4 at 0.6 V, and under 1.4 GHz or stopped in band 0 at 0.3 V; tuning deck fails its operating point at tt |
+| P2 | swing 200 mV, 400 uA with 250 Ohm, cross pair Nx=2, sink m=5 | 4.94 mA | ring stops at ss above band 3 at 0.3 V (2.87 GHz); operating point fails at ff |
+| P2 with an emitter capacitor | P2 with cap_cmim 14 x 14 um between the main pair's emitters | | parasitic oscillation near 11.9 GHz at ss; 5 and 6.5 um left the ring stopped |
+| G3 | sink m=6, mux loads 12u, mux capacitors removed | 4.52 mA | ff too fast (band 0 at 0.3 V gives 3.96 GHz); positive points miss at tt and ss |
+| G3s | G3 with the band DAC's mirror into vtn at m=2 instead of 3 | | ring below 1.4 GHz or stopped in band 0 at 0.3 V at ss and ff |
+
+| name | corner | band, vctrl | carry, fitted | carry of each point, -20 / -5 / +5 / +20 ps | park slips | run |
+|---|---|---|---|---|---|---|
+| F | ss | 5, 0.462 V | -0.064 | -0.065 / -0.095 / -0.122 / -0.059 | 1.7 / 0.0 / 2.7 ps | F_ss_s60 |
+| F | ff | 1, 0.708 V | -0.005 | +0.018 / +0.020 / -0.047 / -0.025 | 0.0 / -1.5 / 8.0 ps | F_ff_s60 |
+| T7 | tt | 4, 0.494 V | -0.033 | -0.002 / -0.004 / -0.039 / -0.062 | 0.5 / 1.0 / 5.6 ps | T7_tt_s60 |
+| P2 | tt | 3, 0.452 V | -0.072 | -0.028 / -0.041 / -0.096 / -0.112 | not run | P2_tt_s60 |
+| G3 | tt | 1, 0.448 V | -0.061 | +0.003 / -0.004 / -0.042 / -0.123 | 3.0 / 9.3 / 11.3 ps | G3_tt_s60 |
+| G3 | ss | 2, 0.714 V | -0.081 | +0.003 / -0.012 / -0.113 / -0.155 | not run | G3_ss_s60 |
+| G3s | tt | 3, 0.496 V | -0.061 | +0.003 / -0.004 / -0.043 / -0.123 | not run | G3s_tt_s60 |
+
+| name | corner | lowest (band 0, 0.3 V) | highest (band 7, 0.9 V) | smallest overlap |
+|---|---|---|---|---|
+| F | tt | 1.94 GHz | 6.61 GHz | 9.2% |
+| F | ss | 1.52 GHz | stopped (4.15 GHz in band 4 at 0.9 V) | |
+| F | ff | 2.36 GHz | 7.91 GHz | 10.9% |
+| G3 | ss | 2.07 GHz | stopped (6.18 GHz in band 5 at 0.9 V) | |
+| G3 | ff | 3.96 GHz | 11.47 GHz | 9.9% |
+
+Removing the mux's capacitors (G3) brought the line under the budget of 4.95 mA and moved the top of the range at ss from 4.15 to 6.18 GHz. It also made the ring too fast at ff, and the positive errors' points moved out to -0.11 to -0.16. Scaling the band currents down by a third (G3s) only moves the band at tt, and at ss and ff the ring then no longer runs in band 0 at 0.3 V.
+
+## The select's window
+
+These are the same decks with the select falling 45, 60 or 69 ps after the later edge (and 63 and 66 ps for F at ss). The window is the range of fall times in which all four points lie within 0.1.
+
+| name | corner | worst point at 45 / 60 / 69 ps | window |
+|---|---|---|---|
+| T7 | tt | -0.067 / -0.062 / -0.074 | all of 45 to 69 ps |
+| F | ss | -0.242 / -0.122 / +0.119 (-0.092 at 63, -0.089 at 66) | 63 to 66 ps run, about 62 to 68 ps by interpolation |
+| F | ff | -0.063 / -0.047 / -0.032 | all of 45 to 69 ps |
+| G3 | tt | -0.101 / -0.123 / -0.155 | none from 45 to 69 ps |
+| G3 | ss | -0.168 / -0.155 / -0.108 | none from 45 to 69 ps |
+
+For the study's stage the select must fall 63 to 66 ps after the later edge, set by ss, where the +5 ps point needs at least about 62 ps and the +20 ps point at most about 68 ps. That is a window of a few picoseconds for a select that closes one delay after the later gate. With today's cells no fall time helps, since every point lies beyond 0.29.
+
+## Why the range is too narrow
+
+The main pair can turn the stage over only while its tail current I exceeds the cross pair's fixed current I_x. The cross pair holds its state only while its loop gain I_x R_L / 2V_T stays above one, with the load R_L = S / (I + I_x) set by the replica for a swing S. That needs I_x / (I + I_x) > 2V_T / S, about 0.33 at ss (V_T near 34 mV, S near 0.21 V). The band current must therefore stay between about I_x and 2 I_x at ss. Below it the ring stops (G3s), and above it the ring settles to a balanced state with every output at its midpoint, as a free run at ss of P2 with a 5 um emitter capacitor showed (band 4 at 0.6 V, every tap within 2.4 mV differential after 3.6 ns). A faster ring for the same current (G3) moves this window up in frequency but does not widen it, so the low end at ff and the top at ss cannot both be met. A stage that keeps its threshold and gain over the bands needs I_x and the degeneration to follow the band current together (I_x R_e and R_L/R_e held constant), which was not tried.
+
+## Operating point
+
+The study needed a nodeset on vbn at tt. On the copies the failure depends on the cross pair's bias and the replica's sink together: with the mux loads at 16u (G5) the operating point fails in band 2 at 0.6 V at tt, and it converges with the cross pairs' tails on vtn instead of vbn, without the sink, or with the sink at m=3 (60 uA). Small resistors (about 27 Ohm) in the cross pair's emitters did not help. G3 converged at every band and at 0.3 and 0.9 V at tt and ss on its own, but small changes such as the mux's capacitors at 5.4 um (G4) fail again. A cell version needs the cross pair's share in the replica without a sink that can pull vrep down while vld is still moving, or the cross pairs on a reference that the v2i can also copy.
