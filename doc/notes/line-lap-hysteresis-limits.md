@@ -1,6 +1,6 @@
 # Delay line: limits of the fixed-current hysteresis stage
 
-We took the fixed-current candidate of 'Delay line: a study of the injection's carry and the park slip' further on netlist copies, with the bench's select now falling 60 ps after the later of the natural and reference edges. No candidate met the carry, the parks, the tuning range, the power and a clean operating point together, so the cells are unchanged. Two limits of this kind of stage came out of the runs. The fixed cross-pair current bounds the band current from below and from above, which leaves too little tuning range over the corners. The operating point fails in some decks when the cross pairs hang on vbn and the v2i's replica carries a sink of more than about 100 uA.
+We took the fixed-current candidate of 'Delay line: a study of the injection's carry and the park slip' further on netlist copies, with the bench's select now falling 60 ps after the later of the natural and reference edges. No candidate met the carry, the parks, the tuning range, the power and a clean operating point together, so the cells are unchanged. Two limits of this kind of stage came out of the runs. The fixed cross-pair current bounds the band current from below and from above, which leaves too little tuning range over the corners. The operating point fails in some bands and decks whenever the ring holds cross pairs, even with their tails on an ideal source, and the result moves with changes that should not matter.
 
 ## Method
 
@@ -29,6 +29,11 @@ Every candidate has the study's stage: 200 Ohm (rppd m=12) in each emitter of th
 | P2 with an emitter capacitor | P2 with cap_cmim 14 x 14 um between the main pair's emitters | | parasitic oscillation near 11.9 GHz at ss; 5 and 6.5 um left the ring stopped |
 | G3 | sink m=6, mux loads 12u, mux capacitors removed | 4.52 mA | ff too fast (band 0 at 0.3 V gives 3.96 GHz); positive points miss at tt and ss |
 | G3s | G3 with the band DAC's mirror into vtn at m=2 instead of 3 | | ring below 1.4 GHz or stopped in band 0 at 0.3 V at ss and ff |
+| G6 | G3 with 400 uA and 300 Ohm, sink m=5 | | operating point fails at tt in band 4 at 0.6 V; ring stops at ss above 4.54 GHz; ff too fast (4.72 GHz in band 0 at 0.3 V) |
+| G6s | G6 with the band DAC's diode (XM59) at 9u instead of 5u, band currents at 0.56 | | operating point fails at tt and ss |
+| G8 | G3 with 500 uA and 250 Ohm, sink m=5, XM59 at 7u (band currents at 0.71) | | operating point fails at tt; ring below 1.4 GHz or stopped in band 0 at 0.3 V at ss |
+| H1b | G3 with the cross pairs' tails on vtn at half the main tail (Nx=2, m=6), 312 Ohm, a replica sink on vtn in place of the nmos, band DAC mirror at m=2 | | carry -0.229 at tt |
+| H2b | H1b with the cross pairs' tails at 0.75 of the main tail (Nx=3, m=9) | | carry -0.118 at tt; at ss, before the smaller band currents and the 312 Ohm, the band 7 end flattens to 5.78 GHz and the overlap falls to 2.5% |
 
 | name | corner | band, vctrl | carry, fitted | carry of each point, -20 / -5 / +5 / +20 ps | park slips | run |
 |---|---|---|---|---|---|---|
@@ -39,6 +44,8 @@ Every candidate has the study's stage: 200 Ohm (rppd m=12) in each emitter of th
 | G3 | tt | 1, 0.448 V | -0.061 | +0.003 / -0.004 / -0.042 / -0.123 | 3.0 / 9.3 / 11.3 ps | G3_tt_s60 |
 | G3 | ss | 2, 0.714 V | -0.081 | +0.003 / -0.012 / -0.113 / -0.155 | not run | G3_ss_s60 |
 | G3s | tt | 3, 0.496 V | -0.061 | +0.003 / -0.004 / -0.043 / -0.123 | not run | G3s_tt_s60 |
+| H1b | tt | 1, 0.605 V | -0.229 | -0.132 / -0.163 / -0.244 / -0.313 | not run | H1b_tt_s60 |
+| H2b | tt | 2, 0.634 V | -0.118 | -0.034 / -0.050 / -0.126 / -0.192 | not run | H2b_tt_s60 |
 
 | name | corner | lowest (band 0, 0.3 V) | highest (band 7, 0.9 V) | smallest overlap |
 |---|---|---|---|---|
@@ -47,8 +54,13 @@ Every candidate has the study's stage: 200 Ohm (rppd m=12) in each emitter of th
 | F | ff | 2.36 GHz | 7.91 GHz | 10.9% |
 | G3 | ss | 2.07 GHz | stopped (6.18 GHz in band 5 at 0.9 V) | |
 | G3 | ff | 3.96 GHz | 11.47 GHz | 9.9% |
+| G6 | ss | 2.49 GHz | stopped (4.54 GHz in band 3 at 0.9 V) | |
+| G6 | ff | 4.72 GHz | 9.05 GHz | 5.2% |
+| G6s | ff | 2.63 GHz | 7.65 GHz | 10.0% |
+| G8 | ss | ring below 1.4 GHz or stopped | | |
+| G8 | ff | 2.59 GHz | 9.23 GHz | 11.1% |
 
-Removing the mux's capacitors (G3) brought the line under the budget of 4.95 mA and moved the top of the range at ss from 4.15 to 6.18 GHz. It also made the ring too fast at ff, and the positive errors' points moved out to -0.11 to -0.16. Scaling the band currents down by a third (G3s) only moves the band at tt, and at ss and ff the ring then no longer runs in band 0 at 0.3 V.
+Removing the mux's capacitors (G3) brought the line under the budget of 4.95 mA and moved the top of the range at ss from 4.15 to 6.18 GHz. It also made the ring too fast at ff, and the positive errors' points moved out to -0.11 to -0.16. Scaling the band currents down by a third (G3s) only moves the band at tt, and at ss and ff the ring then no longer runs in band 0 at 0.3 V. A smaller cross-pair current with more degeneration (G6s, G8) lets the ring run slower, so the ff end meets its row, but then the ring stops in band 0 at ss, where the band DAC gives less current against the fixed I_x. Cross pairs whose tails follow the band current (H1b, H2b) avoid both ends but take the carry back out to -0.12 and -0.23 at tt, and their frequency flattens at the top of the range.
 
 ## The select's window
 
@@ -62,7 +74,7 @@ These are the same decks with the select falling 45, 60 or 69 ps after the later
 | G3 | tt | -0.101 / -0.123 / -0.155 | none from 45 to 69 ps |
 | G3 | ss | -0.168 / -0.155 / -0.108 | none from 45 to 69 ps |
 
-For the study's stage the select must fall 63 to 66 ps after the later edge, set by ss, where the +5 ps point needs at least about 62 ps and the +20 ps point at most about 68 ps. That is a window of a few picoseconds for a select that closes one delay after the later gate. With today's cells no fall time helps, since every point lies beyond 0.29.
+For the study's stage (F at ss and ff, T7 at tt) the select must fall 63 to 66 ps after the later edge, set by ss, where the +5 ps point needs at least about 62 ps and the +20 ps point at most about 68 ps. That is a window of a few picoseconds for a select that closes one delay after the later gate. With today's cells the worst points are -0.650, -0.453 and -0.778 at 60 ps and were -0.544, -0.329 and -0.667 at 80 ps, so the select's timing cannot bring them in.
 
 ## Why the range is too narrow
 
@@ -70,4 +82,18 @@ The main pair can turn the stage over only while its tail current I exceeds the 
 
 ## Operating point
 
-The study needed a nodeset on vbn at tt. On the copies the failure depends on the cross pair's bias and the replica's sink together: with the mux loads at 16u (G5) the operating point fails in band 2 at 0.6 V at tt, and it converges with the cross pairs' tails on vtn instead of vbn, without the sink, or with the sink at m=3 (60 uA). Small resistors (about 27 Ohm) in the cross pair's emitters did not help. G3 converged at every band and at 0.3 and 0.9 V at tt and ss on its own, but small changes such as the mux's capacitors at 5.4 um (G4) fail again. A cell version needs the cross pair's share in the replica without a sink that can pull vrep down while vld is still moving, or the cross pairs on a reference that the v2i can also copy.
+The study needed a nodeset on vbn at tt, and on the copies the operating point fails or converges with changes that should not matter. A check in a copy of the free-run deck at every band and at 0.3 and 0.9 V gave these results.
+
+| name | tt | ss | ff |
+|---|---|---|---|
+| today's cells | all converge | | |
+| G3 | all converge | all converge | all converge |
+| G6 without the cross pair (D3) | all converge | | |
+| G8 (G3 with 500 uA, 250 Ohm, sink m=5, band currents at 0.71) | fails at 0.9 V in bands 0, 1, 2, 4 and 6 | all converge | all converge |
+| G6s with 1 kOhm in each cross-pair emitter and 0.34 pF between them (X1) | fails in band 0 at 0.9 V, band 3 at 0.3 V and band 7 at 0.9 V | not finished | fails in bands 6 and 7 at 0.3 V |
+
+The failures are not the bias cell's, although ngspice names its Q1. In band 2 at 0.6 V at tt, G6s still fails with the cross pairs' tails on an ideal 1.039 V source in place of vbn (a debugging copy of the delay line), without the replica's sink, and without the main pair's degeneration, and it converges only with the cross pairs removed. A nodeset of 1.04 V on vbn makes G6 converge there, and more iterations or more gmin or source steps do not. We take it that the ring of latches gives the continuation of gmin and source stepping more than one branch, so success depends on the path. Cross pairs degenerated at DC and bypassed by a capacitor (X1) did not remove it. The tuning bench's copy, whose reference starts low and which uses KLU, failed at tt where the free-run copy converged (T7), so a candidate must be checked in every deck that holds the line. A cell version needs a stage whose operating point is found without help in every bench, and none of the hysteresis candidates is one.
+
+## Status
+
+The cells are unchanged, and injection_carry, injection_carry_points and the three park rows stay open with the figures of today's cells at 60 ps. The best candidate for each part is this. For the carry and parks it is the study's stage (F, and T7 at tt), which meets every point for a select falling 63 to 66 ps after the later edge. For the power it is G3 at 4.52 mA, and for the range at ff it is G6s (2.63 to 7.65 GHz, overlap 10.0%), whose operating point failed at tt and ss. A stage whose threshold and gain follow the band current, and which finds its operating point in every deck, is still to be designed.
