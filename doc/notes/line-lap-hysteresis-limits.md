@@ -1,6 +1,6 @@
 # Delay line: limits of the fixed-current hysteresis stage
 
-We took the fixed-current candidate of 'Delay line: a study of the injection's carry and the park slip' further on netlist copies, with the bench's select now falling 60 ps after the later of the natural and reference edges. No candidate met the carry, the parks, the tuning range, the power and a clean operating point together, so the cells are unchanged. Two limits of this kind of stage came out of the runs. The fixed cross-pair current bounds the band current from below and from above, which leaves too little tuning range over the corners. The operating point fails in some bands and decks whenever the ring holds cross pairs, even with their tails on an ideal source, and the result moves with changes that should not matter.
+We took the fixed-current candidate of 'Delay line: a study of the injection's carry and the park slip' further on netlist copies, with the bench's select now falling 60 ps after the later of the natural and reference edges. No candidate met the carry, the parks, the tuning range, the power and a clean operating point together, so the cells are unchanged. Two limits of this kind of stage came out of the runs. The fixed cross-pair current bounds the band current from below and from above, which leaves too little tuning range over the corners. The operating point fails in some bands and decks whenever the ring holds cross pairs, and the runs trace it to the v2i's vld node rather than to vbn.
 
 ## Method
 
@@ -92,7 +92,16 @@ The study needed a nodeset on vbn at tt, and on the copies the operating point f
 | G8 (G3 with 500 uA, 250 Ohm, sink m=5, band currents at 0.71) | fails at 0.9 V in bands 0, 1, 2, 4 and 6 | all converge | all converge |
 | G6s with 1 kOhm in each cross-pair emitter and 0.34 pF between them (X1) | fails in band 0 at 0.9 V, band 3 at 0.3 V and band 7 at 0.9 V | not finished | fails in bands 6 and 7 at 0.3 V |
 
-The failures are not the bias cell's, although ngspice names its Q1. In band 2 at 0.6 V at tt, G6s still fails with the cross pairs' tails on an ideal 1.039 V source in place of vbn (a debugging copy of the delay line), without the replica's sink, and without the main pair's degeneration, and it converges only with the cross pairs removed. A nodeset of 1.04 V on vbn makes G6 converge there, and more iterations or more gmin or source steps do not. We take it that the ring of latches gives the continuation of gmin and source stepping more than one branch, so success depends on the path. Cross pairs degenerated at DC and bypassed by a capacitor (X1) did not remove it. The tuning bench's copy, whose reference starts low and which uses KLU, failed at tt where the free-run copy converged (T7), so a candidate must be checked in every deck that holds the line. A cell version needs a stage whose operating point is found without help in every bench, and none of the hysteresis candidates is one.
+The failures are not the bias cell's, although ngspice names its Q1. In band 2 at 0.6 V at tt, G6s still fails with the cross pairs' tails on an ideal 1.039 V source in place of vbn (a debugging copy of the delay line), without the replica's sink, and without the main pair's degeneration, and it converges only with the cross pairs removed. A nodeset of 1.04 V on vbn makes G6 converge there, and more iterations or more gmin or source steps do not. With an ideal vbn and 20 uA reference in place of the whole bias cell, G6s still fails, and ngspice then names the v2i's replica follower Q1. The debugging copies below localize it.
+
+| G6s, band 2 at 0.6 V, tt, ideal bias | operating point |
+|---|---|
+| v2i as it is | fails |
+| vtn and vld from ideal sources, no v2i | converges |
+| the ring's tails on vtn through an ideal buffer | fails |
+| the ring's load gates on vld through an ideal buffer | converges |
+
+With the bias cell in place, the load gates behind an ideal buffer also made G8 converge in band 0 at 0.9 V and X1 in band 3 at 0.3 V at tt, both of which fail as drawn. The trouble is the v2i's vld, a high-impedance output of the replica loop that carries every load gate of the line, while ngspice searches for the operating point of a ring with cross pairs. A buffer between the replica loop and the line's loads is the change to try next. It has little headroom there, since vld sits about 1.06 V below vcc at tt and 0.76 V below it at ff, and the replica's own load must stay behind the same buffer. The tuning bench's copy, whose reference starts low and which uses KLU, failed at tt where the free-run copy converged (T7), so a candidate must be checked in every deck that holds the line.
 
 ## Status
 
