@@ -32,6 +32,8 @@ Every candidate has the study's stage: 200 Ohm (rppd m=12) in each emitter of th
 | G6 | G3 with 400 uA and 300 Ohm, sink m=5 | | operating point fails at tt in band 4 at 0.6 V; ring stops at ss above 4.54 GHz; ff too fast (4.72 GHz in band 0 at 0.3 V) |
 | G6s | G6 with the band DAC's diode (XM59) at 9u instead of 5u, band currents at 0.56 | | operating point fails at tt and ss |
 | G8 | G3 with 500 uA and 250 Ohm, sink m=5, XM59 at 7u (band currents at 0.71) | | operating point fails at tt; ring below 1.4 GHz or stopped in band 0 at 0.3 V at ss |
+| G6sh | G6s with 100 kOhm in series with the load gates of every block | 3.74 mA | ring below 1.4 GHz or stopped in band 0 at 0.3 V at ss (and under about 2.8 GHz or stopped in band 0 at 0.6 V in a free run); positive points miss at tt |
+| M1 | G6sh with the cross pairs' tail split into 200 uA on vbn and a quarter of the main tail on vtn, 60 uA of nmos sink and a quarter-tail copy on vtn in the replica | | ff too fast (3.76 GHz); operating point fails in the tuning deck at ss; carry -0.111 at tt |
 | H1b | G3 with the cross pairs' tails on vtn at half the main tail (Nx=2, m=6), 312 Ohm, a replica sink on vtn in place of the nmos, band DAC mirror at m=2 | | carry -0.229 at tt |
 | H2b | H1b with the cross pairs' tails at 0.75 of the main tail (Nx=3, m=9) | | carry -0.118 at tt; at ss, before the smaller band currents and the 312 Ohm, the band 7 end flattens to 5.78 GHz and the overlap falls to 2.5% |
 
@@ -44,6 +46,8 @@ Every candidate has the study's stage: 200 Ohm (rppd m=12) in each emitter of th
 | G3 | tt | 1, 0.448 V | -0.061 | +0.003 / -0.004 / -0.042 / -0.123 | 3.0 / 9.3 / 11.3 ps | G3_tt_s60 |
 | G3 | ss | 2, 0.714 V | -0.081 | +0.003 / -0.012 / -0.113 / -0.155 | not run | G3_ss_s60 |
 | G3s | tt | 3, 0.496 V | -0.061 | +0.003 / -0.004 / -0.043 / -0.123 | not run | G3s_tt_s60 |
+| G6sh | tt | 3, 0.600 V | -0.078 | -0.006 / -0.016 / -0.081 / -0.143 | not run | G6sh_tt_s60 |
+| M1 | tt | 2, 0.663 V | -0.111 | -0.028 / -0.046 / -0.121 / -0.184 | not run | M1_tt_s60 |
 | H1b | tt | 1, 0.605 V | -0.229 | -0.132 / -0.163 / -0.244 / -0.313 | not run | H1b_tt_s60 |
 | H2b | tt | 2, 0.634 V | -0.118 | -0.034 / -0.050 / -0.126 / -0.192 | not run | H2b_tt_s60 |
 
@@ -59,6 +63,8 @@ Every candidate has the study's stage: 200 Ohm (rppd m=12) in each emitter of th
 | G6s | ff | 2.63 GHz | 7.65 GHz | 10.0% |
 | G8 | ss | ring below 1.4 GHz or stopped | | |
 | G8 | ff | 2.59 GHz | 9.23 GHz | 11.1% |
+| G6sh | ff | 2.59 GHz | 7.67 GHz | 10.2% |
+| M1 | ff | 3.76 GHz | 7.42 GHz | 6.9% |
 
 Removing the mux's capacitors (G3) brought the line under the budget of 4.95 mA and moved the top of the range at ss from 4.15 to 6.18 GHz. It also made the ring too fast at ff, and the positive errors' points moved out to -0.11 to -0.16. Scaling the band currents down by a third (G3s) only moves the band at tt, and at ss and ff the ring then no longer runs in band 0 at 0.3 V. A smaller cross-pair current with more degeneration (G6s, G8) lets the ring run slower, so the ff end meets its row, but then the ring stops in band 0 at ss, where the band DAC gives less current against the fixed I_x. Cross pairs whose tails follow the band current (H1b, H2b) avoid both ends but take the carry back out to -0.12 and -0.23 at tt, and their frequency flattens at the top of the range.
 
@@ -101,8 +107,8 @@ The failures are not the bias cell's, although ngspice names its Q1. In band 2 a
 | the ring's tails on vtn through an ideal buffer | fails |
 | the ring's load gates on vld through an ideal buffer | converges |
 
-With the bias cell in place, the load gates behind an ideal buffer also made G8 converge in band 0 at 0.9 V and X1 in band 3 at 0.3 V at tt, both of which fail as drawn. The trouble is the v2i's vld, a high-impedance output of the replica loop that carries every load gate of the line, while ngspice searches for the operating point of a ring with cross pairs. A buffer between the replica loop and the line's loads is the change to try next. It has little headroom there, since vld sits about 1.06 V below vcc at tt and 0.76 V below it at ff, and the replica's own load must stay behind the same buffer. The tuning bench's copy, whose reference starts low and which uses KLU, failed at tt where the free-run copy converged (T7), so a candidate must be checked in every deck that holds the line.
+With the bias cell in place, the load gates behind an ideal buffer also made G8 converge in band 0 at 0.9 V and X1 in band 3 at 0.3 V at tt, both of which fail as drawn. The trouble is the v2i's vld, a high-impedance output of the replica loop that carries every load gate of the line, while ngspice searches for the operating point of a ring with cross pairs. A buffer between the replica loop and the line's loads is the change to try next. It has little headroom there, since vld sits about 1.06 V below vcc at tt and 0.76 V below it at ff, and the replica's own load must stay behind the same buffer. A resistor in series with the load gates of each block, which is a real change, does much the same. With 100 kOhm (rppd, 372 um) between vld and the gates of every stage and of the mux, G8 (G8h) converged at every band and at 0.3 and 0.9 V at tt, ss and ff, and G6s (G6sh) at tt. With 10 kOhm, G8 converged at tt and ff but failed in band 0 at 0.3 V at ss, and G6s failed at 0.3 V in bands 0 to 2 at tt. The resistor and the gates' capacitance make a pole of a few nanoseconds at each block, which v2i_settle would have to be run against. The tuning bench's copy, whose reference starts low and which uses KLU, failed at tt where the free-run copy converged (T7), so a candidate must be checked in every deck that holds the line.
 
 ## Status
 
-The cells are unchanged, and injection_carry, injection_carry_points and the three park rows stay open with the figures of today's cells at 60 ps. The best candidate for each part is this. For the carry and parks it is the study's stage (F, and T7 at tt), which meets every point for a select falling 63 to 66 ps after the later edge. For the power it is G3 at 4.52 mA, and for the range at ff it is G6s (2.63 to 7.65 GHz, overlap 10.0%), whose operating point failed at tt and ss. A stage whose threshold and gain follow the band current, and which finds its operating point in every deck, is still to be designed.
+The cells are unchanged, and injection_carry, injection_carry_points and the three park rows stay open with the figures of today's cells at 60 ps. The best candidate for each part is this. For the carry and parks it is the study's stage (F, and T7 at tt), which meets every point for a select falling 63 to 66 ps after the later edge. For the power it is G6sh at 3.74 mA at tt, with a carry of -0.078 and a worst point of -0.143. For the range at ff it is G6s or G6sh (2.59 to 7.67 GHz, overlap 10.2%), whose ring stops in band 0 at ss. For the operating point it is 100 kOhm in series with every block's load gates. A stage whose threshold and gain follow the band current over the corners is still to be designed, and the candidates' noise was not simulated.
