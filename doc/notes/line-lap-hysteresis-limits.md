@@ -1,6 +1,6 @@
 # Delay line: limits of the fixed-current hysteresis stage
 
-We took the fixed-current candidate of 'Delay line: a study of the injection's carry and the park slip' further on netlist copies, with the bench's select now falling 60 ps after the later of the natural and reference edges. No candidate met the carry, the parks, the tuning range, the power and a clean operating point together, so the cells are unchanged. Two limits of this kind of stage came out of the runs. The fixed cross-pair current bounds the band current from below and from above, which leaves too little tuning range over the corners. The operating point fails in some bands and decks whenever the ring holds cross pairs, and the runs trace it to the v2i's vld node rather than to vbn.
+We took the fixed-current candidate of 'Delay line: a study of the injection's carry and the park slip' further on netlist copies, with the bench's select now falling 60 ps after the later of the natural and reference edges. No candidate met every carry point together with the parks, the tuning range, the power and a clean operating point, so the cells are unchanged. Two limits of this kind of stage came out of the runs. The fixed cross-pair current bounds the band current from below and from above, so the band DAC must span less current, and with a smaller band step one candidate (G6k) meets the range rows at every corner in a copy of the tuning bench. The operating point fails in some bands and decks whenever the ring holds cross pairs, and the runs trace it to the v2i's vld node rather than to vbn.
 
 ## Method
 
@@ -33,6 +33,12 @@ Every candidate has the study's stage: 200 Ohm (rppd m=12) in each emitter of th
 | G6s | G6 with the band DAC's diode (XM59) at 9u instead of 5u, band currents at 0.56 | | operating point fails at tt and ss |
 | G8 | G3 with 500 uA and 250 Ohm, sink m=5, XM59 at 7u (band currents at 0.71) | | operating point fails at tt; ring below 1.4 GHz or stopped in band 0 at 0.3 V at ss |
 | G6sh | G6s with 100 kOhm in series with the load gates of every block | 3.74 mA | ring below 1.4 GHz or stopped in band 0 at 0.3 V at ss (and under about 2.8 GHz or stopped in band 0 at 0.6 V in a free run); positive points miss at tt |
+| G6k | G6sh with the band DAC's diode at 8.4u (band currents at 0.60) and its band steps at 1.12 instead of 1.155 (band devices XM31 to XM55 at 2.57, 3.09, 3.68, 4.34, 5.07, 5.90 and 6.82u) | 3.74 mA | the +20 ps point at tt and the +5 ps point at ss miss |
+| G6m | G6k with the mux's capacitors at 7.6 um | | carry -0.128 at tt, in band 6 |
+| G6r | G6k with 500 uA and 250 Ohm, sink m=6 | | positive points miss at tt and ss |
+| G6t | G6k with 600 uA and 208 Ohm, sink m=7 | 4.37 mA | positive points miss at ss with the select at 60 ps; band 0 at 0.3 V under 1.4 GHz or stopped at ss and ff |
+| G6u | G6k with 700 uA and 178 Ohm, sink m=9 | 4.61 mA | the +20 ps point at ss misses at 60 ps; ring stops in band 0 at 0.3 V at ff |
+| G6v | G6u with XM59 at 7.6u (band currents at 0.66) | | ring stops in band 0 at 0.3 V at ff and runs at 1.25 GHz there at ss |
 | M1 | G6sh with the cross pairs' tail split into 200 uA on vbn and a quarter of the main tail on vtn, 60 uA of nmos sink and a quarter-tail copy on vtn in the replica | | ff too fast (3.76 GHz); operating point fails in the tuning deck at ss; carry -0.111 at tt |
 | H1b | G3 with the cross pairs' tails on vtn at half the main tail (Nx=2, m=6), 312 Ohm, a replica sink on vtn in place of the nmos, band DAC mirror at m=2 | | carry -0.229 at tt |
 | H2b | H1b with the cross pairs' tails at 0.75 of the main tail (Nx=3, m=9) | | carry -0.118 at tt; at ss, before the smaller band currents and the 312 Ohm, the band 7 end flattens to 5.78 GHz and the overlap falls to 2.5% |
@@ -46,6 +52,16 @@ Every candidate has the study's stage: 200 Ohm (rppd m=12) in each emitter of th
 | G3 | tt | 1, 0.448 V | -0.061 | +0.003 / -0.004 / -0.042 / -0.123 | 3.0 / 9.3 / 11.3 ps | G3_tt_s60 |
 | G3 | ss | 2, 0.714 V | -0.081 | +0.003 / -0.012 / -0.113 / -0.155 | not run | G3_ss_s60 |
 | G3s | tt | 3, 0.496 V | -0.061 | +0.003 / -0.004 / -0.043 / -0.123 | not run | G3s_tt_s60 |
+| G6k | tt | 3, 0.648 V | -0.078 | -0.006 / -0.017 / -0.079 / -0.143 | 0.7 / 1.4 / 9.3 ps | G6k_tt_s60 |
+| G6k | ss | 6, 0.647 V | -0.097 | -0.076 / -0.114 / -0.164 / -0.108 | 2.0 / 1.5 / 2.0 ps | G6k_ss_s60 |
+| G6k | ff | 1, 0.496 V | -0.039 | +0.008 / +0.005 / -0.033 / -0.083 | 0.6 / 2.3 / 20.7 ps | G6k_ff_s60 |
+| G6r | tt | 3, 0.638 V | -0.050 | +0.015 / +0.009 / -0.042 / -0.111 | not run | G6r_tt_s60 |
+| G6r | ss | 6, 0.513 V | -0.089 | -0.019 / -0.043 / -0.131 / -0.147 | not run | G6r_ss_s60 |
+| G6t | tt | 3, 0.669 V | -0.026 | +0.032 / +0.032 / -0.011 / -0.082 | not run | G6t_tt_s60 |
+| G6t | ss | 5, 0.711 V | -0.068 | +0.008 / -0.008 / -0.103 / -0.134 | not run | G6t_ss_s60 |
+| G6u | tt | 3, 0.604 V | -0.002 | +0.048 / +0.053 / +0.018 / -0.052 | not run | G6u_tt_s60 |
+| G6u | ss | 5, 0.624 V | -0.049 | +0.023 / +0.008 / -0.086 / -0.113 | not run | G6u_ss_s60 |
+| G6u | ff | 2, 0.551 V | +0.041 | +0.060 / +0.080 / +0.083 / +0.019 | not run | G6u_ff_s60 |
 | G6sh | tt | 3, 0.600 V | -0.078 | -0.006 / -0.016 / -0.081 / -0.143 | not run | G6sh_tt_s60 |
 | M1 | tt | 2, 0.663 V | -0.111 | -0.028 / -0.046 / -0.121 / -0.184 | not run | M1_tt_s60 |
 | H1b | tt | 1, 0.605 V | -0.229 | -0.132 / -0.163 / -0.244 / -0.313 | not run | H1b_tt_s60 |
@@ -64,6 +80,12 @@ Every candidate has the study's stage: 200 Ohm (rppd m=12) in each emitter of th
 | G8 | ss | ring below 1.4 GHz or stopped | | |
 | G8 | ff | 2.59 GHz | 9.23 GHz | 11.1% |
 | G6sh | ff | 2.59 GHz | 7.67 GHz | 10.2% |
+| G6j (G6sh with XM59 at 8.4u) | tt | 2.09 GHz | 6.49 GHz | 8.7% |
+| G6j | ss | 1.48 GHz | stopped (4.59 GHz in band 6 at 0.9 V) | |
+| G6j | ff | 2.85 GHz | 7.89 GHz | 9.8% |
+| G6k | tt | 2.09 GHz | 5.96 GHz | 11.0% |
+| G6k | ss | 1.48 GHz | 4.51 GHz | 10.9% |
+| G6k | ff | 2.85 GHz | 7.18 GHz | 8.0% |
 | M1 | ff | 3.76 GHz | 7.42 GHz | 6.9% |
 
 Removing the mux's capacitors (G3) brought the line under the budget of 4.95 mA and moved the top of the range at ss from 4.15 to 6.18 GHz. It also made the ring too fast at ff, and the positive errors' points moved out to -0.11 to -0.16. Scaling the band currents down by a third (G3s) only moves the band at tt, and at ss and ff the ring then no longer runs in band 0 at 0.3 V. A smaller cross-pair current with more degeneration (G6s, G8) lets the ring run slower, so the ff end meets its row, but then the ring stops in band 0 at ss, where the band DAC gives less current against the fixed I_x. Cross pairs whose tails follow the band current (H1b, H2b) avoid both ends but take the carry back out to -0.12 and -0.23 at tt, and their frequency flattens at the top of the range.
@@ -78,13 +100,18 @@ These are the same decks with the select falling 45, 60 or 69 ps after the later
 | F | ss | -0.242 / -0.122 / +0.119 (-0.092 at 63, -0.089 at 66) | 63 to 66 ps run, about 62 to 68 ps by interpolation |
 | F | ff | -0.063 / -0.047 / -0.032 | all of 45 to 69 ps |
 | G3 | tt | -0.101 / -0.123 / -0.155 | none from 45 to 69 ps |
+| G6k | tt | -0.126 / -0.143 / -0.140 | none from 45 to 69 ps |
+| G6k | ss | -0.271 / -0.164 / -0.103 | none from 45 to 69 ps |
+| G6u | tt | not run / +0.053 / -0.077 | 60 to 69 ps at least |
+| G6u | ss | not run / -0.113 / -0.065 | from somewhere between 60 and 69 ps, up to at least 69 ps |
+| G6t | ss | not run / -0.134 / -0.083 | from somewhere between 60 and 69 ps, up to at least 69 ps |
 | G3 | ss | -0.168 / -0.155 / -0.108 | none from 45 to 69 ps |
 
 For the study's stage (F at ss and ff, T7 at tt) the select must fall 63 to 66 ps after the later edge, set by ss, where the +5 ps point needs at least about 62 ps and the +20 ps point at most about 68 ps. That is a window of a few picoseconds for a select that closes one delay after the later gate. With today's cells the worst points are -0.650, -0.453 and -0.778 at 60 ps and were -0.544, -0.329 and -0.667 at 80 ps, so the select's timing cannot bring them in.
 
-## Why the range is too narrow
+## Why the range is narrow
 
-The main pair can turn the stage over only while its tail current I exceeds the cross pair's fixed current I_x. The cross pair holds its state only while its loop gain I_x R_L / 2V_T stays above one, with the load R_L = S / (I + I_x) set by the replica for a swing S. That needs I_x / (I + I_x) > 2V_T / S, about 0.33 at ss (V_T near 34 mV, S near 0.21 V). The band current must therefore stay between about I_x and 2 I_x at ss. Below it the ring stops (G3s), and above it the ring settles to a balanced state with every output at its midpoint, as a free run at ss of P2 with a 5 um emitter capacitor showed (band 4 at 0.6 V, every tap within 2.4 mV differential after 3.6 ns). A faster ring for the same current (G3) moves this window up in frequency but does not widen it, so the low end at ff and the top at ss cannot both be met. A stage that keeps its threshold and gain over the bands needs I_x and the degeneration to follow the band current together (I_x R_e and R_L/R_e held constant), which was not tried.
+The main pair can turn the stage over only while its tail current I exceeds the cross pair's fixed current I_x. The cross pair holds its state only while its loop gain I_x R_L / 2V_T stays above one, with the load R_L = S / (I + I_x) set by the replica for a swing S. That needs I_x / (I + I_x) > 2V_T / S, about 0.33 at ss (V_T near 34 mV, S near 0.21 V). The band current must therefore stay between about I_x and 2 I_x at ss. Below it the ring stops (G3s), and above it the ring settles to a balanced state with every output at its midpoint, as a free run at ss of P2 with a 5 um emitter capacitor showed (band 4 at 0.6 V, every tap within 2.4 mV differential after 3.6 ns). A faster ring for the same current (G3) moves this window up in frequency but does not widen it. G6k fits its eight bands into the window by a band step of 1.12 instead of 1.155 and band currents at 0.60 of today's. Its lowest frequency at ss (1.48 GHz) lies just above the 1.4 GHz that the tuning bench can measure in band 0 in its 10 ns, and its top at ss (4.51 GHz) lies 13% above the limit, so the margins at ss are small. A stage that keeps its threshold and gain over the bands needs I_x and the degeneration to follow the band current together (I_x R_e and R_L/R_e held constant), which was not tried.
 
 ## Operating point
 
@@ -111,4 +138,4 @@ With the bias cell in place, the load gates behind an ideal buffer also made G8 
 
 ## Status
 
-The cells are unchanged, and injection_carry, injection_carry_points and the three park rows stay open with the figures of today's cells at 60 ps. The best candidate for each part is this. For the carry and parks it is the study's stage (F, and T7 at tt), which meets every point for a select falling 63 to 66 ps after the later edge. For the power it is G6sh at 3.74 mA at tt, with a carry of -0.078 and a worst point of -0.143. For the range at ff it is G6s or G6sh (2.59 to 7.67 GHz, overlap 10.2%), whose ring stops in band 0 at ss. For the operating point it is 100 kOhm in series with every block's load gates. A stage whose threshold and gain follow the band current over the corners is still to be designed, and the candidates' noise was not simulated.
+The cells are unchanged, and injection_carry, injection_carry_points and the three park rows stay open with the figures of today's cells at 60 ps. G6k is the best candidate so far. With the select at 60 ps it meets the fitted carry (-0.078, -0.097 and -0.039 at tt, ss and ff) and every park at every corner, the range and overlap rows at every corner in the tuning bench's copy, and draws 3.74 mA at tt against the 4.95 mA allowed. Its +20 ps point at tt (-0.143) and +5 ps point at ss (-0.164) miss, and no select fall from 45 to 69 ps brings them in. More cross-pair current with less degeneration at the same threshold (G6t, G6u) brings every point within 0.1 at tt and ss for a select falling 69 ps after the later edge, and G6u at ff at 60 ps, but then the ring runs too slowly or stops in band 0 at 0.3 V at ss and ff. The window of band current between I_x and 2 I_x at ss is the limit in both directions. A stage whose threshold and gain follow the band current over the corners is still to be designed. Before any of this goes into a cell, the operating point needs the gate resistors or a buffer on vld, every deck that holds the line must be rerun (stage_delay, mux_delay, bias_op, v2i_gain, v2i_settle, power and the loop benches), and the noise must be simulated, since none of that was done here.
