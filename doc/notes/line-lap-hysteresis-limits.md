@@ -111,7 +111,7 @@ For the study's stage (F at ss and ff, T7 at tt) the select must fall 63 to 66 p
 
 ## Why the range is narrow
 
-The main pair can turn the stage over only while its tail current I exceeds the cross pair's fixed current I_x. The cross pair holds its state only while its loop gain I_x R_L / 2V_T stays above one, with the load R_L = S / (I + I_x) set by the replica for a swing S. That needs I_x / (I + I_x) > 2V_T / S, about 0.33 at ss (V_T near 34 mV, S near 0.21 V). The band current must therefore stay between about I_x and 2 I_x at ss. Below it the ring stops (G3s), and above it the ring settles to a balanced state with every output at its midpoint, as a free run at ss of P2 with a 5 um emitter capacitor showed (band 4 at 0.6 V, every tap within 2.4 mV differential after 3.6 ns). A faster ring for the same current (G3) moves this window up in frequency but does not widen it. G6k fits its eight bands into the window by a band step of 1.12 instead of 1.155 and band currents at 0.60 of today's. Its lowest frequency at ss (1.48 GHz) lies just above the 1.4 GHz that the tuning bench can measure in band 0 in its 10 ns, and its top at ss (4.51 GHz) lies 13% above the limit, so the margins at ss are small. A stage that keeps its threshold and gain over the bands needs I_x and the degeneration to follow the band current together (I_x R_e and R_L/R_e held constant), which was not tried.
+The main pair can turn the stage over only while its tail current I exceeds the cross pair's fixed current I_x. The cross pair holds its state only while its loop gain I_x R_L / 2V_T stays above one, with the load R_L = S / (I + I_x) set by the replica for a swing S. That needs I_x / (I + I_x) > 2V_T / S, about 0.33 at ss (V_T near 34 mV, S near 0.21 V). The band current must therefore stay between about I_x and 2 I_x at ss. Below it the ring runs too slowly or stops (G3s, G6v), and above it the ring settles to a balanced state with every output at its midpoint, as a free run at ss of P2 with a 5 um emitter capacitor showed (band 4 at 0.6 V, every tap within 2.4 mV differential after 3.6 ns). A faster ring for the same current (G3) moves this window up in frequency but does not widen it. G6k fits its eight bands into the window by a band step of 1.12 instead of 1.155 and band currents at 0.60 of today's. Its lowest frequency at ss (1.48 GHz) lies just above the 1.4 GHz that the tuning bench can measure in band 0 in its 10 ns, and its top at ss (4.51 GHz) lies 13% above the limit, so the margins at ss are small. A stage that keeps its threshold and gain over the bands needs I_x and the degeneration to follow the band current together (I_x R_e and R_L/R_e held constant), which was not tried.
 
 ## Operating point
 
