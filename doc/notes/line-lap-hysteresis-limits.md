@@ -1,6 +1,6 @@
 # Delay line: limits of the fixed-current hysteresis stage
 
-We took the fixed-current candidate of 'Delay line: a study of the injection's carry and the park slip' further on netlist copies, with the bench's select now falling 60 ps after the later of the natural and reference edges. No candidate met every carry point together with the parks, the tuning range, the power and a clean operating point, so the cells are unchanged. Two limits of this kind of stage came out of the runs. The fixed cross-pair current bounds the band current from below and from above, so the band DAC must span less current, and with a smaller band step one candidate (G6k) meets the range rows at every corner in a copy of the tuning bench. The operating point fails in some bands and decks whenever the ring holds cross pairs, and the runs trace it to the v2i's vld node rather than to vbn.
+We took the fixed-current candidate of 'Delay line: a study of the injection's carry and the park slip' further on netlist copies, with the bench's select now falling 60 ps after the later of the natural and reference edges. No candidate met every carry point together with the parks, the tuning range, the power and a clean operating point, so the cells are unchanged. Two limits of this kind of stage came out of the runs. The fixed cross-pair current bounds the band current from below and from above, so the band DAC must span less current, and with a smaller band step two candidates (G6k, G6w) meet the range rows at every corner in a copy of the tuning bench. The operating point fails in some bands and decks whenever the ring holds cross pairs, and the runs trace it to the v2i's vld node rather than to vbn.
 
 ## Method
 
@@ -39,6 +39,7 @@ Every candidate has the study's stage: 200 Ohm (rppd m=12) in each emitter of th
 | G6t | G6k with 600 uA and 208 Ohm, sink m=7 | 4.37 mA | positive points miss at ss with the select at 60 ps; band 0 at 0.3 V under 1.4 GHz or stopped at ss and ff |
 | G6u | G6k with 700 uA and 178 Ohm, sink m=9 | 4.61 mA | the +20 ps point at ss misses at 60 ps; ring stops in band 0 at 0.3 V at ff |
 | G6v | G6u with XM59 at 7.6u (band currents at 0.66) | | ring stops in band 0 at 0.3 V at ff and runs at 1.25 GHz there at ss |
+| G6w | G6t with XM59 at 7.2u (band currents at 0.69) | 4.37 mA | the +5 and +20 ps points at ss miss with the select at 60 ps |
 | M1 | G6sh with the cross pairs' tail split into 200 uA on vbn and a quarter of the main tail on vtn, 60 uA of nmos sink and a quarter-tail copy on vtn in the replica | | ff too fast (3.76 GHz); operating point fails in the tuning deck at ss; carry -0.111 at tt |
 | H1b | G3 with the cross pairs' tails on vtn at half the main tail (Nx=2, m=6), 312 Ohm, a replica sink on vtn in place of the nmos, band DAC mirror at m=2 | | carry -0.229 at tt |
 | H2b | H1b with the cross pairs' tails at 0.75 of the main tail (Nx=3, m=9) | | carry -0.118 at tt; at ss, before the smaller band currents and the 312 Ohm, the band 7 end flattens to 5.78 GHz and the overlap falls to 2.5% |
@@ -62,6 +63,9 @@ Every candidate has the study's stage: 200 Ohm (rppd m=12) in each emitter of th
 | G6u | tt | 3, 0.604 V | -0.002 | +0.048 / +0.053 / +0.018 / -0.052 | not run | G6u_tt_s60 |
 | G6u | ss | 5, 0.624 V | -0.049 | +0.023 / +0.008 / -0.086 / -0.113 | not run | G6u_ss_s60 |
 | G6u | ff | 2, 0.551 V | +0.041 | +0.060 / +0.080 / +0.083 / +0.019 | not run | G6u_ff_s60 |
+| G6w | tt | 2, 0.653 V | -0.026 | +0.032 / +0.031 / -0.011 / -0.081 | -0.2 / 0.1 / 10.3 ps | G6w_tt_s60 |
+| G6w | ss | 4, 0.706 V | -0.068 | +0.008 / -0.008 / -0.102 / -0.134 | -0.4 / -0.9 / 2.7 ps | G6w_ss_s60 |
+| G6w | ff | 1, 0.420 V | +0.007 | +0.034 / +0.043 / +0.037 / -0.022 | -0.1 / 0.2 / 24.6 ps | G6w_ff_s60 |
 | G6sh | tt | 3, 0.600 V | -0.078 | -0.006 / -0.016 / -0.081 / -0.143 | not run | G6sh_tt_s60 |
 | M1 | tt | 2, 0.663 V | -0.111 | -0.028 / -0.046 / -0.121 / -0.184 | not run | M1_tt_s60 |
 | H1b | tt | 1, 0.605 V | -0.229 | -0.132 / -0.163 / -0.244 / -0.313 | not run | H1b_tt_s60 |
@@ -83,6 +87,9 @@ Every candidate has the study's stage: 200 Ohm (rppd m=12) in each emitter of th
 | G6j (G6sh with XM59 at 8.4u) | tt | 2.09 GHz | 6.49 GHz | 8.7% |
 | G6j | ss | 1.48 GHz | stopped (4.59 GHz in band 6 at 0.9 V) | |
 | G6j | ff | 2.85 GHz | 7.89 GHz | 9.8% |
+| G6w | tt | 1.84 GHz | 7.35 GHz | 14.5% |
+| G6w | ss | 1.38 GHz | 5.61 GHz | 13.4% |
+| G6w | ff | 2.41 GHz | 8.79 GHz | 11.5% |
 | G6k | tt | 2.09 GHz | 5.96 GHz | 11.0% |
 | G6k | ss | 1.48 GHz | 4.51 GHz | 10.9% |
 | G6k | ff | 2.85 GHz | 7.18 GHz | 8.0% |
@@ -105,6 +112,9 @@ These are the same decks with the select falling 45, 60 or 69 ps after the later
 | G6u | tt | not run / +0.053 / -0.077 | 60 to 69 ps at least |
 | G6u | ss | not run / -0.113 / -0.065 | from somewhere between 60 and 69 ps, up to at least 69 ps |
 | G6t | ss | not run / -0.134 / -0.083 | from somewhere between 60 and 69 ps, up to at least 69 ps |
+| G6w | tt | not run / -0.081 / -0.104 (-0.097 at 65) | up to somewhere between 65 and 69 ps |
+| G6w | ss | not run / -0.134 / -0.085 (-0.097 at 65) | from somewhere between 60 and 65 ps, up to at least 69 ps |
+| G6w | ff | not run / +0.043 / not run (+0.045 at 65) | 60 and 65 ps run |
 | G3 | ss | -0.168 / -0.155 / -0.108 | none from 45 to 69 ps |
 
 For the study's stage (F at ss and ff, T7 at tt) the select must fall 63 to 66 ps after the later edge, set by ss, where the +5 ps point needs at least about 62 ps and the +20 ps point at most about 68 ps. That is a window of a few picoseconds for a select that closes one delay after the later gate. With today's cells the worst points are -0.650, -0.453 and -0.778 at 60 ps and were -0.544, -0.329 and -0.667 at 80 ps, so the select's timing cannot bring them in.
@@ -136,6 +146,26 @@ The failures are not the bias cell's, although ngspice names its Q1. In band 2 a
 
 With the bias cell in place, the load gates behind an ideal buffer also made G8 converge in band 0 at 0.9 V and X1 in band 3 at 0.3 V at tt, both of which fail as drawn. The trouble is the v2i's vld, a high-impedance output of the replica loop that carries every load gate of the line, while ngspice searches for the operating point of a ring with cross pairs. A buffer between the replica loop and the line's loads is the change to try next. It has little headroom there, since vld sits about 1.06 V below vcc at tt and 0.76 V below it at ff, and the replica's own load must stay behind the same buffer. A resistor in series with the load gates of each block, which is a real change, does much the same. With 100 kOhm (rppd, 372 um) between vld and the gates of every stage and of the mux, G8 (G8h) converged at every band and at 0.3 and 0.9 V at tt, ss and ff, and G6s (G6sh) at tt. With 10 kOhm, G8 converged at tt and ff but failed in band 0 at 0.3 V at ss, and G6s failed at 0.3 V in bands 0 to 2 at tt. The resistor and the gates' capacitance make a pole of a few nanoseconds at each block, which v2i_settle would have to be run against. The tuning bench's copy, whose reference starts low and which uses KLU, failed at tt where the free-run copy converged (T7), so a candidate must be checked in every deck that holds the line.
 
+## The best candidate
+
+G6w comes closest. Against today's cells it has these changes.
+
+| cell | device | today | G6w |
+|---|---|---|---|
+| cml_stage | main pair's emitters | on tail | each through rppd w=1u l=9.3u m=12 (208 Ohm) to tail |
+| cml_stage | cross pair | none | npn13G2 Nx=1 on the outputs, tail npn13G2 Nx=6 on vbn over rppd m=6 (about 600 uA) |
+| cml_stage, inj_mux | load gates | on vld | on vld through rppd w=1u l=372u (100 kOhm) in each block |
+| cml_stage | XC1, XC2 | cap_cmim 8.5 x 8.5 um | removed |
+| inj_mux | XM1, XM2 | 20u, ng=4 | 12u, ng=4 |
+| inj_mux | XC1, XC2 | cap_cmim 10.8 x 10.8 um | removed |
+| v2i | XR1 | l=55.8u (about 0.29 V) | l=46.5u (about 0.25 V) |
+| v2i | replica sink | none | sg13_hv_nmos w=4u l=1u m=7 from vrep, gate on nbias (about 140 uA) |
+| v2i | XM59 | w=5u | w=7.2u (band currents at 0.69) |
+| v2i | XM31 to XM55 | steps of 1.155 | steps of 1.12: 2.57, 3.09, 3.68, 4.34, 5.07, 5.90 and 6.82u |
+| delay_line.sp | stages | no vbn | vbn wired as the mux's |
+
+With the select at 60 ps it meets the fitted carry at every corner (-0.026, -0.068 and +0.007), every park (10.3, 2.7 and 24.6 ps at most, the last 0.4 ps from the limit at ff), the range and overlap rows at every corner in the tuning bench's copy, and it draws 4.37 mA at tt against the 4.95 mA allowed. Its operating point converged in every band at 0.3 and 0.9 V at tt, ss and ff on its own, and in every deck that ran. The +5 and +20 ps points at ss miss (-0.102 and -0.134). With the select at 65 ps every point lies within 0.1 at every corner (worst -0.097, -0.097 and +0.045), while 69 ps puts the +20 ps point at tt out again (-0.104), so the select would have to fall within a few picoseconds of 65 ps after the later edge.
+
 ## Status
 
-The cells are unchanged, and injection_carry, injection_carry_points and the three park rows stay open with the figures of today's cells at 60 ps. G6k is the best candidate so far. With the select at 60 ps it meets the fitted carry (-0.078, -0.097 and -0.039 at tt, ss and ff) and every park at every corner, the range and overlap rows at every corner in the tuning bench's copy, and draws 3.74 mA at tt against the 4.95 mA allowed. Its +20 ps point at tt (-0.143) and +5 ps point at ss (-0.164) miss, and no select fall from 45 to 69 ps brings them in. More cross-pair current with less degeneration at the same threshold (G6t, G6u) brings every point within 0.1 at tt and ss for a select falling 69 ps after the later edge, and G6u at ff at 60 ps, but then the ring runs too slowly or stops in band 0 at 0.3 V at ss and ff. The window of band current between I_x and 2 I_x at ss is the limit in both directions. A stage whose threshold and gain follow the band current over the corners is still to be designed. Before any of this goes into a cell, the operating point needs the gate resistors or a buffer on vld, every deck that holds the line must be rerun (stage_delay, mux_delay, bias_op, v2i_gain, v2i_settle, power and the loop benches), and the noise must be simulated, since none of that was done here.
+The cells are unchanged, and injection_carry, injection_carry_points and the three park rows stay open with the figures of today's cells at 60 ps. G6w was not put into the cells because its points miss at ss with the bench's select, its window for the select is a few picoseconds wide, and none of stage_delay, mux_delay, bias_op, v2i_gain, v2i_settle, power or the loop benches has run on it. The mux tail's drop across its emitter resistor (mux_delay) will fall with the band currents at 0.69, and the gate resistors add a pole of a few nanoseconds that v2i_settle must be run against. The noise was not simulated. A stage whose threshold and gain follow the band current would widen both the band window and, likely, the select's.
