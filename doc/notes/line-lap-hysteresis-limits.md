@@ -29,7 +29,7 @@ Every candidate has the study's stage: 200 Ohm (rppd m=12) in each emitter of th
 | P2 with an emitter capacitor | P2 with cap_cmim 14 x 14 um between the main pair's emitters | | parasitic oscillation near 11.9 GHz at ss; 5 and 6.5 um left the ring stopped |
 | G3 | sink m=6, mux loads 12u, mux capacitors removed | 4.52 mA | ff too fast (band 0 at 0.3 V gives 3.96 GHz); positive points miss at tt and ss |
 | G3s | G3 with the band DAC's mirror into vtn at m=2 instead of 3 | | ring below 1.4 GHz or stopped in band 0 at 0.3 V at ss and ff |
-| G6 | G3 with 400 uA and 300 Ohm, sink m=5 | | operating point fails at tt in band 4 at 0.6 V; ring stops at ss above 4.54 GHz; ff too fast (4.72 GHz in band 0 at 0.3 V) |
+| G6 | G3 with 400 uA and 312 Ohm, sink m=5 | | operating point fails at tt in band 4 at 0.6 V; ring stops at ss above 4.54 GHz; ff too fast (4.72 GHz in band 0 at 0.3 V) |
 | G6s | G6 with the band DAC's diode (XM59) at 9u instead of 5u, band currents at 0.56 | | operating point fails at tt and ss |
 | G8 | G3 with 500 uA and 250 Ohm, sink m=5, XM59 at 7u (band currents at 0.71) | | operating point fails at tt; ring below 1.4 GHz or stopped in band 0 at 0.3 V at ss |
 | G6sh | G6s with 100 kOhm in series with the load gates of every block | 3.74 mA | ring below 1.4 GHz or stopped in band 0 at 0.3 V at ss (and under about 2.8 GHz or stopped in band 0 at 0.6 V in a free run); positive points miss at tt |
