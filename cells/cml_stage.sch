@@ -72,7 +72,7 @@ C {lab_pin.sym} 1900 170 0 0 {name=l35 lab=cross_tail}
 C {lab_pin.sym} 1860 200 0 1 {name=l36 lab=vbn}
 C {lab_pin.sym} 1900 230 0 0 {name=l37 lab=cross_emitter}
 C {lab_pin.sym} 1900 200 0 0 {name=l38 lab=vss}
-T {six units on vbn, about 600 uA in every band: the band current must stay between 1 and 2 times it} 1940 140 0 0 0.2 0.2 {}
+T {six units on vbn: about 600 uA, the same in every band} 1940 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 200 0 0 {name=R5 w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
 C {lab_pin.sym} 2300 170 0 0 {name=l39 lab=cross_emitter}
 C {lab_pin.sym} 2300 230 0 0 {name=l40 lab=vss}

@@ -135,7 +135,7 @@ C {lab_pin.sym} 1860 600 0 1 {name=l78 lab=tail_base}
 C {lab_pin.sym} 1900 630 0 0 {name=l79 lab=diode_emitter}
 C {lab_pin.sym} 1900 600 0 0 {name=l80 lab=vss}
 T {tail diode, a quarter of Q7} 1940 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 600 0 0 {name=R5 w=1e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2300 600 0 0 {name=R5 w=1e-6 l=44.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 570 0 0 {name=l81 lab=diode_emitter}
 C {lab_pin.sym} 2300 630 0 0 {name=l82 lab=vss}
 T {raises tail_base so that Q7 carries a stage's current over 3 units} 2360 540 0 0 0.2 0.2 {}

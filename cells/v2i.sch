@@ -247,7 +247,7 @@ C {lab_pin.sym} 640 970 0 0 {name=l147 lab=band_sum}
 C {lab_pin.sym} 600 1000 0 1 {name=l148 lab=control_current}
 C {lab_pin.sym} 640 1030 0 0 {name=l149 lab=band0_2}
 C {lab_pin.sym} 640 1000 0 0 {name=l150 lab=vss}
-T {band 0: the lowest, just above one cross-pair current at ss} 680 940 0 0 0.2 0.2 {}
+T {band 0} 680 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1000 0 0 {name=M28 l=0.13u w=4.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 970 0 0 {name=l151 lab=band0_2}
 C {lab_pin.sym} 1020 1000 0 1 {name=l152 lab=b2_b}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 2320 970 0 0 {name=l163 lab=band_sum}
 C {lab_pin.sym} 2280 1000 0 1 {name=l164 lab=control_current}
 C {lab_pin.sym} 2320 1030 0 0 {name=l165 lab=band1_2}
 C {lab_pin.sym} 2320 1000 0 0 {name=l166 lab=vss}
-T {band 1: steps by 1.12, so eight bands fit between one and two cross-pair currents} 2360 940 0 0 0.2 0.2 {}
+T {band 1: steps by 1.12, since with 1.155 the ring stops in the top bands at ss} 2360 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1000 0 0 {name=M32 l=0.13u w=4.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 970 0 0 {name=l167 lab=band1_2}
 C {lab_pin.sym} 2700 1000 0 1 {name=l168 lab=b2_b}
@@ -439,7 +439,7 @@ C {lab_pin.sym} 640 1830 0 0 {name=l275 lab=band_sum}
 C {lab_pin.sym} 600 1800 0 1 {name=l276 lab=band_sum}
 C {lab_pin.sym} 640 1770 0 0 {name=l277 lab=vcc}
 C {lab_pin.sym} 640 1800 0 0 {name=l278 lab=vcc}
-T {7.2u: band currents at 0.69 of a 5u diode, for the cross pairs' window} 680 1740 0 0 0.2 0.2 {}
+T {7.2u: band currents at 0.69 of a 5u diode, so band 0 runs at ss and ff} 680 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1800 0 0 {name=M60 l=0.5u w=5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1830 0 0 {name=l279 lab=vtn}
 C {lab_pin.sym} 1020 1800 0 1 {name=l280 lab=band_sum}
