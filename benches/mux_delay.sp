@@ -257,7 +257,7 @@ echo band_lowest_in_use = $band_lowest
 echo band_highest_in_use = $band_highest
 
 * tail over the bands in use
-* Both emitter resistors are made of one rppd unit, 5 in the mux and 12 in a stage, so the tail
+* Both emitter resistors are made of one rppd unit, 3 in the mux and 12 in a stage, so the tail
 * currents compare as drop times unit count.
 set in_use_vre_min = -1
 set in_use_vce_min = -1
@@ -286,7 +286,7 @@ if $band_lowest ge 0
             let tail_vre = v(xring_mux.emitter)
             let tail_vce = v(xring_mux.tail) - v(xring_mux.emitter)
             let tail_vbc = v(xring_mux.tail_base) - v(xring_mux.tail)
-            let ratio = 5 * v(xring_mux.emitter) / (12 * v(xstage.emitter))
+            let ratio = 3 * v(xring_mux.emitter) / (12 * v(xstage.emitter))
             echo tail_vre_b{$band}_0p{$tenths}_v = $&tail_vre
             echo tail_vce_b{$band}_0p{$tenths}_v = $&tail_vce
             echo tail_current_ratio_b{$band}_0p{$tenths} = $&ratio

@@ -22,7 +22,7 @@ power: supply power of each block of the loop core with the ring at 4 GHz
 .include serializer_input.sp
 
 * Band and preset that put the free ring at 4.0 GHz at tt; the ring_ghz row checks them
-.param band_bit0=0 band_bit1=1 band_bit2=0 preset_level=0.655
+.param band_bit0=0 band_bit1=1 band_bit2=0 preset_level=0.66
 
 * The core is wired exactly as spice/mdll_core.sp, but every block has supplies of its own so that
 * their currents can be read apart. This list must follow mdll_core.sp.

@@ -27,8 +27,11 @@ vsupply_vcc vcc v2i_vcc 0
 vsupply_vdd vdd v2i_vdd 0
 
 * four tails on vtn and vld, as in the line; one stage carries the current sense
-vhigh high 0 {vcc}
-vlow low 0 {vcc-0.3}
+* through 100 Ohm: with the bases tied hard to vcc the operating point fails at tt
+vhigh high_source 0 {vcc}
+rhigh high_source high 100
+vlow low_source 0 {vcc-0.3}
+rlow low_source low 100
 * The sense stage has its cross pair off (vbn on ground), so that the sense carries its tail alone.
 xstage0 high low out0_p out0_n vtn vld 0 vcc sense cml_stage
 vsense sense 0 0
