@@ -32,9 +32,9 @@ lists everything that is not met or not built yet, with its best figure.
 | `bias` | vcc, vdd | resistor-referenced unit current (100 uA), the CML low level, 20 uA references |
 | `cmos2cml` | vcc, vdd | CMOS to CML for the reference (with an enable that holds it low) and the terminal count |
 | `cmos2cml_static` | vcc, vdd | the same at about a quarter of the power, for the gate clear, mask and open |
-| `cml_stage` | vcc | HBT differential delay with PMOS loads whose swing a replica loop holds at 300 mV, 107 fF loads |
+| `cml_stage` | vcc | HBT differential delay with degenerated main pair, a cross pair on a fixed 600 uA for hysteresis, and PMOS loads whose swing a replica loop holds at 250 mV |
 | `inj_mux` | vcc | out = sel ? ref : ring, the fourth delay of the ring, with a tail of its own degeneration |
-| `v2i` | vdd, vcc | vctrl to tail current, decoded 3-bit band DAC, replica loop for the loads |
+| `v2i` | vdd, vcc | vctrl to tail current, decoded 3-bit band DAC in steps of 1.12, replica loop for the loads |
 | `select` | vcc | window clocked by t2, select closed by the reference gate or a backstop, missed window, skip, mask, open |
 | `edge_gate` | vcc | CML latch set by its data's rising edge while armed by the window, cleared by the counter |
 | `cml_div2` | vcc | CML divide-by-2 with reset, two in a chain |
