@@ -44,8 +44,8 @@ Every figure comes from `signoff sim signoff/sulma.toml BENCH --corner C`, with 
 | mux tail over a stage's tail | 0.9 to 1.1 | 0.986 to 1.083 | 0.968 to 1.067 | 0.977 to 1.039 | build/signoff/h_mux_delay_C |
 | static swing, band 0 at 0.3 V | | 259 mV | 242 mV | 277 mV | build/signoff/h_stage_delay_C |
 | tail's rise from one band to the next, at 0.6 V, smallest | at least 5% | 12.7% | 13.8% | 7.3% | build/signoff/k_v2i_gain_C |
-| vld settled after a 10 mV vctrl step | at most 5 ns | 9.19 ns | no figure | no figure | build/signoff/h_v2i_settle_C |
-| power-up, band change and swing settling | 200, 50 and 50 ns | 42.1, 9.5 and 11.9 ns | no figure | no figure | build/signoff/h_v2i_settle_C |
+| vld settled after a 10 mV vctrl step | at most 5 ns | 9.18 ns | 19.77 ns | 3.56 ns | build/signoff/m_v2i_settle_C |
+| power-up, band change and swing settling | 200, 50 and 50 ns | 42.1, 9.5 and 11.9 ns | 53.7, 16.5 and 16.6 ns | 30.9, 4.4 and 0 ns | build/signoff/m_v2i_settle_C |
 
 The +5 and +20 ps points at ss still miss with the select at 60 ps, and the park after 20 ns at ff sits 0.8 ps under its limit. In the power bench at tt (band 2 at 0.66 V, 3.995 GHz, build/signoff/k_power_tt) the line draws 4.37 mA (10.92 mW), against 4.65 mA before and the 4.95 mA allowed, and the core 57.07 mW against 60 mW.
 
@@ -63,8 +63,8 @@ Every point lies within 0.1 at every corner, but at tt and ss only by 0.002 to 0
 
 ## Open
 
-v2i_step now misses at tt as well (9.19 ns, 4.07 ns before). The gate resistors hide the load gates' capacitance from vld, so the replica loop settles vld to about 90% within 4 ns and the rest follows the gates through their resistors. In a copy of the case (band 7 at 0.9 V, on the deck of a first run with the mux's tail still at 5 units, build/g6w/dbg_settle), vld reached 1.48 of its 1.66 mV within 4 ns and the last 5% took until 9.1 ns, while the gates of the first stage reached only 0.81 mV by 8 ns. A bypass capacitor across each gate resistor (cap_cmim 17 um square) gave 5.67 ns on vld at tt, left the gates 18% short of their step for tens of nanoseconds, and gave 12.3 ns at ss, so it was not kept.
+v2i_step now misses at tt as well (9.18 ns, 4.07 ns before) and further at ss (19.77 ns, 7.80 ns before). The gate resistors hide the load gates' capacitance from vld, so the replica loop settles vld to about 90% within 4 ns and the rest follows the gates through their resistors. In a copy of the case (band 7 at 0.9 V, on the deck of a first run with the mux's tail still at 5 units, build/g6w/dbg_settle), vld reached 1.48 of its 1.66 mV within 4 ns and the last 5% took until 9.1 ns, while the gates of the first stage reached only 0.81 mV by 8 ns. A bypass capacitor across each gate resistor (cap_cmim 17 um square) gave 5.67 ns on vld at tt, left the gates 18% short of their step for tens of nanoseconds, and gave 12.3 ns at ss, so it was not kept.
 
-At ss and ff the v2i_settle run stops with a time step too small in its second case (band 0 at 0.3 V), 35.85 and 27.95 ns into the power-up, and no row of that bench gets a figure there. A copy at ss with the nodes saved (the first run's deck again) shows the bias coming up near 25 ns while the mux's output is still balanced, the three stages latched by their cross pairs, and the third stage flipping to follow the second at the moment the run stops. The run stops at the same times without KLU, and with the bypass capacitors other cases stopped as well. The cause was not found.
+At ss and ff the v2i_settle run first stopped with a time step too small in its second case (band 0 at 0.3 V), 35.85 and 27.95 ns into the power-up (build/signoff/h_v2i_settle_C). A copy at ss with the nodes saved (the first run's deck) shows the bias coming up near 25 ns while the mux's output is still balanced, the three stages latched by their cross pairs, and the third stage flipping to follow the second at the moment the run stopped. It stopped at the same times without KLU, and with the bypass capacitors other cases stopped as well. With a step limit of 20 ps instead of 100 ps the copy ran through, so the bench now uses 20 ps, and every row of v2i_settle other than v2i_step is met at every corner.
 
-Both are open in the pending list. The noise, the loop benches, the modes bench, the model bench and mux_mismatch have not run on these cells, and the model's parameter files were not regenerated.
+v2i_step is open in the pending list. The noise, the loop benches, the modes bench, the model bench and mux_mismatch have not run on these cells, and the model's parameter files were not regenerated.
