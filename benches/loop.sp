@@ -71,7 +71,7 @@ set wr_singlescale
 * The latches and the self-biased bias cell defeat gmin and source stepping, so the operating point
 * comes from ngspice's transient fallback with the supplies ramped over 5 ns. It runs long enough for
 * the bias, the v2i replica and the pump's replica to settle, and the bench checks that they have.
-optran 1 1 1 100p @SETTLE_TIME@ 5n
+optran 1 1 1 50p @SETTLE_TIME@ 5n
 save @SAVE@
 tran 5p @STOP@ 0 5p
 @MEASURE@

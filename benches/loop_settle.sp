@@ -88,7 +88,7 @@ Xcap vctrl 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 .control
 set num_threads=1
 set wr_singlescale
-optran 1 1 1 100p @SETTLE_TIME@ 5n
+optran 1 1 1 50p @SETTLE_TIME@ 5n
 save v(refpfd) v(ringpfd) v(vctrl) v(ref_p) v(ref_n) v(ring_p) v(ring_n)
 tran 5p @STOP@ 0 @MAX_STEP@
 wrdata @NAME@.txt v(refpfd) v(ringpfd) v(vctrl) v(ref_p)-v(ref_n) v(ring_p)-v(ring_n)

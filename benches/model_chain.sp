@@ -67,6 +67,8 @@ Xpfd refpfd ringpfd pfd_clear up upb dn dnb early late vdd 0 pfd
 .control
 set num_threads=1
 set wr_singlescale
+* The counter's dynamic nodes need the transient operating point, as in the closed-loop decks
+optran 1 1 1 50p 40n 5n
 save v(tap_p) v(tap_n) v(d1_p) v(d1_n) v(d2_p) v(d2_n) v(ck4) v(clk16) v(gref_in_p) v(gref_in_n) v(refpfd) v(ringpfd)
 tran 1p @STOP@ 0 2p
 wrdata @TABLE@ v(tap_p)-v(tap_n) v(d1_p)-v(d1_n) v(d2_p)-v(d2_n) v(ck4) v(clk16) v(gref_in_p)-v(gref_in_n) v(refpfd) v(ringpfd)

@@ -67,7 +67,7 @@ Cmissed missed 0 10f
 set num_threads=1
 set wr_singlescale
 * operating point from the transient fallback with the supplies ramped, line open, as in the loop bench
-optran 1 1 1 100p @SETTLE_TIME@ 5n
+optran 1 1 1 50p @SETTLE_TIME@ 5n
 save v(out_p) v(out_n) v(missed) v(xcore.sel_p) v(xcore.sel_n) v(xcore.xv2i.vrep) v(xcore.xv2i.vref) v(vctrl)
 tran 5p @STOP@ 0 5p
 wrdata @NAME@.txt v(out_p)-v(out_n) v(missed) v(xcore.sel_p)-v(xcore.sel_n) v(vctrl)

@@ -149,7 +149,7 @@ set num_threads=1
 option method=trap
 
 * Transient operating point with the supplies ramped, as in the loop bench
-optran 1 1 1 100p 600n 5n
+optran 1 1 1 50p 600n 5n
 tran 5p 25n 0 5p
 
 * ring frequency over 60 periods of the window

@@ -356,16 +356,19 @@ whose fix is not built yet name their key in ``signoff/pending``.
      - Restarting a still line cuts the next injection; the select returns to a ring node that is
        still low and open is not retimed; the injection carries part of each lap's error.
      - serious
-     - Not built yet. The bench ``line_lap`` runs the delay line with an ideal reference and select.
-       The lap after an injection keeps -0.337 (tt), -0.063 (ss) and -0.545 (ff) of the last lap's
-       error, and the first lap after a park of 0.25 to 20 ns runs 29 to 74 ps slow at tt and ff,
-       because the line's nodes reach only 57 to 70% of their static swing at 4 GHz
-       (doc/notes/line-lap-carry.md, doc/notes/line-lap-park.md). The measured carry is in the model,
-       whose bandwidth and peaking now miss at tt and ff. A keep-alive on the mux's data-pair tails
-       takes off about a tenth of the carry, and stages with hysteresis take nearly all of it at tt
-       and ff at a cost in power and in the tuning at ss (doc/notes/line-lap-carry-study.md).
-     - ``line_lap`` rows injection_carry, injection_carry_points and park_slip_* (pending); ``model``
-       rows bandwidth_low and peaking (pending); pending ``min_pulse`` and ``lock_corners`` (ff)
+     - The line stops only at power-down. Each stage now has a degenerated main pair (208 Ohm) and a
+       cross-coupled pair on a fixed 600 uA from vbn, so it switches with hysteresis, and the stage and
+       mux load capacitors are gone. The v2i's replica holds 250 mV, and the band steps are 1.12 at 0.69
+       of the earlier currents. On ``line_lap`` with the select falling 60 ps after the later edge the
+       fitted carry is -0.025 (tt), -0.068 (ss) and +0.013 (ff), against -0.515, -0.378 and -0.641 for the
+       earlier line, and every park slips under 25 ps (doc/notes/line-hysteresis-stage.md). The select
+       falls once both gates have set, 46.5 to 58.1 ps after the later edge at 4 GHz over the corners, and
+       open passes a master and slave latch clocked from t2, so sel rises while the ring input is low;
+       QSO2's reference no longer moves with open (doc/notes/select-close-on-both-gates.md). The preset
+       DAC is wired into the core, and the benches drive its code.
+     - ``line_lap`` rows injection_carry and park_slip_* at every corner, injection_carry_points (pending
+       at ss); ``select_window`` rows sel_after_later_gate, sel_within_ref and open_* (pending at ff,
+       select_window_ff); ``modes`` row min_pulse
    * - 31
      - The logic bench runs on typed parameters, and with the measured ones it fails 6, 12 and 15
        checks at tt, ss and ff.
@@ -426,8 +429,20 @@ whose fix is not built yet name their key in ``signoff/pending``.
      - The parked injection can cut when the reference lands in the window's lead, pumps its own park
        into vctrl, and stops the ring when the reference is lost during the park.
      - serious
-     - Not built yet.
-     - pending ``min_pulse``
+     - While align is high, the counter samples the reference on the falling edge of its f/4 clock, through
+       an RC delay, and restarts its count on the first sample that sees it high, so the next reference
+       lands after the natural edge of the window's lap by the sampling boundary's lead (estimated 23 to
+       83 ps over the corners and both ends) up to four periods more (doc/notes/tspc_div4-align.md). The
+       logic then parks one window (park): sel stays high from the window until the reference gate has
+       set, and a ramp in the select, which needs no ring clock, closes sel and raises missed 1.6 to
+       2.2 ns after the window if no reference comes. Hold, the preset switch and the PFD's reset stay on
+       through the parked lap and three laps after it, and windows missed from the alignment to the
+       release are counted in STATUS, not acted on (rtl/README.md). The modes bench re-phases four times
+       in each of its runs, at both reference ends, with the reference's phase moved between them, and
+       once with the reference stopping after the alignment.
+     - ``align`` rows align_lead_min and align_lead_max_less_step; ``select_window`` park_* rows;
+       ``logic`` cases alignment_boundary_*, park_backstop, park_reference_high, rephase_miss_counted;
+       ``modes`` row min_pulse; pending ``parked_backstop``
    * - 39
      - A reference phase step cannot see K.
      - serious

@@ -30,8 +30,8 @@ BANDS = 8
 SEGMENT = 6e-9
 SETTLE = 3e-9
 # The transient operating point must also bring the preset DAC up and vctrl onto it: the DAC takes up to
-# 521 ns from the supplies' ramp at ss (preset_powerup). The decks run it at a 100 ps step: at 200 ps the
-# bias cell's Q3 stopped it with a time step too small at tt.
+# 521 ns from the supplies' ramp at ss (preset_powerup). The decks run it at a 50 ps step: at 100 and
+# 200 ps the bias cell's Q3 stopped it with a time step too small at tt once the stages had cross pairs.
 SETTLE_TIME = 600e-9
 BIAS_TOLERANCE = 5e-3
 PRESET_TOLERANCE = 1e-3

@@ -493,6 +493,7 @@ SELECT_COLUMNS = ("time", "tap", "sel")
 MUX_COLUMNS = ("time", "ring_in", "ring_out", "reference_in", "reference_out")
 CHAIN_STOP = 4.3e-9
 SELECT_STOP = 5.2e-9
+SELECT_FROM = 1.5e-9
 MUX_STOP = 3.3e-9
 TAP_PERIOD = 250e-12
 
@@ -527,9 +528,11 @@ def chain_figures(table, vdd):
 
 def select_figures(table):
     """select_latency from the select deck's table. The select's clock is the tap crossed, so it rises on
-    the tap's falling crossing."""
+    the tap's falling crossing. open holds sel high until 1 ns, retimed on the tap, so a rise before
+    SELECT_FROM is open's and not the window's."""
     time = table["time"]
     selects = crossings(time, table["sel"], 0.0)
+    selects = selects[selects > SELECT_FROM]
     if len(selects) != 1:
         raise MeasureError(f"{len(selects)} select rises, one window expected")
     clock = crossings(time, table["tap"], 0.0, rising=False)

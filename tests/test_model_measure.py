@@ -202,3 +202,24 @@ def test_a_missing_or_failed_figure_stops_the_bench(decks, deck, log):
     with pytest.raises(MeasureError):
         model_measure.preset_dac(folder, common)
         model_measure.v2i_step(folder, common)
+
+
+def select_table(rises, falls, stop=5.2e-9, step=1e-12):
+    """The select deck's table: tap at 4 GHz, sel high between each rise and fall."""
+    time = np.arange(0, stop, step)
+    tap = np.sin(2 * np.pi * 4e9 * (time - 0.125e-9))
+    sel = np.full_like(time, -0.3)
+    for rise, fall in zip(rises, falls):
+        sel[(time >= rise) & (time < fall)] = 0.3
+    return {"time": time, "tap": tap, "sel": sel}
+
+
+def test_select_latency_passes_over_opens_rise_and_needs_one_window():
+    from sulma.model_measure import select_figures
+    # the tap falls through zero at whole quarters of a nanosecond, so a rise at 4.04 ns is 40 ps late
+    found = select_figures(select_table([0.43e-9, 4.04e-9], [1.09e-9, 4.9e-9]))
+    assert found["select_latency"] == pytest.approx(40e-12, abs=2e-12)
+    with pytest.raises(MeasureError):
+        select_figures(select_table([0.43e-9], [1.09e-9]))
+    with pytest.raises(MeasureError):
+        select_figures(select_table([2.04e-9, 4.04e-9], [2.5e-9, 4.9e-9]))

@@ -18,6 +18,6 @@ Three slow nodes follow each other. The kick M4 (0.45/2 um) starts the 1 uA core
 
 The branch currents at twice (99.9 uW at ff) and M10 to M12 at 1/4 um (496.8 ns at ss) were tried on netlist copies and not kept. What is left is mostly the core's start and the follower's recovery after vg overshoots once the kick releases. The new row preset_powerup (at most 400 ns, the sequencer's settle time at 250 MHz) stays pending at tt and ss. The kept cell settles 61.7 / 69.7 / 49.6 ns after a code change (preset_settle, was 65.1 / 75.7 / 51.3 ns), and its other rows are unchanged.
 
-The closed-loop and modes benches now run their transient operating point for 600 ns, which brings the DAC up at every corner, and check that vctrl moves less than 1 mV on the DAC before the pump is released. They run it at a 100 ps step. A 200 ps step cost about half of 50 ps in the power bench at tt (111 s against 200 s for the whole run), but stopped the loop bench's first held run at tt with a time step too small in the bias cell's Q3.
+The closed-loop and modes benches now run their transient operating point for 600 ns, which brings the DAC up at every corner, and check that vctrl moves less than 1 mV on the DAC before the pump is released. They run it at a 50 ps step. A 200 ps step cost about half of that in the power bench at tt (111 s against 200 s for the whole run), but stopped the loop bench's first held run at tt with a time step too small in the bias cell's Q3, and once the stages had cross pairs a 100 ps step stopped the power bench at tt the same way (20 ps and a 50 ns ramp did too); at 50 ps it ran (256 s, ring at 4.011 GHz).
 
 Runs: build/signoff/dacpu_{tt,ss,ff} and dac_{tt,ss,ff} (`signoff sim` of preset_powerup and preset_dac), netlist copies in the same folders.
