@@ -37,6 +37,8 @@ Xload3 t3_p t3_n vbn vcc 0 tap_load
 .control
 set num_threads=1
 set wr_singlescale
+* The cross-paired stages need the transient operating point at ff
+optran 1 1 1 50p 40n 5n
 save v(t0_p) v(t0_n)
 tran 5p @STOP@ 0 5p
 wrdata @TABLE@ v(t0_p)-v(t0_n)

@@ -25,13 +25,13 @@ Vlow low_source 0 {low}
 Rhigh high_source static_high 100
 Rlow low_source static_low 100
 .subckt driven in_p in_n out_p out_n vtn vld vbn vcc vss
-Xdriver in_p in_n out_p out_n vtn vld vbn vcc vss cml_stage
+Xdriver in_p in_n out_p out_n vtn vld vcc vss cml_stage
 Xload out_p out_n vbn vcc vss tap_load
 Cwire_p out_p vss 20f
 Cwire_n out_n vss 20f
 .ends
 .subckt next in_p in_n vtn vld vbn vcc vss
-Xstage in_p in_n out_p out_n vtn vld vbn vcc vss cml_stage
+Xstage in_p in_n out_p out_n vtn vld vcc vss cml_stage
 Xload_in in_p in_n vbn vcc vss tap_load
 Xload_out out_p out_n vbn vcc vss tap_load
 Cwire_p in_p vss 20f

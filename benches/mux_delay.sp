@@ -22,7 +22,7 @@ xr_n emitter_n vss vss rppd w=1e-6 l=9.3e-6 m=3 b=0
 
 * driver stage into a data input, with the tap load and wire that the line gives it
 .subckt driven in_p in_n out_p out_n vtn vld vbn vcc vss
-xdriver in_p in_n out_p out_n vtn vld vbn vcc vss cml_stage
+xdriver in_p in_n out_p out_n vtn vld vcc vss cml_stage
 xload out_p out_n vbn vcc vss tap_load
 cwire_p out_p vss 20f
 cwire_n out_n vss 20f
@@ -30,7 +30,7 @@ cwire_n out_n vss 20f
 
 * next stage after an output
 .subckt next in_p in_n vtn vld vbn vcc vss
-xstage in_p in_n out_p out_n vtn vld vbn vcc vss cml_stage
+xstage in_p in_n out_p out_n vtn vld vcc vss cml_stage
 xload_in in_p in_n vbn vcc vss tap_load
 xload_out out_p out_n vbn vcc vss tap_load
 cwire_in_p in_p vss 20f
@@ -80,7 +80,7 @@ xref_next ref_out_p ref_out_n vtn vld vbn vcc 0 next
 
 * a stage in the same place, for comparison
 xstage_driver clock_p clock_n stage_in_p stage_in_n vtn vld vbn vcc 0 driven
-xstage stage_in_p stage_in_n stage_out_p stage_out_n vtn vld vbn vcc 0 cml_stage
+xstage stage_in_p stage_in_n stage_out_p stage_out_n vtn vld vcc 0 cml_stage
 xstage_next stage_out_p stage_out_n vtn vld vbn vcc 0 next
 
 * free ring that finds the bands in use
@@ -257,7 +257,7 @@ echo band_lowest_in_use = $band_lowest
 echo band_highest_in_use = $band_highest
 
 * tail over the bands in use
-* Both emitter resistors are made of one rppd unit, 3 in the mux and 12 in a stage, so the tail
+* Both emitter resistors are made of one rppd unit, 5 in the mux and 12 in a stage, so the tail
 * currents compare as drop times unit count.
 set in_use_vre_min = -1
 set in_use_vce_min = -1
@@ -286,7 +286,7 @@ if $band_lowest ge 0
             let tail_vre = v(xring_mux.emitter)
             let tail_vce = v(xring_mux.tail) - v(xring_mux.emitter)
             let tail_vbc = v(xring_mux.tail_base) - v(xring_mux.tail)
-            let ratio = 3 * v(xring_mux.emitter) / (12 * v(xstage.emitter))
+            let ratio = 5 * v(xring_mux.emitter) / (12 * v(xstage.emitter))
             echo tail_vre_b{$band}_0p{$tenths}_v = $&tail_vre
             echo tail_vce_b{$band}_0p{$tenths}_v = $&tail_vce
             echo tail_current_ratio_b{$band}_0p{$tenths} = $&ratio

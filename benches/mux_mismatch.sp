@@ -6,7 +6,7 @@
 Vvcc vcc 0 @VCC@
 Vvdd vdd 0 @VDD@
 
-* bias, with the rest of the core's tails on vbn (about 124 units, 12 of them the other two stages' cross pairs)
+* bias, with the rest of the core's tails on vbn (about 112 units)
 Xbias vbn vlow ipump iv2i vcc vdd 0 bias
 Xtails1 vcc vbn tails_e1 0 npn13G2 Nx=10
 Xtails1_r tails_e1 0 0 rppd w=1e-6 l=9.3e-6 m=10 b=0
@@ -32,10 +32,6 @@ Xtails11 vcc vbn tails_e11 0 npn13G2 Nx=10
 Xtails11_r tails_e11 0 0 rppd w=1e-6 l=9.3e-6 m=10 b=0
 Xtails12 vcc vbn tails_e12 0 npn13G2 Nx=2
 Xtails12_r tails_e12 0 0 rppd w=1e-6 l=9.3e-6 m=2 b=0
-Xtails13 vcc vbn tails_e13 0 npn13G2 Nx=10
-Xtails13_r tails_e13 0 0 rppd w=1e-6 l=9.3e-6 m=10 b=0
-Xtails14 vcc vbn tails_e14 0 npn13G2 Nx=2
-Xtails14_r tails_e14 0 0 rppd w=1e-6 l=9.3e-6 m=2 b=0
 
 * control voltage: the pump's node with its capacitor and the v2i, held on average through 10 kOhm
 Vforce force 0 @VCTRL@
@@ -77,7 +73,7 @@ Rclr_n clr_source_n clr_n @SOURCE_R@
 
 * mux into the first stage, with the select's and the divider's clock inputs on its output
 Xmux ring_p ring_n ref_p ref_n sel_p sel_n out_p out_n vtn vld vbn vcc 0 inj_mux
-Xstage out_p out_n stage_p stage_n vtn vld vbn vcc 0 cml_stage
+Xstage out_p out_n stage_p stage_n vtn vld vcc 0 cml_stage
 Xselect_load out_p out_n vbn vcc 0 tap_load
 Xdivider_load out_p out_n vbn vcc 0 tap_load
 Xstage_load stage_p stage_n vbn vcc 0 tap_load

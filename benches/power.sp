@@ -23,7 +23,7 @@ power: supply power of each block of the loop core with the ring at 4 GHz
 .include serializer_input.sp
 
 * Band and preset that put the free ring at 4.0 GHz at tt; the ring_ghz row checks them
-.param band_bit0=0 band_bit1=1 band_bit2=0
+.param band_bit0=0 band_bit1=0 band_bit2=1
 
 * The core is wired exactly as spice/mdll_core.sp, but every block has supplies of its own so that
 * their currents can be read apart. This list must follow mdll_core.sp.
@@ -123,9 +123,9 @@ Rmask mask_source mask 1k
 Vpark park_source 0 0
 Rpark park_source park 1k
 
-* preset code (about 0.67 V), band and the pump code that the loop bench picks at tt and 250 MHz
+* preset code (about 0.63 V), band and the pump code that the loop bench picks at tt and 250 MHz
 Vp0 p0 0 {vdd}
-Vp1 p1 0 {vdd}
+Vp1 p1 0 0
 Vp2 p2 0 0
 Vp3 p3 0 0
 Vp4 p4 0 {vdd}

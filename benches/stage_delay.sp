@@ -43,11 +43,10 @@ rclock_p clock_p_source clock_p 100
 rclock_n clock_n_source clock_n 100
 
 * driver, device under test and its next stage, each output with a tap load and wire
-xdriver clock_p clock_n in_p in_n vtn vld vbn vcc 0 cml_stage
-xdut in_p in_n out_p out_n vtn vld vbn vcc dut_vss cml_stage
-* the sense carries the tail and the cross pair's fixed current together
+xdriver clock_p clock_n in_p in_n vtn vld vcc 0 cml_stage
+xdut in_p in_n out_p out_n vtn vld vcc dut_vss cml_stage
 vsense dut_vss 0 0
-xnext out_p out_n next_p next_n vtn vld vbn vcc 0 cml_stage
+xnext out_p out_n next_p next_n vtn vld vcc 0 cml_stage
 xload_in in_p in_n vbn vcc 0 tap_load
 xload_out out_p out_n vbn vcc 0 tap_load
 xload_next next_p next_n vbn vcc 0 tap_load

@@ -27,17 +27,13 @@ vsupply_vcc vcc v2i_vcc 0
 vsupply_vdd vdd v2i_vdd 0
 
 * four tails on vtn and vld, as in the line; one stage carries the current sense
-* through 100 Ohm: with the bases tied hard to vcc the operating point fails at tt
-vhigh high_source 0 {vcc}
-rhigh high_source high 100
-vlow low_source 0 {vcc-0.3}
-rlow low_source low 100
-* The sense stage has its cross pair off (vbn on ground), so that the sense carries its tail alone.
-xstage0 high low out0_p out0_n vtn vld 0 vcc sense cml_stage
+vhigh high 0 {vcc}
+vlow low 0 {vcc-0.3}
+xstage0 high low out0_p out0_n vtn vld vcc sense cml_stage
 vsense sense 0 0
-xstage1 high low out1_p out1_n vtn vld vbn vcc 0 cml_stage
-xstage2 high low out2_p out2_n vtn vld vbn vcc 0 cml_stage
-xstage3 high low out3_p out3_n vtn vld vbn vcc 0 cml_stage
+xstage1 high low out1_p out1_n vtn vld vcc 0 cml_stage
+xstage2 high low out2_p out2_n vtn vld vcc 0 cml_stage
+xstage3 high low out3_p out3_n vtn vld vcc 0 cml_stage
 
 * a fresh operating point at each band fails in the bias cell at ss without this hint
 .nodeset v(vbn)=1.0 v(vtn)=1.0 v(vld)=1.5
@@ -62,7 +58,7 @@ foreach band 0 1 2 3 4 5 6 7
   meas dc high find tail at=0.9
   meas dc gate_low find v(vld) at=0.3
   meas dc gate_high find v(vld) at=0.9
-  meas dc out_low find v(out1_n) at=0.9
+  meas dc out_low find v(out0_n) at=0.9
   meas dc supply_level find v(vcc) at=0.9
   let fraction = (high - low) / (0.6 * middle)
   let swing = (supply_level - out_low) * 1e3

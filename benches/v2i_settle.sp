@@ -116,9 +116,7 @@ while index < length(case_band)
   alterparam control_time = 250n
   alterparam control_edge = $&edge
   reset
-  * A 20 ps step limit carries the run through the cross pairs' flip at power-up, where 100 ps
-  * stopped with a time step too small at ss and ff.
-  tran 20p 300n 0 20p
+  tran 50p 300n 0 100p
   set name = case{$&index}
   let error = abs(v(xv2i.vrep) - v(xv2i.vref))
 

@@ -10,19 +10,18 @@ C {opin.sym} -400 -360 0 0 {name=p3 lab=out_p}
 C {opin.sym} -400 -340 0 0 {name=p4 lab=out_n}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=vtn}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=vld}
-C {ipin.sym} -400 -280 0 0 {name=p7 lab=vbn}
-C {iopin.sym} -400 -260 0 0 {name=p8 lab=vcc}
-C {iopin.sym} -400 -240 0 0 {name=p9 lab=vss}
+C {iopin.sym} -400 -280 0 0 {name=p7 lab=vcc}
+C {iopin.sym} -400 -260 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=out_n}
 C {lab_pin.sym} 180 0 0 1 {name=l2 lab=in_p}
-C {lab_pin.sym} 220 30 0 0 {name=l3 lab=emitter_p}
+C {lab_pin.sym} 220 30 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vss}
 T {Nx=2 keeps 2.3 mA, the top of the range at ff, out of high injection} 260 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 620 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 640 -30 0 0 {name=l5 lab=out_p}
 C {lab_pin.sym} 600 0 0 1 {name=l6 lab=in_n}
-C {lab_pin.sym} 640 30 0 0 {name=l7 lab=emitter_n}
+C {lab_pin.sym} 640 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 640 0 0 0 {name=l8 lab=vss}
 T {Nx=2 keeps 2.3 mA, the top of the range at ff, out of high injection} 680 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
@@ -37,47 +36,21 @@ C {lab_pin.sym} 1460 30 0 0 {name=l14 lab=vss}
 T {12 units, 208 Ohm as in the mux: 0.2 V or more from 1 mA up} 1520 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 0 0 0 {name=M1 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1900 30 0 0 {name=l15 lab=out_p}
-C {lab_pin.sym} 1860 0 0 1 {name=l16 lab=load_gate}
+C {lab_pin.sym} 1860 0 0 1 {name=l16 lab=vld}
 C {lab_pin.sym} 1900 -30 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 1900 0 0 0 {name=l18 lab=vcc}
-T {triode load, gate behind R4} 1940 -60 0 0 0.2 0.2 {}
+T {triode load, 20u as in the mux, which shares vld} 1940 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=M2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 30 0 0 {name=l19 lab=out_n}
-C {lab_pin.sym} 2280 0 0 1 {name=l20 lab=load_gate}
+C {lab_pin.sym} 2280 0 0 1 {name=l20 lab=vld}
 C {lab_pin.sym} 2320 -30 0 0 {name=l21 lab=vcc}
 C {lab_pin.sym} 2320 0 0 0 {name=l22 lab=vcc}
-T {triode load, gate behind R4} 2360 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=R2 w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=12}
-C {lab_pin.sym} 200 170 0 0 {name=l23 lab=emitter_p}
-C {lab_pin.sym} 200 230 0 0 {name=l24 lab=tail}
-T {208 Ohm: lowers the pair's gain so the cross pair sets the threshold} 260 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=R3 w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=12}
-C {lab_pin.sym} 620 170 0 0 {name=l25 lab=emitter_n}
-C {lab_pin.sym} 620 230 0 0 {name=l26 lab=tail}
-T {208 Ohm, as R2} 680 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1040 200 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1060 170 0 0 {name=l27 lab=out_p}
-C {lab_pin.sym} 1020 200 0 1 {name=l28 lab=out_n}
-C {lab_pin.sym} 1060 230 0 0 {name=l29 lab=cross_tail}
-C {lab_pin.sym} 1060 200 0 0 {name=l30 lab=vss}
-T {cross pair: each output holds its level until the next edge, so no lap's error carries} 1100 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1460 200 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1480 170 0 0 {name=l31 lab=out_n}
-C {lab_pin.sym} 1440 200 0 1 {name=l32 lab=out_p}
-C {lab_pin.sym} 1480 230 0 0 {name=l33 lab=cross_tail}
-C {lab_pin.sym} 1480 200 0 0 {name=l34 lab=vss}
-T {cross pair} 1520 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1880 200 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=6}
-C {lab_pin.sym} 1900 170 0 0 {name=l35 lab=cross_tail}
-C {lab_pin.sym} 1860 200 0 1 {name=l36 lab=vbn}
-C {lab_pin.sym} 1900 230 0 0 {name=l37 lab=cross_emitter}
-C {lab_pin.sym} 1900 200 0 0 {name=l38 lab=vss}
-T {six units on vbn: about 600 uA, the same in every band} 1940 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 200 0 0 {name=R5 w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=6}
-C {lab_pin.sym} 2300 170 0 0 {name=l39 lab=cross_emitter}
-C {lab_pin.sym} 2300 230 0 0 {name=l40 lab=vss}
-T {six units for the cross pair's 600 uA} 2360 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=R4 w=1e-6 l=372e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 370 0 0 {name=l41 lab=vld}
-C {lab_pin.sym} 200 430 0 0 {name=l42 lab=load_gate}
-T {100 kOhm isolates vld from the ring: without it the operating point fails in some bands} 260 340 0 0 0.2 0.2 {}
+T {triode load, 20u as in the mux, which shares vld} 2360 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=C1 model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 170 0 0 {name=l23 lab=out_p}
+C {lab_pin.sym} 200 230 0 0 {name=l24 lab=vcc}
+T {about 107 fF: ring at 4 GHz near 1.1 mA a stage at tt} 260 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 620 200 0 0 {name=C2 model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 620 170 0 0 {name=l25 lab=out_n}
+C {lab_pin.sym} 620 230 0 0 {name=l26 lab=vcc}
+T {about 107 fF: ring at 4 GHz near 1.1 mA a stage at tt} 680 140 0 0 0.2 0.2 {}

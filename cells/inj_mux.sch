@@ -59,10 +59,10 @@ C {lab_pin.sym} 180 200 0 1 {name=l26 lab=tail_base}
 C {lab_pin.sym} 220 230 0 0 {name=l27 lab=emitter}
 C {lab_pin.sym} 220 200 0 0 {name=l28 lab=vss}
 T {Nx=2: its Vbe follows the diode's over the bands better than Nx=4} 260 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=R1 w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=3}
+C {sg13g2_pr/rppd.sym} 620 200 0 0 {name=R1 w=1e-6 l=9.3e-6 model=rppd body=vss spiceprefix=X b=0 m=5}
 C {lab_pin.sym} 620 170 0 0 {name=l29 lab=emitter}
 C {lab_pin.sym} 620 230 0 0 {name=l30 lab=vss}
-T {3 units, 4 times a stage's resistance: 0.2 V in the lowest band in use, cold, with the band currents at 0.69} 680 140 0 0 0.2 0.2 {}
+T {5 units, 2.4 times a stage's drop: 0.2 V in the lowest band in use, cold} 680 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1040 200 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 1060 170 0 0 {name=l31 lab=vcc}
 C {lab_pin.sym} 1020 200 0 1 {name=l32 lab=sel_p}
@@ -95,18 +95,26 @@ C {sg13g2_pr/rppd.sym} 620 400 0 0 {name=R3 w=1e-6 l=9.3e-6 model=rppd body=vss 
 C {lab_pin.sym} 620 370 0 0 {name=l49 lab=follower_n}
 C {lab_pin.sym} 620 430 0 0 {name=l50 lab=vss}
 T {two units} 680 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 400 0 0 {name=M1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 400 0 0 {name=M1 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 430 0 0 {name=l51 lab=out_p}
-C {lab_pin.sym} 1020 400 0 1 {name=l52 lab=load_gate}
+C {lab_pin.sym} 1020 400 0 1 {name=l52 lab=vld}
 C {lab_pin.sym} 1060 370 0 0 {name=l53 lab=vcc}
 C {lab_pin.sym} 1060 400 0 0 {name=l54 lab=vcc}
-T {12u: no cross-pair current here, so narrower for about a stage's swing} 1100 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 400 0 0 {name=M2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load equal to a stage load} 1100 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 400 0 0 {name=M2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 430 0 0 {name=l55 lab=out_n}
-C {lab_pin.sym} 1440 400 0 1 {name=l56 lab=load_gate}
+C {lab_pin.sym} 1440 400 0 1 {name=l56 lab=vld}
 C {lab_pin.sym} 1480 370 0 0 {name=l57 lab=vcc}
 C {lab_pin.sym} 1480 400 0 0 {name=l58 lab=vcc}
-T {12u, as M1} 1520 340 0 0 0.2 0.2 {}
+T {load equal to a stage load} 1520 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1880 400 0 0 {name=C1 model=cap_cmim w=10.8u l=10.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1880 370 0 0 {name=l59 lab=out_p}
+C {lab_pin.sym} 1880 430 0 0 {name=l60 lab=vcc}
+T {10.8u: two pairs load this node, trimmed to a stage delay} 1940 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 400 0 0 {name=C2 model=cap_cmim w=10.8u l=10.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 370 0 0 {name=l61 lab=out_n}
+C {lab_pin.sym} 2300 430 0 0 {name=l62 lab=vcc}
+T {10.8u: two pairs load this node, trimmed to a stage delay} 2360 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 600 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 570 0 0 {name=l63 lab=copy}
 C {lab_pin.sym} 180 600 0 1 {name=l64 lab=vtn}
@@ -135,10 +143,10 @@ C {lab_pin.sym} 1860 600 0 1 {name=l78 lab=tail_base}
 C {lab_pin.sym} 1900 630 0 0 {name=l79 lab=diode_emitter}
 C {lab_pin.sym} 1900 600 0 0 {name=l80 lab=vss}
 T {tail diode, a quarter of Q7} 1940 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 600 0 0 {name=R5 w=1e-6 l=44.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2300 600 0 0 {name=R5 w=1e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2300 570 0 0 {name=l81 lab=diode_emitter}
 C {lab_pin.sym} 2300 630 0 0 {name=l82 lab=vss}
-T {raises tail_base so that Q7 carries a stage's current over 3 units} 2360 540 0 0 0.2 0.2 {}
+T {raises tail_base so that Q7 carries a stage's current over 5 units} 2360 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 770 0 0 {name=l83 lab=tail_base}
 C {lab_pin.sym} 200 830 0 0 {name=l84 lab=vss}
@@ -167,7 +175,3 @@ C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=C5 model=cap_cmim w=7u l=7u m=1 sp
 C {lab_pin.sym} 200 970 0 0 {name=l95 lab=sel_low_n}
 C {lab_pin.sym} 200 1030 0 0 {name=l96 lab=shift_n}
 T {R9 C5 equals R7 times the base node} 260 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 1000 0 0 {name=R10 w=1e-6 l=372e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 970 0 0 {name=l97 lab=vld}
-C {lab_pin.sym} 620 1030 0 0 {name=l98 lab=load_gate}
-T {100 kOhm from vld, as in a stage} 680 940 0 0 0.2 0.2 {}

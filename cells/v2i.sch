@@ -38,10 +38,10 @@ C {lab_pin.sym} 1440 0 0 1 {name=l14 lab=nbias}
 C {lab_pin.sym} 1480 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1480 0 0 0 {name=l16 lab=vss}
 T {hv: drain near vcc - 0.3 V} 1520 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1880 0 0 0 {name=R1 w=1e-6 l=46.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1880 0 0 0 {name=R1 w=1e-6 l=55.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1880 -30 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 1880 30 0 0 {name=l18 lab=vref}
-T {20 uA through 12.5 kOhm sets the 0.25 V swing, which the cross pairs need to hold} 1940 -60 0 0 0.2 0.2 {}
+T {20 uA through 15 kOhm sets the 0.29 V swing} 1940 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 0 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 0 {name=l19 lab=shift_rep}
 C {lab_pin.sym} 2280 0 0 1 {name=l20 lab=nbias}
@@ -247,7 +247,7 @@ C {lab_pin.sym} 640 970 0 0 {name=l147 lab=band_sum}
 C {lab_pin.sym} 600 1000 0 1 {name=l148 lab=control_current}
 C {lab_pin.sym} 640 1030 0 0 {name=l149 lab=band0_2}
 C {lab_pin.sym} 640 1000 0 0 {name=l150 lab=vss}
-T {band 0} 680 940 0 0 0.2 0.2 {}
+T {band 0: W + 1.8u steps by 1.155 (narrow devices carry more per um)} 680 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1000 0 0 {name=M28 l=0.13u w=4.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 970 0 0 {name=l151 lab=band0_2}
 C {lab_pin.sym} 1020 1000 0 1 {name=l152 lab=b2_b}
@@ -266,12 +266,12 @@ C {lab_pin.sym} 1860 1000 0 1 {name=l160 lab=b0_b}
 C {lab_pin.sym} 1900 1030 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 1900 1000 0 0 {name=l162 lab=vss}
 T {one-hot decode in series} 1940 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1000 0 0 {name=M31 l=0.5u w=2.57u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1000 0 0 {name=M31 l=0.5u w=2.46u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 970 0 0 {name=l163 lab=band_sum}
 C {lab_pin.sym} 2280 1000 0 1 {name=l164 lab=control_current}
 C {lab_pin.sym} 2320 1030 0 0 {name=l165 lab=band1_2}
 C {lab_pin.sym} 2320 1000 0 0 {name=l166 lab=vss}
-T {band 1: steps by 1.12, since with 1.155 the ring stops in the top bands at ss} 2360 940 0 0 0.2 0.2 {}
+T {band 1: pulled down 5% to even out the overlaps at tt} 2360 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1000 0 0 {name=M32 l=0.13u w=4.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 970 0 0 {name=l167 lab=band1_2}
 C {lab_pin.sym} 2700 1000 0 1 {name=l168 lab=b2_b}
@@ -290,12 +290,12 @@ C {lab_pin.sym} 180 1200 0 1 {name=l176 lab=b0}
 C {lab_pin.sym} 220 1230 0 0 {name=l177 lab=vss}
 C {lab_pin.sym} 220 1200 0 0 {name=l178 lab=vss}
 T {one-hot decode in series} 260 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 1200 0 0 {name=M35 l=0.5u w=3.09u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1200 0 0 {name=M35 l=0.5u w=3.14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1170 0 0 {name=l179 lab=band_sum}
 C {lab_pin.sym} 600 1200 0 1 {name=l180 lab=control_current}
 C {lab_pin.sym} 640 1230 0 0 {name=l181 lab=band2_2}
 C {lab_pin.sym} 640 1200 0 0 {name=l182 lab=vss}
-T {band 2: steps by 1.12} 680 1140 0 0 0.2 0.2 {}
+T {band 2: pulled down 5% to even out the overlaps at ss} 680 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=M36 l=0.13u w=6.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1170 0 0 {name=l183 lab=band2_2}
 C {lab_pin.sym} 1020 1200 0 1 {name=l184 lab=b2_b}
@@ -314,12 +314,12 @@ C {lab_pin.sym} 1860 1200 0 1 {name=l192 lab=b0_b}
 C {lab_pin.sym} 1900 1230 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 1900 1200 0 0 {name=l194 lab=vss}
 T {one-hot decode in series} 1940 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1200 0 0 {name=M39 l=0.5u w=3.68u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1200 0 0 {name=M39 l=0.5u w=4.21u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1170 0 0 {name=l195 lab=band_sum}
 C {lab_pin.sym} 2280 1200 0 1 {name=l196 lab=control_current}
 C {lab_pin.sym} 2320 1230 0 0 {name=l197 lab=band3_2}
 C {lab_pin.sym} 2320 1200 0 0 {name=l198 lab=vss}
-T {band 3: steps by 1.12} 2360 1140 0 0 0.2 0.2 {}
+T {band 3: W + 1.8u steps by 1.155 (narrow devices carry more per um)} 2360 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1200 0 0 {name=M40 l=0.13u w=8.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 1170 0 0 {name=l199 lab=band3_2}
 C {lab_pin.sym} 2700 1200 0 1 {name=l200 lab=b2_b}
@@ -338,12 +338,12 @@ C {lab_pin.sym} 180 1400 0 1 {name=l208 lab=b0}
 C {lab_pin.sym} 220 1430 0 0 {name=l209 lab=vss}
 C {lab_pin.sym} 220 1400 0 0 {name=l210 lab=vss}
 T {one-hot decode in series} 260 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 1400 0 0 {name=M43 l=0.5u w=4.34u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1400 0 0 {name=M43 l=0.5u w=5.14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1370 0 0 {name=l211 lab=band_sum}
 C {lab_pin.sym} 600 1400 0 1 {name=l212 lab=control_current}
 C {lab_pin.sym} 640 1430 0 0 {name=l213 lab=band4_2}
 C {lab_pin.sym} 640 1400 0 0 {name=l214 lab=vss}
-T {band 4: steps by 1.12} 680 1340 0 0 0.2 0.2 {}
+T {band 4: W + 1.8u steps by 1.155 (narrow devices carry more per um)} 680 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=M44 l=0.13u w=10.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1370 0 0 {name=l215 lab=band4_2}
 C {lab_pin.sym} 1020 1400 0 1 {name=l216 lab=b2}
@@ -362,12 +362,12 @@ C {lab_pin.sym} 1860 1400 0 1 {name=l224 lab=b0_b}
 C {lab_pin.sym} 1900 1430 0 0 {name=l225 lab=vss}
 C {lab_pin.sym} 1900 1400 0 0 {name=l226 lab=vss}
 T {one-hot decode in series} 1940 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1400 0 0 {name=M47 l=0.5u w=5.07u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1400 0 0 {name=M47 l=0.5u w=6.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1370 0 0 {name=l227 lab=band_sum}
 C {lab_pin.sym} 2280 1400 0 1 {name=l228 lab=control_current}
 C {lab_pin.sym} 2320 1430 0 0 {name=l229 lab=band5_2}
 C {lab_pin.sym} 2320 1400 0 0 {name=l230 lab=vss}
-T {band 5: steps by 1.12} 2360 1340 0 0 0.2 0.2 {}
+T {band 5: W + 1.8u steps by 1.155 (narrow devices carry more per um)} 2360 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1400 0 0 {name=M48 l=0.13u w=12.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 1370 0 0 {name=l231 lab=band5_2}
 C {lab_pin.sym} 2700 1400 0 1 {name=l232 lab=b2}
@@ -386,12 +386,12 @@ C {lab_pin.sym} 180 1600 0 1 {name=l240 lab=b0}
 C {lab_pin.sym} 220 1630 0 0 {name=l241 lab=vss}
 C {lab_pin.sym} 220 1600 0 0 {name=l242 lab=vss}
 T {one-hot decode in series} 260 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 1600 0 0 {name=M51 l=0.5u w=5.90u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1600 0 0 {name=M51 l=0.5u w=7.46u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1570 0 0 {name=l243 lab=band_sum}
 C {lab_pin.sym} 600 1600 0 1 {name=l244 lab=control_current}
 C {lab_pin.sym} 640 1630 0 0 {name=l245 lab=band6_2}
 C {lab_pin.sym} 640 1600 0 0 {name=l246 lab=vss}
-T {band 6: steps by 1.12} 680 1540 0 0 0.2 0.2 {}
+T {band 6: W + 1.8u steps by 1.155 (narrow devices carry more per um)} 680 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1600 0 0 {name=M52 l=0.13u w=14.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1570 0 0 {name=l247 lab=band6_2}
 C {lab_pin.sym} 1020 1600 0 1 {name=l248 lab=b2}
@@ -410,12 +410,12 @@ C {lab_pin.sym} 1860 1600 0 1 {name=l256 lab=b0_b}
 C {lab_pin.sym} 1900 1630 0 0 {name=l257 lab=vss}
 C {lab_pin.sym} 1900 1600 0 0 {name=l258 lab=vss}
 T {one-hot decode in series} 1940 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1600 0 0 {name=M55 l=0.5u w=6.82u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1600 0 0 {name=M55 l=0.5u w=8.89u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1570 0 0 {name=l259 lab=band_sum}
 C {lab_pin.sym} 2280 1600 0 1 {name=l260 lab=control_current}
 C {lab_pin.sym} 2320 1630 0 0 {name=l261 lab=band7_2}
 C {lab_pin.sym} 2320 1600 0 0 {name=l262 lab=vss}
-T {band 7: steps by 1.12} 2360 1540 0 0 0.2 0.2 {}
+T {band 7: W + 1.8u steps by 1.155 (narrow devices carry more per um)} 2360 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1600 0 0 {name=M56 l=0.13u w=17.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 1570 0 0 {name=l263 lab=band7_2}
 C {lab_pin.sym} 2700 1600 0 1 {name=l264 lab=b2}
@@ -434,12 +434,12 @@ C {lab_pin.sym} 180 1800 0 1 {name=l272 lab=b0}
 C {lab_pin.sym} 220 1830 0 0 {name=l273 lab=vss}
 C {lab_pin.sym} 220 1800 0 0 {name=l274 lab=vss}
 T {one-hot decode in series} 260 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 1800 0 0 {name=M59 l=0.5u w=7.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 1800 0 0 {name=M59 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1830 0 0 {name=l275 lab=band_sum}
 C {lab_pin.sym} 600 1800 0 1 {name=l276 lab=band_sum}
 C {lab_pin.sym} 640 1770 0 0 {name=l277 lab=vcc}
 C {lab_pin.sym} 640 1800 0 0 {name=l278 lab=vcc}
-T {7.2u: band currents at 0.69 of a 5u diode, so band 0 runs at ss and ff} 680 1740 0 0 0.2 0.2 {}
+T {wide and short: band devices saturated, fast node} 680 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1800 0 0 {name=M60 l=0.5u w=5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1830 0 0 {name=l279 lab=vtn}
 C {lab_pin.sym} 1020 1800 0 1 {name=l280 lab=band_sum}
@@ -470,9 +470,3 @@ C {sg13g2_pr/cap_cmim.sym} 3140 2000 0 0 {name=C5 model=cap_cmim w=8u l=8u m=1 s
 C {lab_pin.sym} 3140 1970 0 0 {name=l293 lab=ref_follower}
 C {lab_pin.sym} 3140 2030 0 0 {name=l294 lab=shift_ref}
 T {bypasses R10 to match} 3200 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 2200 0 0 {name=M61 l=1u w=4u ng=1 m=7 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2170 0 0 {name=l295 lab=vrep}
-C {lab_pin.sym} 180 2200 0 1 {name=l296 lab=nbias}
-C {lab_pin.sym} 220 2230 0 0 {name=l297 lab=vss}
-C {lab_pin.sym} 220 2200 0 0 {name=l298 lab=vss}
-T {140 uA: a quarter of a stage's cross-pair current through the replica load} 260 2140 0 0 0.2 0.2 {}

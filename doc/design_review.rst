@@ -356,19 +356,19 @@ whose fix is not built yet name their key in ``signoff/pending``.
      - Restarting a still line cuts the next injection; the select returns to a ring node that is
        still low and open is not retimed; the injection carries part of each lap's error.
      - serious
-     - The line stops only at power-down. Each stage now has a degenerated main pair (208 Ohm) and a
-       cross-coupled pair on a fixed 600 uA from vbn, so it switches with hysteresis, and the stage and
-       mux load capacitors are gone. The v2i's replica holds 250 mV, and the band steps are 1.12 at 0.69
-       of the earlier currents. On ``line_lap`` with the select falling 60 ps after the later edge the
-       fitted carry is -0.025 (tt), -0.068 (ss) and +0.013 (ff), against -0.515, -0.378 and -0.641 for the
-       earlier line, and every park slips under 25 ps (doc/notes/line-hysteresis-stage.md). The select
-       falls once both gates have set, 46.5 to 58.1 ps after the later edge at 4 GHz over the corners, and
-       open passes a master and slave latch clocked from t2, so sel rises while the ring input is low;
-       QSO2's reference no longer moves with open (doc/notes/select-close-on-both-gates.md). The preset
-       DAC is wired into the core, and the benches drive its code.
-     - ``line_lap`` rows injection_carry and park_slip_* at every corner, injection_carry_points (pending
-       at ss); ``select_window`` rows sel_after_later_gate, sel_within_ref and open_* (pending at ff,
-       select_window_ff); ``modes`` row min_pulse
+     - The line stops only at power-down; a re-phase aligns the counter on the running ring and parks one
+       injection (entries 36 to 38). The select falls once both gates have set, 46.5 to 58.1 ps after the
+       later edge at 4 GHz over the corners, and open passes a master and slave latch clocked from t2, so
+       sel rises while the ring input is low; QSO2's reference no longer moves with open
+       (doc/notes/select-close-on-both-gates.md). The preset DAC is wired into the core, and the benches
+       drive its code. The carry is not designed out: with the line's select at 60 ps it is -0.515 (tt),
+       -0.378 (ss) and -0.641 (ff), and the first lap after a park slips up to 74.5 ps. Stages with a
+       cross-coupled pair on a fixed 600 uA took the carry within 0.1 and the slips under 25 ps at every
+       corner, but the resistors that let their operating point converge made vld settle in 9 to 20 ns,
+       so they were taken out again before sign-off (doc/notes/line-hysteresis-stage.md).
+     - ``line_lap`` rows injection_carry, injection_carry_points and park_slip_* (pending);
+       ``select_window`` rows sel_after_later_gate, sel_within_ref and open_* (pending at ff,
+       select_window_ff); ``modes`` row min_pulse (pending)
    * - 31
      - The logic bench runs on typed parameters, and with the measured ones it fails 6, 12 and 15
        checks at tt, ss and ff.

@@ -32,9 +32,9 @@ lists everything that is not met or not built yet, with its best figure.
 | `bias` | vcc, vdd | resistor-referenced unit current (100 uA), the CML low level, 20 uA references |
 | `cmos2cml` | vcc, vdd | CMOS to CML for the reference (with an enable that holds it low) and the terminal count |
 | `cmos2cml_static` | vcc, vdd | the same at about a quarter of the power, for the gate clear, mask and open |
-| `cml_stage` | vcc | HBT differential delay with degenerated main pair, a cross pair on a fixed 600 uA for hysteresis, and PMOS loads whose swing a replica loop holds at 250 mV |
+| `cml_stage` | vcc | HBT differential delay with PMOS loads whose swing a replica loop holds at 300 mV, 107 fF loads |
 | `inj_mux` | vcc | out = sel ? ref : ring, the fourth delay of the ring, with a tail of its own degeneration |
-| `v2i` | vdd, vcc | vctrl to tail current, decoded 3-bit band DAC in steps of 1.12, replica loop for the loads |
+| `v2i` | vdd, vcc | vctrl to tail current, decoded 3-bit band DAC, replica loop for the loads |
 | `select` | vcc | window clocked by t2, select closed once both gates have set or by a backstop (a ramp in a parked window), missed window, skip, mask, open retimed on t2, park |
 | `edge_gate` | vcc | CML latch set by its data's rising edge while armed by the window, cleared by the counter |
 | `cml_div2` | vcc | CML divide-by-2 with reset, two in a chain |
@@ -42,7 +42,7 @@ lists everything that is not met or not built yet, with its best figure.
 | `tspc_div4` | vdd | TSPC divide-by-4 Johnson counter: f/16 clock, terminal count, gate clear; while align is high it restarts its count on the reference |
 | `pfd` | vdd | dynamic tri-state PFD with identical halves, a three-gate reset with a delay set by the pump's switching, full-swing outputs from stacks of their own, and a clear input |
 | `charge_pump` | vdd | differential pump with a dummy buffer, hold, preset switch, 7-bit current code (two octave bits over a 5-bit mantissa) |
-| `preset_dac` | vcc, vdd | 5-bit DAC of 0.3 to 0.9 V for the pump's preset input, with a reference of its own (not wired into the core yet) |
+| `preset_dac` | vcc, vdd | 5-bit DAC of 0.3 to 0.9 V on the pump's preset input, with a reference of its own |
 | `out_buffer` | vcc | CML buffer into the serializer's clock input |
 
 Each cell is an xschem schematic in `cells/`. `spice/delay_line.sp` closes the ring and
@@ -54,8 +54,10 @@ select and t3 the ring's edge gate.
 
 The logic (`rtl/`, synthesisable SystemVerilog) holds the line open while the bias settles, then
 calibrates by counting with injection off: the band, the preset code and the pump's current code for a
-loop gain inside the window around 0.135. It re-phases the line onto the reference, detects lock and loss of lock, and keeps
-the ring running in holdover when a window is missed or the reference is lost. Its registers select
+loop gain inside the window around 0.135. It re-phases the running ring onto the reference (the counter
+aligned to a reference edge, then one parked injection), detects lock and loss of lock, and keeps the ring
+running in holdover on the preset DAC when a window is missed or the reference is lost. The line stops only
+at power-down. Its registers select
 power-down, injection and forced holdover. `rtl/README.md` has its ports, registers, clock domains and
 calibration steps.
 

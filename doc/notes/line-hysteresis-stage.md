@@ -1,6 +1,6 @@
-# Delay line: the hysteresis stage as built
+# Delay line: the hysteresis stage, put into the cells and taken out again
 
-The line's stages now hold their state with a cross-coupled pair, so a node that reaches its level stays there until the next edge instead of keeping a memory of how long it sat. This takes the injection's carry from -0.3 to -0.6 down to within 0.1 at every corner and the park slips to a few picoseconds, which the earlier stage could not do ('Delay line: the injection carries part of the last lap's error'). The design is candidate G6w of 'Delay line: limits of the fixed-current hysteresis stage', put into the cells with one change to the mux's tail.
+This stage was in the cells for one integration and is not in them now (section 'Why it was taken out'). With it, the line's stages hold their state with a cross-coupled pair, so a node that reaches its level stays there until the next edge instead of keeping a memory of how long it sat. This takes the injection's carry from -0.3 to -0.6 down to within 0.1 at every corner and the park slips to a few picoseconds, which the earlier stage could not do ('Delay line: the injection carries part of the last lap's error'). The design is candidate G6w of 'Delay line: limits of the fixed-current hysteresis stage', put into the cells with one change to the mux's tail.
 
 ## Design
 
@@ -27,7 +27,7 @@ The benches that instantiate cml_stage pass vbn to it. In v2i_gain the stage wit
 
 ## Results
 
-Every figure comes from `signoff sim signoff/sulma.toml BENCH --corner C`, with the run folder in the last column, on the cells as committed here. The select in line_lap falls 60 ps after the later edge.
+Every figure comes from `signoff sim signoff/sulma.toml BENCH --corner C`, with the run folder in the last column, on the cells as they were committed with the stage. The select in line_lap falls 60 ps after the later edge.
 
 | figure | limit | tt | ss | ff | runs |
 |---|---|---|---|---|---|
@@ -68,3 +68,7 @@ v2i_step now misses at tt as well (9.18 ns, 4.07 ns before) and further at ss (1
 At ss and ff the v2i_settle run first stopped with a time step too small in its second case (band 0 at 0.3 V), 35.85 and 27.95 ns into the power-up (build/signoff/h_v2i_settle_C). A copy at ss with the nodes saved (the first run's deck) shows the bias coming up near 25 ns while the mux's output is still balanced, the three stages latched by their cross pairs, and the third stage flipping to follow the second at the moment the run stopped. It stopped at the same times without KLU, and with the bypass capacitors other cases stopped as well. With a step limit of 20 ps instead of 100 ps the copy ran through, so the bench now uses 20 ps, and every row of v2i_settle other than v2i_step is met at every corner.
 
 v2i_step is open in the pending list. The noise, the loop benches, the modes bench, the model bench and mux_mismatch have not run on these cells, and the model's parameter files were not regenerated.
+
+## Why it was taken out
+
+The 100 kOhm resistors that let ngspice find the operating point also put a pole on the load gates, and vld then settles in 9.18 ns at tt and 19.77 ns at ss after a 10 mV step, against 5 ns (v2i_step). The free-ring decks step the band and vctrl every 6 ns, so with the stage in the core the tuning tables came to depend on the segment before. The modes bench's table run at tt gave band 2 at 0.3 V as 3.96 GHz right after band 3 at 0.9 V, where the model bench's run, which steps up through the bands, gave 3.20 GHz, and band 0 fell from 2.75 GHz at 0.3 V to 2.50 GHz at 0.5 V before it rose. The modes bench's preset then put the core's ring about 4% fast, so every window closed on its backstop before the reference came (build/signoff/modes2_tt). With the model's parameter files, the loop and modes benches and the logic's band search all resting on those tables, and a pole of 2 to 5 reference periods in the loop that no closed-loop run had yet seen, the stage went back out before sign-off. Before it comes back, the load gates need a path that settles within the v2i's 5 ns, the free-ring decks a settling time that the slowest corner's vld meets, and a closed-loop run at every corner.
