@@ -339,7 +339,7 @@ def core_run(folder, name, common, fref, band, code, preset, cycles, step_from=N
                    f"wrdata {name}_bias.txt {replica} v(vctrl)",
     }
     spice.run(folder / f"{name}.sp", spice.fill(ROOT / "benches/loop.sp", values), minutes=40)
-    check_bias(folder / f"{name}_bias.txt", restart, float(timing["PRESET_OFF"]))
+    check_bias(folder / f"{name}_bias.txt", float(timing["CLOSE"]), float(timing["PRESET_OFF"]))
     return restart
 
 
@@ -357,18 +357,19 @@ def settling_run(folder, common, fref, fit, code, preset, cycles):
     return read_table(folder / "settling.txt", loop_figures.SETTLE_COLUMNS), restart
 
 
-def check_bias(path, restart, preset_until):
-    """The v2i replica must sit within BIAS_TOLERANCE of its reference from the transient's start to the restart,
-    and vctrl, on the preset DAC, move less than PRESET_TOLERANCE until PRESET_UNTIL."""
+def check_bias(path, close, preset_until):
+    """The v2i replica must sit within BIAS_TOLERANCE of its reference from the transient's start until the line
+    closes at CLOSE, and vctrl, on the preset DAC, move less than PRESET_TOLERANCE until PRESET_UNTIL. Once the
+    ring runs, the replica carries the line's ripple."""
     table = read_table(path, BIAS_COLUMNS)
-    before = table["time"] <= restart
+    before = table["time"] <= close
     if not np.any(before):
-        raise MeasureError(f"{path.name}: no bias samples before the restart")
+        raise MeasureError(f"{path.name}: no bias samples before the line closes")
     error = np.max(np.abs(table["vrep"][before] - table["vref"][before]))
-    print(f"bias settle: |vrep - vref| up to {error * 1e3:.2f} mV before the restart at {restart * 1e9:.2f} ns")
+    print(f"bias settle: |vrep - vref| up to {error * 1e3:.2f} mV before the line closes at {close * 1e9:.2f} ns")
     if error > BIAS_TOLERANCE:
         raise MeasureError(f"{path.name}: the v2i replica is {error * 1e3:.1f} mV from its reference before the "
-                           f"restart, the bias has not settled")
+                           f"line closes, the bias has not settled")
     held = table["vctrl"][table["time"] <= preset_until]
     drift = float(np.ptp(held)) if len(held) else np.inf
     print(f"preset settle: vctrl moves {drift * 1e3:.2f} mV on the preset DAC up to {preset_until * 1e9:.2f} ns")
