@@ -84,13 +84,16 @@ the blocks at the crossings of these corners.
 
 The bench `loop` runs the specification's two-run form at both reference ends. It keeps the band that
 needs vctrl nearest mid-scale, and sets the pump code that the logic's count would pick at the corner
-(the pump law and capacitor measured there, the charge gain taken as 1.03). Its settling run starts
-from a preset that puts the natural edge more than 50 ps early and runs 36 comparisons with a
-behavioural ring and dividers, fitted at the corner to two runs of the whole core with the pump held,
-around the transistor edge gates, converters, PFD, pump and capacitor. Its transistor run starts the
-whole core 5 ps early of the lock point of the same fit and runs ten comparisons, the first three and
-a half reference periods after the restart, when the logic releases the PFD. The rows judge the last
-eight. At 250 MHz it goes on with a 20 ps step of the reference's period for eight more comparisons.
+(the pump law and capacitor measured there, the charge gain taken as 1.03). The preset DAC drives vctrl
+through the pump's preset switch, and every run drives its code. Its settling run starts from the lowest
+code that puts the natural edge more than 50 ps early and runs 36 comparisons with a behavioural ring and
+dividers, fitted at the corner to two runs of the whole core held at two codes, around the transistor
+edge gates, converters, PFD, pump and capacitor. Its transistor run restarts the whole core as the logic
+does: the line closes and runs free on the DAC, align and one parked injection bring it onto the
+reference, and three laps later the preset switch opens, a small charge trims vctrl from the DAC's step
+(about 19 mV) to 5 ps early of the fit's lock point, and the pump and the PFD are released. It runs ten
+comparisons, and the rows judge the last eight. At 250 MHz it goes on with a 20 ps step of the
+reference's period for eight more comparisons.
 
 | figure | limit | run | tt 187.5 / 250 MHz | ss 187.5 / 250 MHz | ff 187.5 / 250 MHz |
 |---|---|---|---|---|---|
@@ -162,24 +165,28 @@ peaks near half the reference frequency. Designing the carry out of the line is 
 
 | bench | figure | result |
 |---|---|---|
-| `logic` (Icarus, the logic around the model on the tt, ss and ff files) | failures, cases | 0 failures in 54 cases |
-| `logic` | listed misses | 1 (`start_187p5` at ff, loop gain 0.1281) |
-| `logic` (Icarus reset test) | outputs unknown after reset | 0 |
+| `logic` (Icarus, the logic around the model on the tt, ss and ff files) | failures, cases | @LOGIC@ |
+| `logic` | listed misses | @LISTED@ |
+| `logic` (Icarus reset test) | outputs unknown after reset | @RESET@ |
 
 The cases are start-up and lock at both reference ends, start-up without a reference, a forced band, a
 calibration that can't succeed, a reference above band 7 and below band 0, a missing reference edge, the
 reference stuck low and stuck high and returning, loss of lock, false lock with every window skipped,
 every mode change including the refused MODE 3, mode writes without a reference, a reference lost during
-calibration, and a runt that must fire the model's assertion. An output gap counts up to the moment it is
-checked, so a stopped output fails wherever it stops, and in holdover the bench checks that the line is
-closed, pre_en is high and vctrl reaches the preset code's voltage once the preset DAC has settled. Every
-case runs on each corner's generated file, and the cal-fail stimuli come from the loaded ring table. The
-listed miss is the loop gain at ff and 187.5 MHz, where the calibration step takes vctrl from 0.46 V to
-about 0.15 V and the count reads a steeper ring than at the lock point
-(`doc/notes/logic-measured-parameters.md`). It stays in the bench and is printed by name, and it is open
-in `signoff/pending`. Three planted logic faults (a skipped injection
-counted as taken, the line opened in forced holdover, and the preset switch without the missed-window hold)
-are each caught by the bench.
+calibration, and a runt that must fire the model's assertion. The re-phase on a running ring adds the
+reference placed 2 ps either side of the counter's sample at both reference ends, the reference stopping
+low and high after the alignment, a window missed in the re-phase and counted, a park slip within the
+0.1 T row, power-down at four phases of the ring, and the return from holdover with its preset search.
+Every parked injection must take its reference at or after the natural edge, and the holdover cases
+check that the line never opened. An output gap counts up to the moment it is checked, so a stopped output
+fails wherever it stops, and in holdover the bench checks that pre_en is high and vctrl reaches the
+preset code's voltage once the preset DAC has settled. Every case runs on each corner's generated file,
+whose first lap after a park runs slow by the line's measured park slip (43.0, 22.0 and 73.6 ps). With that
+slip the injection after a park cuts a runt at ff in 20 of the 28 cases and in loss_of_lock at tt; these,
+the loop gain after a lost calibration at ss (0.1333) and the loop gain at ff and 187.5 MHz (0.1280) are
+listed misses, printed by name and open in `signoff/pending` (`doc/notes/logic-park-slip.md`). Three
+planted logic faults (a skipped injection counted as taken, the line opened in forced holdover, and the
+preset switch without the missed-window hold) are each caught by the bench.
 
 ### Blocks
 
@@ -207,24 +214,28 @@ are each caught by the bench.
 
 The bench `line_lap` runs the delay line (three stages and the mux, with the v2i, the bias and a standard
 tap load on every tap) at 4 GHz with the pump idle, and drives the reference and select from bench
-sources through real source impedances. It injects the reference with the natural edge 20 and 5 ps early
-and late, and after parks of 0.25, 1.3 and 20 ns, and compares the next lap with a lap injected on time.
-The carry is the change of that lap per unit of the natural edge's error (natural less reference edge).
+sources through real source impedances. The select falls 60 ps after the later of the natural and
+reference edges, where the select cell now falls (46.5 to 58.1 ps over the corners). It injects the
+reference with the natural edge 20 and 5 ps early and late, and after parks of 0.25, 1.3 and 20 ns, and
+compares the next lap with a lap injected on time. The carry is the change of that lap per unit of the
+natural edge's error (natural less reference edge).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| carry, fitted over the four errors | within 0.1 | -0.337 | -0.063 | -0.545 |
-| carry, worst single error | within 0.1 | -0.544 | -0.329 | -0.667 |
-| first lap's slip after a park of 0.25 ns | within 25 ps | +29.4 ps | +16.6 ps | +48.4 ps |
-| the same after 1.3 ns | within 25 ps | +42.9 ps | +21.3 ps | +72.9 ps |
-| the same after 20 ns | within 25 ps | +43.1 ps | +26.1 ps | +73.5 ps |
+| carry, fitted over the four errors | within 0.1 | @CARRY@ |
+| carry, worst single error | within 0.1 | @WORST@ |
+| first lap's slip after a park of 0.25 ns | within 25 ps | @SLIP1@ |
+| the same after 1.3 ns | within 25 ps | @SLIP2@ |
+| the same after 20 ns | within 25 ps | @SLIP3@ |
 
 The line's nodes reach only 57 to 70% of their static swing at 4 GHz, so each keeps a memory of how long
 it sat at its level, and a late reference or a park leaves the next lap slow
-(`doc/notes/line-lap-carry.md`, `doc/notes/line-lap-park.md`). A study on netlist copies found that
-stages with hysteresis (a cross-coupled pair on the outputs) take the carry within 0.1 and the slips
-within 6 ps at tt and ff, at 1.21 times the line's current, while band 7 stops at ss and the select's
-return sets the carry there (`doc/notes/line-lap-carry-study.md`). Every row above is open.
+(`doc/notes/line-lap-carry.md`, `doc/notes/line-lap-park.md`). Stages with hysteresis (a cross-coupled
+pair on a fixed 600 uA and a degenerated main pair) took the carry within 0.1 and the slips under 25 ps at
+every corner and were put into the cells. The resistors that let their operating point converge made vld
+settle in 9 to 20 ns, and the free-ring tables then followed the previous setting, so they were taken out
+again before sign-off (`doc/notes/line-lap-hysteresis-limits.md`, `doc/notes/line-hysteresis-stage.md`).
+Every row above is open.
 
 ### Injection offset
 
@@ -249,22 +260,24 @@ lower it. With the old pump drivers the converters alone set most of it
 
 ### Modes
 
-The bench `modes` runs the whole core at 250 MHz with the pump held on its preset through a re-phase,
-injection, the reference stopping and stuck high, the reference returning, and every mode change. It
-prints the shortest output high or low time as a share of the period.
+The bench `modes` runs the whole core with the pump held on the preset DAC, twice at each corner: at
+250 MHz with the lowest preset code at which the free ring is fast, and at 187.5 MHz a code above it. Each
+run closes the line, re-phases (the counter aligned, one parked injection), injects, loses the reference
+for two edges, re-phases after its return, goes to forced holdover and back, powers down and comes back,
+re-phases with the reference stopping after the alignment's sample, and powers down from holdover. The
+reference moves before each later re-phase, so each run aligns at four phases of the counter's span, and
+each power-down write meets the output at a different phase. The bench fails on an output that stops
+for more than 3 ns before the last power-down, and prints the shortest output high or low time as a
+share of the period.
 
-| figure | limit | tt | ss | ff |
+| figure | limit | tt 250 / 187.5 MHz | ss 250 / 187.5 MHz | ff 250 / 187.5 MHz |
 |---|---|---|---|---|
-| shortest high or low time | at least 40% | 20.9% | 39.4% | no figure |
+| shortest high or low time | at least 40% | @MODES@ |
 
-The first injection after a re-phase cuts a low time, because the line's first lap from rest runs slow
-(`doc/notes/modes-rephase-first-lap.md`), and open forced the select high with no retiming onto the
-ring (`doc/notes/modes-open-cuts-high-time.md`). The select now retimes open on t2
-(`doc/notes/select-close-on-both-gates.md`), and the modes bench has not been run with it. At ff the first injection after the start-up
-re-phase is lost: the slow first lap leaves the mux output low for 26 ps, which the first stage does
-not carry, so the ring loses a cycle and every later window opens after the reference edge and is
-skipped. The bench sees the missed flag high while the reference is still present and stops
-(`doc/notes/modes-ff-first-injection-lost.md`). All three are open.
+Every parked injection only stretches a low time, and with the reference stopped in the parked lap the
+select's parked backstop closes the window after about 2 ns and the output runs on. The injection one
+reference period after a park cuts a low time, because the line's first lap after a park runs slow
+(park_slip rows), so min_pulse stays open (`doc/notes/modes-running-ring.md`).
 
 ### Re-phase alignment
 

@@ -13,11 +13,11 @@ The model wraps the logic (`rtl/`) in block models written as edge times, so tha
 
 ## Blocks
 
-The line counts the rising edges of the mux output from 0 to 15, and edge 0 is the natural edge. Each period comes from the ring table at the band and vctrl of that moment, and the free ring runs at half speed right after power-up, rising linearly to full speed over `bias_settle`. The window opens a quarter period before the natural edge and arms both edge gates. With injection on, a reference edge before the backstop (50 ps plus one eighth of a period after the natural edge) becomes the output edge, delayed by `mux_skew`. The injection carries part of each lap's error into the next, so the first period after an injected edge is longer by `carry` times the last lap's error (natural edge less reference edge). A negative carry, as the transistor line shows, makes the loop ring near half the reference frequency. The parameter file must give `carry`, which the model bench measures on the delay line with the `line_lap` decks (-0.337 at tt, -0.063 at ss and -0.545 at ff in CI's clean-clone run of a307c1a). A window that finds the reference already high is skipped, and a backstop without a reference edge closes the select while the ring node is high. Both report `missed` to the logic after `select_latency`. clk16 rises `divider_latency` after edge 8 and falls the same time after edge 0, and edge 8 also clears the gates.
+The line counts the rising edges of the mux output from 0 to 15, and edge 0 is the natural edge. Each period comes from the ring table at the band and vctrl of that moment, and the free ring runs at half speed right after power-up, rising linearly to full speed over `bias_settle`. The window opens a quarter period before the natural edge and arms both edge gates. With injection on, a reference edge before the backstop (50 ps plus one eighth of a period after the natural edge) becomes the output edge, delayed by `mux_skew`. The injection carries part of each lap's error into the next, so the first period after an injected edge is longer by `carry` times the last lap's error (natural edge less reference edge). A negative carry, as the transistor line shows, makes the loop ring near half the reference frequency. The parameter file must give `carry`, which the model bench measures on the delay line with the `line_lap` decks (-0.515 at tt, -0.378 at ss and -0.641 at ff with the select falling 60 ps after the later edge, in the files of this release). A window that finds the reference already high is skipped, and a backstop without a reference edge closes the select while the ring node is high. Both report `missed` to the logic after `select_latency`. clk16 rises `divider_latency` after edge 8 and falls the same time after edge 0, and edge 8 also clears the gates.
 
 While `align` is high the TSPC samples the reference `align_delay` after every fourth rising edge (its f/4 clock), and the first sample that sees the reference high after a low one makes that edge edge 4. The window's lap then ends three f/4 steps later, and the next reference lands between the natural edge and about four periods after it. clk16 follows the new count.
 
-While `park` is high an unmasked window holds the mux on the reference, so the output waits low until the reference edge and the low time only stretches. A parked backstop four periods plus 50 ps plus one eighth of a period after the window closes the select onto the high ring node and reports `missed`. After a parked injection the first period is longer by `park_slip`, the line's slip after a park. The parameter files do not carry the slip, so it is zero unless a bench sets it (`+park_slip` of `tb_lock` and of the logic bench). A mask, open or power-down during the park ends it.
+While `park` is high an unmasked window holds the mux on the reference, so the output waits low until the reference edge and the low time only stretches. A parked backstop four periods plus 50 ps plus one eighth of a period after the window closes the select onto the high ring node and reports `missed`. After a parked injection the first period is longer by `park_slip`, the line's slip after a park, which the parameter file gives and `+park_slip` of `tb_lock` and of the logic bench can replace. A mask, open or power-down during the park ends it.
 
 While `open` is high the output follows the gated reference and the dividers are held at edge 0. An open or power-down stops the output low after a whole high time, as the select's retiming does. When `open` falls the select waits for the next gated reference edge, or with `mask` high the ring starts on its own edge half a period later.
 
@@ -35,9 +35,9 @@ Benches can set `line.ring_scale` (a factor on every ring frequency), `line.skip
 
 The parameters of each corner are in `model/params/tt.params`, `ss.params` and `ff.params`. `make params` writes them from the model bench's block measurement on the schematic (`sulma/model_measure.py`): the ring table, the pump's code law, the PFD and pump's charge near lock, the capacitor, the latencies of the select, dividers, gates and mux, the bias settling, the v2i's step settling from `benches/v2i_settle.sp`, and the preset DAC's levels at codes 0 and 31 and its settling from `benches/preset_dac.sp`. The files are committed, because the logic bench runs on them, and must not be edited by hand. Rerun `make params` after any change to a block.
 
-Every run of the model bench measures the blocks again and prints `params_difference_pct`, the largest difference between its own measurement and the committed file of its corner. Each entry is compared relative to itself. The entries that can lie near zero are compared relative to a floor instead where that is larger: 1% for `pump_mismatch` and `carry`, 1 ps for `pfd_offset`, `gate_skew` and `mux_skew`. The row `model_params_match` allows 2%, so a file that no longer matches the blocks fails CI. A key that is in one set and not the other stops the bench. The decks are deterministic, and two runs on the same netlists give the same file.
+Every run of the model bench measures the blocks again and prints `params_difference_pct`, the largest difference between its own measurement and the committed file of its corner. Each entry is compared relative to itself. The entries that can lie near zero are compared relative to a floor instead where that is larger: 1% for `pump_mismatch` and `carry`, 1 ps for `pfd_offset`, `gate_skew` and `mux_skew`, and 2 ps for `park_slip`. The row `model_params_match` allows 2%, so a file that no longer matches the blocks fails CI. A key that is in one set and not the other stops the bench. The decks are deterministic, and two runs on the same netlists give the same file.
 
-`carry` is the line's carry of a lap's error into the next, measured by the same decks as the bench `line_lap`.
+`carry` is the line's carry of a lap's error into the next, and `park_slip` the first lap's slip after a park of 1.3 ns against a running lap (43.0, 22.0 and 73.6 ps at tt, ss and ff), both measured by the same decks as the bench `line_lap`.
 
 ## Runner
 
