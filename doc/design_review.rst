@@ -440,7 +440,8 @@ whose fix is not built yet name their key in ``signoff/pending``.
        release are counted in STATUS, not acted on (rtl/README.md). The modes bench re-phases four times
        in each of its runs, at both reference ends, with the reference's phase moved between them, and
        once with the reference stopping after the alignment.
-     - ``align`` rows align_lead_min and align_lead_max_less_step; ``select_window`` park_* rows;
+     - ``align`` rows align_lead and align_lead_latest (pending: the deck lost its core ports at the
+       merge); ``select_window`` park_* rows;
        ``logic`` cases alignment_boundary_*, park_backstop, park_reference_high, rephase_miss_counted;
        ``modes`` row min_pulse; pending ``parked_backstop``
    * - 39

@@ -73,9 +73,9 @@ and the runner `model/tb_lock.sv`, which runs in Icarus Verilog.
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice with the kit's
 models, or from the real-number model where the table says so. Unless a row names another run, the
-figures come from `.ci/run` on a clean clone of commit a307c1a with an empty HOME, which runs
-`signoff run signoff/sulma.toml`, and so do the plots. The commits after a307c1a change documents,
-plots, pending texts and one shared test helper. The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and HBT) and
+figures come from `.ci/run` on a clean clone of commit 4214c8c with an empty HOME, which runs
+`signoff run signoff/sulma.toml`. The plots come from the run of a307c1a, before the re-phase on a running
+ring. The commits after 4214c8c change documents and pending texts only. The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and HBT) and
 ff (1.26 V, 2.625 V, -40 C, fast passives and HBT). The specification's limits are in
 `signoff/sulma.limits.toml`, and the project's own rows in `signoff/sulma.toml`. `doc/crossings.rst` has
 the blocks at the crossings of these corners.
@@ -97,37 +97,30 @@ reference's period for eight more comparisons.
 
 | figure | limit | run | tt 187.5 / 250 MHz | ss 187.5 / 250 MHz | ff 187.5 / 250 MHz |
 |---|---|---|---|---|---|
-| pump code | | | 68 / 77 | 73 / 89 | 57 / - |
-| phase error at the start | at least 50 ps | settling | 66.2 / 58.2 ps | 65.0 / 58.1 ps | - / - |
-| largest error, last 8 cycles | at most 7 ps | settling | 1.05 / 0.42 ps | 0.70 / 0.37 ps | - / - |
-| first compared error after the restart | at most 30 ps | transistor | 17.6 / 7.95 ps | 2.63 / 0.20 ps | - / - |
-| largest error, last 8 cycles | at most 7 ps | transistor | 3.86 / 2.73 ps | 0.75 / 1.73 ps | - / - |
-| vctrl drift, last 8 cycles | at most 2 mV | transistor | 0.90 / 1.35 mV | 0.17 / 0.37 mV | - / - |
-| reference spur, untrimmed | at most -30 dBc | transistor | -34.1 / -32.4 dBc | -44.8 / -24.5 dBc | - / - |
-| offset at the mux inputs, natural less reference edge | (1 ps systematic budget) | transistor | -2.63 / -2.66 ps | -1.24 / -2.91 ps | - / - |
-| pump's correction, vctrl change against the error | positive | transistor | +0.073 / +0.088 mV/ps | +0.062 mV/ps / undecided | - / - |
-| periods without exactly 16 output edges | none | transistor | 0 / 0 | 0 / 0 | - / - |
+| pump code | | | 70 / 80 | - / - | - / - |
+| phase error at the start | at least 50 ps | settling | 97.7 / 73.2 ps | - / - | - / - |
+| largest error, last 8 cycles | at most 7 ps | settling | 1.10 / 0.80 ps | - / - | - / - |
+| first compared error after the restart | at most 30 ps | transistor | 11.8 / 5.85 ps | - / - | - / - |
+| largest error, last 8 cycles | at most 7 ps | transistor | 2.70 / 3.17 ps | - / - | - / - |
+| vctrl drift, last 8 cycles | at most 2 mV | transistor | 1.02 / 1.98 mV | - / - | - / - |
+| reference spur, untrimmed | at most -30 dBc | transistor | -22.4 / -31.1 dBc | - / - | - / - |
+| offset at the mux inputs, natural less reference edge | (1 ps systematic budget) | transistor | -3.54 / -4.11 ps | - / - | - / - |
+| pump's correction, vctrl change against the error | positive | transistor | +0.084 / +0.077 mV/ps | - / - | - / - |
+| periods without exactly 16 output edges | none | transistor | 0 / 0 | - / - | - / - |
 | power, both supplies | at most 60 mW at 4 GHz | transistor | 54.6 / 58.5 mW | | |
-| period-step response against the model | within 20% | transistor and model | - / 10.4% | - / 25.6% | - / - |
-| loop gain fitted to the response against the model's | within 5% | transistor and model | - / 0.78% | - / 3.19% | - / - |
+| period-step response against the model | within 20% | transistor and model | - / 31.0% | - / - | - / - |
+| loop gain fitted to the response against the model's | within 5% | transistor and model | - / 4.60% | - / - | - / - |
 
-The first lap after the restart starts from a still line and ends late, and the injection carries part
-of each lap's error into the next, so the PFD is released only after three laps
-(`doc/notes/loop-restart-laps.md`). The step's response is held against the time-step model with the
-corner's K (the measured pump law, capacitor, charge gain and free-ring slope at the run's codes) and the
-line's carry from the corner's parameter file. A least-squares fit of K and the carry to the transistor
-response gives 0.1767 against the model's 0.175 at tt and 0.1522 against 0.157 at ss, so the model's K is
-the loop's. The fitted carry is -0.247 at tt and +0.149 at ss, against -0.337 and -0.063 from the line's
-own bench, and at ss that difference leaves the response 25.6% from the model's
-(`doc/notes/model-step-and-fitted-gain.md`). The pump's correction is the slope of
-vctrl's change over each comparison against its error. At ss and 250 MHz the run starts 0.2 ps from the
-loop's own lock point, so its errors span too little to tell the slope's sign, and the row reads 0 there.
-The spur at ss and 250 MHz misses although the natural edge locks within 3 ps of the reference there.
-At ff neither reference end gives a figure. At 187.5 MHz the transistor run loses the ring's cycle at the
-first injections after the restart, the slow first lap after a re-phase that the modes bench shows at ff
-(`doc/notes/modes-ff-first-injection-lost.md`). At 250 MHz a held search run stops at its operating point
-with a time step too small in the bias cell (`doc/notes/loop-pfd-pump-pair.md`). All of this is open in
-`signoff/pending`.
+The step's response is held against the time-step model with the corner's K (the measured pump law,
+capacitor, charge gain and free-ring slope at the run's codes) and the line's carry from the corner's
+parameter file (-0.515 at tt). A least-squares fit of K and the carry to the transistor response gives
+0.1765 and -0.228, so the model's K is the loop's within 4.6% while the loop's carry is smaller than the
+line's bench gives, and the response stands 31.0% from the model's (`doc/notes/model-step-and-fitted-gain.md`).
+The spur at 187.5 MHz misses at tt. At ss the whole core's transient operating point stops with a time step
+too small in the select (held run at 250 MHz) and in the bias cell, so no run gives a figure. At ff the held
+runs compare no ring edge within a quarter period of the reference: the first lap after the parked
+injection runs 74 ps slow at ff (park_slip_mid), the next injection cuts, and the ring loses its cycle. All
+of this is open in `signoff/pending`.
 
 ### Model
 
@@ -139,13 +132,14 @@ from the time-step model of the loop with the corner's K and carry (`sulma/model
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| the line's carry, from `line_lap` | | -0.337 | -0.063 | -0.545 |
-| lock time from reset, worst | at most 10 us | 9.39 us | 9.39 us | 9.82 us |
-| loop bandwidth, lowest | at least 4 MHz | 3.11 MHz | 4.05 MHz | 2.51 MHz |
-| loop bandwidth, highest | at most 12 MHz | 4.38 MHz | 5.52 MHz | 3.58 MHz |
-| jitter-transfer peaking, over all output edges | at most 0.5 dB | 3.56 dB | 0.43 dB | 8.21 dB |
+| the line's carry, from `line_lap` | | -0.515 | -0.378 | -0.641 |
+| the first lap's slip after a 1.3 ns park, from `line_lap` | | 43.0 ps | 22.0 ps | 73.6 ps |
+| lock time from reset, worst | at most 10 us | 9.36 us | 9.35 us | 9.75 us |
+| loop bandwidth, lowest | at least 4 MHz | 2.72 MHz | 3.03 MHz | 2.35 MHz |
+| loop bandwidth, highest | at most 12 MHz | 3.82 MHz | 4.26 MHz | 3.43 MHz |
+| jitter-transfer peaking, over all output edges | at most 0.5 dB | 7.48 dB | 4.36 dB | 11.21 dB |
 | charge of the PFD and pump near lock, per Icp times the offset | 0.95 to 1.05 | 1.046 | 1.030 | 1.050 (1.0504) |
-| committed parameter file against the measurement | at most 2% | 0.09% | 0.01% | 0.25% |
+| committed parameter file against the measurement | at most 2% | 0% | 0% | 0% |
 
 The logic sets the pump's code from its count, which sees Icp K_dl / C alone, so the PFD and pump must
 deliver Icp times the offset near lock as a property of the design. The PFD's reset lasts long enough for
@@ -155,7 +149,7 @@ charge gain as 1.03 and aims at 0.142 (`doc/notes/loop-pfd-pump-pair.md`).
 
 With no carry the model meets every bandwidth and peaking row at every corner (4.35, 4.35 and 4.09 MHz
 lowest, 0.49, 0.48 and 0.47 dB, from `signoff sim signoff/sulma.toml model` before the carry was wired in).
-With the line's measured carry the loop has a second pole near -c, so at tt and ff it is slower and
+With the line's measured carry the loop has a second pole near -c, so at every corner it is slower and
 peaks near half the reference frequency. Designing the carry out of the line is open
 (`injection_carry` in `signoff/pending`).
 
@@ -165,9 +159,9 @@ peaks near half the reference frequency. Designing the carry out of the line is 
 
 | bench | figure | result |
 |---|---|---|
-| `logic` (Icarus, the logic around the model on the tt, ss and ff files) | failures, cases | @LOGIC@ |
-| `logic` | listed misses | @LISTED@ |
-| `logic` (Icarus reset test) | outputs unknown after reset | @RESET@ |
+| `logic` (Icarus, the logic around the model on the tt, ss and ff files) | failures, cases | 0 failures in 84 cases |
+| `logic` | listed misses | 23 (1 at tt, 1 at ss, 21 at ff) |
+| `logic` (Icarus reset test) | outputs unknown after reset | 0 |
 
 The cases are start-up and lock at both reference ends, start-up without a reference, a forced band, a
 calibration that can't succeed, a reference above band 7 and below band 0, a missing reference edge, the
@@ -197,12 +191,14 @@ preset switch without the missed-window hold) are each caught by the bench.
 | smallest overlap of adjacent bands | at least 5% | 8.7 | 6.8 | 9.2% | tuning |
 | tail current's rise from one band code to the next, at 0.6 V | at least 5% | 15.7 | 16.1 | 11.6% | v2i_gain |
 | load gate settled after a 10 mV vctrl step | at most 5 ns | 4.08 | 7.81 | 2.62 ns | v2i_settle (ss open) |
-| window rise ahead of the natural edge, 4 / 3 GHz | one delay | 84.5 / 135.9 | 59.0 / 109.0 | 103.7 / 154.6 ps | select_window |
-| backstop after the natural edge, 4 / 3 GHz | 50 ps plus one delay | 224.3 / 214.0 | 310.0 / 297.5 | 162.6 / 153.6 ps | select_window |
-| gate latency difference on one arming signal | within 1 ps | 0.18 | 0.78 | 0.04 ps | gate_latency |
+| window rise ahead of the natural edge, 4 / 3 GHz | one delay | 86.4 / 137.5 | 39.9 / 89.5 | no figure | select_window (ff open) |
+| backstop after the natural edge, 4 / 3 GHz | 50 ps plus one delay | 202.7 / 192.1 | 252.4 / 237.6 | no figure | select_window (ff open) |
+| select's fall after the later gate's edge, 4 GHz | within 68.75 ps | 58.1 | 46.5 | no figure | select_window (ff open) |
+| gate latency difference on one arming signal | within 1 ps | 0.32 | 1.07 | 0.06 ps | gate_latency (ss open) |
 | mux tail emitter drop, lowest, bands in use and band 2 | at least 0.2 V | 0.295 | 0.241 | 0.272 V | mux_delay |
-| preset DAC at code 0 / 31 | 0.28 to 0.32 / 0.88 to 0.92 V | 0.312 / 0.898 | 0.310 / 0.888 | 0.313 / 0.900 V | preset_dac |
-| preset DAC settling | at most 50 ns | 65.1 | 75.7 | 51.3 ns | preset_dac (open) |
+| preset DAC at code 0 / 31 | 0.28 to 0.32 / 0.88 to 0.92 V | 0.312 / 0.892 | 0.310 / 0.881 | 0.312 / 0.894 V | preset_dac |
+| preset DAC settling | at most 50 ns | 61.7 | 69.7 | 49.6 ns | preset_dac (open) |
+| preset DAC's start after a supply ramp | at most 400 ns | 436 | 521 | 313 ns | preset_powerup (open) |
 | PFD reset pulse | set by the pump's switching | 327 | 449 | 238 ps | pfd_reset |
 | PFD and pump charge per Icp times the offset, 5 to 50 ps, codes 32 and 84 | 0.95 to 1.05 | 0.785 to 1.202 | 0.820 to 1.144 | 0.973 to 1.284 | pfd_charge (open) |
 | PFD and pump net charge at zero offset, worst of 0.3, 0.6 and 0.9 V | within 0.5 ps of Icp | -19.7 | -26.0 | -11.5 ps | pfd_charge (open) |
@@ -222,11 +218,11 @@ natural edge's error (natural less reference edge).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| carry, fitted over the four errors | within 0.1 | @CARRY@ |
-| carry, worst single error | within 0.1 | @WORST@ |
-| first lap's slip after a park of 0.25 ns | within 25 ps | @SLIP1@ |
-| the same after 1.3 ns | within 25 ps | @SLIP2@ |
-| the same after 20 ns | within 25 ps | @SLIP3@ |
+| carry, fitted over the four errors | within 0.1 | -0.515 | -0.378 | -0.641 |
+| carry, worst single error | within 0.1 | -0.650 | -0.453 | -0.778 |
+| first lap's slip after a park of 0.25 ns | within 25 ps | +29.4 ps | +17.5 ps | +48.7 ps |
+| the same after 1.3 ns | within 25 ps | +43.0 ps | +22.0 ps | +73.6 ps |
+| the same after 20 ns | within 25 ps | +43.3 ps | +26.8 ps | +74.5 ps |
 
 The line's nodes reach only 57 to 70% of their static swing at 4 GHz, so each keeps a memory of how long
 it sat at its level, and a late reference or a park leaves the next lap slow
@@ -272,10 +268,12 @@ share of the period.
 
 | figure | limit | tt 250 / 187.5 MHz | ss 250 / 187.5 MHz | ff 250 / 187.5 MHz |
 |---|---|---|---|---|
-| shortest high or low time | at least 40% | @MODES@ |
+| shortest high or low time | at least 40% | 36.3 / 28.2% | no figure | 48.5 / 13.7% |
 
 Every parked injection only stretches a low time, and with the reference stopped in the parked lap the
-select's parked backstop closes the window after about 2 ns and the output runs on. The injection one
+select's parked backstop closes the window after about 2 ns and the output runs on. At ss the whole core's
+transient operating point stops in the bias cell, so neither run gives a figure, and the loop bench fails
+the same way there. The injection one
 reference period after a park cuts a low time, because the line's first lap after a park runs slow
 (park_slip rows), so min_pulse stays open (`doc/notes/modes-running-ring.md`).
 
@@ -311,17 +309,20 @@ From the bench `power` at tt with the ring at 4 GHz and the mask set, each block
 
 | block | budget (mW) | power (mW) |
 |---|---|---|
-| delay line (three stages and the mux) | 12 | 11.69 |
-| cmos2cml, three fast and three static | 5 | 5.91 |
-| select | 6 | 10.58 |
+| delay line (three stages and the mux) | 12 | 11.71 |
+| cmos2cml, three fast and four static | 5 | 6.26 |
+| select | 6 | 10.09 |
 | edge gates | 4 | 7.97 |
 | dividers | 7 | 8.57 |
 | cml2cmos, four | 5 | 5.01 |
 | output buffer | 6 | 4.01 |
 | v2i and bias | 2 | 3.43 |
-| pump | 1.5 | 0.71 |
-| PFD and TSPC | 1 | 0.31 |
-| total | 50 | 58.18 |
+| pump and preset DAC | 1.5 | 0.82 |
+| PFD and TSPC | 1 | 0.36 |
+| total | 50 | 58.23 |
+
+The static converters now include park's, and the TSPC its alignment flop. The loop bench's transistor run
+at tt and 250 MHz draws 58.53 mW, against the specification's 60 mW.
 
 The plots below come from CI's run of a307c1a: the settling runs at 250 MHz at tt and ss (at ff the bench
 stopped before its settling run), the tuning curves at tt and the model's loop gain at tt. They are drawn by `doc/plots/make_plots.py`.
@@ -363,7 +364,7 @@ matches its own measurement, so the files must be regenerated and committed afte
 
 ### Run time of CI
 
-`.ci/run` on a clean clone of a307c1a printed a wall time of 31.1 minutes and 217.6 CPU-minutes summed over
+`.ci/run` on a clean clone of 4214c8c printed a wall time of 39.4 minutes and 280.5 CPU-minutes summed over
 its simulations on 8 cores, against an aim of 45 minutes and 180 CPU-minutes (`ci_time` in
 `signoff/pending`). The table gives each bench's minutes at each corner in that run. For the benches that
 run their own decks (loop, model, modes, line_lap, mux_mismatch) they are the CPU minutes that ngspice
@@ -372,29 +373,29 @@ file times, which for one single-threaded deck are close to its CPU time.
 
 | bench | tt | ss | ff | minutes |
 |---|---|---|---|---|
-| loop, 187.5 MHz | 13.7 | 12.4 | 15.2 | CPU |
-| loop, 250 MHz | 13.6 | 12.4 | 4.2 (stopped) | CPU |
-| mux_mismatch, 30 samples | 27.4 | | | CPU |
-| model | 7.0 | 7.3 | 8.2 | CPU |
-| modes | 4.9 | 4.6 | 6.0 (stopped) | CPU |
-| line_lap | 1.6 | 2.1 | 2.1 | CPU |
-| pfd_charge | 7.6 | 7.3 | 7.9 | folder span |
-| pump_match | 3.8 | 3.8 | 3.6 | folder span |
-| tuning | 2.3 | 3.0 | 2.4 | folder span |
-| select_window | 2.7 | 2.4 | 2.5 | folder span |
-| pfd_reset | 2.4 | 2.5 | 2.0 | folder span |
-| power | 1.9 | | | folder span |
-| mux_delay, 25 and -40 C | 1.0 | 1.6 | 1.3 | folder span |
-| preset_dac | 0.9 | 0.9 | 1.1 | folder span |
-| div2_range | 0.8 | 0.7 | 0.9 | folder span |
+| loop, 187.5 MHz | 24.4 | 1.8 (stopped) | 12.9 (stopped) | CPU |
+| loop, 250 MHz | 23.1 | 2.4 (stopped) | 12.8 (stopped) | CPU |
+| modes, two runs | 19.2 | 2.4 (stopped) | 22.6 | CPU |
+| mux_mismatch, 30 samples | 29.9 | | | CPU |
+| model | 7.5 | 7.9 | 8.6 | CPU |
+| line_lap | 1.2 | 1.8 | 1.9 | CPU |
+| select_window | 10.4 | 10.0 | 13.6 | folder span |
+| pfd_charge | 8.1 | 7.2 | 7.7 | folder span |
+| power | 5.3 | | | folder span |
+| pump_match | 4.4 | 4.3 | 3.9 | folder span |
+| tuning | 2.4 | 2.6 | 2.5 | folder span |
+| pfd_reset | 2.2 | 2.2 | 2.0 | folder span |
+| logic (Icarus) | 1.7 | | | folder span |
+| mux_delay, 25 and -40 C | 1.0 | 1.7 | 1.4 | folder span |
+| preset_dac, preset_powerup | 1.7 | 1.9 | 1.9 | folder span |
+| div2_range | 0.8 | 0.8 | 0.8 | folder span |
+| gate_latency | 0.4 | 0.5 | 0.7 | folder span |
 | v2i_settle | 0.5 | 0.5 | 0.5 | folder span |
-| gate_latency | 0.4 | 0.5 | 0.4 | folder span |
-| logic (Icarus) | 0.8 | | | folder span |
-| every other bench | under 0.2 | under 0.2 | under 0.2 | folder span |
+| every other bench | under 0.3 | under 0.3 | under 0.3 | folder span |
 
-The five faults took 69 s of the sign-off's time. The six loop runs take a third of the CPU, and the
-design work still to come (the re-phase, the drawn line, the flow and the noise budget) must fit beside
-them (`doc/notes/ci-run-time.md`).
+The align bench stopped on its deck at once in this run. The closed-loop decks now run a 600 ns transient
+operating point at 50 ps for the preset DAC's start, which doubled each loop run, and the modes bench runs
+two whole-core runs of 90 to 120 ns a corner (`doc/notes/ci-run-time.md`).
 
 ## Layout of the repository
 
