@@ -295,7 +295,8 @@ periods, so the phase steps and the ring's small frequency error stay out of the
 | largest lead less four ring periods | at most 100 ps | -101.3 / -46.5 ps | -24.4 / -81.0 ps | 41.9 / -44.5 ps |
 
 The figures come from `signoff sim signoff/sulma.toml align --corner C --at fref=F` for each corner and
-reference end. The sampling boundary's lead lies between the last row and the first, and with phases half a
+reference end, run on the counter's own branch before the preset DAC and park were wired into the core. In
+CI's run of 4214c8c the deck stopped on its core instance, whose ports it had not followed (pending). The sampling boundary's lead lies between the last row and the first, and with phases half a
 ring period apart the bench cannot pin it closer. From the counter's own boundary and hand decks of the core
 we put it at 47 to 52 ps (tt), 23 to 33 ps (ss) and 67 to 72 ps (ff) at 4 GHz, and at 78 to 83 ps at ff
 and 3 GHz. At tt and 3 GHz one phase sat between the boundaries of the two resistors tried, which puts it at
