@@ -60,10 +60,10 @@ xload3 t3_p t3_n vbn vcc 0 tap_load
 set num_threads=1
 save v(t3_p) v(t3_n)
 
-* Band 0 at 0.3 V gets the full 10 ns, which 1.4 GHz at ss needs. Every later run stops 0.5 ns plus
+* Band 0 at 0.3 V gets the full 12 ns, which 1.3 GHz at ss needs. Every later run stops 0.5 ns plus
 * 16 periods of the last 0.3 V frequency after the start. That still holds the 14th rise at 0.9 V in the
 * same band and at 0.3 V in the next band up, since both run faster.
-set stop = 10n
+set stop = 12n
 foreach band 0 1 2 3 4 5 6 7
   let level = supply * ($band % 2)
   alter vbit0 dc = $&level
@@ -80,8 +80,8 @@ foreach band 0 1 2 3 4 5 6 7
   set low$band = "$&low"
   set lowest = "$&low"
   let stop = 0.5n + 16 * (last - first) / 10
-  if stop gt 10n
-    let stop = 10n
+  if stop gt 12n
+    let stop = 12n
   end
   set stop = "$&stop"
 

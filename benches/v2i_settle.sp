@@ -116,7 +116,9 @@ while index < length(case_band)
   alterparam control_time = 250n
   alterparam control_edge = $&edge
   reset
-  tran 50p 300n 0 100p
+  * at most 50 ps a step: with 100 ps, trap rang on the replica follower while it was off in the
+  * start-up slew, and ngspice stopped there at ff in band 7
+  tran 50p 300n 0 50p
   set name = case{$&index}
   let error = abs(v(xv2i.vrep) - v(xv2i.vref))
 

@@ -182,25 +182,25 @@ C {sg13g2_pr/rppd.sym} 2720 600 0 0 {name=R6 w=0.5e-6 l=64u model=rppd body=vss 
 C {lab_pin.sym} 2720 570 0 0 {name=l105 lab=source_a}
 C {lab_pin.sym} 2720 630 0 0 {name=l106 lab=source_b}
 T {about 60 kOhm: fractional gain near 0.5 per volt} 2780 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3140 600 0 0 {name=M17 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3140 600 0 0 {name=M17 l=0.5u w=0.3u ng=1 m=12 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 570 0 0 {name=l107 lab=control_current}
 C {lab_pin.sym} 3120 600 0 1 {name=l108 lab=control_current}
 C {lab_pin.sym} 3160 630 0 0 {name=l109 lab=stack_2}
 C {lab_pin.sym} 3160 600 0 0 {name=l110 lab=vss}
-T {band mirror input, short: small gate load} 3200 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M18 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band mirror input, same unit as the bands so their ratios are counts} 3200 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 770 0 0 {name=l111 lab=stack_2}
 C {lab_pin.sym} 180 800 0 1 {name=l112 lab=vdd}
 C {lab_pin.sym} 220 830 0 0 {name=l113 lab=stack_1}
 C {lab_pin.sym} 220 800 0 0 {name=l114 lab=vss}
 T {matches the band switch drop} 260 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 800 0 0 {name=M19 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 800 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 770 0 0 {name=l115 lab=stack_1}
 C {lab_pin.sym} 600 800 0 1 {name=l116 lab=vdd}
 C {lab_pin.sym} 640 830 0 0 {name=l117 lab=stack_0}
 C {lab_pin.sym} 640 800 0 0 {name=l118 lab=vss}
 T {matches the band switch drop} 680 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=M20 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 800 0 0 {name=M20 l=0.13u w=0.6u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 770 0 0 {name=l119 lab=stack_0}
 C {lab_pin.sym} 1020 800 0 1 {name=l120 lab=vdd}
 C {lab_pin.sym} 1060 830 0 0 {name=l121 lab=vss}
@@ -242,193 +242,193 @@ C {lab_pin.sym} 180 1000 0 1 {name=l144 lab=b2}
 C {lab_pin.sym} 220 1030 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 220 1000 0 0 {name=l146 lab=vss}
 T {static inverter} 260 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 1000 0 0 {name=M27 l=0.5u w=2.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1000 0 0 {name=M27 l=0.5u w=0.3u ng=1 m=11 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 970 0 0 {name=l147 lab=band_sum}
 C {lab_pin.sym} 600 1000 0 1 {name=l148 lab=control_current}
 C {lab_pin.sym} 640 1030 0 0 {name=l149 lab=band0_2}
 C {lab_pin.sym} 640 1000 0 0 {name=l150 lab=vss}
-T {band 0: W + 1.8u steps by 1.155 (narrow devices carry more per um)} 680 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1000 0 0 {name=M28 l=0.13u w=4.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band 0: 11 units} 680 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1000 0 0 {name=M28 l=0.13u w=0.6u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 970 0 0 {name=l151 lab=band0_2}
 C {lab_pin.sym} 1020 1000 0 1 {name=l152 lab=b2_b}
 C {lab_pin.sym} 1060 1030 0 0 {name=l153 lab=band0_1}
 C {lab_pin.sym} 1060 1000 0 0 {name=l154 lab=vss}
 T {one-hot decode in series} 1100 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1000 0 0 {name=M29 l=0.13u w=4.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1000 0 0 {name=M29 l=0.13u w=0.6u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 970 0 0 {name=l155 lab=band0_1}
 C {lab_pin.sym} 1440 1000 0 1 {name=l156 lab=b1_b}
 C {lab_pin.sym} 1480 1030 0 0 {name=l157 lab=band0_0}
 C {lab_pin.sym} 1480 1000 0 0 {name=l158 lab=vss}
 T {one-hot decode in series} 1520 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1000 0 0 {name=M30 l=0.13u w=4.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1000 0 0 {name=M30 l=0.13u w=0.6u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 970 0 0 {name=l159 lab=band0_0}
 C {lab_pin.sym} 1860 1000 0 1 {name=l160 lab=b0_b}
 C {lab_pin.sym} 1900 1030 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 1900 1000 0 0 {name=l162 lab=vss}
 T {one-hot decode in series} 1940 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1000 0 0 {name=M31 l=0.5u w=2.46u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1000 0 0 {name=M31 l=0.5u w=0.3u ng=1 m=13 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 970 0 0 {name=l163 lab=band_sum}
 C {lab_pin.sym} 2280 1000 0 1 {name=l164 lab=control_current}
 C {lab_pin.sym} 2320 1030 0 0 {name=l165 lab=band1_2}
 C {lab_pin.sym} 2320 1000 0 0 {name=l166 lab=vss}
-T {band 1: pulled down 5% to even out the overlaps at tt} 2360 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1000 0 0 {name=M32 l=0.13u w=4.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band 1: 13 units} 2360 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1000 0 0 {name=M32 l=0.13u w=0.6u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 970 0 0 {name=l167 lab=band1_2}
 C {lab_pin.sym} 2700 1000 0 1 {name=l168 lab=b2_b}
 C {lab_pin.sym} 2740 1030 0 0 {name=l169 lab=band1_1}
 C {lab_pin.sym} 2740 1000 0 0 {name=l170 lab=vss}
 T {one-hot decode in series} 2780 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3140 1000 0 0 {name=M33 l=0.13u w=4.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 1000 0 0 {name=M33 l=0.13u w=0.6u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 970 0 0 {name=l171 lab=band1_1}
 C {lab_pin.sym} 3120 1000 0 1 {name=l172 lab=b1_b}
 C {lab_pin.sym} 3160 1030 0 0 {name=l173 lab=band1_0}
 C {lab_pin.sym} 3160 1000 0 0 {name=l174 lab=vss}
 T {one-hot decode in series} 3200 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=M34 l=0.13u w=4.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=M34 l=0.13u w=0.6u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l175 lab=band1_0}
 C {lab_pin.sym} 180 1200 0 1 {name=l176 lab=b0}
 C {lab_pin.sym} 220 1230 0 0 {name=l177 lab=vss}
 C {lab_pin.sym} 220 1200 0 0 {name=l178 lab=vss}
 T {one-hot decode in series} 260 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 1200 0 0 {name=M35 l=0.5u w=3.14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1200 0 0 {name=M35 l=0.5u w=0.3u ng=1 m=15 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1170 0 0 {name=l179 lab=band_sum}
 C {lab_pin.sym} 600 1200 0 1 {name=l180 lab=control_current}
 C {lab_pin.sym} 640 1230 0 0 {name=l181 lab=band2_2}
 C {lab_pin.sym} 640 1200 0 0 {name=l182 lab=vss}
-T {band 2: pulled down 5% to even out the overlaps at ss} 680 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=M36 l=0.13u w=6.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band 2: 15 units} 680 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=M36 l=0.13u w=0.6u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1170 0 0 {name=l183 lab=band2_2}
 C {lab_pin.sym} 1020 1200 0 1 {name=l184 lab=b2_b}
 C {lab_pin.sym} 1060 1230 0 0 {name=l185 lab=band2_1}
 C {lab_pin.sym} 1060 1200 0 0 {name=l186 lab=vss}
 T {one-hot decode in series} 1100 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1200 0 0 {name=M37 l=0.13u w=6.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1200 0 0 {name=M37 l=0.13u w=0.6u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1170 0 0 {name=l187 lab=band2_1}
 C {lab_pin.sym} 1440 1200 0 1 {name=l188 lab=b1}
 C {lab_pin.sym} 1480 1230 0 0 {name=l189 lab=band2_0}
 C {lab_pin.sym} 1480 1200 0 0 {name=l190 lab=vss}
 T {one-hot decode in series} 1520 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1200 0 0 {name=M38 l=0.13u w=6.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1200 0 0 {name=M38 l=0.13u w=0.6u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 1170 0 0 {name=l191 lab=band2_0}
 C {lab_pin.sym} 1860 1200 0 1 {name=l192 lab=b0_b}
 C {lab_pin.sym} 1900 1230 0 0 {name=l193 lab=vss}
 C {lab_pin.sym} 1900 1200 0 0 {name=l194 lab=vss}
 T {one-hot decode in series} 1940 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1200 0 0 {name=M39 l=0.5u w=4.21u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1200 0 0 {name=M39 l=0.5u w=0.3u ng=1 m=18 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1170 0 0 {name=l195 lab=band_sum}
 C {lab_pin.sym} 2280 1200 0 1 {name=l196 lab=control_current}
 C {lab_pin.sym} 2320 1230 0 0 {name=l197 lab=band3_2}
 C {lab_pin.sym} 2320 1200 0 0 {name=l198 lab=vss}
-T {band 3: W + 1.8u steps by 1.155 (narrow devices carry more per um)} 2360 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1200 0 0 {name=M40 l=0.13u w=8.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band 3: 18 units} 2360 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1200 0 0 {name=M40 l=0.13u w=0.6u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 1170 0 0 {name=l199 lab=band3_2}
 C {lab_pin.sym} 2700 1200 0 1 {name=l200 lab=b2_b}
 C {lab_pin.sym} 2740 1230 0 0 {name=l201 lab=band3_1}
 C {lab_pin.sym} 2740 1200 0 0 {name=l202 lab=vss}
 T {one-hot decode in series} 2780 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3140 1200 0 0 {name=M41 l=0.13u w=8.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 1200 0 0 {name=M41 l=0.13u w=0.6u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 1170 0 0 {name=l203 lab=band3_1}
 C {lab_pin.sym} 3120 1200 0 1 {name=l204 lab=b1}
 C {lab_pin.sym} 3160 1230 0 0 {name=l205 lab=band3_0}
 C {lab_pin.sym} 3160 1200 0 0 {name=l206 lab=vss}
 T {one-hot decode in series} 3200 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1400 0 0 {name=M42 l=0.13u w=8.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1400 0 0 {name=M42 l=0.13u w=0.6u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1370 0 0 {name=l207 lab=band3_0}
 C {lab_pin.sym} 180 1400 0 1 {name=l208 lab=b0}
 C {lab_pin.sym} 220 1430 0 0 {name=l209 lab=vss}
 C {lab_pin.sym} 220 1400 0 0 {name=l210 lab=vss}
 T {one-hot decode in series} 260 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 1400 0 0 {name=M43 l=0.5u w=5.14u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1400 0 0 {name=M43 l=0.5u w=0.3u ng=1 m=21 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1370 0 0 {name=l211 lab=band_sum}
 C {lab_pin.sym} 600 1400 0 1 {name=l212 lab=control_current}
 C {lab_pin.sym} 640 1430 0 0 {name=l213 lab=band4_2}
 C {lab_pin.sym} 640 1400 0 0 {name=l214 lab=vss}
-T {band 4: W + 1.8u steps by 1.155 (narrow devices carry more per um)} 680 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=M44 l=0.13u w=10.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band 4: 21 units} 680 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1400 0 0 {name=M44 l=0.13u w=0.6u ng=1 m=21 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1370 0 0 {name=l215 lab=band4_2}
 C {lab_pin.sym} 1020 1400 0 1 {name=l216 lab=b2}
 C {lab_pin.sym} 1060 1430 0 0 {name=l217 lab=band4_1}
 C {lab_pin.sym} 1060 1400 0 0 {name=l218 lab=vss}
 T {one-hot decode in series} 1100 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1400 0 0 {name=M45 l=0.13u w=10.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1400 0 0 {name=M45 l=0.13u w=0.6u ng=1 m=21 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1370 0 0 {name=l219 lab=band4_1}
 C {lab_pin.sym} 1440 1400 0 1 {name=l220 lab=b1_b}
 C {lab_pin.sym} 1480 1430 0 0 {name=l221 lab=band4_0}
 C {lab_pin.sym} 1480 1400 0 0 {name=l222 lab=vss}
 T {one-hot decode in series} 1520 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1400 0 0 {name=M46 l=0.13u w=10.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1400 0 0 {name=M46 l=0.13u w=0.6u ng=1 m=21 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 1370 0 0 {name=l223 lab=band4_0}
 C {lab_pin.sym} 1860 1400 0 1 {name=l224 lab=b0_b}
 C {lab_pin.sym} 1900 1430 0 0 {name=l225 lab=vss}
 C {lab_pin.sym} 1900 1400 0 0 {name=l226 lab=vss}
 T {one-hot decode in series} 1940 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1400 0 0 {name=M47 l=0.5u w=6.22u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1400 0 0 {name=M47 l=0.5u w=0.3u ng=1 m=25 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1370 0 0 {name=l227 lab=band_sum}
 C {lab_pin.sym} 2280 1400 0 1 {name=l228 lab=control_current}
 C {lab_pin.sym} 2320 1430 0 0 {name=l229 lab=band5_2}
 C {lab_pin.sym} 2320 1400 0 0 {name=l230 lab=vss}
-T {band 5: W + 1.8u steps by 1.155 (narrow devices carry more per um)} 2360 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1400 0 0 {name=M48 l=0.13u w=12.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band 5: 25 units} 2360 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1400 0 0 {name=M48 l=0.13u w=0.6u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 1370 0 0 {name=l231 lab=band5_2}
 C {lab_pin.sym} 2700 1400 0 1 {name=l232 lab=b2}
 C {lab_pin.sym} 2740 1430 0 0 {name=l233 lab=band5_1}
 C {lab_pin.sym} 2740 1400 0 0 {name=l234 lab=vss}
 T {one-hot decode in series} 2780 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3140 1400 0 0 {name=M49 l=0.13u w=12.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 1400 0 0 {name=M49 l=0.13u w=0.6u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 1370 0 0 {name=l235 lab=band5_1}
 C {lab_pin.sym} 3120 1400 0 1 {name=l236 lab=b1_b}
 C {lab_pin.sym} 3160 1430 0 0 {name=l237 lab=band5_0}
 C {lab_pin.sym} 3160 1400 0 0 {name=l238 lab=vss}
 T {one-hot decode in series} 3200 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=M50 l=0.13u w=12.44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=M50 l=0.13u w=0.6u ng=1 m=25 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1570 0 0 {name=l239 lab=band5_0}
 C {lab_pin.sym} 180 1600 0 1 {name=l240 lab=b0}
 C {lab_pin.sym} 220 1630 0 0 {name=l241 lab=vss}
 C {lab_pin.sym} 220 1600 0 0 {name=l242 lab=vss}
 T {one-hot decode in series} 260 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 1600 0 0 {name=M51 l=0.5u w=7.46u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1600 0 0 {name=M51 l=0.5u w=0.3u ng=1 m=30 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1570 0 0 {name=l243 lab=band_sum}
 C {lab_pin.sym} 600 1600 0 1 {name=l244 lab=control_current}
 C {lab_pin.sym} 640 1630 0 0 {name=l245 lab=band6_2}
 C {lab_pin.sym} 640 1600 0 0 {name=l246 lab=vss}
-T {band 6: W + 1.8u steps by 1.155 (narrow devices carry more per um)} 680 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1600 0 0 {name=M52 l=0.13u w=14.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band 6: 30 units} 680 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1600 0 0 {name=M52 l=0.13u w=0.6u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1570 0 0 {name=l247 lab=band6_2}
 C {lab_pin.sym} 1020 1600 0 1 {name=l248 lab=b2}
 C {lab_pin.sym} 1060 1630 0 0 {name=l249 lab=band6_1}
 C {lab_pin.sym} 1060 1600 0 0 {name=l250 lab=vss}
 T {one-hot decode in series} 1100 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1600 0 0 {name=M53 l=0.13u w=14.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 1600 0 0 {name=M53 l=0.13u w=0.6u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1570 0 0 {name=l251 lab=band6_1}
 C {lab_pin.sym} 1440 1600 0 1 {name=l252 lab=b1}
 C {lab_pin.sym} 1480 1630 0 0 {name=l253 lab=band6_0}
 C {lab_pin.sym} 1480 1600 0 0 {name=l254 lab=vss}
 T {one-hot decode in series} 1520 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1600 0 0 {name=M54 l=0.13u w=14.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1600 0 0 {name=M54 l=0.13u w=0.6u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 1570 0 0 {name=l255 lab=band6_0}
 C {lab_pin.sym} 1860 1600 0 1 {name=l256 lab=b0_b}
 C {lab_pin.sym} 1900 1630 0 0 {name=l257 lab=vss}
 C {lab_pin.sym} 1900 1600 0 0 {name=l258 lab=vss}
 T {one-hot decode in series} 1940 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1600 0 0 {name=M55 l=0.5u w=8.89u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 1600 0 0 {name=M55 l=0.5u w=0.3u ng=1 m=36 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 1570 0 0 {name=l259 lab=band_sum}
 C {lab_pin.sym} 2280 1600 0 1 {name=l260 lab=control_current}
 C {lab_pin.sym} 2320 1630 0 0 {name=l261 lab=band7_2}
 C {lab_pin.sym} 2320 1600 0 0 {name=l262 lab=vss}
-T {band 7: W + 1.8u steps by 1.155 (narrow devices carry more per um)} 2360 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1600 0 0 {name=M56 l=0.13u w=17.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band 7: 36 units} 2360 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2720 1600 0 0 {name=M56 l=0.13u w=0.6u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2740 1570 0 0 {name=l263 lab=band7_2}
 C {lab_pin.sym} 2700 1600 0 1 {name=l264 lab=b2}
 C {lab_pin.sym} 2740 1630 0 0 {name=l265 lab=band7_1}
 C {lab_pin.sym} 2740 1600 0 0 {name=l266 lab=vss}
 T {one-hot decode in series} 2780 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3140 1600 0 0 {name=M57 l=0.13u w=17.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 1600 0 0 {name=M57 l=0.13u w=0.6u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3160 1570 0 0 {name=l267 lab=band7_1}
 C {lab_pin.sym} 3120 1600 0 1 {name=l268 lab=b1}
 C {lab_pin.sym} 3160 1630 0 0 {name=l269 lab=band7_0}
 C {lab_pin.sym} 3160 1600 0 0 {name=l270 lab=vss}
 T {one-hot decode in series} 3200 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=M58 l=0.13u w=17.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=M58 l=0.13u w=0.6u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l271 lab=band7_0}
 C {lab_pin.sym} 180 1800 0 1 {name=l272 lab=b0}
 C {lab_pin.sym} 220 1830 0 0 {name=l273 lab=vss}

@@ -302,7 +302,7 @@ Findings on the logic, model and corners
 The landing of the logic, the model and the corners was reviewed against its own runs: a clean-clone CI
 run, the PFD and pump's charge bench with a longer reset, the logic bench on the parameter files that the
 model bench measures, mutants of the logic, and a read of the select, the gates, the mux, the line and the
-modes bench. Entries 25 to 39 are those cases. The figures in the fixes come from the schematic, from
+modes bench. Entries 25 to 39 are those cases, and entry 40 was found at a crossing of the corners. The figures in the fixes come from the schematic, from
 ``signoff sim`` runs of the benches named beside them and from the sign-off run of this release. Entries
 whose fix is not built yet name their key in ``signoff/pending``.
 
@@ -452,3 +452,9 @@ whose fix is not built yet name their key in ``signoff/pending``.
        the transistor run, which the row holds within 5% of the model's K at the same codes
        (doc/notes/model-step-and-fitted-gain.md).
      - ``loop`` row loop_gain_fit at 250 MHz (pending at ff, where the bench gives no figure)
+   * - 40
+     - Bands overlapped 1.2 to 2.1% with fast devices at 125 C: width-scaled band devices change ratio
+       with temperature.
+     - serious
+     - Band devices and mirror input from one unit, weights as counts (doc/notes/v2i-band-steps-hot.md).
+     - ``tuning`` rows band_overlap_hot_low and band_overlap_hot_high

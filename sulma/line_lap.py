@@ -201,13 +201,14 @@ def operating_point(folder, common, log=print):
     while True:
         other = next_band(band, seen[band][0])
         if not 0 <= other < BANDS:
-            raise MeasureError(f"band {band} at {MIDDLE} V gives {seen[band][0] / 1e9:.3f} GHz and no band lies beyond")
+            # an end band that misses the target at mid-scale; the control search below finds it or fails
+            break
         if other not in seen:
             seen[other] = measure(other, MIDDLE)
         if (seen[band][0] < TARGET) != (seen[other][0] < TARGET):
+            band = nearer_band((band, seen[band][0]), (other, seen[other][0]))
             break
         band = other
-    band = nearer_band((band, seen[band][0]), (other, seen[other][0]))
 
     points = [(MIDDLE, seen[band][0])]
     table = seen[band][1]

@@ -234,3 +234,20 @@ def test_search_fails_when_no_band_reaches(monkeypatch, tmp_path):
     monkeypatch.setattr(line_lap, "run", slow)
     with pytest.raises(MeasureError):
         line_lap.operating_point(tmp_path, {"VDD": 1.2, "VCC": 2.5}, log=lambda text: None)
+
+
+def test_search_tunes_an_end_band_off_mid_scale(monkeypatch, tmp_path):
+    """4 GHz lies above band 7's mid-scale (3.80 GHz at 0.6 V) or below band 0's (4.20 GHz at 0.6 V)."""
+    for base, band in ((3.80e9 / 1.09 ** 7, 7), (4.20e9, 0)):
+        def law(band_code, control, base=base):
+            return base * 1.09 ** band_code * (1 + 0.5 * (control - 0.6))
+
+        def run(folder, name, common, **keywords):
+            code = sum(int(common[f"B{bit}"] > 0) << bit for bit in range(3))
+            return synthetic(None, None, 0.0, keywords["stop"], period=1 / law(code, float(common["VCTRL"])))
+
+        monkeypatch.setattr(line_lap, "run", run)
+        found, control, _ = line_lap.operating_point(tmp_path, {"VDD": 1.2, "VCC": 2.5}, log=lambda text: None)
+        assert found == band
+        assert law(band, control) == pytest.approx(4e9, rel=line_lap.TOLERANCE)
+        assert (control > 0.6) == (band == 7)

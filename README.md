@@ -186,16 +186,17 @@ preset switch without the missed-window hold) are each caught by the bench.
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lowest frequency of band 0 | at most 3.0 GHz | 1.98 | 1.41 | 2.80 GHz | tuning |
-| highest frequency of band 7 | at least 4.0 GHz | 6.35 | 5.03 | 7.69 GHz | tuning |
-| smallest overlap of adjacent bands | at least 5% | 8.7 | 6.8 | 9.2% | tuning |
-| tail current's rise from one band code to the next, at 0.6 V | at least 5% | 15.7 | 16.1 | 11.6% | v2i_gain |
-| load gate settled after a 10 mV vctrl step | at most 5 ns | 4.08 | 7.81 | 2.62 ns | v2i_settle (ss open) |
+| lowest frequency of band 0 | at most 3.0 GHz | 1.89 | 1.33 | 2.70 GHz | tuning |
+| highest frequency of band 7 | at least 4.0 GHz | 5.62 | 4.06 | 7.71 GHz | tuning |
+| smallest overlap of adjacent bands | at least 5% | 9.1 | 10.6 | 6.7% | tuning |
+| the same with ff devices at 125 C, supplies low / high | at least 5% | - | - | 6.8 / 5.8% | tuning |
+| tail current's rise from one band code to the next, at 0.6 V | at least 5% | 14.1 | 13.8 | 14.1% | v2i_gain |
+| load gate settled after a 10 mV vctrl step | at most 5 ns | 3.81 | 6.07 | 2.79 ns | v2i_settle (ss open) |
 | window rise ahead of the natural edge, 4 / 3 GHz | one delay | 86.4 / 137.5 | 39.9 / 89.5 | no figure | select_window (ff open) |
 | backstop after the natural edge, 4 / 3 GHz | 50 ps plus one delay | 202.7 / 192.1 | 252.4 / 237.6 | no figure | select_window (ff open) |
 | select's fall after the later gate's edge, 4 GHz | within 68.75 ps | 58.1 | 46.5 | no figure | select_window (ff open) |
 | gate latency difference on one arming signal | within 1 ps | 0.32 | 1.07 | 0.06 ps | gate_latency (ss open) |
-| mux tail emitter drop, lowest, bands in use and band 2 | at least 0.2 V | 0.295 | 0.241 | 0.272 V | mux_delay |
+| mux tail emitter drop, lowest, bands in use and band 2 | at least 0.2 V | 0.272 | 0.213 | 0.262 V | mux_delay |
 | preset DAC at code 0 / 31 | 0.28 to 0.32 / 0.88 to 0.92 V | 0.312 / 0.892 | 0.310 / 0.881 | 0.312 / 0.894 V | preset_dac |
 | preset DAC settling | at most 50 ns | 61.7 | 69.7 | 49.6 ns | preset_dac (open) |
 | preset DAC's start after a supply ramp | at most 400 ns | 436 | 521 | 313 ns | preset_powerup (open) |
@@ -204,7 +205,7 @@ preset switch without the missed-window hold) are each caught by the bench.
 | PFD and pump net charge at zero offset, worst of 0.3, 0.6 and 0.9 V | within 0.5 ps of Icp | -19.7 | -26.0 | -11.5 ps | pfd_charge (open) |
 | pump up/down static mismatch, 0.3 to 0.9 V | at most 1% | 0.68 | 0.98 | 0.46% | pump_match |
 | net charge of equal 70 to 500 ps pulses | at most 1% of a pulse | 80.2 | 62.4 | 80.1% | pump_match (open) |
-| output swing at the serializer, 4 GHz | at least 400 mV | 665 | 604 | 745 mV | buffer_swing |
+| output swing at the serializer, differential peak to peak, 4 GHz | at least 400 mV | 665 | 604 | 745 mV | buffer_swing |
 
 ### Delay line
 
@@ -361,7 +362,7 @@ make test
 files of tt, ss and ff from the block benches; the model bench fails when its corner's file no longer
 matches its own measurement, so the files must be regenerated and committed after any change to a block. `make signoff` runs the whole sign-off, and
 `.ci/run` does what CI does: it installs what it uses, builds the netlists, runs the tests and then
-`signoff run` on each configuration in `signoff/`, and prints its wall time and the CPU time of its simulations. Longer sweeps are make targets: `make mismatch` runs the injection offset's 30 mismatch samples at each corner (sign-off runs them at tt), `make offset-split` reruns ten of them with each block in turn kept out of the mismatch, `make charge` runs the PFD and pump's charge bench at each corner, and `make crossings` runs each block's shortest bench at the corner crossings.
+`signoff run` on each configuration in `signoff/`, and prints its wall time and the CPU time of its simulations. Longer sweeps are make targets: `make mismatch` runs the injection offset's 30 mismatch samples at each corner (sign-off runs them at tt), `make offset-split` reruns ten of them with each block in turn kept out of the mismatch, `make charge` runs the PFD and pump's charge bench at each corner, and `make crossings` runs each block's shortest bench at the corner crossings, and the tuning bench at tt, ss and ff crossed with both temperature ends and both supply ends.
 
 ### Run time of CI
 

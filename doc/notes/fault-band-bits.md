@@ -15,16 +15,14 @@ least 5%. With the fault the tail current falls from code 1 to code 2 and from c
 
 ## Bench figures
 
-`signoff sim signoff/sulma.toml v2i_gain --corner tt,ss,ff -j 1`, on this release and on a copy of it with
-the patch applied and the netlists rebuilt (`make netlists`).
+`signoff sim signoff/sulma.toml v2i_gain --corner tt,ss,ff -j 1`, on the band DAC of equal units and on a
+copy of it with the patch applied and the netlists rebuilt (`make netlists`).
 
 | corner | band_order without the fault | with the fault | tail current at codes 0 to 7 with the fault (mA) |
 |---|---|---|---|
-| tt | 15.72% | -15.16% | 0.512, 0.706, 0.599, 0.870, 1.015, 1.376, 1.184, 1.592 |
-| ss | 16.10% | -18.11% | 0.381, 0.543, 0.445, 0.692, 0.820, 1.129, 0.966, 1.311 |
-| ff | 11.63% | -13.09% | 0.687, 0.898, 0.804, 1.055, 1.207, 1.597, 1.388, 1.836 |
-
-The run with the fault took 23.9 s of CPU for the three corners and 0.7 s to rebuild the netlists.
+| tt | 14.05% | -14.95% | 0.477, 0.635, 0.557, 0.750, 0.863, 1.187, 1.009, 1.392 |
+| ss | 13.83% | -14.80% | 0.353, 0.467, 0.410, 0.550, 0.632, 0.866, 0.738, 1.014 |
+| ff | 14.05% | -14.94% | 0.653, 0.869, 0.762, 1.027, 1.181, 1.623, 1.381, 1.903 |
 
 ## With the model bench
 
