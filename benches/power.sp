@@ -23,7 +23,7 @@ power: supply power of each block of the loop core with the ring at 4 GHz
 .include serializer_input.sp
 
 * Band and preset that put the free ring at 4.0 GHz at tt; the ring_ghz row checks them
-.param band_bit0=0 band_bit1=0 band_bit2=1
+.param band_bit0=1 band_bit1=0 band_bit2=1
 
 * The core is wired exactly as spice/mdll_core.sp, but every block has supplies of its own so that
 * their currents can be read apart. This list must follow mdll_core.sp.
@@ -133,12 +133,12 @@ Vb0 b0 0 {vdd * band_bit0}
 Vb1 b1 0 {vdd * band_bit1}
 Vb2 b2 0 {vdd * band_bit2}
 Vc0 c0 0 {vdd}
-Vc1 c1 0 {vdd}
-Vc2 c2 0 {vdd}
-Vc3 c3 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 {vdd}
 Vc4 c4 0 {vdd}
-Vc5 c5 0 {vdd}
-Vc6 c6 0 0
+Vc5 c5 0 0
+Vc6 c6 0 {vdd}
 
 .csparam supply_cc = {vcc}
 .csparam supply_dd = {vdd}

@@ -34,16 +34,17 @@ was also run at four crossings (``sweeps/crossings.toml``):
      - -40 C
      - wcs resistors and capacitors, bcs HBT
 
-The benches are those of ``make crossings``. They were run once with ``make crossings`` on the netlists
-of commit 309c3a9 (schematic, ngspice, one run at a time on a machine shared with other runs). The edge
-gate changed after that run, so ``gate_latency`` was run again at each crossing on the netlists of this
-release. The select's skip latch also changed after that run, and ``select_window`` was not run again at
-the crossings. The closed loop, the model and the mismatch run were not run at the crossings.
+The benches are those of ``make crossings``, run with ``signoff sim sweeps/crossings.toml`` on the
+netlists of commit cb10586 (schematic, ngspice, six runs at a time on 8 cores). ``make crossings`` also
+runs the tuning bench at tt, ss and ff crossed with both temperature ends (-40 and 125 C) and both supply
+ends (1.14 V with 2.375 V, 1.26 V with 2.625 V), with ``signoff sim signoff/sulma.toml tuning --at``; two
+of those twelve are ss_cold and ff_hot_low, so the tuning bench was run there once. The v2i_settle bench,
+the closed loop, the model and the mismatch run are not in the sweep and were not run at the crossings.
 
 Results
 -------
 
-Every row not listed below is met at every crossing. A dash means met.
+Every row not listed below was met at every crossing where the bench ran to its end. A dash means met.
 
 .. list-table::
    :header-rows: 1
@@ -60,72 +61,137 @@ Every row not listed below is met at every crossing. A dash means met.
      - \-
      - \-
      - 1.612 V
-   * - mux_degeneration (band 0, 0.3 V)
+   * - mux_degeneration_cold (its -40 C applied to the crossing)
      - at least 0.2 V
-     - 0.158 V
      - \-
-     - 0.174 V
+     - \-
+     - 0.184 V
      - \-
    * - select_window rows
      - see ``signoff/sulma.toml``
+     - 13 rows missed
+     - 3 rows missed
      - \-
-     - \-
-     - \-
-     - no figure, run stopped after 30 minutes
-   * - pfd_swing
-     - at least 0.9 of vdd
-     - \-
-     - 0.881
-     - \-
-     - \-
+     - no figure, ngspice stopped at the first time point
    * - pump_match
      - at most 1%
-     - no figure, no operating point
+     - 1.40%
      - \-
      - 1.08%
      - \-
    * - pump_pulses, pump_wide_dn, pump_dummy_after_up and _dn
      - as at the corners
-     - no figure
+     - missed, as at the corners
      - missed, as at the corners
      - missed, as at the corners
      - missed, as at the corners
    * - pump_code_settle
      - at most 20 ns
-     - no figure
+     - 41.5 ns
      - 21.1 ns
      - 23.1 ns
      - \-
+   * - band_order (v2i_gain)
+     - at least 5%
+     - no figure, no operating point
+     - no figure, no operating point
+     - \-
+     - \-
 
-The edge gates differ by at most 0.63 ps (ss_cold) on the first run, and by 0.37, 0.10, 0.26 and
-0.15 ps at ss_cold, ff_hot_low, ss_fast_passives and ff_slow_passives on this release's netlists. The ``v2i_gain`` bench, which has
-no row, gives no operating point at ss_cold and ff_hot_low, the two crossings with 1.14 V and an extreme
-temperature. The ``stage_delay`` bench shows 0.071 V (ss_cold) to 0.096 V (ff_slow_passives) across
+The tuning bench's rows (range_low, range_high, band_overlap) were met in all fourteen runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices, temperature, vdd and vcc
+     - band 0 at 0.3 V
+     - band 7 at 0.9 V
+     - smallest overlap
+   * - tt, -40 C, 1.14 V, 2.375 V
+     - 1.913 GHz
+     - 5.877 GHz
+     - 10.69%
+   * - tt, -40 C, 1.26 V, 2.625 V
+     - 2.088 GHz
+     - 6.153 GHz
+     - 9.01%
+   * - tt, 125 C, 1.14 V, 2.375 V
+     - 1.679 GHz
+     - 4.991 GHz
+     - 8.79%
+   * - tt, 125 C, 1.26 V, 2.625 V
+     - 1.910 GHz
+     - 5.259 GHz
+     - 7.50%
+   * - ss, -40 C, 1.14 V, 2.375 V (ss_cold)
+     - 1.493 GHz
+     - 4.787 GHz
+     - 13.34%
+   * - ss, -40 C, 1.26 V, 2.625 V
+     - 1.645 GHz
+     - 5.019 GHz
+     - 11.14%
+   * - ss, 125 C, 1.26 V, 2.625 V
+     - 1.516 GHz
+     - 4.279 GHz
+     - 8.96%
+   * - ff, -40 C, 1.14 V, 2.375 V
+     - 2.493 GHz
+     - 7.378 GHz
+     - 8.02%
+   * - ff, 125 C, 1.14 V, 2.375 V (ff_hot_low)
+     - 2.167 GHz
+     - 6.225 GHz
+     - 6.77%
+   * - ff, 125 C, 1.26 V, 2.625 V
+     - 2.454 GHz
+     - 6.564 GHz
+     - 5.76%
+   * - ss_fast_passives
+     - 1.741 GHz
+     - 5.174 GHz
+     - 9.30%
+   * - ff_slow_passives
+     - 1.948 GHz
+     - 5.942 GHz
+     - 9.57%
+
+The other two of the twelve are the ss and ff corners themselves (10.60% and 6.71%).
+
+The edge gates differ by 0.64, 0.15, 0.41 and 0.25 ps at ss_cold, ff_hot_low, ss_fast_passives and
+ff_slow_passives. The ``stage_delay`` bench shows 0.065 V (ss_cold) to 0.094 V (ff_slow_passives) across
 a stage tail's emitter resistor in band 0 at 0.3 V, which is the ``stage_degeneration`` item at every
 corner too.
 
 What the crossings found
 ------------------------
 
-The mux tail's degeneration in band 0 at 0.3 V is short at both slow crossings, as it is at ss. It is
-the same item as the ss row in ``signoff/pending``.
+The bands overlapped by only 2.14% and 1.23% with ff devices at 125 C in the band DAC of eight widths,
+whose ratios moved with temperature. With the DAC of equal units every crossing holds at least 5.76%
+(doc/notes/v2i-band-steps-hot.md), and the sign-off holds the two hot ff cases as rows.
 
-At ss_cold neither ``pump_match`` nor ``v2i_gain`` reaches an operating point, and ``v2i_gain`` fails
-the same way at ff_hot_low. In every one of these runs ngspice stops in the bias cell's Q1, the device
-where the loop bench at ff stops too (doc/notes/bias-cold-time-step.md). The fix tried for it was
-withdrawn, so these crossings stay open in ``signoff/pending`` under ``crossing_bias_q1``.
+The mux tail's emitter drop, held at 0.2 V at ss and at ss with -40 C, is 0.184 V with ss devices, fast
+passives and slow HBT at -40 C. It is listed as ``crossing_mux_degeneration``.
 
-At ff_hot_low the PFD's outputs reach 0.881 of vdd, short of 0.9. We have not looked for the cause yet.
-This is listed as ``crossing_pfd_swing``.
+The select misses 13 of its rows at ss_cold: at 4 GHz sel falls 248 ps after the later gate's edge and
+123 ps after the ring's fall, the parked select does not stretch and its backstop comes after 338 ps
+instead of 1483 to 2500 ps, no missed window is raised in a park, and the late reference is not
+injected. At ff_hot_low sel falls 36.9 ps after a late reference at 3 GHz, against at least 41.7 ps, and
+the late reference is not injected. At ff_slow_passives ngspice stops at the first time point in the
+bias cell's Q1. The causes have not been looked for. These are listed as ``crossing_select``.
+
+``v2i_gain`` reaches no operating point at ss_cold and ff_hot_low, the two crossings with 1.14 V and an
+extreme temperature, and ``select_window`` none at ff_slow_passives. Each of these runs stops in the bias
+cell's Q1, the device where the loop bench at ff stopped too (doc/notes/bias-cold-time-step.md). The fix
+tried for it was withdrawn, so these crossings stay open in ``signoff/pending`` under
+``crossing_bias_q1``. ``pump_match``, which reached no operating point at ss_cold in an earlier run, now
+runs there.
 
 The pump misses more of its rows at the crossings than at the corners. Its up and down currents differ
-by 1.08% at ss_fast_passives (0.98% at ss), and its code settles in 21 to 23 ns at the hot crossings.
-These are listed as ``crossing_pump``.
+by 1.40% at ss_cold and 1.08% at ss_fast_passives, and its code settles in 21 to 41 ns at ss_cold and
+the hot crossings. These are listed as ``crossing_pump``.
 
 The bias cell's largest collector-emitter voltage is 1.612 V at ff_slow_passives, against 1.6 V. With
 the wcs resistors its unit current is 85 uA, against 126 uA at ff, so the series collector resistors
 (doc/notes/bias-cold-floating-nodes.md) drop less at the high vcc. This is listed as
 ``crossing_bias_vce``.
-
-``select_window`` at ff_slow_passives had not finished after 30 minutes, with six other runs on the
-machine. It was not run again, and its rows stay open as ``crossing_select``.

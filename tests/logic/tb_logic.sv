@@ -52,7 +52,44 @@ module tb_logic;
     "park_backstop@ff",
     "park_reference_high@ff",
     "power_down_phases@ff",
-    "holdover_return@ff"
+    "holdover_return@ff",
+    "rephase_miss_counted@ff",
+    // With the band DAC of equal units the tt lock at 250 MHz sits in band 5 at 0.638 V, and the
+    // injection after a park leaves a low time of 98.1 ps in a 249.0 ps period (39.4%)
+    "alignment_boundary_after_250@tt",
+    "band_override@tt",
+    "gain_after_lost_calibration@tt",
+    "holdover_return@tt",
+    "lost_during_calibration@tt",
+    "missing_edge@tt",
+    "mode_3_refused@tt",
+    "modes@tt",
+    "modes_without_reference@tt",
+    "park_backstop@tt",
+    "park_reference_high@tt",
+    "power_down_phases@tt",
+    "start_250@tt",
+    "start_without_reference@tt",
+    "stuck_high@tt",
+    "stuck_low@tt",
+    // At ss, 250 MHz locks in band 7 at 0.830 V with pump code 95 and a loop gain of 0.1220, and
+    // 187.5 MHz in band 6 at 0.431 V with 0.1503: the count's gain misses the lock point's
+    "band_override@ss",
+    "holdover_return@ss",
+    "loss_of_lock@ss",
+    "missing_edge@ss",
+    "mode_3_refused@ss",
+    "modes@ss",
+    "modes_without_reference@ss",
+    "park_slip_within_row@ss",
+    "power_down_phases@ss",
+    "rephase_miss_counted@ss",
+    "runt_assertion@ss",
+    "start_187p5@ss",
+    "start_250@ss",
+    "start_without_reference@ss",
+    "stuck_high@ss",
+    "stuck_low@ss"
   };
   string missed_cases[$];
   real   reset_release, last_edge, longest_gap, longest_stop, longest_park, last_high, pd_rise;

@@ -75,7 +75,7 @@ Every figure below is from the schematic (no layout is drawn yet), simulated in 
 models, or from the real-number model where the table says so. Unless a row names another run, the
 figures come from `.ci/run` on a clean clone of commit 4214c8c with an empty HOME, which runs
 `signoff run signoff/sulma.toml`. The plots come from the run of a307c1a, before the re-phase on a running
-ring. The commits after 4214c8c change documents and pending texts only. The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and HBT) and
+ring. The band DAC of the v2i was rebuilt from equal units after 4214c8c (`doc/notes/v2i-band-steps-hot.md`). The Blocks table's tuning, v2i and mux rows come from CI's clean-clone run of cb10586, the first on the new DAC (described under Run time of CI), the logic bench's listed misses from `signoff sim ... logic` after it, and the other figures below are still those of 4214c8c. The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and HBT) and
 ff (1.26 V, 2.625 V, -40 C, fast passives and HBT). The specification's limits are in
 `signoff/sulma.limits.toml`, and the project's own rows in `signoff/sulma.toml`. `doc/crossings.rst` has
 the blocks at the crossings of these corners.
@@ -160,7 +160,7 @@ peaks near half the reference frequency. Designing the carry out of the line is 
 | bench | figure | result |
 |---|---|---|
 | `logic` (Icarus, the logic around the model on the tt, ss and ff files) | failures, cases | 0 failures in 84 cases |
-| `logic` | listed misses | 23 (1 at tt, 1 at ss, 21 at ff) |
+| `logic` | listed misses | 55 (17 at tt, 17 at ss, 21 at ff; `signoff sim ... logic` on the band DAC of equal units) |
 | `logic` (Icarus reset test) | outputs unknown after reset | 0 |
 
 The cases are start-up and lock at both reference ends, start-up without a reference, a forced band, a
@@ -178,7 +178,7 @@ preset code's voltage once the preset DAC has settled. Every case runs on each c
 whose first lap after a park runs slow by the line's measured park slip (43.0, 22.0 and 73.6 ps). With that
 slip the injection after a park cuts a runt at ff in 20 of the 28 cases and in loss_of_lock at tt; these,
 the loop gain after a lost calibration at ss (0.1333) and the loop gain at ff and 187.5 MHz (0.1280) are
-listed misses, printed by name and open in `signoff/pending` (`doc/notes/logic-park-slip.md`). Three
+listed misses, printed by name and open in `signoff/pending` (`doc/notes/logic-park-slip.md`). On the parameter files of the band DAC of equal units 33 more cases are listed misses: 16 at tt, where the injection after a park leaves a low time of 39.4% of the period, 16 at ss, where the count sets a loop gain of 0.1220 at 250 MHz and 0.1503 at 187.5 MHz, and one at ff (`logic_band_dac`). Three
 planted logic faults (a skipped injection counted as taken, the line opened in forced holdover, and the
 preset switch without the missed-window hold) are each caught by the bench.
 
@@ -365,6 +365,8 @@ matches its own measurement, so the files must be regenerated and committed afte
 `signoff run` on each configuration in `signoff/`, and prints its wall time and the CPU time of its simulations. Longer sweeps are make targets: `make mismatch` runs the injection offset's 30 mismatch samples at each corner (sign-off runs them at tt), `make offset-split` reruns ten of them with each block in turn kept out of the mismatch, `make charge` runs the PFD and pump's charge bench at each corner, and `make crossings` runs each block's shortest bench at the corner crossings, and the tuning bench at tt, ss and ff crossed with both temperature ends and both supply ends.
 
 ### Run time of CI
+
+`.ci/run` on a clean clone of cb10586, the band DAC of equal units, printed a wall time of 92.8 minutes and 655.0 CPU-minutes on 8 cores with a load near 12, and ended SIGNOFF FAIL on logic_bench (34 failures, now listed misses, `logic_band_dac` in `signoff/pending`) and on power_blocks and power_ring (the power bench held a band that no longer reaches 4 GHz at its preset; it now holds band 5). Every bench folder's span in that run was about twice the figure below, pfd_charge and select_window too, whose circuits did not change; the loop at ff and 187.5 MHz ran 49.2 minutes to its end. CI has not been run again since those changes.
 
 `.ci/run` on a clean clone of 4214c8c printed a wall time of 39.4 minutes and 280.5 CPU-minutes summed over
 its simulations on 8 cores, against an aim of 45 minutes and 180 CPU-minutes (`ci_time` in

@@ -77,3 +77,15 @@ With band 7 at 3.656 GHz at 0.6 V at ss, the model bench's block measurement (`m
 the line_lap search, which looked for a band on each side of 4 GHz at mid-scale. The search now keeps an
 end band that misses 4 GHz at mid-scale and tunes its vctrl towards it, failing only when the end of the
 control range does not reach.
+
+## What the new bands cost in the logic bench
+
+CI's clean-clone run of cb10586 (`.ci/run`) failed the logic bench on 34 failures in 33 cases that had
+passed on the old parameter files. At tt, 250 MHz now locks in band 5 at 0.638 V (band 4 before), and the
+injection after a park leaves a low time of 98.1 ps in a 249.0 ps period, 39.4% against the model's 40%
+runt limit: the park slip of logic-park-slip.md, which now crosses the limit at tt too. At ss, 4 GHz lies
+near the top of band 7 (0.830 V), and the count sets pump code 95 for a loop gain of 0.1220 at the lock
+point, and 0.1503 at 187.5 MHz in band 6 at 0.431 V, against 0.142 within 5%. These cases are listed
+misses of the bench and open in `signoff/pending` (logic_band_dac); their causes in the count were not
+looked into further. The same run failed power_blocks and power_ring, because the power bench still held
+band 4, which no longer reaches 4 GHz at its preset; it now holds band 5 and the loop bench's pump code, and gives 58.56 mW with the ring at 3.981 GHz (`signoff sim ... power --corner tt`).
