@@ -86,6 +86,9 @@ injection after a park leaves a low time of 98.1 ps in a 249.0 ps period, 39.4% 
 runt limit: the park slip of logic-park-slip.md, which now crosses the limit at tt too. At ss, 4 GHz lies
 near the top of band 7 (0.830 V), and the count sets pump code 95 for a loop gain of 0.1220 at the lock
 point, and 0.1503 at 187.5 MHz in band 6 at 0.431 V, against 0.142 within 5%. These cases are listed
-misses of the bench and open in `signoff/pending` (logic_band_dac); their causes in the count were not
-looked into further. The same run failed power_blocks and power_ring, because the power bench still held
+misses of the bench and open in `signoff/pending` (logic_band_dac). In the ss parameter file band 7
+rises 1.44 GHz/V from 0.7 to 0.8 V and 1.19 GHz/V from 0.8 to 0.9 V, so the count, pumped down from the
+preset near 0.84 V, reads a steeper ring than the lock point at 0.83 V has; more range at ss (attempt 3)
+would move 4 GHz off that bend, but it cost mux_tail_headroom_cold. The tt runts were not looked into
+further than the low time. The same run failed power_blocks and power_ring, because the power bench still held
 band 4, which no longer reaches 4 GHz at its preset; it now holds band 5 and the loop bench's pump code, and gives 58.56 mW with the ring at 3.981 GHz (`signoff sim ... power --corner tt`).
