@@ -53,9 +53,11 @@ logic:
 CROSSING_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
 CROSSING_BENCHES := bias_op cmos2cml_edge stage_delay mux_delay v2i_gain select_window gate_latency div2_range \
 	cml2cmos_pulse tspc_count pfd_reset pump_match buffer_swing tuning
-# The band overlap at each of tt, ss and ff crossed with both temperature ends and both supply ends
-BAND_TEMPS := -40 125
-BAND_SUPPLIES := 1.14,2.375 1.26,2.625
+# The tuning bench at tt, ss and ff crossed with both temperature ends and both supply ends (devices, C, vdd,
+# vcc); ss at 125 C and ff at -40 C with their own supplies are the sign-off corners, and ss at -40 C and ff
+# at 125 C with the low supplies are ss_cold and ff_hot_low above
+BAND_CROSSINGS := tt,-40,1.14,2.375 tt,-40,1.26,2.625 tt,125,1.14,2.375 tt,125,1.26,2.625 \
+	ss,-40,1.26,2.625 ss,125,1.26,2.625 ff,-40,1.14,2.375 ff,125,1.26,2.625
 
 # The injection offset's 30 samples at every corner (sign-off runs them at tt only), and over ten samples at
 # tt with each block in turn kept out of the kit's mismatch. Both go on past a run that misses the row, which
@@ -86,11 +88,11 @@ crossings: netlists
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim sweeps/crossings.toml $$bench --corner $$corner --out build/signoff/crossings/$$corner/$$bench; \
 	done; done
-	for corner in tt ss ff; do for temp in $(BAND_TEMPS); do for supply in $(BAND_SUPPLIES); do \
-		vdd=$${supply%,*}; vcc=$${supply#*,}; \
-		signoff sim $(CONFIG) tuning --corner $$corner --at temp=$$temp --at vdd=$$vdd --at vcc=$$vcc \
-			--out build/signoff/crossings/$$corner/tuning_$${temp}C_$$vdd; \
-	done; done; done
+	for crossing in $(BAND_CROSSINGS); do \
+		set -- $$(echo $$crossing | tr , ' '); \
+		signoff sim $(CONFIG) tuning --corner $$1 --at temp=$$2 --at vdd=$$3 --at vcc=$$4 \
+			--out build/signoff/crossings/$$1/tuning_$${2}C_$$3; \
+	done
 
 tuning: netlists
 	signoff sim $(CONFIG) tuning --corner tt

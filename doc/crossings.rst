@@ -37,8 +37,10 @@ was also run at four crossings (``sweeps/crossings.toml``):
 The benches are those of ``make crossings``, run with ``signoff sim sweeps/crossings.toml`` on the
 netlists of commit cb10586 (schematic, ngspice, six runs at a time on 8 cores). ``make crossings`` also
 runs the tuning bench at tt, ss and ff crossed with both temperature ends (-40 and 125 C) and both supply
-ends (1.14 V with 2.375 V, 1.26 V with 2.625 V), with ``signoff sim signoff/sulma.toml tuning --at``; two
-of those twelve are ss_cold and ff_hot_low, so the tuning bench was run there once. The v2i_settle bench,
+ends (1.14 V with 2.375 V, 1.26 V with 2.625 V), with ``signoff sim signoff/sulma.toml tuning --at``,
+leaving out four of those twelve that are ss_cold, ff_hot_low and the ss and ff corners. For this release
+the twelve were run with those commands, ss_cold and ff_hot_low among them, and the tuning bench ran at
+ss_fast_passives and ff_slow_passives through ``sweeps/crossings.toml``. The v2i_settle bench,
 the closed loop, the model and the mismatch run are not in the sweep and were not run at the crossings.
 
 Results
