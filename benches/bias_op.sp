@@ -14,7 +14,7 @@ Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Vccl vccl 0 {vcc}
 Vddl vddl 0 {vdd}
 
-Xbias vbn vlow ipump iv2i vcc vdd 0 bias
+Xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 
 * 40 units on vbn
 Vunits vccl units 0

@@ -16,7 +16,7 @@ Vccb vccb 0 {vcc}
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 
-Xbias vbn vlow ipump iv2i vcc vdd 0 bias
+Xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 * receiving diodes on the sinks
 XMpump ipump ipump vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
 XMv2i iv2i iv2i vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1

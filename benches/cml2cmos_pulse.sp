@@ -17,7 +17,7 @@ vcc_bench vcc 0 {vcc}
 vdd_bench vdd 0 {vdd}
 
 * bias cell, its pump and v2i currents into diode loads
-xbias vbn vlow ipump iv2i vcc vdd 0 bias
+xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 xbias_pump ipump ipump vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 xbias_v2i iv2i iv2i vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 

@@ -15,7 +15,7 @@ vcc_bench vcc 0 {vcc}
 vdd_bench vdd 0 {vdd}
 
 * bias cell, its pump and v2i currents into diode loads
-xbias vbn vlow ipump iv2i vcc vdd 0 bias
+xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 xbias_pump ipump ipump vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 xbias_v2i iv2i iv2i vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 
@@ -29,11 +29,11 @@ rslow slow_src in_slow 100
 venable enable_src 0 pwl(0 {vdd} 14n {vdd} 14.05n 0)
 renable enable_src en 100
 
-xdut in en out_p out_n vbn vcc_dut vdd_dut 0 cmos2cml
+xdut in en out_p out_n vbn 0 vcc_dut vdd_dut 0 cmos2cml
 vcc_static vcc_static 0 {vcc}
 vdd_static vdd_static 0 {vdd}
-xstatic in en static_p static_n vbn vcc_static vdd_static 0 cmos2cml_static
-xslow in_slow en slow_p slow_n vbn vcc vdd 0 cmos2cml
+xstatic in en static_p static_n vbn 0 vcc_static vdd_static 0 cmos2cml_static
+xslow in_slow en slow_p slow_n vbn 0 vcc vdd 0 cmos2cml
 
 * load: 10 fF of wire, a follower pair at 300 uA each and a ring-stage input pair (Nx=2, 1.2 mA)
 xwire_p out_p 0 cap_cmim w=2.5u l=2.5u m=1

@@ -18,7 +18,7 @@ vcc_ref vcc_ref 0 {vcc}
 vcc_ring vcc_ring 0 {vcc}
 
 * bias cell, its current outputs into diode-connected PMOS
-xbias vbn vlow ipump iv2i vcc vdd 0 bias
+xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 xpump_load ipump ipump vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 xv2i_load iv2i iv2i vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 

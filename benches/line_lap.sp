@@ -6,14 +6,14 @@
 
 Vvcc vcc 0 @VCC@
 Vvdd vdd 0 @VDD@
-Xbias vbn vlow ipump iv2i vcc vdd 0 bias
+Xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 XMpump ipump ipump vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 
 * pump idle: vctrl held on its capacitor through 10 kOhm
 Vvctrl vctrl_source 0 @VCTRL@
 Rvctrl vctrl_source vctrl 10k
 Xcap vctrl 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
-Xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd 0 v2i
+Xv2i vctrl b0 b1 b2 vtn vld iv2i 0 vcc vdd 0 v2i
 Vb0 b0_source 0 @B0@
 Vb1 b1_source 0 @B1@
 Vb2 b2_source 0 @B2@

@@ -30,6 +30,9 @@ Rmask mask_source mask 1k
 Ralign align_source align 1k
 Rpark park_source park 1k
 
+* the core stays powered: pd low
+Vpd pd 0 0
+
 * preset DAC code and static codes
 Vp0 p0_source 0 @P0@
 Rp0 p0_source p0 1k
@@ -52,7 +55,7 @@ Vc4 c4 0 @C4@
 Vc5 c5 0 @C5@
 Vc6 c6 0 @C6@
 
-Xcore ref ref_en open align park pfd_rst mask hold pre_en p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
+Xcore ref ref_en open align park pfd_rst mask hold pre_en pd p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
 + out_p out_n clk16 missed vctrl vcc vdd 0 mdll_core
 * the serializer's input stage has a supply of its own, so the power figure is the IP's alone
 Xserializer out_p out_n vcc_load 0 serializer_input

@@ -6,9 +6,9 @@
 
 Vvcc vcc 0 @VCC@
 Vvdd vdd 0 @VDD@
-Xbias vbn vlow ipump iv2i vcc vdd 0 bias
+Xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 XMpump ipump ipump vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
-Xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd 0 v2i
+Xv2i vctrl b0 b1 b2 vtn vld iv2i 0 vcc vdd 0 v2i
 Vvctrl vctrl_source 0 PWL(@VCTRL@)
 Rvctrl vctrl_source vctrl 10k
 

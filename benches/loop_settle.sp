@@ -4,14 +4,14 @@
 
 Vvcc vcc 0 @VCC@
 Vvdd vdd 0 @VDD@
-Xbias vbn vlow ipump iv2i vcc vdd 0 bias
+Xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 Rv2i vdd iv2i 10k
 
 * reference, as in the closed-loop deck, into its converter
 Vref ref_source 0 PULSE(0 @VDD@ @REF_DELAY@ 50p 50p @REF_HIGH@ @REF_PERIOD@)
 Rref ref_source ref 100
 Vref_en ref_en 0 @VDD@
-Xrefline ref ref_en ref_p ref_n vbn vcc vdd 0 cmos2cml
+Xrefline ref ref_en ref_p ref_n vbn 0 vcc vdd 0 cmos2cml
 Cwire_ref_p ref_p 0 20f
 Cwire_ref_n ref_n 0 20f
 

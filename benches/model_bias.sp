@@ -1,4 +1,5 @@
-* SULMA model parameters: bias and v2i replica settling from the supply ramp, at both ends of the tuning range
+* SULMA model parameters: bias and v2i replica settling from the supply ramp and from power-down, at both
+* ends of the tuning range
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/delay_line.sp
@@ -7,11 +8,12 @@
 Vvcc vcc 0 PWL(0 0 5n @VCC@)
 Vvdd vdd 0 PWL(0 0 5n @VDD@)
 
-* one copy of the bias, v2i and static line for each case, band 0 at 0.3 V and band 7 at 0.9 V
-.subckt settle_case vctrl b0 b1 b2 vcc vdd vss
-Xbias vbn vlow ipump iv2i vcc vdd vss bias
+* one copy of the bias, v2i and static line for each case, band 0 at 0.3 V and band 7 at 0.9 V, each
+* once powered up with pd low and once in power-down until pd falls
+.subckt settle_case vctrl b0 b1 b2 pd vcc vdd vss
+Xbias vbn vlow ipump iv2i pd vcc vdd vss bias
 XMpump ipump ipump vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-Xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd vss v2i
+Xv2i vctrl b0 b1 b2 vtn vld iv2i pd vcc vdd vss v2i
 Ccontrol vctrl vss 2p
 Rref_p vcc_low ref_p 100
 Rref_n vcc ref_n 100
@@ -31,16 +33,20 @@ Vhigh_control high_control 0 PWL(0 0 5n 0.9)
 Rlow_control low_control control_low 100
 Rhigh_control high_control control_high 100
 Rhigh_bit high_bit vdd 1k
-Xlow control_low 0 0 0 vcc vdd 0 settle_case
-Xhigh control_high high_bit high_bit high_bit vcc vdd 0 settle_case
+Vpd pd_source 0 PWL(0 0 5n @VDD@ @PD_FALL@ @VDD@ @PD_FALL_END@ 0)
+Rpd pd_source pd 1k
+Xlow control_low 0 0 0 0 vcc vdd 0 settle_case
+Xhigh control_high high_bit high_bit high_bit 0 vcc vdd 0 settle_case
+Xlow_pd control_low 0 0 0 pd vcc vdd 0 settle_case
+Xhigh_pd control_high high_bit high_bit high_bit pd vcc vdd 0 settle_case
 
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 option reltol=1e-5
-save v(xlow.xv2i.vrep) v(xlow.xv2i.vref) v(xhigh.xv2i.vrep) v(xhigh.xv2i.vref)
+save v(xlow.xv2i.vrep) v(xlow.xv2i.vref) v(xhigh.xv2i.vrep) v(xhigh.xv2i.vref) v(xlow_pd.xv2i.vrep) v(xlow_pd.xv2i.vref) v(xhigh_pd.xv2i.vrep) v(xhigh_pd.xv2i.vref)
 tran 50p @STOP@ 0 50p
-wrdata @TABLE@ v(xlow.xv2i.vrep) v(xlow.xv2i.vref) v(xhigh.xv2i.vrep) v(xhigh.xv2i.vref)
+wrdata @TABLE@ v(xlow.xv2i.vrep) v(xlow.xv2i.vref) v(xhigh.xv2i.vrep) v(xhigh.xv2i.vref) v(xlow_pd.xv2i.vrep) v(xlow_pd.xv2i.vref) v(xhigh_pd.xv2i.vrep) v(xhigh_pd.xv2i.vref)
 .endc
 .end

@@ -6,7 +6,7 @@
 
 Vvcc vcc 0 @VCC@
 Vvdd vdd 0 @VDD@
-Xbias vbn vlow ipump iv2i vcc vdd 0 bias
+Xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 XMpump ipump ipump vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 XMv2i iv2i iv2i vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 
@@ -28,8 +28,8 @@ Xdiv1 tap_p tap_n open_p open_n d1_p d1_n vbn vcc 0 cml_div2
 Xdiv2 d1_p d1_n open_p open_n d2_p d2_n vbn vcc 0 cml_div2
 Xtocount d2_n d2_p ck4 vbn vcc vdd 0 cml2cmos
 Xcount ck4 open 0 0 tc clr clk16 vdd 0 tspc_div4
-Xtc tc vdd tc_p tc_n vbn vcc vdd 0 cmos2cml
-Xclr clr vdd clr_p clr_n vbn vcc vdd 0 cmos2cml
+Xtc tc vdd tc_p tc_n vbn 0 vcc vdd 0 cmos2cml
+Xclr clr vdd clr_p clr_n vbn 0 vcc vdd 0 cmos2cml
 XCd1_p d1_p 0 cap_cmim w=1.8u l=1.8u m=1
 XCd1_n d1_n 0 cap_cmim w=1.8u l=1.8u m=1
 XCd2_p d2_p 0 cap_cmim w=1.8u l=1.8u m=1

@@ -6,7 +6,7 @@
 
 Vvcc vcc 0 @VCC@
 Vvdd vdd 0 @VDD@
-Xbias vbn vlow ipump iv2i vcc vdd 0 bias
+Xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 XMpump ipump ipump vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
 * injection multiplexer: ring path with select low, reference path with select high, at band 2 and 0.6 V
@@ -15,7 +15,7 @@ Rcontrol control_source vctrl 10k
 Rb0 b0 0 1k
 Rb1 b1 vdd 1k
 Rb2 b2 0 1k
-Xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd 0 v2i
+Xv2i vctrl b0 b1 b2 vtn vld iv2i 0 vcc vdd 0 v2i
 Vclock_p clock_source_p 0 PULSE({low} {high} 200p {edge} {edge} 475p 1n)
 Vclock_n clock_source_n 0 PULSE({high} {low} 200p {edge} {edge} 475p 1n)
 Rclock_p clock_source_p clock_p 100

@@ -28,7 +28,7 @@ XCclate late 0 cap_cmim w=2u l=2u
 
 * pump at the code of the static measurement into the loop capacitor, held by a source through 1 Ohm; the
 * source's charge over a cycle is the net charge
-Xbias vbn vlow ipump iv2i vcc vdd_pump 0 bias
+Xbias vbn vlow ipump iv2i 0 vcc vdd_pump 0 bias
 XMv2i iv2i iv2i vdd_pump vdd_pump sg13_lv_pmos w=4u l=1u ng=1 m=8
 Xpump up upb dn dnb hold pre_en preset c0 c1 c2 c3 c4 c5 c6 ipump vctrl vdd_pump 0 charge_pump
 XCloop vctrl 0 cap_cmim w=36.5u l=36.5u m=1

@@ -7,7 +7,7 @@ Vvdd vdd 0 @VDD@
 Vpump vdd_pump 0 @VDD@
 
 * bias cell sinks the pump's 20 uA reference; the v2i reference diode loads iv2i
-Xbias vbn vlow ipump iv2i vcc vdd 0 bias
+Xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 XMv2i iv2i iv2i vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 
 * control voltage forced, its source current is the pump's output

@@ -6,7 +6,7 @@
 
 Vvcc vcc 0 @VCC@
 Vvdd vdd 0 @VDD@
-Xbias vbn vlow ipump iv2i vcc vdd 0 bias
+Xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 XMpump ipump ipump vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 XMv2i iv2i iv2i vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 
@@ -31,7 +31,7 @@ Rsdiv_n sdiv_source_n sdiv_n 250
 Vstc stc_source 0 PULSE(0 @VDD@ 3.45n 30p 30p {4 * period - 30p} {16 * period})
 Rstc stc_source stc 100
 Rstc_enable vdd stc_enable 1k
-Xstc stc stc_enable stc_p stc_n vbn vcc vdd 0 cmos2cml
+Xstc stc stc_enable stc_p stc_n vbn 0 vcc vdd 0 cmos2cml
 Vsref_p sref_source_p 0 PWL(0 {low} 4.75n {low} 4.775n {high} 6.75n {high} 6.775n {low} 8.75n {low} 8.775n {high})
 Vsref_n sref_source_n 0 PWL(0 {high} 4.75n {high} 4.775n {low} 6.75n {low} 6.775n {high} 8.75n {high} 8.775n {low})
 Rsref_p sref_source_p sref_p 250

@@ -32,6 +32,10 @@ Vhold hold_source 0 @VDD@
 Vpre_en pre_en_source 0 @VDD@
 Rhold hold_source hold 1k
 Rpre_en pre_en_source pre_en 1k
+
+* pd stays low: the power-down scenarios leave the tails on and return at once, so that the run stays short;
+* the power_down bench takes the tails off and back through the bias settle
+Vpd pd 0 0
 Vp0 p0_source 0 @P0@
 Rp0 p0_source p0 1k
 Vp1 p1_source 0 @P1@
@@ -55,7 +59,7 @@ Vc4 c4 0 0
 Vc5 c5 0 0
 Vc6 c6 0 0
 
-Xcore ref ref_en open align park pfd_rst mask hold pre_en p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
+Xcore ref ref_en open align park pfd_rst mask hold pre_en pd p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
 + out_p out_n clk16 missed vctrl vcc vdd 0 mdll_core
 Xserializer out_p out_n vcc_load 0 serializer_input
 Vvcc_load vcc_load 0 @VCC@

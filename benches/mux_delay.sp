@@ -41,7 +41,7 @@ cwire_out_n out_n vss 20f
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-xbias vbn vlow ipump iv2i vcc vdd 0 bias
+xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 * stands in for the charge pump reference diode
 xpump_load ipump ipump vdd vdd sg13_lv_pmos w=4u l=1u
 
@@ -54,7 +54,7 @@ vbit2 bit2_source 0 0
 rbit0 bit0_source b0 1k
 rbit1 bit1_source b1 1k
 rbit2 bit2_source b2 1k
-xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd 0 v2i
+xv2i vctrl b0 b1 b2 vtn vld iv2i 0 vcc vdd 0 v2i
 
 * 1 GHz level-1 clock with 25 ps edges, and static levels
 vclock_p clock_p_source 0 pulse({vcc-0.3} {vcc} 200p 25p 25p 475p 1n)
@@ -85,9 +85,9 @@ xstage_next stage_out_p stage_out_n vtn vld vbn vcc 0 next
 
 * free ring that finds the bands in use
 * It has a bias and v2i of its own, so the tails above keep the vtn they had without it.
-xbias_ring vbn_ring vlow_ring ipump_ring iv2i_ring vcc vdd 0 bias
+xbias_ring vbn_ring vlow_ring ipump_ring iv2i_ring 0 vcc vdd 0 bias
 xpump_load_ring ipump_ring ipump_ring vdd vdd sg13_lv_pmos w=4u l=1u
-xv2i_ring vctrl b0 b1 b2 vtn_ring vld_ring iv2i_ring vcc vdd 0 v2i
+xv2i_ring vctrl b0 b1 b2 vtn_ring vld_ring iv2i_ring 0 vcc vdd 0 v2i
 vstart_p start_p_source 0 pwl(0 {vcc-0.3} 50p {vcc-0.3} 75p {vcc})
 vstart_n start_n_source 0 pwl(0 {vcc} 50p {vcc} 75p {vcc-0.3})
 vhand_p hand_p_source 0 pwl(0 {vcc} 150p {vcc} 175p {vcc-0.3})

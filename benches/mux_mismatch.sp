@@ -7,7 +7,7 @@ Vvcc vcc 0 @VCC@
 Vvdd vdd 0 @VDD@
 
 * bias, with the rest of the core's tails on vbn (about 112 units)
-Xbias vbn vlow ipump iv2i vcc vdd 0 bias
+Xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 Xtails1 vcc vbn tails_e1 0 npn13G2 Nx=10
 Xtails1_r tails_e1 0 0 rppd w=1e-6 l=9.3e-6 m=10 b=0
 Xtails2 vcc vbn tails_e2 0 npn13G2 Nx=10
@@ -38,7 +38,7 @@ Vforce force 0 @VCTRL@
 Rforce force vctrl 10k
 Xcap vctrl 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 Vsense pump_out vctrl 0
-Xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd 0 v2i
+Xv2i vctrl b0 b1 b2 vtn vld iv2i 0 vcc vdd 0 v2i
 Vb0 b0 0 @B0@
 Vb1 b1 0 @B1@
 Vb2 b2 0 @B2@

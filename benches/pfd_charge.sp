@@ -89,7 +89,7 @@ vclear clear_src 0 pwl(0 {vdd} 6n {vdd} 6.05n 0)
 
 * code 32: at 0.3, 0.6 and 0.9 V, two converters, the pfd and the pump into vctrl on 20 pF,
 * with the charge sensed in vmeter
-xbias_32_3 vbn_32_3 vlow_32_3 ipump_32_3 iv2i_32_3 vcc vdd 0 bias
+xbias_32_3 vbn_32_3 vlow_32_3 ipump_32_3 iv2i_32_3 0 vcc vdd 0 bias
 xiv2i_32_3 iv2i_32_3 iv2i_32_3 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 rref_p_32_3 ref_src_p ref_p_32_3 250
 rref_n_32_3 ref_src_n ref_n_32_3 250
@@ -115,7 +115,7 @@ xpump_32_3 up_32_3 upb_32_3 dn_32_3 dnb_32_3 hold_32_3 pre_en_32_3 preset_32_3 c
 vmeter_32_3 vctrl_32_3 cint_32_3 0
 xcint_32_3 cint_32_3 0 cap_cmim w=115u l=115u m=1
 rforce_32_3 force_3 cint_32_3 20k
-xbias_32_6 vbn_32_6 vlow_32_6 ipump_32_6 iv2i_32_6 vcc vdd 0 bias
+xbias_32_6 vbn_32_6 vlow_32_6 ipump_32_6 iv2i_32_6 0 vcc vdd 0 bias
 xiv2i_32_6 iv2i_32_6 iv2i_32_6 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 rref_p_32_6 ref_src_p ref_p_32_6 250
 rref_n_32_6 ref_src_n ref_n_32_6 250
@@ -141,7 +141,7 @@ xpump_32_6 up_32_6 upb_32_6 dn_32_6 dnb_32_6 hold_32_6 pre_en_32_6 preset_32_6 c
 vmeter_32_6 vctrl_32_6 cint_32_6 0
 xcint_32_6 cint_32_6 0 cap_cmim w=115u l=115u m=1
 rforce_32_6 force_6 cint_32_6 20k
-xbias_32_9 vbn_32_9 vlow_32_9 ipump_32_9 iv2i_32_9 vcc vdd 0 bias
+xbias_32_9 vbn_32_9 vlow_32_9 ipump_32_9 iv2i_32_9 0 vcc vdd 0 bias
 xiv2i_32_9 iv2i_32_9 iv2i_32_9 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 rref_p_32_9 ref_src_p ref_p_32_9 250
 rref_n_32_9 ref_src_n ref_n_32_9 250
@@ -168,18 +168,18 @@ vmeter_32_9 vctrl_32_9 cint_32_9 0
 xcint_32_9 cint_32_9 0 cap_cmim w=115u l=115u m=1
 rforce_32_9 force_9 cint_32_9 20k
 * static up and dn currents of code 32 at 0.6 V, each pump on a bias cell of its own
-xbias_up_32 vbn_up_32 vlow_up_32 ipump_up_32 iv2i_up_32 vcc vdd 0 bias
+xbias_up_32 vbn_up_32 vlow_up_32 ipump_up_32 iv2i_up_32 0 vcc vdd 0 bias
 xiv2i_up_32 iv2i_up_32 iv2i_up_32 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 xstatic_up_32 vdd 0 0 vdd hold_32_6 pre_en_32_6 preset_32_6 c0_32_6 c1_32_6 c2_32_6 c3_32_6 c4_32_6 c5_32_6 c6_32_6 ipump_up_32 vstatic_up_32 vdd 0 charge_pump
 vstatic_up_32 vstatic_up_32 force_6 0
-xbias_dn_32 vbn_dn_32 vlow_dn_32 ipump_dn_32 iv2i_dn_32 vcc vdd 0 bias
+xbias_dn_32 vbn_dn_32 vlow_dn_32 ipump_dn_32 iv2i_dn_32 0 vcc vdd 0 bias
 xiv2i_dn_32 iv2i_dn_32 iv2i_dn_32 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 xstatic_dn_32 0 vdd vdd 0 hold_32_6 pre_en_32_6 preset_32_6 c0_32_6 c1_32_6 c2_32_6 c3_32_6 c4_32_6 c5_32_6 c6_32_6 ipump_dn_32 vstatic_dn_32 vdd 0 charge_pump
 vstatic_dn_32 vstatic_dn_32 force_6 0
 
 * code 84: at 0.3, 0.6 and 0.9 V, two converters, the pfd and the pump into vctrl on 20 pF,
 * with the charge sensed in vmeter
-xbias_84_3 vbn_84_3 vlow_84_3 ipump_84_3 iv2i_84_3 vcc vdd 0 bias
+xbias_84_3 vbn_84_3 vlow_84_3 ipump_84_3 iv2i_84_3 0 vcc vdd 0 bias
 xiv2i_84_3 iv2i_84_3 iv2i_84_3 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 rref_p_84_3 ref_src_p ref_p_84_3 250
 rref_n_84_3 ref_src_n ref_n_84_3 250
@@ -205,7 +205,7 @@ xpump_84_3 up_84_3 upb_84_3 dn_84_3 dnb_84_3 hold_84_3 pre_en_84_3 preset_84_3 c
 vmeter_84_3 vctrl_84_3 cint_84_3 0
 xcint_84_3 cint_84_3 0 cap_cmim w=115u l=115u m=1
 rforce_84_3 force_3 cint_84_3 20k
-xbias_84_6 vbn_84_6 vlow_84_6 ipump_84_6 iv2i_84_6 vcc vdd 0 bias
+xbias_84_6 vbn_84_6 vlow_84_6 ipump_84_6 iv2i_84_6 0 vcc vdd 0 bias
 xiv2i_84_6 iv2i_84_6 iv2i_84_6 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 rref_p_84_6 ref_src_p ref_p_84_6 250
 rref_n_84_6 ref_src_n ref_n_84_6 250
@@ -231,7 +231,7 @@ xpump_84_6 up_84_6 upb_84_6 dn_84_6 dnb_84_6 hold_84_6 pre_en_84_6 preset_84_6 c
 vmeter_84_6 vctrl_84_6 cint_84_6 0
 xcint_84_6 cint_84_6 0 cap_cmim w=115u l=115u m=1
 rforce_84_6 force_6 cint_84_6 20k
-xbias_84_9 vbn_84_9 vlow_84_9 ipump_84_9 iv2i_84_9 vcc vdd 0 bias
+xbias_84_9 vbn_84_9 vlow_84_9 ipump_84_9 iv2i_84_9 0 vcc vdd 0 bias
 xiv2i_84_9 iv2i_84_9 iv2i_84_9 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 rref_p_84_9 ref_src_p ref_p_84_9 250
 rref_n_84_9 ref_src_n ref_n_84_9 250
@@ -258,11 +258,11 @@ vmeter_84_9 vctrl_84_9 cint_84_9 0
 xcint_84_9 cint_84_9 0 cap_cmim w=115u l=115u m=1
 rforce_84_9 force_9 cint_84_9 20k
 * static up and dn currents of code 84 at 0.6 V, each pump on a bias cell of its own
-xbias_up_84 vbn_up_84 vlow_up_84 ipump_up_84 iv2i_up_84 vcc vdd 0 bias
+xbias_up_84 vbn_up_84 vlow_up_84 ipump_up_84 iv2i_up_84 0 vcc vdd 0 bias
 xiv2i_up_84 iv2i_up_84 iv2i_up_84 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 xstatic_up_84 vdd 0 0 vdd hold_84_6 pre_en_84_6 preset_84_6 c0_84_6 c1_84_6 c2_84_6 c3_84_6 c4_84_6 c5_84_6 c6_84_6 ipump_up_84 vstatic_up_84 vdd 0 charge_pump
 vstatic_up_84 vstatic_up_84 force_6 0
-xbias_dn_84 vbn_dn_84 vlow_dn_84 ipump_dn_84 iv2i_dn_84 vcc vdd 0 bias
+xbias_dn_84 vbn_dn_84 vlow_dn_84 ipump_dn_84 iv2i_dn_84 0 vcc vdd 0 bias
 xiv2i_dn_84 iv2i_dn_84 iv2i_dn_84 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 xstatic_dn_84 0 vdd vdd 0 hold_84_6 pre_en_84_6 preset_84_6 c0_84_6 c1_84_6 c2_84_6 c3_84_6 c4_84_6 c5_84_6 c6_84_6 ipump_dn_84 vstatic_dn_84 vdd 0 charge_pump
 vstatic_dn_84 vstatic_dn_84 force_6 0

@@ -54,7 +54,7 @@ xdut ref ring clear up upb dn dnb early late vdd vss pfd
 
 * the next stage: the charge pump's gate drivers, pumping at code 55 (the loop's code at tt and 250 MHz)
 * into vctrl held at 0.6 V
-xbias vbn vlow ipump iv2i vcc vdd_pump 0 bias
+xbias vbn vlow ipump iv2i 0 vcc vdd_pump 0 bias
 xiv2i iv2i iv2i vdd_pump vdd_pump sg13_lv_pmos w=4u l=1u ng=1 m=8
 xpump up upb dn dnb hold pre_en preset c0 c1 c2 c3 c4 c5 c6 ipump vctrl vdd_pump 0 charge_pump
 xcint vctrl 0 cap_cmim w=36.5u l=36.5u m=1

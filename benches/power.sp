@@ -33,10 +33,10 @@ vdd vdd 0 {vdd}
 * bias and v2i
 vcc_bias vcc_bias 0 {vcc}
 vdd_bias vdd_bias 0 {vdd}
-Xbias vbn vlow ipump iv2i vcc_bias vdd_bias 0 bias
+Xbias vbn vlow ipump iv2i 0 vcc_bias vdd_bias 0 bias
 vcc_v2i vcc_v2i 0 {vcc}
 vdd_v2i vdd_v2i 0 {vdd}
-Xv2i vctrl b0 b1 b2 vtn vld iv2i vcc_v2i vdd_v2i 0 v2i
+Xv2i vctrl b0 b1 b2 vtn vld iv2i 0 vcc_v2i vdd_v2i 0 v2i
 
 * reference and control converters
 vcc_refline vcc_refline 0 {vcc}
@@ -45,17 +45,17 @@ vcc_refselect vcc_refselect 0 {vcc}
 vdd_refselect vdd_refselect 0 {vdd}
 vcc_tc vcc_tc 0 {vcc}
 vdd_tc vdd_tc 0 {vdd}
-Xrefline ref ref_en ref_p ref_n vbn vcc_refline vdd_refline 0 cmos2cml
-Xrefselect ref ref_en refs_p refs_n vbn vcc_refselect vdd_refselect 0 cmos2cml
+Xrefline ref ref_en ref_p ref_n vbn 0 vcc_refline vdd_refline 0 cmos2cml
+Xrefselect ref ref_en refs_p refs_n vbn 0 vcc_refselect vdd_refselect 0 cmos2cml
 Cwire_ref_p ref_p 0 20f
 Cwire_ref_n ref_n 0 20f
-Xtc tc vdd tc_p tc_n vbn vcc_tc vdd_tc 0 cmos2cml
+Xtc tc vdd tc_p tc_n vbn 0 vcc_tc vdd_tc 0 cmos2cml
 vcc_slow vcc_slow 0 {vcc}
 vdd_slow vdd_slow 0 {vdd}
-Xclr clr vdd clr_p clr_n vbn vcc_slow vdd_slow 0 cmos2cml_static
-Xmask mask vdd mask_p mask_n vbn vcc_slow vdd_slow 0 cmos2cml_static
-Xopen open vdd open_p open_n vbn vcc_slow vdd_slow 0 cmos2cml_static
-Xpark park vdd park_p park_n vbn vcc_slow vdd_slow 0 cmos2cml_static
+Xclr clr vdd clr_p clr_n vbn 0 vcc_slow vdd_slow 0 cmos2cml_static
+Xmask mask vdd mask_p mask_n vbn 0 vcc_slow vdd_slow 0 cmos2cml_static
+Xopen open vdd open_p open_n vbn 0 vcc_slow vdd_slow 0 cmos2cml_static
+Xpark park vdd park_p park_n vbn 0 vcc_slow vdd_slow 0 cmos2cml_static
 
 * line
 vcc_line vcc_line 0 {vcc}

@@ -57,9 +57,9 @@ Ralign align_source align 1k
 Rpark park_source park 1k
 
 * pd high from the start, as after a power-down that the logic raised 4 cfg_clk cycles after open, and
-* falling as the logic leaves MODE 0. The core has no pd input yet, so pd drives nothing. The core enters power-down from the supply ramp: the entry from a
+* falling as the logic leaves MODE 0. The core enters power-down from the supply ramp: the entry from a
 * running core stops ngspice (time step too small) about 1 ns after pd rises at steps of 50 ps and more,
-* and at 5 ps it runs about 1 ns a minute.
+* and at 5 ps it runs about 2 ns of simulated time a minute.
 Vpd pd_source 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall + 100p} 0)
 Rpd pd_source pd 1k
 
@@ -86,7 +86,7 @@ Vc4 c4 0 {vdd}
 Vc5 c5 0 0
 Vc6 c6 0 {vdd}
 
-Xcore ref ref_en open align park pfd_rst mask hold pre_en p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
+Xcore ref ref_en open align park pfd_rst mask hold pre_en pd p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
 + out_p out_n clk16 missed vctrl vcc vdd 0 mdll_core
 Xserializer out_p out_n vcc_serializer 0 serializer_input
 Vvcc_serializer vcc_serializer 0 {vcc}

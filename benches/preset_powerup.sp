@@ -26,7 +26,7 @@ rp4 p4_source p4 500
 xdac p0 p1 p2 p3 p4 preset vcc vdd 0 preset_dac
 
 * bias and its loads, as the pump sees them in the core
-xbias vbn vlow ipump iv2i vcc vdd 0 bias
+xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 xiv2i iv2i iv2i vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 xunits vcc vbn units_e 0 npn13G2 Nx=10
 xunits_r units_e 0 0 rppd w=1e-6 l=9.3e-6 m=10 b=0

@@ -12,7 +12,7 @@ vbias_vdd vdd_bias 0 dc {vdd} pwl(0 0 5n {vdd})
 vbias_vcc vcc 0 dc {vcc} pwl(0 0 5n {vcc})
 
 * bias cell sinks the 20 uA reference from ipump
-xbias vbn vlow ipump iv2i vcc vdd_bias 0 bias
+xbias vbn vlow ipump iv2i 0 vcc vdd_bias 0 bias
 
 * bias loads: the v2i reference diode on iv2i, ten units on vbn, one tie on vlow
 xiv2i iv2i iv2i vdd_bias vdd_bias sg13_lv_pmos w=4u l=1u ng=1 m=8

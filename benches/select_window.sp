@@ -22,7 +22,7 @@ vcc_dut vcc_dut 0 {vcc}
 vcc_bench vcc 0 {vcc}
 vdd_bench vdd 0 {vdd}
 
-xbias vbn vlow ipump iv2i vcc vdd 0 bias
+xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 rpump vdd ipump 10k
 rv2i vdd iv2i 10k
 
@@ -114,11 +114,11 @@ rmask mask_src mask 1k
 rpark park_src park 1k
 
 * the static converters, as the core has them
-xopen open vdd open_p open_n vbn vcc vdd 0 cmos2cml_static
-xmask mask vdd mask_p mask_n vbn vcc vdd 0 cmos2cml_static
-xpark park vdd park_p park_n vbn vcc vdd 0 cmos2cml_static
-xtc tc vdd tc_p tc_n vbn vcc vdd 0 cmos2cml
-xclr clr vdd clr_p clr_n vbn vcc vdd 0 cmos2cml_static
+xopen open vdd open_p open_n vbn 0 vcc vdd 0 cmos2cml_static
+xmask mask vdd mask_p mask_n vbn 0 vcc vdd 0 cmos2cml_static
+xpark park vdd park_p park_n vbn 0 vcc vdd 0 cmos2cml_static
+xtc tc vdd tc_p tc_n vbn 0 vcc vdd 0 cmos2cml
+xclr clr vdd clr_p clr_n vbn 0 vcc vdd 0 cmos2cml_static
 
 * divide by 16 from t0
 xdiv1 t0_p t0_n open_p open_n d1_p d1_n vbn vcc 0 cml_div2

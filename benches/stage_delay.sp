@@ -20,7 +20,7 @@ xr_n emitter_n vss vss rppd w=1e-6 l=9.3e-6 m=3 b=0
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-xbias vbn vlow ipump iv2i vcc vdd 0 bias
+xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 * stands in for the charge pump reference diode
 xpump_load ipump ipump vdd vdd sg13_lv_pmos w=4u l=1u
 
@@ -34,7 +34,7 @@ vbit2 bit2_source 0 0
 rbit0 bit0_source b0 1k
 rbit1 bit1_source b1 1k
 rbit2 bit2_source b2 1k
-xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd 0 v2i
+xv2i vctrl b0 b1 b2 vtn vld iv2i 0 vcc vdd 0 v2i
 
 * 1 GHz level-1 clock with 25 ps edges
 vclock_p clock_p_source 0 pulse({vcc-0.3} {vcc} 200p 25p 25p 475p 1n)

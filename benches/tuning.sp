@@ -22,7 +22,7 @@ xr_n emitter_n vss vss rppd w=1e-6 l=9.3e-6 m=3 b=0
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-xbias vbn vlow ipump iv2i vcc vdd 0 bias
+xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 xpump_load ipump ipump vdd vdd sg13_lv_pmos w=4u l=1u
 
 * control voltage and band code through source resistance
@@ -35,7 +35,7 @@ vbit2 bit2_source 0 0
 rbit0 bit0_source b0 1k
 rbit1 bit1_source b1 1k
 rbit2 bit2_source b2 1k
-xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd 0 v2i
+xv2i vctrl b0 b1 b2 vtn vld iv2i 0 vcc vdd 0 v2i
 
 * one reference edge starts the ring, then sel hands over to it
 vref_p ref_p_source 0 pwl(0 {vcc-0.3} 50p {vcc-0.3} 75p {vcc})

@@ -10,7 +10,7 @@
 
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
-xbias vbn vlow ipump iv2i vcc vdd 0 bias
+xbias vbn vlow ipump iv2i 0 vcc vdd 0 bias
 * stands in for the charge pump reference diode
 xpump_load ipump ipump vdd vdd sg13_lv_pmos w=4u l=1u
 
@@ -22,7 +22,7 @@ vbit2 bit2_source 0 0
 rbit0 bit0_source b0 1k
 rbit1 bit1_source b1 1k
 rbit2 bit2_source b2 1k
-xv2i vctrl b0 b1 b2 vtn vld iv2i v2i_vcc v2i_vdd 0 v2i
+xv2i vctrl b0 b1 b2 vtn vld iv2i 0 v2i_vcc v2i_vdd 0 v2i
 vsupply_vcc vcc v2i_vcc 0
 vsupply_vdd vdd v2i_vdd 0
 

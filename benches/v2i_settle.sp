@@ -31,8 +31,8 @@ vcc_cells vcc_cells 0 pwl(0 0 5n {vcc})
 vdd_cells vdd_cells 0 pwl(0 0 5n {vdd})
 vcc vcc 0 pwl(0 0 5n {vcc})
 vdd vdd 0 pwl(0 0 5n {vdd})
-xbias vbn vlow ipump iv2i vcc_cells vdd_cells 0 bias
-xv2i vctrl b0 b1 b2 vtn vld iv2i vcc_cells vdd_cells 0 v2i
+xbias vbn vlow ipump iv2i 0 vcc_cells vdd_cells 0 bias
+xv2i vctrl b0 b1 b2 vtn vld iv2i 0 vcc_cells vdd_cells 0 v2i
 * stands in for the charge pump reference diode
 xpump_load ipump ipump vdd vdd sg13_lv_pmos w=4u l=1u
 

@@ -148,10 +148,35 @@ C {sg13g2_pr/rppd.sym} 2100 520 0 0 {name=R12 w=1e-6 l=22e-6 model=rppd body=vss
 C {lab_pin.sym} 2100 490 0 0 {name=l88 lab=vlow}
 C {lab_pin.sym} 2100 550 0 0 {name=l89 lab=q5_collector}
 T {6 kOhm for Q5, whose collector sits at vlow} 2040 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 0 {name=l90 lab=na}
+C {lab_pin.sym} -20 1040 0 1 {name=l91 lab=pd}
+C {lab_pin.sym} 20 1070 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 20 1040 0 0 {name=l93 lab=vss}
+T {power-down: holds Q2 off; hv, na sits near 1.7 V} -60 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1040 0 0 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1010 0 0 {name=l94 lab=nb}
+C {lab_pin.sym} 280 1040 0 1 {name=l95 lab=pd}
+C {lab_pin.sym} 320 1070 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 320 1040 0 0 {name=l97 lab=vss}
+T {power-down: holds Q4 off} 240 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1040 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1010 0 0 {name=l98 lab=ns}
+C {lab_pin.sym} 580 1040 0 1 {name=l99 lab=pd}
+C {lab_pin.sym} 620 1070 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 620 1040 0 0 {name=l101 lab=vss}
+T {power-down: stops the kick; R3 draws its 12 uA} 540 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1040 0 0 {name=M13 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1010 0 0 {name=l102 lab=vbn}
+C {lab_pin.sym} 880 1040 0 1 {name=l103 lab=pd}
+C {lab_pin.sym} 920 1070 0 0 {name=l104 lab=vss}
+C {lab_pin.sym} 920 1040 0 0 {name=l105 lab=vss}
+T {power-down: holds every CML tail's base at vss, low impedance against the off tails' collector leakage} 840 1090 0 0 0.2 0.2 {}
 C {opin.sym} -300 -400 0 0 {name=p1 lab=vbn}
 C {opin.sym} -300 -380 0 0 {name=p2 lab=vlow}
 C {iopin.sym} -300 -360 0 0 {name=p3 lab=ipump}
 C {iopin.sym} -300 -340 0 0 {name=p4 lab=iv2i}
+C {ipin.sym} -300 -260 0 0 {name=p8 lab=pd}
 C {iopin.sym} -300 -320 0 0 {name=p5 lab=vcc}
 C {iopin.sym} -300 -300 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p7 lab=vss}

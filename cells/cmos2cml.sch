@@ -58,16 +58,16 @@ C {lab_pin.sym} 640 290 0 0 {name=l34 lab=vss}
 T {2.1 kOhm tail, 0.29 V across it gives 140 uA} 580 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 960 260 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 980 230 0 0 {name=l35 lab=level_n}
-C {lab_pin.sym} 940 260 0 1 {name=l36 lab=vdd}
+C {lab_pin.sym} 940 260 0 1 {name=l36 lab=base}
 C {lab_pin.sym} 980 290 0 0 {name=l37 lab=drain_n}
 C {lab_pin.sym} 980 260 0 0 {name=l38 lab=vss}
-T {cascode with its base on vdd, holds the lv drain near 0.4 V} 900 320 0 0 0.2 0.2 {}
+T {cascode with its base near vdd, holds the lv drain near 0.4 V} 900 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1280 260 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1300 230 0 0 {name=l39 lab=level_p}
-C {lab_pin.sym} 1260 260 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 1260 260 0 1 {name=l40 lab=base}
 C {lab_pin.sym} 1300 290 0 0 {name=l41 lab=drain_p}
 C {lab_pin.sym} 1300 260 0 0 {name=l42 lab=vss}
-T {cascode with its base on vdd, holds the lv drain near 0.4 V} 1220 320 0 0 0.2 0.2 {}
+T {cascode with its base near vdd, holds the lv drain near 0.4 V} 1220 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 260 0 0 {name=R2 w=1u l=8.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 230 0 0 {name=l43 lab=vcc}
 C {lab_pin.sym} 1600 290 0 0 {name=l44 lab=level_n}
@@ -106,11 +106,28 @@ C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=R6 w=1u l=2.05u model=rppd body=vss spice
 C {lab_pin.sym} 0 750 0 0 {name=l63 lab=vcc}
 C {lab_pin.sym} 0 810 0 0 {name=l64 lab=out_p}
 T {600 Ohm, 300 mV at 500 uA, 28 ps edge into its load} -60 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 0 {name=l90 lab=vdd}
+C {lab_pin.sym} -20 1040 0 1 {name=l91 lab=pd}
+C {lab_pin.sym} 20 1070 0 0 {name=l92 lab=base}
+C {lab_pin.sym} 20 1040 0 0 {name=l93 lab=vdd}
+T {power-down inverter: the cascode bases sit at vdd, under 1 uA of base current} -60 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1040 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1010 0 0 {name=l94 lab=base}
+C {lab_pin.sym} 280 1040 0 1 {name=l95 lab=pd}
+C {lab_pin.sym} 320 1070 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 320 1040 0 0 {name=l97 lab=vss}
+T {in power-down the bases go low: the cascodes and the tail resistor carry no current} 240 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 1040 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1010 0 0 {name=l98 lab=base}
+C {lab_pin.sym} 600 1070 0 0 {name=l99 lab=vss}
+T {0.15 pF holds the bases against the emitters' steps} 540 1090 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=in}
 C {ipin.sym} -400 -180 0 0 {name=p2 lab=en}
 C {opin.sym} -400 -160 0 0 {name=p3 lab=out_p}
 C {opin.sym} -400 -140 0 0 {name=p4 lab=out_n}
 C {ipin.sym} -400 -120 0 0 {name=p5 lab=vbn}
+C {ipin.sym} -400 -40 0 0 {name=p9 lab=pd}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vcc}
 C {iopin.sym} -400 -80 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -60 0 0 {name=p8 lab=vss}

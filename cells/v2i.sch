@@ -11,6 +11,7 @@ C {ipin.sym} -400 -340 0 0 {name=p4 lab=b2}
 C {opin.sym} -400 -320 0 0 {name=p5 lab=vtn}
 C {opin.sym} -400 -300 0 0 {name=p6 lab=vld}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=iv2i}
+C {ipin.sym} -400 -200 0 0 {name=p11 lab=pd}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=vcc}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=vss}
@@ -470,3 +471,9 @@ C {sg13g2_pr/cap_cmim.sym} 3140 2000 0 0 {name=C5 model=cap_cmim w=8u l=8u m=1 s
 C {lab_pin.sym} 3140 1970 0 0 {name=l293 lab=ref_follower}
 C {lab_pin.sym} 3140 2030 0 0 {name=l294 lab=shift_ref}
 T {bypasses R10 to match} 3200 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3420 0 0 {name=M61 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3390 0 0 {name=l295 lab=vtn}
+C {lab_pin.sym} -20 3420 0 1 {name=l296 lab=pd}
+C {lab_pin.sym} 20 3450 0 0 {name=l297 lab=vss}
+C {lab_pin.sym} 20 3420 0 0 {name=l298 lab=vss}
+T {power-down: holds the line's tail bases at vss while iv2i is off, low impedance against the off tails' collector leakage} -60 3470 0 0 0.2 0.2 {}

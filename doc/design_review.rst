@@ -302,7 +302,7 @@ Findings on the logic, model and corners
 The landing of the logic, the model and the corners was reviewed against its own runs: a clean-clone CI
 run, the PFD and pump's charge bench with a longer reset, the logic bench on the parameter files that the
 model bench measures, mutants of the logic, and a read of the select, the gates, the mux, the line and the
-modes bench. Entries 25 to 39 are those cases, and entry 40 was found at a crossing of the corners. The figures in the fixes come from the schematic, from
+modes bench. Entries 25 to 39 are those cases, entry 40 was found at a crossing of the corners, and entry 41 by comparing the logic's outputs with the core's ports. The figures in the fixes come from the schematic, from
 ``signoff sim`` runs of the benches named beside them and from the sign-off run of this release. Entries
 whose fix is not built yet name their key in ``signoff/pending``.
 
@@ -458,3 +458,9 @@ whose fix is not built yet name their key in ``signoff/pending``.
      - serious
      - Band devices and mirror input from one unit, weights as counts (doc/notes/v2i-band-steps-hot.md).
      - ``tuning`` rows band_overlap_hot_low and band_overlap_hot_high
+   * - 41
+     - The logic's pd reached no pin of the core: in MODE 0 the bias and every tail ran on, 58 mW at tt.
+     - serious
+     - pd turns the bias core off, clamps vbn and vtn, and lowers the converters' cascode bases
+       (doc/notes/power-down-tails.md).
+     - ``power_down`` rows power_down_power, power_down_return and power_down_measures

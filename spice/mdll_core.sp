@@ -1,24 +1,25 @@
 * SULMA loop core: the delay line with every block around it
-.subckt mdll_core ref ref_en open align park pfd_rst mask hold pre_en p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
+.subckt mdll_core ref ref_en open align park pfd_rst mask hold pre_en pd p0 p1 p2 p3 p4 b0 b1 b2 c0 c1 c2 c3 c4 c5 c6
 + out_p out_n clk16 missed vctrl vcc vdd vss
-Xbias vbn vlow ipump iv2i vcc vdd vss bias
+* pd holds the bias cell off, and with it vbn, ipump and iv2i
+Xbias vbn vlow ipump iv2i pd vcc vdd vss bias
 
 * reference, once into the line and once into the select; the line's input carries the same wire-load
 * estimate as a tap
-Xrefline ref ref_en ref_p ref_n vbn vcc vdd vss cmos2cml
-Xrefselect ref ref_en refs_p refs_n vbn vcc vdd vss cmos2cml
+Xrefline ref ref_en ref_p ref_n vbn pd vcc vdd vss cmos2cml
+Xrefselect ref ref_en refs_p refs_n vbn pd vcc vdd vss cmos2cml
 Cwire_ref_p ref_p vss 20f
 Cwire_ref_n ref_n vss 20f
 
 * controls into the CML domain
-Xtc tc vdd tc_p tc_n vbn vcc vdd vss cmos2cml
-Xclr clr vdd clr_p clr_n vbn vcc vdd vss cmos2cml_static
-Xmask mask vdd mask_p mask_n vbn vcc vdd vss cmos2cml_static
-Xopen open vdd open_p open_n vbn vcc vdd vss cmos2cml_static
-Xpark park vdd park_p park_n vbn vcc vdd vss cmos2cml_static
+Xtc tc vdd tc_p tc_n vbn pd vcc vdd vss cmos2cml
+Xclr clr vdd clr_p clr_n vbn pd vcc vdd vss cmos2cml_static
+Xmask mask vdd mask_p mask_n vbn pd vcc vdd vss cmos2cml_static
+Xopen open vdd open_p open_n vbn pd vcc vdd vss cmos2cml_static
+Xpark park vdd park_p park_n vbn pd vcc vdd vss cmos2cml_static
 
 * oscillator
-Xv2i vctrl b0 b1 b2 vtn vld iv2i vcc vdd vss v2i
+Xv2i vctrl b0 b1 b2 vtn vld iv2i pd vcc vdd vss v2i
 Xline ref_p ref_n sel_p sel_n t0_p t0_n t1_p t1_n t2_p t2_n t3_p t3_n vtn vld vbn vcc vss delay_line
 
 * injection window, opened by t2 rising five delays ahead of the natural edge; the request is taken on d2

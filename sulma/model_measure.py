@@ -564,16 +564,33 @@ def latencies(folder, common, run=True):
     return found
 
 
-BIAS_STOP = 100e-9
+BIAS_STOP = 300e-9
+BIAS_PD_FALL = 150e-9
 BIAS_TOLERANCE = 5e-3
 
 
 def bias_settle(folder, common):
-    text = spice.fill(ROOT / "benches/model_bias.sp", common | {"STOP": f"{BIAS_STOP:.6g}", "TABLE": "model_bias.txt"})
+    """Replica settling time of the bias and v2i: the longest of the supply ramp's (from the ramp's start) and the
+    return from power-down's (from pd falling), at both ends of the tuning range."""
+    text = spice.fill(ROOT / "benches/model_bias.sp", common | {
+        "STOP": f"{BIAS_STOP:.6g}", "TABLE": "model_bias.txt", "PD_FALL": f"{BIAS_PD_FALL:.6g}",
+        "PD_FALL_END": f"{BIAS_PD_FALL + 100e-12:.6g}"})
     spice.run(folder / "model_bias.sp", text, minutes=5)
-    table = read_table(folder / "model_bias.txt", ("time", "low_rep", "low_ref", "high_rep", "high_ref"))
-    return max(settle_time(table["time"], np.abs(table[f"{case}_rep"] - table[f"{case}_ref"]), BIAS_TOLERANCE, 20e-9)
-               for case in ("low", "high"))
+    table = read_table(folder / "model_bias.txt", ("time", "low_rep", "low_ref", "high_rep", "high_ref", "low_pd_rep",
+                                                   "low_pd_ref", "high_pd_rep", "high_pd_ref"))
+    return bias_settle_from(table)
+
+
+def bias_settle_from(table, pd_fall=BIAS_PD_FALL):
+    time = table["time"]
+    ramp = [settle_time(time, np.abs(table[f"{case}_rep"] - table[f"{case}_ref"]), BIAS_TOLERANCE, 20e-9)
+            for case in ("low", "high")]
+    after = time >= pd_fall
+    if not np.any(after):
+        raise MeasureError("the bias run ends before pd falls")
+    ret = [settle_time(time[after], np.abs(table[f"{case}_rep"] - table[f"{case}_ref"])[after], BIAS_TOLERANCE, 20e-9)
+           - pd_fall for case in ("low_pd", "high_pd")]
+    return max(ramp + ret)
 
 
 def block_deck(bench, header, netlist, root=ROOT):

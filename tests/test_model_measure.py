@@ -5,7 +5,7 @@ from sulma.edges import MeasureError
 from sulma import model_measure
 from sulma.model_measure import (GRID, LAW_CODES, LAW_TOLERANCE, PUMP_CODES, block_deck, chain_latency,
                                  detector_gain, fit_pump_law, law_error, net_charges, paired_delays, pulse_overlap,
-                                 settle_time, snake)
+                                 settle_time, snake, bias_settle_from)
 
 
 def law(unit, octaves, code):
@@ -223,3 +223,35 @@ def test_select_latency_passes_over_opens_rise_and_needs_one_window():
         select_figures(select_table([0.43e-9], [1.09e-9]))
     with pytest.raises(MeasureError):
         select_figures(select_table([2.04e-9, 4.04e-9], [2.5e-9, 4.9e-9]))
+
+
+def bias_table(ramp, returns, pd_fall=150e-9):
+    """Replica errors that fall from 0.5 V as exponentials: RAMP time constants from t=0 for the two powered
+    cases, RETURNS from pd_fall for the two power-down cases (held at 0.5 V before it)."""
+    time = np.linspace(0, 300e-9, 30001)
+    table = {"time": time}
+    for case, tau in zip(("low", "high"), ramp):
+        table[f"{case}_rep"] = 0.5 * np.exp(-time / tau)
+        table[f"{case}_ref"] = np.zeros_like(time)
+    for case, tau in zip(("low_pd", "high_pd"), returns):
+        table[f"{case}_rep"] = np.where(time < pd_fall, 0.5, 0.5 * np.exp(-(time - pd_fall) / tau))
+        table[f"{case}_ref"] = np.zeros_like(time)
+    return table
+
+
+def test_bias_settle_takes_the_longest_of_ramp_and_return():
+    # 5 mV from 0.5 V takes ln(100) time constants; the return counts from pd falling, not from zero
+    step = np.log(100)
+    assert bias_settle_from(bias_table((5e-9, 8e-9), (3e-9, 4e-9))) == pytest.approx(8e-9 * step, rel=1e-3)
+    assert bias_settle_from(bias_table((8e-9, 5e-9), (3e-9, 4e-9))) == pytest.approx(8e-9 * step, rel=1e-3)
+    assert bias_settle_from(bias_table((5e-9, 4e-9), (12e-9, 6e-9))) == pytest.approx(12e-9 * step, rel=1e-3)
+    assert bias_settle_from(bias_table((5e-9, 4e-9), (6e-9, 12e-9))) == pytest.approx(12e-9 * step, rel=1e-3)
+
+
+def test_bias_settle_fails_on_a_return_that_does_not_settle_or_a_missing_column():
+    with pytest.raises(MeasureError):
+        bias_settle_from(bias_table((5e-9, 4e-9), (6e-9, 100e-9)))
+    table = bias_table((5e-9, 4e-9), (6e-9, 12e-9))
+    del table["high_pd_ref"]
+    with pytest.raises(KeyError):
+        bias_settle_from(table)

@@ -29,12 +29,12 @@ lists everything that is not met or not built yet, with its best figure.
 
 | cell | supply | job |
 |---|---|---|
-| `bias` | vcc, vdd | resistor-referenced unit current (100 uA), the CML low level, 20 uA references |
-| `cmos2cml` | vcc, vdd | CMOS to CML for the reference (with an enable that holds it low) and the terminal count |
+| `bias` | vcc, vdd | resistor-referenced unit current (100 uA), the CML low level, 20 uA references; pd holds its core off and vbn at vss |
+| `cmos2cml` | vcc, vdd | CMOS to CML for the reference (with an enable that holds it low) and the terminal count; pd takes its cascode bases low |
 | `cmos2cml_static` | vcc, vdd | the same at about a quarter of the power, for the gate clear, mask and open |
 | `cml_stage` | vcc | HBT differential delay with PMOS loads whose swing a replica loop holds at 300 mV, 107 fF loads |
 | `inj_mux` | vcc | out = sel ? ref : ring, the fourth delay of the ring, with a tail of its own degeneration |
-| `v2i` | vdd, vcc | vctrl to tail current, decoded 3-bit band DAC, replica loop for the loads |
+| `v2i` | vdd, vcc | vctrl to tail current, decoded 3-bit band DAC, replica loop for the loads; pd holds vtn at vss |
 | `select` | vcc | window clocked by t2, select closed once both gates have set or by a backstop (a ramp in a parked window), missed window, skip, mask, open retimed on t2, park |
 | `edge_gate` | vcc | CML latch set by its data's rising edge while armed by the window, cleared by the counter |
 | `cml_div2` | vcc | CML divide-by-2 with reset, two in a chain |
@@ -49,6 +49,17 @@ Each cell is an xschem schematic in `cells/`. `spice/delay_line.sp` closes the r
 `spice/mdll_core.sp` wires the loop. The HBT blocks run from vcc = 2.5 V and the CMOS blocks from
 vdd = 1.2 V. Each tap of the line carries one standard load: t0 the divider, t1 the output buffer, t2 the
 select and t3 the ring's edge gate.
+
+The core's ports are the logic's outputs ref_en, open, align, park, pfd_rst, mask, hold, pre_en, pd,
+the preset code p0 to p4, the band b0 to b2 and the pump code c0 to c6, with the reference ref; its
+outputs are out_p and out_n, clk16 and missed for the logic, and vctrl; its supplies vcc, vdd and vss. pd
+turns the bias cell's core off, which takes the v2i's and the pump's references with it, holds vbn and vtn
+at vss, so that every CML and line tail and the output buffer are off, and takes the CMOS-to-CML
+converters' cascode bases low. The preset DAC stays on and holds vctrl through the pump's preset switch,
+because its start after a supply ramp takes longer than the logic's bias settle (preset_powerup). In
+power-down the whole core draws 248.3 uW at tt (206.7 uW at ss, 332.9 uW at ff), and after pd falls its bias
+and tails are back within 121.5 ns at tt, 167.6 ns at ss and 84.6 ns at ff, inside the logic's bias settle
+of 400 ns (bench `power_down`, schematic, `signoff sim` runs of this release; the row holds 300 uW at tt).
 
 ## Logic and model
 
@@ -265,7 +276,8 @@ re-phases with the reference stopping after the alignment's sample, and powers d
 reference moves before each later re-phase, so each run aligns at four phases of the counter's span, and
 each power-down write meets the output at a different phase. The bench fails on an output that stops
 for more than 3 ns before the last power-down, and prints the shortest output high or low time as a
-share of the period.
+share of the period. pd stays low in this bench, so its power-downs leave the tails on and
+come back at once; the bench `power_down` takes the tails off and back (Blocks).
 
 | figure | limit | tt 250 / 187.5 MHz | ss 250 / 187.5 MHz | ff 250 / 187.5 MHz |
 |---|---|---|---|---|
@@ -326,6 +338,26 @@ From the bench `power` at tt with the ring at 4 GHz and the mask set, each block
 The static converters now include park's, and the TSPC its alignment flop. The loop bench's transistor run
 at tt and 250 MHz draws 58.53 mW, against the specification's 60 mW.
 
+### Power-down
+
+The bench `power_down` holds the whole core in MODE 0's pin state (line open, reference gated and held
+low, mask, PFD reset, pump held, vctrl on the preset DAC, calibrated codes of tt and 4 GHz) with pd high
+from the supply ramp, reads both supplies over 40 ns, drops pd and times the return: the vcc current within
+0.5% of its end value, the v2i's replica within 5 mV of its reference and the pump's reference within 2 mV,
+each for good. Schematic, `signoff sim power_down` at each corner on this release's cells:
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| power in power-down, both supplies | at most 300 uW at tt | 248.3 uW | 206.7 uW | 332.9 uW |
+| vcc current back within 0.5% | | 51.1 ns | 65.8 ns | 36.8 ns |
+| v2i replica back within 5 mV | | 41.7 ns | 53.9 ns | 29.0 ns |
+| pump reference back within 2 mV, the return | at most 400 ns | 121.5 ns | 167.6 ns | 84.6 ns |
+
+The vcc current in power-down is under 0.1% of its value after the return; most of what remains is on
+vdd (177 uA at tt). The preset DAC (up to 95 uW at its worst code, preset_power) and the v2i's divider for
+its reference level (about 75 uW from its resistors) stay on by design; the rest was not split by block.
+The entry into power-down from a running core is not run (pending `power_down_entry`).
+
 The plots below come from CI's run of a307c1a: the settling runs at 250 MHz at tt and ss (at ff the bench
 stopped before its settling run), the tuning curves at tt and the model's loop gain at tt. They are drawn by `doc/plots/make_plots.py`.
 
@@ -366,7 +398,9 @@ matches its own measurement, so the files must be regenerated and committed afte
 
 ### Run time of CI
 
-`.ci/run` on a clean clone of cb10586, the band DAC of equal units, printed a wall time of 92.8 minutes and 655.0 CPU-minutes on 8 cores with a load near 12, and ended SIGNOFF FAIL on logic_bench (34 failures, now listed misses, `logic_band_dac` in `signoff/pending`) and on power_blocks and power_ring (the power bench held a band that no longer reaches 4 GHz at its preset; it now holds band 5). Every bench folder's span in that run was about twice the figure below, pfd_charge and select_window too, whose circuits did not change; the loop at ff and 187.5 MHz ran 49.2 minutes to its end. CI has not been run again since those changes.
+`.ci/run` on a clean clone of 3603fef (the power bench at band 5, the logic bench's new misses listed) printed a wall time of 95.4 minutes and 640.8 CPU-minutes and ended SIGNOFF OPEN: every failing item was on `signoff/pending`, the power rows met (power_blocks 58.56 mW, power_ring 3.981 GHz, the loop's power 58.66 mW) and the logic bench gave 0 failures with 55 listed misses. The bench `power_down` came after it; its signoff sim runs took about 15.5 minutes a corner with six runs sharing the machine.
+
+`.ci/run` on a clean clone of cb10586, the band DAC of equal units, printed a wall time of 92.8 minutes and 655.0 CPU-minutes on 8 cores with a load near 12, and ended SIGNOFF FAIL on logic_bench (34 failures, now listed misses, `logic_band_dac` in `signoff/pending`) and on power_blocks and power_ring (the power bench held a band that no longer reaches 4 GHz at its preset; it now holds band 5). Every bench folder's span in that run was about twice the figure below, pfd_charge and select_window too, whose circuits did not change; the loop at ff and 187.5 MHz ran 49.2 minutes to its end.
 
 `.ci/run` on a clean clone of 4214c8c printed a wall time of 39.4 minutes and 280.5 CPU-minutes summed over
 its simulations on 8 cores, against an aim of 45 minutes and 180 CPU-minutes (`ci_time` in

@@ -13,7 +13,7 @@ The model wraps the logic (`rtl/`) in block models written as edge times, so tha
 
 ## Blocks
 
-The line counts the rising edges of the mux output from 0 to 15, and edge 0 is the natural edge. Each period comes from the ring table at the band and vctrl of that moment, and the free ring runs at half speed right after power-up, rising linearly to full speed over `bias_settle`. The window opens a quarter period before the natural edge and arms both edge gates. With injection on, a reference edge before the backstop (50 ps plus one eighth of a period after the natural edge) becomes the output edge, delayed by `mux_skew`. The injection carries part of each lap's error into the next, so the first period after an injected edge is longer by `carry` times the last lap's error (natural edge less reference edge). A negative carry, as the transistor line shows, makes the loop ring near half the reference frequency. The parameter file must give `carry`, which the model bench measures on the delay line with the `line_lap` decks (-0.515 at tt, -0.378 at ss and -0.641 at ff with the select falling 60 ps after the later edge, in the files of this release). A window that finds the reference already high is skipped, and a backstop without a reference edge closes the select while the ring node is high. Both report `missed` to the logic after `select_latency`. clk16 rises `divider_latency` after edge 8 and falls the same time after edge 0, and edge 8 also clears the gates.
+The line counts the rising edges of the mux output from 0 to 15, and edge 0 is the natural edge. Each period comes from the ring table at the band and vctrl of that moment, and the free ring runs at half speed right after power-up or pd falling, rising linearly to full speed over `bias_settle`; pd stops the line, as it turns the core's bias and tails off. `bias_settle` is the longest time the v2i's replica takes to come within 5 mV of its reference, after the supply ramp or after pd falls, with the bias, v2i and line at both ends of the tuning range (`benches/model_bias.sp`). The window opens a quarter period before the natural edge and arms both edge gates. With injection on, a reference edge before the backstop (50 ps plus one eighth of a period after the natural edge) becomes the output edge, delayed by `mux_skew`. The injection carries part of each lap's error into the next, so the first period after an injected edge is longer by `carry` times the last lap's error (natural edge less reference edge). A negative carry, as the transistor line shows, makes the loop ring near half the reference frequency. The parameter file must give `carry`, which the model bench measures on the delay line with the `line_lap` decks (-0.515 at tt, -0.378 at ss and -0.641 at ff with the select falling 60 ps after the later edge, in the files of this release). A window that finds the reference already high is skipped, and a backstop without a reference edge closes the select while the ring node is high. Both report `missed` to the logic after `select_latency`. clk16 rises `divider_latency` after edge 8 and falls the same time after edge 0, and edge 8 also clears the gates.
 
 While `align` is high the TSPC samples the reference `align_delay` after every fourth rising edge (its f/4 clock), and the first sample that sees the reference high after a low one makes that edge edge 4. The window's lap then ends three f/4 steps later, and the next reference lands between the natural edge and about four periods after it. clk16 follows the new count.
 
