@@ -277,7 +277,7 @@ reference moves before each later re-phase, so each run aligns at four phases of
 each power-down write meets the output at a different phase. The bench fails on an output that stops
 for more than 3 ns before the last power-down, and prints the shortest output high or low time as a
 share of the period. pd stays low in this bench, so its power-downs leave the tails on and
-come back at once; the bench `power_down` takes the tails off and back (Blocks).
+come back at once; the bench `power_down` takes the tails off and back (Power-down).
 
 | figure | limit | tt 250 / 187.5 MHz | ss 250 / 187.5 MHz | ff 250 / 187.5 MHz |
 |---|---|---|---|---|
@@ -355,7 +355,7 @@ each for good. Schematic, `signoff sim power_down` at each corner on this releas
 
 The vcc current in power-down is under 0.1% of its value after the return; most of what remains is on
 vdd (177 uA at tt). The preset DAC (up to 95 uW at its worst code, preset_power) and the v2i's divider for
-its reference level (about 75 uW from its resistors) stay on by design; the rest was not split by block.
+its reference level (about 73 uW, estimated from its resistors' lengths) stay on by design; the rest was not split by block.
 The entry into power-down from a running core is not run (pending `power_down_entry`).
 
 The plots below come from CI's run of a307c1a: the settling runs at 250 MHz at tt and ss (at ff the bench
