@@ -39,3 +39,5 @@ The whole core's transient stopped with a time step too small within about 1 ns 
 ## Open
 
 In power-down the cml2cmos level nodes (low_p, low_n) rise to about 1.94 V at tt, on the drains of the lv nmos sinks M1 and M2 and the gates of M4 and M5, since their followers' inputs sit at vcc with no current to drop (a hand run of the bench's deck). That is above the lv devices' 1.2 V supply; it is listed in `signoff/pending` (`power_down_lv_nodes`).
+
+In CI's clean-clone run of c911110 the mux_delay deck's operating point at ss failed (time step too small in the bias cell's Q1), so the four mux rows at ss gave no figure. A hand run of that deck without M13 and M61 gave the earlier figures (tail emitter drop 0.2128 V). The clamps on vbn and vtn are therefore the trigger; whether the power-down holds without them, or with them at another size, was not run. The four rows are on `signoff/pending`.
