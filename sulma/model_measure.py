@@ -583,13 +583,15 @@ def bias_settle(folder, common):
 
 def bias_settle_from(table, pd_fall=BIAS_PD_FALL):
     time = table["time"]
-    ramp = [settle_time(time, np.abs(table[f"{case}_rep"] - table[f"{case}_ref"]), BIAS_TOLERANCE, 20e-9)
-            for case in ("low", "high")]
+
+    def error(case):
+        return np.abs(table[f"{case}_rep"] - table[f"{case}_ref"])
+
+    ramp = [settle_time(time, error(case), BIAS_TOLERANCE, 20e-9) for case in ("low", "high")]
     after = time >= pd_fall
     if not np.any(after):
         raise MeasureError("the bias run ends before pd falls")
-    ret = [settle_time(time[after], np.abs(table[f"{case}_rep"] - table[f"{case}_ref"])[after], BIAS_TOLERANCE, 20e-9)
-           - pd_fall for case in ("low_pd", "high_pd")]
+    ret = [settle_time(time[after], error(case)[after], BIAS_TOLERANCE, 20e-9) - pd_fall for case in ("low_pd", "high_pd")]
     return max(ramp + ret)
 
 
