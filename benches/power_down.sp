@@ -155,7 +155,8 @@ end
 if vecmax(pump_last) gt 0
   let pump_ns = (vecmax(pump_last) - pd_fall) * 1e9
 end
-if replica_ns gt 590
+let replica_open_ns = (stop - pd_fall) * 1e9 - 10
+if replica_ns gt replica_open_ns
   echo "power_down: the v2i replica is off its reference at the end of the run"
   let failures = failures + 1
 end

@@ -166,12 +166,12 @@ C {lab_pin.sym} 580 1040 0 1 {name=l99 lab=pd}
 C {lab_pin.sym} 620 1070 0 0 {name=l100 lab=vss}
 C {lab_pin.sym} 620 1040 0 0 {name=l101 lab=vss}
 T {power-down: stops the kick; R3 draws its 12 uA} 540 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1040 0 0 {name=M13 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1040 0 0 {name=M13 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1010 0 0 {name=l102 lab=vbn}
 C {lab_pin.sym} 880 1040 0 1 {name=l103 lab=pd}
 C {lab_pin.sym} 920 1070 0 0 {name=l104 lab=vss}
 C {lab_pin.sym} 920 1040 0 0 {name=l105 lab=vss}
-T {power-down: holds every CML tail's base at vss, low impedance against the off tails' collector leakage} 840 1090 0 0 0.2 0.2 {}
+T {power-down: holds every CML tail's base at vss against the off tails' collector leakage; 1u is ample at pd's 1.2 V} 840 1090 0 0 0.2 0.2 {}
 C {opin.sym} -300 -400 0 0 {name=p1 lab=vbn}
 C {opin.sym} -300 -380 0 0 {name=p2 lab=vlow}
 C {iopin.sym} -300 -360 0 0 {name=p3 lab=ipump}

@@ -57,8 +57,8 @@ turns the bias cell's core off, which takes the v2i's and the pump's references 
 at vss, so that every CML and line tail and the output buffer are off, and takes the CMOS-to-CML
 converters' cascode bases low. The preset DAC stays on and holds vctrl through the pump's preset switch,
 because its start after a supply ramp takes longer than the logic's bias settle (preset_powerup). In
-power-down the whole core draws 248.3 uW at tt (206.7 uW at ss, 332.9 uW at ff), and after pd falls its bias
-and tails are back within 121.5 ns at tt, 167.6 ns at ss and 84.6 ns at ff, inside the logic's bias settle
+power-down the whole core draws 248.4 uW at tt (206.7 uW at ss, 333.0 uW at ff), and after pd falls its bias
+and tails are back within 121.5 ns at tt, 167.6 ns at ss and 84.3 ns at ff, inside the logic's bias settle
 of 400 ns (bench `power_down`, schematic, `signoff sim` runs of this release; the row holds 300 uW at tt).
 
 ## Logic and model
@@ -348,10 +348,10 @@ each for good. Schematic, `signoff sim power_down` at each corner on this releas
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| power in power-down, both supplies | at most 300 uW at tt | 248.3 uW | 206.7 uW | 332.9 uW |
-| vcc current back within 0.5% | | 51.1 ns | 65.8 ns | 36.8 ns |
-| v2i replica back within 5 mV | | 41.7 ns | 53.9 ns | 29.0 ns |
-| pump reference back within 2 mV, the return | at most 400 ns | 121.5 ns | 167.6 ns | 84.6 ns |
+| power in power-down, both supplies | at most 300 uW at tt | 248.4 uW | 206.7 uW | 333.0 uW |
+| vcc current back within 0.5% | | 50.6 ns | 65.4 ns | 36.4 ns |
+| v2i replica back within 5 mV | | 41.4 ns | 53.9 ns | 28.6 ns |
+| pump reference back within 2 mV, the return | at most 400 ns | 121.5 ns | 167.6 ns | 84.3 ns |
 
 The vcc current in power-down is under 0.1% of its value after the return; most of what remains is on
 vdd (177 uA at tt). The preset DAC (up to 95 uW at its worst code, preset_power) and the v2i's divider for

@@ -14,11 +14,11 @@ mdll_core takes pd and hands it to four cells:
 
 | cell | devices | what pd does |
 |---|---|---|
-| bias | M10, M11 (hv nmos 1/0.5 um), M12 (lv nmos 1/0.13 um), M13 (hv nmos 4/0.5 um) | holds Q2's base (na) and Q4's base (nb) low and stops the start-up kick, so the core, the unit and the 20 uA references stop; holds vbn at vss |
-| v2i | M61 (hv nmos 4/0.5 um) | holds vtn at vss, while iv2i is already off |
+| bias | M10, M11 (hv nmos 1/0.5 um), M12 (lv nmos 1/0.13 um), M13 (hv nmos 1/0.5 um) | holds Q2's base (na) and Q4's base (nb) low and stops the start-up kick, so the core, the unit and the 20 uA references stop; holds vbn at vss |
+| v2i | M61 (hv nmos 1/0.5 um) | holds vtn at vss, while iv2i is already off |
 | cmos2cml, cmos2cml_static | M9, M10 (inverter), C1 (0.15 pF) | the cascode bases, on vdd before, come from an inverter of pd, so the first stage's tail resistor carries no current |
 
-vbn and vtn are clamped rather than left to fall, because the off tails' collectors sit 1.6 to 1.9 V above their emitters and a base on a high-impedance node would carry their leakage. The preset DAC stays on: it holds vctrl through the pump's preset switch, and its start after a supply ramp (436 ns at tt, preset_powerup) is longer than the logic's bias settle. When pd falls the bias cell restarts through its own kick, as after a supply ramp.
+vbn and vtn are clamped rather than left to fall, because the off tails' collectors sit 1.6 to 1.9 V above their emitters and a base on a high-impedance node would carry their leakage. Without M13 and M61 the bench's hand runs on the signoff decks read 304.9, 281.0 and 385.5 uW at tt, ss and ff, with the vcc current in power-down at 37 to 47 uA against 14 to 16 uA with them. The preset DAC stays on: it holds vctrl through the pump's preset switch, and its start after a supply ramp (436 ns at tt, preset_powerup) is longer than the logic's bias settle. When pd falls the bias cell restarts through its own kick, as after a supply ramp.
 
 ## Runs
 
@@ -26,11 +26,11 @@ vbn and vtn are clamped rather than left to fall, because the off tails' collect
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| power in power-down | 248.3 uW | 206.7 uW | 332.9 uW |
+| power in power-down | 248.4 uW | 206.7 uW | 333.0 uW |
 | vcc current in power-down, share of its value after the return | 0.064% | 0.085% | 0.058% |
-| return: pump reference within 2 mV (the latest of the three measures) | 121.5 ns | 167.6 ns | 84.6 ns |
+| return: pump reference within 2 mV (the latest of the three measures) | 121.5 ns | 167.6 ns | 84.3 ns |
 
-The model's `bias_settle` now takes the longest of the supply ramp's and pd's return (model_bias, regenerated files: 52.0, 59.1 and 37.6 ns at tt, ss and ff, against 45.7, 41.2 and 37.4 ns before). The logic bench on them gives 0 failures and the same 55 listed misses.
+The model's `bias_settle` now takes the longest of the supply ramp's and pd's return (model_bias, regenerated files: 52.0, 59.0 and 37.6 ns at tt, ss and ff, against 45.7, 41.2 and 37.4 ns before). The logic bench on them gives 0 failures and the same 55 listed misses.
 
 ## Attempts on the bench
 
@@ -40,4 +40,6 @@ The whole core's transient stopped with a time step too small within about 1 ns 
 
 In power-down the cml2cmos level nodes (low_p, low_n) rise to about 1.94 V at tt, on the drains of the lv nmos sinks M1 and M2 and the gates of M4 and M5, since their followers' inputs sit at vcc with no current to drop (a hand run of the bench's deck). That is above the lv devices' 1.2 V supply; it is listed in `signoff/pending` (`power_down_lv_nodes`).
 
-In CI's clean-clone run of c911110 the mux_delay deck's operating point at ss failed (time step too small in the bias cell's Q1), so the four mux rows at ss gave no figure. A hand run of that deck without M13 and M61 gave the earlier figures (tail emitter drop 0.2128 V). The clamps on vbn and vtn are therefore the trigger; whether the power-down holds without them, or with them at another size, was not run. The four rows are on `signoff/pending`.
+## Clamp size and the mux bench
+
+M13 and M61 were first drawn at 4/0.5 um. In CI's clean-clone run of c911110 the mux_delay deck's operating point at ss then failed (time step too small in the bias cell's Q1), so the four mux rows at ss gave no figure, while a hand run of that deck without the two clamps gave the earlier figures. Hand runs of the same deck with both clamps at 1/0.5 um, at 4/1 um, or with either one taken out all ran through with a tail emitter drop of 0.2128 V, so the failure is the operating point's search and not the circuit. The clamps are now 1/0.5 um, the size of M10 and M11, and `signoff sim mux_delay` at ss meets the four rows again (0.2128 V). With them the power-down figures above are within 0.1 uW and 0.4 ns of those at 4/0.5 um (`signoff sim power_down` at each corner).
