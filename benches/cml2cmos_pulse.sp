@@ -35,8 +35,8 @@ vclock_n clock_src_n 0 pulse({vcc} {low} 1n 25p 25p 332.14p 714.29p)
 rclock_p clock_src_p clock_p 250
 rclock_n clock_src_n clock_n 250
 
-xpulse pulse_p pulse_n pulse_out vbn vcc_pulse vdd_pulse 0 cml2cmos
-xclock clock_p clock_n clock_out vbn vcc_clock vdd_clock 0 cml2cmos
+xpulse pulse_p pulse_n pulse_out vbn 0 vcc_pulse vdd_pulse 0 cml2cmos
+xclock clock_p clock_n clock_out vbn 0 vcc_clock vdd_clock 0 cml2cmos
 
 * load: 10 fF and a small inverter on each output
 xpulse_c pulse_out 0 cap_cmim w=2.5u l=2.5u m=1

@@ -51,8 +51,8 @@ Rclr_n clr_n_source clr_n 250
 * both edge gates armed by the window, each into its converter
 Xgateref ref_p ref_n win_p win_n clr_p clr_n gref_p gref_n vbn vcc 0 edge_gate
 Xgatering ring_p ring_n win_p win_n clr_p clr_n gring_p gring_n vbn vcc 0 edge_gate
-Xtoref gref_p gref_n refpfd vbn vcc vdd 0 cml2cmos
-Xtoring gring_p gring_n ringpfd vbn vcc vdd 0 cml2cmos
+Xtoref gref_p gref_n refpfd vbn 0 vcc vdd 0 cml2cmos
+Xtoring gring_p gring_n ringpfd vbn 0 vcc vdd 0 cml2cmos
 
 * detector, pump, preset DAC and integrating capacitor; the pump is released before the restart, the PFD three and a
 * half periods after it, as in the logic

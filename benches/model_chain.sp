@@ -26,7 +26,7 @@ Ropen_p open_source_p open_p 250
 Ropen_n open_source_n open_n 250
 Xdiv1 tap_p tap_n open_p open_n d1_p d1_n vbn vcc 0 cml_div2
 Xdiv2 d1_p d1_n open_p open_n d2_p d2_n vbn vcc 0 cml_div2
-Xtocount d2_n d2_p ck4 vbn vcc vdd 0 cml2cmos
+Xtocount d2_n d2_p ck4 vbn 0 vcc vdd 0 cml2cmos
 Xcount ck4 open 0 0 tc clr clk16 vdd 0 tspc_div4
 Xtc tc vdd tc_p tc_n vbn 0 vcc vdd 0 cmos2cml
 Xclr clr vdd clr_p clr_n vbn 0 vcc vdd 0 cmos2cml
@@ -58,8 +58,8 @@ Rgclr_p gclr_source_p gclr_p 250
 Rgclr_n gclr_source_n gclr_n 250
 Xgateref gref_in_p gref_in_n vcc vlow gclr_p gclr_n gref_p gref_n vbn vcc 0 edge_gate
 Xgatering tap_p tap_n win_p win_n gclr_p gclr_n gring_p gring_n vbn vcc 0 edge_gate
-Xtoref gref_p gref_n refpfd vbn vcc vdd 0 cml2cmos
-Xtoring gring_p gring_n ringpfd vbn vcc vdd 0 cml2cmos
+Xtoref gref_p gref_n refpfd vbn 0 vcc vdd 0 cml2cmos
+Xtoring gring_p gring_n ringpfd vbn 0 vcc vdd 0 cml2cmos
 Vpfd_clear pfd_clear 0 0
 Xpfd refpfd ringpfd pfd_clear up upb dn dnb early late vdd 0 pfd
 

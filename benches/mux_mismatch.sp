@@ -85,8 +85,8 @@ Cwire_stage_n stage_n 0 20f
 * edge gates on the mux data inputs, converters, detector and pump as the core wires them
 Xgateref ref_p ref_n win_p win_n clr_p clr_n gref_p gref_n vbn vcc 0 edge_gate
 Xgatering ring_p ring_n win_p win_n clr_p clr_n gring_p gring_n vbn vcc 0 edge_gate
-Xtoref gref_p gref_n refpfd vbn vcc vdd 0 cml2cmos
-Xtoring gring_p gring_n ringpfd vbn vcc vdd 0 cml2cmos
+Xtoref gref_p gref_n refpfd vbn 0 vcc vdd 0 cml2cmos
+Xtoring gring_p gring_n ringpfd vbn 0 vcc vdd 0 cml2cmos
 Vpfd_rst pfd_rst_source 0 PWL(0 @VDD@ @RUN@ @VDD@ @RUN_END@ 0)
 Rpfd_rst pfd_rst_source pfd_rst 1k
 Xpfd refpfd ringpfd pfd_rst up upb dn dnb early late vdd 0 pfd

@@ -93,10 +93,10 @@ xbias_32_3 vbn_32_3 vlow_32_3 ipump_32_3 iv2i_32_3 0 vcc vdd 0 bias
 xiv2i_32_3 iv2i_32_3 iv2i_32_3 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 rref_p_32_3 ref_src_p ref_p_32_3 250
 rref_n_32_3 ref_src_n ref_n_32_3 250
-xref_32_3 ref_p_32_3 ref_n_32_3 ref_32_3 vbn_32_3 vcc vdd 0 cml2cmos
+xref_32_3 ref_p_32_3 ref_n_32_3 ref_32_3 vbn_32_3 0 vcc vdd 0 cml2cmos
 rring_p_32_3 ring_src_p ring_p_32_3 250
 rring_n_32_3 ring_src_n ring_n_32_3 250
-xring_32_3 ring_p_32_3 ring_n_32_3 ring_32_3 vbn_32_3 vcc vdd 0 cml2cmos
+xring_32_3 ring_p_32_3 ring_n_32_3 ring_32_3 vbn_32_3 0 vcc vdd 0 cml2cmos
 rclear_32_3 clear_src clear_32_3 1k
 xpfd_32_3 ref_32_3 ring_32_3 clear_32_3 up_32_3 upb_32_3 dn_32_3 dnb_32_3 early_32_3 late_32_3 vdd 0 pfd
 xearly_32_3 early_32_3 0 cap_cmim w=2u l=2u
@@ -119,10 +119,10 @@ xbias_32_6 vbn_32_6 vlow_32_6 ipump_32_6 iv2i_32_6 0 vcc vdd 0 bias
 xiv2i_32_6 iv2i_32_6 iv2i_32_6 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 rref_p_32_6 ref_src_p ref_p_32_6 250
 rref_n_32_6 ref_src_n ref_n_32_6 250
-xref_32_6 ref_p_32_6 ref_n_32_6 ref_32_6 vbn_32_6 vcc vdd 0 cml2cmos
+xref_32_6 ref_p_32_6 ref_n_32_6 ref_32_6 vbn_32_6 0 vcc vdd 0 cml2cmos
 rring_p_32_6 ring_src_p ring_p_32_6 250
 rring_n_32_6 ring_src_n ring_n_32_6 250
-xring_32_6 ring_p_32_6 ring_n_32_6 ring_32_6 vbn_32_6 vcc vdd 0 cml2cmos
+xring_32_6 ring_p_32_6 ring_n_32_6 ring_32_6 vbn_32_6 0 vcc vdd 0 cml2cmos
 rclear_32_6 clear_src clear_32_6 1k
 xpfd_32_6 ref_32_6 ring_32_6 clear_32_6 up_32_6 upb_32_6 dn_32_6 dnb_32_6 early_32_6 late_32_6 vdd 0 pfd
 xearly_32_6 early_32_6 0 cap_cmim w=2u l=2u
@@ -145,10 +145,10 @@ xbias_32_9 vbn_32_9 vlow_32_9 ipump_32_9 iv2i_32_9 0 vcc vdd 0 bias
 xiv2i_32_9 iv2i_32_9 iv2i_32_9 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 rref_p_32_9 ref_src_p ref_p_32_9 250
 rref_n_32_9 ref_src_n ref_n_32_9 250
-xref_32_9 ref_p_32_9 ref_n_32_9 ref_32_9 vbn_32_9 vcc vdd 0 cml2cmos
+xref_32_9 ref_p_32_9 ref_n_32_9 ref_32_9 vbn_32_9 0 vcc vdd 0 cml2cmos
 rring_p_32_9 ring_src_p ring_p_32_9 250
 rring_n_32_9 ring_src_n ring_n_32_9 250
-xring_32_9 ring_p_32_9 ring_n_32_9 ring_32_9 vbn_32_9 vcc vdd 0 cml2cmos
+xring_32_9 ring_p_32_9 ring_n_32_9 ring_32_9 vbn_32_9 0 vcc vdd 0 cml2cmos
 rclear_32_9 clear_src clear_32_9 1k
 xpfd_32_9 ref_32_9 ring_32_9 clear_32_9 up_32_9 upb_32_9 dn_32_9 dnb_32_9 early_32_9 late_32_9 vdd 0 pfd
 xearly_32_9 early_32_9 0 cap_cmim w=2u l=2u
@@ -183,10 +183,10 @@ xbias_84_3 vbn_84_3 vlow_84_3 ipump_84_3 iv2i_84_3 0 vcc vdd 0 bias
 xiv2i_84_3 iv2i_84_3 iv2i_84_3 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 rref_p_84_3 ref_src_p ref_p_84_3 250
 rref_n_84_3 ref_src_n ref_n_84_3 250
-xref_84_3 ref_p_84_3 ref_n_84_3 ref_84_3 vbn_84_3 vcc vdd 0 cml2cmos
+xref_84_3 ref_p_84_3 ref_n_84_3 ref_84_3 vbn_84_3 0 vcc vdd 0 cml2cmos
 rring_p_84_3 ring_src_p ring_p_84_3 250
 rring_n_84_3 ring_src_n ring_n_84_3 250
-xring_84_3 ring_p_84_3 ring_n_84_3 ring_84_3 vbn_84_3 vcc vdd 0 cml2cmos
+xring_84_3 ring_p_84_3 ring_n_84_3 ring_84_3 vbn_84_3 0 vcc vdd 0 cml2cmos
 rclear_84_3 clear_src clear_84_3 1k
 xpfd_84_3 ref_84_3 ring_84_3 clear_84_3 up_84_3 upb_84_3 dn_84_3 dnb_84_3 early_84_3 late_84_3 vdd 0 pfd
 xearly_84_3 early_84_3 0 cap_cmim w=2u l=2u
@@ -209,10 +209,10 @@ xbias_84_6 vbn_84_6 vlow_84_6 ipump_84_6 iv2i_84_6 0 vcc vdd 0 bias
 xiv2i_84_6 iv2i_84_6 iv2i_84_6 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 rref_p_84_6 ref_src_p ref_p_84_6 250
 rref_n_84_6 ref_src_n ref_n_84_6 250
-xref_84_6 ref_p_84_6 ref_n_84_6 ref_84_6 vbn_84_6 vcc vdd 0 cml2cmos
+xref_84_6 ref_p_84_6 ref_n_84_6 ref_84_6 vbn_84_6 0 vcc vdd 0 cml2cmos
 rring_p_84_6 ring_src_p ring_p_84_6 250
 rring_n_84_6 ring_src_n ring_n_84_6 250
-xring_84_6 ring_p_84_6 ring_n_84_6 ring_84_6 vbn_84_6 vcc vdd 0 cml2cmos
+xring_84_6 ring_p_84_6 ring_n_84_6 ring_84_6 vbn_84_6 0 vcc vdd 0 cml2cmos
 rclear_84_6 clear_src clear_84_6 1k
 xpfd_84_6 ref_84_6 ring_84_6 clear_84_6 up_84_6 upb_84_6 dn_84_6 dnb_84_6 early_84_6 late_84_6 vdd 0 pfd
 xearly_84_6 early_84_6 0 cap_cmim w=2u l=2u
@@ -235,10 +235,10 @@ xbias_84_9 vbn_84_9 vlow_84_9 ipump_84_9 iv2i_84_9 0 vcc vdd 0 bias
 xiv2i_84_9 iv2i_84_9 iv2i_84_9 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=8
 rref_p_84_9 ref_src_p ref_p_84_9 250
 rref_n_84_9 ref_src_n ref_n_84_9 250
-xref_84_9 ref_p_84_9 ref_n_84_9 ref_84_9 vbn_84_9 vcc vdd 0 cml2cmos
+xref_84_9 ref_p_84_9 ref_n_84_9 ref_84_9 vbn_84_9 0 vcc vdd 0 cml2cmos
 rring_p_84_9 ring_src_p ring_p_84_9 250
 rring_n_84_9 ring_src_n ring_n_84_9 250
-xring_84_9 ring_p_84_9 ring_n_84_9 ring_84_9 vbn_84_9 vcc vdd 0 cml2cmos
+xring_84_9 ring_p_84_9 ring_n_84_9 ring_84_9 vbn_84_9 0 vcc vdd 0 cml2cmos
 rclear_84_9 clear_src clear_84_9 1k
 xpfd_84_9 ref_84_9 ring_84_9 clear_84_9 up_84_9 upb_84_9 dn_84_9 dnb_84_9 early_84_9 late_84_9 vdd 0 pfd
 xearly_84_9 early_84_9 0 cap_cmim w=2u l=2u

@@ -72,10 +72,10 @@ Xgatering t3_n t3_p win_p win_n clr_p clr_n gring_p gring_n vbn vcc_gates 0 edge
 * converters to CMOS
 vcc_tocmos vcc_tocmos 0 {vcc}
 vdd_tocmos vdd_tocmos 0 {vdd}
-Xtoref gref_p gref_n refpfd vbn vcc_tocmos vdd_tocmos 0 cml2cmos
-Xtoring gring_p gring_n ringpfd vbn vcc_tocmos vdd_tocmos 0 cml2cmos
-Xtocount d2_n d2_p ck4 vbn vcc_tocmos vdd_tocmos 0 cml2cmos
-Xtomissed missed_p missed_n missed vbn vcc_tocmos vdd_tocmos 0 cml2cmos
+Xtoref gref_p gref_n refpfd vbn 0 vcc_tocmos vdd_tocmos 0 cml2cmos
+Xtoring gring_p gring_n ringpfd vbn 0 vcc_tocmos vdd_tocmos 0 cml2cmos
+Xtocount d2_n d2_p ck4 vbn 0 vcc_tocmos vdd_tocmos 0 cml2cmos
+Xtomissed missed_p missed_n missed vbn 0 vcc_tocmos vdd_tocmos 0 cml2cmos
 
 * dividers and counter
 vcc_dividers vcc_dividers 0 {vcc}

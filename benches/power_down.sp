@@ -64,8 +64,9 @@ Vpd pd_source 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall + 100p} 0)
 Rpd pd_source pd 1k
 
 * An aid for ngspice: the edges of this source, 10 ps apart, hold the time step at 10 ps from 5 to 65 ns
-* after pd falls, while vbn comes up through the tails' threshold. At 50 ps and longer steps ngspice
-* stopped there (time step too small); the return went through with the select taken out of the core.
+* after pd falls, while vbn comes up through the tails' threshold and the converters' input switches
+* close. At 50 ps and longer steps ngspice stopped there (time step too small); the return went through
+* with the select taken out of the core.
 Vstep step_source 0 pulse(0 1 {pd_fall + 5n} 10p 10p 10p 40p 1500)
 Rstep step_source 0 1k
 
@@ -108,7 +109,16 @@ let failures = 0
 optran 1 1 1 50p 100n 5n
 option method=gear
 save i(vcc) i(vdd) v(vctrl) v(xcore.xv2i.vrep) v(xcore.xv2i.vref) v(xcore.ipump) v(pd)
+save v(xcore.xtoref.low_p) v(xcore.xtoref.low_n) v(xcore.xtoring.low_p) v(xcore.xtoring.low_n)
+save v(xcore.xtomissed.low_p) v(xcore.xtomissed.low_n) v(xcore.xtocount.low_p) v(xcore.xtocount.low_n)
 tran 1n $&stop 0 1n
+
+* a run that stopped early has no return to time
+let last_time = time[length(time) - 1]
+if last_time lt stop - 1n
+  echo "power_down: the transient stopped at $&last_time s"
+  let failures = failures + 1
+end
 
 * supply power over the 40 ns before pd falls, the serializer's supply left out
 let read_from = pd_fall - 40n
@@ -116,6 +126,19 @@ meas tran cc_avg avg i(vcc) from=$&read_from to=$&pd_fall
 meas tran dd_avg avg i(vdd) from=$&read_from to=$&pd_fall
 let power_uw = -(cc_avg * supply_cc + dd_avg * supply_dd) * 1e6
 echo "power_uw = $&power_uw"
+
+* the converters' level nodes in power-down, on lv nmos drains and gates
+let in_power_down = (time ge read_from) * (time le pd_fall)
+let lv_level_max_v = 0
+foreach converter toref toring tomissed tocount
+  foreach side low_p low_n
+    let level = vecmax(v(xcore.x{$converter}.{$side}) * in_power_down)
+    if level gt lv_level_max_v
+      let lv_level_max_v = level
+    end
+  end
+end
+echo "lv_level_max_v = $&lv_level_max_v"
 
 * the return: the latest of the vcc current within 0.5% of its end value (the bias cell, the v2i and every
 * CML tail), the v2i replica within 5 mV of its reference (the line's load, as in v2i_settle) and the pump's

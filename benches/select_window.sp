@@ -123,7 +123,7 @@ xclr clr vdd clr_p clr_n vbn 0 vcc vdd 0 cmos2cml_static
 * divide by 16 from t0
 xdiv1 t0_p t0_n open_p open_n d1_p d1_n vbn vcc 0 cml_div2
 xdiv2 d1_p d1_n open_p open_n d2_p d2_n vbn vcc 0 cml_div2
-xtocount d2_n d2_p ck4 vbn vcc vdd 0 cml2cmos
+xtocount d2_n d2_p ck4 vbn 0 vcc vdd 0 cml2cmos
 xcount ck4 open 0 0 tc clr clk16 vdd 0 tspc_div4
 
 xdut t2_p t2_n d2_n d2_p tc_p tc_n ref_p ref_n mask_p mask_n open_p open_n park_p park_n
@@ -135,9 +135,9 @@ xgatering ring_p ring_n win_p win_n clr_p clr_n gring_p gring_n vbn vcc 0 edge_g
 * without a solution at ss and ff unless they start cleared.
 .nodeset v(xgateref.m_p)={low} v(xgateref.m_n)={vcc} v(gref_p)={low} v(gref_n)={vcc}
 .nodeset v(xgatering.m_p)={low} v(xgatering.m_n)={vcc} v(gring_p)={low} v(gring_n)={vcc}
-xtoref gref_p gref_n refpfd vbn vcc vdd 0 cml2cmos
-xtoring gring_p gring_n ringpfd vbn vcc vdd 0 cml2cmos
-xtomissed missed_p missed_n missed vbn vcc vdd 0 cml2cmos
+xtoref gref_p gref_n refpfd vbn 0 vcc vdd 0 cml2cmos
+xtoring gring_p gring_n ringpfd vbn 0 vcc vdd 0 cml2cmos
+xtomissed missed_p missed_n missed vbn 0 vcc vdd 0 cml2cmos
 
 * inj_mux select followers on sel
 xsel_fp vcc sel_p self_p 0 npn13G2 Nx=2

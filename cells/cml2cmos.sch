@@ -6,13 +6,13 @@ S {}
 E {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vcc}
-C {lab_pin.sym} -20 0 0 1 {name=l2 lab=in_p}
+C {lab_pin.sym} -20 0 0 1 {name=l2 lab=base_p}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=shift_p}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {first follower, light load on the CML driver} -60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 320 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=vcc}
-C {lab_pin.sym} 300 0 0 1 {name=l6 lab=in_n}
+C {lab_pin.sym} 300 0 0 1 {name=l6 lab=base_n}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=shift_n}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
 T {matches Q1} 260 60 0 0 0.2 0.2 {}
@@ -122,6 +122,63 @@ C {ipin.sym} -400 -200 0 0 {name=p1 lab=in_p}
 C {ipin.sym} -400 -180 0 0 {name=p2 lab=in_n}
 C {opin.sym} -400 -160 0 0 {name=p3 lab=out}
 C {ipin.sym} -400 -140 0 0 {name=p4 lab=vbn}
+C {ipin.sym} -400 -60 0 0 {name=p8 lab=pd}
 C {iopin.sym} -400 -120 0 0 {name=p5 lab=vcc}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 780 0 0 {name=M15 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 750 0 0 {name=l75 lab=in_p}
+C {lab_pin.sym} 620 780 0 1 {name=l76 lab=enable_b}
+C {lab_pin.sym} 660 810 0 0 {name=l77 lab=base_p}
+C {lab_pin.sym} 660 780 0 0 {name=l78 lab=in_p}
+T {base switch, open in power-down, 1u as it carries only base current and C1 the edges} 580 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 780 0 0 {name=M16 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 750 0 0 {name=l79 lab=in_n}
+C {lab_pin.sym} 940 780 0 1 {name=l80 lab=enable_b}
+C {lab_pin.sym} 980 810 0 0 {name=l81 lab=base_n}
+C {lab_pin.sym} 980 780 0 0 {name=l82 lab=in_n}
+T {matches M15} 900 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 780 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 750 0 0 {name=l83 lab=in_p}
+C {lab_pin.sym} 1280 810 0 0 {name=l84 lab=base_p}
+T {about 0.1 pF, well above the base load, so M15 adds under 10 ps} 1220 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 780 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 750 0 0 {name=l85 lab=in_n}
+C {lab_pin.sym} 1600 810 0 0 {name=l86 lab=base_n}
+T {matches C1} 1540 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=M17 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 0 {name=l87 lab=base_p}
+C {lab_pin.sym} -20 1040 0 1 {name=l88 lab=enable_b}
+C {lab_pin.sym} 20 1070 0 0 {name=l89 lab=vss}
+C {lab_pin.sym} 20 1040 0 0 {name=l90 lab=vss}
+T {holds the base low whenever the switch is open, so low_p stays near vss rather than 2 V and the base never floats; minimum width} -60 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1040 0 0 {name=M18 l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1010 0 0 {name=l91 lab=base_n}
+C {lab_pin.sym} 300 1040 0 1 {name=l92 lab=enable_b}
+C {lab_pin.sym} 340 1070 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 340 1040 0 0 {name=l94 lab=vss}
+T {matches M17} 260 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 1040 0 0 {name=M19 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1010 0 0 {name=l95 lab=vcc}
+C {lab_pin.sym} 620 1040 0 1 {name=l96 lab=pbias}
+C {lab_pin.sym} 660 1070 0 0 {name=l97 lab=enable}
+C {lab_pin.sym} 660 1040 0 0 {name=l98 lab=vcc}
+T {enable at vcc while the bias runs, a tenth of M13 so that M20 wins at once} 580 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1040 0 0 {name=M20 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1010 0 0 {name=l99 lab=enable}
+C {lab_pin.sym} 940 1040 0 1 {name=l100 lab=pd}
+C {lab_pin.sym} 980 1070 0 0 {name=l101 lab=vss}
+C {lab_pin.sym} 980 1040 0 0 {name=l102 lab=vss}
+T {2u holds enable under 60 mV against M19 before vbn falls} 900 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1040 0 0 {name=M21 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 1010 0 0 {name=l103 lab=vcc}
+C {lab_pin.sym} 1260 1040 0 1 {name=l104 lab=enable}
+C {lab_pin.sym} 1300 1070 0 0 {name=l105 lab=enable_b}
+C {lab_pin.sym} 1300 1040 0 0 {name=l106 lab=vcc}
+T {enable inverter, only two 1u gates to drive} 1220 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1040 0 0 {name=M22 l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1010 0 0 {name=l107 lab=enable_b}
+C {lab_pin.sym} 1580 1040 0 1 {name=l108 lab=enable}
+C {lab_pin.sym} 1620 1070 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 1620 1040 0 0 {name=l110 lab=vss}
+T {matches M21} 1540 1100 0 0 0.2 0.2 {}

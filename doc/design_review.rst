@@ -461,6 +461,7 @@ whose fix is not built yet name their key in ``signoff/pending``.
    * - 41
      - The logic's pd reached no pin of the core: in MODE 0 the bias and every tail ran on, 58 mW at tt.
      - serious
-     - pd turns the bias core off, clamps vbn and vtn, and lowers the converters' cascode bases
-       (doc/notes/power-down-tails.md).
-     - ``power_down`` rows power_down_power, power_down_return and power_down_measures
+     - pd turns the bias core off, clamps vbn and vtn, lowers the converters' cascode bases and opens
+       the CML-to-CMOS inputs (doc/notes/power-down-tails.md).
+     - ``power_down`` rows power_down_power, power_down_return, power_down_lv_level and
+       power_down_measures

@@ -31,16 +31,16 @@ Xselect t2_p t2_n d2_n d2_p tc_p tc_n refs_p refs_n mask_p mask_n open_p open_n 
 * edge gates, both armed by win; the ring gate sees the mux ring input, which is t3 crossed
 Xgateref ref_p ref_n win_p win_n clr_p clr_n gref_p gref_n vbn vcc vss edge_gate
 Xgatering t3_n t3_p win_p win_n clr_p clr_n gring_p gring_n vbn vcc vss edge_gate
-Xtoref gref_p gref_n refpfd vbn vcc vdd vss cml2cmos
-Xtoring gring_p gring_n ringpfd vbn vcc vdd vss cml2cmos
-Xtomissed missed_p missed_n missed vbn vcc vdd vss cml2cmos
+Xtoref gref_p gref_n refpfd vbn pd vcc vdd vss cml2cmos
+Xtoring gring_p gring_n ringpfd vbn pd vcc vdd vss cml2cmos
+Xtomissed missed_p missed_n missed vbn pd vcc vdd vss cml2cmos
 
 * divide by 16, held in reset while the line is open. It runs from t0, so that d2 falls close to a rise
 * of t2, half a period from the t2 falls that close the select's retiming latch, and the counter runs on
 * d2 falling too, so tc has settled about two periods before the select samples it.
 Xdiv1 t0_p t0_n open_p open_n d1_p d1_n vbn vcc vss cml_div2
 Xdiv2 d1_p d1_n open_p open_n d2_p d2_n vbn vcc vss cml_div2
-Xtocount d2_n d2_p ck4 vbn vcc vdd vss cml2cmos
+Xtocount d2_n d2_p ck4 vbn pd vcc vdd vss cml2cmos
 Xcount ck4 open ref align tc clr clk16 vdd vss tspc_div4
 
 * detector, pump, preset DAC and integrating capacitor

@@ -38,7 +38,7 @@ lists everything that is not met or not built yet, with its best figure.
 | `select` | vcc | window clocked by t2, select closed once both gates have set or by a backstop (a ramp in a parked window), missed window, skip, mask, open retimed on t2, park |
 | `edge_gate` | vcc | CML latch set by its data's rising edge while armed by the window, cleared by the counter |
 | `cml_div2` | vcc | CML divide-by-2 with reset, two in a chain |
-| `cml2cmos` | vcc, vdd | CML to 1.2 V CMOS, four identical instances |
+| `cml2cmos` | vcc, vdd | CML to 1.2 V CMOS, four identical instances; pd opens its inputs and holds its followers off |
 | `tspc_div4` | vdd | TSPC divide-by-4 Johnson counter: f/16 clock, terminal count, gate clear; while align is high it restarts its count on the reference |
 | `pfd` | vdd | dynamic tri-state PFD with identical halves, a three-gate reset with a delay set by the pump's switching, full-swing outputs from stacks of their own, and a clear input |
 | `charge_pump` | vdd | differential pump with a dummy buffer, hold, preset switch, 7-bit current code (two octave bits over a 5-bit mantissa) |
@@ -55,10 +55,12 @@ the preset code p0 to p4, the band b0 to b2 and the pump code c0 to c6, with the
 outputs are out_p and out_n, clk16 and missed for the logic, and vctrl; its supplies vcc, vdd and vss. pd
 turns the bias cell's core off, which takes the v2i's and the pump's references with it, holds vbn and vtn
 at vss, so that every CML and line tail and the output buffer are off, and takes the CMOS-to-CML
-converters' cascode bases low. The preset DAC stays on and holds vctrl through the pump's preset switch,
+converters' cascode bases low. In the CML-to-CMOS converters it opens a switch in each input and holds
+the follower's base at vss, because otherwise the followers' outputs rise to about 2 V on 1.2 V devices.
+The switches close once each converter's own bias runs. The preset DAC stays on and holds vctrl through the pump's preset switch,
 because its start after a supply ramp takes longer than the logic's bias settle (preset_powerup). In
-power-down the whole core draws 248.4 uW at tt (206.7 uW at ss, 333.0 uW at ff), and after pd falls its bias
-and tails are back within 121.5 ns at tt, 167.6 ns at ss and 84.3 ns at ff, inside the logic's bias settle
+power-down the whole core draws 248.3 uW at tt (205.8 uW at ss, 333.3 uW at ff), and after pd falls its bias
+and tails are back within 121.0 ns at tt, 167.3 ns at ss and 84.6 ns at ff, inside the logic's bias settle
 of 400 ns (bench `power_down`, schematic, `signoff sim` runs of this release; the row holds 300 uW at tt).
 
 ## Logic and model
@@ -348,12 +350,15 @@ each for good. Schematic, `signoff sim power_down` at each corner on this releas
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| power in power-down, both supplies | at most 300 uW at tt | 248.4 uW | 206.7 uW | 333.0 uW |
-| vcc current back within 0.5% | | 50.6 ns | 65.4 ns | 36.4 ns |
-| v2i replica back within 5 mV | | 41.4 ns | 53.9 ns | 28.6 ns |
-| pump reference back within 2 mV, the return | at most 400 ns | 121.5 ns | 167.6 ns | 84.3 ns |
+| power in power-down, both supplies | at most 300 uW at tt | 248.3 uW | 205.8 uW | 333.3 uW |
+| highest converter level node in power-down | at most 1.6 V | 0.27 V | 0.00 V | 0.50 V |
+| vcc current back within 0.5% | | 50.6 ns | 65.3 ns | 36.4 ns |
+| v2i replica back within 5 mV | | 41.4 ns | 53.8 ns | 28.6 ns |
+| pump reference back within 2 mV, the return | at most 400 ns | 121.0 ns | 167.3 ns | 84.6 ns |
 
-The vcc current in power-down is under 0.1% of its value after the return; most of what remains is on
+The converters' level nodes float once their followers are off, so in the bench they keep what the
+supply ramp left on them; in the operating point of the converter alone they sit within 15 mV of vss. The
+vcc current in power-down is under 0.1% of its value after the return; most of what remains is on
 vdd (177 uA at tt). The preset DAC (up to 95 uW at its worst code, preset_power) and the v2i's divider for
 its reference level (about 73 uW, estimated from its resistors' lengths) stay on by design; the rest was not split by block.
 The entry into power-down from a running core is not run (pending `power_down_entry`).
@@ -398,7 +403,9 @@ matches its own measurement, so the files must be regenerated and committed afte
 
 ### Run time of CI
 
-`.ci/run` on a clean clone of 3603fef (the power bench at band 5, the logic bench's new misses listed) printed a wall time of 95.4 minutes and 640.8 CPU-minutes and ended SIGNOFF OPEN: every failing item was on `signoff/pending`, the power rows met (power_blocks 58.56 mW, power_ring 3.981 GHz, the loop's power 58.66 mW) and the logic bench gave 0 failures with 55 listed misses. The bench `power_down` came after it; its signoff sim runs took about 15.5 minutes a corner with six runs sharing the machine.
+`.ci/run` on a clean clone of c911110, the first with the bench `power_down`, printed a wall time of 101.7 minutes and 750.3 CPU-minutes and ended SIGNOFF FAIL on the four mux rows at ss, whose operating point failed with the first clamps on vbn and vtn (doc/notes/power-down-tails.md).
+
+`.ci/run` on a clean clone of 3603fef (the power bench at band 5, the logic bench's new misses listed) printed a wall time of 95.4 minutes and 640.8 CPU-minutes and ended SIGNOFF OPEN: every failing item was on `signoff/pending`, the power rows met (power_blocks 58.56 mW, power_ring 3.981 GHz, the loop's power 58.66 mW) and the logic bench gave 0 failures with 55 listed misses.
 
 `.ci/run` on a clean clone of cb10586, the band DAC of equal units, printed a wall time of 92.8 minutes and 655.0 CPU-minutes on 8 cores with a load near 12, and ended SIGNOFF FAIL on logic_bench (34 failures, now listed misses, `logic_band_dac` in `signoff/pending`) and on power_blocks and power_ring (the power bench held a band that no longer reaches 4 GHz at its preset; it now holds band 5). Every bench folder's span in that run was about twice the figure below, pfd_charge and select_window too, whose circuits did not change; the loop at ff and 187.5 MHz ran 49.2 minutes to its end.
 
