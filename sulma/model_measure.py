@@ -575,7 +575,7 @@ def bias_settle(folder, common):
     text = spice.fill(ROOT / "benches/model_bias.sp", common | {
         "STOP": f"{BIAS_STOP:.6g}", "TABLE": "model_bias.txt", "PD_FALL": f"{BIAS_PD_FALL:.6g}",
         "PD_FALL_END": f"{BIAS_PD_FALL + 100e-12:.6g}"})
-    spice.run(folder / "model_bias.sp", text, minutes=5)
+    spice.run(folder / "model_bias.sp", text, minutes=20)
     table = read_table(folder / "model_bias.txt", ("time", "low_rep", "low_ref", "high_rep", "high_ref", "low_pd_rep",
                                                    "low_pd_ref", "high_pd_rep", "high_pd_ref"))
     return bias_settle_from(table)

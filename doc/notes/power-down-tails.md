@@ -50,3 +50,6 @@ The converter now takes pd. An hv pmos switch (M15, M16) passes each input to it
 
 The switch slows the converter by 4 to 9 ps (`signoff sim cml2cmos_pulse`, rising delay 236.2 to 243.7 ps at tt, 298.2 to 307.3 ps at ss, 193.7 to 200.0 ps at ff), and converter_pulse and converter_duty stay met. M17 and M18 first took their gate from pd. The bases then floated on the return until the switches closed, C1 and C2 pushed them to -0.27 V when the inputs fell, and the bench stopped at ff at its 10 ps steps (time step too small 25 ns after pd fell). It ran at 5 ps steps, at about 30 minutes a corner. With the gate on enable_b the bases never float, and the bench runs at 10 ps at every corner. Two other forms of the converter were tried in hand runs: an hv pmos in series above R2, with R2 shortened, cost 36 to 110 ps and leaked 2.8 uA a cell at tt with its gate on pd, and an hv nmos below R2 cost 98 ps.
 
+## Open
+
+The entry into power-down from a running core is not in the bench. A hand run at tt of the power_down deck with pd raised again 400 ns after its return, the step held at 10 ps for 60 ns around it, ran through and read 323.8 uW 350 to 400 ns after the entry (vdd 230 uA), against 248.3 uW (vdd 177 uA) when the core enters power-down from the supply ramp. Where the extra vdd current goes was not found; it is listed in `signoff/pending` (`power_down_entry`).
