@@ -23,9 +23,11 @@
 .include ../spice/mdll_core.sp
 .include serializer_input.sp
 
-* Times: the power is read over the 40 ns before pd falls, once the preset DAC has started, and the run
-* ends 600 ns after pd falls, half as long again as the limit
-.param pd_fall=600n stop=1200n
+* Times: the core leaves power-down early in the run, pd rises on the running core, the power is read
+* over the 40 ns before pd falls, once the preset DAC has started, and the run ends 600 ns after pd falls,
+* half as long again as the limit
+.param pd_start=20n pd_rise=350n pd_fall=700n stop=1300n
+.csparam pd_rise = {pd_rise}
 .csparam pd_fall = {pd_fall}
 .csparam stop = {stop}
 
@@ -56,19 +58,23 @@ Rpre_en pre_en_source pre_en 1k
 Ralign align_source align 1k
 Rpark park_source park 1k
 
-* pd high from the start, as after a power-down that the logic raised 4 cfg_clk cycles after open, and
-* falling as the logic leaves MODE 0. The core enters power-down from the supply ramp: the entry from a
-* running core stops ngspice (time step too small) about 1 ns after pd rises at steps of 50 ps and more,
-* and at 5 ps it runs about 2 ns of simulated time a minute.
-Vpd pd_source 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall + 100p} 0)
+* pd rising on the running core, as the logic raises it 4 cfg_clk cycles after open, and falling as the
+* logic leaves MODE 0. An aid for ngspice: the core starts in power-down and leaves it at pd_start, since
+* with KLU the operating point of the running core failed at ff (time step too small).
+Vpd pd_source 0 pwl(0 {vdd} {pd_start} {vdd} {pd_start + 100p} 0 {pd_rise} 0 {pd_rise + 100p} {vdd}
++ {pd_fall} {vdd} {pd_fall + 100p} 0)
 Rpd pd_source pd 1k
 
-* An aid for ngspice: the edges of this source, 10 ps apart, hold the time step at 10 ps from 5 to 65 ns
-* after pd falls, while vbn comes up through the tails' threshold and the converters' input switches
-* close. At 50 ps and longer steps ngspice stopped there (time step too small); the return went through
-* with the select taken out of the core.
-Vstep step_source 0 pulse(0 1 {pd_fall + 5n} 10p 10p 10p 40p 1500)
-Rstep step_source 0 1k
+* An aid for ngspice: the edges of these sources hold the time step for 60 ns from 5 ns after each fall
+* of pd, while vbn comes up through the tails' threshold and the converters' input switches close, and
+* from 1 ns before pd rises, while the bias and tails go off. At 50 ps and longer steps ngspice stopped at
+* each point (time step too small), and at 10 ps after the second fall at ff, so that window is at 5 ps.
+Vstep_start step_start_source 0 pulse(0 1 {pd_start + 5n} 10p 10p 10p 40p 1500)
+Rstep_start step_start_source 0 1k
+Vstep_rise step_rise_source 0 pulse(0 1 {pd_rise - 1n} 10p 10p 10p 40p 1500)
+Rstep_rise step_rise_source 0 1k
+Vstep_fall step_fall_source 0 pulse(0 1 {pd_fall + 5n} 5p 5p 5p 20p 3000)
+Rstep_fall step_fall_source 0 1k
 
 * codes as calibrated at tt and 4 GHz, as in the power bench: preset about 0.63 V, band 5, pump code 89
 Vp0 p0 0 {vdd}
@@ -117,6 +123,17 @@ tran 1n $&stop 0 1n
 let last_time = time[length(time) - 1]
 if last_time lt stop - 1n
   echo "power_down: the transient stopped at $&last_time s"
+  let failures = failures + 1
+end
+
+* the running core before pd rises, which must carry its tails
+let on_from = pd_rise - 40n
+meas tran cc_on avg i(vcc) from=$&on_from to=$&pd_rise
+meas tran dd_on avg i(vdd) from=$&on_from to=$&pd_rise
+let on_power_mw = -(cc_on * supply_cc + dd_on * supply_dd) * 1e3
+echo "on_power_mw = $&on_power_mw"
+if on_power_mw lt 30
+  echo "power_down: the core draws $&on_power_mw mW before pd rises, so it was not running"
   let failures = failures + 1
 end
 

@@ -55,7 +55,8 @@ xload3 t3_p t3_n vbn vcc 0 tap_load
 
 .csparam supply = {vdd}
 
-.options klu
+* The default solver, not KLU: with KLU the operating point at ff, 125 C and both supplies high failed
+* (time step too small), and the other corners gave the same figures with either
 .control
 set num_threads=1
 save v(t3_p) v(t3_n)

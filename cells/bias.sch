@@ -148,12 +148,12 @@ C {sg13g2_pr/rppd.sym} 2100 520 0 0 {name=R12 w=1e-6 l=22e-6 model=rppd body=vss
 C {lab_pin.sym} 2100 490 0 0 {name=l88 lab=vlow}
 C {lab_pin.sym} 2100 550 0 0 {name=l89 lab=q5_collector}
 T {6 kOhm for Q5, whose collector sits at vlow} 2040 570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1040 0 0 {name=M10 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l90 lab=na}
 C {lab_pin.sym} -20 1040 0 1 {name=l91 lab=pd}
 C {lab_pin.sym} 20 1070 0 0 {name=l92 lab=vss}
 C {lab_pin.sym} 20 1040 0 0 {name=l93 lab=vss}
-T {power-down: holds Q2 off; hv, na sits near 1.7 V} -60 1090 0 0 0.2 0.2 {}
+T {power-down: holds Q2 off; hv for na's 1.7 V, and 4u to outsink the running loop at ss, where 1.5u lost} -60 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1040 0 0 {name=M11 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1010 0 0 {name=l94 lab=nb}
 C {lab_pin.sym} 280 1040 0 1 {name=l95 lab=pd}
@@ -166,12 +166,12 @@ C {lab_pin.sym} 580 1040 0 1 {name=l99 lab=pd}
 C {lab_pin.sym} 620 1070 0 0 {name=l100 lab=vss}
 C {lab_pin.sym} 620 1040 0 0 {name=l101 lab=vss}
 T {power-down: stops the kick; R3 draws its 12 uA} 540 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1040 0 0 {name=M13 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1040 0 0 {name=M13 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1010 0 0 {name=l102 lab=vbn}
 C {lab_pin.sym} 880 1040 0 1 {name=l103 lab=pd}
 C {lab_pin.sym} 920 1070 0 0 {name=l104 lab=vss}
 C {lab_pin.sym} 920 1040 0 0 {name=l105 lab=vss}
-T {power-down: holds every CML tail's base at vss against the off tails' collector leakage; 1u is ample at pd's 1.2 V} 840 1090 0 0 0.2 0.2 {}
+T {power-down: holds every CML tail's base at vss; 4/1 outsinks the tails' avalanche current at 125 C, where 1/0.5 let vbn latch at 0.84 V} 840 1090 0 0 0.2 0.2 {}
 C {opin.sym} -300 -400 0 0 {name=p1 lab=vbn}
 C {opin.sym} -300 -380 0 0 {name=p2 lab=vlow}
 C {iopin.sym} -300 -360 0 0 {name=p3 lab=ipump}
@@ -180,3 +180,33 @@ C {ipin.sym} -300 -260 0 0 {name=p8 lab=pd}
 C {iopin.sym} -300 -320 0 0 {name=p5 lab=vcc}
 C {iopin.sym} -300 -300 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -280 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1040 0 0 {name=M14 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1010 0 0 {name=l106 lab=ng}
+C {lab_pin.sym} 1180 1040 0 1 {name=l107 lab=pd}
+C {lab_pin.sym} 1220 1070 0 0 {name=l108 lab=vss}
+C {lab_pin.sym} 1220 1040 0 0 {name=l109 lab=vss}
+T {power-down: takes the mirror gate to vss at once; its diode alone lets it fall as 1/t} 1140 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1040 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1010 0 0 {name=l110 lab=vdd}
+C {lab_pin.sym} 1480 1040 0 1 {name=l111 lab=pd}
+C {lab_pin.sym} 1520 1070 0 0 {name=l112 lab=pd_b}
+C {lab_pin.sym} 1520 1040 0 0 {name=l113 lab=vdd}
+T {pd_b for M17 and M18} 1440 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1040 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1010 0 0 {name=l114 lab=pd_b}
+C {lab_pin.sym} 1780 1040 0 1 {name=l115 lab=pd}
+C {lab_pin.sym} 1820 1070 0 0 {name=l116 lab=vss}
+C {lab_pin.sym} 1820 1040 0 0 {name=l117 lab=vss}
+T {inverter pull-down} 1740 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1040 0 0 {name=M17 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1010 0 0 {name=l118 lab=vdd}
+C {lab_pin.sym} 2080 1040 0 1 {name=l119 lab=pd_b}
+C {lab_pin.sym} 2120 1070 0 0 {name=l120 lab=ipump}
+C {lab_pin.sym} 2120 1040 0 0 {name=l121 lab=vdd}
+T {power-down: takes the pump's diode gate to vdd, so its mirrors stop at once; 0.5u for low leakage} 2040 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1040 0 0 {name=M18 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 1010 0 0 {name=l122 lab=vdd}
+C {lab_pin.sym} 2380 1040 0 1 {name=l123 lab=pd_b}
+C {lab_pin.sym} 2420 1070 0 0 {name=l124 lab=iv2i}
+C {lab_pin.sym} 2420 1040 0 0 {name=l125 lab=vdd}
+T {power-down: the same for the v2i's diode} 2340 1090 0 0 0.2 0.2 {}

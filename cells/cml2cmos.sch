@@ -182,3 +182,27 @@ C {lab_pin.sym} 1580 1040 0 1 {name=l108 lab=enable}
 C {lab_pin.sym} 1620 1070 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 1620 1040 0 0 {name=l110 lab=vss}
 T {matches M21} 1540 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1040 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 1010 0 0 {name=l111 lab=node}
+C {lab_pin.sym} 1900 1040 0 1 {name=l112 lab=pd}
+C {lab_pin.sym} 1940 1070 0 0 {name=l113 lab=vss}
+C {lab_pin.sym} 1940 1040 0 0 {name=l114 lab=vss}
+T {power-down: holds node low, which floats once M6 is off and would leave M9 and M10 half on} 1860 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1040 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 1010 0 0 {name=l115 lab=nbias}
+C {lab_pin.sym} 2220 1040 0 1 {name=l116 lab=pd}
+C {lab_pin.sym} 2260 1070 0 0 {name=l117 lab=vss}
+C {lab_pin.sym} 2260 1040 0 0 {name=l118 lab=vss}
+T {power-down: takes the tail and sink gates to vss at once} 2180 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 1040 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 1010 0 0 {name=l119 lab=low_p}
+C {lab_pin.sym} 2540 1040 0 1 {name=l120 lab=pd}
+C {lab_pin.sym} 2580 1070 0 0 {name=l121 lab=vss}
+C {lab_pin.sym} 2580 1040 0 0 {name=l122 lab=vss}
+T {power-down: holds the pair's gate at vss, since with M23 a floating gate opens a path from M7 through M4 and M5} 2500 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 1040 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 1010 0 0 {name=l123 lab=low_n}
+C {lab_pin.sym} 2860 1040 0 1 {name=l124 lab=pd}
+C {lab_pin.sym} 2900 1070 0 0 {name=l125 lab=vss}
+C {lab_pin.sym} 2900 1040 0 0 {name=l126 lab=vss}
+T {matches M25} 2820 1090 0 0 0.2 0.2 {}

@@ -471,9 +471,9 @@ C {sg13g2_pr/cap_cmim.sym} 3140 2000 0 0 {name=C5 model=cap_cmim w=8u l=8u m=1 s
 C {lab_pin.sym} 3140 1970 0 0 {name=l293 lab=ref_follower}
 C {lab_pin.sym} 3140 2030 0 0 {name=l294 lab=shift_ref}
 T {bypasses R10 to match} 3200 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3420 0 0 {name=M61 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3420 0 0 {name=M61 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3390 0 0 {name=l295 lab=vtn}
 C {lab_pin.sym} -20 3420 0 1 {name=l296 lab=pd}
 C {lab_pin.sym} 20 3450 0 0 {name=l297 lab=vss}
 C {lab_pin.sym} 20 3420 0 0 {name=l298 lab=vss}
-T {power-down: holds the line's tail bases at vss while iv2i is off; 1u, as M13 in the bias cell} -60 3470 0 0 0.2 0.2 {}
+T {power-down: holds the line's tail bases at vss while iv2i is off; 4/1, as M13 in the bias cell} -60 3470 0 0 0.2 0.2 {}

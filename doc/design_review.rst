@@ -465,3 +465,9 @@ whose fix is not built yet name their key in ``signoff/pending``.
        the CML-to-CMOS inputs (doc/notes/power-down-tails.md).
      - ``power_down`` rows power_down_power, power_down_return, power_down_lv_level and
        power_down_measures
+   * - 42
+     - pd raised on a running core left the bias on at ss (33.9 mW); slow diode nodes kept mirrors on.
+     - serious
+     - Stronger pull-down on Q2's base, wider clamps, diodes and converter nodes driven off
+       (doc/notes/power-down-tails.md).
+     - ``power_down`` rows power_down_power and power_down_entry

@@ -29,7 +29,7 @@ lists everything that is not met or not built yet, with its best figure.
 
 | cell | supply | job |
 |---|---|---|
-| `bias` | vcc, vdd | resistor-referenced unit current (100 uA), the CML low level, 20 uA references; pd holds its core off and vbn at vss |
+| `bias` | vcc, vdd | resistor-referenced unit current (100 uA), the CML low level, 20 uA references; pd holds its core and references off and vbn at vss |
 | `cmos2cml` | vcc, vdd | CMOS to CML for the reference (with an enable that holds it low) and the terminal count; pd takes its cascode bases low |
 | `cmos2cml_static` | vcc, vdd | the same at about a quarter of the power, for the gate clear, mask and open |
 | `cml_stage` | vcc | HBT differential delay with PMOS loads whose swing a replica loop holds at 300 mV, 107 fF loads |
@@ -53,15 +53,16 @@ select and t3 the ring's edge gate.
 The core's ports are the logic's outputs ref_en, open, align, park, pfd_rst, mask, hold, pre_en, pd,
 the preset code p0 to p4, the band b0 to b2 and the pump code c0 to c6, with the reference ref; its
 outputs are out_p and out_n, clk16 and missed for the logic, and vctrl; its supplies vcc, vdd and vss. pd
-turns the bias cell's core off, which takes the v2i's and the pump's references with it, holds vbn and vtn
-at vss, so that every CML and line tail and the output buffer are off, and takes the CMOS-to-CML
-converters' cascode bases low. In the CML-to-CMOS converters it opens a switch in each input and holds
-the follower's base at vss, because otherwise the followers' outputs rise to about 2 V on 1.2 V devices.
-The switches close once each converter's own bias runs. The preset DAC stays on and holds vctrl through the pump's preset switch,
-because its start after a supply ramp takes longer than the logic's bias settle (preset_powerup). In
-power-down the whole core draws 248.3 uW at tt (205.8 uW at ss, 333.3 uW at ff), and after pd falls its bias
-and tails are back within 121.0 ns at tt, 167.3 ns at ss and 84.6 ns at ff, inside the logic's bias settle
-of 400 ns (bench `power_down`, schematic, `signoff sim` runs of this release; the row holds 300 uW at tt).
+turns the bias cell's core off and drives its mirror gates and the pump's and the v2i's reference
+diodes to their off rails, holds vbn and vtn at vss, so that every CML and line tail and the output buffer
+are off, and takes the CMOS-to-CML converters' cascode bases low. In the CML-to-CMOS converters it opens a
+switch in each input and holds the follower's base at vss, because otherwise the followers' outputs rise to
+about 2 V on 1.2 V devices, and it holds the comparator's gates, tail and output low. The switches close
+once each converter's own bias runs. The preset DAC stays on and holds vctrl through the pump's preset
+switch, because its start after a supply ramp takes longer than the logic's bias settle (preset_powerup).
+Entered from the running core, power-down draws 254.4 uW at tt (211.8 uW at ss, 338.1 uW at ff), and after
+pd falls the bias and tails are back within 120.0 ns at tt, 167.6 ns at ss and 84.0 ns at ff, inside the
+logic's bias settle of 400 ns (bench `power_down`, schematic, `signoff sim` runs of this release).
 
 ## Logic and model
 
@@ -204,7 +205,7 @@ preset switch without the missed-window hold) are each caught by the bench.
 | smallest overlap of adjacent bands | at least 5% | 9.1 | 10.6 | 6.7% | tuning |
 | the same with ff devices at 125 C, supplies low / high | at least 5% | - | - | 6.8 / 5.8% | tuning |
 | tail current's rise from one band code to the next, at 0.6 V | at least 5% | 14.1 | 13.8 | 14.1% | v2i_gain |
-| load gate settled after a 10 mV vctrl step | at most 5 ns | 3.81 | 6.07 | 2.79 ns | v2i_settle (ss open) |
+| load gate settled after a 10 mV vctrl step | at most 5 ns | 3.81 | 6.08 | 2.80 ns | v2i_settle (ss open) |
 | window rise ahead of the natural edge, 4 / 3 GHz | one delay | 86.4 / 137.5 | 39.9 / 89.5 | no figure | select_window (ff open) |
 | backstop after the natural edge, 4 / 3 GHz | 50 ps plus one delay | 202.7 / 192.1 | 252.4 / 237.6 | no figure | select_window (ff open) |
 | select's fall after the later gate's edge, 4 GHz | within 68.75 ps | 58.1 | 46.5 | no figure | select_window (ff open) |
@@ -343,27 +344,27 @@ at tt and 250 MHz draws 58.53 mW, against the specification's 60 mW.
 ### Power-down
 
 The bench `power_down` holds the whole core in MODE 0's pin state (line open, reference gated and held
-low, mask, PFD reset, pump held, vctrl on the preset DAC, calibrated codes of tt and 4 GHz) with pd high
-from the supply ramp, reads both supplies over 40 ns, drops pd and times the return: the vcc current within
-0.5% of its end value, the v2i's replica within 5 mV of its reference and the pump's reference within 2 mV,
-each for good. Schematic, `signoff sim power_down` at each corner on this release's cells:
+low, mask, PFD reset, pump held, vctrl on the preset DAC, calibrated codes of tt and 4 GHz). The core
+leaves power-down 20 ns into the run, runs for 330 ns, and pd rises on the running core. Both supplies are
+read over the 40 ns before pd falls again, 310 to 350 ns after the entry, and the return is timed from that
+fall: the vcc current within 0.5% of its end value, the v2i's replica within 5 mV of its reference and the
+pump's reference within 2 mV, each for good. Schematic, `signoff sim power_down` at tt and ss on this
+release's cells, with the last window of short steps at 10 ps, and at ff a hand run of the bench as it
+stands (5 ps there):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| power in power-down, both supplies | at most 300 uW at tt | 248.3 uW | 205.8 uW | 333.3 uW |
-| highest converter level node in power-down | at most 1.6 V | 0.27 V | 0.00 V | 0.50 V |
-| vcc current back within 0.5% | | 50.6 ns | 65.3 ns | 36.4 ns |
-| v2i replica back within 5 mV | | 41.4 ns | 53.8 ns | 28.6 ns |
-| pump reference back within 2 mV, the return | at most 400 ns | 121.0 ns | 167.3 ns | 84.6 ns |
+| running core before pd rises | | 58.17 mW | 44.96 mW | 76.60 mW |
+| power in power-down, both supplies | at most 300 uW at tt, 400 uW at every corner | 254.4 uW | 211.8 uW | 338.1 uW |
+| highest converter level node in power-down | at most 1.6 V | 0.00 V | 0.00 V | 0.00 V |
+| vcc current back within 0.5% | | 41.5 ns | 57.7 ns | 30.2 ns |
+| v2i replica back within 5 mV | | 33.3 ns | 47.8 ns | 23.8 ns |
+| pump reference back within 2 mV, the return | at most 400 ns | 120.0 ns | 167.6 ns | 84.0 ns |
 
-The converters' level nodes float once their followers are off, so in the bench they keep what the
-supply ramp left on them; in the operating point of the converter alone they sit within 15 mV of vss. The
-vcc current in power-down is under 0.1% of its value after the return; most of what remains is on
-vdd (177 uA at tt). The preset DAC (up to 95 uW at its worst code, preset_power) and the v2i's divider for
-its reference level (about 73 uW, estimated from its resistors' lengths) stay on by design; the rest was not split by block.
-The entry into power-down from a running core is not in the bench. A hand run at tt that raised pd again
-400 ns after the return read 323.8 uW 350 to 400 ns after that entry, with the extra current on vdd, which
-is above the 300 uW and not yet explained (pending `power_down_entry`).
+The vcc current in power-down is under 0.1% of its value after the return; most of what remains is on
+vdd (182 uA at tt). In a hand run at ff with a 0 V source on each cell's vdd, the PFD held in reset drew
+96 uA, the v2i 73 uA (most of it in the divider for its reference level, by its resistors' lengths) and
+the preset DAC 47 uA. The preset DAC and the divider stay on by design.
 
 The plots below come from CI's run of a307c1a: the settling runs at 250 MHz at tt and ss (at ff the bench
 stopped before its settling run), the tuning curves at tt and the model's loop gain at tt. They are drawn by `doc/plots/make_plots.py`.
@@ -405,7 +406,7 @@ matches its own measurement, so the files must be regenerated and committed afte
 
 ### Run time of CI
 
-`.ci/run` on a clean clone of bbc28a8 (the converters' input switches) printed a wall time of 123.5 minutes and 872.5 CPU-minutes and ended SIGNOFF FAIL on rows outside `signoff/pending`: the model bench at ss and ff (its model_bias deck over the runner's 5-minute limit, since raised to 20), pump_match at tt (165.5%, an operating point found only through the transient fallback) and band_overlap_hot_high (no operating point). They are now listed in `signoff/pending`.
+`.ci/run` on a clean clone of bbc28a8 (the converters' input switches) printed a wall time of 123.5 minutes and 872.5 CPU-minutes and ended SIGNOFF FAIL on rows outside `signoff/pending`: the model bench at ss and ff (its model_bias deck over the runner's 5-minute limit, since raised to 20), pump_match at tt (165.5%, an operating point found only through the transient fallback) and band_overlap_hot_high (no operating point). In `signoff sim` runs on this release's cells pump_match gives 0.69% at tt and band_overlap_hot_high 5.78% (the tuning bench now on the default solver, doc/notes/power-down-tails.md), and the model bench's limit has not yet been run in CI.
 
 `.ci/run` on a clean clone of c911110, the first with the bench `power_down`, printed a wall time of 101.7 minutes and 750.3 CPU-minutes and ended SIGNOFF FAIL on the four mux rows at ss, whose operating point failed with the first clamps on vbn and vtn (doc/notes/power-down-tails.md).
 

@@ -126,7 +126,7 @@ A missed window after the release sets a flop asynchronously, which raises mask,
 
 The host sees the control domain through a heartbeat (bit 4 of a free counter on the control clock). After 128 cfg_clk cycles without a change (2.56 us at 50 MHz), ref_lost is reported. If a calibration has completed, the host keeps the line closed in holdover on its own until the control domain takes the holdover over, which the host sees as the sequencer's own holdover state once the heartbeat runs again. Otherwise it restarts the calibration, which begins when the reference arrives, on the ring that is still running (from the band search, without the bias settle). The heartbeat toggles every 16 control cycles, so cfg_clk must run at 10 MHz or faster.
 
-Power-down is carried out by the host alone, so it works without a reference. MODE 0 raises open with the reference gated low at once. The select retimes open on the ring, so the output stops low after a whole high time, and pd follows 4 cfg_clk cycles later. On mdll_core, pd turns the bias cell's core off, holds vbn and vtn at vss, takes the CMOS-to-CML converters' cascode bases low and opens the CML-to-CMOS converters' inputs, so every tail is off and the core draws 248.3 uW at tt, with the preset DAC left on to hold vctrl; after pd falls the bias and tails are back within 121.0, 167.3 and 84.6 ns at tt, ss and ff, inside the settle step's 400 ns at 250 MHz (bench `power_down`, schematic, README Power-down). Leaving power-down drops pd, keeps the line open and restarts the sequencer through a handshake, so the calibration starts from the settle step even if the reference was absent meanwhile. The host marks such a restart (power_cycle, two flops into the control domain), because a restart after a loss of the reference during calibration keeps the line closed. A power-down also ends the host's holdover, because the sequencer restarts uncalibrated and would never enter holdover to take it over.
+Power-down is carried out by the host alone, so it works without a reference. MODE 0 raises open with the reference gated low at once. The select retimes open on the ring, so the output stops low after a whole high time, and pd follows 4 cfg_clk cycles later. On mdll_core, pd turns the bias cell's core and references off, holds vbn and vtn at vss, takes the CMOS-to-CML converters' cascode bases low and opens the CML-to-CMOS converters' inputs, so every tail is off. Entered from the running core, power-down draws 254.4 uW at tt (211.8 and 338.1 uW at ss and ff), with the preset DAC left on to hold vctrl; after pd falls the bias and tails are back within 120.0, 167.6 and 84.0 ns at tt, ss and ff, inside the settle step's 400 ns at 250 MHz (bench `power_down`, schematic, README Power-down). Leaving power-down drops pd, keeps the line open and restarts the sequencer through a handshake, so the calibration starts from the settle step even if the reference was absent meanwhile. The host marks such a restart (power_cycle, two flops into the control domain), because a restart after a loss of the reference during calibration keeps the line closed. A power-down also ends the host's holdover, because the sequencer restarts uncalibrated and would never enter holdover to take it over.
 
 ## Testbenches
 
