@@ -151,7 +151,8 @@ What changed:
   that was left out.
 - tuning: KLU, no runs at 0.6 V (no row reads them), and every run after the first stops 0.5 ns plus 16
   periods of the last 0.3 V frequency after the start. Every figure is the same to the printed digit at
-  tt and ss.
+  tt and ss. The bench has since gone back to the default solver,
+  because KLU's operating point failed at ff, 125 C and high supplies (doc/notes/power-down-tails.md).
 - power: KLU. Every figure is the same to the printed digit.
 - mux_delay: KLU, and the delay transient at 0.6 V only, since no row reads the delays at 0.3 and
   0.9 V. The rows' figures and the delays at 0.6 V are the same to the printed digit at tt and ss, at
