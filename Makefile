@@ -53,9 +53,9 @@ logic:
 CROSSING_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
 CROSSING_BENCHES := bias_op cmos2cml_edge stage_delay mux_delay v2i_gain select_window gate_latency div2_range \
 	cml2cmos_pulse tspc_count pfd_reset pump_match buffer_swing tuning
-# The tuning bench at tt, ss and ff crossed with both temperature ends and both supply ends (devices, C, vdd,
-# vcc); ss at 125 C and ff at -40 C with their own supplies are the sign-off corners, and ss at -40 C and ff
-# at 125 C with the low supplies are ss_cold and ff_hot_low above
+# The tuning and band_top benches at tt, ss and ff crossed with both temperature ends and both supply ends
+# (devices, C, vdd, vcc); ss at 125 C and ff at -40 C with their own supplies are the sign-off corners, and
+# tuning's ss at -40 C and ff at 125 C with the low supplies are ss_cold and ff_hot_low above
 BAND_CROSSINGS := tt,-40,1.14,2.375 tt,-40,1.26,2.625 tt,125,1.14,2.375 tt,125,1.26,2.625 \
 	ss,-40,1.26,2.625 ss,125,1.26,2.625 ff,-40,1.14,2.375 ff,125,1.26,2.625
 
@@ -92,6 +92,11 @@ crossings: netlists
 		set -- $$(echo $$crossing | tr , ' '); \
 		signoff sim $(CONFIG) tuning --corner $$1 --at temp=$$2 --at vdd=$$3 --at vcc=$$4 \
 			--out build/signoff/crossings/$$1/tuning_$${2}C_$$3; \
+	done
+	for crossing in $(BAND_CROSSINGS) ss,-40,1.14,2.375 ff,125,1.14,2.375; do \
+		set -- $$(echo $$crossing | tr , ' '); \
+		signoff sim $(CONFIG) band_top --corner $$1 --at temp=$$2 --at vdd=$$3 --at vcc=$$4 \
+			--out build/signoff/crossings/$$1/band_top_$${2}C_$$3; \
 	done
 
 tuning: netlists

@@ -106,7 +106,7 @@ xload3 t3_p t3_n vbn_ring vcc 0 tap_load
 .csparam high_level = {vcc}
 .csparam low_level = {vcc-0.3}
 
-.options klu
+* the default solver: with KLU the operating point at ss and -40 C stopped in the bias cell
 .control
 set num_threads=1
 set tail_vre_min = 10

@@ -123,12 +123,12 @@ Rmask mask_source mask 1k
 Vpark park_source 0 0
 Rpark park_source park 1k
 
-* preset code (about 0.63 V), band and the pump code that the loop bench picks at tt and 250 MHz
+* preset code (about 0.59 V), band and the pump code that the loop bench picks at tt and 250 MHz
 Vp0 p0 0 {vdd}
-Vp1 p1 0 0
-Vp2 p2 0 0
-Vp3 p3 0 0
-Vp4 p4 0 {vdd}
+Vp1 p1 0 {vdd}
+Vp2 p2 0 {vdd}
+Vp3 p3 0 {vdd}
+Vp4 p4 0 0
 Vb0 b0 0 {vdd * band_bit0}
 Vb1 b1 0 {vdd * band_bit1}
 Vb2 b2 0 {vdd * band_bit2}

@@ -435,18 +435,18 @@ C {lab_pin.sym} 180 1800 0 1 {name=l272 lab=b0}
 C {lab_pin.sym} 220 1830 0 0 {name=l273 lab=vss}
 C {lab_pin.sym} 220 1800 0 0 {name=l274 lab=vss}
 T {one-hot decode in series} 260 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 1800 0 0 {name=M59 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 1800 0 0 {name=M59 l=0.5u w=4.85u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1830 0 0 {name=l275 lab=band_sum}
 C {lab_pin.sym} 600 1800 0 1 {name=l276 lab=band_sum}
 C {lab_pin.sym} 640 1770 0 0 {name=l277 lab=vcc}
 C {lab_pin.sym} 640 1800 0 0 {name=l278 lab=vcc}
-T {wide and short: band devices saturated, fast node} 680 1740 0 0 0.2 0.2 {}
+T {wide and short: band devices saturated, fast node; 4.85 um for the ratio below} 680 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1800 0 0 {name=M60 l=0.5u w=5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1830 0 0 {name=l279 lab=vtn}
 C {lab_pin.sym} 1020 1800 0 1 {name=l280 lab=band_sum}
 C {lab_pin.sym} 1060 1770 0 0 {name=l281 lab=vcc}
 C {lab_pin.sym} 1060 1800 0 0 {name=l282 lab=vcc}
-T {ratio 3 into the vtn reference} 1100 1740 0 0 0.2 0.2 {}
+T {ratio 3.09 into the vtn reference: band 7 at preset 31 above 4.03 GHz at ss} 1100 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 2000 0 0 {name=R7 w=1e-6 l=3.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1970 0 0 {name=l283 lab=ota_emitter_a}
 C {lab_pin.sym} 1040 2030 0 0 {name=l284 lab=ota_tail}

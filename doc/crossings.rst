@@ -38,7 +38,8 @@ The benches are those of ``make crossings``, run with ``signoff sim sweeps/cross
 netlists of commit cb10586 (schematic, ngspice, six runs at a time on 8 cores). ``make crossings`` also
 runs the tuning bench at tt, ss and ff crossed with both temperature ends (-40 and 125 C) and both supply
 ends (1.14 V with 2.375 V, 1.26 V with 2.625 V), with ``signoff sim signoff/sulma.toml tuning --at``,
-leaving out four of those twelve that are ss_cold, ff_hot_low and the ss and ff corners. For this release
+leaving out four of those twelve that are ss_cold, ff_hot_low and the ss and ff corners, and the band_top
+bench at the same crossings but the two sign-off corners. For this release
 the twelve were run with those commands, ss_cold and ff_hot_low among them, and the tuning bench ran at
 ss_fast_passives and ff_slow_passives through ``sweeps/crossings.toml``. The v2i_settle bench,
 the closed loop, the model and the mismatch run are not in the sweep and were not run at the crossings.
@@ -110,55 +111,93 @@ The tuning bench's rows (range_low, range_high, band_overlap) were met in all fo
      - band 7 at 0.9 V
      - smallest overlap
    * - tt, -40 C, 1.14 V, 2.375 V
-     - 1.913 GHz
-     - 5.877 GHz
-     - 10.69%
+     - 1.958 GHz
+     - 5.994 GHz
+     - 10.67%
    * - tt, -40 C, 1.26 V, 2.625 V
-     - 2.088 GHz
-     - 6.153 GHz
-     - 9.01%
+     - 2.136 GHz
+     - 6.271 GHz
+     - 8.99%
    * - tt, 125 C, 1.14 V, 2.375 V
-     - 1.679 GHz
-     - 4.991 GHz
-     - 8.79%
+     - 1.718 GHz
+     - 5.091 GHz
+     - 8.78%
    * - tt, 125 C, 1.26 V, 2.625 V
-     - 1.910 GHz
-     - 5.259 GHz
+     - 1.951 GHz
+     - 5.360 GHz
      - 7.50%
    * - ss, -40 C, 1.14 V, 2.375 V (ss_cold)
-     - 1.493 GHz
-     - 4.787 GHz
-     - 13.34%
+     - 1.528 GHz
+     - 4.883 GHz
+     - 13.31%
    * - ss, -40 C, 1.26 V, 2.625 V
-     - 1.645 GHz
-     - 5.019 GHz
-     - 11.14%
+     - 1.684 GHz
+     - 5.117 GHz
+     - 11.12%
    * - ss, 125 C, 1.26 V, 2.625 V
-     - 1.516 GHz
-     - 4.279 GHz
+     - 1.549 GHz
+     - 4.362 GHz
      - 8.96%
    * - ff, -40 C, 1.14 V, 2.375 V
-     - 2.493 GHz
-     - 7.378 GHz
-     - 8.02%
+     - 2.552 GHz
+     - 7.525 GHz
+     - 8.01%
    * - ff, 125 C, 1.14 V, 2.375 V (ff_hot_low)
-     - 2.167 GHz
-     - 6.225 GHz
+     - 2.216 GHz
+     - 6.346 GHz
      - 6.77%
    * - ff, 125 C, 1.26 V, 2.625 V
-     - 2.454 GHz
-     - 6.564 GHz
-     - 5.76%
+     - 2.505 GHz
+     - 6.688 GHz
+     - 5.78%
    * - ss_fast_passives
-     - 1.741 GHz
-     - 5.174 GHz
-     - 9.30%
+     - 1.781 GHz
+     - 5.275 GHz
+     - 9.28%
    * - ff_slow_passives
-     - 1.948 GHz
-     - 5.942 GHz
-     - 9.57%
+     - 1.994 GHz
+     - 6.061 GHz
+     - 9.56%
 
-The other two of the twelve are the ss and ff corners themselves (10.60% and 6.71%).
+The other two of the twelve are the ss and ff corners themselves (10.59% and 6.70%).
+
+The tuning figures above, at ss_fast_passives and ff_slow_passives, and the band_top figures below come from
+``signoff sim`` runs on the cells with v2i's M59 at 4.85 um (doc/notes/v2i-band-7-top-at-ss.md).
+
+The bench ``band_top`` (the whole core, band 7, the preset DAC at code 31, vctrl on the DAC after a 1.5 us
+operating point) must read the ring above 4.031 GHz, one count of the calibration's band-top window above
+4.0 GHz. Where its operating point ran:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices, temperature, vdd and vcc
+     - ring
+   * - ss, 125 C, 1.14 V, 2.375 V (the ss corner)
+     - 4.094 GHz
+   * - ss, -40 C, 1.14 V, 2.375 V (ss_cold)
+     - 4.850 GHz
+   * - ss, -40 C, 1.26 V, 2.625 V
+     - 5.086 GHz
+   * - tt, 25 C, 1.2 V, 2.5 V (the tt corner)
+     - 5.687 GHz
+   * - tt, -40 C, 1.14 V, 2.375 V
+     - 5.951 GHz
+   * - tt, -40 C, 1.26 V, 2.625 V
+     - 6.224 GHz
+   * - ff, -40 C, 1.14 V, 2.375 V
+     - 7.463 GHz (the default solver; KLU's operating point failed)
+   * - ff, -40 C, 1.26 V, 2.625 V (the ff corner)
+     - 7.778 GHz
+
+At tt and ff with 125 C at both supply ends, and at ss with 125 C and the high supplies, the whole core's
+operating point stopped at its first time point in the bias cell with KLU and with the default solver, with
+5, 10 and 20 ns supply ramps, and with gear integration (hand runs of the generated decks); these five have
+no band_top figure. The tuning bench bounds them: band 7 at 0.3 V, below any preset code, runs at 4.103 and
+4.404 GHz (tt) and 5.242 and 5.609 GHz (ff), and at ss with 125 C and the high supplies the straight line
+between band 7's 0.3 and 0.9 V figures gives 4.346 GHz at the preset DAC's code 31 (0.889 V, preset_dac at
+that crossing). The ring frequency rises with vctrl and lies above that chord, and the blocks on the taps
+slow the line by about 0.4% against the tuning bench's standard tap loads, so each stays above 4.031 GHz.
 
 The edge gates differ by 0.64, 0.15, 0.41 and 0.25 ps at ss_cold, ff_hot_low, ss_fast_passives and
 ff_slow_passives. The ``stage_delay`` bench shows 0.065 V (ss_cold) to 0.094 V (ff_slow_passives) across

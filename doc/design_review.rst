@@ -471,3 +471,8 @@ whose fix is not built yet name their key in ``signoff/pending``.
      - Stronger pull-down on Q2's base, wider clamps, diodes and converter nodes driven off
        (doc/notes/power-down-tails.md).
      - ``power_down`` rows power_down_power and power_down_entry
+   * - 43
+     - Band 7 at preset 31 ran 4.014 GHz at ss, under the band-top count's 4.031 GHz; the model's table ran 1.2% fast.
+     - serious
+     - v2i M59 4.85 um; table with the core's tap blocks and band settling (doc/notes/v2i-band-7-top-at-ss.md).
+     - ``band_top`` row band_top_dac; logic case calibration_250

@@ -361,22 +361,45 @@ def settle_time(time, error, tolerance, tail):
 
 # Decks
 
-def snake(bands=BANDS):
+# Segments run ahead of the first point of a new band. The v2i's replica follows a band change with a tail
+# that read the first point 0.7% fast at band 7 (ss) after one segment ahead and 0.2% after five, against
+# the tuning bench's operating points; seven segments are 42 ns, inside the v2i_band row's 50 ns.
+BAND_SETTLE = 6
+
+
+def snake(bands=BANDS, settle=BAND_SETTLE):
     """(band, vctrl) segments that walk each band up and the next down, so the control voltage never jumps.
-    The first point after a band change is run twice, because the v2i's replica takes longer than one
-    segment to follow a new band; the later run is the one kept."""
+    The first point after a band change is run settle + 1 times, because the v2i's replica takes longer than
+    one segment to follow a new band; the last run is the one kept."""
     segments = []
     for band in range(bands):
         levels = GRID if band % 2 == 0 else GRID[::-1]
         if band:
-            segments.append((band, levels[0]))
+            segments += [(band, levels[0])] * settle
         segments += [(band, vctrl) for vctrl in levels]
     return segments
 
 
+RING_DECK = "benches/model_ring.sp"
+RING_MINUTES = 100
+
+
 def ring_table(folder, common):
+    """The free ring with the core's own blocks on the line's taps and reference input, whose loads slow it
+    by about 0.4% against the standard tap loads. ngspice's transient operating point of this deck stops at
+    its first time point in the bias cell with one solver or the other as the cells change (the default
+    solver at tt, KLU at ff, on the same cells), so a run whose operating point failed is made once more
+    with KLU."""
     segments = snake()
-    frequencies = free_ring(folder, "model_ring", common, segments)
+    try:
+        frequencies = free_ring(folder, "model_ring", common | {"SOLVER": ""}, segments, RING_DECK,
+                                minutes=RING_MINUTES)
+    except spice.SimulationError:
+        log = Path(folder) / "model_ring.log"
+        if not log.exists() or "Transient op failed" not in log.read_text():
+            raise
+        frequencies = free_ring(folder, "model_ring_klu", common | {"SOLVER": "klu"}, segments, RING_DECK,
+                                minutes=RING_MINUTES)
     return {(band, round(vctrl, 1)): frequency for (band, vctrl), frequency in zip(segments, frequencies)}
 
 

@@ -5,7 +5,7 @@ from sulma.edges import MeasureError
 from sulma import model_measure
 from sulma.model_measure import (GRID, LAW_CODES, LAW_TOLERANCE, PUMP_CODES, block_deck, chain_latency,
                                  detector_gain, fit_pump_law, law_error, net_charges, paired_delays, pulse_overlap,
-                                 settle_time, snake, bias_settle_from)
+                                 settle_time, snake, bias_settle_from, BAND_SETTLE)
 
 
 def law(unit, octaves, code):
@@ -135,6 +135,58 @@ def test_snake_covers_the_grid_without_jumps():
                                                                     for vctrl in GRID}
     steps = [abs(b[1] - a[1]) for a, b in zip(segments, segments[1:])]
     assert max(steps) <= 0.1 + 1e-9
+
+
+def test_snake_runs_the_first_point_of_a_band_after_the_settling_segments():
+    segments = snake(settle=3)
+    # band 0 starts at once; band 1 starts from the top with three segments ahead of its first point
+    assert segments[:len(GRID)] == [(0, vctrl) for vctrl in GRID]
+    assert segments[len(GRID):len(GRID) + 4] == [(1, GRID[-1])] * 4
+    assert segments[len(GRID) + 4] == (1, GRID[-2])
+    assert len(snake(settle=3)) - len(snake(settle=0)) == 3 * 7
+    assert len(snake()) == 8 * len(GRID) + 7 * BAND_SETTLE
+
+
+def test_ring_table_keeps_the_last_run_of_a_point_on_the_model_deck(monkeypatch, tmp_path):
+    taken = {}
+
+    def numbered(folder, name, common, segments, deck, minutes):
+        taken["deck"] = deck
+        taken["solver"] = common["SOLVER"]
+        return [float(index) for index in range(len(segments))]
+
+    monkeypatch.setattr(model_measure, "free_ring", numbered)
+    table = model_measure.ring_table(tmp_path, {})
+    segments = snake()
+    last = max(index for index, segment in enumerate(segments) if segment == (1, GRID[-1]))
+    assert table[(1, round(GRID[-1], 1))] == last and last == len(GRID) + BAND_SETTLE
+    assert table[(0, round(GRID[0], 1))] == 0
+    assert taken["deck"] == "benches/model_ring.sp" and len(table) == 8 * len(GRID) and taken["solver"] == ""
+
+
+def test_ring_table_runs_again_with_klu_only_after_a_failed_operating_point(monkeypatch, tmp_path):
+    from sulma import spice
+    solvers = []
+
+    def failing_once(message):
+        def run(folder, name, common, segments, deck, minutes):
+            solvers.append(common["SOLVER"])
+            if len(solvers) == 1:
+                (tmp_path / f"{name}.log").write_text(message)
+                raise spice.SimulationError(f"{name}: ngspice failed")
+            return [1e9 + index for index in range(len(segments))]
+        return run
+
+    monkeypatch.setattr(model_measure, "free_ring", failing_once("Error: Transient op failed, timestep too small\n"))
+    table = model_measure.ring_table(tmp_path, {})
+    assert solvers == ["", "klu"] and len(table) == 8 * len(GRID)
+
+    # any other failure, a time-out among them, stops the bench
+    solvers.clear()
+    monkeypatch.setattr(model_measure, "free_ring", failing_once("Error: no such vector t0_p\n"))
+    with pytest.raises(spice.SimulationError):
+        model_measure.ring_table(tmp_path, {})
+    assert solvers == [""]
 
 
 def test_measure_joins_the_free_ring_run_beside_the_other_decks(monkeypatch, tmp_path):

@@ -28,13 +28,14 @@ module tb_logic;
   // parameter set. Their failures are printed and counted apart from the others, and every check in
   // them still runs.
   string listed_misses[$] = '{
-    "start_187p5@ff",  // the calibration step spans 0.46 to 0.15 V, so the count reads a steeper ring
-    "gain_after_lost_calibration@ss",  // loop gain 0.1333 against 0.142 within 5%
     // The first lap after a park runs 43 ps (tt) and 74 ps (ff) slow (park_slip), so the injection
     // after a park cuts a low time into a runt
+    "missing_edge@tt",
+    "stuck_low@tt",
+    "stuck_high@tt",
     "loss_of_lock@tt",
+    "modes@tt",
     "start_250@ff",
-    "band_override@ff",
     "missing_edge@ff",
     "stuck_low@ff",
     "stuck_high@ff",
@@ -42,55 +43,23 @@ module tb_logic;
     "modes@ff",
     "modes_without_reference@ff",
     "lost_during_calibration@ff",
-    "gain_after_lost_calibration@ff",
     "start_without_reference@ff",
     "mode_3_refused@ff",
     "alignment_boundary_after_250@ff",
     "alignment_boundary_before_250@ff",
     "alignment_boundary_after_187p5@ff",
-    "alignment_boundary_before_187p5@ff",
     "park_backstop@ff",
     "park_reference_high@ff",
     "power_down_phases@ff",
     "holdover_return@ff",
     "rephase_miss_counted@ff",
-    // With the band DAC of equal units the tt lock at 250 MHz sits in band 5 at 0.638 V, and the
-    // injection after a park leaves a low time of 98.1 ps in a 249.0 ps period (39.4%)
-    "alignment_boundary_after_250@tt",
-    "band_override@tt",
-    "gain_after_lost_calibration@tt",
-    "holdover_return@tt",
-    "lost_during_calibration@tt",
-    "missing_edge@tt",
-    "mode_3_refused@tt",
-    "modes@tt",
-    "modes_without_reference@tt",
-    "park_backstop@tt",
-    "park_reference_high@tt",
-    "power_down_phases@tt",
-    "start_250@tt",
-    "start_without_reference@tt",
-    "stuck_high@tt",
-    "stuck_low@tt",
-    // At ss, 250 MHz locks in band 7 at 0.830 V with pump code 95 and a loop gain of 0.1220, and
-    // 187.5 MHz in band 6 at 0.431 V with 0.1503: the count's gain misses the lock point's
-    "band_override@ss",
-    "holdover_return@ss",
-    "loss_of_lock@ss",
-    "missing_edge@ss",
-    "mode_3_refused@ss",
-    "modes@ss",
-    "modes_without_reference@ss",
-    "park_slip_within_row@ss",
-    "power_down_phases@ss",
-    "rephase_miss_counted@ss",
-    "runt_assertion@ss",
-    "start_187p5@ss",
-    "start_250@ss",
-    "start_without_reference@ss",
-    "stuck_high@ss",
-    "stuck_low@ss"
+    // the same runts, and at ff the calibration step takes vctrl far below the table's 0.3 V, where the
+    // count reads a steeper ring than at the lock point: loop gain 0.1265 at 187.5 MHz and 0.1349 in band 2
+    "start_187p5@ff",
+    "band_override@ff",
+    "gain_after_lost_calibration@ff"
   };
+
   string missed_cases[$];
   real   reset_release, last_edge, longest_gap, longest_stop, longest_park, last_high, pd_rise;
   real   reference_rise;
@@ -500,6 +469,27 @@ module tb_logic;
     #200;
     read_register(2'd1, value);
     check(value[3:0] == {1'b0, 3'(found_band)}, $sformatf("BAND reads %b against band %0d", value[3:0], found_band));
+    end_case();
+
+    // calibration alone at the top of the reference range: 4.0 GHz lies in band 7 near the preset DAC's
+    // top code at ss, where the band-top count must read the ring fast. Its window of 32 control cycles
+    // holds 128 counts at 16 fref and reads fast only above them, so the ring at preset 31 must run more
+    // than one count above 4.0 GHz, or the count's phase decides.
+    begin_case("calibration_250", 250e6);
+    begin
+      real deadline, top;
+      top = model.parameters.ring_frequency(7, model.parameters.preset_high);
+      check(top > 16.0 * 250e6 * 129.0 / 128.0,
+            $sformatf("band 7 at preset 31 runs %.4f GHz, not above 4.0313 GHz", top * 1e-9));
+      deadline = now() + 10e-6;
+      while (model.logic_core.calibrated !== 1'b1 && cal_fail !== 1'b1 && now() < deadline)
+        #2;
+      check(cal_fail !== 1'b1, $sformatf("cal_fail raised in band %0d at preset %0d", model.band, model.preset));
+      check(model.logic_core.calibrated === 1'b1, "calibration not done within 10 us of reset");
+      if (model.logic_core.calibrated === 1'b1)
+        $display("  calibrated after %.3f us: band %0d preset %0d code %0d", (now() - reset_release) * 1e6,
+                 model.band, model.preset, model.code);
+    end
     end_case();
 
     // forced band

@@ -89,7 +89,7 @@ Every figure below is from the schematic (no layout is drawn yet), simulated in 
 models, or from the real-number model where the table says so. Unless a row names another run, the
 figures come from `.ci/run` on a clean clone of commit 4214c8c with an empty HOME, which runs
 `signoff run signoff/sulma.toml`. The plots come from the run of a307c1a, before the re-phase on a running
-ring. The band DAC of the v2i was rebuilt from equal units after 4214c8c (`doc/notes/v2i-band-steps-hot.md`). The Blocks table's tuning, v2i and mux rows come from CI's clean-clone run of cb10586, the first on the new DAC (described under Run time of CI), the logic bench's listed misses from `signoff sim ... logic` after it, and the other figures below are still those of 4214c8c. The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and HBT) and
+ring. The band DAC of the v2i was rebuilt from equal units after 4214c8c (`doc/notes/v2i-band-steps-hot.md`). v2i's M59 then went from 5 to 4.85 um, which raised every band's current by about 3% so that band 7 reaches above 4.031 GHz at the preset DAC's top code at ss (`doc/notes/v2i-band-7-top-at-ss.md`). The Blocks table's tuning, band_top, v2i and mux rows and the power bench's figures come from `signoff sim` runs on those cells, the logic bench's figures from `signoff sim ... logic` on the parameter files measured from them, and the other figures below are still those of 4214c8c. The corners are tt (1.2 V, 2.5 V, 25 C), ss (1.14 V, 2.375 V, 125 C, slow passives and HBT) and
 ff (1.26 V, 2.625 V, -40 C, fast passives and HBT). The specification's limits are in
 `signoff/sulma.limits.toml`, and the project's own rows in `signoff/sulma.toml`. `doc/crossings.rst` has
 the blocks at the crossings of these corners.
@@ -173,11 +173,12 @@ peaks near half the reference frequency. Designing the carry out of the line is 
 
 | bench | figure | result |
 |---|---|---|
-| `logic` (Icarus, the logic around the model on the tt, ss and ff files) | failures, cases | 0 failures in 84 cases |
-| `logic` | listed misses | 55 (17 at tt, 17 at ss, 21 at ff; `signoff sim ... logic` on the band DAC of equal units) |
+| `logic` (Icarus, the logic around the model on the tt, ss and ff files) | failures, cases | 0 failures in 87 cases |
+| `logic` | listed misses | 26 (5 at tt, none at ss, 21 at ff; `signoff sim ... logic` on the files of the cells with M59 at 4.85 um) |
 | `logic` (Icarus reset test) | outputs unknown after reset | 0 |
 
-The cases are start-up and lock at both reference ends, start-up without a reference, a forced band, a
+The cases are start-up and lock at both reference ends, calibration at 250 MHz with band 7 at the top
+preset required above 4.0313 GHz in the table, start-up without a reference, a forced band, a
 calibration that can't succeed, a reference above band 7 and below band 0, a missing reference edge, the
 reference stuck low and stuck high and returning, loss of lock, false lock with every window skipped,
 every mode change including the refused MODE 3, mode writes without a reference, a reference lost during
@@ -190,9 +191,9 @@ check that the line never opened. An output gap counts up to the moment it is ch
 fails wherever it stops, and in holdover the bench checks that pre_en is high and vctrl reaches the
 preset code's voltage once the preset DAC has settled. Every case runs on each corner's generated file,
 whose first lap after a park runs slow by the line's measured park slip (43.0, 22.0 and 73.6 ps). With that
-slip the injection after a park cuts a runt at ff in 20 of the 28 cases and in loss_of_lock at tt; these,
-the loop gain after a lost calibration at ss (0.1333) and the loop gain at ff and 187.5 MHz (0.1280) are
-listed misses, printed by name and open in `signoff/pending` (`doc/notes/logic-park-slip.md`). On the parameter files of the band DAC of equal units 33 more cases are listed misses: 16 at tt, where the injection after a park leaves a low time of 39.4% of the period, 16 at ss, where the count sets a loop gain of 0.1220 at 250 MHz and 0.1503 at 187.5 MHz, and one at ff (`logic_band_dac`). Three
+slip the injection after a park cuts a runt at ff in 21 of the 29 cases and in five cases at tt; these, and
+the loop gain at ff (0.1265 at 187.5 MHz, 0.1349 in band 2), are listed misses, printed by name and open in
+`signoff/pending` (`logic_park_slip`, `logic_gain_at_ff`, `doc/notes/logic-park-slip.md`). Three
 planted logic faults (a skipped injection counted as taken, the line opened in forced holdover, and the
 preset switch without the missed-window hold) are each caught by the bench.
 
@@ -200,17 +201,18 @@ preset switch without the missed-window hold) are each caught by the bench.
 
 | figure | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lowest frequency of band 0 | at most 3.0 GHz | 1.89 | 1.33 | 2.70 GHz | tuning |
-| highest frequency of band 7 | at least 4.0 GHz | 5.62 | 4.06 | 7.71 GHz | tuning |
+| lowest frequency of band 0 | at most 3.0 GHz | 1.93 | 1.36 | 2.77 GHz | tuning |
+| highest frequency of band 7, at 0.9 V (above the preset DAC's top code, 0.881 V at ss) | at least 4.0 GHz | 5.73 | 4.14 | 7.85 GHz | tuning |
+| band 7 at the preset DAC's top code (31), whole core, vctrl on the DAC | above 4.031 GHz | 5.69 | 4.09 | 7.78 GHz | band_top (ss in sign-off) |
 | smallest overlap of adjacent bands | at least 5% | 9.1 | 10.6 | 6.7% | tuning |
 | the same with ff devices at 125 C, supplies low / high | at least 5% | - | - | 6.8 / 5.8% | tuning |
-| tail current's rise from one band code to the next, at 0.6 V | at least 5% | 14.1 | 13.8 | 14.1% | v2i_gain |
-| load gate settled after a 10 mV vctrl step | at most 5 ns | 3.81 | 6.08 | 2.80 ns | v2i_settle (ss open) |
+| tail current's rise from one band code to the next, at 0.6 V | at least 5% | 14.0 | 13.8 | 14.0% | v2i_gain |
+| load gate settled after a 10 mV vctrl step | at most 5 ns | 3.88 | 6.21 | 2.81 ns | v2i_settle (ss open) |
 | window rise ahead of the natural edge, 4 / 3 GHz | one delay | 86.4 / 137.5 | 39.9 / 89.5 | no figure | select_window (ff open) |
 | backstop after the natural edge, 4 / 3 GHz | 50 ps plus one delay | 202.7 / 192.1 | 252.4 / 237.6 | no figure | select_window (ff open) |
 | select's fall after the later gate's edge, 4 GHz | within 68.75 ps | 58.1 | 46.5 | no figure | select_window (ff open) |
 | gate latency difference on one arming signal | within 1 ps | 0.32 | 1.07 | 0.06 ps | gate_latency (ss open) |
-| mux tail emitter drop, lowest, bands in use and band 2 | at least 0.2 V | 0.272 | 0.213 | 0.262 V | mux_delay |
+| mux tail emitter drop, lowest, bands in use and band 2 | at least 0.2 V | 0.278 | 0.218 | 0.268 V | mux_delay |
 | preset DAC at code 0 / 31 | 0.28 to 0.32 / 0.88 to 0.92 V | 0.312 / 0.892 | 0.310 / 0.881 | 0.312 / 0.894 V | preset_dac |
 | preset DAC settling | at most 50 ns | 61.7 | 69.7 | 49.6 ns | preset_dac (open) |
 | preset DAC's start after a supply ramp | at most 400 ns | 436 | 521 | 313 ns | preset_powerup (open) |
@@ -321,8 +323,8 @@ reference on a running line'. The counter's new part adds 49 uW at tt with align
 
 ### Power by block
 
-From the bench `power` at tt with the ring at 4 GHz and the mask set, each block on supplies of its own
-(the CI run named above).
+From the bench `power` at tt with the ring at 4 GHz (4.002 GHz, preset code 15 in band 5) and the mask set,
+each block on supplies of its own (`signoff sim ... power --corner tt` on the cells with M59 at 4.85 um).
 
 | block | budget (mW) | power (mW) |
 |---|---|---|
@@ -334,12 +336,13 @@ From the bench `power` at tt with the ring at 4 GHz and the mask set, each block
 | cml2cmos, four | 5 | 5.01 |
 | output buffer | 6 | 4.01 |
 | v2i and bias | 2 | 3.43 |
-| pump and preset DAC | 1.5 | 0.82 |
+| pump and preset DAC | 1.5 | 1.25 |
 | PFD and TSPC | 1 | 0.36 |
-| total | 50 | 58.23 |
+| total | 50 | 58.66 |
 
 The static converters now include park's, and the TSPC its alignment flop. The loop bench's transistor run
-at tt and 250 MHz draws 58.53 mW, against the specification's 60 mW.
+at tt and 250 MHz draws 58.68 mW, against the specification's 60 mW (`signoff sim ... loop --corner tt` on the
+same cells).
 
 ### Power-down
 
@@ -402,7 +405,7 @@ make test
 files of tt, ss and ff from the block benches; the model bench fails when its corner's file no longer
 matches its own measurement, so the files must be regenerated and committed after any change to a block. `make signoff` runs the whole sign-off, and
 `.ci/run` does what CI does: it installs what it uses, builds the netlists, runs the tests and then
-`signoff run` on each configuration in `signoff/`, and prints its wall time and the CPU time of its simulations. Longer sweeps are make targets: `make mismatch` runs the injection offset's 30 mismatch samples at each corner (sign-off runs them at tt), `make offset-split` reruns ten of them with each block in turn kept out of the mismatch, `make charge` runs the PFD and pump's charge bench at each corner, and `make crossings` runs each block's shortest bench at the corner crossings, and the tuning bench at tt, ss and ff crossed with both temperature ends and both supply ends.
+`signoff run` on each configuration in `signoff/`, and prints its wall time and the CPU time of its simulations. Longer sweeps are make targets: `make mismatch` runs the injection offset's 30 mismatch samples at each corner (sign-off runs them at tt), `make offset-split` reruns ten of them with each block in turn kept out of the mismatch, `make charge` runs the PFD and pump's charge bench at each corner, and `make crossings` runs each block's shortest bench at the corner crossings, and the tuning and band_top benches at tt, ss and ff crossed with both temperature ends and both supply ends.
 
 ### Run time of CI
 

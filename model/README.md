@@ -33,7 +33,7 @@ Benches can set `line.ring_scale` (a factor on every ring frequency), `line.skip
 
 ## Parameter files
 
-The parameters of each corner are in `model/params/tt.params`, `ss.params` and `ff.params`. `make params` writes them from the model bench's block measurement on the schematic (`sulma/model_measure.py`): the ring table, the pump's code law, the PFD and pump's charge near lock, the capacitor, the latencies of the select, dividers, gates and mux, the bias settling, the v2i's step settling from `benches/v2i_settle.sp`, and the preset DAC's levels at codes 0 and 31 and its settling from `benches/preset_dac.sp`. The files are committed, because the logic bench runs on them, and must not be edited by hand. Rerun `make params` after any change to a block.
+The parameters of each corner are in `model/params/tt.params`, `ss.params` and `ff.params`. `make params` writes them from the model bench's block measurement on the schematic (`sulma/model_measure.py`): the ring table (`benches/model_ring.sp`: the delay line with the core's own blocks on its taps and its reference input, walked band by band with six 6 ns segments ahead of each band's first point, so the v2i has followed the band change), the pump's code law, the PFD and pump's charge near lock, the capacitor, the latencies of the select, dividers, gates and mux, the bias settling, the v2i's step settling from `benches/v2i_settle.sp`, and the preset DAC's levels at codes 0 and 31 and its settling from `benches/preset_dac.sp`. The files are committed, because the logic bench runs on them, and must not be edited by hand. Rerun `make params` after any change to a block.
 
 Every run of the model bench measures the blocks again and prints `params_difference_pct`, the largest difference between its own measurement and the committed file of its corner. Each entry is compared relative to itself. The entries that can lie near zero are compared relative to a floor instead where that is larger: 1% for `pump_mismatch` and `carry`, 1 ps for `pfd_offset`, `gate_skew` and `mux_skew`, and 2 ps for `park_slip`. The row `model_params_match` allows 2%, so a file that no longer matches the blocks fails CI. A key that is in one set and not the other stops the bench. The decks are deterministic, and two runs on the same netlists give the same file.
 
@@ -52,8 +52,8 @@ Results on the generated files, over twelve reference frequencies from 187.5 to 
 
 | corner | lock (us) | bands | loop gain at lock | runts |
 |---|---|---|---|---|
-| tt | 7.01 to 9.37 | 2 to 4 | 0.1346 to 0.1460 | 0 |
-| ss | 7.01 to 9.37 | 4 to 6 | 0.1339 to 0.1463 | 0 |
-| ff | 7.01 to 9.80 | 0 to 2 | 0.1280 to 0.1420 | 0 |
+| tt | 7.01 to 9.36 | 3 to 5 | 0.1346 to 0.1461 | 0 |
+| ss | 7.31 to 9.37 | 6 to 7 | 0.1334 to 0.1443 | 0 |
+| ff | 7.01 to 9.74 | 0 to 2 | 0.1265 to 0.1414 | 0 |
 
-These runs re-phase with the alignment and one parked injection, with no park slip (tb_lock run by hand at each frequency and corner). The longest lock comes at 187.5 MHz at every corner. At ff the count reads a steeper ring than at the lock point where the calibration step takes vctrl far below the table's 0.3 V, and the loop gain comes out under 0.135 at 187.5 MHz (0.1280) and 231 MHz (0.1285).
+These runs re-phase with the alignment and one parked injection, with no park slip (tb_lock run by hand at each frequency and corner, with `+park_slip=0`, on the parameter files of the cells with v2i's M59 at 4.85 um). The longest lock comes at 187.5 MHz at every corner. At ss, 250 MHz calibrates into band 7 at preset 27 (0.788 V at lock). At ff the count reads a steeper ring than at the lock point where the calibration step takes vctrl far below the table's 0.3 V, and the loop gain comes out under 0.135 at 187.5, 190, 195, 200, 212, 237 and 243 MHz (0.1265 at 187.5 MHz). At ss the loop gain is 0.1334 at 205 MHz.

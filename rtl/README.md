@@ -91,13 +91,14 @@ The frequency counter runs in the ring domain. Two 12-bit counters count the ris
 |---|---|---|
 | bias settle | 50 control cycles (400 ns at 125 MHz) | line open, reference gated low |
 | band | 32 cycles each, preset 4 | successive approximation for the highest band that is slow at preset 4 |
-| band check | 64 cycles, preset 16 | the band counted at mid preset, the first preset trial; band 0 is counted at preset 0 when it is fast, band 7 at preset 31 when it is slow |
+| band check | 64 cycles, preset 16 | the band counted at mid preset, the first preset trial |
+| band end | 32 cycles, preset 0 or 31 | band 0 counted at preset 0 when it was fast at 16, band 7 at preset 31 when it was slow: cal_fail if band 0 is still fast or band 7 still slow |
 | preset | 64 cycles each, 128 for the result | successive approximation for the highest slow preset in the half that the band check left, then the one above it, counted again |
 | pump code | 128 cycles after the step | see below |
 | preset wait | 10 cycles | the ring runs on, masked, while the preset DAC settles back from the step |
 | lock | 64 control cycles | every injection taken, count exact (4 a cycle), early and late quiet |
 
-Each window starts 4 control cycles after its band or preset change, which covers the synchroniser latency and the settling of the ring. The band search runs at preset 4 because the measured bands overlap by at least 9.7 preset codes at the corners (band 5 into band 6 at ff, in the parameter files of `model/params/`), and by about 9.5 codes with ff devices at 125 C and 1.26 V, the smallest of the tuning bench's crossings (a straight line between its 0.3 and 0.9 V figures). The band above the one it keeps is fast at preset 4 and therefore reaches below the kept band's top, so the target always lies inside the kept band. A search at mid preset left the target between one band's top and the next band's middle (at tt, 246.8 to 250.6 MHz between bands 3 and 4), where the preset search ran a second time one band up and the lock took 10.8 us at 250 MHz. That fallback is still there for a target above the band's top. After a check at an end of the range the preset search starts one step in, because band 0 was fast or band 7 slow at preset 16. cal_fail is raised, and lock never, when band 7 is slow at preset 31 or band 0 is fast at preset 0, or when a forced band is still slow at preset 31.
+Each window starts 4 control cycles after its band or preset change, which covers the synchroniser latency and the settling of the ring. The band search runs at preset 4 because the measured bands overlap by at least 9.2 preset codes at the corners (band 5 into band 6 at ff, in the parameter files of `model/params/`), and by about 8.9 codes with ff devices at 125 C and 1.26 V, the smallest of the tuning bench's crossings (band 2 into band 3, a straight line between its 0.3 and 0.9 V figures, with the ff file's preset levels). The band above the one it keeps is fast at preset 4 and therefore reaches below the kept band's top, so the target always lies inside the kept band. A search at mid preset left the target between one band's top and the next band's middle (at tt, 246.8 to 250.6 MHz between bands 3 and 4), where the preset search ran a second time one band up and the lock took 10.8 us at 250 MHz. That fallback is still there for a target above the band's top. After a check at an end of the range the preset search starts one step in, because band 0 was fast or band 7 slow at preset 16. cal_fail is raised, and lock never, when band 7 is slow at preset 31 or band 0 is fast at preset 0, or when a forced band is still slow at preset 31. The band end counts run over BAND_WINDOW, 32 control cycles, whose 128 counts at 16 fref resolve 0.8% of the ring: at 250 MHz band 7 at preset 31 reads fast only above 4.031 GHz, which the sign-off row band_top_dac holds on the whole core at ss.
 
 The target can now lie as low as preset 4 (0.38 V), so the calibration step, which is pumped downwards, can end below the tuning table's 0.3 V. The model extends the table linearly there.
 

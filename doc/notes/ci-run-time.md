@@ -156,7 +156,8 @@ What changed:
 - power: KLU. Every figure is the same to the printed digit.
 - mux_delay: KLU, and the delay transient at 0.6 V only, since no row reads the delays at 0.3 and
   0.9 V. The rows' figures and the delays at 0.6 V are the same to the printed digit at tt and ss, at
-  25 C and at -40 C.
+  25 C and at -40 C. It went back to the default solver when v2i's M59 became 4.85 um, because KLU's
+  operating point at ss and -40 C then stopped in the bias cell's Q1 (doc/notes/v2i-band-7-top-at-ss.md).
 - div2_range: the sweep starts at 2 GHz instead of 1 GHz, which alone took a third of the run. The
   printed div2_fmin_ok_ghz is now 2 (the lowest tried), and every other figure is unchanged.
 - v2i_settle: KLU and a 100 ps step limit in place of 50 ps. Every figure moves by under 0.02 ns
