@@ -409,6 +409,8 @@ matches its own measurement, so the files must be regenerated and committed afte
 
 ### Run time of CI
 
+`.ci/run` on a clean clone of 3792a4d (v2i's M59 at 4.85 um, the model's table on the line with the core's blocks) printed a wall time of 90.6 minutes and 656.9 CPU-minutes and ended SIGNOFF OPEN: every failing item was on `signoff/pending`. band_top_dac read 4.0935 GHz at ss, the model bench's parameters matched the committed files exactly at every corner, and lock_time was 9.76 us at ff.
+
 `.ci/run` on a clean clone of 8ec608a (power-down entered from the running core) printed a wall time of 86.9 minutes and 591.2 CPU-minutes and ended SIGNOFF OPEN, with power_down_power 254.4 uW at tt, power_down_entry 211.8 to 338.1 uW and the model bench's rows at ss and ff measured again.
 
 `.ci/run` on a clean clone of bbc28a8 (the converters' input switches) printed a wall time of 123.5 minutes and 872.5 CPU-minutes and ended SIGNOFF FAIL on rows outside `signoff/pending`: the model bench at ss and ff (its model_bias deck over the runner's 5-minute limit, since raised to 20), pump_match at tt (165.5%, an operating point found only through the transient fallback) and band_overlap_hot_high (no operating point). In `signoff sim` runs on this release's cells pump_match gives 0.69% at tt and band_overlap_hot_high 5.78% (the tuning bench now on the default solver, doc/notes/power-down-tails.md), and all three passed in CI's run of 8ec608a.
