@@ -194,13 +194,13 @@ def ring_table(fit, fref, vdd):
     return ", ".join(points)
 
 
-def free_ring(folder, name, common, segments, deck="benches/loop_band.sp", begin=2e-9, minutes=30):
+def free_ring(folder, name, common, segments, deck="benches/loop_band.sp", minutes=30):
     """Frequency of the free ring for each (band, vctrl) segment of one run, with standard tap loads unless
-    another deck of the same placeholders is given; the segments start at begin."""
+    another deck of the same placeholders is given."""
     levels = {bit: [] for bit in range(3)}
     control = []
     for index, (band, volts) in enumerate(segments):
-        start, end = begin + index * SEGMENT, begin + (index + 1) * SEGMENT - 0.05e-9
+        start, end = 2e-9 + index * SEGMENT, 2e-9 + (index + 1) * SEGMENT - 0.05e-9
         for bit in range(3):
             level = common["VDD"] if band >> bit & 1 else 0
             levels[bit] += [f"{start:.5g} {level}", f"{end:.5g} {level}"]
@@ -208,13 +208,13 @@ def free_ring(folder, name, common, segments, deck="benches/loop_band.sp", begin
     first = [f"0 {segments[0][1]:.5g}"]
     text = spice.fill(ROOT / deck, common | {
         "B0": " ".join(levels[0]), "B1": " ".join(levels[1]), "B2": " ".join(levels[2]),
-        "VCTRL": " ".join(first + control), "STOP": f"{begin + len(segments) * SEGMENT:.5g}", "TABLE": f"{name}.txt"})
+        "VCTRL": " ".join(first + control), "STOP": f"{2e-9 + len(segments) * SEGMENT:.5g}", "TABLE": f"{name}.txt"})
     spice.run(folder / f"{name}.sp", text, minutes=minutes)
     table = read_table(folder / f"{name}.txt", ("time", "ring"))
     edges = crossings(table["time"], table["ring"], 0.0)
     found = []
     for index, (band, volts) in enumerate(segments):
-        start = begin + index * SEGMENT
+        start = 2e-9 + index * SEGMENT
         inside = edges[(edges > start + SEGMENT / 2) & (edges < start + SEGMENT - 0.1e-9)]
         if len(inside) < 4:
             raise MeasureError(f"{name}: band {band} at {volts:.3f} V gave {len(inside)} ring edges, the ring does not run")
