@@ -130,7 +130,10 @@ capacitor, charge gain and free-ring slope at the run's codes) and the line's ca
 parameter file (-0.515 at tt). A least-squares fit of K and the carry to the transistor response gives
 0.1765 and -0.228, so the model's K is the loop's within 4.6% while the loop's carry is smaller than the
 line's bench gives, and the response stands 31.0% from the model's (`doc/notes/model-step-and-fitted-gain.md`).
-The table's tt figures come from CI's clean-clone run of 4214c8c. On the current cells the spur at tt misses at both frequencies: -23.6 dBc at 187.5 MHz and -29.35 dBc at 250 MHz (signoff sim loop at tt, schematic), so the -31.1 dBc above no longer holds (doc/notes/spur-select-clear-runt.md). At ss the whole core's transient operating point stops with a time step
+The table's tt figures come from CI's clean-clone run of 4214c8c. On the current cells the spur at tt
+misses at both frequencies: -23.6 dBc at 187.5 MHz and -29.35 dBc at 250 MHz (signoff sim loop at tt,
+schematic), so the -31.1 dBc above no longer holds (`doc/notes/spur-select-clear-runt.md`). At ss the
+whole core's transient operating point stops with a time step
 too small in the select (held run at 250 MHz) and in the bias cell, so no run gives a figure. At ff the held
 runs compare no ring edge within a quarter period of the reference: the first lap after the parked
 injection runs 74 ps slow at ff (park_slip_mid), the next injection cuts, and the ring loses its cycle. All
