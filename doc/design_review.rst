@@ -476,3 +476,8 @@ whose fix is not built yet name their key in ``signoff/pending``.
      - serious
      - v2i M59 4.85 um; table with the core's tap blocks and band settling (doc/notes/v2i-band-7-top-at-ss.md).
      - ``band_top`` row band_top_dac; logic case calibration_250
+   * - 44
+     - The gates' clear pulls sel_n through sg_e's 100 fF: one period 9.3 ps long, spur -29.35 dBc at tt.
+     - moderate
+     - Three mends raised the spur; the runt offsets the injection step (doc/notes/spur-select-clear-runt.md).
+     - ``loop`` row spur_250_tt (pending)

@@ -1,6 +1,7 @@
 # Spur at tt and 250 MHz: a select runt at the edge gates' clear
 
-Status: open. The row spur_250_tt misses (-29.35 dBc against -30 dBc) and stands in signoff/pending.
+Status: open. The row spur_250_tt misses at -29.35 dBc against -30 dBc and stands in signoff/pending. Three
+mends of the runt each removed it and each raised the spur, so none is in the circuit.
 
 ## What was seen
 Runs (schematic, `signoff sim signoff/sulma.toml loop --corner tt --at fref=250e6`, the loop bench's own
@@ -32,11 +33,37 @@ charge for its 100 fF (CSG) flows through QSGR and QSGD, whose collectors are se
 the tail on sel_p then, so sel_n's dip shows as a runt of sel. The bias nodes move by under 1 mV at that
 time.
 
-## Tried, not finished
-Three variants ran on a 34 ns deck from the same start (CSG at half area; 150 fF and 400 fF on clr_p and
-clr_n to slow the clear). That deck ends about 10 ns after the pump's release, before the loop settles, so
-their period figures are not comparable and are not recorded as attempts.
+## Attempts
+Each was judged by the loop bench at tt and 250 MHz run to its end (the command above), and by
+`signoff sim signoff/sulma.toml select_window --corner tt`. The current cells give -29.35 dBc and a window
+lead of 86.5 ps at 4 GHz in the same two runs.
+
+| | change in the select | spur | window lead, 4 GHz, tt |
+|---|---|---|---|
+| 1 | QSGE, Nx=1, collector vcc, base e_n: holds sg_e while the enable is low | -27.65 dBc | 76.5 ps |
+| 2 | the same with its collector on sel_p | -28.18 dBc | 70.7 ps |
+| 3 | QSGE, Nx=2, collector vcc, base clr_p (a new pin): lifts sg_e while the gates clear | -27.22 dBc | 86.1 ps |
+
+Each removed the long period: folded over the last seven laps in lock, the period five after the
+injection is -0.5, -0.5 and -0.7 ps from the mean instead of +9.3 ps. The bench's count picked pump
+code 83 in all three and 89 on the current cells. Attempts 1 and 2 load e_n, whose
+fall opens the window, and lose 10 and 16 ps of window lead at tt. Attempt 3 keeps every select_window
+row met at tt and ss, each figure within 1.8 ps of the current cells' but the open's lead over the ring's
+rise at 3 GHz and tt (126.7 against 129.8 ps). All three raise the spur by 1.2 to 2.1 dB, so all three are
+left out.
+
+## Why removing the runt raises the spur
+The loop holds the natural edge where the PFD's lock point puts it: 5.0 to 5.2 ps early of the reference at
+the mux inputs in all four runs. The long period of the runt sat five periods after the injection, and
+the loop took it up by running the other periods faster, so part of the lap's sawtooth cancelled at the
+reference frequency. Without the runt the lap is one sawtooth: a step of +5.9 to +6.6 ps at the injection,
++1.7 ps in the period after it, -1.8 ps where the reference falls at the mux (its edge couples into the
+mux's output), and about -0.5 ps in each other period. The spur of attempt 1's folded lap, recomputed with
+its terms changed, is -31.1 dBc without the two 1.7 ps terms and -30.1 dBc with them and a step
+of 4 ps. So with the runt gone the spur meets the row only once the injection offset (natural less
+reference edge at the mux inputs) comes down by about 2.4 ps, or the mux's two terms go; neither is in the
+select.
 
 ## Next
-Keep sg_e's recharge off sel_n: slow the gates' clear edge, or recharge sg_e from vcc while the enable is
-low, and check the select's close time (select_window) and the gate benches at every corner.
+Take the runt out (attempt 3's circuit keeps the select's timing) together with the injection offset, whose
+rows (offset at the mux inputs, 1 ps systematic budget) are open in signoff/pending.
