@@ -414,6 +414,10 @@ matches its own measurement, so the files must be regenerated and committed afte
 
 ### Run time of CI
 
+`.ci/run` on a clean clone of 47d81ad (no circuit change; three mends of the select's clear runt recorded in
+`doc/notes/spur-select-clear-runt.md`) printed a wall time of 88.1 minutes and 621.1 CPU-minutes and ended SIGNOFF
+OPEN: every failing item was on `signoff/pending`, and spur_250_tt read -29.35 dBc.
+
 `.ci/run` on a clean clone of 3792a4d (v2i's M59 at 4.85 um, the model's table on the line with the core's blocks) printed a wall time of 90.6 minutes and 656.9 CPU-minutes and ended SIGNOFF OPEN: every failing item was on `signoff/pending`. band_top_dac read 4.0935 GHz at ss, the model bench's parameters matched the committed files exactly at every corner, and lock_time was 9.76 us at ff.
 
 `.ci/run` on a clean clone of 8ec608a (power-down entered from the running core) printed a wall time of 86.9 minutes and 591.2 CPU-minutes and ended SIGNOFF OPEN, with power_down_power 254.4 uW at tt, power_down_entry 211.8 to 338.1 uW and the model bench's rows at ss and ff measured again.
