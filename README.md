@@ -133,13 +133,13 @@ line's bench gives, and the response stands 31.0% from the model's (`doc/notes/m
 The table's tt figures come from CI's clean-clone run of 4214c8c. On the current cells the spur at tt
 misses at both frequencies: -23.6 dBc at 187.5 MHz and -29.35 dBc at 250 MHz (signoff sim loop at tt,
 schematic), so the -31.1 dBc above no longer holds. Three recorded mends of the select's runt at the edge
-gates' clear, the largest term at 250 MHz, each removed it and raised that figure to -27.2 to -28.2 dBc,
-because the runt had cancelled part of the sawtooth of the injection step; -29.35 dBc is the best figure and
-misses the row (`doc/notes/spur-select-clear-runt.md`). At ss the whole core's transient operating point
-stops with a time step too small in the select (held run at 250 MHz) and in the bias cell, so no run gives
-a figure. At ff the held runs compare no ring edge within a quarter period of the reference: the first lap
-after the parked injection runs 74 ps slow at ff (park_slip_mid), the next injection cuts, and the ring
-loses its cycle. All of this is open in `signoff/pending`.
+gates' clear, the largest term at 250 MHz, each removed it and raised that figure to -27.2 to -28.2 dBc (the
+same bench, schematic), because the runt had cancelled part of the sawtooth of the injection step; -29.35 dBc
+is the best figure and misses the row (`doc/notes/spur-select-clear-runt.md`). At ss the whole core's
+transient operating point stops with a time step too small in the select (held run at 250 MHz) and in the bias
+cell, so no run gives a figure. At ff the held runs compare no ring edge within a quarter period of the
+reference: the first lap after the parked injection runs 74 ps slow at ff (park_slip_mid), the next injection
+cuts, and the ring loses its cycle. All of this is open in `signoff/pending`.
 
 ### Model
 

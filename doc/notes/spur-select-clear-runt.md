@@ -34,9 +34,10 @@ the tail on sel_p then, so sel_n's dip shows as a runt of sel. The bias nodes mo
 time.
 
 ## Attempts
-Each was judged by the loop bench at tt and 250 MHz run to its end (the command above), and by
-`signoff sim signoff/sulma.toml select_window --corner tt`. The current cells give -29.35 dBc and a window
-lead of 86.5 ps at 4 GHz in the same two runs.
+Each was judged on the schematic by the loop bench at tt and 250 MHz run to its end (the command above),
+and by `signoff sim signoff/sulma.toml select_window --corner tt`; attempt 3 and the current cells also ran
+select_window at ss. The current cells give -29.35 dBc and a window lead of 86.5 ps at 4 GHz in the same two
+runs at tt.
 
 | | change in the select | spur | window lead, 4 GHz, tt |
 |---|---|---|---|
@@ -44,25 +45,24 @@ lead of 86.5 ps at 4 GHz in the same two runs.
 | 2 | the same with its collector on sel_p | -28.18 dBc | 70.7 ps |
 | 3 | QSGE, Nx=2, collector vcc, base clr_p (a new pin): lifts sg_e while the gates clear | -27.22 dBc | 86.1 ps |
 
-Each removed the long period: folded over the last seven laps in lock, the period five after the
-injection is -0.5, -0.5 and -0.7 ps from the mean instead of +9.3 ps. The bench's count picked pump
-code 83 in all three and 89 on the current cells. Attempts 1 and 2 load e_n, whose
-fall opens the window, and lose 10 and 16 ps of window lead at tt. Attempt 3 keeps every select_window
-row met at tt and ss, each figure within 1.8 ps of the current cells' but the open's lead over the ring's
-rise at 3 GHz and tt (126.7 against 129.8 ps). All three raise the spur by 1.2 to 2.1 dB, so all three are
-left out.
+Each removed the long period: folded over the last seven laps in lock, the period five after the injection is
+-0.5, -0.5 and -0.7 ps from the mean instead of +9.3 ps. The bench's count picked pump code 83 in all three
+and 89 on the current cells. Attempts 1 and 2 load e_n, whose fall opens the window, and lose 10 and 16 ps of
+window lead at tt. Attempt 3 keeps every select_window row met at tt and ss, each figure within 1.8 ps of the
+current cells' but the open's lead over the ring's rise at 3 GHz and tt (126.7 against 129.8 ps). All three
+raise the spur by 1.2 to 2.1 dB, so all three are left out.
 
 ## Why removing the runt raises the spur
 The loop holds the natural edge where the PFD's lock point puts it: 5.0 to 5.2 ps early of the reference at
-the mux inputs in all four runs. The long period of the runt sat five periods after the injection, and
-the loop took it up by running the other periods faster, so part of the lap's sawtooth cancelled at the
-reference frequency. Without the runt the lap is one sawtooth: a step of +5.9 to +6.6 ps at the injection,
-+1.7 ps in the period after it, -1.8 ps where the reference falls at the mux (its edge couples into the
-mux's output), and about -0.5 ps in each other period. The spur of attempt 1's folded lap, recomputed with
-its terms changed, is -31.1 dBc without the two 1.7 ps terms and -30.1 dBc with them and a step
-of 4 ps. So with the runt gone the spur meets the row only once the injection offset (natural less
-reference edge at the mux inputs) comes down by about 2.4 ps, or the mux's two terms go; neither is in the
-select.
+the mux inputs in all four runs. The long period of the runt sat five periods after the injection, and the
+loop took it up by running the other periods faster, so part of the lap's sawtooth cancelled at the reference
+frequency. Without the runt the lap is one sawtooth: a step of +5.9 to +6.6 ps at the injection, +1.7 ps in
+the period after it, -1.8 ps where the reference falls at the mux (its edge couples into the mux's output),
+and about -0.5 ps in each other period. Recomputed from attempt 1's folded lap with its terms changed (a
+calculation on the run's edges, not a run), the spur is -31.1 dBc without the two 1.7 ps terms and -30.1 dBc
+with them and a step of 4 ps. So with the runt gone the spur meets the row only once the injection offset
+(natural less reference edge at the mux inputs) comes down by about 2.4 ps, or the mux's two terms go; neither
+is in the select.
 
 ## Next
 Take the runt out (attempt 3's circuit keeps the select's timing) together with the injection offset, whose
